@@ -1,0 +1,36 @@
+# umpassadder: set-up, main job and tests. Everything a fresh machine needs is installed from here.
+PY      ?= python3.11
+VENV    ?= .venv
+BIN     := $(VENV)/bin
+OUT     ?= build
+JOBS    ?= $(shell nproc)
+
+.PHONY: setup system-deps references run test check clean
+
+$(BIN)/umpassadder: pyproject.toml
+	$(PY) -m venv $(VENV)
+	$(BIN)/pip install --quiet --upgrade pip
+	$(BIN)/pip install --quiet -e '.[test]'
+	touch $@
+
+# graphviz renders the BDD pictures; the EDA tools themselves are on the machine already.
+system-deps:
+	@command -v dot >/dev/null || (apt-get update -qq && apt-get install -y -qq graphviz)
+
+references: docs/references/INDEX.md
+docs/references/INDEX.md: ../shared/references/INDEX.md
+	mkdir -p docs/references
+	cp ../shared/references/*.txt ../shared/references/INDEX.md docs/references/
+
+setup: system-deps $(BIN)/umpassadder
+
+# Main job on the embedded default.
+run: setup
+	$(BIN)/umpassadder run --out $(OUT)
+
+# Test suite (also what .ci/run calls).
+test: setup
+	$(BIN)/pytest -q -n $(JOBS) tests
+
+clean:
+	rm -rf $(OUT) .pytest_cache

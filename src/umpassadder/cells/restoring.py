@@ -1,0 +1,49 @@
+"""Shared drawing of the restoring output inverter with a pfet keeper.
+
+The keeper (pfet, gate = Y, drain = A, source = VPWR, long channel so the pass
+network overpowers it) pulls a reduced-swing NMOS pass node the last Vth to VPWR once
+the output has switched low, so the inverter's pfet shuts off and no static current
+flows.  Drive x1/x2/x4 is fingers of the same inverter (W per finger fixed).
+"""
+from __future__ import annotations
+
+from umpassadder.cells.builder import CellBuilder
+
+WN, WP = 1100, 1400          # inverter n / p width per finger (nm)
+WK, LK = 420, 1000           # keeper width / length (nm): weak on purpose
+
+
+def keeper(b: CellBuilder, col: int, a_net: str, y_net: str) -> int:
+    """Keeper island [VPWR, gate y_net (long), drain a_net] from ``col``; returns the
+    drain column.  The VPWR contact goes up to the rail."""
+    b.island("p", col, ["VPWR", y_net, a_net], w=WK, lengths={1: LK}, step=2)
+    b.li_v(col, "p", "rail_t")
+    return col + 4
+
+
+def fingers(b: CellBuilder, col: int, n: int, a_net: str, y_net: str) -> list[int]:
+    """``n`` inverter fingers from ``col`` as [S, A, Y, A, S, ...] (n = 1, 2, 4).
+
+    Returns the Y columns.  Supplies sit on the even items and go to the rails; the
+    gates are joined by a poly bridge in the gap with one poly contact on the first."""
+    if n == 1:
+        items = ["VGND", a_net, y_net]
+    else:
+        items = []
+        for k in range(n // 2):
+            items += ["VGND", a_net, y_net, a_net]
+        items.append("VGND")
+    b.island("n", col, items, w=WN)
+    b.island("p", col, ["VPWR" if it == "VGND" else it for it in items], w=WP)
+    ys = []
+    for i, it in enumerate(items):
+        c = col + i
+        if it == "VGND":
+            b.li_v(c, "n", "rail_b")
+            b.li_v(c, "p", "rail_t")
+        elif it == y_net and i % 2 == 0:
+            b.li_v(c, "n", "p")
+            ys.append(c)
+    if n > 1:
+        b.poly_bridge(col + 1, col + len(items) - 2)
+    return ys

@@ -1,0 +1,40 @@
+"""umpa_c1b: CMOS-TG BDD node with output inverter (paper Fig. 8, C1B).
+
+YB = !(S ? D1 : D0).  The TG node is full swing, so the output inverter needs no keeper.
+"""
+from __future__ import annotations
+
+from umpassadder.cells import passcells as pc
+from umpassadder.cells.builder import CellBuilder
+from umpassadder.cells.library import CellSpec
+
+SPEC = CellSpec(
+    name="umpa_c1b", kind="pass-tg", function="YB = !(S ? D1 : D0)",
+    inputs=("S", "D0", "D1"), outputs=("YB",),
+    logic=lambda v: {"YB": 1 - (v["D1"] if v["S"] else v["D0"])},
+    asymmetric=("S", "D0"),
+)
+
+WN, WP = 1100, 1400
+
+
+def build() -> CellBuilder:
+    # cols: 0 edge | 1-5 TG node | 7 SB, 8 S, 9 supplies | 11 supplies, 12 X, 13 YB
+    b = CellBuilder(SPEC.name, 15)
+    b.rails()
+    c = pc.tg_node(b, 1, "D0", "D1", "X")
+    g, sb = pc.select_inverter(b, 7, supply_left=False)
+    b.poly_bridge(g, c["S"], keep=g)
+    b.li_v(sb, "p", "chan_t")
+    b.li_h("chan_t", c["SB"], sb)
+    b.li_v(c["SB"], "chan_t", "pc")
+    b.island("n", 11, ["VGND", "X", "YB"], w=WN)
+    b.island("p", 11, ["VPWR", "X", "YB"], w=WP)
+    b.li_v(11, "n", "rail_b")
+    b.li_v(11, "p", "rail_t")
+    b.m1_stitch(4, c["Y"], 12)                 # node X -> output inverter gate
+    b.pin("S", g, "nb", "pb", "input")
+    b.pin("YB", 13, "n", "p", "output")
+    b.pin("D0", c["outer"], "n", "n", "input")
+    b.pin("D1", c["inner"], "n", "n", "input")
+    return b

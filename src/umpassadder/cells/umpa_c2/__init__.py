@@ -1,0 +1,39 @@
+"""umpa_c2: two CMOS-TG BDD nodes on one select variable (paper Fig. 8, C2).
+
+Y0 = S ? D01 : D00 and Y1 = S ? D11 : D10, one select inverter between the nodes.
+"""
+from __future__ import annotations
+
+from umpassadder.cells import passcells as pc
+from umpassadder.cells.builder import CellBuilder
+from umpassadder.cells.library import CellSpec
+
+SPEC = CellSpec(
+    name="umpa_c2", kind="pass-tg", function="Y0 = S ? D01 : D00; Y1 = S ? D11 : D10",
+    inputs=("S", "D00", "D01", "D10", "D11"), outputs=("Y0", "Y1"),
+    logic=lambda v: {"Y0": v["D01"] if v["S"] else v["D00"],
+                     "Y1": v["D11"] if v["S"] else v["D10"]},
+    asymmetric=("S", "D00"),
+)
+
+
+def build() -> CellBuilder:
+    # cols: 0 edge | 1-5 node 0 | 7 supplies, 8 S, 9 SB | 11-15 node 1 (mirrored) | 16 edge
+    b = CellBuilder(SPEC.name, 17)
+    b.rails()
+    a = pc.tg_node(b, 1, "D00", "D01", "Y0")
+    g, sb = pc.select_inverter(b, 7)
+    c = pc.tg_node(b, 11, "D10", "D11", "Y1", mirror=True)
+    b.poly_bridge(a["S"], c["S"], keep=g)      # S on one poly bridge, contact at the inverter
+    b.li_v(sb, "p", "chan_t")                  # SB -> node 1 over the top channel
+    b.li_h("chan_t", sb, c["SB"])
+    b.li_v(c["SB"], "chan_t", "pc")
+    b.m1_stitch(4, a["SB"], sb)                # SB -> node 0 on met1 track 4
+    b.pin("S", g, "nb", "pb", "input")
+    b.pin("Y0", a["Y"], "n", "p", "output")
+    b.pin("Y1", c["Y"], "n", "p", "output")
+    b.pin("D00", a["outer"], "n", "n", "input")
+    b.pin("D01", a["inner"], "n", "n", "input")
+    b.pin("D10", c["outer"], "n", "n", "input")
+    b.pin("D11", c["inner"], "n", "n", "input")
+    return b

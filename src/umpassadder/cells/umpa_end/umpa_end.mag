@@ -1,0 +1,39 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< checkpaint >>
+rect -1260 -1308 1352 2301
+<< nwell >>
+rect 0 431 92 1041
+<< pwell >>
+rect 0 0 92 431
+<< locali >>
+rect 0 903 29 937
+rect 63 903 92 937
+rect 0 -17 29 17
+rect 63 -17 92 17
+<< viali >>
+rect 29 903 63 937
+rect 29 -17 63 17
+<< metal1 >>
+rect 0 937 92 968
+rect 0 903 29 937
+rect 63 903 92 937
+rect 0 872 92 903
+rect 0 17 92 48
+rect 0 -17 29 17
+rect 63 -17 92 17
+rect 0 -48 92 -17
+<< labels >>
+flabel metal1 0 -48 92 48 0 FreeSans 160 0 0 0 VGND
+port 1 nsew ground bidirectional
+flabel metal1 0 872 92 968 0 FreeSans 160 0 0 0 VPWR
+port 2 nsew power bidirectional
+flabel nwell 0 431 92 1041 0 FreeSans 160 0 0 0 VPB
+port 3 nsew
+flabel pwell 0 0 92 431 0 FreeSans 160 0 0 0 VNB
+port 4 nsew ground bidirectional
+<< properties >>
+string FIXED_BBOX 0 0 92 920
+<< end >>

@@ -1,0 +1,75 @@
+"""umpa_fa_mirror: static CMOS mirror full adder, 28 transistors (the CMOS baseline).
+
+CO = maj(A, B, CI), S = A ^ B ^ CI.  The classic mirror adder: the carry stage makes
+COB = !CO (n: A.B + CI.(A+B), p: its mirror), the sum stage makes SB = !S from COB, and
+two output inverters restore the polarity.  The n and p networks are identical, so each
+gate column holds one net; the carry and sum stages are each one diffusion island laid
+out along an Euler path.  Internal wiring the li1 channels cannot carry goes on met1
+tracks 2-7 (obstructions for the router); A is reached on li1, B and CI on their met1
+bars, S and CO on li1.
+"""
+from __future__ import annotations
+
+from umpassadder.cells.builder import CellBuilder
+from umpassadder.cells.library import CellSpec
+from umpassadder.tech.pitch import track_y
+
+SPEC = CellSpec(
+    name="umpa_fa_mirror", kind="adder", function="S = A ^ B ^ CI; CO = maj(A, B, CI)",
+    inputs=("A", "B", "CI"), outputs=("S", "CO"),
+    logic=lambda v: {"S": v["A"] ^ v["B"] ^ v["CI"],
+                     "CO": int(v["A"] + v["B"] + v["CI"] >= 2)},
+)
+
+WN, WP = 1100, 1400
+# carry stage (Euler path): x2 -B- VGND -A- x2 -CI- COB -B- x1 -A- VGND
+CARRY_N = ["X2", "B", "VGND", "A", "X2", "CI", "COB", "B", "", "A", "VGND"]
+# sum stage: VGND -A- x4 -COB- SB -CI- y2 -B- y1 -A- VGND -B- x4 -CI- VGND -SB- S
+SUM_N = ["VGND", "A", "X4", "COB", "SB", "CI", "", "B", "", "A", "VGND", "B", "X4", "CI",
+         "VGND", "SB", "S"]
+P_NAMES = {"VGND": "VPWR", "X2": "X3", "X4": "X5"}
+
+
+def build() -> CellBuilder:
+    b = CellBuilder(SPEC.name, 35)
+    b.rails()
+    c0, s0 = 1, 13                      # first columns of the two islands
+    b.island("n", c0, CARRY_N, w=WN)
+    b.island("p", c0, [P_NAMES.get(i, i) for i in CARRY_N], w=WP)
+    b.island("n", s0, SUM_N, w=WN)
+    b.island("p", s0, [P_NAMES.get(i, i) for i in SUM_N], w=WP)
+    b.island("n", 31, ["CO", "COB", "VGND"], w=WN)
+    b.island("p", 31, ["CO", "COB", "VPWR"], w=WP)
+    for c in (3, 11, 13, 23, 27, 33):          # supply columns
+        b.li_v(c, "n", "rail_b")
+        b.li_v(c, "p", "rail_t")
+    for c in (7, 17, 29, 31):                   # COB, SB, S, CO join n and p
+        b.li_v(c, "n", "p")
+    # A: gates 4, 10, 14, 22 -- bottom channel runs and a poly bridge 10-14
+    b.poly_bridge(10, 14, keep=(10, 14))
+    b.li_h("chan_b", 4, 10)
+    b.li_h("chan_b", 14, 22)
+    for c in (4, 10, 14, 22):
+        b.li_v(c, "chan_b", "pc")
+    # B on met1 track 3 (gates 2, 8, 20, 24); CI on met1 track 6 (gates 6, 18, 26)
+    for c in (2, 8, 20, 24):
+        b.li_to(c, "pc", track_y(3))
+    for c in (6, 18, 26):
+        b.li_to(c, "pc", track_y(6))
+    b.m1_stitch(3, 2, 24, via=(2, 8, 20, 24))
+    b.m1_stitch(6, 6, 26, via=(6, 18, 26))
+    # internal nodes of the parallel pairs: n side on track 2, p side on track 7
+    b.m1_stitch(2, 1, 5)
+    b.m1_stitch(7, 1, 5)
+    b.m1_stitch(2, 15, 25)
+    b.m1_stitch(7, 15, 25)
+    # COB -> sum stage gate 16 and CO inverter gate 32 (track 4); SB -> S inverter gate 28 (track 5)
+    b.li_to(28, "pc", track_y(5))
+    b.m1_stitch(4, 7, 32, via=(7, 16, 32))
+    b.m1_stitch(5, 17, 28)
+    b.pin("A", 4, "chan_b", "pc", "input")
+    b.label_m1("B", 3, 2, 24, "input")
+    b.label_m1("CI", 6, 6, 26, "input")
+    b.pin("S", 29, "n", "p", "output")
+    b.pin("CO", 31, "n", "p", "output")
+    return b

@@ -1,0 +1,45 @@
+"""umpa_n1b: NMOS pass BDD node with restoring output inverter (paper Fig. 8, N1B).
+
+YB = !(S ? D1 : D0).  The pass node X is reduced-swing; the output inverter's pfet
+keeper pulls X to VPWR once YB is low, so YB is full swing and no static current flows.
+"""
+from __future__ import annotations
+
+from umpassadder.cells import passcells as pc
+from umpassadder.cells import restoring as rs
+from umpassadder.cells.builder import CellBuilder
+from umpassadder.cells.library import CellSpec
+
+SPEC = CellSpec(
+    name="umpa_n1b", kind="pass-nmos", function="YB = !(S ? D1 : D0)",
+    inputs=("S", "D0", "D1"), outputs=("YB",),
+    logic=lambda v: {"YB": 1 - (v["D1"] if v["S"] else v["D0"])},
+    asymmetric=("S", "D0"), extra={"internal_reduced_swing": "X"},
+)
+
+
+def build() -> CellBuilder:
+    # cols: 1-3 select inverter | 5-9 node (X at 7) | 11,13,15 keeper | 17 YB, 18 X, 19 supplies
+    b = CellBuilder(SPEC.name, 21)
+    b.rails()
+    g, sb = pc.select_inverter(b, 1)
+    c = pc.nmos_node(b, 5, "D0", "D1", "X")
+    b.li_h("gap", sb, c["SB"])
+    b.li_h("chan_b", g, c["S"])
+    b.li_v(c["S"], "chan_b", "pc")
+    b.li_v(c["X"], "n", "pb")
+    kdrain = rs.keeper(b, 11, "X", "YB")
+    b.island("n", 17, ["YB", "X", "VGND"], w=rs.WN)
+    b.island("p", 17, ["YB", "X", "VPWR"], w=rs.WP)
+    b.li_v(19, "n", "rail_b")
+    b.li_v(19, "p", "rail_t")
+    b.li_h("gap", 17, 13)                      # YB -> keeper gate
+    b.li_v(kdrain, "p", "chan_t")              # keeper drain -> inverter gate (X)
+    b.li_h("chan_t", kdrain, 18)
+    b.li_v(18, "nb", "chan_t")
+    b.m1_stitch(7, c["X"], kdrain)             # pass node X -> restoring inverter
+    b.pin("S", g, "chan_b", "pb", "input")
+    b.pin("D0", c["D0"], "n", "n", "input")
+    b.pin("D1", c["D1"], "n", "pb", "input")
+    b.pin("YB", 17, "n", "p", "output")
+    return b

@@ -1,0 +1,25 @@
+"""umpa_rinv_x2: restoring inverter with pfet keeper, 2 fingers.  Y = !A."""
+from __future__ import annotations
+
+from umpassadder.cells import restoring as rs
+from umpassadder.cells.builder import CellBuilder
+from umpassadder.cells.library import CellSpec
+
+SPEC = CellSpec(
+    name="umpa_rinv_x2", kind="restoring", function="Y = !A (keeper restores A to VPWR)",
+    inputs=("A",), outputs=("Y",), logic=lambda v: {"Y": 1 - v["A"]},
+)
+FINGERS = 2
+
+
+def build() -> CellBuilder:
+    last = 1 + 2 * FINGERS            # last supply column of the fingers
+    b = CellBuilder(SPEC.name, last + 8)
+    b.rails()
+    ys = rs.fingers(b, 1, FINGERS, "A", "Y")
+    kdrain = rs.keeper(b, last + 2, "A", "Y")
+    b.li_h("gap", ys[0], last + 4)      # Y -> keeper gate (and between Y fingers)
+    b.pin("Y", ys[0], "n", "p", "output")
+    b.pin("A", 2, "nb", "pb", "input")
+    b.m1_stitch(7, 2, kdrain)           # keeper drain -> A on met1 track 7
+    return b

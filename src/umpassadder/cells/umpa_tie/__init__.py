@@ -1,0 +1,30 @@
+"""umpa_tie: tie-high and tie-low (HI = VPWR level, LO = VGND level through a device,
+never a gate on a rail): the constant 0/1 leaves of a BDD come from here."""
+from __future__ import annotations
+
+from umpassadder.cells.builder import CellBuilder
+from umpassadder.cells.library import CellSpec
+
+SPEC = CellSpec(
+    name="umpa_tie", kind="tie", function="HI = 1; LO = 0",
+    inputs=(), outputs=("HI", "LO"), logic=lambda v: {"HI": 1, "LO": 0},
+    notes="DC test: HI within 1 mV of VPWR and LO within 1 mV of VGND under 10 uA load.",
+)
+
+
+def build() -> CellBuilder:
+    # n: [VGND(1), gate HI(2), LO(3)]   p: [HI(3), gate LO(4), VPWR(5)]
+    b = CellBuilder(SPEC.name, 7)
+    b.rails()
+    b.island("n", 1, ["VGND", "HI", "LO"], w=700)
+    b.island("p", 3, ["HI", "LO", "VPWR"], w=1000)
+    b.li_v(1, "n", "rail_b")
+    b.li_v(5, "p", "rail_t")
+    b.li_to(3, "p", b.level("gap")[0] + 85)    # HI drain down into the gap ...
+    b.li_h("gap", 3, 2)                        # ... to the n gate
+    b.li_v(3, "n", "chan_b")                   # LO drain under the cell ...
+    b.li_h("chan_b", 3, 4)
+    b.li_v(4, "chan_b", "pc")                  # ... up to the p gate
+    b.pin("HI", 3, "p", "p", "output")
+    b.pin("LO", 4, "nb", "nb", "output")
+    return b

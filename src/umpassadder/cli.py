@@ -1,0 +1,62 @@
+"""Command line: ``umpassadder <command> ...``.
+
+Each sub-command lives in its own module and registers itself through ``add_parser``;
+user errors become one line on stderr and exit code 2, never a traceback.
+"""
+from __future__ import annotations
+
+import argparse
+import importlib
+import logging
+import sys
+
+from umpassadder.errors import CheckFailed, ToolMissing, UserError
+
+# sub-command name -> module exposing add_parser(subparsers) and run(args) -> int
+COMMANDS: dict[str, str] = {
+    "bdd": "umpassadder.commands.bdd_cmd",
+    "prove": "umpassadder.commands.prove_cmd",
+}
+
+
+class _Parser(argparse.ArgumentParser):
+    """argparse prints usage + message and exits 2; keep it to one line."""
+
+    def error(self, message: str) -> None:  # type: ignore[override]
+        sys.stderr.write(f"umpassadder: error: {message}\n")
+        raise SystemExit(2)
+
+
+def build_parser() -> argparse.ArgumentParser:
+    parser = _Parser(prog="umpassadder", description=__doc__.splitlines()[0])
+    parser.add_argument("-v", "--verbose", action="store_true", help="debug logging")
+    sub = parser.add_subparsers(dest="command", required=True, parser_class=_Parser)
+    for name, modname in COMMANDS.items():
+        importlib.import_module(modname).add_parser(sub)
+    return parser
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = build_parser()
+    args = parser.parse_args(argv)
+    logging.basicConfig(level=logging.DEBUG if args.verbose else logging.INFO,
+                        format="%(levelname)s %(name)s: %(message)s")
+    modname = COMMANDS[args.command]
+    try:
+        return int(importlib.import_module(modname).run(args) or 0)
+    except UserError as exc:
+        sys.stderr.write(f"umpassadder: error: {exc}\n")
+        return 2
+    except ToolMissing as exc:
+        sys.stderr.write(f"umpassadder: missing tool: {exc}\n")
+        return 3
+    except CheckFailed as exc:
+        sys.stderr.write(f"umpassadder: FAILED: {exc}\n")
+        return 1
+    except KeyboardInterrupt:
+        sys.stderr.write("umpassadder: interrupted\n")
+        return 130
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,13 @@
+"""Errors a user can cause: the CLI prints them as one line and exits with code 2."""
+
+
+class UserError(Exception):
+    """Bad input from the user (unknown slice, style, corner, malformed file, ...)."""
+
+
+class CheckFailed(Exception):
+    """A verification step ran and found a fault (exit code 1)."""
+
+
+class ToolMissing(Exception):
+    """An external EDA tool is not on PATH (exit code 3)."""

@@ -1,0 +1,112 @@
+"""The abutment contract: one bit pitch, one track grid, fixed rails and carry tracks.
+
+Every cell and every slice is built on this grid (all numbers nm, on the 5 nm grid):
+
+* Routing grid ``TRACK`` = 460 nm in x and y (sky130's met2 pitch).  Met1 signal tracks
+  run horizontally at y = TRACK/2 + k*TRACK; met2 runs vertically at x = TRACK/2 + k*TRACK.
+* Bit pitch = cell height ``H`` = ``N_TRACKS`` * TRACK = 10 tracks = 4.60 um.  Chosen as the
+  smallest whole number of tracks that stacks, with the relaxed rules: bottom li1
+  channel, n-diffusion band, the n-diffusion to n-well (difftap.9) + well enclosure
+  (difftap.17) gap holding one row of poly contacts, p-diffusion band, top li1 channel.
+* VGND on met1 centred on y = 0 and VPWR on met1 centred on y = H (shared by abutting
+  cells, and by rows flipped about a rail); li1 rails under them.  The n-well spans the
+  upper part of the cell and runs past y = H so flipped rows share it; across a VGND edge
+  two rows' wells stay NWELL_S_HV apart.
+* Cell widths are whole columns (SITE width ``TRACK``).  Column c is centred at
+  x = TRACK/2 + c*TRACK; the first and last column of a cell carry no diffusion, so any
+  two cells abut (diffusion of neighbours stays > MVDIFF_S apart).
+* Carry in/out of a slice: met2 at column ``CARRY_COL`` of the slice, entering at the
+  bottom edge and leaving at the top edge, so slices tile by abutment.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from umpassadder.tech.rules import R, snap_up
+
+TRACK = 460
+N_TRACKS = 10
+H = TRACK * N_TRACKS  # bit pitch = cell height (4.60 um)
+SITE_W = TRACK  # LEF SITE width
+SITE_NAME = "umpa_hv_site"
+
+# rails
+RAIL_M1_HALF = 240  # met1 rail: 0.48 um wide, centred on the cell edge
+RAIL_LI_HALF = 85   # li1 rail: 0.17 um wide, centred on the cell edge
+
+# met1 signal tracks usable inside a row (the others sit under the rails)
+M1_TRACKS = tuple(range(1, N_TRACKS - 1))
+M1_TRACK_W = 270  # met1 track wire: mcon 0.17 + 2 * M1_ENC_MCON
+M2_TRACK_W = 170  # met2 wire width (M2_W relaxed rounded up)
+VIA1_PAD = 290    # via1 region: cut 0.15 + 2 * 0.07 enclosure (Magic draws via1 as this region)
+
+CARRY_COL = 1     # met2 column of the carry chain in every slice
+
+# widest transistors a row holds
+WN_MAX = 1100
+WP_MAX = 1400
+
+
+def col_x(c: int) -> int:
+    """Centre x of column c."""
+    return TRACK // 2 + c * TRACK
+
+
+def track_y(t: int) -> int:
+    """Centre y of met1 track t."""
+    return TRACK // 2 + t * TRACK
+
+
+@dataclass(frozen=True)
+class Bands:
+    """Vertical bands of a cell, derived from the rule table (nm)."""
+
+    chan_b: tuple[int, int]   # bottom li1 channel wire
+    ndiff: tuple[int, int]    # n-diffusion band
+    nwell_bot: int
+    pcon: tuple[int, int]     # poly contact cut row, in the gap
+    pdiff: tuple[int, int]    # p-diffusion band
+    chan_t: tuple[int, int]   # top li1 channel wire
+    nwell_top: int            # well runs past H (shared by a flipped row)
+    ptap: tuple[int, int]     # p-tap band, straddling y = 0
+    ntap: tuple[int, int]     # n-tap band, straddling y = H
+
+
+def _bands() -> Bands:
+    li_w, li_s = R.LI_W.nm, R.LI_S.nm
+    chan_b = (RAIL_LI_HALF + li_s, RAIL_LI_HALF + li_s + li_w)
+    n0 = chan_b[1] + li_s
+    ndiff = (n0, n0 + WN_MAX)
+    nwell_bot = max(ndiff[1] + R.MVNDIFF_NWELL_S.nm, snap_up(R.NWELL_S_HV.nm / 2))
+    p0 = nwell_bot + R.NWELL_ENC_MVPDIFF.nm
+    pdiff = (p0, p0 + WP_MAX)
+    chan_t = (pdiff[1] + li_s, pdiff[1] + li_s + li_w)
+    top = chan_t[1] + li_s + RAIL_LI_HALF
+    if top > H:
+        raise AssertionError(f"bands need {top} nm > pitch {H} nm")
+    # spare height goes into the n/p gap: shift the p side up
+    spare = H - top
+    pdiff = (pdiff[0] + spare, pdiff[1] + spare)
+    chan_t = (chan_t[0] + spare, chan_t[1] + spare)
+    nwell_bot += spare // 2 // 5 * 5
+    lo = ndiff[1] + R.PCON_DIFF_S.nm
+    hi = pdiff[0] - R.PCON_PDIFF_S.nm
+    if hi - lo < R.LICON_W.nm:
+        raise AssertionError("no room for the poly contact row")
+    mid = (lo + hi) // 2 // 5 * 5
+    bot = snap_up(mid - R.LICON_W.nm / 2)
+    pcon = (bot, bot + R.LICON_W.nm)
+    if pcon[0] < lo or pcon[1] > hi:
+        raise AssertionError("poly contact row off its window")
+    half_tap = RAIL_LI_HALF + R.TAP_ENC_LICON_1D.nm
+    ptap = (-half_tap, half_tap)
+    ntap = (H - half_tap, H + half_tap)
+    nwell_top = ntap[1] + R.NWELL_ENC_MVNTAP.nm
+    if ndiff[0] - ptap[1] < R.MVNDIFF_MVPTAP_S.nm:
+        raise AssertionError("n-diffusion too close to the p-tap band")
+    if nwell_bot < ptap[1] + R.MVPTAP_NWELL_S.nm:
+        raise AssertionError("p-tap too close to the n-well")
+    return Bands(chan_b, ndiff, nwell_bot, pcon, pdiff, chan_t, nwell_top, ptap, ntap)
+
+
+BANDS = _bands()

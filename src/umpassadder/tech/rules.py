@@ -1,0 +1,143 @@
+"""The relaxed-rule table: the only place a layout rule number lives.
+
+Every rule the generators, the router and our own KLayout deck use is one ``Rule``:
+the kit value (sky130A periphery rules, as Magic's sky130A.tech states them for the
+5 V / thick-oxide g5v0d10v5 devices), its rule ID, and a stated margin.  Generators
+read ``R.<NAME>.v`` (relaxed = kit + margin) and nothing else; a check that the kit value
+is respected reads ``.kit``.
+
+Why margins: the client cares most about yield, so spacings and enclosures get a
+positive margin (a cut that lands off-centre still clears).  Cut sizes are exact by
+rule (licon/mcon 0.17, via1 0.15), so their margin is zero.  All values are um and lie
+on the 5 nm manufacturing grid.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+GRID_NM = 5  # manufacturing grid (x.1): every coordinate is a multiple of 5 nm
+
+
+@dataclass(frozen=True)
+class Rule:
+    """One layout rule: kit value + margin, with the rule ID it comes from."""
+
+    name: str
+    rule_id: str
+    kit: float   # um, the kit's value
+    margin: float  # um, our yield margin (>= 0)
+    kind: str    # width | spacing | enclosure | extension | area | exact | length
+    note: str
+
+    @property
+    def v(self) -> float:
+        """Relaxed value in um (kit + margin)."""
+        return round(self.kit + self.margin, 4)
+
+    @property
+    def nm(self) -> int:
+        """Relaxed value in nm, on the 5 nm grid (rounded up)."""
+        n = round(self.v * 1000)
+        return -(-n // GRID_NM) * GRID_NM
+
+    @property
+    def kit_nm(self) -> int:
+        return round(self.kit * 1000)
+
+
+def _r(name: str, rule_id: str, kit: float, margin: float, kind: str, note: str) -> Rule:
+    return Rule(name, rule_id, kit, margin, kind, note)
+
+
+# name: (rule ID, kit um, margin um, kind, what it limits)
+_TABLE: tuple[Rule, ...] = (
+    # --- n-well --------------------------------------------------------------------
+    _r("NWELL_W", "nwell.1", 0.84, 0.06, "width", "n-well width"),
+    _r("NWELL_S_HV", "nwell.8", 2.00, 0.20, "spacing", "HV n-well to HV n-well (rows meet at VGND)"),
+    _r("NWELL_ENC_MVPDIFF", "difftap.17", 0.33, 0.05, "enclosure", "n-well around MV p-diffusion"),
+    _r("NWELL_ENC_MVNTAP", "difftap.19", 0.33, 0.05, "enclosure", "n-well around MV n-tap"),
+    _r("MVNDIFF_NWELL_S", "difftap.9", 0.34, 0.05, "spacing", "MV n-diffusion to n-well"),
+    _r("MVPTAP_NWELL_S", "difftap.11", 0.13, 0.05, "spacing", "MV p-tap to n-well"),
+    # --- diffusion / tap (MV) ------------------------------------------------------------
+    _r("MVDIFF_W", "difftap.14", 0.29, 0.03, "width", "MV diffusion width"),
+    _r("FET_W", "difftap.2", 0.42, 0.00, "width", "transistor width (we never draw below 0.42)"),
+    _r("MVDIFF_S", "difftap.15a", 0.30, 0.05, "spacing", "MV diffusion to MV diffusion"),
+    _r("MVDIFF_TAP_S", "difftap.3", 0.27, 0.05, "spacing", "MV diffusion to MV tap"),
+    _r("MVNDIFF_MVPTAP_S", "difftap.15b", 0.37, 0.05, "spacing", "MV n-diffusion to MV p-tap"),
+    _r("MVPDIFF_PTAP_S", "difftap.20", 0.76, 0.05, "spacing", "MV diffusion in n-well to p-tap"),
+    _r("TAP_W", "difftap.1", 0.15, 0.14, "width", "tap width (we draw taps that hold two cuts)"),
+    _r("TAP_AREA", "psd.10b", 0.07011, 0.0, "area", "tap minimum area (um^2)"),
+    # --- poly / gate ----------------------------------------------------------------------
+    _r("GATE_L", "poly.13", 0.50, 0.00, "length", "MV gate length (0.5 um devices, exact)"),
+    _r("POLY_W", "poly.1a", 0.15, 0.05, "width", "poly width (routing poly)"),
+    _r("POLY_S", "poly.2", 0.21, 0.04, "spacing", "poly to poly"),
+    _r("POLY_DIFF_S", "poly.4", 0.075, 0.05, "spacing", "field poly to diffusion"),
+    _r("POLY_TAP_S", "poly.5", 0.055, 0.05, "spacing", "field poly to tap"),
+    _r("DIFF_EXT_GATE", "poly.7", 0.25, 0.05, "extension", "diffusion beyond gate"),
+    _r("POLY_EXT_GATE", "poly.8", 0.13, 0.05, "extension", "poly end cap beyond gate"),
+    # --- licon (diff/tap/poly contact) ----------------------------------------------------
+    _r("LICON_W", "licon.1", 0.17, 0.00, "exact", "contact cut size (exact)"),
+    _r("LICON_S", "licon.2", 0.17, 0.00, "spacing", "cut to cut inside one array (Magic's squares rule)"),
+    _r("DIFF_ENC_LICON", "licon.5a", 0.04, 0.02, "enclosure", "diffusion around contact"),
+    _r("DIFF_ENC_LICON_1D", "licon.5c", 0.06, 0.02, "enclosure", "diffusion around contact, one direction"),
+    _r("TAP_ENC_LICON_1D", "licon.7", 0.12, 0.02, "enclosure", "tap around contact, one direction"),
+    _r("POLY_ENC_LICON", "licon.8", 0.05, 0.02, "enclosure", "poly around poly contact"),
+    _r("POLY_ENC_LICON_1D", "licon.8a", 0.08, 0.02, "enclosure", "poly around poly contact, one direction"),
+    _r("LICON_GATE_S", "licon.11", 0.055, 0.04, "spacing", "diffusion contact to gate"),
+    _r("PCON_DIFF_S", "licon.14", 0.19, 0.05, "spacing", "poly contact to diffusion"),
+    _r("PCON_PDIFF_S", "licon.9", 0.235, 0.05, "spacing", "poly contact to p-diffusion (licon.9 + psdm.5a)"),
+    # --- li1 ----------------------------------------------------------------------------
+    _r("LI_W", "li.1", 0.17, 0.00, "width", "li1 width (li1 over a 0.17 cut is exact)"),
+    _r("LI_S", "li.3", 0.17, 0.03, "spacing", "li1 to li1"),
+    _r("LI_ENC_LICON_1D", "li.5", 0.08, 0.00, "enclosure", "li1 past a contact, one direction (strips run past it by far more)"),
+    _r("LI_AREA", "li.6", 0.0561, 0.0, "area", "li1 minimum area (um^2)"),
+    # --- mcon / met1 ----------------------------------------------------------------------
+    _r("MCON_W", "ct.1", 0.17, 0.00, "exact", "mcon size (exact)"),
+    _r("MCON_S", "ct.2", 0.19, 0.00, "spacing", "mcon to mcon inside one array (Magic's squares rule)"),
+    _r("M1_ENC_MCON", "ct.4", 0.03, 0.02, "enclosure", "met1 around mcon"),
+    _r("M1_ENC_MCON_1D", "met1.5", 0.06, 0.02, "enclosure", "met1 around mcon, one direction"),
+    _r("M1_W", "met1.1", 0.14, 0.03, "width", "met1 width"),
+    _r("M1_S", "met1.2", 0.14, 0.04, "spacing", "met1 to met1"),
+    _r("M1_AREA", "met1.6", 0.083, 0.0, "area", "met1 minimum area (um^2)"),
+    # --- via1 / met2 ----------------------------------------------------------------------
+    _r("VIA1_W", "via.1a", 0.15, 0.00, "exact", "via1 size (exact)"),
+    _r("VIA1_S", "via.2", 0.17, 0.00, "spacing", "via1 to via1 inside one array (Magic's squares rule)"),
+    _r("M1_ENC_VIA1", "via.4a", 0.055, 0.02, "enclosure", "met1 around via1"),
+    _r("M1_ENC_VIA1_1D", "via.5a", 0.085, 0.02, "enclosure", "met1 around via1, one direction"),
+    _r("M2_ENC_VIA1", "met2.4", 0.055, 0.02, "enclosure", "met2 around via1"),
+    _r("M2_ENC_VIA1_1D", "met2.5", 0.085, 0.02, "enclosure", "met2 around via1, one direction"),
+    _r("M2_W", "met2.1", 0.14, 0.03, "width", "met2 width"),
+    _r("M2_S", "met2.2", 0.14, 0.04, "spacing", "met2 to met2"),
+    _r("M2_AREA", "met2.6", 0.0676, 0.0, "area", "met2 minimum area (um^2)"),
+    # --- latch-up ---------------------------------------------------------------------------
+    _r("LU_TAP_DIST", "LU.2", 15.0, -5.0, "length", "diffusion to its tap: kit maximum 15 um, we keep taps within 10 um"),
+)
+
+RULES: dict[str, Rule] = {r.name: r for r in _TABLE}
+
+
+class _Namespace:
+    """Attribute access ``R.MVDIFF_S`` to the table."""
+
+    def __getattr__(self, name: str) -> Rule:
+        try:
+            return RULES[name]
+        except KeyError:
+            raise AttributeError(f"no rule named {name!r} in the rule table") from None
+
+
+R = _Namespace()
+
+
+def snap_up(nm: float) -> int:
+    """Round a length in nm up to the manufacturing grid."""
+    n = int(round(nm))
+    return -(-n // GRID_NM) * GRID_NM
+
+
+def cuts_that_fit(length_nm: int, cut_nm: int, space_nm: int, border_nm: int = 0) -> int:
+    """How many cuts of a squares array fit along ``length_nm`` (Magic's squares rule)."""
+    avail = length_nm - 2 * border_nm
+    if avail < cut_nm:
+        return 0
+    return (avail + space_nm) // (cut_nm + space_nm)

@@ -1,0 +1,49 @@
+"""netgen LVS of an extracted netlist against a hand-written schematic.
+
+A pass needs both "Circuits match uniquely" and no "Property errors" (a W mismatch
+still prints the match line)."""
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+
+from umpassadder import tools
+
+
+@dataclass
+class LvsResult:
+    cell: str
+    match: bool
+    property_errors: bool
+    report: Path
+    detail: str
+
+    @property
+    def ok(self) -> bool:
+        return self.match and not self.property_errors
+
+    def summary(self) -> str:
+        if self.ok:
+            return f"{self.cell}: LVS match"
+        why = "property errors" if self.match else "netlists do not match"
+        return f"{self.cell}: LVS FAIL ({why}; {self.detail}) see {self.report}"
+
+
+def lvs(layout_spice: Path, layout_cell: str, schematic: Path, schematic_cell: str,
+        work: Path) -> LvsResult:
+    work.mkdir(parents=True, exist_ok=True)
+    report = work / f"{layout_cell}.lvs.txt"
+    setup = tools.pdk_file(tools.NETGEN_SETUP)
+    res = tools.run(["netgen", "-batch", "lvs", f"{layout_spice.resolve()} {layout_cell}",
+                     f"{schematic.resolve()} {schematic_cell}", str(setup), str(report)],
+                    cwd=work, timeout=600, check=False, log_name=f"{layout_cell}.netgen.log")
+    text = report.read_text(errors="replace") if report.exists() else ""
+    log_text = res.stdout + text
+    # the final (top-level) verdict is the last one netgen prints
+    verdicts = [ln for ln in log_text.splitlines()
+                if "Circuits match uniquely" in ln or "Netlists do not match" in ln
+                or "Circuits match with" in ln]
+    match = bool(verdicts) and "match uniquely" in verdicts[-1]
+    prop = "Property errors were found" in log_text
+    detail = verdicts[-1].strip() if verdicts else "no verdict"
+    return LvsResult(layout_cell, match, prop, report, detail)

@@ -1,0 +1,125 @@
+"""Magic steps on a cell or an assembly: full DRC, extraction (LVS / C / RC), GDS.
+
+Each step runs in its own work folder; the .mag files stay where they are and are
+found through ``addpath``.  Numbers in DRC reports are um.
+"""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from umpassadder import tools
+from umpassadder.errors import CheckFailed
+
+
+def _paths(search: list[Path]) -> str:
+    return "\n".join(f"addpath {p.resolve()}" for p in search)
+
+
+@dataclass
+class DrcResult:
+    cell: str
+    count: int
+    errors: dict[str, int] = field(default_factory=dict)   # rule text -> number of boxes
+    first_box: dict[str, str] = field(default_factory=dict)
+
+    @property
+    def clean(self) -> bool:
+        return self.count == 0
+
+    def summary(self) -> str:
+        if self.clean:
+            return f"{self.cell}: DRC clean"
+        rules = "; ".join(f"{k} x{v} at {self.first_box[k]}" for k, v in self.errors.items())
+        return f"{self.cell}: {self.count} DRC errors: {rules}"
+
+
+def drc(cell: str, search: list[Path], work: Path) -> DrcResult:
+    """Magic drc(full) over the whole (flattened-by-check) cell."""
+    script = f"""{_paths(search)}
+load {cell}
+select top cell
+expand
+drc style drc(full)
+drc euclidean on
+set bb [box values]
+box values [expr [lindex $bb 0]-200] [expr [lindex $bb 1]-200] [expr [lindex $bb 2]+200] [expr [lindex $bb 3]+200]
+select top cell
+drc check
+drc catchup
+puts "UMPA_DRC_COUNT [drc list count total]"
+snap internal
+foreach {{why boxes}} [drc listall why] {{
+  puts "UMPA_DRC_WHY $why|[llength $boxes]|[lindex $boxes 0]"
+}}
+"""
+    res = tools.magic(script, work, log_name="drc.log")
+    m = re.search(r"UMPA_DRC_COUNT (\d+)", res.stdout)
+    if not m:
+        raise CheckFailed(f"Magic DRC of {cell} printed no count (see {work}/drc.log)")
+    out = DrcResult(cell, int(m.group(1)))
+    for line in res.stdout.splitlines():
+        if line.startswith("UMPA_DRC_WHY "):
+            why, n, bx = line[len("UMPA_DRC_WHY "):].rsplit("|", 2)
+            out.errors[why] = int(n)
+            try:
+                coords = [int(v) * 5 / 1000 for v in bx.split()]
+                out.first_box[why] = "(" + ", ".join(f"{c:.3f}" for c in coords) + ") um"
+            except ValueError:
+                out.first_box[why] = bx
+    if out.count and not out.errors:
+        out.errors["(unlisted)"] = out.count
+        out.first_box["(unlisted)"] = "?"
+    return out
+
+
+def extract(cell: str, search: list[Path], work: Path, mode: str = "lvs") -> Path:
+    """Extract ``cell`` to SPICE.  mode: lvs (devices only), c (with C), rc (with R and C)."""
+    if mode not in ("lvs", "c", "rc"):
+        raise ValueError(f"extraction mode {mode!r}")
+    work.mkdir(parents=True, exist_ok=True)
+    for old in work.glob("*.ext"):
+        old.unlink()
+    lines = [_paths(search), f"load {cell}", "select top cell", "extract path .",
+             "extract do local"]
+    if mode == "lvs":
+        lines += ["extract no capacitance", "extract no coupling", "extract no resistance",
+                  "extract all", "ext2spice lvs", "ext2spice subcircuit top on",
+                  f"ext2spice -o {cell}.lvs.spice"]
+        out = work / f"{cell}.lvs.spice"
+    elif mode == "c":
+        lines += ["extract do capacitance", "extract do coupling", "extract all",
+                  "ext2spice lvs", "ext2spice cthresh 0", "ext2spice subcircuit top on",
+                  f"ext2spice -o {cell}.c.spice"]
+        out = work / f"{cell}.c.spice"
+    else:
+        lines += ["extract do capacitance", "extract do coupling", "extract do resistance",
+                  "extract all", "ext2sim labels on", "ext2sim", "extresist tolerance 10",
+                  "extresist all", "ext2spice lvs", "ext2spice cthresh 0", "ext2spice rthresh 0",
+                  "ext2spice extresist on", "ext2spice subcircuit top on",
+                  f"ext2spice -o {cell}.rc.spice"]
+        out = work / f"{cell}.rc.spice"
+    if out.exists():
+        out.unlink()
+    tools.magic("\n".join(lines), work, log_name=f"extract_{mode}.log")
+    if not out.exists():
+        raise CheckFailed(f"Magic wrote no netlist for {cell} (see {work}/extract_{mode}.log)")
+    return out
+
+
+def write_gds(cell: str, search: list[Path], out: Path) -> Path:
+    """Write the cell (and everything it uses) to GDS."""
+    work = out.parent
+    script = f"""{_paths(search)}
+load {cell}
+select top cell
+gds library {cell}
+gds write {out.resolve()}
+"""
+    if out.exists():
+        out.unlink()
+    tools.magic(script, work, log_name=f"gds_{cell}.log")
+    if not out.exists():
+        raise CheckFailed(f"Magic wrote no GDS for {cell}")
+    return out

@@ -1,0 +1,1 @@
+"""umpassadder.views"""
