@@ -59,6 +59,7 @@ class CellBuilder:
     pcon_cols: dict[int, tuple[int, int]] = field(default_factory=dict)
     no_pcon: set[int] = field(default_factory=set)
     m1_obs: list[tuple[int, int, int]] = field(default_factory=list)  # (track, col_a, col_b)
+    taps: list[tuple[int, int]] = field(default_factory=list)  # x extents of in-cell taps
 
     def __post_init__(self) -> None:
         if self.ncols < 1:
@@ -70,8 +71,11 @@ class CellBuilder:
         return self.ncols * TRACK
 
     # ------------------------------------------------------------------ rails and well
-    def rails(self, well: bool = True) -> None:
-        """met1 + li1 rails on both edges with one mcon per column, and the n-well band."""
+    def rails(self, well: bool = True, body_pins: bool = True) -> None:
+        """met1 + li1 rails on both edges with one mcon per column, and the n-well band.
+
+        ``body_pins``: label the well VPB and the substrate VNB (cells without taps); a
+        cell with its own taps ties them to VPWR / VGND and has no body pins."""
         w = self.width
         for yc, net, use in ((0, "VGND", "ground"), (H, "VPWR", "power")):
             self.d.paint(L.LI, Rect(0, yc - RAIL_LI_HALF, w, yc + RAIL_LI_HALF))
@@ -84,11 +88,13 @@ class CellBuilder:
         if well:
             well_r = Rect(0, BANDS.nwell_bot, w, BANDS.nwell_top)
             self.d.paint(L.NWELL, well_r)
-            self.d.label("VPB", L.NWELL, well_r, "inout", "power")
+            if body_pins:
+                self.d.label("VPB", L.NWELL, well_r, "inout", "power")
         # p-well marker over the n side: names the substrate node VNB for extraction
         sub_r = Rect(0, 0, w, BANDS.nwell_bot)
         self.d.paint(L.PWELL, sub_r)
-        self.d.label("VNB", L.PWELL, sub_r, "inout", "ground")
+        if body_pins:
+            self.d.label("VNB", L.PWELL, sub_r, "inout", "ground")
 
     # ------------------------------------------------------------------ transistors
     def island(self, side: str, col0: int, items: list[str], w: int | None = None,
@@ -269,6 +275,36 @@ class CellBuilder:
         """Make a met1 stitch bar the port of ``net``."""
         self.d.label(net, L.M1, self.m1_bar(track, a, b), direction, "signal")
 
+    def tap(self, col: int) -> None:
+        """Substrate and well taps centred on column ``col`` (p-tap above VGND, n-tap below
+        VPWR, two contacts each, li1 to the rails).  Diffusion of this cell must stay
+        clear by the tap spacing rules; the generator checks it."""
+        cut, sp = R.LICON_W.nm, R.LICON_S.nm
+        run = 2 * cut + sp                      # two cuts along x
+        x0 = col_x(col) - run // 2
+        enc = R.DIFF_ENC_LICON_1D.nm
+        tenc = R.TAP_ENC_LICON_1D.nm
+        for (y0, y1), rail, tap, cont in ((BANDS.ptap, 0, L.MVPTAP, L.MVPTAPC),
+                                          (BANDS.ntap, H, L.MVNTAP, L.MVNTAPC)):
+            self.d.paint(tap, Rect(x0 - enc, y0, x0 + run + enc, y1))
+            self.d.paint(cont, Rect(x0, y0 + tenc, x0 + run, y1 - tenc))
+            lo = min(rail, y0 + tenc - R.LI_ENC_LICON_1D.nm)
+            hi = max(rail, y1 - tenc + R.LI_ENC_LICON_1D.nm)
+            self.d.paint(L.LI, Rect(x0, lo, x0 + run, hi))
+        self.taps.append((x0 - enc, x0 + run + enc))
+
+    def check_taps(self) -> None:
+        """Every diffusion island keeps the n-diff/p-tap and diff/tap spacings from the
+        cell's own taps (horizontal clearance; the bands keep them apart vertically)."""
+        need = max(R.MVNDIFF_MVPTAP_S.nm, R.MVDIFF_TAP_S.nm)
+        for t0, t1 in self.taps:
+            for mtype in (L.MVNDIFF, L.MVPDIFF):
+                for r in self.d.rects(mtype):
+                    gap = max(t0 - r.x1, r.x0 - t1)
+                    if gap < need:
+                        raise AssertionError(f"{self.name}: diffusion {gap} nm from a tap")
+
     def drawing(self) -> Drawing:
+        self.check_taps()
         self.draw_gates()
         return self.d

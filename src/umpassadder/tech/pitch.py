@@ -10,8 +10,9 @@ Every cell and every slice is built on this grid (all numbers nm, on the 5 nm gr
   (difftap.17) gap holding one row of poly contacts, p-diffusion band, top li1 channel.
 * VGND on met1 centred on y = 0 and VPWR on met1 centred on y = H (shared by abutting
   cells, and by rows flipped about a rail); li1 rails under them.  The n-well spans the
-  upper part of the cell and runs past y = H so flipped rows share it; across a VGND edge
-  two rows' wells stay NWELL_S_HV apart.
+  upper part of the cell up to y = H exactly, so rows flipped about VPWR abut their wells
+  and rows of unequal length leave no notch; across a VGND edge two rows' wells stay
+  NWELL_S_HV apart.
 * Cell widths are whole columns (SITE width ``TRACK``).  Column c is centred at
   x = TRACK/2 + c*TRACK; the first and last column of a cell carry no diffusion, so any
   two cells abut (diffusion of neighbours stays > MVDIFF_S apart).
@@ -67,9 +68,9 @@ class Bands:
     pcon: tuple[int, int]     # poly contact cut row, in the gap
     pdiff: tuple[int, int]    # p-diffusion band
     chan_t: tuple[int, int]   # top li1 channel wire
-    nwell_top: int            # well runs past H (shared by a flipped row)
-    ptap: tuple[int, int]     # p-tap band, straddling y = 0
-    ntap: tuple[int, int]     # n-tap band, straddling y = H
+    nwell_top: int            # = H
+    ptap: tuple[int, int]     # p-tap band just above VGND (inside the cell)
+    ntap: tuple[int, int]     # n-tap band just below VPWR (inside the cell)
 
 
 def _bands() -> Bands:
@@ -98,12 +99,17 @@ def _bands() -> Bands:
     pcon = (bot, bot + R.LICON_W.nm)
     if pcon[0] < lo or pcon[1] > hi:
         raise AssertionError("poly contact row off its window")
-    half_tap = RAIL_LI_HALF + R.TAP_ENC_LICON_1D.nm
-    ptap = (-half_tap, half_tap)
-    ntap = (H - half_tap, H + half_tap)
-    nwell_top = ntap[1] + R.NWELL_ENC_MVNTAP.nm
-    if ndiff[0] - ptap[1] < R.MVNDIFF_MVPTAP_S.nm:
-        raise AssertionError("n-diffusion too close to the p-tap band")
+    # taps stay inside the cell, half a tap spacing from the edge: rows flipped about a
+    # rail then keep their taps MVDIFF_TAP_S apart, and the tap contacts never sit
+    # under the other row's rail contacts
+    off = snap_up(R.MVDIFF_TAP_S.nm / 2)
+    tap_h = 2 * R.TAP_ENC_LICON_1D.nm + R.LICON_W.nm
+    ptap = (off, off + tap_h)
+    # the n-tap keeps its well enclosure inside the cell, so the well can stop at y = H
+    ntap = (H - R.NWELL_ENC_MVNTAP.nm - tap_h, H - R.NWELL_ENC_MVNTAP.nm)
+    nwell_top = H   # flush with the VPWR edge: flipped rows abut their wells exactly
+    if pdiff[0] - ptap[1] < R.MVPDIFF_PTAP_S.nm:
+        raise AssertionError("p-diffusion too close to the p-tap band")
     if nwell_bot < ptap[1] + R.MVPTAP_NWELL_S.nm:
         raise AssertionError("p-tap too close to the n-well")
     return Bands(chan_b, ndiff, nwell_bot, pcon, pdiff, chan_t, nwell_top, ptap, ntap)

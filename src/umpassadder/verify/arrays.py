@@ -74,7 +74,8 @@ def write_abutment(cells: list[str], work: Path, max_row: int = 60_000
     ``max_row`` nm, flipped alternately; returns (top, search dirs, pairs covered)."""
     symbols = [(c, m) for c in cells for m in (False, True)]
     walk = euler_pairs(symbols)
-    tap_every = int(R.LU_TAP_DIST.nm * 1.6)  # a tap every ~16 um keeps diffusion < 10 um from a tap
+    # taps at most two LU_TAP_DIST apart (cells that carry their own taps reset the run)
+    tap_every = 2 * R.LU_TAP_DIST.nm
     rows: list[list[tuple[str, bool]]] = []
     row: list[tuple[str, bool]] = [("umpa_end", False), ("umpa_tap", False)]
     run = 0
@@ -93,7 +94,7 @@ def write_abutment(cells: list[str], work: Path, max_row: int = 60_000
             run = width(prev[0])
             length += width("umpa_tap") + width(prev[0])
         row.append(sym)
-        run += w
+        run = w if library.spec(sym[0]).kind in ("tap", "adder") else run + w
         length += w
         prev = sym
     row += [("umpa_tap", False), ("umpa_end", True)]

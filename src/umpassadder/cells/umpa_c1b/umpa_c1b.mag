@@ -3,9 +3,9 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -1260 -1308 2640 2301
+rect -1260 -1308 2640 2228
 << nwell >>
-rect 0 431 1380 1041
+rect 0 431 1380 920
 << pwell >>
 rect 0 0 1380 431
 << mvnmos >>
@@ -281,8 +281,8 @@ flabel metal1 0 -48 1380 48 0 FreeSans 160 0 0 0 VGND
 port 1 nsew ground bidirectional
 flabel metal1 0 872 1380 968 0 FreeSans 160 0 0 0 VPWR
 port 2 nsew power bidirectional
-flabel nwell 0 431 1380 1041 0 FreeSans 160 0 0 0 VPB
-port 3 nsew
+flabel nwell 0 431 1380 920 0 FreeSans 160 0 0 0 VPB
+port 3 nsew power bidirectional
 flabel pwell 0 0 1380 431 0 FreeSans 160 0 0 0 VNB
 port 4 nsew ground bidirectional
 flabel locali 765 131 799 789 0 FreeSans 160 0 0 0 S

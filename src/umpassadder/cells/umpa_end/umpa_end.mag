@@ -3,9 +3,9 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -1260 -1308 1352 2301
+rect -1260 -1308 1352 2228
 << nwell >>
-rect 0 431 92 1041
+rect 0 431 92 920
 << pwell >>
 rect 0 0 92 431
 << locali >>
@@ -30,8 +30,8 @@ flabel metal1 0 -48 92 48 0 FreeSans 160 0 0 0 VGND
 port 1 nsew ground bidirectional
 flabel metal1 0 872 92 968 0 FreeSans 160 0 0 0 VPWR
 port 2 nsew power bidirectional
-flabel nwell 0 431 92 1041 0 FreeSans 160 0 0 0 VPB
-port 3 nsew
+flabel nwell 0 431 92 920 0 FreeSans 160 0 0 0 VPB
+port 3 nsew power bidirectional
 flabel pwell 0 0 92 431 0 FreeSans 160 0 0 0 VNB
 port 4 nsew ground bidirectional
 << properties >>

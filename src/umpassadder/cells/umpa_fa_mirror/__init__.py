@@ -22,54 +22,61 @@ SPEC = CellSpec(
 )
 
 WN, WP = 1100, 1400
-# carry stage (Euler path): x2 -B- VGND -A- x2 -CI- COB -B- x1 -A- VGND
+# carry stage (Euler path), columns 1-11: x2 -B- VGND -A- x2 -CI- COB -B- x1 -A- VGND
 CARRY_N = ["X2", "B", "VGND", "A", "X2", "CI", "COB", "B", "", "A", "VGND"]
-# sum stage: VGND -A- x4 -COB- SB -CI- y2 -B- y1 -A- VGND -B- x4 -CI- VGND -SB- S
+# sum stage, columns 15-31 (a tap on column 13 between the stages): VGND -A- x4 -COB- SB -CI- y2 -B- y1 -A- VGND -B- x4 -CI- VGND -SB- S
 SUM_N = ["VGND", "A", "X4", "COB", "SB", "CI", "", "B", "", "A", "VGND", "B", "X4", "CI",
          "VGND", "SB", "S"]
 P_NAMES = {"VGND": "VPWR", "X2": "X3", "X4": "X5"}
 
 
 def build() -> CellBuilder:
-    b = CellBuilder(SPEC.name, 35)
-    b.rails()
-    c0, s0 = 1, 13                      # first columns of the two islands
+    b = CellBuilder(SPEC.name, 37)
+    b.rails(body_pins=False)
+    c0, s0 = 1, 15                      # first columns of the two islands
+
+    def s(i: int) -> int:              # column of sum-stage item i
+        return s0 + i
+
     b.island("n", c0, CARRY_N, w=WN)
     b.island("p", c0, [P_NAMES.get(i, i) for i in CARRY_N], w=WP)
+    b.tap(13)                           # the cell carries its own taps (it is 17 um wide)
     b.island("n", s0, SUM_N, w=WN)
     b.island("p", s0, [P_NAMES.get(i, i) for i in SUM_N], w=WP)
-    b.island("n", 31, ["CO", "COB", "VGND"], w=WN)
-    b.island("p", 31, ["CO", "COB", "VPWR"], w=WP)
-    for c in (3, 11, 13, 23, 27, 33):          # supply columns
+    b.island("n", 33, ["CO", "COB", "VGND"], w=WN)
+    b.island("p", 33, ["CO", "COB", "VPWR"], w=WP)
+    for c in (3, 11, s(0), s(10), s(14), 35):   # supply columns
         b.li_v(c, "n", "rail_b")
         b.li_v(c, "p", "rail_t")
-    for c in (7, 17, 29, 31):                   # COB, SB, S, CO join n and p
+    for c in (7, s(4), s(16), 33):              # COB, SB, S, CO join n and p
         b.li_v(c, "n", "p")
-    # A: gates 4, 10, 14, 22 -- bottom channel runs and a poly bridge 10-14
-    b.poly_bridge(10, 14, keep=(10, 14))
+    # A: gates 4, 10 (carry) and s1, s9 (sum): bottom channel runs and a poly bridge
+    b.poly_bridge(10, s(1), keep=(10, s(1)))
     b.li_h("chan_b", 4, 10)
-    b.li_h("chan_b", 14, 22)
-    for c in (4, 10, 14, 22):
+    b.li_h("chan_b", s(1), s(9))
+    for c in (4, 10, s(1), s(9)):
         b.li_v(c, "chan_b", "pc")
-    # B on met1 track 3 (gates 2, 8, 20, 24); CI on met1 track 6 (gates 6, 18, 26)
-    for c in (2, 8, 20, 24):
+    # B on met1 track 3 (gates 2, 8, s7, s11); CI on met1 track 6 (gates 6, s5, s13)
+    b_gates = (2, 8, s(7), s(11))
+    ci_gates = (6, s(5), s(13))
+    for c in b_gates:
         b.li_to(c, "pc", track_y(3))
-    for c in (6, 18, 26):
+    for c in ci_gates:
         b.li_to(c, "pc", track_y(6))
-    b.m1_stitch(3, 2, 24, via=(2, 8, 20, 24))
-    b.m1_stitch(6, 6, 26, via=(6, 18, 26))
+    b.m1_stitch(3, 2, s(11), via=b_gates)
+    b.m1_stitch(6, 6, s(13), via=ci_gates)
     # internal nodes of the parallel pairs: n side on track 2, p side on track 7
     b.m1_stitch(2, 1, 5)
     b.m1_stitch(7, 1, 5)
-    b.m1_stitch(2, 15, 25)
-    b.m1_stitch(7, 15, 25)
-    # COB -> sum stage gate 16 and CO inverter gate 32 (track 4); SB -> S inverter gate 28 (track 5)
-    b.li_to(28, "pc", track_y(5))
-    b.m1_stitch(4, 7, 32, via=(7, 16, 32))
-    b.m1_stitch(5, 17, 28)
+    b.m1_stitch(2, s(2), s(12))
+    b.m1_stitch(7, s(2), s(12))
+    # COB -> sum-stage gate s3 and CO inverter gate 34 (track 4); SB -> S inverter gate s15 (track 5)
+    b.li_to(s(15), "pc", track_y(5))
+    b.m1_stitch(4, 7, 34, via=(7, s(3), 34))
+    b.m1_stitch(5, s(4), s(15))
     b.pin("A", 4, "chan_b", "pc", "input")
-    b.label_m1("B", 3, 2, 24, "input")
-    b.label_m1("CI", 6, 6, 26, "input")
-    b.pin("S", 29, "n", "p", "output")
-    b.pin("CO", 31, "n", "p", "output")
+    b.label_m1("B", 3, 2, s(11), "input")
+    b.label_m1("CI", 6, 6, s(13), "input")
+    b.pin("S", s(16), "n", "p", "output")
+    b.pin("CO", 33, "n", "p", "output")
     return b

@@ -3,9 +3,9 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -1260 -1308 2824 2301
+rect -1260 -1308 2824 2228
 << nwell >>
-rect 0 431 1564 1041
+rect 0 431 1564 920
 << pwell >>
 rect 0 0 1564 431
 << mvnmos >>
@@ -254,8 +254,8 @@ flabel metal1 0 -48 1564 48 0 FreeSans 160 0 0 0 VGND
 port 1 nsew ground bidirectional
 flabel metal1 0 872 1564 968 0 FreeSans 160 0 0 0 VPWR
 port 2 nsew power bidirectional
-flabel nwell 0 431 1564 1041 0 FreeSans 160 0 0 0 VPB
-port 3 nsew
+flabel nwell 0 431 1564 920 0 FreeSans 160 0 0 0 VPB
+port 3 nsew power bidirectional
 flabel pwell 0 0 1564 431 0 FreeSans 160 0 0 0 VNB
 port 4 nsew ground bidirectional
 flabel locali 213 57 247 789 0 FreeSans 160 0 0 0 S

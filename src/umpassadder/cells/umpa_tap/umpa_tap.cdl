@@ -1,3 +1,4 @@
-* umpa_tap: well / substrate tap. No devices: VPB is VPWR and VNB is VGND.
-.subckt umpa_tap VGND VNB VPB VPWR
+* umpa_tap: well / substrate tap. No devices; the taps tie the well to VPWR and the
+* substrate to VGND, so the cell has no separate body pins.
+.subckt umpa_tap VGND VPWR
 .ends
