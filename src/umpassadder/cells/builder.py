@@ -15,8 +15,8 @@ from dataclasses import dataclass, field
 
 from umpassadder.cells.geometry import Drawing, Rect
 from umpassadder.tech import layers as L
-from umpassadder.tech.pitch import (BANDS, H, M1_TRACK_W, RAIL_LI_HALF, RAIL_M1_HALF, TRACK,
-                                    WN_MAX, WP_MAX, col_x, track_y)
+from umpassadder.tech.pitch import (BANDS, H, M1_TRACK_W, M1_TRACKS, RAIL_LI_HALF, RAIL_M1_HALF,
+                                    TRACK, WN_MAX, WP_MAX, col_x, track_y, tracks_in)
 from umpassadder.tech.rules import R, cuts_that_fit, snap_up
 
 HALF_LI = R.LI_W.nm // 2  # 85: half an li1 strip (0.17 um), on the 5 nm grid
@@ -59,7 +59,9 @@ class CellBuilder:
     pcon_cols: dict[int, tuple[int, int]] = field(default_factory=dict)
     no_pcon: set[int] = field(default_factory=set)
     m1_obs: list[tuple[int, int, int]] = field(default_factory=list)  # (track, col_a, col_b)
+    bar_pins: dict[tuple[int, int, int], str] = field(default_factory=dict)  # bar -> pin it belongs to
     taps: list[tuple[int, int]] = field(default_factory=list)  # x extents of in-cell taps
+    pending_pins: list[tuple[str, int, int, int, str]] = field(default_factory=list)
 
     def __post_init__(self) -> None:
         if self.ncols < 1:
@@ -204,6 +206,24 @@ class CellBuilder:
         a, b = sorted((c0, c1))
         self.d.paint(L.LI, Rect(col_x(a) - HALF_LI, lo, col_x(b) + HALF_LI, hi))
 
+    def _li_clear(self, ext: Rect, own: Rect) -> bool:
+        """True if li1 ``ext`` keeps LI_S from every li1 shape not touching ``own``."""
+        s = R.LI_S.nm
+        for r in self.d.rects(L.LI):
+            if r.x0 <= own.x1 and own.x0 <= r.x1 and r.y0 <= own.y1 and own.y0 <= r.y1:
+                continue  # touches the pin's own strip: the same net
+            if r.x0 < ext.x1 + s and ext.x0 < r.x1 + s and r.y0 < ext.y1 + s and ext.y0 < r.y1 + s:
+                return False
+        return True
+
+    def contact_track(self, side: str, col: int) -> int:
+        """The signal track nearest the middle of the li1 strip over a contact."""
+        lo, hi = self.contacts[(side, col)]
+        inside = tracks_in(lo, hi)
+        if not inside:
+            raise ValueError(f"{self.name}: no track inside the {side} contact of column {col}")
+        return min(inside, key=lambda t: abs(track_y(t) - (lo + hi) // 2))
+
     def li_jog(self, y: int, c0: int, c1: int) -> None:
         """Short horizontal li1 run centred at height y between two columns' strips."""
         a, b = sorted((c0, c1))
@@ -217,11 +237,30 @@ class CellBuilder:
         x = col_x(col)
         self.d.paint(L.LI, Rect(x - HALF_LI, min(la[0], y - ext), x + HALF_LI, max(la[1], y + ext)))
 
-    def pin(self, net: str, col: int, a: str, b: str, direction: str = "input") -> None:
-        """Label a port on the li1 strip of ``col`` between two levels (drawn too)."""
+    def pin(self, net: str, col: int, a: str, b: str, direction: str = "input",
+            tracks: tuple[int, ...] = ()) -> None:
+        """Label a port on the li1 strip of ``col`` between two levels (drawn too),
+        stretched to hold an mcon on each of ``tracks``.  Pins are drawn last, in
+        ``drawing()``, so the strip can also reach the outer signal tracks wherever no
+        other li1 of the finished cell comes within LI_S."""
         la, lb = self.level(a, col), self.level(b, col)
+        lo, hi = min(la[0], lb[0]), max(la[1], lb[1])
+        for t in tracks:
+            lo, hi = min(lo, track_y(t) - HALF_LI), max(hi, track_y(t) + HALF_LI)
+        self.pending_pins.append((net, col, lo, hi, direction))
+
+    def _draw_pin(self, net: str, col: int, lo: int, hi: int, direction: str) -> None:
         x = col_x(col)
-        r = Rect(x - HALF_LI, min(la[0], lb[0]), x + HALF_LI, max(la[1], lb[1]))
+        strip = Rect(x - HALF_LI, lo, x + HALF_LI, hi)
+        self.d.paint(L.LI, strip)
+        first, last = M1_TRACKS[0], M1_TRACKS[-1]
+        down = Rect(x - HALF_LI, min(lo, track_y(first) - HALF_LI), x + HALF_LI, lo + 5)
+        up = Rect(x - HALF_LI, hi - 5, x + HALF_LI, max(hi, track_y(last) + HALF_LI))
+        if self._li_clear(down, strip):
+            lo = down.y0
+        if self._li_clear(up, strip):
+            hi = up.y1
+        r = Rect(x - HALF_LI, lo, x + HALF_LI, hi)
         self.d.paint(L.LI, r)
         self.d.label(net, L.LI, r, direction, "signal")
 
@@ -248,10 +287,12 @@ class CellBuilder:
         self.pcon_cols[col] = (pc0 - ext_li, pc1 + ext_li)
         self.d.paint(L.LI, Rect(x - HALF_LI, pc0 - ext_li, x + HALF_LI, pc1 + ext_li))
 
-    def m1_stitch(self, track: int, ca: int, cb: int, via: tuple[int, ...] | None = None) -> None:
+    def m1_stitch(self, track: int, ca: int, cb: int, via: tuple[int, ...] | None = None,
+                  pin: str | None = None) -> None:
         """Join li1 strips with met1 on one signal track: an mcon on each strip in ``via``
         (default: both ends; the strips are stretched to cover it) and a met1 bar from
-        ca to cb.  The bar is an obstruction for the slice router on that track."""
+        ca to cb.  The bar is an obstruction for the slice router on that track; if it
+        carries a pin's net (``pin``), that net's trunk may run into it instead."""
         y = track_y(track)
         a, b = sorted((ca, cb))
         enc1 = R.M1_ENC_MCON_1D.nm
@@ -262,6 +303,8 @@ class CellBuilder:
             self.d.paint(L.MCON, Rect(x - HALF_LI, y - HALF_LI, x + HALF_LI, y + HALF_LI))
         self.d.paint(L.M1, self.m1_bar(track, a, b))
         self.m1_obs.append((track, a, b))
+        if pin:
+            self.bar_pins[(track, a, b)] = pin
 
     @staticmethod
     def m1_bar(track: int, a: int, b: int) -> Rect:
@@ -305,6 +348,9 @@ class CellBuilder:
                         raise AssertionError(f"{self.name}: diffusion {gap} nm from a tap")
 
     def drawing(self) -> Drawing:
+        for p in self.pending_pins:
+            self._draw_pin(*p)
+        self.pending_pins.clear()
         self.check_taps()
         self.draw_gates()
         return self.d

@@ -105,4 +105,5 @@ class Drawing:
             out.append(f"port use {lab.use}")
         if self.width and self.height:
             out.append(f"property FIXED_BBOX {{0 0 {self.width // 5} {self.height // 5}}}")
+        out.append("box values 0 0 0 0")
         return "\n".join(out) + "\n"

@@ -7,11 +7,14 @@ so a cell needs only the select line.  NMOS pass nodes are one island
 from __future__ import annotations
 
 from umpassadder.cells.builder import CellBuilder
-from umpassadder.tech.pitch import track_y
+from umpassadder.tech.pitch import GAP_TRACKS, P_TRACKS_IN, track_y
 
 WSN, WSP = 700, 1000      # select inverter n / p (nm)
 WPASS = 1100              # NMOS pass transistor (nm)
 WTG_N, WTG_P = 1100, 1000  # CMOS-TG pass pair (nm)
+STITCH_TRACK = GAP_TRACKS[-1]   # TG data stitch (upper gap track)
+LINK_TRACK = GAP_TRACKS[0]      # a cell's second gap stitch (select or node link)
+KEEP_TRACK = P_TRACKS_IN[-1]    # stitch to a keeper drain, over the p band
 
 
 def select_inverter(b: CellBuilder, col: int, s: str = "S", sb: str = "SB",
@@ -38,7 +41,7 @@ def nmos_node(b: CellBuilder, col: int, d0: str, d1: str, y: str, s: str = "S",
 
 
 def tg_node(b: CellBuilder, col: int, d0: str, d1: str, y: str, s: str = "S", sb: str = "SB",
-            mirror: bool = False) -> dict[str, int]:
+            mirror: bool = False, pin0: str | None = None) -> dict[str, int]:
     """CMOS-TG pass node on five columns from ``col``.
 
     n row [D0, SB, Y, S, D1], p row [D1, SB, Y, S, D0]: the p row carries the data the
@@ -61,13 +64,13 @@ def tg_node(b: CellBuilder, col: int, d0: str, d1: str, y: str, s: str = "S", sb
     # loop: inner n -> bottom channel -> edge column -> jog to outer p contact
     b.li_v(inner, "n", "chan_b")
     b.li_h("chan_b", edge, inner)
-    jog_y = track_y(7)
+    jog_y = track_y(b.contact_track("p", outer))
     b.li_to(edge, "chan_b", jog_y)
     b.li_jog(jog_y, edge, outer)
-    # stitch: outer n <-> inner p on met1 track 5
-    b.li_to(outer, "n", track_y(5))
-    b.li_to(inner, "p", track_y(5))
-    b.m1_stitch(5, outer, inner)
+    # stitch: outer n <-> inner p on met1 across the gap
+    b.li_to(outer, "n", track_y(STITCH_TRACK))
+    b.li_to(inner, "p", track_y(STITCH_TRACK))
+    b.m1_stitch(STITCH_TRACK, outer, inner, pin=pin0)   # carries the d0 net
     sb_col = col + 1 if not mirror else col + 3
     s_col = col + 3 if not mirror else col + 1
     return {"outer": outer, "inner": inner, "Y": ycol, "SB": sb_col, "S": s_col, "edge": edge}

@@ -1,1 +1,1 @@
-"""umpassadder.slices"""
+"""Bit slices: BDD -> leaf-cell netlist -> CP-SAT placement and routing -> Magic layout."""

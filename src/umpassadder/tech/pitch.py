@@ -26,7 +26,7 @@ from dataclasses import dataclass
 from umpassadder.tech.rules import R, snap_up
 
 TRACK = 460
-N_TRACKS = 10
+N_TRACKS = 11
 H = TRACK * N_TRACKS  # bit pitch = cell height (4.60 um)
 SITE_W = TRACK  # LEF SITE width
 SITE_NAME = "umpa_hv_site"
@@ -37,9 +37,11 @@ RAIL_LI_HALF = 85   # li1 rail: 0.17 um wide, centred on the cell edge
 
 # met1 signal tracks usable inside a row (the others sit under the rails)
 M1_TRACKS = tuple(range(1, N_TRACKS - 1))
-M1_TRACK_W = 270  # met1 track wire: mcon 0.17 + 2 * M1_ENC_MCON
-M2_TRACK_W = 170  # met2 wire width (M2_W relaxed rounded up)
-VIA1_PAD = 290    # via1 region: cut 0.15 + 2 * 0.07 enclosure (Magic draws via1 as this region)
+M1_TRACK_W = R.MCON_W.nm + 2 * R.M1_ENC_MCON.nm   # met1 track wire (0.27 um)
+M2_TRACK_W = R.M2_W.nm                             # met2 wire width
+VIA1_PAD = R.VIA1_W.nm + 2 * R.M1_ENC_VIA1.nm      # via1 region as Magic draws it (0.29 um)
+if VIA1_PAD != M1_TRACK_W or TRACK - M1_TRACK_W < R.M1_S.nm:
+    raise AssertionError("a via1 pad must be exactly a met1 track wide and clear the next track")
 
 CARRY_COL = 1     # met2 column of the carry chain in every slice
 
@@ -116,3 +118,17 @@ def _bands() -> Bands:
 
 
 BANDS = _bands()
+
+
+def tracks_in(lo: int, hi: int) -> tuple[int, ...]:
+    """Signal tracks whose mcon (0.17 um) lies inside [lo, hi]."""
+    half = R.MCON_W.nm // 2
+    return tuple(t for t in M1_TRACKS if lo <= track_y(t) - half and track_y(t) + half <= hi)
+
+
+# where cells put their internal met1 stitches (derived, so a new pitch moves them)
+N_TRACKS_IN = tracks_in(*BANDS.ndiff)                 # over the n-diffusion band
+P_TRACKS_IN = tracks_in(*BANDS.pdiff)                 # over the p-diffusion band
+GAP_TRACKS = tracks_in(BANDS.ndiff[1] + R.LI_S.nm, BANDS.pdiff[0] - R.LI_S.nm)
+if len(GAP_TRACKS) < 2 or len(P_TRACKS_IN) < 2 or len(N_TRACKS_IN) < 2:
+    raise AssertionError("the pitch leaves too few tracks over the bands for the cells' stitches")

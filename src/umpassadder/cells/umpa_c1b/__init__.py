@@ -22,7 +22,7 @@ def build() -> CellBuilder:
     # cols: 0 edge | 1-5 TG node | 7 SB, 8 S, 9 supplies | 11 supplies, 12 X, 13 YB
     b = CellBuilder(SPEC.name, 15)
     b.rails()
-    c = pc.tg_node(b, 1, "D0", "D1", "X")
+    c = pc.tg_node(b, 1, "D0", "D1", "X", pin0="D0")
     g, sb = pc.select_inverter(b, 7, supply_left=False)
     b.poly_bridge(g, c["S"], keep=g)
     b.li_v(sb, "p", "chan_t")
@@ -32,9 +32,9 @@ def build() -> CellBuilder:
     b.island("p", 11, ["VPWR", "X", "YB"], w=WP)
     b.li_v(11, "n", "rail_b")
     b.li_v(11, "p", "rail_t")
-    b.m1_stitch(4, c["Y"], 12)                 # node X -> output inverter gate
+    b.m1_stitch(pc.LINK_TRACK, c["Y"], 12)     # node X -> output inverter gate
     b.pin("S", g, "nb", "pb", "input")
     b.pin("YB", 13, "n", "p", "output")
-    b.pin("D0", c["outer"], "n", "n", "input")
-    b.pin("D1", c["inner"], "n", "n", "input")
+    b.pin("D0", c["outer"], "n", "n", "input", tracks=(4,))
+    b.pin("D1", c["edge"], "chan_b", "chan_b", "input", tracks=(1, 2, 3, 4, 6, 7))
     return b

@@ -21,19 +21,19 @@ def build() -> CellBuilder:
     # cols: 0 edge | 1-5 node 0 | 7 supplies, 8 S, 9 SB | 11-15 node 1 (mirrored) | 16 edge
     b = CellBuilder(SPEC.name, 17)
     b.rails()
-    a = pc.tg_node(b, 1, "D00", "D01", "Y0")
+    a = pc.tg_node(b, 1, "D00", "D01", "Y0", pin0="D00")
     g, sb = pc.select_inverter(b, 7)
-    c = pc.tg_node(b, 11, "D10", "D11", "Y1", mirror=True)
+    c = pc.tg_node(b, 11, "D10", "D11", "Y1", mirror=True, pin0="D10")
     b.poly_bridge(a["S"], c["S"], keep=g)      # S on one poly bridge, contact at the inverter
     b.li_v(sb, "p", "chan_t")                  # SB -> node 1 over the top channel
     b.li_h("chan_t", sb, c["SB"])
     b.li_v(c["SB"], "chan_t", "pc")
-    b.m1_stitch(4, a["SB"], sb)                # SB -> node 0 on met1 track 4
+    b.m1_stitch(pc.LINK_TRACK, a["SB"], sb)    # SB -> node 0 on the lower gap track
     b.pin("S", g, "nb", "pb", "input")
     b.pin("Y0", a["Y"], "n", "p", "output")
     b.pin("Y1", c["Y"], "n", "p", "output")
-    b.pin("D00", a["outer"], "n", "n", "input")
-    b.pin("D01", a["inner"], "n", "n", "input")
-    b.pin("D10", c["outer"], "n", "n", "input")
-    b.pin("D11", c["inner"], "n", "n", "input")
+    b.pin("D00", a["outer"], "n", "n", "input", tracks=(4,))
+    b.pin("D01", a["edge"], "chan_b", "chan_b", "input", tracks=(1, 2, 3, 4, 6, 7))
+    b.pin("D10", c["outer"], "n", "n", "input", tracks=(4,))
+    b.pin("D11", c["edge"], "chan_b", "chan_b", "input", tracks=(1, 2, 3, 4, 6, 7))
     return b

@@ -3,11 +3,11 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -1260 -1308 2824 2228
+rect -1260 -1308 2824 2320
 << nwell >>
-rect 0 431 1564 920
+rect 0 477 1564 1012
 << pwell >>
-rect 0 0 1564 431
+rect 0 0 1564 477
 << mvnmos >>
 rect 180 131 280 351
 rect 364 131 464 351
@@ -15,11 +15,11 @@ rect 732 131 832 271
 rect 1100 131 1200 351
 rect 1284 131 1384 351
 << mvpmos >>
-rect 180 589 280 789
-rect 364 589 464 789
-rect 732 589 832 789
-rect 1100 589 1200 789
-rect 1284 589 1384 789
+rect 180 681 280 881
+rect 364 681 464 881
+rect 732 681 832 881
+rect 1100 681 1200 881
+rect 1284 681 1384 881
 << mvndiff >>
 rect 105 326 180 351
 rect 105 156 121 326
@@ -54,38 +54,38 @@ rect 1384 156 1409 326
 rect 1443 156 1459 326
 rect 1384 131 1459 156
 << mvpdiff >>
-rect 105 740 180 789
-rect 105 638 121 740
-rect 155 638 180 740
-rect 105 589 180 638
-rect 280 740 364 789
-rect 280 638 305 740
-rect 339 638 364 740
-rect 280 589 364 638
-rect 464 740 539 789
-rect 464 638 489 740
-rect 523 638 539 740
-rect 464 589 539 638
-rect 657 740 732 789
-rect 657 638 673 740
-rect 707 638 732 740
-rect 657 589 732 638
-rect 832 740 907 789
-rect 832 638 857 740
-rect 891 638 907 740
-rect 832 589 907 638
-rect 1025 740 1100 789
-rect 1025 638 1041 740
-rect 1075 638 1100 740
-rect 1025 589 1100 638
-rect 1200 740 1284 789
-rect 1200 638 1225 740
-rect 1259 638 1284 740
-rect 1200 589 1284 638
-rect 1384 740 1459 789
-rect 1384 638 1409 740
-rect 1443 638 1459 740
-rect 1384 589 1459 638
+rect 105 832 180 881
+rect 105 730 121 832
+rect 155 730 180 832
+rect 105 681 180 730
+rect 280 832 364 881
+rect 280 730 305 832
+rect 339 730 364 832
+rect 280 681 364 730
+rect 464 832 539 881
+rect 464 730 489 832
+rect 523 730 539 832
+rect 464 681 539 730
+rect 657 832 732 881
+rect 657 730 673 832
+rect 707 730 732 832
+rect 657 681 732 730
+rect 832 832 907 881
+rect 832 730 857 832
+rect 891 730 907 832
+rect 832 681 907 730
+rect 1025 832 1100 881
+rect 1025 730 1041 832
+rect 1075 730 1100 832
+rect 1025 681 1100 730
+rect 1200 832 1284 881
+rect 1200 730 1225 832
+rect 1259 730 1284 832
+rect 1200 681 1284 730
+rect 1384 832 1459 881
+rect 1384 730 1409 832
+rect 1443 730 1459 832
+rect 1384 681 1459 730
 << mvndiffc >>
 rect 121 156 155 326
 rect 305 156 339 326
@@ -96,114 +96,115 @@ rect 1041 156 1075 326
 rect 1225 156 1259 326
 rect 1409 156 1443 326
 << mvpdiffc >>
-rect 121 638 155 740
-rect 305 638 339 740
-rect 489 638 523 740
-rect 673 638 707 740
-rect 857 638 891 740
-rect 1041 638 1075 740
-rect 1225 638 1259 740
-rect 1409 638 1443 740
+rect 121 730 155 832
+rect 305 730 339 832
+rect 489 730 523 832
+rect 673 730 707 832
+rect 857 730 891 832
+rect 1041 730 1075 832
+rect 1225 730 1259 832
+rect 1409 730 1443 832
 << poly >>
-rect 180 789 280 825
-rect 364 789 464 825
-rect 732 789 832 825
-rect 1100 789 1200 825
-rect 1284 789 1384 825
-rect 180 442 280 589
-rect 180 408 213 442
-rect 247 408 280 442
-rect 180 351 280 408
-rect 364 462 464 589
-rect 732 462 832 589
-rect 1100 462 1200 589
-rect 364 442 1200 462
-rect 364 408 765 442
-rect 799 408 1200 442
-rect 364 388 1200 408
-rect 364 351 464 388
-rect 732 271 832 388
-rect 1100 351 1200 388
-rect 1284 442 1384 589
-rect 1284 408 1317 442
-rect 1351 408 1384 442
-rect 1284 351 1384 408
+rect 180 881 280 917
+rect 364 881 464 917
+rect 732 881 832 917
+rect 1100 881 1200 917
+rect 1284 881 1384 917
+rect 180 488 280 681
+rect 180 454 213 488
+rect 247 454 280 488
+rect 180 351 280 454
+rect 364 508 464 681
+rect 732 508 832 681
+rect 1100 508 1200 681
+rect 364 488 1200 508
+rect 364 454 765 488
+rect 799 454 1200 488
+rect 364 434 1200 454
+rect 364 351 464 434
+rect 732 271 832 434
+rect 1100 351 1200 434
+rect 1284 488 1384 681
+rect 1284 454 1317 488
+rect 1351 454 1384 488
+rect 1284 351 1384 454
 rect 180 95 280 131
 rect 364 95 464 131
 rect 732 95 832 131
 rect 1100 95 1200 131
 rect 1284 95 1384 131
 << polycont >>
-rect 213 408 247 442
-rect 765 408 799 442
-rect 1317 408 1351 442
+rect 213 454 247 488
+rect 765 454 799 488
+rect 1317 454 1351 488
 << locali >>
-rect 0 903 29 937
-rect 63 903 121 937
-rect 155 903 213 937
-rect 247 903 305 937
-rect 339 903 397 937
-rect 431 903 489 937
-rect 523 903 581 937
-rect 615 903 673 937
-rect 707 903 765 937
-rect 799 903 857 937
-rect 891 903 949 937
-rect 983 903 1041 937
-rect 1075 903 1133 937
-rect 1167 903 1225 937
-rect 1259 903 1317 937
-rect 1351 903 1409 937
-rect 1443 903 1501 937
-rect 1535 903 1564 937
-rect 121 740 155 756
-rect 29 707 63 723
-rect 29 673 121 707
-rect 29 91 63 673
-rect 121 622 155 638
-rect 305 740 339 756
+rect 0 995 29 1029
+rect 63 995 121 1029
+rect 155 995 213 1029
+rect 247 995 305 1029
+rect 339 995 397 1029
+rect 431 995 489 1029
+rect 523 995 581 1029
+rect 615 995 673 1029
+rect 707 995 765 1029
+rect 799 995 857 1029
+rect 891 995 949 1029
+rect 983 995 1041 1029
+rect 1075 995 1133 1029
+rect 1167 995 1225 1029
+rect 1259 995 1317 1029
+rect 1351 995 1409 1029
+rect 1443 995 1501 1029
+rect 1535 995 1564 1029
+rect 121 832 155 848
+rect 29 799 63 815
+rect 29 765 121 799
+rect 29 91 63 765
+rect 121 714 155 730
+rect 305 832 339 891
 rect 121 523 155 539
 rect 121 326 155 489
-rect 213 442 247 458
+rect 213 488 247 504
+rect 213 431 247 454
 rect 213 381 247 397
 rect 121 140 155 156
-rect 305 326 339 638
-rect 489 740 523 756
-rect 489 523 523 638
-rect 673 740 707 903
-rect 857 829 1351 863
-rect 673 622 707 638
+rect 305 326 339 730
+rect 489 832 523 848
+rect 489 523 523 730
+rect 673 832 707 995
+rect 857 921 1351 955
+rect 673 714 707 730
 rect 489 473 523 489
-rect 765 442 799 789
+rect 765 488 799 891
 rect 305 140 339 156
 rect 489 326 523 342
 rect 489 91 523 156
 rect 29 57 523 91
 rect 673 252 707 268
 rect 673 17 707 150
-rect 765 131 799 408
-rect 857 740 891 829
-rect 857 431 891 638
-rect 1041 740 1075 756
-rect 1041 523 1075 638
+rect 765 121 799 454
+rect 857 832 891 921
+rect 857 431 891 730
+rect 1041 832 1075 848
+rect 1041 523 1075 730
 rect 1041 473 1075 489
-rect 1225 740 1259 756
+rect 1225 832 1259 848
 rect 857 252 891 397
 rect 857 134 891 150
 rect 1041 326 1075 342
 rect 1041 91 1075 156
-rect 1225 326 1259 638
-rect 1317 442 1351 829
-rect 1409 740 1443 756
-rect 1501 707 1535 723
-rect 1443 673 1535 707
-rect 1409 622 1443 638
-rect 1317 392 1351 408
+rect 1225 326 1259 730
+rect 1317 488 1351 921
+rect 1409 832 1443 848
+rect 1501 799 1535 815
+rect 1443 765 1535 799
+rect 1409 714 1443 730
+rect 1317 438 1351 454
 rect 1409 523 1443 539
 rect 1225 140 1259 156
 rect 1409 326 1443 489
 rect 1409 140 1443 156
-rect 1501 91 1535 673
+rect 1501 91 1535 765
 rect 1041 57 1535 91
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -224,26 +225,25 @@ rect 1351 -17 1409 17
 rect 1443 -17 1501 17
 rect 1535 -17 1564 17
 << viali >>
-rect 29 903 63 937
-rect 121 903 155 937
-rect 213 903 247 937
-rect 305 903 339 937
-rect 397 903 431 937
-rect 489 903 523 937
-rect 581 903 615 937
-rect 673 903 707 937
-rect 765 903 799 937
-rect 857 903 891 937
-rect 949 903 983 937
-rect 1041 903 1075 937
-rect 1133 903 1167 937
-rect 1225 903 1259 937
-rect 1317 903 1351 937
-rect 1409 903 1443 937
-rect 1501 903 1535 937
+rect 29 995 63 1029
+rect 121 995 155 1029
+rect 213 995 247 1029
+rect 305 995 339 1029
+rect 397 995 431 1029
+rect 489 995 523 1029
+rect 581 995 615 1029
+rect 673 995 707 1029
+rect 765 995 799 1029
+rect 857 995 891 1029
+rect 949 995 983 1029
+rect 1041 995 1075 1029
+rect 1133 995 1167 1029
+rect 1225 995 1259 1029
+rect 1317 995 1351 1029
+rect 1409 995 1443 1029
+rect 1501 995 1535 1029
 rect 121 489 155 523
-rect 213 408 247 431
-rect 213 397 247 408
+rect 213 397 247 431
 rect 489 489 523 523
 rect 1041 489 1075 523
 rect 857 397 891 431
@@ -266,26 +266,26 @@ rect 1317 -17 1351 17
 rect 1409 -17 1443 17
 rect 1501 -17 1535 17
 << metal1 >>
-rect 0 937 1564 968
-rect 0 903 29 937
-rect 63 903 121 937
-rect 155 903 213 937
-rect 247 903 305 937
-rect 339 903 397 937
-rect 431 903 489 937
-rect 523 903 581 937
-rect 615 903 673 937
-rect 707 903 765 937
-rect 799 903 857 937
-rect 891 903 949 937
-rect 983 903 1041 937
-rect 1075 903 1133 937
-rect 1167 903 1225 937
-rect 1259 903 1317 937
-rect 1351 903 1409 937
-rect 1443 903 1501 937
-rect 1535 903 1564 937
-rect 0 872 1564 903
+rect 0 1029 1564 1060
+rect 0 995 29 1029
+rect 63 995 121 1029
+rect 155 995 213 1029
+rect 247 995 305 1029
+rect 339 995 397 1029
+rect 431 995 489 1029
+rect 523 995 581 1029
+rect 615 995 673 1029
+rect 707 995 765 1029
+rect 799 995 857 1029
+rect 891 995 949 1029
+rect 983 995 1041 1029
+rect 1075 995 1133 1029
+rect 1167 995 1225 1029
+rect 1259 995 1317 1029
+rect 1351 995 1409 1029
+rect 1443 995 1501 1029
+rect 1535 995 1564 1029
+rect 0 964 1564 995
 rect 105 523 539 533
 rect 105 489 121 523
 rect 155 489 489 523
@@ -324,26 +324,26 @@ rect 0 -48 1564 -17
 << labels >>
 flabel metal1 0 -48 1564 48 0 FreeSans 160 0 0 0 VGND
 port 1 nsew ground bidirectional
-flabel metal1 0 872 1564 968 0 FreeSans 160 0 0 0 VPWR
+flabel metal1 0 964 1564 1060 0 FreeSans 160 0 0 0 VPWR
 port 2 nsew power bidirectional
-flabel nwell 0 431 1564 920 0 FreeSans 160 0 0 0 VPB
+flabel nwell 0 477 1564 1012 0 FreeSans 160 0 0 0 VPB
 port 3 nsew power bidirectional
-flabel pwell 0 0 1564 431 0 FreeSans 160 0 0 0 VNB
+flabel pwell 0 0 1564 477 0 FreeSans 160 0 0 0 VNB
 port 4 nsew ground bidirectional
-flabel locali 765 131 799 789 0 FreeSans 160 0 0 0 S
+flabel locali 765 121 799 891 0 FreeSans 160 0 0 0 S
 port 5 nsew signal input
-flabel locali 305 140 339 756 0 FreeSans 160 0 0 0 Y0
+flabel locali 305 140 339 891 0 FreeSans 160 0 0 0 Y0
 port 6 nsew signal output
-flabel locali 1225 140 1259 756 0 FreeSans 160 0 0 0 Y1
+flabel locali 1225 140 1259 848 0 FreeSans 160 0 0 0 Y1
 port 7 nsew signal output
-flabel locali 121 140 155 342 0 FreeSans 160 0 0 0 D00
+flabel locali 121 140 155 431 0 FreeSans 160 0 0 0 D00
 port 8 nsew signal input
-flabel locali 489 140 523 342 0 FreeSans 160 0 0 0 D01
+flabel locali 29 57 63 707 0 FreeSans 160 0 0 0 D01
 port 9 nsew signal input
-flabel locali 1409 140 1443 342 0 FreeSans 160 0 0 0 D10
+flabel locali 1409 140 1443 431 0 FreeSans 160 0 0 0 D10
 port 10 nsew signal input
-flabel locali 1041 140 1075 342 0 FreeSans 160 0 0 0 D11
+flabel locali 1501 57 1535 707 0 FreeSans 160 0 0 0 D11
 port 11 nsew signal input
 << properties >>
-string FIXED_BBOX 0 0 1564 920
+string FIXED_BBOX 0 0 1564 1012
 << end >>

@@ -5,14 +5,20 @@ COB = !CO (n: A.B + CI.(A+B), p: its mirror), the sum stage makes SB = !S from C
 two output inverters restore the polarity.  The n and p networks are identical, so each
 gate column holds one net; the carry and sum stages are each one diffusion island laid
 out along an Euler path.  Internal wiring the li1 channels cannot carry goes on met1
-tracks 2-7 (obstructions for the router); A is reached on li1, B and CI on their met1
-bars, S and CO on li1.
+tracks between the outer ones (obstructions for the router); A is reached on li1, B and
+CI on their met1 bars, S and CO on li1 (stretched to the outer tracks, which run free).
 """
 from __future__ import annotations
 
 from umpassadder.cells.builder import CellBuilder
 from umpassadder.cells.library import CellSpec
-from umpassadder.tech.pitch import track_y
+from umpassadder.tech.pitch import GAP_TRACKS, M1_TRACKS, N_TRACKS_IN, P_TRACKS_IN, track_y
+
+# met1 stitch tracks, derived from the bands
+T_NN, T_B = N_TRACKS_IN[0], N_TRACKS_IN[-1]      # n-side node pair / B
+T_COB, T_SB = GAP_TRACKS[0], GAP_TRACKS[-1]      # COB / SB across the gap
+T_CI = GAP_TRACKS[-1] + 1                        # CI just above the gap
+T_PN = P_TRACKS_IN[0]                            # p-side node pair
 
 SPEC = CellSpec(
     name="umpa_fa_mirror", kind="adder", function="S = A ^ B ^ CI; CO = maj(A, B, CI)",
@@ -56,27 +62,27 @@ def build() -> CellBuilder:
     b.li_h("chan_b", s(1), s(9))
     for c in (4, 10, s(1), s(9)):
         b.li_v(c, "chan_b", "pc")
-    # B on met1 track 3 (gates 2, 8, s7, s11); CI on met1 track 6 (gates 6, s5, s13)
+    # B on a met1 track over the n band (gates 2, 8, s7, s11); CI above the gap (6, s5, s13)
     b_gates = (2, 8, s(7), s(11))
     ci_gates = (6, s(5), s(13))
     for c in b_gates:
-        b.li_to(c, "pc", track_y(3))
+        b.li_to(c, "pc", track_y(T_B))
     for c in ci_gates:
-        b.li_to(c, "pc", track_y(6))
-    b.m1_stitch(3, 2, s(11), via=b_gates)
-    b.m1_stitch(6, 6, s(13), via=ci_gates)
-    # internal nodes of the parallel pairs: n side on track 2, p side on track 7
-    b.m1_stitch(2, 1, 5)
-    b.m1_stitch(7, 1, 5)
-    b.m1_stitch(2, s(2), s(12))
-    b.m1_stitch(7, s(2), s(12))
-    # COB -> sum-stage gate s3 and CO inverter gate 34 (track 4); SB -> S inverter gate s15 (track 5)
-    b.li_to(s(15), "pc", track_y(5))
-    b.m1_stitch(4, 7, 34, via=(7, s(3), 34))
-    b.m1_stitch(5, s(4), s(15))
+        b.li_to(c, "pc", track_y(T_CI))
+    b.m1_stitch(T_B, 2, s(11), via=b_gates)
+    b.m1_stitch(T_CI, 6, s(13), via=ci_gates)
+    # internal nodes of the parallel pairs: n side over the n band, p side over the p band
+    b.m1_stitch(T_NN, 1, 5)
+    b.m1_stitch(T_PN, 1, 5)
+    b.m1_stitch(T_NN, s(2), s(12))
+    b.m1_stitch(T_PN, s(2), s(12))
+    # COB -> sum-stage gate s3 and CO inverter gate 34, SB -> S inverter gate s15: gap tracks
+    b.li_to(s(15), "pc", track_y(T_SB))
+    b.m1_stitch(T_COB, 7, 34, via=(7, s(3), 34))
+    b.m1_stitch(T_SB, s(4), s(15))
     b.pin("A", 4, "chan_b", "pc", "input")
-    b.label_m1("B", 3, 2, s(11), "input")
-    b.label_m1("CI", 6, 6, s(13), "input")
-    b.pin("S", s(16), "n", "p", "output")
-    b.pin("CO", 33, "n", "p", "output")
+    b.label_m1("B", T_B, 2, s(11), "input")
+    b.label_m1("CI", T_CI, 6, s(13), "input")
+    b.pin("S", s(16), "n", "p", "output", tracks=(M1_TRACKS[0], M1_TRACKS[-1]))   # the outer tracks run free over the cell
+    b.pin("CO", 33, "n", "p", "output", tracks=(M1_TRACKS[0], M1_TRACKS[-1]))
     return b

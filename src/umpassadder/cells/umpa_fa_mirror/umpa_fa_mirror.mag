@@ -3,11 +3,11 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -1260 -1308 4664 2228
+rect -1260 -1308 4664 2320
 << nwell >>
-rect 0 431 3404 920
+rect 0 477 3404 1012
 << pwell >>
-rect 0 0 3404 431
+rect 0 0 3404 477
 << mvnmos >>
 rect 180 131 280 351
 rect 364 131 464 351
@@ -24,20 +24,20 @@ rect 2572 131 2672 351
 rect 2756 131 2856 351
 rect 3124 131 3224 351
 << mvpmos >>
-rect 180 509 280 789
-rect 364 509 464 789
-rect 548 509 648 789
-rect 732 509 832 789
-rect 916 509 1016 789
-rect 1468 509 1568 789
-rect 1652 509 1752 789
-rect 1836 509 1936 789
-rect 2020 509 2120 789
-rect 2204 509 2304 789
-rect 2388 509 2488 789
-rect 2572 509 2672 789
-rect 2756 509 2856 789
-rect 3124 509 3224 789
+rect 180 601 280 881
+rect 364 601 464 881
+rect 548 601 648 881
+rect 732 601 832 881
+rect 916 601 1016 881
+rect 1468 601 1568 881
+rect 1652 601 1752 881
+rect 1836 601 1936 881
+rect 2020 601 2120 881
+rect 2204 601 2304 881
+rect 2388 601 2488 881
+rect 2572 601 2672 881
+rect 2756 601 2856 881
+rect 3124 601 3224 881
 << mvndiff >>
 rect 105 326 180 351
 rect 105 156 121 326
@@ -99,65 +99,65 @@ rect 3224 156 3249 326
 rect 3283 156 3299 326
 rect 3224 131 3299 156
 << mvpdiff >>
-rect 105 768 180 789
-rect 105 530 121 768
-rect 155 530 180 768
-rect 105 509 180 530
-rect 280 768 364 789
-rect 280 530 305 768
-rect 339 530 364 768
-rect 280 509 364 530
-rect 464 768 548 789
-rect 464 530 489 768
-rect 523 530 548 768
-rect 464 509 548 530
-rect 648 768 732 789
-rect 648 530 673 768
-rect 707 530 732 768
-rect 648 509 732 530
-rect 832 509 916 789
-rect 1016 768 1091 789
-rect 1016 530 1041 768
-rect 1075 530 1091 768
-rect 1393 768 1468 789
-rect 1016 509 1091 530
-rect 1393 530 1409 768
-rect 1443 530 1468 768
-rect 1393 509 1468 530
-rect 1568 768 1652 789
-rect 1568 530 1593 768
-rect 1627 530 1652 768
-rect 1568 509 1652 530
-rect 1752 768 1836 789
-rect 1752 530 1777 768
-rect 1811 530 1836 768
-rect 1752 509 1836 530
-rect 1936 509 2020 789
-rect 2120 509 2204 789
-rect 2304 768 2388 789
-rect 2304 530 2329 768
-rect 2363 530 2388 768
-rect 2304 509 2388 530
-rect 2488 768 2572 789
-rect 2488 530 2513 768
-rect 2547 530 2572 768
-rect 2488 509 2572 530
-rect 2672 768 2756 789
-rect 2672 530 2697 768
-rect 2731 530 2756 768
-rect 2672 509 2756 530
-rect 2856 768 2931 789
-rect 2856 530 2881 768
-rect 2915 530 2931 768
-rect 2856 509 2931 530
-rect 3049 768 3124 789
-rect 3049 530 3065 768
-rect 3099 530 3124 768
-rect 3049 509 3124 530
-rect 3224 768 3299 789
-rect 3224 530 3249 768
-rect 3283 530 3299 768
-rect 3224 509 3299 530
+rect 105 860 180 881
+rect 105 622 121 860
+rect 155 622 180 860
+rect 105 601 180 622
+rect 280 860 364 881
+rect 280 622 305 860
+rect 339 622 364 860
+rect 280 601 364 622
+rect 464 860 548 881
+rect 464 622 489 860
+rect 523 622 548 860
+rect 464 601 548 622
+rect 648 860 732 881
+rect 648 622 673 860
+rect 707 622 732 860
+rect 648 601 732 622
+rect 832 601 916 881
+rect 1016 860 1091 881
+rect 1016 622 1041 860
+rect 1075 622 1091 860
+rect 1393 860 1468 881
+rect 1016 601 1091 622
+rect 1393 622 1409 860
+rect 1443 622 1468 860
+rect 1393 601 1468 622
+rect 1568 860 1652 881
+rect 1568 622 1593 860
+rect 1627 622 1652 860
+rect 1568 601 1652 622
+rect 1752 860 1836 881
+rect 1752 622 1777 860
+rect 1811 622 1836 860
+rect 1752 601 1836 622
+rect 1936 601 2020 881
+rect 2120 601 2204 881
+rect 2304 860 2388 881
+rect 2304 622 2329 860
+rect 2363 622 2388 860
+rect 2304 601 2388 622
+rect 2488 860 2572 881
+rect 2488 622 2513 860
+rect 2547 622 2572 860
+rect 2488 601 2572 622
+rect 2672 860 2756 881
+rect 2672 622 2697 860
+rect 2731 622 2756 860
+rect 2672 601 2756 622
+rect 2856 860 2931 881
+rect 2856 622 2881 860
+rect 2915 622 2931 860
+rect 2856 601 2931 622
+rect 3049 860 3124 881
+rect 3049 622 3065 860
+rect 3099 622 3124 860
+rect 3049 601 3124 622
+rect 3224 860 3299 881
+rect 3224 622 3249 860
+rect 3283 622 3299 860
+rect 3224 601 3299 622
 << mvndiffc >>
 rect 121 156 155 326
 rect 305 156 339 326
@@ -174,106 +174,106 @@ rect 2881 156 2915 326
 rect 3065 156 3099 326
 rect 3249 156 3283 326
 << mvpdiffc >>
-rect 121 530 155 768
-rect 305 530 339 768
-rect 489 530 523 768
-rect 673 530 707 768
-rect 1041 530 1075 768
-rect 1409 530 1443 768
-rect 1593 530 1627 768
-rect 1777 530 1811 768
-rect 2329 530 2363 768
-rect 2513 530 2547 768
-rect 2697 530 2731 768
-rect 2881 530 2915 768
-rect 3065 530 3099 768
-rect 3249 530 3283 768
+rect 121 622 155 860
+rect 305 622 339 860
+rect 489 622 523 860
+rect 673 622 707 860
+rect 1041 622 1075 860
+rect 1409 622 1443 860
+rect 1593 622 1627 860
+rect 1777 622 1811 860
+rect 2329 622 2363 860
+rect 2513 622 2547 860
+rect 2697 622 2731 860
+rect 2881 622 2915 860
+rect 3065 622 3099 860
+rect 3249 622 3283 860
 << mvpsubdiff >>
 rect 1175 94 1309 122
 rect 1175 60 1191 94
 rect 1293 60 1309 94
 rect 1175 32 1309 60
 << mvnsubdiff >>
-rect 1175 816 1309 844
-rect 1175 782 1191 816
-rect 1293 782 1309 816
-rect 1175 754 1309 782
+rect 1175 908 1309 936
+rect 1175 874 1191 908
+rect 1293 874 1309 908
+rect 1175 846 1309 874
 << mvpsubdiffcont >>
 rect 1191 60 1293 94
 << mvnsubdiffcont >>
-rect 1191 782 1293 816
+rect 1191 874 1293 908
 << poly >>
-rect 180 789 280 825
-rect 364 789 464 825
-rect 548 789 648 825
-rect 732 789 832 825
-rect 916 789 1016 825
-rect 1468 789 1568 825
-rect 1652 789 1752 825
-rect 1836 789 1936 825
-rect 2020 789 2120 825
-rect 2204 789 2304 825
-rect 2388 789 2488 825
-rect 2572 789 2672 825
-rect 2756 789 2856 825
-rect 3124 789 3224 825
-rect 180 442 280 509
-rect 180 408 213 442
-rect 247 408 280 442
-rect 180 351 280 408
-rect 364 442 464 509
-rect 364 408 397 442
-rect 431 408 464 442
-rect 364 351 464 408
-rect 548 442 648 509
-rect 548 408 581 442
-rect 615 408 648 442
-rect 548 351 648 408
-rect 732 442 832 509
-rect 732 408 765 442
-rect 799 408 832 442
-rect 732 351 832 408
-rect 916 462 1016 509
-rect 1468 462 1568 509
-rect 916 442 1568 462
-rect 916 408 949 442
-rect 983 408 1501 442
-rect 1535 408 1568 442
-rect 916 388 1568 408
-rect 916 351 1016 388
-rect 1468 351 1568 388
-rect 1652 442 1752 509
-rect 1652 408 1685 442
-rect 1719 408 1752 442
-rect 1652 351 1752 408
-rect 1836 442 1936 509
-rect 1836 408 1869 442
-rect 1903 408 1936 442
-rect 1836 351 1936 408
-rect 2020 442 2120 509
-rect 2020 408 2053 442
-rect 2087 408 2120 442
-rect 2020 351 2120 408
-rect 2204 442 2304 509
-rect 2204 408 2237 442
-rect 2271 408 2304 442
-rect 2204 351 2304 408
-rect 2388 442 2488 509
-rect 2388 408 2421 442
-rect 2455 408 2488 442
-rect 2388 351 2488 408
-rect 2572 442 2672 509
-rect 2572 408 2605 442
-rect 2639 408 2672 442
-rect 2572 351 2672 408
-rect 2756 442 2856 509
-rect 2756 408 2789 442
-rect 2823 408 2856 442
-rect 2756 351 2856 408
-rect 3124 442 3224 509
-rect 3124 408 3157 442
-rect 3191 408 3224 442
-rect 3124 351 3224 408
+rect 180 881 280 917
+rect 364 881 464 917
+rect 548 881 648 917
+rect 732 881 832 917
+rect 916 881 1016 917
+rect 1468 881 1568 917
+rect 1652 881 1752 917
+rect 1836 881 1936 917
+rect 2020 881 2120 917
+rect 2204 881 2304 917
+rect 2388 881 2488 917
+rect 2572 881 2672 917
+rect 2756 881 2856 917
+rect 3124 881 3224 917
+rect 180 488 280 601
+rect 180 454 213 488
+rect 247 454 280 488
+rect 180 351 280 454
+rect 364 488 464 601
+rect 364 454 397 488
+rect 431 454 464 488
+rect 364 351 464 454
+rect 548 488 648 601
+rect 548 454 581 488
+rect 615 454 648 488
+rect 548 351 648 454
+rect 732 488 832 601
+rect 732 454 765 488
+rect 799 454 832 488
+rect 732 351 832 454
+rect 916 508 1016 601
+rect 1468 508 1568 601
+rect 916 488 1568 508
+rect 916 454 949 488
+rect 983 454 1501 488
+rect 1535 454 1568 488
+rect 916 434 1568 454
+rect 916 351 1016 434
+rect 1468 351 1568 434
+rect 1652 488 1752 601
+rect 1652 454 1685 488
+rect 1719 454 1752 488
+rect 1652 351 1752 454
+rect 1836 488 1936 601
+rect 1836 454 1869 488
+rect 1903 454 1936 488
+rect 1836 351 1936 454
+rect 2020 488 2120 601
+rect 2020 454 2053 488
+rect 2087 454 2120 488
+rect 2020 351 2120 454
+rect 2204 488 2304 601
+rect 2204 454 2237 488
+rect 2271 454 2304 488
+rect 2204 351 2304 454
+rect 2388 488 2488 601
+rect 2388 454 2421 488
+rect 2455 454 2488 488
+rect 2388 351 2488 454
+rect 2572 488 2672 601
+rect 2572 454 2605 488
+rect 2639 454 2672 488
+rect 2572 351 2672 454
+rect 2756 488 2856 601
+rect 2756 454 2789 488
+rect 2823 454 2856 488
+rect 2756 351 2856 454
+rect 3124 488 3224 601
+rect 3124 454 3157 488
+rect 3191 454 3224 488
+rect 3124 351 3224 454
 rect 180 95 280 131
 rect 364 95 464 131
 rect 548 95 648 131
@@ -289,100 +289,100 @@ rect 2572 95 2672 131
 rect 2756 95 2856 131
 rect 3124 95 3224 131
 << polycont >>
-rect 213 408 247 442
-rect 397 408 431 442
-rect 581 408 615 442
-rect 765 408 799 442
-rect 949 408 983 442
-rect 1501 408 1535 442
-rect 1685 408 1719 442
-rect 1869 408 1903 442
-rect 2053 408 2087 442
-rect 2237 408 2271 442
-rect 2421 408 2455 442
-rect 2605 408 2639 442
-rect 2789 408 2823 442
-rect 3157 408 3191 442
+rect 213 454 247 488
+rect 397 454 431 488
+rect 581 454 615 488
+rect 765 454 799 488
+rect 949 454 983 488
+rect 1501 454 1535 488
+rect 1685 454 1719 488
+rect 1869 454 1903 488
+rect 2053 454 2087 488
+rect 2237 454 2271 488
+rect 2421 454 2455 488
+rect 2605 454 2639 488
+rect 2789 454 2823 488
+rect 3157 454 3191 488
 << locali >>
-rect 0 903 29 937
-rect 63 903 121 937
-rect 155 903 213 937
-rect 247 903 305 937
-rect 339 903 397 937
-rect 431 903 489 937
-rect 523 903 581 937
-rect 615 903 673 937
-rect 707 903 765 937
-rect 799 903 857 937
-rect 891 903 949 937
-rect 983 903 1041 937
-rect 1075 903 1133 937
-rect 1167 903 1225 937
-rect 1259 903 1317 937
-rect 1351 903 1409 937
-rect 1443 903 1501 937
-rect 1535 903 1593 937
-rect 1627 903 1685 937
-rect 1719 903 1777 937
-rect 1811 903 1869 937
-rect 1903 903 1961 937
-rect 1995 903 2053 937
-rect 2087 903 2145 937
-rect 2179 903 2237 937
-rect 2271 903 2329 937
-rect 2363 903 2421 937
-rect 2455 903 2513 937
-rect 2547 903 2605 937
-rect 2639 903 2697 937
-rect 2731 903 2789 937
-rect 2823 903 2881 937
-rect 2915 903 2973 937
-rect 3007 903 3065 937
-rect 3099 903 3157 937
-rect 3191 903 3249 937
-rect 3283 903 3341 937
-rect 3375 903 3404 937
-rect 121 768 155 784
-rect 121 514 155 530
-rect 305 768 339 903
-rect 305 514 339 530
-rect 489 768 523 784
-rect 673 768 707 784
-rect 489 514 523 530
-rect 581 615 615 631
-rect 213 442 247 458
+rect 0 995 29 1029
+rect 63 995 121 1029
+rect 155 995 213 1029
+rect 247 995 305 1029
+rect 339 995 397 1029
+rect 431 995 489 1029
+rect 523 995 581 1029
+rect 615 995 673 1029
+rect 707 995 765 1029
+rect 799 995 857 1029
+rect 891 995 949 1029
+rect 983 995 1041 1029
+rect 1075 995 1133 1029
+rect 1167 995 1225 1029
+rect 1259 995 1317 1029
+rect 1351 995 1409 1029
+rect 1443 995 1501 1029
+rect 1535 995 1593 1029
+rect 1627 995 1685 1029
+rect 1719 995 1777 1029
+rect 1811 995 1869 1029
+rect 1903 995 1961 1029
+rect 1995 995 2053 1029
+rect 2087 995 2145 1029
+rect 2179 995 2237 1029
+rect 2271 995 2329 1029
+rect 2363 995 2421 1029
+rect 2455 995 2513 1029
+rect 2547 995 2605 1029
+rect 2639 995 2697 1029
+rect 2731 995 2789 1029
+rect 2823 995 2881 1029
+rect 2915 995 2973 1029
+rect 3007 995 3065 1029
+rect 3099 995 3157 1029
+rect 3191 995 3249 1029
+rect 3283 995 3341 1029
+rect 3375 995 3404 1029
+rect 121 860 155 876
+rect 121 606 155 622
+rect 305 860 339 995
+rect 305 606 339 622
+rect 213 488 247 504
 rect 121 326 155 342
-rect 213 339 247 408
-rect 397 442 431 458
+rect 213 339 247 454
+rect 397 488 431 891
+rect 489 860 523 876
+rect 673 860 707 876
+rect 489 606 523 622
+rect 581 615 615 631
 rect 213 289 247 305
 rect 305 326 339 342
 rect 121 140 155 156
 rect 305 17 339 156
-rect 397 91 431 408
-rect 581 442 615 581
-rect 581 392 615 408
-rect 673 431 707 530
-rect 1041 768 1075 903
-rect 1191 816 1293 903
-rect 1191 766 1293 782
-rect 1409 768 1443 903
-rect 1041 514 1075 530
-rect 1409 514 1443 530
-rect 1593 768 1627 784
-rect 1593 514 1627 530
-rect 1777 768 1811 784
-rect 2329 768 2363 903
-rect 1777 523 1811 530
+rect 397 91 431 454
+rect 581 488 615 581
+rect 581 438 615 454
+rect 673 431 707 622
+rect 1041 860 1075 995
+rect 1191 908 1293 995
+rect 1191 858 1293 874
+rect 1409 860 1443 995
+rect 1041 606 1075 622
+rect 1409 606 1443 622
+rect 1593 860 1627 876
+rect 1593 606 1627 622
+rect 1777 860 1811 876
+rect 2329 860 2363 995
+rect 1777 523 1811 622
 rect 489 326 523 342
 rect 489 140 523 156
 rect 673 326 707 397
-rect 765 442 799 458
-rect 765 339 799 408
+rect 765 488 799 504
+rect 765 339 799 454
 rect 765 289 799 305
-rect 949 442 983 458
+rect 949 488 983 504
 rect 673 140 707 156
-rect 949 91 983 408
-rect 1501 442 1535 458
+rect 949 91 983 454
+rect 1501 488 1535 504
 rect 397 57 983 91
 rect 1041 326 1075 342
 rect 1041 17 1075 156
@@ -390,52 +390,54 @@ rect 1409 326 1443 342
 rect 1191 94 1293 110
 rect 1191 17 1293 60
 rect 1409 17 1443 156
-rect 1501 91 1535 408
-rect 1685 442 1719 458
+rect 1501 91 1535 454
+rect 1685 488 1719 504
+rect 1685 431 1719 454
 rect 1685 381 1719 397
 rect 1593 326 1627 342
 rect 1593 140 1627 156
 rect 1777 326 1811 489
 rect 1869 615 1903 631
-rect 1869 442 1903 581
-rect 2329 514 2363 530
-rect 2513 768 2547 784
-rect 2697 768 2731 903
-rect 2513 514 2547 530
+rect 2329 606 2363 622
+rect 2513 860 2547 876
+rect 2697 860 2731 995
+rect 2513 606 2547 622
 rect 2605 615 2639 631
-rect 1869 392 1903 408
-rect 2053 442 2087 458
-rect 2053 339 2087 408
+rect 1869 488 1903 581
+rect 2697 606 2731 622
+rect 2881 860 2915 891
+rect 1869 438 1903 454
+rect 2053 488 2087 504
+rect 2053 339 2087 454
 rect 2053 289 2087 305
-rect 2237 442 2271 458
+rect 2237 488 2271 504
 rect 1777 140 1811 156
-rect 2237 91 2271 408
-rect 2421 442 2455 458
+rect 2237 91 2271 454
+rect 2421 488 2455 504
 rect 1501 57 2271 91
 rect 2329 326 2363 342
-rect 2421 339 2455 408
-rect 2605 442 2639 581
-rect 2881 768 2915 784
-rect 2697 514 2731 530
+rect 2421 339 2455 454
+rect 2605 488 2639 581
+rect 2605 438 2639 454
 rect 2789 523 2823 539
-rect 2605 392 2639 408
-rect 2789 442 2823 489
-rect 2789 392 2823 408
+rect 2789 488 2823 489
+rect 2789 438 2823 454
 rect 2421 289 2455 305
 rect 2513 326 2547 342
 rect 2329 17 2363 156
 rect 2513 140 2547 156
 rect 2697 326 2731 342
 rect 2697 17 2731 156
-rect 2881 326 2915 530
-rect 2881 140 2915 156
-rect 3065 768 3099 784
-rect 3065 326 3099 530
-rect 3249 768 3283 903
-rect 3249 514 3283 530
-rect 3157 442 3191 458
+rect 2881 326 2915 622
+rect 2881 121 2915 156
+rect 3065 860 3099 891
+rect 3065 326 3099 622
+rect 3249 860 3283 995
+rect 3249 606 3283 622
+rect 3157 488 3191 504
+rect 3157 431 3191 454
 rect 3157 381 3191 397
-rect 3065 140 3099 156
+rect 3065 121 3099 156
 rect 3249 326 3283 342
 rect 3249 17 3283 156
 rect 0 -17 29 17
@@ -477,55 +479,54 @@ rect 3191 -17 3249 17
 rect 3283 -17 3341 17
 rect 3375 -17 3404 17
 << viali >>
-rect 29 903 63 937
-rect 121 903 155 937
-rect 213 903 247 937
-rect 305 903 339 937
-rect 397 903 431 937
-rect 489 903 523 937
-rect 581 903 615 937
-rect 673 903 707 937
-rect 765 903 799 937
-rect 857 903 891 937
-rect 949 903 983 937
-rect 1041 903 1075 937
-rect 1133 903 1167 937
-rect 1225 903 1259 937
-rect 1317 903 1351 937
-rect 1409 903 1443 937
-rect 1501 903 1535 937
-rect 1593 903 1627 937
-rect 1685 903 1719 937
-rect 1777 903 1811 937
-rect 1869 903 1903 937
-rect 1961 903 1995 937
-rect 2053 903 2087 937
-rect 2145 903 2179 937
-rect 2237 903 2271 937
-rect 2329 903 2363 937
-rect 2421 903 2455 937
-rect 2513 903 2547 937
-rect 2605 903 2639 937
-rect 2697 903 2731 937
-rect 2789 903 2823 937
-rect 2881 903 2915 937
-rect 2973 903 3007 937
-rect 3065 903 3099 937
-rect 3157 903 3191 937
-rect 3249 903 3283 937
-rect 3341 903 3375 937
+rect 29 995 63 1029
+rect 121 995 155 1029
+rect 213 995 247 1029
+rect 305 995 339 1029
+rect 397 995 431 1029
+rect 489 995 523 1029
+rect 581 995 615 1029
+rect 673 995 707 1029
+rect 765 995 799 1029
+rect 857 995 891 1029
+rect 949 995 983 1029
+rect 1041 995 1075 1029
+rect 1133 995 1167 1029
+rect 1225 995 1259 1029
+rect 1317 995 1351 1029
+rect 1409 995 1443 1029
+rect 1501 995 1535 1029
+rect 1593 995 1627 1029
+rect 1685 995 1719 1029
+rect 1777 995 1811 1029
+rect 1869 995 1903 1029
+rect 1961 995 1995 1029
+rect 2053 995 2087 1029
+rect 2145 995 2179 1029
+rect 2237 995 2271 1029
+rect 2329 995 2363 1029
+rect 2421 995 2455 1029
+rect 2513 995 2547 1029
+rect 2605 995 2639 1029
+rect 2697 995 2731 1029
+rect 2789 995 2823 1029
+rect 2881 995 2915 1029
+rect 2973 995 3007 1029
+rect 3065 995 3099 1029
+rect 3157 995 3191 1029
+rect 3249 995 3283 1029
+rect 3341 995 3375 1029
 rect 121 673 155 707
 rect 489 673 523 707
-rect 581 581 615 615
 rect 213 305 247 339
 rect 121 213 155 247
+rect 581 581 615 615
 rect 1593 673 1627 707
-rect 1777 489 1811 523
 rect 673 397 707 431
 rect 489 213 523 247
 rect 765 305 799 339
-rect 1685 408 1719 431
-rect 1685 397 1719 408
+rect 1685 397 1719 431
+rect 1777 489 1811 523
 rect 1593 213 1627 247
 rect 1869 581 1903 615
 rect 2513 673 2547 707
@@ -534,8 +535,7 @@ rect 2053 305 2087 339
 rect 2789 489 2823 523
 rect 2421 305 2455 339
 rect 2513 213 2547 247
-rect 3157 408 3191 431
-rect 3157 397 3191 408
+rect 3157 397 3191 431
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -574,46 +574,46 @@ rect 3157 -17 3191 17
 rect 3249 -17 3283 17
 rect 3341 -17 3375 17
 << metal1 >>
-rect 0 937 3404 968
-rect 0 903 29 937
-rect 63 903 121 937
-rect 155 903 213 937
-rect 247 903 305 937
-rect 339 903 397 937
-rect 431 903 489 937
-rect 523 903 581 937
-rect 615 903 673 937
-rect 707 903 765 937
-rect 799 903 857 937
-rect 891 903 949 937
-rect 983 903 1041 937
-rect 1075 903 1133 937
-rect 1167 903 1225 937
-rect 1259 903 1317 937
-rect 1351 903 1409 937
-rect 1443 903 1501 937
-rect 1535 903 1593 937
-rect 1627 903 1685 937
-rect 1719 903 1777 937
-rect 1811 903 1869 937
-rect 1903 903 1961 937
-rect 1995 903 2053 937
-rect 2087 903 2145 937
-rect 2179 903 2237 937
-rect 2271 903 2329 937
-rect 2363 903 2421 937
-rect 2455 903 2513 937
-rect 2547 903 2605 937
-rect 2639 903 2697 937
-rect 2731 903 2789 937
-rect 2823 903 2881 937
-rect 2915 903 2973 937
-rect 3007 903 3065 937
-rect 3099 903 3157 937
-rect 3191 903 3249 937
-rect 3283 903 3341 937
-rect 3375 903 3404 937
-rect 0 872 3404 903
+rect 0 1029 3404 1060
+rect 0 995 29 1029
+rect 63 995 121 1029
+rect 155 995 213 1029
+rect 247 995 305 1029
+rect 339 995 397 1029
+rect 431 995 489 1029
+rect 523 995 581 1029
+rect 615 995 673 1029
+rect 707 995 765 1029
+rect 799 995 857 1029
+rect 891 995 949 1029
+rect 983 995 1041 1029
+rect 1075 995 1133 1029
+rect 1167 995 1225 1029
+rect 1259 995 1317 1029
+rect 1351 995 1409 1029
+rect 1443 995 1501 1029
+rect 1535 995 1593 1029
+rect 1627 995 1685 1029
+rect 1719 995 1777 1029
+rect 1811 995 1869 1029
+rect 1903 995 1961 1029
+rect 1995 995 2053 1029
+rect 2087 995 2145 1029
+rect 2179 995 2237 1029
+rect 2271 995 2329 1029
+rect 2363 995 2421 1029
+rect 2455 995 2513 1029
+rect 2547 995 2605 1029
+rect 2639 995 2697 1029
+rect 2731 995 2789 1029
+rect 2823 995 2881 1029
+rect 2915 995 2973 1029
+rect 3007 995 3065 1029
+rect 3099 995 3157 1029
+rect 3191 995 3249 1029
+rect 3283 995 3341 1029
+rect 3375 995 3404 1029
+rect 0 964 3404 995
 rect 105 707 539 717
 rect 105 673 121 707
 rect 155 673 489 707
@@ -701,18 +701,18 @@ rect 0 -48 3404 -17
 << labels >>
 flabel metal1 0 -48 3404 48 0 FreeSans 160 0 0 0 VGND
 port 1 nsew ground bidirectional
-flabel metal1 0 872 3404 968 0 FreeSans 160 0 0 0 VPWR
+flabel metal1 0 964 3404 1060 0 FreeSans 160 0 0 0 VPWR
 port 2 nsew power bidirectional
-flabel locali 397 57 431 458 0 FreeSans 160 0 0 0 A
-port 3 nsew signal input
 flabel metal1 197 295 2471 349 0 FreeSans 160 0 0 0 B
-port 4 nsew signal input
+port 3 nsew signal input
 flabel metal1 565 571 2655 625 0 FreeSans 160 0 0 0 CI
+port 4 nsew signal input
+flabel locali 397 57 431 891 0 FreeSans 160 0 0 0 A
 port 5 nsew signal input
-flabel locali 2881 140 2915 784 0 FreeSans 160 0 0 0 S
+flabel locali 2881 121 2915 891 0 FreeSans 160 0 0 0 S
 port 6 nsew signal output
-flabel locali 3065 140 3099 784 0 FreeSans 160 0 0 0 CO
+flabel locali 3065 121 3099 891 0 FreeSans 160 0 0 0 CO
 port 7 nsew signal output
 << properties >>
-string FIXED_BBOX 0 0 3404 920
+string FIXED_BBOX 0 0 3404 1012
 << end >>

@@ -23,11 +23,13 @@ def build() -> CellBuilder:
     b.rails()
     g, sb = pc.select_inverter(b, 1)
     c = pc.nmos_node(b, 5, "D0", "D1", "Y")
-    b.li_h("gap", sb, c["SB"])                 # SB -> pass gate
+    b.li_v(sb, "p", "chan_t")                  # SB -> pass gate over the top channel
+    b.li_h("chan_t", sb, c["SB"])
+    b.li_v(c["SB"], "chan_t", "pc")
     b.li_h("chan_b", g, c["S"])                # S -> pass gate, under the cell
     b.li_v(c["S"], "chan_b", "pc")
     b.pin("S", g, "chan_b", "pb", "input")
-    b.pin("D0", c["D0"], "n", "n", "input")
+    b.pin("D0", c["D0"], "n", "pb", "input")
     b.pin("Y", c["Y"], "n", "pb", "output")
     b.pin("D1", c["D1"], "n", "pb", "input")
     return b

@@ -24,7 +24,9 @@ def build() -> CellBuilder:
     b.rails()
     g, sb = pc.select_inverter(b, 1)
     c = pc.nmos_node(b, 5, "D0", "D1", "X")
-    b.li_h("gap", sb, c["SB"])
+    b.li_v(sb, "p", "chan_t")                  # SB over the top channel
+    b.li_h("chan_t", sb, c["SB"])
+    b.li_v(c["SB"], "chan_t", "pc")
     b.li_h("chan_b", g, c["S"])
     b.li_v(c["S"], "chan_b", "pc")
     b.li_v(c["X"], "n", "pb")
@@ -37,9 +39,9 @@ def build() -> CellBuilder:
     b.li_v(kdrain, "p", "chan_t")              # keeper drain -> inverter gate (X)
     b.li_h("chan_t", kdrain, 18)
     b.li_v(18, "nb", "chan_t")
-    b.m1_stitch(7, c["X"], kdrain)             # pass node X -> restoring inverter
+    b.m1_stitch(pc.KEEP_TRACK, c["X"], kdrain)  # pass node X -> restoring inverter
     b.pin("S", g, "chan_b", "pb", "input")
-    b.pin("D0", c["D0"], "n", "n", "input")
+    b.pin("D0", c["D0"], "n", "pb", "input")
     b.pin("D1", c["D1"], "n", "pb", "input")
     b.pin("YB", 17, "n", "p", "output")
     return b

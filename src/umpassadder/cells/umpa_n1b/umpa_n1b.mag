@@ -3,20 +3,20 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -1260 -1308 3192 2228
+rect -1260 -1308 3192 2320
 << nwell >>
-rect 0 431 1932 920
+rect 0 477 1932 1012
 << pwell >>
-rect 0 0 1932 431
+rect 0 0 1932 477
 << mvnmos >>
 rect 180 131 280 271
 rect 548 131 648 351
 rect 732 131 832 351
 rect 1652 131 1752 351
 << mvpmos >>
-rect 180 589 280 789
-rect 1142 705 1342 789
-rect 1652 509 1752 789
+rect 180 681 280 881
+rect 1142 797 1342 881
+rect 1652 601 1752 881
 << mvndiff >>
 rect 473 326 548 351
 rect 105 252 180 271
@@ -47,30 +47,30 @@ rect 1752 156 1777 326
 rect 1811 156 1827 326
 rect 1752 131 1827 156
 << mvpdiff >>
-rect 105 740 180 789
-rect 105 638 121 740
-rect 155 638 180 740
-rect 105 589 180 638
-rect 280 740 355 789
-rect 280 638 305 740
-rect 339 638 355 740
-rect 1025 764 1142 789
-rect 1025 730 1041 764
-rect 1075 730 1142 764
-rect 1025 705 1142 730
-rect 1342 764 1459 789
-rect 1342 730 1409 764
-rect 1443 730 1459 764
-rect 1342 705 1459 730
-rect 1577 768 1652 789
-rect 280 589 355 638
-rect 1577 530 1593 768
-rect 1627 530 1652 768
-rect 1577 509 1652 530
-rect 1752 768 1827 789
-rect 1752 530 1777 768
-rect 1811 530 1827 768
-rect 1752 509 1827 530
+rect 105 832 180 881
+rect 105 730 121 832
+rect 155 730 180 832
+rect 105 681 180 730
+rect 280 832 355 881
+rect 280 730 305 832
+rect 339 730 355 832
+rect 1025 856 1142 881
+rect 1025 822 1041 856
+rect 1075 822 1142 856
+rect 1025 797 1142 822
+rect 1342 856 1459 881
+rect 1342 822 1409 856
+rect 1443 822 1459 856
+rect 1342 797 1459 822
+rect 1577 860 1652 881
+rect 280 681 355 730
+rect 1577 622 1593 860
+rect 1627 622 1652 860
+rect 1577 601 1652 622
+rect 1752 860 1827 881
+rect 1752 622 1777 860
+rect 1811 622 1827 860
+rect 1752 601 1827 622
 << mvndiffc >>
 rect 121 150 155 252
 rect 305 150 339 252
@@ -80,108 +80,107 @@ rect 857 156 891 326
 rect 1593 156 1627 326
 rect 1777 156 1811 326
 << mvpdiffc >>
-rect 121 638 155 740
-rect 305 638 339 740
-rect 1041 730 1075 764
-rect 1409 730 1443 764
-rect 1593 530 1627 768
-rect 1777 530 1811 768
+rect 121 730 155 832
+rect 305 730 339 832
+rect 1041 822 1075 856
+rect 1409 822 1443 856
+rect 1593 622 1627 860
+rect 1777 622 1811 860
 << poly >>
-rect 180 789 280 825
-rect 1142 789 1342 825
-rect 1652 789 1752 825
-rect 180 442 280 589
-rect 180 408 213 442
-rect 247 408 280 442
-rect 180 271 280 408
-rect 548 442 648 462
-rect 548 408 581 442
-rect 615 408 648 442
-rect 548 351 648 408
-rect 732 442 832 462
-rect 732 408 765 442
-rect 799 408 832 442
-rect 732 351 832 408
-rect 1142 442 1342 705
-rect 1142 408 1225 442
-rect 1259 408 1342 442
-rect 1142 388 1342 408
-rect 1652 442 1752 509
-rect 1652 408 1685 442
-rect 1719 408 1752 442
-rect 1652 351 1752 408
+rect 180 881 280 917
+rect 1142 881 1342 917
+rect 1652 881 1752 917
+rect 180 488 280 681
+rect 180 454 213 488
+rect 247 454 280 488
+rect 180 271 280 454
+rect 548 488 648 508
+rect 548 454 581 488
+rect 615 454 648 488
+rect 548 351 648 454
+rect 732 488 832 508
+rect 732 454 765 488
+rect 799 454 832 488
+rect 732 351 832 454
+rect 1142 488 1342 797
+rect 1142 454 1225 488
+rect 1259 454 1342 488
+rect 1142 434 1342 454
+rect 1652 488 1752 601
+rect 1652 454 1685 488
+rect 1719 454 1752 488
+rect 1652 351 1752 454
 rect 180 95 280 131
 rect 548 95 648 131
 rect 732 95 832 131
 rect 1652 95 1752 131
 << polycont >>
-rect 213 408 247 442
-rect 581 408 615 442
-rect 765 408 799 442
-rect 1225 408 1259 442
-rect 1685 408 1719 442
+rect 213 454 247 488
+rect 581 454 615 488
+rect 765 454 799 488
+rect 1225 454 1259 488
+rect 1685 454 1719 488
 << locali >>
-rect 0 903 29 937
-rect 63 903 121 937
-rect 155 903 213 937
-rect 247 903 305 937
-rect 339 903 397 937
-rect 431 903 489 937
-rect 523 903 581 937
-rect 615 903 673 937
-rect 707 903 765 937
-rect 799 903 857 937
-rect 891 903 949 937
-rect 983 903 1041 937
-rect 1075 903 1133 937
-rect 1167 903 1225 937
-rect 1259 903 1317 937
-rect 1351 903 1409 937
-rect 1443 903 1501 937
-rect 1535 903 1593 937
-rect 1627 903 1685 937
-rect 1719 903 1777 937
-rect 1811 903 1869 937
-rect 1903 903 1932 937
-rect 121 740 155 903
-rect 121 622 155 638
-rect 213 442 247 789
+rect 0 995 29 1029
+rect 63 995 121 1029
+rect 155 995 213 1029
+rect 247 995 305 1029
+rect 339 995 397 1029
+rect 431 995 489 1029
+rect 523 995 581 1029
+rect 615 995 673 1029
+rect 707 995 765 1029
+rect 799 995 857 1029
+rect 891 995 949 1029
+rect 983 995 1041 1029
+rect 1075 995 1133 1029
+rect 1167 995 1225 1029
+rect 1259 995 1317 1029
+rect 1351 995 1409 1029
+rect 1443 995 1501 1029
+rect 1535 995 1593 1029
+rect 1627 995 1685 1029
+rect 1719 995 1777 1029
+rect 1811 995 1869 1029
+rect 1903 995 1932 1029
+rect 121 832 155 995
+rect 305 921 615 955
+rect 121 714 155 730
+rect 213 488 247 891
 rect 121 252 155 268
 rect 121 17 155 150
-rect 213 91 247 408
-rect 305 740 339 756
-rect 305 442 339 638
-rect 673 707 707 789
-rect 581 442 615 458
-rect 305 408 581 442
-rect 305 252 339 408
-rect 581 392 615 408
+rect 213 91 247 454
+rect 305 832 339 921
+rect 305 252 339 730
 rect 305 134 339 150
-rect 489 326 523 342
+rect 489 326 523 881
+rect 581 488 615 921
+rect 581 438 615 454
+rect 673 799 707 881
 rect 489 140 523 156
-rect 673 326 707 673
+rect 673 326 707 765
 rect 673 140 707 156
-rect 765 442 799 458
-rect 765 91 799 408
-rect 857 326 891 789
-rect 1041 764 1075 903
-rect 1041 714 1075 730
-rect 1409 829 1719 863
-rect 1409 764 1443 829
-rect 1409 707 1443 730
-rect 1409 657 1443 673
-rect 1593 768 1627 784
-rect 1225 442 1259 458
-rect 1593 442 1627 530
-rect 1259 408 1627 442
-rect 1225 392 1259 408
-rect 857 140 891 156
-rect 1593 326 1627 408
-rect 1593 140 1627 156
-rect 1685 442 1719 829
-rect 1777 768 1811 903
-rect 1777 514 1811 530
-rect 1685 131 1719 408
+rect 765 488 799 504
+rect 765 91 799 454
+rect 857 326 891 891
+rect 1041 856 1075 995
+rect 1041 806 1075 822
+rect 1409 921 1719 955
+rect 1409 856 1443 921
+rect 1409 799 1443 822
+rect 1409 749 1443 765
+rect 1593 860 1627 876
+rect 1225 488 1259 504
+rect 1593 488 1627 622
+rect 1259 454 1627 488
+rect 1225 438 1259 454
+rect 857 121 891 156
+rect 1593 326 1627 454
+rect 1593 121 1627 156
+rect 1685 488 1719 921
+rect 1777 860 1811 995
+rect 1777 606 1811 622
+rect 1685 131 1719 454
 rect 1777 326 1811 342
 rect 213 57 799 91
 rect 1777 17 1811 156
@@ -208,29 +207,29 @@ rect 1719 -17 1777 17
 rect 1811 -17 1869 17
 rect 1903 -17 1932 17
 << viali >>
-rect 29 903 63 937
-rect 121 903 155 937
-rect 213 903 247 937
-rect 305 903 339 937
-rect 397 903 431 937
-rect 489 903 523 937
-rect 581 903 615 937
-rect 673 903 707 937
-rect 765 903 799 937
-rect 857 903 891 937
-rect 949 903 983 937
-rect 1041 903 1075 937
-rect 1133 903 1167 937
-rect 1225 903 1259 937
-rect 1317 903 1351 937
-rect 1409 903 1443 937
-rect 1501 903 1535 937
-rect 1593 903 1627 937
-rect 1685 903 1719 937
-rect 1777 903 1811 937
-rect 1869 903 1903 937
-rect 673 673 707 707
-rect 1409 673 1443 707
+rect 29 995 63 1029
+rect 121 995 155 1029
+rect 213 995 247 1029
+rect 305 995 339 1029
+rect 397 995 431 1029
+rect 489 995 523 1029
+rect 581 995 615 1029
+rect 673 995 707 1029
+rect 765 995 799 1029
+rect 857 995 891 1029
+rect 949 995 983 1029
+rect 1041 995 1075 1029
+rect 1133 995 1167 1029
+rect 1225 995 1259 1029
+rect 1317 995 1351 1029
+rect 1409 995 1443 1029
+rect 1501 995 1535 1029
+rect 1593 995 1627 1029
+rect 1685 995 1719 1029
+rect 1777 995 1811 1029
+rect 1869 995 1903 1029
+rect 673 765 707 799
+rect 1409 765 1443 799
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -253,35 +252,35 @@ rect 1685 -17 1719 17
 rect 1777 -17 1811 17
 rect 1869 -17 1903 17
 << metal1 >>
-rect 0 937 1932 968
-rect 0 903 29 937
-rect 63 903 121 937
-rect 155 903 213 937
-rect 247 903 305 937
-rect 339 903 397 937
-rect 431 903 489 937
-rect 523 903 581 937
-rect 615 903 673 937
-rect 707 903 765 937
-rect 799 903 857 937
-rect 891 903 949 937
-rect 983 903 1041 937
-rect 1075 903 1133 937
-rect 1167 903 1225 937
-rect 1259 903 1317 937
-rect 1351 903 1409 937
-rect 1443 903 1501 937
-rect 1535 903 1593 937
-rect 1627 903 1685 937
-rect 1719 903 1777 937
-rect 1811 903 1869 937
-rect 1903 903 1932 937
-rect 0 872 1932 903
-rect 657 707 1459 717
-rect 657 673 673 707
-rect 707 673 1409 707
-rect 1443 673 1459 707
-rect 657 663 1459 673
+rect 0 1029 1932 1060
+rect 0 995 29 1029
+rect 63 995 121 1029
+rect 155 995 213 1029
+rect 247 995 305 1029
+rect 339 995 397 1029
+rect 431 995 489 1029
+rect 523 995 581 1029
+rect 615 995 673 1029
+rect 707 995 765 1029
+rect 799 995 857 1029
+rect 891 995 949 1029
+rect 983 995 1041 1029
+rect 1075 995 1133 1029
+rect 1167 995 1225 1029
+rect 1259 995 1317 1029
+rect 1351 995 1409 1029
+rect 1443 995 1501 1029
+rect 1535 995 1593 1029
+rect 1627 995 1685 1029
+rect 1719 995 1777 1029
+rect 1811 995 1869 1029
+rect 1903 995 1932 1029
+rect 0 964 1932 995
+rect 657 799 1459 809
+rect 657 765 673 799
+rect 707 765 1409 799
+rect 1443 765 1459 799
+rect 657 755 1459 765
 rect 0 17 1932 48
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -309,20 +308,20 @@ rect 0 -48 1932 -17
 << labels >>
 flabel metal1 0 -48 1932 48 0 FreeSans 160 0 0 0 VGND
 port 1 nsew ground bidirectional
-flabel metal1 0 872 1932 968 0 FreeSans 160 0 0 0 VPWR
+flabel metal1 0 964 1932 1060 0 FreeSans 160 0 0 0 VPWR
 port 2 nsew power bidirectional
-flabel nwell 0 431 1932 920 0 FreeSans 160 0 0 0 VPB
+flabel nwell 0 477 1932 1012 0 FreeSans 160 0 0 0 VPB
 port 3 nsew power bidirectional
-flabel pwell 0 0 1932 431 0 FreeSans 160 0 0 0 VNB
+flabel pwell 0 0 1932 477 0 FreeSans 160 0 0 0 VNB
 port 4 nsew ground bidirectional
-flabel locali 213 57 247 789 0 FreeSans 160 0 0 0 S
+flabel locali 213 57 247 891 0 FreeSans 160 0 0 0 S
 port 5 nsew signal input
-flabel locali 489 140 523 342 0 FreeSans 160 0 0 0 D0
+flabel locali 489 140 523 881 0 FreeSans 160 0 0 0 D0
 port 6 nsew signal input
-flabel locali 857 140 891 789 0 FreeSans 160 0 0 0 D1
+flabel locali 857 121 891 891 0 FreeSans 160 0 0 0 D1
 port 7 nsew signal input
-flabel locali 1593 140 1627 784 0 FreeSans 160 0 0 0 YB
+flabel locali 1593 121 1627 876 0 FreeSans 160 0 0 0 YB
 port 8 nsew signal output
 << properties >>
-string FIXED_BBOX 0 0 1932 920
+string FIXED_BBOX 0 0 1932 1012
 << end >>

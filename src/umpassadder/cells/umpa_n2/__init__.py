@@ -25,15 +25,15 @@ def build() -> CellBuilder:
     g, sb = pc.select_inverter(b, 1)
     a = pc.nmos_node(b, 5, "D00", "D01", "Y0")
     c = pc.nmos_node(b, 11, "D10", "D11", "Y1", mirror=True)
-    b.li_h("gap", sb, a["SB"])                 # SB -> node 0
-    b.li_v(sb, "p", "chan_t")                  # SB -> node 1 over the top channel
+    b.li_v(sb, "p", "chan_t")                  # SB -> both nodes over the top channel
     b.li_h("chan_t", sb, c["SB"])
+    b.li_v(a["SB"], "chan_t", "pc")
     b.li_v(c["SB"], "chan_t", "pc")
     b.li_h("chan_b", g, c["S"])                # S -> both pass gates, under the cell
     b.li_v(a["S"], "chan_b", "pc")
     b.li_v(c["S"], "chan_b", "pc")
     b.pin("S", g, "chan_b", "pb", "input")
-    b.pin("D00", a["D00"], "n", "n", "input")
+    b.pin("D00", a["D00"], "n", "pb", "input")
     b.pin("Y0", a["Y0"], "n", "pb", "output")
     b.pin("D01", a["D01"], "n", "pb", "input")
     b.pin("D11", c["D11"], "n", "pb", "input")

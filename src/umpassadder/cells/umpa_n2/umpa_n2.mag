@@ -3,11 +3,11 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -1260 -1308 2824 2228
+rect -1260 -1308 2824 2320
 << nwell >>
-rect 0 431 1564 920
+rect 0 477 1564 1012
 << pwell >>
-rect 0 0 1564 431
+rect 0 0 1564 477
 << mvnmos >>
 rect 180 131 280 271
 rect 548 131 648 351
@@ -15,7 +15,7 @@ rect 732 131 832 351
 rect 1100 131 1200 351
 rect 1284 131 1384 351
 << mvpmos >>
-rect 180 589 280 789
+rect 180 681 280 881
 << mvndiff >>
 rect 473 326 548 351
 rect 105 252 180 271
@@ -50,14 +50,14 @@ rect 1384 156 1409 326
 rect 1443 156 1459 326
 rect 1384 131 1459 156
 << mvpdiff >>
-rect 105 740 180 789
-rect 105 638 121 740
-rect 155 638 180 740
-rect 105 589 180 638
-rect 280 740 355 789
-rect 280 638 305 740
-rect 339 638 355 740
-rect 280 589 355 638
+rect 105 832 180 881
+rect 105 730 121 832
+rect 155 730 180 832
+rect 105 681 180 730
+rect 280 832 355 881
+rect 280 730 305 832
+rect 339 730 355 832
+rect 280 681 355 730
 << mvndiffc >>
 rect 121 150 155 252
 rect 305 150 339 252
@@ -68,92 +68,90 @@ rect 1041 156 1075 326
 rect 1225 156 1259 326
 rect 1409 156 1443 326
 << mvpdiffc >>
-rect 121 638 155 740
-rect 305 638 339 740
+rect 121 730 155 832
+rect 305 730 339 832
 << poly >>
-rect 180 789 280 825
-rect 180 442 280 589
-rect 180 408 213 442
-rect 247 408 280 442
-rect 180 271 280 408
-rect 548 442 648 462
-rect 548 408 581 442
-rect 615 408 648 442
-rect 548 351 648 408
-rect 732 442 832 462
-rect 732 408 765 442
-rect 799 408 832 442
-rect 732 351 832 408
-rect 1100 442 1200 462
-rect 1100 408 1133 442
-rect 1167 408 1200 442
-rect 1100 351 1200 408
-rect 1284 442 1384 462
-rect 1284 408 1317 442
-rect 1351 408 1384 442
-rect 1284 351 1384 408
+rect 180 881 280 917
+rect 180 488 280 681
+rect 180 454 213 488
+rect 247 454 280 488
+rect 180 271 280 454
+rect 548 488 648 508
+rect 548 454 581 488
+rect 615 454 648 488
+rect 548 351 648 454
+rect 732 488 832 508
+rect 732 454 765 488
+rect 799 454 832 488
+rect 732 351 832 454
+rect 1100 488 1200 508
+rect 1100 454 1133 488
+rect 1167 454 1200 488
+rect 1100 351 1200 454
+rect 1284 488 1384 508
+rect 1284 454 1317 488
+rect 1351 454 1384 488
+rect 1284 351 1384 454
 rect 180 95 280 131
 rect 548 95 648 131
 rect 732 95 832 131
 rect 1100 95 1200 131
 rect 1284 95 1384 131
 << polycont >>
-rect 213 408 247 442
-rect 581 408 615 442
-rect 765 408 799 442
-rect 1133 408 1167 442
-rect 1317 408 1351 442
+rect 213 454 247 488
+rect 581 454 615 488
+rect 765 454 799 488
+rect 1133 454 1167 488
+rect 1317 454 1351 488
 << locali >>
-rect 0 903 29 937
-rect 63 903 121 937
-rect 155 903 213 937
-rect 247 903 305 937
-rect 339 903 397 937
-rect 431 903 489 937
-rect 523 903 581 937
-rect 615 903 673 937
-rect 707 903 765 937
-rect 799 903 857 937
-rect 891 903 949 937
-rect 983 903 1041 937
-rect 1075 903 1133 937
-rect 1167 903 1225 937
-rect 1259 903 1317 937
-rect 1351 903 1409 937
-rect 1443 903 1501 937
-rect 1535 903 1564 937
-rect 121 740 155 903
-rect 305 829 1351 863
-rect 121 622 155 638
-rect 213 442 247 789
+rect 0 995 29 1029
+rect 63 995 121 1029
+rect 155 995 213 1029
+rect 247 995 305 1029
+rect 339 995 397 1029
+rect 431 995 489 1029
+rect 523 995 581 1029
+rect 615 995 673 1029
+rect 707 995 765 1029
+rect 799 995 857 1029
+rect 891 995 949 1029
+rect 983 995 1041 1029
+rect 1075 995 1133 1029
+rect 1167 995 1225 1029
+rect 1259 995 1317 1029
+rect 1351 995 1409 1029
+rect 1443 995 1501 1029
+rect 1535 995 1564 1029
+rect 121 832 155 995
+rect 305 921 1351 955
+rect 121 714 155 730
+rect 213 488 247 891
 rect 121 252 155 268
 rect 121 17 155 150
-rect 213 91 247 408
-rect 305 740 339 829
-rect 305 442 339 638
-rect 581 442 615 458
-rect 305 408 581 442
-rect 305 252 339 408
-rect 581 392 615 408
+rect 213 91 247 454
+rect 305 832 339 921
+rect 305 252 339 730
 rect 305 134 339 150
-rect 489 326 523 342
+rect 489 326 523 881
+rect 581 488 615 921
+rect 581 438 615 454
 rect 489 140 523 156
-rect 673 326 707 789
+rect 673 326 707 881
 rect 673 140 707 156
-rect 765 442 799 458
-rect 765 91 799 408
-rect 857 326 891 789
+rect 765 488 799 504
+rect 765 91 799 454
+rect 857 326 891 881
 rect 857 140 891 156
-rect 1041 326 1075 789
+rect 1041 326 1075 881
 rect 1041 140 1075 156
-rect 1133 442 1167 458
-rect 1133 91 1167 408
-rect 1225 326 1259 789
-rect 1317 442 1351 829
-rect 1317 392 1351 408
-rect 1225 140 1259 156
-rect 1409 326 1443 789
-rect 1409 140 1443 156
+rect 1133 488 1167 504
+rect 1133 91 1167 454
+rect 1225 326 1259 881
+rect 1317 488 1351 921
+rect 1317 438 1351 454
+rect 1225 121 1259 156
+rect 1409 326 1443 891
+rect 1409 121 1443 156
 rect 213 57 1167 91
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -174,23 +172,23 @@ rect 1351 -17 1409 17
 rect 1443 -17 1501 17
 rect 1535 -17 1564 17
 << viali >>
-rect 29 903 63 937
-rect 121 903 155 937
-rect 213 903 247 937
-rect 305 903 339 937
-rect 397 903 431 937
-rect 489 903 523 937
-rect 581 903 615 937
-rect 673 903 707 937
-rect 765 903 799 937
-rect 857 903 891 937
-rect 949 903 983 937
-rect 1041 903 1075 937
-rect 1133 903 1167 937
-rect 1225 903 1259 937
-rect 1317 903 1351 937
-rect 1409 903 1443 937
-rect 1501 903 1535 937
+rect 29 995 63 1029
+rect 121 995 155 1029
+rect 213 995 247 1029
+rect 305 995 339 1029
+rect 397 995 431 1029
+rect 489 995 523 1029
+rect 581 995 615 1029
+rect 673 995 707 1029
+rect 765 995 799 1029
+rect 857 995 891 1029
+rect 949 995 983 1029
+rect 1041 995 1075 1029
+rect 1133 995 1167 1029
+rect 1225 995 1259 1029
+rect 1317 995 1351 1029
+rect 1409 995 1443 1029
+rect 1501 995 1535 1029
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -209,26 +207,26 @@ rect 1317 -17 1351 17
 rect 1409 -17 1443 17
 rect 1501 -17 1535 17
 << metal1 >>
-rect 0 937 1564 968
-rect 0 903 29 937
-rect 63 903 121 937
-rect 155 903 213 937
-rect 247 903 305 937
-rect 339 903 397 937
-rect 431 903 489 937
-rect 523 903 581 937
-rect 615 903 673 937
-rect 707 903 765 937
-rect 799 903 857 937
-rect 891 903 949 937
-rect 983 903 1041 937
-rect 1075 903 1133 937
-rect 1167 903 1225 937
-rect 1259 903 1317 937
-rect 1351 903 1409 937
-rect 1443 903 1501 937
-rect 1535 903 1564 937
-rect 0 872 1564 903
+rect 0 1029 1564 1060
+rect 0 995 29 1029
+rect 63 995 121 1029
+rect 155 995 213 1029
+rect 247 995 305 1029
+rect 339 995 397 1029
+rect 431 995 489 1029
+rect 523 995 581 1029
+rect 615 995 673 1029
+rect 707 995 765 1029
+rect 799 995 857 1029
+rect 891 995 949 1029
+rect 983 995 1041 1029
+rect 1075 995 1133 1029
+rect 1167 995 1225 1029
+rect 1259 995 1317 1029
+rect 1351 995 1409 1029
+rect 1443 995 1501 1029
+rect 1535 995 1564 1029
+rect 0 964 1564 995
 rect 0 17 1564 48
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -252,26 +250,26 @@ rect 0 -48 1564 -17
 << labels >>
 flabel metal1 0 -48 1564 48 0 FreeSans 160 0 0 0 VGND
 port 1 nsew ground bidirectional
-flabel metal1 0 872 1564 968 0 FreeSans 160 0 0 0 VPWR
+flabel metal1 0 964 1564 1060 0 FreeSans 160 0 0 0 VPWR
 port 2 nsew power bidirectional
-flabel nwell 0 431 1564 920 0 FreeSans 160 0 0 0 VPB
+flabel nwell 0 477 1564 1012 0 FreeSans 160 0 0 0 VPB
 port 3 nsew power bidirectional
-flabel pwell 0 0 1564 431 0 FreeSans 160 0 0 0 VNB
+flabel pwell 0 0 1564 477 0 FreeSans 160 0 0 0 VNB
 port 4 nsew ground bidirectional
-flabel locali 213 57 247 789 0 FreeSans 160 0 0 0 S
+flabel locali 213 57 247 891 0 FreeSans 160 0 0 0 S
 port 5 nsew signal input
-flabel locali 489 140 523 342 0 FreeSans 160 0 0 0 D00
+flabel locali 489 140 523 881 0 FreeSans 160 0 0 0 D00
 port 6 nsew signal input
-flabel locali 673 140 707 789 0 FreeSans 160 0 0 0 Y0
+flabel locali 673 140 707 881 0 FreeSans 160 0 0 0 Y0
 port 7 nsew signal output
-flabel locali 857 140 891 789 0 FreeSans 160 0 0 0 D01
+flabel locali 857 140 891 881 0 FreeSans 160 0 0 0 D01
 port 8 nsew signal input
-flabel locali 1041 140 1075 789 0 FreeSans 160 0 0 0 D11
+flabel locali 1041 140 1075 881 0 FreeSans 160 0 0 0 D11
 port 9 nsew signal input
-flabel locali 1225 140 1259 789 0 FreeSans 160 0 0 0 Y1
+flabel locali 1225 121 1259 881 0 FreeSans 160 0 0 0 Y1
 port 10 nsew signal output
-flabel locali 1409 140 1443 789 0 FreeSans 160 0 0 0 D10
+flabel locali 1409 121 1443 891 0 FreeSans 160 0 0 0 D10
 port 11 nsew signal input
 << properties >>
-string FIXED_BBOX 0 0 1564 920
+string FIXED_BBOX 0 0 1564 1012
 << end >>

@@ -3,16 +3,16 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -1260 -1308 2272 2228
+rect -1260 -1308 2272 2320
 << nwell >>
-rect 0 431 1012 920
+rect 0 477 1012 1012
 << pwell >>
-rect 0 0 1012 431
+rect 0 0 1012 477
 << mvnmos >>
 rect 732 131 832 351
 << mvpmos >>
-rect 222 705 422 789
-rect 732 509 832 789
+rect 222 797 422 881
+rect 732 601 832 881
 << mvndiff >>
 rect 657 326 732 351
 rect 657 156 673 326
@@ -23,74 +23,74 @@ rect 832 156 857 326
 rect 891 156 907 326
 rect 832 131 907 156
 << mvpdiff >>
-rect 105 764 222 789
-rect 105 730 121 764
-rect 155 730 222 764
-rect 105 705 222 730
-rect 422 764 539 789
-rect 422 730 489 764
-rect 523 730 539 764
-rect 422 705 539 730
-rect 657 768 732 789
-rect 657 530 673 768
-rect 707 530 732 768
-rect 657 509 732 530
-rect 832 768 907 789
-rect 832 530 857 768
-rect 891 530 907 768
-rect 832 509 907 530
+rect 105 856 222 881
+rect 105 822 121 856
+rect 155 822 222 856
+rect 105 797 222 822
+rect 422 856 539 881
+rect 422 822 489 856
+rect 523 822 539 856
+rect 422 797 539 822
+rect 657 860 732 881
+rect 657 622 673 860
+rect 707 622 732 860
+rect 657 601 732 622
+rect 832 860 907 881
+rect 832 622 857 860
+rect 891 622 907 860
+rect 832 601 907 622
 << mvndiffc >>
 rect 673 156 707 326
 rect 857 156 891 326
 << mvpdiffc >>
-rect 121 730 155 764
-rect 489 730 523 764
-rect 673 530 707 768
-rect 857 530 891 768
+rect 121 822 155 856
+rect 489 822 523 856
+rect 673 622 707 860
+rect 857 622 891 860
 << poly >>
-rect 222 789 422 825
-rect 732 789 832 825
-rect 222 442 422 705
-rect 222 408 305 442
-rect 339 408 422 442
-rect 222 388 422 408
-rect 732 442 832 509
-rect 732 408 765 442
-rect 799 408 832 442
-rect 732 351 832 408
+rect 222 881 422 917
+rect 732 881 832 917
+rect 222 488 422 797
+rect 222 454 305 488
+rect 339 454 422 488
+rect 222 434 422 454
+rect 732 488 832 601
+rect 732 454 765 488
+rect 799 454 832 488
+rect 732 351 832 454
 rect 732 95 832 131
 << polycont >>
-rect 305 408 339 442
-rect 765 408 799 442
+rect 305 454 339 488
+rect 765 454 799 488
 << locali >>
-rect 0 903 29 937
-rect 63 903 121 937
-rect 155 903 213 937
-rect 247 903 305 937
-rect 339 903 397 937
-rect 431 903 489 937
-rect 523 903 581 937
-rect 615 903 673 937
-rect 707 903 765 937
-rect 799 903 857 937
-rect 891 903 949 937
-rect 983 903 1012 937
-rect 121 764 155 903
-rect 121 714 155 730
-rect 489 829 799 863
-rect 489 764 523 829
-rect 489 714 523 730
-rect 673 768 707 784
-rect 305 442 339 458
-rect 673 442 707 530
-rect 339 408 707 442
-rect 305 392 339 408
-rect 673 326 707 408
-rect 673 140 707 156
-rect 765 442 799 829
-rect 857 768 891 903
-rect 857 514 891 530
-rect 765 131 799 408
+rect 0 995 29 1029
+rect 63 995 121 1029
+rect 155 995 213 1029
+rect 247 995 305 1029
+rect 339 995 397 1029
+rect 431 995 489 1029
+rect 523 995 581 1029
+rect 615 995 673 1029
+rect 707 995 765 1029
+rect 799 995 857 1029
+rect 891 995 949 1029
+rect 983 995 1012 1029
+rect 121 856 155 995
+rect 121 806 155 822
+rect 489 921 799 955
+rect 489 856 523 921
+rect 489 806 523 822
+rect 673 860 707 876
+rect 305 488 339 504
+rect 673 488 707 622
+rect 339 454 707 488
+rect 305 438 339 454
+rect 673 326 707 454
+rect 673 121 707 156
+rect 765 488 799 921
+rect 857 860 891 995
+rect 857 606 891 622
+rect 765 121 799 454
 rect 857 326 891 342
 rect 857 17 891 156
 rect 0 -17 29 17
@@ -106,17 +106,17 @@ rect 799 -17 857 17
 rect 891 -17 949 17
 rect 983 -17 1012 17
 << viali >>
-rect 29 903 63 937
-rect 121 903 155 937
-rect 213 903 247 937
-rect 305 903 339 937
-rect 397 903 431 937
-rect 489 903 523 937
-rect 581 903 615 937
-rect 673 903 707 937
-rect 765 903 799 937
-rect 857 903 891 937
-rect 949 903 983 937
+rect 29 995 63 1029
+rect 121 995 155 1029
+rect 213 995 247 1029
+rect 305 995 339 1029
+rect 397 995 431 1029
+rect 489 995 523 1029
+rect 581 995 615 1029
+rect 673 995 707 1029
+rect 765 995 799 1029
+rect 857 995 891 1029
+rect 949 995 983 1029
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -129,20 +129,20 @@ rect 765 -17 799 17
 rect 857 -17 891 17
 rect 949 -17 983 17
 << metal1 >>
-rect 0 937 1012 968
-rect 0 903 29 937
-rect 63 903 121 937
-rect 155 903 213 937
-rect 247 903 305 937
-rect 339 903 397 937
-rect 431 903 489 937
-rect 523 903 581 937
-rect 615 903 673 937
-rect 707 903 765 937
-rect 799 903 857 937
-rect 891 903 949 937
-rect 983 903 1012 937
-rect 0 872 1012 903
+rect 0 1029 1012 1060
+rect 0 995 29 1029
+rect 63 995 121 1029
+rect 155 995 213 1029
+rect 247 995 305 1029
+rect 339 995 397 1029
+rect 431 995 489 1029
+rect 523 995 581 1029
+rect 615 995 673 1029
+rect 707 995 765 1029
+rect 799 995 857 1029
+rect 891 995 949 1029
+rect 983 995 1012 1029
+rect 0 964 1012 995
 rect 0 17 1012 48
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -160,16 +160,16 @@ rect 0 -48 1012 -17
 << labels >>
 flabel metal1 0 -48 1012 48 0 FreeSans 160 0 0 0 VGND
 port 1 nsew ground bidirectional
-flabel metal1 0 872 1012 968 0 FreeSans 160 0 0 0 VPWR
+flabel metal1 0 964 1012 1060 0 FreeSans 160 0 0 0 VPWR
 port 2 nsew power bidirectional
-flabel nwell 0 431 1012 920 0 FreeSans 160 0 0 0 VPB
+flabel nwell 0 477 1012 1012 0 FreeSans 160 0 0 0 VPB
 port 3 nsew power bidirectional
-flabel pwell 0 0 1012 431 0 FreeSans 160 0 0 0 VNB
+flabel pwell 0 0 1012 477 0 FreeSans 160 0 0 0 VNB
 port 4 nsew ground bidirectional
-flabel locali 673 140 707 784 0 FreeSans 160 0 0 0 Y
+flabel locali 673 121 707 876 0 FreeSans 160 0 0 0 Y
 port 5 nsew signal output
-flabel locali 765 131 799 863 0 FreeSans 160 0 0 0 A
+flabel locali 765 121 799 955 0 FreeSans 160 0 0 0 A
 port 6 nsew signal input
 << properties >>
-string FIXED_BBOX 0 0 1012 920
+string FIXED_BBOX 0 0 1012 1012
 << end >>

@@ -4,6 +4,7 @@ from __future__ import annotations
 from umpassadder.cells import restoring as rs
 from umpassadder.cells.builder import CellBuilder
 from umpassadder.cells.library import CellSpec
+from umpassadder.tech.pitch import P_TRACKS_IN
 
 SPEC = CellSpec(
     name="umpa_rinv_x2", kind="restoring", function="Y = !A (keeper restores A to VPWR)",
@@ -21,5 +22,5 @@ def build() -> CellBuilder:
     b.li_h("gap", ys[0], last + 4)      # Y -> keeper gate (and between Y fingers)
     b.pin("Y", ys[0], "n", "p", "output")
     b.pin("A", 2, "nb", "pb", "input")
-    b.m1_stitch(7, 2, kdrain)           # keeper drain -> A on met1 track 7
+    b.m1_stitch(P_TRACKS_IN[-1], 2, kdrain, pin="A")   # keeper drain -> A over the p band
     return b

@@ -3,18 +3,18 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -1260 -1308 2456 2228
+rect -1260 -1308 2456 2320
 << nwell >>
-rect 0 431 1196 920
+rect 0 477 1196 1012
 << pwell >>
-rect 0 0 1196 431
+rect 0 0 1196 477
 << mvnmos >>
 rect 180 131 280 351
 rect 364 131 464 351
 << mvpmos >>
-rect 180 509 280 789
-rect 364 509 464 789
-rect 774 705 974 789
+rect 180 601 280 881
+rect 364 601 464 881
+rect 774 797 974 881
 << mvndiff >>
 rect 105 326 180 351
 rect 105 156 121 326
@@ -29,93 +29,93 @@ rect 464 156 489 326
 rect 523 156 539 326
 rect 464 131 539 156
 << mvpdiff >>
-rect 105 768 180 789
-rect 105 530 121 768
-rect 155 530 180 768
-rect 105 509 180 530
-rect 280 768 364 789
-rect 280 530 305 768
-rect 339 530 364 768
-rect 280 509 364 530
-rect 464 768 539 789
-rect 464 530 489 768
-rect 523 530 539 768
-rect 657 764 774 789
-rect 657 730 673 764
-rect 707 730 774 764
-rect 657 705 774 730
-rect 974 764 1091 789
-rect 974 730 1041 764
-rect 1075 730 1091 764
-rect 974 705 1091 730
-rect 464 509 539 530
+rect 105 860 180 881
+rect 105 622 121 860
+rect 155 622 180 860
+rect 105 601 180 622
+rect 280 860 364 881
+rect 280 622 305 860
+rect 339 622 364 860
+rect 280 601 364 622
+rect 464 860 539 881
+rect 464 622 489 860
+rect 523 622 539 860
+rect 657 856 774 881
+rect 657 822 673 856
+rect 707 822 774 856
+rect 657 797 774 822
+rect 974 856 1091 881
+rect 974 822 1041 856
+rect 1075 822 1091 856
+rect 974 797 1091 822
+rect 464 601 539 622
 << mvndiffc >>
 rect 121 156 155 326
 rect 305 156 339 326
 rect 489 156 523 326
 << mvpdiffc >>
-rect 121 530 155 768
-rect 305 530 339 768
-rect 489 530 523 768
-rect 673 730 707 764
-rect 1041 730 1075 764
+rect 121 622 155 860
+rect 305 622 339 860
+rect 489 622 523 860
+rect 673 822 707 856
+rect 1041 822 1075 856
 << poly >>
-rect 180 789 280 825
-rect 364 789 464 825
-rect 774 789 974 825
-rect 180 462 280 509
-rect 364 462 464 509
-rect 180 442 464 462
-rect 180 408 213 442
-rect 247 408 464 442
-rect 180 388 464 408
-rect 774 442 974 705
-rect 774 408 857 442
-rect 891 408 974 442
-rect 774 388 974 408
-rect 180 351 280 388
-rect 364 351 464 388
+rect 180 881 280 917
+rect 364 881 464 917
+rect 774 881 974 917
+rect 180 508 280 601
+rect 364 508 464 601
+rect 180 488 464 508
+rect 180 454 213 488
+rect 247 454 464 488
+rect 180 434 464 454
+rect 774 488 974 797
+rect 774 454 857 488
+rect 891 454 974 488
+rect 774 434 974 454
+rect 180 351 280 434
+rect 364 351 464 434
 rect 180 95 280 131
 rect 364 95 464 131
 << polycont >>
-rect 213 408 247 442
-rect 857 408 891 442
+rect 213 454 247 488
+rect 857 454 891 488
 << locali >>
-rect 0 903 29 937
-rect 63 903 121 937
-rect 155 903 213 937
-rect 247 903 305 937
-rect 339 903 397 937
-rect 431 903 489 937
-rect 523 903 581 937
-rect 615 903 673 937
-rect 707 903 765 937
-rect 799 903 857 937
-rect 891 903 949 937
-rect 983 903 1041 937
-rect 1075 903 1133 937
-rect 1167 903 1196 937
-rect 121 768 155 903
-rect 121 514 155 530
-rect 213 707 247 789
-rect 213 442 247 673
+rect 0 995 29 1029
+rect 63 995 121 1029
+rect 155 995 213 1029
+rect 247 995 305 1029
+rect 339 995 397 1029
+rect 431 995 489 1029
+rect 523 995 581 1029
+rect 615 995 673 1029
+rect 707 995 765 1029
+rect 799 995 857 1029
+rect 891 995 949 1029
+rect 983 995 1041 1029
+rect 1075 995 1133 1029
+rect 1167 995 1196 1029
+rect 121 860 155 995
+rect 121 606 155 622
+rect 213 799 247 891
+rect 213 488 247 765
 rect 121 326 155 342
 rect 121 17 155 156
-rect 213 131 247 408
-rect 305 768 339 784
-rect 305 442 339 530
-rect 489 768 523 903
-rect 673 764 707 903
-rect 673 714 707 730
-rect 1041 764 1075 780
-rect 1041 707 1075 730
-rect 1041 657 1075 673
-rect 489 514 523 530
-rect 857 442 891 458
-rect 305 408 857 442
-rect 305 326 339 408
-rect 857 392 891 408
-rect 305 140 339 156
+rect 213 121 247 454
+rect 305 860 339 891
+rect 305 488 339 622
+rect 489 860 523 995
+rect 673 856 707 995
+rect 673 806 707 822
+rect 1041 856 1075 872
+rect 1041 799 1075 822
+rect 1041 749 1075 765
+rect 489 606 523 622
+rect 857 488 891 504
+rect 305 454 857 488
+rect 305 326 339 454
+rect 857 438 891 454
+rect 305 121 339 156
 rect 489 326 523 342
 rect 489 17 523 156
 rect 0 -17 29 17
@@ -133,21 +133,21 @@ rect 983 -17 1041 17
 rect 1075 -17 1133 17
 rect 1167 -17 1196 17
 << viali >>
-rect 29 903 63 937
-rect 121 903 155 937
-rect 213 903 247 937
-rect 305 903 339 937
-rect 397 903 431 937
-rect 489 903 523 937
-rect 581 903 615 937
-rect 673 903 707 937
-rect 765 903 799 937
-rect 857 903 891 937
-rect 949 903 983 937
-rect 1041 903 1075 937
-rect 1133 903 1167 937
-rect 213 673 247 707
-rect 1041 673 1075 707
+rect 29 995 63 1029
+rect 121 995 155 1029
+rect 213 995 247 1029
+rect 305 995 339 1029
+rect 397 995 431 1029
+rect 489 995 523 1029
+rect 581 995 615 1029
+rect 673 995 707 1029
+rect 765 995 799 1029
+rect 857 995 891 1029
+rect 949 995 983 1029
+rect 1041 995 1075 1029
+rect 1133 995 1167 1029
+rect 213 765 247 799
+rect 1041 765 1075 799
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -162,27 +162,27 @@ rect 949 -17 983 17
 rect 1041 -17 1075 17
 rect 1133 -17 1167 17
 << metal1 >>
-rect 0 937 1196 968
-rect 0 903 29 937
-rect 63 903 121 937
-rect 155 903 213 937
-rect 247 903 305 937
-rect 339 903 397 937
-rect 431 903 489 937
-rect 523 903 581 937
-rect 615 903 673 937
-rect 707 903 765 937
-rect 799 903 857 937
-rect 891 903 949 937
-rect 983 903 1041 937
-rect 1075 903 1133 937
-rect 1167 903 1196 937
-rect 0 872 1196 903
-rect 197 707 1091 717
-rect 197 673 213 707
-rect 247 673 1041 707
-rect 1075 673 1091 707
-rect 197 663 1091 673
+rect 0 1029 1196 1060
+rect 0 995 29 1029
+rect 63 995 121 1029
+rect 155 995 213 1029
+rect 247 995 305 1029
+rect 339 995 397 1029
+rect 431 995 489 1029
+rect 523 995 581 1029
+rect 615 995 673 1029
+rect 707 995 765 1029
+rect 799 995 857 1029
+rect 891 995 949 1029
+rect 983 995 1041 1029
+rect 1075 995 1133 1029
+rect 1167 995 1196 1029
+rect 0 964 1196 995
+rect 197 799 1091 809
+rect 197 765 213 799
+rect 247 765 1041 799
+rect 1075 765 1091 799
+rect 197 755 1091 765
 rect 0 17 1196 48
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -202,16 +202,16 @@ rect 0 -48 1196 -17
 << labels >>
 flabel metal1 0 -48 1196 48 0 FreeSans 160 0 0 0 VGND
 port 1 nsew ground bidirectional
-flabel metal1 0 872 1196 968 0 FreeSans 160 0 0 0 VPWR
+flabel metal1 0 964 1196 1060 0 FreeSans 160 0 0 0 VPWR
 port 2 nsew power bidirectional
-flabel nwell 0 431 1196 920 0 FreeSans 160 0 0 0 VPB
+flabel nwell 0 477 1196 1012 0 FreeSans 160 0 0 0 VPB
 port 3 nsew power bidirectional
-flabel pwell 0 0 1196 431 0 FreeSans 160 0 0 0 VNB
+flabel pwell 0 0 1196 477 0 FreeSans 160 0 0 0 VNB
 port 4 nsew ground bidirectional
-flabel locali 305 140 339 784 0 FreeSans 160 0 0 0 Y
+flabel locali 305 121 339 891 0 FreeSans 160 0 0 0 Y
 port 5 nsew signal output
-flabel locali 213 131 247 789 0 FreeSans 160 0 0 0 A
+flabel locali 213 121 247 891 0 FreeSans 160 0 0 0 A
 port 6 nsew signal input
 << properties >>
-string FIXED_BBOX 0 0 1196 920
+string FIXED_BBOX 0 0 1196 1012
 << end >>

@@ -3,22 +3,22 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -1260 -1308 2824 2228
+rect -1260 -1308 2824 2320
 << nwell >>
-rect 0 431 1564 920
+rect 0 477 1564 1012
 << pwell >>
-rect 0 0 1564 431
+rect 0 0 1564 477
 << mvnmos >>
 rect 180 131 280 351
 rect 364 131 464 351
 rect 548 131 648 351
 rect 732 131 832 351
 << mvpmos >>
-rect 180 509 280 789
-rect 364 509 464 789
-rect 548 509 648 789
-rect 732 509 832 789
-rect 1142 705 1342 789
+rect 180 601 280 881
+rect 364 601 464 881
+rect 548 601 648 881
+rect 732 601 832 881
+rect 1142 797 1342 881
 << mvndiff >>
 rect 105 326 180 351
 rect 105 156 121 326
@@ -41,34 +41,34 @@ rect 832 156 857 326
 rect 891 156 907 326
 rect 832 131 907 156
 << mvpdiff >>
-rect 105 768 180 789
-rect 105 530 121 768
-rect 155 530 180 768
-rect 105 509 180 530
-rect 280 768 364 789
-rect 280 530 305 768
-rect 339 530 364 768
-rect 280 509 364 530
-rect 464 768 548 789
-rect 464 530 489 768
-rect 523 530 548 768
-rect 464 509 548 530
-rect 648 768 732 789
-rect 648 530 673 768
-rect 707 530 732 768
-rect 648 509 732 530
-rect 832 768 907 789
-rect 832 530 857 768
-rect 891 530 907 768
-rect 1025 764 1142 789
-rect 1025 730 1041 764
-rect 1075 730 1142 764
-rect 1025 705 1142 730
-rect 1342 764 1459 789
-rect 1342 730 1409 764
-rect 1443 730 1459 764
-rect 1342 705 1459 730
-rect 832 509 907 530
+rect 105 860 180 881
+rect 105 622 121 860
+rect 155 622 180 860
+rect 105 601 180 622
+rect 280 860 364 881
+rect 280 622 305 860
+rect 339 622 364 860
+rect 280 601 364 622
+rect 464 860 548 881
+rect 464 622 489 860
+rect 523 622 548 860
+rect 464 601 548 622
+rect 648 860 732 881
+rect 648 622 673 860
+rect 707 622 732 860
+rect 648 601 732 622
+rect 832 860 907 881
+rect 832 622 857 860
+rect 891 622 907 860
+rect 1025 856 1142 881
+rect 1025 822 1041 856
+rect 1075 822 1142 856
+rect 1025 797 1142 822
+rect 1342 856 1459 881
+rect 1342 822 1409 856
+rect 1443 822 1459 856
+rect 1342 797 1459 822
+rect 832 601 907 622
 << mvndiffc >>
 rect 121 156 155 326
 rect 305 156 339 326
@@ -76,89 +76,89 @@ rect 489 156 523 326
 rect 673 156 707 326
 rect 857 156 891 326
 << mvpdiffc >>
-rect 121 530 155 768
-rect 305 530 339 768
-rect 489 530 523 768
-rect 673 530 707 768
-rect 857 530 891 768
-rect 1041 730 1075 764
-rect 1409 730 1443 764
+rect 121 622 155 860
+rect 305 622 339 860
+rect 489 622 523 860
+rect 673 622 707 860
+rect 857 622 891 860
+rect 1041 822 1075 856
+rect 1409 822 1443 856
 << poly >>
-rect 180 789 280 825
-rect 364 789 464 825
-rect 548 789 648 825
-rect 732 789 832 825
-rect 1142 789 1342 825
-rect 180 462 280 509
-rect 364 462 464 509
-rect 548 462 648 509
-rect 732 462 832 509
-rect 180 442 832 462
-rect 180 408 213 442
-rect 247 408 832 442
-rect 180 388 832 408
-rect 1142 442 1342 705
-rect 1142 408 1225 442
-rect 1259 408 1342 442
-rect 1142 388 1342 408
-rect 180 351 280 388
-rect 364 351 464 388
-rect 548 351 648 388
-rect 732 351 832 388
+rect 180 881 280 917
+rect 364 881 464 917
+rect 548 881 648 917
+rect 732 881 832 917
+rect 1142 881 1342 917
+rect 180 508 280 601
+rect 364 508 464 601
+rect 548 508 648 601
+rect 732 508 832 601
+rect 180 488 832 508
+rect 180 454 213 488
+rect 247 454 832 488
+rect 180 434 832 454
+rect 1142 488 1342 797
+rect 1142 454 1225 488
+rect 1259 454 1342 488
+rect 1142 434 1342 454
+rect 180 351 280 434
+rect 364 351 464 434
+rect 548 351 648 434
+rect 732 351 832 434
 rect 180 95 280 131
 rect 364 95 464 131
 rect 548 95 648 131
 rect 732 95 832 131
 << polycont >>
-rect 213 408 247 442
-rect 1225 408 1259 442
+rect 213 454 247 488
+rect 1225 454 1259 488
 << locali >>
-rect 0 903 29 937
-rect 63 903 121 937
-rect 155 903 213 937
-rect 247 903 305 937
-rect 339 903 397 937
-rect 431 903 489 937
-rect 523 903 581 937
-rect 615 903 673 937
-rect 707 903 765 937
-rect 799 903 857 937
-rect 891 903 949 937
-rect 983 903 1041 937
-rect 1075 903 1133 937
-rect 1167 903 1225 937
-rect 1259 903 1317 937
-rect 1351 903 1409 937
-rect 1443 903 1501 937
-rect 1535 903 1564 937
-rect 121 768 155 903
-rect 121 514 155 530
-rect 213 707 247 789
-rect 213 442 247 673
+rect 0 995 29 1029
+rect 63 995 121 1029
+rect 155 995 213 1029
+rect 247 995 305 1029
+rect 339 995 397 1029
+rect 431 995 489 1029
+rect 523 995 581 1029
+rect 615 995 673 1029
+rect 707 995 765 1029
+rect 799 995 857 1029
+rect 891 995 949 1029
+rect 983 995 1041 1029
+rect 1075 995 1133 1029
+rect 1167 995 1225 1029
+rect 1259 995 1317 1029
+rect 1351 995 1409 1029
+rect 1443 995 1501 1029
+rect 1535 995 1564 1029
+rect 121 860 155 995
+rect 121 606 155 622
+rect 213 799 247 891
+rect 213 488 247 765
 rect 121 326 155 342
 rect 121 17 155 156
-rect 213 131 247 408
-rect 305 768 339 784
-rect 305 442 339 530
-rect 489 768 523 903
-rect 489 514 523 530
-rect 673 768 707 784
-rect 673 442 707 530
-rect 857 768 891 903
-rect 1041 764 1075 903
-rect 1041 714 1075 730
-rect 1409 764 1443 780
-rect 1409 707 1443 730
-rect 1409 657 1443 673
-rect 857 514 891 530
-rect 1225 442 1259 458
-rect 305 408 1225 442
-rect 305 326 339 408
-rect 305 140 339 156
+rect 213 121 247 454
+rect 305 860 339 891
+rect 305 488 339 622
+rect 489 860 523 995
+rect 489 606 523 622
+rect 673 860 707 876
+rect 673 488 707 622
+rect 857 860 891 995
+rect 1041 856 1075 995
+rect 1041 806 1075 822
+rect 1409 856 1443 872
+rect 1409 799 1443 822
+rect 1409 749 1443 765
+rect 857 606 891 622
+rect 1225 488 1259 504
+rect 305 454 1225 488
+rect 305 326 339 454
+rect 305 121 339 156
 rect 489 326 523 342
 rect 489 17 523 156
-rect 673 326 707 408
-rect 1225 392 1259 408
+rect 673 326 707 454
+rect 1225 438 1259 454
 rect 673 140 707 156
 rect 857 326 891 342
 rect 857 17 891 156
@@ -181,25 +181,25 @@ rect 1351 -17 1409 17
 rect 1443 -17 1501 17
 rect 1535 -17 1564 17
 << viali >>
-rect 29 903 63 937
-rect 121 903 155 937
-rect 213 903 247 937
-rect 305 903 339 937
-rect 397 903 431 937
-rect 489 903 523 937
-rect 581 903 615 937
-rect 673 903 707 937
-rect 765 903 799 937
-rect 857 903 891 937
-rect 949 903 983 937
-rect 1041 903 1075 937
-rect 1133 903 1167 937
-rect 1225 903 1259 937
-rect 1317 903 1351 937
-rect 1409 903 1443 937
-rect 1501 903 1535 937
-rect 213 673 247 707
-rect 1409 673 1443 707
+rect 29 995 63 1029
+rect 121 995 155 1029
+rect 213 995 247 1029
+rect 305 995 339 1029
+rect 397 995 431 1029
+rect 489 995 523 1029
+rect 581 995 615 1029
+rect 673 995 707 1029
+rect 765 995 799 1029
+rect 857 995 891 1029
+rect 949 995 983 1029
+rect 1041 995 1075 1029
+rect 1133 995 1167 1029
+rect 1225 995 1259 1029
+rect 1317 995 1351 1029
+rect 1409 995 1443 1029
+rect 1501 995 1535 1029
+rect 213 765 247 799
+rect 1409 765 1443 799
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -218,31 +218,31 @@ rect 1317 -17 1351 17
 rect 1409 -17 1443 17
 rect 1501 -17 1535 17
 << metal1 >>
-rect 0 937 1564 968
-rect 0 903 29 937
-rect 63 903 121 937
-rect 155 903 213 937
-rect 247 903 305 937
-rect 339 903 397 937
-rect 431 903 489 937
-rect 523 903 581 937
-rect 615 903 673 937
-rect 707 903 765 937
-rect 799 903 857 937
-rect 891 903 949 937
-rect 983 903 1041 937
-rect 1075 903 1133 937
-rect 1167 903 1225 937
-rect 1259 903 1317 937
-rect 1351 903 1409 937
-rect 1443 903 1501 937
-rect 1535 903 1564 937
-rect 0 872 1564 903
-rect 197 707 1459 717
-rect 197 673 213 707
-rect 247 673 1409 707
-rect 1443 673 1459 707
-rect 197 663 1459 673
+rect 0 1029 1564 1060
+rect 0 995 29 1029
+rect 63 995 121 1029
+rect 155 995 213 1029
+rect 247 995 305 1029
+rect 339 995 397 1029
+rect 431 995 489 1029
+rect 523 995 581 1029
+rect 615 995 673 1029
+rect 707 995 765 1029
+rect 799 995 857 1029
+rect 891 995 949 1029
+rect 983 995 1041 1029
+rect 1075 995 1133 1029
+rect 1167 995 1225 1029
+rect 1259 995 1317 1029
+rect 1351 995 1409 1029
+rect 1443 995 1501 1029
+rect 1535 995 1564 1029
+rect 0 964 1564 995
+rect 197 799 1459 809
+rect 197 765 213 799
+rect 247 765 1409 799
+rect 1443 765 1459 799
+rect 197 755 1459 765
 rect 0 17 1564 48
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -266,16 +266,16 @@ rect 0 -48 1564 -17
 << labels >>
 flabel metal1 0 -48 1564 48 0 FreeSans 160 0 0 0 VGND
 port 1 nsew ground bidirectional
-flabel metal1 0 872 1564 968 0 FreeSans 160 0 0 0 VPWR
+flabel metal1 0 964 1564 1060 0 FreeSans 160 0 0 0 VPWR
 port 2 nsew power bidirectional
-flabel nwell 0 431 1564 920 0 FreeSans 160 0 0 0 VPB
+flabel nwell 0 477 1564 1012 0 FreeSans 160 0 0 0 VPB
 port 3 nsew power bidirectional
-flabel pwell 0 0 1564 431 0 FreeSans 160 0 0 0 VNB
+flabel pwell 0 0 1564 477 0 FreeSans 160 0 0 0 VNB
 port 4 nsew ground bidirectional
-flabel locali 305 140 339 784 0 FreeSans 160 0 0 0 Y
+flabel locali 305 121 339 891 0 FreeSans 160 0 0 0 Y
 port 5 nsew signal output
-flabel locali 213 131 247 789 0 FreeSans 160 0 0 0 A
+flabel locali 213 121 247 891 0 FreeSans 160 0 0 0 A
 port 6 nsew signal input
 << properties >>
-string FIXED_BBOX 0 0 1564 920
+string FIXED_BBOX 0 0 1564 1012
 << end >>

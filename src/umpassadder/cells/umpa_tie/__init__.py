@@ -8,7 +8,8 @@ from umpassadder.cells.library import CellSpec
 SPEC = CellSpec(
     name="umpa_tie", kind="tie", function="HI = 1; LO = 0",
     inputs=(), outputs=("HI", "LO"), logic=lambda v: {"HI": 1, "LO": 0},
-    notes="DC test: HI within 1 mV of VPWR and LO within 1 mV of VGND under 10 uA load.",
+    notes="DC test: HI = VPWR and LO = VGND within 1 mV under their real load (gates and pass "
+          "data: leakage only); output resistance measured and stated.",
 )
 
 
@@ -25,6 +26,6 @@ def build() -> CellBuilder:
     b.li_v(3, "n", "chan_b")                   # LO drain under the cell ...
     b.li_h("chan_b", 3, 4)
     b.li_v(4, "chan_b", "pc")                  # ... up to the p gate
-    b.pin("HI", 3, "p", "p", "output")
-    b.pin("LO", 4, "nb", "nb", "output")
+    b.pin("HI", 3, "gap", "p", "output")
+    b.pin("LO", 4, "chan_b", "pc", "output")
     return b

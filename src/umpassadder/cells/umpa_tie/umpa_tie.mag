@@ -3,15 +3,15 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -1260 -1308 1904 2228
+rect -1260 -1308 1904 2320
 << nwell >>
-rect 0 431 644 920
+rect 0 477 644 1012
 << pwell >>
-rect 0 0 644 431
+rect 0 0 644 477
 << mvnmos >>
 rect 180 131 280 271
 << mvpmos >>
-rect 364 589 464 789
+rect 364 681 464 881
 << mvndiff >>
 rect 105 252 180 271
 rect 105 150 121 252
@@ -22,57 +22,57 @@ rect 280 150 305 252
 rect 339 150 355 252
 rect 280 131 355 150
 << mvpdiff >>
-rect 289 740 364 789
-rect 289 638 305 740
-rect 339 638 364 740
-rect 289 589 364 638
-rect 464 740 539 789
-rect 464 638 489 740
-rect 523 638 539 740
-rect 464 589 539 638
+rect 289 832 364 881
+rect 289 730 305 832
+rect 339 730 364 832
+rect 289 681 364 730
+rect 464 832 539 881
+rect 464 730 489 832
+rect 523 730 539 832
+rect 464 681 539 730
 << mvndiffc >>
 rect 121 150 155 252
 rect 305 150 339 252
 << mvpdiffc >>
-rect 305 638 339 740
-rect 489 638 523 740
+rect 305 730 339 832
+rect 489 730 523 832
 << poly >>
-rect 364 789 464 825
-rect 180 442 280 462
-rect 180 408 213 442
-rect 247 408 280 442
-rect 180 271 280 408
-rect 364 442 464 589
-rect 364 408 397 442
-rect 431 408 464 442
-rect 364 388 464 408
+rect 364 881 464 917
+rect 180 488 280 508
+rect 180 454 213 488
+rect 247 454 280 488
+rect 180 271 280 454
+rect 364 488 464 681
+rect 364 454 397 488
+rect 431 454 464 488
+rect 364 434 464 454
 rect 180 95 280 131
 << polycont >>
-rect 213 408 247 442
-rect 397 408 431 442
+rect 213 454 247 488
+rect 397 454 431 488
 << locali >>
-rect 0 903 29 937
-rect 63 903 121 937
-rect 155 903 213 937
-rect 247 903 305 937
-rect 339 903 397 937
-rect 431 903 489 937
-rect 523 903 581 937
-rect 615 903 644 937
-rect 305 740 339 756
-rect 213 442 247 458
-rect 305 442 339 638
-rect 489 740 523 903
-rect 489 622 523 638
-rect 247 408 339 442
-rect 213 392 247 408
-rect 305 392 339 408
-rect 397 442 431 458
+rect 0 995 29 1029
+rect 63 995 121 1029
+rect 155 995 213 1029
+rect 247 995 305 1029
+rect 339 995 397 1029
+rect 431 995 489 1029
+rect 523 995 581 1029
+rect 615 995 644 1029
+rect 305 832 339 891
+rect 213 488 247 504
+rect 305 488 339 730
+rect 247 454 339 488
+rect 213 438 247 454
+rect 305 438 339 454
+rect 397 488 431 891
+rect 489 832 523 995
+rect 489 714 523 730
 rect 121 252 155 268
 rect 121 17 155 150
 rect 305 252 339 268
 rect 305 91 339 150
-rect 397 91 431 408
+rect 397 91 431 454
 rect 305 57 431 91
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -83,13 +83,13 @@ rect 431 -17 489 17
 rect 523 -17 581 17
 rect 615 -17 644 17
 << viali >>
-rect 29 903 63 937
-rect 121 903 155 937
-rect 213 903 247 937
-rect 305 903 339 937
-rect 397 903 431 937
-rect 489 903 523 937
-rect 581 903 615 937
+rect 29 995 63 1029
+rect 121 995 155 1029
+rect 213 995 247 1029
+rect 305 995 339 1029
+rect 397 995 431 1029
+rect 489 995 523 1029
+rect 581 995 615 1029
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -98,16 +98,16 @@ rect 397 -17 431 17
 rect 489 -17 523 17
 rect 581 -17 615 17
 << metal1 >>
-rect 0 937 644 968
-rect 0 903 29 937
-rect 63 903 121 937
-rect 155 903 213 937
-rect 247 903 305 937
-rect 339 903 397 937
-rect 431 903 489 937
-rect 523 903 581 937
-rect 615 903 644 937
-rect 0 872 644 903
+rect 0 1029 644 1060
+rect 0 995 29 1029
+rect 63 995 121 1029
+rect 155 995 213 1029
+rect 247 995 305 1029
+rect 339 995 397 1029
+rect 431 995 489 1029
+rect 523 995 581 1029
+rect 615 995 644 1029
+rect 0 964 644 995
 rect 0 17 644 48
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -121,16 +121,16 @@ rect 0 -48 644 -17
 << labels >>
 flabel metal1 0 -48 644 48 0 FreeSans 160 0 0 0 VGND
 port 1 nsew ground bidirectional
-flabel metal1 0 872 644 968 0 FreeSans 160 0 0 0 VPWR
+flabel metal1 0 964 644 1060 0 FreeSans 160 0 0 0 VPWR
 port 2 nsew power bidirectional
-flabel nwell 0 431 644 920 0 FreeSans 160 0 0 0 VPB
+flabel nwell 0 477 644 1012 0 FreeSans 160 0 0 0 VPB
 port 3 nsew power bidirectional
-flabel pwell 0 0 644 431 0 FreeSans 160 0 0 0 VNB
+flabel pwell 0 0 644 477 0 FreeSans 160 0 0 0 VNB
 port 4 nsew ground bidirectional
-flabel locali 305 622 339 756 0 FreeSans 160 0 0 0 HI
+flabel locali 305 454 339 891 0 FreeSans 160 0 0 0 HI
 port 5 nsew signal output
-flabel locali 397 131 431 351 0 FreeSans 160 0 0 0 LO
+flabel locali 397 57 431 891 0 FreeSans 160 0 0 0 LO
 port 6 nsew signal output
 << properties >>
-string FIXED_BBOX 0 0 644 920
+string FIXED_BBOX 0 0 644 1012
 << end >>

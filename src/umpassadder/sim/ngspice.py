@@ -1,0 +1,146 @@
+"""Running ngspice in batch mode and reading what it wrote.
+
+One deck, one ngspice process: the caller builds the whole bench (every vector, every
+instance) into one deck, and the ``.control`` block ends with ``write <file>.raw <vectors>``.
+``run_deck`` runs it, fails with a short message on a simulator error, and returns the
+vectors of the binary raw file as numpy arrays keyed by lower-case name (``v(x)`` is
+stored under ``x``, ``i(vsrc)`` under ``i(vsrc)``).
+"""
+from __future__ import annotations
+
+import re
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from umpassadder import tools
+from umpassadder.errors import CheckFailed
+
+# lines in ngspice's output that mean the run cannot be trusted
+_FATAL = re.compile(r"(?im)^(?:.*\berror\b.*|.*timestep too small.*|.*singular matrix.*|"
+                    r".*no such vector.*|.*unknown subckt.*|.*could not find.*)$")
+_BENIGN = re.compile(r"(?i)(errors? (?:found|in) .*: 0|reltol|warning)")
+
+
+@dataclass
+class SpiceRun:
+    deck: Path
+    vectors: dict[str, np.ndarray] = field(default_factory=dict)
+    meas: dict[str, float] = field(default_factory=dict)
+    stdout: str = ""
+    seconds: float = 0.0
+
+    def v(self, name: str) -> np.ndarray:
+        key = name.lower()
+        if key not in self.vectors:
+            raise CheckFailed(f"ngspice wrote no vector {name!r} ({self.deck})")
+        return self.vectors[key]
+
+
+def _norm(name: str) -> str:
+    name = name.strip().lower()
+    m = re.fullmatch(r"v\((.*)\)", name)
+    if m:
+        return m.group(1)
+    m = re.fullmatch(r"(.*)#branch", name)
+    if m:
+        return f"i({m.group(1)})"
+    return name
+
+
+def read_raw(path: Path) -> dict[str, np.ndarray]:
+    """Read one plot of an ngspice raw file (binary or ascii, real data)."""
+    data = path.read_bytes()
+    names: list[str] = []
+    npoints = nvars = 0
+    pos = 0
+    binary = True
+    while True:
+        end = data.index(b"\n", pos)
+        line = data[pos:end].decode("latin-1")
+        pos = end + 1
+        key = line.split(":", 1)[0].strip().lower()
+        if key == "flags" and "complex" in line.lower():
+            raise CheckFailed(f"{path}: complex raw data is not supported")
+        if key == "no. variables":
+            nvars = int(line.split(":", 1)[1])
+        elif key == "no. points":
+            npoints = int(line.split(":", 1)[1])
+        elif key == "variables":
+            for _ in range(nvars):
+                end = data.index(b"\n", pos)
+                parts = data[pos:end].decode("latin-1").split()
+                pos = end + 1
+                names.append(_norm(parts[1]))
+        elif key in ("binary", "values"):
+            binary = key == "binary"
+            break
+    if binary:
+        arr = np.frombuffer(data, dtype="<f8", count=npoints * nvars, offset=pos)
+        arr = arr.reshape(npoints, nvars)
+    else:
+        # ascii: "<index> <v0>\n <v1>\n ..." -> drop the point index
+        vals = data[pos:].decode("latin-1").split()
+        out = []
+        i = 0
+        while i < len(vals):
+            i += 1  # index
+            out.append([float(v) for v in vals[i:i + nvars]])
+            i += nvars
+        arr = np.array(out)
+    return {n: arr[:, k].copy() for k, n in enumerate(names)}
+
+
+def run_deck(deck_text: str, work: Path, name: str, raw: str | None = None,
+             timeout: float = 900) -> SpiceRun:
+    """Write ``name.sp`` in ``work`` and run ``ngspice -b`` on it (one process).
+
+    ``raw`` is the raw file the deck's control block writes (read back if given).
+    ``meas`` results printed as ``name = value`` are parsed too.
+    """
+    work.mkdir(parents=True, exist_ok=True)
+    deck = work / f"{name}.sp"
+    deck.write_text(deck_text)
+    if raw:
+        (work / raw).unlink(missing_ok=True)
+    t0 = time.monotonic()
+    # one thread per ngspice: callers run many decks in parallel processes
+    ngs = tools.which("ngspice")
+    res = tools.run(["env", "OMP_NUM_THREADS=1", ngs, "-b", deck.name], cwd=work,
+                    timeout=timeout, check=False, log_name=f"{name}.log")
+    out = SpiceRun(deck, stdout=res.stdout + res.stderr, seconds=time.monotonic() - t0)
+    bad = [ln.strip() for ln in _FATAL.findall(out.stdout) if not _BENIGN.search(ln)]
+    if res.returncode != 0 or bad:
+        why = "; ".join(bad[:3]) or f"exit code {res.returncode}"
+        raise CheckFailed(f"ngspice failed on {deck}: {why} (log {work / (name + '.log')})")
+    for m in re.finditer(r"(?m)^\s*([a-z_][\w.]*)\s*=\s*([-+0-9.eE]+)", res.stdout):
+        try:
+            out.meas[m.group(1).lower()] = float(m.group(2))
+        except ValueError:
+            pass
+    if raw:
+        path = work / raw
+        if not path.exists():
+            raise CheckFailed(f"ngspice wrote no {raw} for {deck} (log {work / (name + '.log')})")
+        out.vectors = read_raw(path)
+    return out
+
+
+def crossings(t: np.ndarray, v: np.ndarray, level: float, t0: float, t1: float,
+              rising: bool | None = None) -> list[float]:
+    """Times in [t0, t1] where v crosses ``level`` (linear interpolation)."""
+    i0 = max(int(np.searchsorted(t, t0)) - 1, 0)
+    i1 = min(int(np.searchsorted(t, t1)) + 1, len(t))
+    tt, vv = t[i0:i1], v[i0:i1] - level
+    s = np.sign(vv)
+    idx = np.nonzero(s[:-1] * s[1:] < 0)[0]
+    if rising is not None:
+        idx = idx[(vv[idx + 1] > vv[idx]) == rising]
+    out = []
+    for k in idx:
+        tc = tt[k] - vv[k] * (tt[k + 1] - tt[k]) / (vv[k + 1] - vv[k])
+        if t0 <= tc <= t1:
+            out.append(float(tc))
+    return out

@@ -1,0 +1,385 @@
+"""Map a BDD of the adder onto leaf cells, by style (nmos, tg, hybrid), into bit rows.
+
+Mapping (paper sections 3-7):
+* every non-literal BDD node is a pass node: its variable drives the select, its 0/1
+  children the data inputs; literal children are the input signals themselves, constant
+  children come from a tie cell in the row;
+* a complement edge is an inverter: ``umpa_rinv_x1`` (with keeper) on an NMOS pass node,
+  ``umpa_inv_x1`` on a full-swing signal;
+* a carry-select node (its variable is an intermediate carry such as C2) gets restoring
+  inverters on both data inputs -- the paper's "inverter before the carry-propagating node"
+  (section 7.1): the late select then switches strongly driven data -- and its output
+  polarity flips;
+* every output and every intermediate variable leaves through at least one restoring
+  inverter (two when the polarity needs it), x2 where it drives many selects;
+* a pass node whose only load is its own inverter becomes one N1B / C1B cell; two pass
+  nodes of one style and one select variable in a row share a select inverter as N2 / C2.
+
+Hybrid style (paper section 4): per node, in this order:
+1. select path critical (the select is a carry: C0 or an intermediate variable, which
+   arrive last)      -> TG (its select drives a gate directly, no inverter on the path);
+2. pass path critical (the node sits in a series chain of 3 or more pass nodes) -> NMOS
+   (one device per path, lower series RC);
+3. large load (modelled capacitance on its output >= LOAD_LARGE_FF) -> TG;
+4. otherwise NMOS (fewer devices).
+``Mapping.choices`` keeps the reason per node so ``build`` can print it.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+from umpassadder.errors import UserError
+from umpassadder.logic.adder import adder
+from umpassadder.logic.bdd import Diagram, Edge
+from umpassadder.logic.switchnet import Network
+from umpassadder.slices.netlist import Instance, Port, SliceNetlist
+
+STYLES = ("nmos", "tg", "hybrid")
+LOAD_LARGE_FF = 12.0
+SERIES_LONG = 3
+# modelled input capacitance of a cell pin (fF): gate area x ~2 fF/um^2 (thick oxide),
+# pass data pins ~1 fF per um of source/drain width
+PIN_CAP_FF = {"S": 3.5, "D": 1.2, "A_rinv": 2.5, "A_inv": 2.5, "out": 3.0}
+FANOUT_X2 = 4
+
+
+@dataclass
+class NodeChoice:
+    node: int
+    var: str
+    row: int
+    style: str
+    reason: str
+    series: int
+    load_ff: float
+
+
+@dataclass
+class _Pass:
+    node: int
+    var: str
+    style: str
+    d0: str
+    d1: str
+    out: str
+    row: int
+
+
+@dataclass
+class _Inv:
+    kind: str          # rinv | inv
+    a: str
+    y: str
+    row: int
+    drive: int = 1
+
+
+@dataclass
+class Mapping:
+    netlist: SliceNetlist
+    network: Network
+    choices: list[NodeChoice] = field(default_factory=list)
+
+    def choice_table(self) -> str:
+        lines = ["node  var   row style reason                                   series load_fF"]
+        for c in self.choices:
+            lines.append(f"n{c.node:<4} {c.var:<5} {c.row:>3} {c.style:<5} {c.reason:<40} {c.series:>6} {c.load_ff:7.1f}")
+        return "\n".join(lines)
+
+
+def _bit(var: str) -> int:
+    digits = "".join(ch for ch in var[1:] if ch.isdigit() or ch == "_").split("_")[0]
+    return int(digits) if digits else 0
+
+
+def map_diagram(d: Diagram, style: str, name: str) -> Mapping:
+    if style not in STYLES:
+        raise UserError(f"unknown style {style!r} (choose {', '.join(STYLES)})")
+    n = d.n
+    add = adder(n)
+    ivars = set(d.intermediate_vars)
+    late = ivars | {"C0"}
+    nodes = {nd.id: nd for nd in d.nodes()}
+    passn = {i: nd for i, nd in nodes.items() if not nd.is_literal}
+
+    # ---- rows: the bit of the node's variable; carry-select nodes sit with their data
+    row: dict[int, int] = {}
+
+    def node_row(i: int) -> int:
+        if i in row:
+            return row[i]
+        nd = passn[i]
+        if nd.var in ivars:
+            kids = [e >> 1 for e in (nd.lo, nd.hi) if (e >> 1) in passn]
+            r = max((node_row(k) for k in kids), default=_bit(nd.var))
+        else:
+            r = min(_bit(nd.var), n - 1)
+        row[i] = r
+        return r
+
+    for i in passn:
+        node_row(i)
+
+    # ---- series depth of each node within its restoring-free chain (for hybrid rule 2)
+    carry_select = {i for i, nd in passn.items() if nd.var in ivars}
+
+    def chain_in(i: int) -> int:
+        nd = passn[i]
+        best = 0
+        if i not in carry_select:
+            for e in (nd.lo, nd.hi):
+                k = e >> 1
+                if k in passn and not (e & 1):
+                    best = max(best, chain_in(k))
+        return best + 1
+
+    parents: dict[int, list[tuple[int, bool]]] = {}
+    for i, nd in passn.items():
+        for e in (nd.lo, nd.hi):
+            if (e >> 1) in passn:
+                parents.setdefault(e >> 1, []).append((i, bool(e & 1)))
+
+    def chain_out(i: int) -> int:
+        best = 0
+        for p, comp in parents.get(i, []):
+            if not comp and p not in carry_select:
+                best = max(best, chain_out(p))
+        return best + 1
+
+    root_nodes = {e >> 1 for e in d.roots.values()}
+
+    def load_ff(i: int) -> float:
+        c = 0.0
+        for p, comp in parents.get(i, []):
+            c += PIN_CAP_FF["A_rinv"] if (comp or p in carry_select) else PIN_CAP_FF["D"]
+        if i in root_nodes:
+            c += PIN_CAP_FF["A_rinv"] + PIN_CAP_FF["out"]
+        return c + PIN_CAP_FF["out"]
+
+    choices: list[NodeChoice] = []
+    node_style: dict[int, str] = {}
+    for i in sorted(passn):
+        nd = passn[i]
+        series = chain_in(i) + chain_out(i) - 1
+        load = load_ff(i)
+        if style != "hybrid":
+            st, why = style, f"style {style}"
+        elif nd.var in late:
+            st, why = "tg", f"select {nd.var} is a late carry: select path critical"
+        elif series >= SERIES_LONG:
+            st, why = "nmos", f"{series} pass nodes in series: pass path critical"
+        elif load >= LOAD_LARGE_FF:
+            st, why = "tg", f"load {load:.1f} fF >= {LOAD_LARGE_FF:.0f} fF"
+        else:
+            st, why = "nmos", "short chain, small load: fewer devices"
+        node_style[i] = st
+        choices.append(NodeChoice(i, nd.var, row[i], st, why, series, load))
+
+    # ---- signals
+    passes: list[_Pass] = []
+    invs: list[_Inv] = []
+    ties: dict[tuple[int, int], str] = {}
+    inv_of: dict[str, str] = {}
+    reduced: set[str] = set()
+    net_row: dict[str, int] = {}
+    flip: dict[int, int] = {}
+    out_net: dict[int, str] = {}
+
+    def tie(v: int, r: int) -> str:
+        key = (r, v)
+        if key not in ties:
+            ties[key] = f"{'HI' if v else 'LO'}{r}"
+        return ties[key]
+
+    def inverter(src: str, r: int) -> str:
+        if src not in inv_of:
+            y = f"{src}_b"
+            invs.append(_Inv("rinv" if src in reduced else "inv", src, y, r))
+            inv_of[src] = y
+            net_row[y] = r
+        return inv_of[src]
+
+    def build_node(i: int) -> None:
+        if i in out_net:
+            return
+        nd = passn[i]
+        r = row[i]
+        if i in carry_select:
+            d0, d1 = get(nd.lo, 1, r, force_restore=True), get(nd.hi, 1, r, force_restore=True)
+            flip[i] = 1
+        else:
+            d0, d1 = get(nd.lo, 0, r), get(nd.hi, 0, r)
+            flip[i] = 0
+        out = f"n{i}"
+        out_net[i] = out
+        net_row[out] = r
+        # an NMOS node loses a Vth; a TG node passes whatever level its data has
+        if node_style[i] == "nmos" or d0 in reduced or d1 in reduced:
+            reduced.add(out)
+        passes.append(_Pass(i, nd.var, node_style[i], d0, d1, out, r))
+
+    def get(e: Edge, q: int, r: int, force_restore: bool = False) -> str:
+        """A net carrying f(e) xor q."""
+        nid, c = e >> 1, e & 1
+        if nid == 0:
+            return tie(1 ^ c ^ q, r)
+        nd = nodes[nid]
+        if nd.is_literal:
+            src = nd.var
+            return inverter(src, r) if (c ^ q) else src
+        build_node(nid)
+        src = out_net[nid]
+        want = c ^ q
+        if flip[nid] == want and not force_restore:
+            return src
+        if flip[nid] == want:       # restore and keep polarity: two inverters
+            return inverter(inverter(src, r), r)
+        return inverter(src, r)
+
+    for i in sorted(passn):
+        build_node(i)
+
+    final: dict[str, str] = {}
+    for o in list(add.outputs) + [x for x in d.intermediate_vars]:
+        e = d.roots[o]
+        nid = e >> 1
+        r = min(_bit(o), n - 1) if o in add.outputs else row.get(nid, 0)
+        if o in add.outputs and o.startswith("S"):
+            r = int(o[1:])
+        raw = get(e, 1, r)              # carries !o: one more inverter gives o
+        fan = sum(1 for nd in passn.values() if nd.var == o)
+        drive = 2 if (fan >= FANOUT_X2 or o == f"C{n}") else 1
+        kind = "rinv" if (raw in reduced or drive > 1) else "inv"
+        invs.append(_Inv(kind, raw, o, r, drive))
+        final[o] = o
+    return _assemble(name, d, add, passes, invs, ties, choices, final)
+
+
+def _assemble(name: str, d: Diagram, add, passes: list[_Pass], invs: list[_Inv],  # type: ignore[no-untyped-def]
+              ties: dict[tuple[int, int], str], choices: list[NodeChoice],
+              final: dict[str, str]) -> Mapping:
+    n = d.n
+    nl = SliceNetlist(name, n)
+    net = Network(name, list(add.inputs))
+    loads: dict[str, list[str]] = {}
+    for p in passes:
+        for s in (p.d0, p.d1, p.var):
+            loads.setdefault(s, []).append(f"p{p.node}")
+    for v in invs:
+        loads.setdefault(v.a, []).append(f"i{v.y}")
+    merged: set[str] = set()
+    # N1B / C1B: a pass node whose only load is its own x1 inverter
+    for p in passes:
+        inv = next((v for v in invs if v.a == p.out and v.drive == 1), None)
+        # C1B has a plain inverter: only for a node whose level is full swing
+        if inv and p.style == "tg" and inv.kind == "rinv":
+            inv = None
+        if inv and loads.get(p.out) == [f"i{inv.y}"] and p.out not in final.values():
+            cell = "umpa_n1b" if p.style == "nmos" else "umpa_c1b"
+            pin = "YB"
+            nl.add(Instance(f"x{p.node}b", cell, p.row,
+                            {"S": p.var, "D0": p.d0, "D1": p.d1, pin: inv.y},
+                            note=f"node n{p.node} + output inverter"))
+            kind = "nmos" if p.style == "nmos" else "tg"
+            net.add(kind, name=f"p{p.node}", sel=p.var, d0=p.d0, d1=p.d1, out=p.out)
+            net.add("rinv" if p.style == "nmos" else "inv", name=f"i{inv.y}", a=p.out, y=inv.y)
+            merged.add(p.out)
+    singles = [p for p in passes if p.out not in merged]
+    # N2 / C2: pair nodes of one style and one select variable in a row
+    used: set[int] = set()
+    for p in singles:
+        if p.node in used:
+            continue
+        mate = next((q for q in singles if q.node not in used and q.node != p.node and q.var == p.var
+                     and q.style == p.style and q.row == p.row), None) if pair_style(p.style) else None
+        kind = p.style
+        if mate:
+            used |= {p.node, mate.node}
+            cell = "umpa_n2" if kind == "nmos" else "umpa_c2"
+            nl.add(Instance(f"x{p.node}_{mate.node}", cell, p.row,
+                            {"S": p.var, "D00": p.d0, "D01": p.d1, "Y0": p.out,
+                             "D10": mate.d0, "D11": mate.d1, "Y1": mate.out},
+                            note=f"nodes n{p.node}, n{mate.node} on {p.var}"))
+            for q in (p, mate):
+                net.add(kind, name=f"p{q.node}", sel=q.var, d0=q.d0, d1=q.d1, out=q.out)
+        else:
+            used.add(p.node)
+            cell = "umpa_n1" if kind == "nmos" else "umpa_c1"
+            nl.add(Instance(f"x{p.node}", cell, p.row,
+                            {"S": p.var, "D0": p.d0, "D1": p.d1, "Y": p.out}, note=f"node n{p.node}"))
+            net.add(kind, name=f"p{p.node}", sel=p.var, d0=p.d0, d1=p.d1, out=p.out)
+    for v in invs:
+        if v.a in merged:
+            continue
+        if v.kind == "rinv":
+            cell = {1: "umpa_rinv_x1", 2: "umpa_rinv_x2", 4: "umpa_rinv_x4"}[v.drive]
+        else:
+            cell = "umpa_inv_x1"
+        nl.add(Instance(f"i_{v.y}", cell, v.row, {"A": v.a, "Y": v.y}, note=f"inverter {v.a} -> {v.y}"))
+        net.add(v.kind, name=f"i{v.y}", a=v.a, y=v.y)
+    for (r, val), tnet in sorted(ties.items()):
+        other = f"{'LO' if val else 'HI'}{r}"
+        if any(i.cell == "umpa_tie" and i.row == r for i in nl.instances):
+            continue
+        hi = tnet if val else other
+        lo = other if val else tnet
+        nl.add(Instance(f"tie{r}", "umpa_tie", r, {"HI": hi, "LO": lo}, note="constants"))
+        net.add("tiehi", name=f"tie1_{r}", y=hi)
+        net.add("tielo", name=f"tie0_{r}", y=lo)
+    for i in range(n):
+        nl.ports += [Port(f"A{i}", "input", "left", i), Port(f"B{i}", "input", "left", i),
+                     Port(f"S{i}", "output", "left", i)]
+    nl.ports += [Port("C0", "input", "bottom", -1), Port(f"C{n}", "output", "top", n)]
+    for o in add.outputs:
+        net.outputs[o] = final[o]
+    balance_rows(nl)
+    return Mapping(nl, net, choices)
+
+
+def pair_style(style: str) -> bool:
+    """Whether two nodes on one select share a cell (N2 / C2) in this style.  C2 is not
+    used in slices: its select link and data stitches take two met1 tracks over most
+    of the cell, and with the data pins confined to the n band, rows of C2 cells did
+    not route (measured on csa4_tg); two C1 cells route."""
+    return style == "nmos"
+
+
+def balance_rows(nl: SliceNetlist) -> None:
+    """Even out the row widths: while the widest row is wider than the mean, move one of
+    its cells to a neighbouring row, the cell with most nets in that row first.  Ports
+    stay in their bit's row; vertical nets are routed on met2 anyway."""
+    from umpassadder.slices.abstract import abstract
+
+    def widths() -> list[int]:
+        w = [0] * nl.rows
+        for i in nl.instances:
+            w[i.row] += abstract(i.cell).ncols
+        return w
+
+    target = -(-sum(widths()) // nl.rows)
+    for _ in range(len(nl.instances) * nl.rows):
+        w = widths()
+        src = max(range(nl.rows), key=lambda r: (w[r], -r))
+        if w[src] <= target:
+            break
+        best = None
+        for dst in (src - 1, src + 1):
+            if not 0 <= dst < nl.rows:
+                continue
+            nets_dst = {n for i in nl.instances if i.row == dst for n in i.conn.values()}
+            nets_dst |= {p.name for p in nl.ports if p.row == dst}
+            port_nets = {p.name for p in nl.ports if p.row == src}
+            for inst in nl.instances:
+                if inst.row != src:
+                    continue
+                cw = abstract(inst.cell).ncols
+                if w[dst] + cw >= w[src]:
+                    continue
+                # cells on a port of their row move last; then most nets shared with dst
+                score = (not (port_nets & set(inst.conn.values())),
+                         sum(1 for n in inst.conn.values() if n in nets_dst), -w[dst], -cw, inst.name)
+                if best is None or score > best[0]:
+                    best = (score, inst, dst)
+        if best is None:
+            break
+        best[1].row = best[2]

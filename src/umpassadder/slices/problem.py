@@ -1,0 +1,128 @@
+"""What the slice placer/router must solve, derived from a SliceNetlist and the cell
+abstracts: per row the cells to place, per net and row the pins a met1 trunk joins and
+the tracks they allow, and which nets need a met2 vertical (several rows or an edge).
+
+Row template (columns): END at 0, a TAP at 1..3, cells, TAPs at a fixed pitch that keeps
+every diffusion within LU_TAP_DIST of a tap, a TAP and an END at the right end.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+from umpassadder.errors import UserError
+from umpassadder.slices.abstract import CellAbstract, PinAccess, abstract
+from umpassadder.slices.netlist import Instance, SliceNetlist
+from umpassadder.tech.pitch import CARRY_COL, M1_TRACKS, TRACK
+from umpassadder.tech.rules import R
+
+END_W = abstract("umpa_end").ncols
+TAP_W = abstract("umpa_tap").ncols
+STRAP_W = 2                      # filler columns holding the VPWR strap at the right end
+LEFT = END_W + TAP_W             # first free column of a row
+RIGHT = TAP_W + STRAP_W + END_W  # columns the right end takes (tap, strap filler, end)
+# taps every TAP_PITCH columns: any diffusion is at most half the gap from a tap
+TAP_PITCH = (2 * R.LU_TAP_DIST.nm) // TRACK + TAP_W - 1
+
+
+@dataclass
+class PinRef:
+    inst: str
+    pin: PinAccess
+
+
+@dataclass
+class NetRow:
+    net: str
+    row: int
+    pins: list[PinRef]
+    tracks: tuple[int, ...]
+    left_port: bool = False
+    bar: tuple[int, int, int] | None = None   # (track, col_a, col_b) of a met1-bar pin
+    bar_inst: str = ""
+
+    def via_bars(self, track: int) -> list[PinRef]:
+        """Pins this trunk reaches through their cell's own met1 bar on ``track``."""
+        return [ref for ref in self.pins if track not in ref.pin.tracks
+                and ref.pin.via_bar and ref.pin.via_bar[0] == track]
+
+
+@dataclass
+class NetSpan:
+    net: str
+    rows: list[int]               # rows with pins/ports
+    lo: int                       # lowest row (-1: bottom edge)
+    hi: int                       # highest row (rows: top edge)
+    fixed_col: int | None = None  # the carry column for carry ports
+
+
+@dataclass
+class Problem:
+    netlist: SliceNetlist
+    cells: dict[str, CellAbstract]
+    rows: list[list[Instance]]
+    netrows: list[NetRow] = field(default_factory=list)
+    spans: list[NetSpan] = field(default_factory=list)
+    min_width: int = 0
+
+    def fixed_taps(self, width: int) -> list[int]:
+        """Columns of the taps inside a row of ``width`` (the left one included)."""
+        taps = [END_W]
+        x = END_W + TAP_PITCH
+        while x + TAP_W <= width - RIGHT:
+            taps.append(x)
+            x += TAP_PITCH
+        return taps
+
+
+def build_problem(nl: SliceNetlist) -> Problem:
+    nl.validate()
+    cells = {i.cell: abstract(i.cell) for i in nl.instances}
+    rows: list[list[Instance]] = [[] for _ in range(nl.rows)]
+    for inst in nl.instances:
+        if not 0 <= inst.row < nl.rows:
+            raise UserError(f"{inst.name}: row {inst.row} outside 0..{nl.rows - 1}")
+        rows[inst.row].append(inst)
+    pb = Problem(nl, cells, rows)
+    by_net: dict[tuple[str, int], list[PinRef]] = {}
+    for inst in nl.instances:
+        for pin, net in inst.conn.items():
+            by_net.setdefault((net, inst.row), []).append(PinRef(inst.name, cells[inst.cell].pins[pin]))
+    port_rows: dict[str, int] = {p.name: p.row for p in nl.ports if p.side == "left"}
+    for p in nl.ports:
+        if p.side == "left":
+            by_net.setdefault((p.name, p.row), [])
+    for (net, row), pins in sorted(by_net.items()):
+        if len(pins) == 1 and nl.port(net) is None and not any(
+                n == net and r != row for n, r in by_net):
+            continue                      # a spare tie output: nothing to route
+        tracks = set(M1_TRACKS)
+        bar = None
+        bar_inst = ""
+        for ref in pins:
+            allowed = set(ref.pin.tracks)
+            if ref.pin.via_bar:
+                allowed.add(ref.pin.via_bar[0])
+            tracks &= allowed
+            if ref.pin.bar:
+                if bar:
+                    raise UserError(f"net {net} row {row}: two met1-bar pins")
+                bar, bar_inst = ref.pin.bar, ref.inst
+        if not tracks:
+            raise UserError(f"net {net} in row {row}: its pins share no met1 track")
+        pb.netrows.append(NetRow(net, row, pins, tuple(sorted(tracks)),
+                                 port_rows.get(net) == row, bar, bar_inst))
+    routed = {nr.net for nr in pb.netrows}
+    for net in sorted(routed):
+        rws = sorted({r for n, r in by_net if n == net})
+        port = nl.port(net)
+        lo, hi = rws[0], rws[-1]
+        fixed = None
+        if port and port.side == "bottom":
+            lo, fixed = -1, CARRY_COL
+        if port and port.side == "top":
+            hi, fixed = nl.rows, CARRY_COL
+        if hi > lo or fixed is not None:
+            pb.spans.append(NetSpan(net, rws, lo, hi, fixed))
+    widest = max((sum(cells[i.cell].ncols for i in r) for r in rows), default=0)
+    pb.min_width = LEFT + widest + RIGHT
+    return pb
