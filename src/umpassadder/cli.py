@@ -16,6 +16,7 @@ from umpassadder.errors import CheckFailed, ToolMissing, UserError
 COMMANDS: dict[str, str] = {
     "bdd": "umpassadder.commands.bdd_cmd",
     "prove": "umpassadder.commands.prove_cmd",
+    "build": "umpassadder.commands.build_cmd",
 }
 
 

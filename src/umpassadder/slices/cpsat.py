@@ -46,6 +46,7 @@ class Params:
     cap: int = len(M1_TRACKS) - 1   # trunks + bars allowed across one column (one track spare)
     fill: float = 0.90        # first width tried: the widest row filled to this fraction
     route_limit: float = 1.0  # deterministic seconds per row in stage 2
+    redundant: bool = True    # add redundant cuts (--contacts 2)
     max_widen: int = 12       # width steps tried before giving up
 
 
@@ -205,7 +206,7 @@ def route(pb: Problem, width: int, pos: dict[str, int], p: Params
                      for ref in nr.pins if not ref.pin.bar]
             if f"v:{nr.net}" in pos:
                 sites.append((("v", nr.net), pos[f"v:{nr.net}"], M1_TRACKS))
-            for key, col, allowed in sites:
+            for key, col, allowed in (sites if p.redundant else []):
                 zs = []
                 for t in nr.tracks:
                     if t not in allowed:

@@ -138,7 +138,7 @@ def density_ok(pb: Problem, pos: dict[str, int], width: int, cap: int) -> bool:
     return all(_row_cost(pb, r, pos, vcol, width, cap) < 1000 for r in range(len(pb.rows)))
 
 
-def route(pb: Problem, width: int, pos: dict[str, int]
+def route(pb: Problem, width: int, pos: dict[str, int], redundant: bool = True
           ) -> list[tuple[list[Trunk], list[Contact], str]] | None:
     """Left-edge track assignment per row, then redundant cuts where they fit."""
     out = []
@@ -178,7 +178,7 @@ def route(pb: Problem, width: int, pos: dict[str, int]
                 sites.append((pos[f"v:{nr.net}"], tuple(M1_TRACKS), "via1"))
             for col, allowed, kind in sites:
                 dbl = None
-                for t2 in (tr.track + 1, tr.track - 1):
+                for t2 in ((tr.track + 1, tr.track - 1) if redundant else ()):
                     if t2 in allowed and all(col + 1 < a or b + 1 < col for a, b in busy.get(t2, [(0, 10**6)])):
                         busy[t2].append((col, col))
                         dbl = t2
@@ -188,7 +188,8 @@ def route(pb: Problem, width: int, pos: dict[str, int]
     return out
 
 
-def solve(pb: Problem, cap: int = len(M1_TRACKS) - 1, max_widen: int = 12) -> Placement:
+def solve(pb: Problem, cap: int = len(M1_TRACKS) - 1, max_widen: int = 12,
+          redundant: bool = True) -> Placement:
     from umpassadder.errors import CheckFailed
     from umpassadder.slices.cpsat import fill_rows
     t0 = time.perf_counter()
@@ -197,7 +198,7 @@ def solve(pb: Problem, cap: int = len(M1_TRACKS) - 1, max_widen: int = 12) -> Pl
     for _ in range(max_widen * 3):
         pos = place(pb, width, cap)
         if pos and density_ok(pb, pos, width, cap):
-            routed = route(pb, width, pos)
+            routed = route(pb, width, pos, redundant)
             if routed:
                 pl = Placement(pb.netlist.name, pb.netlist.rows, width, solver="greedy",
                                status="GREEDY", seconds=time.perf_counter() - t0)

@@ -20,8 +20,17 @@ TAP_W = abstract("umpa_tap").ncols
 STRAP_W = 2                      # filler columns holding the VPWR strap at the right end
 LEFT = END_W + TAP_W             # first free column of a row
 RIGHT = TAP_W + STRAP_W + END_W  # columns the right end takes (tap, strap filler, end)
-# taps every TAP_PITCH columns: any diffusion is at most half the gap from a tap
-TAP_PITCH = (2 * R.LU_TAP_DIST.nm) // TRACK + TAP_W - 1
+def _tap_pitch() -> int:
+    """Columns between tap cells so that no diffusion between two taps is farther than
+    LU_TAP_DIST from the nearer one: (gap between the taps' diffusions) / 2 <= LU."""
+    from umpassadder.cells.generate import drawing
+    _d, b = drawing("umpa_tap")
+    assert b and b.taps
+    tap_lo, tap_hi = b.taps[0]                 # tap diffusion inside the tap cell (nm)
+    return (2 * R.LU_TAP_DIST.nm + tap_hi - tap_lo) // TRACK
+
+
+TAP_PITCH = _tap_pitch()
 
 
 @dataclass

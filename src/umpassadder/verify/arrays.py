@@ -14,8 +14,7 @@ from pathlib import Path
 from umpassadder.cells import library
 from umpassadder.cells.generate import drawing
 from umpassadder.cells.magfile import Placement, write_hier
-from umpassadder.tech.pitch import H
-from umpassadder.tech.rules import R
+from umpassadder.tech.pitch import H, TRACK
 
 ROW_CELLS = ("umpa_end", "umpa_tap")
 
@@ -74,8 +73,10 @@ def write_abutment(cells: list[str], work: Path, max_row: int = 60_000
     ``max_row`` nm, flipped alternately; returns (top, search dirs, pairs covered)."""
     symbols = [(c, m) for c in cells for m in (False, True)]
     walk = euler_pairs(symbols)
-    # taps at most two LU_TAP_DIST apart (cells that carry their own taps reset the run)
-    tap_every = 2 * R.LU_TAP_DIST.nm
+    # the slices' tap pitch keeps every diffusion within LU_TAP_DIST of a tap (cells that
+    # carry their own taps reset the run)
+    from umpassadder.slices.problem import TAP_PITCH, TAP_W
+    tap_every = (TAP_PITCH - TAP_W) * TRACK
     rows: list[list[tuple[str, bool]]] = []
     row: list[tuple[str, bool]] = [("umpa_end", False), ("umpa_tap", False)]
     run = 0

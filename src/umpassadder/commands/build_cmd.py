@@ -1,0 +1,104 @@
+"""``umpassadder build <slice>``: prove, place and route, and write a slice's layout.
+
+Writes into ``--out``/<slice>/: <slice>.mag (hierarchical, using the leaf cells),
+<slice>.cdl (schematic from the mapped netlist), <slice>.placement.json (reloadable),
+<slice>.choices.txt (per-node style and why) and paths.tcl (Magic addpath lines).
+Everything is built in a scratch folder first and moved in place at the end, so a
+failed build leaves nothing behind that looks finished.
+"""
+from __future__ import annotations
+
+import argparse
+import logging
+import shutil
+import tempfile
+import time
+from pathlib import Path
+
+from umpassadder.cells import library
+from umpassadder.errors import UserError
+from umpassadder.slices.mapping import STYLES
+from umpassadder.slices.slice import SLICE_NAMES, SOLVERS, Slice
+
+log = logging.getLogger(__name__)
+
+
+def add_parser(sub: argparse._SubParsersAction) -> None:
+    p = sub.add_parser("build", help="map, prove, place, route and draw a slice")
+    p.add_argument("slice", help=f"slice name ({', '.join(SLICE_NAMES)}), or ripple4/csa4 with --style, or 'all'")
+    p.add_argument("--style", choices=None, help=f"pass style for ripple<N>/csa<N>: {', '.join(STYLES)}")
+    p.add_argument("--contacts", type=int, default=2, help="1: single cuts; 2: redundant cuts where they fit (default)")
+    p.add_argument("--solver", default="cpsat", help=f"{' or '.join(SOLVERS)}")
+    p.add_argument("--time-limit", type=float, default=3.0, help="CP-SAT deterministic seconds per solve")
+    p.add_argument("--workers", type=int, default=8, help="CP-SAT workers (fixed for reproducibility)")
+    p.add_argument("--seed", type=int, default=1)
+    p.add_argument("--placement", type=Path, help="reuse a saved placement JSON instead of solving")
+    p.add_argument("--out", type=Path, default=Path("build"))
+
+
+def slice_names(arg: str, style: str | None) -> list[str]:
+    if arg == "all":
+        if style:
+            raise UserError("--style does not go with 'all'")
+        return list(SLICE_NAMES)
+    if style:
+        if style not in STYLES:
+            raise UserError(f"unknown style {style!r} (choose {', '.join(STYLES)})")
+        if arg.startswith("mirror") or "_" in arg:
+            raise UserError(f"--style applies to ripple<N> or csa<N>, not {arg!r}")
+        return [f"{arg}_{style}"]
+    return [arg]
+
+
+def build_one(name: str, args: argparse.Namespace) -> Slice:
+    t0 = time.perf_counter()
+    s = Slice.from_name(name)
+    for c in s.choices:
+        log.debug("n%d %s -> %s: %s", c.node, c.var, c.style, c.reason)
+    if args.placement:
+        s.load_placement(args.placement)
+    else:
+        s.place(solver=args.solver, time_limit=args.time_limit, workers=args.workers,
+                seed=args.seed, contacts=args.contacts)
+    final = args.out / name
+    args.out.mkdir(parents=True, exist_ok=True)
+    with tempfile.TemporaryDirectory(prefix=f".{name}_", dir=args.out) as tmp:
+        work = Path(tmp)
+        s.write_mag(work)
+        (work / f"{name}.choices.txt").write_text(_choices(s))
+        cells = sorted({i.cell for i in s.netlist.instances} | {"umpa_tap", "umpa_end"})
+        (work / "paths.tcl").write_text("".join(f"addpath {library.spec(c).folder}\n" for c in cells))
+        if final.exists():
+            shutil.rmtree(final)
+        work.rename(final)
+        Path(tmp).mkdir()          # so the context manager finds its folder to remove
+    pl = s.placement
+    assert pl
+    print(f"{name}: {s.width_um:.2f} x {s.height_um:.2f} um = {s.width_um * s.height_um:.1f} um^2, "
+          f"{s.transistor_count()} transistors, {pl.solver} {pl.status}, "
+          f"cuts {pl.stats.get('doubles', 0)} double / {pl.stats.get('single', 0)} single, "
+          f"solve {pl.seconds:.1f} s, total {time.perf_counter() - t0:.1f} s -> {final}")
+    if s.choices and args.slice != "all":
+        print(_choices(s), end="")
+    return s
+
+
+def _choices(s: Slice) -> str:
+    if not s.choices:
+        return f"{s.name}: static CMOS mirror adders, no pass nodes\n"
+    lines = [f"{s.name}: style per BDD node (rule: mapping.py docstring)"]
+    lines.append(f"{'node':<6}{'var':<7}{'row':>4}  {'style':<6}{'series':>7}{'load fF':>9}  reason")
+    for c in s.choices:
+        lines.append(f"n{c.node:<5}{c.var:<7}{c.row:>4}  {c.style:<6}{c.series:>7}{c.load_ff:>9.1f}  {c.reason}")
+    return "\n".join(lines) + "\n"
+
+
+def run(args: argparse.Namespace) -> int:
+    if args.solver not in SOLVERS:
+        raise UserError(f"unknown solver {args.solver!r} (choose {' or '.join(SOLVERS)})")
+    if args.contacts not in (1, 2):
+        raise UserError("--contacts is 1 or 2")
+    names = slice_names(args.slice, args.style)
+    for name in names:
+        build_one(name, args)
+    return 0

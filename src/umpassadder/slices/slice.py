@@ -1,0 +1,154 @@
+"""A bit slice end to end: BDD -> mapped netlist -> z3 proof -> placement -> layout.
+
+    s = Slice.from_bdd(adder(4), style="tg")      # ripple (lsb-first) unless kind="csa"
+    s.place(solver="cpsat")
+    s.write_mag(out)                              # also writes the CDL and the placement
+
+``Slice.from_name("csa4_hybrid")`` / ``"mirror4"`` builds the seven named slices.  The
+proof of the mapped switch network runs in ``from_bdd``: a counterexample stops there,
+before any layout exists.
+"""
+from __future__ import annotations
+
+import logging
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from umpassadder.errors import CheckFailed, UserError
+from umpassadder.logic.adder import Adder, adder
+from umpassadder.logic.bdd import build_adder_bdd
+from umpassadder.logic.prove import prove
+from umpassadder.logic.replace import replace_isomorphic
+from umpassadder.logic.switchnet import Network
+from umpassadder.slices import cpsat, greedy
+from umpassadder.slices.cdl import write_cdl
+from umpassadder.slices.draw import write_mag
+from umpassadder.slices.mapping import STYLES, NodeChoice, map_diagram
+from umpassadder.slices.mirror import mirror_netlist
+from umpassadder.slices.netlist import SliceNetlist
+from umpassadder.slices.placement import Placement
+from umpassadder.slices.problem import build_problem
+from umpassadder.tech.pitch import H, TRACK
+
+log = logging.getLogger(__name__)
+
+KINDS = ("ripple", "csa")
+SLICE_NAMES = ("ripple4_nmos", "ripple4_tg", "ripple4_hybrid",
+               "csa4_nmos", "csa4_tg", "csa4_hybrid", "mirror4")
+SOLVERS = ("cpsat", "greedy")
+_NAME = re.compile(r"^(ripple|csa)(\d+)_(nmos|tg|hybrid)$|^mirror(\d+)$")
+
+
+@dataclass
+class Slice:
+    name: str
+    netlist: SliceNetlist
+    network: Network | None = None
+    choices: list[NodeChoice] = field(default_factory=list)
+    placement: Placement | None = None
+    contacts: int = 2
+
+    # ------------------------------------------------------------------ construction
+    @classmethod
+    def from_bdd(cls, add: Adder, style: str = "hybrid", kind: str = "ripple",
+                 name: str | None = None) -> "Slice":
+        """Map the adder's BDD (ripple: lsb-first; csa: msb-first + replacement) onto
+        leaf cells and prove the mapped switch network with z3."""
+        if kind not in KINDS:
+            raise UserError(f"unknown slice kind {kind!r} (choose {' or '.join(KINDS)})")
+        if style not in STYLES:
+            raise UserError(f"unknown style {style!r} (choose {', '.join(STYLES)})")
+        n = add.n
+        if kind == "ripple":
+            d = build_adder_bdd(n, "lsb-first")
+        else:
+            d = replace_isomorphic(build_adder_bdd(n, "msb-first"))
+        name = name or f"{kind}{n}_{style}"
+        m = map_diagram(d, style, name)
+        s = cls(name, m.netlist, m.network, m.choices)
+        s.prove()
+        return s
+
+    @classmethod
+    def from_name(cls, name: str) -> "Slice":
+        mt = _NAME.match(name)
+        if not mt:
+            raise UserError(f"unknown slice {name!r} (known: {', '.join(SLICE_NAMES)}, or "
+                            "ripple<N>_<style>, csa<N>_<style>, mirror<N>)")
+        if mt.group(4):
+            bits = int(mt.group(4))
+            if not 1 <= bits <= 8:
+                raise UserError(f"{name}: 1 to 8 bits")
+            return cls(name, mirror_netlist(bits))
+        bits = int(mt.group(2))
+        if not 1 <= bits <= 8:
+            raise UserError(f"{name}: 1 to 8 bits")
+        return cls.from_bdd(adder(bits), style=mt.group(3), kind=mt.group(1), name=name)
+
+    # ------------------------------------------------------------------ steps
+    def prove(self) -> None:
+        """z3 proof of the mapped network; a counterexample stops the build."""
+        if self.network is None:
+            return
+        res = prove(self.network, self.netlist.rows)
+        if res.status != "PROVED":
+            raise CheckFailed(f"{self.name}: {res.line()} -- no layout drawn")
+        log.info("%s", res.line())
+
+    def place(self, solver: str = "cpsat", time_limit: float = 3.0, workers: int = 8,
+              seed: int = 1, contacts: int = 2) -> Placement:
+        if solver not in SOLVERS:
+            raise UserError(f"unknown solver {solver!r} (choose {' or '.join(SOLVERS)})")
+        if contacts not in (1, 2):
+            raise UserError("--contacts is 1 or 2")
+        if time_limit <= 0:
+            raise UserError("--time-limit must be positive")
+        self.contacts = contacts
+        pb = build_problem(self.netlist)
+        if solver == "cpsat":
+            pl = cpsat.solve(pb, cpsat.Params(time_limit=time_limit, workers=workers, seed=seed,
+                                              redundant=contacts == 2))
+        else:
+            pl = greedy.solve(pb, redundant=contacts == 2)
+        self.placement = pl
+        return pl
+
+    def load_placement(self, path: Path) -> Placement:
+        pl = Placement.load(path)
+        if pl.slice != self.name:
+            raise UserError(f"{path} holds a placement of {pl.slice}, not {self.name}")
+        self.placement = pl
+        return pl
+
+    def write_mag(self, out: Path) -> Path:
+        """Write <slice>.mag, <slice>.cdl and <slice>.placement.json into ``out``."""
+        if self.placement is None:
+            raise UserError(f"{self.name}: place() before write_mag()")
+        out.mkdir(parents=True, exist_ok=True)
+        cells = {i.name: i.cell for i in self.netlist.instances}
+        mag = write_mag(self.placement, self.netlist, out, cells)
+        self.write_cdl(out / f"{self.name}.cdl")
+        self.placement.save(out / f"{self.name}.placement.json")
+        return mag
+
+    def write_cdl(self, path: Path) -> Path:
+        return write_cdl(self.netlist, path)
+
+    # ------------------------------------------------------------------ figures
+    @property
+    def width_um(self) -> float:
+        assert self.placement
+        return self.placement.width * TRACK / 1000
+
+    @property
+    def height_um(self) -> float:
+        return self.netlist.rows * H / 1000
+
+    def transistor_count(self) -> int:
+        from umpassadder.cells.generate import drawing
+        total = 0
+        for inst in self.netlist.instances:
+            _d, b = drawing(inst.cell)
+            total += len(b.devices) if b else 0
+        return total
