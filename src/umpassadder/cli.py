@@ -17,6 +17,7 @@ COMMANDS: dict[str, str] = {
     "bdd": "umpassadder.commands.bdd_cmd",
     "prove": "umpassadder.commands.prove_cmd",
     "build": "umpassadder.commands.build_cmd",
+    "check": "umpassadder.commands.check_cmd",
 }
 
 

@@ -10,10 +10,16 @@ from pathlib import Path
 _TS = re.compile(r"^timestamp \d+$", re.M)
 
 
+_USE = re.compile(r"^(use \S+\s+\S+)\s+\S+$", re.M)
+
+
 def normalise(path: Path) -> None:
-    """Set every timestamp in a .mag to 0 (Magic then trusts the stored boxes)."""
+    """Set every timestamp in a .mag to 0 (Magic then trusts the stored boxes) and drop
+    the folder Magic records on ``use`` lines, so subcells are found through the search
+    path (the layout does not depend on where the repository sits)."""
     text = path.read_text()
-    path.write_text(_TS.sub("timestamp 0", text))
+    text = _USE.sub(r"\1", _TS.sub("timestamp 0", text))
+    path.write_text(text)
 
 
 def bbox(path: Path) -> tuple[int, int, int, int]:

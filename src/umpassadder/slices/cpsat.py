@@ -32,8 +32,8 @@ from ortools.sat.python import cp_model
 from umpassadder.errors import CheckFailed
 from umpassadder.slices import greedy
 from umpassadder.slices.placement import Contact, Placement, Trunk, Vertical
-from umpassadder.slices.problem import END_W, LEFT, RIGHT, TAP_W, Problem
-from umpassadder.tech.pitch import M1_TRACKS
+from umpassadder.slices.problem import END_W, LEFT, RIGHT, TAP_PITCH, TAP_W, Problem
+from umpassadder.tech.pitch import FIRST_SIGNAL_COL, M1_TRACKS
 
 log = logging.getLogger(__name__)
 
@@ -59,12 +59,25 @@ def _solver(p: Params, limit: float | None = None) -> cp_model.CpSolver:
     return s
 
 
-def _cells(m: cp_model.CpModel, pb: Problem, width: int) -> dict[str, cp_model.IntVar]:
-    taps = pb.fixed_taps(width)
+def _cells(m: cp_model.CpModel, pb: Problem, width: int, hint: dict[str, int]
+           ) -> dict[str, cp_model.IntVar]:
+    """Cell and inner-tap x per row; as many inner taps per row as the hint has, each
+    two consecutive taps (the fixed left and right ones included) at most TAP_PITCH
+    apart, so every diffusion stays within LU_TAP_DIST of a tap."""
     xs: dict[str, cp_model.IntVar] = {}
     for r, insts in enumerate(pb.rows):
-        ivs = [m.NewFixedSizeIntervalVar(t, TAP_W, f"tap_{r}_{t}") for t in taps]
-        ivs.append(m.NewFixedSizeIntervalVar(width - RIGHT, RIGHT, f"rend_{r}"))
+        ivs = [m.NewFixedSizeIntervalVar(END_W, TAP_W, f"ltap_{r}"),
+               m.NewFixedSizeIntervalVar(width - RIGHT, RIGHT, f"rend_{r}")]
+        chain = [m.NewConstant(END_W)]
+        for k in range(len(greedy.row_taps(hint, r))):
+            t = m.NewIntVar(LEFT, width - RIGHT - TAP_W, f"tap:{r}:{k}")
+            xs[f"tap:{r}:{k}"] = t
+            ivs.append(m.NewFixedSizeIntervalVar(t, TAP_W, ""))
+            chain.append(t)
+        chain.append(m.NewConstant(width - RIGHT))
+        for a, b in zip(chain, chain[1:]):
+            m.Add(b > a)
+            m.Add(b - a <= TAP_PITCH)
         for inst in insts:
             w = pb.cells[inst.cell].ncols
             x = m.NewIntVar(LEFT, width - RIGHT - w, f"x_{inst.name}")
@@ -81,8 +94,8 @@ def _verticals(m: cp_model.CpModel, pb: Problem, width: int) -> dict[str, cp_mod
         if sp.fixed_col is not None:
             v = m.NewConstant(sp.fixed_col)
         else:
-            k = m.NewIntVar(2, (width - RIGHT - 2) // 2, f"k_{sp.net}")
-            v = m.NewIntVar(4, width - RIGHT - 2, f"v_{sp.net}")
+            k = m.NewIntVar(FIRST_SIGNAL_COL // 2, (width - RIGHT - 2) // 2, f"k_{sp.net}")
+            v = m.NewIntVar(FIRST_SIGNAL_COL, width - RIGHT - 2, f"v_{sp.net}")
             m.Add(v == 2 * k)
         vcol[sp.net] = v
         boxes_x.append(m.NewFixedSizeIntervalVar(v, 2, f"vx_{sp.net}"))
@@ -97,7 +110,7 @@ def place_global(pb: Problem, width: int, p: Params, hint: dict[str, int] | None
     """Stage 1 in one model: cell positions of all rows and the verticals together, the
     per-row cumulative density with a penalised excess; ``hint`` starts the search."""
     m = cp_model.CpModel()
-    xs = _cells(m, pb, width)
+    xs = _cells(m, pb, width, hint or {})
     vcol = _verticals(m, pb, width)
     if hint:
         for k, v in xs.items():
@@ -269,11 +282,8 @@ def solve(pb: Problem, p: Params = Params()) -> Placement:
     stages succeed."""
     t0 = time.perf_counter()
     width = max(pb.min_width, round((pb.min_width - LEFT - RIGHT) / p.fill) + LEFT + RIGHT)
-    for _ in range(8):  # the lower bound grows with the taps the width itself needs
-        need = pb.min_width + TAP_W * (len(pb.fixed_taps(width)) - 1)
-        if need <= width:
-            break
-        width = need
+    # the lower bound grows with the inner taps the rows need
+    width += TAP_W * max(0, (width - LEFT - RIGHT) // (TAP_PITCH - TAP_W))
     tried = []
     for _ in range(p.max_widen):
         for cap in (p.cap, p.cap - 1):    # a route that fails gets one track more slack
@@ -309,20 +319,23 @@ def _result(pb: Problem, width: int, pos: dict[str, int], routed, p: Params,  # 
     pl.stats = {"doubles": doubles, "contacts": len(pl.contacts),
                 "single": len(pl.contacts) - doubles, "widths_tried": len(tried) + 1,
                 "time_limit": p.time_limit, "workers": p.workers, "seed": p.seed}
-    fill_rows(pl, pb)
+    fill_rows(pl, pb, pos)
     return pl
 
 
-def fill_rows(pl: Placement, pb: Problem) -> None:
-    """Ends, taps and filler around the placed cells of every row."""
-    taps = pb.fixed_taps(pl.width)
+def fill_rows(pl: Placement, pb: Problem, pos: dict[str, int] | None = None) -> None:
+    """Ends, taps and filler around the placed cells of every row (``pos`` holds the
+    inner taps as ``tap:<row>:<k>``)."""
+    pos = pos or {}
     for r in range(pl.rows):
-        used = set(range(0, END_W)) | set(range(pl.width - RIGHT, pl.width - RIGHT + TAP_W))
+        taps = [END_W, pl.width - RIGHT] + greedy.row_taps(pos, r)
+        used = set(range(0, END_W))
         pl.fill.append(("umpa_end", r, 0))
-        for t in taps:
+        pl.fill.append(("umpa_end", r, pl.width - END_W))
+        used.add(pl.width - END_W)
+        for t in sorted(taps):
             pl.fill.append(("umpa_tap", r, t))
             used.update(range(t, t + TAP_W))
-        pl.fill.append(("umpa_tap", r, pl.width - RIGHT))
         for name, (rr, x) in pl.cells.items():
             if rr == r:
                 inst = next(i for i in pb.rows[r] if i.name == name)

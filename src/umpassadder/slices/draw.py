@@ -19,7 +19,7 @@ from umpassadder.slices.placement import Placement
 from umpassadder.slices.problem import RIGHT
 from umpassadder.slices.netlist import SliceNetlist
 from umpassadder.tech import layers as L
-from umpassadder.tech.pitch import H, M1_TRACK_W, TRACK, VIA1_PAD, col_x, track_y
+from umpassadder.tech.pitch import H, M1_TRACK_W, TRACK, VIA1_PAD, VPWR_STRAP_X, col_x, track_y
 from umpassadder.tech.rules import R, cuts_that_fit
 
 HALF_CUT = R.MCON_W.nm // 2
@@ -39,9 +39,9 @@ def row_y(pl: Placement, row: int, track: int) -> int:
 
 
 def strap_x(width: int) -> tuple[int, int]:
-    """Centres of the VGND and VPWR straps (over the right tap and the strap filler)."""
-    tap0 = width - RIGHT
-    return col_x(tap0 + 1), col_x(tap0 + 3) + TRACK // 2
+    """Centres of the VGND strap (over the right tap) and the VPWR strap (fixed, over the
+    left tap, so stacked slices share it)."""
+    return col_x(width - RIGHT + 1), VPWR_STRAP_X
 
 
 def _routing(pl: Placement, nl: SliceNetlist) -> Drawing:

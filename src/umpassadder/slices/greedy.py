@@ -15,32 +15,53 @@ from __future__ import annotations
 import time
 
 from umpassadder.slices.placement import Contact, Placement, Trunk, Vertical
-from umpassadder.slices.problem import LEFT, RIGHT, TAP_W, Problem
-from umpassadder.tech.pitch import M1_TRACKS
+from umpassadder.slices.problem import END_W, LEFT, RIGHT, TAP_PITCH, TAP_W, Problem
+from umpassadder.tech.pitch import FIRST_SIGNAL_COL, M1_TRACKS
 
 
 def _pack(pb: Problem, row: int, order: list[str], width: int) -> dict[str, int] | None:
-    """Cells in ``order`` into the free stretches between taps: each goes to the first
-    stretch (from the current one on, then from the left) with room; None if one
-    does not fit anywhere."""
-    taps = pb.fixed_taps(width)
+    """Cells in ``order`` left to right with a tap inserted before any cell that would
+    end more than TAP_PITCH past the last tap (so taps stay at most TAP_PITCH apart);
+    keys ``tap:<row>:<k>`` hold the inner taps.  None if the row does not fit."""
     cells = {i.name: pb.cells[i.cell].ncols for i in pb.rows[row]}
-    bounds = [LEFT] + [t + TAP_W for t in taps if t + TAP_W > LEFT]
-    ends = [t for t in taps if t >= LEFT] + [width - RIGHT]
-    segs = [[a, b] for a, b in zip(bounds, ends) if b > a]   # [next free x, end]
-    pos = {}
-    cur = 0
+    last = END_W                      # the left tap
+    x = LEFT
+    pos: dict[str, int] = {}
+    k = 0
     for name in order:
         w = cells[name]
-        for k in list(range(cur, len(segs))) + list(range(0, cur)):
-            if segs[k][0] + w <= segs[k][1]:
-                pos[name] = segs[k][0]
-                segs[k][0] += w
-                cur = k
-                break
-        else:
+        if x + w > last + TAP_PITCH:
+            pos[f"tap:{row}:{k}"] = x
+            k += 1
+            last = x
+            x += TAP_W
+        pos[name] = x
+        x += w
+    end = width - RIGHT                # the right tap
+    while end - last > TAP_PITCH:      # more taps in the empty stretch before it
+        nxt = max(x, end - TAP_PITCH) if end - TAP_PITCH > last else x
+        nxt = min(nxt, last + TAP_PITCH)
+        if nxt < x:
             return None
+        pos[f"tap:{row}:{k}"] = nxt
+        k += 1
+        last = nxt
+        x = nxt + TAP_W
+    if x > end:
+        return None
     return pos
+
+
+def _set_row(pos: dict[str, int], row: int, new: dict[str, int]) -> None:
+    """Replace one row's positions (its tap keys included)."""
+    for k in [k for k in pos if k.startswith(f"tap:{row}:")]:
+        del pos[k]
+    pos.update(new)
+
+
+def row_taps(pos: dict[str, int], row: int) -> list[int]:
+    """Columns of a row's inner taps."""
+    return sorted(v for k, v in pos.items() if k.startswith(f"tap:{row}:"))
 
 
 def verticals(pb: Problem, pos: dict[str, int], width: int) -> dict[str, int]:
@@ -60,7 +81,7 @@ def verticals(pb: Problem, pos: dict[str, int], width: int) -> dict[str, int]:
             continue
         cs = sorted(cols_of.get(sp.net, [width // 2]))
         mid = cs[len(cs) // 2]
-        cands = sorted(range(4, width - RIGHT - 1, 2), key=lambda c: (abs(c - mid), c))
+        cands = sorted(range(FIRST_SIGNAL_COL, width - RIGHT - 1, 2), key=lambda c: (abs(c - mid), c))
         for c in cands:
             if all(abs(c - c2) >= 2 or hi < sp.lo or sp.hi < lo for c2, lo, hi in taken):
                 out[sp.net] = c
@@ -123,7 +144,7 @@ def place(pb: Problem, width: int, cap: int = len(M1_TRACKS) - 1, rounds: int = 
                     cost = _row_cost(pb, r, {**pos, **p}, vcol, width, cap)
                     if cost < best:
                         best, order[:] = cost, trial
-                        pos.update(p)
+                        _set_row(pos, r, p)
                         improved = True
         vcol = verticals(pb, pos, width)
         if not improved:
@@ -214,7 +235,7 @@ def solve(pb: Problem, cap: int = len(M1_TRACKS) - 1, max_widen: int = 12,
                 pl.objective = doubles
                 pl.stats = {"doubles": doubles, "contacts": len(pl.contacts),
                             "single": len(pl.contacts) - doubles, "widths_tried": len(tried) + 1}
-                fill_rows(pl, pb)
+                fill_rows(pl, pb, pos)
                 return pl
             tried.append(width)
         width += 2

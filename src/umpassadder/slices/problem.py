@@ -2,8 +2,9 @@
 abstracts: per row the cells to place, per net and row the pins a met1 trunk joins and
 the tracks they allow, and which nets need a met2 vertical (several rows or an edge).
 
-Row template (columns): END at 0, a TAP at 1..3, cells, TAPs at a fixed pitch that keeps
-every diffusion within LU_TAP_DIST of a tap, a TAP and an END at the right end.
+Row template (columns): END at 0, a TAP at 1..3, cells with TAPs among them (two taps at
+most TAP_PITCH apart, which keeps every diffusion within LU_TAP_DIST of a tap), a TAP
+and an END at the right end.  The placers put the taps; positions key ``tap:<row>:<k>``.
 """
 from __future__ import annotations
 
@@ -17,9 +18,8 @@ from umpassadder.tech.rules import R
 
 END_W = abstract("umpa_end").ncols
 TAP_W = abstract("umpa_tap").ncols
-STRAP_W = 2                      # filler columns holding the VPWR strap at the right end
 LEFT = END_W + TAP_W             # first free column of a row
-RIGHT = TAP_W + STRAP_W + END_W  # columns the right end takes (tap, strap filler, end)
+RIGHT = TAP_W + END_W            # columns the right end takes (a tap under the VGND strap, end)
 def _tap_pitch() -> int:
     """Columns between tap cells so that no diffusion between two taps is farther than
     LU_TAP_DIST from the nearer one: (gap between the taps' diffusions) / 2 <= LU."""
@@ -72,15 +72,6 @@ class Problem:
     netrows: list[NetRow] = field(default_factory=list)
     spans: list[NetSpan] = field(default_factory=list)
     min_width: int = 0
-
-    def fixed_taps(self, width: int) -> list[int]:
-        """Columns of the taps inside a row of ``width`` (the left one included)."""
-        taps = [END_W]
-        x = END_W + TAP_PITCH
-        while x + TAP_W <= width - RIGHT:
-            taps.append(x)
-            x += TAP_PITCH
-        return taps
 
 
 def build_problem(nl: SliceNetlist) -> Problem:

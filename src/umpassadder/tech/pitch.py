@@ -17,7 +17,9 @@ Every cell and every slice is built on this grid (all numbers nm, on the 5 nm gr
   x = TRACK/2 + c*TRACK; the first and last column of a cell carry no diffusion, so any
   two cells abut (diffusion of neighbours stays > MVDIFF_S apart).
 * Carry in/out of a slice: met2 at column ``CARRY_COL`` of the slice, entering at the
-  bottom edge and leaving at the top edge, so slices tile by abutment.
+  bottom edge and leaving at the top edge, so slices tile by abutment.  VPWR: a met2
+  strap at ``VPWR_STRAP_X`` over the slice's full height (also fixed, so stacked slices
+  share it); VGND: the rails at the seams are shared, plus a met2 strap at the right end.
 """
 from __future__ import annotations
 
@@ -44,6 +46,9 @@ if VIA1_PAD != M1_TRACK_W or TRACK - M1_TRACK_W < R.M1_S.nm:
     raise AssertionError("a via1 pad must be exactly a met1 track wide and clear the next track")
 
 CARRY_COL = 1     # met2 column of the carry chain in every slice
+VPWR_STRAP_X = 3 * TRACK   # centre of every slice's VPWR met2 strap: fixed, so stacked
+                           # slices of any width share it (VGND joins at the shared rails)
+FIRST_SIGNAL_COL = 4       # first column a signal met2 vertical may take
 
 # widest transistors a row holds
 WN_MAX = 1100

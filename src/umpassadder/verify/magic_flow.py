@@ -108,8 +108,46 @@ def extract(cell: str, search: list[Path], work: Path, mode: str = "lvs") -> Pat
     return out
 
 
+def fixed_bbox(mag: Path) -> tuple[int, int, int, int] | None:
+    """A .mag's FIXED_BBOX property in nm (the cell outline), if it has one."""
+    for line in mag.read_text().splitlines():
+        p = line.split()
+        if len(p) == 6 and p[:2] == ["string", "FIXED_BBOX"]:
+            return tuple(int(v) * 5 for v in p[2:])  # type: ignore[return-value]
+    return None
+
+
+def add_cell_hvi(gds: Path, search: list[Path]) -> None:
+    """Cover every leaf cell's outline with HVI (75/20).
+
+    Magic derives HVI per cell from the MV diffusions it holds; where two cells meet,
+    the derived shapes can leave notches narrower than the HVI spacing rule.  A cell-
+    sized HVI box in every leaf cell (as HV standard cells draw it) makes the union a
+    clean band along each row.  HVI only has to enclose MV devices, so more is safe."""
+    import klayout.db as db
+
+    from umpassadder.tech.layers import GDS
+    lay = db.Layout()
+    lay.read(str(gds))
+    li = lay.layer(*GDS["hvi"])
+    changed = False
+    for cell in lay.each_cell():
+        if not cell.name.startswith("umpa_"):
+            continue
+        mag = next((d / f"{cell.name}.mag" for d in search if (d / f"{cell.name}.mag").exists()), None)
+        bb = fixed_bbox(mag) if mag else None
+        if bb:
+            dbu = lay.dbu
+            cell.shapes(li).insert(db.Box(round(bb[0] / 1000 / dbu), round(bb[1] / 1000 / dbu),
+                                          round(bb[2] / 1000 / dbu), round(bb[3] / 1000 / dbu)))
+            changed = True
+    if changed:
+        lay.write(str(gds))
+
+
 def write_gds(cell: str, search: list[Path], out: Path) -> Path:
-    """Write the cell (and everything it uses) to GDS."""
+    """Write the cell (and everything it uses) to GDS, every leaf cell covered by HVI.
+    Magic runs in the GDS's folder, which it searches before ``search``."""
     work = out.parent
     script = f"""{_paths(search)}
 load {cell}
@@ -122,4 +160,5 @@ gds write {out.resolve()}
     tools.magic(script, work, log_name=f"gds_{cell}.log")
     if not out.exists():
         raise CheckFailed(f"Magic wrote no GDS for {cell}")
+    add_cell_hvi(out, search)
     return out
