@@ -35,7 +35,7 @@ STACKS = {"add8": ("csa4_hybrid", "csa4_hybrid"),
           "mix12": ("csa4_hybrid", "ripple4_hybrid", "mirror4")}
 
 
-def build(name: str, out: Path, workers: int = 8) -> tuple[Path, CheckResult]:
+def build(name: str, out: Path) -> tuple[Path, CheckResult]:
     """Build one slice into out/<name> (reusing a build whose placement is there)."""
     t0 = time.perf_counter()
     folder = out / name
@@ -44,7 +44,7 @@ def build(name: str, out: Path, workers: int = 8) -> tuple[Path, CheckResult]:
         s.load_placement(folder / f"{name}.placement.json")
         detail = "reused the saved placement"
     else:
-        s.place(workers=workers)
+        s.place()       # fixed seed and worker count: the same placement on any machine
         s.write_mag(folder)
         pl = s.placement
         assert pl
@@ -53,20 +53,19 @@ def build(name: str, out: Path, workers: int = 8) -> tuple[Path, CheckResult]:
     return folder, CheckResult("build", name, True, detail, time.perf_counter() - t0)
 
 
-def _one(name: str, out: str, workers: int) -> list[CheckResult]:
+def _one(name: str, out: str) -> list[CheckResult]:
     logging.basicConfig(level=logging.WARNING)
-    folder, res = build(name, Path(out), workers)
+    folder, res = build(name, Path(out))
     return [res, *all_checks(name, folder, folder / f"{name}.cdl", folder / "checks")]
 
 
 def check_slices(names: list[str] | None = None, out: Path = Path("build"),
                  jobs: int | None = None) -> list[CheckResult]:
     names = names or list(SLICE_NAMES)
-    jobs = jobs or max(1, (os.cpu_count() or 2) // 2)
-    workers = max(1, (os.cpu_count() or 2) // jobs)
+    jobs = jobs or max(1, (os.cpu_count() or 2) // 4)
     results: list[CheckResult] = []
     with ProcessPoolExecutor(jobs) as ex:
-        for res in ex.map(_one, names, [str(out)] * len(names), [workers] * len(names)):
+        for res in ex.map(_one, names, [str(out)] * len(names)):
             results += res
             for r in res:
                 log.info("%s", r.line())

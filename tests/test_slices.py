@@ -1,0 +1,127 @@
+"""Slices: mapping, proof before layout, CP-SAT place and route, layout checks, stacks,
+planted faults, and the build command's handling of bad input."""
+from __future__ import annotations
+
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from umpassadder.errors import CheckFailed, UserError
+from umpassadder.logic.adder import adder
+from umpassadder.logic.switchnet import swap_select_and_data
+from umpassadder.slices.mapping import map_diagram
+from umpassadder.slices.slice import SLICE_NAMES, Slice
+from umpassadder.logic.bdd import build_adder_bdd
+from umpassadder.logic.replace import replace_isomorphic
+
+UMPA = [sys.executable, "-m", "umpassadder.cli"]
+
+
+@pytest.fixture(scope="session")
+def built(tmp_path_factory: pytest.TempPathFactory) -> tuple[Path, list]:
+    """All seven slices built and checked once per test session (nothing cached across
+    sessions)."""
+    from umpassadder.verify.slices_check import check_slices
+    out = tmp_path_factory.mktemp("slices")
+    return out, check_slices(list(SLICE_NAMES), out)
+
+
+def test_from_bdd_styles_differ_and_prove() -> None:
+    cells = {}
+    for style in ("nmos", "tg", "hybrid"):
+        s = Slice.from_bdd(adder(4), style=style, kind="csa")
+        cells[style] = sorted(i.cell for i in s.netlist.instances)
+        assert s.network is not None
+    assert any(c.startswith("umpa_n") for c in cells["nmos"])
+    assert not any(c.startswith("umpa_c") for c in cells["nmos"])
+    assert not any(c.startswith("umpa_n") for c in cells["tg"])
+    hyb = cells["hybrid"]
+    assert any(c.startswith("umpa_n") for c in hyb) and any(c.startswith("umpa_c") for c in hyb)
+
+
+def test_hybrid_rule_gives_reasons() -> None:
+    s = Slice.from_name("csa4_hybrid")
+    assert s.choices
+    for c in s.choices:
+        assert c.reason
+        if c.var in ("C0", "C2"):          # late carries select: TG (select path critical)
+            assert c.style == "tg"
+    assert {c.style for c in s.choices} == {"nmos", "tg"}
+
+
+def test_counterexample_stops_before_layout(tmp_path: Path) -> None:
+    d = replace_isomorphic(build_adder_bdd(4, "msb-first"))
+    m = map_diagram(d, "nmos", "csa4_nmos")
+    s = Slice("csa4_nmos", m.netlist, swap_select_and_data(m.network))
+    with pytest.raises(CheckFailed, match="COUNTEREXAMPLE"):
+        s.prove()
+    assert not list(tmp_path.iterdir())
+
+
+def test_every_slice_passes_its_checks(built: tuple[Path, list]) -> None:
+    out, results = built
+    failed = [r.line() for r in results if not r.ok]
+    assert not failed, "\n".join(failed)
+    checks = {(r.check, r.item) for r in results}
+    for name in SLICE_NAMES:
+        for check in ("build", "magic-drc", "lvs", "klayout-kit", "relaxed-drc", "single-cut"):
+            assert (check, name) in checks, (check, name)
+    assert ("stack-lvs", "add8") in checks and ("stack-lvs", "mix12") in checks
+
+
+def test_placement_saved_reloads_and_is_deterministic(built: tuple[Path, list]) -> None:
+    out, _ = built
+    name = "mirror4"
+    first = json.loads((out / name / f"{name}.placement.json").read_text())
+    s = Slice.from_name(name)
+    pl = s.place()
+    assert pl.width == first["width"]
+    assert {k: list(v) for k, v in pl.cells.items()} == first["cells"]
+    again = Slice.from_name(name)
+    again.load_placement(out / name / f"{name}.placement.json")
+    assert again.placement and again.placement.width == first["width"]
+
+
+@pytest.mark.slow
+def test_slice_faults(built: tuple[Path, list]) -> None:
+    from umpassadder.verify.slices_check import slice_faults
+    out, _ = built
+    res = {r.check: r for r in slice_faults(out)}
+    assert res["fault-c2-cut"].ok, res["fault-c2-cut"].detail
+    assert res["fault-no-contact"].ok, res["fault-no-contact"].detail
+    assert res["fault-one-cut"].ok, res["fault-one-cut"].detail
+
+
+def test_unknown_names_are_user_errors() -> None:
+    for bad in ("csa4_sideways", "foo", "mirror0", "csa99_tg"):
+        with pytest.raises(UserError):
+            Slice.from_name(bad)
+    s = Slice.from_name("mirror4")
+    with pytest.raises(UserError):
+        s.place(solver="annealing")
+    with pytest.raises(UserError):
+        s.place(contacts=3)
+
+
+@pytest.mark.parametrize("args", [["build", "csa4", "--style", "sideways"], ["build", "nosuch"],
+                                  ["build", "mirror4", "--contacts", "3"],
+                                  ["build", "mirror4", "--solver", "magic"]])
+def test_build_bad_input_one_line_exit_2(args: list[str], tmp_path: Path) -> None:
+    res = subprocess.run(UMPA + args + ["--out", str(tmp_path)], capture_output=True, text=True)
+    assert res.returncode == 2
+    assert len(res.stderr.strip().splitlines()) == 1 and "Traceback" not in res.stderr
+    assert not list(tmp_path.iterdir())
+
+
+def test_build_writes_everything(tmp_path: Path) -> None:
+    res = subprocess.run(UMPA + ["build", "mirror4", "--out", str(tmp_path)],
+                         capture_output=True, text=True)
+    assert res.returncode == 0, res.stderr
+    folder = tmp_path / "mirror4"
+    for f in ("mirror4.mag", "mirror4.cdl", "mirror4.placement.json", "paths.tcl"):
+        assert (folder / f).exists()
+    assert "transistors" in res.stdout
+    assert [p.name for p in tmp_path.iterdir()] == ["mirror4"]
