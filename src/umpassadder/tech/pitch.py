@@ -137,3 +137,33 @@ P_TRACKS_IN = tracks_in(*BANDS.pdiff)                 # over the p-diffusion ban
 GAP_TRACKS = tracks_in(BANDS.ndiff[1] + R.LI_S.nm, BANDS.pdiff[0] - R.LI_S.nm)
 if len(GAP_TRACKS) < 2 or len(P_TRACKS_IN) < 2 or len(N_TRACKS_IN) < 2:
     raise AssertionError("the pitch leaves too few tracks over the bands for the cells' stitches")
+
+
+def contract_markdown() -> str:
+    """docs/pitch.md: the abutment contract with the numbers of this module."""
+    um = lambda nm: f"{nm / 1000:.3f}"  # noqa: E731
+    rows = [
+        ("routing grid (met1 tracks in y, met2 columns in x)", f"{um(TRACK)} um"),
+        ("bit pitch = cell height = SITE height", f"{N_TRACKS} tracks = {um(H)} um"),
+        ("SITE", f"{SITE_NAME}, {um(SITE_W)} x {um(H)} um"),
+        ("column c centre", f"x = {um(TRACK // 2)} + c * {um(TRACK)} um"),
+        ("met1 signal tracks", f"{M1_TRACKS[0]}..{M1_TRACKS[-1]} at y = {um(TRACK // 2)} + t * {um(TRACK)} um"),
+        ("VGND / VPWR rails", f"met1 {um(2 * RAIL_M1_HALF)} um wide centred on y = 0 / y = H; li1 {um(2 * RAIL_LI_HALF)} um under them"),
+        ("n-diffusion band", f"y = {um(BANDS.ndiff[0])} .. {um(BANDS.ndiff[1])} um"),
+        ("p-diffusion band", f"y = {um(BANDS.pdiff[0])} .. {um(BANDS.pdiff[1])} um"),
+        ("n-well", f"y = {um(BANDS.nwell_bot)} .. {um(BANDS.nwell_top)} um (flush with VPWR edge)"),
+        ("poly-contact row", f"y = {um(BANDS.pcon[0])} .. {um(BANDS.pcon[1])} um"),
+        ("li1 channels", f"bottom {um(BANDS.chan_b[0])}..{um(BANDS.chan_b[1])}, top {um(BANDS.chan_t[0])}..{um(BANDS.chan_t[1])} um"),
+        ("taps (tap cells and in-cell taps)", f"p-tap y = {um(BANDS.ptap[0])}..{um(BANDS.ptap[1])}, n-tap y = {um(BANDS.ntap[0])}..{um(BANDS.ntap[1])} um"),
+        ("carry in / out", f"met2 at column {CARRY_COL} (x = {um(col_x(CARRY_COL))} um), bottom edge in, top edge out"),
+        ("VPWR strap of a slice", f"met2 centred at x = {um(VPWR_STRAP_X)} um, full height"),
+        ("cell edges", "first and last column free of diffusion: any two cells abut"),
+    ]
+    lines = ["# The pitch and abutment contract", "",
+             "Generated from `src/umpassadder/tech/pitch.py` (`contract_markdown()`); a test keeps",
+             "this file equal to it.  Why these numbers: see the module docstring.", "",
+             "| item | value |", "|---|---|"]
+    lines += [f"| {a} | {b} |" for a, b in rows]
+    lines += ["", "Tracks over the bands used by cells for internal met1 stitches: "
+              f"n band {N_TRACKS_IN}, gap {GAP_TRACKS}, p band {P_TRACKS_IN}.", ""]
+    return "\n".join(lines)

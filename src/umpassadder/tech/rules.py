@@ -8,8 +8,9 @@ is respected reads ``.kit``.
 
 Why margins: the client cares most about yield, so spacings and enclosures get a
 positive margin (a cut that lands off-centre still clears).  Cut sizes are exact by
-rule (licon/mcon 0.17, via1 0.15), so their margin is zero.  All values are um and lie
-on the 5 nm manufacturing grid.
+rule (licon/mcon 0.17, via1 0.15), so their margin is zero.  The one maximum rule (the
+latch-up tap distance LU.2) gets a negative margin: we keep taps closer than the kit
+asks.  All values are um and lie on the 5 nm manufacturing grid.
 """
 from __future__ import annotations
 
