@@ -236,8 +236,32 @@ def test_tie_levels(runs, corner):
     r = runs[("umpa_tie", corner)]
     # unloaded: no path for DC current, so the ties sit at the rails
     assert abs(fig(r, "tie_hi_V") - VDD) < 1e-3 and abs(fig(r, "tie_lo_V")) < 1e-3
-    # the cell's spec: within 1 mV of the rail under a 10 uA load
+    # the cell's spec: within 1 mV of the rail under its real load (gates and OFF pass
+    # data terminals: leakage only)
     assert r.ok, r.detail
+    assert abs(fig(r, "tie_hi_load_V") - VDD) < 1e-3 and abs(fig(r, "tie_lo_load_V")) < 1e-3
+    # the load is really there and is leakage: positive, and below 10 nA (a few OFF
+    # devices of ~1 um at Vgs = 0, I_off << 1 nA/um; the same ceiling as the cells' leakage)
+    for k in ("tie_hi_load_nA", "tie_lo_load_nA"):
+        assert 0 < fig(r, k) < 10, (k, r.figures[k])
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_tie_output_resistance(runs, corner):
+    r = runs[("umpa_tie", corner)]
+    r_hi, r_lo = fig(r, "tie_rout_hi_ohm"), fig(r, "tie_rout_lo_ohm")
+    # HI comes from a pfet W 1.0 L 0.5 and LO from an nfet W 0.7 L 0.5, both at full gate
+    # drive (|Vgs| = 3.3 V, Vth ~0.85 V) in the linear region: R = L / (W k' (Vgs - Vth))
+    # with k' of tens of uA/V^2 gives kilo-ohms.  Below 500 ohm would need devices far
+    # wider than drawn; above 100 kohm the output is not driven by its device (weak or
+    # open).
+    for v in (r_hi, r_lo):
+        assert 500 < v < 1e5, (r_hi, r_lo)
+    # hole mobility is 2-3x below electron mobility; the pfet's W/L (2) is only 1.4x the
+    # nfet's (1.4): HI must be the weaker output
+    assert r_hi > r_lo, (r_hi, r_lo)
+    # the stated load limit is the 1 mV spec divided by R
+    assert abs(fig(r, "tie_imax_1mV_hi_uA") - 1e-3 / r_hi * 1e6) < 0.01 * fig(r, "tie_imax_1mV_hi_uA")
 
 
 @pytest.mark.parametrize("corner", CORNERS)

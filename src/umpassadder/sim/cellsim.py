@@ -48,8 +48,15 @@ A node has settled if it moved less than 2 % VDD between 50 % and 95 % of the pe
 Delay: 50 % input (edge midpoint) to output crossing VDD/2, worst over the single-input
 arcs; slew: 10-90 % of the output's own step (so of the reduced swing for pass outputs).
 
-Cells without logic get DC benches: umpa_tie (HI / LO unloaded and with 10 uA drawn from
-HI and pushed into LO: within 1 mV of the rails, its spec); umpa_tap / umpa_end (I(VPWR)
+Cells without logic get DC benches: umpa_tie (its spec: HI = VPWR and LO = VGND within
+1 mV under their real load, gates and pass data, which draw leakage only.  The load bench
+gives each output TIE_FANOUT load units, each a gate and the data terminal of an OFF pass
+pair (nfet W 1.1 and pfet W 1.0, L 0.5, as in umpa_n*/umpa_c*) whose other terminal sits
+at the opposite rail: the worst static case for a constant leaf; every slice connects one
+pass data pin per tie output, so 4 units is a margin.  The load current is metered.  The
+output resistance is measured by a small-signal step: I_TIE_TEST = 1 uA drawn from HI /
+pushed into LO (a second instance), R = dV / 1 uA, and the load current that would move an
+output by the 1 mV limit, 1 mV / R, is stated); umpa_tap / umpa_end (I(VPWR)
 below 1 nA; VPB and VNB left to 1 Gohm pulls towards the wrong rail must read VDD and 0
 through a tap; a layout without VPB / VNB pins is labelled on its nwell / pwell in a
 copy, so the extraction shows which net the well and substrate belong to).
@@ -84,7 +91,10 @@ CORNERS = ("tt", "ss")
 EDGE = 100e-12            # input 0-100 % edge
 C_LOGIC = 10e-15          # output load of the logic instances
 C_DELAY = 20e-15          # output load of the delay instances
-I_TIE = 10e-6             # tie-cell load current
+I_TIE_TEST = 1e-6         # tie cell: small-signal test current for its output resistance
+TIE_FANOUT = 4            # tie cell: load units per output (gate + OFF pass pair each)
+TIE_PASS_N = "sky130_fd_pr__nfet_g5v0d10v5 w=1.1 l=0.5"   # pass devices of umpa_n*/c*
+TIE_PASS_P = "sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5"
 TIE_TOL = 1e-3            # tie cell: within 1 mV of the rail (its spec)
 PERIOD0 = 4e-9            # first vector period; doubled while a node has not settled
 PERIOD_MAX = 32e-9
@@ -629,11 +639,29 @@ def _dc_cell(spec: CellSpec, search: list[Path], corner: str, work: Path) -> Che
     _place(b, "u", c, "dut_c", pu)
     b.probes.update({f"u:{o}": f"u_{o.lower()}" for o in spec.outputs})
     if spec.kind == "tie":
+        # l: the real load (leakage only), metered per output
         pl = {"VPWR": _supply(b, "l"), "VGND": "0", "VPB": "vdd", "VNB": "0",
               "HI": "l_hi", "LO": "l_lo"}
         _place(b, "l", c, "dut_c", pl)
-        b.lines += [f"Ihi l_hi 0 {I_TIE:g}", f"Ilo vdd l_lo {I_TIE:g}"]
+        b.meters["l"] = []
+        for pin, other, off_n, off_p in (("HI", "0", "0", "vdd"), ("LO", "vdd", "0", "vdd")):
+            node, bus = f"l_{pin.lower()}", f"l_{pin.lower()}_ld"
+            b.lines.append(f"Vml_{pin.lower()} {node} {bus} 0")
+            b.meters["l"].append(f"i(vml_{pin.lower()})")
+            for k in range(TIE_FANOUT):
+                t = f"{pin.lower()}{k}"
+                # OFF pass pair: data terminal on the tie, other terminal at the other rail
+                b.lines.append(f"Xldn_{t} {bus} {off_n} {other} 0 {TIE_PASS_N}")
+                b.lines.append(f"Xldp_{t} {bus} {off_p} {other} vdd {TIE_PASS_P}")
+                # the gate of a pass device (channel at the other rail)
+                b.lines.append(f"Xldg_{t} {other} {bus} {other} 0 {TIE_PASS_N}")
         b.probes.update({"l:HI": "l_hi", "l:LO": "l_lo"})
+        # r: output resistance, I_TIE_TEST drawn from HI and pushed into LO
+        pr = {"VPWR": _supply(b, "r"), "VGND": "0", "VPB": "vdd", "VNB": "0",
+              "HI": "r_hi", "LO": "r_lo"}
+        _place(b, "r", c, "dut_c", pr)
+        b.lines += [f"Ihi r_hi 0 {I_TIE_TEST:g}", f"Ilo vdd r_lo {I_TIE_TEST:g}"]
+        b.probes.update({"r:HI": "r_hi", "r:LO": "r_lo"})
     else:
         # f: VPB / VNB not driven by the bench, only biased the wrong way through 1 Gohm
         pf = {"VPWR": _supply(b, "f"), "VGND": "0", "VPB": "f_vpb", "VNB": "f_vnb"}
@@ -648,16 +676,26 @@ def _dc_cell(spec: CellSpec, search: list[Path], corner: str, work: Path) -> Che
     if spec.kind == "tie":
         hi0, lo0 = val["u:HI"], val["u:LO"]
         hi, lo = val["l:HI"], val["l:LO"]
-        fig.update({"tie_hi_V": round(hi0, 6), "tie_lo_V": round(lo0, 6),
-                    "tie_hi_10uA_V": round(hi, 6), "tie_lo_10uA_V": round(lo, 6),
-                    "tie_hi_drop_mV": round((VDD - hi) * 1e3, 3),
-                    "tie_lo_rise_mV": round(lo * 1e3, 3)})
-        if VDD - hi > TIE_TOL:
-            errors.append(f"HI {hi:.4f} V at {I_TIE * 1e6:.0f} uA load: "
-                          f"{(VDD - hi) * 1e3:.1f} mV below VDD (spec 1 mV)")
-        if lo > TIE_TOL:
-            errors.append(f"LO {lo:.4f} V at {I_TIE * 1e6:.0f} uA load: "
-                          f"{lo * 1e3:.1f} mV above 0 (spec 1 mV)")
+        i_hi, i_lo = (float(run.v(m)[0]) for m in b.meters["l"])   # into the load
+        r_hi = (hi0 - val["r:HI"]) / I_TIE_TEST
+        r_lo = (val["r:LO"] - lo0) / I_TIE_TEST
+        fig.update({"tie_hi_V": round(hi0, 6) + 0.0, "tie_lo_V": round(lo0, 6) + 0.0,
+                    "tie_hi_load_V": round(hi, 6) + 0.0, "tie_lo_load_V": round(lo, 6) + 0.0,
+                    "tie_hi_drop_mV": _sig((VDD - hi) * 1e3),
+                    "tie_lo_rise_mV": _sig(lo * 1e3),
+                    "tie_hi_load_nA": _sig(i_hi * 1e9), "tie_lo_load_nA": _sig(-i_lo * 1e9),
+                    "tie_fanout": TIE_FANOUT,
+                    "tie_rout_hi_ohm": _sig(r_hi), "tie_rout_lo_ohm": _sig(r_lo),
+                    "tie_imax_1mV_hi_uA": _sig(TIE_TOL / r_hi * 1e6) if r_hi > 0 else "inf",
+                    "tie_imax_1mV_lo_uA": _sig(TIE_TOL / r_lo * 1e6) if r_lo > 0 else "inf"})
+        load = f"under its real load ({TIE_FANOUT} gate + OFF pass pair units)"
+        if abs(VDD - hi) > TIE_TOL:
+            errors.append(f"HI {hi:.4f} V {load}: {(VDD - hi) * 1e3:.2f} mV from VDD (spec 1 mV)")
+        if abs(lo) > TIE_TOL:
+            errors.append(f"LO {lo:.4f} V {load}: {lo * 1e3:.2f} mV from 0 (spec 1 mV)")
+        if not (r_hi > 0 and r_lo > 0):
+            errors.append(f"output resistance not positive (HI {r_hi:.4g}, LO {r_lo:.4g} ohm): "
+                          "an output is not driven by its device")
     else:
         vpb, vnb = val["f:VPB"], val["f:VNB"]
         fig.update({"vpb_read_V": round(vpb, 6), "vnb_read_V": round(vnb, 6),

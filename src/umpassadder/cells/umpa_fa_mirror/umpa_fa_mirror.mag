@@ -189,17 +189,17 @@ rect 2881 622 2915 860
 rect 3065 622 3099 860
 rect 3249 622 3283 860
 << mvpsubdiff >>
-rect 1175 94 1309 122
-rect 1175 60 1191 94
-rect 1293 60 1309 94
-rect 1175 32 1309 60
+rect 1175 102 1309 130
+rect 1175 68 1191 102
+rect 1293 68 1309 102
+rect 1175 40 1309 68
 << mvnsubdiff >>
 rect 1175 908 1309 936
 rect 1175 874 1191 908
 rect 1293 874 1309 908
 rect 1175 846 1309 874
 << mvpsubdiffcont >>
-rect 1191 60 1293 94
+rect 1191 68 1293 102
 << mvnsubdiffcont >>
 rect 1191 874 1293 908
 << poly >>
@@ -387,8 +387,8 @@ rect 397 57 983 91
 rect 1041 326 1075 342
 rect 1041 17 1075 156
 rect 1409 326 1443 342
-rect 1191 94 1293 110
-rect 1191 17 1293 60
+rect 1191 102 1293 118
+rect 1191 17 1293 68
 rect 1409 17 1443 156
 rect 1501 91 1535 454
 rect 1685 488 1719 504

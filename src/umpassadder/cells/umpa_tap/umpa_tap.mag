@@ -9,17 +9,17 @@ rect 0 477 276 1012
 << pwell >>
 rect 0 0 276 477
 << mvpsubdiff >>
-rect 71 94 205 122
-rect 71 60 87 94
-rect 189 60 205 94
-rect 71 32 205 60
+rect 71 102 205 130
+rect 71 68 87 102
+rect 189 68 205 102
+rect 71 40 205 68
 << mvnsubdiff >>
 rect 71 908 205 936
 rect 71 874 87 908
 rect 189 874 205 908
 rect 71 846 205 874
 << mvpsubdiffcont >>
-rect 87 60 189 94
+rect 87 68 189 102
 << mvnsubdiffcont >>
 rect 87 874 189 908
 << locali >>
@@ -29,8 +29,8 @@ rect 155 995 213 1029
 rect 247 995 276 1029
 rect 87 908 189 995
 rect 87 858 189 874
-rect 87 94 189 110
-rect 87 17 189 60
+rect 87 102 189 118
+rect 87 17 189 68
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17

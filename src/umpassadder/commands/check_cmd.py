@@ -1,0 +1,97 @@
+"""``umpassadder check <what>``: run a verification target and print its summary table.
+
+Targets (``TARGETS``: name -> function(args) -> list of CheckResult; a new target is one
+function and one entry):
+  cells   every check on the leaf cells (verify.cells_check), the abutment array, the kit
+          XOR and (unless --no-faults) the planted faults; writes cells.md, cells.csv and
+          cells/<cell>.png into --report-dir (default: <--out>/reports with --out, else
+          the repository's reports/)
+  faults  the planted faults only (verify.faults)
+
+Prints one row per check (check, item, result, seconds), the failures' details and the
+closing line "N passed, M failed"; exit 1 if any check failed.
+"""
+from __future__ import annotations
+
+import argparse
+import logging
+import sys
+import tempfile
+from pathlib import Path
+from typing import Callable
+
+from umpassadder.errors import UserError
+from umpassadder.verify import cells_check, faults
+from umpassadder.verify.result import CheckResult
+
+log = logging.getLogger(__name__)
+
+
+def add_parser(sub: argparse._SubParsersAction) -> None:
+    p = sub.add_parser("check", help="verify the leaf cells (or run the planted faults)")
+    p.add_argument("what", help=f"what to check: {', '.join(TARGETS)}")
+    p.add_argument("--cells", help="comma-separated cell names (default: all)")
+    p.add_argument("--corners", help="comma-separated corners (default: tt,ss)")
+    p.add_argument("--out", type=Path, help="work folder (default: a temporary folder)")
+    p.add_argument("--report-dir", type=Path,
+                   help="report folder (default: <out>/reports, or the repo's reports/)")
+    p.add_argument("--jobs", type=int, help="parallel processes (default: all cores)")
+    p.add_argument("--no-faults", action="store_true", help="cells: skip the planted faults")
+
+
+def _work(args: argparse.Namespace, fn: Callable[[Path], list[CheckResult]]
+          ) -> list[CheckResult]:
+    if args.out is not None:
+        args.out.mkdir(parents=True, exist_ok=True)
+        return fn(args.out)
+    with tempfile.TemporaryDirectory(prefix="umpa_check_") as tmp:
+        return fn(Path(tmp))
+
+
+def target_cells(args: argparse.Namespace) -> list[CheckResult]:
+    cells = cells_check.parse_cells(args.cells)
+    corners = cells_check.parse_corners(args.corners)
+    report_dir = args.report_dir or (args.out / "reports" if args.out else
+                                     cells_check.REPO / "reports")
+    command = "umpassadder check cells" + "".join(
+        f" --{k} {v}" for k, v in (("cells", args.cells), ("corners", args.corners)) if v) + (
+        " --no-faults" if args.no_faults else "")
+
+    def go(work: Path) -> list[CheckResult]:
+        run = cells_check.run_cells(cells, corners, work, args.jobs,
+                                    with_faults=not args.no_faults)
+        for p in cells_check.write_reports(run, report_dir, command):
+            log.debug("wrote %s", p)
+        log.info("reports in %s (wall time %.0f s)", report_dir, run.seconds)
+        return run.results
+    return _work(args, go)
+
+
+def target_faults(args: argparse.Namespace) -> list[CheckResult]:
+    if args.cells or args.corners or args.no_faults:
+        raise UserError("check faults takes no --cells / --corners / --no-faults")
+    return _work(args, lambda work: faults.planted_faults(work, args.jobs))
+
+
+TARGETS: dict[str, Callable[[argparse.Namespace], list[CheckResult]]] = {
+    "cells": target_cells,
+    "faults": target_faults,
+}
+
+
+def run(args: argparse.Namespace) -> int:
+    if args.what not in TARGETS:
+        raise UserError(f"unknown check target {args.what!r} (choose {', '.join(TARGETS)})")
+    if args.jobs is not None and args.jobs < 1:
+        raise UserError("--jobs must be at least 1")
+    # validate the arguments before anything runs
+    if args.what == "cells":
+        cells_check.parse_cells(args.cells)
+        cells_check.parse_corners(args.corners)
+    for folder in (args.out, args.report_dir):
+        if folder is not None and folder.exists() and not folder.is_dir():
+            raise UserError(f"{folder} exists and is not a folder")
+    results = TARGETS[args.what](args)
+    print(cells_check.summary_table(results))
+    sys.stdout.flush()
+    return 0 if all(r.ok for r in results) else 1

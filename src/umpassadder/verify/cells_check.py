@@ -1,0 +1,576 @@
+"""Leaf-cell verification after extraction: every check on every cell, in parallel.
+
+Per cell (``cell_static`` and ``cell_sim``, one process each):
+  magic-drc        Magic drc(full) of ``END TAP cell TAP END`` (verify.arrays) = 0 errors
+  klayout-kit      the kit's KLayout deck on that row's GDS = 0
+  klayout-relaxed  our relaxed-rule deck (latch-up distance included: the row has taps) = 0
+  single-cut       contact regions with one cut where two fit, on that row = 0
+  lvs              netgen on the Magic extraction of the cell alone against its hand CDL:
+                   "match uniquely" and no property errors.  A CDL without devices
+                   (umpa_tap, umpa_end: netgen says "no elements ... Not checked") is
+                   checked instead as: zero extracted devices, exactly the CDL's port
+                   set, and no two port names merged into one net (Magic's ``equiv``: a
+                   rail short or a stray label); netgen's own verdict is quoted.
+  sim-<corner>     sim.cellsim.simulate_cell with parasitics (C, delay also on RC)
+Once per run (``array_checks``):
+  magic-drc / klayout-kit on the abutment array (verify.arrays.write_abutment: every cell
+  beside every cell and itself, plain and mirrored, rows flipped) = 0
+  kit-xor          our cells (in the abutment array's GDS) against every kit cell: no equal
+Planted faults (verify.faults) unless switched off.
+
+``run_cells`` returns a CellsRun (results in table order, per-cell figures);
+``write_reports`` writes cells.md, cells.csv and cells/<cell>.png into a report folder
+(staged in a temporary folder first, so a failed run leaves the old report untouched).
+A missing tool (ToolMissing) stops the run; any other failure of a step is a failed
+result naming the exception.
+"""
+from __future__ import annotations
+
+import csv
+import logging
+import os
+import shutil
+import tempfile
+import time
+from concurrent.futures import Future, ProcessPoolExecutor, as_completed
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Callable
+
+import klayout.db as db
+
+from umpassadder.cells import library
+from umpassadder.cells.generate import drawing
+from umpassadder.errors import CheckFailed, ToolMissing, UserError
+from umpassadder.sim import cellsim
+from umpassadder.sim.netlist import parse
+from umpassadder.tech.layers import GDS
+from umpassadder.tech.pitch import H
+from umpassadder.verify import arrays, faults
+from umpassadder.verify.faults import netgen_final
+from umpassadder.verify import magic_flow as mf
+from umpassadder.verify.cuts import count_cuts, single_cuts
+from umpassadder.verify.kit_xor import xor_against_kit
+from umpassadder.verify.klayout_kit import kit_drc
+from umpassadder.verify.lvs import lvs
+from umpassadder.verify.relaxed_deck import relaxed_drc
+from umpassadder.verify.result import CheckResult
+from umpassadder import tools
+
+log = logging.getLogger(__name__)
+
+STATIC_CHECKS = ("magic-drc", "klayout-kit", "klayout-relaxed", "single-cut", "lvs")
+ARRAY_ITEM = "abutment array"
+XOR_ITEM = "all cells"
+PNG_WIDTH = 1000
+PNG_MAX_H = 1600
+REPO = Path(__file__).resolve().parents[3]
+
+
+# ---------------------------------------------------------------- arguments
+
+def parse_cells(arg: str | None) -> list[str]:
+    """``a,b,...`` -> cell names (default: the whole library, in library order)."""
+    if arg is None:
+        return list(library.CELL_NAMES)
+    names = [n.strip() for n in arg.split(",") if n.strip()]
+    if not names:
+        raise UserError("--cells is empty")
+    bad = [n for n in names if n not in library.CELL_NAMES]
+    if bad:
+        raise UserError(f"unknown cell {bad[0]!r} (known: {', '.join(library.CELL_NAMES)})")
+    return [n for n in library.CELL_NAMES if n in names]
+
+
+def parse_corners(arg: str | None) -> list[str]:
+    if arg is None:
+        return list(cellsim.CORNERS)
+    names = [c.strip() for c in arg.split(",") if c.strip()]
+    if not names:
+        raise UserError("--corners is empty")
+    bad = [c for c in names if c not in cellsim.CORNERS]
+    if bad:
+        raise UserError(f"unknown corner {bad[0]!r} (known: {', '.join(cellsim.CORNERS)})")
+    return [c for c in cellsim.CORNERS if c in names]
+
+
+# ---------------------------------------------------------------- helpers
+
+def _timed(check: str, item: str, fn: Callable[[], CheckResult]) -> CheckResult:
+    """Run one step; its exceptions (a missing tool apart) become a failed result."""
+    t0 = time.perf_counter()
+    try:
+        res = fn()
+    except ToolMissing:
+        raise
+    except Exception as exc:  # noqa: BLE001 - a step that breaks is a failed check, named
+        res = CheckResult(check, item, False, f"{type(exc).__name__}: {exc}")
+    res.check, res.item = check, item
+    res.seconds = time.perf_counter() - t0
+    return res
+
+
+def cdl_ports_devices(cdl: Path, cell: str) -> tuple[list[str], int]:
+    """Ports and device count of ``.subckt cell`` in a hand-written CDL."""
+    ports: list[str] | None = None
+    n = 0
+    inside = False
+    for raw in cdl.read_text().splitlines():
+        tok = raw.split()
+        if not tok or tok[0].startswith("*"):
+            continue
+        if tok[0].lower() == ".subckt" and len(tok) > 1 and tok[1] == cell:
+            ports, inside = tok[2:], True
+        elif tok[0].lower() == ".ends":
+            inside = False
+        elif inside and tok[0][0].upper() in "XM":
+            n += 1
+    if ports is None:
+        raise CheckFailed(f"{cdl} has no .subckt {cell}")
+    return ports, n
+
+
+def lvs_cell(name: str, work: Path, search: list[Path] | None = None) -> CheckResult:
+    """netgen LVS of the cell alone; devices-free cells by device and port count."""
+    spec = library.spec(name)
+    search = search or [spec.folder]
+    sp = mf.extract(name, search, work / "ext", "lvs")
+    r = lvs(sp, name, spec.cdl, name, work / "lvs")
+    final = netgen_final(r.report)
+    ports, ndev = cdl_ports_devices(spec.cdl, name)
+    if ndev == 0:
+        ext = sp.parent / f"{name}.ext"
+        sub = parse(sp, name, ext if ext.exists() else None)
+        got = sorted(sub.ports)
+        merged = sorted(f"{a}={b}" for a, b in sub.equiv.items())
+        n_ext = len(sub.devices())
+        ok = n_ext == 0 and got == sorted(ports) and not merged
+        detail = (f"no devices in the CDL (netgen: {final or r.detail}): checked instead "
+                  f"{n_ext} extracted devices (want 0), ports {' '.join(got)} "
+                  f"({'=' if got == sorted(ports) else '!='} CDL {' '.join(sorted(ports))}), "
+                  f"merged port names: {', '.join(merged) or 'none'}")
+        return CheckResult("lvs", name, ok, detail, figures={"devices": n_ext})
+    detail = r.summary() + (f" [{final}]" if final and not r.ok else "")
+    return CheckResult("lvs", name, r.ok, detail, figures={"devices": ndev})
+
+
+def _layer_count(layout: db.Layout, cell: db.Cell, name: str) -> int:
+    idx = layout.find_layer(*GDS[name])
+    if idx is None:
+        return 0
+    return db.Region(cell.begin_shapes_rec(idx)).merged().count()
+
+
+def contact_counts(gds: Path, cell: str) -> dict[str, int]:
+    """Cut counts of one cell: licon (diff / tap / poly), mcon, via1, and the diffusion
+    and tap contact regions with two or more cuts and with one cut."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell(cell)
+    rep = count_cuts(layout, top)
+    licon = _layer_count(layout, top, "licon")
+    on_dt = sum(len(r.cuts) for r in rep.regions)
+    return {
+        "licon": licon,
+        "licon_diff": sum(len(r.cuts) for r in rep.regions if r.kind == "diff"),
+        "licon_tap": sum(len(r.cuts) for r in rep.regions if r.kind == "tap"),
+        "licon_poly": licon - on_dt,
+        "mcon": _layer_count(layout, top, "mcon"),
+        "via1": _layer_count(layout, top, "via1"),
+        "regions": len(rep.regions),
+        "regions_multi": sum(1 for r in rep.regions if len(r.cuts) >= 2),
+        "regions_single": sum(1 for r in rep.regions if len(r.cuts) == 1),
+    }
+
+
+_RENDER = r"""
+import pya
+view = pya.LayoutView()
+view.load_layout($gds, True)
+if $lyp:
+    view.load_layer_props($lyp)
+view.max_hier()
+hollow = $hollow
+it = view.begin_layers()
+while not it.at_end():
+    node = it.current()
+    if (node.source_layer, node.source_datatype) in hollow:
+        node.dither_pattern = 1
+    it.next()
+for k, v in (("background-color", "#ffffff"), ("grid-visible", "false"),
+             ("text-visible", "true"), ("default-text-size", "0.25"),
+             ("text-color", "#000000"), ("text-font", "1")):
+    view.set_config(k, v)
+view.zoom_fit()
+view.save_image($png, $w, $h)
+"""
+# wells, implants, HVI and marker layers drawn as outlines only, so devices, contacts
+# and wiring stay visible through them (the kit's layer properties fill them)
+HOLLOW = {(64, 20), (64, 5), (64, 59), (64, 16), (122, 16), (75, 20), (93, 44), (94, 20),
+          (81, 4), (81, 2), (78, 44), (235, 4)}
+
+
+def render_cell(gds: Path, png: Path, width: int, height: int) -> Path:
+    """A readable layout picture of a cell (KLayout, the kit's colours; wells hollow)."""
+    lyp = tools.TECH / "klayout" / "tech" / "sky130A.lyp"
+    script = (_RENDER.replace("$gds", repr(str(gds.resolve())))
+              .replace("$lyp", repr(str(lyp) if lyp.exists() else ""))
+              .replace("$hollow", repr(HOLLOW))
+              .replace("$png", repr(str(png.resolve())))
+              .replace("$w", str(width)).replace("$h", str(height)))
+    png.parent.mkdir(parents=True, exist_ok=True)
+    py = png.parent / f"_render_{png.stem}.py"
+    py.write_text(script)
+    if png.exists():
+        png.unlink()
+    tools.run(["klayout", "-zz", "-r", str(py)], cwd=png.parent, timeout=300,
+              log_name=f"_render_{png.stem}.log")
+    if not png.exists():
+        raise CheckFailed(f"KLayout wrote no picture {png}")
+    return png
+
+
+# ---------------------------------------------------------------- jobs
+
+@dataclass
+class CellInfo:
+    """Per-cell figures for the report (everything picklable)."""
+
+    name: str
+    width_um: float
+    area_um2: float
+    transistors: int
+    cdl_transistors: int
+    contacts: dict[str, int] = field(default_factory=dict)
+    png: str = ""
+
+
+def cell_info(name: str) -> CellInfo:
+    d, builder = drawing(name)
+    spec = library.spec(name)
+    _, n_cdl = cdl_ports_devices(spec.cdl, name)
+    n = len(builder.devices) if builder is not None else n_cdl
+    w = d.width / 1000
+    return CellInfo(name, w, round(w * H / 1000, 4), n, n_cdl)
+
+
+def cell_static(name: str, work: Path) -> tuple[list[CheckResult], CellInfo]:
+    """DRC (Magic, kit, relaxed), single cuts (cell between taps), LVS, picture."""
+    work = Path(work)
+    row = work / "row"
+    row.mkdir(parents=True, exist_ok=True)
+    top, dirs = arrays.write_between_taps(name, row)
+    search = [*dirs.values(), row]
+    out: list[CheckResult] = []
+
+    def magic() -> CheckResult:
+        r = mf.drc(top, search, row / "drc")
+        return CheckResult("", "", r.clean, f"between taps: {r.summary()}",
+                           figures={"errors": r.count})
+    out.append(_timed("magic-drc", name, magic))
+    try:
+        gds: Path | None = mf.write_gds(top, search, row / f"{top}.gds")
+    except CheckFailed as exc:
+        gds = None
+        out += [CheckResult(c, name, False, f"no GDS of the row: {exc}")
+                for c in ("klayout-kit", "klayout-relaxed", "single-cut")]
+    if gds is not None:
+        g = gds
+        out.append(_timed("klayout-kit", name, lambda: kit_drc(g, top, row / "kit")))
+        out.append(_timed("klayout-relaxed", name,
+                          lambda: relaxed_drc(g, top, row / "relaxed", latchup=True)))
+        out.append(_timed("single-cut", name, lambda: single_cuts(g, top)))
+    out.append(_timed("lvs", name, lambda: lvs_cell(name, work)))
+    info = cell_info(name)
+    try:
+        cgds = mf.write_gds(name, [library.spec(name).folder], work / "cell" / f"{name}.gds")
+        info.contacts = contact_counts(cgds, name)
+        aspect = (H / 1000) / max(info.width_um, 1e-3)
+        h = int(min(PNG_MAX_H, max(300, PNG_WIDTH * aspect * 1.1)))
+        info.png = str(render_cell(cgds, work / "png" / f"{name}.png", PNG_WIDTH, h))
+    except CheckFailed as exc:
+        log.warning("%s: no cell GDS / picture: %s", name, exc)
+    log.info("%s: static checks %s", name,
+             ", ".join(f"{r.check} {'ok' if r.ok else 'FAIL'}" for r in out))
+    return out, info
+
+
+def cell_sim(name: str, corner: str, work: Path) -> CheckResult:
+    return _timed(f"sim-{corner}", name,
+                  lambda: cellsim.simulate_cell(name, corner, Path(work) / "sim" / corner))
+
+
+def array_checks(cells: list[str], work: Path) -> list[CheckResult]:
+    """Magic DRC and the kit deck on the abutment array; the kit XOR on its GDS."""
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    top, dirs, pairs = arrays.write_abutment(cells, work)
+    search = [*dirs.values(), work]
+    out: list[CheckResult] = []
+
+    def magic() -> CheckResult:
+        r = mf.drc(top, search, work / "drc")
+        return CheckResult("", "", r.clean, f"{pairs} abutted pairs: {r.summary()}",
+                           figures={"errors": r.count, "pairs": pairs})
+    out.append(_timed("magic-drc", ARRAY_ITEM, magic))
+    try:
+        gds = mf.write_gds(top, search, work / f"{top}.gds")
+    except CheckFailed as exc:
+        return out + [CheckResult("klayout-kit", ARRAY_ITEM, False, str(exc)),
+                      CheckResult("kit-xor", XOR_ITEM, False, str(exc))]
+    out.append(_timed("klayout-kit", ARRAY_ITEM, lambda: kit_drc(gds, top, work / "kit")))
+    out.append(_timed("kit-xor", XOR_ITEM, lambda: xor_against_kit(gds, top, work / "xor")))
+    log.info("abutment array: %s", ", ".join(f"{r.check} {'ok' if r.ok else 'FAIL'}"
+                                             for r in out))
+    return out
+
+
+# ---------------------------------------------------------------- the run
+
+
+@dataclass
+class CellsRun:
+    cells: list[str]
+    corners: list[str]
+    results: list[CheckResult]            # table order
+    infos: dict[str, CellInfo]
+    sims: dict[tuple[str, str], CheckResult]
+    faults: list[CheckResult]
+    seconds: float
+    jobs: int
+    work: Path
+
+    @property
+    def failed(self) -> list[CheckResult]:
+        return [r for r in self.results if not r.ok]
+
+
+def run_cells(cells: list[str], corners: list[str], work: Path, jobs: int | None = None,
+              with_faults: bool = True, with_arrays: bool = True) -> CellsRun:
+    """Every check on ``cells`` in ``jobs`` processes (default: all cores)."""
+    t0 = time.perf_counter()
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    jobs = max(1, jobs or os.cpu_count() or 1)
+    statics: dict[str, tuple[list[CheckResult], CellInfo]] = {}
+    sims: dict[tuple[str, str], CheckResult] = {}
+    arr: list[CheckResult] = []
+    flt: dict[str, CheckResult] = {}
+    with ProcessPoolExecutor(max_workers=jobs, initializer=faults.worker_init) as pool:
+        futs: dict[Future, tuple[str, ...]] = {}
+        # longest first: the array, the biggest simulations, faults, then the short jobs
+        if with_arrays:
+            futs[pool.submit(array_checks, cells, work / "array")] = ("array",)
+        for name in sorted(cells, key=lambda n: -len(library.spec(n).inputs)):
+            for c in corners:
+                futs[pool.submit(cell_sim, name, c, work / "cells" / name)] = ("sim", name, c)
+        if with_faults:
+            for f in faults.FAULTS:
+                futs[pool.submit(faults.run_fault, f.key, work / "faults" / f.key)] = (
+                    "fault", f.key)
+        for name in cells:
+            futs[pool.submit(cell_static, name, work / "cells" / name)] = ("static", name)
+        done = 0
+        for fut in as_completed(futs):
+            key = futs[fut]
+            res = fut.result()          # ToolMissing propagates from here
+            done += 1
+            if key[0] == "array":
+                arr = res
+            elif key[0] == "sim":
+                sims[(key[1], key[2])] = res
+            elif key[0] == "fault":
+                flt[key[1]] = res
+            else:
+                statics[key[1]] = res
+            log.info("[%d/%d] %s done (%.0f s)", done, len(futs), " ".join(key),
+                     time.perf_counter() - t0)
+    results: list[CheckResult] = []
+    for name in cells:
+        results += statics[name][0]
+        results += [sims[(name, c)] for c in corners]
+    results += arr
+    fault_list = [flt[f.key] for f in faults.FAULTS if f.key in flt]
+    results += fault_list
+    return CellsRun(cells, corners, results, {n: statics[n][1] for n in cells}, sims,
+                    fault_list, time.perf_counter() - t0, jobs, work)
+
+
+# ---------------------------------------------------------------- summary and reports
+
+def summary_table(results: list[CheckResult]) -> str:
+    """The table printed by the CLI: check, item, result, seconds; then N passed, M failed."""
+    w_item = max([len(r.item) for r in results] + [4])
+    lines = [f"{'check':<16} {'item':<{w_item}} {'result':<6} {'seconds':>8}"]
+    for r in results:
+        lines.append(f"{r.check:<16} {r.item:<{w_item}} {'PASS' if r.ok else 'FAIL':<6} "
+                     f"{r.seconds:>8.1f}")
+    fails = [r for r in results if not r.ok]
+    for r in fails:
+        lines.append(f"FAIL {r.check} {r.item}: {r.detail}")
+    lines.append(f"{len(results) - len(fails)} passed, {len(fails)} failed")
+    return "\n".join(lines)
+
+
+def _f(r: CheckResult | None, key: str) -> str:
+    if r is None or key not in r.figures:
+        return ""
+    return str(r.figures[key])
+
+
+def _swings(r: CheckResult | None, prefix: str = "swing_high_V:") -> str:
+    if r is None:
+        return ""
+    return " ".join(f"{k[len(prefix):]}={v}" for k, v in sorted(r.figures.items())
+                    if k.startswith(prefix))
+
+
+CSV_COLUMNS = ("cell", "width_um", "area_um2", "transistors", "cdl_transistors",
+               "delay_tt_ps", "delay_ss_ps", "slew_tt_ps", "slew_ss_ps", "worst_arc_tt",
+               "swing_high_tt_V", "swing_high_ss_V", "keeper_static_tt_uA",
+               "keeper_static_ss_uA", "leak_tt_nA", "leak_ss_nA",
+               "licon", "licon_diff", "licon_tap", "licon_poly", "mcon", "via1",
+               "contact_regions", "regions_multi_cut", "regions_single_cut",
+               "checks_passed", "checks_failed", "png")
+
+
+def _cell_row(run: CellsRun, name: str, png_rel: str) -> dict[str, str]:
+    info = run.infos[name]
+    s = {c: run.sims.get((name, c)) for c in cellsim.CORNERS}
+    mine = [r for r in run.results if r.item == name]
+    ct = info.contacts
+    return {
+        "cell": name, "width_um": f"{info.width_um:.2f}", "area_um2": f"{info.area_um2:.2f}",
+        "transistors": str(info.transistors), "cdl_transistors": str(info.cdl_transistors),
+        "delay_tt_ps": _f(s["tt"], "delay_ps"), "delay_ss_ps": _f(s["ss"], "delay_ps"),
+        "slew_tt_ps": _f(s["tt"], "slew_ps"), "slew_ss_ps": _f(s["ss"], "slew_ps"),
+        "worst_arc_tt": _f(s["tt"], "worst_arc"),
+        "swing_high_tt_V": _swings(s["tt"]), "swing_high_ss_V": _swings(s["ss"]),
+        "keeper_static_tt_uA": _f(s["tt"], "keeper_static_uA"),
+        "keeper_static_ss_uA": _f(s["ss"], "keeper_static_uA"),
+        "leak_tt_nA": _f(s["tt"], "leak_nA"), "leak_ss_nA": _f(s["ss"], "leak_nA"),
+        "licon": str(ct.get("licon", "")), "licon_diff": str(ct.get("licon_diff", "")),
+        "licon_tap": str(ct.get("licon_tap", "")), "licon_poly": str(ct.get("licon_poly", "")),
+        "mcon": str(ct.get("mcon", "")), "via1": str(ct.get("via1", "")),
+        "contact_regions": str(ct.get("regions", "")),
+        "regions_multi_cut": str(ct.get("regions_multi", "")),
+        "regions_single_cut": str(ct.get("regions_single", "")),
+        "checks_passed": str(sum(r.ok for r in mine)),
+        "checks_failed": str(sum(not r.ok for r in mine)),
+        "png": png_rel,
+    }
+
+
+def _md_escape(text: str) -> str:
+    return text.replace("|", "\\|").replace("\n", " ")
+
+
+def _unwork(text: str, work: Path) -> str:
+    """Work-folder paths in details shown as <work> (the folder may be temporary)."""
+    return text.replace(str(work.resolve()), "<work>").replace(str(work), "<work>")
+
+
+def render_md(run: CellsRun, rows: list[dict[str, str]], command: str) -> str:
+    fails = run.failed
+    L = [
+        "# Leaf cells: verification after extraction", "",
+        f"Generated by `{command}` ({len(run.cells)} cells, corners {', '.join(run.corners)}, "
+        f"{run.jobs} processes on {os.cpu_count()} cores, wall time {run.seconds:.0f} s). "
+        "Do not edit by hand.", "",
+        f"**{len(run.results) - len(fails)} passed, {len(fails)} failed.**", "",
+        "## Per cell", "",
+        f"Width on the {0.46:.2f} um grid; area = width x {H / 1000:.2f} um (the bit pitch). "
+        "Transistors: drawn by the cell's generator (CDL count in brackets when it differs). "
+        f"Delay: worst single-input arc, 50 % input to VDD/2 output, every output loaded "
+        f"with {cellsim.C_DELAY * 1e15:.0f} fF, on the extracted C netlist (RC when it moves "
+        f"the delay by more than {cellsim.RC_LIMIT_PCT:g} %); slew 10-90 % of the output's "
+        f"own swing. Swing high: the level an NMOS pass network gives a node (no keeper; "
+        f"reduced-swing outputs, umpa_n1b's inner node X, and the restoring inverters' "
+        f"input A driven through an NMOS pass device). Keeper static: I(VPWR) with the "
+        f"restored node high. Leakage: max I(VPWR) over the vectors. VDD {cellsim.VDD} V, "
+        f"{cellsim.TEMP_C:g} C. Contacts: licon cuts on diffusion / tap / poly, mcon, via1; "
+        "diffusion+tap contact regions with >= 2 cuts / with 1 cut.", "",
+        "| cell | W um | area um^2 | T | delay tt/ss ps | slew tt/ss ps | swing high tt (V) "
+        "| swing high ss (V) | keeper static tt/ss uA | leak tt/ss nA | licon d/t/p | mcon "
+        "| via1 | regions >=2 / 1 cut | checks |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for r in rows:
+        t = r["transistors"] + ("" if r["transistors"] == r["cdl_transistors"]
+                                else f" ({r['cdl_transistors']})")
+
+        def pair(a: str, b: str) -> str:
+            return f"{r[a]} / {r[b]}" if r[a] or r[b] else ""
+        L.append("| " + " | ".join([
+            f"[{r['cell']}]({r['png']})" if r["png"] else r["cell"], r["width_um"],
+            r["area_um2"], t, pair("delay_tt_ps", "delay_ss_ps"),
+            pair("slew_tt_ps", "slew_ss_ps"), r["swing_high_tt_V"], r["swing_high_ss_V"],
+            pair("keeper_static_tt_uA", "keeper_static_ss_uA"), pair("leak_tt_nA", "leak_ss_nA"),
+            f"{r['licon_diff']}/{r['licon_tap']}/{r['licon_poly']}", r["mcon"], r["via1"],
+            f"{r['regions_multi_cut']} / {r['regions_single_cut']}",
+            f"{r['checks_passed']} pass" + (f", **{r['checks_failed']} FAIL**"
+                                             if r["checks_failed"] != "0" else "")]) + " |")
+    other = [(n, c, run.sims[(n, c)]) for n in run.cells for c in run.corners
+             if library.spec(n).kind in ("tie", "tap", "end") and (n, c) in run.sims]
+    if other:
+        L += ["", "## Tie, tap and end cells (DC benches)", "",
+              "umpa_tie: levels unloaded and under its real load (" +
+              f"{cellsim.TIE_FANOUT} units per output, each a pass-device gate and an OFF "
+              "nfet+pfet pass pair whose far side sits at the other rail: leakage only), the "
+              f"load current, and the output resistance from a {cellsim.I_TIE_TEST * 1e6:g} uA "
+              "step with the load current that would move the output by 1 mV. umpa_tap / "
+              "umpa_end: I(VPWR), and VPB / VNB read through the cell when the bench only "
+              "pulls them the wrong way through 1 Gohm.", "",
+              "| cell | corner | result | figures |", "|---|---|---|---|"]
+        for n, c, r in other:
+            figs = ", ".join(f"{k}={v}" for k, v in r.figures.items()
+                             if k not in ("corner", "temp_C", "vdd_V", "wall_s"))
+            L.append(f"| {n} | {c} | {'PASS' if r.ok else 'FAIL'} | {_md_escape(figs)} |")
+    if run.faults:
+        L += ["", "## Planted faults", "",
+              "Each is a damaged copy of a committed layout (verify/faults.py); PASS = caught "
+              "by the named checks as expected ((e) must stay harmless).", "",
+              "| fault | result | what the checks said |", "|---|---|---|"]
+        for r in run.faults:
+            L.append(f"| {r.item} | {'PASS' if r.ok else 'FAIL'} | {_md_escape(r.detail)} |")
+    L += ["", "## All checks", "", "| check | item | result | s | detail |", "|---|---|---|---|---|"]
+    for r in run.results:
+        if r.check == "fault":
+            continue
+        L.append(f"| {r.check} | {r.item} | {'PASS' if r.ok else '**FAIL**'} | "
+                 f"{r.seconds:.1f} | {_md_escape(r.detail)} |")
+    if fails:
+        L += ["", "## Failures", ""] + [f"- {r.check} {r.item}: {_md_escape(r.detail)}"
+                                        for r in fails]
+    return _unwork("\n".join(L) + "\n", run.work)
+
+
+def write_reports(run: CellsRun, report_dir: Path, command: str) -> list[Path]:
+    """cells.md, cells.csv and cells/<cell>.png under ``report_dir``; staged, then moved."""
+    report_dir = Path(report_dir)
+    report_dir.mkdir(parents=True, exist_ok=True)
+    written: list[Path] = []
+    with tempfile.TemporaryDirectory(prefix=".cells_report_", dir=report_dir) as tmp:
+        stage = Path(tmp)
+        (stage / "cells").mkdir()
+        rows = []
+        for name in run.cells:
+            png = run.infos[name].png
+            rel = ""
+            if png and Path(png).exists():
+                shutil.copyfile(png, stage / "cells" / f"{name}.png")
+                rel = f"cells/{name}.png"
+            rows.append(_cell_row(run, name, rel))
+        with (stage / "cells.csv").open("w", newline="") as fh:
+            w = csv.DictWriter(fh, fieldnames=CSV_COLUMNS)
+            w.writeheader()
+            w.writerows(rows)
+        (stage / "cells.md").write_text(render_md(run, rows, command))
+        (report_dir / "cells").mkdir(exist_ok=True)
+        for p in sorted((stage / "cells").iterdir()):
+            dst = report_dir / "cells" / p.name
+            os.replace(p, dst)
+            written.append(dst)
+        for name in ("cells.csv", "cells.md"):
+            os.replace(stage / name, report_dir / name)
+            written.append(report_dir / name)
+    return written

@@ -1,0 +1,192 @@
+"""`umpassadder check cells` / `check faults`: the leaf-cell checks on a subset of cells,
+the planted faults, the device-less LVS substitute, and the CLI's handling of bad input.
+
+The subset (umpa_inv_x1, umpa_n1, umpa_tap: a logic cell, a pass cell with a reduced-
+swing output, a cell without devices) runs every check of ``check cells`` at tt; each
+must pass, and each must have run (a missing check cannot pass by being absent).
+"""
+from __future__ import annotations
+
+import shutil
+import struct
+
+import pytest
+
+from umpassadder import cli
+from umpassadder.cells import library
+from umpassadder.sim import magedit
+from umpassadder.verify import cells_check, faults
+from umpassadder.verify.result import CheckResult
+
+SUBSET = ["umpa_inv_x1", "umpa_n1", "umpa_tap"]
+TOOLS = ("magic", "netgen", "ngspice", "klayout")
+
+
+def _need_tools() -> None:
+    missing = [t for t in TOOLS if not shutil.which(t)]
+    if missing:
+        pytest.skip(f"not installed: {', '.join(missing)}")
+
+
+# ---------------------------------------------------------------- fast: CLI and helpers
+
+@pytest.mark.parametrize("argv,words", [
+    (["check", "cells", "--cells", "nosuch"], "nosuch"),
+    (["check", "cells", "--corners", "ff9"], "ff9"),
+    (["check", "nosuch"], "nosuch"),
+    (["check", "cells", "--jobs", "0"], "--jobs"),
+    (["check", "faults", "--cells", "umpa_n1"], "faults"),
+])
+def test_bad_input_exits_2_with_one_line(argv, words, capsys):
+    rc = cli.main(argv)
+    err = capsys.readouterr().err
+    assert rc == 2
+    lines = err.strip().splitlines()
+    assert len(lines) == 1 and words in lines[0] and "Traceback" not in err, err
+
+
+def test_bad_input_leaves_no_report(tmp_path):
+    rep = tmp_path / "rep"
+    assert cli.main(["check", "cells", "--cells", "nosuch", "--report-dir", str(rep)]) == 2
+    assert not rep.exists()
+
+
+def test_parse_cells_keeps_library_order():
+    assert cells_check.parse_cells("umpa_tap,umpa_inv_x1") == ["umpa_inv_x1", "umpa_tap"]
+    assert cells_check.parse_cells(None) == list(library.CELL_NAMES)
+    assert cells_check.parse_corners("ss") == ["ss"]
+
+
+def test_summary_counts_failures():
+    rs = [CheckResult("lvs", "a", True, "ok", 1.0), CheckResult("lvs", "b", False, "bad", 2.0)]
+    text = cells_check.summary_table(rs)
+    assert text.splitlines()[-1] == "1 passed, 1 failed"
+    assert "FAIL lvs b: bad" in text
+
+
+def test_cdl_ports_devices():
+    ports, n = cells_check.cdl_ports_devices(library.spec("umpa_n2").cdl, "umpa_n2")
+    assert n == 6 and ports[:2] == ["S", "D00"] and "VPWR" in ports
+    ports, n = cells_check.cdl_ports_devices(library.spec("umpa_tap").cdl, "umpa_tap")
+    assert n == 0 and sorted(ports) == ["VGND", "VPWR"]
+
+
+def test_every_fault_plants_an_edit():
+    # each edit must change the committed text (a fault that plants nothing would "pass"
+    # its harmless variant or fail for the wrong reason)
+    for f in faults.FAULTS:
+        text = library.spec(f.cell).mag.read_text()
+        assert f.plant(text) != text, f.tag
+
+
+# ---------------------------------------------------------------- slow: the real tools
+
+@pytest.fixture(scope="module")
+def subset_run(tmp_path_factory):
+    _need_tools()
+    root = tmp_path_factory.mktemp("check_cells")
+    run = cells_check.run_cells(SUBSET, ["tt"], root / "work", with_faults=False)
+    cells_check.write_reports(run, root / "reports", "test")
+    return run, root
+
+
+@pytest.mark.slow
+def test_subset_every_check_runs_and_passes(subset_run):
+    run, _ = subset_run
+    want = {(c, n) for n in SUBSET for c in (*cells_check.STATIC_CHECKS, "sim-tt")}
+    want |= {("magic-drc", cells_check.ARRAY_ITEM), ("klayout-kit", cells_check.ARRAY_ITEM),
+             ("kit-xor", cells_check.XOR_ITEM)}
+    got = {(r.check, r.item) for r in run.results}
+    assert want <= got, want - got
+    bad = [f"{r.check} {r.item}: {r.detail}" for r in run.results if not r.ok]
+    assert not bad, bad
+
+
+@pytest.mark.slow
+def test_subset_figures(subset_run):
+    run, _ = subset_run
+    inv = run.infos["umpa_inv_x1"]
+    # an inverter is 2 transistors, its CDL says the same; area is width times the pitch
+    assert inv.transistors == inv.cdl_transistors == 2
+    assert abs(inv.area_um2 - inv.width_um * 5.06) < 1e-6
+    # umpa_tap has taps only: no devices, tap contacts but no diffusion or poly contacts
+    tap = run.infos["umpa_tap"]
+    assert tap.transistors == 0
+    assert tap.contacts["licon_tap"] >= 2 and tap.contacts["licon_diff"] == 0
+    assert tap.contacts["licon_poly"] == 0
+    # the single-cut check passed, so every tap/diffusion contact region of these cells
+    # that has room for two cuts has two
+    n1 = run.infos["umpa_n1"]
+    assert n1.contacts["regions_multi"] >= 1
+    lvs_tap = next(r for r in run.results if r.check == "lvs" and r.item == "umpa_tap")
+    assert "0 extracted devices" in lvs_tap.detail
+
+
+@pytest.mark.slow
+def test_subset_reports(subset_run):
+    run, root = subset_run
+    md = (root / "reports" / "cells.md").read_text()
+    csv_text = (root / "reports" / "cells.csv").read_text()
+    for n in SUBSET:
+        assert n in md and n in csv_text
+        png = root / "reports" / "cells" / f"{n}.png"
+        head = png.read_bytes()[:24]
+        assert head[:8] == b"\x89PNG\r\n\x1a\n"
+        width = struct.unpack(">I", head[16:20])[0]
+        assert width == cells_check.PNG_WIDTH
+    assert f"{len(run.results) - len(run.failed)} passed, {len(run.failed)} failed" in md
+    # no half-written staging folder left behind
+    assert not list((root / "reports").glob(".cells_report_*"))
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("fault", ["stray_port", "rail_short"])
+def test_devless_lvs_catches_faults(tmp_path, fault):
+    """Planted faults for the substitute LVS of device-less cells (netgen checks nothing
+    there): a stray port label on VGND, and a met1 strap shorting VPWR to VGND."""
+    _need_tools()
+    spec = library.spec("umpa_tap")
+    text = spec.mag.read_text()
+    layer, (x0, y0, x1, y1) = magedit.labels(text)["VGND"]
+    if fault == "stray_port":
+        bad_text = magedit.add_port_label(text, layer, (x0, y0, x1, y1), "STRAY")
+    else:
+        _, top = magedit.labels(text)["VPWR"]
+        mid = (x0 + x1) // 2
+        bad_text = magedit.add_rect(text, "metal1", (mid - 30, y0, mid + 30, top[3]))
+    copy = tmp_path / "copy"
+    copy.mkdir()
+    (copy / "umpa_tap.mag").write_text(bad_text)
+    good = cells_check.lvs_cell("umpa_tap", tmp_path / "good")
+    bad = cells_check.lvs_cell("umpa_tap", tmp_path / "bad", [copy, spec.folder])
+    assert good.ok, good.detail
+    assert not bad.ok, bad.detail
+
+
+@pytest.mark.slow
+def test_planted_faults_are_caught(tmp_path):
+    _need_tools()
+    rs = faults.planted_faults(tmp_path)
+    assert [r.item for r in rs] == [f.item for f in faults.FAULTS]
+    for r, f in zip(rs, faults.FAULTS):
+        assert r.ok, f"{r.item}: {r.detail}"
+    by = {f.key: r for r, f in zip(rs, faults.FAULTS)}
+    # (a): both DRC engines saw errors
+    assert int(by["a"].figures["magic_drc_errors"]) > 0
+    assert int(by["a"].figures["kit_violations"]) > 0
+    # (b)-(d): LVS and simulation both failed
+    for k in "bcd":
+        assert "LVS fails" in by[k].detail and "sim-tt fails" in by[k].detail, by[k].detail
+    # (e) is not a failure: LVS and simulation pass; exactly one more single cut
+    e = by["e"]
+    assert "LVS matches" in e.detail and "sim-tt passes" in e.detail, e.detail
+    assert int(e.figures["single_cuts_fault"]) == int(e.figures["single_cuts_committed"]) + 1
+
+
+@pytest.mark.slow
+def test_cli_check_faults(tmp_path, capsys):
+    _need_tools()
+    rc = cli.main(["check", "faults", "--out", str(tmp_path)])
+    out = capsys.readouterr().out
+    assert rc == 0, out
+    assert out.strip().splitlines()[-1] == f"{len(faults.FAULTS)} passed, 0 failed"

@@ -16,7 +16,7 @@ this file equal to it.  Why these numbers: see the module docstring.
 | n-well | y = 2.385 .. 5.060 um (flush with VPWR edge) |
 | poly-contact row | y = 2.270 .. 2.440 um |
 | li1 channels | bottom 0.285..0.455, top 4.605..4.775 um |
-| taps (tap cells and in-cell taps) | p-tap y = 0.160..0.610, n-tap y = 4.230..4.680 um |
+| taps (tap cells and in-cell taps) | p-tap y = 0.200..0.650, n-tap y = 4.230..4.680 um |
 | carry in / out | met2 at column 1 (x = 0.690 um), bottom edge in, top edge out |
 | VPWR strap of a slice | met2 centred at x = 1.380 um, full height |
 | cell edges | first and last column free of diffusion: any two cells abut |
