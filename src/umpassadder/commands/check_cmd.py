@@ -7,6 +7,9 @@ function and one entry):
           cells/<cell>.png into --report-dir (default: <--out>/reports with --out, else
           the repository's reports/)
   faults  the planted faults only (verify.faults)
+  slices  build every slice (or --slices a,b), check each (Magic DRC, kit deck, relaxed
+          deck, LVS, single cuts), tile them by abutment (csa4+csa4, csa4+ripple4+mirror4)
+          with DRC and LVS, and run the planted slice faults (verify.slices_check)
 
 Prints one row per check (check, item, result, seconds), the failures' details and the
 closing line "N passed, M failed"; exit 1 if any check failed.
@@ -36,7 +39,8 @@ def add_parser(sub: argparse._SubParsersAction) -> None:
     p.add_argument("--report-dir", type=Path,
                    help="report folder (default: <out>/reports, or the repo's reports/)")
     p.add_argument("--jobs", type=int, help="parallel processes (default: all cores)")
-    p.add_argument("--no-faults", action="store_true", help="cells: skip the planted faults")
+    p.add_argument("--no-faults", action="store_true", help="cells/slices: skip the planted faults")
+    p.add_argument("--slices", help="slices: comma-separated slice names (default: all seven)")
 
 
 def _work(args: argparse.Namespace, fn: Callable[[Path], list[CheckResult]]
@@ -73,9 +77,25 @@ def target_faults(args: argparse.Namespace) -> list[CheckResult]:
     return _work(args, lambda work: faults.planted_faults(work, args.jobs))
 
 
+def target_slices(args: argparse.Namespace) -> list[CheckResult]:
+    from umpassadder.slices.slice import Slice
+    from umpassadder.verify import slices_check
+    names = args.slices.split(",") if args.slices else None
+    for n in names or []:
+        Slice.from_name(n)          # unknown names fail here, before anything runs
+
+    def go(work: Path) -> list[CheckResult]:
+        res = slices_check.check_slices(names, work, args.jobs)
+        if not args.no_faults:
+            res += slices_check.slice_faults(work)
+        return res
+    return _work(args, go)
+
+
 TARGETS: dict[str, Callable[[argparse.Namespace], list[CheckResult]]] = {
     "cells": target_cells,
     "faults": target_faults,
+    "slices": target_slices,
 }
 
 
