@@ -295,7 +295,6 @@ class CellBuilder:
         carries a pin's net (``pin``), that net's trunk may run into it instead."""
         y = track_y(track)
         a, b = sorted((ca, cb))
-        enc1 = R.M1_ENC_MCON_1D.nm
         for c in via or (a, b):
             x = col_x(c)
             self.d.paint(L.LI, Rect(x - HALF_LI, y - HALF_LI - R.LI_ENC_LICON_1D.nm,

@@ -47,3 +47,19 @@ def fingers(b: CellBuilder, col: int, n: int, a_net: str, y_net: str) -> list[in
     if n > 1:
         b.poly_bridge(col + 1, col + len(items) - 2)
     return ys
+
+
+def build_drive(name: str, nfingers: int) -> CellBuilder:
+    """The x2 / x4 restoring inverter: ``nfingers`` fingers, the keeper beside them
+    sharing nothing, its drain joined to A over the p band on met1."""
+    from umpassadder.tech.pitch import P_TRACKS_IN
+    last = 1 + 2 * nfingers            # last supply column of the fingers
+    b = CellBuilder(name, last + 8)
+    b.rails()
+    ys = fingers(b, 1, nfingers, "A", "Y")
+    kdrain = keeper(b, last + 2, "A", "Y")
+    b.li_h("gap", ys[0], last + 4)     # Y -> keeper gate (and between Y fingers)
+    b.pin("Y", ys[0], "n", "p", "output")
+    b.pin("A", 2, "nb", "pb", "input")
+    b.m1_stitch(P_TRACKS_IN[-1], 2, kdrain, pin="A")   # keeper drain -> A over the p band
+    return b

@@ -31,7 +31,8 @@ from ortools.sat.python import cp_model
 
 from umpassadder.errors import CheckFailed
 from umpassadder.slices import greedy
-from umpassadder.slices.placement import Contact, Placement, Trunk, Vertical
+from umpassadder.slices.assemble import assemble, row_taps
+from umpassadder.slices.placement import Contact, Placement, Trunk
 from umpassadder.slices.problem import END_W, LEFT, RIGHT, TAP_PITCH, TAP_W, Problem
 from umpassadder.tech.pitch import FIRST_SIGNAL_COL, M1_TRACKS
 
@@ -69,7 +70,7 @@ def _cells(m: cp_model.CpModel, pb: Problem, width: int, hint: dict[str, int]
         ivs = [m.NewFixedSizeIntervalVar(END_W, TAP_W, f"ltap_{r}"),
                m.NewFixedSizeIntervalVar(width - RIGHT, RIGHT, f"rend_{r}")]
         chain = [m.NewConstant(END_W)]
-        for k in range(len(greedy.row_taps(hint, r))):
+        for k in range(len(row_taps(hint, r))):
             t = m.NewIntVar(LEFT, width - RIGHT - TAP_W, f"tap:{r}:{k}")
             xs[f"tap:{r}:{k}"] = t
             ivs.append(m.NewFixedSizeIntervalVar(t, TAP_W, ""))
@@ -294,52 +295,13 @@ def solve(pb: Problem, p: Params = Params()) -> Placement:
                 break
             routed = route(pb, width, pos, q)
             if routed:
-                return _result(pb, width, pos, routed, q, time.perf_counter() - t0, tried)
+                statuses = {st for _t, _c, st in routed}
+                return assemble(pb, width, pos, routed, "cpsat",
+                                "OPTIMAL" if statuses == {"OPTIMAL"} else "FEASIBLE",
+                                time.perf_counter() - t0,
+                                {"widths_tried": len(tried) + 1, "time_limit": q.time_limit,
+                                 "workers": q.workers, "seed": q.seed, "cap": q.cap})
             tried.append(f"{width}/{cap}: routing")
         width += max(2, width // 25)
     raise CheckFailed(f"{pb.netlist.name}: no routable placement up to width {width} "
                       f"({'; '.join(tried)}); raise --time-limit")
-
-
-def _result(pb: Problem, width: int, pos: dict[str, int], routed, p: Params,  # type: ignore[no-untyped-def]
-            secs: float, tried: list[str]) -> Placement:
-    pl = Placement(pb.netlist.name, pb.netlist.rows, width, solver="cpsat", seconds=secs)
-    for r, insts in enumerate(pb.rows):
-        for inst in insts:
-            pl.cells[inst.name] = (r, pos[inst.name])
-    for trunks, contacts, _st in routed:
-        pl.trunks += trunks
-        pl.contacts += contacts
-    for sp in pb.spans:
-        pl.verticals.append(Vertical(sp.net, pos[f"v:{sp.net}"], sp.lo, sp.hi))
-    statuses = {st for _t, _c, st in routed}
-    pl.status = "OPTIMAL" if statuses == {"OPTIMAL"} else "FEASIBLE"
-    doubles = sum(1 for c in pl.contacts if c.double is not None)
-    pl.objective = doubles
-    pl.stats = {"doubles": doubles, "contacts": len(pl.contacts),
-                "single": len(pl.contacts) - doubles, "widths_tried": len(tried) + 1,
-                "time_limit": p.time_limit, "workers": p.workers, "seed": p.seed}
-    fill_rows(pl, pb, pos)
-    return pl
-
-
-def fill_rows(pl: Placement, pb: Problem, pos: dict[str, int] | None = None) -> None:
-    """Ends, taps and filler around the placed cells of every row (``pos`` holds the
-    inner taps as ``tap:<row>:<k>``)."""
-    pos = pos or {}
-    for r in range(pl.rows):
-        taps = [END_W, pl.width - RIGHT] + greedy.row_taps(pos, r)
-        used = set(range(0, END_W))
-        pl.fill.append(("umpa_end", r, 0))
-        pl.fill.append(("umpa_end", r, pl.width - END_W))
-        used.add(pl.width - END_W)
-        for t in sorted(taps):
-            pl.fill.append(("umpa_tap", r, t))
-            used.update(range(t, t + TAP_W))
-        for name, (rr, x) in pl.cells.items():
-            if rr == r:
-                inst = next(i for i in pb.rows[r] if i.name == name)
-                used.update(range(x, x + pb.cells[inst.cell].ncols))
-        for c in range(pl.width):
-            if c not in used:
-                pl.fill.append(("umpa_end", r, c))

@@ -14,7 +14,8 @@ from __future__ import annotations
 
 import time
 
-from umpassadder.slices.placement import Contact, Placement, Trunk, Vertical
+from umpassadder.slices.assemble import assemble
+from umpassadder.slices.placement import Contact, Placement, Trunk
 from umpassadder.slices.problem import END_W, LEFT, RIGHT, TAP_PITCH, TAP_W, Problem
 from umpassadder.tech.pitch import FIRST_SIGNAL_COL, M1_TRACKS
 
@@ -57,11 +58,6 @@ def _set_row(pos: dict[str, int], row: int, new: dict[str, int]) -> None:
     for k in [k for k in pos if k.startswith(f"tap:{row}:")]:
         del pos[k]
     pos.update(new)
-
-
-def row_taps(pos: dict[str, int], row: int) -> list[int]:
-    """Columns of a row's inner taps."""
-    return sorted(v for k, v in pos.items() if k.startswith(f"tap:{row}:"))
 
 
 def verticals(pb: Problem, pos: dict[str, int], width: int) -> dict[str, int]:
@@ -212,7 +208,6 @@ def route(pb: Problem, width: int, pos: dict[str, int], redundant: bool = True
 def solve(pb: Problem, cap: int = len(M1_TRACKS) - 1, max_widen: int = 12,
           redundant: bool = True) -> Placement:
     from umpassadder.errors import CheckFailed
-    from umpassadder.slices.cpsat import fill_rows
     t0 = time.perf_counter()
     width = pb.min_width
     tried = []
@@ -221,22 +216,8 @@ def solve(pb: Problem, cap: int = len(M1_TRACKS) - 1, max_widen: int = 12,
         if pos and density_ok(pb, pos, width, cap):
             routed = route(pb, width, pos, redundant)
             if routed:
-                pl = Placement(pb.netlist.name, pb.netlist.rows, width, solver="greedy",
-                               status="GREEDY", seconds=time.perf_counter() - t0)
-                for r, insts in enumerate(pb.rows):
-                    for inst in insts:
-                        pl.cells[inst.name] = (r, pos[inst.name])
-                for trunks, contacts, _ in routed:
-                    pl.trunks += trunks
-                    pl.contacts += contacts
-                for sp in pb.spans:
-                    pl.verticals.append(Vertical(sp.net, pos[f"v:{sp.net}"], sp.lo, sp.hi))
-                doubles = sum(1 for c in pl.contacts if c.double is not None)
-                pl.objective = doubles
-                pl.stats = {"doubles": doubles, "contacts": len(pl.contacts),
-                            "single": len(pl.contacts) - doubles, "widths_tried": len(tried) + 1}
-                fill_rows(pl, pb, pos)
-                return pl
+                return assemble(pb, width, pos, routed, "greedy", "GREEDY",
+                                time.perf_counter() - t0, {"widths_tried": len(tried) + 1})
             tried.append(width)
         width += 2
     raise CheckFailed(f"{pb.netlist.name}: greedy found no routable placement up to width {width}")
