@@ -18,6 +18,8 @@ COMMANDS: dict[str, str] = {
     "prove": "umpassadder.commands.prove_cmd",
     "build": "umpassadder.commands.build_cmd",
     "check": "umpassadder.commands.check_cmd",
+    "views": "umpassadder.commands.views_cmd",
+    "block": "umpassadder.commands.block_cmd",
 }
 
 

@@ -59,6 +59,7 @@ def magic(script: str, cwd: Path, log_name: str = "magic.log", timeout: float = 
           ) -> subprocess.CompletedProcess[str]:
     """Run a Magic Tcl script in batch mode with the kit's rc file."""
     pdk_file(MAGICRC)
+    cwd = cwd.resolve()
     path = cwd / "_run.tcl"
     cwd.mkdir(parents=True, exist_ok=True)
     path.write_text(script + "\nquit -noprompt\n")

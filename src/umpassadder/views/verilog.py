@@ -1,0 +1,374 @@
+"""Verilog views: a functional model of every leaf cell and a structural model of every
+slice, and the checks that keep them honest.
+
+Cells (``views/verilog/umpa_hv.v``): one module per cell.  Each output is an ``assign``
+of a minimal sum of products computed (Quine-McCluskey) from the cell's truth table
+(``SPEC.logic``); constant outputs (the tie cell) are 1'b1 / 1'b0.  A ``specify`` block
+lists exactly the arcs of ``cells/arcs.py`` (``+=>`` positive_unate, ``-=>``
+negative_unate, ``=>`` non_unate), with zero delays (timing comes from the Liberty / SDF).
+Supply pins are ports only under ``USE_POWER_PINS`` (as in the kit's libraries).
+
+Slices (``views/verilog/<slice>.v``): the mapped slice netlist as instances of the cells.
+
+Checks: :func:`check_cells` simulates the cell models with Icarus Verilog on every input
+vector and compares with ``SPEC.logic``; :func:`check_specify` compares every module's
+specify paths with ``arcs()``; :func:`check_slice` simulates a slice model on every
+input vector against integer addition.
+"""
+from __future__ import annotations
+
+import logging
+import re
+from itertools import product
+from pathlib import Path
+
+from umpassadder import tools
+from umpassadder.cells import library
+from umpassadder.cells.arcs import Arc, arcs
+from umpassadder.cells.library import CellSpec
+from umpassadder.errors import CheckFailed, UserError
+from umpassadder.slices.netlist import SliceNetlist
+from umpassadder.verify.result import CheckResult
+
+log = logging.getLogger(__name__)
+
+VERILOG_DIR = Path(__file__).resolve().parent / "verilog"
+CELL_V = VERILOG_DIR / "umpa_hv.v"
+SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
+_SENSE_OP = {"positive_unate": "+=>", "negative_unate": "-=>", "non_unate": "=>"}
+_OP_SENSE = {v: k for k, v in _SENSE_OP.items()}
+
+
+# ---------------------------------------------------------------------------- minimiser
+def _combine(a: str, b: str) -> str | None:
+    diff = [i for i, (x, y) in enumerate(zip(a, b)) if x != y]
+    if len(diff) == 1 and "-" not in (a[diff[0]], b[diff[0]]):
+        i = diff[0]
+        return a[:i] + "-" + a[i + 1:]
+    return None
+
+
+def _covers(imp: str, m: str) -> bool:
+    return all(c in ("-", d) for c, d in zip(imp, m))
+
+
+def minimal_sop(names: tuple[str, ...], ones: list[str]) -> list[str]:
+    """Prime implicants covering ``ones`` (bit strings over ``names``): Quine-McCluskey
+    with essential primes first, then the prime covering most remaining minterms
+    (ties broken by fewest literals, then text, so the result is deterministic)."""
+    primes: set[str] = set()
+    level = set(ones)
+    while level:
+        used: set[str] = set()
+        nxt: set[str] = set()
+        items = sorted(level)
+        for i, a in enumerate(items):
+            for b in items[i + 1:]:
+                c = _combine(a, b)
+                if c:
+                    nxt.add(c)
+                    used.update((a, b))
+        primes |= level - used
+        level = nxt
+    left = set(ones)
+    chosen: list[str] = []
+    for m in sorted(ones):                       # essential primes
+        cov = [p for p in primes if _covers(p, m)]
+        if len(cov) == 1 and cov[0] not in chosen:
+            chosen.append(cov[0])
+    for p in chosen:
+        left -= {m for m in left if _covers(p, m)}
+    while left:
+        best = min(primes, key=lambda p: (-sum(_covers(p, m) for m in left),
+                                          len(p) - p.count("-"), p))
+        chosen.append(best)
+        left -= {m for m in left if _covers(best, m)}
+    return sorted(chosen, key=lambda p: (len(p) - p.count("-"), p))
+
+
+def expression(spec: CellSpec, out: str) -> str:
+    """Verilog expression of output ``out`` from the truth table."""
+    table = spec.truth_table()
+    if not spec.inputs:
+        vec = spec.logic({}) if spec.logic else {}
+        return "1'b1" if vec.get(out) else "1'b0"
+    ones = ["".join(str(v[i]) for i in spec.inputs) for v, o in table if o[out]]
+    if not ones:
+        return "1'b0"
+    if len(ones) == len(table):
+        return "1'b1"
+    terms = []
+    for imp in minimal_sop(spec.inputs, ones):
+        lits = [n if c == "1" else f"!{n}" for n, c in zip(spec.inputs, imp) if c != "-"]
+        terms.append(" & ".join(lits) if len(lits) > 0 else "1'b1")
+    if len(terms) == 1:
+        return terms[0]
+    return " | ".join(f"({t})" if "&" in t else t for t in terms)
+
+
+# ---------------------------------------------------------------------------- writing
+def cell_module(spec: CellSpec) -> str:
+    ports = list(spec.inputs) + list(spec.outputs)
+    head = ", ".join(ports)
+    out = [f"// {spec.name}: {spec.function}"]
+    if ports:
+        out.append(f"module {spec.name} (")
+        out.append(f"`ifdef USE_POWER_PINS\n    {', '.join(SUPPLIES)},\n`endif")
+        out.append(f"    {head}\n);")
+    else:
+        out.append(f"module {spec.name} (\n`ifdef USE_POWER_PINS\n    {', '.join(SUPPLIES)}\n`endif\n);")
+    out.append(f"`ifdef USE_POWER_PINS\n    inout {', '.join(SUPPLIES)};\n`endif")
+    for p in spec.inputs:
+        out.append(f"    input {p};")
+    for p in spec.outputs:
+        out.append(f"    output {p};")
+    for p in spec.outputs:
+        out.append(f"    assign {p} = {expression(spec, p)};")
+    cell_arcs = arcs(spec)
+    if cell_arcs:
+        out.append("    specify")
+        for a in cell_arcs:
+            out.append(f"        ({a.pin} {_SENSE_OP[a.sense]} {a.out}) = (0, 0);  // {a.sense}")
+        out.append("    endspecify")
+    out.append("endmodule")
+    return "\n".join(out) + "\n"
+
+
+def render_cell_verilog() -> str:
+    head = ("// umpa_hv: functional models of the SKY130 thick-oxide pass-transistor adder cells\n"
+            "// generated by umpassadder.views.verilog from each cell's SPEC.logic -- do not edit\n"
+            "`timescale 1ns / 1ps\n")
+    return head + "\n" + "\n".join(cell_module(s) for s in library.all_specs())
+
+
+def structural_module(name: str, inputs: list[str], outputs: list[str],
+                      instances: list[tuple[str, str, dict[str, str]]], comment: str = "") -> str:
+    """A structural module: ``instances`` are (instance, cell, pin -> net)."""
+    nets = sorted({n for _i, _c, conn in instances for n in conn.values()}
+                  - set(inputs) - set(outputs), key=_natural)
+    out = [f"// {name}: {comment}" if comment else f"// {name}",
+           f"module {name} ({', '.join(inputs + outputs)});"]
+    out += [f"    input {p};" for p in inputs]
+    out += [f"    output {p};" for p in outputs]
+    out += [f"    wire {n};" for n in nets]
+    for inst, cell, conn in instances:
+        if cell in library.CELL_NAMES:
+            spec = library.spec(cell)
+            pins = [p for p in spec.inputs + spec.outputs if p in conn]
+            if set(conn) - set(pins):
+                raise UserError(f"{name}: {inst} ({cell}) has no pins {sorted(set(conn) - set(pins))}")
+        else:
+            pins = list(conn)                  # a block (slice macro): pins as given
+        args = ", ".join(f".{p}({_ident(conn[p])})" for p in pins)
+        out.append(f"    {cell} {_ident(inst)} ({args});")
+    out.append("endmodule")
+    return "\n".join(out) + "\n"
+
+
+def _natural(s: str) -> tuple:
+    return tuple(int(t) if t.isdigit() else t for t in re.split(r"(\d+)", s))
+
+
+def _ident(s: str) -> str:
+    if re.fullmatch(r"[A-Za-z_][A-Za-z0-9_$]*", s):
+        return s
+    return f"\\{s} "
+
+
+def slice_module(nl: SliceNetlist) -> str:
+    ins = [p.name for p in nl.ports if p.direction == "input"]
+    outs = [p.name for p in nl.ports if p.direction == "output"]
+    inst = [(i.name, i.cell, dict(i.conn)) for i in nl.instances]
+    return ("// generated by umpassadder.views.verilog from the mapped slice netlist -- do not edit\n"
+            "`timescale 1ns / 1ps\n"
+            + structural_module(nl.name, ins, outs, inst,
+                                f"{nl.rows}-bit slice, {len(inst)} leaf-cell instances"))
+
+
+def write_text(path: Path, text: str) -> Path:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_name(f".{path.name}.tmp")
+    tmp.write_text(text)
+    tmp.replace(path)
+    return path
+
+
+# ---------------------------------------------------------------------------- checks
+def modules(text: str) -> dict[str, str]:
+    """Module name -> module text."""
+    return {m.group(1): m.group(0) for m in
+            re.finditer(r"^module\s+(\w+)\b.*?^endmodule", text, re.S | re.M)}
+
+
+def specify_arcs(module_text: str) -> list[Arc]:
+    """The specify paths of one module as Arcs (sense from the polarity operator)."""
+    m = re.search(r"specify(.*?)endspecify", module_text, re.S)
+    if not m:
+        return []
+    out = []
+    for pm in re.finditer(r"\(\s*(\w+)\s*([+-]?=>)\s*(\w+)\s*\)", m.group(1)):
+        out.append(Arc(pm.group(1), pm.group(3), _OP_SENSE[pm.group(2)]))
+    return out
+
+
+def check_specify(text: str, names: tuple[str, ...] = library.CELL_NAMES) -> list[CheckResult]:
+    mods = modules(text)
+    res = []
+    for name in names:
+        if name not in mods:
+            res.append(CheckResult("verilog-arcs", name, False, "no module"))
+            continue
+        want = sorted(arcs(library.spec(name)), key=lambda a: (a.pin, a.out))
+        got = sorted(specify_arcs(mods[name]), key=lambda a: (a.pin, a.out))
+        ok = want == got
+        detail = (f"{len(got)} specify paths = arcs()" if ok else
+                  f"specify {[(a.pin, a.out, a.sense) for a in got]} != arcs "
+                  f"{[(a.pin, a.out, a.sense) for a in want]}")
+        res.append(CheckResult("verilog-arcs", name, ok, detail, figures={"arcs": len(got)}))
+    return res
+
+
+def _iverilog(files: list[Path], top: str, work: Path) -> str:
+    """Compile with iverilog and run with vvp; stdout of the simulation."""
+    tools.which("iverilog")
+    tools.which("vvp")
+    exe = work / f"{top}.vvp"
+    tools.run(["iverilog", "-g2012", "-gspecify", "-s", top, "-o", str(exe), *map(str, files)],
+              cwd=work, timeout=120, log_name=f"{top}.iverilog.log")
+    res = tools.run(["vvp", "-n", str(exe)], cwd=work, timeout=300, log_name=f"{top}.vvp.log")
+    return res.stdout
+
+
+def check_cells(vfile: Path, work: Path, names: tuple[str, ...] = library.CELL_NAMES
+                ) -> list[CheckResult]:
+    """Simulate every cell model on every input vector; compare with SPEC.logic."""
+    work.mkdir(parents=True, exist_ok=True)
+    specs = [library.spec(n) for n in names if library.spec(n).logic is not None]
+    tb = ["`timescale 1ns / 1ps", "module tb;"]
+    for s in specs:
+        for p in s.inputs:
+            tb.append(f"    reg {s.name}__{p};")
+        for p in s.outputs:
+            tb.append(f"    wire {s.name}__{p};")
+        conns = ", ".join(f".{p}({s.name}__{p})" for p in s.inputs + s.outputs)
+        tb.append(f"    {s.name} u_{s.name} ({conns});")
+    tb.append("    initial begin")
+    for s in specs:
+        for bits in product((0, 1), repeat=len(s.inputs)):
+            for p, b in zip(s.inputs, bits):
+                tb.append(f"        {s.name}__{p} = 1'b{b};")
+            fmt = " ".join(["%b"] * len(s.outputs))
+            args = ", ".join(f"{s.name}__{p}" for p in s.outputs)
+            vec = "".join(map(str, bits))
+            tb.append(f"        #1 $display(\"V {s.name} {vec or '-'} {fmt}\", {args});")
+    tb += ["        $finish;", "    end", "endmodule"]
+    tbf = work / "tb_cells.v"
+    tbf.write_text("\n".join(tb) + "\n")
+    got: dict[str, dict[str, list[str]]] = {}
+    for line in _iverilog([vfile, tbf], "tb", work).splitlines():
+        if line.startswith("V "):
+            _v, name, vec, *outs = line.split()
+            got.setdefault(name, {})[vec] = outs
+    res = []
+    for s in specs:
+        bad = []
+        for v, o in s.truth_table():
+            vec = "".join(str(v[p]) for p in s.inputs) or "-"
+            want = [str(o[p]) for p in s.outputs]
+            have = got.get(s.name, {}).get(vec)
+            if have != want:
+                bad.append(f"{','.join(f'{p}={v[p]}' for p in s.inputs)}: "
+                           f"{'/'.join(s.outputs)} expected {'/'.join(want)} got "
+                           f"{'/'.join(have) if have else 'nothing'}")
+        n = 2 ** len(s.inputs)
+        res.append(CheckResult("verilog-logic", s.name, not bad,
+                               f"{n} vectors = SPEC.logic" if not bad else
+                               f"{len(bad)}/{n} vectors wrong, first {bad[0]}",
+                               figures={"vectors": n, "wrong": len(bad)}))
+    return res
+
+
+def adder_testbench(top: str, bits: int, cin: str, cout: str, sub: str | None = None) -> str:
+    """Testbench printing ``a b ci sub s co`` per vector: every vector for up to 5 bits,
+    else the corner cases (all 0 / all 1 operands) and 4000 pseudo-random vectors
+    (fixed seed, so a run is repeatable); ``sub`` names an operand-inversion input."""
+    outs = [f"S{i}" for i in range(bits)] + [cout]
+    tb = ["`timescale 1ns / 1ps", "module tb;", f"    reg [{bits - 1}:0] a, b;", "    reg ci, sb;",
+          "    integer seed, i, j, k, m;"]
+    tb += [f"    wire {o};" for o in outs]
+    conns = [f".A{i}(a[{i}])" for i in range(bits)] + [f".B{i}(b[{i}])" for i in range(bits)]
+    conns += [f".{cin}(ci)"] + [f".{o}({o})" for o in outs]
+    if sub:
+        conns.append(f".{sub}(sb)")
+    tb.append(f"    {top} dut ({', '.join(conns)});")
+    svec = "{" + ", ".join(f"S{i}" for i in reversed(range(bits))) + "}"
+    show = f'#1 $display("V %0d %0d %0d %0d %0d %b", a, b, ci, sb, {svec}, {cout});'
+    tb += ["    initial begin", "        seed = 1; sb = 0;"]
+    subs = 2 if sub else 1
+    if bits <= 5:
+        tb += [f"        for (m = 0; m < {subs}; m = m + 1)",
+               f"        for (i = 0; i < {2 ** bits}; i = i + 1)",
+               f"          for (j = 0; j < {2 ** bits}; j = j + 1)",
+               "            for (k = 0; k < 2; k = k + 1) begin",
+               "              a = i; b = j; ci = k; sb = m;",
+               f"              {show}",
+               "            end"]
+    else:
+        tb += [f"        for (m = 0; m < {subs}; m = m + 1)",
+               "          for (i = 0; i < 8; i = i + 1) begin",
+               f"            a = {{{bits}{{i[0]}}}}; b = {{{bits}{{i[1]}}}}; ci = i[2]; sb = m;",
+               f"            {show}",
+               "          end",
+               "        for (i = 0; i < 4000; i = i + 1) begin",
+               f"          a = $random(seed); b = $random(seed); ci = i[0]; sb = {'i[1]' if sub else '0'};",
+               f"          {show}",
+               "        end"]
+    tb += ["        $finish;", "    end", "endmodule"]
+    return "\n".join(tb) + "\n"
+
+
+def check_adder(files: list[Path], top: str, bits: int, work: Path, cin: str = "C0",
+                cout: str | None = None, sub: str | None = None) -> CheckResult:
+    """Simulate an adder model; compare S and the carry out with a + (b ^ sub) + ci."""
+    work.mkdir(parents=True, exist_ok=True)
+    cout = cout or f"C{bits}"
+    tbf = work / f"tb_{top}.v"
+    tbf.write_text(adder_testbench(top, bits, cin, cout, sub))
+    n = bad = 0
+    first = ""
+    mask = (1 << bits) - 1
+    for line in _iverilog([*files, tbf], "tb", work).splitlines():
+        if not line.startswith("V "):
+            continue
+        _v, a, b, ci, sb, s, co = line.split()
+        n += 1
+        bb = int(b) ^ (mask if sb == "1" else 0)
+        total = int(a) + bb + int(ci)
+        want_s, want_c = total & mask, total >> bits
+        if not s.isdigit() or co not in "01" or int(s) != want_s or int(co) != want_c:
+            bad += 1
+            if not first:
+                first = (f"A={a} B={b} CI={ci}{f' {sub}={sb}' if sub else ''}: S={s} CO={co}, "
+                         f"expected S={want_s} CO={want_c}")
+    if n == 0:
+        raise CheckFailed(f"the testbench of {top} printed no vector (see {work})")
+    what = "a + (b ^ sub) + ci" if sub else "a + b + ci"
+    return CheckResult("verilog-adder", top, bad == 0,
+                       f"{n} vectors = {what}" if not bad else f"{bad}/{n} wrong, first {first}",
+                       figures={"vectors": n, "wrong": bad})
+
+
+def check_slice(name: str, vfile: Path, cells_v: Path, work: Path) -> CheckResult:
+    bits = int(re.search(r"(\d+)", name).group(1))  # type: ignore[union-attr]
+    return check_adder([cells_v, vfile], name, bits, work / name)
+
+
+def yosys_reads(files: list[Path], work: Path) -> CheckResult:
+    """yosys parses the models, specify blocks included (a second parser's opinion)."""
+    work.mkdir(parents=True, exist_ok=True)
+    script = "; ".join(f"read_verilog -specify {f}" for f in files) + "; hierarchy; stat"
+    res = tools.run(["yosys", "-q", "-p", script], cwd=work, timeout=120, check=False)
+    ok = res.returncode == 0
+    tail = (res.stdout + res.stderr).strip().splitlines()[-2:]
+    return CheckResult("verilog-yosys", ",".join(f.name for f in files), ok,
+                       "yosys read_verilog -specify: no error" if ok else " | ".join(tail))

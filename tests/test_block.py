@@ -1,0 +1,71 @@
+"""The OpenROAD block (slow): built from scratch (slices included), placed and routed by
+OpenROAD, merged by Magic, and clean: Magic DRC, kit deck, netgen LVS, latch-up taps;
+the planted faults (an open net, a too-narrow wire, a missing tap) are each caught."""
+from __future__ import annotations
+
+import pytest
+
+from umpassadder.cells import library
+from umpassadder.views import block as blk
+from umpassadder.views import lef as lefv
+
+pytestmark = pytest.mark.slow
+
+
+@pytest.fixture(scope="module")
+def run(tmp_path_factory):
+    return blk.run_block(tmp_path_factory.mktemp("block"))
+
+
+def test_block_flow_is_clean(run):
+    checks = {r.check: r for r in run.results}
+    # every check of the flow ran (the netlist's function, routing, latch-up, DRC x2, LVS)
+    assert set(checks) == {"verilog-adder", "drt", "lu-taps", "magic-drc", "lvs", "klayout-kit"}
+    bad = [r.line() for r in run.results if not r.ok]
+    assert not bad, bad
+
+
+def test_block_uses_every_leaf_cell_and_both_macros(run):
+    assert set(library.CELL_NAMES) <= set(run.counts), set(library.CELL_NAMES) - set(run.counts)
+    assert run.counts["csa4_hybrid"] == 1 and run.counts["mirror4"] == 1
+    assert not any(c.startswith("sky130_fd_sc") for c in run.counts)
+    # pins reached on li1 through mcon vias: at least one per placeable-cell li1 signal pin
+    assert run.l1m1_vias > 0
+
+
+def test_block_macros_sit_on_even_row_boundaries(run):
+    comps = {c.name: c for c in blk.def_components(run.def_path.read_text())}
+    core = run.floorplan.core
+    for inst in blk.MACROS:
+        c = comps[inst]
+        assert c.orient == "N"
+        assert (c.y - core[1]) % (2 * 5060) == 0 and (c.x - core[0]) % 460 == 0
+
+
+def test_block_slice_lef_is_the_committed_one(run):
+    """The csa4_hybrid / mirror4 built inside the block run give the committed LEFs
+    (the build is deterministic and the committed views are current)."""
+    for name in blk.MACROS.values():
+        r = lefv.require_equal((run.out / "views" / f"{name}.lef").read_text(),
+                               lefv.LEF_DIR / f"{name}.lef")
+        assert r.ok, r.detail
+
+
+def test_block_planted_faults_are_caught(run, tmp_path):
+    res = blk.planted_faults(run, tmp_path)
+    assert [r.item for r in res] == list(blk.FAULTS)
+    assert all(r.ok for r in res), [r.line() for r in res if not r.ok]
+
+
+def test_block_report(run, tmp_path):
+    text = blk.report_md(run, [], None)
+    assert "| magic-drc | PASS |" in text and "| lvs | PASS |" in text
+    for cell in library.CELL_NAMES:
+        assert f"| {cell} |" in text
+
+
+def test_block_reaches_li1_pins_through_mcon_only(run):
+    """Routing is met1..met3: no li1 wire, and every connection to an li1 pin needs at
+    least one mcon (LVS, above, proves they all connect)."""
+    assert run.li1_wires == 0
+    assert run.li1_pin_conns > 0 and run.l1m1_vias >= run.li1_pin_conns

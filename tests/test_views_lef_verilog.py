@@ -1,0 +1,237 @@
+"""LEF and Verilog views: regenerated = committed, the LEF matches the layout (and a pin
+moved off its shape is caught), the Verilog models compute SPEC.logic / the adder (and
+planted model faults are caught), specify arcs == arcs()."""
+from __future__ import annotations
+
+import re
+import subprocess
+import sys
+
+import pytest
+
+from umpassadder.cells import library
+from umpassadder.cells.arcs import arcs
+from umpassadder.errors import UserError
+from umpassadder.slices.slice import SLICE_NAMES, Slice
+from umpassadder.views import lef as lefv
+from umpassadder.views import verilog as vv
+from umpassadder.views.block import SLICE_DEFAULTS
+
+
+def run_cli(*args: str) -> subprocess.CompletedProcess:
+    return subprocess.run([sys.executable, "-m", "umpassadder.cli", *args],
+                          capture_output=True, text=True, timeout=300, check=False)
+
+
+@pytest.fixture(scope="module")
+def cell_gds(tmp_path_factory):
+    return lefv.cell_gds(tmp_path_factory.mktemp("cell_gds"))
+
+
+# ---------------------------------------------------------------------------- LEF
+def test_cell_lef_regenerates_byte_equal():
+    r = lefv.require_equal(lefv.render_cell_lef(), lefv.CELL_LEF)
+    assert r.ok, r.detail
+
+
+def test_cell_lef_structure():
+    macros = lefv.parse_lef(lefv.CELL_LEF.read_text())
+    assert list(macros) == list(library.CELL_NAMES)
+    text = lefv.CELL_LEF.read_text()
+    assert re.search(r"SITE umpa_hv_site\s+CLASS CORE ;\s+SYMMETRY Y ;\s+SIZE 0.460 BY 5.060 ;", text)
+    for name, m in macros.items():
+        spec = library.spec(name)
+        pins = {p.name: p for p in m.pins}
+        # every signal of the SPEC is a pin with its direction; supplies with their use
+        for s in spec.inputs:
+            assert pins[s].direction == "INPUT" and pins[s].use == "SIGNAL"
+        for s in spec.outputs:
+            assert pins[s].direction == "OUTPUT" and pins[s].use == "SIGNAL"
+        assert pins["VPWR"].use == "POWER" and pins["VGND"].use == "GROUND"
+        assert m.height == 5060 and m.width % 460 == 0
+    assert macros["umpa_tap"].cls == "CORE WELLTAP"
+    assert "VNB" not in {p.name for p in macros["umpa_fa_mirror"].pins}
+    fa = {p.name: p for p in macros["umpa_fa_mirror"].pins}
+    assert {lay for lay, _b in fa["B"].shapes} == {"met1"} and {lay for lay, _b in fa["CI"].shapes} == {"met1"}
+
+
+def test_cell_lef_matches_layout(cell_gds):
+    results = lefv.check_lef(lefv.CELL_LEF, cell_gds, exact=True)
+    assert len(results) == len(library.CELL_NAMES)
+    bad = [r.line() for r in results if not r.ok]
+    assert not bad, bad
+
+
+def _moved(text: str, macro: str, pin: str, dx_um: float) -> str:
+    """Shift the first RECT of ``pin`` in ``macro`` by dx."""
+    start = text.index(f"MACRO {macro}\n")
+    p = text.index(f"  PIN {pin}\n", start)
+    m = re.compile(r"RECT (\S+) (\S+) (\S+) (\S+) ;").search(text, p)
+    assert m
+    x0, y0, x1, y1 = (float(v) for v in m.groups())
+    new = f"RECT {x0 + dx_um:.3f} {y0:.3f} {x1 + dx_um:.3f} {y1:.3f} ;"
+    return text[:m.start()] + new + text[m.end():]
+
+
+def test_planted_fault_moved_pin_is_caught(cell_gds, tmp_path):
+    bad = tmp_path / "moved.lef"
+    bad.write_text(_moved(lefv.CELL_LEF.read_text(), "umpa_n1", "D1", 0.46))
+    res = {r.item: r for r in lefv.check_lef(bad, {"umpa_n1": cell_gds["umpa_n1"]}, exact=True)}
+    assert not res["umpa_n1"].ok
+    assert "pin D1" in res["umpa_n1"].detail and "not a port shape" in res["umpa_n1"].detail
+
+
+def test_planted_fault_missing_obs_is_caught(cell_gds, tmp_path):
+    text = lefv.CELL_LEF.read_text()
+    start = text.index("MACRO umpa_c1\n")
+    obs = text.index("  OBS\n", start)
+    line_end = text.index("\n", text.index("RECT", obs))
+    bad = tmp_path / "noobs.lef"
+    bad.write_text(text[:text.rindex("\n", 0, line_end)] + text[line_end:])
+    r = lefv.check_lef(bad, {"umpa_c1": cell_gds["umpa_c1"]}, exact=True)[0]
+    assert not r.ok and "not covered" in r.detail
+
+
+def test_malformed_lef_is_a_user_error():
+    with pytest.raises(UserError, match="line 3"):
+        lefv.parse_lef("MACRO x\n  SIZE 1 BY 2 ;\n  RECT a b c d ;\n")
+
+
+@pytest.mark.slow
+def test_slice_lef_regenerates_and_matches_layout(tmp_path):
+    """mirror4 built here with the build command's defaults: its LEF must equal the
+    committed one and agree with the slice's GDS."""
+    s = Slice.from_name("mirror4")
+    s.place(**SLICE_DEFAULTS)
+    s.write_mag(tmp_path / "build" / "mirror4")
+    gds, mag = lefv.slice_gds("mirror4", tmp_path / "build", tmp_path / "gds")
+    m = lefv.slice_macro("mirror4", mag, gds)
+    new = lefv.render_slice_lef(m)
+    r = lefv.require_equal(new, lefv.LEF_DIR / "mirror4.lef")
+    assert r.ok, r.detail
+    lf = tmp_path / "mirror4.lef"
+    lf.write_text(new)
+    res = lefv.check_lef(lf, {"mirror4": (gds, mag)}, exact=False)[0]
+    assert res.ok, res.detail
+    names = {p.name for p in m.pins}
+    assert names == {f"{p}{i}" for p in "ABS" for i in range(4)} | {"C0", "C4", "VGND", "VPWR"}
+    layers = {p.name: {lay for lay, _b in p.shapes} for p in m.pins}
+    assert layers["C0"] == layers["C4"] == layers["VGND"] == layers["VPWR"] == {"met2"}
+    assert layers["A0"] == {"met1"}
+    # planted: C4 moved off its label -> caught
+    bad = tmp_path / "bad.lef"
+    bad.write_text(_moved(new, "mirror4", "C4", 0.46))
+    assert not lefv.check_lef(bad, {"mirror4": (gds, mag)}, exact=False)[0].ok
+
+
+def test_committed_slice_lefs_exist_for_every_slice():
+    for name in SLICE_NAMES:
+        m = lefv.parse_lef((lefv.LEF_DIR / f"{name}.lef").read_text())[name]
+        assert m.cls == "BLOCK" and m.height == 4 * 5060
+
+
+# ---------------------------------------------------------------------------- Verilog
+def test_verilog_regenerates_byte_equal():
+    assert lefv.require_equal(vv.render_cell_verilog(), vv.CELL_V).ok
+    for name in SLICE_NAMES:
+        r = lefv.require_equal(vv.slice_module(Slice.from_name(name).netlist),
+                               vv.VERILOG_DIR / f"{name}.v")
+        assert r.ok, r.detail
+
+
+def test_cell_models_equal_spec_logic(tmp_path):
+    res = vv.check_cells(vv.CELL_V, tmp_path)
+    with_logic = [n for n in library.CELL_NAMES if library.spec(n).logic is not None]
+    assert [r.item for r in res] == with_logic
+    assert all(r.ok for r in res), [r.line() for r in res if not r.ok]
+    # each cell got every input vector
+    for r in res:
+        assert r.figures["vectors"] == 2 ** len(library.spec(r.item).inputs)
+
+
+def test_planted_fault_wrong_model_is_caught(tmp_path):
+    text = vv.CELL_V.read_text()
+    bad_text = text.replace("assign Y = (!S & D0) | (S & D1);", "assign Y = (!S & D1) | (S & D0);", 1)
+    assert bad_text != text
+    bad = tmp_path / "bad.v"
+    bad.write_text(bad_text)
+    res = {r.item: r for r in vv.check_cells(bad, tmp_path / "w", names=("umpa_n1",))}
+    assert not res["umpa_n1"].ok and "expected" in res["umpa_n1"].detail
+
+
+def test_specify_arcs_equal_arcs():
+    res = vv.check_specify(vv.CELL_V.read_text())
+    assert all(r.ok for r in res), [r.line() for r in res if not r.ok]
+    total = sum(len(arcs(library.spec(n))) for n in library.CELL_NAMES)
+    assert sum(r.figures["arcs"] for r in res) == total > 0
+
+
+def test_planted_fault_specify_sense_is_caught():
+    text = vv.CELL_V.read_text()
+    bad = text.replace("(D0 +=> Y) = (0, 0);", "(D0 -=> Y) = (0, 0);", 1)
+    assert bad != text
+    res = {r.item: r for r in vv.check_specify(bad)}
+    assert not res["umpa_n1"].ok
+    dropped = re.sub(r"\n\s*\(A -=> Y\) = \(0, 0\);  // negative_unate", "", text, count=1)
+    assert not vv.check_specify(dropped)[0].ok      # umpa_inv_x1 lost its only arc
+
+
+@pytest.mark.parametrize("name", SLICE_NAMES)
+def test_slice_model_adds(name, tmp_path):
+    r = vv.check_slice(name, vv.VERILOG_DIR / f"{name}.v", vv.CELL_V, tmp_path)
+    assert r.ok, r.detail
+    assert r.figures["vectors"] == 2 ** 9      # every A, B, C0 of a 4-bit slice
+
+
+def test_planted_fault_slice_wiring_is_caught(tmp_path):
+    text = (vv.VERILOG_DIR / "csa4_hybrid.v").read_text()
+    bad_text, n = re.subn(r"\.S\(A0\)", ".S(B0)", text, count=1)
+    assert n == 1
+    bad = tmp_path / "csa4_hybrid.v"
+    bad.write_text(bad_text)
+    r = vv.check_slice("csa4_hybrid", bad, vv.CELL_V, tmp_path / "w")
+    assert not r.ok and "expected" in r.detail
+
+
+def test_yosys_reads_the_models(tmp_path):
+    files = [vv.CELL_V] + [vv.VERILOG_DIR / f"{n}.v" for n in SLICE_NAMES]
+    r = vv.yosys_reads(files, tmp_path)
+    assert r.ok, r.detail
+
+
+def test_minimal_sop_is_exact():
+    """The minimiser's cover equals the on-set (checked on every 4-input function of a
+    fixed pseudo-random sample, not only the cells')."""
+    import random
+    rnd = random.Random(7)
+    names = ("a", "b", "c", "d")
+    for _ in range(200):
+        ones = [format(i, "04b") for i in range(16) if rnd.random() < 0.5]
+        if not ones:
+            continue
+        cover = vv.minimal_sop(names, ones)
+        got = {format(i, "04b") for i in range(16)
+               if any(all(c in ("-", b) for c, b in zip(p, format(i, "04b"))) for p in cover)}
+        assert got == set(ones)
+
+
+# ---------------------------------------------------------------------------- CLI
+@pytest.mark.parametrize("args", [
+    ["views", "--slices", "nosuch"],
+    ["views", "--check", "--slices", "csa4_hybrid,ripple9"],
+    ["block", "--density", "2"],
+    ["block", "--build", "/nonexistent/folder"],
+], ids=lambda a: " ".join(a))
+def test_bad_input_exit_2_one_line(args):
+    proc = run_cli(*args)
+    assert proc.returncode == 2, (proc.stdout, proc.stderr)
+    lines = proc.stderr.splitlines()
+    assert len(lines) == 1 and "error" in lines[0], proc.stderr
+    assert "Traceback" not in proc.stderr + proc.stdout
+
+
+def test_views_check_without_build_fails_cleanly(tmp_path):
+    """A slice LEF cannot be checked without its built layout: exit 1, no traceback."""
+    proc = run_cli("views", "--check", "--slices", "mirror4", "--build", str(tmp_path / "none"))
+    assert proc.returncode == 1, (proc.stdout, proc.stderr)
+    assert "is not built" in proc.stdout and "Traceback" not in proc.stderr
