@@ -86,13 +86,13 @@ def test_placement_saved_reloads_and_is_deterministic(built: tuple[Path, list]) 
 
 
 @pytest.mark.slow
-def test_slice_faults(built: tuple[Path, list]) -> None:
+def test_slice_faults(built: tuple[Path, list], record_property) -> None:  # type: ignore[no-untyped-def]
     from umpassadder.verify.slices_check import slice_faults
     out, _ = built
     res = {r.check: r for r in slice_faults(out)}
-    assert res["fault-c2-cut"].ok, res["fault-c2-cut"].detail
-    assert res["fault-no-contact"].ok, res["fault-no-contact"].detail
-    assert res["fault-one-cut"].ok, res["fault-one-cut"].detail
+    for key in ("fault-c2-cut", "fault-no-contact", "fault-one-cut"):
+        assert res[key].ok, res[key].detail
+        record_property("caught", f"slice {key} ({res[key].item}): {res[key].detail}")
 
 
 def test_unknown_names_are_user_errors() -> None:
