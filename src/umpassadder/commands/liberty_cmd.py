@@ -1,0 +1,93 @@
+"""``umpassadder liberty``: characterise every leaf cell and write (or check) the Liberty files.
+
+Writes src/umpassadder/views/liberty/umpa_hv_<corner>_3v30.lib (or ``--out``).  Each file
+is written to a temporary name and moved in place only when the whole corner succeeded.
+``--check`` regenerates into a scratch folder and compares every number with the
+committed file: tolerance 0 (ngspice and Magic are deterministic; the files print 5
+significant digits, so any difference is a real change of a simulated value or of the
+structure).  Exit 1 when they differ.
+"""
+from __future__ import annotations
+
+import argparse
+import logging
+import tempfile
+import time
+from pathlib import Path
+
+from umpassadder.errors import CheckFailed, UserError
+from umpassadder.views import liberty as lib
+
+log = logging.getLogger(__name__)
+
+CHECK_REL_TOL = 0.0
+
+
+def add_parser(sub: argparse._SubParsersAction) -> None:
+    p = sub.add_parser("liberty", help="characterise the leaf cells and write/check Liberty")
+    p.add_argument("--corners", default=",".join(lib.CORNERS),
+                   help=f"comma-separated corners ({', '.join(lib.CORNERS)})")
+    p.add_argument("--check", action="store_true",
+                   help="regenerate and compare with the committed files (tolerance 0)")
+    p.add_argument("--out", type=Path, default=None, help=f"output folder (default {lib.LIB_DIR})")
+    p.add_argument("--work", type=Path, default=Path("build/liberty"), help="simulation folder")
+    p.add_argument("--jobs", type=int, default=None, help="parallel ngspice processes (default: cores)")
+
+
+def corners_arg(text: str) -> tuple[str, ...]:
+    out = tuple(c.strip() for c in text.split(",") if c.strip())
+    if not out:
+        raise UserError("--corners is empty")
+    for c in out:
+        lib.check_corner(c)
+    return out
+
+
+def generate(corners: tuple[str, ...], out: Path, work: Path, jobs: int | None = None) -> list[Path]:
+    t0 = time.monotonic()
+    res = lib.characterise_all(corners, work, jobs=jobs)
+    log.info("characterised %d cells x %d corners in %.1f s", len(res[corners[0]]),
+             len(corners), time.monotonic() - t0)
+    paths = []
+    out.mkdir(parents=True, exist_ok=True)
+    for c in corners:
+        final = lib.lib_path(c, out)
+        tmp = final.with_suffix(".lib.part")
+        lib.write_liberty(res[c], c, tmp)
+        lib.parse_liberty(tmp)            # must read back
+        tmp.replace(final)
+        paths.append(final)
+    return paths
+
+
+def run(args: argparse.Namespace) -> int:
+    corners = corners_arg(args.corners)
+    if args.jobs is not None and args.jobs < 1:
+        raise UserError("--jobs must be at least 1")
+    t0 = time.monotonic()
+    if not args.check:
+        paths = generate(corners, args.out or lib.LIB_DIR, args.work, args.jobs)
+        for p in paths:
+            print(f"wrote {p}")
+        print(f"liberty: {len(corners)} corner(s) in {time.monotonic() - t0:.1f} s")
+        return 0
+    ref_dir = args.out or lib.LIB_DIR
+    for c in corners:
+        if not lib.lib_path(c, ref_dir).exists():
+            raise UserError(f"no committed {lib.lib_path(c, ref_dir)} to check against")
+    with tempfile.TemporaryDirectory(prefix="umpa_lib_") as tmp:
+        paths = generate(corners, Path(tmp), args.work, args.jobs)
+        bad = 0
+        for c, new in zip(corners, paths):
+            diffs = lib.compare(lib.lib_path(c, ref_dir), new, CHECK_REL_TOL)
+            n = len(lib.numbers(new))
+            if diffs:
+                bad += 1
+                print(f"FAIL liberty-regen {c}: {len(diffs)} of {n} numbers differ: "
+                      + "; ".join(diffs[:5]))
+            else:
+                print(f"PASS liberty-regen {c}: {n} numbers equal (tolerance {CHECK_REL_TOL:g})")
+    print(f"liberty --check: {time.monotonic() - t0:.1f} s")
+    if bad:
+        raise CheckFailed(f"{bad} regenerated Liberty file(s) differ from the committed ones")
+    return 0

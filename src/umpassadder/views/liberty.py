@@ -1,0 +1,931 @@
+"""Liberty (NLDM) views of the leaf cells from our own ngspice runs on extracted netlists.
+
+Why not CharLib: charlib 1.0.0 (PyPI) pins ``numpy<2`` (the project needs numpy>=2 for
+ortools), imports PySpice without declaring it, runs one simulator process per table
+point and measures every output against rail-relative thresholds, so it cannot describe
+the reduced-swing NMOS pass outputs.  docs/liberty.md has the details.
+
+Conditions: SKY130 ``sky130.lib.spice`` corner tt or ss, VDD 3.3 V, 27 C (the kit's tt
+and ss model corners carry no temperature of their own).  Netlist: the cell's committed
+layout extracted by Magic with parasitic C (mode "c", as sim/cellsim's logic benches).
+Not RC: on umpa_fa_mirror A->S (4 conditions, 12 fF, 5 slews, tt) the RC netlist moved the
+delays by 0.1-0.7 % (rise) and 1.7-2.9 % (fall, RC slower) and took 2.5 x as long; with
+RC the whole run did not fit in a few minutes.  The fall delays of the larger cells are
+therefore a few % optimistic.
+
+One ngspice process per cell and corner holds every table point:
+  * timing instances, one per (arc, sensitizing side-input condition, output load); the
+    input slews are applied one after the other in time windows (a warm-up window first,
+    then one window per slew: the switching input rises at the start of the window and
+    falls at its middle), so one transient gives every (slew, load) point;
+  * capacitance instances, one per (input pin, state of the other inputs), outputs open;
+  * one DC instance: an operating point per input vector (leakage per state).
+
+Definitions (stated in the library header too):
+  * delay: input 50 % VDD to output 50 % VDD (last crossing in the final direction
+    within the half window);
+  * settling: every output must have settled (within 2 % VDD between 70 % and 100 % of
+    the half window) before the next edge, except a rising reduced-swing output: an
+    NMOS pass node keeps charging by subthreshold conduction for ms, so it must only be
+    past 50 % VDD and not fall back; the next (falling) edge starts from the level it
+    reached after HALF_NS, the same in every window;
+  * transition: 20-80 % VDD for full-swing outputs.  A reduced-swing output (NMOS pass
+    node: umpa_n1 Y, umpa_n2 Y0/Y1) never reaches 80 % VDD; its transition is the
+    20 %-50 % VDD time times 2 (the 20-80 ramp with the same slope through the part of
+    the swing a receiving inverter switches in);
+  * input ramps are linear 0-100 % over slew / 0.6;
+  * a non-unate arc (mux select, XOR input) and every arc with several sensitizing
+    conditions: delay and transition tables hold the worst (max) over the conditions,
+    energy tables the mean;
+  * internal energy per output transition = energy delivered by all sources of the
+    instance (VPWR, the switching input, the side inputs held at VDD) from the input
+    edge to the end of its half window, minus what a power tool books separately:
+    C_load * VDD^2 for a rising output and C_pin * VDD^2 for a rising input.  For pass
+    outputs the load charge comes through a data input, and a reduced-swing output only
+    charges the load to ~2.3 V, so those energies are negative (a tool books more
+    switching energy than such a net really takes);
+  * pin capacitance: charge delivered into the pin over its edge (ramp 0.1 ns) / VDD,
+    max over the states of the other inputs, rise and fall separately, outputs open.  A
+    pass data input that is selected also carries the output node (and in a circuit the
+    load behind it); the table arcs from a data input assume an ideal driver;
+  * leakage: total static power delivered by all sources per input vector (DC operating
+    point), and their mean as cell_leakage_power.
+
+Tables: input_net_transition SLEWS_NS x total_output_net_capacitance LOADS_PF.
+"""
+from __future__ import annotations
+
+import logging
+import os
+import re
+import time
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+from itertools import product
+from pathlib import Path
+
+import numpy as np
+
+from umpassadder import tools
+from umpassadder.cells import library
+from umpassadder.cells.arcs import Arc, arcs
+from umpassadder.cells.library import CellSpec
+from umpassadder.errors import CheckFailed, UserError
+from umpassadder.sim import ngspice
+from umpassadder.sim.cellsim import GMIN, TEMP_C, VDD, Bench, _extract, _place, _supply
+from umpassadder.sim.netlist import Subckt
+
+log = logging.getLogger(__name__)
+
+CORNERS = ("tt", "ss")
+LIB_DIR = Path(__file__).resolve().parent / "liberty"
+LIB_NAME = "umpa_hv_{corner}_3v30"
+SLEWS_NS = (0.05, 0.15, 0.4, 0.8, 1.5)          # 20-80 % input transition
+LOADS_PF = (0.002, 0.005, 0.012, 0.03, 0.08)    # external load per output
+SLEW_LO, SLEW_HI = 0.2, 0.8                     # transition thresholds (fraction of VDD)
+RAMP = 1.0 / (SLEW_HI - SLEW_LO)                # 0-100 % ramp = slew * RAMP
+WARM_SLEW_NS = 0.1                              # warm-up window edge
+CAP_SLEW_NS = 0.1                               # capacitance instances' edge
+HALF_NS = 8.0                                   # half window (edge to next edge)
+T_EDGE_NS = 0.2                                 # edge start after the window start
+SETTLE_TOL = 0.02 * VDD                         # output settled by the half window's end
+TMAX_PS = 50                                    # max. transient step
+DIGITS = 5                                      # significant digits in the .lib
+MID = (2, 2)                                    # middle table point (slew, load index)
+
+
+def lib_path(corner: str, folder: Path = LIB_DIR) -> Path:
+    return folder / f"{LIB_NAME.format(corner=corner)}.lib"
+
+
+def check_corner(corner: str) -> str:
+    if corner not in CORNERS:
+        raise UserError(f"unknown corner {corner!r} (known: {', '.join(CORNERS)})")
+    return corner
+
+
+# ---------------------------------------------------------------- logic helpers
+
+def support(spec: CellSpec, out: str) -> list[str]:
+    """Inputs that can change ``out``."""
+    assert spec.logic is not None
+    keep = []
+    for i in spec.inputs:
+        others = [p for p in spec.inputs if p != i]
+        for bits in product((0, 1), repeat=len(others)):
+            v = dict(zip(others, bits))
+            if spec.logic({**v, i: 0})[out] != spec.logic({**v, i: 1})[out]:
+                keep.append(i)
+                break
+    return keep
+
+
+@dataclass(frozen=True)
+class Cond:
+    """One sensitizing condition of an arc: side inputs fixed, ``pin`` toggles."""
+
+    arc: Arc
+    side: tuple[tuple[str, int], ...]    # every other input of the cell and its value
+    positive: bool                       # output rises when the pin rises
+
+    @property
+    def when(self) -> str:
+        return "&".join(p if v else f"!{p}" for p, v in self.side) or "1"
+
+
+def conditions(spec: CellSpec, arc: Arc) -> list[Cond]:
+    """Every assignment of the output's other support inputs that sensitizes the arc;
+    inputs outside the support are held at 0."""
+    assert spec.logic is not None
+    sup = [p for p in support(spec, arc.out) if p != arc.pin]
+    out = []
+    for bits in product((0, 1), repeat=len(sup)):
+        v = {p: 0 for p in spec.inputs}
+        v.update(zip(sup, bits))
+        lo = spec.logic({**v, arc.pin: 0})[arc.out]
+        hi = spec.logic({**v, arc.pin: 1})[arc.out]
+        if lo != hi:
+            side = tuple((p, v[p]) for p in spec.inputs if p != arc.pin)
+            out.append(Cond(arc, side, hi > lo))
+    return out
+
+
+def sop(spec: CellSpec, out: str) -> str:
+    """A sum of prime implicants equal to ``out`` of ``spec.logic`` (Liberty syntax)."""
+    assert spec.logic is not None
+    names = list(spec.inputs)
+    n = len(names)
+    ones = {m for m in range(2 ** n)
+            if spec.logic({names[k]: (m >> (n - 1 - k)) & 1 for k in range(n)})[out]}
+    if not ones:
+        return "0"
+    if len(ones) == 2 ** n:
+        return "1"
+    # implicants as (value, mask): mask bit 1 = variable eliminated
+    cur = {(m, 0) for m in ones}
+    primes: set[tuple[int, int]] = set()
+    while cur:
+        nxt = set()
+        used = set()
+        for a in cur:
+            for b in cur:
+                if a[1] == b[1] and bin(a[0] ^ b[0]).count("1") == 1 and a[0] < b[0]:
+                    nxt.add((a[0] & b[0], a[1] | (a[0] ^ b[0])))
+                    used |= {a, b}
+        primes |= cur - used
+        cur = nxt
+
+    def covers(p: tuple[int, int]) -> set[int]:
+        return {m for m in ones if (m & ~p[1]) == (p[0] & ~p[1])}
+
+    todo = set(ones)
+    chosen = []
+    plist = sorted(primes, key=lambda p: (bin(p[1]).count("1"), p), reverse=True)
+    # essential primes first, then greedy (deterministic order)
+    for m in sorted(ones):
+        cov = [p for p in plist if m in covers(p)]
+        if len(cov) == 1 and cov[0] not in chosen:
+            chosen.append(cov[0])
+            todo -= covers(cov[0])
+    while todo:
+        best = max(plist, key=lambda p: (len(covers(p) & todo), bin(p[1]).count("1"), p))
+        chosen.append(best)
+        todo -= covers(best)
+    terms = []
+    for val, mask in chosen:
+        lits = [(names[k] if (val >> (n - 1 - k)) & 1 else f"!{names[k]}")
+                for k in range(n) if not (mask >> (n - 1 - k)) & 1]
+        terms.append("&".join(lits))
+    if len(terms) == 1:
+        return f"({terms[0]})"
+    return "|".join(f"({t})" for t in terms)
+
+
+def eval_function(expr: str, vec: dict[str, int]) -> int:
+    """Evaluate a Liberty function string (! & | ^ parentheses, 0/1, pin names)."""
+    tokens = re.findall(r"[A-Za-z_][A-Za-z0-9_]*|[01]|[!&|^()*+']|\S", expr)
+    pos = 0
+
+    def peek() -> str | None:
+        return tokens[pos] if pos < len(tokens) else None
+
+    def take() -> str:
+        nonlocal pos
+        pos += 1
+        return tokens[pos - 1]
+
+    def atom() -> int:
+        t = take()
+        if t == "!":
+            return 1 - atom()
+        if t == "(":
+            v = orx()
+            if take() != ")":
+                raise UserError(f"unbalanced parentheses in function {expr!r}")
+            return v
+        if t in ("0", "1"):
+            return int(t)
+        if t not in vec:
+            raise UserError(f"function {expr!r} names unknown pin {t!r}")
+        return vec[t]
+
+    def andx() -> int:
+        v = atom()
+        while peek() in ("&", "*") or (peek() not in (None, "|", "+", "^", ")")):
+            if peek() in ("&", "*"):
+                take()
+            v &= atom()
+        return v
+
+    def xorx() -> int:
+        v = andx()
+        while peek() == "^":
+            take()
+            v ^= andx()
+        return v
+
+    def orx() -> int:
+        v = xorx()
+        while peek() in ("|", "+"):
+            take()
+            v |= xorx()
+        return v
+
+    val = orx()
+    if pos != len(tokens):
+        raise UserError(f"cannot parse function {expr!r}")
+    return val
+
+
+# ---------------------------------------------------------------- ports of a cell
+
+def cdl_ports(spec: CellSpec) -> list[str]:
+    for line in spec.cdl.read_text().splitlines():
+        tok = line.split()
+        if tok and tok[0].lower() == ".subckt" and tok[1] == spec.name:
+            return tok[2:]
+    raise CheckFailed(f"{spec.cdl} has no .subckt {spec.name}")
+
+
+# ---------------------------------------------------------------- the bench
+
+@dataclass
+class TimingInst:
+    name: str
+    cond: Cond
+    ci: int                  # condition index within the arc
+    out_node: str
+    src_node: str            # switching input's source node
+    meters: list[str]        # current vectors of the instance's sources that deliver energy
+    supply: str
+    cap: str                 # name of its load capacitor (altered per load)
+
+
+@dataclass
+class CapInst:
+    name: str
+    pin: str
+    state: dict[str, int]
+    meter: str
+
+
+@dataclass
+class CharBench:
+    bench: Bench
+    timing: list[TimingInst] = field(default_factory=list)
+    caps: list[CapInst] = field(default_factory=list)
+    slews: tuple[float, ...] = SLEWS_NS
+    loads: tuple[float, ...] = LOADS_PF
+    vectors: list[str] = field(default_factory=list)
+
+
+def _ramp_edges(slews: tuple[float, ...]) -> list[tuple[float, float]]:
+    """(start time s, 0-100 % duration s) of the rising edge of each window; window 0 is
+    the warm-up; the falling edge of window k starts HALF_NS later."""
+    out = []
+    for k, s in enumerate((WARM_SLEW_NS,) + tuple(slews)):
+        t0 = k * 2 * HALF_NS + T_EDGE_NS
+        out.append((t0 * 1e-9, s * RAMP * 1e-9))
+    return out
+
+
+def _pwl_toggle(edges: list[tuple[float, float]]) -> str:
+    pts = [(0.0, 0.0)]
+    for t0, d in edges:
+        for start, a, b in ((t0, 0.0, VDD), (t0 + HALF_NS * 1e-9, VDD, 0.0)):
+            pts += [(start, a), (start + d, b)]
+    return "PWL(" + " ".join(f"{t:.9g} {v:.4g}" for t, v in pts) + ")"
+
+
+def build_bench(spec: CellSpec, sub: Subckt, corner: str, arcs_: list[Arc] | None = None,
+                slews: tuple[float, ...] = SLEWS_NS, loads: tuple[float, ...] = LOADS_PF,
+                caps: bool = True, leakage: bool = True) -> CharBench:
+    """The deck's circuit: one timing instance per (arc, condition); the loads are applied
+    one transient after the other (``alter`` in the control block), the slews one time
+    window after the other.  (Every SKY130 device instance carries its own copy of the
+    model's ~60 size bins, so instances, not time points, are what costs memory and
+    parse time: 90 fa_mirror instances took 3.5 GB and 5 minutes.)"""
+    b = Bench()
+    cb = CharBench(b, slews=tuple(slews), loads=tuple(loads))
+    b.lines += [f"* {spec.name} Liberty characterisation, corner {corner}, VDD {VDD} V, {TEMP_C:g} C",
+                f".lib {tools.pdk_file(tools.SPICE_LIB)} {corner}", f".temp {TEMP_C}",
+                f".option gmin={GMIN:g}", f"Vdd vdd 0 {VDD}", sub.text("dut")]
+    edges = _ramp_edges(cb.slews)
+    vec: list[str] = []
+    for ai, arc in enumerate(arcs(spec) if arcs_ is None else arcs_):
+        for ci, cond in enumerate(conditions(spec, arc)):
+            inst = f"a{ai}c{ci}"
+            src = f"in_{inst}"
+            b.lines.append(f"Vsrc_{inst} {src} 0 {_pwl_toggle(edges)}")
+            vec.append(f"v({src})")
+            ports = {"VPWR": _supply(b, inst), "VGND": "0", "VNB": "0"}
+            ports["VPB"] = ports["VPWR"]
+            meters = [b.supplies[inst]]
+            b.lines.append(f"Vm_{inst}_sw {src} {inst}_sw 0")
+            ports[arc.pin] = f"{inst}_sw"
+            meters.append(f"i(vm_{inst}_sw)")
+            for p, v in cond.side:
+                if v:
+                    b.lines.append(f"Vm_{inst}_{p.lower()} vdd {inst}_{p.lower()} 0")
+                    ports[p] = f"{inst}_{p.lower()}"
+                    meters.append(f"i(vm_{inst}_{p.lower()})")
+                else:
+                    ports[p] = "0"
+            for o in spec.outputs:
+                ports[o] = f"{inst}_o_{o.lower()}"
+            _place(b, inst, sub, "dut", ports)
+            out = ports[arc.out]
+            b.lines.append(f"Cl_{inst} {out} 0 {cb.loads[0] * 1e-12:g}")
+            cb.timing.append(TimingInst(inst, cond, ci, out, src, meters, b.supplies[inst],
+                                        f"cl_{inst}"))
+            vec += meters + [f"v({out})"]
+    if caps:
+        b.lines.append(f"* capacitance instances: one {CAP_SLEW_NS} ns edge each way")
+        cap_edges = [(T_EDGE_NS * 1e-9, CAP_SLEW_NS * RAMP * 1e-9)]
+        for pin in spec.inputs:
+            src = f"cap_{pin.lower()}"
+            b.lines.append(f"Vcap_{pin.lower()} {src} 0 {_pwl_toggle(cap_edges)}")
+            others = [p for p in spec.inputs if p != pin]
+            for k, bits in enumerate(product((0, 1), repeat=len(others))):
+                inst = f"cp_{pin.lower()}_{k}"
+                state = dict(zip(others, bits))
+                ports = {"VPWR": "vdd", "VGND": "0", "VNB": "0", "VPB": "vdd"}
+                b.lines.append(f"Vm_{inst} {src} {inst}_pin 0")
+                ports[pin] = f"{inst}_pin"
+                for p, v in state.items():
+                    ports[p] = "vdd" if v else "0"
+                for o in spec.outputs:
+                    ports[o] = f"{inst}_o_{o.lower()}"
+                _place(b, inst, sub, "dut", ports)
+                cb.caps.append(CapInst(inst, pin, state, f"i(vm_{inst})"))
+                vec.append(f"i(vm_{inst})")
+    if leakage:
+        ports = {"VPWR": _supply(b, "s"), "VGND": "0", "VNB": "0"}
+        ports["VPB"] = ports["VPWR"]
+        for i in spec.inputs:
+            b.lines.append(f"Vdc_{i.lower()} dc_{i.lower()} 0 0")
+            ports[i] = f"dc_{i.lower()}"
+        for o in spec.outputs:
+            ports[o] = f"s_o_{o.lower()}"
+        _place(b, "s", sub, "dut", ports)
+        for k, (v, _) in enumerate(spec.truth_table() or [({}, {})]):
+            b.control += [f"alter vdc_{i.lower()} dc = {v[i] * VDD:g}" for i in spec.inputs]
+            b.control.append("op")
+            b.control.append(f"echo UMPA_LK {k} vp_s $&i(vp_s)")
+            b.control += [f"echo UMPA_LK {k} vdc_{i.lower()} $&i(vdc_{i.lower()})"
+                          for i in spec.inputs]
+    cb.vectors = vec
+    return cb
+
+
+def _raw(li: int) -> str:
+    return f"char_l{li}.raw"
+
+
+def _deck(cb: CharBench) -> str:
+    nwin = len(cb.slews) + 1
+    tstop = nwin * 2 * HALF_NS
+    ctl = [".control", "set filetype=binary"]
+    if cb.vectors:
+        for li, load in enumerate(cb.loads):
+            ctl += [f"alter {ti.cap} = {load * 1e-12:g}" for ti in cb.timing]
+            ctl += [f"tran 10p {tstop:g}n 0 {TMAX_PS}p",
+                    f"write {_raw(li)} time " + " ".join(sorted(set(cb.vectors))),
+                    "destroy all"]
+    ctl += cb.bench.control + [".endc", ".end"]
+    return "\n".join(cb.bench.lines + ctl) + "\n"
+
+
+# ---------------------------------------------------------------- measuring
+
+@dataclass
+class ArcTables:
+    arc: Arc
+    conds: list[Cond]
+    cell_rise: np.ndarray        # ns  [slew, load]
+    cell_fall: np.ndarray
+    rise_tr: np.ndarray          # ns
+    fall_tr: np.ndarray
+    rise_e: np.ndarray           # pJ
+    fall_e: np.ndarray
+
+
+@dataclass
+class CellChar:
+    name: str
+    corner: str
+    arcs: list[ArcTables] = field(default_factory=list)
+    cap_rise: dict[str, float] = field(default_factory=dict)    # pF
+    cap_fall: dict[str, float] = field(default_factory=dict)
+    leak: list[tuple[dict[str, int], float]] = field(default_factory=list)   # nW per vector
+    seconds: float = 0.0
+    levels: dict[str, float] = field(default_factory=dict)      # reduced-swing high, V
+
+
+def _integral(t: np.ndarray, y: np.ndarray, t0: float, t1: float) -> float:
+    m = (t >= t0) & (t <= t1)
+    tt = np.concatenate(([t0], t[m], [t1]))
+    yy = np.concatenate(([np.interp(t0, t, y)], y[m], [np.interp(t1, t, y)]))
+    return float(np.sum(0.5 * (yy[1:] + yy[:-1]) * np.diff(tt)))
+
+
+def _last_cross(t: np.ndarray, v: np.ndarray, level: float, t0: float, t1: float,
+                rising: bool) -> float | None:
+    xs = ngspice.crossings(t, v, level, t0, t1, rising=rising)
+    return xs[-1] if xs else None
+
+
+def _get(raw: dict[str, np.ndarray], name: str, where: str) -> np.ndarray:
+    key = name.lower()
+    key = key[2:-1] if key.startswith("v(") else key
+    if key not in raw:
+        raise CheckFailed(f"ngspice wrote no vector {name!r} ({where})")
+    return raw[key]
+
+
+def measure(spec: CellSpec, cb: CharBench, raws: list[dict[str, np.ndarray]], stdout: str,
+            corner: str, cap_pf: dict[str, float] | None = None) -> CellChar:
+    """Tables from a finished run (one raw per load).  ``cap_pf``: pin capacitances to
+    book in the energy (default: those measured in the same run)."""
+    cc = CellChar(spec.name, corner)
+    half = HALF_NS * 1e-9
+    where = f"{spec.name} {corner}"
+    if cb.caps:
+        r0 = raws[0]
+        t = r0["time"]
+        for ci in cb.caps:
+            i = _get(r0, ci.meter, where)
+            t0 = T_EDGE_NS * 1e-9
+            qr = _integral(t, i, t0, t0 + half)
+            qf = -_integral(t, i, t0 + half, t0 + 2 * half)
+            cc.cap_rise[ci.pin] = max(cc.cap_rise.get(ci.pin, -1.0), qr / VDD * 1e12)
+            cc.cap_fall[ci.pin] = max(cc.cap_fall.get(ci.pin, -1.0), qf / VDD * 1e12)
+    caps = cap_pf if cap_pf is not None else {p: max(cc.cap_rise[p], cc.cap_fall[p])
+                                               for p in cc.cap_rise}
+    edges = _ramp_edges(cb.slews)[1:]
+    ns, nl = len(cb.slews), len(cb.loads)
+    by_arc: dict[Arc, list[TimingInst]] = {}
+    for ti in cb.timing:
+        by_arc.setdefault(ti.cond.arc, []).append(ti)
+    problems: list[str] = []
+    for arc, insts in by_arc.items():
+        nc = len(insts)
+        shape = (nc, ns, nl)
+        d = {k: np.full(shape, np.nan) for k in ("dr", "df", "tr", "tf", "er", "ef")}
+        red = arc.out in spec.reduced_swing
+        for ti in insts:
+            for li, raw in enumerate(raws):
+                t = raw["time"]
+                v = _get(raw, ti.out_node, where)
+                vin = _get(raw, ti.src_node, where)
+                power = np.zeros_like(t)
+                for m in ti.meters:
+                    cur = _get(raw, m, where)
+                    if m == ti.supply:
+                        power += VDD * (-cur)
+                    elif m.endswith("_sw)"):
+                        power += vin * cur
+                    else:
+                        power += VDD * cur
+                cload = cb.loads[li] * 1e-12
+                for si, (t0, dur) in enumerate(edges):
+                    for ts, in_rise in ((t0, True), (t0 + half, False)):
+                        out_rise = in_rise == ti.cond.positive
+                        tag = (f"{arc.pin}->{arc.out} {ti.name} slew {cb.slews[si]} load "
+                               f"{cb.loads[li]} {'rise' if out_rise else 'fall'}")
+                        tin = ts + dur / 2
+                        tend = ts + half
+                        tc = _last_cross(t, v, VDD / 2, ts, tend, out_rise)
+                        vend = float(np.interp(tend, t, v))
+                        vmid = float(np.interp(ts + 0.7 * half, t, v))
+                        if tc is None:
+                            problems.append(f"{tag}: no 50 % crossing")
+                            continue
+                        if red and out_rise:
+                            # an NMOS pass node never settles in ns (subthreshold charging
+                            # goes on for ms): it must be past 50 % and not fall back
+                            if vend < vmid - SETTLE_TOL or vend <= VDD / 2:
+                                problems.append(f"{tag}: pass level fell back "
+                                                f"({vmid:.3f} -> {vend:.3f} V)")
+                        elif abs(vend - vmid) > SETTLE_TOL:
+                            problems.append(f"{tag}: not settled ({vmid:.3f} -> {vend:.3f} V)")
+                        t20 = _last_cross(t, v, SLEW_LO * VDD, ts, tend, out_rise)
+                        if red:
+                            tr = abs(tc - t20) * 2 if t20 is not None else np.nan
+                        else:
+                            t80 = _last_cross(t, v, SLEW_HI * VDD, ts, tend, out_rise)
+                            tr = abs(t80 - t20) if t20 is not None and t80 is not None else np.nan
+                        if tr != tr:
+                            problems.append(f"{tag}: no transition")
+                        energy = _integral(t, power, ts, tend)
+                        energy -= cload * VDD ** 2 if out_rise else 0.0
+                        energy -= caps.get(arc.pin, 0.0) * 1e-12 * VDD ** 2 if in_rise else 0.0
+                        key = "r" if out_rise else "f"
+                        d["d" + key][ti.ci, si, li] = (tc - tin) * 1e9
+                        d["t" + key][ti.ci, si, li] = tr * 1e9
+                        d["e" + key][ti.ci, si, li] = energy * 1e12
+                        if red and out_rise:
+                            cc.levels[arc.out] = min(cc.levels.get(arc.out, VDD), vend)
+        for k, a in d.items():
+            if np.isnan(a).any():
+                problems.append(f"{arc.pin}->{arc.out}: {k} table incomplete")
+        cc.arcs.append(ArcTables(
+            arc, [ti.cond for ti in sorted(insts, key=lambda x: x.ci)],
+            np.max(d["dr"], axis=0), np.max(d["df"], axis=0),
+            np.max(d["tr"], axis=0), np.max(d["tf"], axis=0),
+            np.mean(d["er"], axis=0), np.mean(d["ef"], axis=0)))
+    if problems:
+        more = f" (+{len(problems) - 3} more)" if len(problems) > 3 else ""
+        raise CheckFailed(f"{spec.name} {corner}: " + "; ".join(problems[:3]) + more)
+    lk: dict[tuple[int, str], float] = {}
+    for ln in stdout.splitlines():
+        tok = ln.split()
+        if len(tok) == 4 and tok[0] == "UMPA_LK":
+            lk[(int(tok[1]), tok[2])] = float(tok[3])
+    for k, (vec, _) in enumerate(spec.truth_table() or [({}, {})]):
+        if (k, "vp_s") not in lk:
+            continue
+        p = VDD * -lk[(k, "vp_s")]
+        p += sum(vec[i] * VDD * -lk[(k, f"vdc_{i.lower()}")] for i in spec.inputs)
+        cc.leak.append((vec, p * 1e9))
+    return cc
+
+
+# Magic extraction with parasitic C (see the module docstring for why not RC)
+EXTRACT_MODE = "c"
+
+
+def netlist(name: str, work: Path, search: list[Path] | None = None) -> Subckt:
+    """The cell's committed layout, extracted with parasitic C."""
+    spec = library.spec(name)
+    return _extract(name, [Path(p) for p in (search or [spec.folder])], work / EXTRACT_MODE,
+                    EXTRACT_MODE)
+
+
+def characterise(name: str, corner: str, work: Path, arcs_: list[Arc] | None = None,
+                 slews: tuple[float, ...] = SLEWS_NS, loads: tuple[float, ...] = LOADS_PF,
+                 caps: bool = True, leakage: bool = True,
+                 cap_pf: dict[str, float] | None = None) -> CellChar:
+    """One ngspice process: every requested table point of one cell at one corner."""
+    check_corner(corner)
+    spec = library.spec(name)
+    t0 = time.monotonic()
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    sub = netlist(name, work)
+    cb = build_bench(spec, sub, corner, arcs_, slews, loads,
+                     caps=caps and bool(spec.inputs), leakage=leakage)
+    for li in range(len(loads)):
+        (work / _raw(li)).unlink(missing_ok=True)
+    run = ngspice.run_deck(_deck(cb), work, f"{name}_{corner}", timeout=1800)
+    raws = []
+    if cb.vectors:
+        for li in range(len(loads)):
+            if not (work / _raw(li)).exists():
+                raise CheckFailed(f"ngspice wrote no {_raw(li)} ({work})")
+            raws.append(ngspice.read_raw(work / _raw(li)))
+    cc = measure(spec, cb, raws, run.stdout, corner, cap_pf)
+    cc.seconds = time.monotonic() - t0
+    log.info("%s %s characterised in %.1f s (%d timing instances)", name, corner,
+             cc.seconds, len(cb.timing))
+    return cc
+
+
+def _job(args: tuple[str, str, str]) -> CellChar:
+    name, corner, work = args
+    return characterise(name, corner, Path(work))
+
+
+def characterise_all(corners: tuple[str, ...], work: Path, names: list[str] | None = None,
+                     jobs: int | None = None) -> dict[str, list[CellChar]]:
+    """Every (cell, corner) in parallel processes; returns corner -> cells in library order."""
+    names = list(names or library.CELL_NAMES)
+    # biggest benches first so the pool drains evenly
+    size = {n: sum(len(conditions(library.spec(n), a)) for a in arcs(library.spec(n))) *
+            len(library.spec(n).inputs or "x") for n in names}
+    tasks = sorted(((n, c, str(Path(work) / c / n)) for c in corners for n in names),
+                   key=lambda x: -size[x[0]])
+    jobs = max(1, min(jobs or os.cpu_count() or 1, len(tasks)))
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        res = list(pool.map(_job, tasks))
+    out: dict[str, list[CellChar]] = {c: [] for c in corners}
+    got = {(r.name, r.corner): r for r in res}
+    for c in corners:
+        out[c] = [got[(n, c)] for n in names]
+    return out
+
+
+# ---------------------------------------------------------------- writing
+
+def _num(x: float) -> str:
+    if x != x:
+        raise CheckFailed("NaN in a Liberty table")
+    return f"{float(x) + 0.0:.{DIGITS}g}"
+
+
+def _row(vals: np.ndarray | list[float] | tuple[float, ...]) -> str:
+    return '"' + ", ".join(_num(v) for v in vals) + '"'
+
+
+def _table(kind: str, template: str, arr: np.ndarray, ind: str) -> list[str]:
+    lines = [f"{ind}{kind} (\"{template}\") {{",
+             f"{ind}  index_1 ({_row(SLEWS_NS)});",
+             f"{ind}  index_2 ({_row(LOADS_PF)});",
+             f"{ind}  values ( \\"]
+    rows = [f"{ind}    {_row(r)}" for r in arr]
+    lines.append(", \\\n".join(rows) + " \\")
+    lines.append(f"{ind}  );")
+    lines.append(f"{ind}}}")
+    return lines
+
+
+def write_liberty(cells: list[CellChar], corner: str, path: Path) -> Path:
+    """The library text for one corner (deterministic: no dates, no host names)."""
+    name = LIB_NAME.format(corner=corner)
+    n = len(SLEWS_NS), len(LOADS_PF)
+    L: list[str] = [
+        f"/* {name}: umpassadder leaf cells, SKY130 g5v0d10v5 devices, corner {corner}, "
+        f"VDD {VDD} V, {TEMP_C:g} C.",
+        "   Generated by `umpassadder liberty` from ngspice runs on the Magic RC-extracted",
+        "   layouts (src/umpassadder/views/liberty.py has every definition). Do not edit.",
+        "   delay 50 % -> 50 % VDD; transition 20-80 % VDD, except reduced-swing NMOS pass",
+        "   outputs (umpa_n1 Y, umpa_n2 Y0/Y1): 2 x (20 % -> 50 % VDD) time; they never reach",
+        "   80 % VDD. Arcs with several sensitizing conditions: worst delay/transition,",
+        "   mean energy. Energy: all sources of the cell minus C_load*VDD^2 (output rise)",
+        "   and C_pin*VDD^2 (input rise). */",
+        f"library ({name}) {{",
+        "  delay_model : table_lookup;",
+        "  time_unit : \"1ns\";", "  voltage_unit : \"1V\";", "  current_unit : \"1mA\";",
+        "  leakage_power_unit : \"1nW\";", "  pulling_resistance_unit : \"1kohm\";",
+        "  capacitive_load_unit (1, pf);",
+        "  nom_process : 1;", f"  nom_voltage : {VDD:g};", f"  nom_temperature : {TEMP_C:g};",
+        f"  operating_conditions ({corner}_{TEMP_C:g}C_{VDD:g}v) {{",
+        f"    process : 1; voltage : {VDD:g}; temperature : {TEMP_C:g};", "  }",
+        f"  default_operating_conditions : {corner}_{TEMP_C:g}C_{VDD:g}v;",
+        f"  voltage_map (VPWR, {VDD:g});", "  voltage_map (VGND, 0);",
+        f"  voltage_map (VPB, {VDD:g});", "  voltage_map (VNB, 0);",
+        "  input_threshold_pct_rise : 50;", "  input_threshold_pct_fall : 50;",
+        "  output_threshold_pct_rise : 50;", "  output_threshold_pct_fall : 50;",
+        f"  slew_lower_threshold_pct_rise : {SLEW_LO * 100:g};",
+        f"  slew_lower_threshold_pct_fall : {SLEW_LO * 100:g};",
+        f"  slew_upper_threshold_pct_rise : {SLEW_HI * 100:g};",
+        f"  slew_upper_threshold_pct_fall : {SLEW_HI * 100:g};",
+        "  slew_derate_from_library : 1;",
+        "  default_max_transition : 1.5;",
+        "  default_input_pin_cap : 0;", "  default_output_pin_cap : 0;",
+        "  default_inout_pin_cap : 0;", "  default_fanout_load : 1;",
+        "  default_cell_leakage_power : 0;", "  default_leakage_power_density : 0;",
+        f"  lu_table_template (delay_{n[0]}x{n[1]}) {{",
+        "    variable_1 : input_net_transition;",
+        "    variable_2 : total_output_net_capacitance;",
+        f"    index_1 ({_row(SLEWS_NS)});", f"    index_2 ({_row(LOADS_PF)});", "  }",
+        f"  power_lut_template (energy_{n[0]}x{n[1]}) {{",
+        "    variable_1 : input_transition_time;",
+        "    variable_2 : total_output_net_capacitance;",
+        f"    index_1 ({_row(SLEWS_NS)});", f"    index_2 ({_row(LOADS_PF)});", "  }",
+    ]
+    tdel, tpow = f"delay_{n[0]}x{n[1]}", f"energy_{n[0]}x{n[1]}"
+    for cc in cells:
+        spec = library.spec(cc.name)
+        from umpassadder.cells.generate import drawing
+        dr, _ = drawing(cc.name)
+        area = dr.width * dr.height / 1e6
+        ports = cdl_ports(spec)
+        bias = [p for p in ("VPB", "VNB") if p in ports]
+        L += [f"  cell ({cc.name}) {{", f"    area : {_num(area)};"]
+        if spec.kind in ("tap", "end"):
+            L.append("    dont_use : true;")
+        if cc.leak:
+            avg = sum(p for _, p in cc.leak) / len(cc.leak)
+            L.append(f"    cell_leakage_power : {_num(avg)};")
+            if spec.inputs:
+                for vec, p in cc.leak:
+                    when = "&".join(i if vec[i] else f"!{i}" for i in spec.inputs)
+                    L += ["    leakage_power () {", f"      when : \"{when}\";",
+                          f"      value : {_num(p)};", "    }"]
+        L += ["    pg_pin (VPWR) {", "      voltage_name : VPWR;",
+              "      pg_type : primary_power;"]
+        if "VPB" in bias:
+            L.append("      related_bias_pin : VPB;")
+        L += ["    }", "    pg_pin (VGND) {", "      voltage_name : VGND;",
+              "      pg_type : primary_ground;"]
+        if "VNB" in bias:
+            L.append("      related_bias_pin : VNB;")
+        L.append("    }")
+        for p, kind in (("VPB", "nwell"), ("VNB", "pwell")):
+            if p in bias:
+                L += [f"    pg_pin ({p}) {{", f"      voltage_name : {p};",
+                      f"      pg_type : {kind};", "      physical_connection : device_layer;",
+                      "    }"]
+        rel = ["      related_power_pin : VPWR;", "      related_ground_pin : VGND;"]
+        for pin in spec.inputs:
+            cr, cf = cc.cap_rise[pin], cc.cap_fall[pin]
+            L += [f"    pin ({pin}) {{", "      direction : input;",
+                  f"      capacitance : {_num(max(cr, cf))};",
+                  f"      rise_capacitance : {_num(cr)};", f"      fall_capacitance : {_num(cf)};",
+                  f"      max_transition : {_num(SLEWS_NS[-1])};"] + rel + ["    }"]
+        for o in spec.outputs:
+            L += [f"    pin ({o}) {{", "      direction : output;",
+                  f"      function : \"{sop(spec, o)}\";",
+                  f"      max_capacitance : {_num(LOADS_PF[-1])};"] + rel
+            if o in spec.reduced_swing:
+                L.append(f"      /* reduced swing: NMOS pass output, high level "
+                         f"{cc.levels.get(o, float('nan')):.2f} V at the end of a half window "
+                         f"(min over the table); restore it with umpa_rinv_* */")
+            for at in cc.arcs:
+                if at.arc.out != o:
+                    continue
+                L += ["      timing () {", f"        related_pin : \"{at.arc.pin}\";",
+                      f"        timing_sense : {at.arc.sense};", "        timing_type : combinational;"]
+                ind = "        "
+                L += _table("cell_rise", tdel, at.cell_rise, ind)
+                L += _table("rise_transition", tdel, at.rise_tr, ind)
+                L += _table("cell_fall", tdel, at.cell_fall, ind)
+                L += _table("fall_transition", tdel, at.fall_tr, ind)
+                L.append("      }")
+                L += ["      internal_power () {", f"        related_pin : \"{at.arc.pin}\";"]
+                L += _table("rise_power", tpow, at.rise_e, ind)
+                L += _table("fall_power", tpow, at.fall_e, ind)
+                L.append("      }")
+            L.append("    }")
+        L.append("  }")
+    L.append("}")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(x for x in L if x is not None) + "\n")
+    return path
+
+
+# ---------------------------------------------------------------- reading (our own files)
+
+@dataclass
+class Group:
+    kind: str
+    args: list[str]
+    attrs: dict[str, str] = field(default_factory=dict)
+    complex: dict[str, list[list[str]]] = field(default_factory=dict)
+    groups: list["Group"] = field(default_factory=list)
+
+    def find(self, kind: str, arg: str | None = None) -> list["Group"]:
+        return [g for g in self.groups if g.kind == kind and (arg is None or g.args[:1] == [arg])]
+
+
+_TOKEN = re.compile(r'/\*.*?\*/|"(?:[^"\\]|\\.)*"|\\\n|[{}();:,]|[^\s{}();:,"]+', re.S)
+
+
+def parse_liberty(path: Path) -> Group:
+    """A small reader for Liberty files (groups, simple and complex attributes)."""
+    try:
+        text = Path(path).read_text()
+    except OSError as exc:
+        raise UserError(f"cannot read {path}: {exc}") from exc
+    toks = [t for t in _TOKEN.findall(text) if not t.startswith("/*") and t != "\\\n"]
+    pos = 0
+
+    def err(msg: str) -> UserError:
+        return UserError(f"{path}: malformed Liberty ({msg} near token {pos})")
+
+    def unq(t: str) -> str:
+        return t[1:-1] if t.startswith('"') else t
+
+    def group_body(g: Group) -> None:
+        nonlocal pos
+        while True:
+            if pos >= len(toks):
+                raise err("unexpected end of file")
+            t = toks[pos]
+            if t == "}":
+                pos += 1
+                return
+            name = t
+            pos += 1
+            if pos >= len(toks):
+                raise err("unexpected end of file")
+            if toks[pos] == ":":
+                pos += 1
+                val = []
+                while pos < len(toks) and toks[pos] != ";":
+                    val.append(unq(toks[pos]))
+                    pos += 1
+                pos += 1
+                g.attrs[name] = " ".join(val)
+            elif toks[pos] == "(":
+                pos += 1
+                args = []
+                while pos < len(toks) and toks[pos] != ")":
+                    if toks[pos] != ",":
+                        args.append(unq(toks[pos]))
+                    pos += 1
+                pos += 1
+                if pos < len(toks) and toks[pos] == "{":
+                    pos += 1
+                    sub = Group(name, args)
+                    group_body(sub)
+                    g.groups.append(sub)
+                else:
+                    if pos < len(toks) and toks[pos] == ";":
+                        pos += 1
+                    g.complex.setdefault(name, []).append(args)
+            else:
+                raise err(f"unexpected {toks[pos]!r}")
+
+    if len(toks) < 4 or toks[0] != "library" or toks[1] != "(":
+        raise UserError(f"{path}: not a Liberty library")
+    pos = 2
+    args = []
+    while pos < len(toks) and toks[pos] != ")":
+        args.append(unq(toks[pos]))
+        pos += 1
+    pos += 1
+    if pos >= len(toks) or toks[pos] != "{":
+        raise err("no library body")
+    pos += 1
+    lib = Group("library", args)
+    group_body(lib)
+    return lib
+
+
+def table_of(g: Group) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+    """(index_1, index_2, values) of a table group."""
+    try:
+        i1 = np.array([float(x) for x in g.complex["index_1"][0][0].split(",")])
+        i2 = np.array([float(x) for x in g.complex["index_2"][0][0].split(",")])
+        vals = np.array([[float(x) for x in row.split(",")] for row in g.complex["values"][0]])
+    except (KeyError, ValueError, IndexError) as exc:
+        raise UserError(f"malformed table {g.kind}: {exc}") from exc
+    if vals.shape != (len(i1), len(i2)):
+        raise UserError(f"table {g.kind}: values {vals.shape} do not match the indices")
+    return i1, i2, vals
+
+
+def interpolate(g: Group, slew: float, load: float) -> float:
+    """Bilinear interpolation in a (slew, load) table, as STA tools do inside the grid."""
+    i1, i2, v = table_of(g)
+    a = int(np.clip(np.searchsorted(i1, slew) - 1, 0, len(i1) - 2))
+    b = int(np.clip(np.searchsorted(i2, load) - 1, 0, len(i2) - 2))
+    x = (slew - i1[a]) / (i1[a + 1] - i1[a])
+    y = (load - i2[b]) / (i2[b + 1] - i2[b])
+    return float((1 - x) * (1 - y) * v[a, b] + x * (1 - y) * v[a + 1, b] +
+                 (1 - x) * y * v[a, b + 1] + x * y * v[a + 1, b + 1])
+
+
+def numbers(path: Path) -> list[tuple[str, float]]:
+    """Every number of the library with where it sits (for the numeric comparison)."""
+    out: list[tuple[str, float]] = []
+
+    def walk(g: Group, where: str) -> None:
+        here = f"{where}/{g.kind}({','.join(g.args)})"
+        for k, v in g.attrs.items():
+            try:
+                out.append((f"{here}.{k}", float(v)))
+            except ValueError:
+                pass
+        for k, vs in g.complex.items():
+            for n, args in enumerate(vs):
+                for m, a in enumerate(args):
+                    for j, x in enumerate(a.split(",")):
+                        try:
+                            out.append((f"{here}.{k}[{n}][{m}][{j}]", float(x)))
+                        except ValueError:
+                            pass
+        counts: dict[str, int] = {}
+        for sub in g.groups:
+            key = f"{sub.kind}({','.join(sub.args)})"
+            counts[key] = counts.get(key, 0) + 1
+            walk(sub, here + f"#{counts[key]}")
+
+    walk(parse_liberty(path), "")
+    return out
+
+
+def compare(a: Path, b: Path, rel_tol: float = 0.0) -> list[str]:
+    """Differences between two libraries: structure and every number (|x-y| <= rel*|x|)."""
+    na, nb = numbers(a), numbers(b)
+    if [k for k, _ in na] != [k for k, _ in nb]:
+        ka, kb = {k for k, _ in na}, {k for k, _ in nb}
+        diff = sorted(ka ^ kb)[:5]
+        return [f"structure differs ({len(ka ^ kb)} entries, e.g. {', '.join(diff)})"]
+    out = []
+    for (k, x), (_, y) in zip(na, nb):
+        if abs(x - y) > rel_tol * abs(x):
+            out.append(f"{k}: {x:g} vs {y:g}")
+    return out
