@@ -30,7 +30,7 @@ run: setup
 
 # Test suite (also what .ci/run calls).
 test: setup
-	$(BIN)/pytest -q -n $(JOBS) tests
+	$(BIN)/pytest -q -n $(JOBS) --dist loadfile tests
 
 clean:
 	rm -rf $(OUT) .pytest_cache

@@ -3,13 +3,21 @@ the planted faults (damaged copies) with what caught them; and the closing line
 ``N passed, M failed``.
 
 A test shows a caught fault with ``record_property("caught", "<fault>: <how>")``.
+
+``slice_build``: the seven slices built from source and checked (``check_slices``) once
+per test session, shared by every xdist worker through a lock in the session's base
+temporary folder; nothing is kept between sessions.
 """
 from __future__ import annotations
 
+import json
 import time
 from collections import defaultdict
+from dataclasses import asdict
+from pathlib import Path
 
 import pytest
+from filelock import FileLock
 
 _ROWS: dict[str, dict[str, float]] = defaultdict(lambda: {"items": 0, "failed": 0, "seconds": 0.0})
 _CAUGHT: list[str] = []
@@ -52,3 +60,21 @@ def pytest_terminal_summary(terminalreporter, exitstatus: int) -> None:  # type:
     tr.write_line("")
     tr.write_line(f"wall time {time.time() - _START:.0f} s")
     tr.write_line(f"{passed} passed, {failed} failed")
+
+
+@pytest.fixture(scope="session")
+def slice_build(tmp_path_factory: pytest.TempPathFactory, worker_id: str
+                ) -> tuple[Path, list]:
+    """(folder holding <slice>/<slice>.mag for all seven slices, their check results)."""
+    from umpassadder.slices.slice import SLICE_NAMES
+    from umpassadder.verify.result import CheckResult
+    from umpassadder.verify.slices_check import check_slices
+    root = tmp_path_factory.getbasetemp()
+    if worker_id != "master":
+        root = root.parent               # shared by the workers of this session only
+    out, done = root / "shared_slices", root / "shared_slices.json"
+    with FileLock(str(root / "shared_slices.lock")):
+        if not done.exists():
+            results = check_slices(list(SLICE_NAMES), out)
+            done.write_text(json.dumps([asdict(r) for r in results]))
+    return out, [CheckResult(**r) for r in json.loads(done.read_text())]

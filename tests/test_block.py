@@ -1,5 +1,5 @@
-"""The OpenROAD block (slow): built from scratch (slices included), placed and routed by
-OpenROAD, merged by Magic, and clean: Magic DRC, kit deck, netgen LVS, latch-up taps;
+"""The OpenROAD block (slow): built from scratch (the slices from the session's build),
+placed and routed by OpenROAD, merged by Magic, and clean: Magic DRC, kit deck, netgen LVS, latch-up taps;
 the planted faults (an open net, a too-narrow wire, a missing tap) are each caught."""
 from __future__ import annotations
 
@@ -13,8 +13,9 @@ pytestmark = pytest.mark.slow
 
 
 @pytest.fixture(scope="module")
-def run(tmp_path_factory):
-    return blk.run_block(tmp_path_factory.mktemp("block"))
+def run(tmp_path_factory, slice_build):
+    # the macros come from this session's build of the slices (conftest: from source)
+    return blk.run_block(tmp_path_factory.mktemp("block"), build_dir=slice_build[0])
 
 
 def test_block_flow_is_clean(run):
@@ -51,10 +52,12 @@ def test_block_slice_lef_is_the_committed_one(run):
         assert r.ok, r.detail
 
 
-def test_block_planted_faults_are_caught(run, tmp_path):
+def test_block_planted_faults_are_caught(run, tmp_path, record_property):
     res = blk.planted_faults(run, tmp_path)
     assert [r.item for r in res] == list(blk.FAULTS)
     assert all(r.ok for r in res), [r.line() for r in res if not r.ok]
+    for r in res:
+        record_property("caught", f"block fault {r.item}: {r.detail[:140]}")
 
 
 def test_block_report(run, tmp_path):

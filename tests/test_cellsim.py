@@ -292,10 +292,11 @@ def test_report_written(runs):
 # ---------------------------------------------------------------- planted faults
 
 @pytest.mark.parametrize("tag", [t for t, f in FAULTS.items() if not f[2]])
-def test_planted_fault_caught(runs, tag):
+def test_planted_fault_caught(runs, tag, record_property):
     r = runs[("fault", tag)]
     assert not r.ok, f"{tag}: simulation passed on a broken layout: {r.detail}"
     assert "want" in r.detail, f"{tag}: failed for another reason: {r.detail}"
+    record_property("caught", f"cell sim fault {tag}: cellsim fails: {r.detail[:120]}")
 
 
 def test_one_of_two_cuts_is_harmless(runs):

@@ -164,12 +164,25 @@ def test_devless_lvs_catches_faults(tmp_path, fault):
 
 
 @pytest.mark.slow
-def test_planted_faults_are_caught(tmp_path):
+def test_planted_faults_are_caught_by_check_faults(tmp_path, capsys, monkeypatch, record_property):
+    """``umpassadder check faults`` once; its results are read back through a spy."""
     _need_tools()
-    rs = faults.planted_faults(tmp_path)
+    got: list = []
+    real = faults.planted_faults
+
+    def spy(*a, **kw):  # type: ignore[no-untyped-def]
+        got.extend(real(*a, **kw))
+        return got
+    monkeypatch.setattr(faults, "planted_faults", spy)
+    rc = cli.main(["check", "faults", "--out", str(tmp_path)])
+    out = capsys.readouterr().out
+    assert rc == 0, out
+    assert out.strip().splitlines()[-1] == f"{len(faults.FAULTS)} passed, 0 failed"
+    rs = got
     assert [r.item for r in rs] == [f.item for f in faults.FAULTS]
     for r, f in zip(rs, faults.FAULTS):
         assert r.ok, f"{r.item}: {r.detail}"
+        record_property("caught", f"cell fault {r.item}: {r.detail[:160]}")
     by = {f.key: r for r, f in zip(rs, faults.FAULTS)}
     # (a): both DRC engines saw errors
     assert int(by["a"].figures["magic_drc_errors"]) > 0
@@ -181,12 +194,3 @@ def test_planted_faults_are_caught(tmp_path):
     e = by["e"]
     assert "LVS matches" in e.detail and "sim-tt passes" in e.detail, e.detail
     assert int(e.figures["single_cuts_fault"]) == int(e.figures["single_cuts_committed"]) + 1
-
-
-@pytest.mark.slow
-def test_cli_check_faults(tmp_path, capsys):
-    _need_tools()
-    rc = cli.main(["check", "faults", "--out", str(tmp_path)])
-    out = capsys.readouterr().out
-    assert rc == 0, out
-    assert out.strip().splitlines()[-1] == f"{len(faults.FAULTS)} passed, 0 failed"

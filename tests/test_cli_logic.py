@@ -68,11 +68,12 @@ def test_prove_ok(name, style, capsys):
 
 @pytest.mark.parametrize("fault", ["swap-select-data", "cut-c2-float", "cut-c2-tie0",
                                    "cut-c2-tie1", "drop-complement"])
-def test_prove_faults_exit_1(fault, capsys):
+def test_prove_faults_exit_1(fault, capsys, record_property):
     assert main(["prove", "csa4", "--fault", fault]) == 1
     last = capsys.readouterr().out.splitlines()[-1]
     assert last.startswith("COUNTEREXAMPLE: A=") and " B=" in last and " C0=" in last
     assert " expected " in last and " got " in last
+    record_property("caught", f"csa4 network fault {fault}: z3 prove: {last[:120]}")
 
 
 def test_prove_fault_subprocess_exit_1():

@@ -117,7 +117,8 @@ def test_relaxed_deck_clean_between_taps(gds: _Gds, cell: str, tmp_path: Path) -
     assert (tmp_path / "relaxed_deck.txt").exists()
 
 
-def test_relaxed_deck_catches_mv_diff_spacing_the_kit_misses(gds: _Gds, tmp_path: Path) -> None:
+def test_relaxed_deck_catches_mv_diff_spacing_the_kit_misses(gds: _Gds, tmp_path: Path,
+                                                             record_property) -> None:  # type: ignore[no-untyped-def]
     path, top = gds.between_taps("umpa_n1")
     layout = db.Layout()
     layout.read(str(path))
@@ -136,6 +137,8 @@ def test_relaxed_deck_catches_mv_diff_spacing_the_kit_misses(gds: _Gds, tmp_path
     res = relaxed_drc(bad, top, tmp_path / "relaxed")
     assert not res.ok
     assert res.figures.get(f"difftap.15a MVDIFF_S space >= {R.MVDIFF_S.v:.3f}", 0) == 1, res.detail
+    record_property("caught", "MV diffusion spacing 0.28 um (kit 0.30) beside umpa_n1: "
+                              "relaxed deck (the kit deck misses it)")
 
 
 def test_relaxed_deck_catches_gate_length_045(gds: _Gds, tmp_path: Path) -> None:

@@ -175,13 +175,15 @@ def test_regeneration_equals_committed(tmp_path: Path) -> None:
 @pytest.mark.parametrize("corner", lib.CORNERS)
 def test_resimulation_matches_tables(corner: str, tmp_path: Path) -> None:
     res = resim.check(LIBS[corner], corner, tmp_path)
-    assert len(res) == len(LOGIC)
+    # one arc per cell that has timing arcs (umpa_tie drives constants: no arc)
+    timed = [n for n in LOGIC if arcs(library.spec(n))]
+    assert sorted(r.item for r in res) == sorted(timed) and "umpa_inv_x1" in timed
     bad = [r.line() for r in res if not r.ok]
     assert not bad, "\n".join(bad)
 
 
 @pytest.mark.slow
-def test_resimulation_catches_a_halved_delay_table(tmp_path: Path) -> None:
+def test_resimulation_catches_a_halved_delay_table(tmp_path: Path, record_property) -> None:  # type: ignore[no-untyped-def]
     cell = "umpa_rinv_x1"
     pt = next(p for p in resim.points(resim.DEFAULT_SEED) if p.cell == cell)
     g = lib.parse_liberty(LIBS["tt"])
@@ -198,3 +200,5 @@ def test_resimulation_catches_a_halved_delay_table(tmp_path: Path) -> None:
     res = resim.check(bad, "tt", tmp_path / "w", names=[cell])
     assert len(res) == 1 and not res[0].ok, res[0].line()
     assert res[0].figures["cell_rise_err_pct"] > 10
+    record_property("caught", f"Liberty {cell} cell_rise halved: re-simulation: "
+                              f"{res[0].detail[:140]}")

@@ -21,12 +21,9 @@ UMPA = [sys.executable, "-m", "umpassadder.cli"]
 
 
 @pytest.fixture(scope="session")
-def built(tmp_path_factory: pytest.TempPathFactory) -> tuple[Path, list]:
-    """All seven slices built and checked once per test session (nothing cached across
-    sessions)."""
-    from umpassadder.verify.slices_check import check_slices
-    out = tmp_path_factory.mktemp("slices")
-    return out, check_slices(list(SLICE_NAMES), out)
+def built(slice_build: tuple[Path, list]) -> tuple[Path, list]:
+    """All seven slices built and checked once per test session (conftest)."""
+    return slice_build
 
 
 def test_from_bdd_styles_differ_and_prove() -> None:

@@ -73,12 +73,14 @@ def _moved(text: str, macro: str, pin: str, dx_um: float) -> str:
     return text[:m.start()] + new + text[m.end():]
 
 
-def test_planted_fault_moved_pin_is_caught(cell_gds, tmp_path):
+def test_planted_fault_moved_pin_is_caught(cell_gds, tmp_path, record_property):
     bad = tmp_path / "moved.lef"
     bad.write_text(_moved(lefv.CELL_LEF.read_text(), "umpa_n1", "D1", 0.46))
     res = {r.item: r for r in lefv.check_lef(bad, {"umpa_n1": cell_gds["umpa_n1"]}, exact=True)}
     assert not res["umpa_n1"].ok
     assert "pin D1" in res["umpa_n1"].detail and "not a port shape" in res["umpa_n1"].detail
+    record_property("caught", f"LEF pin umpa_n1/D1 moved 0.46 um: LEF check: "
+                              f"{res['umpa_n1'].detail[:120]}")
 
 
 def test_planted_fault_missing_obs_is_caught(cell_gds, tmp_path):

@@ -14,9 +14,16 @@ from umpassadder.errors import CheckFailed, ToolMissing, UserError
 
 # sub-command name -> module exposing add_parser(subparsers) and run(args) -> int
 COMMANDS: dict[str, str] = {
+    "run": "umpassadder.commands.run_cmd",
     "bdd": "umpassadder.commands.bdd_cmd",
     "prove": "umpassadder.commands.prove_cmd",
     "build": "umpassadder.commands.build_cmd",
+    "liberty": "umpassadder.commands.liberty_cmd",
+    "sta": "umpassadder.commands.sta_cmd",
+    "datasheets": "umpassadder.commands.datasheets_cmd",
+    "sim": "umpassadder.commands.sim_cmd",
+    "compare": "umpassadder.commands.compare_cmd",
+    "bench": "umpassadder.commands.bench_cmd",
     "check": "umpassadder.commands.check_cmd",
     "views": "umpassadder.commands.views_cmd",
     "block": "umpassadder.commands.block_cmd",

@@ -16,6 +16,16 @@ from umpassadder.errors import UserError
 
 CELLS_DIR = Path(__file__).resolve().parent
 
+# Stated minimum high level (V) of a reduced-swing node (an NMOS pass output, or what a TG
+# passes from one) in any slice, per corner at 3.3 V; the datasheets print it and
+# `umpassadder sim` fails a slice whose node stays below it.  Why these values: a lone
+# umpa_n1 reaches 2.21 V (tt) / 2.14 V (ss) (reports/cells.md); inside a slice a node
+# also loses what subthreshold creep has not made up by the sample point and what its
+# neighbours couple in, so 0.3 V is allowed for that; the level then still clears the
+# switching threshold of umpa_rinv_x1 (1.41 V tt, 1.43 V ss, DC sweep of its CDL) by
+# more than 0.35 V.
+SWING_MIN_V: dict[str, float] = {"tt": 1.9, "ss": 1.8}
+
 # the library, in the order reports list it
 CELL_NAMES: tuple[str, ...] = (
     "umpa_inv_x1",

@@ -15,7 +15,8 @@ Stage 2 (``route``), one small model per row with stage 1's positions fixed:
   trunks, the cells' own met1 bars and redundant-cut pads (each interval carries one
   spare column, so met1 spacing holds);
 * a redundant cut (second mcon on a pin, second via1 on a vertical) is a pad on the
-  track next to the trunk; objective: as many as fit (yield).
+  track next to the trunk (an mcon and a via1 of one net in one column share their
+  pad); objective: as many as fit (yield).
 
 ``solve`` widens the slice until both stages succeed.  Deterministic: fixed seed,
 fixed worker count and deterministic-time limits, so the same input gives the same
@@ -192,6 +193,9 @@ def route(pb: Problem, width: int, pos: dict[str, int], p: Params
                 for ref in nr.via_bars(t):
                     owned.setdefault((ref.inst, ref.pin.via_bar), [])
         dbl: dict[tuple, list[tuple[int, cp_model.IntVar]]] = {}
+        # redundant-cut pads by (net, column, track): an mcon on a pin and the via1 of the
+        # net's vertical in the same column share one met1 pad there
+        pads: dict[tuple[str, int, int], list[cp_model.IntVar]] = {}
         spans: dict[tuple[str, int], tuple[int, int]] = {}
         for nr in rows:
             cols = [pos[ref.inst] + ref.pin.col for ref in nr.pins]
@@ -230,12 +234,17 @@ def route(pb: Problem, width: int, pos: dict[str, int], p: Params
                             continue
                         z = m.NewBoolVar("")
                         m.AddImplication(z, bs[t])
-                        per_track.setdefault(t2, []).append(
-                            m.NewOptionalIntervalVar(col, 2, col + 2, z, ""))
+                        pads.setdefault((nr.net, col, t2), []).append(z)
                         zs.append(z)
                         dbl.setdefault(key, []).append((t2, z))
                 if zs:
                     m.AddAtMostOne(zs)
+        for (_net, col, t2), zs in pads.items():
+            pad = zs[0]
+            if len(zs) > 1:
+                pad = m.NewBoolVar("")
+                m.AddMaxEquality(pad, zs)
+            per_track.setdefault(t2, []).append(m.NewOptionalIntervalVar(col, 2, col + 2, pad, ""))
         for inst in insts:
             x = pos[inst.name]
             for bar in pb.cells[inst.cell].obstructions:

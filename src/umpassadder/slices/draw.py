@@ -16,6 +16,7 @@ from umpassadder.cells.geometry import Drawing, Rect
 from umpassadder.cells.magfile import Placement as MagPlacement
 from umpassadder.cells.magfile import normalise, write_hier
 from umpassadder.slices.placement import Placement
+from umpassadder.slices.redundant import add_redundant_cuts
 from umpassadder.slices.problem import RIGHT
 from umpassadder.slices.netlist import SliceNetlist
 from umpassadder.tech import layers as L
@@ -113,8 +114,10 @@ def _routing(pl: Placement, nl: SliceNetlist) -> Drawing:
     return d
 
 
-def write_mag(pl: Placement, nl: SliceNetlist, out: Path, cells_of: dict[str, str]) -> Path:
-    """Write ``<slice>.mag`` in ``out`` (the slice cell: subcells + routing)."""
+def write_mag(pl: Placement, nl: SliceNetlist, out: Path, cells_of: dict[str, str],
+              redundant: bool = True) -> Path:
+    """Write ``<slice>.mag`` in ``out`` (the slice cell: subcells + routing); with
+    ``redundant``, the post-route pass adds second cuts where they fit."""
     out.mkdir(parents=True, exist_ok=True)
     placements: list[MagPlacement] = []
     used = set()
@@ -140,6 +143,8 @@ def write_mag(pl: Placement, nl: SliceNetlist, out: Path, cells_of: dict[str, st
                             f"property FIXED_BBOX {{0 0 {pl.width * TRACK // 5} {pl.rows * H // 5}}}",
                             f"save {nl.name}"])
         tools.magic(script, tmpd)
+        if redundant:
+            add_redundant_cuts(tmpd, nl.name, [*dirs.values(), tmpd])
         src = tmpd / f"{nl.name}.mag"
         normalise(src)
         dst = out / f"{nl.name}.mag"

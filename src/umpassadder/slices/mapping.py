@@ -6,8 +6,9 @@ Mapping (paper sections 3-7):
   children come from a tie cell in the row;
 * a complement edge is an inverter: ``umpa_rinv_x1`` (with keeper) on an NMOS pass node,
   ``umpa_inv_x1`` on a full-swing signal;
-* a carry-select node (its variable is an intermediate carry such as C2) gets restoring
-  inverters on both data inputs -- the paper's "inverter before the carry-propagating node"
+* a carry-select node (its variable is an intermediate carry such as C2), and any node
+  that would make a chain of pass nodes longer than SERIES_MAX (the keeper at the chain's
+  end must be overpowered), gets restoring inverters on both data inputs -- the paper's "inverter before the carry-propagating node"
   (section 7.1): the late select then switches strongly driven data -- and its output
   polarity flips;
 * every output and every intermediate variable leaves through at least one restoring
@@ -37,6 +38,11 @@ from umpassadder.slices.netlist import Instance, Port, SliceNetlist
 STYLES = ("nmos", "tg", "hybrid")
 LOAD_LARGE_FF = 12.0
 SERIES_LONG = 3
+# Longest chain of pass nodes between restoring points.  Each chain ends in a restoring
+# inverter whose keeper (pfet w 0.42 l 1) the chain must overpower when it pulls low: with
+# 8 NMOS pass nodes in series (ripple4, no restore) the keeper won and 36 of 560 vectors
+# of ripple4_nmos failed at tt (measured by `umpassadder sim`); 4 in series pull through.
+SERIES_MAX = 4
 # modelled input capacitance of a cell pin (fF): gate area x ~2 fF/um^2 (thick oxide),
 # pass data pins ~1 fF per um of source/drain width
 PIN_CAP_FF = {"S": 3.5, "D": 1.2, "A_rinv": 2.5, "A_inv": 2.5, "out": 3.0}
@@ -120,8 +126,27 @@ def map_diagram(d: Diagram, style: str, name: str) -> Mapping:
     for i in passn:
         node_row(i)
 
-    # ---- series depth of each node within its restoring-free chain (for hybrid rule 2)
+    # ---- restoring points: carry-select nodes, and wherever a chain of pass nodes would
+    # grow past SERIES_MAX (the node then restores its data inputs, like a carry-select node)
     carry_select = {i for i, nd in passn.items() if nd.var in ivars}
+    below: dict[int, int] = {}
+
+    def chain_below(i: int) -> int:
+        """Pass nodes in series from a restoring point or input up to and including i."""
+        if i not in below:
+            nd = passn[i]
+            best = 0
+            for e in (nd.lo, nd.hi):
+                k = e >> 1
+                if k in passn and not (e & 1):
+                    best = max(best, chain_below(k))
+            if i not in carry_select and best + 1 > SERIES_MAX:
+                carry_select.add(i)
+            below[i] = 1 if i in carry_select else best + 1
+        return below[i]
+
+    for i in sorted(passn):
+        chain_below(i)
 
     def chain_in(i: int) -> int:
         nd = passn[i]

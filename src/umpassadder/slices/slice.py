@@ -127,7 +127,8 @@ class Slice:
             raise UserError(f"{self.name}: place() before write_mag()")
         out.mkdir(parents=True, exist_ok=True)
         cells = {i.name: i.cell for i in self.netlist.instances}
-        mag = write_mag(self.placement, self.netlist, out, cells)
+        mag = write_mag(self.placement, self.netlist, out, cells,
+                        redundant=self.contacts == 2)
         self.write_cdl(out / f"{self.name}.cdl")
         self.placement.save(out / f"{self.name}.placement.json")
         return mag

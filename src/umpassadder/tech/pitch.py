@@ -111,12 +111,12 @@ def _bands() -> Bands:
     # under the other row's rail contacts
     tap_h = 2 * R.TAP_ENC_LICON_1D.nm + R.LICON_W.nm
     # half a tap spacing from the edge, and high enough that the HVI Magic grows around
-    # the p-tap (HVI_TAP_W, centred on it) stays inside the cell
-    off = max(snap_up(R.MVDIFF_TAP_S.nm / 2), snap_up((R.HVI_TAP_W.nm - tap_h) / 2))
+    # the p-tap (HVI_W, centred on it) stays inside the cell
+    off = max(snap_up(R.MVDIFF_TAP_S.nm / 2), snap_up((R.HVI_W.nm - tap_h) / 2))
     ptap = (off, off + tap_h)
     # the n-tap keeps its well enclosure inside the cell, so the well can stop at y = H
     ntap = (H - R.NWELL_ENC_MVNTAP.nm - tap_h, H - R.NWELL_ENC_MVNTAP.nm)
-    if (ntap[0] + ntap[1]) // 2 + R.HVI_TAP_W.nm // 2 > H:
+    if (ntap[0] + ntap[1]) // 2 + R.HVI_W.nm // 2 > H:
         raise AssertionError("the n-tap's grown HVI would leave the cell")
     nwell_top = H   # flush with the VPWR edge: flipped rows abut their wells exactly
     if pdiff[0] - ptap[1] < R.MVPDIFF_PTAP_S.nm:

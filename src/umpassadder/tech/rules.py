@@ -112,7 +112,7 @@ _TABLE: tuple[Rule, ...] = (
     _r("M2_S", "met2.2", 0.14, 0.04, "spacing", "met2 to met2"),
     _r("M2_AREA", "met2.6", 0.0676, 0.0, "area", "met2 minimum area (um^2)"),
     # --- HVI (derived by Magic, never drawn by the generators) -------------------------
-    _r("HVI_TAP_W", "hvi.1", 0.84, 0.01, "width", "Magic grows the HVI of a small MV tap to 0.84 (hvi.1 0.6 with the CNTM minimum); the grown box must stay inside the cell"),
+    _r("HVI_W", "hvi.1", 0.60, 0.25, "width", "HVI width; the margin covers the 0.84 box Magic grows round a small MV tap (0.6 with the CNTM minimum), which must stay inside the cell"),
     # --- latch-up ---------------------------------------------------------------------------
     _r("LU_TAP_DIST", "LU.2", 15.0, -5.0, "length", "diffusion to its tap: kit maximum 15 um, we keep taps within 10 um"),
 )

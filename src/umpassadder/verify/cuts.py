@@ -24,14 +24,15 @@ Contact regions (licon 66/44)
     be extended over the second cut (li.5 0.08 past a contact is the li strip's own
     rule), so the measure is the diffusion (tap) extent along the strip.
 
-Vias (reported as a figure; ``vias_fail=True`` makes them fail the check too)
+Vias (counted like contacts: a single via where two fit fails the check too)
     mcon 67/44 grouped by (li piece, met1 piece), zone = li (enclosure 0) AND met1 eroded
     by M1_ENC_MCON / M1_ENC_MCON_1D (both ways), cut MCON_W, space MCON_S.
     via1 68/44 grouped by (met1 piece, met2 piece), zone = met1 eroded by M1_ENC_VIA1 /
     M1_ENC_VIA1_1D AND met2 eroded by M2_ENC_VIA1 / M2_ENC_VIA1_1D (all four
     combinations), cut VIA1_W, space VIA1_S.
 
-``single_cuts`` is ok iff no diffusion or tap region is single where two fit.
+``single_cuts`` is ok iff no diffusion or tap region and no via region is single where
+two fit.
 Figures: single_where_two_fit, total_regions, double_regions, single_regions,
 single_vias_where_two_fit, via_regions.
 """
@@ -46,12 +47,11 @@ import klayout.db as db
 
 from umpassadder.errors import CheckFailed
 from umpassadder.tech.layers import GDS
-from umpassadder.tech.rules import R, Rule, cuts_that_fit
+from umpassadder.tech.cutfit import Pieces, enc_options, local, max_in_line, mcon_zones, via1_zones
+from umpassadder.tech.rules import R
 from umpassadder.verify.result import CheckResult
 
 log = logging.getLogger(__name__)
-
-_BIG = 10_000_000  # dbu: "across everything"
 
 
 def _region(layout: db.Layout, top: db.Cell, name: str, merged: bool = True) -> db.Region:
@@ -60,20 +60,6 @@ def _region(layout: db.Layout, top: db.Cell, name: str, merged: bool = True) -> 
         return db.Region()
     reg = db.Region(top.begin_shapes_rec(idx))
     return reg.merged() if merged else reg
-
-
-class _Pieces:
-    """The merged polygons of a layer, looked up by a point."""
-
-    def __init__(self, region: db.Region) -> None:
-        self.polys = list(region.each())
-        self.boxes = [p.bbox() for p in self.polys]
-
-    def at(self, pt: db.Point) -> int:
-        for i, (box, poly) in enumerate(zip(self.boxes, self.polys)):
-            if box.contains(pt) and poly.inside(pt):
-                return i
-        return -1
 
 
 @dataclass
@@ -90,46 +76,7 @@ class CutRegion:
                 f"{b.right * dbu:.3f}, {b.top * dbu:.3f}) um")
 
 
-def _enc_options(all_round: Rule | None, one_dir: Rule) -> list[tuple[int, int]]:
-    e = all_round.nm if all_round is not None else 0
-    e1 = max(e, one_dir.nm)
-    return [(e1, e), (e, e1)]
-
-
-def _in_line(zone: db.Region, cut: db.Box, axis: str) -> int:
-    """Length (dbu) of the zone strip with the cut's width across, through the cut."""
-    if axis == "x":
-        band = db.Region(db.Box(-_BIG, cut.bottom, _BIG, cut.top))
-        holes = (band - zone).sized(0, _BIG, 2)
-    else:
-        band = db.Region(db.Box(cut.left, -_BIG, cut.right, _BIG))
-        holes = (band - zone).sized(_BIG, 0, 2)
-    covered = (band & zone) - holes
-    centre = cut.center()
-    for poly in covered.each():
-        if poly.inside(centre):
-            # the strip piece holding the cut; it must hold the whole cut box
-            if not (db.Region(cut) - db.Region(poly)).is_empty():
-                return 0
-            box = poly.bbox()
-            return box.width() if axis == "x" else box.height()
-    return 0
-
-
-def _max_in_line(zones: list[db.Region], cut: db.Box, cut_nm: int, space_nm: int) -> int:
-    best = 0
-    for zone in zones:
-        for axis in ("x", "y"):
-            best = max(best, cuts_that_fit(_in_line(zone, cut, axis), cut_nm, space_nm))
-    return best
-
-
-def _local(region: db.Region, cut: db.Box, reach: int) -> db.Region:
-    """The part of a region near a cut (keeps the zone algebra small)."""
-    return region & db.Region(cut.enlarged(reach, reach))
-
-
-def _group(cuts: db.Region, kind: str, keys: list[_Pieces]) -> list[CutRegion]:
+def _group(cuts: db.Region, kind: str, keys: list[Pieces]) -> list[CutRegion]:
     groups: dict[tuple[int, ...], CutRegion] = {}
     for poly in cuts.each():
         box = poly.bbox()
@@ -166,25 +113,25 @@ def count_cuts(layout: db.Layout, top: db.Cell) -> CutReport:
     via1 = _region(layout, top, "via1")
     gate = L["diff"] & L["poly"]
     sdiff = L["diff"] - L["poly"]
-    li_p, m1_p, m2_p = _Pieces(L["li"]), _Pieces(L["met1"]), _Pieces(L["met2"])
+    li_p, m1_p, m2_p = Pieces(L["li"]), Pieces(L["met1"]), Pieces(L["met2"])
 
     reach = 20 * R.LICON_W.nm  # a second cut lies right next to the first
-    regions = _group(licon, "diff", [_Pieces(sdiff), li_p]) + \
-        _group(licon.not_interacting(L["diff"]), "tap", [_Pieces(L["tap"]), li_p])
+    regions = _group(licon, "diff", [Pieces(sdiff), li_p]) + \
+        _group(licon.not_interacting(L["diff"]), "tap", [Pieces(L["tap"]), li_p])
     for reg in regions:
         if len(reg.cuts) != 1:
             continue
         cut = reg.cuts[0]
         if reg.kind == "diff":
-            outer = _local(L["diff"], cut, reach)
-            keep_off = _local(gate, cut, reach).sized(R.LICON_GATE_S.nm)
-            opts = _enc_options(R.DIFF_ENC_LICON, R.DIFF_ENC_LICON_1D)
+            outer = local(L["diff"], cut, reach)
+            keep_off = local(gate, cut, reach).sized(R.LICON_GATE_S.nm)
+            opts = enc_options(R.DIFF_ENC_LICON, R.DIFF_ENC_LICON_1D)
         else:
-            outer = _local(L["tap"], cut, reach)
+            outer = local(L["tap"], cut, reach)
             keep_off = db.Region()
-            opts = _enc_options(R.DIFF_ENC_LICON, R.TAP_ENC_LICON_1D)
+            opts = enc_options(R.DIFF_ENC_LICON, R.TAP_ENC_LICON_1D)
         zones = [outer.sized(-ex, -ey, 2) - keep_off for ex, ey in opts]
-        reg.fits = _max_in_line(zones, cut, R.LICON_W.nm, R.LICON_S.nm)
+        reg.fits = max_in_line(zones, cut, R.LICON_W.nm, R.LICON_S.nm)
 
     vias = _group(mcon, "mcon", [li_p, m1_p]) + _group(via1, "via1", [m1_p, m2_p])
     for reg in vias:
@@ -192,22 +139,15 @@ def count_cuts(layout: db.Layout, top: db.Cell) -> CutReport:
             continue
         cut = reg.cuts[0]
         if reg.kind == "mcon":
-            li = _local(L["li"], cut, reach)
-            m1 = _local(L["met1"], cut, reach)
-            zones = [li & m1.sized(-ex, -ey, 2)
-                     for ex, ey in _enc_options(R.M1_ENC_MCON, R.M1_ENC_MCON_1D)]
-            reg.fits = _max_in_line(zones, cut, R.MCON_W.nm, R.MCON_S.nm)
+            zones = mcon_zones(local(L["li"], cut, reach), local(L["met1"], cut, reach))
+            reg.fits = max_in_line(zones, cut, R.MCON_W.nm, R.MCON_S.nm)
         else:
-            m1 = _local(L["met1"], cut, reach)
-            m2 = _local(L["met2"], cut, reach)
-            zones = [m1.sized(-ax, -ay, 2) & m2.sized(-bx, -by, 2)
-                     for ax, ay in _enc_options(R.M1_ENC_VIA1, R.M1_ENC_VIA1_1D)
-                     for bx, by in _enc_options(R.M2_ENC_VIA1, R.M2_ENC_VIA1_1D)]
-            reg.fits = _max_in_line(zones, cut, R.VIA1_W.nm, R.VIA1_S.nm)
+            zones = via1_zones(local(L["met1"], cut, reach), local(L["met2"], cut, reach))
+            reg.fits = max_in_line(zones, cut, R.VIA1_W.nm, R.VIA1_S.nm)
     return CutReport(regions, vias, layout.dbu)
 
 
-def single_cuts(gds: Path, top: str, vias_fail: bool = False) -> CheckResult:
+def single_cuts(gds: Path, top: str) -> CheckResult:
     """Count contact regions of ``top`` that hold one cut where two would fit."""
     t0 = time.monotonic()
     layout = db.Layout()
@@ -225,7 +165,7 @@ def single_cuts(gds: Path, top: str, vias_fail: bool = False) -> CheckResult:
         "single_vias_where_two_fit": len(bad_vias),
         "via_regions": len(rep.vias),
     }
-    ok = not bad and (not vias_fail or not bad_vias)
+    ok = not bad and not bad_vias
     parts = [f"{len(bad)} of {len(rep.regions)} contact regions single where two fit"]
     parts += [r.where(rep.dbu) + f" (fits {r.fits})" for r in bad]
     parts.append(f"{len(bad_vias)} of {len(rep.vias)} via regions single where two fit")

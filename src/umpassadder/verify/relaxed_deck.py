@@ -20,7 +20,7 @@ Derived layers (GDS numbers from ``tech.layers.GDS``)
     see what lies inside HVI, so a low-voltage device must not slip past them.
 
 How each table rule is checked (Euclidean metrics unless noted; d = relaxed value)
-    widths            NWELL_W (nwell), MVDIFF_W (mvdiff), TAP_W (all tap), POLY_W,
+    widths            HVI_W (hvi), NWELL_W (nwell), MVDIFF_W (mvdiff), TAP_W (all tap), POLY_W,
                       LI_W, M1_W, M2_W: width check at d.
     spacings          MVDIFF_S (mvdiff to mvdiff, notches too), MVTAP_S (mvtap), POLY_S, LI_S, M1_S,
                       M2_S, LICON_S, MCON_S, VIA1_S: space check at d.
@@ -305,7 +305,7 @@ def _checks_for(rule: Rule) -> list[Check]:  # noqa: C901 - one branch per rule,
     """The checks one table rule generates (empty list: not handled here)."""
     n = rule.name
     C = lambda what, how, run, **kw: Check(_name(rule, what), n, how, run, **kw)  # noqa: E731
-    simple_width = {"NWELL_W": "nwell", "MVDIFF_W": "mvdiff", "TAP_W": "tap", "POLY_W": "poly",
+    simple_width = {"HVI_W": "hvi", "NWELL_W": "nwell", "MVDIFF_W": "mvdiff", "TAP_W": "tap", "POLY_W": "poly",
                     "LI_W": "li", "M1_W": "met1", "M2_W": "met2"}
     simple_space = {"MVDIFF_S": "mvdiff", "MVTAP_S": "mvtap", "POLY_S": "poly", "LI_S": "li", "M1_S": "met1",
                     "M2_S": "met2", "LICON_S": "licon", "MCON_S": "mcon", "VIA1_S": "via1"}

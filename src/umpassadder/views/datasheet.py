@@ -142,6 +142,10 @@ def cell_page(name: str, libs: dict[str, lib.Group], sims: dict[str, CheckResult
         keeper = _f(f.get("keeper_static_uA")) if "keeper_static_uA" in f else "-"
         state = ("PASS" if r.ok else f"FAIL: {r.detail}") if r else "not run"
         L.append(f"| {c} | {_f(float(leak)) if leak else '-'} | {levels} | {keeper} | {state} |")
+    if spec.reduced_swing or "internal_reduced_swing" in spec.extra:
+        L += ["", "Stated minimum high level of a reduced-swing node in any slice (checked on "
+              "every vector by `umpassadder sim`): " +
+              ", ".join(f"{v:g} V at {c}" for c, v in library.SWING_MIN_V.items()) + "."]
     L += ["", "## Contacts and vias (verify/cuts on the cell's GDS)", ""] + _cuts_table(cuts)
     page = out / f"{name}.md"
     page.write_text("\n".join(L) + "\n")

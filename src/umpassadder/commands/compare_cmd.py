@@ -1,0 +1,66 @@
+"""``umpassadder compare [slices...]``: one table of all slices against mirror4.
+
+Uses ``sim`` results found in ``--out`` (simulating what is missing: the cache lives only
+in that folder, so a fresh ``--out`` recomputes everything), counts single cuts on each
+slice's GDS and writes ``--reports``/compare.md and compare.csv.
+"""
+from __future__ import annotations
+
+import argparse
+import logging
+from pathlib import Path
+
+from umpassadder.commands.sim_cmd import (check_vdd, layout_folder, parse_corners, simulate,
+                                          slice_names)
+from umpassadder.errors import CheckFailed, UserError
+from umpassadder.sim import compare, slicesim
+
+log = logging.getLogger(__name__)
+
+
+def add_parser(sub: argparse._SubParsersAction) -> None:
+    from umpassadder.slices.slice import SLICE_NAMES
+    p = sub.add_parser("compare", help="comparison table of slices (ratios to mirror4)")
+    p.add_argument("slices", nargs="*", help=f"slices (default: all: {', '.join(SLICE_NAMES)})")
+    p.add_argument("--corners", default="tt,ss", help="comma-separated corners")
+    p.add_argument("--vdd", type=float, default=slicesim.VDD_DEFAULT)
+    p.add_argument("--out", type=Path, default=Path("build/sim"),
+                   help="work folder; sim results found here are reused")
+    p.add_argument("--build", type=Path, help="folder of built slices (<slice>/<slice>.mag)")
+    p.add_argument("--reports", type=Path, default=Path("reports"),
+                   help="compare.md / compare.csv go here; per-slice sim reports to <reports>/sim")
+    p.add_argument("--jobs", type=int, default=1, help="sim runs in parallel processes")
+    p.add_argument("--no-rc-check", action="store_true")
+
+
+def run(args: argparse.Namespace) -> int:
+    corners = parse_corners(args.corners)
+    vdd = check_vdd(args.vdd)
+    if args.jobs < 1:
+        raise UserError("--jobs must be at least 1")
+    names: list[str] = []
+    for a in args.slices or ["all"]:
+        names += [n for n in slice_names(a) if n not in names]
+    if args.build is not None and not args.build.is_dir():
+        raise UserError(f"--build {args.build}: no such folder")
+    sims = simulate(names, corners, vdd, args.out, args.build, not args.no_rc_check,
+                    args.jobs, use_cache=True)
+    for name, rs in sims.items():
+        slicesim.write_slice_report(rs, args.reports / "sim")
+    cuts = {}
+    for name in names:
+        folder = layout_folder(name, args.out, args.build, reuse=True)
+        cuts[name] = compare.cut_counts(name, folder, args.out / name / "cuts")
+    rows = compare.build_rows(sims, cuts, corners)
+    sources = compare.__doc__.split("Sources of every figure:")[1].strip()
+    cond = (f"Measured by `umpassadder compare` at VDD {vdd:g} V, corners {', '.join(corners)}; "
+            "delay/energy from `umpassadder sim` (all 512 vectors on the extracted layout; "
+            "method, conditions and the netlist used (C or RC) in reports/sim/<slice>.md).\n\n"
+            "Sources:\n\n" + sources)
+    md, csv_path = args.reports / "compare.md", args.reports / "compare.csv"
+    compare.write_table(rows, corners, md, csv_path, cond)
+    print(md.read_text())
+    bad = [r for r in rows if r.notes]
+    if bad:
+        raise CheckFailed(f"{bad[0].slice}: {bad[0].notes[0]}")
+    return 0

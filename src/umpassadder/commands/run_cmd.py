@@ -1,0 +1,127 @@
+"""``umpassadder run``: the main job on its embedded default.
+
+Builds the seven 4-bit slices (map, z3 proof, CP-SAT place and route, Magic layout),
+extracts and simulates every slice on all 512 vectors at tt and ss (``sim``), writes the
+comparison table (``compare``: reports/compare.md / .csv), runs the paper's series
+bench (reports/bench/) and puts the measured tables into README.md between its
+``results`` markers.  Everything goes to ``--out`` (not committed) and ``--reports``;
+nothing is reused from an earlier run unless it lies in the same ``--out``.
+"""
+from __future__ import annotations
+
+import argparse
+import logging
+import os
+import time
+from pathlib import Path
+
+from umpassadder.commands import build_cmd, compare_cmd
+from umpassadder.commands.sim_cmd import check_vdd, parse_corners, simulate
+from umpassadder.errors import UserError
+from umpassadder.sim import bench, slicesim
+from umpassadder.slices.slice import SLICE_NAMES
+
+log = logging.getLogger(__name__)
+
+BEGIN, END = "<!-- results:begin -->", "<!-- results:end -->"
+
+
+def add_parser(sub: argparse._SubParsersAction) -> None:
+    p = sub.add_parser("run", help="main job: build, extract, simulate and compare the 4-bit slices")
+    p.add_argument("--out", type=Path, default=Path("build"), help="work folder")
+    p.add_argument("--reports", type=Path, default=Path("reports"))
+    p.add_argument("--corners", default="tt,ss")
+    p.add_argument("--vdd", type=float, default=slicesim.VDD_DEFAULT)
+    p.add_argument("--jobs", type=int, default=os.cpu_count() or 1,
+                   help="simulations in parallel (default: all cores)")
+    p.add_argument("--readme", type=Path, default=Path("README.md"),
+                   help="README whose results block is rewritten ('' to leave it alone)")
+
+
+def _build_all(out: Path) -> list[str]:
+    """Build every slice with the build command's defaults; one table line each."""
+    ns = argparse.Namespace(slice="all", style=None, contacts=2, solver="cpsat",
+                            time_limit=3.0, workers=8, seed=1, placement=None, out=out)
+    rows = ["| slice | size um | area um^2 | transistors | CP-SAT status | doubled cuts | "
+            "solve s |", "|---|---|---|---|---|---|---|"]
+    for i, name in enumerate(SLICE_NAMES, 1):
+        log.info("run: building %s (%d of %d)", name, i, len(SLICE_NAMES))
+        s = build_cmd.build_one(name, ns)
+        pl = s.placement
+        assert pl is not None
+        rows.append(f"| {name} | {s.width_um:.2f} x {s.height_um:.2f} | "
+                    f"{s.width_um * s.height_um:.1f} | {s.transistor_count()} | {pl.status} | "
+                    f"{pl.stats.get('doubles', 0):g} of {pl.stats.get('contacts', 0):g} | "
+                    f"{pl.seconds:.1f} |")
+    return rows
+
+
+def _section(md: Path, start: str) -> list[str]:
+    """The lines of a generated Markdown report from the heading ``start`` to the next
+    heading of the same level."""
+    lines = md.read_text().splitlines()
+    i = lines.index(start)
+    level = start.split()[0]
+    j = next((k for k in range(i + 1, len(lines)) if lines[k].split(" ")[0] == level), len(lines))
+    return lines[i + 1:j]
+
+
+def write_readme(readme: Path, reports: Path, build_rows: list[str], speed: str,
+                 secs: float) -> None:
+    text = readme.read_text()
+    if BEGIN not in text or END not in text:
+        raise UserError(f"{readme} has no {BEGIN} ... {END} block")
+    cmp_md = reports / "compare.md"
+    bench_md = reports / "bench" / "series.md"
+    body = [BEGIN, "",
+            f"Written by `make run` (`umpassadder run`, {secs / 60:.0f} min on {os.cpu_count()} "
+            "cores); every figure below comes from that run.", "",
+            "### Build (CP-SAT, fixed seed and workers)", "", *build_rows, "",
+            "### Simulation speed", "", speed, "",
+            "### Slices: all 512 vectors on the extracted layout (reports/compare.md)", ""]
+    body += [ln for ln in _section(cmp_md, "## Figures") if ln.strip()] + [""]
+    body += ["Ratios to mirror4:", ""]
+    body += [ln for ln in _section(cmp_md, "## Ratios to mirror4 (delay/energy/ED at tt unless named)")
+             if ln.strip()] + [""]
+    body += ["### The paper's pass-node chains (reports/bench/series.md)", "",
+             "![Fig. 6(a)](reports/bench/series_fig6a.png) ![Fig. 6(b)](reports/bench/series_fig6b.png)", ""]
+    body += [ln for ln in bench_md.read_text().splitlines() if ln.startswith(("### ", "- "))]
+    body += ["", END]
+    head, rest = text.split(BEGIN, 1)
+    tail = rest.split(END, 1)[1]
+    tmp = readme.with_suffix(".tmp")
+    tmp.write_text(head + "\n".join(body) + tail)
+    tmp.rename(readme)
+
+
+def run(args: argparse.Namespace) -> int:
+    corners = parse_corners(args.corners)
+    vdd = check_vdd(args.vdd)
+    if args.jobs < 1:
+        raise UserError("--jobs must be at least 1")
+    readme = args.readme if str(args.readme) not in ("", ".") else None
+    if readme is not None and not readme.is_file():
+        raise UserError(f"--readme {readme}: no such file")
+    t0 = time.monotonic()
+    builds = args.out / "slices"
+    log.info("run: step 1 of 3: build the %d slices into %s", len(SLICE_NAMES), builds)
+    rows = _build_all(builds)
+    log.info("run: step 2 of 3: csa4_hybrid at %s alone (the speed benchmark), then every "
+             "slice and corner (%d in parallel) and the comparison", corners[0], args.jobs)
+    alone = simulate(["csa4_hybrid"], corners[:1], vdd, args.out / "sim", builds, True, 1,
+                     use_cache=True)["csa4_hybrid"][0]
+    speed = (f"`umpassadder sim csa4_hybrid --corners {corners[0]}` alone: "
+             f"{alone.figures.get('wall_s')} s wall (extraction, RC check and all 512 vectors; "
+             f"ngspice {alone.figures.get('netlist', '?')} netlist), "
+             f"{'PASS' if alone.ok else 'FAIL'}.")
+    compare_cmd.run(argparse.Namespace(slices=[], corners=",".join(corners), vdd=vdd,
+                                       out=args.out / "sim", build=builds, reports=args.reports,
+                                       jobs=args.jobs, no_rc_check=False))
+    log.info("run: step 3 of 3: the series bench")
+    bench.run_bench(corners, args.out / "bench", args.reports / "bench")
+    secs = time.monotonic() - t0
+    if readme is not None:
+        write_readme(readme, args.reports, rows, speed, secs)
+        log.info("run: results written into %s", readme)
+    log.info("run: done in %.0f s", secs)
+    return 0

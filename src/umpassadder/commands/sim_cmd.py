@@ -1,0 +1,198 @@
+"""``umpassadder sim <slice>|all``: all 512 input vectors of a slice on its extracted layout.
+
+Builds the slice (unless ``--build`` names a built layout), extracts it with C (and
+checks RC), runs every vector in one ngspice process per corner and writes
+``--reports``/<slice>.md, .csv and PNG plots.  Work files and the per-corner results
+(JSON, reused by ``compare`` within the same ``--out``) go to ``--out``/<slice>/.
+A wrong output on any vector exits 1 naming the first failing vector.
+"""
+from __future__ import annotations
+
+import argparse
+import dataclasses
+import logging
+import re
+import time
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from umpassadder.errors import CheckFailed, UserError
+from umpassadder.sim import slicesim
+from umpassadder.sim.slicesim import CORNERS, SliceSim
+
+log = logging.getLogger(__name__)
+
+
+def add_parser(sub: argparse._SubParsersAction) -> None:
+    from umpassadder.slices.slice import SLICE_NAMES
+    p = sub.add_parser("sim", help="simulate all 512 vectors of a slice on its extracted layout")
+    p.add_argument("slice", help=f"slice name ({', '.join(SLICE_NAMES)}) or 'all'")
+    p.add_argument("--corners", default="tt,ss", help="comma-separated corners (tt, ss)")
+    p.add_argument("--vdd", type=float, default=slicesim.VDD_DEFAULT, help="supply (V)")
+    p.add_argument("--out", type=Path, default=Path("build/sim"), help="work folder")
+    p.add_argument("--build", type=Path,
+                   help="built layout: a folder with <slice>.mag or <slice>/<slice>.mag")
+    p.add_argument("--reports", type=Path, default=Path("reports/sim"),
+                   help="where <slice>.md/.csv/.png go")
+    p.add_argument("--no-rc-check", action="store_true",
+                   help="C extraction only (skip the RC comparison)")
+    p.add_argument("--jobs", type=int, default=1,
+                   help="slice/corner runs in parallel processes (default 1: timings alone)")
+
+
+def parse_corners(text: str) -> list[str]:
+    corners = [c.strip() for c in text.split(",") if c.strip()]
+    if not corners:
+        raise UserError("--corners is empty")
+    bad = [c for c in corners if c not in CORNERS]
+    if bad:
+        raise UserError(f"unknown corner {bad[0]!r} (known: {', '.join(CORNERS)})")
+    return list(dict.fromkeys(corners))
+
+
+def check_vdd(vdd: float) -> float:
+    if not (vdd == vdd) or vdd <= 0 or vdd > 5.5:
+        raise UserError(f"--vdd {vdd:g} V is outside (0, 5.5] (g5v0d10v5 devices)")
+    return vdd
+
+
+def slice_names(arg: str) -> list[str]:
+    from umpassadder.slices.slice import SLICE_NAMES, Slice
+    if arg == "all":
+        return list(SLICE_NAMES)
+    if arg not in SLICE_NAMES:
+        Slice.from_name(arg)          # raises UserError for an unknown name
+    return [arg]
+
+
+def result_path(out: Path, name: str, corner: str, vdd: float) -> Path:
+    return out / name / f"{corner}_{vdd:g}V" / "result.json"
+
+
+def load_cached(out: Path, name: str, corner: str, vdd: float) -> SliceSim | None:
+    p = result_path(out, name, corner, vdd)
+    if p.exists():
+        try:
+            return SliceSim.from_json(p.read_text())
+        except (ValueError, TypeError):
+            log.warning("%s: unreadable cached result, simulating again", p)
+    return None
+
+
+def save_result(out: Path, r: SliceSim) -> None:
+    """Only passing results are cached; written to a temp name, then renamed."""
+    p = result_path(out, r.slice, r.corner, r.vdd)
+    p.parent.mkdir(parents=True, exist_ok=True)
+    tmp = p.with_suffix(".tmp")
+    tmp.write_text(r.to_json())
+    tmp.rename(p)
+
+
+def layout_folder(name: str, out: Path, build: Path | None, reuse: bool = False) -> Path:
+    """The folder holding ``name``.mag: from ``build`` (itself or build/<name>), else the
+    build in ``out`` (``reuse``: kept from earlier in this --out folder) or a fresh one."""
+    if build is not None:
+        folder = build if (build / f"{name}.mag").exists() else build / name
+        if not (folder / f"{name}.mag").exists():
+            raise UserError(f"no {name}.mag in {build} or {build / name}")
+        return folder
+    mine = out / name / "build" / name
+    if reuse and (mine / f"{name}.mag").exists():
+        return mine
+    return slicesim.prepare(name, out / name).folder
+
+
+def _job(args: tuple[str, str, float, str, str, bool]) -> SliceSim:
+    name, corner, vdd, work, folder, rc = args
+    logging.basicConfig(level=logging.INFO, format="%(levelname)s %(name)s: %(message)s")
+    return slicesim.simulate_slice(name, corner, Path(work), vdd=vdd, build=Path(folder),
+                                   rc_check=rc)
+
+
+def layout_key(name: str, folder: Path) -> str:
+    """The slice's layout with its own name taken out: two slices with the same key are
+    the same circuit (ripple4_hybrid's rule picks NMOS for every node of the ripple
+    chain, so it draws exactly ripple4_nmos)."""
+    text = (folder / f"{name}.mag").read_text()
+    return re.sub(rf"\b{re.escape(name)}\b", "<slice>", text)
+
+
+def simulate(names: list[str], corners: list[str], vdd: float, out: Path,
+             build: Path | None, rc_check: bool, jobs: int = 1,
+             use_cache: bool = False) -> dict[str, list[SliceSim]]:
+    """Build (once per slice) and simulate every (slice, corner); results by slice.  A
+    slice whose layout equals an earlier one's (``layout_key``) is simulated once: it
+    gets that slice's results, marked ``same_layout_as``."""
+    results: dict[str, list[SliceSim]] = {n: [] for n in names}
+    tasks = []
+    first: dict[str, str] = {}
+    alias: dict[str, str] = {}
+    for name in names:
+        cached = {c: load_cached(out, name, c, vdd) for c in corners} if use_cache else {}
+        if use_cache and all(cached.values()):
+            results[name] = [cached[c] for c in corners]   # type: ignore[misc]
+            log.info("%s: using the results cached in %s", name, out / name)
+            continue
+        folder = layout_folder(name, out, build, reuse=use_cache)
+        key = layout_key(name, folder)
+        if key in first and all(not cached.get(c) for c in corners):
+            alias[name] = first[key]
+            log.info("%s: same layout as %s, simulated once", name, first[key])
+            continue
+        first.setdefault(key, name)
+        for c in corners:
+            if cached.get(c):
+                results[name].append(cached[c])  # type: ignore[arg-type]
+            else:
+                tasks.append((name, c, vdd, str(out / name / f"{c}_{vdd:g}V"), str(folder),
+                              rc_check))
+    # the biggest layouts first, so the pool does not end on one long run
+    tasks.sort(key=lambda t: -(Path(t[4]) / f"{t[0]}.mag").stat().st_size)
+    if jobs > 1 and len(tasks) > 1:
+        with ProcessPoolExecutor(max_workers=min(jobs, len(tasks))) as pool:
+            done = list(pool.map(_job, tasks))
+    else:
+        done = [_job(t) for t in tasks]
+    by_src: dict[str, list[SliceSim]] = {}
+    for r in done:
+        by_src.setdefault(r.slice, []).append(r)
+    for name, src in alias.items():
+        for r in by_src.get(src, []):
+            done.append(dataclasses.replace(r, slice=name,
+                                            figures={**r.figures, "same_layout_as": src}))
+    for r in done:
+        if r.ok:
+            save_result(out, r)
+        results[r.slice].append(r)
+    for name in names:
+        order = {c: i for i, c in enumerate(corners)}
+        results[name].sort(key=lambda r: order.get(r.corner, 99))
+    return results
+
+
+def run(args: argparse.Namespace) -> int:
+    corners = parse_corners(args.corners)
+    vdd = check_vdd(args.vdd)
+    if args.jobs < 1:
+        raise UserError("--jobs must be at least 1")
+    names = slice_names(args.slice)
+    if args.build is not None and not args.build.is_dir():
+        raise UserError(f"--build {args.build}: no such folder")
+    t0 = time.monotonic()
+    results = simulate(names, corners, vdd, args.out, args.build, not args.no_rc_check,
+                       args.jobs)
+    failed: list[SliceSim] = []
+    for name, rs in results.items():
+        paths = slicesim.write_slice_report(rs, args.reports)
+        for r in rs:
+            print(f"{'PASS' if r.ok else 'FAIL'} sim {name} {r.corner}: {r.detail} "
+                  f"(netlist {r.figures.get('netlist', '?')}, wall {r.figures.get('wall_s')} s)")
+            if not r.ok:
+                failed.append(r)
+        print(f"  reports: {', '.join(str(p) for p in paths)}")
+    log.info("sim: %d slice(s) x %d corner(s) in %.1f s", len(names), len(corners),
+             time.monotonic() - t0)
+    if failed:
+        f = failed[0]
+        raise CheckFailed(f"{f.slice} {f.corner}: {f.first_fail or f.detail}")
+    return 0
