@@ -5,7 +5,7 @@ BIN     := $(VENV)/bin
 OUT     ?= build
 JOBS    ?= $(shell nproc)
 
-.PHONY: setup system-deps references run test check clean
+.PHONY: setup system-deps references run test views clean
 
 $(BIN)/umpassadder: pyproject.toml
 	$(PY) -m venv $(VENV)
@@ -27,6 +27,17 @@ setup: system-deps $(BIN)/umpassadder
 # Main job on the embedded default.
 run: setup
 	$(BIN)/umpassadder run --out $(OUT)
+
+# Every view from source: slices, LEF/Verilog, Liberty (cells from ngspice, slice models
+# from OpenSTA), OpenSTA timing, the OpenROAD block with DRC/LVS, datasheets.  Writes the
+# committed view files; `git diff` shows what changed.
+views: setup
+	$(BIN)/umpassadder build all --out $(OUT)/slices
+	$(BIN)/umpassadder views --build $(OUT)/slices
+	$(BIN)/umpassadder liberty
+	$(BIN)/umpassadder sta
+	$(BIN)/umpassadder block --build $(OUT)/slices --out $(OUT)/block
+	$(BIN)/umpassadder datasheets
 
 # Test suite (also what .ci/run calls).
 test: setup

@@ -6,6 +6,13 @@ is written to a temporary name and moved in place only when the whole corner suc
 committed file: tolerance 0 (ngspice and Magic are deterministic; the files print 5
 significant digits, so any difference is a real change of a simulated value or of the
 structure).  Exit 1 when they differ.
+
+The slice timing models (``views/slice_liberty.py``: OpenSTA ``write_timing_model`` of each
+4-bit slice, ``<slice>_<corner>_3v30.lib``) are written after the cell libraries, from the
+freshly written cell libraries.  ``--check`` also regenerates them, from the committed cell
+libraries, into a scratch folder and compares every number (tolerance 0).
+``--slices-only`` skips the ngspice characterisation (about 15 minutes) and writes or checks
+only the slice models from the cell libraries already in the output folder.
 """
 from __future__ import annotations
 
@@ -17,6 +24,7 @@ from pathlib import Path
 
 from umpassadder.errors import CheckFailed, UserError
 from umpassadder.views import liberty as lib
+from umpassadder.views import slice_liberty as slib
 
 log = logging.getLogger(__name__)
 
@@ -32,6 +40,8 @@ def add_parser(sub: argparse._SubParsersAction) -> None:
     p.add_argument("--out", type=Path, default=None, help=f"output folder (default {lib.LIB_DIR})")
     p.add_argument("--work", type=Path, default=Path("build/liberty"), help="simulation folder")
     p.add_argument("--jobs", type=int, default=None, help="parallel ngspice processes (default: cores)")
+    p.add_argument("--slices-only", action="store_true",
+                   help="only the slice timing models (OpenSTA), from the existing cell libraries")
 
 
 def corners_arg(text: str) -> tuple[str, ...]:
@@ -60,18 +70,44 @@ def generate(corners: tuple[str, ...], out: Path, work: Path, jobs: int | None =
     return paths
 
 
+def check_slices(corners: tuple[str, ...], ref_dir: Path, work: Path) -> int:
+    """Regenerate the slice models from the cell libraries in ``ref_dir``; print one line
+    per model; return the number that differ."""
+    with tempfile.TemporaryDirectory(prefix="umpa_slib_") as tmp:
+        res = slib.check_all(corners, ref_dir, Path(tmp), work / "slices")
+    for r in res:
+        print(r.line())
+    return sum(not r.ok for r in res)
+
+
 def run(args: argparse.Namespace) -> int:
     corners = corners_arg(args.corners)
     if args.jobs is not None and args.jobs < 1:
         raise UserError("--jobs must be at least 1")
     t0 = time.monotonic()
+    out_dir = args.out or lib.LIB_DIR
+    if args.slices_only:
+        for c in corners:
+            if not lib.lib_path(c, out_dir).exists():
+                raise UserError(f"no cell Liberty {lib.lib_path(c, out_dir)} (run `umpassadder liberty`)")
+        if not args.check:
+            for p in slib.write_all(corners, out_dir, args.work / "slices", out_dir):
+                print(f"wrote {p}")
+            print(f"liberty --slices-only: {len(corners)} corner(s) in {time.monotonic() - t0:.1f} s")
+            return 0
+        bad = check_slices(corners, out_dir, args.work)
+        print(f"liberty --slices-only --check: {time.monotonic() - t0:.1f} s")
+        if bad:
+            raise CheckFailed(f"{bad} regenerated slice Liberty file(s) differ from the committed ones")
+        return 0
     if not args.check:
-        paths = generate(corners, args.out or lib.LIB_DIR, args.work, args.jobs)
+        paths = generate(corners, out_dir, args.work, args.jobs)
+        paths += slib.write_all(corners, out_dir, args.work / "slices", out_dir)
         for p in paths:
             print(f"wrote {p}")
         print(f"liberty: {len(corners)} corner(s) in {time.monotonic() - t0:.1f} s")
         return 0
-    ref_dir = args.out or lib.LIB_DIR
+    ref_dir = out_dir
     for c in corners:
         if not lib.lib_path(c, ref_dir).exists():
             raise UserError(f"no committed {lib.lib_path(c, ref_dir)} to check against")
@@ -87,6 +123,7 @@ def run(args: argparse.Namespace) -> int:
                       + "; ".join(diffs[:5]))
             else:
                 print(f"PASS liberty-regen {c}: {n} numbers equal (tolerance {CHECK_REL_TOL:g})")
+    bad += check_slices(corners, ref_dir, args.work)
     print(f"liberty --check: {time.monotonic() - t0:.1f} s")
     if bad:
         raise CheckFailed(f"{bad} regenerated Liberty file(s) differ from the committed ones")

@@ -106,7 +106,12 @@ def run_deck(deck_text: str, work: Path, name: str, raw: str | None = None,
     if raw:
         (work / raw).unlink(missing_ok=True)
     t0 = time.monotonic()
-    # one thread per ngspice: callers run many decks in parallel processes
+    # one thread per ngspice: callers run many decks in parallel processes.  ngspice-45
+    # starts 2 OpenMP threads whatever OMP_NUM_THREADS says; only its own num_threads
+    # variable, set before the deck is read (.spiceinit in the working folder), holds
+    # it to one.  Two threads gained ~10 % alone and cost 2 cores each in parallel.
+    (work / ".spiceinit").write_text("* written by umpassadder: one thread per process\n"
+                                     "set num_threads=1\n")
     ngs = tools.which("ngspice")
     res = tools.run(["env", "OMP_NUM_THREADS=1", ngs, "-b", deck.name], cwd=work,
                     timeout=timeout, check=False, log_name=f"{name}.log")

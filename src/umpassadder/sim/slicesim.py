@@ -18,12 +18,12 @@ Flow per slice and corner (``simulate_slice``):
    its own umpa_inv_x1 (our input inverter, extracted with C), supplied separately from
    the slice; each output S0..S3, C4 carries 20 fF to ground.
 5. Check: every output at the sample point (90 % of the vector period) must be within
-   10 % VDD of the adder's value.  The period is measured, not assumed: it starts at
-   8 ns, doubled first where the short check sequence of step 6 (which holds the C0
-   arcs, the longest carry path) settles too late for it with 25 % to spare, and then
-   doubles (up to 16 ns) until every output of every vector has stayed within 10 % VDD
-   of its sampled value from 50 % of the period on (the settling time, reported; the
-   run time hardly depends on the period, idle time is cheap).  A vector whose outputs
+   10 % VDD of the adder's value.  The period is measured, not assumed: it climbs the
+   ladder 8, 10, 12, 16 ns, first as far as the short check sequence of step 6 (which
+   holds the C0 arcs, the longest carry path) needs with 25 % to spare, then until
+   every output of every vector has stayed within 10 % VDD of its sampled value from
+   50 % of the period on (the settling time, reported; a longer period costs some run
+   time, so the ladder has small steps).  A vector whose outputs
    settled on a wrong value fails as it stands (a longer period cannot mend it).
    A wrong output on any vector fails, naming the first failing vector in time order.
 6. Parasitic R: the first vectors of the order and some C0 arcs run on the C and on the
@@ -81,7 +81,7 @@ SAMPLE = 0.90             # sample point in a vector (fraction of the period)
 SETTLE_FRAC = 0.50        # every output must have settled by 50 % of the period
 BAND = 0.10               # settled / correct: within 10 % VDD
 PERIOD0 = 8e-9           # the run time hardly depends on it (idle time is cheap)
-PERIOD_MAX = 16e-9
+PERIODS = (8e-9, 10e-9, 12e-9, 16e-9)   # the ladder the period climbs (s)
 TSTEP = 10e-12
 # time-step control: KLU solver, truncation-error tolerance 3 (ngspice default 7), max
 # step min(1 ns, period / 4).  Measured on 40 vectors of csa4_hybrid (tt, RC netlist)
@@ -863,12 +863,17 @@ def _dc_currents(run: ngspice.SpiceRun) -> dict[int, float]:
     return out
 
 
+def next_period(period: float) -> float | None:
+    """The next step of the PERIODS ladder above ``period`` (None at the top)."""
+    return next((p for p in PERIODS if p > period * (1 + 1e-9)), None)
+
+
 def check_period(settle_ns: float, period: float, headroom: float = CHECK_HEADROOM) -> float:
     """The period for the full run from the settling time of the short check sequence:
-    doubled (up to PERIOD_MAX) until that settling time, grown by ``headroom`` for the
+    up the PERIODS ladder until that settling time, grown by ``headroom`` for the
     vectors the check did not run, lies within SETTLE_FRAC of the period."""
-    while settle_ns * headroom > SETTLE_FRAC * period * 1e9 and period * 2 <= PERIOD_MAX:
-        period *= 2
+    while settle_ns * headroom > SETTLE_FRAC * period * 1e9 and next_period(period):
+        period = next_period(period)  # type: ignore[assignment]
     return period
 
 
@@ -981,9 +986,9 @@ def simulate_slice(name: str, corner: str, work: Path, vdd: float = VDD_DEFAULT,
         # outputs settled on a wrong value fails as it stands
         settled_wrong = any(s.wrong and s.settle_ns <= SETTLE_FRAC * period * 1e9
                             for s in an.steps)
-        if an.settle_ns > SETTLE_FRAC * period * 1e9 and period * 2 <= PERIOD_MAX \
+        if an.settle_ns > SETTLE_FRAC * period * 1e9 and next_period(period) \
                 and not settled_wrong:
-            period *= 2
+            period = next_period(period)  # type: ignore[assignment]
             continue
         if ex is c and rc is not None and an.first_fail is None and "rc_confirm" not in fig:
             # C was chosen: confirm on the worst transitions of this run

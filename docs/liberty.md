@@ -97,3 +97,32 @@ are drawn from a seeded generator (seed 6); the arc is re-simulated there with t
 bench and compared with the library's bilinear interpolation of cell_rise and cell_fall:
 within 10 % of the simulated delay. A copy of the library with one delay table halved
 must fail it (test).
+
+## Slice timing models
+
+`umpassadder liberty` also writes one Liberty timing model per slice and corner,
+`src/umpassadder/views/liberty/<slice>_<corner>_3v30.lib` (library `<slice>_<corner>_3v30`,
+one cell named like the slice = the LEF macro in `views/lef/<slice>.lef`), for a flow that
+places a slice as a macro. `umpassadder liberty --slices-only` writes only these, from
+the cell libraries already in the folder (no ngspice, a few seconds); with `--check` they
+are regenerated into a scratch folder and every number must equal the committed one
+(`views.liberty.compare`, tolerance 0; the full `--check` does this too, from the committed
+cell libraries). Code: `src/umpassadder/views/slice_liberty.py`; tests:
+`tests/test_slice_liberty.py`.
+
+- Method: OpenSTA (`sta` batch) reads the corner's cell library, the slice's structural
+  Verilog (the same netlist `umpassadder sta` times), links it, sets the input transition
+  and runs `write_timing_model` (extracted timing model): one combinational arc per input
+  -> output pair with a path (33 per slice), cell_rise/cell_fall and transitions.
+- Conditions: input transition 0.15 ns at every input (`views.sta.INPUT_SLEW_NS`, a grid
+  point of the cell tables). The tables have one index, the output load (2-80 fF, the cell
+  libraries' grid); the delays hold for that input transition only.
+- Limits: no wire parasitics inside the slice (internal nets carry only the cell pin
+  capacitances); the cell-arc limits above carry over (pass-cell chains driven from a data
+  input are optimistic); output pins have 0 capacitance; no power, pg_pins or functions.
+- Post-processing for deterministic, complete files: the area is the LEF macro SIZE
+  (OpenSTA writes the sum of the cell areas, without the semicolon), the empty comment is
+  replaced by the conditions, any date/revision line would be dropped.
+- Check against the path report: csa4_hybrid C0 -> C4 at 5 fF read from the model is the
+  arrival `umpassadder sta` reports (tt 0.961 ns, ss 1.066 ns); the test derives both
+  and requires agreement within 3 %.

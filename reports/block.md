@@ -7,23 +7,23 @@ S = A + (B xor {16{SUB}}) + CI over 16 bits, CO = carry out: operand conditionin
 ## Size
 
 * die 129.26 x 70.84 um = 9157 um^2; core 120.06 x 60.72 um (12 rows of 5.06 um, 261 columns of 0.46 um)
-* instances: 1362 = 90 logic (2 macros) + 68 taps + 1204 umpa_end (row ends and fillers)
-* detailed routing: 0 violations; 291 connections to li1 pins, reached by 320 mcon (L1M1) vias; 0 li1 wires; wire length 5270 um
+* instances: 1322 = 91 logic (2 macros) + 68 taps + 1163 umpa_end (row ends and fillers)
+* detailed routing: 0 violations; 292 connections to li1 pins, reached by 321 mcon (L1M1) vias; 0 li1 wires; wire length 5338 um
 
 | cell | count |
 |---|---:|
 | csa4_hybrid | 1 |
 | mirror4 | 1 |
-| umpa_c1 | 11 |
-| umpa_c1b | 4 |
+| umpa_c1 | 8 |
+| umpa_c1b | 7 |
 | umpa_c2 | 8 |
-| umpa_end | 1204 |
+| umpa_end | 1163 |
 | umpa_fa_mirror | 1 |
-| umpa_inv_x1 | 30 |
-| umpa_n1 | 7 |
-| umpa_n1b | 5 |
-| umpa_n2 | 4 |
-| umpa_rinv_x1 | 7 |
+| umpa_inv_x1 | 31 |
+| umpa_n1 | 6 |
+| umpa_n1b | 8 |
+| umpa_n2 | 3 |
+| umpa_rinv_x1 | 6 |
 | umpa_rinv_x2 | 3 |
 | umpa_rinv_x4 | 1 |
 | umpa_tap | 68 |
@@ -34,35 +34,35 @@ S = A + (B xor {16{SUB}}) + CI over 16 bits, CO = carry out: operand conditionin
 | check | result | detail | seconds |
 |---|---|---|---:|
 | verilog-adder | PASS | 4016 vectors = a + (b ^ sub) + ci | 0.4 |
-| drt | PASS | 0 detailed-routing violations | 78.1 |
-| lu-taps | PASS | 88 cells within 10.0 um of a tap in their row | 0.0 |
-| magic-drc | PASS | umpa_block: DRC clean | 1.7 |
-| lvs | PASS | umpa_block: LVS match | 0.8 |
-| klayout-kit | PASS | 0 violations (236 rule categories ran) | 7.0 |
+| drt | PASS | 0 detailed-routing violations | 108.3 |
+| lu-taps | PASS | 89 cells within 10.0 um of a tap in their row | 0.0 |
+| magic-drc | PASS | umpa_block: DRC clean | 2.6 |
+| lvs | PASS | umpa_block: LVS match | 1.1 |
+| klayout-kit | PASS | 0 violations (236 rule categories ran) | 7.6 |
 
 ## Planted faults (each on a copy of the routed DEF)
 
 | fault | caught | detail | seconds |
 |---|---|---|---:|
-| open-net | yes | routing of net c8 removed: caught by lvs [umpa_block: LVS FAIL (netlists do not match; Final result: Netlists do not match.)] | 3.8 |
-| narrow-met1 | yes | met1 wire 0.10 um wide at (1.0-3.0, 1.0) um: caught by klayout-kit, magic-drc [umpa_block: 1 DRC errors: Metal1 width < 28 (met1.1) x1 at (1.000, 1.050, 3.000, 1.090) um; 1 violations: m1.1 x1 at edge-pair: (3,0.95;1,0.95)/(1,1.05;3,1.05)] | 10.6 |
-| missing-tap | yes | tap TAP_16 removed: caught by lu-taps [3 cells too far from a tap: r1_i_n8_b (umpa_inv_x1) at (101.66, 30.36) um: 2.30 um beyond 10.0 um of any tap; u_binv4 (u] | 0.0 |
+| open-net | yes | routing of net c8 removed: caught by lvs [umpa_block: LVS FAIL (netlists do not match; Final result: Netlists do not match.)] | 3.9 |
+| narrow-met1 | yes | met1 wire 0.10 um wide at (1.0-3.0, 1.0) um: caught by klayout-kit, magic-drc [umpa_block: 1 DRC errors: Metal1 width < 28 (met1.1) x1 at (1.000, 1.050, 3.000, 1.090) um; 1 violations: m1.1 x1 at edge-pair: (3,0.95;1,0.95)/(1,1.05;3,1.05)] | 11.5 |
+| missing-tap | yes | tap TAP_12 removed: caught by lu-taps [2 cells too far from a tap: r0_x16b (umpa_n1b) at (15.64, 30.36) um: 9.21 um beyond 10.0 um of any tap; u_binv1 (umpa_in] | 0.0 |
 
 ## Run time (s, measured)
 
 | step | seconds |
 |---|---:|
-| slices | 35.9 |
+| slices | 0.0 |
 | views | 0.9 |
 | verilog-sim | 0.4 |
-| openroad | 78.5 |
-| merge | 0.4 |
-| magic-drc | 1.7 |
-| extract | 0.7 |
-| lvs | 0.8 |
-| gds | 1.0 |
-| klayout-kit | 7.0 |
-| total | 125.7 |
+| openroad | 108.9 |
+| merge | 0.7 |
+| magic-drc | 2.6 |
+| extract | 1.0 |
+| lvs | 1.1 |
+| gds | 1.3 |
+| klayout-kit | 7.6 |
+| total | 122.3 |
 
 OpenROAD steps:
 
@@ -71,11 +71,11 @@ OpenROAD steps:
 | floorplan | 0.01 |
 | taps | 0.00 |
 | pins | 0.00 |
-| placement | 0.02 |
+| placement | 0.04 |
 | pdn | 0.01 |
 | global_route | 0.15 |
-| detailed_route | 78.12 |
-| done | 0.01 |
+| detailed_route | 108.32 |
+| done | 0.02 |
 
 ## Notes
 

@@ -35,13 +35,13 @@ VPWR / VGND: met2 straps at the right end. Input capacitance: the sum of the Lib
 
 | contact regions | with 2+ cuts | single | single where two fit | via regions | single vias where two fit |
 |---|---|---|---|---|---|
-| 340 | 316 | 24 | 0 | 219 | 1 |
+| 340 | 316 | 24 | 0 | 220 | 0 |
 
 ## Delay and energy
 
 From reports/sim/csa4_hybrid.csv (slice simulator):
 
-| slice | corner | ok | netlist | period_ns | sample_ns | settle_ns | delay_ps | c0_c4_ps | energy_pJ | energy_vpwr_pJ | energy_inputs_pJ | keeper_static_nA | keepers_on | leak_nA | leak_max_nA | failing_vectors | rc_delay_pct | rc_c0_c4_pct | rc_energy_pct | rc_used | devices | area_um2 | wall_s | worst_vector | c0_c4_vector | min_high_V |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| csa4_hybrid | tt | PASS | rc | 8.0 | 7.2 | 3.35 | 2872.3 | 2258.8 | 5.7157 | 3.8405 | 1.8751 | 0.07531 | 11 of 12 | 0.1394 | 0.183 | 0 | 13.97 | 12.73 | 8.75 | True | 166 | 1350.0 | 104.1 | A=6 B=8 C0=1 -> A=9 B=7 C0=0 (A1->C4) | A=3 B=12 C0=1 (C0 rise) | n1=3.2998 n10=2.1919 n11=2.1249 n12=3.2949 n13=2.2265 n14=2.1707 n2=3.2955 n25=2.2531 n26=2.2318 n27=3.2982 n28=2.2277 n29=2.23 n3=3.293 n4=3.299 n5=2.1467 n6=2.1649 n7=2.1403 n8=2.1131 x19b.X=3.2996 x20b.X=3.2977 x21b.X=3.2983 x22b.X=3.2973 x23b.X=3.2973 |
-| csa4_hybrid | ss | PASS | rc | 8.0 | 7.2 | 3.934 | 3332.0 | 2724.1 | 5.6067 | 3.7461 | 1.8606 | 0.02513 | 11 of 12 | 0.04527 | 0.05853 | 0 | 13.88 | 12.17 | 8.91 | True | 166 | 1350.0 | 109.2 | A=10 B=4 C0=1 -> A=5 B=11 C0=0 (A1->C4) | A=1 B=14 C0=1 (C0 rise) | n1=3.2997 n10=2.122 n11=2.0562 n12=3.294 n13=2.157 n14=2.1017 n2=3.288 n25=2.1829 n26=2.1598 n27=3.297 n28=2.1558 n29=2.1607 n3=3.2856 n4=3.2959 n5=2.0775 n6=2.0963 n7=2.0798 n8=2.0443 x19b.X=3.2996 x20b.X=3.2979 x21b.X=3.2981 x22b.X=3.2967 x23b.X=3.2968 |
+| slice | corner | ok | netlist | period_ns | sample_ns | settle_ns | delay_ps | c0_c4_ps | energy_pJ | energy_vpwr_pJ | energy_inputs_pJ | keeper_static_nA | keepers_on | leak_nA | leak_max_nA | failing_vectors | rc_delay_pct | rc_c0_c4_pct | rc_energy_pct | rc_used | devices | area_um2 | wall_s | worst_vector | c0_c4_vector | split_nets | min_high_V | first_fail |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| csa4_hybrid | tt | PASS | rc | 16.0 | 14.4 | 3.284 | 2883.8 | 2204.2 | 5.7604 | 3.8274 | 1.933 | 0.07538 | 11 of 12 | 0.1406 | 0.1929 | 0 | 14.0 | 12.01 | 8.3 | True | 166 | 1350.0 | 158.8 | A=10 B=4 C0=1 -> A=5 B=11 C0=0 (A1->C4) | A=3 B=12 C0=1 (C0 rise) |  | n1=3.2998 n10=2.2302 n11=2.1637 n12=3.2974 n13=2.2468 n14=2.2091 n2=3.2993 n25=2.2876 n26=2.2693 n27=3.2995 n28=2.2633 n29=2.2661 n3=3.2982 n4=3.2999 n5=2.1859 n6=2.2007 n7=2.1643 n8=2.1522 x19b.X=3.2996 x20b.X=3.2992 x21b.X=3.2991 x22b.X=3.2988 x23b.X=3.2986 |  |
+| csa4_hybrid | ss | PASS | rc | 16.0 | 14.4 | 3.771 | 3343.6 | 2654.3 | 5.634 | 3.7328 | 1.9012 | 0.02519 | 11 of 12 | 0.03867 | 0.04967 | 0 | 13.63 | 12.26 | 8.31 | True | 166 | 1350.0 | 942.4 | A=14 B=0 C0=1 -> A=1 B=15 C0=0 (A1->C4) | A=3 B=12 C0=1 (C0 rise) |  | n1=3.2998 n10=2.161 n11=2.0953 n12=3.297 n13=2.1809 n14=2.1401 n2=3.2992 n25=2.2183 n26=2.1994 n27=3.2994 n28=2.1935 n29=2.1971 n3=3.298 n4=3.2999 n5=2.1174 n6=2.1322 n7=2.0983 n8=2.0841 x19b.X=3.2996 x20b.X=3.299 x21b.X=3.2991 x22b.X=3.2986 x23b.X=3.2986 |  |

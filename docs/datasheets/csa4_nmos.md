@@ -35,13 +35,13 @@ VPWR / VGND: met2 straps at the right end. Input capacitance: the sum of the Lib
 
 | contact regions | with 2+ cuts | single | single where two fit | via regions | single vias where two fit |
 |---|---|---|---|---|---|
-| 326 | 298 | 28 | 0 | 209 | 2 |
+| 326 | 298 | 28 | 0 | 209 | 0 |
 
 ## Delay and energy
 
 From reports/sim/csa4_nmos.csv (slice simulator):
 
-| slice | corner | ok | netlist | period_ns | sample_ns | settle_ns | delay_ps | c0_c4_ps | energy_pJ | energy_vpwr_pJ | energy_inputs_pJ | keeper_static_nA | keepers_on | leak_nA | leak_max_nA | failing_vectors | rc_delay_pct | rc_c0_c4_pct | rc_energy_pct | rc_used | devices | area_um2 | wall_s | worst_vector | c0_c4_vector | min_high_V |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| csa4_nmos | tt | PASS | rc | 8.0 | 7.2 | 3.318 | 2727.8 | 1689.7 | 5.2602 | 3.5626 | 1.6975 | 0.07529 | 11 of 14 | 0.1388 | 0.1829 | 0 | 12.31 | 10.58 | 7.07 | True | 156 | 1350.0 | 205.1 | A=10 B=12 C0=1 -> A=1 B=7 C0=0 (A3->S2) | A=3 B=12 C0=1 (C0 rise) | n10=2.1762 n11=2.141 n12=3.2912 n13=2.1993 n14=2.1904 n18=3.2997 n25=2.2663 n26=2.2197 n27=3.2988 n28=2.2271 n29=2.2006 n4=3.2999 n5=2.1612 n6=2.1302 n7=2.137 n8=2.1284 x16b.X=3.2992 x17b.X=3.2992 x19b.X=3.2996 x1b.X=3.2995 x20b.X=3.2985 x21b.X=3.2984 x22b.X=3.2971 x23b.X=3.2965 x2b.X=3.295 x3b.X=3.2967 |
-| csa4_nmos | ss | PASS | rc | 8.0 | 7.2 | 3.866 | 3196.6 | 1976.2 | 5.1825 | 3.4848 | 1.6978 | 0.02517 | 11 of 14 | 0.04505 | 0.0584 | 0 | 11.29 | 11.44 | 7.31 | True | 156 | 1350.0 | 217.4 | A=10 B=12 C0=1 -> A=1 B=7 C0=0 (A3->S2) | A=3 B=12 C0=1 (C0 rise) | n10=2.103 n11=2.0711 n12=3.2838 n13=2.1291 n14=2.12 n18=3.2996 n25=2.1956 n26=2.1478 n27=3.2985 n28=2.1574 n29=2.1289 n4=3.2999 n5=2.0919 n6=2.0576 n7=2.0668 n8=2.0585 x16b.X=3.2989 x17b.X=3.2991 x19b.X=3.2996 x1b.X=3.2996 x20b.X=3.2981 x21b.X=3.2982 x22b.X=3.2967 x23b.X=3.2957 x2b.X=3.2933 x3b.X=3.296 |
+| slice | corner | ok | netlist | period_ns | sample_ns | settle_ns | delay_ps | c0_c4_ps | energy_pJ | energy_vpwr_pJ | energy_inputs_pJ | keeper_static_nA | keepers_on | leak_nA | leak_max_nA | failing_vectors | rc_delay_pct | rc_c0_c4_pct | rc_energy_pct | rc_used | devices | area_um2 | wall_s | worst_vector | c0_c4_vector | split_nets | min_high_V | first_fail |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| csa4_nmos | tt | PASS | rc | 8.0 | 7.2 | 3.396 | 2838.0 | 1669.2 | 5.2694 | 3.5465 | 1.7229 | 0.07539 | 11 of 14 | 0.1389 | 0.1829 | 0 | 13.51 | 11.22 | 7.4 | True | 156 | 1350.0 | 803.5 | A=14 B=8 C0=1 -> A=1 B=6 C0=1 (A3->S2) | A=3 B=12 C0=1 (C0 rise) |  | n10=2.1921 n11=2.134 n12=3.2954 n13=2.1938 n14=2.1841 n18=3.2996 n25=2.2617 n26=2.2237 n27=3.2987 n28=2.2175 n29=2.2036 n4=3.2999 n5=2.1631 n6=2.1464 n7=2.131 n8=2.1216 x16b.X=3.2991 x17b.X=3.2993 x19b.X=3.2995 x1b.X=3.2996 x20b.X=3.2985 x21b.X=3.2983 x22b.X=3.2969 x23b.X=3.2968 x2b.X=3.2964 x3b.X=3.2962 |  |
+| csa4_nmos | ss | PASS | rc | 16.0 | 14.4 | 3.971 | 3325.8 | 1944.7 | 5.2841 | 3.4701 | 1.814 | 0.02517 | 11 of 14 | 0.04506 | 0.05841 | 0 | 13.02 | 11.91 | 7.4 | True | 156 | 1350.0 | 921.5 | A=10 B=12 C0=1 -> A=1 B=7 C0=0 (A3->S2) | A=3 B=12 C0=1 (C0 rise) |  | n10=2.1623 n11=2.1059 n12=3.2978 n13=2.1635 n14=2.1551 n18=3.2995 n25=2.2308 n26=2.1917 n27=3.2994 n28=2.1891 n29=2.1729 n4=3.2999 n5=2.1323 n6=2.1176 n7=2.1039 n8=2.0944 x16b.X=3.2992 x17b.X=3.2992 x19b.X=3.2996 x1b.X=3.2997 x20b.X=3.299 x21b.X=3.2991 x22b.X=3.2984 x23b.X=3.2983 x2b.X=3.2982 x3b.X=3.2983 |  |

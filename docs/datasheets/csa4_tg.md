@@ -35,13 +35,13 @@ VPWR / VGND: met2 straps at the right end. Input capacitance: the sum of the Lib
 
 | contact regions | with 2+ cuts | single | single where two fit | via regions | single vias where two fit |
 |---|---|---|---|---|---|
-| 400 | 398 | 2 | 0 | 254 | 3 |
+| 400 | 398 | 2 | 0 | 257 | 0 |
 
 ## Delay and energy
 
 From reports/sim/csa4_tg.csv (slice simulator):
 
-| slice | corner | ok | netlist | period_ns | sample_ns | settle_ns | delay_ps | c0_c4_ps | energy_pJ | energy_vpwr_pJ | energy_inputs_pJ | keeper_static_nA | keepers_on | leak_nA | leak_max_nA | failing_vectors | rc_delay_pct | rc_c0_c4_pct | rc_energy_pct | rc_used | devices | area_um2 | wall_s | worst_vector | c0_c4_vector | min_high_V |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| csa4_tg | tt | PASS | rc | 8.0 | 7.2 | 3.086 | 2400.3 | 1402.0 | 5.9831 | 3.7268 | 2.2563 | 0.2071 | 1 of 1 | 0.1405 | 0.2071 | 0 | 8.16 | 8.25 | 5.84 | True | 207 | 1219.7 | 232.6 | A=10 B=4 C0=1 -> A=5 B=11 C0=0 (A3->C4) | A=15 B=0 C0=1 (C0 rise) |  |
-| csa4_tg | ss | PASS | rc | 8.0 | 7.2 | 3.471 | 2724.4 | 1580.9 | 5.8515 | 3.6049 | 2.2466 | 0.06604 | 1 of 1 | 0.04542 | 0.06604 | 0 | 8.16 | 7.87 | 5.48 | True | 207 | 1219.7 | 183.8 | A=10 B=4 C0=1 -> A=5 B=11 C0=0 (A3->C4) | A=15 B=0 C0=1 (C0 rise) |  |
+| slice | corner | ok | netlist | period_ns | sample_ns | settle_ns | delay_ps | c0_c4_ps | energy_pJ | energy_vpwr_pJ | energy_inputs_pJ | keeper_static_nA | keepers_on | leak_nA | leak_max_nA | failing_vectors | rc_delay_pct | rc_c0_c4_pct | rc_energy_pct | rc_used | devices | area_um2 | wall_s | worst_vector | c0_c4_vector | split_nets | min_high_V | first_fail |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| csa4_tg | tt | PASS | rc | 8.0 | 7.2 | 3.093 | 2396.0 | 1391.9 | 5.9967 | 3.7327 | 2.2641 | 0.2071 | 1 of 1 | 0.1405 | 0.2071 | 0 | 8.49 | 7.79 | 6.09 | True | 207 | 1219.7 | 928.0 | A=10 B=4 C0=1 -> A=5 B=11 C0=0 (A3->C4) | A=15 B=0 C0=1 (C0 rise) |  |  |  |
+| csa4_tg | ss | PASS | rc | 8.0 | 7.2 | 3.418 | 2719.0 | 1572.3 | 5.8635 | 3.6105 | 2.253 | 0.06606 | 1 of 1 | 0.04544 | 0.06606 | 0 | 8.31 | 7.36 | 5.52 | True | 207 | 1219.7 | 931.0 | A=10 B=4 C0=1 -> A=5 B=11 C0=0 (A3->C4) | A=15 B=0 C0=1 (C0 rise) |  |  |  |

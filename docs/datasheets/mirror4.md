@@ -41,7 +41,7 @@ VPWR / VGND: met2 straps at the right end. Input capacitance: the sum of the Lib
 
 From reports/sim/mirror4.csv (slice simulator):
 
-| slice | corner | ok | netlist | period_ns | sample_ns | settle_ns | delay_ps | c0_c4_ps | energy_pJ | energy_vpwr_pJ | energy_inputs_pJ | keeper_static_nA | keepers_on | leak_nA | leak_max_nA | failing_vectors | rc_delay_pct | rc_c0_c4_pct | rc_energy_pct | rc_used | devices | area_um2 | wall_s | worst_vector | c0_c4_vector | min_high_V |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| mirror4 | tt | PASS | c | 8.0 | 7.2 | 2.853 | 2444.1 | 2160.9 | 3.0578 | 1.9841 | 1.0737 | 0.04883 | 0 of 0 | 0.04635 | 0.04984 | 0 | 0.64 | 0.74 | -0.13 | False | 112 | 484.1 | 94.6 | A=10 B=5 C0=1 -> A=4 B=10 C0=1 (B0->S3) | A=0 B=15 C0=0 (C0 fall) |  |
-| mirror4 | ss | PASS | c | 8.0 | 7.2 | 3.162 | 2704.4 | 2394.7 | 3.0139 | 1.956 | 1.058 | 0.0164 | 0 of 0 | 0.01549 | 0.01665 | 0 | 0.2 | 0.28 | -1.33 | False | 112 | 484.1 | 88.0 | A=10 B=5 C0=1 -> A=4 B=10 C0=1 (B0->S3) | A=0 B=15 C0=0 (C0 fall) |  |
+| slice | corner | ok | netlist | period_ns | sample_ns | settle_ns | delay_ps | c0_c4_ps | energy_pJ | energy_vpwr_pJ | energy_inputs_pJ | keeper_static_nA | keepers_on | leak_nA | leak_max_nA | failing_vectors | rc_delay_pct | rc_c0_c4_pct | rc_energy_pct | rc_used | devices | area_um2 | wall_s | worst_vector | c0_c4_vector | split_nets | min_high_V | first_fail |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| mirror4 | tt | PASS | c | 8.0 | 7.2 | 2.862 | 2444.0 | 2161.1 | 3.0606 | 1.9854 | 1.0753 | 0.04883 | 0 of 0 | 0.04634 | 0.04984 | 0 | 0.68 | 0.7 | -0.15 | False | 112 | 484.1 | 120.9 | A=10 B=5 C0=1 -> A=4 B=10 C0=1 (B0->S3) | A=0 B=15 C0=0 (C0 fall) |  |  |  |
+| mirror4 | ss | PASS | c | 8.0 | 7.2 | 3.151 | 2704.4 | 2394.8 | 3.0175 | 1.9573 | 1.0602 | 0.0164 | 0 of 0 | 0.01549 | 0.01664 | 0 | 0.18 | 0.28 | -1.27 | False | 112 | 484.1 | 111.7 | A=10 B=5 C0=1 -> A=4 B=10 C0=1 (B0->S3) | A=0 B=15 C0=0 (C0 fall) |  |  |  |

@@ -6,9 +6,9 @@
 
 **Function:** 4-bit adder slice: S[3:0] = A[3:0] + B[3:0] + C0, C4 = carry out.
 
-**Size:** 60.72 x 20.24 um = 1229.0 um^2; **transistors:** 131
+**Size:** 67.62 x 20.24 um = 1368.6 um^2; **transistors:** 141
 
-**Cells:** umpa_inv_x1 x5, umpa_n1 x7, umpa_n1b x5, umpa_n2 x4, umpa_rinv_x1 x7, umpa_rinv_x2 x1, umpa_tie x4
+**Cells:** umpa_inv_x1 x6, umpa_n1 x6, umpa_n1b x8, umpa_n2 x3, umpa_rinv_x1 x6, umpa_rinv_x2 x1, umpa_tie x4
 
 ## Pins
 
@@ -17,11 +17,11 @@
 | A0 | input | left | 14.9 |
 | B0 | input | left | 17.8 |
 | S0 | output | left | - |
-| A1 | input | left | 14.9 |
+| A1 | input | left | 15 |
 | B1 | input | left | 17.8 |
 | S1 | output | left | - |
 | A2 | input | left | 14.9 |
-| B2 | input | left | 17.8 |
+| B2 | input | left | 22.4 |
 | S2 | output | left | - |
 | A3 | input | left | 15 |
 | B3 | input | left | 17.8 |
@@ -35,13 +35,13 @@ VPWR / VGND: met2 straps at the right end. Input capacitance: the sum of the Lib
 
 | contact regions | with 2+ cuts | single | single where two fit | via regions | single vias where two fit |
 |---|---|---|---|---|---|
-| 278 | 252 | 26 | 0 | 142 | 1 |
+| 300 | 270 | 30 | 0 | 147 | 0 |
 
 ## Delay and energy
 
 From reports/sim/ripple4_hybrid.csv (slice simulator):
 
-| slice | corner | ok | netlist | period_ns | sample_ns | settle_ns | delay_ps | c0_c4_ps | energy_pJ | energy_vpwr_pJ | energy_inputs_pJ | keeper_static_nA | keepers_on | leak_nA | leak_max_nA | failing_vectors | rc_delay_pct | rc_c0_c4_pct | rc_energy_pct | rc_used | devices | area_um2 | wall_s | worst_vector | c0_c4_vector | min_high_V |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ripple4_hybrid | tt | FAIL | rc | 16.0 | 14.4 | 12.171 | 12097.3 | 6764.6 | 5.968 | 4.518 | 1.4501 | 0.07095 | 12 of 13 | -1237.0 | 0.1539 | 39 | 12.34 |  | 2.86 | True | 131 | 1229.0 | 302.8 | A=0 B=7 C0=1 -> A=15 B=8 C0=0 (C0->S3) | A=8 B=7 C0=0 (C0 fall) | n10=2.2377 n12=3.2988 n13=3.2995 n14=2.2934 n15=2.249 n17=3.2987 n18=3.2998 n19=2.2958 n20=2.2764 n3=3.2996 n4=2.2677 n5=2.2616 n7=3.2984 n8=3.2951 n9=2.2913 x11b.X=3.2994 x16b.X=3.2996 x1b.X=0.0344 x2b.X=3.2986 x6b.X=3.2994 |
-| ripple4_hybrid | ss | FAIL | rc | 16.0 | 14.4 | 13.753 | 13661.4 | 6720.7 | 5.7273 | 4.2672 | 1.4601 | 0.02354 | 12 of 13 | 0.04113 | 0.04933 | 30 | 6.28 |  | 2.3 | True | 131 | 1229.0 | 311.2 | A=1 B=7 C0=1 -> A=14 B=8 C0=0 (C0->S3) | A=8 B=7 C0=0 (C0 fall) | n10=2.1768 n12=3.2986 n13=3.2987 n14=2.2237 n15=2.1863 n17=3.2986 n18=3.2999 n19=2.2265 n20=2.2098 n3=3.2998 n4=2.196 n5=2.2053 n7=3.2981 n8=3.289 n9=2.2208 x11b.X=3.2995 x16b.X=3.2997 x1b.X=0.0328 x2b.X=3.2986 x6b.X=3.2994 |
+| slice | corner | ok | netlist | period_ns | sample_ns | settle_ns | delay_ps | c0_c4_ps | energy_pJ | energy_vpwr_pJ | energy_inputs_pJ | keeper_static_nA | keepers_on | leak_nA | leak_max_nA | failing_vectors | rc_delay_pct | rc_c0_c4_pct | rc_energy_pct | rc_used | devices | area_um2 | wall_s | worst_vector | c0_c4_vector | split_nets | min_high_V | first_fail |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ripple4_hybrid | tt | PASS | rc | 16.0 | 14.4 | 5.029 | 4529.3 | 3798.1 | 5.8921 | 4.4259 | 1.4663 | 0.0966 | 12 of 15 | 0.1359 | 0.1622 | 0 | 11.95 | 7.84 | 6.36 | True | 141 | 1368.6 | 886.0 | A=13 B=3 C0=1 -> A=0 B=14 C0=0 (C0->S3) | A=1 B=14 C0=1 (C0 rise) |  | n13=3.2998 n14=2.2963 n15=2.2943 n17=3.2991 n18=3.2999 n19=2.2929 n20=2.2941 n3=3.2998 n4=2.3395 n5=2.2756 n7=3.299 n8=3.2997 x10b.X=3.2998 x11b.X=3.2995 x12b.X=3.2993 x16b.X=3.2997 x1b.X=3.2996 x2b.X=3.2994 x6b.X=3.2993 x9b.X=3.2997 |  |
+| ripple4_hybrid | ss | PASS | rc | 16.0 | 14.4 | 5.662 | 5224.1 | 4476.5 | 5.8077 | 4.3417 | 1.466 | 0.0317 | 12 of 15 | 0.04413 | 0.05195 | 0 | 7.59 | 7.06 | 5.88 | True | 141 | 1368.6 | 874.9 | A=4 B=10 C0=1 -> A=11 B=5 C0=0 (A2->S3) | A=1 B=14 C0=1 (C0 rise) |  | n13=3.2997 n14=2.2268 n15=2.2251 n17=3.2989 n18=3.2999 n19=2.2236 n20=2.2249 n3=3.2998 n4=2.2719 n5=2.2049 n7=3.2988 n8=3.2998 x10b.X=3.2997 x11b.X=3.2995 x12b.X=3.2992 x16b.X=3.2997 x1b.X=3.2996 x2b.X=3.2992 x6b.X=3.2995 x9b.X=3.2997 |  |

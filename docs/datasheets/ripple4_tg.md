@@ -6,9 +6,9 @@
 
 **Function:** 4-bit adder slice: S[3:0] = A[3:0] + B[3:0] + C0, C4 = carry out.
 
-**Size:** 51.52 x 20.24 um = 1042.8 um^2; **transistors:** 167
+**Size:** 53.82 x 20.24 um = 1089.3 um^2; **transistors:** 173
 
-**Cells:** umpa_c1 x15, umpa_c1b x5, umpa_inv_x1 x12, umpa_rinv_x2 x1, umpa_tie x4
+**Cells:** umpa_c1 x12, umpa_c1b x8, umpa_inv_x1 x12, umpa_rinv_x2 x1, umpa_tie x4
 
 ## Pins
 
@@ -17,11 +17,11 @@
 | A0 | input | left | 18 |
 | B0 | input | left | 26.8 |
 | S0 | output | left | - |
-| A1 | input | left | 18 |
+| A1 | input | left | 18.2 |
 | B1 | input | left | 26.8 |
 | S1 | output | left | - |
 | A2 | input | left | 18 |
-| B2 | input | left | 26.8 |
+| B2 | input | left | 27.1 |
 | S2 | output | left | - |
 | A3 | input | left | 18.2 |
 | B3 | input | left | 26.8 |
@@ -35,13 +35,13 @@ VPWR / VGND: met2 straps at the right end. Input capacitance: the sum of the Lib
 
 | contact regions | with 2+ cuts | single | single where two fit | via regions | single vias where two fit |
 |---|---|---|---|---|---|
-| 324 | 322 | 2 | 0 | 188 | 0 |
+| 336 | 334 | 2 | 0 | 188 | 0 |
 
 ## Delay and energy
 
 From reports/sim/ripple4_tg.csv (slice simulator):
 
-| slice | corner | ok | netlist | period_ns | sample_ns | settle_ns | delay_ps | c0_c4_ps | energy_pJ | energy_vpwr_pJ | energy_inputs_pJ | keeper_static_nA | keepers_on | leak_nA | leak_max_nA | failing_vectors | rc_delay_pct | rc_c0_c4_pct | rc_energy_pct | rc_used | devices | area_um2 | wall_s | worst_vector | c0_c4_vector | min_high_V |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ripple4_tg | tt | PASS | rc | 16.0 | 14.4 | 6.25 | 5354.7 | 5354.7 | 6.2966 | 4.5085 | 1.7881 | 0.1703 | 1 of 1 | 0.1289 | 0.1703 | 0 | 14.27 | 14.27 | 9.4 | True | 167 | 1042.8 | 415.0 | A=1 B=14 C0=0 -> A=1 B=14 C0=1 (C0->C4) | A=1 B=14 C0=1 (C0 rise) |  |
-| ripple4_tg | ss | PASS | rc | 16.0 | 14.4 | 7.188 | 6337.3 | 6337.3 | 6.1338 | 4.3375 | 1.7964 | 0.05448 | 1 of 1 | 0.04182 | 0.05448 | 0 | -17.65 | 13.81 | 9.36 | True | 167 | 1042.8 | 315.9 | A=1 B=14 C0=0 -> A=1 B=14 C0=1 (C0->C4) | A=1 B=14 C0=1 (C0 rise) |  |
+| slice | corner | ok | netlist | period_ns | sample_ns | settle_ns | delay_ps | c0_c4_ps | energy_pJ | energy_vpwr_pJ | energy_inputs_pJ | keeper_static_nA | keepers_on | leak_nA | leak_max_nA | failing_vectors | rc_delay_pct | rc_c0_c4_pct | rc_energy_pct | rc_used | devices | area_um2 | wall_s | worst_vector | c0_c4_vector | split_nets | min_high_V | first_fail |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ripple4_tg | tt | PASS | rc | 16.0 | 14.4 | 4.604 | 3881.2 | 3741.1 | 6.1244 | 4.259 | 1.8653 | 0.1745 | 1 of 1 | 0.138 | 0.1745 | 0 | 11.19 | 11.19 | 7.34 | True | 173 | 1089.3 | 946.4 | A=10 B=12 C0=1 -> A=1 B=7 C0=0 (A1->S3) | A=1 B=14 C0=1 (C0 rise) |  |  |  |
+| ripple4_tg | ss | PASS | rc | 16.0 | 14.4 | 5.223 | 4457.3 | 4305.8 | 5.9737 | 4.1288 | 1.8449 | 0.05584 | 1 of 1 | 0.04483 | 0.05584 | 0 | 10.76 | 10.76 | 7.19 | True | 173 | 1089.3 | 280.2 | A=14 B=0 C0=1 -> A=1 B=15 C0=0 (A1->C4) | A=1 B=14 C0=1 (C0 rise) |  |  |  |

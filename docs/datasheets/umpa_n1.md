@@ -43,6 +43,8 @@ Delay 50 % -> 50 % VDD; transition 20-80 % VDD (reduced-swing outputs: 2 x the 2
 | tt | 0.013 | Y 2.2132 (restored 3.3) | - | PASS |
 | ss | 0.00415 | Y 2.1447 (restored 3.3) | - | PASS |
 
+Stated minimum high level of a reduced-swing node in any slice (checked on every vector by `umpassadder sim`): 1.9 V at tt, 1.8 V at ss.
+
 ## Contacts and vias (verify/cuts on the cell's GDS)
 
 | contact regions | with 2+ cuts | single | single where two fit | via regions | single vias where two fit |

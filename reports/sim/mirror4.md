@@ -1,0 +1,34 @@
+# mirror4: all 512 vectors on the extracted layout
+
+Produced by `umpassadder sim` (src/umpassadder/sim/slicesim.py; method in its docstring). Conditions: SKY130 g5v0d10v5, T 27 C; Magic hierarchical extraction with C; inputs: ideal source, 100 ps edge, through a umpa_inv_x1 each (own supply); 20 fF on each output; outputs sampled at 90% of the period and checked against A + B + C0 (within 10% VDD of the rail).
+Delay: first changing slice input pin at VDD/2 to the last output crossing VDD/2 in that vector. Energy per operation: slice VPWR plus what the drivers deliver into the slice inputs, averaged over the 512 vectors. Keeper static: DC I(VPWR) in the state with the most keepers on. Leakage: DC I(VPWR), mean (and max) over 8 static states.
+
+| corner | ok | netlist | period_ns | sample_ns | settle_ns | delay_ps | c0_c4_ps | energy_pJ | energy_vpwr_pJ | energy_inputs_pJ | keeper_static_nA | keepers_on | leak_nA | leak_max_nA | failing_vectors | rc_delay_pct | rc_c0_c4_pct | rc_energy_pct | rc_used | devices | area_um2 | wall_s | worst_vector | c0_c4_vector | split_nets |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | PASS | c | 8.0 | 7.2 | 2.862 | 2444.0 | 2161.1 | 3.0606 | 1.9854 | 1.0753 | 0.04883 | 0 of 0 | 0.04634 | 0.04984 | 0 | 0.68 | 0.7 | -0.15 | False | 112 | 484.1 | 120.9 | A=10 B=5 C0=1 -> A=4 B=10 C0=1 (B0->S3) | A=0 B=15 C0=0 (C0 fall) |  |
+| ss | PASS | c | 8.0 | 7.2 | 3.151 | 2704.4 | 2394.8 | 3.0175 | 1.9573 | 1.0602 | 0.0164 | 0 of 0 | 0.01549 | 0.01664 | 0 | 0.18 | 0.28 | -1.27 | False | 112 | 484.1 | 111.7 | A=10 B=5 C0=1 -> A=4 B=10 C0=1 (B0->S3) | A=0 B=15 C0=0 (C0 fall) |  |
+
+## Parasitic R
+
+A short sequence runs on the C extraction, the RC extraction and the RC extraction without the VGND/VPWR resistor mesh, side by side in one deck; the full run uses RC if RC moves the worst delay, the C0->C4 delay or the energy by more than 2 % (and drops the rail mesh only if that moves nothing by more than 0.5 %). If C is kept, the worst transitions of the full run are re-run on C and RC to confirm.
+
+- tt (18 steps: the first vectors of the order + 6 C0 arc steps): worst delay C 2389.776 / RC 2405.963 ps (0.68 %), C0->C4 C 2163.473 / RC 2178.628 ps (0.7 %), energy C 2.759 / RC 2.755 pJ (-0.15 %); RC with the VGND/VPWR resistor mesh dropped differs from full RC by at most 0.0 % -> full run on C.
+- tt: C chosen; worst transitions re-run on C and RC: 0.7 % (limit 2 %).
+- ss (18 steps: the first vectors of the order + 6 C0 arc steps): worst delay C 2650.948 / RC 2655.812 ps (0.18 %), C0->C4 C 2391.242 / RC 2398.039 ps (0.28 %), energy C 2.718 / RC 2.683 pJ (-1.27 %); RC with the VGND/VPWR resistor mesh dropped differs from full RC by at most 0.0 % -> full run on C.
+- ss: C chosen; worst transitions re-run on C and RC: 0.54 % (limit 2 %).
+
+Vector order: each vector follows the unused vector whose outputs differ most; outputs changed per step: 5 of 5 in 496 steps, 4 of 5 in 15 steps (the optimum: all five flip only between output words s and 31 - s).
+
+## Reduced-swing nodes: minimum high level (V) at the sample point
+
+Outputs of NMOS pass cells (umpa_n1/umpa_n2), TG outputs fed by them, and the internal pass node X of umpa_n1b, read at the sample point of every vector where the node is 1; nodes that drive a restoring inverter are pulled to VDD by its keeper.
+
+| node | tt | ss |
+|---|---|---|
+
+## Result per corner
+
+- tt: PASS: 512 vectors + 48 C0 arcs ok at tt: delay 2444 ps, C0->C4 2161 ps, 3.061 pJ/op (wall 120.9 s)
+- ss: PASS: 512 vectors + 48 C0 arcs ok at ss: delay 2704 ps, C0->C4 2395 ps, 3.018 pJ/op (wall 111.7 s)
+
+Plots: mirror4_delays.png, mirror4_tt_worst.png, mirror4_ss_worst.png
