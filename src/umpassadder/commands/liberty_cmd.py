@@ -11,7 +11,7 @@ The slice timing models (``views/slice_liberty.py``: OpenSTA ``write_timing_mode
 4-bit slice, ``<slice>_<corner>_3v30.lib``) are written after the cell libraries, from the
 freshly written cell libraries.  ``--check`` also regenerates them, from the committed cell
 libraries, into a scratch folder and compares every number (tolerance 0).
-``--slices-only`` skips the ngspice characterisation (about 15 minutes) and writes or checks
+``--slices-only`` skips the ngspice characterisation (minutes of ngspice) and writes or checks
 only the slice models from the cell libraries already in the output folder.
 """
 from __future__ import annotations

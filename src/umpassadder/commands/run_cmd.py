@@ -5,13 +5,14 @@ extracts and simulates every slice on all 512 vectors at tt and ss (``sim``), wr
 comparison table (``compare``: reports/compare.md / .csv), runs the paper's series
 bench (reports/bench/) and puts the measured tables into README.md between its
 ``results`` markers.  Everything goes to ``--out`` (not committed) and ``--reports``;
-nothing is reused from an earlier run unless it lies in the same ``--out``.
+no simulation is reused from an earlier run (``--out``/sim is cleared first).
 """
 from __future__ import annotations
 
 import argparse
 import logging
 import os
+import shutil
 import time
 from pathlib import Path
 
@@ -104,6 +105,10 @@ def run(args: argparse.Namespace) -> int:
         raise UserError(f"--readme {readme}: no such file")
     t0 = time.monotonic()
     builds = args.out / "slices"
+    if (args.out / "sim").exists():
+        # the figures of this run must come from this run: no simulation is reused
+        log.info("run: removing the earlier simulations in %s", args.out / "sim")
+        shutil.rmtree(args.out / "sim")
     log.info("run: step 1 of 3: build the %d slices into %s", len(SLICE_NAMES), builds)
     rows = _build_all(builds)
     log.info("run: step 2 of 3: csa4_hybrid at %s alone (the speed benchmark), then every "

@@ -105,46 +105,46 @@ Measured on this machine (8 cores); the CP-SAT and simulation figures are repeat
 
 <!-- results:begin -->
 
-Written by `make run` (`umpassadder run`, 25 min on 8 cores); every figure below comes from that run.
+Written by `make run` (`umpassadder run`, 16 min on 8 cores); every figure below comes from that run.
 
 ### Build (CP-SAT, fixed seed and workers)
 
 | slice | size um | area um^2 | transistors | CP-SAT status | doubled cuts | solve s |
 |---|---|---|---|---|---|---|
-| ripple4_nmos | 67.62 x 20.24 | 1368.6 | 141 | OPTIMAL | 117 of 119 | 22.6 |
-| ripple4_tg | 53.82 x 20.24 | 1089.3 | 173 | OPTIMAL | 97 of 120 | 33.8 |
-| ripple4_hybrid | 67.62 x 20.24 | 1368.6 | 141 | OPTIMAL | 117 of 119 | 20.9 |
-| csa4_nmos | 66.70 x 20.24 | 1350.0 | 156 | FEASIBLE | 155 of 177 | 23.8 |
-| csa4_tg | 60.26 x 20.24 | 1219.7 | 207 | OPTIMAL | 143 of 173 | 24.2 |
-| csa4_hybrid | 66.70 x 20.24 | 1350.0 | 166 | FEASIBLE | 140 of 182 | 28.1 |
+| ripple4_nmos | 67.62 x 20.24 | 1368.6 | 141 | OPTIMAL | 117 of 119 | 23.2 |
+| ripple4_tg | 53.82 x 20.24 | 1089.3 | 173 | OPTIMAL | 97 of 120 | 42.8 |
+| ripple4_hybrid | 67.62 x 20.24 | 1368.6 | 141 | OPTIMAL | 117 of 119 | 24.4 |
+| csa4_nmos | 66.70 x 20.24 | 1350.0 | 156 | FEASIBLE | 155 of 177 | 26.8 |
+| csa4_tg | 60.26 x 20.24 | 1219.7 | 207 | OPTIMAL | 143 of 173 | 27.6 |
+| csa4_hybrid | 66.70 x 20.24 | 1350.0 | 166 | FEASIBLE | 140 of 182 | 29.1 |
 | mirror4 | 23.92 x 20.24 | 484.1 | 112 | OPTIMAL | 18 of 20 | 0.2 |
 
 ### Simulation speed
 
-`umpassadder sim csa4_hybrid --corners tt` alone: 158.8 s wall (extraction, RC check and all 512 vectors; ngspice rc netlist), PASS.
+`umpassadder sim csa4_hybrid --corners tt` alone: 191.8 s wall (extraction, RC check and all 512 vectors; ngspice rc netlist), PASS.
 
 ### Slices: all 512 vectors on the extracted layout (reports/compare.md)
 
 | slice | area_um2 | transistors | delay_tt_ps | c0_c4_tt_ps | energy_tt_pJ | ed_tt_pJns | delay_ss_ps | c0_c4_ss_ps | energy_ss_pJ | ed_ss_pJns | single_contacts | single_vias | single_cuts |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ripple4_nmos | 1369 | 141 | 4529 | 3798 | 5.892 | 26.69 | 5224 | 4476 | 5.808 | 30.34 | 0 | 0 | 0 |
-| ripple4_tg | 1089 | 173 | 3881 | 3741 | 6.124 | 23.77 | 4457 | 4306 | 5.974 | 26.63 | 0 | 0 | 0 |
-| ripple4_hybrid | 1369 | 141 | 4529 | 3798 | 5.892 | 26.69 | 5224 | 4476 | 5.808 | 30.34 | 0 | 0 | 0 |
-| csa4_nmos | 1350 | 156 | 2838 | 1669 | 5.269 | 14.95 | 3326 | 1945 | 5.284 | 17.57 | 0 | 0 | 0 |
+| ripple4_nmos | 1369 | 141 | 4528 | 3798 | 5.849 | 26.48 | 5224 | 4476 | 5.808 | 30.34 | 0 | 0 | 0 |
+| ripple4_tg | 1089 | 173 | 3881 | 3741 | 6.083 | 23.61 | 4457 | 4306 | 5.974 | 26.63 | 0 | 0 | 0 |
+| ripple4_hybrid | 1369 | 141 | 4528 | 3798 | 5.849 | 26.48 | 5224 | 4476 | 5.808 | 30.34 | 0 | 0 | 0 |
+| csa4_nmos | 1350 | 156 | 2838 | 1669 | 5.269 | 14.95 | 3322 | 1948 | 5.211 | 17.31 | 0 | 0 | 0 |
 | csa4_tg | 1220 | 207 | 2396 | 1392 | 5.997 | 14.37 | 2719 | 1572 | 5.864 | 15.94 | 0 | 0 | 0 |
-| csa4_hybrid | 1350 | 166 | 2884 | 2204 | 5.76 | 16.61 | 3344 | 2654 | 5.634 | 18.84 | 0 | 0 | 0 |
+| csa4_hybrid | 1350 | 166 | 2883 | 2208 | 5.693 | 16.41 | 3342 | 2660 | 5.575 | 18.64 | 0 | 0 | 0 |
 | mirror4 | 484.1 | 112 | 2444 | 2161 | 3.061 | 7.48 | 2704 | 2395 | 3.018 | 8.161 | 0 | 0 | 0 |
 
 Ratios to mirror4:
 
 | slice | transistors | area | delay | energy | ed | single_cuts | delay_ss | energy_ss | ed_ss |
 |---|---|---|---|---|---|---|---|---|---|
-| ripple4_nmos | 1.26 | 2.83 | 1.85 | 1.93 | 3.57 |  | 1.93 | 1.92 | 3.72 |
-| ripple4_tg | 1.54 | 2.25 | 1.59 | 2 | 3.18 |  | 1.65 | 1.98 | 3.26 |
-| ripple4_hybrid | 1.26 | 2.83 | 1.85 | 1.93 | 3.57 |  | 1.93 | 1.92 | 3.72 |
-| csa4_nmos | 1.39 | 2.79 | 1.16 | 1.72 | 2 |  | 1.23 | 1.75 | 2.15 |
+| ripple4_nmos | 1.26 | 2.83 | 1.85 | 1.91 | 3.54 |  | 1.93 | 1.92 | 3.72 |
+| ripple4_tg | 1.54 | 2.25 | 1.59 | 1.99 | 3.16 |  | 1.65 | 1.98 | 3.26 |
+| ripple4_hybrid | 1.26 | 2.83 | 1.85 | 1.91 | 3.54 |  | 1.93 | 1.92 | 3.72 |
+| csa4_nmos | 1.39 | 2.79 | 1.16 | 1.72 | 2 |  | 1.23 | 1.73 | 2.12 |
 | csa4_tg | 1.85 | 2.52 | 0.98 | 1.96 | 1.92 |  | 1.01 | 1.94 | 1.95 |
-| csa4_hybrid | 1.48 | 2.79 | 1.18 | 1.88 | 2.22 |  | 1.24 | 1.87 | 2.31 |
+| csa4_hybrid | 1.48 | 2.79 | 1.18 | 1.86 | 2.19 |  | 1.24 | 1.85 | 2.28 |
 | mirror4 | 1 | 1 | 1 | 1 | 1 |  | 1 | 1 | 1 |
 
 ### The paper's pass-node chains (reports/bench/series.md)
@@ -156,12 +156,12 @@ Ratios to mirror4:
 - Select input, 3 cells: TG faster than NMOS at every load: **yes** (NMOS - TG = 23, 67, 153, 237, 323 ps); gap growing with load (non-decreasing over the sweep): **yes**. Paper: TG always faster, gap growing with load.
 - Pass input, 40 fF, 1..4 cells: NMOS advantage (TG - NMOS) = n=1: -51, n=2: -80, n=3: -101, n=4: -111 ps; NMOS relatively faster as the count grows (gap non-decreasing): **no**; NMOS faster at 4 cells: **no**. Paper: NMOS becomes faster as the count increases.
 - Select input, 40 fF: NMOS slower at every count: **yes** (NMOS - TG = n=1: 87, n=2: 119, n=3: 153, n=4: 178 ps). Paper: NMOS slower by its select inverter, independent of the count.
-- (period 32 ns, ngspice 10.6 s)
+- (period 32 ns, ngspice 17.5 s)
 ### ss
 - Pass input, 3 cells, load 10..80 fF: NMOS faster than TG at every load: **no** (TG - NMOS = -4, -47, -136, -221, -302 ps). Gap constant with load (criterion: the gap at 80 fF within 20 % of the gap at 10 fF): **no** (-4 -> -302 ps; mean NMOS delay 1259 ps). Paper: NMOS faster, gap unchanged.
 - Select input, 3 cells: TG faster than NMOS at every load: **yes** (NMOS - TG = 40, 94, 202, 306, 410 ps); gap growing with load (non-decreasing over the sweep): **yes**. Paper: TG always faster, gap growing with load.
 - Pass input, 40 fF, 1..4 cells: NMOS advantage (TG - NMOS) = n=1: -62, n=2: -104, n=3: -136, n=4: -157 ps; NMOS relatively faster as the count grows (gap non-decreasing): **no**; NMOS faster at 4 cells: **no**. Paper: NMOS becomes faster as the count increases.
 - Select input, 40 fF: NMOS slower at every count: **yes** (NMOS - TG = n=1: 108, n=2: 152, n=3: 202, n=4: 243 ps). Paper: NMOS slower by its select inverter, independent of the count.
-- (period 32 ns, ngspice 10.1 s)
+- (period 32 ns, ngspice 20.1 s)
 
 <!-- results:end -->

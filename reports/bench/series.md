@@ -7,14 +7,14 @@ Produced by `umpassadder bench series` (src/umpassadder/sim/bench.py: circuit an
 - Select input, 3 cells: TG faster than NMOS at every load: **yes** (NMOS - TG = 23, 67, 153, 237, 323 ps); gap growing with load (non-decreasing over the sweep): **yes**. Paper: TG always faster, gap growing with load.
 - Pass input, 40 fF, 1..4 cells: NMOS advantage (TG - NMOS) = n=1: -51, n=2: -80, n=3: -101, n=4: -111 ps; NMOS relatively faster as the count grows (gap non-decreasing): **no**; NMOS faster at 4 cells: **no**. Paper: NMOS becomes faster as the count increases.
 - Select input, 40 fF: NMOS slower at every count: **yes** (NMOS - TG = n=1: 87, n=2: 119, n=3: 153, n=4: 178 ps). Paper: NMOS slower by its select inverter, independent of the count.
-- (period 32 ns, ngspice 10.6 s)
+- (period 32 ns, ngspice 17.5 s)
 
 ### ss
 - Pass input, 3 cells, load 10..80 fF: NMOS faster than TG at every load: **no** (TG - NMOS = -4, -47, -136, -221, -302 ps). Gap constant with load (criterion: the gap at 80 fF within 20 % of the gap at 10 fF): **no** (-4 -> -302 ps; mean NMOS delay 1259 ps). Paper: NMOS faster, gap unchanged.
 - Select input, 3 cells: TG faster than NMOS at every load: **yes** (NMOS - TG = 40, 94, 202, 306, 410 ps); gap growing with load (non-decreasing over the sweep): **yes**. Paper: TG always faster, gap growing with load.
 - Pass input, 40 fF, 1..4 cells: NMOS advantage (TG - NMOS) = n=1: -62, n=2: -104, n=3: -136, n=4: -157 ps; NMOS relatively faster as the count grows (gap non-decreasing): **no**; NMOS faster at 4 cells: **no**. Paper: NMOS becomes faster as the count increases.
 - Select input, 40 fF: NMOS slower at every count: **yes** (NMOS - TG = n=1: 108, n=2: 152, n=3: 202, n=4: 243 ps). Paper: NMOS slower by its select inverter, independent of the count.
-- (period 32 ns, ngspice 10.1 s)
+- (period 32 ns, ngspice 20.1 s)
 
 ## Delays (ps)
 
@@ -85,4 +85,4 @@ Produced by `umpassadder bench series` (src/umpassadder/sim/bench.py: circuit an
 | ss | tg | select | 3 | 60 | 1280 | 1278 | 1282 | 1197 |
 | ss | tg | select | 3 | 80 | 1544 | 1545 | 1544 | 1466 |
 
-Plots: series_fig6a.png, series_fig6b.png; total wall 64 s.
+Plots: series_fig6a.png, series_fig6b.png; total wall 106 s.

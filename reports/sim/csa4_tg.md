@@ -5,8 +5,8 @@ Delay: first changing slice input pin at VDD/2 to the last output crossing VDD/2
 
 | corner | ok | netlist | period_ns | sample_ns | settle_ns | delay_ps | c0_c4_ps | energy_pJ | energy_vpwr_pJ | energy_inputs_pJ | keeper_static_nA | keepers_on | leak_nA | leak_max_nA | failing_vectors | rc_delay_pct | rc_c0_c4_pct | rc_energy_pct | rc_used | devices | area_um2 | wall_s | worst_vector | c0_c4_vector | split_nets |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | PASS | rc | 8.0 | 7.2 | 3.093 | 2396.0 | 1391.9 | 5.9967 | 3.7327 | 2.2641 | 0.2071 | 1 of 1 | 0.1405 | 0.2071 | 0 | 8.49 | 7.79 | 6.09 | True | 207 | 1219.7 | 928.0 | A=10 B=4 C0=1 -> A=5 B=11 C0=0 (A3->C4) | A=15 B=0 C0=1 (C0 rise) |  |
-| ss | PASS | rc | 8.0 | 7.2 | 3.418 | 2719.0 | 1572.3 | 5.8635 | 3.6105 | 2.253 | 0.06606 | 1 of 1 | 0.04544 | 0.06606 | 0 | 8.31 | 7.36 | 5.52 | True | 207 | 1219.7 | 931.0 | A=10 B=4 C0=1 -> A=5 B=11 C0=0 (A3->C4) | A=15 B=0 C0=1 (C0 rise) |  |
+| tt | PASS | rc | 8.0 | 7.2 | 3.093 | 2396.0 | 1391.9 | 5.9967 | 3.7327 | 2.2641 | 0.2071 | 1 of 1 | 0.1405 | 0.2071 | 0 | 8.49 | 7.79 | 6.09 | True | 207 | 1219.7 | 276.2 | A=10 B=4 C0=1 -> A=5 B=11 C0=0 (A3->C4) | A=15 B=0 C0=1 (C0 rise) |  |
+| ss | PASS | rc | 8.0 | 7.2 | 3.418 | 2719.0 | 1572.3 | 5.8635 | 3.6105 | 2.253 | 0.06606 | 1 of 1 | 0.04544 | 0.06606 | 0 | 8.31 | 7.36 | 5.52 | True | 207 | 1219.7 | 280.1 | A=10 B=4 C0=1 -> A=5 B=11 C0=0 (A3->C4) | A=15 B=0 C0=1 (C0 rise) |  |
 
 ## Parasitic R
 
@@ -26,7 +26,7 @@ Outputs of NMOS pass cells (umpa_n1/umpa_n2), TG outputs fed by them, and the in
 
 ## Result per corner
 
-- tt: PASS: 512 vectors + 48 C0 arcs ok at tt: delay 2396 ps, C0->C4 1392 ps, 5.997 pJ/op (wall 928.0 s)
-- ss: PASS: 512 vectors + 48 C0 arcs ok at ss: delay 2719 ps, C0->C4 1572 ps, 5.864 pJ/op (wall 931.0 s)
+- tt: PASS: 512 vectors + 48 C0 arcs ok at tt: delay 2396 ps, C0->C4 1392 ps, 5.997 pJ/op (wall 276.2 s)
+- ss: PASS: 512 vectors + 48 C0 arcs ok at ss: delay 2719 ps, C0->C4 1572 ps, 5.864 pJ/op (wall 280.1 s)
 
 Plots: csa4_tg_delays.png, csa4_tg_tt_worst.png, csa4_tg_ss_worst.png

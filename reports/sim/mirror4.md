@@ -5,8 +5,8 @@ Delay: first changing slice input pin at VDD/2 to the last output crossing VDD/2
 
 | corner | ok | netlist | period_ns | sample_ns | settle_ns | delay_ps | c0_c4_ps | energy_pJ | energy_vpwr_pJ | energy_inputs_pJ | keeper_static_nA | keepers_on | leak_nA | leak_max_nA | failing_vectors | rc_delay_pct | rc_c0_c4_pct | rc_energy_pct | rc_used | devices | area_um2 | wall_s | worst_vector | c0_c4_vector | split_nets |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | PASS | c | 8.0 | 7.2 | 2.862 | 2444.0 | 2161.1 | 3.0606 | 1.9854 | 1.0753 | 0.04883 | 0 of 0 | 0.04634 | 0.04984 | 0 | 0.68 | 0.7 | -0.15 | False | 112 | 484.1 | 120.9 | A=10 B=5 C0=1 -> A=4 B=10 C0=1 (B0->S3) | A=0 B=15 C0=0 (C0 fall) |  |
-| ss | PASS | c | 8.0 | 7.2 | 3.151 | 2704.4 | 2394.8 | 3.0175 | 1.9573 | 1.0602 | 0.0164 | 0 of 0 | 0.01549 | 0.01664 | 0 | 0.18 | 0.28 | -1.27 | False | 112 | 484.1 | 111.7 | A=10 B=5 C0=1 -> A=4 B=10 C0=1 (B0->S3) | A=0 B=15 C0=0 (C0 fall) |  |
+| tt | PASS | c | 8.0 | 7.2 | 2.862 | 2444.0 | 2161.1 | 3.0606 | 1.9854 | 1.0753 | 0.04883 | 0 of 0 | 0.04634 | 0.04984 | 0 | 0.68 | 0.7 | -0.15 | False | 112 | 484.1 | 103.9 | A=10 B=5 C0=1 -> A=4 B=10 C0=1 (B0->S3) | A=0 B=15 C0=0 (C0 fall) |  |
+| ss | PASS | c | 8.0 | 7.2 | 3.151 | 2704.4 | 2394.8 | 3.0175 | 1.9573 | 1.0602 | 0.0164 | 0 of 0 | 0.01549 | 0.01664 | 0 | 0.18 | 0.28 | -1.27 | False | 112 | 484.1 | 103.2 | A=10 B=5 C0=1 -> A=4 B=10 C0=1 (B0->S3) | A=0 B=15 C0=0 (C0 fall) |  |
 
 ## Parasitic R
 
@@ -28,7 +28,7 @@ Outputs of NMOS pass cells (umpa_n1/umpa_n2), TG outputs fed by them, and the in
 
 ## Result per corner
 
-- tt: PASS: 512 vectors + 48 C0 arcs ok at tt: delay 2444 ps, C0->C4 2161 ps, 3.061 pJ/op (wall 120.9 s)
-- ss: PASS: 512 vectors + 48 C0 arcs ok at ss: delay 2704 ps, C0->C4 2395 ps, 3.018 pJ/op (wall 111.7 s)
+- tt: PASS: 512 vectors + 48 C0 arcs ok at tt: delay 2444 ps, C0->C4 2161 ps, 3.061 pJ/op (wall 103.9 s)
+- ss: PASS: 512 vectors + 48 C0 arcs ok at ss: delay 2704 ps, C0->C4 2395 ps, 3.018 pJ/op (wall 103.2 s)
 
 Plots: mirror4_delays.png, mirror4_tt_worst.png, mirror4_ss_worst.png

@@ -7,8 +7,8 @@ The layout of ripple4_hybrid is identical to that of ripple4_nmos (same cells, p
 
 | corner | ok | netlist | period_ns | sample_ns | settle_ns | delay_ps | c0_c4_ps | energy_pJ | energy_vpwr_pJ | energy_inputs_pJ | keeper_static_nA | keepers_on | leak_nA | leak_max_nA | failing_vectors | rc_delay_pct | rc_c0_c4_pct | rc_energy_pct | rc_used | devices | area_um2 | wall_s | worst_vector | c0_c4_vector | split_nets |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | PASS | rc | 16.0 | 14.4 | 5.029 | 4529.3 | 3798.1 | 5.8921 | 4.4259 | 1.4663 | 0.0966 | 12 of 15 | 0.1359 | 0.1622 | 0 | 11.95 | 7.84 | 6.36 | True | 141 | 1368.6 | 886.0 | A=13 B=3 C0=1 -> A=0 B=14 C0=0 (C0->S3) | A=1 B=14 C0=1 (C0 rise) |  |
-| ss | PASS | rc | 16.0 | 14.4 | 5.662 | 5224.1 | 4476.5 | 5.8077 | 4.3417 | 1.466 | 0.0317 | 12 of 15 | 0.04413 | 0.05195 | 0 | 7.59 | 7.06 | 5.88 | True | 141 | 1368.6 | 874.9 | A=4 B=10 C0=1 -> A=11 B=5 C0=0 (A2->S3) | A=1 B=14 C0=1 (C0 rise) |  |
+| tt | PASS | rc | 12.0 | 10.8 | 5.028 | 4528.1 | 3798.1 | 5.8488 | 4.4252 | 1.4235 | 0.0966 | 12 of 15 | 0.1359 | 0.1622 | 0 | 11.95 | 7.84 | 6.36 | True | 141 | 1368.6 | 230.7 | A=13 B=3 C0=1 -> A=0 B=14 C0=0 (C0->S3) | A=1 B=14 C0=1 (C0 rise) |  |
+| ss | PASS | rc | 16.0 | 14.4 | 5.662 | 5224.1 | 4476.5 | 5.8077 | 4.3417 | 1.466 | 0.0317 | 12 of 15 | 0.04413 | 0.05195 | 0 | 7.59 | 7.06 | 5.88 | True | 141 | 1368.6 | 241.4 | A=4 B=10 C0=1 -> A=11 B=5 C0=0 (A2->S3) | A=1 B=14 C0=1 (C0 rise) |  |
 
 ## Parasitic R
 
@@ -26,29 +26,29 @@ Outputs of NMOS pass cells (umpa_n1/umpa_n2), TG outputs fed by them, and the in
 | node | tt | ss |
 |---|---|---|
 | n13 | 3.2998 | 3.2997 |
-| n14 | 2.2963 | 2.2268 |
-| n15 | 2.2943 | 2.2251 |
-| n17 | 3.2991 | 3.2989 |
+| n14 | 2.2817 | 2.2268 |
+| n15 | 2.2784 | 2.2251 |
+| n17 | 3.2986 | 3.2989 |
 | n18 | 3.2999 | 3.2999 |
-| n19 | 2.2929 | 2.2236 |
-| n20 | 2.2941 | 2.2249 |
-| n3 | 3.2998 | 3.2998 |
-| n4 | 2.3395 | 2.2719 |
-| n5 | 2.2756 | 2.2049 |
-| n7 | 3.299 | 3.2988 |
-| n8 | 3.2997 | 3.2998 |
-| x10b.X | 3.2998 | 3.2997 |
-| x11b.X | 3.2995 | 3.2995 |
-| x12b.X | 3.2993 | 3.2992 |
-| x16b.X | 3.2997 | 3.2997 |
-| x1b.X | 3.2996 | 3.2996 |
-| x2b.X | 3.2994 | 3.2992 |
-| x6b.X | 3.2993 | 3.2995 |
-| x9b.X | 3.2997 | 3.2997 |
+| n19 | 2.279 | 2.2236 |
+| n20 | 2.2793 | 2.225 |
+| n3 | 3.2999 | 3.2998 |
+| n4 | 2.3334 | 2.2719 |
+| n5 | 2.2558 | 2.2049 |
+| n7 | 3.2984 | 3.2988 |
+| n8 | 3.2998 | 3.2998 |
+| x10b.X | 3.2996 | 3.2997 |
+| x11b.X | 3.2994 | 3.2995 |
+| x12b.X | 3.2992 | 3.2992 |
+| x16b.X | 3.2996 | 3.2997 |
+| x1b.X | 3.2992 | 3.2996 |
+| x2b.X | 3.2988 | 3.2992 |
+| x6b.X | 3.2996 | 3.2995 |
+| x9b.X | 3.2995 | 3.2997 |
 
 ## Result per corner
 
-- tt: PASS: 512 vectors + 48 C0 arcs ok at tt: delay 4529 ps, C0->C4 3798 ps, 5.892 pJ/op (wall 886.0 s)
-- ss: PASS: 512 vectors + 48 C0 arcs ok at ss: delay 5224 ps, C0->C4 4477 ps, 5.808 pJ/op (wall 874.9 s)
+- tt: PASS: 512 vectors + 48 C0 arcs ok at tt: delay 4528 ps, C0->C4 3798 ps, 5.849 pJ/op (wall 230.7 s)
+- ss: PASS: 512 vectors + 48 C0 arcs ok at ss: delay 5224 ps, C0->C4 4477 ps, 5.808 pJ/op (wall 241.4 s)
 
 Plots: ripple4_hybrid_delays.png, ripple4_hybrid_tt_worst.png, ripple4_hybrid_ss_worst.png

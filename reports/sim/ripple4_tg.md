@@ -5,8 +5,8 @@ Delay: first changing slice input pin at VDD/2 to the last output crossing VDD/2
 
 | corner | ok | netlist | period_ns | sample_ns | settle_ns | delay_ps | c0_c4_ps | energy_pJ | energy_vpwr_pJ | energy_inputs_pJ | keeper_static_nA | keepers_on | leak_nA | leak_max_nA | failing_vectors | rc_delay_pct | rc_c0_c4_pct | rc_energy_pct | rc_used | devices | area_um2 | wall_s | worst_vector | c0_c4_vector | split_nets |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | PASS | rc | 16.0 | 14.4 | 4.604 | 3881.2 | 3741.1 | 6.1244 | 4.259 | 1.8653 | 0.1745 | 1 of 1 | 0.138 | 0.1745 | 0 | 11.19 | 11.19 | 7.34 | True | 173 | 1089.3 | 946.4 | A=10 B=12 C0=1 -> A=1 B=7 C0=0 (A1->S3) | A=1 B=14 C0=1 (C0 rise) |  |
-| ss | PASS | rc | 16.0 | 14.4 | 5.223 | 4457.3 | 4305.8 | 5.9737 | 4.1288 | 1.8449 | 0.05584 | 1 of 1 | 0.04483 | 0.05584 | 0 | 10.76 | 10.76 | 7.19 | True | 173 | 1089.3 | 280.2 | A=14 B=0 C0=1 -> A=1 B=15 C0=0 (A1->C4) | A=1 B=14 C0=1 (C0 rise) |  |
+| tt | PASS | rc | 12.0 | 10.8 | 4.604 | 3881.3 | 3741.1 | 6.083 | 4.2591 | 1.824 | 0.1745 | 1 of 1 | 0.138 | 0.1745 | 0 | 11.19 | 11.19 | 7.34 | True | 173 | 1089.3 | 268.9 | A=10 B=12 C0=1 -> A=1 B=7 C0=0 (A1->S3) | A=1 B=14 C0=1 (C0 rise) |  |
+| ss | PASS | rc | 16.0 | 14.4 | 5.223 | 4457.3 | 4305.8 | 5.9737 | 4.1288 | 1.8449 | 0.05584 | 1 of 1 | 0.04483 | 0.05584 | 0 | 10.76 | 10.76 | 7.19 | True | 173 | 1089.3 | 236.3 | A=14 B=0 C0=1 -> A=1 B=15 C0=0 (A1->C4) | A=1 B=14 C0=1 (C0 rise) |  |
 
 ## Parasitic R
 
@@ -26,7 +26,7 @@ Outputs of NMOS pass cells (umpa_n1/umpa_n2), TG outputs fed by them, and the in
 
 ## Result per corner
 
-- tt: PASS: 512 vectors + 48 C0 arcs ok at tt: delay 3881 ps, C0->C4 3741 ps, 6.124 pJ/op (wall 946.4 s)
-- ss: PASS: 512 vectors + 48 C0 arcs ok at ss: delay 4457 ps, C0->C4 4306 ps, 5.974 pJ/op (wall 280.2 s)
+- tt: PASS: 512 vectors + 48 C0 arcs ok at tt: delay 3881 ps, C0->C4 3741 ps, 6.083 pJ/op (wall 268.9 s)
+- ss: PASS: 512 vectors + 48 C0 arcs ok at ss: delay 4457 ps, C0->C4 4306 ps, 5.974 pJ/op (wall 236.3 s)
 
 Plots: ripple4_tg_delays.png, ripple4_tg_tt_worst.png, ripple4_tg_ss_worst.png
