@@ -93,13 +93,20 @@ umpassadder datasheets
 Measured on this machine (8 cores); the CP-SAT and simulation figures are repeated by
 `make run` (results block below).
 
-- `umpassadder build csa4 --style hybrid` (CP-SAT, 8 workers, fixed seed): see the build
-  table below; the solver's limit is `--time-limit` (deterministic seconds per solve).
-- `umpassadder sim csa4_hybrid --corners tt` alone: see "Simulation speed" below.
-- CI (`.ci/run` = `make test` on a clean clone, venv included): CI_TIME.  The test
-  modules share one build of the seven slices (conftest `slice_build`); the longest
-  module is `test_sim_all.py` (all seven slices x tt/ss x 512 vectors with the RC check),
-  which sets the wall time together with the Liberty regeneration and the OpenROAD block.
+- `umpassadder build csa4 --style hybrid` (CP-SAT, 8 workers, fixed seed): 22 to 29 s of
+  solve in our runs (build table below); the limit is `--time-limit` (deterministic
+  seconds per solve), the objective is the number of doubled cuts.
+- `umpassadder sim csa4_hybrid --corners tt` alone: see "Simulation speed" below (about
+  150 to 190 s in our runs).  This misses the 2-minute target of the simulation issue:
+  the full 560-step transient on the RC netlist takes 120 to 140 s of ngspice by itself
+  at `trtol` 3 (chosen for 20 ps delay accuracy, `sim/slicesim.py`), and every ngspice
+  runs on one thread (ngspice's default of 2 threads gained ~10 % alone but halved the
+  throughput of parallel runs).
+- CI (`.ci/run` = `make test` on a clean clone, venv included): 20.5 min wall, 456
+  tests, on 2026-12-16.  The test modules share one build of the seven slices (conftest
+  `slice_build`); the longest module is `test_sim_all.py` (all seven slices x tt/ss x 512
+  vectors with the RC check, 20 min including the shared build), then the OpenROAD
+  block (11 min) and the Liberty regeneration (11 min) running beside it.
 
 ## Results
 
