@@ -113,13 +113,13 @@ Measured on this machine (8 cores); the CP-SAT and simulation figures are repeat
 What the table below says (from `make run`; reports/compare.md has the paper's Table 1
 beside it): in SKY130 thick-oxide devices at 4 bits, every pass-transistor slice is
 2.3 to 2.8 times the area of the mirror-adder slice and takes 1.7 to 2 times its energy
-per operation; only csa4_tg matches its delay (0.98), and carry-select halves the ripple
-slices' delay.  The paper's advantage (HYBRID-CSA area 0.77, ED 0.69 against a CMOS
+per operation; only csa4_tg matches its delay (0.98), and carry-select takes about 37 %
+off the ripple slices' delay.  The paper's advantage (HYBRID-CSA area 0.77, ED 0.69 against a CMOS
 carry-lookahead adder, 32 bits in 0.35 um) does not carry over: the thick-oxide pass
 devices need a restoring inverter with keeper on every chain, and the select inverters
 and restoring points cost more than a 28-transistor mirror cell at this pitch.  The
-series bench shows the same: TG beats NMOS on the pass input in SKY130 HV, the reverse
-of the paper's Fig. 6.
+series bench points the same way: on the pass input TG is faster than NMOS at every load
+above 10 fF in SKY130 HV, the reverse of the paper's Fig. 6.
 
 <!-- results:begin -->
 
