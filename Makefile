@@ -5,7 +5,7 @@ BIN     := $(VENV)/bin
 OUT     ?= build
 JOBS    ?= $(shell nproc)
 
-.PHONY: setup system-deps references run test views clean
+.PHONY: setup system-deps references run test views lib lib-gds clean
 
 $(BIN)/umpassadder: pyproject.toml
 	$(PY) -m venv $(VENV)
@@ -39,9 +39,26 @@ views: setup
 	$(BIN)/umpassadder block --build $(OUT)/slices --out $(OUT)/block
 	$(BIN)/umpassadder datasheets
 
+# The shipped library tree lib/umpa_hv/ (lef, lib, verilog, cdl, spice, mag, maglef) from
+# the sources: the slices are built into $(OUT)/slices first.  lib-gds adds gds/ (ignored).
+lib: setup
+	$(BIN)/umpassadder build all --out $(OUT)/slices
+	$(BIN)/umpassadder lib --build $(OUT)/slices
+
+lib-gds: setup
+	$(BIN)/umpassadder build all --out $(OUT)/slices
+	$(BIN)/umpassadder lib --build $(OUT)/slices --gds
+
 # Test suite (also what .ci/run calls).
 test: setup
 	$(BIN)/pytest -q -n $(JOBS) --dist loadfile tests
 
 clean:
 	rm -rf $(OUT) .pytest_cache
+
+# Tag a release, only while reports/unmet.md lists no figure (one line and no tag otherwise).
+.PHONY: release
+release: $(BIN)/umpassadder
+	$(eval UNMET_ROWS := $(shell $(BIN)/umpassadder unmet --count --file $(or $(UNMET_FILE),reports/unmet.md) 2>&1))
+	$(if $(filter 0,$(UNMET_ROWS)),,$(error release refused: $(or $(UNMET_FILE),reports/unmet.md) must list no figure, it gives: $(UNMET_ROWS)))
+	git tag v$$($(BIN)/python -c 'import importlib.metadata as m; print(m.version("umpassadder"))')

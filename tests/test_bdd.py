@@ -12,6 +12,8 @@ from umpassadder.logic.bdd import FALSE, TRUE, Diagram, build_adder_bdd, variabl
 from umpassadder.logic.bddtext import to_text
 from umpassadder.logic.bddverify import verify_diagram
 
+from tool_required import require_tools
+
 # Derived once by the code, pinned here; each is cross-checked by exhaustive evaluation below.
 PINNED_4BIT = {
     "lsb-first": {"nodes": 21, "pass_nodes": 20, "depth": 8},
@@ -126,13 +128,13 @@ def test_three_texts_differ():
 
 
 def test_dot_and_png(tmp_path):
+    require_tools("dot")          # graphviz is installed by `make setup`: a missing one fails
     d = build_adder_bdd(3, "lsb-first")
     src = bdddot.to_dot(d)
     assert src.startswith("digraph") and src.count("->") == 2 * d.node_count() + len(d.roots)
     png = bdddot.write_dot(d, tmp_path / "r3.dot")
     assert (tmp_path / "r3.dot").exists()
-    if bdddot.shutil.which("dot"):
-        assert png is not None and png.stat().st_size > 0
+    assert png is not None and png.stat().st_size > 0
 
 
 def test_png_skipped_without_dot(tmp_path, monkeypatch, caplog):

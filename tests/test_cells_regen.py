@@ -23,7 +23,7 @@ def test_a_changed_generator_is_seen(tmp_path: Path, monkeypatch: pytest.MonkeyP
 
     def damaged():  # type: ignore[no-untyped-def]
         b = real()
-        b.d.paint(L.M1, Rect(0, 2000, 460, 2270))
+        b.d.paint(L.M1, Rect(460, 2000, 920, 2270))
         return b
     monkeypatch.setattr(umpa_inv_x1, "build", damaged)
     fresh = generate("umpa_inv_x1", tmp_path)

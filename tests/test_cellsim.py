@@ -7,7 +7,6 @@ from device physics, not from the measured numbers; each says why.
 from __future__ import annotations
 
 import os
-import shutil
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
@@ -15,6 +14,8 @@ import pytest
 
 from umpassadder.cells import library
 from umpassadder.sim import cellsim, magedit
+
+from tool_required import require_tools
 
 pytestmark = pytest.mark.slow
 
@@ -107,8 +108,7 @@ FAULTS = {
 
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
-    if not (shutil.which("magic") and shutil.which("ngspice")):
-        pytest.skip("magic / ngspice not installed")
+    require_tools("magic", "ngspice")
     root = tmp_path_factory.mktemp("cellsim")
     copies = {tag: make(root / "copies") for tag, (_, make, _) in FAULTS.items()}
     results = {}

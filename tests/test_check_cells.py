@@ -1,13 +1,16 @@
-"""`umpassadder check cells` / `check faults`: the leaf-cell checks on a subset of cells,
-the planted faults, the device-less LVS substitute, and the CLI's handling of bad input.
+"""`umpassadder check cells` / `check faults`: the leaf-cell checks on every cell of the
+library, the planted faults, the device-less LVS substitute, and the CLI's handling of
+bad input.
 
-The subset (umpa_inv_x1, umpa_n1, umpa_tap: a logic cell, a pass cell with a reduced-
-swing output, a cell without devices) runs every check of ``check cells`` at tt; each
-must pass, and each must have run (a missing check cannot pass by being absent).
+Every cell that exists (``library.CELL_NAMES``, so a cell added later joins by itself)
+runs every check of ``check cells`` at tt and ss: Magic DRC (full) and the kit deck
+between tap cells and on the abutment array, the relaxed deck, the single-cut count,
+netgen LVS against its hand CDL, and simulation after extraction; each must pass, and
+each must have run (a missing check cannot pass by being absent).  ``run_cells``
+parallelises over cells and corners.
 """
 from __future__ import annotations
 
-import shutil
 import struct
 
 import pytest
@@ -18,14 +21,15 @@ from umpassadder.sim import magedit
 from umpassadder.verify import cells_check, faults
 from umpassadder.verify.result import CheckResult
 
-SUBSET = ["umpa_inv_x1", "umpa_n1", "umpa_tap"]
+from tool_required import require_tools
+
+SUBSET = list(library.CELL_NAMES)       # every cell, not a sample
+CORNERS = ["tt", "ss"]
 TOOLS = ("magic", "netgen", "ngspice", "klayout")
 
 
 def _need_tools() -> None:
-    missing = [t for t in TOOLS if not shutil.which(t)]
-    if missing:
-        pytest.skip(f"not installed: {', '.join(missing)}")
+    require_tools(*TOOLS)
 
 
 # ---------------------------------------------------------------- fast: CLI and helpers
@@ -85,7 +89,7 @@ def test_every_fault_plants_an_edit():
 def subset_run(tmp_path_factory):
     _need_tools()
     root = tmp_path_factory.mktemp("check_cells")
-    run = cells_check.run_cells(SUBSET, ["tt"], root / "work", with_faults=False)
+    run = cells_check.run_cells(SUBSET, CORNERS, root / "work", with_faults=False)
     cells_check.write_reports(run, root / "reports", "test")
     return run, root
 
@@ -93,7 +97,8 @@ def subset_run(tmp_path_factory):
 @pytest.mark.slow
 def test_subset_every_check_runs_and_passes(subset_run):
     run, _ = subset_run
-    want = {(c, n) for n in SUBSET for c in (*cells_check.STATIC_CHECKS, "sim-tt")}
+    want = {(c, n) for n in SUBSET
+            for c in (*cells_check.STATIC_CHECKS, *(f"sim-{k}" for k in CORNERS))}
     want |= {("magic-drc", cells_check.ARRAY_ITEM), ("klayout-kit", cells_check.ARRAY_ITEM),
              ("kit-xor", cells_check.XOR_ITEM)}
     got = {(r.check, r.item) for r in run.results}
@@ -108,7 +113,8 @@ def test_subset_figures(subset_run):
     inv = run.infos["umpa_inv_x1"]
     # an inverter is 2 transistors, its CDL says the same; area is width times the pitch
     assert inv.transistors == inv.cdl_transistors == 2
-    assert abs(inv.area_um2 - inv.width_um * 5.06) < 1e-6
+    from umpassadder.tech.pitch import H
+    assert abs(inv.area_um2 - inv.width_um * H / 1000) < 1e-6
     # umpa_tap has taps only: no devices, tap contacts but no diffusion or poly contacts
     tap = run.infos["umpa_tap"]
     assert tap.transistors == 0

@@ -96,7 +96,7 @@ def test_relaxed_deck_covers_the_table() -> None:
     checks = build_deck()
     by_rule = {c.rule for c in checks}
     pair_all_round = {"DIFF_ENC_LICON", "POLY_ENC_LICON", "M1_ENC_MCON", "M1_ENC_VIA1",
-                      "M2_ENC_VIA1"}
+                      "M2_ENC_VIA1", "M2_ENC_VIA2", "M3_ENC_VIA3"}
     for rule in _TABLE:
         if rule.name in UNCHECKED:
             continue

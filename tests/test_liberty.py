@@ -7,7 +7,6 @@ library (OpenSTA read), a halved delay table (re-simulation).
 from __future__ import annotations
 
 import re
-import shutil
 from itertools import product
 from pathlib import Path
 
@@ -20,9 +19,16 @@ from umpassadder.errors import UserError
 from umpassadder.views import liberty as lib
 from umpassadder.views import resim, sta
 
+from tool_required import require_tools
+
 LIBS = {c: lib.lib_path(c) for c in lib.CORNERS}
 LOGIC = [n for n in library.CELL_NAMES if library.spec(n).logic is not None]
-HAVE_STA = shutil.which("sta") is not None
+
+
+@pytest.fixture
+def sta_on_path() -> None:
+    """OpenSTA is needed: a missing one fails the test with the CLI's line."""
+    require_tools("sta")
 
 
 @pytest.fixture(scope="module")
@@ -132,13 +138,13 @@ def test_cli_bad_corner_exits_2(capsys: pytest.CaptureFixture[str]) -> None:
 
 # ---------------------------------------------------------------- OpenSTA
 
-@pytest.mark.skipif(not HAVE_STA, reason="OpenSTA not on PATH")
+@pytest.mark.usefixtures("sta_on_path")
 @pytest.mark.parametrize("corner", lib.CORNERS)
 def test_opensta_reads_library_without_warnings(corner: str, tmp_path: Path) -> None:
     assert sta.read_only(LIBS[corner], tmp_path) == []
 
 
-@pytest.mark.skipif(not HAVE_STA, reason="OpenSTA not on PATH")
+@pytest.mark.usefixtures("sta_on_path")
 def test_opensta_read_catches_a_broken_library(tmp_path: Path) -> None:
     # planted: a timing arc related to a pin that does not exist
     text = LIBS["tt"].read_text().replace('related_pin : "A";', 'related_pin : "NOPE";', 1)
@@ -147,7 +153,7 @@ def test_opensta_read_catches_a_broken_library(tmp_path: Path) -> None:
     assert sta.read_only(bad, tmp_path) != []
 
 
-@pytest.mark.skipif(not HAVE_STA, reason="OpenSTA not on PATH")
+@pytest.mark.usefixtures("sta_on_path")
 def test_opensta_times_the_slice_paths(tmp_path: Path) -> None:
     res = {c: sta.run_sta(c, tmp_path / c) for c in lib.CORNERS}
     for c, r in res.items():

@@ -18,6 +18,11 @@ def test_pitch_is_whole_tracks_and_bands_fit() -> None:
     assert b.nwell_bot + R.NWELL_ENC_MVPDIFF.nm <= b.pdiff[0]
     assert 2 * b.nwell_bot >= R.NWELL_S_HV.nm       # rows meeting at VGND keep their wells apart
     assert b.chan_t[1] + R.LI_S.nm + pitch.RAIL_LI_HALF <= pitch.H
+    assert pitch.N_TRACKS <= 9                       # issue 10: at most 9 tracks
+    # cells share their edges: diffusion and poly keep half their spacing from the edge
+    assert 2 * pitch.EDGE_DIFF >= R.MVDIFF_S.nm and 2 * pitch.EDGE_POLY >= R.POLY_S.nm
+    assert b.ndiff[0] - R.POLY_EXT_GATE.nm >= pitch.EDGE_POLY
+    assert b.pdiff[1] + R.POLY_EXT_GATE.nm <= pitch.H - pitch.EDGE_POLY
 
 
 def test_no_margin_undercuts_the_kit() -> None:

@@ -58,7 +58,7 @@ def test_nothing_added_where_two_do_not_fit(tmp_path: Path) -> None:
     assert sites(g, "t") == []
 
 
-def test_double_cut_left_alone_and_via1_drawn_as_magic_region(tmp_path: Path) -> None:
+def test_double_cut_left_alone_and_via1_drawn_as_one_magic_region(tmp_path: Path) -> None:
     v, s = R.VIA1_W.nm, R.VIA1_S.nm
     e1 = max(R.M1_ENC_VIA1_1D.nm, R.M2_ENC_VIA1_1D.nm)
     e = max(R.M1_ENC_VIA1.nm, R.M2_ENC_VIA1.nm)
@@ -70,7 +70,9 @@ def test_double_cut_left_alone_and_via1_drawn_as_magic_region(tmp_path: Path) ->
     g = _gds(tmp_path / "d.gds", {"met1": [pad], "met2": [pad], "via1": two[:1]})
     got = sites(g, "t")
     assert len(got) == 1 and got[0][0] == L.VIA1
+    # one Magic via1 region over the old cut and the new one (Magic lays out the two
+    # cuts in it; two separate regions would stand closer than its region spacing)
     r = got[0][1]
-    assert r.x1 - r.x0 == VIA1_PAD and r.y1 - r.y0 == VIA1_PAD
     grow = (VIA1_PAD - v) // 2
-    assert r.y0 + grow == two[1][1]                      # the cut lands where two[1] was
+    assert r.x1 - r.x0 == VIA1_PAD
+    assert r.y0 + grow == two[0][1] and r.y1 - grow == two[1][3]   # new cut where two[1] was

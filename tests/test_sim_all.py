@@ -61,10 +61,11 @@ def test_compare_passes_for_all_seven(compared, slice_build) -> None:  # type: i
     for r in table.values():
         assert float(r["single_cuts"]) == 0, r["slice"]
         assert r["ratio_single_cuts"] == ""
-    # area = placement width (columns x 460 nm) x 4 rows x 5.06 um (printed to 4 digits)
+    # area = placement width (columns x 460 nm) x 4 rows x the bit pitch (printed to 4 digits)
+    from umpassadder.tech.pitch import H
     for name, r in table.items():
         pl = json.loads((slice_build[0] / name / f"{name}.placement.json").read_text())
-        want = pl["width"] * 0.46 * pl["rows"] * 5.06
+        want = pl["width"] * 0.46 * pl["rows"] * H / 1000
         assert pl["rows"] == 4 and abs(float(r["area_um2"]) - want) <= 5e-4 * want, (name, want)
     assert float(table["mirror4"]["transistors"]) == 4 * 28
     for name in SLICE_NAMES:

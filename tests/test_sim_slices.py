@@ -2,8 +2,8 @@
 
 Fast tests: the vector order, the C0 arcs, the netlist evaluator, CLI bad input.
 Slow tests (the session's csa4_hybrid build; all slices on all vectors are in
-test_sim_all.py): two planted faults -- the C2 net cut in the slice layout, and an umpa_n2 whose
-select and D00 connections are swapped in the slice's routing -- must fail naming the
+test_sim_all.py): two planted faults -- the C2 net cut in the slice layout, and a pass cell whose
+select and data connections are swapped in the slice's routing -- must fail naming the
 first failing vector.  Bounds come from physics, each with its reason.
 """
 from __future__ import annotations
@@ -101,20 +101,23 @@ def _cut_net_vertical(folder: Path, name: str, net: str, row_frac: float) -> Non
 
 
 @pytest.mark.slow
-def test_fault_n2_select_data_swapped_fails(tmp_path: Path, record_property) -> None:  # type: ignore[no-untyped-def]
-    """An umpa_n2 whose S and D00 pins are wired to each other's net in the routing."""
+def test_fault_pass_select_data_swapped_fails(tmp_path: Path, record_property) -> None:  # type: ignore[no-untyped-def]
+    """A pass cell whose select and data pins (its spec's asymmetric pair) are wired to
+    each other's net in the routing."""
+    from umpassadder.cells import library
     from umpassadder.slices.slice import Slice
     s = Slice.from_name("csa4_hybrid")
-    inst = next(i for i in s.netlist.instances if i.cell == "umpa_n2"
-                and i.conn["S"] != i.conn["D00"])
-    inst.conn["S"], inst.conn["D00"] = inst.conn["D00"], inst.conn["S"]
+    inst = next(i for i in s.netlist.instances if library.spec(i.cell).kind == "pass-nmos"
+                and library.spec(i.cell).asymmetric)
+    a, b = library.spec(inst.cell).asymmetric
+    inst.conn[a], inst.conn[b] = inst.conn[b], inst.conn[a]
     s.place(solver="cpsat")       # the greedy solver finds no routable csa4_hybrid
     s.write_mag(tmp_path / "swap")
     r = ss.simulate_slice("csa4_hybrid", "tt", tmp_path / "w", build=tmp_path / "swap",
                           rc_check=False)
     assert not r.ok
     assert r.first_fail and FAIL_LINE.search(r.first_fail), r.first_fail
-    record_property("caught", f"csa4_hybrid {inst.name} (umpa_n2) S/D00 swapped in the "
+    record_property("caught", f"csa4_hybrid {inst.name} ({inst.cell}) {a}/{b} swapped in the "
                               f"routing: sim fails: {r.first_fail}")
 
 

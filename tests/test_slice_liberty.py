@@ -17,7 +17,14 @@ from umpassadder.views import liberty as lib
 from umpassadder.views import slice_liberty as slib
 from umpassadder.views import sta
 
-pytestmark = pytest.mark.skipif(shutil.which("sta") is None, reason="OpenSTA not on PATH")
+from tool_required import require_tools
+
+
+@pytest.fixture(scope="module", autouse=True)
+def _sta_on_path() -> None:
+    """Every test here runs OpenSTA: without it each one fails with the CLI's line."""
+    require_tools("sta")
+
 
 SLICES = slib.slice_names()
 PAIRS = [(s, c) for c in lib.CORNERS for s in SLICES]

@@ -14,6 +14,7 @@ from umpassadder.cells.arcs import arcs
 from umpassadder.errors import UserError
 from umpassadder.slices.slice import SLICE_NAMES, Slice
 from umpassadder.views import lef as lefv
+from umpassadder.tech.pitch import H
 from umpassadder.views import verilog as vv
 from umpassadder.views.block import SLICE_DEFAULTS
 
@@ -38,7 +39,7 @@ def test_cell_lef_structure():
     macros = lefv.parse_lef(lefv.CELL_LEF.read_text())
     assert list(macros) == list(library.CELL_NAMES)
     text = lefv.CELL_LEF.read_text()
-    assert re.search(r"SITE umpa_hv_site\s+CLASS CORE ;\s+SYMMETRY Y ;\s+SIZE 0.460 BY 5.060 ;", text)
+    assert re.search(r"SITE umpa_hv_site\s+CLASS CORE ;\s+SYMMETRY Y ;\s+SIZE 0.460 BY 4.140 ;", text)
     for name, m in macros.items():
         spec = library.spec(name)
         pins = {p.name: p for p in m.pins}
@@ -48,9 +49,12 @@ def test_cell_lef_structure():
         for s in spec.outputs:
             assert pins[s].direction == "OUTPUT" and pins[s].use == "SIGNAL"
         assert pins["VPWR"].use == "POWER" and pins["VGND"].use == "GROUND"
-        assert m.height == 5060 and m.width % 460 == 0
+        assert m.height == H and m.width % 460 == 0
     assert macros["umpa_tap"].cls == "CORE WELLTAP"
-    assert "VNB" not in {p.name for p in macros["umpa_fa_mirror"].pins}
+    # no logic cell carries taps: every one but the tap cell has its body pins
+    for name, m in macros.items():
+        body = {"VNB", "VPB"} & {p.name for p in m.pins}
+        assert body == (set() if name == "umpa_tap" else {"VNB", "VPB"}), name
     fa = {p.name: p for p in macros["umpa_fa_mirror"].pins}
     assert {lay for lay, _b in fa["B"].shapes} == {"met1"} and {lay for lay, _b in fa["CI"].shapes} == {"met1"}
 
@@ -129,7 +133,7 @@ def test_slice_lef_regenerates_and_matches_layout(tmp_path):
 def test_committed_slice_lefs_exist_for_every_slice():
     for name in SLICE_NAMES:
         m = lefv.parse_lef((lefv.LEF_DIR / f"{name}.lef").read_text())[name]
-        assert m.cls == "BLOCK" and m.height == 4 * 5060
+        assert m.cls == "BLOCK" and m.height == 4 * H
 
 
 # ---------------------------------------------------------------------------- Verilog

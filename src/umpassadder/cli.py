@@ -10,7 +10,7 @@ import importlib
 import logging
 import sys
 
-from umpassadder.errors import CheckFailed, ToolMissing, UserError
+from umpassadder.errors import CheckFailed, ToolMissing, UserError, missing_tool_line
 
 # sub-command name -> module exposing add_parser(subparsers) and run(args) -> int
 COMMANDS: dict[str, str] = {
@@ -27,6 +27,9 @@ COMMANDS: dict[str, str] = {
     "check": "umpassadder.commands.check_cmd",
     "views": "umpassadder.commands.views_cmd",
     "block": "umpassadder.commands.block_cmd",
+    "density": "umpassadder.commands.density_cmd",
+    "lib": "umpassadder.commands.lib_cmd",
+    "unmet": "umpassadder.commands.unmet_cmd",
 }
 
 
@@ -59,11 +62,17 @@ def main(argv: list[str] | None = None) -> int:
         sys.stderr.write(f"umpassadder: error: {exc}\n")
         return 2
     except ToolMissing as exc:
-        sys.stderr.write(f"umpassadder: missing tool: {exc}\n")
+        sys.stderr.write(missing_tool_line(exc) + "\n")
         return 3
     except CheckFailed as exc:
         sys.stderr.write(f"umpassadder: FAILED: {exc}\n")
         return 1
+    except OSError as exc:
+        # a file or folder the system refused (permissions, full disk, a file where a
+        # folder must go): one line naming it, never a traceback
+        where = f" {exc.filename}" if exc.filename else ""
+        sys.stderr.write(f"umpassadder: error:{where}: {exc.strerror or exc}\n")
+        return 2
     except KeyboardInterrupt:
         sys.stderr.write("umpassadder: interrupted\n")
         return 130

@@ -11,3 +11,8 @@ class CheckFailed(Exception):
 
 class ToolMissing(Exception):
     """An external EDA tool is not on PATH (exit code 3)."""
+
+
+def missing_tool_line(exc: ToolMissing) -> str:
+    """The one line the CLI prints for a missing tool (tests fail with the same line)."""
+    return f"umpassadder: missing tool: {exc}"

@@ -3,7 +3,9 @@
 Shared by the Liberty writer and the Verilog specify blocks so the two always agree.
 An input that never changes an output has no arc; the sense is ``positive_unate`` /
 ``negative_unate`` when flipping the input only ever moves the output one way, else
-``non_unate`` (e.g. a mux select, an XOR input).
+``non_unate`` (e.g. a mux select, an XOR input).  A complement input (``spec.complements``,
+a select complement supplied from outside) flips together with its partner, over legal
+vectors only: it gets the arc its partner's switching implies, seen from its own edge.
 """
 from __future__ import annotations
 
@@ -27,11 +29,12 @@ def arcs(spec: CellSpec) -> list[Arc]:
     for o in spec.outputs:
         for i in spec.inputs:
             rises = falls = False
-            others = [p for p in spec.inputs if p != i]
-            for bits in product((0, 1), repeat=len(others)):
-                v = dict(zip(others, bits))
-                lo = spec.logic({**v, i: 0})[o]
-                hi = spec.logic({**v, i: 1})[o]
+            for bits in product((0, 1), repeat=len(spec.inputs)):
+                v = dict(zip(spec.inputs, bits))
+                if v[i] or not spec.legal(v):
+                    continue
+                lo = spec.logic(v)[o]
+                hi = spec.logic(spec.flip(v, i))[o]
                 if hi > lo:
                     rises = True
                 elif hi < lo:

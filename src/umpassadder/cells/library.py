@@ -15,6 +15,8 @@ from typing import Callable
 from umpassadder.errors import UserError
 
 CELLS_DIR = Path(__file__).resolve().parent
+# the characterised typical-corner Liberty of the cells (written by `umpassadder liberty`)
+LIBERTY_TT = CELLS_DIR.parent / "views" / "liberty" / "umpa_hv_tt_3v30.lib"
 
 # Stated minimum high level (V) of a reduced-swing node (an NMOS pass output, or what a TG
 # passes from one) in any slice, per corner at 3.3 V; the datasheets print it and
@@ -30,10 +32,10 @@ SWING_MIN_V: dict[str, float] = {"tt": 1.9, "ss": 1.8}
 CELL_NAMES: tuple[str, ...] = (
     "umpa_inv_x1",
     "umpa_rinv_x1", "umpa_rinv_x2", "umpa_rinv_x4",
-    "umpa_n1", "umpa_n2", "umpa_n1b",
-    "umpa_c1", "umpa_c2", "umpa_c1b",
+    "umpa_n1", "umpa_n2", "umpa_n1b", "umpa_n1sb",
+    "umpa_c1", "umpa_c2", "umpa_c1b", "umpa_c1sb",
     "umpa_fa_mirror",
-    "umpa_tie", "umpa_tap", "umpa_end",
+    "umpa_tie", "umpa_tiehi", "umpa_tielo", "umpa_tap", "umpa_end",
 )
 
 
@@ -49,6 +51,9 @@ class CellSpec:
     logic: Callable[[dict[str, int]], dict[str, int]] | None
     reduced_swing: tuple[str, ...] = ()   # outputs an NMOS pass network drives (not restored)
     asymmetric: tuple[str, str] | None = None  # two inputs whose swap must be caught
+    # (pin, of): input ``pin`` is always the complement of input ``of`` (a select
+    # complement supplied from outside); vectors breaking it are not part of the function
+    complements: tuple[tuple[str, str], ...] = ()
     notes: str = ""
     extra: dict[str, str] = field(default_factory=dict)
 
@@ -71,8 +76,37 @@ class CellSpec:
         rows = []
         for bits in product((0, 1), repeat=len(self.inputs)):
             vec = dict(zip(self.inputs, bits))
+            if not self.legal(vec):
+                continue
             rows.append((vec, self.logic(vec)))
         return rows
+
+    def legal(self, vec: dict[str, int]) -> bool:
+        """Whether an input vector keeps every stated complement pair complementary."""
+        return all(vec[p] != vec[o] for p, o in self.complements if p in vec and o in vec)
+
+    def partner(self, pin: str) -> str | None:
+        """The input that ``pin`` is always the complement of (either way round), if any."""
+        for p, o in self.complements:
+            if pin == p:
+                return o
+            if pin == o:
+                return p
+        return None
+
+    def flip(self, vec: dict[str, int], pin: str) -> dict[str, int]:
+        """``vec`` with ``pin`` inverted, and its complement partner with it."""
+        out = {**vec, pin: 1 - vec[pin]}
+        q = self.partner(pin)
+        if q is not None and q in out:
+            out[q] = 1 - out[pin]
+        return out
+
+    @property
+    def free_inputs(self) -> tuple[str, ...]:
+        """Inputs that switch on their own (a complement follows its partner)."""
+        dep = {p for p, _o in self.complements}
+        return tuple(i for i in self.inputs if i not in dep)
 
 
 def module(name: str):  # type: ignore[no-untyped-def]

@@ -9,11 +9,11 @@ from __future__ import annotations
 from umpassadder.cells.builder import CellBuilder
 from umpassadder.tech.pitch import GAP_TRACKS, P_TRACKS_IN, track_y
 
-WSN, WSP = 700, 1000      # select inverter n / p (nm)
+WSN, WSP = 1100, 1000     # select inverter n / p (nm): every nfet is the full n band
 WPASS = 1100              # NMOS pass transistor (nm)
 WTG_N, WTG_P = 1100, 1000  # CMOS-TG pass pair (nm)
-STITCH_TRACK = GAP_TRACKS[-1]   # TG data stitch (upper gap track)
-LINK_TRACK = GAP_TRACKS[0]      # a cell's second gap stitch (select or node link)
+STITCH_TRACK = GAP_TRACKS[0]    # TG data stitch (the gap track)
+LINK_TRACK = P_TRACKS_IN[0]     # a cell's second stitch (select or node link), over the p band
 KEEP_TRACK = P_TRACKS_IN[-1]    # stitch to a keeper drain, over the p band
 
 
@@ -55,7 +55,7 @@ def tg_node(b: CellBuilder, col: int, d0: str, d1: str, y: str, s: str = "S", sb
     p_items = [d1, sb, y, s, d0]
     if mirror:
         n_items, p_items = n_items[::-1], p_items[::-1]
-    b.island("n", col, n_items, w=WTG_N)
+    b.island("n", col, n_items, w=WTG_N, low=(4,) if not mirror else (0,))
     b.island("p", col, p_items, w=WTG_P)
     outer, inner = (col, col + 4) if not mirror else (col + 4, col)
     edge = col - 1 if not mirror else col + 5

@@ -14,11 +14,14 @@ WK, LK = 420, 1000           # keeper width / length (nm): weak on purpose
 
 
 def keeper(b: CellBuilder, col: int, a_net: str, y_net: str) -> int:
-    """Keeper island [VPWR, gate y_net (long), drain a_net] from ``col``; returns the
-    drain column.  The VPWR contact goes up to the rail."""
-    b.island("p", col, ["VPWR", y_net, a_net], w=WK, lengths={1: LK}, step=2)
+    """Keeper island [VPWR, gate y_net (long), drain a_net] from slot ``col``: the long
+    gate sits half-way between slots col + 1 and col + 2 (its poly then clears both
+    contacts by the contact-to-gate spacing); returns the drain slot.  The VPWR contact
+    goes up to the rail."""
+    b.island("p", col, ["VPWR", y_net, a_net], w=WK, lengths={1: LK},
+             cols=[col, col + 1.5, col + 3])
     b.li_v(col, "p", "rail_t")
-    return col + 4
+    return col + 3
 
 
 def fingers(b: CellBuilder, col: int, n: int, a_net: str, y_net: str) -> list[int]:
@@ -52,14 +55,15 @@ def fingers(b: CellBuilder, col: int, n: int, a_net: str, y_net: str) -> list[in
 def build_drive(name: str, nfingers: int) -> CellBuilder:
     """The x2 / x4 restoring inverter: ``nfingers`` fingers, the keeper beside them
     sharing nothing, its drain joined to A over the p band on met1."""
-    from umpassadder.tech.pitch import P_TRACKS_IN
+    from umpassadder.tech.pitch import P_TRACKS_IN, track_y
     last = 1 + 2 * nfingers            # last supply column of the fingers
-    b = CellBuilder(name, last + 8)
+    b = CellBuilder(name, last + 6)
     b.rails()
     ys = fingers(b, 1, nfingers, "A", "Y")
     kdrain = keeper(b, last + 2, "A", "Y")
-    b.li_h("gap", ys[0], last + 4)     # Y -> keeper gate (and between Y fingers)
+    b.li_h("gap", ys[0], last + 3.5)   # Y -> keeper gate (and between Y fingers)
     b.pin("Y", ys[0], "n", "p", "output")
     b.pin("A", 2, "nb", "pb", "input")
+    b.li_to(kdrain, "p", track_y(P_TRACKS_IN[-1]))
     b.m1_stitch(P_TRACKS_IN[-1], 2, kdrain, pin="A")   # keeper drain -> A over the p band
     return b

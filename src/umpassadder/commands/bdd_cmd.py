@@ -3,7 +3,9 @@ from __future__ import annotations
 
 import argparse
 import logging
+from pathlib import Path
 
+from umpassadder.commands import userfiles
 from umpassadder.errors import CheckFailed
 from umpassadder.logic.adder import check_bits
 from umpassadder.logic.bdd import ORDERS, Diagram, build_adder_bdd
@@ -38,6 +40,8 @@ def build(bits: int, order: str, replace: bool) -> Diagram:
 
 
 def run(args: argparse.Namespace) -> int:
+    if args.dot:
+        userfiles.writable_file(Path(args.dot), "--dot")
     d = build(args.bits, args.order, args.replace_isomorphic)
     res = verify_diagram(d, args.bits)
     print(to_text(d))

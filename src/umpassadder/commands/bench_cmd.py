@@ -8,6 +8,7 @@ from __future__ import annotations
 import argparse
 from pathlib import Path
 
+from umpassadder.commands import userfiles
 from umpassadder.commands.sim_cmd import parse_corners
 from umpassadder.errors import UserError
 from umpassadder.sim import bench
@@ -27,7 +28,11 @@ def run(args: argparse.Namespace) -> int:
     if args.bench not in BENCHES:
         raise UserError(f"unknown bench {args.bench!r} (known: {', '.join(BENCHES)})")
     corners = parse_corners(args.corners)
-    results, paths = bench.run_bench(corners, args.out, args.reports)
+    userfiles.writable_folder(args.out, "--out")
+    userfiles.writable_folder(args.reports, "--reports")
+    with userfiles.staged(args.reports) as stage:
+        results, staged_paths = bench.run_bench(corners, args.out, stage)
+        paths = [args.reports / p.relative_to(stage) for p in staged_paths]
     md = paths[0].read_text()
     print("\n".join(ln for ln in md.splitlines() if ln.startswith(("###", "- "))))
     print("reports: " + ", ".join(str(p) for p in paths))

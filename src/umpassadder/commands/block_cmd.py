@@ -13,6 +13,7 @@ import logging
 import time
 from pathlib import Path
 
+from umpassadder.commands import userfiles
 from umpassadder.errors import CheckFailed, UserError
 from umpassadder.views import block as blk
 
@@ -32,8 +33,12 @@ def add_parser(sub: argparse._SubParsersAction) -> None:
 def run(args: argparse.Namespace) -> int:
     if not 0.3 <= args.density <= 0.95:
         raise UserError(f"--density {args.density} outside 0.3..0.95")
-    if args.build is not None and not args.build.is_dir():
-        raise UserError(f"--build {args.build} is not a folder")
+    userfiles.writable_folder(args.out, "--out")
+    userfiles.writable_folder(args.report_dir, "--report-dir")
+    if args.build is not None:
+        userfiles.require_folder(args.build, "--build")
+        for name in blk.MACROS.values():
+            userfiles.built_slice(args.build, name, need_cdl=True, flat_ok=False)
     t0 = time.perf_counter()
     r = blk.run_block(args.out, args.build, args.density)
     faults = [] if args.no_faults else blk.planted_faults(r, args.out / "faults")

@@ -16,6 +16,7 @@ import time
 from pathlib import Path
 
 from umpassadder.cells import library
+from umpassadder.commands import userfiles
 from umpassadder.errors import UserError
 from umpassadder.slices.mapping import STYLES
 from umpassadder.slices.slice import SLICE_NAMES, SOLVERS, Slice
@@ -52,7 +53,16 @@ def slice_names(arg: str, style: str | None) -> list[str]:
 
 def build_one(name: str, args: argparse.Namespace) -> Slice:
     t0 = time.perf_counter()
-    s = Slice.from_name(name)
+    # a saved placement is read and checked before anything is mapped or drawn
+    if args.placement:
+        doc = userfiles.check_placement(args.placement, name)
+        with userfiles.held_logs():     # the proof's log lines wait for the check
+            s = Slice.from_name(name)
+            userfiles.check_placement_fits(
+                args.placement, doc, s.netlist.rows,
+                {i.name: i.row for i in s.netlist.instances}, set(s.netlist.nets()))
+    else:
+        s = Slice.from_name(name)
     for c in s.choices:
         log.debug("n%d %s -> %s: %s", c.node, c.var, c.style, c.reason)
     if args.placement:
@@ -86,10 +96,13 @@ def build_one(name: str, args: argparse.Namespace) -> Slice:
 def _choices(s: Slice) -> str:
     if not s.choices:
         return f"{s.name}: static CMOS mirror adders, no pass nodes\n"
-    lines = [f"{s.name}: style per BDD node (rule: mapping.py docstring)"]
-    lines.append(f"{'node':<6}{'var':<7}{'row':>4}  {'style':<6}{'series':>7}{'load fF':>9}  reason")
+    lines = [f"{s.name}: style and cell per BDD node (rules: mapping.py docstring; loads from "
+             "the characterised Liberty's pin capacitances)"]
+    lines.append(f"{'node':<6}{'var':<7}{'row':>4}  {'style':<6}{'series':>7}{'load fF':>9}  "
+                 f"{'cell':<6} reason; cell choice")
     for c in s.choices:
-        lines.append(f"n{c.node:<5}{c.var:<7}{c.row:>4}  {c.style:<6}{c.series:>7}{c.load_ff:>9.1f}  {c.reason}")
+        lines.append(f"n{c.node:<5}{c.var:<7}{c.row:>4}  {c.style:<6}{c.series:>7}{c.load_ff:>9.1f}  "
+                     f"{c.cell:<6} {c.reason}; {c.cell_reason}")
     return "\n".join(lines) + "\n"
 
 
@@ -99,6 +112,11 @@ def run(args: argparse.Namespace) -> int:
     if args.contacts not in (1, 2):
         raise UserError("--contacts is 1 or 2")
     names = slice_names(args.slice, args.style)
+    userfiles.writable_folder(args.out, "--out")
+    if args.placement is not None:
+        if len(names) != 1:
+            raise UserError("--placement goes with one slice, not 'all'")
+        userfiles.check_placement(args.placement, names[0])
     for name in names:
         build_one(name, args)
     return 0

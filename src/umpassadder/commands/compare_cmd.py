@@ -10,7 +10,8 @@ import argparse
 import logging
 from pathlib import Path
 
-from umpassadder.commands.sim_cmd import (check_vdd, layout_folder, parse_corners, simulate,
+from umpassadder.commands import userfiles
+from umpassadder.commands.sim_cmd import (check_build, check_vdd, layout_folder, parse_corners, simulate,
                                           slice_names)
 from umpassadder.errors import CheckFailed, UserError
 from umpassadder.sim import compare, slicesim
@@ -41,12 +42,14 @@ def run(args: argparse.Namespace) -> int:
     names: list[str] = []
     for a in args.slices or ["all"]:
         names += [n for n in slice_names(a) if n not in names]
-    if args.build is not None and not args.build.is_dir():
-        raise UserError(f"--build {args.build}: no such folder")
+    check_build(args.build, names)
+    userfiles.writable_folder(args.out, "--out")
+    userfiles.writable_folder(args.reports, "--reports")
     sims = simulate(names, corners, vdd, args.out, args.build, not args.no_rc_check,
                     args.jobs, use_cache=True)
-    for name, rs in sims.items():
-        slicesim.write_slice_report(rs, args.reports / "sim")
+    with userfiles.staged(args.reports / "sim") as stage:
+        for name, rs in sims.items():
+            slicesim.write_slice_report(rs, stage)
     cuts = {}
     for name in names:
         folder = layout_folder(name, args.out, args.build, reuse=True)
@@ -58,7 +61,8 @@ def run(args: argparse.Namespace) -> int:
             "method, conditions and the netlist used (C or RC) in reports/sim/<slice>.md).\n\n"
             "Sources:\n\n" + sources)
     md, csv_path = args.reports / "compare.md", args.reports / "compare.csv"
-    compare.write_table(rows, corners, md, csv_path, cond)
+    with userfiles.staged(args.reports) as stage:
+        compare.write_table(rows, corners, stage / md.name, stage / csv_path.name, cond)
     print(md.read_text())
     bad = [r for r in rows if r.notes]
     if bad:

@@ -11,6 +11,7 @@ import tempfile
 from pathlib import Path
 
 from umpassadder.cells import library
+from umpassadder.commands import userfiles
 from umpassadder.errors import UserError
 from umpassadder.views import datasheet
 
@@ -38,6 +39,8 @@ def run(args: argparse.Namespace) -> int:
     from umpassadder.slices.slice import SLICE_NAMES
     cells = _names(args.cells, library.CELL_NAMES, "cell")
     slices = _names(args.slices, SLICE_NAMES, "slice")
+    userfiles.writable_folder(args.out, "--out")
+    userfiles.writable_folder(args.work, "--work")
     args.out.mkdir(parents=True, exist_ok=True)
     with tempfile.TemporaryDirectory(prefix=".ds_", dir=args.out) as tmp:
         pages = datasheet.write_all(Path(tmp), args.work, cells, slices)

@@ -22,6 +22,7 @@ import tempfile
 import time
 from pathlib import Path
 
+from umpassadder.commands import userfiles
 from umpassadder.errors import CheckFailed, UserError
 from umpassadder.views import liberty as lib
 from umpassadder.views import slice_liberty as slib
@@ -86,10 +87,13 @@ def run(args: argparse.Namespace) -> int:
         raise UserError("--jobs must be at least 1")
     t0 = time.monotonic()
     out_dir = args.out or lib.LIB_DIR
+    userfiles.writable_folder(out_dir, "--out")
+    userfiles.writable_folder(args.work, "--work")
     if args.slices_only:
         for c in corners:
             if not lib.lib_path(c, out_dir).exists():
                 raise UserError(f"no cell Liberty {lib.lib_path(c, out_dir)} (run `umpassadder liberty`)")
+            userfiles.check_liberty(lib.lib_path(c, out_dir))
         if not args.check:
             for p in slib.write_all(corners, out_dir, args.work / "slices", out_dir):
                 print(f"wrote {p}")
@@ -111,6 +115,7 @@ def run(args: argparse.Namespace) -> int:
     for c in corners:
         if not lib.lib_path(c, ref_dir).exists():
             raise UserError(f"no committed {lib.lib_path(c, ref_dir)} to check against")
+        userfiles.check_liberty(lib.lib_path(c, ref_dir))
     with tempfile.TemporaryDirectory(prefix="umpa_lib_") as tmp:
         paths = generate(corners, Path(tmp), args.work, args.jobs)
         bad = 0

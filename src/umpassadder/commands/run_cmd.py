@@ -16,7 +16,7 @@ import shutil
 import time
 from pathlib import Path
 
-from umpassadder.commands import build_cmd, compare_cmd
+from umpassadder.commands import build_cmd, compare_cmd, userfiles
 from umpassadder.commands.sim_cmd import check_vdd, parse_corners, simulate
 from umpassadder.errors import UserError
 from umpassadder.sim import bench, slicesim
@@ -101,8 +101,13 @@ def run(args: argparse.Namespace) -> int:
     if args.jobs < 1:
         raise UserError("--jobs must be at least 1")
     readme = args.readme if str(args.readme) not in ("", ".") else None
-    if readme is not None and not readme.is_file():
-        raise UserError(f"--readme {readme}: no such file")
+    if readme is not None:
+        # checked now, not after the 16-minute run that rewrites it
+        text = userfiles.read_text(readme, "--readme")
+        if BEGIN not in text or END not in text or text.index(BEGIN) > text.index(END):
+            raise UserError(f"--readme {readme} has no {BEGIN} ... {END} block")
+    userfiles.writable_folder(args.out, "--out")
+    userfiles.writable_folder(args.reports, "--reports")
     t0 = time.monotonic()
     builds = args.out / "slices"
     if (args.out / "sim").exists():

@@ -16,6 +16,7 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
+from umpassadder.commands import userfiles
 from umpassadder.errors import CheckFailed, UserError
 from umpassadder.sim import slicesim
 from umpassadder.sim.slicesim import CORNERS, SliceSim
@@ -63,6 +64,16 @@ def slice_names(arg: str) -> list[str]:
     if arg not in SLICE_NAMES:
         Slice.from_name(arg)          # raises UserError for an unknown name
     return [arg]
+
+
+def check_build(build: Path | None, names: list[str]) -> None:
+    """A user's ``--build`` folder: it exists and each named slice's .mag (and .cdl and
+    placement, where present) reads as a well-formed file, before any tool starts."""
+    if build is None:
+        return
+    userfiles.require_folder(build, "--build")
+    for name in names:
+        userfiles.built_slice(build, name)
 
 
 def result_path(out: Path, name: str, corner: str, vdd: float) -> Path:
@@ -176,14 +187,20 @@ def run(args: argparse.Namespace) -> int:
     if args.jobs < 1:
         raise UserError("--jobs must be at least 1")
     names = slice_names(args.slice)
-    if args.build is not None and not args.build.is_dir():
-        raise UserError(f"--build {args.build}: no such folder")
+    check_build(args.build, names)
+    userfiles.writable_folder(args.out, "--out")
+    userfiles.writable_folder(args.reports, "--reports")
     t0 = time.monotonic()
     results = simulate(names, corners, vdd, args.out, args.build, not args.no_rc_check,
                        args.jobs)
     failed: list[SliceSim] = []
+    written: dict[str, list[Path]] = {}
+    with userfiles.staged(args.reports) as stage:
+        for name, rs in results.items():
+            written[name] = [args.reports / p.relative_to(stage)
+                             for p in slicesim.write_slice_report(rs, stage)]
     for name, rs in results.items():
-        paths = slicesim.write_slice_report(rs, args.reports)
+        paths = written[name]
         for r in rs:
             print(f"{'PASS' if r.ok else 'FAIL'} sim {name} {r.corner}: {r.detail} "
                   f"(netlist {r.figures.get('netlist', '?')}, wall {r.figures.get('wall_s')} s)")

@@ -11,6 +11,7 @@ import logging
 import time
 from pathlib import Path
 
+from umpassadder.commands import userfiles
 from umpassadder.errors import CheckFailed, UserError
 from umpassadder.views import liberty as lib
 from umpassadder.views import sta
@@ -32,12 +33,16 @@ def run(args: argparse.Namespace) -> int:
     corners = [lib.check_corner(c.strip()) for c in args.corners.split(",") if c.strip()]
     if not corners:
         raise UserError("--corners is empty")
-    t0 = time.monotonic()
-    bad = 0
+    userfiles.writable_folder(args.work, "--work")
     for c in corners:
         path = lib.lib_path(c)
         if not path.exists():
             raise UserError(f"no {path}: run `umpassadder liberty` first")
+        userfiles.check_liberty(path)
+    t0 = time.monotonic()
+    bad = 0
+    for c in corners:
+        path = lib.lib_path(c)
         warns = sta.read_only(path, args.work)
         print(f"{'PASS' if not warns else 'FAIL'} sta-read {path.name}: "
               + ("no warnings" if not warns else "; ".join(warns[:5])))

@@ -17,6 +17,7 @@ import tempfile
 import time
 from pathlib import Path
 
+from umpassadder.commands import userfiles
 from umpassadder.errors import CheckFailed, UserError
 from umpassadder.slices.slice import SLICE_NAMES, Slice
 from umpassadder.verify.result import CheckResult
@@ -110,6 +111,14 @@ def check_views(slices: list[str], build: Path, work: Path) -> list[CheckResult]
 
 def run(args: argparse.Namespace) -> int:
     slices = slice_list(args.slices)
+    # a --build folder that exists is the user's: every built slice in it must read well
+    userfiles.writable_folder(args.build, "--build")
+    if args.build.is_dir():
+        for name in slices:
+            if built(args.build, name):
+                userfiles.built_slice(args.build, name, flat_ok=False)
+    if args.work is not None:
+        userfiles.writable_folder(args.work, "--work")
     t0 = time.perf_counter()
     with tempfile.TemporaryDirectory(prefix="umpa_views_") as tmp:
         work = args.work or Path(tmp)

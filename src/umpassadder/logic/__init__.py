@@ -9,4 +9,6 @@ Modules (this package imports nothing else of umpassadder except ``errors``):
 * :mod:`.bddtext`, :mod:`.bdddot`  text and Graphviz views
 * :mod:`.switchnet`  pass-element networks, mapping from a diagram, planted faults
 * :mod:`.prove`      z3 proof of a network against the adder, structural checks
+* :mod:`.cdlswitch`  hand-written CDL -> transistor switch model in z3 (strengths,
+                     degraded levels, keepers); driven by :mod:`umpassadder.verify.cdlproofs`
 """

@@ -138,13 +138,15 @@ def vector_sequence(spec: CellSpec) -> list[dict[str, int]]:
     for vec, out in rows:
         best = max(rows, key=lambda r: (dist(r[1], out), -dist(r[0], vec) if r[0] != vec else -99))
         seq += [best[0], vec]
-    for inp in spec.inputs:
-        others = [i for i in spec.inputs if i != inp]
+    for inp in spec.free_inputs:
+        others = [i for i in spec.free_inputs if i != inp]
         cands = []               # (arcs covered, lo, hi) for every sensitizing side assignment
         for bits in np.ndindex(*(2,) * len(others)) if others else [()]:
             base = dict(zip(others, (int(b) for b in bits)))
-            lo = {i: base.get(i, 0) for i in spec.inputs}
-            hi = {i: base.get(i, 1) for i in spec.inputs}
+            lo = {i: base.get(i, 0) for i in spec.free_inputs}
+            hi = {i: base.get(i, 1) for i in spec.free_inputs}
+            for d, o in spec.complements:      # a complement input follows its partner
+                lo[d], hi[d] = 1 - lo[o], 1 - hi[o]
             ol, oh = spec.logic(lo), spec.logic(hi)
             arcs = set()
             for o in spec.outputs:
@@ -554,7 +556,7 @@ def _analyse(spec: CellSpec, b: Bench, run: ngspice.SpiceRun, seq: list[dict[str
         worst_d, worst_s, arc = -1.0, -1.0, ""
         for k in range(1, len(seq)):
             u, v = seq[k - 1], seq[k]
-            changed = [i for i in spec.inputs if u[i] != v[i]]
+            changed = [i for i in spec.free_inputs if u[i] != v[i]]
             if len(changed) != 1:
                 continue
             t0 = k * period
@@ -645,6 +647,8 @@ def _dc_cell(spec: CellSpec, search: list[Path], corner: str, work: Path) -> Che
         _place(b, "l", c, "dut_c", pl)
         b.meters["l"] = []
         for pin, other, off_n, off_p in (("HI", "0", "0", "vdd"), ("LO", "vdd", "0", "vdd")):
+            if pin not in spec.outputs:
+                continue
             node, bus = f"l_{pin.lower()}", f"l_{pin.lower()}_ld"
             b.lines.append(f"Vml_{pin.lower()} {node} {bus} 0")
             b.meters["l"].append(f"i(vml_{pin.lower()})")
@@ -655,13 +659,17 @@ def _dc_cell(spec: CellSpec, search: list[Path], corner: str, work: Path) -> Che
                 b.lines.append(f"Xldp_{t} {bus} {off_p} {other} vdd {TIE_PASS_P}")
                 # the gate of a pass device (channel at the other rail)
                 b.lines.append(f"Xldg_{t} {other} {bus} {other} 0 {TIE_PASS_N}")
-        b.probes.update({"l:HI": "l_hi", "l:LO": "l_lo"})
+            b.probes[f"l:{pin}"] = node
         # r: output resistance, I_TIE_TEST drawn from HI and pushed into LO
         pr = {"VPWR": _supply(b, "r"), "VGND": "0", "VPB": "vdd", "VNB": "0",
               "HI": "r_hi", "LO": "r_lo"}
         _place(b, "r", c, "dut_c", pr)
-        b.lines += [f"Ihi r_hi 0 {I_TIE_TEST:g}", f"Ilo vdd r_lo {I_TIE_TEST:g}"]
-        b.probes.update({"r:HI": "r_hi", "r:LO": "r_lo"})
+        if "HI" in spec.outputs:
+            b.lines.append(f"Ihi r_hi 0 {I_TIE_TEST:g}")
+            b.probes["r:HI"] = "r_hi"
+        if "LO" in spec.outputs:
+            b.lines.append(f"Ilo vdd r_lo {I_TIE_TEST:g}")
+            b.probes["r:LO"] = "r_lo"
     else:
         # f: VPB / VNB not driven by the bench, only biased the wrong way through 1 Gohm
         pf = {"VPWR": _supply(b, "f"), "VGND": "0", "VPB": "f_vpb", "VNB": "f_vnb"}
@@ -674,28 +682,26 @@ def _dc_cell(spec: CellSpec, search: list[Path], corner: str, work: Path) -> Che
     leak = -float(run.v(b.supplies["u"])[0])
     fig["leak_nA"] = _sig(leak * 1e9)
     if spec.kind == "tie":
-        hi0, lo0 = val["u:HI"], val["u:LO"]
-        hi, lo = val["l:HI"], val["l:LO"]
-        i_hi, i_lo = (float(run.v(m)[0]) for m in b.meters["l"])   # into the load
-        r_hi = (hi0 - val["r:HI"]) / I_TIE_TEST
-        r_lo = (val["r:LO"] - lo0) / I_TIE_TEST
-        fig.update({"tie_hi_V": round(hi0, 6) + 0.0, "tie_lo_V": round(lo0, 6) + 0.0,
-                    "tie_hi_load_V": round(hi, 6) + 0.0, "tie_lo_load_V": round(lo, 6) + 0.0,
-                    "tie_hi_drop_mV": _sig((VDD - hi) * 1e3),
-                    "tie_lo_rise_mV": _sig(lo * 1e3),
-                    "tie_hi_load_nA": _sig(i_hi * 1e9), "tie_lo_load_nA": _sig(-i_lo * 1e9),
-                    "tie_fanout": TIE_FANOUT,
-                    "tie_rout_hi_ohm": _sig(r_hi), "tie_rout_lo_ohm": _sig(r_lo),
-                    "tie_imax_1mV_hi_uA": _sig(TIE_TOL / r_hi * 1e6) if r_hi > 0 else "inf",
-                    "tie_imax_1mV_lo_uA": _sig(TIE_TOL / r_lo * 1e6) if r_lo > 0 else "inf"})
         load = f"under its real load ({TIE_FANOUT} gate + OFF pass pair units)"
-        if abs(VDD - hi) > TIE_TOL:
-            errors.append(f"HI {hi:.4f} V {load}: {(VDD - hi) * 1e3:.2f} mV from VDD (spec 1 mV)")
-        if abs(lo) > TIE_TOL:
-            errors.append(f"LO {lo:.4f} V {load}: {lo * 1e3:.2f} mV from 0 (spec 1 mV)")
-        if not (r_hi > 0 and r_lo > 0):
-            errors.append(f"output resistance not positive (HI {r_hi:.4g}, LO {r_lo:.4g} ohm): "
-                          "an output is not driven by its device")
+        meters = dict(zip([p for p in ("HI", "LO") if p in spec.outputs],
+                          (float(run.v(m)[0]) for m in b.meters["l"])))   # into the load
+        fig["tie_fanout"] = TIE_FANOUT
+        for pin, want, word in (("HI", VDD, "VDD"), ("LO", 0.0, "0")):
+            if pin not in spec.outputs:
+                continue
+            k = pin.lower()
+            v0, v = val[f"u:{pin}"], val[f"l:{pin}"]
+            r_out = ((v0 - val["r:HI"]) if pin == "HI" else (val["r:LO"] - v0)) / I_TIE_TEST
+            fig.update({f"tie_{k}_V": round(v0, 6) + 0.0, f"tie_{k}_load_V": round(v, 6) + 0.0,
+                        f"tie_{k}_{'drop' if pin == 'HI' else 'rise'}_mV": _sig(abs(want - v) * 1e3),
+                        f"tie_{k}_load_nA": _sig(abs(meters[pin]) * 1e9),
+                        f"tie_rout_{k}_ohm": _sig(r_out),
+                        f"tie_imax_1mV_{k}_uA": _sig(TIE_TOL / r_out * 1e6) if r_out > 0 else "inf"})
+            if abs(want - v) > TIE_TOL:
+                errors.append(f"{pin} {v:.4f} V {load}: {abs(want - v) * 1e3:.2f} mV from {word} (spec 1 mV)")
+            if not r_out > 0:
+                errors.append(f"{pin} output resistance {r_out:.4g} ohm not positive: the output is "
+                              "not driven by its device")
     else:
         vpb, vnb = val["f:VPB"], val["f:VNB"]
         fig.update({"vpb_read_V": round(vpb, 6), "vnb_read_V": round(vnb, 6),

@@ -8,7 +8,10 @@ stored under ``x``, ``i(vsrc)`` under ``i(vsrc)``).
 """
 from __future__ import annotations
 
+import os
 import re
+import subprocess
+import threading
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -93,6 +96,102 @@ def read_raw(path: Path) -> dict[str, np.ndarray]:
     return {n: arr[:, k].copy() for k, n in enumerate(names)}
 
 
+def _spiceinit(work: Path) -> None:
+    """One thread per ngspice: callers run many decks in parallel processes.  ngspice-45
+    starts 2 OpenMP threads whatever OMP_NUM_THREADS says; only its own num_threads
+    variable, set before the deck is read (.spiceinit in the working folder), holds it
+    to one.  Two threads gained ~10 % alone and cost 2 cores each in parallel.  Written
+    through a temporary file and a rename: decks started side by side in one folder
+    never read a half-written file."""
+    text = "* written by umpassadder: one thread per process\nset num_threads=1\n"
+    path = work / ".spiceinit"
+    if path.exists() and path.read_text() == text:
+        return
+    tmp = work / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+    tmp.write_text(text)
+    tmp.replace(path)
+
+
+class DeckRun:
+    """One ngspice process on one deck, started and not yet waited for (``start_deck``).
+
+    ``result()`` waits and returns the SpiceRun (failing as ``run_deck`` does);
+    ``cancel()`` ends the process (a deck started ahead of a decision that went the
+    other way)."""
+
+    def __init__(self, deck_text: str, work: Path, name: str, raw: str | None,
+                 timeout: float) -> None:
+        work.mkdir(parents=True, exist_ok=True)
+        self.work, self.name, self.raw, self.timeout = work, name, raw, timeout
+        self.deck = work / f"{name}.sp"
+        self.deck.write_text(deck_text)
+        if raw:
+            (work / raw).unlink(missing_ok=True)
+        _spiceinit(work)
+        ngs = tools.which("ngspice")
+        self._out = (work / f"{name}.stdout").open("w+b")
+        self._err = (work / f"{name}.stderr").open("w+b")
+        self.t0 = time.monotonic()
+        self.proc = subprocess.Popen(["env", "OMP_NUM_THREADS=1", ngs, "-b", self.deck.name],
+                                     cwd=work, stdin=subprocess.DEVNULL, stdout=self._out,
+                                     stderr=self._err)
+        self._done: SpiceRun | None = None
+
+    def cancel(self) -> None:
+        if self.proc.poll() is None:
+            self.proc.kill()
+        self.proc.wait()
+        self._close()
+
+    def _close(self) -> None:
+        for fh in (self._out, self._err):
+            if not fh.closed:
+                fh.close()
+        for suffix in (".stdout", ".stderr"):
+            (self.work / f"{self.name}{suffix}").unlink(missing_ok=True)
+
+    def result(self) -> SpiceRun:
+        if self._done is not None:
+            return self._done
+        try:
+            code = self.proc.wait(timeout=max(self.timeout - (time.monotonic() - self.t0), 1))
+        except subprocess.TimeoutExpired as exc:
+            self.cancel()
+            raise CheckFailed(f"ngspice timed out after {self.timeout:.0f} s in {self.work}"
+                              ) from exc
+        seconds = time.monotonic() - self.t0
+        self._out.seek(0)
+        self._err.seek(0)
+        stdout = self._out.read().decode(errors="replace")
+        stderr = self._err.read().decode(errors="replace")
+        self._close()
+        log_path = self.work / f"{self.name}.log"
+        log_path.write_text(stdout + "\n--- stderr ---\n" + stderr)
+        out = SpiceRun(self.deck, stdout=stdout + stderr, seconds=seconds)
+        bad = [ln.strip() for ln in _FATAL.findall(out.stdout) if not _BENIGN.search(ln)]
+        if code != 0 or bad:
+            why = "; ".join(bad[:3]) or f"exit code {code}"
+            raise CheckFailed(f"ngspice failed on {self.deck}: {why} (log {log_path})")
+        for m in re.finditer(r"(?m)^\s*([a-z_][\w.]*)\s*=\s*([-+0-9.eE]+)", stdout):
+            try:
+                out.meas[m.group(1).lower()] = float(m.group(2))
+            except ValueError:
+                pass
+        if self.raw:
+            path = self.work / self.raw
+            if not path.exists():
+                raise CheckFailed(f"ngspice wrote no {self.raw} for {self.deck} (log {log_path})")
+            out.vectors = read_raw(path)
+        self._done = out
+        return out
+
+
+def start_deck(deck_text: str, work: Path, name: str, raw: str | None = None,
+               timeout: float = 900) -> DeckRun:
+    """Write ``name.sp`` in ``work`` and start ``ngspice -b`` on it; see ``run_deck``."""
+    return DeckRun(deck_text, work, name, raw, timeout)
+
+
 def run_deck(deck_text: str, work: Path, name: str, raw: str | None = None,
              timeout: float = 900) -> SpiceRun:
     """Write ``name.sp`` in ``work`` and run ``ngspice -b`` on it (one process).
@@ -100,37 +199,7 @@ def run_deck(deck_text: str, work: Path, name: str, raw: str | None = None,
     ``raw`` is the raw file the deck's control block writes (read back if given).
     ``meas`` results printed as ``name = value`` are parsed too.
     """
-    work.mkdir(parents=True, exist_ok=True)
-    deck = work / f"{name}.sp"
-    deck.write_text(deck_text)
-    if raw:
-        (work / raw).unlink(missing_ok=True)
-    t0 = time.monotonic()
-    # one thread per ngspice: callers run many decks in parallel processes.  ngspice-45
-    # starts 2 OpenMP threads whatever OMP_NUM_THREADS says; only its own num_threads
-    # variable, set before the deck is read (.spiceinit in the working folder), holds
-    # it to one.  Two threads gained ~10 % alone and cost 2 cores each in parallel.
-    (work / ".spiceinit").write_text("* written by umpassadder: one thread per process\n"
-                                     "set num_threads=1\n")
-    ngs = tools.which("ngspice")
-    res = tools.run(["env", "OMP_NUM_THREADS=1", ngs, "-b", deck.name], cwd=work,
-                    timeout=timeout, check=False, log_name=f"{name}.log")
-    out = SpiceRun(deck, stdout=res.stdout + res.stderr, seconds=time.monotonic() - t0)
-    bad = [ln.strip() for ln in _FATAL.findall(out.stdout) if not _BENIGN.search(ln)]
-    if res.returncode != 0 or bad:
-        why = "; ".join(bad[:3]) or f"exit code {res.returncode}"
-        raise CheckFailed(f"ngspice failed on {deck}: {why} (log {work / (name + '.log')})")
-    for m in re.finditer(r"(?m)^\s*([a-z_][\w.]*)\s*=\s*([-+0-9.eE]+)", res.stdout):
-        try:
-            out.meas[m.group(1).lower()] = float(m.group(2))
-        except ValueError:
-            pass
-    if raw:
-        path = work / raw
-        if not path.exists():
-            raise CheckFailed(f"ngspice wrote no {raw} for {deck} (log {work / (name + '.log')})")
-        out.vectors = read_raw(path)
-    return out
+    return start_deck(deck_text, work, name, raw, timeout).result()
 
 
 def crossings(t: np.ndarray, v: np.ndarray, level: float, t0: float, t1: float,

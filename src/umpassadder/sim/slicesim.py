@@ -52,6 +52,7 @@ import re
 import shutil
 import tempfile
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
@@ -96,6 +97,8 @@ RC_CHECK_STEPS = 12       # vectors of the order run on C, RC and RC-ideal-rails
 CHECK_HEADROOM = 1.25     # the full sequence may settle up to 25 % later than the check
 RAILS_LIMIT_PCT = 0.5     # drop the VGND/VPWR resistor mesh only if it moves nothing more
 N_STATIC = 8              # static states for the leakage average
+COMPACT = True            # flatten each bench and merge its parasitics exactly (compact_netlist)
+SPECULATE = True          # start the likely full run alongside the RC check (simulate_slice)
 
 
 def inputs(bits: int = BITS) -> list[str]:
@@ -211,10 +214,12 @@ def reduced_swing_probes(nl: SliceNetlist, subckts: dict[str, Subckt]) -> list[P
         changed = False
         for inst in nl.instances:
             spec = library.spec(inst.cell)
-            if spec.kind != "pass-tg" or inst.cell.endswith("b"):
+            # a TG cell passes a reduced level on to its output, unless the output is
+            # restored by an inverter inside the cell (umpa_c1b's YB)
+            if spec.kind != "pass-tg" or any(o.endswith("B") for o in spec.outputs):
                 continue
             for o in spec.outputs:
-                data = [p for p in spec.inputs if p != "S" and
+                data = [p for p in spec.inputs if p != "S" and spec.partner(p) is None and
                         (len(spec.outputs) == 1 or p[1] == o[1])]
                 if inst.conn[o] not in red and any(inst.conn[p] in red for p in data):
                     red[inst.conn[o]] = (inst.name, o)
@@ -539,6 +544,152 @@ def net_nodes(ex: Extracted, nl: SliceNetlist) -> tuple[dict[str, str], list[str
     return nodes, split
 
 
+# ---------------------------------------------------------------- exact netlist compaction
+
+_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+           "p": 1e-12, "f": 1e-15}
+_NUM = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", re.I)
+_GROUND = {"0", "gnd"}
+_DC_SOURCE = re.compile(r"(?i)^v\S*\s+(\S+)\s+0\s+dc\s+\S+$")
+
+
+def _value(text: str) -> float | None:
+    """A SPICE number (with an optional scale suffix, no unit letters after it), or None."""
+    m = _NUM.fullmatch(text.strip())
+    if not m:
+        return None
+    return float(m.group(1)) * _SUFFIX.get((m.group(2) or "").lower(), 1.0)
+
+
+def compact_netlist(lines: list[str], metered: set[str]) -> tuple[list[str], dict[str, int]]:
+    """The bench's element lines with every subcircuit of the bench (the extracted cells,
+    the driver) expanded in place and its parasitics merged; the circuit equations stay
+    the same, so every node voltage and every metered source current is unchanged.
+
+    - a capacitor whose terminals are the same node, or two nodes each held by an ideal
+      DC source to ground (``V<name> <node> 0 DC <v>``), carries no current in a transient
+      with those sources constant: dropped;
+    - a capacitor from a node to a DC-held node passes the same current as one to ground
+      (the held node does not move): moved to ground, unless the DC source's current is
+      metered (``metered``: the VPWR supply, whose charge is the slice's energy);
+    - capacitors in parallel (same two nodes) are summed, resistors in parallel joined
+      (1/R summed), a resistor from a node to itself dropped.
+
+    Extracted slices hold many parallel and rail-to-rail coupling capacitors (Magic writes
+    one per layer pair; a cell's VPWR-VGND or VPB-VPWR capacitors join two supplies once
+    placed), and each costs a load every Newton iteration.  Devices (``X`` lines to the
+    kit's models) are kept with their parameters; instance paths name the expanded nodes
+    (``<instance>.<node>``, as ngspice's own expansion does).  Lines that do not parse
+    as plain R/C/X elements are kept as they are; a subcircuit instance or definition with
+    parameters stops the compaction (the lines are returned unchanged).
+    Returns (lines, counts before/after)."""
+    flat: list[str] = []
+    for ln in "\n".join(lines).splitlines():
+        if ln.startswith("+") and flat:
+            flat[-1] += " " + ln[1:].strip()
+        else:
+            flat.append(ln)
+    defs: dict[str, tuple[list[str], list[list[str]]]] = {}
+    top: list[str] = []
+    cur: str | None = None
+    for ln in flat:
+        tok = ln.split()
+        if tok and tok[0].lower() == ".subckt":
+            if any("=" in t for t in tok):
+                return lines, {}
+            cur = tok[1].lower()
+            defs[cur] = (tok[2:], [])
+        elif cur is not None:
+            if tok and tok[0].lower() == ".ends":
+                cur = None
+            elif tok and not tok[0].startswith("*"):
+                defs[cur][1].append(tok)
+        else:
+            top.append(ln)
+    dc: set[str] = set(_GROUND)
+    meter_nodes: set[str] = set()
+    for ln in top:
+        m = _DC_SOURCE.match(ln.strip())
+        if m:
+            dc.add(m.group(1).lower())
+            if ln.split()[0].lower() in metered:
+                meter_nodes.add(m.group(1).lower())
+    devices: list[str] = []
+    kept: list[str] = []
+    res: dict[tuple[str, str], float] = {}
+    cap: dict[tuple[str, str], float] = {}
+    before = {"R": 0, "C": 0, "X": 0}
+    ok = True
+
+    def expand(tok: list[str], path: str, nmap) -> None:  # type: ignore[no-untyped-def]
+        nonlocal ok
+        kind = tok[0][0].upper()
+        pos = [t for t in tok[1:] if "=" not in t]
+        if kind == "X" and pos and pos[-1].lower() in defs:
+            if any("=" in t for t in tok):
+                ok = False
+                return
+            ports, body = defs[pos[-1].lower()]
+            if len(ports) != len(pos) - 1:
+                ok = False
+                return
+            conn = {p.lower(): nmap(n) for p, n in zip(ports, pos[:-1])}
+            sub = f"{path}{tok[0].lower()}."
+            for el in body:
+                expand(el, sub, lambda n, c=conn, s=sub: n.lower() if n.lower() in _GROUND
+                       else c.get(n.lower(), s + n.lower()))
+            return
+        if kind in "RC":
+            before[kind] += 1
+            a, b = nmap(tok[1]), nmap(tok[2]) if len(tok) > 2 else ""
+            v = _value(tok[3]) if len(tok) == 4 else None
+            if v is None or (kind == "R" and v <= 0):
+                kept.append(" ".join([f"{tok[0]}_{len(kept)}", a, b, *tok[3:]]))
+                return
+            if kind == "C":
+                a = "0" if a in dc and a not in meter_nodes else a
+                b = "0" if b in dc and b not in meter_nodes else b
+                if a == b or (a in dc and b in dc):
+                    return
+                key = (a, b) if a < b else (b, a)
+                cap[key] = cap.get(key, 0.0) + v
+            else:
+                if a == b:
+                    return
+                key = (a, b) if a < b else (b, a)
+                res[key] = res.get(key, 0.0) + 1.0 / v
+            return
+        if kind == "X":
+            before["X"] += 1
+            par = [t for t in tok[1:] if "=" in t]
+            devices.append(" ".join([f"X{len(devices)}", *(nmap(n) for n in pos[:-1]),
+                                     pos[-1], *par]))
+            return
+        ok = False
+
+    out: list[str] = []
+    where = None
+    for ln in top:
+        tok = ln.split()
+        if tok and tok[0][0].upper() in "XRC" and not ln.startswith("*"):
+            if where is None:
+                where = len(out)
+            expand(tok, "", lambda n: "0" if n.lower() in _GROUND else n.lower())
+        else:
+            out.append(ln)
+    if not ok or where is None:
+        return lines, {}
+    elems = devices + kept
+    elems += [f"R{k} {a} {b} {1.0 / g:.10g}" for k, ((a, b), g) in enumerate(res.items())]
+    # a sum of exactly 0 (Magic writes zero-valued and negative coupling terms) is no capacitor
+    cap = {k: c for k, c in cap.items() if c != 0.0}
+    elems += [f"C{k} {a} {b} {c:.10g}" for k, ((a, b), c) in enumerate(cap.items())]
+    out[where:where] = elems
+    counts = {"r_before": before["R"], "c_before": before["C"], "r_after": len(res),
+              "c_after": len(cap), "devices": len(devices)}
+    return out, counts
+
+
 # ---------------------------------------------------------------- bench
 
 @dataclass
@@ -646,11 +797,19 @@ def _sources(b: Bench, seq: list[Vector], period: float, vdd: float,
         b.lines.append(f"Vsrc_{p.lower()} src_{p.lower()} 0 DC {dcv:g} {_pwl(vals, period, vdd)}")
 
 
-def _deck(b: Bench, tstop: float, raw: str, period: float) -> str:
+def _deck(b: Bench, tstop: float, raw: str, period: float, compact: bool | None = None) -> str:
     tmax = min(TMAX, period / 4)
     ctl = [".control", "set filetype=binary", f"tran {TSTEP:g} {tstop:.6g} 0 {tmax:.4g}",
            f"write {raw} " + " ".join(["time"] + b.saves)] + b.control + [".endc", ".end"]
-    return "\n".join(b.lines + [".save " + " ".join(b.saves)] + ctl) + "\n"
+    lines = b.lines
+    if COMPACT if compact is None else compact:
+        metered = {m.group(1).lower() for s in b.saves for m in [re.fullmatch(r"i\((\S+)\)", s)]
+                   if m}
+        lines, n = compact_netlist(b.lines, metered)
+        if n:
+            log.debug("bench compacted: R %d -> %d, C %d -> %d", n["r_before"], n["r_after"],
+                      n["c_before"], n["c_after"])
+    return "\n".join(lines + [".save " + " ".join(b.saves)] + ctl) + "\n"
 
 
 # ---------------------------------------------------------------- analysis
@@ -835,9 +994,10 @@ def _static_states(nl: SliceNetlist, order: list[Vector]) -> tuple[list[Vector],
     return states, best, keepers_on(nl, evaluate(nl, pins(best))), total
 
 
-def _main_run(ex: Extracted, drv: Subckt, lay: Layout, probes: list[Probe], seq: list[Vector],
-              period: float, corner: str, vdd: float, work: Path,
-              statics: list[Vector], ideal_rails: bool = False) -> tuple[ngspice.SpiceRun, Dut]:
+def _start_main(ex: Extracted, drv: Subckt, lay: Layout, probes: list[Probe],
+                seq: list[Vector], period: float, corner: str, vdd: float, work: Path,
+                statics: list[Vector], ideal_rails: bool = False) -> tuple[ngspice.DeckRun, Dut]:
+    """Start the full sequence (and the DC states) in one ngspice process."""
     b = Bench()
     _header(b, lay.name, corner, vdd, period, f"({ex.mode} extraction, {len(seq)} vectors)")
     b.lines.append(_driver_def(drv))
@@ -849,9 +1009,17 @@ def _main_run(ex: Extracted, drv: Subckt, lay: Layout, probes: list[Probe], seq:
         b.control += ["op", f"echo UMPA_DC {k} $&i(vvpwr_m)"]
     tag = f"{lay.name}_{corner}_{ex.mode}{'_rails' if ideal_rails else ''}"
     raw = f"tran_{ex.mode}{'_rails' if ideal_rails else ''}.raw"
-    run = ngspice.run_deck(_deck(b, len(seq) * period, raw, period), work, tag, raw=raw,
-                           timeout=3600)
-    return run, dut
+    job = ngspice.start_deck(_deck(b, len(seq) * period, raw, period), work, tag, raw=raw,
+                             timeout=3600)
+    return job, dut
+
+
+def _main_run(ex: Extracted, drv: Subckt, lay: Layout, probes: list[Probe], seq: list[Vector],
+              period: float, corner: str, vdd: float, work: Path,
+              statics: list[Vector], ideal_rails: bool = False) -> tuple[ngspice.SpiceRun, Dut]:
+    job, dut = _start_main(ex, drv, lay, probes, seq, period, corner, vdd, work, statics,
+                           ideal_rails)
+    return job.result(), dut
 
 
 def _dc_currents(run: ngspice.SpiceRun) -> dict[int, float]:
@@ -880,17 +1048,26 @@ def check_period(settle_ns: float, period: float, headroom: float = CHECK_HEADRO
 def _variant_check(variants: list[tuple[str, Extracted, bool]], drv: Subckt, lay: Layout,
                    short: list[Vector], period: float, corner: str, vdd: float, work: Path,
                    tag: str) -> dict[str, RunAnalysis]:
-    """Run the same short vector sequence on several netlist variants in one deck."""
-    b = Bench()
-    _header(b, lay.name, corner, vdd, period, f"(netlist variants: {tag})")
-    b.lines.append(_driver_def(drv))
-    _sources(b, short, period, vdd)
-    for pre, ex, ideal in variants:
-        _add_dut(b, ex, drv, pre, f"__{pre.rstrip('_')}", vdd, [], inputs(), ideal)
-    run = ngspice.run_deck(_deck(b, len(short) * period, f"{tag}.raw", period), work,
-                           f"{lay.name}_{corner}_{tag}", raw=f"{tag}.raw", timeout=1800)
-    return {pre: analyse(run, short, period, vdd, corner, pre, {}, None, [], len(short))
-            for pre, _, _ in variants}
+    """Run the same short vector sequence on several netlist variants, each in its own
+    ngspice process, the processes side by side (the variants share nothing but the
+    ideal sources, so one deck per variant is the same circuit)."""
+    jobs = []
+    try:
+        for pre, ex, ideal in variants:
+            b = Bench()
+            _header(b, lay.name, corner, vdd, period, f"(netlist variant {pre}: {tag})")
+            b.lines.append(_driver_def(drv))
+            _sources(b, short, period, vdd)
+            _add_dut(b, ex, drv, pre, f"__{pre.rstrip('_')}", vdd, [], inputs(), ideal)
+            raw = f"{tag}_{pre.rstrip('_')}.raw"
+            jobs.append((pre, raw, ngspice.start_deck(
+                _deck(b, len(short) * period, raw, period), work,
+                f"{lay.name}_{corner}_{tag}_{pre.rstrip('_')}", raw=raw, timeout=1800)))
+        return {pre: analyse(job.result(), short, period, vdd, corner, pre, {}, None, [],
+                             len(short)) for pre, _, job in jobs}
+    finally:
+        for _, _, job in jobs:
+            job.cancel()
 
 
 _FIGS = (("delay", "worst_delay_ps"), ("c0_c4", "c0_c4_ps"), ("energy", "energy_pJ"))
@@ -934,29 +1111,48 @@ def simulate_slice(name: str, corner: str, work: Path, vdd: float = VDD_DEFAULT,
     work.mkdir(parents=True, exist_ok=True)
     lay = prepare(name, work, build, extra_search)
     t_ext = time.monotonic()
-    c = extract(lay, work / "ext_c", "c")
-    drv = _driver_subckt(work)
+    fig: dict[str, float | str] = {"t_prepare_s": round(t_ext - t_start, 1)}
+    # the extractions (C, RC, the input driver) are independent Magic processes
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        f_c = pool.submit(extract, lay, work / "ext_c", "c")
+        f_rc = pool.submit(extract, lay, work / "ext_rc", "rc") if rc_check else None
+        f_drv = pool.submit(_driver_subckt, work)
+        c, drv = f_c.result(), f_drv.result()
+        rc: Extracted | None = f_rc.result() if f_rc is not None else None
     probes = reduced_swing_probes(lay.netlist, c.subckts)
     nodes, split = net_nodes(c, lay.netlist)
     if split:
         log.warning("%s: nets split in the extraction (open?): %s", name, ", ".join(split))
-    log.info("%s: extracted (C) in %.1f s: %d devices, %d reduced-swing probes",
-             name, time.monotonic() - t_ext, c.devices(), len(probes))
+    fig["t_extract_s"] = round(time.monotonic() - t_ext, 1)
+    log.info("%s: extracted (C%s) in %.1f s: %d devices, %d reduced-swing probes",
+             name, ", RC" if rc_check else "", time.monotonic() - t_ext, c.devices(),
+             len(probes))
     order = vector_order()
     seq = order + carry_arcs()
     statics, kvec, kon, ktot = _static_states(lay.netlist, order)
     statics_all = statics + [kvec]
     period = period0
-    fig: dict[str, float | str] = {}
     ex, ideal = c, False
-    rc: Extracted | None = None
+    ahead: tuple[ngspice.DeckRun, Dut, Extracted, bool, float] | None = None
     if rc_check:
+        t_chk = time.monotonic()
         # C vs RC (and RC without the power-rail resistor mesh) on a short sequence that
-        # holds the C0 arcs (the longest carry path): it picks the netlist and the period
-        rc = extract(lay, work / "ext_rc", "rc")
+        # holds the C0 arcs (the longest carry path): it picks the netlist and the period.
+        # The full run most checks end in (RC without the rail mesh, the first period)
+        # starts alongside; it is used only if the check picks exactly that, else ended.
+        assert rc is not None
+        if SPECULATE:
+            job, dut0 = _start_main(rc, drv, lay, probes, seq, period, corner, vdd, work,
+                                    statics_all, True)
+            ahead = (job, dut0, rc, True, period)
         short = order[:RC_CHECK_STEPS] + carry_arcs()[:6]
-        res = _variant_check([("c_", c, False), ("r_", rc, False), ("i_", rc, True)],
-                             drv, lay, short, period, corner, vdd, work, "rccheck")
+        try:
+            res = _variant_check([("c_", c, False), ("r_", rc, False), ("i_", rc, True)],
+                                 drv, lay, short, period, corner, vdd, work, "rccheck")
+        except BaseException:
+            if ahead:
+                ahead[0].cancel()
+            raise
         f1, pct_rc = _diffs(res, "c_", "r_", "rc")
         f2, pct_rails = _diffs(res, "r_", "i_", "rails")
         fig.update(f1)
@@ -971,14 +1167,32 @@ def simulate_slice(name: str, corner: str, work: Path, vdd: float = VDD_DEFAULT,
         chosen = "c_" if ex is c else ("i_" if ideal else "r_")
         period = check_period(res[chosen].settle_ns, period)
         fig["check_settle_ns"] = round(res[chosen].settle_ns, 3)
+        fig["t_rccheck_s"] = round(time.monotonic() - t_chk, 1)
+    t_runs = time.monotonic()
+    t_spice = t_analysis = 0.0
     while True:
         log.info("%s %s: %d vectors at %.3g ns (%s netlist%s), one ngspice process",
                  name, corner, len(seq), period * 1e9, ex.mode,
                  ", rail R dropped" if ideal else "")
-        run, dut = _main_run(ex, drv, lay, probes, seq, period, corner, vdd, work,
-                             statics_all, ideal)
+        t0 = time.monotonic()
+        if ahead and ahead[2] is ex and ahead[3] == ideal and ahead[4] == period:
+            log.info("%s %s: the full run started alongside the RC check is the one "
+                     "chosen", name, corner)
+            run, dut = ahead[0].result(), ahead[1]
+            fig["run_ahead"] = "used"
+            ahead = None
+        else:
+            if ahead:
+                ahead[0].cancel()
+                fig["run_ahead"] = "ended (other netlist or period chosen)"
+                ahead = None
+            run, dut = _main_run(ex, drv, lay, probes, seq, period, corner, vdd, work,
+                                 statics_all, ideal)
+        t1 = time.monotonic()
         an = analyse(run, seq, period, vdd, corner, "", dut.probes, lay.netlist, probes,
                      len(order))
+        t_spice += t1 - t0
+        t_analysis += time.monotonic() - t1
         log.info("%s %s: ngspice %.1f s, settle %.3f ns (%s), %d failing vectors", name,
                  corner, run.seconds, an.settle_ns, an.settle_vector, an.n_fail)
         fig[f"spice_{ex.mode}_{period * 1e9:g}ns_s"] = round(run.seconds, 1)
@@ -1004,6 +1218,9 @@ def simulate_slice(name: str, corner: str, work: Path, vdd: float = VDD_DEFAULT,
                 ex, ideal = rc, float(fig.get("rails_max_pct", 0)) <= RAILS_LIMIT_PCT
                 continue
         break
+    fig["t_full_runs_s"] = round(t_spice, 1)          # waiting for the full-sequence run(s)
+    fig["t_analysis_s"] = round(t_analysis, 1)
+    fig["t_after_check_s"] = round(time.monotonic() - t_runs, 1)
     rc_used = ex is not c
     dc = _dc_currents(run)
     settled = an.settle_ns <= SETTLE_FRAC * period * 1e9

@@ -11,6 +11,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 from functools import lru_cache
 
+from umpassadder.cells import library
 from umpassadder.cells.generate import drawing
 from umpassadder.tech import layers as L
 from umpassadder.tech.pitch import M1_TRACKS, TRACK, col_x, track_y
@@ -34,6 +35,9 @@ class CellAbstract:
     pins: dict[str, PinAccess]
     obstructions: tuple[tuple[int, int, int], ...]   # met1 bars (track, col_a, col_b)
     bar_owner: dict[tuple[int, int, int], str]       # bar -> pin whose net it carries
+    # (left pin, right pin) on the cell's outer diffusion contacts: two such cells whose
+    # facing pins carry one net may overlap by two columns and share that contact
+    merge: tuple[str, str] | None = None
 
 
 @lru_cache(maxsize=None)
@@ -47,7 +51,7 @@ def abstract(cell: str) -> CellAbstract:
         if lab.use != "signal":
             continue
         if lab.layer == L.M1:
-            bar = next(o for o in obs if b and b.m1_bar(*o) == lab.rect)
+            bar = next(o for o in obs if b and b.bars[o] == lab.rect)
             pins[lab.text] = PinAccess(lab.text, bar[1], (bar[0],), bar, lab.direction)
             continue
         col = (lab.rect.x0 + lab.rect.x1) // 2 // TRACK
@@ -65,4 +69,7 @@ def abstract(cell: str) -> CellAbstract:
             raise ValueError(f"{cell}: pin {lab.text} has no track access")
         own = next((bar for bar, p in (b.bar_pins.items() if b else ()) if p == lab.text), None)
         pins[lab.text] = PinAccess(lab.text, col, tuple(tracks), None, lab.direction, own)
-    return CellAbstract(cell, ncols, pins, obs, dict(b.bar_pins) if b else {})
+    merge = getattr(library.module(cell), "MERGE_EDGES", None)
+    if merge and (obs or any(pins[p].col not in (1, ncols - 1) for p in merge)):
+        raise ValueError(f"{cell}: MERGE_EDGES must name the outer contacts of a cell without bars")
+    return CellAbstract(cell, ncols, pins, obs, dict(b.bar_pins) if b else {}, merge)

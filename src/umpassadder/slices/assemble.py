@@ -20,6 +20,8 @@ def assemble(pb: Problem, width: int, pos: dict[str, int], routed: Routed, solve
     for r, insts in enumerate(pb.rows):
         for inst in insts:
             pl.cells[inst.name] = (r, pos[inst.name])
+            if pos.get(f"flip:{inst.name}"):
+                pl.flipped.append(inst.name)
     for trunks, contacts, _st in routed:
         pl.trunks += trunks
         pl.contacts += contacts

@@ -34,10 +34,12 @@ from umpassadder.errors import CheckFailed
 from umpassadder.slices import greedy
 from umpassadder.slices.assemble import assemble, row_taps
 from umpassadder.slices.placement import Contact, Placement, Trunk
-from umpassadder.slices.problem import END_W, LEFT, RIGHT, TAP_PITCH, TAP_W, Problem
-from umpassadder.tech.pitch import FIRST_SIGNAL_COL, M1_TRACKS
+from umpassadder.slices.problem import END_W, LEFT, RIGHT, STUB_TRACKS, TAP_PITCH, TAP_W, Problem
+from umpassadder.tech.pitch import FIRST_SIGNAL_COL, M1_TRACKS, M3_TRACKS
 
 log = logging.getLogger(__name__)
+_EXPLAIN = False   # debugging aid: name the nets of an infeasible row (assumptions)
+MERGE_BONUS = 5    # objective weight of one shared diffusion contact (stage 1)
 
 
 @dataclass(frozen=True)
@@ -46,9 +48,11 @@ class Params:
     workers: int = 8
     seed: int = 1
     cap: int = len(M1_TRACKS) - 1   # trunks + bars allowed across one column (one track spare)
-    fill: float = 0.90        # first width tried: the widest row filled to this fraction
-    route_limit: float = 1.0  # deterministic seconds per row in stage 2
+    fill: float = 1.0         # first width tried: the widest row filled to this fraction
+    route_limit: float = 3.0  # deterministic seconds per row in stage 2
     redundant: bool = True    # add redundant cuts (--contacts 2)
+    met3: bool = True         # route trunks on met3 too (pitch.M3_TRACKS)
+    merge: bool = True        # let pass cells share diffusion (mirror and overlap)
     max_widen: int = 12       # width steps tried before giving up
 
 
@@ -61,8 +65,8 @@ def _solver(p: Params, limit: float | None = None) -> cp_model.CpSolver:
     return s
 
 
-def _cells(m: cp_model.CpModel, pb: Problem, width: int, hint: dict[str, int]
-           ) -> dict[str, cp_model.IntVar]:
+def _cells(m: cp_model.CpModel, pb: Problem, width: int, hint: dict[str, int],
+           merges: dict | None = None) -> dict[str, cp_model.IntVar]:
     """Cell and inner-tap x per row; as many inner taps per row as the hint has, each
     two consecutive taps (the fixed left and right ones included) at most TAP_PITCH
     apart, so every diffusion stays within LU_TAP_DIST of a tap."""
@@ -80,13 +84,67 @@ def _cells(m: cp_model.CpModel, pb: Problem, width: int, hint: dict[str, int]
         for a, b in zip(chain, chain[1:]):
             m.Add(b > a)
             m.Add(b - a <= TAP_PITCH)
+        mergeable = []
         for inst in insts:
             w = pb.cells[inst.cell].ncols
             x = m.NewIntVar(LEFT, width - RIGHT - w, f"x_{inst.name}")
             xs[inst.name] = x
-            ivs.append(m.NewFixedSizeIntervalVar(x, w, f"iv_{inst.name}"))
+            if pb.cells[inst.cell].merge and merges is not None:
+                mergeable.append(inst)
+            else:
+                ivs.append(m.NewFixedSizeIntervalVar(x, w, f"iv_{inst.name}"))
+        if mergeable:
+            assert merges is not None
+            ivs += _merge_model(m, pb, mergeable, xs, merges)
         m.AddNoOverlap(ivs)
     return xs
+
+
+def _merge_model(m: cp_model.CpModel, pb: Problem, insts: list, xs: dict, merges: dict
+                 ) -> list:
+    """Diffusion sharing in one row: each mergeable cell (abstract ``merge``: its outer
+    contacts are data pins) may be mirrored (``flip:<inst>``), and cell j may overlap
+    the cell i on its left by two columns when i's right pin and j's left pin carry one
+    net (their contacts then coincide).  A cell is a core interval (all but its outer
+    columns) plus one interval per outer column, present unless merged on that side.
+    Returns the intervals; ``merges`` collects the merge literals."""
+    flips = {i.name: m.NewBoolVar(f"flip:{i.name}") for i in insts}
+    xs.update({f"flip:{k}": v for k, v in flips.items()})
+    left_m: dict[str, list] = {i.name: [] for i in insts}
+    right_m: dict[str, list] = {i.name: [] for i in insts}
+    for i in insts:
+        li, ri = pb.cells[i.cell].merge            # pins on the left / right outer contact
+        wi = pb.cells[i.cell].ncols
+        for j in insts:
+            if i is j:
+                continue
+            lj, rj = pb.cells[j.cell].merge
+            for a in (0, 1):
+                right_net = i.conn[ri if not a else li]
+                for b in (0, 1):
+                    left_net = j.conn[lj if not b else rj]
+                    if right_net != left_net:
+                        continue
+                    lit = m.NewBoolVar(f"merge_{i.name}_{j.name}_{a}{b}")
+                    m.Add(flips[i.name] == a).OnlyEnforceIf(lit)
+                    m.Add(flips[j.name] == b).OnlyEnforceIf(lit)
+                    m.Add(xs[j.name] == xs[i.name] + wi - 2).OnlyEnforceIf(lit)
+                    right_m[i.name].append(lit)
+                    left_m[j.name].append(lit)
+                    merges[(i.name, j.name, a, b)] = lit
+    ivs = []
+    for i in insts:
+        w = pb.cells[i.cell].ncols
+        x = xs[i.name]
+        ivs.append(m.NewFixedSizeIntervalVar(x + 1, w - 2, f"core_{i.name}"))
+        for side, lits, off in (("l", left_m[i.name], 0), ("r", right_m[i.name], w - 1)):
+            present = m.NewBoolVar("")
+            if lits:
+                m.Add(sum(lits) + present == 1)
+            else:
+                m.Add(present == 1)
+            ivs.append(m.NewOptionalFixedSizeIntervalVar(x + off, 1, present, f"{side}_{i.name}"))
+    return ivs
 
 
 def _verticals(m: cp_model.CpModel, pb: Problem, width: int) -> dict[str, cp_model.IntVar]:
@@ -96,7 +154,7 @@ def _verticals(m: cp_model.CpModel, pb: Problem, width: int) -> dict[str, cp_mod
         if sp.fixed_col is not None:
             v = m.NewConstant(sp.fixed_col)
         else:
-            k = m.NewIntVar(FIRST_SIGNAL_COL // 2, (width - RIGHT - 2) // 2, f"k_{sp.net}")
+            k = m.NewIntVar((FIRST_SIGNAL_COL + 1) // 2, (width - RIGHT - 2) // 2, f"k_{sp.net}")
             v = m.NewIntVar(FIRST_SIGNAL_COL, width - RIGHT - 2, f"v_{sp.net}")
             m.Add(v == 2 * k)
         vcol[sp.net] = v
@@ -112,18 +170,20 @@ def place_global(pb: Problem, width: int, p: Params, hint: dict[str, int] | None
     """Stage 1 in one model: cell positions of all rows and the verticals together, the
     per-row cumulative density with a penalised excess; ``hint`` starts the search."""
     m = cp_model.CpModel()
-    xs = _cells(m, pb, width, hint or {})
+    merges: dict = {}
+    xs = _cells(m, pb, width, hint or {}, merges if p.merge else None)
     vcol = _verticals(m, pb, width)
     if hint:
         for k, v in xs.items():
-            m.AddHint(v, hint[k])
+            m.AddHint(v, hint.get(k, 0))
         for sp in pb.spans:
             if sp.fixed_col is None and f"v:{sp.net}" in hint:
                 m.AddHint(vcol[sp.net], hint[f"v:{sp.net}"])
     load: dict[int, list] = {}
+    m1_only: dict[int, list] = {}
     wire = []
     for nr in pb.netrows:
-        pts = [xs[ref.inst] + ref.pin.col for ref in nr.pins]
+        pts = [_pin_expr(ref, xs) for ref in nr.pins]
         pts += [xs[ref.inst] + ref.pin.bar[2] for ref in nr.pins if ref.pin.bar]
         if nr.left_port:
             pts.append(m.NewConstant(0))
@@ -135,20 +195,32 @@ def place_global(pb: Problem, width: int, p: Params, hint: dict[str, int] | None
         size = m.NewIntVar(2, width + 2, "")
         m.Add(size == hi - lo + 2)
         wire.append(hi - lo)
-        load.setdefault(nr.row, []).append(m.NewIntervalVar(lo, size, hi + 2, ""))
+        iv = m.NewIntervalVar(lo, size, hi + 2, "")
+        load.setdefault(nr.row, []).append(iv)
+        if not nr.m3_tracks:
+            m1_only.setdefault(nr.row, []).append(iv)
     for r, insts in enumerate(pb.rows):
         for inst in insts:
             for bar in pb.cells[inst.cell].obstructions:
                 if not _is_pin_bar(pb, inst.name, bar):
                     _t, a, b = bar
-                    load.setdefault(r, []).append(
-                        m.NewFixedSizeIntervalVar(xs[inst.name] + a, b - a + 2, ""))
+                    iv = m.NewFixedSizeIntervalVar(xs[inst.name] + a, b - a + 2, "")
+                    load.setdefault(r, []).append(iv)
+                    m1_only.setdefault(r, []).append(iv)
     excess = []
-    for ivs in load.values():
+    m3_cap = max(0, len(M3_TRACKS) - 1) if p.met3 else 0
+    for r, ivs in load.items():
+        # every trunk and bar against met1 + met3; met1-only ones (left ports, bar nets,
+        # nets whose pins share no met3 track) and bars against met1 alone
         e = m.NewIntVar(0, len(ivs), "")
-        m.AddCumulative(ivs, [1] * len(ivs), e + p.cap)
+        m.AddCumulative(ivs, [1] * len(ivs), e + p.cap + m3_cap)
         excess.append(e)
-    m.Minimize(1000 * sum(excess) + sum(wire) + sum(10 * (sp.hi - sp.lo) for sp in pb.spans))
+        if m3_cap and m1_only.get(r):
+            e1 = m.NewIntVar(0, len(m1_only[r]), "")
+            m.AddCumulative(m1_only[r], [1] * len(m1_only[r]), e1 + p.cap)
+            excess.append(e1)
+    m.Minimize(1000 * sum(excess) + sum(wire) + sum(10 * (sp.hi - sp.lo) for sp in pb.spans)
+               - MERGE_BONUS * sum(merges.values()))
     solver = _solver(p)
     status = solver.Solve(m)
     if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
@@ -158,7 +230,19 @@ def place_global(pb: Problem, width: int, p: Params, hint: dict[str, int] | None
     log.info("stage 1 (global) width %d: %s, density excess %d", width, solver.StatusName(status), exc)
     pos = {k: solver.Value(v) for k, v in xs.items()}
     pos.update({f"v:{k}": solver.Value(v) for k, v in vcol.items()})
+    nm = sum(solver.Value(v) for v in merges.values())
+    if nm:
+        log.info("stage 1 width %d: %d shared diffusion contacts", width, nm)
     return pos, exc
+
+
+def _pin_expr(ref, xs: dict):  # type: ignore[no-untyped-def]
+    """A pin's column as a model expression (a mirrored cell's pins move to ncols - col)."""
+    k = ref.pin.col
+    f = xs.get(f"flip:{ref.inst}")
+    if f is None:
+        return xs[ref.inst] + k
+    return xs[ref.inst] + k + (ref.ncols - 2 * k) * f
 
 
 def place(pb: Problem, width: int, p: Params) -> dict[str, int] | None:
@@ -178,16 +262,30 @@ def _is_pin_bar(pb: Problem, inst: str, bar: tuple[int, int, int]) -> bool:
     return any(nr.bar_inst == inst and nr.bar == bar for nr in pb.netrows)
 
 
+def _verticals_in_row(pb: Problem, pos: dict[str, int], r: int) -> dict[int, str]:
+    """Columns of the met2 verticals that cross row ``r`` (column -> net)."""
+    return {pos[f"v:{sp.net}"]: sp.net for sp in pb.spans
+            if sp.lo <= r <= sp.hi and f"v:{sp.net}" in pos}
+
+
 def route(pb: Problem, width: int, pos: dict[str, int], p: Params
           ) -> list[tuple[list[Trunk], list[Contact], str]] | None:
-    """Stage 2: tracks and redundant cuts, row by row; None if a row does not route."""
+    """Stage 2: layer, track and redundant cuts of every trunk, row by row; None if a row
+    does not route.
+
+    A net runs on a met1 track its pins allow, or (``p.met3``) on a met3 track: then each
+    pin takes a stack (mcon, via1, via2) on that track's y, whose met1 pad blocks the met1
+    track there and whose met2 pad must not land on another net's vertical."""
     out = []
     for r, insts in enumerate(pb.rows):
         m = cp_model.CpModel()
-        per_track: dict[int, list] = {}
+        per_track: dict[int, list] = {}          # met1 track -> intervals
+        per_m3: dict[int, list] = {}             # met3 track -> intervals
         rows = [nr for nr in pb.netrows if nr.row == r]
-        choice: dict[str, dict[int, cp_model.IntVar]] = {}
+        choice: dict[str, dict[tuple[str, int], cp_model.IntVar]] = {}
         owned: dict[tuple[str, tuple[int, int, int]], list] = {}
+        vert = _verticals_in_row(pb, pos, r)
+        assume: dict[int, str] = {}
         for nr in rows:
             for t in nr.tracks:
                 for ref in nr.via_bars(t):
@@ -196,49 +294,90 @@ def route(pb: Problem, width: int, pos: dict[str, int], p: Params
         # redundant-cut pads by (net, column, track): an mcon on a pin and the via1 of the
         # net's vertical in the same column share one met1 pad there
         pads: dict[tuple[str, int, int], list[cp_model.IntVar]] = {}
-        spans: dict[tuple[str, int], tuple[int, int]] = {}
+        spans: dict[tuple[str, str, int], tuple[int, int]] = {}
+        landing: dict[tuple[str, int, int], list[tuple[int, int, cp_model.IntVar]]] = {}
+        land_at: dict[int, list[cp_model.IntVar]] = {}
         for nr in rows:
-            cols = [pos[ref.inst] + ref.pin.col for ref in nr.pins]
-            cols += [pos[ref.inst] + ref.pin.bar[2] for ref in nr.pins if ref.pin.bar]
+            pin_cols = [ref.col(pos) for ref in nr.pins]
+            cols = pin_cols + [pos[ref.inst] + ref.pin.bar[2] for ref in nr.pins if ref.pin.bar]
             if nr.left_port:
                 cols.append(0)
             if f"v:{nr.net}" in pos:
                 cols.append(pos[f"v:{nr.net}"])
-            bs = {}
+            bs: dict[tuple[str, int], cp_model.IntVar] = {}
             for t in nr.tracks:
                 extra = []
                 for ref in nr.via_bars(t):      # run into the cell's bar: cover it
                     _bt, a, b = ref.pin.via_bar
                     extra += [pos[ref.inst] + a, pos[ref.inst] + b]
                 lo, hi = min(cols + extra), max(cols + extra)
-                spans[(nr.net, t)] = (lo, hi)
+                spans[(nr.net, "met1", t)] = (lo, hi)
                 bt = m.NewBoolVar(f"t{t}")
-                bs[t] = bt
+                bs[("met1", t)] = bt
                 per_track.setdefault(t, []).append(
                     m.NewOptionalIntervalVar(lo, hi - lo + 2, hi + 2, bt, ""))
                 for ref in nr.via_bars(t):
                     owned[(ref.inst, ref.pin.via_bar)].append(bt)
-            m.AddExactlyOne(bs.values())
+            for k in (nr.m3_tracks if p.met3 else ()):
+                lo, hi = min(cols), max(cols)
+                spans[(nr.net, "met3", k)] = (lo, hi)
+                bk = m.NewBoolVar(f"m3_{k}")
+                bs[("met3", k)] = bk
+                per_m3.setdefault(k, []).append(
+                    m.NewOptionalIntervalVar(lo, hi - lo + 2, hi + 2, bk, ""))
+                # each pin's stack puts its mcon on a met1 track t near k and its via1 and
+                # via2 (joined by a met2 stub up to k) on the pin's column, or one column
+                # aside through a met1 jog when another net's vertical stands on the pin;
+                # the met1 it takes blocks track t there, and no other stack lands in
+                # that column
+                for ref, c in zip(nr.pins, pin_cols):
+                    ys = []
+                    for t in ref.pin.tracks:
+                        if abs(t - k) > STUB_TRACKS:
+                            continue
+                        for c2 in (c, c - 1, c + 1):
+                            # the landing stays under the net's met3 trunk
+                            if not lo <= c2 <= hi or vert.get(c2, nr.net) != nr.net:
+                                continue
+                            y = m.NewBoolVar("")
+                            a0, a1 = min(c, c2), max(c, c2)
+                            per_track.setdefault(t, []).append(
+                                m.NewOptionalIntervalVar(a0, a1 - a0 + 2, a1 + 2, y, ""))
+                            landing.setdefault((nr.net, c, k), []).append((t, c2, y))
+                            land_at.setdefault(c2, []).append(y)
+                            ys.append(y)
+                    m.Add(sum(ys) == 1).OnlyEnforceIf(bk)
+                    m.Add(sum(ys) == 0).OnlyEnforceIf(bk.Not())
+            if _EXPLAIN:
+                lit = m.NewBoolVar(f"net_{nr.net}")
+                m.AddExactlyOne(bs.values()).OnlyEnforceIf(lit)
+                m.AddAssumption(lit)
+                assume[lit.Index()] = nr.net
+            else:
+                m.AddExactlyOne(bs.values())
             choice[nr.net] = bs
-            sites = [(("m", ref.inst, ref.pin.name), pos[ref.inst] + ref.pin.col, ref.pin.tracks)
+            sites = [(("m", ref.inst, ref.pin.name), ref.col(pos), ref.pin.tracks)
                      for ref in nr.pins if not ref.pin.bar]
             if f"v:{nr.net}" in pos:
                 sites.append((("v", nr.net), pos[f"v:{nr.net}"], M1_TRACKS))
             for key, col, allowed in (sites if p.redundant else []):
                 zs = []
-                for t in nr.tracks:
-                    if t not in allowed:
-                        continue             # reached through a bar: no contact here
+                for (layer, t), bt in bs.items():
+                    if t not in allowed or layer == "met3":
+                        continue             # reached through a bar, or a stack: one mcon
                     for t2 in (t - 1, t + 1):
                         if t2 not in allowed or t2 not in M1_TRACKS:
                             continue
                         z = m.NewBoolVar("")
-                        m.AddImplication(z, bs[t])
+                        m.AddImplication(z, bt)
                         pads.setdefault((nr.net, col, t2), []).append(z)
                         zs.append(z)
                         dbl.setdefault(key, []).append((t2, z))
                 if zs:
                     m.AddAtMostOne(zs)
+        for lits in land_at.values():
+            if len(lits) > 1:
+                m.AddAtMostOne(lits)
         for (_net, col, t2), zs in pads.items():
             pad = zs[0]
             if len(zs) > 1:
@@ -261,37 +400,63 @@ def route(pb: Problem, width: int, pos: dict[str, int], p: Params
                         m.NewOptionalIntervalVar(x + a, b - a + 2, x + b + 2, present, ""))
                 else:
                     per_track.setdefault(t, []).append(m.NewIntervalVar(x + a, b - a + 2, x + b + 2, ""))
-        for ivs in per_track.values():
+        for ivs in [*per_track.values(), *per_m3.values()]:
             m.AddNoOverlap(ivs)
         m.Maximize(sum(z for lst in dbl.values() for _, z in lst))
         solver = _solver(p, min(p.time_limit, p.route_limit))
         status = solver.Solve(m)
         if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
             log.info("stage 2 width %d row %d: %s", width, r, solver.StatusName(status))
+            if _EXPLAIN:
+                log.info("conflicting nets: %s", [assume[i] for i in
+                                                  solver.SufficientAssumptionsForInfeasibility()])
             return None
         trunks, contacts = [], []
         for nr in rows:
-            t = next(t for t, b in choice[nr.net].items() if solver.Value(b))
-            lo, hi = spans[(nr.net, t)]
-            trunks.append(Trunk(nr.net, r, t, lo, hi, nr.left_port))
+            layer, t = next(lt for lt, b in choice[nr.net].items() if solver.Value(b))
+            lo, hi = spans[(nr.net, layer, t)]
+            trunks.append(Trunk(nr.net, r, t, lo, hi, nr.left_port, layer))
             for ref in nr.pins:
-                if ref.pin.bar or t not in ref.pin.tracks:
+                if ref.pin.bar or (layer == "met1" and t not in ref.pin.tracks):
                     continue
                 key = ("m", ref.inst, ref.pin.name)
                 d = next((t2 for t2, z in dbl.get(key, []) if solver.Value(z)), None)
-                contacts.append(Contact("mcon", nr.net, r, pos[ref.inst] + ref.pin.col, t, d))
+                c = ref.col(pos)
+                if layer == "met1":
+                    contacts.append(Contact("mcon", nr.net, r, c, t, d))
+                else:
+                    land, c2 = next((tt, cc) for tt, cc, y in landing[(nr.net, c, t)]
+                                    if solver.Value(y))
+                    contacts.append(Contact("stack", nr.net, r, c, land, None, t,
+                                            c2 if c2 != c else None))
             if f"v:{nr.net}" in pos:
                 d = next((t2 for t2, z in dbl.get(("v", nr.net), []) if solver.Value(z)), None)
-                contacts.append(Contact("via1", nr.net, r, pos[f"v:{nr.net}"], t, d))
+                contacts.append(Contact("via1" if layer == "met1" else "via2", nr.net, r,
+                                        pos[f"v:{nr.net}"], t, d))
         out.append((trunks, contacts, solver.StatusName(status)))
     return out
+
+
+def _merges_bound(pb: Problem) -> int:
+    """Shared contacts the widest row could get at most (the search for the width starts
+    below the cells' sum by two columns per merge): per edge net shared by k mergeable
+    cells of that row, k - 1."""
+    if not pb.rows:
+        return 0
+    widest = max(pb.rows, key=lambda insts: sum(pb.cells[i.cell].ncols for i in insts))
+    nets: dict[str, int] = {}
+    for i in widest:
+        for pin in pb.cells[i.cell].merge or ():
+            nets[i.conn[pin]] = nets.get(i.conn[pin], 0) + 1
+    return sum(n - 1 for n in nets.values() if n > 1)
 
 
 def solve(pb: Problem, p: Params = Params()) -> Placement:
     """Place and route at the smallest width (from the row lower bound up) where both
     stages succeed."""
     t0 = time.perf_counter()
-    width = max(pb.min_width, round((pb.min_width - LEFT - RIGHT) / p.fill) + LEFT + RIGHT)
+    lower = pb.min_width - (2 * _merges_bound(pb) if p.merge else 0)
+    width = max(lower, round((lower - LEFT - RIGHT) / p.fill) + LEFT + RIGHT)
     # the lower bound grows with the inner taps the rows need
     width += TAP_W * max(0, (width - LEFT - RIGHT) // (TAP_PITCH - TAP_W))
     tried = []

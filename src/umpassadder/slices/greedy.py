@@ -67,7 +67,7 @@ def verticals(pb: Problem, pos: dict[str, int], width: int) -> dict[str, int]:
     cols_of: dict[str, list[int]] = {}
     for nr in pb.netrows:
         for ref in nr.pins:
-            cols_of.setdefault(nr.net, []).append(pos[ref.inst] + ref.pin.col)
+            cols_of.setdefault(nr.net, []).append(ref.col(pos))
         if nr.left_port:
             cols_of.setdefault(nr.net, []).append(0)
     for sp in sorted(pb.spans, key=lambda s: (s.fixed_col is None, s.net)):
@@ -77,7 +77,8 @@ def verticals(pb: Problem, pos: dict[str, int], width: int) -> dict[str, int]:
             continue
         cs = sorted(cols_of.get(sp.net, [width // 2]))
         mid = cs[len(cs) // 2]
-        cands = sorted(range(FIRST_SIGNAL_COL, width - RIGHT - 1, 2), key=lambda c: (abs(c - mid), c))
+        first = FIRST_SIGNAL_COL + FIRST_SIGNAL_COL % 2
+        cands = sorted(range(first, width - RIGHT - 1, 2), key=lambda c: (abs(c - mid), c))
         for c in cands:
             if all(abs(c - c2) >= 2 or hi < sp.lo or sp.hi < lo for c2, lo, hi in taken):
                 out[sp.net] = c
@@ -93,7 +94,7 @@ def _row_cost(pb: Problem, row: int, pos: dict[str, int], vcol: dict[str, int], 
     for nr in pb.netrows:
         if nr.row != row:
             continue
-        cols = [pos[ref.inst] + ref.pin.col for ref in nr.pins]
+        cols = [ref.col(pos) for ref in nr.pins]
         cols += [pos[ref.inst] + ref.pin.bar[2] for ref in nr.pins if ref.pin.bar]
         if nr.left_port:
             cols.append(0)
@@ -169,7 +170,7 @@ def route(pb: Problem, width: int, pos: dict[str, int], redundant: bool = True
         rows = [nr for nr in pb.netrows if nr.row == r]
         spans = {}
         for nr in rows:
-            cols = [pos[ref.inst] + ref.pin.col for ref in nr.pins]
+            cols = [ref.col(pos) for ref in nr.pins]
             cols += [pos[ref.inst] + ref.pin.bar[2] for ref in nr.pins if ref.pin.bar]
             if nr.left_port:
                 cols.append(0)
@@ -189,7 +190,7 @@ def route(pb: Problem, width: int, pos: dict[str, int], redundant: bool = True
                 return None
         contacts: list[Contact] = []
         for tr, nr in zip(sorted(trunks, key=lambda t: t.net), sorted(rows, key=lambda n: n.net)):
-            sites = [(pos[ref.inst] + ref.pin.col, ref.pin.tracks, "mcon")
+            sites = [(ref.col(pos), ref.pin.tracks, "mcon")
                      for ref in nr.pins if not ref.pin.bar]
             if f"v:{nr.net}" in pos:
                 sites.append((pos[f"v:{nr.net}"], tuple(M1_TRACKS), "via1"))

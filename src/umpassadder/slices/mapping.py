@@ -13,15 +13,21 @@ Mapping (paper sections 3-7):
   polarity flips;
 * every output and every intermediate variable leaves through at least one restoring
   inverter (two when the polarity needs it), x2 where it drives many selects;
-* a pass node whose only load is its own inverter becomes one N1B / C1B cell; two pass
-  nodes of one style and one select variable in a row share a select inverter as N2 / C2.
+* select inverters: per BDD level (select variable) and row, either every node carries
+  its own inside its cell (N1, N2 for two NMOS nodes, N1B / C1B with the node's output
+  inverter, C1) or the nodes take the complement as a pin (N1SB / C1SB) from one shared
+  ``umpa_inv_x1`` of that variable in that row; the smaller total width wins, the
+  inverter-inside cells on a tie (fewer nets to route; speed is the same, the select
+  goes through one inverter either way).  ``NodeChoice.cell`` / ``cell_reason`` record it
+  (the build's choices report prints it).
 
 Hybrid style (paper section 4): per node, in this order:
 1. select path critical (the select is a carry: C0 or an intermediate variable, which
    arrive last)      -> TG (its select drives a gate directly, no inverter on the path);
 2. pass path critical (the node sits in a series chain of 3 or more pass nodes) -> NMOS
    (one device per path, lower series RC);
-3. large load (modelled capacitance on its output >= LOAD_LARGE_FF) -> TG;
+3. large load (capacitance on its output >= LOAD_LARGE_FF, from the pin capacitances of
+   our characterised Liberty) -> TG;
 4. otherwise NMOS (fewer devices).
 ``Mapping.choices`` keeps the reason per node so ``build`` can print it.
 """
@@ -43,10 +49,17 @@ SERIES_LONG = 3
 # 8 NMOS pass nodes in series (ripple4, no restore) the keeper won and 36 of 560 vectors
 # of ripple4_nmos failed at tt (measured by `umpassadder sim`); 4 in series pull through.
 SERIES_MAX = 4
-# modelled input capacitance of a cell pin (fF): gate area x ~2 fF/um^2 (thick oxide),
-# pass data pins ~1 fF per um of source/drain width
-PIN_CAP_FF = {"S": 3.5, "D": 1.2, "A_rinv": 2.5, "A_inv": 2.5, "out": 3.0}
 FANOUT_X2 = 4
+
+
+def pin_cap_ff() -> dict[str, float]:
+    """Pin capacitances (fF) of the hybrid rule's load model, from our characterised
+    typical Liberty: a pass node's data input (umpa_n1sb D0, also the node's own output
+    diffusion, which has the same contact), a restoring inverter's input, a select."""
+    from umpassadder.cells.pincaps import cap_ff
+    d = cap_ff("umpa_n1sb", "D0")
+    return {"S": cap_ff("umpa_n1sb", "S"), "D": d, "A_rinv": cap_ff("umpa_rinv_x1", "A"),
+            "A_inv": cap_ff("umpa_inv_x1", "A"), "out": d}
 
 
 @dataclass
@@ -58,6 +71,8 @@ class NodeChoice:
     reason: str
     series: int
     load_ff: float
+    cell: str = ""            # which cell draws it (n1, n1sb, n1b, pair, c1, c1sb, c1b)
+    cell_reason: str = ""     # why: the widths compared
 
 
 @dataclass
@@ -87,9 +102,10 @@ class Mapping:
     choices: list[NodeChoice] = field(default_factory=list)
 
     def choice_table(self) -> str:
-        lines = ["node  var   row style reason                                   series load_fF"]
+        lines = ["node  var   row style reason                                   series load_fF cell  why"]
         for c in self.choices:
-            lines.append(f"n{c.node:<4} {c.var:<5} {c.row:>3} {c.style:<5} {c.reason:<40} {c.series:>6} {c.load_ff:7.1f}")
+            lines.append(f"n{c.node:<4} {c.var:<5} {c.row:>3} {c.style:<5} {c.reason:<40} {c.series:>6} "
+                         f"{c.load_ff:7.1f} {c.cell:<5} {c.cell_reason}")
         return "\n".join(lines)
 
 
@@ -173,13 +189,17 @@ def map_diagram(d: Diagram, style: str, name: str) -> Mapping:
 
     root_nodes = {e >> 1 for e in d.roots.values()}
 
+    caps = pin_cap_ff() if style == "hybrid" else {}
+
     def load_ff(i: int) -> float:
+        if not caps:
+            return 0.0
         c = 0.0
         for p, comp in parents.get(i, []):
-            c += PIN_CAP_FF["A_rinv"] if (comp or p in carry_select) else PIN_CAP_FF["D"]
+            c += caps["A_rinv"] if (comp or p in carry_select) else caps["D"]
         if i in root_nodes:
-            c += PIN_CAP_FF["A_rinv"] + PIN_CAP_FF["out"]
-        return c + PIN_CAP_FF["out"]
+            c += caps["A_rinv"] + caps["out"]
+        return c + caps["out"]
 
     choices: list[NodeChoice] = []
     node_style: dict[int, str] = {}
@@ -293,23 +313,36 @@ def _assemble(name: str, d: Diagram, add, passes: list[_Pass], invs: list[_Inv],
     for v in invs:
         loads.setdefault(v.a, []).append(f"i{v.y}")
     merged: set[str] = set()
-    # N1B / C1B: a pass node whose only load is its own x1 inverter
+    cells_of = _cell_plan(passes, invs, loads, final, choices)
+    shared: dict[tuple[int, str], str] = {}        # (row, select) -> its shared complement
     for p in passes:
-        inv = next((v for v in invs if v.a == p.out and v.drive == 1), None)
-        # C1B has a plain inverter: only for a node whose level is full swing
-        if inv and p.style == "tg" and inv.kind == "rinv":
-            inv = None
-        if inv and loads.get(p.out) == [f"i{inv.y}"] and p.out not in final.values():
-            cell = "umpa_n1b" if p.style == "nmos" else "umpa_c1b"
-            pin = "YB"
-            nl.add(Instance(f"x{p.node}b", cell, p.row,
-                            {"S": p.var, "D0": p.d0, "D1": p.d1, pin: inv.y},
+        plan = cells_of[p.node]
+        if plan not in ("n1sb", "c1sb"):
+            continue
+        key = (p.row, p.var)
+        if key not in shared:
+            sb = f"{p.var}_b" if p.row == _home_row(p.var, n) else f"{p.var}_b{p.row}"
+            shared[key] = sb
+            if not any(v.y == sb for v in invs):
+                invs.append(_Inv("inv", p.var, sb, p.row))
+    inv_by_out = {v.a: v for v in invs if v.drive == 1}
+    for p in passes:
+        plan = cells_of[p.node]
+        kind = "nmos" if p.style == "nmos" else "tg"
+        if plan in ("n1b", "c1b"):
+            inv = inv_by_out[p.out]
+            nl.add(Instance(f"x{p.node}b", f"umpa_{plan}", p.row,
+                            {"S": p.var, "D0": p.d0, "D1": p.d1, "YB": inv.y},
                             note=f"node n{p.node} + output inverter"))
-            kind = "nmos" if p.style == "nmos" else "tg"
             net.add(kind, name=f"p{p.node}", sel=p.var, d0=p.d0, d1=p.d1, out=p.out)
             net.add("rinv" if p.style == "nmos" else "inv", name=f"i{inv.y}", a=p.out, y=inv.y)
             merged.add(p.out)
-    singles = [p for p in passes if p.out not in merged]
+        elif plan in ("n1sb", "c1sb"):
+            nl.add(Instance(f"x{p.node}", f"umpa_{plan}", p.row,
+                            {"S": p.var, "SB": shared[(p.row, p.var)], "D0": p.d0, "D1": p.d1,
+                             "Y": p.out}, note=f"node n{p.node}, shared select inverter"))
+            net.add(kind, name=f"p{p.node}", sel=p.var, d0=p.d0, d1=p.d1, out=p.out)
+    singles = [p for p in passes if cells_of[p.node] in ("n1", "c1", "pair")]
     # N2 / C2: pair nodes of one style and one select variable in a row
     used: set[int] = set()
     for p in singles:
@@ -359,6 +392,69 @@ def _assemble(name: str, d: Diagram, add, passes: list[_Pass], invs: list[_Inv],
         net.outputs[o] = final[o]
     balance_rows(nl)
     return Mapping(nl, net, choices)
+
+
+def _home_row(var: str, n: int) -> int:
+    """The bit row a variable belongs to (its own select inverter is named ``<var>_b``)."""
+    return min(_bit(var), n - 1)
+
+
+def _width(cell: str) -> int:
+    from umpassadder.slices.abstract import abstract
+    return abstract(cell).ncols
+
+
+def _cell_plan(passes: list[_Pass], invs: list[_Inv], loads: dict[str, list[str]],
+               final: dict[str, str], choices: list[NodeChoice]) -> dict[int, str]:
+    """Per pass node, which cell draws it: with the select inverter inside (``n1b``/``c1b``
+    with the output inverter, ``pair`` for N2, else ``n1``/``c1``) or with the select
+    complement as a pin (``n1sb``/``c1sb``), the group of nodes on one select variable in
+    one row then sharing one select inverter.  Per group the smaller total width wins
+    (the shared inverter counts unless the row already has that complement); on a tie the
+    cell with the inverter inside wins (fewer nets to route).  The reason goes into
+    ``choices``."""
+    out_inv = {v.a: v for v in invs if v.drive == 1}
+    groups: dict[tuple[int, str, str], list[_Pass]] = {}
+    for p in passes:
+        groups.setdefault((p.row, p.var, p.style), []).append(p)
+    have = {(v.row, v.a) for v in invs if v.kind == "inv"}
+    plan: dict[int, str] = {}
+    why: dict[int, str] = {}
+    for (row, var, style), members in groups.items():
+        nm = style == "nmos"
+        inside, outside = 0, 0 if (row, var) in have else _width("umpa_inv_x1")
+        mode_in: dict[int, str] = {}
+        for p in members:
+            inv = out_inv.get(p.out)
+            own = bool(inv and loads.get(p.out) == [f"i{inv.y}"] and p.out not in final.values()
+                       and not (p.style == "tg" and inv.kind == "rinv"))
+            if own:
+                assert inv is not None
+                mode_in[p.node] = "n1b" if nm else "c1b"
+                inside += _width(f"umpa_{mode_in[p.node]}")
+                outside += _width("umpa_n1sb" if nm else "umpa_c1sb") + _width(
+                    "umpa_rinv_x1" if inv.kind == "rinv" else "umpa_inv_x1")
+            else:
+                mode_in[p.node] = "single"
+                outside += _width("umpa_n1sb" if nm else "umpa_c1sb")
+        singles = [p for p in members if mode_in[p.node] == "single"]
+        pairs = len(singles) // 2 if pair_style(style) else 0
+        inside += pairs * _width("umpa_n2" if nm else "umpa_c2") + \
+            (len(singles) - 2 * pairs) * _width("umpa_n1" if nm else "umpa_c1")
+        use_sb = outside < inside
+        for p in members:
+            if use_sb:
+                plan[p.node] = "n1sb" if nm else "c1sb"
+            else:
+                plan[p.node] = mode_in[p.node] if mode_in[p.node] != "single" else (
+                    "pair" if pairs else ("n1" if nm else "c1"))
+            why[p.node] = (f"{var} row {row}: {len(members)} node(s), shared select inverter "
+                           f"{outside} cols vs inverter inside {inside} cols")
+    for c in choices:
+        if c.node in plan:
+            c.cell = plan[c.node]
+            c.cell_reason = why[c.node]
+    return plan
 
 
 def pair_style(style: str) -> bool:

@@ -10,6 +10,13 @@ from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 
+LAYERS = ("met1", "met3")          # trunk layers
+# contact kinds: an mcon on a pin under a met1 trunk; a via1 from a met1 trunk onto a met2
+# vertical; a stack (mcon, via1, via2) from a pin up to a met3 trunk; a via2 from a met3
+# trunk onto a met2 vertical
+CONTACT_KINDS = ("mcon", "via1", "stack", "via2")
+
+
 @dataclass
 class Trunk:
     net: str
@@ -18,11 +25,12 @@ class Trunk:
     x0: int
     x1: int
     left_port: bool = False
+    layer: str = "met1"           # met3 trunks run at the y of a met1 track (pitch.M3_TRACKS)
 
 
 @dataclass
 class Contact:
-    """An mcon on a pin (kind 'mcon') or a via1 onto a vertical (kind 'via1')."""
+    """A cut (see CONTACT_KINDS) at a column on a track of a row."""
 
     kind: str
     net: str
@@ -30,6 +38,10 @@ class Contact:
     col: int
     track: int
     double: int | None = None     # second cut on this neighbouring track
+    to_track: int | None = None   # a stack: the met3 track it rises to (its mcon and via1
+                                  # sit on ``track``, a met2 stub joins the two)
+    land_col: int | None = None   # a stack: the column of its via1/via2 when a met1 jog
+                                  # moves them off the pin (a foreign vertical on the pin)
 
 
 @dataclass
@@ -48,6 +60,7 @@ class Placement:
     rows: int
     width: int                                   # columns
     cells: dict[str, tuple[int, int]] = field(default_factory=dict)   # inst -> (row, x)
+    flipped: list[str] = field(default_factory=list)  # instances mirrored left-right
     fill: list[tuple[str, int, int]] = field(default_factory=list)    # (cell, row, x): taps, ends, fill
     trunks: list[Trunk] = field(default_factory=list)
     contacts: list[Contact] = field(default_factory=list)
@@ -66,6 +79,7 @@ class Placement:
         d = json.loads(path.read_text())
         p = cls(d["slice"], d["rows"], d["width"])
         p.cells = {k: (v[0], v[1]) for k, v in d["cells"].items()}
+        p.flipped = list(d.get("flipped", []))
         p.fill = [tuple(f) for f in d["fill"]]  # type: ignore[misc]
         p.trunks = [Trunk(**t) for t in d["trunks"]]
         p.contacts = [Contact(**c) for c in d["contacts"]]

@@ -13,7 +13,9 @@ from dataclasses import dataclass, field
 from umpassadder.errors import UserError
 from umpassadder.slices.abstract import CellAbstract, PinAccess, abstract
 from umpassadder.slices.netlist import Instance, SliceNetlist
-from umpassadder.tech.pitch import CARRY_COL, M1_TRACKS, TRACK
+from umpassadder.tech.pitch import CARRY_COL, M1_TRACKS, M3_TRACKS, TRACK
+
+STUB_TRACKS = 2    # a stack's mcon lands at most this many met1 tracks from its met3 track
 from umpassadder.tech.rules import R
 
 END_W = abstract("umpa_end").ncols
@@ -26,7 +28,8 @@ def _tap_pitch() -> int:
     from umpassadder.cells.generate import drawing
     _d, b = drawing("umpa_tap")
     assert b and b.taps
-    tap_lo, tap_hi = b.taps[0]                 # tap diffusion inside the tap cell (nm)
+    tap_lo = min(t[0] for t in b.taps)         # tap diffusion inside the tap cell (nm)
+    tap_hi = max(t[1] for t in b.taps)
     return (2 * R.LU_TAP_DIST.nm + tap_hi - tap_lo) // TRACK
 
 
@@ -37,6 +40,12 @@ TAP_PITCH = _tap_pitch()
 class PinRef:
     inst: str
     pin: PinAccess
+    ncols: int = 0            # the cell's width (a mirrored cell's pins move to ncols - col)
+
+    def col(self, pos: dict[str, int]) -> int:
+        """The pin's column in the row, the instance mirrored if ``pos`` says so."""
+        k = self.pin.col
+        return pos[self.inst] + (self.ncols - k if pos.get(f"flip:{self.inst}") else k)
 
 
 @dataclass
@@ -48,6 +57,7 @@ class NetRow:
     left_port: bool = False
     bar: tuple[int, int, int] | None = None   # (track, col_a, col_b) of a met1-bar pin
     bar_inst: str = ""
+    m3_tracks: tuple[int, ...] = ()   # met3 tracks this net may run on (every pin reaches it)
 
     def via_bars(self, track: int) -> list[PinRef]:
         """Pins this trunk reaches through their cell's own met1 bar on ``track``."""
@@ -86,7 +96,8 @@ def build_problem(nl: SliceNetlist) -> Problem:
     by_net: dict[tuple[str, int], list[PinRef]] = {}
     for inst in nl.instances:
         for pin, net in inst.conn.items():
-            by_net.setdefault((net, inst.row), []).append(PinRef(inst.name, cells[inst.cell].pins[pin]))
+            by_net.setdefault((net, inst.row), []).append(
+                PinRef(inst.name, cells[inst.cell].pins[pin], cells[inst.cell].ncols))
     port_rows: dict[str, int] = {p.name: p.row for p in nl.ports if p.side == "left"}
     for p in nl.ports:
         if p.side == "left":
@@ -107,10 +118,18 @@ def build_problem(nl: SliceNetlist) -> Problem:
                 if bar:
                     raise UserError(f"net {net} row {row}: two met1-bar pins")
                 bar, bar_inst = ref.pin.bar, ref.inst
-        if not tracks:
-            raise UserError(f"net {net} in row {row}: its pins share no met1 track")
-        pb.netrows.append(NetRow(net, row, pins, tuple(sorted(tracks)),
-                                 port_rows.get(net) == row, bar, bar_inst))
+        left = port_rows.get(net) == row
+        # met3: not for a net whose pin is a cell's met1 bar; every pin lands its stack
+        # near the met3 track (a left-edge port is then a met3 pin at the edge)
+        m3: set[int] = set()
+        if not any(ref.pin.bar for ref in pins):
+            m3 = {k for k in M3_TRACKS
+                  if all(any(abs(t - k) <= STUB_TRACKS for t in ref.pin.tracks) for ref in pins)}
+        if not tracks and not m3:
+            raise UserError(f"net {net} in row {row}: its pins share no met1 track and "
+                            "reach no common met3 track")
+        pb.netrows.append(NetRow(net, row, pins, tuple(sorted(tracks)), left, bar, bar_inst,
+                                 tuple(sorted(m3))))
     routed = {nr.net for nr in pb.netrows}
     for net in sorted(routed):
         rws = sorted({r for n, r in by_net if n == net})

@@ -65,8 +65,11 @@ def sites(gds: Path, top: str) -> list[tuple[str, Rect]]:
         box = second_site(via1_zones(local(m1, cut, _REACH), local(m2, cut, _REACH)), cut,
                           R.VIA1_S.nm // dbu_nm)
         if box is not None:
-            out.append((L.VIA1, Rect(box.left * dbu_nm - grow, box.bottom * dbu_nm - grow,
-                                     box.right * dbu_nm + grow, box.top * dbu_nm + grow)))
+            # one via1 region over both cuts: Magic lays the two cuts out in it (two
+            # separate regions would stand closer than its via1 region spacing)
+            both = box + cut
+            out.append((L.VIA1, Rect(both.left * dbu_nm - grow, both.bottom * dbu_nm - grow,
+                                     both.right * dbu_nm + grow, both.top * dbu_nm + grow)))
     return out
 
 

@@ -37,11 +37,16 @@ KINDS = ("ripple", "csa")
 SLICE_NAMES = ("ripple4_nmos", "ripple4_tg", "ripple4_hybrid",
                "csa4_nmos", "csa4_tg", "csa4_hybrid", "mirror4")
 SOLVERS = ("cpsat", "greedy")
+DEFAULT_OUT = "build"     # write_mag() without a folder writes build/<slice>/
 _NAME = re.compile(r"^(ripple|csa)(\d+)_(nmos|tg|hybrid)$|^mirror(\d+)$")
 
 
 @dataclass
 class Slice:
+    """A bit slice: its mapped cell netlist, the proof's network, the mapper's choices
+    per node, and (after ``place``) its placement.  Build one with ``from_bdd`` or
+    ``from_name``; then ``place`` and ``write_mag``."""
+
     name: str
     netlist: SliceNetlist
     network: Network | None = None
@@ -88,16 +93,23 @@ class Slice:
 
     # ------------------------------------------------------------------ steps
     def prove(self) -> None:
-        """z3 proof of the mapped network; a counterexample stops the build."""
-        if self.network is None:
-            return
-        res = prove(self.network, self.netlist.rows)
-        if res.status != "PROVED":
-            raise CheckFailed(f"{self.name}: {res.line()} -- no layout drawn")
-        log.info("%s", res.line())
+        """z3 proofs: the mapped network (BDD slices), then the flat transistors of every
+        instance's hand-written CDL (every slice); a failure stops the build."""
+        if self.network is not None:
+            res = prove(self.network, self.netlist.rows)
+            if res.status != "PROVED":
+                raise CheckFailed(f"{self.name}: {res.line()} -- no layout drawn")
+            log.info("%s", res.line())
+        from umpassadder.verify.cdlproofs import prove_slice   # verify imports slices
+        tres = prove_slice(self.netlist)
+        if not tres.ok:
+            raise CheckFailed(f"{self.name}: transistor-level {tres.line()} -- no layout drawn")
+        log.info("%s", tres.line())
 
     def place(self, solver: str = "cpsat", time_limit: float = 3.0, workers: int = 8,
               seed: int = 1, contacts: int = 2) -> Placement:
+        """Place and route the slice (``cpsat`` or ``greedy``); deterministic for a fixed
+        seed and worker count; ``contacts`` 2 doubles every cut it can."""
         if solver not in SOLVERS:
             raise UserError(f"unknown solver {solver!r} (choose {' or '.join(SOLVERS)})")
         if contacts not in (1, 2):
@@ -121,10 +133,13 @@ class Slice:
         self.placement = pl
         return pl
 
-    def write_mag(self, out: Path) -> Path:
-        """Write <slice>.mag, <slice>.cdl and <slice>.placement.json into ``out``."""
+    def write_mag(self, out: Path | str | None = None) -> Path:
+        """Write <slice>.mag, <slice>.cdl and <slice>.placement.json into ``out``
+        (default: ``DEFAULT_OUT``/<slice> under the current folder, i.e.
+        build/<slice>/); returns the path of the .mag."""
         if self.placement is None:
             raise UserError(f"{self.name}: place() before write_mag()")
+        out = Path(out) if out is not None else Path(DEFAULT_OUT) / self.name
         out.mkdir(parents=True, exist_ok=True)
         cells = {i.name: i.cell for i in self.netlist.instances}
         mag = write_mag(self.placement, self.netlist, out, cells,

@@ -21,6 +21,10 @@ MCON = "viali"
 M1 = "metal1"
 VIA1 = "via1"
 M2 = "metal2"
+VIA2 = "via2"
+M3 = "metal3"
+VIA3 = "via3"
+M4 = "metal4"
 
 # GDS (layer, datatype) of the masks our checks read (sky130A)
 GDS = {
@@ -34,6 +38,12 @@ GDS = {
     "met1": (68, 20),
     "via1": (68, 44),
     "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "met3_label": (70, 5),
+    "met3_pin": (70, 16),
     "hvi": (75, 20),
     "nsdm": (93, 44),
     "psdm": (94, 20),

@@ -111,6 +111,24 @@ _TABLE: tuple[Rule, ...] = (
     _r("M2_W", "met2.1", 0.14, 0.03, "width", "met2 width"),
     _r("M2_S", "met2.2", 0.14, 0.04, "spacing", "met2 to met2"),
     _r("M2_AREA", "met2.6", 0.0676, 0.0, "area", "met2 minimum area (um^2)"),
+    # --- via2 / met3 (the slices' second horizontal routing layer) ----------------------
+    _r("VIA2_W", "via2.1a", 0.20, 0.00, "exact", "via2 size (exact)"),
+    _r("VIA2_S", "via2.2", 0.20, 0.00, "spacing", "via2 to via2 inside one array (Magic's squares rule)"),
+    _r("M2_ENC_VIA2", "via2.4", 0.04, 0.005, "enclosure", "met2 around via2"),
+    _r("M2_ENC_VIA2_1D", "via2.4a", 0.085, 0.015, "enclosure", "met2 around via2, one direction"),
+    _r("M3_ENC_VIA2", "met3.4", 0.065, 0.005, "enclosure", "met3 around via2 (a via2 pad is then exactly a met3 track wide)"),
+    _r("M3_W", "met3.1", 0.30, 0.03, "width", "met3 width"),
+    _r("M3_S", "met3.2", 0.30, 0.04, "spacing", "met3 to met3"),
+    _r("M3_AREA", "met3.6", 0.24, 0.0, "area", "met3 minimum area (um^2)"),
+    # --- via3 / met4 (only the OpenROAD blocks route on met4; the tech LEF states them) -
+    _r("VIA3_W", "via3.1", 0.20, 0.00, "exact", "via3 size (exact)"),
+    _r("VIA3_S", "via3.2", 0.20, 0.00, "spacing", "via3 to via3"),
+    _r("M3_ENC_VIA3", "via3.4", 0.06, 0.005, "enclosure", "met3 around via3"),
+    _r("M3_ENC_VIA3_1D", "via3.5", 0.09, 0.015, "enclosure", "met3 around via3, one direction"),
+    _r("M4_ENC_VIA3", "met4.3", 0.065, 0.005, "enclosure", "met4 around via3"),
+    _r("M4_W", "met4.1", 0.30, 0.03, "width", "met4 width"),
+    _r("M4_S", "met4.2", 0.30, 0.04, "spacing", "met4 to met4"),
+    _r("M4_AREA", "met4.4a", 0.24, 0.0, "area", "met4 minimum area (um^2)"),
     # --- HVI (derived by Magic, never drawn by the generators) -------------------------
     _r("HVI_W", "hvi.1", 0.60, 0.25, "width", "HVI width; the margin covers the 0.84 box Magic grows round a small MV tap (0.6 with the CNTM minimum), which must stay inside the cell"),
     # --- latch-up ---------------------------------------------------------------------------

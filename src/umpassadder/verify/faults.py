@@ -38,6 +38,7 @@ from typing import Callable
 from umpassadder.cells import library
 from umpassadder.errors import CheckFailed
 from umpassadder.sim import magedit
+from umpassadder.tech.pitch import H, RAIL_M1_HALF
 from umpassadder.sim.cellsim import simulate_cell
 from umpassadder.verify import arrays
 from umpassadder.verify import magic_flow as mf
@@ -107,7 +108,8 @@ def plant_swap(text: str) -> str:
 
 def plant_inner_cut(text: str) -> str:
     """(d) umpa_n1b: a gap in the met1 stitch from X to the restoring inverter."""
-    stitch = [r for r in magedit.rects(text, "metal1") if r[1] > 48 and r[3] < 872]
+    rail = RAIL_M1_HALF // 5               # Magic internal units (5 nm)
+    stitch = [r for r in magedit.rects(text, "metal1") if r[1] >= rail and r[3] <= H // 5 - rail]
     if not stitch:
         raise PlantError("umpa_n1b has no met1 stitch between the rails")
     x0, x1 = min(r[0] for r in stitch), max(r[2] for r in stitch)

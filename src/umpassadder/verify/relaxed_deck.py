@@ -138,6 +138,14 @@ class Layers:
     @cached_property
     def met2(self) -> db.Region: return self.get("met2")
     @cached_property
+    def via2(self) -> db.Region: return self.get("via2")
+    @cached_property
+    def met3(self) -> db.Region: return self.get("met3")
+    @cached_property
+    def via3(self) -> db.Region: return self.get("via3")
+    @cached_property
+    def met4(self) -> db.Region: return self.get("met4")
+    @cached_property
     def hvi(self) -> db.Region: return self.get("hvi")
     @cached_property
     def nsdm(self) -> db.Region: return self.get("nsdm")
@@ -306,11 +314,15 @@ def _checks_for(rule: Rule) -> list[Check]:  # noqa: C901 - one branch per rule,
     n = rule.name
     C = lambda what, how, run, **kw: Check(_name(rule, what), n, how, run, **kw)  # noqa: E731
     simple_width = {"HVI_W": "hvi", "NWELL_W": "nwell", "MVDIFF_W": "mvdiff", "TAP_W": "tap", "POLY_W": "poly",
-                    "LI_W": "li", "M1_W": "met1", "M2_W": "met2"}
+                    "LI_W": "li", "M1_W": "met1", "M2_W": "met2", "M3_W": "met3",
+                    "M4_W": "met4"}
     simple_space = {"MVDIFF_S": "mvdiff", "MVTAP_S": "mvtap", "POLY_S": "poly", "LI_S": "li", "M1_S": "met1",
-                    "M2_S": "met2", "LICON_S": "licon", "MCON_S": "mcon", "VIA1_S": "via1"}
-    areas = {"TAP_AREA": "tap", "LI_AREA": "li", "M1_AREA": "met1", "M2_AREA": "met2"}
-    exact = {"LICON_W": "licon", "MCON_W": "mcon", "VIA1_W": "via1"}
+                    "M2_S": "met2", "LICON_S": "licon", "MCON_S": "mcon", "VIA1_S": "via1",
+                    "M3_S": "met3", "VIA2_S": "via2", "M4_S": "met4", "VIA3_S": "via3"}
+    areas = {"TAP_AREA": "tap", "LI_AREA": "li", "M1_AREA": "met1", "M2_AREA": "met2",
+             "M3_AREA": "met3", "M4_AREA": "met4"}
+    exact = {"LICON_W": "licon", "MCON_W": "mcon", "VIA1_W": "via1", "VIA2_W": "via2",
+             "VIA3_W": "via3"}
     # separation a-b at d, and optionally "a and b must not overlap"
     seps: dict[str, tuple[str, str, bool]] = {
         "MVNDIFF_NWELL_S": ("mvndiff", "nwell", True),
@@ -333,6 +345,10 @@ def _checks_for(rule: Rule) -> list[Check]:  # noqa: C901 - one branch per rule,
         "M1_ENC_MCON_1D": ("mcon", "met1", "M1_ENC_MCON"),
         "M1_ENC_VIA1_1D": ("via1", "met1", "M1_ENC_VIA1"),
         "M2_ENC_VIA1_1D": ("via1", "met2", "M2_ENC_VIA1"),
+        "M2_ENC_VIA2_1D": ("via2", "met2", "M2_ENC_VIA2"),
+        "M3_ENC_VIA2": ("via2", "met3", "M3_ENC_VIA2"),   # all round only: one axis = all round
+        "M3_ENC_VIA3_1D": ("via3", "met3", "M3_ENC_VIA3"),
+        "M4_ENC_VIA3": ("via3", "met4", "M4_ENC_VIA3"),   # all round only
     }
     all_round_of = {v[2]: k for k, v in cut_enc.items() if v[2]}
     if n in simple_width:
@@ -407,7 +423,7 @@ def build_deck() -> list[Check]:
     ]
     handled: set[str] = set()
     pair_all_round = {"DIFF_ENC_LICON", "POLY_ENC_LICON", "M1_ENC_MCON", "M1_ENC_VIA1",
-                      "M2_ENC_VIA1"}
+                      "M2_ENC_VIA1", "M2_ENC_VIA2", "M3_ENC_VIA3"}
     for rule in _TABLE:
         made = _checks_for(rule)
         if made or rule.name in pair_all_round:

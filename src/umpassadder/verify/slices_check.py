@@ -3,8 +3,8 @@ LVS, single cuts), tile them by abutment (two csa4 = 8 bits; csa4 + ripple4 + mi
 with DRC and LVS across the carry seams, and catch the planted slice faults:
 
 * C2 cut inside csa4 (its met2 vertical left out of the routing) -> LVS fails;
-* every contact of one pass-node diffusion removed (a copy of umpa_n2 with no cut on
-  its D01 diffusion, found first on the search path) -> LVS fails;
+* every contact of one pass-node diffusion removed (a copy of FAULT_CELL with no cut on
+  its output diffusion, found first on the search path) -> LVS fails;
 * one redundant cut removed (one mcon of a doubled pin contact deleted, its pad kept)
   -> LVS still matches, the count of single cuts where two fit rises by one.
 """
@@ -120,22 +120,24 @@ def _replace_rects(text: str, layer: str, keep) -> str:  # type: ignore[no-untyp
     return "\n".join(out) + "\n"
 
 
-def damaged_n2(work: Path, kind: str) -> Path:
-    """A copy of umpa_n2 in ``work``: kind 'nocontact' removes every cut of the D01
-    diffusion; 'onecut' shrinks a two-cut select-inverter contact to one cut."""
+FAULT_CELL, FAULT_PIN = "umpa_n1sb", "Y"   # a pass node's output diffusion (never shared)
+
+
+def damaged_cell(work: Path, kind: str) -> Path:
+    """A copy of FAULT_CELL in ``work``: kind 'nocontact' removes every cut of its
+    FAULT_PIN diffusion; 'onecut' shrinks that two-cut contact to one cut."""
     from umpassadder.cells.generate import drawing
-    from umpassadder.tech.pitch import col_x
-    src = library.spec("umpa_n2").mag
+    src = library.spec(FAULT_CELL).mag
     work.mkdir(parents=True, exist_ok=True)
-    d, b = drawing("umpa_n2")
+    d, b = drawing(FAULT_CELL)
     assert b
     text = src.read_text()
+    col = next(lab for lab in d.labels if lab.text == FAULT_PIN).rect
+    x0, x1 = col.x0 // 5, col.x1 // 5
     if kind == "nocontact":
-        col = next(lab for lab in d.labels if lab.text == "D01").rect
-        x0, x1 = col.x0 // 5, col.x1 // 5
         text = _replace_rects(text, L.MVNDC, lambda r: [] if r[0] >= x0 and r[2] <= x1 else [r])
     elif kind == "onecut":
-        x = col_x(3) // 5                      # the select inverter's SB column (two cuts)
+        x = (x0 + x1) // 2
         done = []
 
         def shrink(r: tuple[int, int, int, int]) -> list[tuple[int, int, int, int]]:
@@ -148,7 +150,7 @@ def damaged_n2(work: Path, kind: str) -> Path:
             raise RuntimeError("no two-cut contact found to shrink")
     else:
         raise ValueError(kind)
-    (work / "umpa_n2.mag").write_text(text)
+    (work / f"{FAULT_CELL}.mag").write_text(text)
     return work
 
 
@@ -156,7 +158,7 @@ def slice_faults(out: Path) -> list[CheckResult]:
     """The planted slice faults; ok = caught as expected (or, for the redundant cut, not
     a failure and the single-cut count one higher)."""
     results = []
-    name = "csa4_nmos"        # uses umpa_n2 cells and has the C2 carry vertical
+    name = "csa4_nmos"        # uses FAULT_CELL and has the C2 carry vertical
     folder, _ = build(name, out)
     base = folder
     cdl = base / f"{name}.cdl"
@@ -166,7 +168,7 @@ def slice_faults(out: Path) -> list[CheckResult]:
     pl = Placement.load(base / f"{name}.placement.json")
     cut = copy.deepcopy(pl)
     cut.verticals = [v for v in cut.verticals if v.net != "C2"]
-    cut.contacts = [c for c in cut.contacts if not (c.kind == "via1" and c.net == "C2")]
+    cut.contacts = [c for c in cut.contacts if not (c.kind in ("via1", "via2") and c.net == "C2")]
     s.placement = cut
     work = out / "faults" / "c2cut"
     shutil.rmtree(work, ignore_errors=True)
@@ -176,15 +178,15 @@ def slice_faults(out: Path) -> list[CheckResult]:
     results.append(CheckResult("fault-c2-cut", name, not r.ok,
                                f"C2 vertical removed: {'caught: ' + r.detail if not r.ok else 'NOT caught'}",
                                time.perf_counter() - t0))
-    # (2) every cut of one pass-node diffusion: a damaged umpa_n2 first on the search path
+    # (2) every cut of one pass-node diffusion: a damaged FAULT_CELL first on the search path
     t0 = time.perf_counter()
     work = out / "faults" / "nocontact"
     shutil.rmtree(work, ignore_errors=True)
-    dirs = [damaged_n2(work / "cell", "nocontact")] + search_dirs(base)
+    dirs = [damaged_cell(work / "cell", "nocontact")] + search_dirs(base)
     sp = mf.extract(name, dirs, work / "ext")
     r = lvs(sp, name, cdl, name, work / "lvs")
     results.append(CheckResult("fault-no-contact", name, not r.ok,
-                               "every cut of umpa_n2's D01 diffusion removed: "
+                               f"every cut of {FAULT_CELL}'s {FAULT_PIN} diffusion removed: "
                                f"{'caught: ' + r.detail if not r.ok else 'NOT caught'}",
                                time.perf_counter() - t0))
     # (3) one redundant cut: one of the two mcons of a doubled pin contact deleted from a

@@ -5,24 +5,25 @@ Design (``umpa_block``), every leaf cell type appears in the standard-cell part:
 
 * operand conditioning, per bit pair: two ``umpa_inv_x1`` make B_i', one ``umpa_c2`` (select
   SUB) passes B_i or B_i' (BX = B xor SUB);
-* bits 0-3: the mapped ``ripple4_nmos`` slice netlist as placeable cells (n1, n2, n1b,
-  rinv_x1, rinv_x2, inv_x1, tie), carry in CI;
+* bits 0-3: the mapped ``ripple4_hybrid`` slice netlist as placeable cells, carry in CI;
 * bits 4-6: the mapped ``ripple3_tg`` netlist (c1, c1b, inv_x1, rinv_x2, tie);
 * bit 7: one ``umpa_fa_mirror``;
 * bits 8-11: one ``csa4_hybrid`` slice and bits 12-15: one ``mirror4`` slice, both as
   CLASS BLOCK macros (their built layouts);
 * carry out through ``umpa_rinv_x2`` and ``umpa_rinv_x4``;
+* one spare instance of each logic cell the mapped parts do not use (inputs on block
+  inputs, outputs open), so the block places and routes the whole library;
 * taps (``umpa_tap``) and row ends (``umpa_end``, also the filler) placed by the flow.
 
 So S = A + (B xor {16{SUB}}) + CI, CO = carry out (16 bits).
 
-Flow (``views/block/flow.tcl``, filled in here): tech LEF (the kit's sky130_fd_sc_hd
-tech LEF: layers, vias, rules; no sky130_fd_sc_* cell is read) + our LEFs + the Verilog
-netlist; floorplan on our site; tracks on our 0.46 um grid; the two macros fixed on even
+Flow (``views/block/flow.tcl``, filled in here): the library tree's LEF (lib/umpa_hv/lef:
+technology from our rule table, the site, the cells, the slices' macros) and typical
+Liberty (lib/umpa_hv/lib), nothing else, + the Verilog netlist; floorplan on our site; tracks on our 0.46 um grid; the two macros fixed on even
 row boundaries (their edge rails are VGND like an even row's); tapcell with our tap and end
 cells at a per-row tap pitch from the slices' TAP_PITCH; global + detailed placement;
 fillers; PDN (met1 rails on the rows, met2 straps); global + detailed routing on
-met1..met3; DEF.  Merge: Magic reads the tech LEF and the DEF with our .mag cells (and the
+met1..met4 (the slices are opaque up to met3); DEF.  Merge: Magic reads the tech LEF and the DEF with our .mag cells (and the
 slices' .mag) on its search path and saves a hierarchical ``umpa_block.mag``; the checks
 run on it (Magic DRC, extraction -> netgen LVS against the Verilog netlist converted to
 SPICE with the cells' hand CDL) and on its GDS (kit deck).
@@ -102,14 +103,39 @@ def block_netlist() -> BlockNetlist:
             m.update({f"A{j}": f"A{lo + j}", f"B{j}": f"bx{lo + j}", f"S{j}": f"S{lo + j}"})
         return m
 
-    _embed(bn, "r0_", "ripple4_nmos", ports(0, 4, "CI", "c4"))
+    _embed(bn, "r0_", "ripple4_hybrid", ports(0, 4, "CI", "c4"))
     _embed(bn, "r1_", "ripple3_tg", ports(4, 3, "c4", "c7"))
     bn.add("u_fa7", "umpa_fa_mirror", {"A": "A7", "B": "bx7", "CI": "c7", "S": "S7", "CO": "c8"})
     for inst, (lo, cin, cout) in zip(MACROS, ((8, "c8", "c12"), (12, "c12", "c16"))):
         bn.add(inst, MACROS[inst], ports(lo, 4, cin, cout))
     bn.add("u_co1", "umpa_rinv_x2", {"A": "c16", "Y": "c16_b"})
     bn.add("u_co2", "umpa_rinv_x4", {"A": "c16_b", "Y": "CO"})
+    _spares(bn)
     return bn
+
+
+def _spares(bn: BlockNetlist) -> None:
+    """One instance of every logic cell the mapped parts do not use (the block places and
+    routes every cell of the library): inputs on block inputs, a complement input on
+    its partner's inverse (an inverter of the block's own), outputs left open."""
+    used = set(bn.cells())
+    feed = [f"A{i}" for i in range(BITS)] + [f"B{i}" for i in range(BITS)]
+    k = 0
+    for name in library.CELL_NAMES:
+        spec = library.spec(name)
+        if name in used or spec.kind in ("tap", "end") or not spec.inputs:
+            continue
+        conn: dict[str, str] = {}
+        for pin in spec.free_inputs:
+            conn[pin] = feed[k % len(feed)]
+            k += 1
+        for dep, of in spec.complements:
+            conn[dep] = f"{conn[of]}_spare_b"
+            if not any(i == f"u_spinv_{conn[of]}" for i, _c, _n in bn.instances):
+                bn.add(f"u_spinv_{conn[of]}", "umpa_inv_x1", {"A": conn[of], "Y": conn[dep]})
+        for o in spec.outputs:
+            conn[o] = f"spare_{name}_{o}"
+        bn.add(f"u_spare_{name}", name, conn)
 
 
 def block_verilog(bn: BlockNetlist) -> str:
@@ -204,7 +230,7 @@ class Floorplan:
     cols: int                    # core width in columns
     rows: int                    # core height in rows
     margin_x: int                # die edge to core, nm (a whole number of columns)
-    margin_y: int                # nm (a whole number of tracks)
+    margin_y: int                # nm (a whole number of rows)
     macros: dict[str, tuple[int, int]] = field(default_factory=dict)   # inst -> (col, row)
 
     @property
@@ -223,7 +249,9 @@ def floorplan(slice_cols: dict[str, int], rows: int = 12, gap_cols: int = 24,
     """Macros side by side on rows 0-3 (an even row boundary: their edge rails are VGND),
     with room for routing to their left-edge pins; standard rows above and beside."""
     x = left_cols
-    fp = Floorplan(0, rows, 10 * TRACK, 11 * TRACK)
+    # the core starts a whole number of rows up: OpenROAD lays its rows on multiples of
+    # the site height from the die origin, and the macros' rows must meet them
+    fp = Floorplan(0, rows, 10 * TRACK, 2 * H)
     for inst in MACROS:
         fp.macros[inst] = (x, 0)
         x += slice_cols[MACROS[inst]] + gap_cols
@@ -235,16 +263,16 @@ def _um(nm: int | float) -> str:
     return f"{nm / 1000:.3f}"
 
 
-def render_tcl(fp: Floorplan, out: Path, netlist: Path, macro_lefs: dict[str, Path],
-               tech_lef: Path, cell_lef: Path, density: float = 0.6) -> str:
+def render_tcl(fp: Floorplan, out: Path, netlist: Path, lef: Path,
+               liberty: list[Path] = (), density: float = 0.6) -> str:
     die, core = fp.die, fp.core
     places = []
     for inst, (col, row) in fp.macros.items():
         places.append(f"place_inst -name {inst} -origin {{{_um(core[0] + col * SITE_W)} "
                       f"{_um(core[1] + row * H)}}} -orientation R0 -status FIRM")
     subst = {
-        "tech_lef": str(tech_lef), "cell_lef": str(cell_lef),
-        "macro_lefs": "\n".join(f"read_lef {p}" for p in macro_lefs.values()),
+        "lef": str(lef),
+        "liberty": "\n".join(f"read_liberty {p}" for p in liberty),
         "netlist": str(netlist), "top": TOP, "site": "umpa_hv_site",
         "die": " ".join(_um(v) for v in die), "core": " ".join(_um(v) for v in core),
         "half": _um(TRACK // 2), "track": _um(TRACK),
@@ -360,7 +388,6 @@ def tap_check(def_text: str) -> CheckResult:
 
 
 # ---------------------------------------------------------------------------- the run
-TECH_LEF = tools.PDK_ROOT / tools.PDK / "libs.ref" / "sky130_fd_sc_hd" / "techlef" / "sky130_fd_sc_hd__nom.tlef"
 SLICE_DEFAULTS = {"solver": "cpsat", "time_limit": 3.0, "workers": 8, "seed": 1, "contacts": 2}
 
 
@@ -432,9 +459,19 @@ def search_dirs(run: BlockRun) -> list[Path]:
     return dirs
 
 
-def merge_magic(def_path: Path, slice_dirs: dict[str, Path], work: Path) -> Path:
-    """Magic reads the tech LEF (layers, vias) and the routed DEF; the components resolve
-    to our .mag cells and the slices' .mag on the search path.  Saves ``umpa_block.mag``."""
+def liberty_files() -> list[Path]:
+    """The library tree's typical-corner Liberty (cells and slices): the flow reads it."""
+    from umpassadder.views.libtree import CORNER_FILE, TREE
+    p = TREE / "lib" / CORNER_FILE.format(corner="tt")
+    if not p.exists():
+        raise UserError(f"no {p}: run `make lib` (umpassadder lib) first")
+    return [p]
+
+
+def merge_magic(def_path: Path, slice_dirs: dict[str, Path], work: Path, tech_lef: Path) -> Path:
+    """Magic reads the library's tech LEF (layers, vias) and the routed DEF; the
+    components resolve to our .mag cells and the slices' .mag on the search path.  Saves
+    ``umpa_block.mag``."""
     work = work.resolve()
     work.mkdir(parents=True, exist_ok=True)
     dirs = [library.spec(c).folder for c in library.CELL_NAMES] + list(slice_dirs.values())
@@ -442,7 +479,7 @@ def merge_magic(def_path: Path, slice_dirs: dict[str, Path], work: Path) -> Path
     if mag.exists():
         mag.unlink()
     script = "\n".join([*(f"addpath {d.resolve()}" for d in dirs),
-                        f"lef read {tools.pdk_file(TECH_LEF)}",
+                        f"lef read {tech_lef.resolve()}",
                         f"def read {def_path.resolve()}",
                         f"save {TOP}"])
     res = tools.magic(script, work, log_name="def_read.log")
@@ -460,13 +497,13 @@ def drt_violation_count(report: Path) -> int:
     return sum(1 for ln in report.read_text().splitlines() if ln.startswith("violation type"))
 
 
-def run_openroad(run: BlockRun, fp: Floorplan, netlist: Path, cell_lef: Path,
-                 macro_lefs: dict[str, Path], density: float = 0.6) -> Path:
+def run_openroad(run: BlockRun, fp: Floorplan, netlist: Path, lef: Path,
+                 liberty: list[Path], density: float = 0.6) -> Path:
     work = run.out / "openroad"
     if work.exists():
         shutil.rmtree(work)
     work.mkdir(parents=True)
-    tcl = render_tcl(fp, work, netlist, macro_lefs, tools.pdk_file(TECH_LEF), cell_lef, density)
+    tcl = render_tcl(fp, work, netlist, lef, liberty, density)
     (work / "flow.tcl").write_text(tcl)
     log.info("OpenROAD: floorplan, taps, placement, PDN, routing (log: %s)", work / "openroad.log")
     res = tools.run(["openroad", "-no_init", "-no_splash", "-exit", str(work / "flow.tcl")],
@@ -566,16 +603,23 @@ def run_block(out: Path, build_dir: Path | None = None, density: float = 0.6,
     views.mkdir(parents=True, exist_ok=True)
 
     def make_views() -> tuple[Path, Path, dict[str, Path], Path]:
-        cell_lef = lefv.write_text(views / "umpa_hv.lef", lefv.render_cell_lef())
-        macro_lefs = {name: lefv.write_slice_lef(name, folder.parent, views, out / "gds_slices")
-                      for name, folder in run.slice_dirs.items()}
+        # the library tree's LEF, as lib/umpa_hv/lef holds it (here with the two macros
+        # this block uses, from their builds): OpenROAD reads this file and nothing else
+        from umpassadder.views import libtree
+        macros = {n: m for n, m in zip(MACROS.values(), libtree.slice_macros(
+            next(iter(run.slice_dirs.values())).parent, out / "gds_slices", tuple(MACROS.values())))}
+        for name, m in macros.items():
+            lefv.write_text(views / f"{name}.lef", lefv.render_slice_lef(m))
+        lef = lefv.write_text(views / "umpa_hv.lef", libtree.macros_lef(list(macros.values())))
+        lefv.write_text(views / "umpa_hv.tlef", libtree.tech_lef())
+        macro_lefs = {name: views / f"{name}.lef" for name in macros}
         bn = block_netlist()
         netlist = vv.write_text(views / f"{TOP}.v", block_verilog(bn))
         sch = vv.write_text(views / f"{TOP}.spice", verilog_to_spice(
             netlist.read_text(), TOP, {n: d / f"{n}.cdl" for n, d in run.slice_dirs.items()}))
         return cell_lef, netlist, macro_lefs, sch
 
-    cell_lef, netlist, macro_lefs, schematic = _timed(run, "views", make_views)
+    lef, netlist, macro_lefs, schematic = _timed(run, "views", make_views)
     # the netlist's function, before any layout: iverilog against a + (b ^ SUB) + ci
     from umpassadder.slices.slice import Slice
     cells_v = vv.write_text(views / "umpa_hv.v", vv.render_cell_verilog())
@@ -589,7 +633,7 @@ def run_block(out: Path, build_dir: Path | None = None, density: float = 0.6,
             for n in MACROS.values()}
     run.floorplan = fp = floorplan(cols)
     run.def_path = _timed(run, "openroad", lambda: run_openroad(
-        run, fp, netlist, cell_lef, macro_lefs, density))
+        run, fp, netlist, lef, liberty_files(), density))
     def_text = run.def_path.read_text()
     run.counts = count_cells(def_text)
     nets = def_text.split("\nNETS", 1)[-1]
@@ -606,7 +650,8 @@ def run_block(out: Path, build_dir: Path | None = None, density: float = 0.6,
     log.info("DEF: %d components, %d drt violations; Magic merge and checks", len(def_components(def_text)),
              run.drt_violations)
     run.mag_dir = out / "magic"
-    _timed(run, "merge", lambda: merge_magic(run.def_path, run.slice_dirs, run.mag_dir))  # type: ignore[arg-type]
+    _timed(run, "merge", lambda: merge_magic(run.def_path, run.slice_dirs, run.mag_dir,  # type: ignore[arg-type]
+                                             views / "umpa_hv.tlef"))
     run.results += check_merged(run, schematic, out / "checks", kit=kit)
     run.seconds["total"] = time.perf_counter() - t_all
     return run
@@ -742,11 +787,14 @@ def report_md(run: BlockRun, faults: list[CheckResult], png: Path | None) -> str
     for k, v in run.openroad_steps.items():
         lines.append(f"| {k} | {v:.2f} |")
     lines += ["", "## Notes", "",
-              "* Tech LEF: the kit's sky130_fd_sc_hd__nom.tlef for layers, vias and rules only; "
-              "no sky130_fd_sc_* cell is read. Tracks: li1/met1/met2 on our 0.46 um grid "
-              "(offset 0.23 from every row), met3 the hd pitch.",
+              "* LEF and Liberty: the library tree's own (lib/umpa_hv/lef/umpa_hv.lef: technology "
+              "from our rule table, the site, every cell and the two slices' macros; "
+              "lib/umpa_hv/lib: the typical corner); nothing of the kit's libraries is read. "
+              "Tracks: li1/met1/met2 on our 0.46 um grid "
+              "(met1 offset 0.23 from every row, met2 on the site boundaries), met3 and met4 "
+              "the hd pitches.",
               "* Pin access: our signal pins are li1 strips. li1 is a routing layer of the "
-              "tech LEF but routing is limited to met1..met3; the detailed router drops an "
+              "tech LEF but routing is limited to met1..met4; the detailed router drops an "
               "mcon via (L1M1_PR*) from met1 onto the li1 strip (counts above, from the DEF); "
               "LVS proves every pin connected.",
               "* Taps: per row like the slices (first after the row end, then every TAP_PITCH "

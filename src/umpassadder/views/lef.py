@@ -11,9 +11,9 @@ SYMMETRY Y) and a MACRO per leaf cell, generated from the cell generator's drawi
   plus OBS therefore equal the cell's li1/met1 exactly, which the check verifies.
 
 Slices (``<slice>.lef``): CLASS BLOCK, pins from the slice's own port labels (A*, B*, S* on
-met1 at the left edge, C0/C4 on met2 at the bottom/top edge, VGND/VPWR on the met2
-straps) and OBS on li1/met1/met2 covering the bounding box of the slice's shapes on that
-layer, minus the pins (the router treats the slice as opaque on li1..met2).
+met1 or met3 at the left edge, C0/C4 on met2 at the bottom/top edge, VGND/VPWR on the met2
+straps) and OBS on li1/met1/met2/met3 covering the bounding box of the slice's shapes on
+that layer, minus the pins (the router treats the slice as opaque on li1..met3).
 
 The check (:func:`check_lef`) reads the layout's GDS written by Magic from the .mag:
 every LEF pin rectangle must be one of that pin's port shapes (pin-purpose box under the
@@ -48,20 +48,23 @@ _MAGIC_TO_LEF: dict[str, tuple[str, ...]] = {
     L.LI: ("li1",), L.MVNDC: ("li1",), L.MVPDC: ("li1",), L.MVPTAPC: ("li1",),
     L.MVNTAPC: ("li1",), L.PCON: ("li1",),
     L.MCON: ("li1", "met1"), L.M1: ("met1",), L.VIA1: ("met1", "met2"), L.M2: ("met2",),
+    L.VIA2: ("met2", "met3"), L.M3: ("met3",),
 }
 # label layer (Magic) -> LEF layer
-_LABEL_LAYER = {L.LI: "li1", L.M1: "met1", L.M2: "met2", L.NWELL: "nwell", L.PWELL: "pwell",
-                "locali": "li1", "metal1": "met1", "metal2": "met2"}
+_LABEL_LAYER = {L.LI: "li1", L.M1: "met1", L.M2: "met2", L.M3: "met3", L.NWELL: "nwell",
+                L.PWELL: "pwell", "locali": "li1", "metal1": "met1", "metal2": "met2",
+                "metal3": "met3"}
 # LEF layer -> GDS (drawing) layer, pin box layer, label text layer
 _GDS = {
     "li1": ((67, 20), (67, 16), (67, 5)),
     "met1": ((68, 20), (68, 16), (68, 5)),
     "met2": ((69, 20), (69, 16), (69, 5)),
+    "met3": ((70, 20), (70, 16), (70, 5)),
     "nwell": ((64, 20), (64, 16), (64, 5)),
     "pwell": ((64, 13), (122, 16), (64, 59)),
 }
 OBS_LAYERS_CELL = ("li1", "met1")
-OBS_LAYERS_SLICE = ("li1", "met1", "met2")
+OBS_LAYERS_SLICE = ("li1", "met1", "met2", "met3")
 
 Box = tuple[int, int, int, int]   # nm
 
@@ -72,6 +75,8 @@ class LefPin:
     direction: str                 # INPUT | OUTPUT | INOUT
     use: str                       # SIGNAL | POWER | GROUND
     shapes: list[tuple[str, Box]] = field(default_factory=list)
+    gate_area: float | None = None  # um^2 of gate the pin drives (ANTENNAGATEAREA)
+    diff_area: float | None = None  # um^2 of diffusion on the pin's net (ANTENNADIFFAREA)
 
 
 @dataclass
@@ -116,14 +121,20 @@ def _obs(layer_boxes: dict[str, list[Box]], pins: list[LefPin], layers: tuple[st
 
 
 # ---------------------------------------------------------------------------- cells
-def _cell_class(kind: str) -> str:
-    return {"tap": "CORE WELLTAP", "end": "ENDCAP PRE"}.get(kind, "CORE")
+def _cell_class(spec: library.CellSpec) -> str:
+    """CORE, with the flow's class where a cell has one: a tie cell with one output is
+    TIEHIGH / TIELOW (umpa_tie with both stays CORE), the tap WELLTAP, the row end ENDCAP."""
+    if spec.kind == "tie" and spec.outputs == ("HI",):
+        return "CORE TIEHIGH"
+    if spec.kind == "tie" and spec.outputs == ("LO",):
+        return "CORE TIELOW"
+    return {"tap": "CORE WELLTAP", "end": "ENDCAP PRE"}.get(spec.kind, "CORE")
 
 
 def cell_macro(name: str) -> LefMacro:
     """The LEF macro of a leaf cell, from its generator's drawing."""
     spec = library.spec(name)
-    d, _b = drawing(name)
+    d, b = drawing(name)
     pins: dict[str, LefPin] = {}
     for lab in sorted(d.labels, key=lambda x: x.order):
         layer = _LABEL_LAYER.get(lab.layer)
@@ -139,7 +150,13 @@ def cell_macro(name: str) -> LefMacro:
         for layer in _MAGIC_TO_LEF.get(mtype, ()):
             boxes.setdefault(layer, []).append((r.x0, r.y0, r.x1, r.y1))
     plist = _ordered_pins(list(pins.values()), spec.inputs + spec.outputs)
-    return LefMacro(name, _cell_class(spec.kind), d.width, d.height or H, plist,
+    for p in plist:
+        if p.use == "SIGNAL" and b is not None:
+            # antenna data from the generator: gate area on the pin's net, and diffusion
+            # area (a pass cell's data pin goes straight to diffusion)
+            p.gate_area = b.antenna_gate.get(p.name, 0) / 1e6
+            p.diff_area = b.antenna_diff.get(p.name, 0) / 1e6
+    return LefMacro(name, _cell_class(spec), d.width, d.height or H, plist,
                     _obs(boxes, plist, OBS_LAYERS_CELL))
 
 
@@ -250,6 +267,13 @@ def render_macro(m: LefMacro) -> str:
         out += ["  SYMMETRY X ;"]
     for p in m.pins:
         out += [f"  PIN {p.name}", f"    DIRECTION {p.direction} ;", f"    USE {p.use} ;"]
+        if p.diff_area:
+            out.append("    # connects to diffusion" + (" (a pass-gate data pin)"
+                                                         if p.direction == "INPUT" else ""))
+        if p.gate_area is not None:
+            out.append(f"    ANTENNAGATEAREA {p.gate_area:.4f} ;")
+        if p.diff_area is not None:
+            out.append(f"    ANTENNADIFFAREA {p.diff_area:.4f} ;")
         if m.site and p.name in ("VGND", "VPWR"):
             out.append("    SHAPE ABUTMENT ;")
         out.append("    PORT")
@@ -331,6 +355,10 @@ def parse_lef(text: str, source: str = "LEF") -> dict[str, LefMacro]:
                 pin.direction = tok[1]
             elif tok[0] == "USE" and pin:
                 pin.use = tok[1]
+            elif tok[0] == "ANTENNAGATEAREA" and pin:
+                pin.gate_area = float(tok[1])
+            elif tok[0] == "ANTENNADIFFAREA" and pin:
+                pin.diff_area = float(tok[1])
             elif tok[0] == "PORT":
                 in_port = True
             elif tok[0] == "OBS":

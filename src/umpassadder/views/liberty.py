@@ -107,14 +107,15 @@ def check_corner(corner: str) -> str:
 # ---------------------------------------------------------------- logic helpers
 
 def support(spec: CellSpec, out: str) -> list[str]:
-    """Inputs that can change ``out``."""
+    """Inputs that can change ``out`` (a complement input with its partner)."""
     assert spec.logic is not None
     keep = []
     for i in spec.inputs:
-        others = [p for p in spec.inputs if p != i]
-        for bits in product((0, 1), repeat=len(others)):
-            v = dict(zip(others, bits))
-            if spec.logic({**v, i: 0})[out] != spec.logic({**v, i: 1})[out]:
+        for bits in product((0, 1), repeat=len(spec.inputs)):
+            v = dict(zip(spec.inputs, bits))
+            if v[i] or not spec.legal(v):
+                continue
+            if spec.logic(v)[out] != spec.logic(spec.flip(v, i))[out]:
                 keep.append(i)
                 break
     return keep
@@ -135,17 +136,29 @@ class Cond:
 
 def conditions(spec: CellSpec, arc: Arc) -> list[Cond]:
     """Every assignment of the output's other support inputs that sensitizes the arc;
-    inputs outside the support are held at 0."""
+    inputs outside the support are held at 0.  The pin's complement partner is no side
+    input: it switches with the pin (the bench drives it as the pin's complement)."""
     assert spec.logic is not None
-    sup = [p for p in support(spec, arc.out) if p != arc.pin]
+    mate = spec.partner(arc.pin)
+    free = [p for p in spec.inputs if p not in (arc.pin, mate) and p not in
+            {d for d, _o in spec.complements if spec.partner(d) not in (arc.pin, None)
+             and d != arc.pin}]
+    sup = [p for p in support(spec, arc.out) if p in free]
     out = []
     for bits in product((0, 1), repeat=len(sup)):
         v = {p: 0 for p in spec.inputs}
         v.update(zip(sup, bits))
-        lo = spec.logic({**v, arc.pin: 0})[arc.out]
-        hi = spec.logic({**v, arc.pin: 1})[arc.out]
+        for d, o in spec.complements:          # keep the other pairs complementary
+            if arc.pin not in (d, o):
+                v[d] = 1 - v[o]
+        lo_v = {**v, arc.pin: 0}
+        if mate is not None:
+            lo_v[mate] = 1
+        hi_v = spec.flip(lo_v, arc.pin)
+        lo = spec.logic(lo_v)[arc.out]
+        hi = spec.logic(hi_v)[arc.out]
         if lo != hi:
-            side = tuple((p, v[p]) for p in spec.inputs if p != arc.pin)
+            side = tuple((p, v[p]) for p in spec.inputs if p not in (arc.pin, mate))
             out.append(Cond(arc, side, hi > lo))
     return out
 
@@ -344,6 +357,10 @@ def build_bench(spec: CellSpec, sub: Subckt, corner: str, arcs_: list[Arc] | Non
             b.lines.append(f"Vm_{inst}_sw {src} {inst}_sw 0")
             ports[arc.pin] = f"{inst}_sw"
             meters.append(f"i(vm_{inst}_sw)")
+            mate = spec.partner(arc.pin)
+            if mate is not None:       # the complement input: an ideal inverted copy
+                b.lines.append(f"E{inst}_{mate.lower()} {inst}_{mate.lower()}_c 0 vdd {src} 1")
+                ports[mate] = f"{inst}_{mate.lower()}_c"
             for p, v in cond.side:
                 if v:
                     b.lines.append(f"Vm_{inst}_{p.lower()} vdd {inst}_{p.lower()} 0")
@@ -369,6 +386,8 @@ def build_bench(spec: CellSpec, sub: Subckt, corner: str, arcs_: list[Arc] | Non
             for k, bits in enumerate(product((0, 1), repeat=len(others))):
                 inst = f"cp_{pin.lower()}_{k}"
                 state = dict(zip(others, bits))
+                if not spec.legal(state):
+                    continue          # a complement pair held equal is no state of the cell
                 ports = {"VPWR": "vdd", "VGND": "0", "VNB": "0", "VPB": "vdd"}
                 b.lines.append(f"Vm_{inst} {src} {inst}_pin 0")
                 ports[pin] = f"{inst}_pin"

@@ -87,8 +87,12 @@ def minimal_sop(names: tuple[str, ...], ones: list[str]) -> list[str]:
 
 
 def expression(spec: CellSpec, out: str) -> str:
-    """Verilog expression of output ``out`` from the truth table."""
-    table = spec.truth_table()
+    """Verilog expression of output ``out`` from the cell function over every input
+    vector (a complement input the function ignores stays out of the expression)."""
+    assert spec.logic is not None or not spec.inputs
+    table = [(v, spec.logic(v)) for v in (dict(zip(spec.inputs, bits)) for bits in
+                                           product((0, 1), repeat=len(spec.inputs)))] \
+        if spec.logic is not None else []
     if not spec.inputs:
         vec = spec.logic({}) if spec.logic else {}
         return "1'b1" if vec.get(out) else "1'b0"

@@ -17,17 +17,17 @@ SPEC = CellSpec(
 
 
 def build() -> CellBuilder:
-    # cols: 0 loop edge | 1-5 TG node | 7 SB | 8 S | 9 supplies
+    # slots: 1 loop edge | 2-6 TG node | 8 SB | 9 S | 10 supplies
     b = CellBuilder(SPEC.name, 11)
     b.rails()
-    c = pc.tg_node(b, 1, "D0", "D1", "Y", pin0="D0")
-    g, sb = pc.select_inverter(b, 7, supply_left=False)
+    c = pc.tg_node(b, 2, "D0", "D1", "Y", pin0="D0")
+    g, sb = pc.select_inverter(b, 8, supply_left=False)
     b.poly_bridge(g, c["S"], keep=g)           # S: inverter gate + pass gates, one contact
     b.li_v(sb, "p", "chan_t")                  # SB over the top channel to the pass gates
     b.li_h("chan_t", c["SB"], sb)
     b.li_v(c["SB"], "chan_t", "pc")
     b.pin("S", g, "nb", "pb", "input")
     b.pin("Y", c["Y"], "n", "p", "output")
-    b.pin("D0", c["outer"], "n", "n", "input", tracks=(4,))
-    b.pin("D1", c["edge"], "chan_b", "chan_b", "input", tracks=(1, 2, 3, 4, 6, 7))
+    b.pin("D0", c["inner"], "p", "p", "input")
+    b.pin("D1", c["outer"], "p", "p", "input")
     return b

@@ -3,443 +3,408 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -1260 -1308 4664 2320
+rect -1260 -1308 4204 2136
 << nwell >>
-rect 0 477 3404 1012
+rect 0 359 2944 828
 << pwell >>
-rect 0 0 3404 477
+rect 0 0 2944 359
 << mvnmos >>
-rect 180 131 280 351
-rect 364 131 464 351
-rect 548 131 648 351
-rect 732 131 832 351
-rect 916 131 1016 351
-rect 1468 131 1568 351
-rect 1652 131 1752 351
-rect 1836 131 1936 351
-rect 2020 131 2120 351
-rect 2204 131 2304 351
-rect 2388 131 2488 351
-rect 2572 131 2672 351
-rect 2756 131 2856 351
-rect 3124 131 3224 351
+rect 134 61 234 281
+rect 318 61 418 281
+rect 502 61 602 281
+rect 686 61 786 281
+rect 870 61 970 281
+rect 1054 61 1154 281
+rect 1238 61 1338 281
+rect 1422 61 1522 281
+rect 1790 61 1890 281
+rect 1974 61 2074 281
+rect 2158 61 2258 281
+rect 2342 61 2442 281
+rect 2526 61 2626 281
+rect 2710 61 2810 281
 << mvpmos >>
-rect 180 601 280 881
-rect 364 601 464 881
-rect 548 601 648 881
-rect 732 601 832 881
-rect 916 601 1016 881
-rect 1468 601 1568 881
-rect 1652 601 1752 881
-rect 1836 601 1936 881
-rect 2020 601 2120 881
-rect 2204 601 2304 881
-rect 2388 601 2488 881
-rect 2572 601 2672 881
-rect 2756 601 2856 881
-rect 3124 601 3224 881
+rect 134 435 234 715
+rect 318 435 418 715
+rect 502 435 602 715
+rect 686 435 786 715
+rect 870 435 970 715
+rect 1054 435 1154 715
+rect 1238 435 1338 715
+rect 1422 435 1522 715
+rect 1790 435 1890 715
+rect 1974 435 2074 715
+rect 2158 435 2258 715
+rect 2342 435 2442 715
+rect 2526 435 2626 715
+rect 2710 435 2810 715
 << mvndiff >>
-rect 105 326 180 351
-rect 105 156 121 326
-rect 155 156 180 326
-rect 105 131 180 156
-rect 280 326 364 351
-rect 280 156 305 326
-rect 339 156 364 326
-rect 280 131 364 156
-rect 464 326 548 351
-rect 464 156 489 326
-rect 523 156 548 326
-rect 464 131 548 156
-rect 648 326 732 351
-rect 648 156 673 326
-rect 707 156 732 326
-rect 648 131 732 156
-rect 832 131 916 351
-rect 1016 326 1091 351
-rect 1016 156 1041 326
-rect 1075 156 1091 326
-rect 1016 131 1091 156
-rect 1393 326 1468 351
-rect 1393 156 1409 326
-rect 1443 156 1468 326
-rect 1393 131 1468 156
-rect 1568 326 1652 351
-rect 1568 156 1593 326
-rect 1627 156 1652 326
-rect 1568 131 1652 156
-rect 1752 326 1836 351
-rect 1752 156 1777 326
-rect 1811 156 1836 326
-rect 1752 131 1836 156
-rect 1936 131 2020 351
-rect 2120 131 2204 351
-rect 2304 326 2388 351
-rect 2304 156 2329 326
-rect 2363 156 2388 326
-rect 2304 131 2388 156
-rect 2488 326 2572 351
-rect 2488 156 2513 326
-rect 2547 156 2572 326
-rect 2488 131 2572 156
-rect 2672 326 2756 351
-rect 2672 156 2697 326
-rect 2731 156 2756 326
-rect 2672 131 2756 156
-rect 2856 326 2931 351
-rect 2856 156 2881 326
-rect 2915 156 2931 326
-rect 2856 131 2931 156
-rect 3049 326 3124 351
-rect 3049 156 3065 326
-rect 3099 156 3124 326
-rect 3049 131 3124 156
-rect 3224 326 3299 351
-rect 3224 156 3249 326
-rect 3283 156 3299 326
-rect 3224 131 3299 156
+rect 59 259 134 281
+rect 59 157 75 259
+rect 109 157 134 259
+rect 59 61 134 157
+rect 234 259 318 281
+rect 234 157 259 259
+rect 293 157 318 259
+rect 234 61 318 157
+rect 418 259 502 281
+rect 418 157 443 259
+rect 477 157 502 259
+rect 418 61 502 157
+rect 602 259 686 281
+rect 602 157 627 259
+rect 661 157 686 259
+rect 602 61 686 157
+rect 786 61 870 281
+rect 970 61 1054 281
+rect 1154 259 1238 281
+rect 1154 157 1179 259
+rect 1213 157 1238 259
+rect 1154 61 1238 157
+rect 1338 259 1422 281
+rect 1338 157 1363 259
+rect 1397 157 1422 259
+rect 1338 61 1422 157
+rect 1522 259 1597 281
+rect 1522 157 1547 259
+rect 1581 157 1597 259
+rect 1522 61 1597 157
+rect 1715 259 1790 281
+rect 1715 157 1731 259
+rect 1765 157 1790 259
+rect 1715 61 1790 157
+rect 1890 259 1974 281
+rect 1890 157 1915 259
+rect 1949 157 1974 259
+rect 1890 61 1974 157
+rect 2074 259 2158 281
+rect 2074 157 2099 259
+rect 2133 157 2158 259
+rect 2074 61 2158 157
+rect 2258 259 2342 281
+rect 2258 157 2283 259
+rect 2317 157 2342 259
+rect 2258 61 2342 157
+rect 2442 61 2526 281
+rect 2626 259 2710 281
+rect 2626 157 2651 259
+rect 2685 157 2710 259
+rect 2626 61 2710 157
+rect 2810 259 2885 281
+rect 2810 157 2835 259
+rect 2869 157 2885 259
+rect 2810 61 2885 157
 << mvpdiff >>
-rect 105 860 180 881
-rect 105 622 121 860
-rect 155 622 180 860
-rect 105 601 180 622
-rect 280 860 364 881
-rect 280 622 305 860
-rect 339 622 364 860
-rect 280 601 364 622
-rect 464 860 548 881
-rect 464 622 489 860
-rect 523 622 548 860
-rect 464 601 548 622
-rect 648 860 732 881
-rect 648 622 673 860
-rect 707 622 732 860
-rect 648 601 732 622
-rect 832 601 916 881
-rect 1016 860 1091 881
-rect 1016 622 1041 860
-rect 1075 622 1091 860
-rect 1393 860 1468 881
-rect 1016 601 1091 622
-rect 1393 622 1409 860
-rect 1443 622 1468 860
-rect 1393 601 1468 622
-rect 1568 860 1652 881
-rect 1568 622 1593 860
-rect 1627 622 1652 860
-rect 1568 601 1652 622
-rect 1752 860 1836 881
-rect 1752 622 1777 860
-rect 1811 622 1836 860
-rect 1752 601 1836 622
-rect 1936 601 2020 881
-rect 2120 601 2204 881
-rect 2304 860 2388 881
-rect 2304 622 2329 860
-rect 2363 622 2388 860
-rect 2304 601 2388 622
-rect 2488 860 2572 881
-rect 2488 622 2513 860
-rect 2547 622 2572 860
-rect 2488 601 2572 622
-rect 2672 860 2756 881
-rect 2672 622 2697 860
-rect 2731 622 2756 860
-rect 2672 601 2756 622
-rect 2856 860 2931 881
-rect 2856 622 2881 860
-rect 2915 622 2931 860
-rect 2856 601 2931 622
-rect 3049 860 3124 881
-rect 3049 622 3065 860
-rect 3099 622 3124 860
-rect 3049 601 3124 622
-rect 3224 860 3299 881
-rect 3224 622 3249 860
-rect 3283 622 3299 860
-rect 3224 601 3299 622
+rect 59 649 134 715
+rect 59 479 75 649
+rect 109 479 134 649
+rect 59 435 134 479
+rect 234 649 318 715
+rect 234 479 259 649
+rect 293 479 318 649
+rect 234 435 318 479
+rect 418 649 502 715
+rect 418 479 443 649
+rect 477 479 502 649
+rect 418 435 502 479
+rect 602 649 686 715
+rect 602 479 627 649
+rect 661 479 686 649
+rect 602 435 686 479
+rect 786 435 870 715
+rect 970 435 1054 715
+rect 1154 649 1238 715
+rect 1154 479 1179 649
+rect 1213 479 1238 649
+rect 1154 435 1238 479
+rect 1338 649 1422 715
+rect 1338 479 1363 649
+rect 1397 479 1422 649
+rect 1338 435 1422 479
+rect 1522 649 1597 715
+rect 1522 479 1547 649
+rect 1581 479 1597 649
+rect 1522 435 1597 479
+rect 1715 649 1790 715
+rect 1715 479 1731 649
+rect 1765 479 1790 649
+rect 1715 435 1790 479
+rect 1890 649 1974 715
+rect 1890 479 1915 649
+rect 1949 479 1974 649
+rect 1890 435 1974 479
+rect 2074 649 2158 715
+rect 2074 479 2099 649
+rect 2133 479 2158 649
+rect 2074 435 2158 479
+rect 2258 649 2342 715
+rect 2258 479 2283 649
+rect 2317 479 2342 649
+rect 2258 435 2342 479
+rect 2442 435 2526 715
+rect 2626 649 2710 715
+rect 2626 479 2651 649
+rect 2685 479 2710 649
+rect 2626 435 2710 479
+rect 2810 649 2885 715
+rect 2810 479 2835 649
+rect 2869 479 2885 649
+rect 2810 435 2885 479
 << mvndiffc >>
-rect 121 156 155 326
-rect 305 156 339 326
-rect 489 156 523 326
-rect 673 156 707 326
-rect 1041 156 1075 326
-rect 1409 156 1443 326
-rect 1593 156 1627 326
-rect 1777 156 1811 326
-rect 2329 156 2363 326
-rect 2513 156 2547 326
-rect 2697 156 2731 326
-rect 2881 156 2915 326
-rect 3065 156 3099 326
-rect 3249 156 3283 326
+rect 75 157 109 259
+rect 259 157 293 259
+rect 443 157 477 259
+rect 627 157 661 259
+rect 1179 157 1213 259
+rect 1363 157 1397 259
+rect 1547 157 1581 259
+rect 1731 157 1765 259
+rect 1915 157 1949 259
+rect 2099 157 2133 259
+rect 2283 157 2317 259
+rect 2651 157 2685 259
+rect 2835 157 2869 259
 << mvpdiffc >>
-rect 121 622 155 860
-rect 305 622 339 860
-rect 489 622 523 860
-rect 673 622 707 860
-rect 1041 622 1075 860
-rect 1409 622 1443 860
-rect 1593 622 1627 860
-rect 1777 622 1811 860
-rect 2329 622 2363 860
-rect 2513 622 2547 860
-rect 2697 622 2731 860
-rect 2881 622 2915 860
-rect 3065 622 3099 860
-rect 3249 622 3283 860
-<< mvpsubdiff >>
-rect 1175 102 1309 130
-rect 1175 68 1191 102
-rect 1293 68 1309 102
-rect 1175 40 1309 68
-<< mvnsubdiff >>
-rect 1175 908 1309 936
-rect 1175 874 1191 908
-rect 1293 874 1309 908
-rect 1175 846 1309 874
-<< mvpsubdiffcont >>
-rect 1191 68 1293 102
-<< mvnsubdiffcont >>
-rect 1191 874 1293 908
+rect 75 479 109 649
+rect 259 479 293 649
+rect 443 479 477 649
+rect 627 479 661 649
+rect 1179 479 1213 649
+rect 1363 479 1397 649
+rect 1547 479 1581 649
+rect 1731 479 1765 649
+rect 1915 479 1949 649
+rect 2099 479 2133 649
+rect 2283 479 2317 649
+rect 2651 479 2685 649
+rect 2835 479 2869 649
 << poly >>
-rect 180 881 280 917
-rect 364 881 464 917
-rect 548 881 648 917
-rect 732 881 832 917
-rect 916 881 1016 917
-rect 1468 881 1568 917
-rect 1652 881 1752 917
-rect 1836 881 1936 917
-rect 2020 881 2120 917
-rect 2204 881 2304 917
-rect 2388 881 2488 917
-rect 2572 881 2672 917
-rect 2756 881 2856 917
-rect 3124 881 3224 917
-rect 180 488 280 601
-rect 180 454 213 488
-rect 247 454 280 488
-rect 180 351 280 454
-rect 364 488 464 601
-rect 364 454 397 488
-rect 431 454 464 488
-rect 364 351 464 454
-rect 548 488 648 601
-rect 548 454 581 488
-rect 615 454 648 488
-rect 548 351 648 454
-rect 732 488 832 601
-rect 732 454 765 488
-rect 799 454 832 488
-rect 732 351 832 454
-rect 916 508 1016 601
-rect 1468 508 1568 601
-rect 916 488 1568 508
-rect 916 454 949 488
-rect 983 454 1501 488
-rect 1535 454 1568 488
-rect 916 434 1568 454
-rect 916 351 1016 434
-rect 1468 351 1568 434
-rect 1652 488 1752 601
-rect 1652 454 1685 488
-rect 1719 454 1752 488
-rect 1652 351 1752 454
-rect 1836 488 1936 601
-rect 1836 454 1869 488
-rect 1903 454 1936 488
-rect 1836 351 1936 454
-rect 2020 488 2120 601
-rect 2020 454 2053 488
-rect 2087 454 2120 488
-rect 2020 351 2120 454
-rect 2204 488 2304 601
-rect 2204 454 2237 488
-rect 2271 454 2304 488
-rect 2204 351 2304 454
-rect 2388 488 2488 601
-rect 2388 454 2421 488
-rect 2455 454 2488 488
-rect 2388 351 2488 454
-rect 2572 488 2672 601
-rect 2572 454 2605 488
-rect 2639 454 2672 488
-rect 2572 351 2672 454
-rect 2756 488 2856 601
-rect 2756 454 2789 488
-rect 2823 454 2856 488
-rect 2756 351 2856 454
-rect 3124 488 3224 601
-rect 3124 454 3157 488
-rect 3191 454 3224 488
-rect 3124 351 3224 454
-rect 180 95 280 131
-rect 364 95 464 131
-rect 548 95 648 131
-rect 732 95 832 131
-rect 916 95 1016 131
-rect 1468 95 1568 131
-rect 1652 95 1752 131
-rect 1836 95 1936 131
-rect 2020 95 2120 131
-rect 2204 95 2304 131
-rect 2388 95 2488 131
-rect 2572 95 2672 131
-rect 2756 95 2856 131
-rect 3124 95 3224 131
+rect 134 715 234 751
+rect 318 715 418 751
+rect 502 715 602 751
+rect 686 715 786 751
+rect 870 715 970 751
+rect 1054 715 1154 751
+rect 1238 715 1338 751
+rect 1422 715 1522 751
+rect 1790 715 1890 751
+rect 1974 715 2074 751
+rect 2158 715 2258 751
+rect 2342 715 2442 751
+rect 2526 715 2626 751
+rect 2710 715 2810 751
+rect 134 371 234 435
+rect 134 337 167 371
+rect 201 337 234 371
+rect 134 281 234 337
+rect 318 371 418 435
+rect 318 337 351 371
+rect 385 337 418 371
+rect 318 281 418 337
+rect 502 371 602 435
+rect 502 337 535 371
+rect 569 337 602 371
+rect 502 281 602 337
+rect 686 371 786 435
+rect 686 337 719 371
+rect 753 337 786 371
+rect 686 281 786 337
+rect 870 371 970 435
+rect 870 337 903 371
+rect 937 337 970 371
+rect 870 281 970 337
+rect 1054 371 1154 435
+rect 1054 337 1087 371
+rect 1121 337 1154 371
+rect 1054 281 1154 337
+rect 1238 371 1338 435
+rect 1238 337 1271 371
+rect 1305 337 1338 371
+rect 1238 281 1338 337
+rect 1422 371 1522 435
+rect 1422 337 1455 371
+rect 1489 337 1522 371
+rect 1422 281 1522 337
+rect 1790 371 1890 435
+rect 1790 337 1823 371
+rect 1857 337 1890 371
+rect 1790 281 1890 337
+rect 1974 371 2074 435
+rect 1974 337 2007 371
+rect 2041 337 2074 371
+rect 1974 281 2074 337
+rect 2158 371 2258 435
+rect 2158 337 2191 371
+rect 2225 337 2258 371
+rect 2158 281 2258 337
+rect 2342 371 2442 435
+rect 2342 337 2375 371
+rect 2409 337 2442 371
+rect 2342 281 2442 337
+rect 2526 371 2626 435
+rect 2526 337 2559 371
+rect 2593 337 2626 371
+rect 2526 281 2626 337
+rect 2710 371 2810 435
+rect 2710 337 2743 371
+rect 2777 337 2810 371
+rect 2710 281 2810 337
+rect 134 25 234 61
+rect 318 25 418 61
+rect 502 25 602 61
+rect 686 25 786 61
+rect 870 25 970 61
+rect 1054 25 1154 61
+rect 1238 25 1338 61
+rect 1422 25 1522 61
+rect 1790 25 1890 61
+rect 1974 25 2074 61
+rect 2158 25 2258 61
+rect 2342 25 2442 61
+rect 2526 25 2626 61
+rect 2710 25 2810 61
 << polycont >>
-rect 213 454 247 488
-rect 397 454 431 488
-rect 581 454 615 488
-rect 765 454 799 488
-rect 949 454 983 488
-rect 1501 454 1535 488
-rect 1685 454 1719 488
-rect 1869 454 1903 488
-rect 2053 454 2087 488
-rect 2237 454 2271 488
-rect 2421 454 2455 488
-rect 2605 454 2639 488
-rect 2789 454 2823 488
-rect 3157 454 3191 488
+rect 167 337 201 371
+rect 351 337 385 371
+rect 535 337 569 371
+rect 719 337 753 371
+rect 903 337 937 371
+rect 1087 337 1121 371
+rect 1271 337 1305 371
+rect 1455 337 1489 371
+rect 1823 337 1857 371
+rect 2007 337 2041 371
+rect 2191 337 2225 371
+rect 2375 337 2409 371
+rect 2559 337 2593 371
+rect 2743 337 2777 371
 << locali >>
-rect 0 995 29 1029
-rect 63 995 121 1029
-rect 155 995 213 1029
-rect 247 995 305 1029
-rect 339 995 397 1029
-rect 431 995 489 1029
-rect 523 995 581 1029
-rect 615 995 673 1029
-rect 707 995 765 1029
-rect 799 995 857 1029
-rect 891 995 949 1029
-rect 983 995 1041 1029
-rect 1075 995 1133 1029
-rect 1167 995 1225 1029
-rect 1259 995 1317 1029
-rect 1351 995 1409 1029
-rect 1443 995 1501 1029
-rect 1535 995 1593 1029
-rect 1627 995 1685 1029
-rect 1719 995 1777 1029
-rect 1811 995 1869 1029
-rect 1903 995 1961 1029
-rect 1995 995 2053 1029
-rect 2087 995 2145 1029
-rect 2179 995 2237 1029
-rect 2271 995 2329 1029
-rect 2363 995 2421 1029
-rect 2455 995 2513 1029
-rect 2547 995 2605 1029
-rect 2639 995 2697 1029
-rect 2731 995 2789 1029
-rect 2823 995 2881 1029
-rect 2915 995 2973 1029
-rect 3007 995 3065 1029
-rect 3099 995 3157 1029
-rect 3191 995 3249 1029
-rect 3283 995 3341 1029
-rect 3375 995 3404 1029
-rect 121 860 155 876
-rect 121 606 155 622
-rect 305 860 339 995
-rect 305 606 339 622
-rect 213 488 247 504
-rect 121 326 155 342
-rect 213 339 247 454
-rect 397 488 431 891
-rect 489 860 523 876
-rect 673 860 707 876
-rect 489 606 523 622
-rect 581 615 615 631
-rect 213 289 247 305
-rect 305 326 339 342
-rect 121 140 155 156
-rect 305 17 339 156
-rect 397 91 431 454
-rect 581 488 615 581
-rect 581 438 615 454
-rect 673 431 707 622
-rect 1041 860 1075 995
-rect 1191 908 1293 995
-rect 1191 858 1293 874
-rect 1409 860 1443 995
-rect 1041 606 1075 622
-rect 1409 606 1443 622
-rect 1593 860 1627 876
-rect 1593 606 1627 622
-rect 1777 860 1811 876
-rect 2329 860 2363 995
-rect 1777 523 1811 622
-rect 489 326 523 342
-rect 489 140 523 156
-rect 673 326 707 397
-rect 765 488 799 504
-rect 765 339 799 454
-rect 765 289 799 305
-rect 949 488 983 504
-rect 673 140 707 156
-rect 949 91 983 454
-rect 1501 488 1535 504
-rect 397 57 983 91
-rect 1041 326 1075 342
-rect 1041 17 1075 156
-rect 1409 326 1443 342
-rect 1191 102 1293 118
-rect 1191 17 1293 68
-rect 1409 17 1443 156
-rect 1501 91 1535 454
-rect 1685 488 1719 504
-rect 1685 431 1719 454
-rect 1685 381 1719 397
-rect 1593 326 1627 342
-rect 1593 140 1627 156
-rect 1777 326 1811 489
-rect 1869 615 1903 631
-rect 2329 606 2363 622
-rect 2513 860 2547 876
-rect 2697 860 2731 995
-rect 2513 606 2547 622
-rect 2605 615 2639 631
-rect 1869 488 1903 581
-rect 2697 606 2731 622
-rect 2881 860 2915 891
-rect 1869 438 1903 454
-rect 2053 488 2087 504
-rect 2053 339 2087 454
-rect 2053 289 2087 305
-rect 2237 488 2271 504
-rect 1777 140 1811 156
-rect 2237 91 2271 454
-rect 2421 488 2455 504
-rect 1501 57 2271 91
-rect 2329 326 2363 342
-rect 2421 339 2455 454
-rect 2605 488 2639 581
-rect 2605 438 2639 454
-rect 2789 523 2823 539
-rect 2789 488 2823 489
-rect 2789 438 2823 454
-rect 2421 289 2455 305
-rect 2513 326 2547 342
-rect 2329 17 2363 156
-rect 2513 140 2547 156
-rect 2697 326 2731 342
-rect 2697 17 2731 156
-rect 2881 326 2915 622
-rect 2881 121 2915 156
-rect 3065 860 3099 891
-rect 3065 326 3099 622
-rect 3249 860 3283 995
-rect 3249 606 3283 622
-rect 3157 488 3191 504
-rect 3157 431 3191 454
-rect 3157 381 3191 397
-rect 3065 121 3099 156
-rect 3249 326 3283 342
-rect 3249 17 3283 156
+rect 0 811 29 845
+rect 63 811 121 845
+rect 155 811 213 845
+rect 247 811 305 845
+rect 339 811 397 845
+rect 431 811 489 845
+rect 523 811 581 845
+rect 615 811 673 845
+rect 707 811 765 845
+rect 799 811 857 845
+rect 891 811 949 845
+rect 983 811 1041 845
+rect 1075 811 1133 845
+rect 1167 811 1225 845
+rect 1259 811 1317 845
+rect 1351 811 1409 845
+rect 1443 811 1501 845
+rect 1535 811 1593 845
+rect 1627 811 1685 845
+rect 1719 811 1777 845
+rect 1811 811 1869 845
+rect 1903 811 1961 845
+rect 1995 811 2053 845
+rect 2087 811 2145 845
+rect 2179 811 2237 845
+rect 2271 811 2329 845
+rect 2363 811 2421 845
+rect 2455 811 2513 845
+rect 2547 811 2605 845
+rect 2639 811 2697 845
+rect 2731 811 2789 845
+rect 2823 811 2881 845
+rect 2915 811 2944 845
+rect 75 649 109 707
+rect 75 259 109 479
+rect 259 649 293 811
+rect 259 463 293 479
+rect 351 371 385 673
+rect 443 649 477 665
+rect 443 463 477 479
+rect 627 649 661 811
+rect 627 463 661 479
+rect 535 371 569 397
+rect 719 371 753 707
+rect 903 371 937 397
+rect 1087 371 1121 673
+rect 1179 649 1213 665
+rect 1363 649 1397 665
+rect 151 337 167 371
+rect 201 337 217 371
+rect 335 337 351 371
+rect 385 337 401 371
+rect 519 337 535 371
+rect 569 337 585 371
+rect 703 337 719 371
+rect 753 337 769 371
+rect 887 337 903 371
+rect 937 337 953 371
+rect 1071 337 1087 371
+rect 1121 337 1137 371
+rect 1179 339 1213 479
+rect 1271 371 1305 581
+rect 1363 463 1397 479
+rect 1547 649 1581 811
+rect 1547 463 1581 479
+rect 1731 649 1765 665
+rect 1731 463 1765 479
+rect 1915 649 1949 811
+rect 1915 463 1949 479
+rect 2099 649 2133 665
+rect 2099 463 2133 479
+rect 1823 371 1857 397
+rect 2191 371 2225 673
+rect 2283 649 2317 665
+rect 75 121 109 157
+rect 259 259 293 275
+rect 259 17 293 157
+rect 443 259 477 275
+rect 443 141 477 157
+rect 627 259 661 275
+rect 627 17 661 157
+rect 719 91 753 337
+rect 1255 337 1271 371
+rect 1305 337 1321 371
+rect 1439 337 1455 371
+rect 1489 337 1505 371
+rect 1807 337 1823 371
+rect 1857 337 1873 371
+rect 1991 337 2007 371
+rect 2041 337 2057 371
+rect 2175 337 2191 371
+rect 2225 337 2241 371
+rect 1179 259 1213 305
+rect 1179 141 1213 157
+rect 1363 259 1397 275
+rect 1363 141 1397 157
+rect 1455 91 1489 305
+rect 719 57 1489 91
+rect 1547 259 1581 275
+rect 1547 17 1581 157
+rect 1731 259 1765 275
+rect 1731 141 1765 157
+rect 1915 259 1949 275
+rect 1915 17 1949 157
+rect 2007 91 2041 305
+rect 2099 259 2133 275
+rect 2099 141 2133 157
+rect 2283 259 2317 479
+rect 2651 649 2685 811
+rect 2835 649 2869 707
+rect 2651 463 2685 479
+rect 2375 371 2409 397
+rect 2743 371 2777 581
+rect 2359 337 2375 371
+rect 2409 337 2425 371
+rect 2543 337 2559 371
+rect 2593 337 2609 371
+rect 2727 337 2743 371
+rect 2777 337 2793 371
+rect 2283 141 2317 157
+rect 2559 91 2593 337
+rect 2007 57 2593 91
+rect 2651 259 2685 275
+rect 2651 17 2685 157
+rect 2835 259 2869 479
+rect 2835 121 2869 157
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -472,70 +437,65 @@ rect 2547 -17 2605 17
 rect 2639 -17 2697 17
 rect 2731 -17 2789 17
 rect 2823 -17 2881 17
-rect 2915 -17 2973 17
-rect 3007 -17 3065 17
-rect 3099 -17 3157 17
-rect 3191 -17 3249 17
-rect 3283 -17 3341 17
-rect 3375 -17 3404 17
+rect 2915 -17 2944 17
 << viali >>
-rect 29 995 63 1029
-rect 121 995 155 1029
-rect 213 995 247 1029
-rect 305 995 339 1029
-rect 397 995 431 1029
-rect 489 995 523 1029
-rect 581 995 615 1029
-rect 673 995 707 1029
-rect 765 995 799 1029
-rect 857 995 891 1029
-rect 949 995 983 1029
-rect 1041 995 1075 1029
-rect 1133 995 1167 1029
-rect 1225 995 1259 1029
-rect 1317 995 1351 1029
-rect 1409 995 1443 1029
-rect 1501 995 1535 1029
-rect 1593 995 1627 1029
-rect 1685 995 1719 1029
-rect 1777 995 1811 1029
-rect 1869 995 1903 1029
-rect 1961 995 1995 1029
-rect 2053 995 2087 1029
-rect 2145 995 2179 1029
-rect 2237 995 2271 1029
-rect 2329 995 2363 1029
-rect 2421 995 2455 1029
-rect 2513 995 2547 1029
-rect 2605 995 2639 1029
-rect 2697 995 2731 1029
-rect 2789 995 2823 1029
-rect 2881 995 2915 1029
-rect 2973 995 3007 1029
-rect 3065 995 3099 1029
-rect 3157 995 3191 1029
-rect 3249 995 3283 1029
-rect 3341 995 3375 1029
-rect 121 673 155 707
-rect 489 673 523 707
-rect 213 305 247 339
-rect 121 213 155 247
-rect 581 581 615 615
-rect 1593 673 1627 707
-rect 673 397 707 431
-rect 489 213 523 247
-rect 765 305 799 339
-rect 1685 397 1719 431
-rect 1777 489 1811 523
-rect 1593 213 1627 247
-rect 1869 581 1903 615
-rect 2513 673 2547 707
-rect 2605 581 2639 615
-rect 2053 305 2087 339
-rect 2789 489 2823 523
-rect 2421 305 2455 339
-rect 2513 213 2547 247
-rect 3157 397 3191 431
+rect 29 811 63 845
+rect 121 811 155 845
+rect 213 811 247 845
+rect 305 811 339 845
+rect 397 811 431 845
+rect 489 811 523 845
+rect 581 811 615 845
+rect 673 811 707 845
+rect 765 811 799 845
+rect 857 811 891 845
+rect 949 811 983 845
+rect 1041 811 1075 845
+rect 1133 811 1167 845
+rect 1225 811 1259 845
+rect 1317 811 1351 845
+rect 1409 811 1443 845
+rect 1501 811 1535 845
+rect 1593 811 1627 845
+rect 1685 811 1719 845
+rect 1777 811 1811 845
+rect 1869 811 1903 845
+rect 1961 811 1995 845
+rect 2053 811 2087 845
+rect 2145 811 2179 845
+rect 2237 811 2271 845
+rect 2329 811 2363 845
+rect 2421 811 2455 845
+rect 2513 811 2547 845
+rect 2605 811 2639 845
+rect 2697 811 2731 845
+rect 2789 811 2823 845
+rect 2881 811 2915 845
+rect 351 673 385 707
+rect 443 489 477 523
+rect 535 397 569 431
+rect 1087 673 1121 707
+rect 903 397 937 431
+rect 167 337 201 339
+rect 1271 581 1305 615
+rect 1363 489 1397 523
+rect 1731 489 1765 523
+rect 2191 673 2225 707
+rect 2099 489 2133 523
+rect 1823 397 1857 431
+rect 2283 581 2317 615
+rect 167 305 201 337
+rect 443 213 477 247
+rect 1179 305 1213 339
+rect 1455 337 1489 339
+rect 2007 337 2041 339
+rect 1455 305 1489 337
+rect 1363 213 1397 247
+rect 2007 305 2041 337
+rect 1731 213 1765 247
+rect 2099 213 2133 247
+rect 2743 581 2777 615
+rect 2375 397 2409 431
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -568,97 +528,92 @@ rect 2605 -17 2639 17
 rect 2697 -17 2731 17
 rect 2789 -17 2823 17
 rect 2881 -17 2915 17
-rect 2973 -17 3007 17
-rect 3065 -17 3099 17
-rect 3157 -17 3191 17
-rect 3249 -17 3283 17
-rect 3341 -17 3375 17
 << metal1 >>
-rect 0 1029 3404 1060
-rect 0 995 29 1029
-rect 63 995 121 1029
-rect 155 995 213 1029
-rect 247 995 305 1029
-rect 339 995 397 1029
-rect 431 995 489 1029
-rect 523 995 581 1029
-rect 615 995 673 1029
-rect 707 995 765 1029
-rect 799 995 857 1029
-rect 891 995 949 1029
-rect 983 995 1041 1029
-rect 1075 995 1133 1029
-rect 1167 995 1225 1029
-rect 1259 995 1317 1029
-rect 1351 995 1409 1029
-rect 1443 995 1501 1029
-rect 1535 995 1593 1029
-rect 1627 995 1685 1029
-rect 1719 995 1777 1029
-rect 1811 995 1869 1029
-rect 1903 995 1961 1029
-rect 1995 995 2053 1029
-rect 2087 995 2145 1029
-rect 2179 995 2237 1029
-rect 2271 995 2329 1029
-rect 2363 995 2421 1029
-rect 2455 995 2513 1029
-rect 2547 995 2605 1029
-rect 2639 995 2697 1029
-rect 2731 995 2789 1029
-rect 2823 995 2881 1029
-rect 2915 995 2973 1029
-rect 3007 995 3065 1029
-rect 3099 995 3157 1029
-rect 3191 995 3249 1029
-rect 3283 995 3341 1029
-rect 3375 995 3404 1029
-rect 0 964 3404 995
-rect 105 707 539 717
-rect 105 673 121 707
-rect 155 673 489 707
-rect 523 673 539 707
-rect 105 663 539 673
-rect 1577 707 2563 717
-rect 1577 673 1593 707
-rect 1627 673 2513 707
-rect 2547 673 2563 707
-rect 1577 663 2563 673
-rect 565 615 2655 625
-rect 565 581 581 615
-rect 615 581 1869 615
-rect 1903 581 2605 615
-rect 2639 581 2655 615
-rect 565 571 2655 581
-rect 1761 523 2839 533
-rect 1761 489 1777 523
-rect 1811 489 2789 523
-rect 2823 489 2839 523
-rect 1761 479 2839 489
-rect 657 431 3207 441
-rect 657 397 673 431
-rect 707 397 1685 431
-rect 1719 397 3157 431
-rect 3191 397 3207 431
-rect 657 387 3207 397
-rect 197 339 2471 349
-rect 197 305 213 339
-rect 247 305 765 339
-rect 799 305 2053 339
-rect 2087 305 2421 339
-rect 2455 305 2471 339
-rect 197 295 2471 305
-rect 105 247 539 257
-rect 105 213 121 247
-rect 155 213 489 247
-rect 523 213 539 247
-rect 105 203 539 213
-rect 1577 247 2563 257
-rect 1577 213 1593 247
-rect 1627 213 2513 247
-rect 2547 213 2563 247
-rect 1577 203 2563 213
-rect 0 17 3404 48
+rect 0 845 2944 876
+rect 0 811 29 845
+rect 63 811 121 845
+rect 155 811 213 845
+rect 247 811 305 845
+rect 339 811 397 845
+rect 431 811 489 845
+rect 523 811 581 845
+rect 615 811 673 845
+rect 707 811 765 845
+rect 799 811 857 845
+rect 891 811 949 845
+rect 983 811 1041 845
+rect 1075 811 1133 845
+rect 1167 811 1225 845
+rect 1259 811 1317 845
+rect 1351 811 1409 845
+rect 1443 811 1501 845
+rect 1535 811 1593 845
+rect 1627 811 1685 845
+rect 1719 811 1777 845
+rect 1811 811 1869 845
+rect 1903 811 1961 845
+rect 1995 811 2053 845
+rect 2087 811 2145 845
+rect 2179 811 2237 845
+rect 2271 811 2329 845
+rect 2363 811 2421 845
+rect 2455 811 2513 845
+rect 2547 811 2605 845
+rect 2639 811 2697 845
+rect 2731 811 2789 845
+rect 2823 811 2881 845
+rect 2915 811 2944 845
+rect 0 780 2944 811
+rect 335 707 2241 717
+rect 335 673 351 707
+rect 385 673 1087 707
+rect 1121 673 2191 707
+rect 2225 673 2241 707
+rect 335 663 2241 673
+rect 1255 615 2793 625
+rect 1255 581 1271 615
+rect 1305 581 2283 615
+rect 2317 581 2743 615
+rect 2777 581 2793 615
+rect 1255 571 2793 581
+rect 427 523 1413 533
+rect 427 489 443 523
+rect 477 489 1363 523
+rect 1397 489 1413 523
+rect 427 479 1413 489
+rect 1715 523 2149 533
+rect 1715 489 1731 523
+rect 1765 489 2099 523
+rect 2133 489 2149 523
+rect 1715 479 2149 489
+rect 519 431 2425 441
+rect 519 397 535 431
+rect 569 397 903 431
+rect 937 397 1823 431
+rect 1857 397 2375 431
+rect 2409 397 2425 431
+rect 519 387 2425 397
+rect 151 339 1229 349
+rect 151 305 167 339
+rect 201 305 1179 339
+rect 1213 305 1229 339
+rect 151 295 1229 305
+rect 1439 339 2057 349
+rect 1439 305 1455 339
+rect 1489 305 2007 339
+rect 2041 305 2057 339
+rect 1439 295 2057 305
+rect 427 247 1413 257
+rect 427 213 443 247
+rect 477 213 1363 247
+rect 1397 213 1413 247
+rect 427 203 1413 213
+rect 1715 247 2149 257
+rect 1715 213 1731 247
+rect 1765 213 2099 247
+rect 2133 213 2149 247
+rect 1715 203 2149 213
+rect 0 17 2944 48
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -691,28 +646,27 @@ rect 2547 -17 2605 17
 rect 2639 -17 2697 17
 rect 2731 -17 2789 17
 rect 2823 -17 2881 17
-rect 2915 -17 2973 17
-rect 3007 -17 3065 17
-rect 3099 -17 3157 17
-rect 3191 -17 3249 17
-rect 3283 -17 3341 17
-rect 3375 -17 3404 17
-rect 0 -48 3404 -17
+rect 2915 -17 2944 17
+rect 0 -48 2944 -17
 << labels >>
-flabel metal1 0 -48 3404 48 0 FreeSans 160 0 0 0 VGND
+flabel metal1 0 -48 2944 48 0 FreeSans 160 0 0 0 VGND
 port 1 nsew ground bidirectional
-flabel metal1 0 964 3404 1060 0 FreeSans 160 0 0 0 VPWR
+flabel metal1 0 780 2944 876 0 FreeSans 160 0 0 0 VPWR
 port 2 nsew power bidirectional
-flabel metal1 197 295 2471 349 0 FreeSans 160 0 0 0 B
-port 3 nsew signal input
-flabel metal1 565 571 2655 625 0 FreeSans 160 0 0 0 CI
-port 4 nsew signal input
-flabel locali 397 57 431 891 0 FreeSans 160 0 0 0 A
+flabel nwell 0 359 2944 828 0 FreeSans 160 0 0 0 VPB
+port 3 nsew power bidirectional
+flabel pwell 0 0 2944 359 0 FreeSans 160 0 0 0 VNB
+port 4 nsew ground bidirectional
+flabel metal1 519 387 2425 441 0 FreeSans 160 0 0 0 B
 port 5 nsew signal input
-flabel locali 2881 121 2915 891 0 FreeSans 160 0 0 0 S
-port 6 nsew signal output
-flabel locali 3065 121 3099 891 0 FreeSans 160 0 0 0 CO
-port 7 nsew signal output
+flabel metal1 335 663 2241 717 0 FreeSans 160 0 0 0 CI
+port 6 nsew signal input
+flabel locali 719 57 753 707 0 FreeSans 160 0 0 0 A
+port 7 nsew signal input
+flabel locali 75 121 109 707 0 FreeSans 160 0 0 0 S
+port 8 nsew signal output
+flabel locali 2835 121 2869 707 0 FreeSans 160 0 0 0 CO
+port 9 nsew signal output
 << properties >>
-string FIXED_BBOX 0 0 3404 1012
+string FIXED_BBOX 0 0 2944 828
 << end >>

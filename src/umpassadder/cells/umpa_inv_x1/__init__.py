@@ -14,7 +14,7 @@ WN, WP = 1100, 1400
 
 
 def build() -> CellBuilder:
-    b = CellBuilder(SPEC.name, 5)
+    b = CellBuilder(SPEC.name, 4)
     b.rails()
     b.island("n", 1, ["VGND", "A", "Y"], w=WN)
     b.island("p", 1, ["VPWR", "A", "Y"], w=WP)

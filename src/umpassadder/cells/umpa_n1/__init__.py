@@ -19,7 +19,7 @@ SPEC = CellSpec(
 
 def build() -> CellBuilder:
     # cols: 1 supplies | 2 S | 3 SB | 5 D0 | 6 SB | 7 Y | 8 S | 9 D1
-    b = CellBuilder(SPEC.name, 11)
+    b = CellBuilder(SPEC.name, 10)
     b.rails()
     g, sb = pc.select_inverter(b, 1)
     c = pc.nmos_node(b, 5, "D0", "D1", "Y")

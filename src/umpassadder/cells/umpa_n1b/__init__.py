@@ -19,8 +19,8 @@ SPEC = CellSpec(
 
 
 def build() -> CellBuilder:
-    # cols: 1-3 select inverter | 5-9 node (X at 7) | 11,13,15 keeper | 17 YB, 18 X, 19 supplies
-    b = CellBuilder(SPEC.name, 21)
+    # slots: 1-3 select inverter | 5-9 node (X at 7) | 11, 12.5, 14 keeper | 16 YB, 17 X, 18 supplies
+    b = CellBuilder(SPEC.name, 19)
     b.rails()
     g, sb = pc.select_inverter(b, 1)
     c = pc.nmos_node(b, 5, "D0", "D1", "X")
@@ -31,17 +31,17 @@ def build() -> CellBuilder:
     b.li_v(c["S"], "chan_b", "pc")
     b.li_v(c["X"], "n", "pb")
     kdrain = rs.keeper(b, 11, "X", "YB")
-    b.island("n", 17, ["YB", "X", "VGND"], w=rs.WN)
-    b.island("p", 17, ["YB", "X", "VPWR"], w=rs.WP)
-    b.li_v(19, "n", "rail_b")
-    b.li_v(19, "p", "rail_t")
-    b.li_h("gap", 17, 13)                      # YB -> keeper gate
+    b.island("n", 16, ["YB", "X", "VGND"], w=rs.WN)
+    b.island("p", 16, ["YB", "X", "VPWR"], w=rs.WP)
+    b.li_v(18, "n", "rail_b")
+    b.li_v(18, "p", "rail_t")
+    b.li_h("gap", 16, 12.5)                    # YB -> keeper gate
     b.li_v(kdrain, "p", "chan_t")              # keeper drain -> inverter gate (X)
-    b.li_h("chan_t", kdrain, 18)
-    b.li_v(18, "nb", "chan_t")
+    b.li_h("chan_t", kdrain, 17)
+    b.li_v(17, "nb", "chan_t")
     b.m1_stitch(pc.KEEP_TRACK, c["X"], kdrain)  # pass node X -> restoring inverter
     b.pin("S", g, "chan_b", "pb", "input")
     b.pin("D0", c["D0"], "n", "pb", "input")
     b.pin("D1", c["D1"], "n", "pb", "input")
-    b.pin("YB", 17, "n", "p", "output")
+    b.pin("YB", 16, "n", "p", "output")
     return b

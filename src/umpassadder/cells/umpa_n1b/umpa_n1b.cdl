@@ -1,7 +1,7 @@
 * umpa_n1b: NMOS pass BDD node with restoring output inverter (hand-written)
 * YB = !(S ? D1 : D0); X is the reduced-swing pass node
 .subckt umpa_n1b S D0 D1 YB VGND VNB VPB VPWR
-XMSN SB S VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=0.5
+XMSN SB S VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=1.1 l=0.5
 XMSP SB S VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
 XM0 D0 SB X VNB sky130_fd_pr__nfet_g5v0d10v5 w=1.1 l=0.5
 XM1 X S D1 VNB sky130_fd_pr__nfet_g5v0d10v5 w=1.1 l=0.5

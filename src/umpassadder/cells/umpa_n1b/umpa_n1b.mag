@@ -3,187 +3,190 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -1260 -1308 3192 2320
+rect -1260 -1308 3008 2136
 << nwell >>
-rect 0 477 1932 1012
+rect 0 359 1748 828
 << pwell >>
-rect 0 0 1932 477
+rect 0 0 1748 359
 << mvnmos >>
-rect 180 131 280 271
-rect 548 131 648 351
-rect 732 131 832 351
-rect 1652 131 1752 351
+rect 134 61 234 281
+rect 502 61 602 281
+rect 686 61 786 281
+rect 1514 61 1614 281
 << mvpmos >>
-rect 180 681 280 881
-rect 1142 797 1342 881
-rect 1652 601 1752 881
+rect 134 435 234 635
+rect 1050 435 1250 519
+rect 1514 435 1614 715
 << mvndiff >>
-rect 473 326 548 351
-rect 105 252 180 271
-rect 105 150 121 252
-rect 155 150 180 252
-rect 105 131 180 150
-rect 280 252 355 271
-rect 280 150 305 252
-rect 339 150 355 252
-rect 280 131 355 150
-rect 473 156 489 326
-rect 523 156 548 326
-rect 473 131 548 156
-rect 648 326 732 351
-rect 648 156 673 326
-rect 707 156 732 326
-rect 648 131 732 156
-rect 832 326 907 351
-rect 832 156 857 326
-rect 891 156 907 326
-rect 832 131 907 156
-rect 1577 326 1652 351
-rect 1577 156 1593 326
-rect 1627 156 1652 326
-rect 1577 131 1652 156
-rect 1752 326 1827 351
-rect 1752 156 1777 326
-rect 1811 156 1827 326
-rect 1752 131 1827 156
+rect 59 259 134 281
+rect 59 157 75 259
+rect 109 157 134 259
+rect 59 61 134 157
+rect 234 259 309 281
+rect 234 157 259 259
+rect 293 157 309 259
+rect 234 61 309 157
+rect 427 259 502 281
+rect 427 157 443 259
+rect 477 157 502 259
+rect 427 61 502 157
+rect 602 259 686 281
+rect 602 157 627 259
+rect 661 157 686 259
+rect 602 61 686 157
+rect 786 259 861 281
+rect 786 157 811 259
+rect 845 157 861 259
+rect 786 61 861 157
+rect 1439 259 1514 281
+rect 1439 157 1455 259
+rect 1489 157 1514 259
+rect 1439 61 1514 157
+rect 1614 259 1689 281
+rect 1614 157 1639 259
+rect 1673 157 1689 259
+rect 1614 61 1689 157
 << mvpdiff >>
-rect 105 832 180 881
-rect 105 730 121 832
-rect 155 730 180 832
-rect 105 681 180 730
-rect 280 832 355 881
-rect 280 730 305 832
-rect 339 730 355 832
-rect 1025 856 1142 881
-rect 1025 822 1041 856
-rect 1075 822 1142 856
-rect 1025 797 1142 822
-rect 1342 856 1459 881
-rect 1342 822 1409 856
-rect 1443 822 1459 856
-rect 1342 797 1459 822
-rect 1577 860 1652 881
-rect 280 681 355 730
-rect 1577 622 1593 860
-rect 1627 622 1652 860
-rect 1577 601 1652 622
-rect 1752 860 1827 881
-rect 1752 622 1777 860
-rect 1811 622 1827 860
-rect 1752 601 1827 622
+rect 1439 649 1514 715
+rect 59 620 134 635
+rect 59 450 75 620
+rect 109 450 134 620
+rect 59 435 134 450
+rect 234 620 309 635
+rect 234 450 259 620
+rect 293 450 309 620
+rect 234 435 309 450
+rect 979 494 1050 519
+rect 979 460 995 494
+rect 1029 460 1050 494
+rect 979 435 1050 460
+rect 1250 494 1321 519
+rect 1250 460 1271 494
+rect 1305 460 1321 494
+rect 1250 435 1321 460
+rect 1439 479 1455 649
+rect 1489 479 1514 649
+rect 1439 435 1514 479
+rect 1614 649 1689 715
+rect 1614 479 1639 649
+rect 1673 479 1689 649
+rect 1614 435 1689 479
 << mvndiffc >>
-rect 121 150 155 252
-rect 305 150 339 252
-rect 489 156 523 326
-rect 673 156 707 326
-rect 857 156 891 326
-rect 1593 156 1627 326
-rect 1777 156 1811 326
+rect 75 157 109 259
+rect 259 157 293 259
+rect 443 157 477 259
+rect 627 157 661 259
+rect 811 157 845 259
+rect 1455 157 1489 259
+rect 1639 157 1673 259
 << mvpdiffc >>
-rect 121 730 155 832
-rect 305 730 339 832
-rect 1041 822 1075 856
-rect 1409 822 1443 856
-rect 1593 622 1627 860
-rect 1777 622 1811 860
+rect 75 450 109 620
+rect 259 450 293 620
+rect 995 460 1029 494
+rect 1271 460 1305 494
+rect 1455 479 1489 649
+rect 1639 479 1673 649
 << poly >>
-rect 180 881 280 917
-rect 1142 881 1342 917
-rect 1652 881 1752 917
-rect 180 488 280 681
-rect 180 454 213 488
-rect 247 454 280 488
-rect 180 271 280 454
-rect 548 488 648 508
-rect 548 454 581 488
-rect 615 454 648 488
-rect 548 351 648 454
-rect 732 488 832 508
-rect 732 454 765 488
-rect 799 454 832 488
-rect 732 351 832 454
-rect 1142 488 1342 797
-rect 1142 454 1225 488
-rect 1259 454 1342 488
-rect 1142 434 1342 454
-rect 1652 488 1752 601
-rect 1652 454 1685 488
-rect 1719 454 1752 488
-rect 1652 351 1752 454
-rect 180 95 280 131
-rect 548 95 648 131
-rect 732 95 832 131
-rect 1652 95 1752 131
+rect 1514 715 1614 751
+rect 134 635 234 671
+rect 1050 519 1250 555
+rect 134 371 234 435
+rect 134 337 167 371
+rect 201 337 234 371
+rect 134 281 234 337
+rect 502 371 602 391
+rect 502 337 535 371
+rect 569 337 602 371
+rect 502 281 602 337
+rect 686 371 786 391
+rect 686 337 719 371
+rect 753 337 786 371
+rect 686 281 786 337
+rect 1050 371 1250 435
+rect 1050 337 1133 371
+rect 1167 337 1250 371
+rect 1050 317 1250 337
+rect 1514 371 1614 435
+rect 1514 337 1547 371
+rect 1581 337 1614 371
+rect 1514 281 1614 337
+rect 134 25 234 61
+rect 502 25 602 61
+rect 686 25 786 61
+rect 1514 25 1614 61
 << polycont >>
-rect 213 454 247 488
-rect 581 454 615 488
-rect 765 454 799 488
-rect 1225 454 1259 488
-rect 1685 454 1719 488
+rect 167 337 201 371
+rect 535 337 569 371
+rect 719 337 753 371
+rect 1133 337 1167 371
+rect 1547 337 1581 371
 << locali >>
-rect 0 995 29 1029
-rect 63 995 121 1029
-rect 155 995 213 1029
-rect 247 995 305 1029
-rect 339 995 397 1029
-rect 431 995 489 1029
-rect 523 995 581 1029
-rect 615 995 673 1029
-rect 707 995 765 1029
-rect 799 995 857 1029
-rect 891 995 949 1029
-rect 983 995 1041 1029
-rect 1075 995 1133 1029
-rect 1167 995 1225 1029
-rect 1259 995 1317 1029
-rect 1351 995 1409 1029
-rect 1443 995 1501 1029
-rect 1535 995 1593 1029
-rect 1627 995 1685 1029
-rect 1719 995 1777 1029
-rect 1811 995 1869 1029
-rect 1903 995 1932 1029
-rect 121 832 155 995
-rect 305 921 615 955
-rect 121 714 155 730
-rect 213 488 247 891
-rect 121 252 155 268
-rect 121 17 155 150
-rect 213 91 247 454
-rect 305 832 339 921
-rect 305 252 339 730
-rect 305 134 339 150
-rect 489 326 523 881
-rect 581 488 615 921
-rect 581 438 615 454
-rect 673 799 707 881
-rect 489 140 523 156
-rect 673 326 707 765
-rect 673 140 707 156
-rect 765 488 799 504
-rect 765 91 799 454
-rect 857 326 891 891
-rect 1041 856 1075 995
-rect 1041 806 1075 822
-rect 1409 921 1719 955
-rect 1409 856 1443 921
-rect 1409 799 1443 822
-rect 1409 749 1443 765
-rect 1593 860 1627 876
-rect 1225 488 1259 504
-rect 1593 488 1627 622
-rect 1259 454 1627 488
-rect 1225 438 1259 454
-rect 857 121 891 156
-rect 1593 326 1627 454
-rect 1593 121 1627 156
-rect 1685 488 1719 921
-rect 1777 860 1811 995
-rect 1777 606 1811 622
-rect 1685 131 1719 454
-rect 1777 326 1811 342
-rect 213 57 799 91
-rect 1777 17 1811 156
+rect 0 811 29 845
+rect 63 811 121 845
+rect 155 811 213 845
+rect 247 811 305 845
+rect 339 811 397 845
+rect 431 811 489 845
+rect 523 811 581 845
+rect 615 811 673 845
+rect 707 811 765 845
+rect 799 811 857 845
+rect 891 811 949 845
+rect 983 811 1041 845
+rect 1075 811 1133 845
+rect 1167 811 1225 845
+rect 1259 811 1317 845
+rect 1351 811 1409 845
+rect 1443 811 1501 845
+rect 1535 811 1593 845
+rect 1627 811 1685 845
+rect 1719 811 1748 845
+rect 75 620 109 811
+rect 259 737 569 771
+rect 75 434 109 450
+rect 167 371 201 707
+rect 259 620 293 737
+rect 151 337 167 371
+rect 201 337 217 371
+rect 75 259 109 275
+rect 75 17 109 157
+rect 167 91 201 337
+rect 259 259 293 450
+rect 259 141 293 157
+rect 443 259 477 697
+rect 535 371 569 737
+rect 627 615 661 697
+rect 519 337 535 371
+rect 569 337 585 371
+rect 443 141 477 157
+rect 627 259 661 581
+rect 703 337 719 371
+rect 753 337 769 371
+rect 627 141 661 157
+rect 719 91 753 337
+rect 811 259 845 707
+rect 995 494 1029 811
+rect 995 444 1029 460
+rect 1271 737 1581 771
+rect 1271 615 1305 737
+rect 1271 494 1305 581
+rect 1271 444 1305 460
+rect 1455 649 1489 665
+rect 1455 371 1489 479
+rect 1547 371 1581 737
+rect 1639 649 1673 811
+rect 1639 463 1673 479
+rect 1117 337 1133 371
+rect 1167 337 1489 371
+rect 1531 337 1547 371
+rect 1581 337 1597 371
+rect 811 121 845 157
+rect 1455 259 1489 337
+rect 1455 121 1489 157
+rect 1547 131 1581 337
+rect 1639 259 1673 275
+rect 167 57 753 91
+rect 1639 17 1673 157
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -203,33 +206,29 @@ rect 1351 -17 1409 17
 rect 1443 -17 1501 17
 rect 1535 -17 1593 17
 rect 1627 -17 1685 17
-rect 1719 -17 1777 17
-rect 1811 -17 1869 17
-rect 1903 -17 1932 17
+rect 1719 -17 1748 17
 << viali >>
-rect 29 995 63 1029
-rect 121 995 155 1029
-rect 213 995 247 1029
-rect 305 995 339 1029
-rect 397 995 431 1029
-rect 489 995 523 1029
-rect 581 995 615 1029
-rect 673 995 707 1029
-rect 765 995 799 1029
-rect 857 995 891 1029
-rect 949 995 983 1029
-rect 1041 995 1075 1029
-rect 1133 995 1167 1029
-rect 1225 995 1259 1029
-rect 1317 995 1351 1029
-rect 1409 995 1443 1029
-rect 1501 995 1535 1029
-rect 1593 995 1627 1029
-rect 1685 995 1719 1029
-rect 1777 995 1811 1029
-rect 1869 995 1903 1029
-rect 673 765 707 799
-rect 1409 765 1443 799
+rect 29 811 63 845
+rect 121 811 155 845
+rect 213 811 247 845
+rect 305 811 339 845
+rect 397 811 431 845
+rect 489 811 523 845
+rect 581 811 615 845
+rect 673 811 707 845
+rect 765 811 799 845
+rect 857 811 891 845
+rect 949 811 983 845
+rect 1041 811 1075 845
+rect 1133 811 1167 845
+rect 1225 811 1259 845
+rect 1317 811 1351 845
+rect 1409 811 1443 845
+rect 1501 811 1535 845
+rect 1593 811 1627 845
+rect 1685 811 1719 845
+rect 627 581 661 615
+rect 1271 581 1305 615
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -249,39 +248,35 @@ rect 1409 -17 1443 17
 rect 1501 -17 1535 17
 rect 1593 -17 1627 17
 rect 1685 -17 1719 17
-rect 1777 -17 1811 17
-rect 1869 -17 1903 17
 << metal1 >>
-rect 0 1029 1932 1060
-rect 0 995 29 1029
-rect 63 995 121 1029
-rect 155 995 213 1029
-rect 247 995 305 1029
-rect 339 995 397 1029
-rect 431 995 489 1029
-rect 523 995 581 1029
-rect 615 995 673 1029
-rect 707 995 765 1029
-rect 799 995 857 1029
-rect 891 995 949 1029
-rect 983 995 1041 1029
-rect 1075 995 1133 1029
-rect 1167 995 1225 1029
-rect 1259 995 1317 1029
-rect 1351 995 1409 1029
-rect 1443 995 1501 1029
-rect 1535 995 1593 1029
-rect 1627 995 1685 1029
-rect 1719 995 1777 1029
-rect 1811 995 1869 1029
-rect 1903 995 1932 1029
-rect 0 964 1932 995
-rect 657 799 1459 809
-rect 657 765 673 799
-rect 707 765 1409 799
-rect 1443 765 1459 799
-rect 657 755 1459 765
-rect 0 17 1932 48
+rect 0 845 1748 876
+rect 0 811 29 845
+rect 63 811 121 845
+rect 155 811 213 845
+rect 247 811 305 845
+rect 339 811 397 845
+rect 431 811 489 845
+rect 523 811 581 845
+rect 615 811 673 845
+rect 707 811 765 845
+rect 799 811 857 845
+rect 891 811 949 845
+rect 983 811 1041 845
+rect 1075 811 1133 845
+rect 1167 811 1225 845
+rect 1259 811 1317 845
+rect 1351 811 1409 845
+rect 1443 811 1501 845
+rect 1535 811 1593 845
+rect 1627 811 1685 845
+rect 1719 811 1748 845
+rect 0 780 1748 811
+rect 611 615 1321 625
+rect 611 581 627 615
+rect 661 581 1271 615
+rect 1305 581 1321 615
+rect 611 571 1321 581
+rect 0 17 1748 48
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -301,27 +296,25 @@ rect 1351 -17 1409 17
 rect 1443 -17 1501 17
 rect 1535 -17 1593 17
 rect 1627 -17 1685 17
-rect 1719 -17 1777 17
-rect 1811 -17 1869 17
-rect 1903 -17 1932 17
-rect 0 -48 1932 -17
+rect 1719 -17 1748 17
+rect 0 -48 1748 -17
 << labels >>
-flabel metal1 0 -48 1932 48 0 FreeSans 160 0 0 0 VGND
+flabel metal1 0 -48 1748 48 0 FreeSans 160 0 0 0 VGND
 port 1 nsew ground bidirectional
-flabel metal1 0 964 1932 1060 0 FreeSans 160 0 0 0 VPWR
+flabel metal1 0 780 1748 876 0 FreeSans 160 0 0 0 VPWR
 port 2 nsew power bidirectional
-flabel nwell 0 477 1932 1012 0 FreeSans 160 0 0 0 VPB
+flabel nwell 0 359 1748 828 0 FreeSans 160 0 0 0 VPB
 port 3 nsew power bidirectional
-flabel pwell 0 0 1932 477 0 FreeSans 160 0 0 0 VNB
+flabel pwell 0 0 1748 359 0 FreeSans 160 0 0 0 VNB
 port 4 nsew ground bidirectional
-flabel locali 213 57 247 891 0 FreeSans 160 0 0 0 S
+flabel locali 167 57 201 707 0 FreeSans 160 0 0 0 S
 port 5 nsew signal input
-flabel locali 489 140 523 881 0 FreeSans 160 0 0 0 D0
+flabel locali 443 141 477 697 0 FreeSans 160 0 0 0 D0
 port 6 nsew signal input
-flabel locali 857 121 891 891 0 FreeSans 160 0 0 0 D1
+flabel locali 811 121 845 707 0 FreeSans 160 0 0 0 D1
 port 7 nsew signal input
-flabel locali 1593 121 1627 876 0 FreeSans 160 0 0 0 YB
+flabel locali 1455 121 1489 665 0 FreeSans 160 0 0 0 YB
 port 8 nsew signal output
 << properties >>
-string FIXED_BBOX 0 0 1932 1012
+string FIXED_BBOX 0 0 1748 828
 << end >>

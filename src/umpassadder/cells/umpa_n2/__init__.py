@@ -20,7 +20,7 @@ SPEC = CellSpec(
 
 def build() -> CellBuilder:
     # cols: 1-3 select inverter | 5-9 node 0 | 11-15 node 1 (mirrored)
-    b = CellBuilder(SPEC.name, 17)
+    b = CellBuilder(SPEC.name, 16)
     b.rails()
     g, sb = pc.select_inverter(b, 1)
     a = pc.nmos_node(b, 5, "D00", "D01", "Y0")

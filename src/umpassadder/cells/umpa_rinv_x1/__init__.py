@@ -12,18 +12,17 @@ SPEC = CellSpec(
 
 
 def build() -> CellBuilder:
-    # cols: 1 VPWR | 3 keeper gate Y | 5 keeper drain A | 7 Y | 8 A | 9 supplies
-    b = CellBuilder(SPEC.name, 11)
+    # slots: 1 VPWR | 2.5 keeper gate Y | 4 keeper drain A | 6 Y | 7 A | 8 supplies
+    b = CellBuilder(SPEC.name, 9)
     b.rails()
-    b.island("p", 1, ["VPWR", "Y", "A"], w=rs.WK, lengths={1: rs.LK}, step=2)
-    b.li_v(1, "p", "rail_t")
-    b.island("n", 7, ["Y", "A", "VGND"], w=rs.WN)
-    b.island("p", 7, ["Y", "A", "VPWR"], w=rs.WP)
-    b.li_v(9, "n", "rail_b")
-    b.li_v(9, "p", "rail_t")
-    b.pin("Y", 7, "n", "p", "output")
-    b.li_h("gap", 7, 3)                 # Y -> keeper gate
-    b.li_v(5, "p", "chan_t")            # keeper drain -> A over the top channel
-    b.li_h("chan_t", 5, 8)
-    b.pin("A", 8, "nb", "chan_t", "input")
+    kdrain = rs.keeper(b, 1, "A", "Y")
+    b.island("n", 6, ["Y", "A", "VGND"], w=rs.WN)
+    b.island("p", 6, ["Y", "A", "VPWR"], w=rs.WP)
+    b.li_v(8, "n", "rail_b")
+    b.li_v(8, "p", "rail_t")
+    b.pin("Y", 6, "n", "p", "output")
+    b.li_h("gap", 6, 2.5)               # Y -> keeper gate
+    b.li_v(kdrain, "p", "chan_t")       # keeper drain -> A over the top channel
+    b.li_h("chan_t", kdrain, 7)
+    b.pin("A", 7, "nb", "chan_t", "input")
     return b

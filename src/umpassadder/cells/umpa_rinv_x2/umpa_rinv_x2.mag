@@ -3,121 +3,119 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -1260 -1308 2456 2320
+rect -1260 -1308 2272 2136
 << nwell >>
-rect 0 477 1196 1012
+rect 0 359 1012 828
 << pwell >>
-rect 0 0 1196 477
+rect 0 0 1012 359
 << mvnmos >>
-rect 180 131 280 351
-rect 364 131 464 351
+rect 134 61 234 281
+rect 318 61 418 281
 << mvpmos >>
-rect 180 601 280 881
-rect 364 601 464 881
-rect 774 797 974 881
+rect 134 435 234 715
+rect 318 435 418 715
+rect 682 435 882 519
 << mvndiff >>
-rect 105 326 180 351
-rect 105 156 121 326
-rect 155 156 180 326
-rect 105 131 180 156
-rect 280 326 364 351
-rect 280 156 305 326
-rect 339 156 364 326
-rect 280 131 364 156
-rect 464 326 539 351
-rect 464 156 489 326
-rect 523 156 539 326
-rect 464 131 539 156
+rect 59 259 134 281
+rect 59 157 75 259
+rect 109 157 134 259
+rect 59 61 134 157
+rect 234 259 318 281
+rect 234 157 259 259
+rect 293 157 318 259
+rect 234 61 318 157
+rect 418 259 493 281
+rect 418 157 443 259
+rect 477 157 493 259
+rect 418 61 493 157
 << mvpdiff >>
-rect 105 860 180 881
-rect 105 622 121 860
-rect 155 622 180 860
-rect 105 601 180 622
-rect 280 860 364 881
-rect 280 622 305 860
-rect 339 622 364 860
-rect 280 601 364 622
-rect 464 860 539 881
-rect 464 622 489 860
-rect 523 622 539 860
-rect 657 856 774 881
-rect 657 822 673 856
-rect 707 822 774 856
-rect 657 797 774 822
-rect 974 856 1091 881
-rect 974 822 1041 856
-rect 1075 822 1091 856
-rect 974 797 1091 822
-rect 464 601 539 622
+rect 59 649 134 715
+rect 59 479 75 649
+rect 109 479 134 649
+rect 59 435 134 479
+rect 234 649 318 715
+rect 234 479 259 649
+rect 293 479 318 649
+rect 234 435 318 479
+rect 418 649 493 715
+rect 418 479 443 649
+rect 477 479 493 649
+rect 418 435 493 479
+rect 611 494 682 519
+rect 611 460 627 494
+rect 661 460 682 494
+rect 611 435 682 460
+rect 882 494 953 519
+rect 882 460 903 494
+rect 937 460 953 494
+rect 882 435 953 460
 << mvndiffc >>
-rect 121 156 155 326
-rect 305 156 339 326
-rect 489 156 523 326
+rect 75 157 109 259
+rect 259 157 293 259
+rect 443 157 477 259
 << mvpdiffc >>
-rect 121 622 155 860
-rect 305 622 339 860
-rect 489 622 523 860
-rect 673 822 707 856
-rect 1041 822 1075 856
+rect 75 479 109 649
+rect 259 479 293 649
+rect 443 479 477 649
+rect 627 460 661 494
+rect 903 460 937 494
 << poly >>
-rect 180 881 280 917
-rect 364 881 464 917
-rect 774 881 974 917
-rect 180 508 280 601
-rect 364 508 464 601
-rect 180 488 464 508
-rect 180 454 213 488
-rect 247 454 464 488
-rect 180 434 464 454
-rect 774 488 974 797
-rect 774 454 857 488
-rect 891 454 974 488
-rect 774 434 974 454
-rect 180 351 280 434
-rect 364 351 464 434
-rect 180 95 280 131
-rect 364 95 464 131
+rect 134 715 234 751
+rect 318 715 418 751
+rect 682 519 882 555
+rect 134 391 234 435
+rect 318 391 418 435
+rect 134 371 418 391
+rect 134 337 167 371
+rect 201 337 418 371
+rect 134 317 418 337
+rect 682 371 882 435
+rect 682 337 765 371
+rect 799 337 882 371
+rect 682 317 882 337
+rect 134 281 234 317
+rect 318 281 418 317
+rect 134 25 234 61
+rect 318 25 418 61
 << polycont >>
-rect 213 454 247 488
-rect 857 454 891 488
+rect 167 337 201 371
+rect 765 337 799 371
 << locali >>
-rect 0 995 29 1029
-rect 63 995 121 1029
-rect 155 995 213 1029
-rect 247 995 305 1029
-rect 339 995 397 1029
-rect 431 995 489 1029
-rect 523 995 581 1029
-rect 615 995 673 1029
-rect 707 995 765 1029
-rect 799 995 857 1029
-rect 891 995 949 1029
-rect 983 995 1041 1029
-rect 1075 995 1133 1029
-rect 1167 995 1196 1029
-rect 121 860 155 995
-rect 121 606 155 622
-rect 213 799 247 891
-rect 213 488 247 765
-rect 121 326 155 342
-rect 121 17 155 156
-rect 213 121 247 454
-rect 305 860 339 891
-rect 305 488 339 622
-rect 489 860 523 995
-rect 673 856 707 995
-rect 673 806 707 822
-rect 1041 856 1075 872
-rect 1041 799 1075 822
-rect 1041 749 1075 765
-rect 489 606 523 622
-rect 857 488 891 504
-rect 305 454 857 488
-rect 305 326 339 454
-rect 857 438 891 454
-rect 305 121 339 156
-rect 489 326 523 342
-rect 489 17 523 156
+rect 0 811 29 845
+rect 63 811 121 845
+rect 155 811 213 845
+rect 247 811 305 845
+rect 339 811 397 845
+rect 431 811 489 845
+rect 523 811 581 845
+rect 615 811 673 845
+rect 707 811 765 845
+rect 799 811 857 845
+rect 891 811 949 845
+rect 983 811 1012 845
+rect 75 649 109 811
+rect 75 463 109 479
+rect 167 615 201 707
+rect 167 371 201 581
+rect 259 649 293 707
+rect 259 371 293 479
+rect 443 649 477 811
+rect 443 463 477 479
+rect 627 494 661 811
+rect 627 444 661 460
+rect 903 494 937 581
+rect 903 444 937 460
+rect 151 337 167 371
+rect 201 337 217 371
+rect 259 337 765 371
+rect 799 337 815 371
+rect 75 259 109 275
+rect 75 17 109 157
+rect 167 121 201 337
+rect 259 259 293 337
+rect 259 121 293 157
+rect 443 259 477 275
+rect 443 17 477 157
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -129,25 +127,21 @@ rect 615 -17 673 17
 rect 707 -17 765 17
 rect 799 -17 857 17
 rect 891 -17 949 17
-rect 983 -17 1041 17
-rect 1075 -17 1133 17
-rect 1167 -17 1196 17
+rect 983 -17 1012 17
 << viali >>
-rect 29 995 63 1029
-rect 121 995 155 1029
-rect 213 995 247 1029
-rect 305 995 339 1029
-rect 397 995 431 1029
-rect 489 995 523 1029
-rect 581 995 615 1029
-rect 673 995 707 1029
-rect 765 995 799 1029
-rect 857 995 891 1029
-rect 949 995 983 1029
-rect 1041 995 1075 1029
-rect 1133 995 1167 1029
-rect 213 765 247 799
-rect 1041 765 1075 799
+rect 29 811 63 845
+rect 121 811 155 845
+rect 213 811 247 845
+rect 305 811 339 845
+rect 397 811 431 845
+rect 489 811 523 845
+rect 581 811 615 845
+rect 673 811 707 845
+rect 765 811 799 845
+rect 857 811 891 845
+rect 949 811 983 845
+rect 167 581 201 615
+rect 903 581 937 615
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -159,31 +153,27 @@ rect 673 -17 707 17
 rect 765 -17 799 17
 rect 857 -17 891 17
 rect 949 -17 983 17
-rect 1041 -17 1075 17
-rect 1133 -17 1167 17
 << metal1 >>
-rect 0 1029 1196 1060
-rect 0 995 29 1029
-rect 63 995 121 1029
-rect 155 995 213 1029
-rect 247 995 305 1029
-rect 339 995 397 1029
-rect 431 995 489 1029
-rect 523 995 581 1029
-rect 615 995 673 1029
-rect 707 995 765 1029
-rect 799 995 857 1029
-rect 891 995 949 1029
-rect 983 995 1041 1029
-rect 1075 995 1133 1029
-rect 1167 995 1196 1029
-rect 0 964 1196 995
-rect 197 799 1091 809
-rect 197 765 213 799
-rect 247 765 1041 799
-rect 1075 765 1091 799
-rect 197 755 1091 765
-rect 0 17 1196 48
+rect 0 845 1012 876
+rect 0 811 29 845
+rect 63 811 121 845
+rect 155 811 213 845
+rect 247 811 305 845
+rect 339 811 397 845
+rect 431 811 489 845
+rect 523 811 581 845
+rect 615 811 673 845
+rect 707 811 765 845
+rect 799 811 857 845
+rect 891 811 949 845
+rect 983 811 1012 845
+rect 0 780 1012 811
+rect 151 615 953 625
+rect 151 581 167 615
+rect 201 581 903 615
+rect 937 581 953 615
+rect 151 571 953 581
+rect 0 17 1012 48
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -195,23 +185,21 @@ rect 615 -17 673 17
 rect 707 -17 765 17
 rect 799 -17 857 17
 rect 891 -17 949 17
-rect 983 -17 1041 17
-rect 1075 -17 1133 17
-rect 1167 -17 1196 17
-rect 0 -48 1196 -17
+rect 983 -17 1012 17
+rect 0 -48 1012 -17
 << labels >>
-flabel metal1 0 -48 1196 48 0 FreeSans 160 0 0 0 VGND
+flabel metal1 0 -48 1012 48 0 FreeSans 160 0 0 0 VGND
 port 1 nsew ground bidirectional
-flabel metal1 0 964 1196 1060 0 FreeSans 160 0 0 0 VPWR
+flabel metal1 0 780 1012 876 0 FreeSans 160 0 0 0 VPWR
 port 2 nsew power bidirectional
-flabel nwell 0 477 1196 1012 0 FreeSans 160 0 0 0 VPB
+flabel nwell 0 359 1012 828 0 FreeSans 160 0 0 0 VPB
 port 3 nsew power bidirectional
-flabel pwell 0 0 1196 477 0 FreeSans 160 0 0 0 VNB
+flabel pwell 0 0 1012 359 0 FreeSans 160 0 0 0 VNB
 port 4 nsew ground bidirectional
-flabel locali 305 121 339 891 0 FreeSans 160 0 0 0 Y
+flabel locali 259 121 293 707 0 FreeSans 160 0 0 0 Y
 port 5 nsew signal output
-flabel locali 213 121 247 891 0 FreeSans 160 0 0 0 A
+flabel locali 167 121 201 707 0 FreeSans 160 0 0 0 A
 port 6 nsew signal input
 << properties >>
-string FIXED_BBOX 0 0 1196 1012
+string FIXED_BBOX 0 0 1012 828
 << end >>

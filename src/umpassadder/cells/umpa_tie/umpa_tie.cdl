@@ -1,5 +1,5 @@
 * umpa_tie: tie-high / tie-low (hand-written)
 .subckt umpa_tie HI LO VGND VNB VPB VPWR
-XMN LO HI VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=0.5
+XMN LO HI VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=1.1 l=0.5
 XMP HI LO VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
 .ends

@@ -3,134 +3,128 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -1260 -1308 1904 2320
+rect -1260 -1308 1812 2136
 << nwell >>
-rect 0 477 644 1012
+rect 0 359 552 828
 << pwell >>
-rect 0 0 644 477
+rect 0 0 552 359
 << mvnmos >>
-rect 180 131 280 271
+rect 134 61 234 281
 << mvpmos >>
-rect 364 681 464 881
+rect 318 435 418 635
 << mvndiff >>
-rect 105 252 180 271
-rect 105 150 121 252
-rect 155 150 180 252
-rect 105 131 180 150
-rect 280 252 355 271
-rect 280 150 305 252
-rect 339 150 355 252
-rect 280 131 355 150
+rect 59 259 134 281
+rect 59 157 75 259
+rect 109 157 134 259
+rect 59 61 134 157
+rect 234 259 309 281
+rect 234 157 259 259
+rect 293 157 309 259
+rect 234 61 309 157
 << mvpdiff >>
-rect 289 832 364 881
-rect 289 730 305 832
-rect 339 730 364 832
-rect 289 681 364 730
-rect 464 832 539 881
-rect 464 730 489 832
-rect 523 730 539 832
-rect 464 681 539 730
+rect 243 620 318 635
+rect 243 450 259 620
+rect 293 450 318 620
+rect 243 435 318 450
+rect 418 620 493 635
+rect 418 450 443 620
+rect 477 450 493 620
+rect 418 435 493 450
 << mvndiffc >>
-rect 121 150 155 252
-rect 305 150 339 252
+rect 75 157 109 259
+rect 259 157 293 259
 << mvpdiffc >>
-rect 305 730 339 832
-rect 489 730 523 832
+rect 259 450 293 620
+rect 443 450 477 620
 << poly >>
-rect 364 881 464 917
-rect 180 488 280 508
-rect 180 454 213 488
-rect 247 454 280 488
-rect 180 271 280 454
-rect 364 488 464 681
-rect 364 454 397 488
-rect 431 454 464 488
-rect 364 434 464 454
-rect 180 95 280 131
+rect 318 635 418 671
+rect 134 371 234 391
+rect 134 337 167 371
+rect 201 337 234 371
+rect 134 281 234 337
+rect 318 371 418 435
+rect 318 337 351 371
+rect 385 337 418 371
+rect 318 317 418 337
+rect 134 25 234 61
 << polycont >>
-rect 213 454 247 488
-rect 397 454 431 488
+rect 167 337 201 371
+rect 351 337 385 371
 << locali >>
-rect 0 995 29 1029
-rect 63 995 121 1029
-rect 155 995 213 1029
-rect 247 995 305 1029
-rect 339 995 397 1029
-rect 431 995 489 1029
-rect 523 995 581 1029
-rect 615 995 644 1029
-rect 305 832 339 891
-rect 213 488 247 504
-rect 305 488 339 730
-rect 247 454 339 488
-rect 213 438 247 454
-rect 305 438 339 454
-rect 397 488 431 891
-rect 489 832 523 995
-rect 489 714 523 730
-rect 121 252 155 268
-rect 121 17 155 150
-rect 305 252 339 268
-rect 305 91 339 150
-rect 397 91 431 454
-rect 305 57 431 91
+rect 0 811 29 845
+rect 63 811 121 845
+rect 155 811 213 845
+rect 247 811 305 845
+rect 339 811 397 845
+rect 431 811 489 845
+rect 523 811 552 845
+rect 259 620 293 707
+rect 259 371 293 450
+rect 351 371 385 707
+rect 443 620 477 811
+rect 443 434 477 450
+rect 151 337 167 371
+rect 201 337 293 371
+rect 335 337 351 371
+rect 385 337 401 371
+rect 75 259 109 275
+rect 75 17 109 157
+rect 259 259 293 275
+rect 259 91 293 157
+rect 351 91 385 337
+rect 259 57 385 91
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
 rect 247 -17 305 17
 rect 339 -17 397 17
 rect 431 -17 489 17
-rect 523 -17 581 17
-rect 615 -17 644 17
+rect 523 -17 552 17
 << viali >>
-rect 29 995 63 1029
-rect 121 995 155 1029
-rect 213 995 247 1029
-rect 305 995 339 1029
-rect 397 995 431 1029
-rect 489 995 523 1029
-rect 581 995 615 1029
+rect 29 811 63 845
+rect 121 811 155 845
+rect 213 811 247 845
+rect 305 811 339 845
+rect 397 811 431 845
+rect 489 811 523 845
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
 rect 305 -17 339 17
 rect 397 -17 431 17
 rect 489 -17 523 17
-rect 581 -17 615 17
 << metal1 >>
-rect 0 1029 644 1060
-rect 0 995 29 1029
-rect 63 995 121 1029
-rect 155 995 213 1029
-rect 247 995 305 1029
-rect 339 995 397 1029
-rect 431 995 489 1029
-rect 523 995 581 1029
-rect 615 995 644 1029
-rect 0 964 644 995
-rect 0 17 644 48
+rect 0 845 552 876
+rect 0 811 29 845
+rect 63 811 121 845
+rect 155 811 213 845
+rect 247 811 305 845
+rect 339 811 397 845
+rect 431 811 489 845
+rect 523 811 552 845
+rect 0 780 552 811
+rect 0 17 552 48
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
 rect 247 -17 305 17
 rect 339 -17 397 17
 rect 431 -17 489 17
-rect 523 -17 581 17
-rect 615 -17 644 17
-rect 0 -48 644 -17
+rect 523 -17 552 17
+rect 0 -48 552 -17
 << labels >>
-flabel metal1 0 -48 644 48 0 FreeSans 160 0 0 0 VGND
+flabel metal1 0 -48 552 48 0 FreeSans 160 0 0 0 VGND
 port 1 nsew ground bidirectional
-flabel metal1 0 964 644 1060 0 FreeSans 160 0 0 0 VPWR
+flabel metal1 0 780 552 876 0 FreeSans 160 0 0 0 VPWR
 port 2 nsew power bidirectional
-flabel nwell 0 477 644 1012 0 FreeSans 160 0 0 0 VPB
+flabel nwell 0 359 552 828 0 FreeSans 160 0 0 0 VPB
 port 3 nsew power bidirectional
-flabel pwell 0 0 644 477 0 FreeSans 160 0 0 0 VNB
+flabel pwell 0 0 552 359 0 FreeSans 160 0 0 0 VNB
 port 4 nsew ground bidirectional
-flabel locali 305 454 339 891 0 FreeSans 160 0 0 0 HI
+flabel locali 259 337 293 707 0 FreeSans 160 0 0 0 HI
 port 5 nsew signal output
-flabel locali 397 57 431 891 0 FreeSans 160 0 0 0 LO
+flabel locali 351 57 385 707 0 FreeSans 160 0 0 0 LO
 port 6 nsew signal output
 << properties >>
-string FIXED_BBOX 0 0 644 1012
+string FIXED_BBOX 0 0 552 828
 << end >>

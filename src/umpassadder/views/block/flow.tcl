@@ -10,19 +10,21 @@ proc stamp {what} {
 # one thread until routing: global placement of this small design ran 22 s on 8
 # threads and 0.02 s on one (measured)
 set_thread_count 1
-read_lef @{tech_lef}
-read_lef @{cell_lef}
-@{macro_lefs}
+# the library's one LEF (technology, the site, every cell and the slices' macros)
+read_lef @{lef}
+@{liberty}
 read_verilog @{netlist}
 link_design @{top}
 
 # ---- floorplan on our site; tracks on our 0.46 um grid (met1 tracks at 0.23 + k*0.46
-#      from every row's bottom, met2 at the column centres)
+#      from every row's bottom, met2 on the site boundaries, where the cells' pin strips
+#      stand)
 initialize_floorplan -site @{site} -die_area {@{die}} -core_area {@{core}}
-make_tracks li1  -x_offset @{half} -x_pitch @{track} -y_offset @{half} -y_pitch @{track}
-make_tracks met1 -x_offset @{half} -x_pitch @{track} -y_offset @{half} -y_pitch @{track}
-make_tracks met2 -x_offset @{half} -x_pitch @{track} -y_offset @{half} -y_pitch @{track}
+make_tracks li1  -x_offset 0 -x_pitch @{track} -y_offset @{half} -y_pitch @{track}
+make_tracks met1 -x_offset 0 -x_pitch @{track} -y_offset @{half} -y_pitch @{track}
+make_tracks met2 -x_offset 0 -x_pitch @{track} -y_offset @{half} -y_pitch @{track}
 make_tracks met3 -x_offset 0.34 -x_pitch 0.68 -y_offset 0.34 -y_pitch 0.68
+make_tracks met4 -x_offset 0.46 -x_pitch 0.92 -y_offset 0.46 -y_pitch 0.92
 stamp floorplan
 
 # ---- the slices as fixed macros on even row boundaries
@@ -83,8 +85,9 @@ add_pdn_connect -grid grid -layers {met1 met2}
 pdngen
 stamp pdn
 
-# ---- routing on met1..met3 (li1 pins are reached through mcon)
-set_routing_layers -signal met1-met3
+# ---- routing on met1..met4 (li1 pins are reached through mcon; the slices are opaque
+#      up to met3, so nets cross them on met4)
+set_routing_layers -signal met1-met4
 global_route -allow_congestion -verbose
 stamp global_route
 set_thread_count @{threads}

@@ -31,43 +31,43 @@ library (csa4_hybrid_ss_3v30) {
   }
 
   cell ("csa4_hybrid") {
-    area : 1350.008;
+    area : 822.701;
     is_macro_cell : true;
     pin("A0") {
       direction : input;
-      capacitance : 0.0187;
+      capacitance : 0.0169;
     }
     pin("B0") {
       direction : input;
-      capacitance : 0.0277;
+      capacitance : 0.0244;
     }
     pin("A1") {
       direction : input;
-      capacitance : 0.0151;
+      capacitance : 0.0148;
     }
     pin("B1") {
       direction : input;
-      capacitance : 0.0175;
+      capacitance : 0.0129;
     }
     pin("A2") {
       direction : input;
-      capacitance : 0.0272;
+      capacitance : 0.0222;
     }
     pin("B2") {
       direction : input;
-      capacitance : 0.0369;
+      capacitance : 0.0245;
     }
     pin("A3") {
       direction : input;
-      capacitance : 0.0151;
+      capacitance : 0.0148;
     }
     pin("B3") {
       direction : input;
-      capacitance : 0.0175;
+      capacitance : 0.0129;
     }
     pin("C0") {
       direction : input;
-      capacitance : 0.0263;
+      capacitance : 0.0181;
     }
     pin("S0") {
       direction : output;
@@ -77,19 +77,19 @@ library (csa4_hybrid_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.56538,0.59494,0.65733,0.81780,1.25972");
+          values("0.59356,0.62326,0.68585,0.84640,1.28804");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07937,0.10839,0.18313,0.40865,1.03780");
+          values("0.07218,0.10432,0.18153,0.40739,1.03657");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.65626,0.67606,0.71779,0.80584,1.04839");
+          values("0.60304,0.62179,0.66167,0.74961,0.99210");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06081,0.07069,0.10637,0.20859,0.52166");
+          values("0.05257,0.06523,0.10291,0.20776,0.52101");
         }
       }
       timing() {
@@ -97,19 +97,19 @@ library (csa4_hybrid_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.70293,0.73249,0.79487,0.95535,1.39727");
+          values("0.61191,0.64161,0.70420,0.86475,1.30639");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07937,0.10839,0.18313,0.40865,1.03780");
+          values("0.07218,0.10432,0.18153,0.40739,1.03657");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.82773,0.84754,0.88927,0.97731,1.21987");
+          values("0.55259,0.57134,0.61122,0.69917,0.94165");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06081,0.07069,0.10637,0.20859,0.52166");
+          values("0.05257,0.06523,0.10291,0.20776,0.52101");
         }
       }
       timing() {
@@ -117,19 +117,19 @@ library (csa4_hybrid_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.39577,0.42532,0.48771,0.64819,1.09011");
+          values("0.52019,0.54989,0.61249,0.77303,1.21467");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07937,0.10839,0.18313,0.40865,1.03780");
+          values("0.07218,0.10432,0.18153,0.40739,1.03657");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.42178,0.44159,0.48332,0.57136,0.81392");
+          values("0.45479,0.47354,0.51342,0.60136,0.84385");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06081,0.07069,0.10637,0.20859,0.52166");
+          values("0.05257,0.06523,0.10291,0.20776,0.52101");
         }
       }
     }
@@ -141,19 +141,19 @@ library (csa4_hybrid_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.69834,0.72937,0.79362,0.95406,1.39571");
+          values("0.73221,0.76324,0.82706,0.98731,1.42893");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08399,0.11357,0.18736,0.40970,1.03781");
+          values("0.08169,0.11201,0.18513,0.40833,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.50500,0.52474,0.56637,0.65441,0.89696");
+          values("0.51582,0.53529,0.57631,0.66432,0.90682");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06035,0.07040,0.10621,0.20858,0.52165");
+          values("0.05749,0.06844,0.10466,0.20793,0.52104");
         }
       }
       timing() {
@@ -161,19 +161,19 @@ library (csa4_hybrid_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.63916,0.67019,0.73444,0.89489,1.33653");
+          values("0.64942,0.68045,0.74426,0.90452,1.34613");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08399,0.11357,0.18736,0.40970,1.03781");
+          values("0.08169,0.11201,0.18513,0.40833,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.45774,0.47748,0.51910,0.60714,0.84970");
+          values("0.46202,0.48149,0.52251,0.61053,0.85303");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06035,0.07040,0.10621,0.20858,0.52165");
+          values("0.05749,0.06844,0.10466,0.20793,0.52104");
         }
       }
       timing() {
@@ -181,19 +181,19 @@ library (csa4_hybrid_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.70807,0.73911,0.80336,0.96380,1.40544");
+          values("0.71160,0.74263,0.80645,0.96670,1.40831");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08399,0.11357,0.18736,0.40970,1.03781");
+          values("0.08169,0.11201,0.18513,0.40833,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.74322,0.76296,0.80458,0.89262,1.13517");
+          values("0.74469,0.76416,0.80518,0.89319,1.13570");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06035,0.07040,0.10621,0.20858,0.52165");
+          values("0.05749,0.06844,0.10466,0.20793,0.52104");
         }
       }
       timing() {
@@ -201,19 +201,19 @@ library (csa4_hybrid_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.83988,0.87091,0.93516,1.09561,1.53725");
+          values("0.82369,0.85472,0.91853,1.07879,1.52040");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08399,0.11357,0.18736,0.40970,1.03781");
+          values("0.08169,0.11201,0.18513,0.40833,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.91476,0.93450,0.97613,1.06417,1.30672");
+          values("0.87209,0.89156,0.93258,1.02059,1.26310");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06035,0.07040,0.10621,0.20858,0.52165");
+          values("0.05749,0.06844,0.10466,0.20793,0.52104");
         }
       }
       timing() {
@@ -221,19 +221,19 @@ library (csa4_hybrid_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.40332,0.43436,0.49861,0.65905,1.10069");
+          values("0.55728,0.58831,0.65213,0.81238,1.25400");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08399,0.11357,0.18736,0.40970,1.03781");
+          values("0.08169,0.11201,0.18513,0.40833,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.41423,0.43397,0.47560,0.56364,0.80619");
+          values("0.48533,0.50479,0.54581,0.63383,0.87633");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06035,0.07040,0.10621,0.20858,0.52165");
+          values("0.05749,0.06844,0.10466,0.20793,0.52104");
         }
       }
     }
@@ -245,19 +245,19 @@ library (csa4_hybrid_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.27756,1.30642,1.36954,1.52955,1.97107");
+          values("1.18947,1.21919,1.28176,1.44227,1.88393");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07921,0.10923,0.18676,0.41032,1.03894");
+          values("0.07280,0.10470,0.18155,0.40740,1.03657");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.20703,1.23237,1.27767,1.37407,1.61907");
+          values("1.19138,1.21933,1.27160,1.37259,1.61653");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06518,0.08178,0.12305,0.22405,0.52943");
+          values("0.08175,0.09515,0.13212,0.22537,0.52273");
         }
       }
       timing() {
@@ -265,19 +265,19 @@ library (csa4_hybrid_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.20615,1.23501,1.29813,1.45814,1.89966");
+          values("1.10475,1.13447,1.19703,1.35755,1.79921");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07921,0.10923,0.18676,0.41032,1.03894");
+          values("0.07280,0.10470,0.18155,0.40740,1.03657");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.13562,1.16096,1.20626,1.30266,1.54766");
+          values("1.10666,1.13460,1.18688,1.28786,1.53180");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06518,0.08178,0.12305,0.22405,0.52943");
+          values("0.08175,0.09515,0.13212,0.22537,0.52273");
         }
       }
       timing() {
@@ -285,19 +285,19 @@ library (csa4_hybrid_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.07304,1.10190,1.16502,1.32504,1.76656");
+          values("0.96251,0.99223,1.05480,1.21531,1.65697");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07921,0.10923,0.18676,0.41032,1.03894");
+          values("0.07280,0.10470,0.18155,0.40740,1.03657");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.00251,1.02785,1.07315,1.16955,1.41455");
+          values("0.96442,0.99237,1.04464,1.14563,1.38957");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06518,0.08178,0.12305,0.22405,0.52943");
+          values("0.08175,0.09515,0.13212,0.22537,0.52273");
         }
       }
       timing() {
@@ -305,19 +305,19 @@ library (csa4_hybrid_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.33751,1.36637,1.42949,1.58951,2.03103");
+          values("1.21069,1.24041,1.30297,1.46349,1.90515");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07921,0.10923,0.18676,0.41032,1.03894");
+          values("0.07280,0.10470,0.18155,0.40740,1.03657");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.26698,1.29232,1.33762,1.43402,1.67902");
+          values("1.21260,1.24054,1.29282,1.39381,1.63774");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06518,0.08178,0.12305,0.22405,0.52943");
+          values("0.08175,0.09515,0.13212,0.22537,0.52273");
         }
       }
       timing() {
@@ -325,19 +325,19 @@ library (csa4_hybrid_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.75675,0.78561,0.84873,1.00875,1.45027");
+          values("0.62351,0.65323,0.71580,0.87631,1.31797");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07921,0.10923,0.18676,0.41032,1.03894");
+          values("0.07280,0.10470,0.18155,0.40740,1.03657");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.92869,0.95403,0.99933,1.09573,1.34073");
+          values("0.69347,0.72142,0.77369,0.87468,1.11862");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06518,0.08178,0.12305,0.22405,0.52943");
+          values("0.08175,0.09515,0.13212,0.22537,0.52273");
         }
       }
       timing() {
@@ -345,19 +345,19 @@ library (csa4_hybrid_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.79634,0.82520,0.88832,1.04834,1.48986");
+          values("0.61461,0.64432,0.70689,0.86740,1.30906");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07921,0.10923,0.18676,0.41032,1.03894");
+          values("0.07280,0.10470,0.18155,0.40740,1.03657");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.98234,1.00767,1.05298,1.14937,1.39437");
+          values("0.53242,0.56036,0.61264,0.71363,0.95757");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06518,0.08178,0.12305,0.22405,0.52943");
+          values("0.08175,0.09515,0.13212,0.22537,0.52273");
         }
       }
       timing() {
@@ -365,19 +365,19 @@ library (csa4_hybrid_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.98222,1.01108,1.07420,1.23421,1.67573");
+          values("1.01262,1.04234,1.10491,1.26542,1.70708");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07921,0.10923,0.18676,0.41032,1.03894");
+          values("0.07280,0.10470,0.18155,0.40740,1.03657");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.91169,0.93703,0.98233,1.07873,1.32373");
+          values("1.01453,1.04247,1.09475,1.19574,1.43968");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06518,0.08178,0.12305,0.22405,0.52943");
+          values("0.08175,0.09515,0.13212,0.22537,0.52273");
         }
       }
     }
@@ -389,19 +389,19 @@ library (csa4_hybrid_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.27756,1.30642,1.36954,1.52955,1.97107");
+          values("1.19417,1.22396,1.28641,1.44679,1.88854");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07921,0.10923,0.18676,0.41032,1.03894");
+          values("0.07547,0.10635,0.18166,0.40745,1.03658");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.20703,1.23237,1.27767,1.37407,1.61907");
+          values("1.19176,1.21667,1.26511,1.36038,1.60370");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06518,0.08178,0.12305,0.22405,0.52943");
+          values("0.07600,0.08655,0.12169,0.21778,0.52200");
         }
       }
       timing() {
@@ -409,19 +409,19 @@ library (csa4_hybrid_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.20615,1.23501,1.29813,1.45814,1.89966");
+          values("1.10944,1.13924,1.20168,1.36206,1.80381");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07921,0.10923,0.18676,0.41032,1.03894");
+          values("0.07547,0.10635,0.18166,0.40745,1.03658");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.13562,1.16096,1.20626,1.30266,1.54766");
+          values("1.10704,1.13194,1.18038,1.27565,1.51897");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06518,0.08178,0.12305,0.22405,0.52943");
+          values("0.07600,0.08655,0.12169,0.21778,0.52200");
         }
       }
       timing() {
@@ -429,19 +429,19 @@ library (csa4_hybrid_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.07304,1.10190,1.16502,1.32504,1.76656");
+          values("0.96721,0.99700,1.05945,1.21983,1.66158");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07921,0.10923,0.18676,0.41032,1.03894");
+          values("0.07547,0.10635,0.18166,0.40745,1.03658");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.00251,1.02785,1.07315,1.16955,1.41455");
+          values("0.96480,0.98971,1.03815,1.13342,1.37674");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06518,0.08178,0.12305,0.22405,0.52943");
+          values("0.07600,0.08655,0.12169,0.21778,0.52200");
         }
       }
       timing() {
@@ -449,19 +449,19 @@ library (csa4_hybrid_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.33751,1.36637,1.42949,1.58951,2.03103");
+          values("1.21538,1.24518,1.30762,1.46801,1.90975");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07921,0.10923,0.18676,0.41032,1.03894");
+          values("0.07547,0.10635,0.18166,0.40745,1.03658");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.26698,1.29232,1.33762,1.43402,1.67902");
+          values("1.21298,1.23788,1.28632,1.38160,1.62492");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06518,0.08178,0.12305,0.22405,0.52943");
+          values("0.07600,0.08655,0.12169,0.21778,0.52200");
         }
       }
       timing() {
@@ -469,19 +469,19 @@ library (csa4_hybrid_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.93410,0.96296,1.02608,1.18609,1.62761");
+          values("0.82155,0.85135,0.91379,1.07417,1.51592");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07921,0.10923,0.18676,0.41032,1.03894");
+          values("0.07547,0.10635,0.18166,0.40745,1.03658");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.67687,0.70220,0.74751,0.84390,1.08890");
+          values("0.56665,0.59156,0.63999,0.73527,0.97859");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06518,0.08178,0.12305,0.22405,0.52943");
+          values("0.07600,0.08655,0.12169,0.21778,0.52200");
         }
       }
       timing() {
@@ -489,19 +489,19 @@ library (csa4_hybrid_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.71150,0.74036,0.80348,0.96350,1.40501");
+          values("0.65097,0.68076,0.74321,0.90359,1.34534");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07921,0.10923,0.18676,0.41032,1.03894");
+          values("0.07547,0.10635,0.18166,0.40745,1.03658");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.50912,0.53445,0.57976,0.67616,0.92116");
+          values("0.47227,0.49718,0.54562,0.64089,0.88421");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06518,0.08178,0.12305,0.22405,0.52943");
+          values("0.07600,0.08655,0.12169,0.21778,0.52200");
         }
       }
       timing() {
@@ -509,19 +509,19 @@ library (csa4_hybrid_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.99597,1.02483,1.08795,1.24797,1.68949");
+          values("0.71429,0.74408,0.80653,0.96691,1.40866");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07921,0.10923,0.18676,0.41032,1.03894");
+          values("0.07547,0.10635,0.18166,0.40745,1.03658");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.04328,1.06862,1.11392,1.21032,1.45532");
+          values("0.75736,0.78227,0.83071,0.92598,1.16930");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06518,0.08178,0.12305,0.22405,0.52943");
+          values("0.07600,0.08655,0.12169,0.21778,0.52200");
         }
       }
       timing() {
@@ -529,19 +529,19 @@ library (csa4_hybrid_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.10315,1.13201,1.19513,1.35515,1.79667");
+          values("0.82637,0.85617,0.91861,1.07899,1.52074");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07921,0.10923,0.18676,0.41032,1.03894");
+          values("0.07547,0.10635,0.18166,0.40745,1.03658");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.21406,1.23939,1.28470,1.38109,1.62609");
+          values("0.88477,0.90967,0.95811,1.05338,1.29670");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06518,0.08178,0.12305,0.22405,0.52943");
+          values("0.07600,0.08655,0.12169,0.21778,0.52200");
         }
       }
       timing() {
@@ -549,19 +549,19 @@ library (csa4_hybrid_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.98222,1.01108,1.07420,1.23421,1.67573");
+          values("1.01732,1.04711,1.10956,1.26994,1.71169");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07921,0.10923,0.18676,0.41032,1.03894");
+          values("0.07547,0.10635,0.18166,0.40745,1.03658");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.91169,0.93703,0.98233,1.07873,1.32373");
+          values("1.01491,1.03982,1.08825,1.18353,1.42685");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06518,0.08178,0.12305,0.22405,0.52943");
+          values("0.07600,0.08655,0.12169,0.21778,0.52200");
         }
       }
     }
@@ -573,19 +573,19 @@ library (csa4_hybrid_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.34149,1.36116,1.39869,1.48447,1.70563");
+          values("1.22225,1.24094,1.27414,1.35539,1.57748");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08259,0.09854,0.13463,0.23217,0.53743");
+          values("0.06842,0.08241,0.11647,0.21915,0.53360");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.26505,1.28261,1.31583,1.38154,1.51765");
+          values("1.20891,1.22728,1.25970,1.32399,1.45865");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08029,0.09199,0.10814,0.15724,0.28869");
+          values("0.07755,0.08836,0.10401,0.15182,0.28521");
         }
       }
       timing() {
@@ -593,19 +593,19 @@ library (csa4_hybrid_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.27009,1.28975,1.32728,1.41306,1.63422");
+          values("1.13753,1.15621,1.18942,1.27066,1.49276");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08259,0.09854,0.13463,0.23217,0.53743");
+          values("0.06842,0.08241,0.11647,0.21915,0.53360");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.19364,1.21120,1.24442,1.31013,1.44624");
+          values("1.12419,1.14256,1.17497,1.23926,1.37392");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08029,0.09199,0.10814,0.15724,0.28869");
+          values("0.07755,0.08836,0.10401,0.15182,0.28521");
         }
       }
       timing() {
@@ -613,19 +613,19 @@ library (csa4_hybrid_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.13698,1.15664,1.19417,1.27995,1.50111");
+          values("0.99529,1.01398,1.04718,1.12843,1.35052");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08259,0.09854,0.13463,0.23217,0.53743");
+          values("0.06842,0.08241,0.11647,0.21915,0.53360");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.06053,1.07809,1.11131,1.17702,1.31314");
+          values("0.98195,1.00032,1.03274,1.09703,1.23169");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08029,0.09199,0.10814,0.15724,0.28869");
+          values("0.07755,0.08836,0.10401,0.15182,0.28521");
         }
       }
       timing() {
@@ -633,19 +633,19 @@ library (csa4_hybrid_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.40145,1.42111,1.45864,1.54442,1.76558");
+          values("1.24347,1.26215,1.29536,1.37660,1.59870");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08259,0.09854,0.13463,0.23217,0.53743");
+          values("0.06842,0.08241,0.11647,0.21915,0.53360");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.32500,1.34256,1.37578,1.44149,1.57761");
+          values("1.23013,1.24850,1.28091,1.34521,1.47987");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08029,0.09199,0.10814,0.15724,0.28869");
+          values("0.07755,0.08836,0.10401,0.15182,0.28521");
         }
       }
       timing() {
@@ -653,19 +653,19 @@ library (csa4_hybrid_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.89592,0.91558,0.95311,1.03890,1.26005");
+          values("0.84892,0.86760,0.90080,0.98205,1.20415");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08259,0.09854,0.13463,0.23217,0.53743");
+          values("0.06842,0.08241,0.11647,0.21915,0.53360");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.65210,0.66966,0.70288,0.76859,0.90470");
+          values("0.58676,0.60512,0.63754,0.70183,0.83649");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08029,0.09199,0.10814,0.15724,0.28869");
+          values("0.07755,0.08836,0.10401,0.15182,0.28521");
         }
       }
       timing() {
@@ -673,19 +673,19 @@ library (csa4_hybrid_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.66853,0.68819,0.72572,0.81150,1.03266");
+          values("0.67653,0.69521,0.72842,0.80966,1.03176");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08259,0.09854,0.13463,0.23217,0.53743");
+          values("0.06842,0.08241,0.11647,0.21915,0.53360");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.48583,0.50339,0.53661,0.60232,0.73843");
+          values("0.49238,0.51074,0.54316,0.60745,0.74211");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08029,0.09199,0.10814,0.15724,0.28869");
+          values("0.07755,0.08836,0.10401,0.15182,0.28521");
         }
       }
       timing() {
@@ -694,40 +694,39 @@ library (csa4_hybrid_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.70974,0.72941,0.76694,0.85272,1.07387");
+          values("0.53530,0.55399,0.58719,0.66843,0.89053");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08259,0.09854,0.13463,0.23217,0.53743");
+          values("0.06842,0.08241,0.11647,0.21915,0.53360");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.59837,0.61593,0.64915,0.71485,0.85097");
+          values("0.43906,0.45742,0.48984,0.55413,0.68879");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08029,0.09199,0.10814,0.15724,0.28869");
+          values("0.07755,0.08836,0.10401,0.15182,0.28521");
         }
       }
       timing() {
         related_pin : "B3";
-        timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.97823,0.99789,1.03542,1.12121,1.34236");
+          values("0.78348,0.80216,0.83537,0.91661,1.13871");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08259,0.09854,0.13463,0.23217,0.53743");
+          values("0.06842,0.08241,0.11647,0.21915,0.53360");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.73415,0.75171,0.78493,0.85064,0.98675");
+          values("0.56685,0.58522,0.61764,0.68193,0.81659");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08029,0.09199,0.10814,0.15724,0.28869");
+          values("0.07755,0.08836,0.10401,0.15182,0.28521");
         }
       }
       timing() {
@@ -735,19 +734,19 @@ library (csa4_hybrid_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.04615,1.06582,1.10335,1.18913,1.41029");
+          values("1.04540,1.06409,1.09729,1.17853,1.40063");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08259,0.09854,0.13463,0.23217,0.53743");
+          values("0.06842,0.08241,0.11647,0.21915,0.53360");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.96971,0.98727,1.02049,1.08620,1.22231");
+          values("1.03206,1.05043,1.08285,1.14714,1.28180");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08029,0.09199,0.10814,0.15724,0.28869");
+          values("0.07755,0.08836,0.10401,0.15182,0.28521");
         }
       }
     }

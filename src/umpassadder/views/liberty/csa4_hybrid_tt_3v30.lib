@@ -31,43 +31,43 @@ library (csa4_hybrid_tt_3v30) {
   }
 
   cell ("csa4_hybrid") {
-    area : 1350.008;
+    area : 822.701;
     is_macro_cell : true;
     pin("A0") {
       direction : input;
-      capacitance : 0.0190;
+      capacitance : 0.0170;
     }
     pin("B0") {
       direction : input;
-      capacitance : 0.0282;
+      capacitance : 0.0249;
     }
     pin("A1") {
       direction : input;
-      capacitance : 0.0151;
+      capacitance : 0.0149;
     }
     pin("B1") {
       direction : input;
-      capacitance : 0.0178;
+      capacitance : 0.0132;
     }
     pin("A2") {
       direction : input;
-      capacitance : 0.0276;
+      capacitance : 0.0225;
     }
     pin("B2") {
       direction : input;
-      capacitance : 0.0375;
+      capacitance : 0.0250;
     }
     pin("A3") {
       direction : input;
-      capacitance : 0.0151;
+      capacitance : 0.0149;
     }
     pin("B3") {
       direction : input;
-      capacitance : 0.0178;
+      capacitance : 0.0132;
     }
     pin("C0") {
       direction : input;
-      capacitance : 0.0268;
+      capacitance : 0.0185;
     }
     pin("S0") {
       direction : output;
@@ -77,19 +77,19 @@ library (csa4_hybrid_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.50748,0.53655,0.59300,0.73798,1.13890");
+          values("0.53100,0.55961,0.61651,0.76161,1.16254");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07340,0.10208,0.16984,0.37216,0.94593");
+          values("0.06675,0.09738,0.16806,0.37101,0.94473");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.57888,0.59815,0.63668,0.71789,0.94118");
+          values("0.54378,0.56209,0.59916,0.68013,0.90339");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05761,0.06748,0.09758,0.19098,0.48002");
+          values("0.05083,0.06181,0.09468,0.19019,0.47943");
         }
       }
       timing() {
@@ -97,19 +97,19 @@ library (csa4_hybrid_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.61541,0.64448,0.70093,0.84591,1.24684");
+          values("0.54957,0.57818,0.63508,0.78018,1.18111");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07340,0.10208,0.16984,0.37216,0.94593");
+          values("0.06675,0.09738,0.16806,0.37101,0.94473");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.72797,0.74725,0.78577,0.86698,1.09028");
+          values("0.49560,0.51391,0.55097,0.63195,0.85520");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05761,0.06748,0.09758,0.19098,0.48002");
+          values("0.05083,0.06181,0.09468,0.19019,0.47943");
         }
       }
       timing() {
@@ -117,19 +117,19 @@ library (csa4_hybrid_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.35398,0.38306,0.43951,0.58448,0.98541");
+          values("0.47103,0.49964,0.55654,0.70164,1.10257");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07340,0.10208,0.16984,0.37216,0.94593");
+          values("0.06675,0.09738,0.16806,0.37101,0.94473");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.38151,0.40079,0.43931,0.52052,0.74382");
+          values("0.41920,0.43751,0.47458,0.55555,0.77881");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05761,0.06748,0.09758,0.19098,0.48002");
+          values("0.05083,0.06181,0.09468,0.19019,0.47943");
         }
       }
     }
@@ -141,19 +141,19 @@ library (csa4_hybrid_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.60392,0.63345,0.69054,0.83547,1.23621");
+          values("0.64150,0.67139,0.72808,0.87282,1.27351");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07757,0.10555,0.17160,0.37261,0.94594");
+          values("0.07579,0.10368,0.16973,0.37127,0.94475");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.46016,0.47931,0.51768,0.59887,0.82216");
+          values("0.46904,0.48814,0.52600,0.60711,0.83037");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05695,0.06696,0.09737,0.19096,0.48002");
+          values("0.05435,0.06466,0.09578,0.19034,0.47944");
         }
       }
       timing() {
@@ -161,19 +161,19 @@ library (csa4_hybrid_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.55570,0.58523,0.64232,0.78726,1.18799");
+          values("0.57590,0.60580,0.66249,0.80722,1.20792");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07757,0.10555,0.17160,0.37261,0.94594");
+          values("0.07579,0.10368,0.16973,0.37127,0.94475");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.41684,0.43599,0.47436,0.55555,0.77885");
+          values("0.42167,0.44076,0.47863,0.55973,0.78300");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05695,0.06696,0.09737,0.19096,0.48002");
+          values("0.05435,0.06466,0.09578,0.19034,0.47944");
         }
       }
       timing() {
@@ -181,19 +181,19 @@ library (csa4_hybrid_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.62525,0.65478,0.71187,0.85680,1.25754");
+          values("0.62105,0.65094,0.70763,0.85237,1.25306");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07757,0.10555,0.17160,0.37261,0.94594");
+          values("0.07579,0.10368,0.16973,0.37127,0.94475");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.66020,0.67935,0.71772,0.79891,1.02221");
+          values("0.65620,0.67529,0.71316,0.79427,1.01753");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05695,0.06696,0.09737,0.19096,0.48002");
+          values("0.05435,0.06466,0.09578,0.19034,0.47944");
         }
       }
       timing() {
@@ -201,19 +201,19 @@ library (csa4_hybrid_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.72654,0.75607,0.81316,0.95809,1.35883");
+          values("0.71498,0.74488,0.80157,0.94630,1.34700");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07757,0.10555,0.17160,0.37261,0.94594");
+          values("0.07579,0.10368,0.16973,0.37127,0.94475");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.80924,0.82839,0.86677,0.94796,1.17125");
+          values("0.77822,0.79731,0.83518,0.91628,1.13954");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05695,0.06696,0.09737,0.19096,0.48002");
+          values("0.05435,0.06466,0.09578,0.19034,0.47944");
         }
       }
       timing() {
@@ -221,19 +221,19 @@ library (csa4_hybrid_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.35922,0.38875,0.44584,0.59077,0.99151");
+          values("0.50391,0.53380,0.59049,0.73523,1.13592");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07757,0.10555,0.17160,0.37261,0.94594");
+          values("0.07579,0.10368,0.16973,0.37127,0.94475");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.37517,0.39432,0.43270,0.51389,0.73718");
+          values("0.44490,0.46400,0.50186,0.58297,0.80623");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05695,0.06696,0.09737,0.19096,0.48002");
+          values("0.05435,0.06466,0.09578,0.19034,0.47944");
         }
       }
     }
@@ -245,19 +245,19 @@ library (csa4_hybrid_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.13324,1.15885,1.21679,1.36142,1.76214");
+          values("1.05971,1.08852,1.14535,1.29039,1.69128");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07478,0.09880,0.17059,0.37423,0.94712");
+          values("0.06818,0.09833,0.16826,0.37103,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.06214,1.08307,1.12606,1.21452,1.43984");
+          values("1.05820,1.08411,1.13205,1.22354,1.44866");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06415,0.07809,0.11453,0.20627,0.48665");
+          values("0.07682,0.09017,0.11938,0.20610,0.48196");
         }
       }
       timing() {
@@ -265,19 +265,19 @@ library (csa4_hybrid_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.07420,1.09981,1.15775,1.30238,1.70310");
+          values("0.99222,1.02103,1.07786,1.22289,1.62379");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07478,0.09880,0.17059,0.37423,0.94712");
+          values("0.06818,0.09833,0.16826,0.37103,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.00310,1.02402,1.06702,1.15547,1.38080");
+          values("0.99071,1.01662,1.06455,1.15605,1.38116");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06415,0.07809,0.11453,0.20627,0.48665");
+          values("0.07682,0.09017,0.11938,0.20610,0.48196");
         }
       }
       timing() {
@@ -285,19 +285,19 @@ library (csa4_hybrid_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.94900,0.97461,1.03256,1.17718,1.57790");
+          values("0.83853,0.86733,0.92416,1.06920,1.47009");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07478,0.09880,0.17059,0.37423,0.94712");
+          values("0.06818,0.09833,0.16826,0.37103,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.87790,0.89883,0.94182,1.03028,1.25560");
+          values("0.83702,0.86292,0.91086,1.00236,1.22747");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06415,0.07809,0.11453,0.20627,0.48665");
+          values("0.07682,0.09017,0.11938,0.20610,0.48196");
         }
       }
       timing() {
@@ -305,19 +305,19 @@ library (csa4_hybrid_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.18444,1.21005,1.26800,1.41262,1.81334");
+          values("1.07350,1.10230,1.15913,1.30417,1.70507");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07478,0.09880,0.17059,0.37423,0.94712");
+          values("0.06818,0.09833,0.16826,0.37103,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.11334,1.13427,1.17726,1.26572,1.49105");
+          values("1.07199,1.09790,1.14583,1.23733,1.46244");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06415,0.07809,0.11453,0.20627,0.48665");
+          values("0.07682,0.09017,0.11938,0.20610,0.48196");
         }
       }
       timing() {
@@ -325,19 +325,19 @@ library (csa4_hybrid_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.68445,0.71006,0.76800,0.91263,1.31335");
+          values("0.56639,0.59519,0.65202,0.79706,1.19795");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07478,0.09880,0.17059,0.37423,0.94712");
+          values("0.06818,0.09833,0.16826,0.37103,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.79466,0.81559,0.85858,0.94704,1.17237");
+          values("0.62189,0.64780,0.69573,0.78723,1.01234");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06415,0.07809,0.11453,0.20627,0.48665");
+          values("0.07682,0.09017,0.11938,0.20610,0.48196");
         }
       }
       timing() {
@@ -345,19 +345,19 @@ library (csa4_hybrid_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.68101,0.70662,0.76456,0.90919,1.30991");
+          values("0.55788,0.58669,0.64352,0.78855,1.18945");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07478,0.09880,0.17059,0.37423,0.94712");
+          values("0.06818,0.09833,0.16826,0.37103,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.83712,0.85805,0.90104,0.98950,1.21482");
+          values("0.48022,0.50613,0.55406,0.64556,0.87068");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06415,0.07809,0.11453,0.20627,0.48665");
+          values("0.07682,0.09017,0.11938,0.20610,0.48196");
         }
       }
       timing() {
@@ -365,19 +365,19 @@ library (csa4_hybrid_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.88769,0.91330,0.97125,1.11587,1.51659");
+          values("0.92025,0.94906,1.00589,1.15093,1.55182");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07478,0.09880,0.17059,0.37423,0.94712");
+          values("0.06818,0.09833,0.16826,0.37103,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.81659,0.83752,0.88051,0.96897,1.19430");
+          values("0.91874,0.94465,0.99259,1.08408,1.30920");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06415,0.07809,0.11453,0.20627,0.48665");
+          values("0.07682,0.09017,0.11938,0.20610,0.48196");
         }
       }
     }
@@ -389,19 +389,19 @@ library (csa4_hybrid_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.13324,1.15885,1.21679,1.36142,1.76214");
+          values("1.06149,1.09046,1.14723,1.29221,1.69308");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07478,0.09880,0.17059,0.37423,0.94712");
+          values("0.06936,0.09913,0.16842,0.37104,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.06214,1.08307,1.12606,1.21452,1.43984");
+          values("1.05896,1.08302,1.12744,1.21380,1.43796");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06415,0.07809,0.11453,0.20627,0.48665");
+          values("0.07277,0.08307,0.10948,0.19820,0.48067");
         }
       }
       timing() {
@@ -409,19 +409,19 @@ library (csa4_hybrid_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.07420,1.09981,1.15775,1.30238,1.70310");
+          values("0.99399,1.02296,1.07974,1.22472,1.62559");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07478,0.09880,0.17059,0.37423,0.94712");
+          values("0.06936,0.09913,0.16842,0.37104,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.00310,1.02402,1.06702,1.15547,1.38080");
+          values("0.99146,1.01552,1.05994,1.14631,1.37046");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06415,0.07809,0.11453,0.20627,0.48665");
+          values("0.07277,0.08307,0.10948,0.19820,0.48067");
         }
       }
       timing() {
@@ -429,19 +429,19 @@ library (csa4_hybrid_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.94900,0.97461,1.03256,1.17718,1.57790");
+          values("0.84030,0.86927,0.92604,1.07102,1.47189");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07478,0.09880,0.17059,0.37423,0.94712");
+          values("0.06936,0.09913,0.16842,0.37104,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.87790,0.89883,0.94182,1.03028,1.25560");
+          values("0.83777,0.86183,0.90625,0.99262,1.21677");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06415,0.07809,0.11453,0.20627,0.48665");
+          values("0.07277,0.08307,0.10948,0.19820,0.48067");
         }
       }
       timing() {
@@ -449,19 +449,19 @@ library (csa4_hybrid_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.18444,1.21005,1.26800,1.41262,1.81334");
+          values("1.07527,1.10424,1.16102,1.30600,1.70687");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07478,0.09880,0.17059,0.37423,0.94712");
+          values("0.06936,0.09913,0.16842,0.37104,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.11334,1.13427,1.17726,1.26572,1.49105");
+          values("1.07274,1.09680,1.14122,1.22759,1.45174");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06415,0.07809,0.11453,0.20627,0.48665");
+          values("0.07277,0.08307,0.10948,0.19820,0.48067");
         }
       }
       timing() {
@@ -469,19 +469,19 @@ library (csa4_hybrid_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.80410,0.82971,0.88765,1.03228,1.43300");
+          values("0.72689,0.75586,0.81263,0.95761,1.35848");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07478,0.09880,0.17059,0.37423,0.94712");
+          values("0.06936,0.09913,0.16842,0.37104,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.61064,0.63157,0.67457,0.76302,0.98835");
+          values("0.51019,0.53425,0.57867,0.66504,0.88919");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06415,0.07809,0.11453,0.20627,0.48665");
+          values("0.07277,0.08307,0.10948,0.19820,0.48067");
         }
       }
       timing() {
@@ -489,19 +489,19 @@ library (csa4_hybrid_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.61055,0.63617,0.69411,0.83874,1.23945");
+          values("0.58195,0.61092,0.66769,0.81267,1.21354");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07478,0.09880,0.17059,0.37423,0.94712");
+          values("0.06936,0.09913,0.16842,0.37104,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.45633,0.47726,0.52025,0.60871,0.83404");
+          values("0.42807,0.45213,0.49655,0.58292,0.80707");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06415,0.07809,0.11453,0.20627,0.48665");
+          values("0.07277,0.08307,0.10948,0.19820,0.48067");
         }
       }
       timing() {
@@ -509,19 +509,19 @@ library (csa4_hybrid_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.86896,0.89458,0.95252,1.09715,1.49786");
+          values("0.62772,0.65669,0.71346,0.85844,1.25931");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07478,0.09880,0.17059,0.37423,0.94712");
+          values("0.06936,0.09913,0.16842,0.37104,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.92601,0.94694,0.98993,1.07839,1.30371");
+          values("0.66401,0.68807,0.73249,0.81886,1.04301");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06415,0.07809,0.11453,0.20627,0.48665");
+          values("0.07277,0.08307,0.10948,0.19820,0.48067");
         }
       }
       timing() {
@@ -529,19 +529,19 @@ library (csa4_hybrid_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.94905,0.97466,1.03260,1.17723,1.57795");
+          values("0.72166,0.75062,0.80740,0.95238,1.35325");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07478,0.09880,0.17059,0.37423,0.94712");
+          values("0.06936,0.09913,0.16842,0.37104,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.07566,1.09658,1.13958,1.22803,1.45336");
+          values("0.78603,0.81009,0.85451,0.94088,1.16503");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06415,0.07809,0.11453,0.20627,0.48665");
+          values("0.07277,0.08307,0.10948,0.19820,0.48067");
         }
       }
       timing() {
@@ -549,19 +549,19 @@ library (csa4_hybrid_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.88769,0.91330,0.97125,1.11587,1.51659");
+          values("0.92203,0.95100,1.00777,1.15275,1.55362");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07478,0.09880,0.17059,0.37423,0.94712");
+          values("0.06936,0.09913,0.16842,0.37104,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.81659,0.83752,0.88051,0.96897,1.19430");
+          values("0.91950,0.94356,0.98798,1.07435,1.29850");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06415,0.07809,0.11453,0.20627,0.48665");
+          values("0.07277,0.08307,0.10948,0.19820,0.48067");
         }
       }
     }
@@ -573,19 +573,19 @@ library (csa4_hybrid_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.18818,1.20665,1.23948,1.31538,1.51631");
+          values("1.09025,1.10779,1.13862,1.21217,1.41361");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07465,0.08931,0.12052,0.21091,0.49051");
+          values("0.06365,0.07651,0.10920,0.20224,0.48725");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.11522,1.13351,1.16313,1.22265,1.34781");
+          values("1.07283,1.09188,1.12097,1.17937,1.30274");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07909,0.08667,0.10262,0.14565,0.26686");
+          values("0.07602,0.08295,0.09849,0.14072,0.26340");
         }
       }
       timing() {
@@ -593,19 +593,19 @@ library (csa4_hybrid_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.12914,1.14761,1.18044,1.25634,1.45727");
+          values("1.02276,1.04030,1.07113,1.14468,1.34611");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07465,0.08931,0.12052,0.21091,0.49051");
+          values("0.06365,0.07651,0.10920,0.20224,0.48725");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.05618,1.07447,1.10408,1.16361,1.28877");
+          values("1.00534,1.02438,1.05348,1.11187,1.23525");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07909,0.08667,0.10262,0.14565,0.26686");
+          values("0.07602,0.08295,0.09849,0.14072,0.26340");
         }
       }
       timing() {
@@ -613,19 +613,19 @@ library (csa4_hybrid_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.00394,1.02241,1.05524,1.13114,1.33207");
+          values("0.86906,0.88661,0.91743,0.99099,1.19242");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07465,0.08931,0.12052,0.21091,0.49051");
+          values("0.06365,0.07651,0.10920,0.20224,0.48725");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.93098,0.94927,0.97889,1.03841,1.16357");
+          values("0.85164,0.87069,0.89978,0.95818,1.08155");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07909,0.08667,0.10262,0.14565,0.26686");
+          values("0.07602,0.08295,0.09849,0.14072,0.26340");
         }
       }
       timing() {
@@ -633,19 +633,19 @@ library (csa4_hybrid_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.23939,1.25785,1.29068,1.36659,1.56751");
+          values("1.10404,1.12158,1.15241,1.22596,1.42739");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07465,0.08931,0.12052,0.21091,0.49051");
+          values("0.06365,0.07651,0.10920,0.20224,0.48725");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.16643,1.18471,1.21433,1.27385,1.39901");
+          values("1.08662,1.10566,1.13476,1.19315,1.31652");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07909,0.08667,0.10262,0.14565,0.26686");
+          values("0.07602,0.08295,0.09849,0.14072,0.26340");
         }
       }
       timing() {
@@ -653,19 +653,19 @@ library (csa4_hybrid_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.77437,0.79284,0.82567,0.90157,1.10250");
+          values("0.75150,0.76905,0.79987,0.87342,1.07486");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07465,0.08931,0.12052,0.21091,0.49051");
+          values("0.06365,0.07651,0.10920,0.20224,0.48725");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.58736,0.60564,0.63526,0.69478,0.81994");
+          values("0.52628,0.54532,0.57442,0.63281,0.75618");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07909,0.08667,0.10262,0.14565,0.26686");
+          values("0.07602,0.08295,0.09849,0.14072,0.26340");
         }
       }
       timing() {
@@ -673,19 +673,19 @@ library (csa4_hybrid_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.57786,0.59633,0.62916,0.70506,0.90599");
+          values("0.60480,0.62235,0.65317,0.72672,0.92816");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07465,0.08931,0.12052,0.21091,0.49051");
+          values("0.06365,0.07651,0.10920,0.20224,0.48725");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.43246,0.45074,0.48036,0.53988,0.66504");
+          values("0.44416,0.46321,0.49230,0.55070,0.67407");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07909,0.08667,0.10262,0.14565,0.26686");
+          values("0.07602,0.08295,0.09849,0.14072,0.26340");
         }
       }
       timing() {
@@ -694,40 +694,39 @@ library (csa4_hybrid_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.60026,0.61873,0.65156,0.72746,0.92839");
+          values("0.45160,0.46914,0.49997,0.57352,0.77495");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07465,0.08931,0.12052,0.21091,0.49051");
+          values("0.06365,0.07651,0.10920,0.20224,0.48725");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.54220,0.56049,0.59010,0.64963,0.77479");
+          values("0.39202,0.41107,0.44016,0.49856,0.62193");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07909,0.08667,0.10262,0.14565,0.26686");
+          values("0.07602,0.08295,0.09849,0.14072,0.26340");
         }
       }
       timing() {
         related_pin : "B3";
-        timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.84299,0.86146,0.89429,0.97019,1.17112");
+          values("0.68657,0.70411,0.73494,0.80849,1.00992");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07465,0.08931,0.12052,0.21091,0.49051");
+          values("0.06365,0.07651,0.10920,0.20224,0.48725");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.66450,0.68279,0.71241,0.77193,0.89709");
+          values("0.51134,0.53039,0.55948,0.61788,0.74125");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07909,0.08667,0.10262,0.14565,0.26686");
+          values("0.07602,0.08295,0.09849,0.14072,0.26340");
         }
       }
       timing() {
@@ -735,19 +734,19 @@ library (csa4_hybrid_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.94264,0.96110,0.99393,1.06984,1.27076");
+          values("0.95079,0.96833,0.99916,1.07271,1.27415");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07465,0.08931,0.12052,0.21091,0.49051");
+          values("0.06365,0.07651,0.10920,0.20224,0.48725");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.86968,0.88796,0.91758,0.97710,1.10226");
+          values("0.93337,0.95242,0.98151,1.03991,1.16328");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07909,0.08667,0.10262,0.14565,0.26686");
+          values("0.07602,0.08295,0.09849,0.14072,0.26340");
         }
       }
     }

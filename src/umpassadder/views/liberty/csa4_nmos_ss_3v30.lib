@@ -31,43 +31,43 @@ library (csa4_nmos_ss_3v30) {
   }
 
   cell ("csa4_nmos") {
-    area : 1350.008;
+    area : 837.936;
     is_macro_cell : true;
     pin("A0") {
       direction : input;
-      capacitance : 0.0187;
+      capacitance : 0.0135;
     }
     pin("B0") {
       direction : input;
-      capacitance : 0.0277;
+      capacitance : 0.0181;
     }
     pin("A1") {
       direction : input;
-      capacitance : 0.0151;
+      capacitance : 0.0148;
     }
     pin("B1") {
       direction : input;
-      capacitance : 0.0175;
+      capacitance : 0.0129;
     }
     pin("A2") {
       direction : input;
-      capacitance : 0.0272;
+      capacitance : 0.0135;
     }
     pin("B2") {
       direction : input;
-      capacitance : 0.0369;
+      capacitance : 0.0181;
     }
     pin("A3") {
       direction : input;
-      capacitance : 0.0151;
+      capacitance : 0.0148;
     }
     pin("B3") {
       direction : input;
-      capacitance : 0.0175;
+      capacitance : 0.0129;
     }
     pin("C0") {
       direction : input;
-      capacitance : 0.0221;
+      capacitance : 0.0129;
     }
     pin("S0") {
       direction : output;
@@ -77,19 +77,19 @@ library (csa4_nmos_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.65737,0.69194,0.76072,0.92114,1.36208");
+          values("0.57045,0.60025,0.66269,0.82308,1.26482");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09373,0.12518,0.19745,0.41223,1.03783");
+          values("0.07544,0.10633,0.18165,0.40744,1.03658");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.72834,0.74829,0.79026,0.87832,1.12088");
+          values("0.59605,0.61557,0.65667,0.74469,0.98719");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06187,0.07135,0.10675,0.20863,0.52166");
+          values("0.05786,0.06867,0.10479,0.20794,0.52104");
         }
       }
       timing() {
@@ -97,19 +97,19 @@ library (csa4_nmos_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.76992,0.80449,0.87327,1.03369,1.47463");
+          values("0.71813,0.74792,0.81037,0.97075,1.41250");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09373,0.12518,0.19745,0.41223,1.03783");
+          values("0.07544,0.10633,0.18165,0.40744,1.03658");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.89974,0.91969,0.96166,1.04972,1.29228");
+          values("0.76274,0.78226,0.82337,0.91138,1.15389");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06187,0.07135,0.10675,0.20863,0.52166");
+          values("0.05786,0.06867,0.10479,0.20794,0.52104");
         }
       }
       timing() {
@@ -117,19 +117,19 @@ library (csa4_nmos_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.54514,0.57971,0.64849,0.80891,1.24985");
+          values("0.53151,0.56130,0.62375,0.78413,1.22588");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09373,0.12518,0.19745,0.41223,1.03783");
+          values("0.07544,0.10633,0.18165,0.40744,1.03658");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.38919,0.40914,0.45112,0.53917,0.78173");
+          values("0.37759,0.39711,0.43821,0.52623,0.76873");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06187,0.07135,0.10675,0.20863,0.52166");
+          values("0.05786,0.06867,0.10479,0.20794,0.52104");
         }
       }
     }
@@ -141,19 +141,19 @@ library (csa4_nmos_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.75155,0.78695,0.85681,1.01723,1.45800");
+          values("0.66064,0.69136,0.75476,0.91500,1.35668");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09604,0.12794,0.19985,0.41283,1.03784");
+          values("0.08081,0.11097,0.18421,0.40810,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.54082,0.56070,0.60255,0.69061,0.93316");
+          values("0.46012,0.47964,0.52075,0.60877,0.85127");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06136,0.07103,0.10657,0.20861,0.52166");
+          values("0.05786,0.06867,0.10479,0.20794,0.52104");
         }
       }
       timing() {
@@ -161,19 +161,19 @@ library (csa4_nmos_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.69333,0.72874,0.79859,0.95901,1.39978");
+          values("0.65686,0.68757,0.75097,0.91122,1.35290");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09604,0.12794,0.19985,0.41283,1.03784");
+          values("0.08081,0.11097,0.18421,0.40810,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.50170,0.52158,0.56343,0.65149,0.89404");
+          values("0.44595,0.46547,0.50657,0.59459,0.83710");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06136,0.07103,0.10657,0.20861,0.52166");
+          values("0.05786,0.06867,0.10479,0.20794,0.52104");
         }
       }
       timing() {
@@ -181,19 +181,19 @@ library (csa4_nmos_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.76128,0.79669,0.86654,1.02696,1.46773");
+          values("0.68479,0.71551,0.77891,0.93915,1.38083");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09604,0.12794,0.19985,0.41283,1.03784");
+          values("0.08081,0.11097,0.18421,0.40810,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.77903,0.79891,0.84077,0.92882,1.17138");
+          values("0.71178,0.73130,0.77241,0.86042,1.10293");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06136,0.07103,0.10657,0.20861,0.52166");
+          values("0.05786,0.06867,0.10479,0.20794,0.52104");
         }
       }
       timing() {
@@ -201,19 +201,19 @@ library (csa4_nmos_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.89309,0.92850,0.99835,1.15877,1.59954");
+          values("0.79688,0.82759,0.89099,1.05124,1.49292");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09604,0.12794,0.19985,0.41283,1.03784");
+          values("0.08081,0.11097,0.18421,0.40810,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.95058,0.97046,1.01231,1.10037,1.34292");
+          values("0.83918,0.85870,0.89981,0.98782,1.23033");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06136,0.07103,0.10657,0.20861,0.52166");
+          values("0.05786,0.06867,0.10479,0.20794,0.52104");
         }
       }
       timing() {
@@ -221,19 +221,19 @@ library (csa4_nmos_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.54836,0.58376,0.65362,0.81404,1.25481");
+          values("0.54067,0.57139,0.63479,0.79503,1.23671");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09604,0.12794,0.19985,0.41283,1.03784");
+          values("0.08081,0.11097,0.18421,0.40810,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.38899,0.40887,0.45073,0.53878,0.78134");
+          values("0.37759,0.39711,0.43821,0.52623,0.76873");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06136,0.07103,0.10657,0.20861,0.52166");
+          values("0.05786,0.06867,0.10479,0.20794,0.52104");
         }
       }
     }
@@ -245,19 +245,19 @@ library (csa4_nmos_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.29556,1.32516,1.39079,1.55591,2.00759");
+          values("1.00127,1.02882,1.09246,1.25342,1.69623");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09851,0.13015,0.21237,0.43701,1.06963");
+          values("0.08860,0.11900,0.19923,0.42417,1.05320");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.37816,1.42550,1.52779,1.77009,2.39382");
+          values("1.07879,1.10583,1.15676,1.25822,1.50202");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.16122,0.21110,0.32235,0.58836,1.23673");
+          values("0.09160,0.10436,0.14343,0.23532,0.53238");
         }
       }
       timing() {
@@ -265,19 +265,19 @@ library (csa4_nmos_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.22584,1.25544,1.32106,1.48618,1.93786");
+          values("0.99639,1.02394,1.08758,1.24854,1.69135");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09851,0.13015,0.21237,0.43701,1.06963");
+          values("0.08860,0.11900,0.19923,0.42417,1.05320");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.30843,1.35577,1.45806,1.70037,2.32409");
+          values("1.07390,1.10095,1.15188,1.25334,1.49713");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.16122,0.21110,0.32235,0.58836,1.23673");
+          values("0.09160,0.10436,0.14343,0.23532,0.53238");
         }
       }
       timing() {
@@ -285,19 +285,19 @@ library (csa4_nmos_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.09105,1.12065,1.18627,1.35139,1.80307");
+          values("0.81907,0.84663,0.91026,1.07122,1.51404");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09851,0.13015,0.21237,0.43701,1.06963");
+          values("0.08860,0.11900,0.19923,0.42417,1.05320");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.17364,1.22098,1.32327,1.56558,2.18930");
+          values("0.89659,0.92363,0.97456,1.07602,1.31982");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.16122,0.21110,0.32235,0.58836,1.23673");
+          values("0.09160,0.10436,0.14343,0.23532,0.53238");
         }
       }
       timing() {
@@ -305,19 +305,19 @@ library (csa4_nmos_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.35552,1.38512,1.45074,1.61586,2.06754");
+          values("1.06725,1.09480,1.15844,1.31940,1.76221");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09851,0.13015,0.21237,0.43701,1.06963");
+          values("0.08860,0.11900,0.19923,0.42417,1.05320");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.43811,1.48545,1.58774,1.83005,2.45377");
+          values("1.14477,1.17181,1.22274,1.32420,1.56799");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.16122,0.21110,0.32235,0.58836,1.23673");
+          values("0.09160,0.10436,0.14343,0.23532,0.53238");
         }
       }
       timing() {
@@ -325,19 +325,19 @@ library (csa4_nmos_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.82304,0.85264,0.91827,1.08339,1.53507");
+          values("0.53787,0.56542,0.62906,0.79002,1.23283");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09851,0.13015,0.21237,0.43701,1.06963");
+          values("0.08860,0.11900,0.19923,0.42417,1.05320");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.92958,0.97692,1.07921,1.32152,1.94524");
+          values("0.62388,0.65092,0.70186,0.80332,1.04711");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.16122,0.21110,0.32235,0.58836,1.23673");
+          values("0.09160,0.10436,0.14343,0.23532,0.53238");
         }
       }
       timing() {
@@ -345,19 +345,19 @@ library (csa4_nmos_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.87668,0.90628,0.97190,1.13702,1.58870");
+          values("0.68995,0.71750,0.78114,0.94210,1.38491");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09851,0.13015,0.21237,0.43701,1.06963");
+          values("0.08860,0.11900,0.19923,0.42417,1.05320");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.98321,1.03055,1.13284,1.37515,1.99887");
+          values("0.78751,0.81455,0.86548,0.96694,1.21074");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.16122,0.21110,0.32235,0.58836,1.23673");
+          values("0.09160,0.10436,0.14343,0.23532,0.53238");
         }
       }
       timing() {
@@ -365,19 +365,19 @@ library (csa4_nmos_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.08661,1.11621,1.18184,1.34696,1.79863");
+          values("0.87945,0.90700,0.97064,1.13160,1.57441");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09851,0.13015,0.21237,0.43701,1.06963");
+          values("0.08860,0.11900,0.19923,0.42417,1.05320");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.16921,1.21655,1.31884,1.56114,2.18487");
+          values("0.95696,0.98400,1.03494,1.13640,1.38019");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.16122,0.21110,0.32235,0.58836,1.23673");
+          values("0.09160,0.10436,0.14343,0.23532,0.53238");
         }
       }
     }
@@ -389,19 +389,19 @@ library (csa4_nmos_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.29556,1.32516,1.39079,1.55591,2.00759");
+          values("1.00127,1.02882,1.09246,1.25342,1.69623");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09851,0.13015,0.21237,0.43701,1.06963");
+          values("0.08860,0.11900,0.19923,0.42417,1.05320");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.37816,1.42550,1.52779,1.77009,2.39382");
+          values("1.07862,1.10507,1.15505,1.25522,1.49890");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.16122,0.21110,0.32235,0.58836,1.23673");
+          values("0.08976,0.10196,0.14081,0.23353,0.53218");
         }
       }
       timing() {
@@ -409,19 +409,19 @@ library (csa4_nmos_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.22584,1.25544,1.32106,1.48618,1.93786");
+          values("0.99639,1.02394,1.08758,1.24854,1.69135");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09851,0.13015,0.21237,0.43701,1.06963");
+          values("0.08860,0.11900,0.19923,0.42417,1.05320");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.30843,1.35577,1.45806,1.70037,2.32409");
+          values("1.07374,1.10018,1.15017,1.25034,1.49402");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.16122,0.21110,0.32235,0.58836,1.23673");
+          values("0.08976,0.10196,0.14081,0.23353,0.53218");
         }
       }
       timing() {
@@ -429,19 +429,19 @@ library (csa4_nmos_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.09105,1.12065,1.18627,1.35139,1.80307");
+          values("0.81907,0.84663,0.91026,1.07122,1.51404");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09851,0.13015,0.21237,0.43701,1.06963");
+          values("0.08860,0.11900,0.19923,0.42417,1.05320");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.17364,1.22098,1.32327,1.56558,2.18930");
+          values("0.89642,0.92287,0.97286,1.07302,1.31671");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.16122,0.21110,0.32235,0.58836,1.23673");
+          values("0.08976,0.10196,0.14081,0.23353,0.53218");
         }
       }
       timing() {
@@ -449,19 +449,19 @@ library (csa4_nmos_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.35552,1.38512,1.45074,1.61586,2.06754");
+          values("1.06725,1.09480,1.15844,1.31940,1.76221");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09851,0.13015,0.21237,0.43701,1.06963");
+          values("0.08860,0.11900,0.19923,0.42417,1.05320");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.43811,1.48545,1.58774,1.83005,2.45377");
+          values("1.14460,1.17104,1.22103,1.32120,1.56488");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.16122,0.21110,0.32235,0.58836,1.23673");
+          values("0.08976,0.10196,0.14081,0.23353,0.53218");
         }
       }
       timing() {
@@ -469,19 +469,19 @@ library (csa4_nmos_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.02453,1.05413,1.11975,1.28487,1.73655");
+          values("0.65558,0.68313,0.74676,0.90773,1.35054");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09851,0.13015,0.21237,0.43701,1.06963");
+          values("0.08860,0.11900,0.19923,0.42417,1.05320");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.69860,0.74593,0.84823,1.09053,1.71425");
+          values("0.51248,0.53893,0.58892,0.68908,0.93277");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.16122,0.21110,0.32235,0.58836,1.23673");
+          values("0.08976,0.10196,0.14081,0.23353,0.53218");
         }
       }
       timing() {
@@ -489,19 +489,19 @@ library (csa4_nmos_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.79969,0.82929,0.89491,1.06003,1.51171");
+          values("0.65779,0.68534,0.74897,0.90993,1.35275");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09851,0.13015,0.21237,0.43701,1.06963");
+          values("0.08860,0.11900,0.19923,0.42417,1.05320");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.53163,0.57897,0.68126,0.92357,1.54729");
+          values("0.50303,0.52947,0.57946,0.67963,0.92331");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.16122,0.21110,0.32235,0.58836,1.23673");
+          values("0.08976,0.10196,0.14081,0.23353,0.53218");
         }
       }
       timing() {
@@ -509,19 +509,19 @@ library (csa4_nmos_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.08640,1.11600,1.18163,1.34675,1.79843");
+          values("0.67973,0.70728,0.77091,0.93187,1.37469");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09851,0.13015,0.21237,0.43701,1.06963");
+          values("0.08860,0.11900,0.19923,0.42417,1.05320");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.06501,1.11235,1.21464,1.45695,2.08067");
+          values("0.76414,0.79058,0.84057,0.94074,1.18442");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.16122,0.21110,0.32235,0.58836,1.23673");
+          values("0.08976,0.10196,0.14081,0.23353,0.53218");
         }
       }
       timing() {
@@ -529,19 +529,19 @@ library (csa4_nmos_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.19359,1.22319,1.28881,1.45393,1.90561");
+          values("0.79181,0.81937,0.88300,1.04396,1.48678");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09851,0.13015,0.21237,0.43701,1.06963");
+          values("0.08860,0.11900,0.19923,0.42417,1.05320");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.23579,1.28313,1.38542,1.62772,2.25145");
+          values("0.89154,0.91798,0.96797,1.06814,1.31182");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.16122,0.21110,0.32235,0.58836,1.23673");
+          values("0.08976,0.10196,0.14081,0.23353,0.53218");
         }
       }
       timing() {
@@ -549,19 +549,19 @@ library (csa4_nmos_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.08661,1.11621,1.18184,1.34696,1.79863");
+          values("0.87945,0.90700,0.97064,1.13160,1.57441");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09851,0.13015,0.21237,0.43701,1.06963");
+          values("0.08860,0.11900,0.19923,0.42417,1.05320");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.16921,1.21655,1.31884,1.56114,2.18487");
+          values("0.95680,0.98324,1.03323,1.13340,1.37708");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.16122,0.21110,0.32235,0.58836,1.23673");
+          values("0.08976,0.10196,0.14081,0.23353,0.53218");
         }
       }
     }
@@ -573,19 +573,19 @@ library (csa4_nmos_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.25674,1.27577,1.31138,1.39528,1.61682");
+          values("0.99379,1.01313,1.04695,1.12876,1.35065");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07854,0.09352,0.12872,0.22823,0.53709");
+          values("0.07181,0.08622,0.11933,0.22051,0.53368");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.37482,1.39400,1.43328,1.50904,1.65470");
+          values("1.11001,1.12917,1.16571,1.23653,1.37761");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08882,0.10659,0.12796,0.17905,0.30029");
+          values("0.08304,0.09748,0.11678,0.16637,0.29294");
         }
       }
       timing() {
@@ -593,19 +593,19 @@ library (csa4_nmos_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.18701,1.20604,1.24166,1.32555,1.54709");
+          values("0.98891,1.00825,1.04207,1.12388,1.34576");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07854,0.09352,0.12872,0.22823,0.53709");
+          values("0.07181,0.08622,0.11933,0.22051,0.53368");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.30509,1.32427,1.36355,1.43931,1.58497");
+          values("1.10513,1.12428,1.16083,1.23165,1.37273");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08882,0.10659,0.12796,0.17905,0.30029");
+          values("0.08304,0.09748,0.11678,0.16637,0.29294");
         }
       }
       timing() {
@@ -613,19 +613,19 @@ library (csa4_nmos_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.05222,1.07125,1.10687,1.19076,1.41230");
+          values("0.81159,0.83093,0.86475,0.94656,1.16845");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07854,0.09352,0.12872,0.22823,0.53709");
+          values("0.07181,0.08622,0.11933,0.22051,0.53368");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.17030,1.18948,1.22876,1.30452,1.45018");
+          values("0.92782,0.94697,0.98351,1.05434,1.19541");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08882,0.10659,0.12796,0.17905,0.30029");
+          values("0.08304,0.09748,0.11678,0.16637,0.29294");
         }
       }
       timing() {
@@ -633,19 +633,19 @@ library (csa4_nmos_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.31669,1.33572,1.37134,1.45523,1.67677");
+          values("1.05977,1.07911,1.11293,1.19474,1.41662");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07854,0.09352,0.12872,0.22823,0.53709");
+          values("0.07181,0.08622,0.11933,0.22051,0.53368");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.43477,1.45395,1.49323,1.56899,1.71465");
+          values("1.17599,1.19515,1.23169,1.30251,1.44359");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08882,0.10659,0.12796,0.17905,0.30029");
+          values("0.08304,0.09748,0.11678,0.16637,0.29294");
         }
       }
       timing() {
@@ -653,19 +653,19 @@ library (csa4_nmos_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.80292,0.82195,0.85756,0.94146,1.16300");
+          values("0.64656,0.66590,0.69972,0.78154,1.00342");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07854,0.09352,0.12872,0.22823,0.53709");
+          values("0.07181,0.08622,0.11933,0.22051,0.53368");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.66293,0.68212,0.72140,0.79716,0.94281");
+          values("0.53960,0.55875,0.59529,0.66612,0.80720");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08882,0.10659,0.12796,0.17905,0.30029");
+          values("0.08304,0.09748,0.11678,0.16637,0.29294");
         }
       }
       timing() {
@@ -673,19 +673,19 @@ library (csa4_nmos_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.57766,0.59669,0.63231,0.71620,0.93774");
+          values("0.64697,0.66631,0.70013,0.78194,1.00382");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07854,0.09352,0.12872,0.22823,0.53709");
+          values("0.07181,0.08622,0.11933,0.22051,0.53368");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.49634,0.51552,0.55481,0.63057,0.77622");
+          values("0.53014,0.54930,0.58584,0.65666,0.79774");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08882,0.10659,0.12796,0.17905,0.30029");
+          values("0.08304,0.09748,0.11678,0.16637,0.29294");
         }
       }
       timing() {
@@ -694,40 +694,39 @@ library (csa4_nmos_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.61674,0.63577,0.67138,0.75528,0.97682");
+          values("0.46436,0.48370,0.51752,0.59934,0.82122");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07854,0.09352,0.12872,0.22823,0.53709");
+          values("0.07181,0.08622,0.11933,0.22051,0.53368");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.60920,0.62838,0.66766,0.74342,0.88908");
+          values("0.45284,0.47200,0.50854,0.57936,0.72044");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08882,0.10659,0.12796,0.17905,0.30029");
+          values("0.08304,0.09748,0.11678,0.16637,0.29294");
         }
       }
       timing() {
         related_pin : "B3";
-        timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.88523,0.90426,0.93987,1.02377,1.24531");
+          values("0.71254,0.73188,0.76570,0.84751,1.06940");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07854,0.09352,0.12872,0.22823,0.53709");
+          values("0.07181,0.08622,0.11933,0.22051,0.53368");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.74498,0.76417,0.80345,0.87921,1.02487");
+          values("0.58064,0.59979,0.63633,0.70716,0.84824");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08882,0.10659,0.12796,0.17905,0.30029");
+          values("0.08304,0.09748,0.11678,0.16637,0.29294");
         }
       }
       timing() {
@@ -735,19 +734,19 @@ library (csa4_nmos_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.04778,1.06682,1.10243,1.18632,1.40787");
+          values("0.87197,0.89130,0.92513,1.00694,1.22882");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07854,0.09352,0.12872,0.22823,0.53709");
+          values("0.07181,0.08622,0.11933,0.22051,0.53368");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.16587,1.18505,1.22433,1.30009,1.44575");
+          values("0.98819,1.00734,1.04388,1.11471,1.25579");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08882,0.10659,0.12796,0.17905,0.30029");
+          values("0.08304,0.09748,0.11678,0.16637,0.29294");
         }
       }
     }

@@ -31,43 +31,43 @@ library (csa4_nmos_tt_3v30) {
   }
 
   cell ("csa4_nmos") {
-    area : 1350.008;
+    area : 837.936;
     is_macro_cell : true;
     pin("A0") {
       direction : input;
-      capacitance : 0.0190;
+      capacitance : 0.0137;
     }
     pin("B0") {
       direction : input;
-      capacitance : 0.0282;
+      capacitance : 0.0185;
     }
     pin("A1") {
       direction : input;
-      capacitance : 0.0151;
+      capacitance : 0.0149;
     }
     pin("B1") {
       direction : input;
-      capacitance : 0.0178;
+      capacitance : 0.0132;
     }
     pin("A2") {
       direction : input;
-      capacitance : 0.0276;
+      capacitance : 0.0137;
     }
     pin("B2") {
       direction : input;
-      capacitance : 0.0375;
+      capacitance : 0.0185;
     }
     pin("A3") {
       direction : input;
-      capacitance : 0.0151;
+      capacitance : 0.0149;
     }
     pin("B3") {
       direction : input;
-      capacitance : 0.0178;
+      capacitance : 0.0132;
     }
     pin("C0") {
       direction : input;
-      capacitance : 0.0225;
+      capacitance : 0.0132;
     }
     pin("S0") {
       direction : output;
@@ -77,19 +77,19 @@ library (csa4_nmos_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.58212,0.61344,0.67355,0.81897,1.21902");
+          values("0.50597,0.53492,0.59170,0.73668,1.13756");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08362,0.11319,0.17863,0.37493,0.94588");
+          values("0.06925,0.09905,0.16841,0.37104,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.64548,0.66511,0.70403,0.78530,1.00860");
+          values("0.53338,0.55259,0.59057,0.67169,0.89496");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05935,0.06886,0.09815,0.19103,0.48003");
+          values("0.05486,0.06507,0.09594,0.19036,0.47944");
         }
       }
       timing() {
@@ -97,19 +97,19 @@ library (csa4_nmos_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.66725,0.69856,0.75868,0.90409,1.30414");
+          values("0.63459,0.66354,0.72032,0.86531,1.26618");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08362,0.11319,0.17863,0.37493,0.94588");
+          values("0.06925,0.09905,0.16841,0.37104,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.79466,0.81429,0.85321,0.93448,1.15778");
+          values("0.68743,0.70663,0.74461,0.82574,1.04900");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05935,0.06886,0.09815,0.19103,0.48003");
+          values("0.05486,0.06507,0.09594,0.19036,0.47944");
         }
       }
       timing() {
@@ -117,19 +117,19 @@ library (csa4_nmos_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.47336,0.50467,0.56478,0.71020,1.11025");
+          values("0.47503,0.50398,0.56076,0.70575,1.10662");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08362,0.11319,0.17863,0.37493,0.94588");
+          values("0.06925,0.09905,0.16841,0.37104,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.35188,0.37151,0.41043,0.49170,0.71500");
+          values("0.34728,0.36648,0.40446,0.48559,0.70885");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05935,0.06886,0.09815,0.19103,0.48003");
+          values("0.05486,0.06507,0.09594,0.19036,0.47944");
         }
       }
     }
@@ -141,19 +141,19 @@ library (csa4_nmos_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.64449,0.67631,0.73729,0.88284,1.28269");
+          values("0.58132,0.61102,0.66754,0.81227,1.21302");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08535,0.11537,0.18063,0.37560,0.94587");
+          values("0.07482,0.10279,0.16919,0.37111,0.94475");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.49565,0.51510,0.55382,0.63507,0.85836");
+          values("0.42245,0.44166,0.47963,0.56076,0.78402");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05848,0.06817,0.09786,0.19100,0.48003");
+          values("0.05486,0.06507,0.09594,0.19036,0.47944");
         }
       }
       timing() {
@@ -161,19 +161,19 @@ library (csa4_nmos_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.59832,0.63014,0.69112,0.83667,1.23652");
+          values("0.58550,0.61520,0.67172,0.81645,1.21720");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08535,0.11537,0.18063,0.37560,0.94587");
+          values("0.07482,0.10279,0.16919,0.37111,0.94475");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.45688,0.47633,0.51505,0.59630,0.81959");
+          values("0.40755,0.42676,0.46473,0.54586,0.76912");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05848,0.06817,0.09786,0.19100,0.48003");
+          values("0.05486,0.06507,0.09594,0.19036,0.47944");
         }
       }
       timing() {
@@ -181,19 +181,19 @@ library (csa4_nmos_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.66582,0.69764,0.75862,0.90417,1.30402");
+          values("0.59954,0.62924,0.68576,0.83049,1.23124");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08535,0.11537,0.18063,0.37560,0.94587");
+          values("0.07482,0.10279,0.16919,0.37111,0.94475");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.69569,0.71514,0.75387,0.83511,1.05841");
+          values("0.62996,0.64917,0.68715,0.76827,0.99154");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05848,0.06817,0.09786,0.19100,0.48003");
+          values("0.05486,0.06507,0.09594,0.19036,0.47944");
         }
       }
       timing() {
@@ -201,19 +201,19 @@ library (csa4_nmos_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.76711,0.79893,0.85990,1.00546,1.40531");
+          values("0.69348,0.72318,0.77970,0.92443,1.32518");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08535,0.11537,0.18063,0.37560,0.94587");
+          values("0.07482,0.10279,0.16919,0.37111,0.94475");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.84473,0.86418,0.90291,0.98415,1.20745");
+          values("0.75198,0.77119,0.80917,0.89029,1.11355");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05848,0.06817,0.09786,0.19100,0.48003");
+          values("0.05486,0.06507,0.09594,0.19036,0.47944");
         }
       }
       timing() {
@@ -221,19 +221,19 @@ library (csa4_nmos_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.47600,0.50782,0.56880,0.71435,1.11420");
+          values("0.48486,0.51456,0.57108,0.71581,1.11656");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08535,0.11537,0.18063,0.37560,0.94587");
+          values("0.07482,0.10279,0.16919,0.37111,0.94475");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.35165,0.37110,0.40983,0.49107,0.71436");
+          values("0.34728,0.36648,0.40446,0.48559,0.70885");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05848,0.06817,0.09786,0.19100,0.48003");
+          values("0.05486,0.06507,0.09594,0.19036,0.47944");
         }
       }
     }
@@ -245,19 +245,19 @@ library (csa4_nmos_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.13698,1.16224,1.22276,1.37246,1.78291");
+          values("0.89663,0.92266,0.97979,1.12590,1.52784");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09099,0.11916,0.19438,0.39902,0.97549");
+          values("0.08177,0.10944,0.18064,0.38651,0.96001");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.19383,1.23256,1.31649,1.51584,2.03077");
+          values("0.95910,0.98239,1.02815,1.11835,1.34327");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.13300,0.17288,0.26504,0.48583,1.03180");
+          values("0.08472,0.09658,0.12868,0.21518,0.49054");
         }
       }
       timing() {
@@ -265,19 +265,19 @@ library (csa4_nmos_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.08062,1.10588,1.16640,1.31610,1.72654");
+          values("0.89956,0.92558,0.98272,1.12883,1.53077");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09099,0.11916,0.19438,0.39902,0.97549");
+          values("0.08177,0.10944,0.18064,0.38651,0.96001");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.13747,1.17620,1.26013,1.45948,1.97441");
+          values("0.96203,0.98532,1.03108,1.12128,1.34619");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.13300,0.17288,0.26504,0.48583,1.03180");
+          values("0.08472,0.09658,0.12868,0.21518,0.49054");
         }
       }
       timing() {
@@ -285,19 +285,19 @@ library (csa4_nmos_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.95274,0.97800,1.03852,1.18823,1.59867");
+          values("0.71412,0.74014,0.79727,0.94338,1.34533");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09099,0.11916,0.19438,0.39902,0.97549");
+          values("0.08177,0.10944,0.18064,0.38651,0.96001");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.00959,1.04833,1.13225,1.33160,1.84653");
+          values("0.77659,0.79987,0.84563,0.93584,1.16075");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.13300,0.17288,0.26504,0.48583,1.03180");
+          values("0.08472,0.09658,0.12868,0.21518,0.49054");
         }
       }
       timing() {
@@ -305,19 +305,19 @@ library (csa4_nmos_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.18818,1.21344,1.27396,1.42367,1.83411");
+          values("0.94909,0.97511,1.03225,1.17836,1.58030");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09099,0.11916,0.19438,0.39902,0.97549");
+          values("0.08177,0.10944,0.18064,0.38651,0.96001");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.24503,1.28377,1.36770,1.56704,2.08197");
+          values("1.01156,1.03484,1.08061,1.17081,1.39572");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.13300,0.17288,0.26504,0.48583,1.03180");
+          values("0.08472,0.09658,0.12868,0.21518,0.49054");
         }
       }
       timing() {
@@ -325,19 +325,19 @@ library (csa4_nmos_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.70279,0.72804,0.78856,0.93827,1.34871");
+          values("0.49057,0.51659,0.57372,0.71983,1.12177");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09099,0.11916,0.19438,0.39902,0.97549");
+          values("0.08177,0.10944,0.18064,0.38651,0.96001");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.79692,0.83565,0.91958,1.11892,1.63385");
+          values("0.54990,0.57319,0.61895,0.70915,0.93406");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.13300,0.17288,0.26504,0.48583,1.03180");
+          values("0.08472,0.09658,0.12868,0.21518,0.49054");
         }
       }
       timing() {
@@ -345,19 +345,19 @@ library (csa4_nmos_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.74523,0.77049,0.83101,0.98071,1.39115");
+          values("0.62539,0.65141,0.70855,0.85465,1.25660");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09099,0.11916,0.19438,0.39902,0.97549");
+          values("0.08177,0.10944,0.18064,0.38651,0.96001");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.83936,0.87809,0.96202,1.16137,1.67630");
+          values("0.70290,0.72618,0.77194,0.86215,1.08706");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.13300,0.17288,0.26504,0.48583,1.03180");
+          values("0.08472,0.09658,0.12868,0.21518,0.49054");
         }
       }
       timing() {
@@ -365,19 +365,19 @@ library (csa4_nmos_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.96256,0.98782,1.04834,1.19805,1.60849");
+          values("0.79752,0.82355,0.88068,1.02679,1.42873");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09099,0.11916,0.19438,0.39902,0.97549");
+          values("0.08177,0.10944,0.18064,0.38651,0.96001");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.01942,1.05815,1.14208,1.34143,1.85636");
+          values("0.86000,0.88328,0.92904,1.01925,1.24416");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.13300,0.17288,0.26504,0.48583,1.03180");
+          values("0.08472,0.09658,0.12868,0.21518,0.49054");
         }
       }
     }
@@ -389,19 +389,19 @@ library (csa4_nmos_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.13698,1.16224,1.22276,1.37246,1.78291");
+          values("0.89663,0.92266,0.97979,1.12590,1.52784");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09099,0.11916,0.19438,0.39902,0.97549");
+          values("0.08177,0.10944,0.18064,0.38651,0.96001");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.19383,1.23256,1.31649,1.51584,2.03077");
+          values("0.95914,0.98217,1.02759,1.11724,1.34206");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.13300,0.17288,0.26504,0.48583,1.03180");
+          values("0.08400,0.09567,0.12761,0.21432,0.49040");
         }
       }
       timing() {
@@ -409,19 +409,19 @@ library (csa4_nmos_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.08062,1.10588,1.16640,1.31610,1.72654");
+          values("0.89956,0.92558,0.98272,1.12883,1.53077");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09099,0.11916,0.19438,0.39902,0.97549");
+          values("0.08177,0.10944,0.18064,0.38651,0.96001");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.13747,1.17620,1.26013,1.45948,1.97441");
+          values("0.96207,0.98509,1.03052,1.12017,1.34499");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.13300,0.17288,0.26504,0.48583,1.03180");
+          values("0.08400,0.09567,0.12761,0.21432,0.49040");
         }
       }
       timing() {
@@ -429,19 +429,19 @@ library (csa4_nmos_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.95274,0.97800,1.03852,1.18823,1.59867");
+          values("0.71412,0.74014,0.79727,0.94338,1.34533");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09099,0.11916,0.19438,0.39902,0.97549");
+          values("0.08177,0.10944,0.18064,0.38651,0.96001");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.00959,1.04833,1.13225,1.33160,1.84653");
+          values("0.77663,0.79965,0.84508,0.93473,1.15954");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.13300,0.17288,0.26504,0.48583,1.03180");
+          values("0.08400,0.09567,0.12761,0.21432,0.49040");
         }
       }
       timing() {
@@ -449,19 +449,19 @@ library (csa4_nmos_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.18818,1.21344,1.27396,1.42367,1.83411");
+          values("0.94909,0.97511,1.03225,1.17836,1.58030");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09099,0.11916,0.19438,0.39902,0.97549");
+          values("0.08177,0.10944,0.18064,0.38651,0.96001");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.24503,1.28377,1.36770,1.56704,2.08197");
+          values("1.01160,1.03462,1.08005,1.16970,1.39452");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.13300,0.17288,0.26504,0.48583,1.03180");
+          values("0.08400,0.09567,0.12761,0.21432,0.49040");
         }
       }
       timing() {
@@ -469,19 +469,19 @@ library (csa4_nmos_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.87786,0.90312,0.96364,1.11334,1.52378");
+          values("0.58210,0.60812,0.66526,0.81137,1.21331");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09099,0.11916,0.19438,0.39902,0.97549");
+          values("0.08177,0.10944,0.18064,0.38651,0.96001");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.62425,0.66298,0.74691,0.94625,1.46118");
+          values("0.46011,0.48313,0.52856,0.61821,0.84302");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.13300,0.17288,0.26504,0.48583,1.03180");
+          values("0.08400,0.09567,0.12761,0.21432,0.49040");
         }
       }
       timing() {
@@ -489,19 +489,19 @@ library (csa4_nmos_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.68258,0.70784,0.76836,0.91807,1.32851");
+          values("0.59238,0.61841,0.67554,0.82165,1.22359");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09099,0.11916,0.19438,0.39902,0.97549");
+          values("0.08177,0.10944,0.18064,0.38651,0.96001");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.46942,0.50815,0.59208,0.79143,1.30636");
+          values("0.45171,0.47474,0.52016,0.60981,0.83463");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.13300,0.17288,0.26504,0.48583,1.03180");
+          values("0.08400,0.09567,0.12761,0.21432,0.49040");
         }
       }
       timing() {
@@ -509,19 +509,19 @@ library (csa4_nmos_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.94272,0.96798,1.02850,1.17821,1.58865");
+          values("0.60032,0.62635,0.68348,0.82959,1.23153");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09099,0.11916,0.19438,0.39902,0.97549");
+          values("0.08177,0.10944,0.18064,0.38651,0.96001");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.93961,0.97834,1.06227,1.26162,1.77655");
+          values("0.66762,0.69064,0.73607,0.82572,1.05054");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.13300,0.17288,0.26504,0.48583,1.03180");
+          values("0.08400,0.09567,0.12761,0.21432,0.49040");
         }
       }
       timing() {
@@ -529,19 +529,19 @@ library (csa4_nmos_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.02281,1.04807,1.10859,1.25829,1.66874");
+          values("0.69426,0.72028,0.77742,0.92353,1.32547");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09099,0.11916,0.19438,0.39902,0.97549");
+          values("0.08177,0.10944,0.18064,0.38651,0.96001");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.08926,1.12799,1.21192,1.41127,1.92620");
+          values("0.78964,0.81266,0.85809,0.94774,1.17256");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.13300,0.17288,0.26504,0.48583,1.03180");
+          values("0.08400,0.09567,0.12761,0.21432,0.49040");
         }
       }
       timing() {
@@ -549,19 +549,19 @@ library (csa4_nmos_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.96256,0.98782,1.04834,1.19805,1.60849");
+          values("0.79752,0.82355,0.88068,1.02679,1.42873");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09099,0.11916,0.19438,0.39902,0.97549");
+          values("0.08177,0.10944,0.18064,0.38651,0.96001");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.01942,1.05815,1.14208,1.34143,1.85636");
+          values("0.86004,0.88306,0.92848,1.01814,1.24295");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.13300,0.17288,0.26504,0.48583,1.03180");
+          values("0.08400,0.09567,0.12761,0.21432,0.49040");
         }
       }
     }
@@ -573,19 +573,19 @@ library (csa4_nmos_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.10436,1.12266,1.15475,1.22975,1.43082");
+          values("0.89240,0.91083,0.94186,1.01476,1.21609");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07318,0.08720,0.11802,0.20895,0.49022");
+          values("0.06854,0.08042,0.11168,0.20266,0.48727");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.19160,1.21088,1.24512,1.31131,1.44513");
+          values("0.98169,1.00140,1.03300,1.09505,1.22323");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08748,0.09657,0.11699,0.16284,0.27735");
+          values("0.08090,0.08789,0.10607,0.15002,0.26919");
         }
       }
       timing() {
@@ -593,19 +593,19 @@ library (csa4_nmos_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.04799,1.06630,1.09839,1.17339,1.37446");
+          values("0.89533,0.91375,0.94479,1.01769,1.21902");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07318,0.08720,0.11802,0.20895,0.49022");
+          values("0.06854,0.08042,0.11168,0.20266,0.48727");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.13524,1.15452,1.18876,1.25495,1.38877");
+          values("0.98462,1.00433,1.03593,1.09797,1.22616");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08748,0.09657,0.11699,0.16284,0.27735");
+          values("0.08090,0.08789,0.10607,0.15002,0.26919");
         }
       }
       timing() {
@@ -613,19 +613,19 @@ library (csa4_nmos_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.92012,0.93842,0.97052,1.04551,1.24658");
+          values("0.70988,0.72831,0.75935,0.83224,1.03358");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07318,0.08720,0.11802,0.20895,0.49022");
+          values("0.06854,0.08042,0.11168,0.20266,0.48727");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.00736,1.02664,1.06088,1.12707,1.26089");
+          values("0.79918,0.81889,0.85049,0.91253,1.04071");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08748,0.09657,0.11699,0.16284,0.27735");
+          values("0.08090,0.08789,0.10607,0.15002,0.26919");
         }
       }
       timing() {
@@ -633,19 +633,19 @@ library (csa4_nmos_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.15556,1.17386,1.20596,1.28095,1.48203");
+          values("0.94486,0.96328,0.99432,1.06722,1.26855");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07318,0.08720,0.11802,0.20895,0.49022");
+          values("0.06854,0.08042,0.11168,0.20266,0.48727");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.24280,1.26208,1.29632,1.36251,1.49633");
+          values("1.03415,1.05386,1.08546,1.14750,1.27569");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08748,0.09657,0.11699,0.16284,0.27735");
+          values("0.08090,0.08789,0.10607,0.15002,0.26919");
         }
       }
       timing() {
@@ -653,19 +653,19 @@ library (csa4_nmos_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.70288,0.72119,0.75328,0.82828,1.02935");
+          values("0.57708,0.59551,0.62654,0.69944,0.90077");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07318,0.08720,0.11802,0.20895,0.49022");
+          values("0.06854,0.08042,0.11168,0.20266,0.48727");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.58955,0.60883,0.64308,0.70926,0.84308");
+          values("0.47906,0.49876,0.53036,0.59241,0.72059");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08748,0.09657,0.11699,0.16284,0.27735");
+          values("0.08090,0.08789,0.10607,0.15002,0.26919");
         }
       }
       timing() {
@@ -673,19 +673,19 @@ library (csa4_nmos_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.50851,0.52681,0.55891,0.63390,0.83498");
+          values("0.58560,0.60403,0.63506,0.70796,0.90929");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07318,0.08720,0.11802,0.20895,0.49022");
+          values("0.06854,0.08042,0.11168,0.20266,0.48727");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.43718,0.45647,0.49071,0.55690,0.69071");
+          values("0.47082,0.49053,0.52213,0.58417,0.71236");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08748,0.09657,0.11699,0.16284,0.27735");
+          values("0.08090,0.08789,0.10607,0.15002,0.26919");
         }
       }
       timing() {
@@ -694,40 +694,39 @@ library (csa4_nmos_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.52877,0.54708,0.57917,0.65417,0.85524");
+          values("0.39456,0.41299,0.44402,0.51692,0.71825");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07318,0.08720,0.11802,0.20895,0.49022");
+          values("0.06854,0.08042,0.11168,0.20266,0.48727");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.54440,0.56368,0.59792,0.66411,0.79793");
+          values("0.39849,0.41820,0.44980,0.51184,0.64003");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08748,0.09657,0.11699,0.16284,0.27735");
+          values("0.08090,0.08789,0.10607,0.15002,0.26919");
         }
       }
       timing() {
         related_pin : "B3";
-        timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.77150,0.78981,0.82190,0.89690,1.09797");
+          values("0.62953,0.64796,0.67900,0.75190,0.95323");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07318,0.08720,0.11802,0.20895,0.49022");
+          values("0.06854,0.08042,0.11168,0.20266,0.48727");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.66670,0.68598,0.72022,0.78641,0.92023");
+          values("0.51781,0.53752,0.56912,0.63116,0.75935");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08748,0.09657,0.11699,0.16284,0.27735");
+          values("0.08090,0.08789,0.10607,0.15002,0.26919");
         }
       }
       timing() {
@@ -735,19 +734,19 @@ library (csa4_nmos_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.92994,0.94825,0.98034,1.05533,1.25641");
+          values("0.79329,0.81172,0.84275,0.91565,1.11698");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07318,0.08720,0.11802,0.20895,0.49022");
+          values("0.06854,0.08042,0.11168,0.20266,0.48727");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.01718,1.03646,1.07071,1.13689,1.27071");
+          values("0.88259,0.90229,0.93389,0.99594,1.12412");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08748,0.09657,0.11699,0.16284,0.27735");
+          values("0.08090,0.08789,0.10607,0.15002,0.26919");
         }
       }
     }

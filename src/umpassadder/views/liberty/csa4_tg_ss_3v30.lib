@@ -31,43 +31,43 @@ library (csa4_tg_ss_3v30) {
   }
 
   cell ("csa4_tg") {
-    area : 1219.662;
+    area : 738.907;
     is_macro_cell : true;
     pin("A0") {
       direction : input;
-      capacitance : 0.0296;
+      capacitance : 0.0205;
     }
     pin("B0") {
       direction : input;
-      capacitance : 0.0438;
+      capacitance : 0.0268;
     }
     pin("A1") {
       direction : input;
-      capacitance : 0.0253;
+      capacitance : 0.0252;
     }
     pin("B1") {
       direction : input;
-      capacitance : 0.0263;
+      capacitance : 0.0181;
     }
     pin("A2") {
       direction : input;
-      capacitance : 0.0350;
+      capacitance : 0.0205;
     }
     pin("B2") {
       direction : input;
-      capacitance : 0.0447;
+      capacitance : 0.0268;
     }
     pin("A3") {
       direction : input;
-      capacitance : 0.0253;
+      capacitance : 0.0252;
     }
     pin("B3") {
       direction : input;
-      capacitance : 0.0263;
+      capacitance : 0.0181;
     }
     pin("C0") {
       direction : input;
-      capacitance : 0.0268;
+      capacitance : 0.0181;
     }
     pin("S0") {
       direction : output;
@@ -77,19 +77,19 @@ library (csa4_tg_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.64610,0.67565,0.73807,0.89858,1.34048");
+          values("0.62391,0.65366,0.71617,0.87662,1.31832");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07859,0.10794,0.18311,0.40865,1.03780");
+          values("0.07409,0.10550,0.18160,0.40742,1.03658");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.64531,0.66430,0.70468,0.79267,1.03520");
+          values("0.65977,0.67859,0.71857,0.80652,1.04901");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05490,0.06697,0.10428,0.20840,0.52162");
+          values("0.05301,0.06551,0.10306,0.20778,0.52102");
         }
       }
       timing() {
@@ -97,19 +97,19 @@ library (csa4_tg_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.69878,0.72833,0.79075,0.95126,1.39316");
+          values("0.80815,0.83790,0.90041,1.06086,1.50257");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07859,0.10794,0.18311,0.40865,1.03780");
+          values("0.07409,0.10550,0.18160,0.40742,1.03658");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.64815,0.66714,0.70752,0.79550,1.03803");
+          values("0.83891,0.85772,0.89770,0.98565,1.22814");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05490,0.06697,0.10428,0.20840,0.52162");
+          values("0.05301,0.06551,0.10306,0.20778,0.52102");
         }
       }
       timing() {
@@ -117,19 +117,19 @@ library (csa4_tg_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.35503,0.38458,0.44700,0.60751,1.04941");
+          values("0.52542,0.55517,0.61768,0.77813,1.21984");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07859,0.10794,0.18311,0.40865,1.03780");
+          values("0.07409,0.10550,0.18160,0.40742,1.03658");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.37484,0.39383,0.43421,0.52220,0.76472");
+          values("0.45854,0.47735,0.51733,0.60528,0.84777");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05490,0.06697,0.10428,0.20840,0.52162");
+          values("0.05301,0.06551,0.10306,0.20778,0.52102");
         }
       }
     }
@@ -141,19 +141,19 @@ library (csa4_tg_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.59581,0.62768,0.69301,0.85344,1.29492");
+          values("0.73327,0.76384,0.82706,0.98730,1.42901");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08630,0.11633,0.18976,0.41030,1.03782");
+          values("0.08042,0.11051,0.18380,0.40800,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.58069,0.59968,0.64006,0.72804,0.97057");
+          values("0.65969,0.67844,0.71833,0.80627,1.04876");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05490,0.06697,0.10428,0.20840,0.52162");
+          values("0.05260,0.06524,0.10292,0.20776,0.52101");
         }
       }
       timing() {
@@ -161,19 +161,19 @@ library (csa4_tg_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.49862,0.53049,0.59582,0.75626,1.19773");
+          values("0.71644,0.74701,0.81023,0.97048,1.41218");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08630,0.11633,0.18976,0.41030,1.03782");
+          values("0.08042,0.11051,0.18380,0.40800,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.47314,0.49214,0.53252,0.62050,0.86303");
+          values("0.61190,0.63066,0.67054,0.75849,1.00097");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05490,0.06697,0.10428,0.20840,0.52162");
+          values("0.05260,0.06524,0.10292,0.20776,0.52101");
         }
       }
       timing() {
@@ -181,19 +181,19 @@ library (csa4_tg_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.87574,0.90761,0.97294,1.13338,1.57486");
+          values("0.83227,0.86284,0.92606,1.08630,1.52801");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08630,0.11633,0.18976,0.41030,1.03782");
+          values("0.08042,0.11051,0.18380,0.40800,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.87510,0.89409,0.93447,1.02245,1.26498");
+          values("0.84376,0.86252,0.90240,0.99035,1.23283");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05490,0.06697,0.10428,0.20840,0.52162");
+          values("0.05260,0.06524,0.10292,0.20776,0.52101");
         }
       }
       timing() {
@@ -201,19 +201,19 @@ library (csa4_tg_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.92845,0.96032,1.02565,1.18609,1.62756");
+          values("0.98631,1.01688,1.08010,1.24035,1.68205");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08630,0.11633,0.18976,0.41030,1.03782");
+          values("0.08042,0.11051,0.18380,0.40800,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.87933,0.89832,0.93870,1.02668,1.26921");
+          values("0.98075,0.99950,1.03939,1.12734,1.36982");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05490,0.06697,0.10428,0.20840,0.52162");
+          values("0.05260,0.06524,0.10292,0.20776,0.52101");
         }
       }
       timing() {
@@ -221,19 +221,19 @@ library (csa4_tg_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.36619,0.39806,0.46339,0.62383,1.06530");
+          values("0.53231,0.56289,0.62611,0.78635,1.22806");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08630,0.11633,0.18976,0.41030,1.03782");
+          values("0.08042,0.11051,0.18380,0.40800,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.37484,0.39383,0.43421,0.52220,0.76472");
+          values("0.45500,0.47375,0.51364,0.60159,0.84407");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05490,0.06697,0.10428,0.20840,0.52162");
+          values("0.05260,0.06524,0.10292,0.20776,0.52101");
         }
       }
     }
@@ -245,19 +245,19 @@ library (csa4_tg_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.18062,1.20947,1.27260,1.43262,1.87414");
+          values("1.18778,1.21746,1.28008,1.44066,1.88228");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07923,0.10924,0.18677,0.41032,1.03894");
+          values("0.07153,0.10392,0.18151,0.40737,1.03656");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.11005,1.13539,1.18070,1.27710,1.52210");
+          values("1.19192,1.21961,1.27157,1.37209,1.61597");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06517,0.08177,0.12305,0.22404,0.52943");
+          values("0.08127,0.09444,0.13126,0.22474,0.52267");
         }
       }
       timing() {
@@ -265,19 +265,19 @@ library (csa4_tg_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.08401,1.11286,1.17598,1.33600,1.77752");
+          values("1.17096,1.20064,1.26327,1.42384,1.86546");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07923,0.10924,0.18677,0.41032,1.03894");
+          values("0.07153,0.10392,0.18151,0.40737,1.03656");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.01344,1.03878,1.08408,1.18048,1.42548");
+          values("1.17510,1.20280,1.25476,1.35527,1.59916");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06517,0.08177,0.12305,0.22404,0.52943");
+          values("0.08127,0.09444,0.13126,0.22474,0.52267");
         }
       }
       timing() {
@@ -285,19 +285,19 @@ library (csa4_tg_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.14424,1.17309,1.23621,1.39623,1.83775");
+          values("0.98147,1.01115,1.07377,1.23435,1.67597");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07923,0.10924,0.18677,0.41032,1.03894");
+          values("0.07153,0.10392,0.18151,0.40737,1.03656");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.07367,1.09901,1.14431,1.24071,1.48571");
+          values("0.98561,1.01330,1.06526,1.16578,1.40966");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06517,0.08177,0.12305,0.22404,0.52943");
+          values("0.08127,0.09444,0.13126,0.22474,0.52267");
         }
       }
       timing() {
@@ -305,19 +305,19 @@ library (csa4_tg_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.28707,1.31593,1.37905,1.53907,1.98059");
+          values("1.26116,1.29084,1.35346,1.51404,1.95566");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07923,0.10924,0.18677,0.41032,1.03894");
+          values("0.07153,0.10392,0.18151,0.40737,1.03656");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.21651,1.24185,1.28715,1.38355,1.62855");
+          values("1.26530,1.29299,1.34495,1.44546,1.68935");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06517,0.08177,0.12305,0.22404,0.52943");
+          values("0.08127,0.09444,0.13126,0.22474,0.52267");
         }
       }
       timing() {
@@ -325,19 +325,19 @@ library (csa4_tg_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.69428,0.72313,0.78626,0.94628,1.38779");
+          values("0.61989,0.64958,0.71220,0.87277,1.31439");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07923,0.10924,0.18677,0.41032,1.03894");
+          values("0.07153,0.10392,0.18151,0.40737,1.03656");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.71943,0.74477,0.79007,0.88647,1.13147");
+          values("0.67722,0.70492,0.75688,0.85739,1.10128");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06517,0.08177,0.12305,0.22404,0.52943");
+          values("0.08127,0.09444,0.13126,0.22474,0.52267");
         }
       }
       timing() {
@@ -345,19 +345,19 @@ library (csa4_tg_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.71473,0.74359,0.80671,0.96673,1.40825");
+          values("0.78536,0.81505,0.87767,1.03825,1.47986");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07923,0.10924,0.18677,0.41032,1.03894");
+          values("0.07153,0.10392,0.18151,0.40737,1.03656");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.62945,0.65479,0.70010,0.79650,1.04150");
+          values("0.84739,0.87508,0.92704,1.02755,1.27144");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06517,0.08177,0.12305,0.22404,0.52943");
+          values("0.08127,0.09444,0.13126,0.22474,0.52267");
         }
       }
       timing() {
@@ -365,19 +365,19 @@ library (csa4_tg_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.95009,0.97895,1.04207,1.20209,1.64361");
+          values("0.98683,1.01651,1.07913,1.23971,1.68133");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07923,0.10924,0.18677,0.41032,1.03894");
+          values("0.07153,0.10392,0.18151,0.40737,1.03656");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.87953,0.90487,0.95017,1.04657,1.29157");
+          values("0.99097,1.01866,1.07062,1.17114,1.41502");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06517,0.08177,0.12305,0.22404,0.52943");
+          values("0.08127,0.09444,0.13126,0.22474,0.52267");
         }
       }
     }
@@ -389,19 +389,19 @@ library (csa4_tg_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.18062,1.20947,1.27260,1.43262,1.87414");
+          values("1.19291,1.22268,1.28517,1.44560,1.88732");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07923,0.10924,0.18677,0.41032,1.03894");
+          values("0.07446,0.10573,0.18162,0.40743,1.03658");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.11005,1.13539,1.18070,1.27710,1.52210");
+          values("1.19237,1.21650,1.26395,1.35777,1.60093");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06517,0.08177,0.12305,0.22404,0.52943");
+          values("0.07453,0.08436,0.11902,0.21584,0.52181");
         }
       }
       timing() {
@@ -409,19 +409,19 @@ library (csa4_tg_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.08401,1.11286,1.17598,1.33600,1.77752");
+          values("1.17610,1.20586,1.26835,1.42879,1.87050");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07923,0.10924,0.18677,0.41032,1.03894");
+          values("0.07446,0.10573,0.18162,0.40743,1.03658");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.01344,1.03878,1.08408,1.18048,1.42548");
+          values("1.17555,1.19968,1.24714,1.34095,1.58411");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06517,0.08177,0.12305,0.22404,0.52943");
+          values("0.07453,0.08436,0.11902,0.21584,0.52181");
         }
       }
       timing() {
@@ -429,19 +429,19 @@ library (csa4_tg_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.14424,1.17309,1.23621,1.39623,1.83775");
+          values("0.98661,1.01637,1.07886,1.23929,1.68101");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07923,0.10924,0.18677,0.41032,1.03894");
+          values("0.07446,0.10573,0.18162,0.40743,1.03658");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.07367,1.09901,1.14431,1.24071,1.48571");
+          values("0.98606,1.01019,1.05764,1.15146,1.39462");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06517,0.08177,0.12305,0.22404,0.52943");
+          values("0.07453,0.08436,0.11902,0.21584,0.52181");
         }
       }
       timing() {
@@ -449,19 +449,19 @@ library (csa4_tg_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.28707,1.31593,1.37905,1.53907,1.98059");
+          values("1.26629,1.29606,1.35855,1.51898,1.96069");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07923,0.10924,0.18677,0.41032,1.03894");
+          values("0.07446,0.10573,0.18162,0.40743,1.03658");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.21651,1.24185,1.28715,1.38355,1.62855");
+          values("1.26574,1.28987,1.33733,1.43115,1.67431");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06517,0.08177,0.12305,0.22404,0.52943");
+          values("0.07453,0.08436,0.11902,0.21584,0.52181");
         }
       }
       timing() {
@@ -469,19 +469,19 @@ library (csa4_tg_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.70701,0.73587,0.79899,0.95901,1.40053");
+          values("0.73921,0.76898,0.83147,0.99190,1.43361");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07923,0.10924,0.18677,0.41032,1.03894");
+          values("0.07446,0.10573,0.18162,0.40743,1.03658");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.67047,0.69581,0.74112,0.83752,1.08252");
+          values("0.67085,0.69498,0.74243,0.83625,1.07941");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06517,0.08177,0.12305,0.22404,0.52943");
+          values("0.07453,0.08436,0.11902,0.21584,0.52181");
         }
       }
       timing() {
@@ -489,19 +489,19 @@ library (csa4_tg_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.46710,0.49595,0.55908,0.71910,1.16061");
+          values("0.72100,0.75077,0.81326,0.97369,1.41541");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07923,0.10924,0.18677,0.41032,1.03894");
+          values("0.07446,0.10573,0.18162,0.40743,1.03658");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.49576,0.52110,0.56641,0.66280,0.90780");
+          values("0.61894,0.64307,0.69053,0.78434,1.02751");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06517,0.08177,0.12305,0.22404,0.52943");
+          values("0.07453,0.08436,0.11902,0.21584,0.52181");
         }
       }
       timing() {
@@ -509,19 +509,19 @@ library (csa4_tg_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.06143,1.09028,1.15341,1.31343,1.75494");
+          values("0.83821,0.86798,0.93047,1.09090,1.53261");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07923,0.10924,0.18677,0.41032,1.03894");
+          values("0.07446,0.10573,0.18162,0.40743,1.03658");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.04088,1.06622,1.11152,1.20792,1.45292");
+          values("0.85492,0.87905,0.92651,1.02033,1.26349");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06517,0.08177,0.12305,0.22404,0.52943");
+          values("0.07453,0.08436,0.11902,0.21584,0.52181");
         }
       }
       timing() {
@@ -529,19 +529,19 @@ library (csa4_tg_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.11425,1.14310,1.20623,1.36625,1.80776");
+          values("0.99226,1.02202,1.08451,1.24494,1.68666");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07923,0.10924,0.18677,0.41032,1.03894");
+          values("0.07446,0.10573,0.18162,0.40743,1.03658");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.05066,1.07601,1.12131,1.21771,1.46271");
+          values("0.99191,1.01604,1.06350,1.15731,1.40047");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06517,0.08177,0.12305,0.22404,0.52943");
+          values("0.07453,0.08436,0.11902,0.21584,0.52181");
         }
       }
       timing() {
@@ -549,19 +549,19 @@ library (csa4_tg_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.95009,0.97895,1.04207,1.20209,1.64361");
+          values("0.99196,1.02173,1.08422,1.24465,1.68637");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07923,0.10924,0.18677,0.41032,1.03894");
+          values("0.07446,0.10573,0.18162,0.40743,1.03658");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.87953,0.90487,0.95017,1.04657,1.29157");
+          values("0.99142,1.01555,1.06300,1.15682,1.39998");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06517,0.08177,0.12305,0.22404,0.52943");
+          values("0.07453,0.08436,0.11902,0.21584,0.52181");
         }
       }
     }
@@ -573,19 +573,19 @@ library (csa4_tg_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.23390,1.25253,1.28692,1.36961,1.59140");
+          values("1.22274,1.24142,1.27462,1.35587,1.57797");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07596,0.09030,0.12494,0.22571,0.53687");
+          values("0.06839,0.08239,0.11646,0.21915,0.53360");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.16832,1.18566,1.21806,1.28241,1.41725");
+          values("1.20955,1.22780,1.25955,1.32279,1.45642");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07914,0.09003,0.10547,0.15430,0.28713");
+          values("0.07667,0.08689,0.10196,0.14948,0.28396");
         }
       }
       timing() {
@@ -593,19 +593,19 @@ library (csa4_tg_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.13729,1.15592,1.19031,1.27300,1.49478");
+          values("1.20592,1.22460,1.25781,1.33905,1.56115");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07596,0.09030,0.12494,0.22571,0.53687");
+          values("0.06839,0.08239,0.11646,0.21915,0.53360");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.07170,1.08904,1.12144,1.18580,1.32063");
+          values("1.19274,1.21098,1.24273,1.30597,1.43960");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07914,0.09003,0.10547,0.15430,0.28713");
+          values("0.07667,0.08689,0.10196,0.14948,0.28396");
         }
       }
       timing() {
@@ -613,19 +613,19 @@ library (csa4_tg_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.19752,1.21615,1.25054,1.33323,1.55501");
+          values("1.01643,1.03511,1.06831,1.14956,1.37166");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07596,0.09030,0.12494,0.22571,0.53687");
+          values("0.06839,0.08239,0.11646,0.21915,0.53360");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.13193,1.14927,1.18167,1.24603,1.38086");
+          values("1.00373,1.02197,1.05372,1.11696,1.25059");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07914,0.09003,0.10547,0.15430,0.28713");
+          values("0.07667,0.08689,0.10196,0.14948,0.28396");
         }
       }
       timing() {
@@ -633,19 +633,19 @@ library (csa4_tg_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.34036,1.35899,1.39338,1.47606,1.69785");
+          values("1.29612,1.31480,1.34800,1.42925,1.65135");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07596,0.09030,0.12494,0.22571,0.53687");
+          values("0.06839,0.08239,0.11646,0.21915,0.53360");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.27477,1.29211,1.32451,1.38887,1.52370");
+          values("1.28293,1.30117,1.33292,1.39617,1.52979");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07914,0.09003,0.10547,0.15430,0.28713");
+          values("0.07667,0.08689,0.10196,0.14948,0.28396");
         }
       }
       timing() {
@@ -653,19 +653,19 @@ library (csa4_tg_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.68069,0.69932,0.73371,0.81639,1.03818");
+          values("0.76776,0.78644,0.81965,0.90089,1.12299");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07596,0.09030,0.12494,0.22571,0.53687");
+          values("0.06839,0.08239,0.11646,0.21915,0.53360");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.63817,0.65551,0.68791,0.75227,0.88710");
+          values("0.68223,0.70047,0.73222,0.79546,0.92909");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07914,0.09003,0.10547,0.15430,0.28713");
+          values("0.07667,0.08689,0.10196,0.14948,0.28396");
         }
       }
       timing() {
@@ -673,19 +673,19 @@ library (csa4_tg_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.47302,0.49165,0.52604,0.60872,0.83051");
+          values("0.74955,0.76823,0.80143,0.88268,1.10478");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07596,0.09030,0.12494,0.22571,0.53687");
+          values("0.06839,0.08239,0.11646,0.21915,0.53360");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.47216,0.48950,0.52190,0.58625,0.72109");
+          values("0.63232,0.65057,0.68232,0.74556,0.87919");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07914,0.09003,0.10547,0.15430,0.28713");
+          values("0.07667,0.08689,0.10196,0.14948,0.28396");
         }
       }
       timing() {
@@ -694,40 +694,39 @@ library (csa4_tg_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.66976,0.68839,0.72278,0.80546,1.02725");
+          values("0.56145,0.58013,0.61334,0.69458,0.91668");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07596,0.09030,0.12494,0.22571,0.53687");
+          values("0.06839,0.08239,0.11646,0.21915,0.53360");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.63863,0.65597,0.68838,0.75273,0.88756");
+          values("0.53595,0.55419,0.58594,0.64918,0.78281");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07914,0.09003,0.10547,0.15430,0.28713");
+          values("0.07667,0.08689,0.10196,0.14948,0.28396");
         }
       }
       timing() {
         related_pin : "B3";
-        timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.81910,0.83773,0.87212,0.95480,1.17659");
+          values("0.84114,0.85982,0.89302,0.97427,1.19637");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07596,0.09030,0.12494,0.22571,0.53687");
+          values("0.06839,0.08239,0.11646,0.21915,0.53360");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.77143,0.78877,0.82117,0.88552,1.02036");
+          values("0.76117,0.77942,0.81117,0.87441,1.00804");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07914,0.09003,0.10547,0.15430,0.28713");
+          values("0.07667,0.08689,0.10196,0.14948,0.28396");
         }
       }
       timing() {
@@ -735,19 +734,19 @@ library (csa4_tg_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.00338,1.02201,1.05640,1.13908,1.36087");
+          values("1.02179,1.04047,1.07367,1.15492,1.37702");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07596,0.09030,0.12494,0.22571,0.53687");
+          values("0.06839,0.08239,0.11646,0.21915,0.53360");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.93779,0.95513,0.98753,1.05189,1.18672");
+          values("1.00860,1.02684,1.05860,1.12184,1.25547");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07914,0.09003,0.10547,0.15430,0.28713");
+          values("0.07667,0.08689,0.10196,0.14948,0.28396");
         }
       }
     }

@@ -31,43 +31,43 @@ library (csa4_tg_tt_3v30) {
   }
 
   cell ("csa4_tg") {
-    area : 1219.662;
+    area : 738.907;
     is_macro_cell : true;
     pin("A0") {
       direction : input;
-      capacitance : 0.0300;
+      capacitance : 0.0207;
     }
     pin("B0") {
       direction : input;
-      capacitance : 0.0446;
+      capacitance : 0.0273;
     }
     pin("A1") {
       direction : input;
-      capacitance : 0.0252;
+      capacitance : 0.0251;
     }
     pin("B1") {
       direction : input;
-      capacitance : 0.0268;
+      capacitance : 0.0185;
     }
     pin("A2") {
       direction : input;
-      capacitance : 0.0355;
+      capacitance : 0.0207;
     }
     pin("B2") {
       direction : input;
-      capacitance : 0.0455;
+      capacitance : 0.0273;
     }
     pin("A3") {
       direction : input;
-      capacitance : 0.0252;
+      capacitance : 0.0251;
     }
     pin("B3") {
       direction : input;
-      capacitance : 0.0268;
+      capacitance : 0.0185;
     }
     pin("C0") {
       direction : input;
-      capacitance : 0.0273;
+      capacitance : 0.0185;
     }
     pin("S0") {
       direction : output;
@@ -77,19 +77,19 @@ library (csa4_tg_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.58140,0.61044,0.66688,0.81189,1.21284");
+          values("0.55619,0.58508,0.64188,0.78689,1.18777");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07248,0.10147,0.16971,0.37216,0.94593");
+          values("0.06878,0.09873,0.16834,0.37104,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.57962,0.59778,0.63501,0.71603,0.93931");
+          values("0.59156,0.60995,0.64709,0.72808,0.95134");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05197,0.06304,0.09575,0.19081,0.48000");
+          values("0.05117,0.06208,0.09478,0.19021,0.47943");
         }
       }
       timing() {
@@ -97,19 +97,19 @@ library (csa4_tg_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.63070,0.65974,0.71617,0.86119,1.26214");
+          values("0.72649,0.75538,0.81218,0.95719,1.35807");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07248,0.10147,0.16971,0.37216,0.94593");
+          values("0.06878,0.09873,0.16834,0.37104,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.57971,0.59787,0.63511,0.71612,0.93940");
+          values("0.75733,0.77571,0.81286,0.89384,1.11710");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05197,0.06304,0.09575,0.19081,0.48000");
+          values("0.05117,0.06208,0.09478,0.19021,0.47943");
         }
       }
       timing() {
@@ -117,19 +117,19 @@ library (csa4_tg_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.31819,0.34722,0.40366,0.54868,0.94962");
+          values("0.47563,0.50452,0.56132,0.70633,1.10721");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07248,0.10147,0.16971,0.37216,0.94593");
+          values("0.06878,0.09873,0.16834,0.37104,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.34044,0.35860,0.39584,0.47686,0.70014");
+          values("0.42166,0.44004,0.47719,0.55817,0.78143");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05197,0.06304,0.09575,0.19081,0.48000");
+          values("0.05117,0.06208,0.09478,0.19021,0.47943");
         }
       }
     }
@@ -141,19 +141,19 @@ library (csa4_tg_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.51702,0.54708,0.60507,0.75015,1.15068");
+          values("0.64707,0.67686,0.73337,0.87808,1.27881");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07938,0.10784,0.17370,0.37330,0.94592");
+          values("0.07545,0.10323,0.16932,0.37114,0.94475");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.52275,0.54084,0.57799,0.65899,0.88227");
+          values("0.59804,0.61635,0.65341,0.73438,0.95764");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05161,0.06275,0.09563,0.19080,0.48000");
+          values("0.05080,0.06179,0.09467,0.19019,0.47943");
         }
       }
       timing() {
@@ -161,19 +161,19 @@ library (csa4_tg_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.43599,0.46605,0.52404,0.66912,1.06965");
+          values("0.64093,0.67073,0.72724,0.87194,1.27268");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07938,0.10784,0.17370,0.37330,0.94592");
+          values("0.07545,0.10323,0.16932,0.37114,0.94475");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.42803,0.44612,0.48327,0.56427,0.78755");
+          values("0.55683,0.57514,0.61220,0.69317,0.91643");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05161,0.06275,0.09563,0.19080,0.48000");
+          values("0.05080,0.06179,0.09467,0.19019,0.47943");
         }
       }
       timing() {
@@ -181,19 +181,19 @@ library (csa4_tg_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.76861,0.79867,0.85666,1.00174,1.40227");
+          values("0.73106,0.76086,0.81737,0.96207,1.36280");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07938,0.10784,0.17370,0.37330,0.94592");
+          values("0.07545,0.10323,0.16932,0.37114,0.94475");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.78058,0.79867,0.83582,0.91682,1.14010");
+          values("0.75350,0.77181,0.80887,0.88984,1.11310");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05161,0.06275,0.09563,0.19080,0.48000");
+          values("0.05080,0.06179,0.09467,0.19019,0.47943");
         }
       }
       timing() {
@@ -201,19 +201,19 @@ library (csa4_tg_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.81786,0.84792,0.90591,1.05099,1.45152");
+          values("0.87631,0.90610,0.96261,1.10732,1.50805");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07938,0.10784,0.17370,0.37330,0.94592");
+          values("0.07545,0.10323,0.16932,0.37114,0.94475");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.78169,0.79978,0.83693,0.91793,1.14121");
+          values("0.88231,0.90062,0.93768,1.01865,1.24191");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05161,0.06275,0.09563,0.19080,0.48000");
+          values("0.05080,0.06179,0.09467,0.19019,0.47943");
         }
       }
       timing() {
@@ -221,19 +221,19 @@ library (csa4_tg_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.32876,0.35882,0.41682,0.56189,0.96243");
+          values("0.48091,0.51070,0.56721,0.71191,1.11265");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07938,0.10784,0.17370,0.37330,0.94592");
+          values("0.07545,0.10323,0.16932,0.37114,0.94475");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.34035,0.35843,0.39559,0.47659,0.69987");
+          values("0.41904,0.43735,0.47441,0.55538,0.77864");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05161,0.06275,0.09563,0.19080,0.48000");
+          values("0.05080,0.06179,0.09467,0.19019,0.47943");
         }
       }
     }
@@ -245,19 +245,19 @@ library (csa4_tg_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.04916,1.07478,1.13273,1.27735,1.67807");
+          values("1.06193,1.09053,1.14743,1.29254,1.69347");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07480,0.09882,0.17059,0.37423,0.94712");
+          values("0.06662,0.09729,0.16804,0.37101,0.94473");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.97800,0.99892,1.04192,1.13037,1.35570");
+          values("1.06277,1.08865,1.13653,1.22796,1.45306");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06415,0.07808,0.11453,0.20627,0.48665");
+          values("0.07677,0.09007,0.11924,0.20599,0.48194");
         }
       }
       timing() {
@@ -265,19 +265,19 @@ library (csa4_tg_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.96874,0.99435,1.05230,1.19693,1.59764");
+          values("1.05581,1.08441,1.14131,1.28642,1.68735");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07480,0.09882,0.17059,0.37423,0.94712");
+          values("0.06662,0.09729,0.16804,0.37101,0.94473");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.89758,0.91849,0.96149,1.04995,1.27527");
+          values("1.05664,1.08252,1.13041,1.22183,1.44693");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06415,0.07808,0.11453,0.20627,0.48665");
+          values("0.07677,0.09007,0.11924,0.20599,0.48194");
         }
       }
       timing() {
@@ -285,19 +285,19 @@ library (csa4_tg_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.00871,1.03433,1.09228,1.23690,1.63762");
+          values("0.87197,0.90056,0.95747,1.10258,1.50350");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07480,0.09882,0.17059,0.37423,0.94712");
+          values("0.06662,0.09729,0.16804,0.37101,0.94473");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.93755,0.95847,1.00147,1.08992,1.31525");
+          values("0.88797,0.91385,0.96174,1.05316,1.27827");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06415,0.07808,0.11453,0.20627,0.48665");
+          values("0.07677,0.09007,0.11924,0.20599,0.48194");
         }
       }
       timing() {
@@ -305,19 +305,19 @@ library (csa4_tg_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.13875,1.16436,1.22231,1.36694,1.76766");
+          values("1.12438,1.15297,1.20988,1.35499,1.75591");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07480,0.09882,0.17059,0.37423,0.94712");
+          values("0.06662,0.09729,0.16804,0.37101,0.94473");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.06759,1.08851,1.13150,1.21996,1.44529");
+          values("1.12521,1.15109,1.19898,1.29040,1.51550");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06415,0.07808,0.11453,0.20627,0.48665");
+          values("0.07677,0.09007,0.11924,0.20599,0.48194");
         }
       }
       timing() {
@@ -325,19 +325,19 @@ library (csa4_tg_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.62716,0.65278,0.71073,0.85535,1.25607");
+          values("0.56559,0.59418,0.65109,0.79620,1.19712");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07480,0.09882,0.17059,0.37423,0.94712");
+          values("0.06662,0.09729,0.16804,0.37101,0.94473");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.64701,0.66793,0.71092,0.79938,1.02471");
+          values("0.60603,0.63191,0.67979,0.77122,0.99632");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06415,0.07808,0.11453,0.20627,0.48665");
+          values("0.07677,0.09007,0.11924,0.20599,0.48194");
         }
       }
       timing() {
@@ -345,19 +345,19 @@ library (csa4_tg_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.64598,0.67159,0.72954,0.87417,1.27489");
+          values("0.71722,0.74582,0.80272,0.94783,1.34876");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07480,0.09882,0.17059,0.37423,0.94712");
+          values("0.06662,0.09729,0.16804,0.37101,0.94473");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.56452,0.58544,0.62843,0.71689,0.94222");
+          values("0.76433,0.79021,0.83809,0.92952,1.15462");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06415,0.07808,0.11453,0.20627,0.48665");
+          values("0.07677,0.09007,0.11924,0.20599,0.48194");
         }
       }
       timing() {
@@ -365,19 +365,19 @@ library (csa4_tg_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.85903,0.88464,0.94259,1.08722,1.48793");
+          values("0.89579,0.92439,0.98129,1.12640,1.52733");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07480,0.09882,0.17059,0.37423,0.94712");
+          values("0.06662,0.09729,0.16804,0.37101,0.94473");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.78787,0.80878,0.85178,0.94023,1.16556");
+          values("0.89663,0.92251,0.97039,1.06182,1.28692");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06415,0.07808,0.11453,0.20627,0.48665");
+          values("0.07677,0.09007,0.11924,0.20599,0.48194");
         }
       }
     }
@@ -389,19 +389,19 @@ library (csa4_tg_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.04916,1.07478,1.13273,1.27735,1.67807");
+          values("1.06592,1.09488,1.15166,1.29664,1.69751");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07480,0.09882,0.17059,0.37423,0.94712");
+          values("0.06929,0.09908,0.16841,0.37104,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.97800,0.99892,1.04192,1.13037,1.35570");
+          values("1.06366,1.08734,1.13104,1.21636,1.44031");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06415,0.07808,0.11453,0.20627,0.48665");
+          values("0.07194,0.08162,0.10744,0.19658,0.48041");
         }
       }
       timing() {
@@ -409,19 +409,19 @@ library (csa4_tg_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.96874,0.99435,1.05230,1.19693,1.59764");
+          values("1.05980,1.08876,1.14554,1.29052,1.69139");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07480,0.09882,0.17059,0.37423,0.94712");
+          values("0.06929,0.09908,0.16841,0.37104,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.89758,0.91849,0.96149,1.04995,1.27527");
+          values("1.05754,1.08122,1.12492,1.21023,1.43419");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06415,0.07808,0.11453,0.20627,0.48665");
+          values("0.07194,0.08162,0.10744,0.19658,0.48041");
         }
       }
       timing() {
@@ -429,19 +429,19 @@ library (csa4_tg_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.00871,1.03433,1.09228,1.23690,1.63762");
+          values("0.87596,0.90492,0.96169,1.10668,1.50755");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07480,0.09882,0.17059,0.37423,0.94712");
+          values("0.06929,0.09908,0.16841,0.37104,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.93755,0.95847,1.00147,1.08992,1.31525");
+          values("0.88887,0.91255,0.95625,1.04156,1.26552");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06415,0.07808,0.11453,0.20627,0.48665");
+          values("0.07194,0.08162,0.10744,0.19658,0.48041");
         }
       }
       timing() {
@@ -449,19 +449,19 @@ library (csa4_tg_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.13875,1.16436,1.22231,1.36694,1.76766");
+          values("1.12837,1.15733,1.21410,1.35909,1.75996");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07480,0.09882,0.17059,0.37423,0.94712");
+          values("0.06929,0.09908,0.16841,0.37104,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.06759,1.08851,1.13150,1.21996,1.44529");
+          values("1.12611,1.14979,1.19349,1.27880,1.50276");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06415,0.07808,0.11453,0.20627,0.48665");
+          values("0.07194,0.08162,0.10744,0.19658,0.48041");
         }
       }
       timing() {
@@ -469,19 +469,19 @@ library (csa4_tg_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.61890,0.64452,0.70247,0.84709,1.24781");
+          values("0.65667,0.68563,0.74241,0.88739,1.28826");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07480,0.09882,0.17059,0.37423,0.94712");
+          values("0.06929,0.09908,0.16841,0.37104,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.60145,0.62237,0.66536,0.75382,0.97915");
+          values("0.60493,0.62861,0.67231,0.75762,0.98158");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06415,0.07808,0.11453,0.20627,0.48665");
+          values("0.07194,0.08162,0.10744,0.19658,0.48041");
         }
       }
       timing() {
@@ -489,19 +489,19 @@ library (csa4_tg_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.41996,0.44557,0.50352,0.64815,1.04886");
+          values("0.64922,0.67818,0.73496,0.87994,1.28081");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07480,0.09882,0.17059,0.37423,0.94712");
+          values("0.06929,0.09908,0.16841,0.37104,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.44425,0.46517,0.50817,0.59662,0.82195");
+          values("0.55998,0.58366,0.62736,0.71268,0.93663");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06415,0.07808,0.11453,0.20627,0.48665");
+          values("0.07194,0.08162,0.10744,0.19658,0.48041");
         }
       }
       timing() {
@@ -509,19 +509,19 @@ library (csa4_tg_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.93714,0.96275,1.02070,1.16533,1.56604");
+          values("0.74066,0.76962,0.82640,0.97138,1.37226");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07480,0.09882,0.17059,0.37423,0.94712");
+          values("0.06929,0.09908,0.16841,0.37104,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.92951,0.95043,0.99343,1.08188,1.30721");
+          values("0.76039,0.78407,0.82777,0.91308,1.13704");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06415,0.07808,0.11453,0.20627,0.48665");
+          values("0.07194,0.08162,0.10744,0.19658,0.48041");
         }
       }
       timing() {
@@ -529,19 +529,19 @@ library (csa4_tg_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.98617,1.01178,1.06974,1.21436,1.61508");
+          values("0.88591,0.91487,0.97165,1.11663,1.51750");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07480,0.09882,0.17059,0.37423,0.94712");
+          values("0.06929,0.09908,0.16841,0.37104,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.93536,0.95628,0.99928,1.08773,1.31306");
+          values("0.88920,0.91288,0.95658,1.04189,1.26585");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06415,0.07808,0.11453,0.20627,0.48665");
+          values("0.07194,0.08162,0.10744,0.19658,0.48041");
         }
       }
       timing() {
@@ -549,19 +549,19 @@ library (csa4_tg_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.85903,0.88464,0.94259,1.08722,1.48793");
+          values("0.89978,0.92874,0.98552,1.13050,1.53137");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07480,0.09882,0.17059,0.37423,0.94712");
+          values("0.06929,0.09908,0.16841,0.37104,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.78787,0.80878,0.85178,0.94023,1.16556");
+          values("0.89752,0.92120,0.96490,1.05022,1.27417");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06415,0.07808,0.11453,0.20627,0.48665");
+          values("0.07194,0.08162,0.10744,0.19658,0.48041");
         }
       }
     }
@@ -573,19 +573,19 @@ library (csa4_tg_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.09717,1.11525,1.14630,1.22002,1.42129");
+          values("1.09480,1.11235,1.14317,1.21673,1.41816");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07109,0.08422,0.11449,0.20618,0.48981");
+          values("0.06365,0.07652,0.10920,0.20224,0.48725");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.03150,1.04963,1.07852,1.13699,1.26078");
+          values("1.07760,1.09654,1.12520,1.18297,1.30552");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07777,0.08511,0.10035,0.14293,0.26521");
+          values("0.07518,0.08211,0.09719,0.13913,0.26241");
         }
       }
       timing() {
@@ -593,19 +593,19 @@ library (csa4_tg_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.01675,1.03482,1.06588,1.13959,1.34087");
+          values("1.08868,1.10622,1.13705,1.21060,1.41204");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07109,0.08422,0.11449,0.20618,0.48981");
+          values("0.06365,0.07652,0.10920,0.20224,0.48725");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.95108,0.96920,0.99809,1.05656,1.18035");
+          values("1.07148,1.09041,1.11908,1.17685,1.29940");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07777,0.08511,0.10035,0.14293,0.26521");
+          values("0.07518,0.08211,0.09719,0.13913,0.26241");
         }
       }
       timing() {
@@ -613,19 +613,19 @@ library (csa4_tg_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.05672,1.07480,1.10585,1.17956,1.38084");
+          values("0.91025,0.92779,0.95862,1.03217,1.23361");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07109,0.08422,0.11449,0.20618,0.48981");
+          values("0.06365,0.07652,0.10920,0.20224,0.48725");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.99105,1.00918,1.03807,1.09654,1.22033");
+          values("0.90501,0.92394,0.95261,1.01038,1.13293");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07777,0.08511,0.10035,0.14293,0.26521");
+          values("0.07518,0.08211,0.09719,0.13913,0.26241");
         }
       }
       timing() {
@@ -633,19 +633,19 @@ library (csa4_tg_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.18676,1.20484,1.23589,1.30960,1.51088");
+          values("1.15725,1.17479,1.20562,1.27917,1.48060");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07109,0.08422,0.11449,0.20618,0.48981");
+          values("0.06365,0.07652,0.10920,0.20224,0.48725");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.12109,1.13922,1.16810,1.22657,1.35037");
+          values("1.14005,1.15898,1.18765,1.24542,1.36797");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07777,0.08511,0.10035,0.14293,0.26521");
+          values("0.07518,0.08211,0.09719,0.13913,0.26241");
         }
       }
       timing() {
@@ -653,19 +653,19 @@ library (csa4_tg_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.59760,0.61567,0.64673,0.72044,0.92172");
+          values("0.68333,0.70088,0.73171,0.80526,1.00669");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07109,0.08422,0.11449,0.20618,0.48981");
+          values("0.06365,0.07652,0.10920,0.20224,0.48725");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.57018,0.58831,0.61719,0.67567,0.79946");
+          values("0.61430,0.63323,0.66190,0.71967,0.84222");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07777,0.08511,0.10035,0.14293,0.26521");
+          values("0.07518,0.08211,0.09719,0.13913,0.26241");
         }
       }
       timing() {
@@ -673,19 +673,19 @@ library (csa4_tg_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.42419,0.44226,0.47332,0.54703,0.74831");
+          values("0.67589,0.69344,0.72426,0.79782,0.99925");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07109,0.08422,0.11449,0.20618,0.48981");
+          values("0.06365,0.07652,0.10920,0.20224,0.48725");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.42157,0.43970,0.46859,0.52706,0.65085");
+          values("0.57067,0.58960,0.61827,0.67604,0.79859");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07777,0.08511,0.10035,0.14293,0.26521");
+          values("0.07518,0.08211,0.09719,0.13913,0.26241");
         }
       }
       timing() {
@@ -694,40 +694,39 @@ library (csa4_tg_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.57804,0.59612,0.62717,0.70088,0.90216");
+          values("0.48415,0.50169,0.53252,0.60607,0.80750");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07109,0.08422,0.11449,0.20618,0.48981");
+          values("0.06365,0.07652,0.10920,0.20224,0.48725");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.56822,0.58634,0.61523,0.67370,0.79749");
+          values("0.47539,0.49432,0.52298,0.58076,0.70330");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07777,0.08511,0.10035,0.14293,0.26521");
+          values("0.07518,0.08211,0.09719,0.13913,0.26241");
         }
       }
       timing() {
         related_pin : "B3";
-        timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.71370,0.73178,0.76283,0.83655,1.03782");
+          values("0.74578,0.76332,0.79415,0.86770,1.06914");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07109,0.08422,0.11449,0.20618,0.48981");
+          values("0.06365,0.07652,0.10920,0.20224,0.48725");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.68977,0.70789,0.73678,0.79525,0.91904");
+          values("0.68605,0.70499,0.73365,0.79142,0.91397");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07777,0.08511,0.10035,0.14293,0.26521");
+          values("0.07518,0.08211,0.09719,0.13913,0.26241");
         }
       }
       timing() {
@@ -735,19 +734,19 @@ library (csa4_tg_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.90704,0.92511,0.95616,1.02988,1.23116");
+          values("0.92866,0.94621,0.97703,1.05059,1.25202");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07109,0.08422,0.11449,0.20618,0.48981");
+          values("0.06365,0.07652,0.10920,0.20224,0.48725");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.84137,0.85949,0.88838,0.94685,1.07064");
+          values("0.91146,0.93040,0.95906,1.01683,1.13938");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07777,0.08511,0.10035,0.14293,0.26521");
+          values("0.07518,0.08211,0.09719,0.13913,0.26241");
         }
       }
     }

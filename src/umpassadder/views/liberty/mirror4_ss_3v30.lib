@@ -31,43 +31,43 @@ library (mirror4_ss_3v30) {
   }
 
   cell ("mirror4") {
-    area : 484.141;
+    area : 304.704;
     is_macro_cell : true;
     pin("A0") {
       direction : input;
-      capacitance : 0.0198;
+      capacitance : 0.0194;
     }
     pin("B0") {
       direction : input;
-      capacitance : 0.0201;
+      capacitance : 0.0183;
     }
     pin("A1") {
       direction : input;
-      capacitance : 0.0198;
+      capacitance : 0.0194;
     }
     pin("B1") {
       direction : input;
-      capacitance : 0.0201;
+      capacitance : 0.0183;
     }
     pin("A2") {
       direction : input;
-      capacitance : 0.0198;
+      capacitance : 0.0194;
     }
     pin("B2") {
       direction : input;
-      capacitance : 0.0201;
+      capacitance : 0.0183;
     }
     pin("A3") {
       direction : input;
-      capacitance : 0.0198;
+      capacitance : 0.0194;
     }
     pin("B3") {
       direction : input;
-      capacitance : 0.0201;
+      capacitance : 0.0183;
     }
     pin("C0") {
       direction : input;
-      capacitance : 0.0154;
+      capacitance : 0.0149;
     }
     pin("S0") {
       direction : output;
@@ -77,19 +77,19 @@ library (mirror4_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.72764,0.76194,0.82964,0.99224,1.43600");
+          values("0.67766,0.71259,0.78223,0.94532,1.38790");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.10239,0.13434,0.21171,0.42456,1.04590");
+          values("0.09849,0.13257,0.20987,0.42227,1.04400");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.56152,0.59144,0.65176,0.78364,1.06460");
+          values("0.52553,0.55799,0.61665,0.74592,1.02250");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.11576,0.13921,0.18819,0.29744,0.58213");
+          values("0.10871,0.13466,0.18041,0.28757,0.57439");
         }
       }
       timing() {
@@ -97,19 +97,19 @@ library (mirror4_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.74594,0.78024,0.84794,1.01054,1.45430");
+          values("0.67955,0.71448,0.78412,0.94721,1.38979");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.10239,0.13434,0.21171,0.42456,1.04590");
+          values("0.09849,0.13257,0.20987,0.42227,1.04400");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.59969,0.62961,0.68993,0.82181,1.10277");
+          values("0.54935,0.58181,0.64047,0.76974,1.04632");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.11576,0.13921,0.18819,0.29744,0.58213");
+          values("0.10871,0.13466,0.18041,0.28757,0.57439");
         }
       }
       timing() {
@@ -117,19 +117,19 @@ library (mirror4_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.68903,0.72333,0.79103,0.95363,1.39739");
+          values("0.65021,0.68514,0.75478,0.91787,1.36045");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.10239,0.13434,0.21171,0.42456,1.04590");
+          values("0.09849,0.13257,0.20987,0.42227,1.04400");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.56969,0.59961,0.65993,0.79181,1.07277");
+          values("0.53867,0.57113,0.62979,0.75906,1.03564");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.11576,0.13921,0.18819,0.29744,0.58213");
+          values("0.10871,0.13466,0.18041,0.28757,0.57439");
         }
       }
     }
@@ -141,19 +141,19 @@ library (mirror4_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.31780,1.35210,1.41980,1.58240,2.02616");
+          values("1.24371,1.27864,1.34828,1.51137,1.95395");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.10239,0.13434,0.21171,0.42456,1.04590");
+          values("0.09849,0.13257,0.20987,0.42227,1.04400");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.19060,1.22052,1.28084,1.41272,1.69368");
+          values("1.12540,1.15786,1.21652,1.34579,1.62237");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.11576,0.13921,0.18819,0.29744,0.58213");
+          values("0.10871,0.13466,0.18041,0.28757,0.57439");
         }
       }
       timing() {
@@ -161,19 +161,19 @@ library (mirror4_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.34913,1.38343,1.45113,1.61373,2.05749");
+          values("1.25025,1.28518,1.35482,1.51791,1.96049");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.10239,0.13434,0.21171,0.42456,1.04590");
+          values("0.09849,0.13257,0.20987,0.42227,1.04400");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.22194,1.25186,1.31218,1.44406,1.72502");
+          values("1.13193,1.16439,1.22305,1.35232,1.62890");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.11576,0.13921,0.18819,0.29744,0.58213");
+          values("0.10871,0.13466,0.18041,0.28757,0.57439");
         }
       }
       timing() {
@@ -181,19 +181,19 @@ library (mirror4_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.72764,0.76194,0.82964,0.99224,1.43600");
+          values("0.67766,0.71259,0.78223,0.94532,1.38790");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.10239,0.13434,0.21171,0.42456,1.04590");
+          values("0.09849,0.13257,0.20987,0.42227,1.04400");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.56152,0.59144,0.65176,0.78364,1.06460");
+          values("0.52553,0.55799,0.61665,0.74592,1.02250");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.11576,0.13921,0.18819,0.29744,0.58213");
+          values("0.10871,0.13466,0.18041,0.28757,0.57439");
         }
       }
       timing() {
@@ -201,19 +201,19 @@ library (mirror4_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.74594,0.78024,0.84794,1.01054,1.45430");
+          values("0.67955,0.71448,0.78412,0.94721,1.38979");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.10239,0.13434,0.21171,0.42456,1.04590");
+          values("0.09849,0.13257,0.20987,0.42227,1.04400");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.59969,0.62961,0.68993,0.82181,1.10277");
+          values("0.54935,0.58181,0.64047,0.76974,1.04632");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.11576,0.13921,0.18819,0.29744,0.58213");
+          values("0.10871,0.13466,0.18041,0.28757,0.57439");
         }
       }
       timing() {
@@ -221,19 +221,19 @@ library (mirror4_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.27641,1.31071,1.37841,1.54101,1.98477");
+          values("1.20474,1.23967,1.30931,1.47240,1.91498");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.10239,0.13434,0.21171,0.42456,1.04590");
+          values("0.09849,0.13257,0.20987,0.42227,1.04400");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.14922,1.17914,1.23946,1.37134,1.65230");
+          values("1.08643,1.11889,1.17755,1.30682,1.58340");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.11576,0.13921,0.18819,0.29744,0.58213");
+          values("0.10871,0.13466,0.18041,0.28757,0.57439");
         }
       }
     }
@@ -245,19 +245,19 @@ library (mirror4_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.90486,1.93916,2.00686,2.16946,2.61322");
+          values("1.79787,1.83280,1.90244,2.06553,2.50811");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.10239,0.13434,0.21171,0.42456,1.04590");
+          values("0.09849,0.13257,0.20987,0.42227,1.04400");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.77766,1.80759,1.86791,1.99979,2.28075");
+          values("1.67956,1.71202,1.77068,1.89995,2.17653");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.11576,0.13921,0.18819,0.29744,0.58213");
+          values("0.10871,0.13466,0.18041,0.28757,0.57439");
         }
       }
       timing() {
@@ -265,19 +265,19 @@ library (mirror4_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.93619,1.97049,2.03819,2.20079,2.64455");
+          values("1.80441,1.83934,1.90898,2.07207,2.51465");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.10239,0.13434,0.21171,0.42456,1.04590");
+          values("0.09849,0.13257,0.20987,0.42227,1.04400");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.80900,1.83892,1.89924,2.03112,2.31208");
+          values("1.68610,1.71856,1.77722,1.90649,2.18307");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.11576,0.13921,0.18819,0.29744,0.58213");
+          values("0.10871,0.13466,0.18041,0.28757,0.57439");
         }
       }
       timing() {
@@ -285,19 +285,19 @@ library (mirror4_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.31780,1.35210,1.41980,1.58240,2.02616");
+          values("1.24371,1.27864,1.34828,1.51137,1.95395");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.10239,0.13434,0.21171,0.42456,1.04590");
+          values("0.09849,0.13257,0.20987,0.42227,1.04400");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.19060,1.22052,1.28084,1.41272,1.69368");
+          values("1.12539,1.15785,1.21651,1.34578,1.62236");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.11576,0.13921,0.18819,0.29744,0.58213");
+          values("0.10871,0.13466,0.18041,0.28757,0.57439");
         }
       }
       timing() {
@@ -305,19 +305,19 @@ library (mirror4_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.34913,1.38343,1.45113,1.61373,2.05749");
+          values("1.25024,1.28517,1.35481,1.51790,1.96048");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.10239,0.13434,0.21171,0.42456,1.04590");
+          values("0.09849,0.13257,0.20987,0.42227,1.04400");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.22194,1.25186,1.31218,1.44406,1.72502");
+          values("1.13193,1.16439,1.22305,1.35232,1.62890");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.11576,0.13921,0.18819,0.29744,0.58213");
+          values("0.10871,0.13466,0.18041,0.28757,0.57439");
         }
       }
       timing() {
@@ -325,19 +325,19 @@ library (mirror4_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.72764,0.76194,0.82964,0.99224,1.43600");
+          values("0.67766,0.71259,0.78223,0.94532,1.38790");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.10239,0.13434,0.21171,0.42456,1.04590");
+          values("0.09849,0.13257,0.20987,0.42227,1.04400");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.56152,0.59144,0.65176,0.78364,1.06460");
+          values("0.52553,0.55799,0.61665,0.74592,1.02250");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.11576,0.13921,0.18819,0.29744,0.58213");
+          values("0.10871,0.13466,0.18041,0.28757,0.57439");
         }
       }
       timing() {
@@ -345,19 +345,19 @@ library (mirror4_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.74594,0.78024,0.84794,1.01054,1.45430");
+          values("0.67955,0.71448,0.78412,0.94721,1.38979");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.10239,0.13434,0.21171,0.42456,1.04590");
+          values("0.09849,0.13257,0.20987,0.42227,1.04400");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.59969,0.62961,0.68993,0.82181,1.10277");
+          values("0.54935,0.58181,0.64047,0.76974,1.04632");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.11576,0.13921,0.18819,0.29744,0.58213");
+          values("0.10871,0.13466,0.18041,0.28757,0.57439");
         }
       }
       timing() {
@@ -365,19 +365,19 @@ library (mirror4_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.86347,1.89777,1.96547,2.12807,2.57183");
+          values("1.75890,1.79383,1.86347,2.02656,2.46914");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.10239,0.13434,0.21171,0.42456,1.04590");
+          values("0.09849,0.13257,0.20987,0.42227,1.04400");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.73628,1.76620,1.82652,1.95840,2.23936");
+          values("1.64059,1.67305,1.73171,1.86098,2.13756");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.11576,0.13921,0.18819,0.29744,0.58213");
+          values("0.10871,0.13466,0.18041,0.28757,0.57439");
         }
       }
     }
@@ -389,19 +389,19 @@ library (mirror4_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("2.49192,2.52622,2.59392,2.75652,3.20028");
+          values("2.35204,2.38697,2.45661,2.61970,3.06228");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.10239,0.13434,0.21171,0.42456,1.04590");
+          values("0.09849,0.13257,0.20987,0.42227,1.04400");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("2.36473,2.39465,2.45497,2.58685,2.86781");
+          values("2.23373,2.26619,2.32485,2.45412,2.73070");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.11576,0.13921,0.18819,0.29744,0.58213");
+          values("0.10871,0.13466,0.18041,0.28757,0.57439");
         }
       }
       timing() {
@@ -409,19 +409,19 @@ library (mirror4_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("2.52325,2.55755,2.62525,2.78785,3.23161");
+          values("2.35858,2.39351,2.46315,2.62624,3.06882");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.10239,0.13434,0.21171,0.42456,1.04590");
+          values("0.09849,0.13257,0.20987,0.42227,1.04400");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("2.39606,2.42598,2.48630,2.61818,2.89914");
+          values("2.24026,2.27272,2.33138,2.46065,2.73723");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.11576,0.13921,0.18819,0.29744,0.58213");
+          values("0.10871,0.13466,0.18041,0.28757,0.57439");
         }
       }
       timing() {
@@ -429,19 +429,19 @@ library (mirror4_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.90486,1.93916,2.00686,2.16946,2.61322");
+          values("1.79787,1.83280,1.90244,2.06553,2.50811");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.10239,0.13434,0.21171,0.42456,1.04590");
+          values("0.09849,0.13257,0.20987,0.42227,1.04400");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.77766,1.80759,1.86791,1.99979,2.28075");
+          values("1.67956,1.71202,1.77068,1.89995,2.17653");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.11576,0.13921,0.18819,0.29744,0.58213");
+          values("0.10871,0.13466,0.18041,0.28757,0.57439");
         }
       }
       timing() {
@@ -449,19 +449,19 @@ library (mirror4_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.93619,1.97049,2.03819,2.20079,2.64455");
+          values("1.80441,1.83934,1.90898,2.07207,2.51465");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.10239,0.13434,0.21171,0.42456,1.04590");
+          values("0.09849,0.13257,0.20987,0.42227,1.04400");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.80900,1.83892,1.89924,2.03112,2.31208");
+          values("1.68609,1.71855,1.77722,1.90649,2.18306");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.11576,0.13921,0.18819,0.29744,0.58213");
+          values("0.10871,0.13466,0.18041,0.28757,0.57439");
         }
       }
       timing() {
@@ -469,19 +469,19 @@ library (mirror4_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.31780,1.35210,1.41980,1.58240,2.02616");
+          values("1.24371,1.27864,1.34828,1.51137,1.95395");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.10239,0.13434,0.21171,0.42456,1.04590");
+          values("0.09849,0.13257,0.20987,0.42227,1.04400");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.19060,1.22052,1.28084,1.41272,1.69368");
+          values("1.12539,1.15785,1.21651,1.34578,1.62236");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.11576,0.13921,0.18819,0.29744,0.58213");
+          values("0.10871,0.13466,0.18041,0.28757,0.57439");
         }
       }
       timing() {
@@ -489,19 +489,19 @@ library (mirror4_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.34913,1.38343,1.45113,1.61373,2.05749");
+          values("1.25024,1.28517,1.35481,1.51790,1.96048");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.10239,0.13434,0.21171,0.42456,1.04590");
+          values("0.09849,0.13257,0.20987,0.42227,1.04400");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.22194,1.25186,1.31218,1.44406,1.72502");
+          values("1.13193,1.16439,1.22305,1.35232,1.62890");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.11576,0.13921,0.18819,0.29744,0.58213");
+          values("0.10871,0.13466,0.18041,0.28757,0.57439");
         }
       }
       timing() {
@@ -509,19 +509,19 @@ library (mirror4_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.72764,0.76194,0.82964,0.99224,1.43600");
+          values("0.67766,0.71259,0.78223,0.94532,1.38790");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.10239,0.13434,0.21171,0.42456,1.04590");
+          values("0.09849,0.13257,0.20987,0.42227,1.04400");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.56152,0.59144,0.65176,0.78364,1.06460");
+          values("0.52553,0.55799,0.61665,0.74592,1.02250");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.11576,0.13921,0.18819,0.29744,0.58213");
+          values("0.10871,0.13466,0.18041,0.28757,0.57439");
         }
       }
       timing() {
@@ -529,19 +529,19 @@ library (mirror4_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.74594,0.78024,0.84794,1.01054,1.45430");
+          values("0.67955,0.71448,0.78412,0.94721,1.38979");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.10239,0.13434,0.21171,0.42456,1.04590");
+          values("0.09849,0.13257,0.20987,0.42227,1.04400");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.59969,0.62961,0.68993,0.82181,1.10277");
+          values("0.54935,0.58181,0.64047,0.76974,1.04632");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.11576,0.13921,0.18819,0.29744,0.58213");
+          values("0.10871,0.13466,0.18041,0.28757,0.57439");
         }
       }
       timing() {
@@ -549,19 +549,19 @@ library (mirror4_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("2.45053,2.48483,2.55253,2.71513,3.15889");
+          values("2.31307,2.34800,2.41764,2.58073,3.02331");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.10239,0.13434,0.21171,0.42456,1.04590");
+          values("0.09849,0.13257,0.20987,0.42227,1.04400");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("2.32334,2.35326,2.41358,2.54546,2.82642");
+          values("2.19476,2.22722,2.28588,2.41515,2.69173");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.11576,0.13921,0.18819,0.29744,0.58213");
+          values("0.10871,0.13466,0.18041,0.28757,0.57439");
         }
       }
     }
@@ -574,19 +574,19 @@ library (mirror4_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.70775,1.74398,1.81845,1.98909,2.43952");
+          values("1.61931,1.65603,1.72702,1.89345,2.34265");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09416,0.13189,0.21369,0.43001,1.05170");
+          values("0.09275,0.12566,0.20237,0.42152,1.04720");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("2.24033,2.27931,2.34940,2.48624,2.77230");
+          values("2.11896,2.15512,2.22206,2.35084,2.62884");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.11468,0.13929,0.19022,0.30179,0.58534");
+          values("0.10353,0.12829,0.17685,0.28658,0.57211");
         }
       }
       timing() {
@@ -595,19 +595,19 @@ library (mirror4_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.73541,1.77164,1.84611,2.01676,2.46719");
+          values("1.63731,1.67403,1.74502,1.91145,2.36065");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09416,0.13189,0.21369,0.43001,1.05170");
+          values("0.09275,0.12566,0.20237,0.42152,1.04720");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("2.27167,2.31065,2.38074,2.51758,2.80364");
+          values("2.12550,2.16166,2.22860,2.35738,2.63538");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.11468,0.13929,0.19022,0.30179,0.58534");
+          values("0.10353,0.12829,0.17685,0.28658,0.57211");
         }
       }
       timing() {
@@ -616,19 +616,19 @@ library (mirror4_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.24037,1.27660,1.35107,1.52171,1.97214");
+          values("1.17637,1.21309,1.28408,1.45051,1.89971");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09416,0.13189,0.21369,0.43001,1.05170");
+          values("0.09275,0.12566,0.20237,0.42152,1.04720");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.65327,1.69225,1.76234,1.89918,2.18524");
+          values("1.56479,1.60095,1.66789,1.79667,2.07467");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.11468,0.13929,0.19022,0.30179,0.58534");
+          values("0.10353,0.12829,0.17685,0.28658,0.57211");
         }
       }
       timing() {
@@ -637,19 +637,19 @@ library (mirror4_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.26803,1.30426,1.37873,1.54937,1.99980");
+          values("1.19436,1.23108,1.30207,1.46850,1.91770");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09416,0.13189,0.21369,0.43001,1.05170");
+          values("0.09275,0.12566,0.20237,0.42152,1.04720");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.68461,1.72359,1.79368,1.93052,2.21658");
+          values("1.57133,1.60749,1.67443,1.80321,2.08121");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.11468,0.13929,0.19022,0.30179,0.58534");
+          values("0.10353,0.12829,0.17685,0.28658,0.57211");
         }
       }
       timing() {
@@ -658,19 +658,19 @@ library (mirror4_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.77288,0.80911,0.88358,1.05422,1.50465");
+          values("0.73319,0.76991,0.84090,1.00733,1.45653");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09416,0.13189,0.21369,0.43001,1.05170");
+          values("0.09275,0.12566,0.20237,0.42152,1.04720");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.06621,1.10519,1.17528,1.31212,1.59818");
+          values("1.01063,1.04679,1.11373,1.24251,1.52051");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.11468,0.13929,0.19022,0.30179,0.58534");
+          values("0.10353,0.12829,0.17685,0.28658,0.57211");
         }
       }
       timing() {
@@ -679,19 +679,19 @@ library (mirror4_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.80054,0.83677,0.91124,1.08188,1.53231");
+          values("0.75119,0.78791,0.85890,1.02533,1.47453");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09416,0.13189,0.21369,0.43001,1.05170");
+          values("0.09275,0.12566,0.20237,0.42152,1.04720");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.09755,1.13653,1.20662,1.34346,1.62952");
+          values("1.01716,1.05332,1.12026,1.24904,1.52704");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.11468,0.13929,0.19022,0.30179,0.58534");
+          values("0.10353,0.12829,0.17685,0.28658,0.57211");
         }
       }
       timing() {
@@ -700,19 +700,19 @@ library (mirror4_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.30483,0.34106,0.41553,0.58617,1.03660");
+          values("0.28976,0.32648,0.39747,0.56390,1.01310");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09416,0.13189,0.21369,0.43001,1.05170");
+          values("0.09275,0.12566,0.20237,0.42152,1.04720");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.47463,0.51361,0.58370,0.72054,1.00660");
+          values("0.45443,0.49059,0.55753,0.68631,0.96431");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.11468,0.13929,0.19022,0.30179,0.58534");
+          values("0.10353,0.12829,0.17685,0.28658,0.57211");
         }
       }
       timing() {
@@ -721,19 +721,19 @@ library (mirror4_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.33182,0.36805,0.44252,0.61316,1.06359");
+          values("0.30887,0.34559,0.41658,0.58301,1.03221");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09416,0.13189,0.21369,0.43001,1.05170");
+          values("0.09275,0.12566,0.20237,0.42152,1.04720");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.50711,0.54609,0.61618,0.75302,1.03908");
+          values("0.46001,0.49617,0.56311,0.69189,0.96989");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.11468,0.13929,0.19022,0.30179,0.58534");
+          values("0.10353,0.12829,0.17685,0.28658,0.57211");
         }
       }
       timing() {
@@ -742,19 +742,19 @@ library (mirror4_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.70168,1.73791,1.81238,1.98302,2.43345");
+          values("1.61718,1.65390,1.72489,1.89132,2.34052");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09416,0.13189,0.21369,0.43001,1.05170");
+          values("0.09275,0.12566,0.20237,0.42152,1.04720");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("2.19895,2.23793,2.30802,2.44486,2.73092");
+          values("2.07999,2.11615,2.18309,2.31187,2.58987");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.11468,0.13929,0.19022,0.30179,0.58534");
+          values("0.10353,0.12829,0.17685,0.28658,0.57211");
         }
       }
     }

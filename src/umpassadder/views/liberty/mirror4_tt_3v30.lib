@@ -31,43 +31,43 @@ library (mirror4_tt_3v30) {
   }
 
   cell ("mirror4") {
-    area : 484.141;
+    area : 304.704;
     is_macro_cell : true;
     pin("A0") {
       direction : input;
-      capacitance : 0.0201;
+      capacitance : 0.0197;
     }
     pin("B0") {
       direction : input;
-      capacitance : 0.0205;
+      capacitance : 0.0186;
     }
     pin("A1") {
       direction : input;
-      capacitance : 0.0201;
+      capacitance : 0.0197;
     }
     pin("B1") {
       direction : input;
-      capacitance : 0.0205;
+      capacitance : 0.0186;
     }
     pin("A2") {
       direction : input;
-      capacitance : 0.0201;
+      capacitance : 0.0197;
     }
     pin("B2") {
       direction : input;
-      capacitance : 0.0205;
+      capacitance : 0.0186;
     }
     pin("A3") {
       direction : input;
-      capacitance : 0.0201;
+      capacitance : 0.0197;
     }
     pin("B3") {
       direction : input;
-      capacitance : 0.0205;
+      capacitance : 0.0186;
     }
     pin("C0") {
       direction : input;
-      capacitance : 0.0156;
+      capacitance : 0.0152;
     }
     pin("S0") {
       direction : output;
@@ -77,19 +77,19 @@ library (mirror4_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.65915,0.68843,0.75060,0.89819,1.30080");
+          values("0.61561,0.64369,0.70772,0.85534,1.25670");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09180,0.12364,0.19280,0.38732,0.95330");
+          values("0.09161,0.12133,0.19166,0.38443,0.95166");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.50701,0.53328,0.58614,0.70576,0.96440");
+          values("0.47472,0.50520,0.55670,0.67174,0.92663");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.11201,0.13201,0.17758,0.27517,0.53652");
+          values("0.09824,0.12467,0.16973,0.26607,0.52911");
         }
       }
       timing() {
@@ -97,19 +97,19 @@ library (mirror4_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.67509,0.70437,0.76654,0.91413,1.31674");
+          values("0.61759,0.64567,0.70970,0.85732,1.25868");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09180,0.12364,0.19280,0.38732,0.95330");
+          values("0.09161,0.12133,0.19166,0.38443,0.95166");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.53716,0.56343,0.61629,0.73591,0.99455");
+          values("0.49549,0.52597,0.57747,0.69251,0.94740");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.11201,0.13201,0.17758,0.27517,0.53652");
+          values("0.09824,0.12467,0.16973,0.26607,0.52911");
         }
       }
       timing() {
@@ -117,19 +117,19 @@ library (mirror4_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.62567,0.65495,0.71712,0.86471,1.26732");
+          values("0.58555,0.61363,0.67766,0.82528,1.22664");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09180,0.12364,0.19280,0.38732,0.95330");
+          values("0.09161,0.12133,0.19166,0.38443,0.95166");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.51554,0.54181,0.59467,0.71429,0.97293");
+          values("0.48870,0.51918,0.57068,0.68572,0.94061");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.11201,0.13201,0.17758,0.27517,0.53652");
+          values("0.09824,0.12467,0.16973,0.26607,0.52911");
         }
       }
     }
@@ -141,19 +141,19 @@ library (mirror4_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.19048,1.21976,1.28193,1.42952,1.83213");
+          values("1.12018,1.14826,1.21229,1.35991,1.76127");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09180,0.12364,0.19280,0.38732,0.95330");
+          values("0.09161,0.12133,0.19166,0.38443,0.95166");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.07418,1.10045,1.15331,1.27293,1.53157");
+          values("1.01700,1.04748,1.09898,1.21402,1.46891");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.11201,0.13201,0.17758,0.27517,0.53652");
+          values("0.09824,0.12467,0.16973,0.26607,0.52911");
         }
       }
       timing() {
@@ -161,19 +161,19 @@ library (mirror4_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.22055,1.24983,1.31200,1.45959,1.86220");
+          values("1.12833,1.15641,1.22044,1.36806,1.76942");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09180,0.12364,0.19280,0.38732,0.95330");
+          values("0.09161,0.12133,0.19166,0.38443,0.95166");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.10425,1.13052,1.18338,1.30300,1.56164");
+          values("1.02515,1.05563,1.10713,1.22217,1.47706");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.11201,0.13201,0.17758,0.27517,0.53652");
+          values("0.09824,0.12467,0.16973,0.26607,0.52911");
         }
       }
       timing() {
@@ -181,19 +181,19 @@ library (mirror4_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.65915,0.68843,0.75060,0.89819,1.30080");
+          values("0.61561,0.64369,0.70772,0.85534,1.25670");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09180,0.12364,0.19280,0.38732,0.95330");
+          values("0.09161,0.12133,0.19166,0.38443,0.95166");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.50701,0.53328,0.58614,0.70576,0.96440");
+          values("0.47472,0.50520,0.55670,0.67174,0.92663");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.11201,0.13201,0.17758,0.27517,0.53652");
+          values("0.09824,0.12467,0.16973,0.26607,0.52911");
         }
       }
       timing() {
@@ -201,19 +201,19 @@ library (mirror4_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.67509,0.70437,0.76654,0.91413,1.31674");
+          values("0.61759,0.64567,0.70970,0.85732,1.25868");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09180,0.12364,0.19280,0.38732,0.95330");
+          values("0.09161,0.12133,0.19166,0.38443,0.95166");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.53716,0.56343,0.61629,0.73591,0.99455");
+          values("0.49549,0.52597,0.57747,0.69251,0.94740");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.11201,0.13201,0.17758,0.27517,0.53652");
+          values("0.09824,0.12467,0.16973,0.26607,0.52911");
         }
       }
       timing() {
@@ -221,19 +221,19 @@ library (mirror4_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.15611,1.18539,1.24756,1.39515,1.79776");
+          values("1.08789,1.11597,1.18000,1.32762,1.72898");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09180,0.12364,0.19280,0.38732,0.95330");
+          values("0.09161,0.12133,0.19166,0.38443,0.95166");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.03981,1.06608,1.11894,1.23856,1.49720");
+          values("0.98472,1.01520,1.06670,1.18174,1.43663");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.11201,0.13201,0.17758,0.27517,0.53652");
+          values("0.09824,0.12467,0.16973,0.26607,0.52911");
         }
       }
     }
@@ -245,19 +245,19 @@ library (mirror4_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.72189,1.75117,1.81334,1.96093,2.36354");
+          values("1.62177,1.64985,1.71388,1.86150,2.26286");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09180,0.12364,0.19280,0.38732,0.95330");
+          values("0.09161,0.12133,0.19166,0.38443,0.95166");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.60559,1.63186,1.68472,1.80434,2.06298");
+          values("1.51859,1.54907,1.60057,1.71561,1.97050");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.11201,0.13201,0.17758,0.27517,0.53652");
+          values("0.09824,0.12467,0.16973,0.26607,0.52911");
         }
       }
       timing() {
@@ -265,19 +265,19 @@ library (mirror4_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.75196,1.78124,1.84341,1.99100,2.39361");
+          values("1.62992,1.65800,1.72203,1.86965,2.27101");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09180,0.12364,0.19280,0.38732,0.95330");
+          values("0.09161,0.12133,0.19166,0.38443,0.95166");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.63566,1.66193,1.71479,1.83441,2.09305");
+          values("1.52674,1.55722,1.60872,1.72376,1.97865");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.11201,0.13201,0.17758,0.27517,0.53652");
+          values("0.09824,0.12467,0.16973,0.26607,0.52911");
         }
       }
       timing() {
@@ -285,19 +285,19 @@ library (mirror4_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.19048,1.21976,1.28193,1.42952,1.83213");
+          values("1.12018,1.14826,1.21229,1.35991,1.76127");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09180,0.12364,0.19280,0.38732,0.95330");
+          values("0.09161,0.12133,0.19166,0.38443,0.95166");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.07418,1.10045,1.15331,1.27293,1.53157");
+          values("1.01700,1.04748,1.09898,1.21402,1.46891");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.11201,0.13201,0.17758,0.27517,0.53652");
+          values("0.09824,0.12467,0.16973,0.26607,0.52911");
         }
       }
       timing() {
@@ -305,19 +305,19 @@ library (mirror4_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.22055,1.24983,1.31200,1.45959,1.86220");
+          values("1.12833,1.15641,1.22044,1.36806,1.76942");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09180,0.12364,0.19280,0.38732,0.95330");
+          values("0.09161,0.12133,0.19166,0.38443,0.95166");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.10425,1.13052,1.18338,1.30300,1.56164");
+          values("1.02515,1.05563,1.10713,1.22217,1.47706");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.11201,0.13201,0.17758,0.27517,0.53652");
+          values("0.09824,0.12467,0.16973,0.26607,0.52911");
         }
       }
       timing() {
@@ -325,19 +325,19 @@ library (mirror4_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.65915,0.68843,0.75060,0.89819,1.30080");
+          values("0.61561,0.64369,0.70772,0.85534,1.25670");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09180,0.12364,0.19280,0.38732,0.95330");
+          values("0.09161,0.12133,0.19166,0.38443,0.95166");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.50701,0.53328,0.58614,0.70576,0.96440");
+          values("0.47472,0.50520,0.55670,0.67174,0.92663");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.11201,0.13201,0.17758,0.27517,0.53652");
+          values("0.09824,0.12467,0.16973,0.26607,0.52911");
         }
       }
       timing() {
@@ -345,19 +345,19 @@ library (mirror4_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.67509,0.70437,0.76654,0.91413,1.31674");
+          values("0.61759,0.64567,0.70970,0.85732,1.25868");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09180,0.12364,0.19280,0.38732,0.95330");
+          values("0.09161,0.12133,0.19166,0.38443,0.95166");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.53716,0.56343,0.61629,0.73591,0.99455");
+          values("0.49549,0.52597,0.57747,0.69251,0.94740");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.11201,0.13201,0.17758,0.27517,0.53652");
+          values("0.09824,0.12467,0.16973,0.26607,0.52911");
         }
       }
       timing() {
@@ -365,19 +365,19 @@ library (mirror4_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.68752,1.71680,1.77897,1.92656,2.32917");
+          values("1.58948,1.61756,1.68159,1.82921,2.23057");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09180,0.12364,0.19280,0.38732,0.95330");
+          values("0.09161,0.12133,0.19166,0.38443,0.95166");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.57122,1.59749,1.65035,1.76997,2.02861");
+          values("1.48631,1.51679,1.56829,1.68333,1.93822");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.11201,0.13201,0.17758,0.27517,0.53652");
+          values("0.09824,0.12467,0.16973,0.26607,0.52911");
         }
       }
     }
@@ -389,19 +389,19 @@ library (mirror4_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("2.25330,2.28258,2.34475,2.49234,2.89495");
+          values("2.12336,2.15144,2.21547,2.36309,2.76445");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09180,0.12364,0.19280,0.38732,0.95330");
+          values("0.09161,0.12133,0.19166,0.38443,0.95166");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("2.13700,2.16327,2.21613,2.33575,2.59439");
+          values("2.02018,2.05066,2.10216,2.21720,2.47209");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.11201,0.13201,0.17758,0.27517,0.53652");
+          values("0.09824,0.12467,0.16973,0.26607,0.52911");
         }
       }
       timing() {
@@ -409,19 +409,19 @@ library (mirror4_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("2.28336,2.31264,2.37481,2.52240,2.92501");
+          values("2.13151,2.15959,2.22362,2.37124,2.77260");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09180,0.12364,0.19280,0.38732,0.95330");
+          values("0.09161,0.12133,0.19166,0.38443,0.95166");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("2.16707,2.19334,2.24620,2.36582,2.62446");
+          values("2.02833,2.05881,2.11031,2.22535,2.48024");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.11201,0.13201,0.17758,0.27517,0.53652");
+          values("0.09824,0.12467,0.16973,0.26607,0.52911");
         }
       }
       timing() {
@@ -429,19 +429,19 @@ library (mirror4_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.72189,1.75117,1.81334,1.96093,2.36354");
+          values("1.62177,1.64985,1.71388,1.86150,2.26286");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09180,0.12364,0.19280,0.38732,0.95330");
+          values("0.09161,0.12133,0.19166,0.38443,0.95166");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.60559,1.63186,1.68472,1.80434,2.06298");
+          values("1.51859,1.54907,1.60057,1.71561,1.97050");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.11201,0.13201,0.17758,0.27517,0.53652");
+          values("0.09824,0.12467,0.16973,0.26607,0.52911");
         }
       }
       timing() {
@@ -449,19 +449,19 @@ library (mirror4_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.75196,1.78124,1.84341,1.99100,2.39361");
+          values("1.62992,1.65800,1.72203,1.86965,2.27101");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09180,0.12364,0.19280,0.38732,0.95330");
+          values("0.09161,0.12133,0.19166,0.38443,0.95166");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.63566,1.66193,1.71479,1.83441,2.09305");
+          values("1.52674,1.55722,1.60872,1.72376,1.97865");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.11201,0.13201,0.17758,0.27517,0.53652");
+          values("0.09824,0.12467,0.16973,0.26607,0.52911");
         }
       }
       timing() {
@@ -469,19 +469,19 @@ library (mirror4_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.19048,1.21976,1.28193,1.42952,1.83213");
+          values("1.12018,1.14826,1.21229,1.35991,1.76127");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09180,0.12364,0.19280,0.38732,0.95330");
+          values("0.09161,0.12133,0.19166,0.38443,0.95166");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.07418,1.10045,1.15331,1.27293,1.53157");
+          values("1.01700,1.04748,1.09898,1.21402,1.46891");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.11201,0.13201,0.17758,0.27517,0.53652");
+          values("0.09824,0.12467,0.16973,0.26607,0.52911");
         }
       }
       timing() {
@@ -489,19 +489,19 @@ library (mirror4_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.22055,1.24983,1.31200,1.45959,1.86220");
+          values("1.12833,1.15641,1.22044,1.36806,1.76942");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09180,0.12364,0.19280,0.38732,0.95330");
+          values("0.09161,0.12133,0.19166,0.38443,0.95166");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.10425,1.13052,1.18338,1.30300,1.56164");
+          values("1.02515,1.05563,1.10713,1.22217,1.47706");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.11201,0.13201,0.17758,0.27517,0.53652");
+          values("0.09824,0.12467,0.16973,0.26607,0.52911");
         }
       }
       timing() {
@@ -509,19 +509,19 @@ library (mirror4_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.65915,0.68843,0.75060,0.89819,1.30080");
+          values("0.61561,0.64369,0.70772,0.85534,1.25670");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09180,0.12364,0.19280,0.38732,0.95330");
+          values("0.09161,0.12133,0.19166,0.38443,0.95166");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.50701,0.53328,0.58614,0.70576,0.96440");
+          values("0.47472,0.50520,0.55670,0.67174,0.92663");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.11201,0.13201,0.17758,0.27517,0.53652");
+          values("0.09824,0.12467,0.16973,0.26607,0.52911");
         }
       }
       timing() {
@@ -529,19 +529,19 @@ library (mirror4_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.67509,0.70437,0.76654,0.91413,1.31674");
+          values("0.61759,0.64567,0.70970,0.85732,1.25868");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09180,0.12364,0.19280,0.38732,0.95330");
+          values("0.09161,0.12133,0.19166,0.38443,0.95166");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.53716,0.56343,0.61629,0.73591,0.99455");
+          values("0.49549,0.52597,0.57747,0.69251,0.94740");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.11201,0.13201,0.17758,0.27517,0.53652");
+          values("0.09824,0.12467,0.16973,0.26607,0.52911");
         }
       }
       timing() {
@@ -549,19 +549,19 @@ library (mirror4_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("2.21893,2.24821,2.31038,2.45797,2.86058");
+          values("2.09107,2.11915,2.18318,2.33081,2.73216");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09180,0.12364,0.19280,0.38732,0.95330");
+          values("0.09161,0.12133,0.19166,0.38443,0.95166");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("2.10263,2.12890,2.18176,2.30138,2.56002");
+          values("1.98790,2.01838,2.06988,2.18492,2.43981");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.11201,0.13201,0.17758,0.27517,0.53652");
+          values("0.09824,0.12467,0.16973,0.26607,0.52911");
         }
       }
     }
@@ -574,19 +574,19 @@ library (mirror4_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.55501,1.58876,1.65512,1.80986,2.21870");
+          values("1.47690,1.50733,1.57237,1.72265,2.13033");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09284,0.12079,0.19564,0.39125,0.95865");
+          values("0.08723,0.11425,0.18725,0.38523,0.95476");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("2.02457,2.06068,2.12472,2.25078,2.51404");
+          values("1.91314,1.94598,2.00788,2.12619,2.38238");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.10929,0.13064,0.17576,0.27877,0.54001");
+          values("0.09550,0.12128,0.16581,0.26438,0.52718");
         }
       }
       timing() {
@@ -595,19 +595,19 @@ library (mirror4_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.58299,1.61674,1.68310,1.83784,2.24668");
+          values("1.49473,1.52516,1.59020,1.74048,2.14816");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09284,0.12079,0.19564,0.39125,0.95865");
+          values("0.08723,0.11425,0.18725,0.38523,0.95476");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("2.05463,2.09074,2.15478,2.28084,2.54410");
+          values("1.92129,1.95413,2.01603,2.13434,2.39053");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.10929,0.13064,0.17576,0.27877,0.54001");
+          values("0.09550,0.12128,0.16581,0.26438,0.52718");
         }
       }
       timing() {
@@ -616,19 +616,19 @@ library (mirror4_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.12980,1.16355,1.22991,1.38465,1.79349");
+          values("1.07326,1.10369,1.16873,1.31901,1.72669");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09284,0.12079,0.19564,0.39125,0.95865");
+          values("0.08723,0.11425,0.18725,0.38523,0.95476");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.49316,1.52927,1.59331,1.71937,1.98263");
+          values("1.41155,1.44439,1.50629,1.62460,1.88079");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.10929,0.13064,0.17576,0.27877,0.54001");
+          values("0.09550,0.12128,0.16581,0.26438,0.52718");
         }
       }
       timing() {
@@ -637,19 +637,19 @@ library (mirror4_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.15778,1.19153,1.25789,1.41263,1.82147");
+          values("1.09110,1.12153,1.18657,1.33685,1.74453");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09284,0.12079,0.19564,0.39125,0.95865");
+          values("0.08723,0.11425,0.18725,0.38523,0.95476");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.52322,1.55933,1.62337,1.74943,2.01269");
+          values("1.41970,1.45254,1.51444,1.63275,1.88894");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.10929,0.13064,0.17576,0.27877,0.54001");
+          values("0.09550,0.12128,0.16581,0.26438,0.52718");
         }
       }
       timing() {
@@ -658,19 +658,19 @@ library (mirror4_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.70433,0.73808,0.80444,0.95918,1.36802");
+          values("0.66938,0.69981,0.76485,0.91513,1.32281");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09284,0.12079,0.19564,0.39125,0.95865");
+          values("0.08723,0.11425,0.18725,0.38523,0.95476");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.96175,0.99786,1.06190,1.18796,1.45122");
+          values("0.90996,0.94280,1.00470,1.12301,1.37920");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.10929,0.13064,0.17576,0.27877,0.54001");
+          values("0.09550,0.12128,0.16581,0.26438,0.52718");
         }
       }
       timing() {
@@ -679,19 +679,19 @@ library (mirror4_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.73232,0.76607,0.83243,0.98717,1.39601");
+          values("0.68722,0.71765,0.78269,0.93297,1.34065");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09284,0.12079,0.19564,0.39125,0.95865");
+          values("0.08723,0.11425,0.18725,0.38523,0.95476");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.99181,1.02792,1.09196,1.21802,1.48128");
+          values("0.91811,0.95095,1.01285,1.13116,1.38735");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.10929,0.13064,0.17576,0.27877,0.54001");
+          values("0.09550,0.12128,0.16581,0.26438,0.52718");
         }
       }
       timing() {
@@ -700,19 +700,19 @@ library (mirror4_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.27753,0.31128,0.37764,0.53238,0.94122");
+          values("0.26676,0.29719,0.36223,0.51251,0.92019");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09284,0.12079,0.19564,0.39125,0.95865");
+          values("0.08723,0.11425,0.18725,0.38523,0.95476");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.42494,0.46105,0.52509,0.65115,0.91441");
+          values("0.40738,0.44022,0.50212,0.62043,0.87662");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.10929,0.13064,0.17576,0.27877,0.54001");
+          values("0.09550,0.12128,0.16581,0.26438,0.52718");
         }
       }
       timing() {
@@ -721,19 +721,19 @@ library (mirror4_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.30632,0.34007,0.40643,0.56117,0.97001");
+          values("0.27902,0.30945,0.37449,0.52477,0.93245");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09284,0.12079,0.19564,0.39125,0.95865");
+          values("0.08723,0.11425,0.18725,0.38523,0.95476");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.45726,0.49337,0.55741,0.68347,0.94673");
+          values("0.41371,0.44655,0.50845,0.62676,0.88295");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.10929,0.13064,0.17576,0.27877,0.54001");
+          values("0.09550,0.12128,0.16581,0.26438,0.52718");
         }
       }
       timing() {
@@ -742,19 +742,19 @@ library (mirror4_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.55200,1.58575,1.65211,1.80685,2.21569");
+          values("1.47711,1.50754,1.57258,1.72286,2.13054");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09284,0.12079,0.19564,0.39125,0.95865");
+          values("0.08723,0.11425,0.18725,0.38523,0.95476");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.99019,2.02630,2.09034,2.21640,2.47966");
+          values("1.88086,1.91370,1.97560,2.09391,2.35010");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.10929,0.13064,0.17576,0.27877,0.54001");
+          values("0.09550,0.12128,0.16581,0.26438,0.52718");
         }
       }
     }

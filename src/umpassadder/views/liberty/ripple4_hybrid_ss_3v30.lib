@@ -31,43 +31,43 @@ library (ripple4_hybrid_ss_3v30) {
   }
 
   cell ("ripple4_hybrid") {
-    area : 1368.629;
+    area : 807.466;
     is_macro_cell : true;
     pin("A0") {
       direction : input;
-      capacitance : 0.0147;
+      capacitance : 0.0166;
     }
     pin("B0") {
       direction : input;
-      capacitance : 0.0175;
+      capacitance : 0.0192;
     }
     pin("A1") {
       direction : input;
-      capacitance : 0.0148;
+      capacitance : 0.0103;
     }
     pin("B1") {
       direction : input;
-      capacitance : 0.0175;
+      capacitance : 0.0129;
     }
     pin("A2") {
       direction : input;
-      capacitance : 0.0147;
+      capacitance : 0.0166;
     }
     pin("B2") {
       direction : input;
-      capacitance : 0.0220;
+      capacitance : 0.0192;
     }
     pin("A3") {
       direction : input;
-      capacitance : 0.0148;
+      capacitance : 0.0103;
     }
     pin("B3") {
       direction : input;
-      capacitance : 0.0175;
+      capacitance : 0.0129;
     }
     pin("C0") {
       direction : input;
-      capacitance : 0.0151;
+      capacitance : 0.0179;
     }
     pin("S0") {
       direction : output;
@@ -77,19 +77,19 @@ library (ripple4_hybrid_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.54494,0.57945,0.64816,0.80859,1.24953");
+          values("0.33057,0.36039,0.42280,0.58313,1.02491");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09358,0.12501,0.19730,0.41219,1.03783");
+          values("0.07643,0.10694,0.18169,0.40746,1.03659");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.38910,0.40901,0.45093,0.53898,0.78154");
+          values("0.36883,0.38772,0.42782,0.51578,0.75827");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06162,0.07120,0.10666,0.20862,0.52166");
+          values("0.05353,0.06585,0.10325,0.20780,0.52102");
         }
       }
       timing() {
@@ -97,19 +97,19 @@ library (ripple4_hybrid_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.69307,0.72759,0.79630,0.95672,1.39767");
+          values("0.68539,0.71521,0.77761,0.93794,1.37972");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09358,0.12501,0.19730,0.41219,1.03783");
+          values("0.07643,0.10694,0.18169,0.40746,1.03659");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.81899,0.83891,0.88082,0.96888,1.21143");
+          values("0.63464,0.65353,0.69363,0.78159,1.02408");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06162,0.07120,0.10666,0.20862,0.52166");
+          values("0.05353,0.06585,0.10325,0.20780,0.52102");
         }
       }
       timing() {
@@ -117,19 +117,19 @@ library (ripple4_hybrid_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.65204,0.68656,0.75527,0.91569,1.35664");
+          values("0.63001,0.65983,0.72223,0.88256,1.32435");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09358,0.12501,0.19730,0.41219,1.03783");
+          values("0.07643,0.10694,0.18169,0.40746,1.03659");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.72563,0.74554,0.78746,0.87551,1.11807");
+          values("0.62894,0.64783,0.68793,0.77589,1.01838");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06162,0.07120,0.10666,0.20862,0.52166");
+          values("0.05353,0.06585,0.10325,0.20780,0.52102");
         }
       }
     }
@@ -141,19 +141,19 @@ library (ripple4_hybrid_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.07460,1.11064,1.18130,1.34172,1.78236");
+          values("0.94779,0.97937,1.04389,1.20416,1.64566");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09777,0.13001,0.20165,0.41328,1.03784");
+          values("0.08319,0.11381,0.18672,0.40872,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.02097,1.04103,1.08318,1.17125,1.41381");
+          values("0.80257,0.82209,0.86320,0.95121,1.19372");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06267,0.07186,0.10704,0.20866,0.52167");
+          values("0.05786,0.06867,0.10479,0.20794,0.52104");
         }
       }
       timing() {
@@ -161,19 +161,19 @@ library (ripple4_hybrid_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.17846,1.21449,1.28516,1.44557,1.88622");
+          values("1.04654,1.07812,1.14264,1.30291,1.74441");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09777,0.13001,0.20165,0.41328,1.03784");
+          values("0.08319,0.11381,0.18672,0.40872,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.12482,1.14488,1.18704,1.27510,1.51767");
+          values("0.90132,0.92084,0.96195,1.04997,1.29247");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06267,0.07186,0.10704,0.20866,0.52167");
+          values("0.05786,0.06867,0.10479,0.20794,0.52104");
         }
       }
       timing() {
@@ -181,19 +181,19 @@ library (ripple4_hybrid_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.55077,0.58680,0.65746,0.81788,1.25852");
+          values("0.50786,0.53943,0.60396,0.76423,1.20573");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09777,0.13001,0.20165,0.41328,1.03784");
+          values("0.08319,0.11381,0.18672,0.40872,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.38951,0.40957,0.45173,0.53979,0.78236");
+          values("0.35524,0.37476,0.41587,0.50388,0.74639");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06267,0.07186,0.10704,0.20866,0.52167");
+          values("0.05786,0.06867,0.10479,0.20794,0.52104");
         }
       }
       timing() {
@@ -201,19 +201,19 @@ library (ripple4_hybrid_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.69959,0.73562,0.80628,0.96670,1.40734");
+          values("0.64812,0.67969,0.74422,0.90449,1.34599");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09777,0.13001,0.20165,0.41328,1.03784");
+          values("0.08319,0.11381,0.18672,0.40872,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.85925,0.87930,0.92146,1.00953,1.25209");
+          values("0.69503,0.71455,0.75565,0.84367,1.08618");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06267,0.07186,0.10704,0.20866,0.52167");
+          values("0.05786,0.06867,0.10479,0.20794,0.52104");
         }
       }
       timing() {
@@ -221,19 +221,19 @@ library (ripple4_hybrid_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.91019,0.94622,1.01688,1.17730,1.61794");
+          values("0.77850,0.81007,0.87460,1.03486,1.47636");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09777,0.13001,0.20165,0.41328,1.03784");
+          values("0.08319,0.11381,0.18672,0.40872,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.89707,0.91713,0.95928,1.04735,1.28991");
+          values("0.69494,0.71446,0.75557,0.84358,1.08609");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06267,0.07186,0.10704,0.20866,0.52167");
+          values("0.05786,0.06867,0.10479,0.20794,0.52104");
         }
       }
     }
@@ -245,19 +245,19 @@ library (ripple4_hybrid_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.81589,1.85077,1.91995,2.08037,2.52125");
+          values("1.31796,1.34834,1.41129,1.57153,2.01328");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09459,0.12622,0.19835,0.41245,1.03784");
+          values("0.07987,0.10985,0.18321,0.40786,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.87103,1.89210,1.93588,2.02433,2.26696");
+          values("1.39006,1.40930,1.44997,1.53796,1.78046");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06917,0.07623,0.10981,0.20929,0.52174");
+          values("0.05596,0.06744,0.10411,0.20788,0.52103");
         }
       }
       timing() {
@@ -265,19 +265,19 @@ library (ripple4_hybrid_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.91974,1.95462,2.02381,2.18423,2.62510");
+          values("1.41671,1.44709,1.51004,1.67028,2.11203");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09459,0.12622,0.19835,0.41245,1.03784");
+          values("0.07987,0.10985,0.18321,0.40786,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.97488,1.99596,2.03974,2.12819,2.37081");
+          values("1.48881,1.50805,1.54872,1.63671,1.87921");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06917,0.07623,0.10981,0.20929,0.52174");
+          values("0.05596,0.06744,0.10411,0.20788,0.52103");
         }
       }
       timing() {
@@ -285,19 +285,19 @@ library (ripple4_hybrid_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.57561,1.61049,1.67967,1.84010,2.28097");
+          values("1.12200,1.15237,1.21533,1.37557,1.81732");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09459,0.12622,0.19835,0.41245,1.03784");
+          values("0.07987,0.10985,0.18321,0.40786,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.63075,1.65183,1.69561,1.78406,2.02668");
+          values("1.19410,1.21334,1.25401,1.34200,1.58450");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06917,0.07623,0.10981,0.20929,0.52174");
+          values("0.05596,0.06744,0.10411,0.20788,0.52103");
         }
       }
       timing() {
@@ -305,19 +305,19 @@ library (ripple4_hybrid_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.72530,1.76018,1.82936,1.98979,2.43066");
+          values("1.19270,1.22307,1.28602,1.44627,1.88801");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09459,0.12622,0.19835,0.41245,1.03784");
+          values("0.07987,0.10985,0.18321,0.40786,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.78044,1.80152,1.84530,1.93375,2.17637");
+          values("1.26479,1.28404,1.32470,1.41269,1.65519");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06917,0.07623,0.10981,0.20929,0.52174");
+          values("0.05596,0.06744,0.10411,0.20788,0.52103");
         }
       }
       timing() {
@@ -325,19 +325,19 @@ library (ripple4_hybrid_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.54635,0.58123,0.65041,0.81083,1.25171");
+          values("0.33610,0.36648,0.42943,0.58967,1.03142");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09459,0.12622,0.19835,0.41245,1.03784");
+          values("0.07987,0.10985,0.18321,0.40786,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.39193,0.41300,0.45679,0.54524,0.78786");
+          values("0.36977,0.38901,0.42968,0.51767,0.76017");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06917,0.07623,0.10981,0.20929,0.52174");
+          values("0.05596,0.06744,0.10411,0.20788,0.52103");
         }
       }
       timing() {
@@ -345,19 +345,19 @@ library (ripple4_hybrid_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.80845,0.84333,0.91251,1.07294,1.51381");
+          values("0.72553,0.75590,0.81886,0.97910,1.42085");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09459,0.12622,0.19835,0.41245,1.03784");
+          values("0.07987,0.10985,0.18321,0.40786,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.83706,0.85814,0.90192,0.99037,1.23299");
+          values("0.64955,0.66880,0.70946,0.79746,1.03995");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06917,0.07623,0.10981,0.20929,0.52174");
+          values("0.05596,0.06744,0.10411,0.20788,0.52103");
         }
       }
       timing() {
@@ -365,19 +365,19 @@ library (ripple4_hybrid_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.65147,1.68635,1.75553,1.91595,2.35683");
+          values("1.14867,1.17904,1.24200,1.40224,1.84399");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09459,0.12622,0.19835,0.41245,1.03784");
+          values("0.07987,0.10985,0.18321,0.40786,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.70661,1.72768,1.77147,1.85992,2.10254");
+          values("1.22076,1.24001,1.28067,1.36867,1.61116");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06917,0.07623,0.10981,0.20929,0.52174");
+          values("0.05596,0.06744,0.10411,0.20788,0.52103");
         }
       }
     }
@@ -389,19 +389,19 @@ library (ripple4_hybrid_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("2.29147,2.32716,2.39737,2.55779,2.99850");
+          values("1.67664,1.70753,1.77116,1.93141,2.37305");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09681,0.12886,0.20064,0.41303,1.03784");
+          values("0.08130,0.11155,0.18472,0.40823,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("2.23022,2.25025,2.29235,2.38042,2.62298");
+          values("1.53707,1.55659,1.59769,1.68571,1.92821");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06245,0.07172,0.10696,0.20865,0.52166");
+          values("0.05786,0.06867,0.10479,0.20794,0.52104");
         }
       }
       timing() {
@@ -409,19 +409,19 @@ library (ripple4_hybrid_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("2.39533,2.43101,2.50123,2.66164,3.10236");
+          values("1.77539,1.80628,1.86991,2.03016,2.47180");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09681,0.12886,0.20064,0.41303,1.03784");
+          values("0.08130,0.11155,0.18472,0.40823,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("2.33408,2.35410,2.39621,2.48427,2.72683");
+          values("1.63582,1.65534,1.69644,1.78446,2.02696");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06245,0.07172,0.10696,0.20865,0.52166");
+          values("0.05786,0.06867,0.10479,0.20794,0.52104");
         }
       }
       timing() {
@@ -429,19 +429,19 @@ library (ripple4_hybrid_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("2.05120,2.08688,2.15709,2.31751,2.75823");
+          values("1.48068,1.51157,1.57520,1.73545,2.17709");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09681,0.12886,0.20064,0.41303,1.03784");
+          values("0.08130,0.11155,0.18472,0.40823,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.98994,2.00997,2.05208,2.14014,2.38270");
+          values("1.34111,1.36063,1.40173,1.48975,1.73225");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06245,0.07172,0.10696,0.20865,0.52166");
+          values("0.05786,0.06867,0.10479,0.20794,0.52104");
         }
       }
       timing() {
@@ -449,19 +449,19 @@ library (ripple4_hybrid_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("2.20089,2.23657,2.30678,2.46720,2.90792");
+          values("1.55137,1.58226,1.64589,1.80614,2.24779");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09681,0.12886,0.20064,0.41303,1.03784");
+          values("0.08130,0.11155,0.18472,0.40823,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("2.13963,2.15966,2.20177,2.28983,2.53239");
+          values("1.41180,1.43132,1.47243,1.56044,1.80295");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06245,0.07172,0.10696,0.20865,0.52166");
+          values("0.05786,0.06867,0.10479,0.20794,0.52104");
         }
       }
       timing() {
@@ -469,19 +469,19 @@ library (ripple4_hybrid_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.07610,1.11178,1.18199,1.34241,1.78312");
+          values("0.94294,0.97383,1.03746,1.19771,1.63935");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09681,0.12886,0.20064,0.41303,1.03784");
+          values("0.08130,0.11155,0.18472,0.40823,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.01484,1.03487,1.07697,1.16504,1.40760");
+          values("0.80337,0.82289,0.86399,0.95201,1.19451");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06245,0.07172,0.10696,0.20865,0.52166");
+          values("0.05786,0.06867,0.10479,0.20794,0.52104");
         }
       }
       timing() {
@@ -489,19 +489,19 @@ library (ripple4_hybrid_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.19347,1.22915,1.29937,1.45978,1.90050");
+          values("1.05694,1.08783,1.15146,1.31172,1.75336");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09681,0.12886,0.20064,0.41303,1.03784");
+          values("0.08130,0.11155,0.18472,0.40823,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.26546,1.28549,1.32759,1.41566,1.65822");
+          values("1.03188,1.05140,1.09250,1.18052,1.42302");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06245,0.07172,0.10696,0.20865,0.52166");
+          values("0.05786,0.06867,0.10479,0.20794,0.52104");
         }
       }
       timing() {
@@ -509,19 +509,19 @@ library (ripple4_hybrid_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.54942,0.58510,0.65532,0.81573,1.25645");
+          values("0.50518,0.53607,0.59970,0.75996,1.20160");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09681,0.12886,0.20064,0.41303,1.03784");
+          values("0.08130,0.11155,0.18472,0.40823,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.38942,0.40945,0.45156,0.53962,0.78218");
+          values("0.35524,0.37476,0.41587,0.50388,0.74639");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06245,0.07172,0.10696,0.20865,0.52166");
+          values("0.05786,0.06867,0.10479,0.20794,0.52104");
         }
       }
       timing() {
@@ -529,19 +529,19 @@ library (ripple4_hybrid_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.76403,0.79971,0.86992,1.03034,1.47105");
+          values("0.64612,0.67701,0.74064,0.90089,1.34254");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09681,0.12886,0.20064,0.41303,1.03784");
+          values("0.08130,0.11155,0.18472,0.40823,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.92885,0.94887,0.99098,1.07904,1.32160");
+          values("0.69419,0.71371,0.75482,0.84283,1.08534");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06245,0.07172,0.10696,0.20865,0.52166");
+          values("0.05786,0.06867,0.10479,0.20794,0.52104");
         }
       }
       timing() {
@@ -549,19 +549,19 @@ library (ripple4_hybrid_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("2.12706,2.16274,2.23295,2.39337,2.83408");
+          values("1.50734,1.53823,1.60186,1.76212,2.20376");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09681,0.12886,0.20064,0.41303,1.03784");
+          values("0.08130,0.11155,0.18472,0.40823,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("2.06580,2.08583,2.12793,2.21600,2.45856");
+          values("1.36777,1.38729,1.42840,1.51641,1.75892");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06245,0.07172,0.10696,0.20865,0.52166");
+          values("0.05786,0.06867,0.10479,0.20794,0.52104");
         }
       }
     }
@@ -573,19 +573,19 @@ library (ripple4_hybrid_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("2.12163,2.14405,2.18996,2.28399,2.50347");
+          values("1.50139,1.52148,1.55800,1.64254,1.86392");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.10027,0.12053,0.16049,0.24942,0.53890");
+          values("0.07671,0.09307,0.12756,0.22620,0.53422");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.35690,1.37312,1.40131,1.45869,1.58690");
+          values("1.08118,1.09854,1.12568,1.18161,1.30806");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07321,0.07990,0.09172,0.13917,0.27908");
+          values("0.07052,0.07669,0.08767,0.13320,0.27531");
         }
       }
       timing() {
@@ -594,19 +594,19 @@ library (ripple4_hybrid_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("2.22548,2.24790,2.29381,2.38785,2.60733");
+          values("1.60014,1.62023,1.65675,1.74129,1.96267");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.10027,0.12053,0.16049,0.24942,0.53890");
+          values("0.07671,0.09307,0.12756,0.22620,0.53422");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.42472,1.44094,1.46913,1.52651,1.65472");
+          values("1.14657,1.16393,1.19107,1.24700,1.37345");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07321,0.07990,0.09172,0.13917,0.27908");
+          values("0.07052,0.07669,0.08767,0.13320,0.27531");
         }
       }
       timing() {
@@ -614,40 +614,39 @@ library (ripple4_hybrid_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.88135,1.90377,1.94968,2.04372,2.26320");
+          values("1.30543,1.32552,1.36204,1.44658,1.66796");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.10027,0.12053,0.16049,0.24942,0.53890");
+          values("0.07671,0.09307,0.12756,0.22620,0.53422");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.20579,1.22201,1.25020,1.30758,1.43579");
+          values("0.97902,0.99638,1.02352,1.07945,1.20589");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07321,0.07990,0.09172,0.13917,0.27908");
+          values("0.07052,0.07669,0.08767,0.13320,0.27531");
         }
       }
       timing() {
         related_pin : "B1";
-        timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("2.03104,2.05346,2.09937,2.19341,2.41289");
+          values("1.37612,1.39621,1.43273,1.51728,1.73866");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.10027,0.12053,0.16049,0.24942,0.53890");
+          values("0.07671,0.09307,0.12756,0.22620,0.53422");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.31890,1.33512,1.36331,1.42069,1.54890");
+          values("1.03402,1.05139,1.07852,1.13445,1.26090");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07321,0.07990,0.09172,0.13917,0.27908");
+          values("0.07052,0.07669,0.08767,0.13320,0.27531");
         }
       }
       timing() {
@@ -655,40 +654,39 @@ library (ripple4_hybrid_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.90625,0.92867,0.97458,1.06862,1.28810");
+          values("0.76769,0.78778,0.82430,0.90884,1.13022");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.10027,0.12053,0.16049,0.24942,0.53890");
+          values("0.07671,0.09307,0.12756,0.22620,0.53422");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.59818,0.61440,0.64259,0.69997,0.82818");
+          values("0.50425,0.52161,0.54875,0.60468,0.73112");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07321,0.07990,0.09172,0.13917,0.27908");
+          values("0.07052,0.07669,0.08767,0.13320,0.27531");
         }
       }
       timing() {
         related_pin : "B2";
-        timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.02362,1.04604,1.09195,1.18599,1.40547");
+          values("0.88169,0.90179,0.93830,1.02285,1.24423");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.10027,0.12053,0.16049,0.24942,0.53890");
+          values("0.07671,0.09307,0.12756,0.22620,0.53422");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.90920,0.92541,0.95360,1.01098,1.13919");
+          values("0.77772,0.79509,0.82222,0.87815,1.00460");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07321,0.07990,0.09172,0.13917,0.27908");
+          values("0.07052,0.07669,0.08767,0.13320,0.27531");
         }
       }
       timing() {
@@ -696,40 +694,39 @@ library (ripple4_hybrid_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.66614,0.68856,0.73447,0.82850,1.04798");
+          values("0.57055,0.59064,0.62716,0.71170,0.93308");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.10027,0.12053,0.16049,0.24942,0.53890");
+          values("0.07671,0.09307,0.12756,0.22620,0.53422");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.43957,0.45579,0.48398,0.54136,0.66957");
+          values("0.40209,0.41945,0.44659,0.50251,0.62896");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07321,0.07990,0.09172,0.13917,0.27908");
+          values("0.07052,0.07669,0.08767,0.13320,0.27531");
         }
       }
       timing() {
         related_pin : "B3";
-        timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.80327,0.82569,0.87160,0.96563,1.18511");
+          values("0.64194,0.66204,0.69855,0.78310,1.00448");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.10027,0.12053,0.16049,0.24942,0.53890");
+          values("0.07671,0.09307,0.12756,0.22620,0.53422");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.55619,0.57241,0.60060,0.65798,0.78619");
+          values("0.45709,0.47446,0.50159,0.55752,0.68397");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07321,0.07990,0.09172,0.13917,0.27908");
+          values("0.07052,0.07669,0.08767,0.13320,0.27531");
         }
       }
       timing() {
@@ -738,19 +735,19 @@ library (ripple4_hybrid_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.95721,1.97963,2.02554,2.11958,2.33906");
+          values("1.33209,1.35219,1.38870,1.47325,1.69463");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.10027,0.12053,0.16049,0.24942,0.53890");
+          values("0.07671,0.09307,0.12756,0.22620,0.53422");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.29767,1.31389,1.34208,1.39946,1.52767");
+          values("1.01688,1.03424,1.06138,1.11731,1.24376");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07321,0.07990,0.09172,0.13917,0.27908");
+          values("0.07052,0.07669,0.08767,0.13320,0.27531");
         }
       }
     }

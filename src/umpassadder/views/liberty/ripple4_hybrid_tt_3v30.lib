@@ -31,43 +31,43 @@ library (ripple4_hybrid_tt_3v30) {
   }
 
   cell ("ripple4_hybrid") {
-    area : 1368.629;
+    area : 807.466;
     is_macro_cell : true;
     pin("A0") {
       direction : input;
-      capacitance : 0.0149;
+      capacitance : 0.0169;
     }
     pin("B0") {
       direction : input;
-      capacitance : 0.0178;
+      capacitance : 0.0196;
     }
     pin("A1") {
       direction : input;
-      capacitance : 0.0150;
+      capacitance : 0.0105;
     }
     pin("B1") {
       direction : input;
-      capacitance : 0.0178;
+      capacitance : 0.0132;
     }
     pin("A2") {
       direction : input;
-      capacitance : 0.0149;
+      capacitance : 0.0169;
     }
     pin("B2") {
       direction : input;
-      capacitance : 0.0224;
+      capacitance : 0.0196;
     }
     pin("A3") {
       direction : input;
-      capacitance : 0.0150;
+      capacitance : 0.0105;
     }
     pin("B3") {
       direction : input;
-      capacitance : 0.0178;
+      capacitance : 0.0132;
     }
     pin("C0") {
       direction : input;
-      capacitance : 0.0151;
+      capacitance : 0.0179;
     }
     pin("S0") {
       direction : output;
@@ -77,19 +77,19 @@ library (ripple4_hybrid_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.47331,0.50461,0.56471,0.71012,1.11018");
+          values("0.30227,0.33139,0.38811,0.53304,0.93388");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08359,0.11315,0.17859,0.37492,0.94588");
+          values("0.07051,0.09990,0.16858,0.37106,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.35176,0.37129,0.41010,0.49136,0.71466");
+          values("0.33520,0.35336,0.39028,0.47123,0.69449");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05888,0.06848,0.09799,0.19101,0.48003");
+          values("0.05017,0.06127,0.09447,0.19017,0.47943");
         }
       }
       timing() {
@@ -97,19 +97,19 @@ library (ripple4_hybrid_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.61601,0.64731,0.70741,0.85283,1.25288");
+          values("0.61871,0.64783,0.70455,0.84948,1.25033");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08359,0.11315,0.17859,0.37492,0.94588");
+          values("0.07051,0.09990,0.16858,0.37106,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.72331,0.74285,0.78166,0.86292,1.08622");
+          values("0.56786,0.58603,0.62294,0.70389,0.92715");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05888,0.06848,0.09799,0.19101,0.48003");
+          values("0.05017,0.06127,0.09447,0.19017,0.47943");
         }
       }
       timing() {
@@ -117,19 +117,19 @@ library (ripple4_hybrid_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.57862,0.60993,0.67002,0.81544,1.21549");
+          values("0.56646,0.59558,0.65230,0.79723,1.19807");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08359,0.11315,0.17859,0.37492,0.94588");
+          values("0.07051,0.09990,0.16858,0.37106,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.64432,0.66385,0.70266,0.78392,1.00722");
+          values("0.56477,0.58293,0.61985,0.70080,0.92406");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05888,0.06848,0.09799,0.19101,0.48003");
+          values("0.05017,0.06127,0.09447,0.19017,0.47943");
         }
       }
     }
@@ -141,19 +141,19 @@ library (ripple4_hybrid_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.94046,0.97265,1.03425,1.17991,1.57962");
+          values("0.82745,0.85750,0.91448,1.05926,1.45989");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08660,0.11695,0.18208,0.37608,0.94586");
+          values("0.07634,0.10438,0.17037,0.37149,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.88580,0.90549,0.94449,1.02577,1.24907");
+          values("0.69971,0.71892,0.75689,0.83802,1.06128");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05968,0.06911,0.09825,0.19104,0.48003");
+          values("0.05486,0.06507,0.09594,0.19036,0.47944");
         }
       }
       timing() {
@@ -161,19 +161,19 @@ library (ripple4_hybrid_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.02683,1.05901,1.12061,1.26627,1.66598");
+          values("0.90895,0.93900,0.99598,1.14076,1.54139");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08660,0.11695,0.18208,0.37608,0.94586");
+          values("0.07634,0.10438,0.17037,0.37149,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.97217,0.99186,1.03085,1.11214,1.33544");
+          values("0.78121,0.80042,0.83839,0.91952,1.14278");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05968,0.06911,0.09825,0.19104,0.48003");
+          values("0.05486,0.06507,0.09594,0.19036,0.47944");
         }
       }
       timing() {
@@ -181,19 +181,19 @@ library (ripple4_hybrid_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.47792,0.51011,0.57171,0.71736,1.11707");
+          values("0.45195,0.48201,0.53898,0.68376,1.08439");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08660,0.11695,0.18208,0.37608,0.94586");
+          values("0.07634,0.10438,0.17037,0.37149,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.35197,0.37166,0.41065,0.49194,0.71524");
+          values("0.32708,0.34629,0.38426,0.46539,0.68865");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05968,0.06911,0.09825,0.19104,0.48003");
+          values("0.05486,0.06507,0.09594,0.19036,0.47944");
         }
       }
       timing() {
@@ -201,19 +201,19 @@ library (ripple4_hybrid_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.62062,0.65281,0.71441,0.86006,1.25977");
+          values("0.57133,0.60138,0.65836,0.80314,1.20377");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08660,0.11695,0.18208,0.37608,0.94586");
+          values("0.07634,0.10438,0.17037,0.37149,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.75330,0.77299,0.81198,0.89327,1.11657");
+          values("0.62216,0.64136,0.67934,0.76047,0.98373");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05968,0.06911,0.09825,0.19104,0.48003");
+          values("0.05486,0.06507,0.09594,0.19036,0.47944");
         }
       }
       timing() {
@@ -221,19 +221,19 @@ library (ripple4_hybrid_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.79123,0.82342,0.88502,1.03067,1.43038");
+          values("0.67243,0.70248,0.75946,0.90424,1.30487");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08660,0.11695,0.18208,0.37608,0.94586");
+          values("0.07634,0.10438,0.17037,0.37149,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.79934,0.81903,0.85802,0.93931,1.16261");
+          values("0.62168,0.64088,0.67886,0.75999,0.98325");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05968,0.06911,0.09825,0.19104,0.48003");
+          values("0.05486,0.06507,0.09594,0.19036,0.47944");
         }
       }
     }
@@ -245,19 +245,19 @@ library (ripple4_hybrid_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.54769,1.57934,1.64001,1.78552,2.18544");
+          values("1.14563,1.17514,1.23172,1.37652,1.77730");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08475,0.11461,0.17993,0.37536,0.94587");
+          values("0.07339,0.10183,0.16899,0.37109,0.94475");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.60720,1.62793,1.66813,1.74960,1.97291");
+          values("1.21281,1.23158,1.26912,1.35017,1.57343");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06495,0.07326,0.09996,0.19119,0.48005");
+          values("0.05290,0.06348,0.09533,0.19028,0.47944");
         }
       }
       timing() {
@@ -265,19 +265,19 @@ library (ripple4_hybrid_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.63406,1.66570,1.72638,1.87188,2.27180");
+          values("1.22713,1.25664,1.31323,1.45802,1.85880");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08475,0.11461,0.17993,0.37536,0.94587");
+          values("0.07339,0.10183,0.16899,0.37109,0.94475");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.69356,1.71430,1.75450,1.83597,2.05928");
+          values("1.29431,1.31308,1.35062,1.43167,1.65493");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06495,0.07326,0.09996,0.19119,0.48005");
+          values("0.05290,0.06348,0.09533,0.19028,0.47944");
         }
       }
       timing() {
@@ -285,19 +285,19 @@ library (ripple4_hybrid_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.34787,1.37951,1.44019,1.58569,1.98561");
+          values("0.99131,1.02082,1.07740,1.22220,1.62298");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08475,0.11461,0.17993,0.37536,0.94587");
+          values("0.07339,0.10183,0.16899,0.37109,0.94475");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.40737,1.42811,1.46831,1.54977,1.77308");
+          values("1.05849,1.07726,1.11479,1.19585,1.41911");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06495,0.07326,0.09996,0.19119,0.48005");
+          values("0.05290,0.06348,0.09533,0.19028,0.47944");
         }
       }
       timing() {
@@ -305,19 +305,19 @@ library (ripple4_hybrid_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.47481,1.50646,1.56713,1.71264,2.11256");
+          values("1.05232,1.08183,1.13842,1.28321,1.68399");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08475,0.11461,0.17993,0.37536,0.94587");
+          values("0.07339,0.10183,0.16899,0.37109,0.94475");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.53432,1.55505,1.59525,1.67672,1.90003");
+          values("1.11950,1.13827,1.17581,1.25686,1.48012");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06495,0.07326,0.09996,0.19119,0.48005");
+          values("0.05290,0.06348,0.09533,0.19028,0.47944");
         }
       }
       timing() {
@@ -325,19 +325,19 @@ library (ripple4_hybrid_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.47508,0.50672,0.56740,0.71291,1.11283");
+          values("0.30657,0.33608,0.39267,0.53746,0.93824");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08475,0.11461,0.17993,0.37536,0.94587");
+          values("0.07339,0.10183,0.16899,0.37109,0.94475");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.35337,0.37411,0.41431,0.49577,0.71908");
+          values("0.33586,0.35463,0.39217,0.47322,0.69648");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06495,0.07326,0.09996,0.19119,0.48005");
+          values("0.05290,0.06348,0.09533,0.19028,0.47944");
         }
       }
       timing() {
@@ -345,19 +345,19 @@ library (ripple4_hybrid_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.70751,0.73915,0.79983,0.94534,1.34526");
+          values("0.64973,0.67924,0.73583,0.88062,1.28140");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08475,0.11461,0.17993,0.37536,0.94587");
+          values("0.07339,0.10183,0.16899,0.37109,0.94475");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.73933,0.76006,0.80027,0.88173,1.10504");
+          values("0.58100,0.59978,0.63731,0.71836,0.94162");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06495,0.07326,0.09996,0.19119,0.48005");
+          values("0.05290,0.06348,0.09533,0.19028,0.47944");
         }
       }
       timing() {
@@ -365,19 +365,19 @@ library (ripple4_hybrid_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.39846,1.43011,1.49078,1.63629,2.03621");
+          values("1.02656,1.05607,1.11265,1.25745,1.65823");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08475,0.11461,0.17993,0.37536,0.94587");
+          values("0.07339,0.10183,0.16899,0.37109,0.94475");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.45796,1.47870,1.51890,1.60037,1.82368");
+          values("1.05779,1.07656,1.11410,1.19515,1.41841");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06495,0.07326,0.09996,0.19119,0.48005");
+          values("0.05290,0.06348,0.09533,0.19028,0.47944");
         }
       }
     }
@@ -389,19 +389,19 @@ library (ripple4_hybrid_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.95993,1.99195,2.05327,2.19888,2.59865");
+          values("1.45291,1.48266,1.53916,1.68388,2.08462");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08603,0.11623,0.18142,0.37586,0.94586");
+          values("0.07514,0.10300,0.16923,0.37112,0.94475");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.90538,1.92504,1.96399,2.04527,2.26857");
+          values("1.33201,1.35121,1.38919,1.47032,1.69358");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05949,0.06896,0.09819,0.19103,0.48003");
+          values("0.05486,0.06507,0.09594,0.19036,0.47944");
         }
       }
       timing() {
@@ -409,19 +409,19 @@ library (ripple4_hybrid_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("2.04629,2.07831,2.13963,2.28524,2.68501");
+          values("1.53442,1.56416,1.62067,1.76538,2.16612");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08603,0.11623,0.18142,0.37586,0.94586");
+          values("0.07514,0.10300,0.16923,0.37112,0.94475");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.99175,2.01140,2.05035,2.13163,2.35493");
+          values("1.41351,1.43271,1.47069,1.55182,1.77508");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05949,0.06896,0.09819,0.19103,0.48003");
+          values("0.05486,0.06507,0.09594,0.19036,0.47944");
         }
       }
       timing() {
@@ -429,19 +429,19 @@ library (ripple4_hybrid_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.76010,1.79212,1.85344,1.99905,2.39882");
+          values("1.29859,1.32834,1.38484,1.52955,1.93030");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08603,0.11623,0.18142,0.37586,0.94586");
+          values("0.07514,0.10300,0.16923,0.37112,0.94475");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.70556,1.72521,1.76416,1.84544,2.06874");
+          values("1.17768,1.19689,1.23487,1.31600,1.53926");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05949,0.06896,0.09819,0.19103,0.48003");
+          values("0.05486,0.06507,0.09594,0.19036,0.47944");
         }
       }
       timing() {
@@ -449,19 +449,19 @@ library (ripple4_hybrid_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.88705,1.91907,1.98039,2.12600,2.52577");
+          values("1.35961,1.38935,1.44586,1.59057,1.99132");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08603,0.11623,0.18142,0.37586,0.94586");
+          values("0.07514,0.10300,0.16923,0.37112,0.94475");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.83250,1.85216,1.89111,1.97239,2.19569");
+          values("1.23870,1.25791,1.29588,1.37701,1.60027");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05949,0.06896,0.09819,0.19103,0.48003");
+          values("0.05486,0.06507,0.09594,0.19036,0.47944");
         }
       }
       timing() {
@@ -469,19 +469,19 @@ library (ripple4_hybrid_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.94003,0.97205,1.03336,1.17897,1.57875");
+          values("0.82375,0.85350,0.91000,1.05472,1.45546");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08603,0.11623,0.18142,0.37586,0.94586");
+          values("0.07514,0.10300,0.16923,0.37112,0.94475");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.88548,0.90513,0.94409,1.02536,1.24866");
+          values("0.70285,0.72205,0.76003,0.84116,1.06442");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05949,0.06896,0.09819,0.19103,0.48003");
+          values("0.05486,0.06507,0.09594,0.19036,0.47944");
         }
       }
       timing() {
@@ -489,19 +489,19 @@ library (ripple4_hybrid_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.05105,1.08307,1.14439,1.29000,1.68977");
+          values("0.93149,0.96124,1.01774,1.16245,1.56320");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08603,0.11623,0.18142,0.37586,0.94586");
+          values("0.07514,0.10300,0.16923,0.37112,0.94475");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.11421,1.13386,1.17281,1.25409,1.47739");
+          values("0.92014,0.93934,0.97732,1.05845,1.28171");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05949,0.06896,0.09819,0.19103,0.48003");
+          values("0.05486,0.06507,0.09594,0.19036,0.47944");
         }
       }
       timing() {
@@ -509,19 +509,19 @@ library (ripple4_hybrid_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.47705,0.50907,0.57038,0.71599,1.11577");
+          values("0.45120,0.48094,0.53745,0.68216,1.08291");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08603,0.11623,0.18142,0.37586,0.94586");
+          values("0.07514,0.10300,0.16923,0.37112,0.94475");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.35192,0.37157,0.41053,0.49180,0.71510");
+          values("0.32708,0.34629,0.38426,0.46539,0.68865");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05949,0.06896,0.09819,0.19103,0.48003");
+          values("0.05486,0.06507,0.09594,0.19036,0.47944");
         }
       }
       timing() {
@@ -529,19 +529,19 @@ library (ripple4_hybrid_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.66405,0.69607,0.75738,0.90299,1.30277");
+          values("0.57072,0.60046,0.65697,0.80168,1.20243");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08603,0.11623,0.18142,0.37586,0.94586");
+          values("0.07514,0.10300,0.16923,0.37112,0.94475");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.82025,0.83990,0.87886,0.96014,1.18343");
+          values("0.62283,0.64203,0.68001,0.76114,0.98440");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05949,0.06896,0.09819,0.19103,0.48003");
+          values("0.05486,0.06507,0.09594,0.19036,0.47944");
         }
       }
       timing() {
@@ -549,19 +549,19 @@ library (ripple4_hybrid_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.81070,1.84272,1.90403,2.04964,2.44942");
+          values("1.29789,1.32764,1.38414,1.52886,1.92960");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08603,0.11623,0.18142,0.37586,0.94586");
+          values("0.07514,0.10300,0.16923,0.37112,0.94475");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.75615,1.77580,1.81476,1.89604,2.11933");
+          values("1.17699,1.19619,1.23417,1.31530,1.53856");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05949,0.06896,0.09819,0.19103,0.48003");
+          values("0.05486,0.06507,0.09594,0.19036,0.47944");
         }
       }
     }
@@ -573,19 +573,19 @@ library (ripple4_hybrid_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.79351,1.81329,1.85202,1.93518,2.13495");
+          values("1.29682,1.31570,1.34843,1.42351,1.62453");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08647,0.10624,0.14053,0.22661,0.49281");
+          values("0.07207,0.08527,0.11741,0.20718,0.48793");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.21890,1.23626,1.26160,1.31496,1.43211");
+          values("0.97737,0.99527,1.02001,1.07209,1.18712");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07134,0.07752,0.08933,0.12975,0.25716");
+          values("0.06756,0.07440,0.08535,0.12460,0.25336");
         }
       }
       timing() {
@@ -594,19 +594,19 @@ library (ripple4_hybrid_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.87987,1.89965,1.93838,2.02155,2.22132");
+          values("1.37833,1.39720,1.42993,1.50501,1.70603");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08647,0.10624,0.14053,0.22661,0.49281");
+          values("0.07207,0.08527,0.11741,0.20718,0.48793");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.28518,1.30254,1.32788,1.38125,1.49840");
+          values("1.04007,1.05797,1.08272,1.13479,1.24982");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07134,0.07752,0.08933,0.12975,0.25716");
+          values("0.06756,0.07440,0.08535,0.12460,0.25336");
         }
       }
       timing() {
@@ -614,40 +614,39 @@ library (ripple4_hybrid_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.59368,1.61346,1.65219,1.73536,1.93513");
+          values("1.14250,1.16138,1.19411,1.26919,1.47021");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08647,0.10624,0.14053,0.22661,0.49281");
+          values("0.07207,0.08527,0.11741,0.20718,0.48793");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.07692,1.09428,1.11962,1.17299,1.29013");
+          values("0.88373,0.90163,0.92638,0.97846,1.09349");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07134,0.07752,0.08933,0.12975,0.25716");
+          values("0.06756,0.07440,0.08535,0.12460,0.25336");
         }
       }
       timing() {
         related_pin : "B1";
-        timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.72063,1.74041,1.77914,1.86230,2.06207");
+          values("1.20352,1.22239,1.25512,1.33020,1.53122");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08647,0.10624,0.14053,0.22661,0.49281");
+          values("0.07207,0.08527,0.11741,0.20718,0.48793");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.18054,1.19790,1.22324,1.27660,1.39375");
+          values("0.93154,0.94944,0.97418,1.02626,1.14129");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07134,0.07752,0.08933,0.12975,0.25716");
+          values("0.06756,0.07440,0.08535,0.12460,0.25336");
         }
       }
       timing() {
@@ -655,40 +654,39 @@ library (ripple4_hybrid_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.77360,0.79339,0.83211,0.91528,1.11505");
+          values("0.66766,0.68654,0.71927,0.79435,0.99537");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08647,0.10624,0.14053,0.22661,0.49281");
+          values("0.07207,0.08527,0.11741,0.20718,0.48793");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.54172,0.55908,0.58442,0.63778,0.75493");
+          values("0.46210,0.48000,0.50475,0.55682,0.67185");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07134,0.07752,0.08933,0.12975,0.25716");
+          values("0.06756,0.07440,0.08535,0.12460,0.25336");
         }
       }
       timing() {
         related_pin : "B2";
-        timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.88463,0.90441,0.94314,1.02631,1.22608");
+          values("0.77540,0.79428,0.82701,0.90209,1.10311");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08647,0.10624,0.14053,0.22661,0.49281");
+          values("0.07207,0.08527,0.11741,0.20718,0.48793");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.80537,0.82273,0.84807,0.90143,1.01858");
+          values("0.70300,0.72090,0.74565,0.79772,0.91275");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07134,0.07752,0.08933,0.12975,0.25716");
+          values("0.06756,0.07440,0.08535,0.12460,0.25336");
         }
       }
       timing() {
@@ -696,40 +694,39 @@ library (ripple4_hybrid_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.57381,0.59359,0.63232,0.71548,0.91525");
+          values("0.51165,0.53052,0.56325,0.63833,0.83935");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08647,0.10624,0.14053,0.22661,0.49281");
+          values("0.07207,0.08527,0.11741,0.20718,0.48793");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.39793,0.41529,0.44063,0.49399,0.61114");
+          values("0.36847,0.38637,0.41112,0.46319,0.57822");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07134,0.07752,0.08933,0.12975,0.25716");
+          values("0.06756,0.07440,0.08535,0.12460,0.25336");
         }
       }
       timing() {
         related_pin : "B3";
-        timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.69100,0.71078,0.74951,0.83268,1.03245");
+          values("0.57345,0.59232,0.62505,0.70013,0.90115");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08647,0.10624,0.14053,0.22661,0.49281");
+          values("0.07207,0.08527,0.11741,0.20718,0.48793");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.50183,0.51919,0.54453,0.59789,0.71504");
+          values("0.41627,0.43417,0.45892,0.51099,0.62602");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07134,0.07752,0.08933,0.12975,0.25716");
+          values("0.06756,0.07440,0.08535,0.12460,0.25336");
         }
       }
       timing() {
@@ -738,19 +735,19 @@ library (ripple4_hybrid_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.64428,1.66406,1.70279,1.78595,1.98572");
+          values("1.14180,1.16068,1.19341,1.26849,1.46951");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08647,0.10624,0.14053,0.22661,0.49281");
+          values("0.07207,0.08527,0.11741,0.20718,0.48793");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.16760,1.18496,1.21030,1.26367,1.38082");
+          values("0.92047,0.93837,0.96312,1.01520,1.13023");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07134,0.07752,0.08933,0.12975,0.25716");
+          values("0.06756,0.07440,0.08535,0.12460,0.25336");
         }
       }
     }

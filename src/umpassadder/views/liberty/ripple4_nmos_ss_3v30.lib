@@ -31,43 +31,43 @@ library (ripple4_nmos_ss_3v30) {
   }
 
   cell ("ripple4_nmos") {
-    area : 1368.629;
+    area : 792.230;
     is_macro_cell : true;
     pin("A0") {
       direction : input;
-      capacitance : 0.0147;
+      capacitance : 0.0103;
     }
     pin("B0") {
       direction : input;
-      capacitance : 0.0175;
+      capacitance : 0.0129;
     }
     pin("A1") {
       direction : input;
-      capacitance : 0.0148;
+      capacitance : 0.0103;
     }
     pin("B1") {
       direction : input;
-      capacitance : 0.0175;
+      capacitance : 0.0129;
     }
     pin("A2") {
       direction : input;
-      capacitance : 0.0147;
+      capacitance : 0.0103;
     }
     pin("B2") {
       direction : input;
-      capacitance : 0.0220;
+      capacitance : 0.0129;
     }
     pin("A3") {
       direction : input;
-      capacitance : 0.0148;
+      capacitance : 0.0103;
     }
     pin("B3") {
       direction : input;
-      capacitance : 0.0175;
+      capacitance : 0.0129;
     }
     pin("C0") {
       direction : input;
-      capacitance : 0.0151;
+      capacitance : 0.0148;
     }
     pin("S0") {
       direction : output;
@@ -77,19 +77,19 @@ library (ripple4_nmos_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.54494,0.57945,0.64816,0.80859,1.24953");
+          values("0.49533,0.52512,0.58757,0.74795,1.18970");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09358,0.12501,0.19730,0.41219,1.03783");
+          values("0.07544,0.10633,0.18165,0.40744,1.03658");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.38910,0.40901,0.45093,0.53898,0.78154");
+          values("0.35524,0.37476,0.41587,0.50388,0.74639");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06162,0.07120,0.10666,0.20862,0.52166");
+          values("0.05786,0.06867,0.10479,0.20794,0.52104");
         }
       }
       timing() {
@@ -97,19 +97,19 @@ library (ripple4_nmos_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.69307,0.72759,0.79630,0.95672,1.39767");
+          values("0.64042,0.67021,0.73266,0.89304,1.33479");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09358,0.12501,0.19730,0.41219,1.03783");
+          values("0.07544,0.10633,0.18165,0.40744,1.03658");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.81899,0.83891,0.88082,0.96888,1.21143");
+          values("0.68504,0.70456,0.74566,0.83368,1.07618");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06162,0.07120,0.10666,0.20862,0.52166");
+          values("0.05786,0.06867,0.10479,0.20794,0.52104");
         }
       }
       timing() {
@@ -117,19 +117,19 @@ library (ripple4_nmos_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.65204,0.68656,0.75527,0.91569,1.35664");
+          values("0.52864,0.55844,0.62088,0.78127,1.22301");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09358,0.12501,0.19730,0.41219,1.03783");
+          values("0.07544,0.10633,0.18165,0.40744,1.03658");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.72563,0.74554,0.78746,0.87551,1.11807");
+          values("0.55844,0.57797,0.61907,0.70709,0.94959");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06162,0.07120,0.10666,0.20862,0.52166");
+          values("0.05786,0.06867,0.10479,0.20794,0.52104");
         }
       }
     }
@@ -141,19 +141,19 @@ library (ripple4_nmos_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.07460,1.11064,1.18130,1.34172,1.78236");
+          values("0.97757,1.00907,1.07350,1.23377,1.67528");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09777,0.13001,0.20165,0.41328,1.03784");
+          values("0.08300,0.11358,0.18652,0.40867,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.02097,1.04103,1.08318,1.17125,1.41381");
+          values("0.83165,0.85117,0.89227,0.98029,1.22279");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06267,0.07186,0.10704,0.20866,0.52167");
+          values("0.05786,0.06867,0.10479,0.20794,0.52104");
         }
       }
       timing() {
@@ -161,19 +161,19 @@ library (ripple4_nmos_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.17846,1.21449,1.28516,1.44557,1.88622");
+          values("1.03815,1.06965,1.13408,1.29435,1.73586");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09777,0.13001,0.20165,0.41328,1.03784");
+          values("0.08300,0.11358,0.18652,0.40867,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.12482,1.14488,1.18704,1.27510,1.51767");
+          values("0.89223,0.91175,0.95285,1.04087,1.28337");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06267,0.07186,0.10704,0.20866,0.52167");
+          values("0.05786,0.06867,0.10479,0.20794,0.52104");
         }
       }
       timing() {
@@ -181,19 +181,19 @@ library (ripple4_nmos_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.55077,0.58680,0.65746,0.81788,1.25852");
+          values("0.50759,0.53909,0.60353,0.76379,1.20531");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09777,0.13001,0.20165,0.41328,1.03784");
+          values("0.08300,0.11358,0.18652,0.40867,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.38951,0.40957,0.45173,0.53979,0.78236");
+          values("0.35524,0.37476,0.41587,0.50388,0.74639");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06267,0.07186,0.10704,0.20866,0.52167");
+          values("0.05786,0.06867,0.10479,0.20794,0.52104");
         }
       }
       timing() {
@@ -201,19 +201,19 @@ library (ripple4_nmos_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.69959,0.73562,0.80628,0.96670,1.40734");
+          values("0.64792,0.67942,0.74385,0.90412,1.34563");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09777,0.13001,0.20165,0.41328,1.03784");
+          values("0.08300,0.11358,0.18652,0.40867,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.85925,0.87930,0.92146,1.00953,1.25209");
+          values("0.69498,0.71450,0.75560,0.84362,1.08612");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06267,0.07186,0.10704,0.20866,0.52167");
+          values("0.05786,0.06867,0.10479,0.20794,0.52104");
         }
       }
       timing() {
@@ -221,19 +221,19 @@ library (ripple4_nmos_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.91019,0.94622,1.01688,1.17730,1.61794");
+          values("0.79505,0.82655,0.89098,1.05125,1.49276");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09777,0.13001,0.20165,0.41328,1.03784");
+          values("0.08300,0.11358,0.18652,0.40867,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.89707,0.91713,0.95928,1.04735,1.28991");
+          values("0.69170,0.71122,0.75233,0.84034,1.08285");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06267,0.07186,0.10704,0.20866,0.52167");
+          values("0.05786,0.06867,0.10479,0.20794,0.52104");
         }
       }
     }
@@ -245,19 +245,19 @@ library (ripple4_nmos_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.81589,1.85077,1.91995,2.08037,2.52125");
+          values("1.25029,1.28015,1.34250,1.50277,1.94459");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09459,0.12622,0.19835,0.41245,1.03784");
+          values("0.07769,0.10772,0.18174,0.40749,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.87103,1.89210,1.93588,2.02433,2.26696");
+          values("1.30464,1.32423,1.36544,1.45346,1.69597");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06917,0.07623,0.10981,0.20929,0.52174");
+          values("0.05833,0.06898,0.10495,0.20796,0.52104");
         }
       }
       timing() {
@@ -265,19 +265,19 @@ library (ripple4_nmos_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.91974,1.95462,2.02381,2.18423,2.62510");
+          values("1.31087,1.34073,1.40308,1.56335,2.00517");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09459,0.12622,0.19835,0.41245,1.03784");
+          values("0.07769,0.10772,0.18174,0.40749,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.97488,1.99596,2.03974,2.12819,2.37081");
+          values("1.36522,1.38481,1.42602,1.51404,1.75655");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06917,0.07623,0.10981,0.20929,0.52174");
+          values("0.05833,0.06898,0.10495,0.20796,0.52104");
         }
       }
       timing() {
@@ -285,19 +285,19 @@ library (ripple4_nmos_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.57561,1.61049,1.67967,1.84010,2.28097");
+          values("1.02524,1.05509,1.11744,1.27771,1.71953");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09459,0.12622,0.19835,0.41245,1.03784");
+          values("0.07769,0.10772,0.18174,0.40749,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.63075,1.65183,1.69561,1.78406,2.02668");
+          values("1.07958,1.09917,1.14038,1.22840,1.47091");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06917,0.07623,0.10981,0.20929,0.52174");
+          values("0.05833,0.06898,0.10495,0.20796,0.52104");
         }
       }
       timing() {
@@ -305,19 +305,19 @@ library (ripple4_nmos_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.72530,1.76018,1.82936,1.98979,2.43066");
+          values("1.09600,1.12586,1.18820,1.34847,1.79030");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09459,0.12622,0.19835,0.41245,1.03784");
+          values("0.07769,0.10772,0.18174,0.40749,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.78044,1.80152,1.84530,1.93375,2.17637");
+          values("1.15034,1.16993,1.21115,1.29917,1.54168");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06917,0.07623,0.10981,0.20929,0.52174");
+          values("0.05833,0.06898,0.10495,0.20796,0.52104");
         }
       }
       timing() {
@@ -325,19 +325,19 @@ library (ripple4_nmos_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.54635,0.58123,0.65041,0.81083,1.25171");
+          values("0.49979,0.52965,0.59200,0.75227,1.19409");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09459,0.12622,0.19835,0.41245,1.03784");
+          values("0.07769,0.10772,0.18174,0.40749,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.39193,0.41300,0.45679,0.54524,0.78786");
+          values("0.36133,0.38092,0.42214,0.51016,0.75267");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06917,0.07623,0.10981,0.20929,0.52174");
+          values("0.05833,0.06898,0.10495,0.20796,0.52104");
         }
       }
       timing() {
@@ -345,19 +345,19 @@ library (ripple4_nmos_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.80845,0.84333,0.91251,1.07294,1.51381");
+          values("0.64257,0.67243,0.73477,0.89504,1.33687");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09459,0.12622,0.19835,0.41245,1.03784");
+          values("0.07769,0.10772,0.18174,0.40749,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.83706,0.85814,0.90192,0.99037,1.23299");
+          values("0.69691,0.71650,0.75772,0.84574,1.08825");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06917,0.07623,0.10981,0.20929,0.52174");
+          values("0.05833,0.06898,0.10495,0.20796,0.52104");
         }
       }
       timing() {
@@ -365,19 +365,19 @@ library (ripple4_nmos_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.65147,1.68635,1.75553,1.91595,2.35683");
+          values("1.06777,1.09763,1.15998,1.32025,1.76207");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09459,0.12622,0.19835,0.41245,1.03784");
+          values("0.07769,0.10772,0.18174,0.40749,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.70661,1.72768,1.77147,1.85992,2.10254");
+          values("1.12212,1.14170,1.18292,1.27094,1.51345");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06917,0.07623,0.10981,0.20929,0.52174");
+          values("0.05833,0.06898,0.10495,0.20796,0.52104");
         }
       }
     }
@@ -389,19 +389,19 @@ library (ripple4_nmos_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("2.29147,2.32716,2.39737,2.55779,2.99850");
+          values("1.67856,1.70947,1.77313,1.93339,2.37502");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09681,0.12886,0.20064,0.41303,1.03784");
+          values("0.08137,0.11163,0.18480,0.40825,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("2.23022,2.25025,2.29235,2.38042,2.62298");
+          values("1.53737,1.55689,1.59799,1.68601,1.92851");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06245,0.07172,0.10696,0.20865,0.52166");
+          values("0.05786,0.06867,0.10479,0.20794,0.52104");
         }
       }
       timing() {
@@ -409,19 +409,19 @@ library (ripple4_nmos_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("2.39533,2.43101,2.50123,2.66164,3.10236");
+          values("1.73914,1.77005,1.83371,1.99397,2.43560");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09681,0.12886,0.20064,0.41303,1.03784");
+          values("0.08137,0.11163,0.18480,0.40825,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("2.33408,2.35410,2.39621,2.48427,2.72683");
+          values("1.59795,1.61747,1.65857,1.74659,1.98909");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06245,0.07172,0.10696,0.20865,0.52166");
+          values("0.05786,0.06867,0.10479,0.20794,0.52104");
         }
       }
       timing() {
@@ -429,19 +429,19 @@ library (ripple4_nmos_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("2.05120,2.08688,2.15709,2.31751,2.75823");
+          values("1.45350,1.48441,1.54808,1.70833,2.14996");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09681,0.12886,0.20064,0.41303,1.03784");
+          values("0.08137,0.11163,0.18480,0.40825,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.98994,2.00997,2.05208,2.14014,2.38270");
+          values("1.31231,1.33183,1.37293,1.46095,1.70345");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06245,0.07172,0.10696,0.20865,0.52166");
+          values("0.05786,0.06867,0.10479,0.20794,0.52104");
         }
       }
       timing() {
@@ -449,19 +449,19 @@ library (ripple4_nmos_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("2.20089,2.23657,2.30678,2.46720,2.90792");
+          values("1.52426,1.55518,1.61884,1.77909,2.22073");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09681,0.12886,0.20064,0.41303,1.03784");
+          values("0.08137,0.11163,0.18480,0.40825,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("2.13963,2.15966,2.20177,2.28983,2.53239");
+          values("1.38307,1.40259,1.44370,1.53171,1.77422");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06245,0.07172,0.10696,0.20865,0.52166");
+          values("0.05786,0.06867,0.10479,0.20794,0.52104");
         }
       }
       timing() {
@@ -469,19 +469,19 @@ library (ripple4_nmos_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.07610,1.11178,1.18199,1.34241,1.78312");
+          values("0.97345,1.00437,1.06803,1.22828,1.66992");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09681,0.12886,0.20064,0.41303,1.03784");
+          values("0.08137,0.11163,0.18480,0.40825,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.01484,1.03487,1.07697,1.16504,1.40760");
+          values("0.83226,0.85178,0.89289,0.98090,1.22341");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06245,0.07172,0.10696,0.20865,0.52166");
+          values("0.05786,0.06867,0.10479,0.20794,0.52104");
         }
       }
       timing() {
@@ -489,19 +489,19 @@ library (ripple4_nmos_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.19347,1.22915,1.29937,1.45978,1.90050");
+          values("1.08090,1.11181,1.17548,1.33573,1.77737");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09681,0.12886,0.20064,0.41303,1.03784");
+          values("0.08137,0.11163,0.18480,0.40825,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.26546,1.28549,1.32759,1.41566,1.65822");
+          values("1.06118,1.08070,1.12180,1.20982,1.45232");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06245,0.07172,0.10696,0.20865,0.52166");
+          values("0.05786,0.06867,0.10479,0.20794,0.52104");
         }
       }
       timing() {
@@ -509,19 +509,19 @@ library (ripple4_nmos_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.54942,0.58510,0.65532,0.81573,1.25645");
+          values("0.50528,0.53619,0.59986,0.76011,1.20174");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09681,0.12886,0.20064,0.41303,1.03784");
+          values("0.08137,0.11163,0.18480,0.40825,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.38942,0.40945,0.45156,0.53962,0.78218");
+          values("0.35524,0.37476,0.41587,0.50388,0.74639");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06245,0.07172,0.10696,0.20865,0.52166");
+          values("0.05786,0.06867,0.10479,0.20794,0.52104");
         }
       }
       timing() {
@@ -529,19 +529,19 @@ library (ripple4_nmos_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.76403,0.79971,0.86992,1.03034,1.47105");
+          values("0.64619,0.67711,0.74077,0.90102,1.34266");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09681,0.12886,0.20064,0.41303,1.03784");
+          values("0.08137,0.11163,0.18480,0.40825,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.92885,0.94887,0.99098,1.07904,1.32160");
+          values("0.69422,0.71374,0.75485,0.84286,1.08537");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06245,0.07172,0.10696,0.20865,0.52166");
+          values("0.05786,0.06867,0.10479,0.20794,0.52104");
         }
       }
       timing() {
@@ -549,19 +549,19 @@ library (ripple4_nmos_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("2.12706,2.16274,2.23295,2.39337,2.83408");
+          values("1.49604,1.52695,1.59061,1.75087,2.19250");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.09681,0.12886,0.20064,0.41303,1.03784");
+          values("0.08137,0.11163,0.18480,0.40825,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("2.06580,2.08583,2.12793,2.21600,2.45856");
+          values("1.35484,1.37436,1.41547,1.50349,1.74599");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06245,0.07172,0.10696,0.20865,0.52166");
+          values("0.05786,0.06867,0.10479,0.20794,0.52104");
         }
       }
     }
@@ -573,40 +573,39 @@ library (ripple4_nmos_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("2.12163,2.14405,2.18996,2.28399,2.50347");
+          values("1.50196,1.52207,1.55862,1.64320,1.86457");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.10027,0.12053,0.16049,0.24942,0.53890");
+          values("0.07677,0.09316,0.12767,0.22627,0.53423");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.35690,1.37312,1.40131,1.45869,1.58690");
+          values("1.05725,1.07462,1.10175,1.15768,1.28413");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07321,0.07990,0.09172,0.13917,0.27908");
+          values("0.07052,0.07669,0.08767,0.13320,0.27531");
         }
       }
       timing() {
         related_pin : "B0";
-        timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("2.22548,2.24790,2.29381,2.38785,2.60733");
+          values("1.56254,1.58265,1.61920,1.70378,1.92515");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.10027,0.12053,0.16049,0.24942,0.53890");
+          values("0.07677,0.09316,0.12767,0.22627,0.53423");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.42472,1.44094,1.46913,1.52651,1.65472");
+          values("1.10564,1.12300,1.15013,1.20606,1.33251");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07321,0.07990,0.09172,0.13917,0.27908");
+          values("0.07052,0.07669,0.08767,0.13320,0.27531");
         }
       }
       timing() {
@@ -614,40 +613,39 @@ library (ripple4_nmos_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.88135,1.90377,1.94968,2.04372,2.26320");
+          values("1.27691,1.29701,1.33356,1.41814,1.63951");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.10027,0.12053,0.16049,0.24942,0.53890");
+          values("0.07677,0.09316,0.12767,0.22627,0.53423");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.20579,1.22201,1.25020,1.30758,1.43579");
+          values("0.94321,0.96058,0.98771,1.04364,1.17009");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07321,0.07990,0.09172,0.13917,0.27908");
+          values("0.07052,0.07669,0.08767,0.13320,0.27531");
         }
       }
       timing() {
         related_pin : "B1";
-        timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("2.03104,2.05346,2.09937,2.19341,2.41289");
+          values("1.34767,1.36777,1.40433,1.48890,1.71028");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.10027,0.12053,0.16049,0.24942,0.53890");
+          values("0.07677,0.09316,0.12767,0.22627,0.53423");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.31890,1.33512,1.36331,1.42069,1.54890");
+          values("0.99907,1.01644,1.04357,1.09950,1.22595");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07321,0.07990,0.09172,0.13917,0.27908");
+          values("0.07052,0.07669,0.08767,0.13320,0.27531");
         }
       }
       timing() {
@@ -655,40 +653,39 @@ library (ripple4_nmos_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.90625,0.92867,0.97458,1.06862,1.28810");
+          values("0.79686,0.81696,0.85352,0.93809,1.15947");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.10027,0.12053,0.16049,0.24942,0.53890");
+          values("0.07677,0.09316,0.12767,0.22627,0.53423");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.59818,0.61440,0.64259,0.69997,0.82818");
+          values("0.51612,0.53349,0.56062,0.61655,0.74300");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07321,0.07990,0.09172,0.13917,0.27908");
+          values("0.07052,0.07669,0.08767,0.13320,0.27531");
         }
       }
       timing() {
         related_pin : "B2";
-        timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.02362,1.04604,1.09195,1.18599,1.40547");
+          values("0.90431,0.92441,0.96096,1.04554,1.26692");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.10027,0.12053,0.16049,0.24942,0.53890");
+          values("0.07677,0.09316,0.12767,0.22627,0.53423");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.90920,0.92541,0.95360,1.01098,1.13919");
+          values("0.80701,0.82437,0.85151,0.90744,1.03388");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07321,0.07990,0.09172,0.13917,0.27908");
+          values("0.07052,0.07669,0.08767,0.13320,0.27531");
         }
       }
       timing() {
@@ -696,40 +693,39 @@ library (ripple4_nmos_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.66614,0.68856,0.73447,0.82850,1.04798");
+          values("0.57081,0.59091,0.62746,0.71204,0.93342");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.10027,0.12053,0.16049,0.24942,0.53890");
+          values("0.07677,0.09316,0.12767,0.22627,0.53423");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.43957,0.45579,0.48398,0.54136,0.66957");
+          values("0.40209,0.41945,0.44659,0.50251,0.62896");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07321,0.07990,0.09172,0.13917,0.27908");
+          values("0.07052,0.07669,0.08767,0.13320,0.27531");
         }
       }
       timing() {
         related_pin : "B3";
-        timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.80327,0.82569,0.87160,0.96563,1.18511");
+          values("0.64218,0.66228,0.69883,0.78341,1.00478");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.10027,0.12053,0.16049,0.24942,0.53890");
+          values("0.07677,0.09316,0.12767,0.22627,0.53423");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.55619,0.57241,0.60060,0.65798,0.78619");
+          values("0.45794,0.47531,0.50244,0.55837,0.68482");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07321,0.07990,0.09172,0.13917,0.27908");
+          values("0.07052,0.07669,0.08767,0.13320,0.27531");
         }
       }
       timing() {
@@ -738,19 +734,19 @@ library (ripple4_nmos_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.95721,1.97963,2.02554,2.11958,2.33906");
+          values("1.31944,1.33955,1.37610,1.46068,1.68205");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.10027,0.12053,0.16049,0.24942,0.53890");
+          values("0.07677,0.09316,0.12767,0.22627,0.53423");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.29767,1.31389,1.34208,1.39946,1.52767");
+          values("0.97790,0.99527,1.02240,1.07833,1.20478");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07321,0.07990,0.09172,0.13917,0.27908");
+          values("0.07052,0.07669,0.08767,0.13320,0.27531");
         }
       }
     }

@@ -31,43 +31,43 @@ library (ripple4_nmos_tt_3v30) {
   }
 
   cell ("ripple4_nmos") {
-    area : 1368.629;
+    area : 792.230;
     is_macro_cell : true;
     pin("A0") {
       direction : input;
-      capacitance : 0.0149;
+      capacitance : 0.0105;
     }
     pin("B0") {
       direction : input;
-      capacitance : 0.0178;
+      capacitance : 0.0132;
     }
     pin("A1") {
       direction : input;
-      capacitance : 0.0150;
+      capacitance : 0.0105;
     }
     pin("B1") {
       direction : input;
-      capacitance : 0.0178;
+      capacitance : 0.0132;
     }
     pin("A2") {
       direction : input;
-      capacitance : 0.0149;
+      capacitance : 0.0105;
     }
     pin("B2") {
       direction : input;
-      capacitance : 0.0224;
+      capacitance : 0.0132;
     }
     pin("A3") {
       direction : input;
-      capacitance : 0.0150;
+      capacitance : 0.0105;
     }
     pin("B3") {
       direction : input;
-      capacitance : 0.0178;
+      capacitance : 0.0132;
     }
     pin("C0") {
       direction : input;
-      capacitance : 0.0151;
+      capacitance : 0.0149;
     }
     pin("S0") {
       direction : output;
@@ -77,19 +77,19 @@ library (ripple4_nmos_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.47331,0.50461,0.56471,0.71012,1.11018");
+          values("0.44111,0.47006,0.52684,0.67183,1.07270");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08359,0.11315,0.17859,0.37492,0.94588");
+          values("0.06925,0.09905,0.16841,0.37104,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.35176,0.37129,0.41010,0.49136,0.71466");
+          values("0.32708,0.34629,0.38426,0.46539,0.68865");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05888,0.06848,0.09799,0.19101,0.48003");
+          values("0.05486,0.06507,0.09594,0.19036,0.47944");
         }
       }
       timing() {
@@ -97,19 +97,19 @@ library (ripple4_nmos_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.61601,0.64731,0.70741,0.85283,1.25288");
+          values("0.56391,0.59286,0.64964,0.79462,1.19550");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08359,0.11315,0.17859,0.37492,0.94588");
+          values("0.06925,0.09905,0.16841,0.37104,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.72331,0.74285,0.78166,0.86292,1.08622");
+          values("0.61674,0.63595,0.67393,0.75505,0.97832");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05888,0.06848,0.09799,0.19101,0.48003");
+          values("0.05486,0.06507,0.09594,0.19036,0.47944");
         }
       }
       timing() {
@@ -117,19 +117,19 @@ library (ripple4_nmos_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.57862,0.60993,0.67002,0.81544,1.21549");
+          values("0.46616,0.49511,0.55189,0.69688,1.09775");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08359,0.11315,0.17859,0.37492,0.94588");
+          values("0.06925,0.09905,0.16841,0.37104,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.64432,0.66385,0.70266,0.78392,1.00722");
+          values("0.49507,0.51428,0.55226,0.63339,0.85665");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05888,0.06848,0.09799,0.19101,0.48003");
+          values("0.05486,0.06507,0.09594,0.19036,0.47944");
         }
       }
     }
@@ -141,19 +141,19 @@ library (ripple4_nmos_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.94046,0.97265,1.03425,1.17991,1.57962");
+          values("0.85942,0.88954,0.94662,1.09142,1.49203");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08660,0.11695,0.18208,0.37608,0.94586");
+          values("0.07655,0.10465,0.17062,0.37157,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.88580,0.90549,0.94449,1.02577,1.24907");
+          values("0.73041,0.74962,0.78760,0.86872,1.09198");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05968,0.06911,0.09825,0.19104,0.48003");
+          values("0.05486,0.06507,0.09594,0.19036,0.47944");
         }
       }
       timing() {
@@ -161,19 +161,19 @@ library (ripple4_nmos_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.02683,1.05901,1.12061,1.26627,1.66598");
+          values("0.91188,0.94200,0.99908,1.14388,1.54449");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08660,0.11695,0.18208,0.37608,0.94586");
+          values("0.07655,0.10465,0.17062,0.37157,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.97217,0.99186,1.03085,1.11214,1.33544");
+          values("0.78287,0.80208,0.84006,0.92118,1.14445");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05968,0.06911,0.09825,0.19104,0.48003");
+          values("0.05486,0.06507,0.09594,0.19036,0.47944");
         }
       }
       timing() {
@@ -181,19 +181,19 @@ library (ripple4_nmos_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.47792,0.51011,0.57171,0.71736,1.11707");
+          values("0.45208,0.48219,0.53927,0.68407,1.08468");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08660,0.11695,0.18208,0.37608,0.94586");
+          values("0.07655,0.10465,0.17062,0.37157,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.35197,0.37166,0.41065,0.49194,0.71524");
+          values("0.32708,0.34629,0.38426,0.46539,0.68865");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05968,0.06911,0.09825,0.19104,0.48003");
+          values("0.05486,0.06507,0.09594,0.19036,0.47944");
         }
       }
       timing() {
@@ -201,19 +201,19 @@ library (ripple4_nmos_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.62062,0.65281,0.71441,0.86006,1.25977");
+          values("0.57142,0.60154,0.65862,0.80342,1.20403");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08660,0.11695,0.18208,0.37608,0.94586");
+          values("0.07655,0.10465,0.17062,0.37157,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.75330,0.77299,0.81198,0.89327,1.11657");
+          values("0.62203,0.64124,0.67921,0.76034,0.98360");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05968,0.06911,0.09825,0.19104,0.48003");
+          values("0.05486,0.06507,0.09594,0.19036,0.47944");
         }
       }
       timing() {
@@ -221,19 +221,19 @@ library (ripple4_nmos_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.79123,0.82342,0.88502,1.03067,1.43038");
+          values("0.68258,0.71269,0.76978,0.91458,1.31518");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08660,0.11695,0.18208,0.37608,0.94586");
+          values("0.07655,0.10465,0.17062,0.37157,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.79934,0.81903,0.85802,0.93931,1.16261");
+          values("0.61874,0.63794,0.67592,0.75705,0.98031");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05968,0.06911,0.09825,0.19104,0.48003");
+          values("0.05486,0.06507,0.09594,0.19036,0.47944");
         }
       }
     }
@@ -245,19 +245,19 @@ library (ripple4_nmos_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.54769,1.57934,1.64001,1.78552,2.18544");
+          values("1.08305,1.11233,1.16899,1.31387,1.71469");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08475,0.11461,0.17993,0.37536,0.94587");
+          values("0.07164,0.10066,0.16874,0.37107,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.60720,1.62793,1.66813,1.74960,1.97291");
+          values("1.13658,1.15587,1.19393,1.27507,1.49833");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06495,0.07326,0.09996,0.19119,0.48005");
+          values("0.05522,0.06536,0.09605,0.19038,0.47944");
         }
       }
       timing() {
@@ -265,19 +265,19 @@ library (ripple4_nmos_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.63406,1.66570,1.72638,1.87188,2.27180");
+          values("1.13551,1.16479,1.22145,1.36633,1.76715");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08475,0.11461,0.17993,0.37536,0.94587");
+          values("0.07164,0.10066,0.16874,0.37107,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.69356,1.71430,1.75450,1.83597,2.05928");
+          values("1.18904,1.20833,1.24639,1.32753,1.55079");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06495,0.07326,0.09996,0.19119,0.48005");
+          values("0.05522,0.06536,0.09605,0.19038,0.47944");
         }
       }
       timing() {
@@ -285,19 +285,19 @@ library (ripple4_nmos_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.34787,1.37951,1.44019,1.58569,1.98561");
+          values("0.89763,0.92691,0.98358,1.12845,1.52927");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08475,0.11461,0.17993,0.37536,0.94587");
+          values("0.07164,0.10066,0.16874,0.37107,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.40737,1.42811,1.46831,1.54977,1.77308");
+          values("0.95116,0.97045,1.00851,1.08965,1.31291");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06495,0.07326,0.09996,0.19119,0.48005");
+          values("0.05522,0.06536,0.09605,0.19038,0.47944");
         }
       }
       timing() {
@@ -305,19 +305,19 @@ library (ripple4_nmos_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.47481,1.50646,1.56713,1.71264,2.11256");
+          values("0.95862,0.98789,1.04456,1.18944,1.59026");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08475,0.11461,0.17993,0.37536,0.94587");
+          values("0.07164,0.10066,0.16874,0.37107,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.53432,1.55505,1.59525,1.67672,1.90003");
+          values("1.01215,1.03144,1.06950,1.15064,1.37390");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06495,0.07326,0.09996,0.19119,0.48005");
+          values("0.05522,0.06536,0.09605,0.19038,0.47944");
         }
       }
       timing() {
@@ -325,19 +325,19 @@ library (ripple4_nmos_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.47508,0.50672,0.56740,0.71291,1.11283");
+          values("0.44750,0.47678,0.53344,0.67832,1.07914");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08475,0.11461,0.17993,0.37536,0.94587");
+          values("0.07164,0.10066,0.16874,0.37107,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.35337,0.37411,0.41431,0.49577,0.71908");
+          values("0.33019,0.34948,0.38754,0.46868,0.69194");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06495,0.07326,0.09996,0.19119,0.48005");
+          values("0.05522,0.06536,0.09605,0.19038,0.47944");
         }
       }
       timing() {
@@ -345,19 +345,19 @@ library (ripple4_nmos_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.70751,0.73915,0.79983,0.94534,1.34526");
+          values("0.56898,0.59825,0.65492,0.79979,1.20061");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08475,0.11461,0.17993,0.37536,0.94587");
+          values("0.07164,0.10066,0.16874,0.37107,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.73933,0.76006,0.80027,0.88173,1.10504");
+          values("0.62250,0.64179,0.67985,0.76099,0.98426");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06495,0.07326,0.09996,0.19119,0.48005");
+          values("0.05522,0.06536,0.09605,0.19038,0.47944");
         }
       }
       timing() {
@@ -365,19 +365,19 @@ library (ripple4_nmos_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.39846,1.43011,1.49078,1.63629,2.03621");
+          values("0.90621,0.93548,0.99215,1.13702,1.53784");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08475,0.11461,0.17993,0.37536,0.94587");
+          values("0.07164,0.10066,0.16874,0.37107,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.45796,1.47870,1.51890,1.60037,1.82368");
+          values("0.95974,0.97902,1.01708,1.09822,1.32149");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06495,0.07326,0.09996,0.19119,0.48005");
+          values("0.05522,0.06536,0.09605,0.19038,0.47944");
         }
       }
     }
@@ -389,19 +389,19 @@ library (ripple4_nmos_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.95993,1.99195,2.05327,2.19888,2.59865");
+          values("1.46029,1.49004,1.54655,1.69126,2.09200");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08603,0.11623,0.18142,0.37586,0.94586");
+          values("0.07514,0.10300,0.16923,0.37112,0.94475");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.90538,1.92504,1.96399,2.04527,2.26857");
+          values("1.33936,1.35857,1.39655,1.47767,1.70094");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05949,0.06896,0.09819,0.19103,0.48003");
+          values("0.05486,0.06507,0.09594,0.19036,0.47944");
         }
       }
       timing() {
@@ -409,19 +409,19 @@ library (ripple4_nmos_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("2.04629,2.07831,2.13963,2.28524,2.68501");
+          values("1.51276,1.54250,1.59901,1.74372,2.14447");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08603,0.11623,0.18142,0.37586,0.94586");
+          values("0.07514,0.10300,0.16923,0.37112,0.94475");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.99175,2.01140,2.05035,2.13163,2.35493");
+          values("1.39182,1.41103,1.44901,1.53014,1.75340");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05949,0.06896,0.09819,0.19103,0.48003");
+          values("0.05486,0.06507,0.09594,0.19036,0.47944");
         }
       }
       timing() {
@@ -429,19 +429,19 @@ library (ripple4_nmos_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.76010,1.79212,1.85344,1.99905,2.39882");
+          values("1.27488,1.30463,1.36113,1.50584,1.90659");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08603,0.11623,0.18142,0.37586,0.94586");
+          values("0.07514,0.10300,0.16923,0.37112,0.94475");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.70556,1.72521,1.76416,1.84544,2.06874");
+          values("1.15395,1.17315,1.21113,1.29226,1.51552");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05949,0.06896,0.09819,0.19103,0.48003");
+          values("0.05486,0.06507,0.09594,0.19036,0.47944");
         }
       }
       timing() {
@@ -449,19 +449,19 @@ library (ripple4_nmos_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.88705,1.91907,1.98039,2.12600,2.52577");
+          values("1.33586,1.36561,1.42211,1.56683,1.96757");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08603,0.11623,0.18142,0.37586,0.94586");
+          values("0.07514,0.10300,0.16923,0.37112,0.94475");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.83250,1.85216,1.89111,1.97239,2.19569");
+          values("1.21493,1.23414,1.27212,1.35324,1.57650");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05949,0.06896,0.09819,0.19103,0.48003");
+          values("0.05486,0.06507,0.09594,0.19036,0.47944");
         }
       }
       timing() {
@@ -469,19 +469,19 @@ library (ripple4_nmos_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.94003,0.97205,1.03336,1.17897,1.57875");
+          values("0.85506,0.88481,0.94131,1.08603,1.48677");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08603,0.11623,0.18142,0.37586,0.94586");
+          values("0.07514,0.10300,0.16923,0.37112,0.94475");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.88548,0.90513,0.94409,1.02536,1.24866");
+          values("0.73413,0.75334,0.79132,0.87244,1.09571");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05949,0.06896,0.09819,0.19103,0.48003");
+          values("0.05486,0.06507,0.09594,0.19036,0.47944");
         }
       }
       timing() {
@@ -489,19 +489,19 @@ library (ripple4_nmos_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.05105,1.08307,1.14439,1.29000,1.68977");
+          values("0.95104,0.98079,1.03729,1.18200,1.58275");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08603,0.11623,0.18142,0.37586,0.94586");
+          values("0.07514,0.10300,0.16923,0.37112,0.94475");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.11421,1.13386,1.17281,1.25409,1.47739");
+          values("0.94888,0.96809,1.00607,1.08720,1.31046");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05949,0.06896,0.09819,0.19103,0.48003");
+          values("0.05486,0.06507,0.09594,0.19036,0.47944");
         }
       }
       timing() {
@@ -509,19 +509,19 @@ library (ripple4_nmos_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.47705,0.50907,0.57038,0.71599,1.11577");
+          values("0.45120,0.48095,0.53745,0.68216,1.08291");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08603,0.11623,0.18142,0.37586,0.94586");
+          values("0.07514,0.10300,0.16923,0.37112,0.94475");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.35192,0.37157,0.41053,0.49180,0.71510");
+          values("0.32708,0.34629,0.38426,0.46539,0.68865");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05949,0.06896,0.09819,0.19103,0.48003");
+          values("0.05486,0.06507,0.09594,0.19036,0.47944");
         }
       }
       timing() {
@@ -529,19 +529,19 @@ library (ripple4_nmos_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.66405,0.69607,0.75738,0.90299,1.30277");
+          values("0.57072,0.60047,0.65697,0.80168,1.20243");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08603,0.11623,0.18142,0.37586,0.94586");
+          values("0.07514,0.10300,0.16923,0.37112,0.94475");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.82025,0.83990,0.87886,0.96014,1.18343");
+          values("0.62282,0.64203,0.68001,0.76113,0.98440");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05949,0.06896,0.09819,0.19103,0.48003");
+          values("0.05486,0.06507,0.09594,0.19036,0.47944");
         }
       }
       timing() {
@@ -549,19 +549,19 @@ library (ripple4_nmos_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.81070,1.84272,1.90403,2.04964,2.44942");
+          values("1.28345,1.31320,1.36970,1.51441,1.91516");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08603,0.11623,0.18142,0.37586,0.94586");
+          values("0.07514,0.10300,0.16923,0.37112,0.94475");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.75615,1.77580,1.81476,1.89604,2.11933");
+          values("1.16252,1.18173,1.21970,1.30083,1.52409");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05949,0.06896,0.09819,0.19103,0.48003");
+          values("0.05486,0.06507,0.09594,0.19036,0.47944");
         }
       }
     }
@@ -573,40 +573,39 @@ library (ripple4_nmos_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.79351,1.81329,1.85202,1.93518,2.13495");
+          values("1.30420,1.32307,1.35580,1.43089,1.63191");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08647,0.10624,0.14053,0.22661,0.49281");
+          values("0.07207,0.08528,0.11742,0.20719,0.48793");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.21890,1.23626,1.26160,1.31496,1.43211");
+          values("0.95935,0.97725,1.00200,1.05407,1.16910");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07134,0.07752,0.08933,0.12975,0.25716");
+          values("0.06756,0.07440,0.08535,0.12460,0.25336");
         }
       }
       timing() {
         related_pin : "B0";
-        timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.87987,1.89965,1.93838,2.02155,2.22132");
+          values("1.35666,1.37553,1.40826,1.48335,1.68437");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08647,0.10624,0.14053,0.22661,0.49281");
+          values("0.07207,0.08528,0.11742,0.20719,0.48793");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.28518,1.30254,1.32788,1.38125,1.49840");
+          values("1.00361,1.02151,1.04626,1.09833,1.21336");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07134,0.07752,0.08933,0.12975,0.25716");
+          values("0.06756,0.07440,0.08535,0.12460,0.25336");
         }
       }
       timing() {
@@ -614,40 +613,39 @@ library (ripple4_nmos_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.59368,1.61346,1.65219,1.73536,1.93513");
+          values("1.11878,1.13765,1.17039,1.24547,1.44649");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08647,0.10624,0.14053,0.22661,0.49281");
+          values("0.07207,0.08528,0.11742,0.20719,0.48793");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.07692,1.09428,1.11962,1.17299,1.29013");
+          values("0.85230,0.87020,0.89494,0.94702,1.06205");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07134,0.07752,0.08933,0.12975,0.25716");
+          values("0.06756,0.07440,0.08535,0.12460,0.25336");
         }
       }
       timing() {
         related_pin : "B1";
-        timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.72063,1.74041,1.77914,1.86230,2.06207");
+          values("1.17976,1.19864,1.23137,1.30645,1.50747");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08647,0.10624,0.14053,0.22661,0.49281");
+          values("0.07207,0.08528,0.11742,0.20719,0.48793");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.18054,1.19790,1.22324,1.27660,1.39375");
+          values("0.90105,0.91895,0.94370,0.99578,1.11081");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07134,0.07752,0.08933,0.12975,0.25716");
+          values("0.06756,0.07440,0.08535,0.12460,0.25336");
         }
       }
       timing() {
@@ -655,40 +653,39 @@ library (ripple4_nmos_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.77360,0.79339,0.83211,0.91528,1.11505");
+          values("0.69896,0.71784,0.75057,0.82565,1.02668");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08647,0.10624,0.14053,0.22661,0.49281");
+          values("0.07207,0.08528,0.11742,0.20719,0.48793");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.54172,0.55908,0.58442,0.63778,0.75493");
+          values("0.47552,0.49342,0.51817,0.57024,0.68527");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07134,0.07752,0.08933,0.12975,0.25716");
+          values("0.06756,0.07440,0.08535,0.12460,0.25336");
         }
       }
       timing() {
         related_pin : "B2";
-        timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.88463,0.90441,0.94314,1.02631,1.22608");
+          values("0.79494,0.81382,0.84655,0.92163,1.12265");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08647,0.10624,0.14053,0.22661,0.49281");
+          values("0.07207,0.08528,0.11742,0.20719,0.48793");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.80537,0.82273,0.84807,0.90143,1.01858");
+          values("0.73159,0.74949,0.77424,0.82632,0.94134");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07134,0.07752,0.08933,0.12975,0.25716");
+          values("0.06756,0.07440,0.08535,0.12460,0.25336");
         }
       }
       timing() {
@@ -696,40 +693,39 @@ library (ripple4_nmos_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.57381,0.59359,0.63232,0.71548,0.91525");
+          values("0.51166,0.53054,0.56327,0.63835,0.83937");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08647,0.10624,0.14053,0.22661,0.49281");
+          values("0.07207,0.08528,0.11742,0.20719,0.48793");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.39793,0.41529,0.44063,0.49399,0.61114");
+          values("0.36847,0.38637,0.41112,0.46319,0.57822");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07134,0.07752,0.08933,0.12975,0.25716");
+          values("0.06756,0.07440,0.08535,0.12460,0.25336");
         }
       }
       timing() {
         related_pin : "B3";
-        timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.69100,0.71078,0.74951,0.83268,1.03245");
+          values("0.57345,0.59233,0.62506,0.70014,0.90117");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08647,0.10624,0.14053,0.22661,0.49281");
+          values("0.07207,0.08528,0.11742,0.20719,0.48793");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.50183,0.51919,0.54453,0.59789,0.71504");
+          values("0.41723,0.43513,0.45988,0.51195,0.62698");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07134,0.07752,0.08933,0.12975,0.25716");
+          values("0.06756,0.07440,0.08535,0.12460,0.25336");
         }
       }
       timing() {
@@ -738,19 +734,19 @@ library (ripple4_nmos_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.64428,1.66406,1.70279,1.78595,1.98572");
+          values("1.12735,1.14623,1.17896,1.25404,1.45506");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08647,0.10624,0.14053,0.22661,0.49281");
+          values("0.07207,0.08528,0.11742,0.20719,0.48793");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.16760,1.18496,1.21030,1.26367,1.38082");
+          values("0.88606,0.90397,0.92871,0.98079,1.09582");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07134,0.07752,0.08933,0.12975,0.25716");
+          values("0.06756,0.07440,0.08535,0.12460,0.25336");
         }
       }
     }

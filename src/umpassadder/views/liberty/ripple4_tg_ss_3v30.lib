@@ -31,43 +31,43 @@ library (ripple4_tg_ss_3v30) {
   }
 
   cell ("ripple4_tg") {
-    area : 1089.317;
+    area : 693.202;
     is_macro_cell : true;
     pin("A0") {
       direction : input;
-      capacitance : 0.0177;
+      capacitance : 0.0138;
     }
     pin("B0") {
       direction : input;
-      capacitance : 0.0263;
+      capacitance : 0.0181;
     }
     pin("A1") {
       direction : input;
-      capacitance : 0.0179;
+      capacitance : 0.0138;
     }
     pin("B1") {
       direction : input;
-      capacitance : 0.0263;
+      capacitance : 0.0181;
     }
     pin("A2") {
       direction : input;
-      capacitance : 0.0177;
+      capacitance : 0.0138;
     }
     pin("B2") {
       direction : input;
-      capacitance : 0.0266;
+      capacitance : 0.0181;
     }
     pin("A3") {
       direction : input;
-      capacitance : 0.0179;
+      capacitance : 0.0138;
     }
     pin("B3") {
       direction : input;
-      capacitance : 0.0263;
+      capacitance : 0.0181;
     }
     pin("C0") {
       direction : input;
-      capacitance : 0.0253;
+      capacitance : 0.0252;
     }
     pin("S0") {
       direction : output;
@@ -77,19 +77,19 @@ library (ripple4_tg_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.35503,0.38458,0.44700,0.60751,1.04941");
+          values("0.46230,0.49198,0.55460,0.71518,1.15680");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07859,0.10794,0.18311,0.40865,1.03780");
+          values("0.07154,0.10393,0.18151,0.40737,1.03656");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.37484,0.39383,0.43421,0.52220,0.76472");
+          values("0.41282,0.43157,0.47144,0.55939,0.80187");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05490,0.06697,0.10428,0.20840,0.52162");
+          values("0.05256,0.06522,0.10290,0.20776,0.52101");
         }
       }
       timing() {
@@ -97,19 +97,19 @@ library (ripple4_tg_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.69878,0.72833,0.79075,0.95126,1.39316");
+          values("0.70076,0.73044,0.79306,0.95364,1.39526");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07859,0.10794,0.18311,0.40865,1.03780");
+          values("0.07154,0.10393,0.18151,0.40737,1.03656");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.64815,0.66714,0.70752,0.79550,1.03803");
+          values("0.70156,0.72031,0.76018,0.84813,1.09061");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05490,0.06697,0.10428,0.20840,0.52162");
+          values("0.05256,0.06522,0.10290,0.20776,0.52101");
         }
       }
       timing() {
@@ -117,19 +117,19 @@ library (ripple4_tg_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.64610,0.67565,0.73807,0.89858,1.34048");
+          values("0.55005,0.57973,0.64235,0.80293,1.24454");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07859,0.10794,0.18311,0.40865,1.03780");
+          values("0.07154,0.10393,0.18151,0.40737,1.03656");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.64531,0.66430,0.70468,0.79267,1.03520");
+          values("0.56663,0.58538,0.62525,0.71320,0.95568");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05490,0.06697,0.10428,0.20840,0.52162");
+          values("0.05256,0.06522,0.10290,0.20776,0.52101");
         }
       }
     }
@@ -141,19 +141,19 @@ library (ripple4_tg_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.00434,1.03666,1.10256,1.26300,1.70438");
+          values("0.99261,1.02357,1.08728,1.24754,1.68916");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08754,0.11780,0.19104,0.41062,1.03782");
+          values("0.08148,0.11177,0.18491,0.40828,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.98786,1.00710,1.04788,1.13588,1.37842");
+          values("0.93574,0.95465,0.99477,1.08273,1.32522");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05668,0.06809,0.10491,0.20846,0.52163");
+          values("0.05364,0.06592,0.10329,0.20780,0.52102");
         }
       }
       timing() {
@@ -161,19 +161,19 @@ library (ripple4_tg_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.04729,1.07962,1.14552,1.30595,1.74734");
+          values("1.11631,1.14726,1.21098,1.37123,1.81286");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08754,0.11780,0.19104,0.41062,1.03782");
+          values("0.08148,0.11177,0.18491,0.40828,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.06101,1.08025,1.12103,1.20903,1.45157");
+          values("1.04078,1.05968,1.09981,1.18777,1.43026");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05668,0.06809,0.10491,0.20846,0.52163");
+          values("0.05364,0.06592,0.10329,0.20780,0.52102");
         }
       }
       timing() {
@@ -181,19 +181,19 @@ library (ripple4_tg_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.36791,0.40023,0.46613,0.62657,1.06795");
+          values("0.47736,0.50832,0.57204,0.73229,1.17392");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08754,0.11780,0.19104,0.41062,1.03782");
+          values("0.08148,0.11177,0.18491,0.40828,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.37554,0.39478,0.43556,0.52357,0.76610");
+          values("0.42202,0.44093,0.48105,0.56902,0.81150");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05668,0.06809,0.10491,0.20846,0.52163");
+          values("0.05364,0.06592,0.10329,0.20780,0.52102");
         }
       }
       timing() {
@@ -201,19 +201,19 @@ library (ripple4_tg_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.72283,0.75515,0.82105,0.98149,1.42287");
+          values("0.72542,0.75638,0.82009,0.98035,1.42197");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08754,0.11780,0.19104,0.41062,1.03782");
+          values("0.08148,0.11177,0.18491,0.40828,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.68480,0.70403,0.74482,0.83282,1.07536");
+          values("0.72712,0.74603,0.78615,0.87412,1.11660");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05668,0.06809,0.10491,0.20846,0.52163");
+          values("0.05364,0.06592,0.10329,0.20780,0.52102");
         }
       }
       timing() {
@@ -221,19 +221,19 @@ library (ripple4_tg_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.92314,0.95546,1.02137,1.18180,1.62319");
+          values("0.83734,0.86829,0.93201,1.09226,1.53389");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08754,0.11780,0.19104,0.41062,1.03782");
+          values("0.08148,0.11177,0.18491,0.40828,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.92239,0.94163,0.98241,1.07041,1.31295");
+          values("0.82127,0.84017,0.88030,0.96826,1.21074");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05668,0.06809,0.10491,0.20846,0.52163");
+          values("0.05364,0.06592,0.10329,0.20780,0.52102");
         }
       }
     }
@@ -245,19 +245,19 @@ library (ripple4_tg_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.61819,1.65017,1.71565,1.87609,2.31754");
+          values("1.39391,1.42376,1.48612,1.64639,2.08821");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08662,0.11670,0.19009,0.41038,1.03782");
+          values("0.07755,0.10764,0.18173,0.40748,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.56981,1.58968,1.63153,1.71958,1.96214");
+          values("1.44351,1.46297,1.50398,1.59199,1.83449");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06132,0.07101,0.10655,0.20861,0.52166");
+          values("0.05745,0.06841,0.10464,0.20793,0.52104");
         }
       }
       timing() {
@@ -265,19 +265,19 @@ library (ripple4_tg_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.69134,1.72333,1.78880,1.94924,2.39069");
+          values("1.49895,1.52880,1.59115,1.75143,2.19325");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08662,0.11670,0.19009,0.41038,1.03782");
+          values("0.07755,0.10764,0.18173,0.40748,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.61277,1.63264,1.67448,1.76254,2.00509");
+          values("1.56720,1.58667,1.62768,1.71569,1.95819");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06132,0.07101,0.10655,0.20861,0.52166");
+          values("0.05745,0.06841,0.10464,0.20793,0.52104");
         }
       }
       timing() {
@@ -285,19 +285,19 @@ library (ripple4_tg_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.34490,1.37689,1.44236,1.60280,2.04425");
+          values("1.16452,1.19438,1.25673,1.41700,1.85882");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08662,0.11670,0.19009,0.41038,1.03782");
+          values("0.07755,0.10764,0.18173,0.40748,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.16816,1.18804,1.22988,1.31793,1.56049");
+          values("1.21511,1.23457,1.27558,1.36359,1.60609");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06132,0.07101,0.10655,0.20861,0.52166");
+          values("0.05745,0.06841,0.10464,0.20793,0.52104");
         }
       }
       timing() {
@@ -305,19 +305,19 @@ library (ripple4_tg_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.45133,1.48331,1.54879,1.70922,2.15068");
+          values("1.28002,1.30987,1.37222,1.53250,1.97432");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08662,0.11670,0.19009,0.41038,1.03782");
+          values("0.07755,0.10764,0.18173,0.40748,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.40094,1.42081,1.46266,1.55071,1.79326");
+          values("1.33690,1.35636,1.39737,1.48538,1.72789");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06132,0.07101,0.10655,0.20861,0.52166");
+          values("0.05745,0.06841,0.10464,0.20793,0.52104");
         }
       }
       timing() {
@@ -325,19 +325,19 @@ library (ripple4_tg_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.36662,0.39861,0.46409,0.62452,1.06598");
+          values("0.47394,0.50379,0.56614,0.72642,1.16824");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08662,0.11670,0.19009,0.41038,1.03782");
+          values("0.07755,0.10764,0.18173,0.40748,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.37738,0.39725,0.43910,0.52715,0.76970");
+          values("0.44170,0.46116,0.50217,0.59018,0.83268");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06132,0.07101,0.10655,0.20861,0.52166");
+          values("0.05745,0.06841,0.10464,0.20793,0.52104");
         }
       }
       timing() {
@@ -345,19 +345,19 @@ library (ripple4_tg_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.77378,0.80577,0.87124,1.03168,1.47313");
+          values("0.74653,0.77639,0.83874,0.99902,1.44084");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08662,0.11670,0.19009,0.41038,1.03782");
+          values("0.07755,0.10764,0.18173,0.40748,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.68255,0.70242,0.74427,0.83232,1.07488");
+          values("0.74669,0.76615,0.80716,0.89517,1.13767");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06132,0.07101,0.10655,0.20861,0.52166");
+          values("0.05745,0.06841,0.10464,0.20793,0.52104");
         }
       }
       timing() {
@@ -365,19 +365,19 @@ library (ripple4_tg_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.55272,1.58471,1.65018,1.81062,2.25207");
+          values("1.27943,1.30929,1.37164,1.53192,1.97373");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08662,0.11670,0.19009,0.41038,1.03782");
+          values("0.07755,0.10764,0.18173,0.40748,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.48861,1.50848,1.55033,1.63838,1.88094");
+          values("1.28824,1.30770,1.34871,1.43672,1.67922");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06132,0.07101,0.10655,0.20861,0.52166");
+          values("0.05745,0.06841,0.10464,0.20793,0.52104");
         }
       }
     }
@@ -389,19 +389,19 @@ library (ripple4_tg_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.94895,1.98077,2.04603,2.20646,2.64795");
+          values("1.79722,1.82759,1.89053,2.05077,2.49252");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08615,0.11615,0.18960,0.41026,1.03782");
+          values("0.07983,0.10981,0.18318,0.40785,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.90273,1.92194,1.96267,2.05067,2.29321");
+          values("1.69311,1.71200,1.75209,1.84005,2.08253");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05646,0.06795,0.10483,0.20845,0.52163");
+          values("0.05349,0.06583,0.10323,0.20780,0.52102");
         }
       }
       timing() {
@@ -409,19 +409,19 @@ library (ripple4_tg_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.99191,2.02373,2.08898,2.24942,2.69091");
+          values("1.92092,1.95128,2.01422,2.17446,2.61621");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08615,0.11615,0.18960,0.41026,1.03782");
+          values("0.07983,0.10981,0.18318,0.40785,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.97588,1.99509,2.03582,2.12382,2.36636");
+          values("1.79815,1.81703,1.85712,1.94508,2.18757");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05646,0.06795,0.10483,0.20845,0.52163");
+          values("0.05349,0.06583,0.10323,0.20780,0.52102");
         }
       }
       timing() {
@@ -429,19 +429,19 @@ library (ripple4_tg_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.54731,1.57912,1.64438,1.80482,2.24631");
+          values("1.56882,1.59918,1.66212,1.82236,2.26411");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08615,0.11615,0.18960,0.41026,1.03782");
+          values("0.07983,0.10981,0.18318,0.40785,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.62944,1.64865,1.68938,1.77738,2.01992");
+          values("1.46372,1.48261,1.52270,1.61066,1.85315");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05646,0.06795,0.10483,0.20845,0.52163");
+          values("0.05349,0.06583,0.10323,0.20780,0.52102");
         }
       }
       timing() {
@@ -449,19 +449,19 @@ library (ripple4_tg_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.78008,1.81190,1.87715,2.03759,2.47908");
+          values("1.69062,1.72098,1.78392,1.94416,2.38591");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08615,0.11615,0.18960,0.41026,1.03782");
+          values("0.07983,0.10981,0.18318,0.40785,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.73587,1.75508,1.79581,1.88381,2.12635");
+          values("1.57922,1.59811,1.63820,1.72616,1.96864");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05646,0.06795,0.10483,0.20845,0.52163");
+          values("0.05349,0.06583,0.10323,0.20780,0.52102");
         }
       }
       timing() {
@@ -469,19 +469,19 @@ library (ripple4_tg_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.00347,1.03529,1.10055,1.26099,1.70247");
+          values("0.98976,1.02012,1.08306,1.24330,1.68505");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08615,0.11615,0.18960,0.41026,1.03782");
+          values("0.07983,0.10981,0.18318,0.40785,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.98624,1.00544,1.04618,1.13418,1.37671");
+          values("0.93517,0.95406,0.99415,1.08211,1.32460");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05646,0.06795,0.10483,0.20845,0.52163");
+          values("0.05349,0.06583,0.10323,0.20780,0.52102");
         }
       }
       timing() {
@@ -489,19 +489,19 @@ library (ripple4_tg_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.19534,1.22716,1.29242,1.45286,1.89435");
+          values("1.22216,1.25253,1.31547,1.47571,1.91746");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08615,0.11615,0.18960,0.41026,1.03782");
+          values("0.07983,0.10981,0.18318,0.40785,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.12190,1.14111,1.18184,1.26984,1.51238");
+          values("1.19775,1.21664,1.25673,1.34469,1.58718");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05646,0.06795,0.10483,0.20845,0.52163");
+          values("0.05349,0.06583,0.10323,0.20780,0.52102");
         }
       }
       timing() {
@@ -509,19 +509,19 @@ library (ripple4_tg_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.36598,0.39780,0.46305,0.62349,1.06498");
+          values("0.47612,0.50648,0.56942,0.72966,1.17141");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08615,0.11615,0.18960,0.41026,1.03782");
+          values("0.07983,0.10981,0.18318,0.40785,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.37546,0.39466,0.43540,0.52340,0.76593");
+          values("0.42081,0.43969,0.47979,0.56775,0.81023");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05646,0.06795,0.10483,0.20845,0.52163");
+          values("0.05349,0.06583,0.10323,0.20780,0.52102");
         }
       }
       timing() {
@@ -529,19 +529,19 @@ library (ripple4_tg_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.72371,0.75553,0.82078,0.98122,1.42271");
+          values("0.72483,0.75519,0.81813,0.97837,1.42012");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08615,0.11615,0.18960,0.41026,1.03782");
+          values("0.07983,0.10981,0.18318,0.40785,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.67948,0.69869,0.73942,0.82742,1.06996");
+          values("0.72564,0.74452,0.78462,0.87258,1.11506");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05646,0.06795,0.10483,0.20845,0.52163");
+          values("0.05349,0.06583,0.10323,0.20780,0.52102");
         }
       }
       timing() {
@@ -549,19 +549,19 @@ library (ripple4_tg_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.86775,1.89957,1.96483,2.12527,2.56676");
+          values("1.64195,1.67231,1.73525,1.89550,2.33725");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08615,0.11615,0.18960,0.41026,1.03782");
+          values("0.07983,0.10981,0.18318,0.40785,1.03660");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.83726,1.85647,1.89721,1.98520,2.22774");
+          values("1.57864,1.59752,1.63761,1.72557,1.96806");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05646,0.06795,0.10483,0.20845,0.52163");
+          values("0.05349,0.06583,0.10323,0.20780,0.52102");
         }
       }
     }
@@ -573,40 +573,39 @@ library (ripple4_tg_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.69810,1.71797,1.75614,1.84254,2.06357");
+          values("1.58708,1.60720,1.64382,1.72847,1.94983");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08392,0.10020,0.13657,0.23347,0.53754");
+          values("0.07690,0.09334,0.12788,0.22642,0.53425");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.61993,1.63576,1.66251,1.71748,1.84341");
+          values("1.45426,1.47139,1.49732,1.55134,1.67592");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07117,0.07641,0.08698,0.13396,0.27631");
+          values("0.06892,0.07403,0.08393,0.12895,0.27305");
         }
       }
       timing() {
         related_pin : "B0";
-        timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.74106,1.76093,1.79909,1.88549,2.10653");
+          values("1.71078,1.73090,1.76752,1.85217,2.07353");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08392,0.10020,0.13657,0.23347,0.53754");
+          values("0.07690,0.09334,0.12788,0.22642,0.53425");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.69308,1.70891,1.73566,1.79063,1.91657");
+          values("1.55930,1.57643,1.60236,1.65638,1.78095");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07117,0.07641,0.08698,0.13396,0.27631");
+          values("0.06892,0.07403,0.08393,0.12895,0.27305");
         }
       }
       timing() {
@@ -614,40 +613,39 @@ library (ripple4_tg_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.29646,1.31633,1.35449,1.44089,1.66192");
+          values("1.35868,1.37880,1.41542,1.50007,1.72143");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08392,0.10020,0.13657,0.23347,0.53754");
+          values("0.07690,0.09334,0.12788,0.22642,0.53425");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.34664,1.36247,1.38922,1.44420,1.57013");
+          values("1.22487,1.24201,1.26794,1.32196,1.44653");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07117,0.07641,0.08698,0.13396,0.27631");
+          values("0.06892,0.07403,0.08393,0.12895,0.27305");
         }
       }
       timing() {
         related_pin : "B1";
-        timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.52923,1.54910,1.58726,1.67367,1.89470");
+          values("1.48047,1.50059,1.53722,1.62186,1.84322");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08392,0.10020,0.13657,0.23347,0.53754");
+          values("0.07690,0.09334,0.12788,0.22642,0.53425");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.45307,1.46890,1.49564,1.55062,1.67655");
+          values("1.34037,1.35750,1.38343,1.43745,1.56203");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07117,0.07641,0.08698,0.13396,0.27631");
+          values("0.06892,0.07403,0.08393,0.12895,0.27305");
         }
       }
       timing() {
@@ -655,40 +653,39 @@ library (ripple4_tg_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.75263,0.77250,0.81066,0.89706,1.11809");
+          values("0.77961,0.79973,0.83635,0.92100,1.14236");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08392,0.10020,0.13657,0.23347,0.53754");
+          values("0.07690,0.09334,0.12788,0.22642,0.53425");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.70344,0.71927,0.74601,0.80099,0.92692");
+          values("0.69632,0.71346,0.73939,0.79341,0.91798");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07117,0.07641,0.08698,0.13396,0.27631");
+          values("0.06892,0.07403,0.08393,0.12895,0.27305");
         }
       }
       timing() {
         related_pin : "B2";
-        timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.94450,0.96437,1.00253,1.08893,1.30996");
+          values("1.01202,1.03214,1.06876,1.15341,1.37477");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08392,0.10020,0.13657,0.23347,0.53754");
+          values("0.07690,0.09334,0.12788,0.22642,0.53425");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.83910,0.85493,0.88167,0.93665,1.06258");
+          values("0.95890,0.97604,1.00197,1.05599,1.18056");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07117,0.07641,0.08698,0.13396,0.27631");
+          values("0.06892,0.07403,0.08393,0.12895,0.27305");
         }
       }
       timing() {
@@ -696,40 +693,39 @@ library (ripple4_tg_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.41211,0.43198,0.47014,0.55654,0.77758");
+          values("0.55121,0.57133,0.60795,0.69260,0.91396");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08392,0.10020,0.13657,0.23347,0.53754");
+          values("0.07690,0.09334,0.12788,0.22642,0.53425");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.42590,0.44173,0.46847,0.52345,0.64938");
+          values("0.46666,0.48379,0.50972,0.56374,0.68831");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07117,0.07641,0.08698,0.13396,0.27631");
+          values("0.06892,0.07403,0.08393,0.12895,0.27305");
         }
       }
       timing() {
         related_pin : "B3";
-        timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.58457,0.60445,0.64261,0.72901,0.95004");
+          values("0.67302,0.69314,0.72976,0.81441,1.03577");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08392,0.10020,0.13657,0.23347,0.53754");
+          values("0.07690,0.09334,0.12788,0.22642,0.53425");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.53504,0.55087,0.57762,0.63260,0.75853");
+          values("0.58226,0.59940,0.62533,0.67935,0.80392");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07117,0.07641,0.08698,0.13396,0.27631");
+          values("0.06892,0.07403,0.08393,0.12895,0.27305");
         }
       }
       timing() {
@@ -738,19 +734,19 @@ library (ripple4_tg_ss_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.61691,1.63678,1.67494,1.76134,1.98237");
+          values("1.43181,1.45193,1.48855,1.57320,1.79456");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08392,0.10020,0.13657,0.23347,0.53754");
+          values("0.07690,0.09334,0.12788,0.22642,0.53425");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.55446,1.57029,1.59704,1.65202,1.77795");
+          values("1.33978,1.35692,1.38285,1.43687,1.56144");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07117,0.07641,0.08698,0.13396,0.27631");
+          values("0.06892,0.07403,0.08393,0.12895,0.27305");
         }
       }
     }

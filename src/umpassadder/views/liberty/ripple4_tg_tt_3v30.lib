@@ -31,43 +31,43 @@ library (ripple4_tg_tt_3v30) {
   }
 
   cell ("ripple4_tg") {
-    area : 1089.317;
+    area : 693.202;
     is_macro_cell : true;
     pin("A0") {
       direction : input;
-      capacitance : 0.0180;
+      capacitance : 0.0140;
     }
     pin("B0") {
       direction : input;
-      capacitance : 0.0268;
+      capacitance : 0.0185;
     }
     pin("A1") {
       direction : input;
-      capacitance : 0.0182;
+      capacitance : 0.0140;
     }
     pin("B1") {
       direction : input;
-      capacitance : 0.0268;
+      capacitance : 0.0185;
     }
     pin("A2") {
       direction : input;
-      capacitance : 0.0180;
+      capacitance : 0.0140;
     }
     pin("B2") {
       direction : input;
-      capacitance : 0.0271;
+      capacitance : 0.0185;
     }
     pin("A3") {
       direction : input;
-      capacitance : 0.0182;
+      capacitance : 0.0140;
     }
     pin("B3") {
       direction : input;
-      capacitance : 0.0268;
+      capacitance : 0.0185;
     }
     pin("C0") {
       direction : input;
-      capacitance : 0.0252;
+      capacitance : 0.0251;
     }
     pin("S0") {
       direction : output;
@@ -77,19 +77,19 @@ library (ripple4_tg_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.31819,0.34722,0.40366,0.54868,0.94962");
+          values("0.41921,0.44779,0.50470,0.64981,1.05074");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07248,0.10147,0.16971,0.37216,0.94593");
+          values("0.06656,0.09725,0.16803,0.37101,0.94473");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.34044,0.35860,0.39584,0.47686,0.70014");
+          values("0.38081,0.39912,0.43619,0.51716,0.74042");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05197,0.06304,0.09575,0.19081,0.48000");
+          values("0.05083,0.06181,0.09468,0.19019,0.47943");
         }
       }
       timing() {
@@ -97,19 +97,19 @@ library (ripple4_tg_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.63070,0.65974,0.71617,0.86119,1.26214");
+          values("0.63514,0.66373,0.72063,0.86575,1.26668");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07248,0.10147,0.16971,0.37216,0.94593");
+          values("0.06656,0.09725,0.16803,0.37101,0.94473");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.57971,0.59787,0.63511,0.71612,0.93940");
+          values("0.63830,0.65661,0.69367,0.77465,0.99791");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05197,0.06304,0.09575,0.19081,0.48000");
+          values("0.05083,0.06181,0.09468,0.19019,0.47943");
         }
       }
       timing() {
@@ -117,19 +117,19 @@ library (ripple4_tg_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.58140,0.61044,0.66688,0.81189,1.21284");
+          values("0.49260,0.52119,0.57810,0.72321,1.12414");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07248,0.10147,0.16971,0.37216,0.94593");
+          values("0.06656,0.09725,0.16803,0.37101,0.94473");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.57962,0.59778,0.63501,0.71603,0.93931");
+          values("0.51115,0.52946,0.56652,0.64750,0.87076");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05197,0.06304,0.09575,0.19081,0.48000");
+          values("0.05083,0.06181,0.09468,0.19019,0.47943");
         }
       }
     }
@@ -141,19 +141,19 @@ library (ripple4_tg_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.89225,0.92256,0.98099,1.12614,1.52657");
+          values("0.88212,0.91214,0.96905,1.11382,1.51447");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08025,0.10893,0.17471,0.37364,0.94592");
+          values("0.07622,0.10423,0.17024,0.37144,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.88192,0.90060,0.93842,1.01953,1.24281");
+          values("0.83991,0.85841,0.89566,0.97666,1.19992");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05455,0.06507,0.09659,0.19089,0.48001");
+          values("0.05165,0.06247,0.09494,0.19023,0.47943");
         }
       }
       timing() {
@@ -161,19 +161,19 @@ library (ripple4_tg_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.92772,0.95804,1.01647,1.16162,1.56205");
+          values("0.98949,1.01951,1.07642,1.22120,1.62184");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08025,0.10893,0.17471,0.37364,0.94592");
+          values("0.07622,0.10423,0.17024,0.37144,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.94739,0.96606,1.00389,1.08499,1.30828");
+          values("0.93487,0.95336,0.99062,1.07162,1.29488");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05455,0.06507,0.09659,0.19089,0.48001");
+          values("0.05165,0.06247,0.09494,0.19023,0.47943");
         }
       }
       timing() {
@@ -181,19 +181,19 @@ library (ripple4_tg_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.33009,0.36041,0.41884,0.56399,0.96442");
+          values("0.42968,0.45970,0.51661,0.66139,1.06203");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08025,0.10893,0.17471,0.37364,0.94592");
+          values("0.07622,0.10423,0.17024,0.37144,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.34113,0.35980,0.39762,0.47873,0.70202");
+          values("0.38665,0.40515,0.44240,0.52341,0.74667");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05455,0.06507,0.09659,0.19089,0.48001");
+          values("0.05165,0.06247,0.09494,0.19023,0.47943");
         }
       }
       timing() {
@@ -201,19 +201,19 @@ library (ripple4_tg_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.65124,0.68156,0.73999,0.88514,1.28557");
+          values("0.65244,0.68246,0.73938,0.88415,1.28479");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08025,0.10893,0.17471,0.37364,0.94592");
+          values("0.07622,0.10423,0.17024,0.37144,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.60737,0.62604,0.66386,0.74497,0.96825");
+          values("0.65381,0.67231,0.70956,0.79056,1.01382");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05455,0.06507,0.09659,0.19089,0.48001");
+          values("0.05165,0.06247,0.09494,0.19023,0.47943");
         }
       }
       timing() {
@@ -221,19 +221,19 @@ library (ripple4_tg_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.81311,0.84342,0.90186,1.04700,1.44743");
+          values("0.72776,0.75778,0.81470,0.95947,1.36011");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.08025,0.10893,0.17471,0.37364,0.94592");
+          values("0.07622,0.10423,0.17024,0.37144,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.82040,0.83908,0.87690,0.95801,1.18129");
+          values("0.72999,0.74849,0.78574,0.86674,1.09000");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05455,0.06507,0.09659,0.19089,0.48001");
+          values("0.05165,0.06247,0.09494,0.19023,0.47943");
         }
       }
     }
@@ -245,19 +245,19 @@ library (ripple4_tg_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.44995,1.48004,1.53809,1.68317,2.08369");
+          values("1.24571,1.27508,1.33172,1.47656,1.87736");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07948,0.10796,0.17382,0.37334,0.94592");
+          values("0.07234,0.10112,0.16884,0.37108,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.38213,1.40177,1.44071,1.52199,1.74529");
+          values("1.27642,1.29566,1.33367,1.41480,1.63806");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05943,0.06892,0.09817,0.19103,0.48003");
+          values("0.05500,0.06518,0.09598,0.19037,0.47944");
         }
       }
       timing() {
@@ -265,19 +265,19 @@ library (ripple4_tg_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.51542,1.54551,1.60356,1.74864,2.14916");
+          values("1.34067,1.37004,1.42667,1.57152,1.97232");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07948,0.10796,0.17382,0.37334,0.94592");
+          values("0.07234,0.10112,0.16884,0.37108,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.41761,1.43725,1.47619,1.55746,1.78076");
+          values("1.38379,1.40303,1.44104,1.52217,1.74543");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05943,0.06892,0.09817,0.19103,0.48003");
+          values("0.05500,0.06518,0.09598,0.19037,0.47944");
         }
       }
       timing() {
@@ -285,19 +285,19 @@ library (ripple4_tg_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.20730,1.23739,1.29544,1.44052,1.84104");
+          values("1.04096,1.07033,1.12696,1.27180,1.67261");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07948,0.10796,0.17382,0.37334,0.94592");
+          values("0.07234,0.10112,0.16884,0.37108,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.04372,1.06336,1.10230,1.18358,1.40687");
+          values("1.08262,1.10186,1.13987,1.22100,1.44426");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05943,0.06892,0.09817,0.19103,0.48003");
+          values("0.05500,0.06518,0.09598,0.19037,0.47944");
         }
       }
       timing() {
@@ -305,19 +305,19 @@ library (ripple4_tg_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.30139,1.33148,1.38953,1.53462,1.93514");
+          values("1.14415,1.17352,1.23015,1.37500,1.77580");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07948,0.10796,0.17382,0.37334,0.94592");
+          values("0.07234,0.10112,0.16884,0.37108,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.23745,1.25709,1.29603,1.37730,1.60060");
+          values("1.18819,1.20742,1.24543,1.32657,1.54983");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05943,0.06892,0.09817,0.19103,0.48003");
+          values("0.05500,0.06518,0.09598,0.19037,0.47944");
         }
       }
       timing() {
@@ -325,19 +325,19 @@ library (ripple4_tg_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.32891,0.35900,0.41705,0.56214,0.96266");
+          values("0.42781,0.45718,0.51382,0.65866,1.05947");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07948,0.10796,0.17382,0.37334,0.94592");
+          values("0.07234,0.10112,0.16884,0.37108,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.34243,0.36207,0.40101,0.48228,0.70558");
+          values("0.40451,0.42375,0.46176,0.54289,0.76615");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05943,0.06892,0.09817,0.19103,0.48003");
+          values("0.05500,0.06518,0.09598,0.19037,0.47944");
         }
       }
       timing() {
@@ -345,19 +345,19 @@ library (ripple4_tg_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.69656,0.72665,0.78470,0.92978,1.33030");
+          values("0.67128,0.70065,0.75728,0.90213,1.30293");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07948,0.10796,0.17382,0.37334,0.94592");
+          values("0.07234,0.10112,0.16884,0.37108,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.60569,0.62534,0.66428,0.74555,0.96885");
+          values("0.67337,0.69260,0.73061,0.81175,1.03501");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05943,0.06892,0.09817,0.19103,0.48003");
+          values("0.05500,0.06518,0.09598,0.19037,0.47944");
         }
       }
       timing() {
@@ -365,19 +365,19 @@ library (ripple4_tg_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.38843,1.41852,1.47657,1.62165,2.02217");
+          values("1.13579,1.16516,1.22180,1.36664,1.76744");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07948,0.10796,0.17382,0.37334,0.94592");
+          values("0.07234,0.10112,0.16884,0.37108,0.94474");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.30299,1.32263,1.36157,1.44285,1.66615");
+          values("1.12206,1.14130,1.17931,1.26044,1.48371");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05943,0.06892,0.09817,0.19103,0.48003");
+          values("0.05500,0.06518,0.09598,0.19037,0.47944");
         }
       }
     }
@@ -389,19 +389,19 @@ library (ripple4_tg_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.71788,1.74786,1.80572,1.95078,2.35134");
+          values("1.58204,1.61171,1.66824,1.81298,2.21374");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07911,0.10750,0.17339,0.37320,0.94593");
+          values("0.07457,0.10262,0.16915,0.37111,0.94475");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.69284,1.71139,1.74908,1.83017,2.05346");
+          values("1.51005,1.52850,1.56571,1.64671,1.86997");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05396,0.06461,0.09640,0.19087,0.48001");
+          values("0.05147,0.06233,0.09488,0.19022,0.47943");
         }
       }
       timing() {
@@ -409,19 +409,19 @@ library (ripple4_tg_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.75336,1.78334,1.84120,1.98625,2.38682");
+          values("1.68941,1.71908,1.77561,1.92035,2.32111");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07911,0.10750,0.17339,0.37320,0.94593");
+          values("0.07457,0.10262,0.16915,0.37111,0.94475");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.75831,1.77686,1.81455,1.89564,2.11892");
+          values("1.60501,1.62346,1.66067,1.74167,1.96493");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05396,0.06461,0.09640,0.19087,0.48001");
+          values("0.05147,0.06233,0.09488,0.19022,0.47943");
         }
       }
       timing() {
@@ -429,19 +429,19 @@ library (ripple4_tg_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.37947,1.40945,1.46731,1.61236,2.01293");
+          values("1.38824,1.41791,1.47444,1.61918,2.01994");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07911,0.10750,0.17339,0.37320,0.94593");
+          values("0.07457,0.10262,0.16915,0.37111,0.94475");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.45019,1.46874,1.50643,1.58752,1.81081");
+          values("1.30529,1.32375,1.36096,1.44196,1.66522");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05396,0.06461,0.09640,0.19087,0.48001");
+          values("0.05147,0.06233,0.09488,0.19022,0.47943");
         }
       }
       timing() {
@@ -449,19 +449,19 @@ library (ripple4_tg_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.57319,1.60318,1.66104,1.80609,2.20666");
+          values("1.49381,1.52348,1.58001,1.72475,2.12551");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07911,0.10750,0.17339,0.37320,0.94593");
+          values("0.07457,0.10262,0.16915,0.37111,0.94475");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.54428,1.56284,1.60053,1.68161,1.90490");
+          values("1.40849,1.42694,1.46415,1.54515,1.76841");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05396,0.06461,0.09640,0.19087,0.48001");
+          values("0.05147,0.06233,0.09488,0.19022,0.47943");
         }
       }
       timing() {
@@ -469,19 +469,19 @@ library (ripple4_tg_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.89160,0.92158,0.97944,1.12450,1.52506");
+          values("0.87986,0.90954,0.96606,1.11080,1.51156");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07911,0.10750,0.17339,0.37320,0.94593");
+          values("0.07457,0.10262,0.16915,0.37111,0.94475");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.88072,0.89928,0.93697,1.01805,1.24134");
+          values("0.83935,0.85780,0.89501,0.97601,1.19927");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05396,0.06461,0.09640,0.19087,0.48001");
+          values("0.05147,0.06233,0.09488,0.19022,0.47943");
         }
       }
       timing() {
@@ -489,19 +489,19 @@ library (ripple4_tg_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.06544,1.09542,1.15329,1.29834,1.69890");
+          values("1.08692,1.11659,1.17312,1.31786,1.71862");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07911,0.10750,0.17339,0.37320,0.94593");
+          values("0.07457,0.10262,0.16915,0.37111,0.94475");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.99758,1.01614,1.05383,1.13491,1.35820");
+          values("1.06985,1.08830,1.12551,1.20651,1.42977");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05396,0.06461,0.09640,0.19087,0.48001");
+          values("0.05147,0.06233,0.09488,0.19022,0.47943");
         }
       }
       timing() {
@@ -509,19 +509,19 @@ library (ripple4_tg_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.32834,0.35832,0.41619,0.56124,0.96180");
+          values("0.42905,0.45873,0.51525,0.65999,1.06075");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07911,0.10750,0.17339,0.37320,0.94593");
+          values("0.07457,0.10262,0.16915,0.37111,0.94475");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.34097,0.35953,0.39722,0.47831,0.70159");
+          values("0.38537,0.40382,0.44103,0.52203,0.74529");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05396,0.06461,0.09640,0.19087,0.48001");
+          values("0.05147,0.06233,0.09488,0.19022,0.47943");
         }
       }
       timing() {
@@ -529,19 +529,19 @@ library (ripple4_tg_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.65152,0.68150,0.73937,0.88442,1.28498");
+          values("0.65203,0.68171,0.73823,0.88297,1.28373");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07911,0.10750,0.17339,0.37320,0.94593");
+          values("0.07457,0.10262,0.16915,0.37111,0.94475");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.60362,0.62218,0.65987,0.74096,0.96424");
+          values("0.65300,0.67145,0.70866,0.78966,1.01292");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05396,0.06461,0.09640,0.19087,0.48001");
+          values("0.05147,0.06233,0.09488,0.19022,0.47943");
         }
       }
       timing() {
@@ -549,19 +549,19 @@ library (ripple4_tg_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.63874,1.66872,1.72658,1.87164,2.27220");
+          values("1.42769,1.45736,1.51389,1.65863,2.05938");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07911,0.10750,0.17339,0.37320,0.94593");
+          values("0.07457,0.10262,0.16915,0.37111,0.94475");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.63132,1.64987,1.68756,1.76865,1.99194");
+          values("1.40013,1.41858,1.45579,1.53679,1.76005");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.05396,0.06461,0.09640,0.19087,0.48001");
+          values("0.05147,0.06233,0.09488,0.19022,0.47943");
         }
       }
     }
@@ -573,40 +573,39 @@ library (ripple4_tg_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.48534,1.50407,1.53807,1.61542,1.81612");
+          values("1.39638,1.41536,1.44850,1.52412,1.72506");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07700,0.09268,0.12450,0.21403,0.49096");
+          values("0.07293,0.08646,0.11881,0.20829,0.48810");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.44371,1.46078,1.48479,1.53624,1.65089");
+          values("1.30235,1.32005,1.34401,1.39493,1.50845");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06892,0.07466,0.08519,0.12480,0.25414");
+          values("0.06602,0.07285,0.08296,0.12167,0.25153");
         }
       }
       timing() {
         related_pin : "B0";
-        timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.52082,1.53955,1.57355,1.65089,1.85159");
+          values("1.50375,1.52273,1.55588,1.63149,1.83243");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07700,0.09268,0.12450,0.21403,0.49096");
+          values("0.07293,0.08646,0.11881,0.20829,0.48810");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.50918,1.52625,1.55026,1.60171,1.71636");
+          values("1.39731,1.41501,1.43896,1.48989,1.60341");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06892,0.07466,0.08519,0.12480,0.25414");
+          values("0.06602,0.07285,0.08296,0.12167,0.25153");
         }
       }
       timing() {
@@ -614,40 +613,39 @@ library (ripple4_tg_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.14693,1.16566,1.19966,1.27700,1.47770");
+          values("1.20258,1.22156,1.25470,1.33032,1.53126");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07700,0.09268,0.12450,0.21403,0.49096");
+          values("0.07293,0.08646,0.11881,0.20829,0.48810");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.20106,1.21813,1.24214,1.29359,1.40824");
+          values("1.09760,1.11529,1.13925,1.19018,1.30369");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06892,0.07466,0.08519,0.12480,0.25414");
+          values("0.06602,0.07285,0.08296,0.12167,0.25153");
         }
       }
       timing() {
         related_pin : "B1";
-        timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.34066,1.35939,1.39339,1.47073,1.67143");
+          values("1.30815,1.32713,1.36027,1.43589,1.63683");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07700,0.09268,0.12450,0.21403,0.49096");
+          values("0.07293,0.08646,0.11881,0.20829,0.48810");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.29516,1.31223,1.33624,1.38768,1.50233");
+          values("1.20079,1.21849,1.24245,1.29337,1.40689");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06892,0.07466,0.08519,0.12480,0.25414");
+          values("0.06602,0.07285,0.08296,0.12167,0.25153");
         }
       }
       timing() {
@@ -655,40 +653,39 @@ library (ripple4_tg_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.65906,0.67779,0.71179,0.78914,0.98984");
+          values("0.69420,0.71319,0.74633,0.82194,1.02289");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07700,0.09268,0.12450,0.21403,0.49096");
+          values("0.07293,0.08646,0.11881,0.20829,0.48810");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.63160,0.64867,0.67268,0.72412,0.83878");
+          values("0.63166,0.64935,0.67331,0.72423,0.83775");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06892,0.07466,0.08519,0.12480,0.25414");
+          values("0.06602,0.07285,0.08296,0.12167,0.25153");
         }
       }
       timing() {
         related_pin : "B2";
-        timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.83291,0.85164,0.88564,0.96298,1.16368");
+          values("0.90126,0.92024,0.95339,1.02900,1.22995");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07700,0.09268,0.12450,0.21403,0.49096");
+          values("0.07293,0.08646,0.11881,0.20829,0.48810");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.74846,0.76553,0.78954,0.84098,0.95564");
+          values("0.86215,0.87985,0.90380,0.95473,1.06825");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06892,0.07466,0.08519,0.12480,0.25414");
+          values("0.06602,0.07285,0.08296,0.12167,0.25153");
         }
       }
       timing() {
@@ -696,40 +693,39 @@ library (ripple4_tg_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.37370,0.39243,0.42643,0.50378,0.70448");
+          values("0.50043,0.51942,0.55256,0.62818,0.82912");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07700,0.09268,0.12450,0.21403,0.49096");
+          values("0.07293,0.08646,0.11881,0.20829,0.48810");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.38554,0.40261,0.42662,0.47807,0.59272");
+          values("0.42678,0.44447,0.46843,0.51936,0.63287");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06892,0.07466,0.08519,0.12480,0.25414");
+          values("0.06602,0.07285,0.08296,0.12167,0.25153");
         }
       }
       timing() {
         related_pin : "B3";
-        timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.51477,0.53350,0.56751,0.64485,0.84555");
+          values("0.60599,0.62497,0.65812,0.73373,0.93468");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07700,0.09268,0.12450,0.21403,0.49096");
+          values("0.07293,0.08646,0.11881,0.20829,0.48810");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.48235,0.49942,0.52343,0.57488,0.68953");
+          values("0.53007,0.54776,0.57172,0.62264,0.73616");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06892,0.07466,0.08519,0.12480,0.25414");
+          values("0.06602,0.07285,0.08296,0.12167,0.25153");
         }
       }
       timing() {
@@ -738,19 +734,19 @@ library (ripple4_tg_tt_3v30) {
         timing_type : combinational;
         cell_rise(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.40620,1.42493,1.45893,1.53628,1.73698");
+          values("1.24202,1.26101,1.29415,1.36976,1.57071");
         }
         rise_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.07700,0.09268,0.12450,0.21403,0.49096");
+          values("0.07293,0.08646,0.11881,0.20829,0.48810");
         }
         cell_fall(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("1.38219,1.39926,1.42327,1.47472,1.58937");
+          values("1.19244,1.21013,1.23409,1.28501,1.39853");
         }
         fall_transition(template_1) {
           index_1("0.00200,  0.00500,  0.01200,  0.03000,  0.08000");
-          values("0.06892,0.07466,0.08519,0.12480,0.25414");
+          values("0.06602,0.07285,0.08296,0.12167,0.25153");
         }
       }
     }

@@ -147,6 +147,30 @@ module umpa_n1b (
     endspecify
 endmodule
 
+// umpa_n1sb: Y = S ? D1 : D0 (SB = !S)
+module umpa_n1sb (
+`ifdef USE_POWER_PINS
+    VPWR, VGND, VPB, VNB,
+`endif
+    S, SB, D0, D1, Y
+);
+`ifdef USE_POWER_PINS
+    inout VPWR, VGND, VPB, VNB;
+`endif
+    input S;
+    input SB;
+    input D0;
+    input D1;
+    output Y;
+    assign Y = (!S & D0) | (S & D1);
+    specify
+        (S => Y) = (0, 0);  // non_unate
+        (SB => Y) = (0, 0);  // non_unate
+        (D0 +=> Y) = (0, 0);  // positive_unate
+        (D1 +=> Y) = (0, 0);  // positive_unate
+    endspecify
+endmodule
+
 // umpa_c1: Y = S ? D1 : D0
 module umpa_c1 (
 `ifdef USE_POWER_PINS
@@ -217,6 +241,30 @@ module umpa_c1b (
         (S => YB) = (0, 0);  // non_unate
         (D0 -=> YB) = (0, 0);  // negative_unate
         (D1 -=> YB) = (0, 0);  // negative_unate
+    endspecify
+endmodule
+
+// umpa_c1sb: Y = S ? D1 : D0 (SB = !S)
+module umpa_c1sb (
+`ifdef USE_POWER_PINS
+    VPWR, VGND, VPB, VNB,
+`endif
+    S, SB, D0, D1, Y
+);
+`ifdef USE_POWER_PINS
+    inout VPWR, VGND, VPB, VNB;
+`endif
+    input S;
+    input SB;
+    input D0;
+    input D1;
+    output Y;
+    assign Y = (!S & D0) | (S & D1);
+    specify
+        (S => Y) = (0, 0);  // non_unate
+        (SB => Y) = (0, 0);  // non_unate
+        (D0 +=> Y) = (0, 0);  // positive_unate
+        (D1 +=> Y) = (0, 0);  // positive_unate
     endspecify
 endmodule
 

@@ -1,0 +1,5 @@
+* umpa_tiehi: tie-high (hand-written); LO is the internal node of the pair
+.subckt umpa_tiehi HI VGND VNB VPB VPWR
+XMN LO HI VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=1.1 l=0.5
+XMP HI LO VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
+.ends

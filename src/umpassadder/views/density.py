@@ -1,0 +1,184 @@
+"""The density report (reports/density.md): what the row template leaves of the area.
+
+Per leaf cell: width, area, transistors, um^2 per transistor, and the public figure of
+the kit's 3.3 V library (sky130_fd_sc_hvl, not installed here: an anchor for comparison,
+never a source) for the same function where the issues quote one.  Per built slice: its
+size and the share of its area in logic cells (overlapping merged cells counted once),
+tap cells, row ends and fill (columns the router needed beyond the cells).  Then the
+targets of the dense-rows issue with the measured values; each also goes into the list
+of figures not yet met (``umpassadder.unmet.record``).
+"""
+from __future__ import annotations
+
+import logging
+from dataclasses import dataclass
+from pathlib import Path
+
+from umpassadder.cells import library
+from umpassadder.cells.generate import drawing
+from umpassadder.slices.placement import Placement
+from umpassadder.slices.slice import SLICE_NAMES
+from umpassadder.tech.pitch import H, N_TRACKS, TRACK
+from umpassadder import unmet
+
+log = logging.getLogger(__name__)
+
+# the kit's public figures for the same function (area um^2), as quoted in issue 10/13
+HVL_AREA: dict[str, tuple[str, float]] = {
+    "umpa_inv_x1": ("inv_1", 5.86),
+    "umpa_n1": ("mux2_1 (12 T)", 21.49),
+    "umpa_c1": ("mux2_1 (12 T)", 21.49),
+}
+NOT_LOGIC = ("tie", "tap", "end")
+ISSUE = "issue 10"
+COMMAND = "`umpassadder density` (run by `make run`)"
+
+
+@dataclass
+class CellRow:
+    name: str
+    width_um: float
+    area_um2: float
+    transistors: int
+
+    @property
+    def per_t(self) -> float:
+        return self.area_um2 / self.transistors if self.transistors else 0.0
+
+
+@dataclass
+class SliceRow:
+    name: str
+    width_um: float
+    height_um: float
+    cells: float      # shares of the area, 0..1
+    taps: float
+    ends: float
+    fill: float
+
+    @property
+    def area_um2(self) -> float:
+        return self.width_um * self.height_um
+
+
+def cell_rows() -> list[CellRow]:
+    out = []
+    for name in library.CELL_NAMES:
+        d, b = drawing(name)
+        n = len(b.devices) if b else 0
+        out.append(CellRow(name, d.width / 1000, d.width * H / 1e6, n))
+    return out
+
+
+def mean_per_transistor(rows: list[CellRow]) -> float:
+    """Mean of um^2 per transistor over the logic cells (not tie, tap, end)."""
+    logic = [r for r in rows if library.spec(r.name).kind not in NOT_LOGIC and r.transistors]
+    return sum(r.per_t for r in logic) / len(logic)
+
+
+def slice_row(pl: Placement, cell_of: dict[str, str]) -> SliceRow:
+    """Area shares of a placed slice, from its placement (columns per row)."""
+    from umpassadder.slices.abstract import abstract
+    used = {"cells": 0, "taps": 0, "ends": 0, "fill": 0}
+    for r in range(pl.rows):
+        logic: set[int] = set()
+        for inst, (row, x) in pl.cells.items():
+            if row == r:
+                logic.update(range(x, x + abstract(cell_of[inst]).ncols))
+        used["cells"] += len(logic)
+        for cell, row, x in pl.fill:
+            if row != r:
+                continue
+            w = abstract(cell).ncols
+            if cell == "umpa_tap":
+                used["taps"] += w
+            elif x == 0 or x == pl.width - w:
+                used["ends"] += w
+            else:
+                used["fill"] += w
+    total = pl.rows * pl.width
+    return SliceRow(pl.slice, pl.width * TRACK / 1000, pl.rows * H / 1000,
+                    *(used[k] / total for k in ("cells", "taps", "ends", "fill")))
+
+
+def slice_rows(build: Path) -> list[SliceRow]:
+    from umpassadder.slices.slice import Slice
+    out = []
+    for name in SLICE_NAMES:
+        f = build / name / f"{name}.placement.json"
+        if not f.is_file():
+            f = build / f"{name}.placement.json"
+        if not f.is_file():
+            continue
+        s = Slice.from_name(name)
+        pl = s.load_placement(f)
+        out.append(slice_row(pl, {i.name: i.cell for i in s.netlist.instances}))
+    return out
+
+
+def targets(cells: list[CellRow], slices: list[SliceRow]) -> list[tuple[str, str, str, str]]:
+    """(figure, before the issue, target, measured) of issue 10's table."""
+    by = {c.name: c for c in cells}
+    sl = {s.name: s for s in slices}
+    rows = [("row height", "5.06 um", "<= 4.14 um", f"{H / 1000:.2f} um"),
+            ("umpa_inv_x1 area", "11.64 um^2", "<= 6.5 um^2", f"{by['umpa_inv_x1'].area_um2:.2f} um^2"),
+            ("umpa_n2 area", "39.57 um^2", "<= 23 um^2", f"{by['umpa_n2'].area_um2:.2f} um^2"),
+            ("umpa_fa_mirror area", "86.12 um^2", "<= 63 um^2", f"{by['umpa_fa_mirror'].area_um2:.2f} um^2"),
+            ("mean area per transistor, logic cells", "6.3 um^2/T", "<= 4.0 um^2/T",
+             f"{mean_per_transistor(cells):.2f} um^2/T")]
+    for name, before, tgt in (("mirror4", "484.1 um^2", "<= 340 um^2"),
+                              ("csa4_hybrid", "1350.0 um^2", "<= 900 um^2")):
+        if name in sl:
+            rows.append((f"{name} slice area", before, tgt, f"{sl[name].area_um2:.1f} um^2"))
+    return rows
+
+
+def render(cells: list[CellRow], slices: list[SliceRow]) -> str:
+    lines = ["# Density", "",
+             f"Written by `umpassadder density` (also `make run`).  Row template: {N_TRACKS} "
+             f"tracks = {H / 1000:.2f} um, site {TRACK / 1000:.2f} um (docs/pitch.md).  The hvl "
+             "column is the kit's public figure for the same function (sky130_fd_sc_hvl, not "
+             "installed here): a comparison anchor, never a source.", "",
+             "## Targets (issue 10)", "", "| figure | before | target | measured | met |",
+             "|---|---|---|---|---|"]
+    for fig, before, tgt, got in targets(cells, slices):
+        ok = unmet.parse_target(tgt).met_by(unmet.parse_quantity(got))
+        lines.append(f"| {fig} | {before} | {tgt} | {got} | {'yes' if ok else 'no'} |")
+    lines += ["", "## Leaf cells", "",
+              "| cell | width um | area um^2 | transistors | um^2 / T | hvl (same function) |",
+              "|---|---|---|---|---|---|"]
+    for c in cells:
+        hvl = HVL_AREA.get(c.name)
+        hv = f"{hvl[0]}: {hvl[1]:.2f} um^2" if hvl else ""
+        per = f"{c.per_t:.2f}" if c.transistors else "-"
+        lines.append(f"| {c.name} | {c.width_um:.2f} | {c.area_um2:.2f} | {c.transistors} | {per} | {hv} |")
+    lines += ["", f"Mean um^2 per transistor over the logic cells (not tie, tap, end): "
+              f"{mean_per_transistor(cells):.2f}.", ""]
+    if slices:
+        lines += ["## Slices", "", "Shares of the slice area (columns x rows): logic cells "
+                  "(two merged cells' shared columns counted once), tap cells, row ends, and "
+                  "fill (columns the router needed beyond the cells).", "",
+                  "| slice | size um | area um^2 | logic cells | taps | row ends | fill |",
+                  "|---|---|---|---|---|---|---|"]
+        for s in slices:
+            lines.append(f"| {s.name} | {s.width_um:.2f} x {s.height_um:.2f} | {s.area_um2:.1f} | "
+                         f"{100 * s.cells:.0f} % | {100 * s.taps:.0f} % | {100 * s.ends:.0f} % | "
+                         f"{100 * s.fill:.0f} % |")
+        lines.append("")
+    return "\n".join(lines)
+
+
+def write(build: Path, out: Path, record_unmet: bool = True) -> Path:
+    """Write the report (staged, then moved into place) and record the targets."""
+    cells = cell_rows()
+    slices = slice_rows(build)
+    text = render(cells, slices)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    tmp = out.with_suffix(".tmp")
+    tmp.write_text(text)
+    tmp.replace(out)
+    if record_unmet:
+        for fig, _before, tgt, got in targets(cells, slices):
+            unmet.record(fig, tgt, got, COMMAND, ISSUE)
+    log.info("wrote %s", out)
+    return out

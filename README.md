@@ -58,6 +58,8 @@ own ngspice benches instead (why and how: `docs/liberty.md`).
 umpassadder run [--out build] [--jobs N]          # the main job (what make run calls)
 umpassadder bdd --bits 4 --order msb-first --replace-isomorphic [--dot f.dot]
 umpassadder prove csa4 --style nmos [--fault swap-select-data]
+umpassadder prove --cells [CELL ...] [--cdl FILE]        # each cell from its CDL transistors
+umpassadder prove csa4_hybrid --transistors             # a slice's flat transistors = adder
 umpassadder build csa4 --style hybrid [--contacts 2] [--solver cpsat|greedy] [--out build]
 umpassadder check cells | faults | slices
 umpassadder sim csa4_hybrid --corners tt,ss --vdd 3.3
