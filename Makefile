@@ -28,26 +28,27 @@ setup: system-deps $(BIN)/umpassadder
 run: setup
 	$(BIN)/umpassadder run --out $(OUT)
 
-# Every view from source: slices, LEF/Verilog, Liberty (cells from ngspice, slice models
-# from OpenSTA), OpenSTA timing, the OpenROAD block with DRC/LVS, datasheets.  Writes the
-# committed view files; `git diff` shows what changed.
-views: setup
-	$(BIN)/umpassadder build all --out $(OUT)/slices
-	$(BIN)/umpassadder views --build $(OUT)/slices
-	$(BIN)/umpassadder liberty
-	$(BIN)/umpassadder sta
-	$(BIN)/umpassadder block --build $(OUT)/slices --out $(OUT)/block
-	$(BIN)/umpassadder datasheets
-
-# The shipped library tree lib/umpa_hv/ (lef, lib, verilog, cdl, spice, mag, maglef) from
-# the sources: the slices are built into $(OUT)/slices first.  lib-gds adds gds/ (ignored).
+# The shipped library tree lib/umpa_hv/ from the sources (writes the committed files;
+# `git diff` shows what changed): the slices are built into $(OUT)/slices, then Liberty
+# (cells and slices from ngspice, ~30 min), LEF and Verilog (views; the specify delays
+# come from the tt Liberty), then the tech LEF,
+# cdl, spice, mag and maglef (lib).  lib-gds adds gds/ (never committed).
 lib: setup
 	$(BIN)/umpassadder build all --out $(OUT)/slices
-	$(BIN)/umpassadder lib --build $(OUT)/slices
+	$(BIN)/umpassadder liberty --build $(OUT)/slices
+	$(BIN)/umpassadder views --build $(OUT)/slices
+	$(BIN)/umpassadder lib
 
 lib-gds: setup
 	$(BIN)/umpassadder build all --out $(OUT)/slices
 	$(BIN)/umpassadder lib --build $(OUT)/slices --gds
+
+# Every view and what is made from it: the tree (make lib), OpenSTA timing, the OpenROAD
+# block with DRC/LVS, datasheets.
+views: lib
+	$(BIN)/umpassadder sta
+	$(BIN)/umpassadder block --build $(OUT)/slices --out $(OUT)/block
+	$(BIN)/umpassadder datasheets
 
 # Test suite (also what .ci/run calls).
 test: setup

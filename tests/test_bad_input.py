@@ -187,15 +187,10 @@ CASES: dict[str, Case] = {
     "build-out-is-file": Case(["build", "csa4_tg", "--out", "{out}/keep.txt"], "not a folder"),
     # liberty
     "liberty-unknown-corner": Case(["liberty", "--corners", "ff", "--out", "{out}"], "unknown corner"),
-    "liberty-slices-only-missing": Case(["liberty", "--slices-only", "--out", "{in}/lib",
-                                         "--work", "{out}/w"], "no cell Liberty",
-                                        {"lib/readme.txt": "no libraries here"}),
-    "liberty-slices-only-malformed": Case(["liberty", "--slices-only", "--corners", "tt", "--out",
-                                           "{in}/lib", "--work", "{out}/w"], "malformed Liberty",
-                                          {"lib/umpa_hv_tt_3v30.lib": LIB_HEAD}),
-    "liberty-slices-only-empty": Case(["liberty", "--slices-only", "--corners", "tt", "--out",
-                                       "{in}/lib", "--work", "{out}/w"], "is empty",
-                                      {"lib/umpa_hv_tt_3v30.lib": ""}),
+    "liberty-slices-only-unknown-slice": Case(["liberty", "--slices-only", "--slices", "adder4",
+                                               "--out", "{out}", "--work", "{out}/w"], "unknown slice"),
+    "liberty-build-is-file": Case(["liberty", "--slices-only", "--build", "{out}/keep.txt",
+                                   "--out", "{out}", "--work", "{out}/w"], "not a folder"),
     "liberty-check-malformed": Case(["liberty", "--check", "--corners", "tt", "--out", "{in}/lib",
                                      "--work", "{out}/w"], "malformed Liberty",
                                     {"lib/umpa_hv_tt_3v30.lib": LIB_HEAD + "  area : ;\n"}),
@@ -263,6 +258,16 @@ CASES: dict[str, Case] = {
                                      "not a folder"),
     # unmet
     # density
+    # lib
+    "lib-out-is-file": Case(["lib", "--out", "{out}/keep.txt"], "not a folder"),
+    "lib-build-missing": Case(["lib", "--build", "{in}/nosuch", "--out", "{out}/tree"], "--build"),
+    "lib-gds-without-build": Case(["lib", "--gds", "--out", "{out}/tree"], "--gds needs --build"),
+    # synth
+    "synth-unknown-arch": Case(["synth", "--arch", "carry-skip", "--out", "{out}/s.md"],
+                               "unknown adder architecture"),
+    "synth-bits": Case(["synth", "--bits", "0", "--out", "{out}/s.md"], "--bits"),
+    "synth-unknown-corner": Case(["synth", "--corner", "ff", "--out", "{out}/s.md"], "unknown corner"),
+    "synth-out-folder": Case(["synth", "--out", "{out}"], "--out"),
     "density-build-missing": Case(["density", "--build", "{in}/nosuch", "--out", "{out}/d.md"],
                                   "nosuch"),
     "density-build-empty": Case(["density", "--build", "{in}/build", "--out", "{out}/d.md"],

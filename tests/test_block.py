@@ -7,7 +7,6 @@ import pytest
 
 from umpassadder.cells import library
 from umpassadder.views import block as blk
-from umpassadder.views import lef as lefv
 
 pytestmark = pytest.mark.slow
 
@@ -40,16 +39,21 @@ def test_block_macros_sit_on_even_row_boundaries(run):
     for inst in blk.MACROS:
         c = comps[inst]
         assert c.orient == "N"
-        assert (c.y - core[1]) % (2 * 5060) == 0 and (c.x - core[0]) % 460 == 0
+        assert (c.y - core[1]) % (2 * blk.H) == 0 and (c.x - core[0]) % 460 == 0
 
 
-def test_block_slice_lef_is_the_committed_one(run):
-    """The csa4_hybrid / mirror4 built inside the block run give the committed LEFs
-    (the build is deterministic and the committed views are current)."""
-    for name in blk.MACROS.values():
-        r = lefv.require_equal((run.out / "views" / f"{name}.lef").read_text(),
-                               lefv.LEF_DIR / f"{name}.lef")
-        assert r.ok, r.detail
+def test_block_reads_the_library_tree_alone(run):
+    """OpenROAD reads lib/umpa_hv/ (tech LEF, cell and slice LEF, tt Liberty) and no other
+    library: every read_lef / read_liberty of the flow names a file of the tree."""
+    import re
+    from umpassadder.libpaths import TREE
+    tcl = (run.out / "openroad" / "flow.tcl").read_text()
+    reads = re.findall(r"^\s*read_(lef|liberty)\s+(\S+)", tcl, re.M)
+    kinds = {k for k, _p in reads}
+    assert kinds == {"lef", "liberty"}
+    for _k, p in reads:
+        assert p.startswith(str(TREE) + "/"), p
+    assert reads[0] == ("lef", str(TREE / "lef" / "umpa_hv_tech.tlef"))
 
 
 def test_block_planted_faults_are_caught(run, tmp_path, record_property):

@@ -17,7 +17,7 @@ from umpassadder.cells import library
 from umpassadder.cells.arcs import arcs
 from umpassadder.errors import UserError
 from umpassadder.views import liberty as lib
-from umpassadder.views import resim, sta
+from umpassadder.views import corner_order, resim, sta
 
 from tool_required import require_tools
 
@@ -87,28 +87,66 @@ def test_pg_pins_follow_the_cdl_ports(parsed: dict[str, lib.Group]) -> None:
             assert pg == want, name
 
 
-def test_tables_are_physical(parsed: dict[str, lib.Group]) -> None:
-    """Delay grows with load (more charge through the same device) and the slow corner is
-    slower than tt at every table point of the restored (full-swing) arcs; transitions are
-    positive.  Not the ss-vs-tt order on reduced-swing outputs: there the slow corner's
-    higher Vth also lowers the pass level, so a falling edge starts lower and can reach
-    50 % VDD sooner (measured: umpa_n1/n2 D->Y fall)."""
+def _corner_order_faults(parsed: dict[str, lib.Group], name: str, work: Path,
+                         swap: bool = False) -> list[str]:
+    """Every table point of a restored arc where ss is not slower than tt by more than
+    the measured switching-threshold shift explains (``swap``: tt and ss exchanged, the
+    planted fault)."""
+    spec = library.spec(name)
+    faults = []
+    for pin in resim.lib_cell(parsed["tt"], name).find("pin"):
+        if pin.args[0] in spec.reduced_swing:
+            continue
+        for t in pin.find("timing"):
+            arc = next(a for a in arcs(spec)
+                       if a.pin == t.attrs["related_pin"] and a.out == pin.args[0])
+            ss = resim.lib_timing(parsed["ss"], name, arc)
+            th = None
+            for kind in ("cell_rise", "cell_fall"):
+                slews, _, v = lib.table_of(t.find(kind)[0])
+                _, _, vs = lib.table_of(ss.find(kind)[0])
+                if swap:
+                    v, vs = vs, v
+                if (vs > v).all():
+                    continue
+                th = th or corner_order.thresholds(spec, arc, work)
+                faults += [f"{name} {arc.pin}->{arc.out} {kind} {f}" for f in
+                           corner_order.corner_order_faults(v, vs, slews, th,
+                                                            kind == "cell_rise")]
+    return faults
+
+
+def test_tables_are_physical(parsed: dict[str, lib.Group], tmp_path: Path) -> None:
+    """Delay grows with load (more charge through the same device); transitions are
+    positive; and the slow corner is slower than tt at every table point of the restored
+    (full-swing) arcs, except where the input ramp alone sets the delay: there ss may lead
+    by no more than the ramp's time across the corners' shift of the cell's switching
+    threshold, measured here by a DC sweep of its CDL (views/corner_order.py; measured:
+    umpa_inv_x4 A->Y rise at 1.5 ns / 2 fF, ss 0.44 ps ahead, Vm 15.7 mV higher in ss,
+    bound 11.9 ps).  Not the ss-vs-tt order on reduced-swing outputs: there the slow
+    corner's higher Vth also lowers the pass level, so a falling edge starts lower and can
+    reach 50 % VDD sooner (measured: umpa_n1/n2 D->Y fall)."""
+    faults = []
     for name in LOGIC:
-        spec = library.spec(name)
         for pin in resim.lib_cell(parsed["tt"], name).find("pin"):
             for t in pin.find("timing"):
-                ss = resim.lib_timing(parsed["ss"], name,
-                                      next(a for a in arcs(library.spec(name))
-                                           if a.pin == t.attrs["related_pin"] and a.out == pin.args[0]))
                 for kind in ("cell_rise", "cell_fall"):
                     _, _, v = lib.table_of(t.find(kind)[0])
-                    _, _, vs = lib.table_of(ss.find(kind)[0])
                     assert (v[:, 1:] > v[:, :-1]).all(), (name, kind)
-                    if pin.args[0] not in spec.reduced_swing:
-                        assert (vs > v).all(), (name, pin.args[0], kind, "ss not slower")
                 for kind in ("rise_transition", "fall_transition"):
                     _, _, v = lib.table_of(t.find(kind)[0])
                     assert (v > 0).all(), (name, kind)
+        faults += _corner_order_faults(parsed, name, tmp_path)
+    assert faults == []
+
+
+def test_corner_order_catches_swapped_corners(parsed: dict[str, lib.Group], tmp_path: Path,
+                                              record_property) -> None:  # type: ignore[no-untyped-def]
+    """Planted fault: umpa_inv_x1's tt and ss tables exchanged."""
+    faults = _corner_order_faults(parsed, "umpa_inv_x1", tmp_path, swap=True)
+    assert len(faults) >= 25, faults
+    record_property("caught", f"Liberty umpa_inv_x1 tt/ss tables exchanged: corner order: "
+                              f"{len(faults)} points, e.g. {faults[0][:120]}")
 
 
 def test_compare_catches_one_changed_number(tmp_path: Path) -> None:
@@ -179,11 +217,15 @@ def test_regeneration_equals_committed(tmp_path: Path) -> None:
 
 @pytest.mark.slow
 @pytest.mark.parametrize("corner", lib.CORNERS)
-def test_resimulation_matches_tables(corner: str, tmp_path: Path) -> None:
+def test_resimulation_matches_tables(corner: str, tmp_path: Path, record_property) -> None:  # type: ignore[no-untyped-def]
+    """Every arc of every cell at the two table corners and the middle, within 10 %."""
     res = resim.check(LIBS[corner], corner, tmp_path)
-    # one arc per cell that has timing arcs (umpa_tie drives constants: no arc)
-    timed = [n for n in LOGIC if arcs(library.spec(n))]
-    assert sorted(r.item for r in res) == sorted(timed) and "umpa_inv_x1" in timed
+    want = sorted(f"{n} {a.pin}->{a.out} {s:g}ns/{l * 1e3:g}fF"
+                  for n in library.CELL_NAMES for a in arcs(library.spec(n))
+                  for s, l in ((lib.SLEWS_NS[i], lib.LOADS_PF[j]) for i, j in resim.POINTS))
+    assert sorted(r.item for r in res) == want and len(want) > 3 * 30
+    worst = max(res, key=lambda r: max(r.figures["cell_rise_err_pct"], r.figures["cell_fall_err_pct"]))
+    record_property(f"resim_{corner}", f"{len(res)} arc-points, worst {worst.item}: {worst.detail}")
     bad = [r.line() for r in res if not r.ok]
     assert not bad, "\n".join(bad)
 
@@ -191,20 +233,45 @@ def test_resimulation_matches_tables(corner: str, tmp_path: Path) -> None:
 @pytest.mark.slow
 def test_resimulation_catches_a_halved_delay_table(tmp_path: Path, record_property) -> None:  # type: ignore[no-untyped-def]
     cell = "umpa_rinv_x1"
-    pt = next(p for p in resim.points(resim.DEFAULT_SEED) if p.cell == cell)
-    g = lib.parse_liberty(LIBS["tt"])
-    assert resim.lib_timing(g, cell, pt.arc)
     text = LIBS["tt"].read_text()
     start = text.index(f"cell ({cell})")
     i = text.index('cell_rise ("delay_5x5")', start)
     j = text.index("}", i)
-    block = re.sub(r"-?\d+\.?\d*(?:e-?\d+)?",
-                   lambda m: repr(float(m.group(0)) / 2) if "values" in text[i:j] else m.group(0),
-                   text[i:j].split("values", 1)[1])
+    head, values = text[i:j].split("values", 1)
+    block = re.sub(r"-?\d+\.?\d*(?:e-?\d+)?", lambda m: repr(float(m.group(0)) / 2), values)
     bad = tmp_path / "halved.lib"
-    bad.write_text(text[:i] + text[i:j].split("values", 1)[0] + "values" + block + text[j:])
+    bad.write_text(text[:i] + head + "values" + block + text[j:])
     res = resim.check(bad, "tt", tmp_path / "w", names=[cell])
-    assert len(res) == 1 and not res[0].ok, res[0].line()
-    assert res[0].figures["cell_rise_err_pct"] > 10
-    record_property("caught", f"Liberty {cell} cell_rise halved: re-simulation: "
+    assert len(res) == 3 and all(not r.ok for r in res), [r.line() for r in res]
+    assert all(r.figures["cell_rise_err_pct"] > 10 for r in res)
+    assert all(r.figures["cell_fall_err_pct"] <= 10 for r in res)     # only the planted table
+    record_property("caught", f"Liberty {cell} cell_rise halved: re-simulation at 3 points: "
                               f"{res[0].detail[:140]}")
+
+
+# ---------------------------------------------------------------- dont_use (fast)
+
+def test_dont_use_marks_exactly_the_cells_unfit_for_a_tool(parsed: dict[str, lib.Group]) -> None:
+    for c, g in parsed.items():
+        assert lib.dont_use_problems(g) == [], c
+        marked = {x.args[0] for x in g.find("cell") if x.attrs.get("dont_use") == "true"}
+        assert {"umpa_n1", "umpa_n2", "umpa_n1sb", "umpa_c1sb", "umpa_c1", "umpa_c2",
+                "umpa_tap", "umpa_end"} <= marked
+        assert not marked & {"umpa_inv_x1", "umpa_rinv_x1", "umpa_n1b", "umpa_nand2_x1",
+                             "umpa_fa_mirror", "umpa_tiehi"}
+    text = LIBS["tt"].read_text()
+    for name in ("umpa_n1", "umpa_c1sb"):
+        block = text[text.index(f"cell ({name})"):]
+        assert block.index("/* not for synthesis or placement by a tool:") < \
+            block.index("dont_use : true;") < block.index("pin (")
+
+
+def test_dont_use_check_catches_a_missing_mark(tmp_path: Path, record_property) -> None:  # type: ignore[no-untyped-def]
+    text = LIBS["tt"].read_text()
+    start = text.index("cell (umpa_n1)")
+    k = text.index("    dont_use : true;\n", start)
+    bad = tmp_path / "bad.lib"
+    bad.write_text(text[:k] + text[k + len("    dont_use : true;\n"):])
+    problems = lib.dont_use_problems(lib.parse_liberty(bad))
+    assert problems == ["umpa_n1: dont_use missing"]
+    record_property("caught", f"Liberty umpa_n1 without dont_use: dont_use check: {problems[0]}")

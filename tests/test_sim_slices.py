@@ -133,10 +133,12 @@ def c2cut(built: Path, tmp_path_factory: pytest.TempPathFactory
     v = next(v for v in pl["verticals"] if v["net"] == "C2")
     assert v["row_lo"] <= 1 and v["row_hi"] >= 3, v
     _cut_net_vertical(bad, "csa4_hybrid", "C2", 2.5)
+    # relative folders, run from ``root``, as README's `make run` passes them (ngspice
+    # runs inside the work folder: every path a deck reads must still resolve)
     res = subprocess.run([sys.executable, "-m", "umpassadder.cli", "sim", "csa4_hybrid",
-                          "--corners", "tt", "--build", str(bad), "--no-rc-check",
-                          "--out", str(root / "out"), "--reports", str(root / "rep")],
-                         capture_output=True, text=True, timeout=1800)
+                          "--corners", "tt", "--build", "c2cut", "--no-rc-check",
+                          "--out", "out", "--reports", "rep"],
+                         capture_output=True, text=True, timeout=1800, cwd=root)
     return res, root
 
 

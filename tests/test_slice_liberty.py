@@ -1,150 +1,247 @@
-"""Slice timing models (OpenSTA write_timing_model): regeneration, OpenSTA read-back,
-agreement with the path report of ``views.sta``, and planted faults each check must catch.
+"""Slice Liberty files (ngspice on the RC-extracted slices): structure, OpenSTA read-back,
+OpenSTA's worst path against an independent ngspice measurement for every slice and
+corner (with the comparison table printed), regeneration byte for byte, and planted
+faults each check must catch.
 
-All of it runs OpenSTA on the committed cell libraries (a few seconds); no ngspice.
+The fast tests read the committed files; the ones needing the built slices use the
+session's ``slice_build`` (conftest) and run ngspice.
 """
 from __future__ import annotations
 
 import re
-import shutil
+from concurrent.futures import ThreadPoolExecutor
+from itertools import product
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from umpassadder import cli
 from umpassadder.errors import CheckFailed
 from umpassadder.views import liberty as lib
+from umpassadder.views import slice_char as sch
+from umpassadder.views import slice_check as sk
 from umpassadder.views import slice_liberty as slib
 from umpassadder.views import sta
 
 from tool_required import require_tools
 
-
-@pytest.fixture(scope="module", autouse=True)
-def _sta_on_path() -> None:
-    """Every test here runs OpenSTA: without it each one fails with the CLI's line."""
-    require_tools("sta")
-
-
 SLICES = slib.slice_names()
 PAIRS = [(s, c) for c in lib.CORNERS for s in SLICES]
-REL_TOL = 0.03          # model vs path report: "within a few %"
 
 
 @pytest.fixture(scope="module")
-def regen(tmp_path_factory: pytest.TempPathFactory) -> dict[tuple[str, str], slib.CheckResult]:
-    tmp = tmp_path_factory.mktemp("slib")
-    res = slib.check_all(lib.CORNERS, lib.LIB_DIR, tmp / "new", tmp / "work")
-    return {(r.slice_name, r.corner): r for r in res}
+def parsed() -> dict[tuple[str, str], lib.Group]:
+    return {(s, c): lib.parse_liberty(slib.slice_lib_path(s, c)) for s, c in PAIRS}
 
 
-def test_every_slice_and_corner_has_a_committed_model() -> None:
+# ---------------------------------------------------------------- structure (fast)
+
+def test_every_slice_and_corner_has_a_library(parsed: dict[tuple[str, str], lib.Group]) -> None:
     assert len(SLICES) == 7 and len(PAIRS) == 14
-    for s, c in PAIRS:
-        p = slib.slice_lib_path(s, c)
-        assert p.exists(), p
-        g = lib.parse_liberty(p)
+    for (s, c), g in parsed.items():
         assert g.args == [f"{s}_{c}_3v30"]
         assert [x.args[0] for x in g.find("cell")] == [s]
-        # the cell name is the LEF macro of the slice
         assert re.search(rf"^MACRO {s}$", (slib.LEF_DIR / f"{s}.lef").read_text(), re.M)
-        text = p.read_text()
+        text = slib.slice_lib_path(s, c).read_text()
         assert not re.search(r"\b(date|revision)\s*:", text)
-        assert str(Path.home()) not in text and "/work/" not in text
+        assert str(Path.home()) not in text and "/work/" not in text and "/tmp/" not in text
+        cell = g.find("cell")[0]
+        assert float(cell.attrs["area"]) == pytest.approx(slib.lef_area(s), abs=1e-3)
 
 
 @pytest.mark.parametrize("slice_name,corner", PAIRS)
-def test_regenerated_model_equals_committed(slice_name: str, corner: str,
-                                            regen: dict[tuple[str, str], slib.CheckResult]) -> None:
-    r = regen[(slice_name, corner)]
-    assert r.n_numbers > 100
-    assert r.ok, r.line()
+def test_every_arc_with_full_tables(slice_name: str, corner: str,
+                                    parsed: dict[tuple[str, str], lib.Group]) -> None:
+    cell = parsed[(slice_name, corner)].find("cell")[0]
+    got = []
+    for pin in cell.find("pin"):
+        for t in pin.find("timing"):
+            got.append((t.attrs["related_pin"], pin.args[0]))
+            assert t.attrs["timing_sense"] == sch.sense(t.attrs["related_pin"], pin.args[0])
+            for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                i1, i2, v = lib.table_of(t.find(kind)[0])
+                assert tuple(i1) == sch.SLEWS_NS and tuple(i2) == sch.LOADS_PF
+                assert v.shape == (5, 5) and (v > 0).all(), kind
+            for kind in ("cell_rise", "cell_fall"):
+                # delay grows with load: from 2 to 80 fF at every slew, and from one load to
+                # the next within the simulator's measured accuracy (at 2 -> 5 fF the step
+                # is about as small as that accuracy: csa4_nmos ss C0->C4 rise at 0.8 ns
+                # read 2.0285 -> 2.0251 ns, and 2.0183 -> 2.0365 ns with a 20 ps step)
+                _, _, v = lib.table_of(t.find(kind)[0])
+                assert (v[:, -1] > v[:, 0] + 5 * sch.ACCURACY_NS).all(), (kind, "load")
+                assert (v[:, 1:] > v[:, :-1] - sch.ACCURACY_NS).all(), (kind, "load step")
+        powers = [p.attrs["related_pin"] for p in pin.find("internal_power")]
+        assert powers == [r for r, o in got if o == pin.args[0]]
+    assert sorted(got) == sorted(sch.arcs()) and len(got) == 33
 
 
 @pytest.mark.parametrize("slice_name,corner", PAIRS)
-def test_opensta_reads_the_model_without_warnings(slice_name: str, corner: str,
-                                                  tmp_path: Path) -> None:
+def test_pins_power_and_functions(slice_name: str, corner: str,
+                                  parsed: dict[tuple[str, str], lib.Group]) -> None:
+    cell = parsed[(slice_name, corner)].find("cell")[0]
+    pg = {p.args[0]: p.attrs["pg_type"] for p in cell.find("pg_pin")}
+    assert pg == {"VPWR": "primary_power", "VGND": "primary_ground"}
+    pins = {p.args[0]: p for p in cell.find("pin")}
+    assert set(pins) == set(sch.INPUTS + sch.OUTPUTS)
+    for name, p in pins.items():
+        assert p.attrs["related_power_pin"] == "VPWR" and p.attrs["related_ground_pin"] == "VGND"
+        if name in sch.INPUTS:
+            assert 0 < float(p.attrs["capacitance"]) < 0.5, name       # pF
+    assert float(cell.attrs["cell_leakage_power"]) > 0
+    assert len(cell.find("leakage_power")) == 8
+    for bits in product((0, 1), repeat=9):
+        vec = dict(zip(sch.INPUTS, bits))
+        want = sch.outputs_of(vec)
+        for o in sch.OUTPUTS:
+            assert lib.eval_function(pins[o].attrs["function"], vec) == want[o], (o, vec)
+
+
+def test_ss_is_slower_than_tt(parsed: dict[tuple[str, str], lib.Group]) -> None:
+    for s in SLICES:
+        for p, o in sch.arcs():
+            for kind in ("cell_rise", "cell_fall"):
+                _, _, tt = lib.table_of(slib.timing_group(slib.slice_lib_path(s, "tt"), o, p).find(kind)[0])
+                _, _, ss = lib.table_of(slib.timing_group(slib.slice_lib_path(s, "ss"), o, p).find(kind)[0])
+                assert (ss > tt).all(), (s, p, o, kind)
+
+
+def test_conditions_toggle_every_arc_of_their_input() -> None:
+    """One event per input edge measures all of that input's arcs."""
+    for p in sch.INPUTS:
+        v = sch.condition(p)
+        lo, hi = sch.outputs_of({**v, p: 0}), sch.outputs_of({**v, p: 1})
+        assert {o for o in sch.OUTPUTS if lo[o] != hi[o]} == {o for q, o in sch.arcs() if q == p}
+
+
+def test_compare_files_catches_one_number_and_a_text_change(tmp_path: Path) -> None:
+    ref = slib.slice_lib_path("csa4_hybrid", "tt")
+    assert slib.compare_files(ref, ref) == []
+    text = ref.read_text()
+    m = re.search(r'cell_fall \("delay_5x5"\) \{.*?values \( \\\n\s*"([-0-9.e]+)', text, re.S)
+    assert m
+    bad = tmp_path / "bad.lib"
+    bad.write_text(text[:m.start(1)] + repr(float(m.group(1)) * 1.0001) + text[m.end(1):])
+    diffs = slib.compare_files(ref, bad)
+    assert len(diffs) == 1 and "cell_fall" in diffs[0]
+    bad.write_text(text.replace("sensitized by", "sensitised by", 1))
+    assert slib.compare_files(ref, bad) == [f"text differs from line {text[:text.index('sensitized by')].count(chr(10)) + 1}"]
+
+
+# ---------------------------------------------------------------- OpenSTA (fast)
+
+@pytest.mark.parametrize("slice_name,corner", PAIRS)
+def test_opensta_reads_the_library_without_warnings(slice_name: str, corner: str,
+                                                    tmp_path: Path) -> None:
+    require_tools("sta")
     assert sta.read_only(slib.slice_lib_path(slice_name, corner), tmp_path) == []
 
 
-def _model_c0_c4(libfile: Path) -> float:
-    d = slib.arc_delay(libfile, "C4", "C0", sta.OUTPUT_LOAD_PF)
-    assert set(d) == {"cell_rise", "cell_fall"}
-    return max(d.values())
-
-
-@pytest.mark.parametrize("corner", lib.CORNERS)
-def test_model_c0_c4_matches_the_sta_path_report(corner: str, tmp_path: Path,
-                                                 record_property) -> None:  # type: ignore[no-untyped-def]
-    """Same conditions on both sides: the model was made with input transition
-    sta.INPUT_SLEW_NS; it is read at sta.OUTPUT_LOAD_PF, the load run_sta sets."""
-    assert slib.INPUT_SLEW_NS == sta.INPUT_SLEW_NS
-    r = sta.run_sta(corner, tmp_path, slice_name="csa4_hybrid")
-    path = next(p for p in r.paths if (p.start, p.end) == ("C0", "C4"))
-    model = _model_c0_c4(slib.slice_lib_path("csa4_hybrid", corner))
-    record_property(f"c0_c4_{corner}", f"model {model:.4f} ns, path report {path.arrival_ns:.4f} ns")
-    assert path.arrival_ns > 0
-    assert abs(model - path.arrival_ns) <= REL_TOL * path.arrival_ns, (model, path.arrival_ns)
-
-
-def _halve_c0_c4_rise(text: str) -> str:
-    """The csa4_hybrid C0 -> C4 cell_rise table with its 5 fF value (index 1) halved."""
-    c4 = text.index('pin("C4")')
-    arc = text.index('related_pin : "C0";', c4)
-    vals = text.index("values(", text.index("cell_rise(", arc))
-    end = text.index(")", vals)
-    nums = text[vals + len('values("'):end - 1].split(",")
-    nums[1] = f"{float(nums[1]) / 2:.5f}"
-    return text[:vals] + 'values("' + ",".join(nums) + '")' + text[end + 1:]
-
-
-def test_planted_halved_delay_fails_the_equality_check(tmp_path: Path,
-                                                       capsys: pytest.CaptureFixture[str]) -> None:
-    ref = tmp_path / "ref"
-    ref.mkdir()
-    for c in lib.CORNERS:
-        shutil.copy(lib.lib_path(c), ref)
-        for s in SLICES:
-            shutil.copy(slib.slice_lib_path(s, c), ref)
-    target = slib.slice_lib_path("csa4_hybrid", "tt", ref)
-    target.write_text(_halve_c0_c4_rise(target.read_text()))
-    args = ["liberty", "--slices-only", "--check", "--out", str(ref), "--work", str(tmp_path / "w")]
-    assert cli.main(args) == 1
-    out = capsys.readouterr().out
-    fails = [ln for ln in out.splitlines() if ln.startswith("FAIL")]
-    assert len(fails) == 1 and "csa4_hybrid tt: 1 of" in fails[0] and "cell_rise" in fails[0], out
-    assert out.count("PASS liberty-slice") == 13
-    # the unplanted copy passes: the failure is the planted value, nothing else
-    target.write_text(slib.slice_lib_path("csa4_hybrid", "tt").read_text())
-    assert cli.main(args) == 0
-
-
-def test_planted_halved_delay_fails_the_path_comparison(tmp_path: Path) -> None:
-    bad = tmp_path / "halved.lib"
-    good = slib.slice_lib_path("csa4_hybrid", "tt")
-    bad.write_text(_halve_c0_c4_rise(good.read_text()))
-    path = next(p for p in sta.run_sta("tt", tmp_path / "sta").paths if p.end == "C4")
-    # with the rise arc halved the model's worst C0 -> C4 is the (shorter) fall arc
-    assert abs(_model_c0_c4(bad) - path.arrival_ns) > REL_TOL * path.arrival_ns
-
-
 def test_opensta_warning_fails_with_the_line(tmp_path: Path) -> None:
-    # planted: a cell library with a timing arc related to a pin that does not exist
-    text = lib.lib_path("tt").read_text().replace('related_pin : "A";', 'related_pin : "NOPE";', 1)
+    require_tools("sta")
+    text = slib.slice_lib_path("csa4_hybrid", "tt").read_text()
     broken = tmp_path / "broken.lib"
-    broken.write_text(text)
-    with pytest.raises(CheckFailed, match=r"(?i)csa4_hybrid tt: .*(warning|error)"):
-        slib.write_slice_liberty("csa4_hybrid", "tt", tmp_path / "out.lib", tmp_path / "w",
-                                 cell_lib=broken)
-    assert not (tmp_path / "out.lib").exists()
+    broken.write_text(text.replace('related_pin : "A0";', 'related_pin : "NOPE";', 1))
+    spice = {(p, o, r): 1.0 for p, o in sch.arcs() for r in (True, False)}
+    with pytest.raises(CheckFailed, match=r"(?i)(warning|error)"):
+        sk.compare("csa4_hybrid", "tt", broken, spice, tmp_path / "w")
 
 
-def test_postprocess_is_deterministic_and_completes_the_area_line() -> None:
-    raw = ('library (x) {\n  comment                        : "";\n  date : "Tue Dec 16";\n'
-           '  cell ("csa4_hybrid") {\n    area : 1040.443 \n    is_macro_cell : true;\n  }\n}\n')
-    out = slib.postprocess(raw, "csa4_hybrid", "tt", 1350.008)
-    assert "    area : 1350.008;\n    is_macro_cell : true;" in out
-    assert "date" not in out and f"input transition {slib.INPUT_SLEW_NS:g} ns" in out
-    assert slib.postprocess(raw, "csa4_hybrid", "tt", 1350.008) == out
-    with pytest.raises(CheckFailed):
-        slib.postprocess(raw.replace("area", "aera"), "csa4_hybrid", "tt", 1.0)
+# ---------------------------------------------------------------- against ngspice (built slices)
+
+@pytest.fixture(scope="module")
+def spice_point(slice_build: tuple[Path, list], tmp_path_factory: pytest.TempPathFactory
+                ) -> dict[tuple[str, str], dict[tuple[str, str, bool], float]]:
+    """ngspice delays of every arc edge of every slice and corner at the check point."""
+    require_tools("ngspice", "magic", "setarch")
+    build, _ = slice_build
+    work = tmp_path_factory.mktemp("slice_point")
+    lays = {s: sch.layout(s, build, work / s / "layout") for s in SLICES}
+    prs = {s: sch.prepare(s, build, work / s / "layout", lays[s]) for s in SLICES}
+
+    def one(sc: tuple[str, str]) -> dict[tuple[str, str, bool], float]:
+        s, c = sc
+        return sch.measure_all_arcs(prs[s], c, sk.SLEW_NS, sk.LOAD_PF, work / s / c)
+
+    with ThreadPoolExecutor() as pool:
+        return dict(zip(PAIRS, pool.map(one, PAIRS)))
+
+
+@pytest.fixture(scope="module")
+def sta_checks(spice_point, tmp_path_factory: pytest.TempPathFactory  # type: ignore[no-untyped-def]
+               ) -> dict[tuple[str, str], sk.SliceCheck]:
+    require_tools("sta")
+    work = tmp_path_factory.mktemp("slice_sta")
+    return {(s, c): sk.compare(s, c, slib.slice_lib_path(s, c), spice_point[(s, c)],
+                               work / f"{s}_{c}") for s, c in PAIRS}
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("slice_name,corner", PAIRS)
+def test_sta_worst_path_within_10_percent_of_ngspice(slice_name: str, corner: str,
+                                                     sta_checks, record_property) -> None:  # type: ignore[no-untyped-def]
+    r = sta_checks[(slice_name, corner)]
+    record_property("sta_vs_ngspice", r.line())
+    assert len(r.rows) == 66
+    assert r.ok, r.line()
+
+
+@pytest.mark.slow
+def test_print_the_comparison_table(sta_checks, capsys: pytest.CaptureFixture[str]) -> None:  # type: ignore[no-untyped-def]
+    text = sk.table([sta_checks[p] for p in PAIRS])
+    with capsys.disabled():
+        print("\n" + text)
+    assert text.count("\n| ") == 1 + len(PAIRS)
+
+
+def _halve_table(text: str, pin: str, related: str, kind: str) -> str:
+    """A copy of a slice library with the ``kind`` table of ``related`` -> ``pin`` halved."""
+    p = text.index(f"    pin ({pin}) {{")
+    t = text.index(f'related_pin : "{related}";', p)
+    i = text.index(f'{kind} ("delay_5x5")', t)
+    v = text.index("values", i)
+    j = text.index("}", v)
+    block = re.sub(r"\d+\.?\d*(?:e-?\d+)?", lambda m: repr(float(m.group(0)) / 2), text[v:j])
+    return text[:v] + block + text[j:]
+
+
+@pytest.mark.slow
+def test_planted_halved_worst_delay_is_caught(spice_point, sta_checks, tmp_path: Path,  # type: ignore[no-untyped-def]
+                                              record_property) -> None:
+    good = sta_checks[("csa4_hybrid", "tt")]
+    w = good.worst
+    kind = "cell_rise" if w.end_rising else "cell_fall"
+    bad = tmp_path / "halved.lib"
+    bad.write_text(_halve_table(slib.slice_lib_path("csa4_hybrid", "tt").read_text(),
+                                w.end, w.start, kind))
+    r = sk.compare("csa4_hybrid", "tt", bad, spice_point[("csa4_hybrid", "tt")], tmp_path / "w")
+    assert not r.ok
+    assert any((x.pin, x.out, x.out_rising) == (w.start, w.end, w.end_rising) and
+               x.err < -0.4 for x in r.bad), r.line()
+    record_property("caught", f"slice Liberty csa4_hybrid tt {w.start}->{w.end} {kind} halved: "
+                              f"sta-vs-ngspice: {r.line()[:160]}")
+
+
+# ---------------------------------------------------------------- regeneration (ngspice)
+
+@pytest.mark.slow
+def test_regenerated_libraries_equal_committed(slice_build: tuple[Path, list], tmp_path: Path,
+                                               capsys: pytest.CaptureFixture[str]) -> None:
+    require_tools("ngspice", "magic", "setarch")
+    build, _ = slice_build
+    args = ["liberty", "--slices-only", "--check", "--build", str(build), "--work",
+            str(tmp_path / "w")]
+    code = cli.main(args)
+    out = capsys.readouterr().out
+    assert out.count("PASS liberty-slice") == len(PAIRS), out
+    assert code == 0, out
+
+
+def test_arc_delay_reads_the_table_bilinearly() -> None:
+    path = slib.slice_lib_path("csa4_hybrid", "tt")
+    t = slib.timing_group(path, "C4", "C0")
+    _, _, v = lib.table_of(t.find("cell_rise")[0])
+    assert slib.arc_delay(path, "C4", "C0", sch.SLEWS_NS[1], sch.LOADS_PF[2])["cell_rise"] == \
+        pytest.approx(v[1, 2])
+    mid = slib.arc_delay(path, "C4", "C0", 0.275, 0.0085)["cell_rise"]
+    assert np.min(v[1:3, 2:4]) < mid < np.max(v[1:3, 2:4])

@@ -14,6 +14,7 @@ from umpassadder.cells.arcs import arcs
 from umpassadder.errors import UserError
 from umpassadder.slices.slice import SLICE_NAMES, Slice
 from umpassadder.views import lef as lefv
+from umpassadder.views import techlef
 from umpassadder.tech.pitch import H
 from umpassadder.views import verilog as vv
 from umpassadder.views.block import SLICE_DEFAULTS
@@ -39,7 +40,10 @@ def test_cell_lef_structure():
     macros = lefv.parse_lef(lefv.CELL_LEF.read_text())
     assert list(macros) == list(library.CELL_NAMES)
     text = lefv.CELL_LEF.read_text()
-    assert re.search(r"SITE umpa_hv_site\s+CLASS CORE ;\s+SYMMETRY Y ;\s+SIZE 0.460 BY 4.140 ;", text)
+    # the SITE lives in the tech LEF only; every core macro refers to it
+    assert not re.search(r"^SITE ", text, re.M)
+    assert re.search(r"SITE umpa_hv_site\s+CLASS CORE ;\s+SYMMETRY Y ;\s+SIZE 0.460 BY 4.140 ;",
+                     techlef.render_tech_lef())
     for name, m in macros.items():
         spec = library.spec(name)
         pins = {p.name: p for p in m.pins}
@@ -123,7 +127,10 @@ def test_slice_lef_regenerates_and_matches_layout(tmp_path):
     assert names == {f"{p}{i}" for p in "ABS" for i in range(4)} | {"C0", "C4", "VGND", "VPWR"}
     layers = {p.name: {lay for lay, _b in p.shapes} for p in m.pins}
     assert layers["C0"] == layers["C4"] == layers["VGND"] == layers["VPWR"] == {"met2"}
-    assert layers["A0"] == {"met1"}
+    # signal pins sit on the slice's side edges on a horizontal layer: met1 where the
+    # router reached the edge on a cell track, met3 on the slice's met3 tracks
+    for p in names - {"C0", "C4", "VGND", "VPWR"}:
+        assert layers[p] and layers[p] <= {"met1", "met3"}, (p, layers[p])
     # planted: C4 moved off its label -> caught
     bad = tmp_path / "bad.lef"
     bad.write_text(_moved(new, "mirror4", "C4", 0.46))
@@ -131,9 +138,21 @@ def test_slice_lef_regenerates_and_matches_layout(tmp_path):
 
 
 def test_committed_slice_lefs_exist_for_every_slice():
+    """Every slice LEF carries every port of the slice with its direction and antenna
+    data (a pin missing here is a pin a router cannot reach: csa4_tg once lost S2 when
+    Magic gave S2's port class to the met1 A2 pin under the same box)."""
     for name in SLICE_NAMES:
         m = lefv.parse_lef((lefv.LEF_DIR / f"{name}.lef").read_text())[name]
         assert m.cls == "BLOCK" and m.height == 4 * H
+        nl = Slice.from_name(name).netlist
+        pins = {p.name: p for p in m.pins}
+        assert set(pins) == {p.name for p in nl.ports} | {"VGND", "VPWR"}, name
+        antenna = lefv.slice_antenna(name)
+        for port in nl.ports:
+            p = pins[port.name]
+            assert p.direction == port.direction.upper(), (name, p.name)
+            assert (p.gate_area, p.diff_area) == antenna[port.name], (name, p.name)
+            assert p.gate_area or p.diff_area, (name, p.name)
 
 
 # ---------------------------------------------------------------------------- Verilog
@@ -174,19 +193,55 @@ def test_specify_arcs_equal_arcs():
 
 def test_planted_fault_specify_sense_is_caught():
     text = vv.CELL_V.read_text()
-    bad = text.replace("(D0 +=> Y) = (0, 0);", "(D0 -=> Y) = (0, 0);", 1)
+    bad = text.replace("(D0 +=> Y) = (", "(D0 -=> Y) = (", 1)
     assert bad != text
     res = {r.item: r for r in vv.check_specify(bad)}
     assert not res["umpa_n1"].ok
-    dropped = re.sub(r"\n\s*\(A -=> Y\) = \(0, 0\);  // negative_unate", "", text, count=1)
+    dropped = re.sub(r"\n\s*\(A -=> Y\) = \([\d.]+, [\d.]+\);  // negative_unate", "", text,
+                     count=1)
+    assert dropped != text
     assert not vv.check_specify(dropped)[0].ok      # umpa_inv_x1 lost its only arc
+
+
+def test_specify_delays_are_the_tt_liberty_at_the_stated_point():
+    text = vv.CELL_V.read_text()
+    assert (f"at input transition {vv.SPECIFY_SLEW_NS:g} ns and output load "
+            f"{vv.SPECIFY_LOAD_PF * 1e3:g} fF") in text.splitlines()[2]
+    res = vv.check_specify_delays(text)
+    assert res and all(r.ok for r in res), [r.line() for r in res if not r.ok]
+    # real delays: every specify path has a positive rise and fall
+    for name, mod in vv.modules(text).items():
+        for (pin, out), (rise, fall) in vv.specify_values(mod).items():
+            assert rise > 0 and fall > 0, (name, pin, out)
+
+
+def test_planted_fault_changed_specify_delay_is_caught(record_property):
+    text = vv.CELL_V.read_text()
+    m = re.search(r"\(S => Y\) = \(([\d.]+), ([\d.]+)\);", text)
+    assert m
+    bad = text[:m.start(1)] + f"{float(m.group(1)) / 2:.3f}" + text[m.end(1):]
+    res = [r for r in vv.check_specify_delays(bad) if not r.ok]
+    assert len(res) == 1 and "S->Y" in res[0].detail, [r.line() for r in res]
+    record_property("caught", f"Verilog specify delay halved ({res[0].item} S->Y): "
+                              f"specify-vs-Liberty: {res[0].detail[:100]}")
 
 
 @pytest.mark.parametrize("name", SLICE_NAMES)
 def test_slice_model_adds(name, tmp_path):
+    """Icarus with the specify delays: every vector right after STEP_NS, and the outputs
+    move after their inputs (the delays are there)."""
     r = vv.check_slice(name, vv.VERILOG_DIR / f"{name}.v", vv.CELL_V, tmp_path)
     assert r.ok, r.detail
     assert r.figures["vectors"] == 2 ** 9      # every A, B, C0 of a 4-bit slice
+    assert 0 < r.figures["settle_ns"] < vv.STEP_NS
+
+
+def test_planted_fault_zero_delays_are_caught(tmp_path, record_property):
+    zero = tmp_path / "zero.v"
+    zero.write_text(re.sub(r"= \([\d.]+, [\d.]+\);", "= (0, 0);", vv.CELL_V.read_text()))
+    r = vv.check_slice("csa4_hybrid", vv.VERILOG_DIR / "csa4_hybrid.v", zero, tmp_path / "w")
+    assert not r.ok and "delays are missing" in r.detail
+    record_property("caught", f"Verilog specify delays zeroed: Icarus slice check: {r.detail}")
 
 
 def test_planted_fault_slice_wiring_is_caught(tmp_path):

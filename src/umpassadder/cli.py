@@ -28,6 +28,7 @@ COMMANDS: dict[str, str] = {
     "views": "umpassadder.commands.views_cmd",
     "block": "umpassadder.commands.block_cmd",
     "density": "umpassadder.commands.density_cmd",
+    "synth": "umpassadder.commands.synth_cmd",
     "lib": "umpassadder.commands.lib_cmd",
     "unmet": "umpassadder.commands.unmet_cmd",
 }

@@ -101,8 +101,11 @@ class Drawing:
             out.append(b(lab.rect))
             out.append(f"label {lab.text} FreeSans 0.1um 0 0 0 c {lab.layer}")
             out.append(f"port make {lab.order}")
-            out.append(f"port class {lab.direction}")
-            out.append(f"port use {lab.use}")
+            # by name: an unnamed `port class` takes the first label under the box, which
+            # is another pin's where two pins overlap on different layers (a slice's met1
+            # and met3 edge pins at one y)
+            out.append(f"port {lab.text} class {lab.direction}")
+            out.append(f"port {lab.text} use {lab.use}")
         if self.width and self.height:
             out.append(f"property FIXED_BBOX {{0 0 {self.width // 5} {self.height // 5}}}")
         out.append("box values 0 0 0 0")

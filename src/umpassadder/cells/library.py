@@ -12,11 +12,12 @@ from itertools import product
 from pathlib import Path
 from typing import Callable
 
+from umpassadder.libpaths import TREE_LIB
 from umpassadder.errors import UserError
 
 CELLS_DIR = Path(__file__).resolve().parent
 # the characterised typical-corner Liberty of the cells (written by `umpassadder liberty`)
-LIBERTY_TT = CELLS_DIR.parent / "views" / "liberty" / "umpa_hv_tt_3v30.lib"
+LIBERTY_TT = TREE_LIB / "umpa_hv_tt_3v30.lib"
 
 # Stated minimum high level (V) of a reduced-swing node (an NMOS pass output, or what a TG
 # passes from one) in any slice, per corner at 3.3 V; the datasheets print it and
@@ -28,15 +29,33 @@ LIBERTY_TT = CELLS_DIR.parent / "views" / "liberty" / "umpa_hv_tt_3v30.lib"
 # more than 0.35 V.
 SWING_MIN_V: dict[str, float] = {"tt": 1.9, "ss": 1.8}
 
-# the library, in the order reports list it
-CELL_NAMES: tuple[str, ...] = (
+# the pass-transistor library and its helpers, in the order reports list them
+PASS_CELLS: tuple[str, ...] = (
     "umpa_inv_x1",
     "umpa_rinv_x1", "umpa_rinv_x2", "umpa_rinv_x4",
     "umpa_n1", "umpa_n2", "umpa_n1b", "umpa_n1sb",
     "umpa_c1", "umpa_c2", "umpa_c1b", "umpa_c1sb",
     "umpa_fa_mirror",
-    "umpa_tie", "umpa_tiehi", "umpa_tielo", "umpa_tap", "umpa_end",
 )
+# the static CMOS cells (the synthesis baseline and the registers), in report order; a
+# name joins the library once its folder exists (cells/<name>/__init__.py)
+STATIC_CELLS: tuple[str, ...] = (
+    "umpa_inv_x2", "umpa_inv_x4", "umpa_buf_x1", "umpa_buf_x2", "umpa_buf_x4",
+    "umpa_nand2_x1", "umpa_nand2_x2", "umpa_nor2_x1", "umpa_nor2_x2",
+    "umpa_nand3_x1", "umpa_nor3_x1",
+    "umpa_aoi21_x1", "umpa_oai21_x1", "umpa_aoi22_x1", "umpa_oai22_x1",
+    "umpa_xor2_x1", "umpa_xnor2_x1", "umpa_mux2_x1", "umpa_maj3_x1", "umpa_ha_x1",
+    "umpa_dfxtp_x1",
+)
+PHYSICAL_CELLS: tuple[str, ...] = ("umpa_tie", "umpa_tiehi", "umpa_tielo", "umpa_tap", "umpa_end")
+
+
+def _present(names: tuple[str, ...]) -> tuple[str, ...]:
+    return tuple(n for n in names if (Path(__file__).resolve().parent / n / "__init__.py").exists())
+
+
+# the library, in the order reports list it
+CELL_NAMES: tuple[str, ...] = PASS_CELLS + _present(STATIC_CELLS) + PHYSICAL_CELLS
 
 
 @dataclass(frozen=True)

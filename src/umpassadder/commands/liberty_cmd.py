@@ -1,18 +1,18 @@
 """``umpassadder liberty``: characterise every leaf cell and write (or check) the Liberty files.
 
-Writes src/umpassadder/views/liberty/umpa_hv_<corner>_3v30.lib (or ``--out``).  Each file
+Writes lib/umpa_hv/lib/umpa_hv_<corner>_3v30.lib (or ``--out``).  Each file
 is written to a temporary name and moved in place only when the whole corner succeeded.
 ``--check`` regenerates into a scratch folder and compares every number with the
 committed file: tolerance 0 (ngspice and Magic are deterministic; the files print 5
 significant digits, so any difference is a real change of a simulated value or of the
 structure).  Exit 1 when they differ.
 
-The slice timing models (``views/slice_liberty.py``: OpenSTA ``write_timing_model`` of each
-4-bit slice, ``<slice>_<corner>_3v30.lib``) are written after the cell libraries, from the
-freshly written cell libraries.  ``--check`` also regenerates them, from the committed cell
-libraries, into a scratch folder and compares every number (tolerance 0).
-``--slices-only`` skips the ngspice characterisation (minutes of ngspice) and writes or checks
-only the slice models from the cell libraries already in the output folder.
+The slice libraries (``views/slice_liberty.py``, ngspice on each RC-extracted 4-bit slice,
+``<slice>_<corner>_3v30.lib``) are characterised after the cell libraries from the slices
+built under ``--build`` (a slice not built there is built first, as ``umpassadder build
+<slice> --out <build>`` would).  ``--check`` regenerates them into a scratch folder too
+and compares every number (tolerance 0) and the text.  ``--slices-only`` skips the cell
+characterisation and writes or checks only the slice libraries.
 """
 from __future__ import annotations
 
@@ -41,8 +41,12 @@ def add_parser(sub: argparse._SubParsersAction) -> None:
     p.add_argument("--out", type=Path, default=None, help=f"output folder (default {lib.LIB_DIR})")
     p.add_argument("--work", type=Path, default=Path("build/liberty"), help="simulation folder")
     p.add_argument("--jobs", type=int, default=None, help="parallel ngspice processes (default: cores)")
+    p.add_argument("--build", type=Path, default=Path("build"),
+                   help="built slices (`umpassadder build all --out DIR`), default build")
+    p.add_argument("--slices", default="all",
+                   help="comma list of slices for the slice libraries, or 'all'")
     p.add_argument("--slices-only", action="store_true",
-                   help="only the slice timing models (OpenSTA), from the existing cell libraries")
+                   help="only the slice libraries (ngspice on the extracted slices)")
 
 
 def corners_arg(text: str) -> tuple[str, ...]:
@@ -71,11 +75,31 @@ def generate(corners: tuple[str, ...], out: Path, work: Path, jobs: int | None =
     return paths
 
 
-def check_slices(corners: tuple[str, ...], ref_dir: Path, work: Path) -> int:
-    """Regenerate the slice models from the cell libraries in ``ref_dir``; print one line
-    per model; return the number that differ."""
+def slice_list(arg: str) -> tuple[str, ...]:
+    if arg == "all":
+        return slib.slice_names()
+    names = tuple(x.strip() for x in arg.split(",") if x.strip())
+    if not names:
+        raise UserError("--slices is empty")
+    return slib.check_slices(names)
+
+
+def ensure_built(names: tuple[str, ...], build: Path) -> None:
+    """Build every slice of ``names`` that is not under ``build`` yet."""
+    from umpassadder import cli
+    for n in names:
+        if slib.built(build, n):
+            continue
+        log.info("%s is not built under %s: building it", n, build)
+        if cli.main(["build", n, "--out", str(build)]) != 0:
+            raise CheckFailed(f"building {n} into {build} failed")
+
+
+def check_slices(corners: tuple[str, ...], ref_dir: Path, work: Path, build: Path,
+                 names: tuple[str, ...], jobs: int | None) -> int:
+    """Regenerate the slice libraries; print one line per file; return how many differ."""
     with tempfile.TemporaryDirectory(prefix="umpa_slib_") as tmp:
-        res = slib.check_all(corners, ref_dir, Path(tmp), work / "slices")
+        res = slib.check_all(corners, ref_dir, Path(tmp), work / "slices", build, names, jobs)
     for r in res:
         print(r.line())
     return sum(not r.ok for r in res)
@@ -83,33 +107,47 @@ def check_slices(corners: tuple[str, ...], ref_dir: Path, work: Path) -> int:
 
 def run(args: argparse.Namespace) -> int:
     corners = corners_arg(args.corners)
+    names = slice_list(args.slices)
     if args.jobs is not None and args.jobs < 1:
         raise UserError("--jobs must be at least 1")
     t0 = time.monotonic()
     out_dir = args.out or lib.LIB_DIR
     userfiles.writable_folder(out_dir, "--out")
     userfiles.writable_folder(args.work, "--work")
-    if args.slices_only:
+    userfiles.writable_folder(args.build, "--build")
+    if args.check:
         for c in corners:
-            if not lib.lib_path(c, out_dir).exists():
-                raise UserError(f"no cell Liberty {lib.lib_path(c, out_dir)} (run `umpassadder liberty`)")
-            userfiles.check_liberty(lib.lib_path(c, out_dir))
+            if not args.slices_only:
+                if not lib.lib_path(c, out_dir).exists():
+                    raise UserError(f"no committed {lib.lib_path(c, out_dir)} to check against")
+                userfiles.check_liberty(lib.lib_path(c, out_dir))
+            for s in names:
+                if not slib.slice_lib_path(s, c, out_dir).exists():
+                    raise UserError(f"no committed {slib.slice_lib_path(s, c, out_dir)} to check against")
+    ensure_built(names, args.build)
+    if args.slices_only:
         if not args.check:
-            for p in slib.write_all(corners, out_dir, args.work / "slices", out_dir):
+            t1 = time.monotonic()
+            for p in slib.write_all(corners, out_dir, args.work / "slices", args.build, names,
+                                    args.jobs):
                 print(f"wrote {p}")
-            print(f"liberty --slices-only: {len(corners)} corner(s) in {time.monotonic() - t0:.1f} s")
+            print(f"liberty --slices-only: {len(names)} slice(s) x {len(corners)} corner(s) "
+                  f"characterised in {time.monotonic() - t1:.1f} s")
             return 0
-        bad = check_slices(corners, out_dir, args.work)
+        bad = check_slices(corners, out_dir, args.work, args.build, names, args.jobs)
         print(f"liberty --slices-only --check: {time.monotonic() - t0:.1f} s")
         if bad:
             raise CheckFailed(f"{bad} regenerated slice Liberty file(s) differ from the committed ones")
         return 0
     if not args.check:
         paths = generate(corners, out_dir, args.work, args.jobs)
-        paths += slib.write_all(corners, out_dir, args.work / "slices", out_dir)
+        t1 = time.monotonic()
+        paths += slib.write_all(corners, out_dir, args.work / "slices", args.build, names,
+                                args.jobs)
         for p in paths:
             print(f"wrote {p}")
-        print(f"liberty: {len(corners)} corner(s) in {time.monotonic() - t0:.1f} s")
+        print(f"liberty: {len(corners)} corner(s) in {time.monotonic() - t0:.1f} s "
+              f"(slices {time.monotonic() - t1:.1f} s)")
         return 0
     ref_dir = out_dir
     for c in corners:
@@ -121,14 +159,19 @@ def run(args: argparse.Namespace) -> int:
         bad = 0
         for c, new in zip(corners, paths):
             diffs = lib.compare(lib.lib_path(c, ref_dir), new, CHECK_REL_TOL)
+            if not diffs and new.read_bytes() != lib.lib_path(c, ref_dir).read_bytes():
+                diffs = ["text differs (numbers equal)"]
             n = len(lib.numbers(new))
-            if diffs:
+            if diffs == ["text differs (numbers equal)"]:
+                bad += 1
+                print(f"FAIL liberty-regen {c}: {n} numbers equal, but the text differs")
+            elif diffs:
                 bad += 1
                 print(f"FAIL liberty-regen {c}: {len(diffs)} of {n} numbers differ: "
                       + "; ".join(diffs[:5]))
             else:
                 print(f"PASS liberty-regen {c}: {n} numbers equal (tolerance {CHECK_REL_TOL:g})")
-    bad += check_slices(corners, ref_dir, args.work)
+    bad += check_slices(corners, ref_dir, args.work, args.build, names, args.jobs)
     print(f"liberty --check: {time.monotonic() - t0:.1f} s")
     if bad:
         raise CheckFailed(f"{bad} regenerated Liberty file(s) differ from the committed ones")

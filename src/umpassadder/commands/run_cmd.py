@@ -3,8 +3,10 @@
 Builds the seven 4-bit slices (map, z3 proof, CP-SAT place and route, Magic layout),
 extracts and simulates every slice on all 512 vectors at tt and ss (``sim``), writes the
 comparison table (``compare``: reports/compare.md / .csv), runs the paper's series
-bench (reports/bench/) and puts the measured tables into README.md between its
-``results`` markers.  Everything goes to ``--out`` (not committed) and ``--reports``;
+bench (reports/bench/), writes the density report (reports/density.md), synthesises the
+32-bit adders onto the static cells and places and routes them (reports/synth.md), and
+puts the measured tables into README.md between its ``results`` markers.  Each measured
+figure with a target goes into reports/unmet.md while it misses it.  Everything goes to ``--out`` (not committed) and ``--reports``;
 no simulation is reused from an earlier run (``--out``/sim is cleared first).
 """
 from __future__ import annotations
@@ -87,6 +89,18 @@ def write_readme(readme: Path, reports: Path, build_rows: list[str], speed: str,
     body += ["### The paper's pass-node chains (reports/bench/series.md)", "",
              "![Fig. 6(a)](reports/bench/series_fig6a.png) ![Fig. 6(b)](reports/bench/series_fig6b.png)", ""]
     body += [ln for ln in bench_md.read_text().splitlines() if ln.startswith(("### ", "- "))]
+    dens = reports / "density.md"
+    if dens.exists():
+        body += ["", "### Density targets (reports/density.md)", ""]
+        body += [ln for ln in _section(dens, "## Targets (issue 10)") if ln.strip()]
+        body += ["", "### Static cells against hvl (reports/density.md)", ""]
+        body += [ln for ln in _section(dens, "## Static cells against hvl (issue 13)")
+                 if ln.startswith("|")]
+    syn = reports / "synth.md"
+    if syn.exists():
+        body += ["", "### 32-bit adders synthesised onto the static cells (reports/synth.md)", ""]
+        body += [ln for ln in _section(syn, "# Synthesised adders on our own cells")
+                 if ln.startswith("|") or ln.startswith("Same cells")]
     body += ["", END]
     head, rest = text.split(BEGIN, 1)
     tail = rest.split(END, 1)[1]
@@ -114,9 +128,9 @@ def run(args: argparse.Namespace) -> int:
         # the figures of this run must come from this run: no simulation is reused
         log.info("run: removing the earlier simulations in %s", args.out / "sim")
         shutil.rmtree(args.out / "sim")
-    log.info("run: step 1 of 3: build the %d slices into %s", len(SLICE_NAMES), builds)
+    log.info("run: step 1 of 5: build the %d slices into %s", len(SLICE_NAMES), builds)
     rows = _build_all(builds)
-    log.info("run: step 2 of 3: csa4_hybrid at %s alone (the speed benchmark), then every "
+    log.info("run: step 2 of 5: csa4_hybrid at %s alone (the speed benchmark), then every "
              "slice and corner (%d in parallel) and the comparison", corners[0], args.jobs)
     alone = simulate(["csa4_hybrid"], corners[:1], vdd, args.out / "sim", builds, True, 1,
                      use_cache=True)["csa4_hybrid"][0]
@@ -127,8 +141,21 @@ def run(args: argparse.Namespace) -> int:
     compare_cmd.run(argparse.Namespace(slices=[], corners=",".join(corners), vdd=vdd,
                                        out=args.out / "sim", build=builds, reports=args.reports,
                                        jobs=args.jobs, no_rc_check=False))
-    log.info("run: step 3 of 3: the series bench")
+    log.info("run: step 3 of 5: the series bench")
     bench.run_bench(corners, args.out / "bench", args.reports / "bench")
+    wall = alone.figures.get("wall_s")
+    if isinstance(wall, (int, float)):
+        from umpassadder import unmet
+        unmet.record("slice simulation wall time, csa4_hybrid at tt, 8 cores", "<= 60 s",
+                     f"{wall} s", "`umpassadder sim csa4_hybrid --corners tt` (repeated by "
+                     "`make run`: README \"Simulation speed\")", "issue 12")
+    log.info("run: step 4 of 5: the density report")
+    from umpassadder.views import density
+    density.write(builds, args.reports / "density.md")
+    log.info("run: step 5 of 5: 32-bit adders synthesised, placed, routed and checked")
+    from umpassadder.commands import synth_cmd
+    synth_cmd.run(argparse.Namespace(bits=32, arch="all", corner="tt", work=args.out / "synth",
+                                     out=args.reports / "synth.md", block=True))
     secs = time.monotonic() - t0
     if readme is not None:
         write_readme(readme, args.reports, rows, speed, secs)

@@ -1,7 +1,7 @@
 """``umpassadder views [--check]``: write (or check) the LEF and Verilog views.
 
-Writes src/umpassadder/views/lef/umpa_hv.lef (cells), views/verilog/umpa_hv.v (cells),
-views/verilog/<slice>.v for every named slice, and views/lef/<slice>.lef for every slice
+Writes lib/umpa_hv/lef/umpa_hv.lef (cells), lib/umpa_hv/verilog/umpa_hv.v (cells),
+lib/umpa_hv/verilog/<slice>.v for every named slice, and lib/umpa_hv/lef/<slice>.lef for every slice
 built under ``--build`` (``umpassadder build all`` output).  ``--check`` writes nothing:
 it regenerates every view and requires it byte-equal to the committed file, checks the
 cell LEF against the cells' GDS (pins = port shapes, pins + OBS = li1/met1), each built

@@ -312,6 +312,7 @@ def write_reports(results: dict[str, tuple[list[Measure], float, float]], folder
 
 def run_bench(corners: list[str], work: Path, reports: Path) -> tuple[dict, list[Path]]:
     t0 = time.monotonic()
+    work = Path(work).resolve()      # ngspice runs inside it; includes must be absolute
     subs = _cells(work)
     results = {c: run_corner(c, work / c, subs) for c in corners}
     paths = write_reports(results, reports, time.monotonic() - t0)

@@ -48,7 +48,11 @@ A node has settled if it moved less than 2 % VDD between 50 % and 95 % of the pe
 Delay: 50 % input (edge midpoint) to output crossing VDD/2, worst over the single-input
 arcs; slew: 10-90 % of the output's own step (so of the reduced swing for pass outputs).
 
-Cells without logic get DC benches: umpa_tie (its spec: HI = VPWR and LO = VGND within
+A flip-flop (SPEC kind "flop": no combinational ``logic``) gets a clocked bench instead
+(sim/flopsim.py: capture and hold of a D sequence on the C and RC netlists, clock-to-Q,
+setup and hold by a bracketing search, leakage over the stored states).
+
+Other cells without logic get DC benches: umpa_tie (its spec: HI = VPWR and LO = VGND within
 1 mV under their real load, gates and pass data, which draw leakage only.  The load bench
 gives each output TIE_FANOUT load units, each a gate and the data terminal of an OFF pass
 pair (nfet W 1.1 and pfet W 1.0, L 0.5, as in umpa_n*/umpa_c*) whose other terminal sits
@@ -737,7 +741,10 @@ def simulate_cell(name: str, corner: str, work: Path, search: list[Path] | None 
     spec = library.spec(name)
     if corner not in CORNERS:
         raise ValueError(f"corner {corner!r} (known: {', '.join(CORNERS)})")
-    work = Path(work)
+    if spec.kind == "flop":          # sequential: a clocked bench (sim/flopsim.py)
+        from umpassadder.sim import flopsim
+        return flopsim.simulate_flop(name, corner, work, search, rc)
+    work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     search = [Path(p) for p in (search or [spec.folder])]
     t0 = time.monotonic()

@@ -4,7 +4,7 @@ Table 1 ratios (shown for comparison only; they are 32-bit adders in 0.35 um aga
 synthesised CMOS carry-lookahead adder, so nothing here is checked against them).
 
 Sources of every figure:
-* area: placement width (columns x 460 nm) x rows x 5.06 um (the cell height);
+* area: placement width (columns x 460 nm) x rows x 4.14 um (the row height, docs/pitch.md);
 * delay, energy: ``umpassadder sim`` (slicesim: all 512 vectors, extracted layout);
   ED = energy per operation x worst delay (pJ x ns), per corner;
 * transistors: devices in the extracted netlist (hierarchy expanded);

@@ -4,7 +4,10 @@ One deck, one ngspice process: the caller builds the whole bench (every vector, 
 instance) into one deck, and the ``.control`` block ends with ``write <file>.raw <vectors>``.
 ``run_deck`` runs it, fails with a short message on a simulator error, and returns the
 vectors of the binary raw file as numpy arrays keyed by lower-case name (``v(x)`` is
-stored under ``x``, ``i(vsrc)`` under ``i(vsrc)``).
+stored under ``x``, ``i(vsrc)`` under ``i(vsrc)``).  ``start_deck`` starts the same
+process without waiting (decks that run side by side, or one started ahead of a decision
+and ended if the decision goes the other way); ``run_deck`` is ``start_deck().result()``.
+Each run reports its wall and CPU seconds.
 """
 from __future__ import annotations
 
@@ -34,6 +37,7 @@ class SpiceRun:
     meas: dict[str, float] = field(default_factory=dict)
     stdout: str = ""
     seconds: float = 0.0
+    cpu_seconds: float = 0.0       # user + system CPU time of the ngspice process
 
     def v(self, name: str) -> np.ndarray:
         key = name.lower()
@@ -137,6 +141,25 @@ class DeckRun:
                                      stderr=self._err)
         self._done: SpiceRun | None = None
 
+    def _wait(self) -> tuple[int, float]:
+        """Wait for the process (within the timeout): its exit code and CPU seconds (from
+        wait4, so that processes running side by side are told apart; CPU time is less
+        sensitive than wall time to other work on the machine)."""
+        end = self.t0 + self.timeout
+        delay = 0.01
+        while True:
+            pid, status, usage = os.wait4(self.proc.pid, os.WNOHANG)
+            if pid:
+                code = os.waitstatus_to_exitcode(status)
+                self.proc.returncode = code
+                return code, usage.ru_utime + usage.ru_stime
+            if time.monotonic() > end:
+                self.cancel()
+                raise CheckFailed(f"ngspice timed out after {self.timeout:.0f} s in "
+                                  f"{self.work}")
+            time.sleep(delay)
+            delay = min(delay * 2, 0.2)
+
     def cancel(self) -> None:
         if self.proc.poll() is None:
             self.proc.kill()
@@ -154,11 +177,10 @@ class DeckRun:
         if self._done is not None:
             return self._done
         try:
-            code = self.proc.wait(timeout=max(self.timeout - (time.monotonic() - self.t0), 1))
-        except subprocess.TimeoutExpired as exc:
-            self.cancel()
-            raise CheckFailed(f"ngspice timed out after {self.timeout:.0f} s in {self.work}"
-                              ) from exc
+            code, cpu = self._wait()
+        except BaseException:
+            self.cancel()          # interrupted: leave no ngspice behind
+            raise
         seconds = time.monotonic() - self.t0
         self._out.seek(0)
         self._err.seek(0)
@@ -167,7 +189,7 @@ class DeckRun:
         self._close()
         log_path = self.work / f"{self.name}.log"
         log_path.write_text(stdout + "\n--- stderr ---\n" + stderr)
-        out = SpiceRun(self.deck, stdout=stdout + stderr, seconds=seconds)
+        out = SpiceRun(self.deck, stdout=stdout + stderr, seconds=seconds, cpu_seconds=cpu)
         bad = [ln.strip() for ln in _FATAL.findall(out.stdout) if not _BENIGN.search(ln)]
         if code != 0 or bad:
             why = "; ".join(bad[:3]) or f"exit code {code}"

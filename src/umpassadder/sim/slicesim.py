@@ -5,9 +5,21 @@ Flow per slice and corner (``simulate_slice``):
 1. Layout: a built slice folder (``<slice>.mag`` from ``umpassadder build``) or a fresh
    build (map, prove, place, draw).  The expected values come from the adder itself
    (A + B + C0), never from the layout or the mapped netlist.
-2. Extraction: Magic, hierarchical, with parasitic C (mode ``c``; coupling included).
-   The slice's top subcircuit is flattened into the bench (its instances of the leaf
-   cells' extracted subcircuits stay subcircuits, as ngspice needs nothing more).
+2. Extraction: Magic, hierarchical, with parasitic C (mode ``c``; coupling included),
+   and with R and C (mode ``rc``) for step 6; the two extractions and the input driver's
+   run side by side.  The slice's top subcircuit is flattened into the bench, and
+   ``compact_netlist`` then expands every subcircuit of the bench and merges its
+   parasitics without changing the circuit equations: zero-valued and supply-to-supply
+   capacitors dropped, capacitors to a DC-held node moved to ground (not those to the
+   metered VPWR), parallel capacitors and resistors merged.  Of csa4_hybrid's RC bench
+   this leaves 1 311 of 1 433 resistors and 1 894 of 4 858 capacitors (each costs a
+   load every Newton iteration).  ``eliminate_quick_nodes`` then removes internal RC
+   nodes whose own time constant is below RC_TAU_MAX (1 ps; TICER), keeping every
+   resistive path and the total capacitance: measured on all 560 steps of csa4_hybrid
+   tt against the merged network, bench/sim_speed.py reports the bound.  The kit's
+   library is read reduced to the two g5v0d10v5 subcircuits the bench uses
+   (``model_lib``: same model cards and parameters, identical waveforms; 0.07 s to
+   load instead of 2.9 s per ngspice process).
 3. One ngspice process runs the whole vector sequence as one transient: every one of
    the 2^9 = 512 input vectors (A[3:0], B[3:0], C0) once, ordered so that each vector
    follows the not-yet-used vector whose outputs differ from it most (a floating or
@@ -27,11 +39,16 @@ Flow per slice and corner (``simulate_slice``):
    settled on a wrong value fails as it stands (a longer period cannot mend it).
    A wrong output on any vector fails, naming the first failing vector in time order.
 6. Parasitic R: the first vectors of the order and some C0 arcs run on the C and on the
-   RC extraction (and on RC with the VGND/VPWR resistor mesh of the top cell dropped)
-   side by side in one short deck; if RC moves the worst delay, the C0 -> C4 delay or the
-   energy of that sequence by more than 2 %, the full sequence runs on RC (without the
-   rail mesh only if that moved nothing by more than 0.5 %).  If C is kept, the worst transitions of the C run are re-run on C and RC to confirm.  An RC
-   netlist whose split nets are not joined by resistors is refused (``rc_split_nets``).
+   RC extraction (and on RC with the VGND/VPWR resistor mesh of the top cell dropped),
+   one ngspice process per netlist, side by side; if RC moves the worst delay, the
+   C0 -> C4 delay or the energy of that sequence by more than 2 %, the full sequence
+   runs on RC (without the rail mesh only if that moved nothing by more than 0.5 %).  If C is kept, the worst
+   transitions of the C run are re-run on C and RC to confirm.  An RC netlist whose
+   split nets are not joined by resistors is refused (``rc_split_nets``).  While the
+   check runs, the full sequence already runs on the netlist and period most checks
+   pick (RC without the rail mesh, the first period of the ladder); it is kept only
+   if the check picks exactly that, else ended (SPECULATE), so the outcome is the one
+   of running the two one after the other.
 
 Figures: worst delay (first changing slice input pin crossing VDD/2 to the last output
 crossing VDD/2 in that vector, over all 560 transitions) and the C0 -> C4 delay;
@@ -51,6 +68,7 @@ import logging
 import re
 import shutil
 import tempfile
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field
@@ -98,7 +116,11 @@ CHECK_HEADROOM = 1.25     # the full sequence may settle up to 25 % later than t
 RAILS_LIMIT_PCT = 0.5     # drop the VGND/VPWR resistor mesh only if it moves nothing more
 N_STATIC = 8              # static states for the leakage average
 COMPACT = True            # flatten each bench and merge its parasitics exactly (compact_netlist)
+PARALLEL = True           # extractions side by side, RC-check variants in parallel processes
 SPECULATE = True          # start the likely full run alongside the RC check (simulate_slice)
+TRIM_MODELS = True        # read only the kit's models the bench uses (model_lib)
+RC_TAU_MAX = 1e-12        # RC nodes faster than this are removed (eliminate_quick_nodes); 0: none
+DC_SOLVER = "option sparse"   # the DC states' solver (KLU's `op` can return a false point)
 
 
 def inputs(bits: int = BITS) -> list[str]:
@@ -390,14 +412,13 @@ def rc_split_nets(subckts: dict[str, list[str]]) -> list[str]:
     return out
 
 
-def extract(lay: Layout, work: Path, mode: str) -> Extracted:
-    """Hierarchical Magic extraction of the slice (mode c or rc), parsed."""
-    path = mf.extract(lay.name, lay.search, work, mode)
-    lines = _joined(path.read_text())
+def subckt_blocks(path: Path, top: str) -> tuple[dict[str, list[str]], list[str]]:
+    """The subcircuits of an extracted netlist (name -> lines from .subckt to .ends) in
+    file order; ``top`` must be one of them."""
     blocks: dict[str, list[str]] = {}
     order: list[str] = []
     cur: str | None = None
-    for ln in lines:
+    for ln in _joined(path.read_text()):
         tok = ln.split()
         if not tok or ln.startswith("*"):
             continue
@@ -409,8 +430,15 @@ def extract(lay: Layout, work: Path, mode: str) -> Extracted:
             blocks[cur].append(ln)
             if tok[0].lower() == ".ends":
                 cur = None
-    if lay.name not in blocks:
-        raise CheckFailed(f"{path}: no .subckt {lay.name} (extraction of the slice)")
+    if top not in blocks:
+        raise CheckFailed(f"{path}: no .subckt {top} (extraction of the slice)")
+    return blocks, order
+
+
+def extract(lay: Layout, work: Path, mode: str) -> Extracted:
+    """Hierarchical Magic extraction of the slice (mode c or rc), parsed."""
+    path = mf.extract(lay.name, lay.search, work, mode)
+    blocks, order = subckt_blocks(path, lay.name)
     if mode == "rc":
         cells = {n: b[1:] for n, b in blocks.items() if n != lay.name}
         broken = rc_split_nets(cells)
@@ -561,7 +589,8 @@ def _value(text: str) -> float | None:
     return float(m.group(1)) * _SUFFIX.get((m.group(2) or "").lower(), 1.0)
 
 
-def compact_netlist(lines: list[str], metered: set[str]) -> tuple[list[str], dict[str, int]]:
+def compact_netlist(lines: list[str], metered: set[str], tau_max: float = 0.0,
+                    max_degree: int = 4) -> tuple[list[str], dict[str, int]]:
     """The bench's element lines with every subcircuit of the bench (the extracted cells,
     the driver) expanded in place and its parasitics merged; the circuit equations stay
     the same, so every node voltage and every metered source current is unchanged.
@@ -572,8 +601,12 @@ def compact_netlist(lines: list[str], metered: set[str]) -> tuple[list[str], dic
     - a capacitor from a node to a DC-held node passes the same current as one to ground
       (the held node does not move): moved to ground, unless the DC source's current is
       metered (``metered``: the VPWR supply, whose charge is the slice's energy);
-    - capacitors in parallel (same two nodes) are summed, resistors in parallel joined
-      (1/R summed), a resistor from a node to itself dropped.
+    - capacitors in parallel (same two nodes) are summed (Magic writes zero-valued and
+      negative coupling terms: a sum of exactly 0 is dropped, a negative sum kept),
+      resistors in parallel joined (1/R summed), a resistor from a node to itself dropped.
+
+    With ``tau_max`` > 0, ``eliminate_quick_nodes`` then removes the internal RC nodes
+    faster than ``tau_max`` (an approximation, unlike the steps above).
 
     Extracted slices hold many parallel and rail-to-rail coupling capacitors (Magic writes
     one per layer pair; a cell's VPWR-VGND or VPB-VPWR capacitors join two supplies once
@@ -619,6 +652,7 @@ def compact_netlist(lines: list[str], metered: set[str]) -> tuple[list[str], dic
     res: dict[tuple[str, str], float] = {}
     cap: dict[tuple[str, str], float] = {}
     before = {"R": 0, "C": 0, "X": 0}
+    pinned: set[str] = set()          # device terminals, nodes of elements kept as written
     ok = True
 
     def expand(tok: list[str], path: str, nmap) -> None:  # type: ignore[no-untyped-def]
@@ -645,6 +679,7 @@ def compact_netlist(lines: list[str], metered: set[str]) -> tuple[list[str], dic
             v = _value(tok[3]) if len(tok) == 4 else None
             if v is None or (kind == "R" and v <= 0):
                 kept.append(" ".join([f"{tok[0]}_{len(kept)}", a, b, *tok[3:]]))
+                pinned.update((a, b))
                 return
             if kind == "C":
                 a = "0" if a in dc and a not in meter_nodes else a
@@ -662,8 +697,9 @@ def compact_netlist(lines: list[str], metered: set[str]) -> tuple[list[str], dic
         if kind == "X":
             before["X"] += 1
             par = [t for t in tok[1:] if "=" in t]
-            devices.append(" ".join([f"X{len(devices)}", *(nmap(n) for n in pos[:-1]),
-                                     pos[-1], *par]))
+            nodes = [nmap(n) for n in pos[:-1]]
+            pinned.update(nodes)
+            devices.append(" ".join([f"X{len(devices)}", *nodes, pos[-1], *par]))
             return
         ok = False
 
@@ -679,15 +715,162 @@ def compact_netlist(lines: list[str], metered: set[str]) -> tuple[list[str], dic
             out.append(ln)
     if not ok or where is None:
         return lines, {}
-    elems = devices + kept
-    elems += [f"R{k} {a} {b} {1.0 / g:.10g}" for k, ((a, b), g) in enumerate(res.items())]
     # a sum of exactly 0 (Magic writes zero-valued and negative coupling terms) is no capacitor
     cap = {k: c for k, c in cap.items() if c != 0.0}
+    r0, c0 = len(res), len(cap)
+    quick = 0
+    if tau_max > 0:
+        keep = pinned | dc | {ln.split()[k] for ln in out for k in (1, 2)
+                              if ln[:1] in "Vv" and len(ln.split()) > 2}
+        res, cap, quick = eliminate_quick_nodes(res, cap, keep, tau_max, max_degree)
+    elems = devices + kept
+    elems += [f"R{k} {a} {b} {1.0 / g:.10g}" for k, ((a, b), g) in enumerate(res.items())]
     elems += [f"C{k} {a} {b} {c:.10g}" for k, ((a, b), c) in enumerate(cap.items())]
     out[where:where] = elems
-    counts = {"r_before": before["R"], "c_before": before["C"], "r_after": len(res),
-              "c_after": len(cap), "devices": len(devices)}
+    counts = {"r_before": before["R"], "c_before": before["C"], "r_merged": r0,
+              "c_merged": c0, "quick_nodes": quick, "r_after": len(res), "c_after": len(cap),
+              "devices": len(devices)}
     return out, counts
+
+
+def eliminate_quick_nodes(res: dict[tuple[str, str], float], cap: dict[tuple[str, str], float],
+                          keep: set[str], tau_max: float, max_degree: int
+                          ) -> tuple[dict[tuple[str, str], float],
+                                     dict[tuple[str, str], float], int]:
+    """Remove internal nodes of the RC network whose own time constant is below
+    ``tau_max`` (TICER: Sheehan, "TICER: Realizable reduction of extracted RC circuits",
+    ICCAD 1999).  ``res``: conductance per node pair; ``cap``: capacitance per node pair.
+
+    A node qualifies when it is an expanded subcircuit node (its name holds a ".": the
+    bench's own nodes, probes and ports never do), touches no device and no element kept
+    as written, carries only resistors and capacitors, has at most ``max_degree``
+    resistors and no negative capacitor, and C_node / G_node < ``tau_max`` (C_node: all
+    its capacitance, G_node: all its conductance).  Its resistors are replaced by the
+    star-mesh equivalent (g_ij = g_i g_j / G_node between each pair of its neighbours:
+    exact at DC, so every resistive path keeps its resistance) and each of its capacitors
+    is split onto its resistive neighbours in the ratio of their conductances (total
+    capacitance kept).  The error is of the order of tau_max against the edges it
+    moves; the figures it moves are measured against the full network
+    (bench/sim_speed.py)."""
+    nbr_g: dict[str, dict[str, float]] = {}
+    nbr_c: dict[str, dict[str, float]] = {}
+    for (a, b), g in res.items():
+        nbr_g.setdefault(a, {})[b] = nbr_g.setdefault(a, {}).get(b, 0.0) + g
+        nbr_g.setdefault(b, {})[a] = nbr_g.setdefault(b, {}).get(a, 0.0) + g
+    for (a, b), c in cap.items():
+        nbr_c.setdefault(a, {})[b] = nbr_c.setdefault(a, {}).get(b, 0.0) + c
+        nbr_c.setdefault(b, {})[a] = nbr_c.setdefault(b, {}).get(a, 0.0) + c
+    gone = 0
+    changed = True
+    while changed:
+        changed = False
+        for n in sorted(nbr_g):
+            gs = nbr_g.get(n)
+            if not gs or "." not in n or n in keep or len(gs) > max_degree:
+                continue
+            cs = nbr_c.get(n, {})
+            if any(c < 0 for c in cs.values()):
+                continue
+            g_tot = sum(gs.values())
+            if not g_tot > 0 or sum(cs.values()) / g_tot >= tau_max:
+                continue
+            nb = sorted(gs)
+            for m in nb:
+                del nbr_g[m][n]
+            for i, a in enumerate(nb):
+                for b in nb[i + 1:]:
+                    g = gs[a] * gs[b] / g_tot
+                    nbr_g[a][b] = nbr_g[a].get(b, 0.0) + g
+                    nbr_g[b][a] = nbr_g[b].get(a, 0.0) + g
+            for m, c in cs.items():
+                del nbr_c[m][n]
+                for j in nb:
+                    if j == m:
+                        continue
+                    share = c * gs[j] / g_tot
+                    nbr_c.setdefault(j, {})[m] = nbr_c.setdefault(j, {}).get(m, 0.0) + share
+                    nbr_c.setdefault(m, {})[j] = nbr_c[j][m]
+            del nbr_g[n]
+            nbr_c.pop(n, None)
+            gone += 1
+            changed = True
+    res2 = {(a, b): g for a, d in nbr_g.items() for b, g in d.items() if a < b}
+    cap2 = {(a, b): c for a, d in nbr_c.items() for b, c in d.items() if a < b and c != 0.0}
+    return res2, cap2, gone
+
+
+# ---------------------------------------------------------------- model library
+
+# includes of a corner section that define parameters the FET models use; the other model
+# files (BJT, diodes, resistors, capacitors, the legacy corner files) are not read
+_PARAM_FILES = re.compile(r"^continuous/(parameters_(fet|res|cap)_\w+|models_global)\.spice$")
+_SKIP_FILES = re.compile(r"^(continuous/models_(bjt|diodes|resistors|capacitors)\.spice|"
+                         r"corners/.*|rescap/.*)$")
+_FET_FILE = "continuous/models_fet.spice"
+
+
+def model_lib(corner: str, devices: set[str], folder: Path) -> Path | None:
+    """A library with one section ``corner`` holding what the kit's own section holds for
+    the FET subcircuits ``devices``: the section's parameters, its parameter files and
+    ``models_global`` included from the kit, and those subcircuits copied verbatim from
+    ``models_fet.spice``.  ngspice reads the whole kit library (2 MB of FET models, the
+    BJT, diode, resistor and capacitor models, the legacy corner files) in about 2.5 s
+    per process; this one in a fraction of a second, with the same model cards and
+    parameters (a parameter the copied subcircuits use and the section did not give would
+    stop ngspice with an error, not pass silently).  None (use the kit's library) if the
+    section holds anything else or a device is not found."""
+    lib = tools.pdk_file(tools.SPICE_LIB)
+    base = lib.parent
+    lines = lib.read_text().splitlines()
+    try:
+        k0 = next(i for i, ln in enumerate(lines) if ln.split()[:2] == [".lib", corner])
+        k1 = next(i for i in range(k0 + 1, len(lines)) if lines[i].split()[:1] == [".endl"])
+    except StopIteration:
+        return None
+    out = [f"* {corner} section of {lib}, reduced to {', '.join(sorted(devices))} "
+           "(umpassadder.sim.slicesim.model_lib)", f".lib {corner}"]
+    fet = False
+    for ln in lines[k0 + 1:k1]:
+        tok = ln.split()
+        if not tok or tok[0].startswith("*"):
+            continue
+        if tok[0].lower() == ".param":
+            out.append(ln)
+        elif tok[0].lower() == ".include" and len(tok) == 2:
+            rel = tok[1].strip("\"'")
+            if _PARAM_FILES.match(rel):
+                out.append(f".include {base / rel}")
+            elif rel == _FET_FILE:
+                fet = True
+            elif not _SKIP_FILES.match(rel):
+                return None
+        else:
+            return None
+    if not fet:
+        return None
+    found: dict[str, list[str]] = {}
+    cur: list[str] | None = None
+    for ln in (base / _FET_FILE).read_text().splitlines():
+        tok = ln.split()
+        if tok and tok[0].lower() == ".subckt" and len(tok) > 1 and tok[1] in devices:
+            cur = found.setdefault(tok[1], [])
+        if cur is not None:
+            cur.append(ln)
+            if tok and tok[0].lower() == ".ends":
+                cur = None
+    if set(found) != devices:
+        return None
+    for dev in sorted(devices):
+        out += found[dev]
+    out.append(f".endl {corner}")
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"sky130_{corner}_{len(devices)}fet.lib"
+    text = "\n".join(out) + "\n"
+    if not (path.exists() and path.read_text() == text):
+        tmp = path.with_suffix(f".{threading.get_ident()}.tmp")
+        tmp.write_text(text)
+        tmp.replace(path)
+    return path
 
 
 # ---------------------------------------------------------------- bench
@@ -797,7 +980,8 @@ def _sources(b: Bench, seq: list[Vector], period: float, vdd: float,
         b.lines.append(f"Vsrc_{p.lower()} src_{p.lower()} 0 DC {dcv:g} {_pwl(vals, period, vdd)}")
 
 
-def _deck(b: Bench, tstop: float, raw: str, period: float, compact: bool | None = None) -> str:
+def _deck(b: Bench, tstop: float, raw: str, period: float, compact: bool | None = None,
+          work: Path | None = None) -> str:
     tmax = min(TMAX, period / 4)
     ctl = [".control", "set filetype=binary", f"tran {TSTEP:g} {tstop:.6g} 0 {tmax:.4g}",
            f"write {raw} " + " ".join(["time"] + b.saves)] + b.control + [".endc", ".end"]
@@ -805,10 +989,19 @@ def _deck(b: Bench, tstop: float, raw: str, period: float, compact: bool | None 
     if COMPACT if compact is None else compact:
         metered = {m.group(1).lower() for s in b.saves for m in [re.fullmatch(r"i\((\S+)\)", s)]
                    if m}
-        lines, n = compact_netlist(b.lines, metered)
+        lines, n = compact_netlist(b.lines, metered, RC_TAU_MAX)
         if n:
-            log.debug("bench compacted: R %d -> %d, C %d -> %d", n["r_before"], n["r_after"],
-                      n["c_before"], n["c_after"])
+            log.debug("bench compacted: R %d -> %d -> %d, C %d -> %d -> %d, %d quick nodes "
+                      "removed", n["r_before"], n["r_merged"], n["r_after"], n["c_before"],
+                      n["c_merged"], n["c_after"], n["quick_nodes"])
+    k = next((i for i, ln in enumerate(lines) if ln.startswith(".lib ")), None)
+    if TRIM_MODELS and work is not None and k is not None:
+        devices = {t for ln in "\n".join(lines).splitlines() if ln[:1] in "Xx"
+                   for t in ln.split() if t.startswith("sky130_fd_pr__")}
+        corner = lines[k].split()[-1]
+        lib = model_lib(corner, devices, work / "models") if devices else None
+        if lib is not None:
+            lines = [*lines[:k], f".lib {lib} {corner}", *lines[k + 1:]]
     return "\n".join(lines + [".save " + " ".join(b.saves)] + ctl) + "\n"
 
 
@@ -1003,14 +1196,19 @@ def _start_main(ex: Extracted, drv: Subckt, lay: Layout, probes: list[Probe],
     b.lines.append(_driver_def(drv))
     _sources(b, seq, period, vdd)
     dut = _add_dut(b, ex, drv, "", "", vdd, probes, inputs(), ideal_rails)
+    # The DC states on ngspice's SPARSE solver: with KLU, `op` on ripple4_hybrid (tt, all
+    # inputs 1) returned a point that breaks KCL at the tie cell's HI net (8.0 uA from
+    # VPWR); SPARSE gives 0.15 nA there, and a 200 ns hold in a transient settles to 1.3 nA.
+    if statics:
+        b.control.append(DC_SOLVER)
     for k, st in enumerate(statics):
         b.control += [f"alter vsrc_{p.lower()} dc={vdd * (1 - bit):g}"
                       for p, bit in pins(st).items()]
         b.control += ["op", f"echo UMPA_DC {k} $&i(vvpwr_m)"]
     tag = f"{lay.name}_{corner}_{ex.mode}{'_rails' if ideal_rails else ''}"
     raw = f"tran_{ex.mode}{'_rails' if ideal_rails else ''}.raw"
-    job = ngspice.start_deck(_deck(b, len(seq) * period, raw, period), work, tag, raw=raw,
-                             timeout=3600)
+    job = ngspice.start_deck(_deck(b, len(seq) * period, raw, period, work=work), work, tag,
+                             raw=raw, timeout=3600)
     return job, dut
 
 
@@ -1061,8 +1259,10 @@ def _variant_check(variants: list[tuple[str, Extracted, bool]], drv: Subckt, lay
             _add_dut(b, ex, drv, pre, f"__{pre.rstrip('_')}", vdd, [], inputs(), ideal)
             raw = f"{tag}_{pre.rstrip('_')}.raw"
             jobs.append((pre, raw, ngspice.start_deck(
-                _deck(b, len(short) * period, raw, period), work,
+                _deck(b, len(short) * period, raw, period, work=work), work,
                 f"{lay.name}_{corner}_{tag}_{pre.rstrip('_')}", raw=raw, timeout=1800)))
+            if not PARALLEL:
+                jobs[-1][2].result()
         return {pre: analyse(job.result(), short, period, vdd, corner, pre, {}, None, [],
                              len(short)) for pre, _, job in jobs}
     finally:
@@ -1107,13 +1307,15 @@ def simulate_slice(name: str, corner: str, work: Path, vdd: float = VDD_DEFAULT,
     if not vdd > 0:
         raise UserError(f"--vdd must be positive, got {vdd:g}")
     t_start = time.monotonic()
-    work = Path(work)
+    # absolute: ngspice runs inside ``work`` and reads the decks' includes from there
+    work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
+    build = build.resolve() if build is not None else None
     lay = prepare(name, work, build, extra_search)
     t_ext = time.monotonic()
     fig: dict[str, float | str] = {"t_prepare_s": round(t_ext - t_start, 1)}
     # the extractions (C, RC, the input driver) are independent Magic processes
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with ThreadPoolExecutor(max_workers=3 if PARALLEL else 1) as pool:
         f_c = pool.submit(extract, lay, work / "ext_c", "c")
         f_rc = pool.submit(extract, lay, work / "ext_rc", "rc") if rc_check else None
         f_drv = pool.submit(_driver_subckt, work)
@@ -1196,6 +1398,7 @@ def simulate_slice(name: str, corner: str, work: Path, vdd: float = VDD_DEFAULT,
         log.info("%s %s: ngspice %.1f s, settle %.3f ns (%s), %d failing vectors", name,
                  corner, run.seconds, an.settle_ns, an.settle_vector, an.n_fail)
         fig[f"spice_{ex.mode}_{period * 1e9:g}ns_s"] = round(run.seconds, 1)
+        fig[f"cpu_{ex.mode}_{period * 1e9:g}ns_s"] = round(run.cpu_seconds, 1)
         # a longer period only helps outputs that are still moving: a vector whose
         # outputs settled on a wrong value fails as it stands
         settled_wrong = any(s.wrong and s.settle_ns <= SETTLE_FRAC * period * 1e9
@@ -1324,7 +1527,7 @@ def write_slice_report(results: list[SliceSim], folder: Path) -> list[Path]:
                                          else str(r.figures.get(c, "")) for c in cols) + " |")
     lines += ["", "## Parasitic R", "",
               "A short sequence runs on the C extraction, the RC extraction and the RC "
-              "extraction without the VGND/VPWR resistor mesh, side by side in one deck; the "
+              "extraction without the VGND/VPWR resistor mesh, in parallel processes; the "
               f"full run uses RC if RC moves the worst delay, the C0->C4 delay or the energy by "
               f"more than {RC_LIMIT_PCT:g} % (and drops the rail mesh only if that moves "
               f"nothing by more than {RAILS_LIMIT_PCT:g} %). If C is kept, the worst "

@@ -18,6 +18,19 @@ folder first on Magic's search path.  The committed files are only read.
                 the rest).  Harmless electrically: expected LVS match, tt simulation pass,
                 and the single-cut count of the cell between taps one above that of the
                 committed cell.  ok iff all three hold.
+  (f) clock cut umpa_dfxtp_x1: the clock no longer reaches the slave latch: the met1
+                stitches carrying CLKB and CLKI each cut (0.4 um gap) between the slave
+                multiplexer's gate vias and the rest of the cell (the clock inverters and
+                the master), so the slave's four pass devices are left on floating gates.
+                Caught iff LVS fails and the tt simulation fails.  (One stitch alone cut
+                there leaves the slave clocked by the other phase: measured, the
+                transient still captures the sequence with changed timing; only the DC
+                hold check failed for the CLKB cut, and nothing for the CLKI cut.)
+  (g) swapped enables  umpa_dfxtp_x1: the slave multiplexer's clock gates moved to the
+                other phase (the CLKB gates onto the CLKI stitch and the CLKI gate onto the
+                CLKB stitch, by moving their mcons and lengthening the CLKI stitch over the
+                first gate): the slave is then transparent while CLK is low, as the master
+                is.  Caught iff LVS fails and the tt simulation fails.
 
 ``planted_faults(work)`` returns one CheckResult per fault (check ``fault``, item
 ``(a) spacing umpa_inv_x1`` ...; ok = caught as expected); ``FAULTS`` and ``run_fault``
@@ -135,6 +148,85 @@ def plant_one_cut(text: str) -> str:
     return magedit.add_rect(text, "mvndiff", (x0, y0 + CUT, x1, y1))
 
 
+MCON = 34                  # mcon size, internal units (0.17 um)
+FLOP_GAP = 40              # (f): half-width of the met1 gap, internal units (0.4 um gap)
+
+
+def _flop_tracks() -> tuple[int, int, list[int], int]:
+    """(CLKB track y, CLKI track y, the slave multiplexer's CLKB gate slots' x, its CLKI
+    gate slot x) of umpa_dfxtp_x1, internal units, from its generator."""
+    from umpassadder.cells import umpa_dfxtp_x1 as ff
+    from umpassadder.tech.pitch import slot_x, track_y
+    return (track_y(ff.T_CLKB) // 5, track_y(ff.T_CLKI) // 5,
+            [slot_x(k) // 5 for k in ff.SLAVE_CLKB], slot_x(ff.SLAVE_CLKI) // 5)
+
+
+def _bar_on(text: str, y: int) -> tuple[int, int, int, int]:
+    """The outline of the met1 stitch on track height ``y`` (internal units; Magic
+    stores a stitch as several rects around its vias)."""
+    rail = RAIL_M1_HALF // 5
+    rs = [r for r in magedit.rects(text, "metal1")
+          if r[1] < y + MCON and r[3] > y - MCON and r[1] >= rail and r[3] <= H // 5 - rail]
+    if not rs:
+        raise PlantError(f"no met1 stitch at y {y}")
+    box = (min(r[0] for r in rs), min(r[1] for r in rs), max(r[2] for r in rs),
+           max(r[3] for r in rs))
+    if any(r[2] < box[0] or r[0] > box[2] for r in rs) or box[3] - box[1] > 2 * MCON:
+        raise PlantError(f"the met1 at y {y} is not one stitch")
+    return box
+
+
+def _mcon_at(text: str, x: int, y: int) -> tuple[int, int, int, int]:
+    vs = [v for v in magedit.rects(text, "viali") if v[0] < x < v[2] and v[1] < y < v[3]]
+    if len(vs) != 1:
+        raise PlantError(f"expected one mcon at ({x}, {y}), found {len(vs)}")
+    return vs[0]
+
+
+def _cut_after(text: str, y: int, x: int) -> str:
+    """Cut the stitch on track ``y`` between its via at ``x`` and the next via on its right."""
+    bar = _bar_on(text, y)
+    vias = sorted(v for v in magedit.rects(text, "viali") if bar[1] <= v[1] and v[3] <= bar[3])
+    at = [k for k, v in enumerate(vias) if v[0] < x < v[2]]
+    if not at or at[0] + 1 >= len(vias):
+        raise PlantError(f"no via at x {x} with a via after it on the stitch at y {y}")
+    a, b = vias[at[0]], vias[at[0] + 1]
+    mid = (a[2] + b[0]) // 2
+    if not a[2] + FLOP_GAP < mid < b[0] - FLOP_GAP:
+        raise PlantError("no room for the cut between the two vias")
+    return magedit.cut(text, "metal1", (mid - FLOP_GAP, bar[1], mid + FLOP_GAP, bar[3]))
+
+
+def plant_clock_cut(text: str) -> str:
+    """(f) umpa_dfxtp_x1: the slave latch's clock cut off: the CLKB stitch cut right of
+    the slave's last CLKB gate via and the CLKI stitch right of its CLKI gate via."""
+    yb, yi, xbs, xi = _flop_tracks()
+    text = _cut_after(text, yb, max(xbs))
+    return _cut_after(text, yi, xi)
+
+
+def plant_enable_swap(text: str) -> str:
+    """(g) umpa_dfxtp_x1: the slave multiplexer's CLKB gates onto CLKI and its CLKI gate
+    onto CLKB (mcons moved between the two clock stitches; li1 and the CLKI stitch
+    lengthened where the new mcons need them)."""
+    yb, yi, xbs, xi = _flop_tracks()
+    half = MCON // 2
+    # the CLKI gate's mcon goes down to the CLKB stitch (its li1 strip passes there)
+    text = magedit.remove_rect(text, "viali", _mcon_at(text, xi, yi))
+    text = magedit.add_rect(text, "viali", (xi - half, yb - half, xi + half, yb + half))
+    # the CLKB gates' mcons go up to the CLKI stitch: li1 strips lengthened, stitch extended
+    bar = _bar_on(text, yi)
+    for xb in xbs:
+        v = _mcon_at(text, xb, yb)
+        text = magedit.remove_rect(text, "viali", v)
+        text = magedit.add_rect(text, "locali", (v[0], v[1], v[2], yi + half + 8))
+        text = magedit.add_rect(text, "viali", (xb - half, yi - half, xb + half, yi + half))
+    left = min(xbs) - half - 16
+    if left < bar[0]:
+        text = magedit.add_rect(text, "metal1", (left, bar[1], bar[0], bar[3]))
+    return text
+
+
 @dataclass(frozen=True)
 class Fault:
     tag: str                       # "(a) spacing"
@@ -149,7 +241,7 @@ class Fault:
 
     @property
     def key(self) -> str:
-        return self.tag[1]          # "a" ... "e"
+        return self.tag[1]          # "a" ... "g"
 
 
 FAULTS: tuple[Fault, ...] = (
@@ -163,6 +255,10 @@ FAULTS: tuple[Fault, ...] = (
           "X stitch cut: LVS and simulation fail"),
     Fault("(e) one cut", "umpa_n1", plant_one_cut,
           "2-cut contact to 1 cut: LVS and simulation pass, single cuts +1", harmless=True),
+    Fault("(f) clock cut", "umpa_dfxtp_x1", plant_clock_cut,
+          "clock cut off the slave latch: LVS and simulation fail"),
+    Fault("(g) swapped enables", "umpa_dfxtp_x1", plant_enable_swap,
+          "slave clocked on the master's phase: LVS and simulation fail"),
 )
 
 
@@ -213,7 +309,7 @@ def _lvs_sim(fault: Fault, copy: Path, work: Path) -> tuple[bool, str, bool, str
 
 
 def run_fault(key: str, work: Path) -> CheckResult:
-    """Plant fault ``key`` ("a" ... "e") in a copy under ``work`` and run its checks."""
+    """Plant fault ``key`` ("a" ... "g") in a copy under ``work`` and run its checks."""
     fault = next(f for f in FAULTS if f.key == key)
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)

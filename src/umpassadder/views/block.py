@@ -17,16 +17,18 @@ Design (``umpa_block``), every leaf cell type appears in the standard-cell part:
 
 So S = A + (B xor {16{SUB}}) + CI, CO = carry out (16 bits).
 
-Flow (``views/block/flow.tcl``, filled in here): the library tree's LEF (lib/umpa_hv/lef:
-technology from our rule table, the site, the cells, the slices' macros) and typical
-Liberty (lib/umpa_hv/lib), nothing else, + the Verilog netlist; floorplan on our site; tracks on our 0.46 um grid; the two macros fixed on even
-row boundaries (their edge rails are VGND like an even row's); tapcell with our tap and end
-cells at a per-row tap pitch from the slices' TAP_PITCH; global + detailed placement;
-fillers; PDN (met1 rails on the rows, met2 straps); global + detailed routing on
-met1..met4 (the slices are opaque up to met3); DEF.  Merge: Magic reads the tech LEF and the DEF with our .mag cells (and the
-slices' .mag) on its search path and saves a hierarchical ``umpa_block.mag``; the checks
-run on it (Magic DRC, extraction -> netgen LVS against the Verilog netlist converted to
-SPICE with the cells' hand CDL) and on its GDS (kit deck).
+Flow (``views/block/flow.tcl``, filled in here): the library tree lib/umpa_hv/ and nothing
+else (lef/umpa_hv_tech.tlef: technology from our rule table, the site; lef/umpa_hv.lef and the
+two slices' lef/<slice>.lef; the tt Liberty of the cells and the two slices) + the block's
+Verilog netlist; floorplan on our site; tracks on our 0.46 um grid; the two macros fixed
+on even row boundaries (their edge rails are VGND like an even row's); tapcell with our
+tap and end cells at a per-row tap pitch from the slices' TAP_PITCH; global + detailed
+placement; fillers; PDN (met1 rails on the rows, met2 straps); global + detailed routing
+on met1..met4 (the slices are opaque up to met3); DEF.  Merge: Magic reads the tech LEF
+and the DEF with the tree's mag/ (the cells) and the slices' built .mag on its search
+path and saves a hierarchical ``umpa_block.mag``; the checks run on it (Magic DRC,
+extraction -> netgen LVS against the Verilog netlist converted to SPICE with the cells'
+hand CDL) and on its GDS (kit deck).
 """
 from __future__ import annotations
 
@@ -41,6 +43,7 @@ from pathlib import Path
 from umpassadder import tools
 from umpassadder.cells import library
 from umpassadder.errors import CheckFailed, UserError
+from umpassadder.libpaths import LIB_NAME, TREE, TREE_LEF, TREE_LIB
 from umpassadder.slices.problem import END_W, TAP_PITCH, TAP_W
 from umpassadder.tech.pitch import H, SITE_W, TRACK
 from umpassadder.tech.rules import R
@@ -123,7 +126,7 @@ def _spares(bn: BlockNetlist) -> None:
     k = 0
     for name in library.CELL_NAMES:
         spec = library.spec(name)
-        if name in used or spec.kind in ("tap", "end") or not spec.inputs:
+        if name in used or spec.kind in ("tap", "end") or not (spec.inputs or spec.outputs):
             continue
         conn: dict[str, str] = {}
         for pin in spec.free_inputs:
@@ -175,7 +178,12 @@ def verilog_to_spice(vtext: str, top: str, block_cdls: dict[str, Path]) -> str:
     mod = None
     ports: list[str] = []
     insts: list[tuple[str, str, dict[str, str]]] = []
-    for line in vtext.splitlines():
+    # one statement per line whatever the writer's layout (yosys breaks long statements)
+    text = re.sub(r"//[^\n]*", "", re.sub(r"/\*.*?\*/", "", vtext, flags=re.S))
+    text = re.sub(r"^\s*`[^\n]*", "", text, flags=re.M)       # compiler directives
+    if re.search(r"^\s*assign\b", text, re.M):
+        raise UserError("verilog_to_spice reads instances only (an assign is in the netlist)")
+    for line in (" ".join(st.split()) + ";" for st in text.split(";")):
         m = _MOD.match(line)
         if m:
             if mod is not None:
@@ -263,17 +271,17 @@ def _um(nm: int | float) -> str:
     return f"{nm / 1000:.3f}"
 
 
-def render_tcl(fp: Floorplan, out: Path, netlist: Path, lef: Path,
-               liberty: list[Path] = (), density: float = 0.6) -> str:
+def render_tcl(fp: Floorplan, out: Path, netlist: Path, lefs: list[Path],
+               liberty: list[Path] = (), density: float = 0.6, top: str = TOP) -> str:
     die, core = fp.die, fp.core
     places = []
     for inst, (col, row) in fp.macros.items():
         places.append(f"place_inst -name {inst} -origin {{{_um(core[0] + col * SITE_W)} "
                       f"{_um(core[1] + row * H)}}} -orientation R0 -status FIRM")
     subst = {
-        "lef": str(lef),
+        "lef": "\n".join(f"read_lef {p}" for p in lefs),
         "liberty": "\n".join(f"read_liberty {p}" for p in liberty),
-        "netlist": str(netlist), "top": TOP, "site": "umpa_hv_site",
+        "netlist": str(netlist), "top": top, "site": "umpa_hv_site",
         "die": " ".join(_um(v) for v in die), "core": " ".join(_um(v) for v in core),
         "half": _um(TRACK // 2), "track": _um(TRACK),
         "macro_places": "\n".join(places),
@@ -396,6 +404,7 @@ class BlockRun:
     """Everything one block run produced and measured."""
 
     out: Path
+    top: str = TOP
     floorplan: Floorplan | None = None
     def_path: Path | None = None
     mag_dir: Path | None = None
@@ -453,38 +462,50 @@ def ensure_slices(build_dir: Path | None, out: Path) -> dict[str, Path]:
 
 
 def search_dirs(run: BlockRun) -> list[Path]:
-    dirs = [library.spec(c).folder for c in library.CELL_NAMES] + list(run.slice_dirs.values())
+    dirs = [TREE / "mag"] + list(run.slice_dirs.values())
     if run.mag_dir:
         dirs.append(run.mag_dir)
     return dirs
 
 
-def liberty_files() -> list[Path]:
-    """The library tree's typical-corner Liberty (cells and slices): the flow reads it."""
-    from umpassadder.views.libtree import CORNER_FILE, TREE
-    p = TREE / "lib" / CORNER_FILE.format(corner="tt")
-    if not p.exists():
-        raise UserError(f"no {p}: run `make lib` (umpassadder lib) first")
-    return [p]
+def tree_lefs(macros: tuple[str, ...]) -> list[Path]:
+    """The library tree's LEF a flow reads: the tech LEF, the cells, the used slices."""
+    files = [TREE_LEF / f"{LIB_NAME}_tech.tlef", TREE_LEF / f"{LIB_NAME}.lef",
+             *(TREE_LEF / f"{n}.lef" for n in macros)]
+    missing = [p for p in files if not p.exists()]
+    if missing:
+        raise UserError(f"no {missing[0]}: run `make lib` first")
+    return files
 
 
-def merge_magic(def_path: Path, slice_dirs: dict[str, Path], work: Path, tech_lef: Path) -> Path:
+def liberty_files(macros: tuple[str, ...], corner: str = "tt") -> list[Path]:
+    """The library tree's Liberty of one corner: the cells and the used slices."""
+    files = [TREE_LIB / f"{LIB_NAME}_{corner}_3v30.lib",
+             *(TREE_LIB / f"{n}_{corner}_3v30.lib" for n in macros)]
+    missing = [p for p in files if not p.exists()]
+    if missing:
+        raise UserError(f"no {missing[0]}: run `make lib` first")
+    return files
+
+
+def merge_magic(def_path: Path, slice_dirs: dict[str, Path], work: Path, tech_lef: Path,
+                top: str = TOP) -> Path:
     """Magic reads the library's tech LEF (layers, vias) and the routed DEF; the
     components resolve to our .mag cells and the slices' .mag on the search path.  Saves
-    ``umpa_block.mag``."""
+    ``<top>.mag``."""
     work = work.resolve()
     work.mkdir(parents=True, exist_ok=True)
-    dirs = [library.spec(c).folder for c in library.CELL_NAMES] + list(slice_dirs.values())
-    mag = work / f"{TOP}.mag"
+    dirs = [TREE / "mag"] + list(slice_dirs.values())
+    mag = work / f"{top}.mag"
     if mag.exists():
         mag.unlink()
     script = "\n".join([*(f"addpath {d.resolve()}" for d in dirs),
                         f"lef read {tech_lef.resolve()}",
                         f"def read {def_path.resolve()}",
-                        f"save {TOP}"])
+                        f"save {top}"])
     res = tools.magic(script, work, log_name="def_read.log")
     if not mag.exists():
-        raise CheckFailed(f"Magic wrote no {TOP}.mag (see {work}/def_read.log)")
+        raise CheckFailed(f"Magic wrote no {top}.mag (see {work}/def_read.log)")
     missing = re.findall(r"[Cc]ell (\S+) .*(?:not found|could not be found)", res.stdout)
     if missing:
         raise CheckFailed(f"Magic could not find cells {sorted(set(missing))} on its search path")
@@ -497,13 +518,13 @@ def drt_violation_count(report: Path) -> int:
     return sum(1 for ln in report.read_text().splitlines() if ln.startswith("violation type"))
 
 
-def run_openroad(run: BlockRun, fp: Floorplan, netlist: Path, lef: Path,
+def run_openroad(run: BlockRun, fp: Floorplan, netlist: Path, lefs: list[Path],
                  liberty: list[Path], density: float = 0.6) -> Path:
     work = run.out / "openroad"
     if work.exists():
         shutil.rmtree(work)
     work.mkdir(parents=True)
-    tcl = render_tcl(fp, work, netlist, lef, liberty, density)
+    tcl = render_tcl(fp, work, netlist, lefs, liberty, density, run.top)
     (work / "flow.tcl").write_text(tcl)
     log.info("OpenROAD: floorplan, taps, placement, PDN, routing (log: %s)", work / "openroad.log")
     res = tools.run(["openroad", "-no_init", "-no_splash", "-exit", str(work / "flow.tcl")],
@@ -513,7 +534,7 @@ def run_openroad(run: BlockRun, fp: Floorplan, netlist: Path, lef: Path,
     for m in re.finditer(r"^UMPA_STEP (\S+) ([\d.]+)", text, re.M):
         run.openroad_steps[m.group(1)] = float(m.group(2)) - prev
         prev = float(m.group(2))
-    def_path = work / f"{TOP}.def"
+    def_path = work / f"{run.top}.def"
     if res.returncode != 0 or not def_path.exists():
         errs = [ln for ln in text.splitlines() if "ERROR" in ln or ln.startswith("Error")]
         raise CheckFailed(f"OpenROAD failed ({'; '.join(errs[:3]) or f'exit {res.returncode}'}); "
@@ -557,30 +578,30 @@ def check_merged(run: BlockRun, schematic: Path, work: Path, kit: bool = True
         try:
             r = fn()
         except (CheckFailed, UserError) as exc:
-            r = CheckResult(check, TOP, False, f"{type(exc).__name__}: {exc}")
+            r = CheckResult(check, run.top, False, f"{type(exc).__name__}: {exc}")
         r.seconds = time.perf_counter() - t0
         run.seconds[check] = r.seconds
         res.append(r)
 
-    log.info("checks on %s: Magic DRC, extraction + LVS%s", TOP, ", kit deck" if kit else "")
+    log.info("checks on %s: Magic DRC, extraction + LVS%s", run.top, ", kit deck" if kit else "")
 
     def drc() -> CheckResult:
-        d = mf.drc(TOP, search, work / "drc")
-        return CheckResult("magic-drc", TOP, d.clean, d.summary(), figures={"errors": d.count})
+        d = mf.drc(run.top, search, work / "drc")
+        return CheckResult("magic-drc", run.top, d.clean, d.summary(), figures={"errors": d.count})
 
     def lvs_check() -> CheckResult:
         t0 = time.perf_counter()
-        sp = mf.extract(TOP, search, work / "ext", "lvs")
+        sp = mf.extract(run.top, search, work / "ext", "lvs")
         run.seconds["extract"] = time.perf_counter() - t0
-        r = lvs(sp, TOP, schematic, TOP, work / "lvs")
-        return CheckResult("lvs", TOP, r.ok, r.summary())
+        r = lvs(sp, run.top, schematic, run.top, work / "lvs")
+        return CheckResult("lvs", run.top, r.ok, r.summary())
 
     def kit_check() -> CheckResult:
         t0 = time.perf_counter()
-        gds = mf.write_gds(TOP, search, work / "gds" / f"{TOP}.gds")
+        gds = mf.write_gds(run.top, search, work / "gds" / f"{run.top}.gds")
         run.gds = gds
         run.seconds["gds"] = time.perf_counter() - t0
-        return kit_drc(gds, TOP, work / "kit")
+        return kit_drc(gds, run.top, work / "kit")
 
     (work / "gds").mkdir(parents=True, exist_ok=True)
     step("magic-drc", drc)
@@ -602,24 +623,17 @@ def run_block(out: Path, build_dir: Path | None = None, density: float = 0.6,
     views = out / "views"
     views.mkdir(parents=True, exist_ok=True)
 
-    def make_views() -> tuple[Path, Path, dict[str, Path], Path]:
-        # the library tree's LEF, as lib/umpa_hv/lef holds it (here with the two macros
-        # this block uses, from their builds): OpenROAD reads this file and nothing else
-        from umpassadder.views import libtree
-        macros = {n: m for n, m in zip(MACROS.values(), libtree.slice_macros(
-            next(iter(run.slice_dirs.values())).parent, out / "gds_slices", tuple(MACROS.values())))}
-        for name, m in macros.items():
-            lefv.write_text(views / f"{name}.lef", lefv.render_slice_lef(m))
-        lef = lefv.write_text(views / "umpa_hv.lef", libtree.macros_lef(list(macros.values())))
-        lefv.write_text(views / "umpa_hv.tlef", libtree.tech_lef())
-        macro_lefs = {name: views / f"{name}.lef" for name in macros}
+    def make_views() -> tuple[list[Path], Path, Path]:
+        # OpenROAD reads the library tree lib/umpa_hv/ and nothing else (tech LEF, cell
+        # and slice LEF, tt Liberty); the block's own netlist is written here
+        lefs = tree_lefs(tuple(MACROS.values()))
         bn = block_netlist()
         netlist = vv.write_text(views / f"{TOP}.v", block_verilog(bn))
         sch = vv.write_text(views / f"{TOP}.spice", verilog_to_spice(
             netlist.read_text(), TOP, {n: d / f"{n}.cdl" for n, d in run.slice_dirs.items()}))
-        return cell_lef, netlist, macro_lefs, sch
+        return lefs, netlist, sch
 
-    lef, netlist, macro_lefs, schematic = _timed(run, "views", make_views)
+    lefs, netlist, schematic = _timed(run, "views", make_views)
     # the netlist's function, before any layout: iverilog against a + (b ^ SUB) + ci
     from umpassadder.slices.slice import Slice
     cells_v = vv.write_text(views / "umpa_hv.v", vv.render_cell_verilog())
@@ -629,11 +643,11 @@ def run_block(out: Path, build_dir: Path | None = None, density: float = 0.6,
         [cells_v, *slice_v, netlist], TOP, BITS, out / "sim", cin="CI", cout="CO", sub="SUB"))
     sim.seconds = run.seconds["verilog-sim"]
     run.results.append(sim)
-    cols = {n: lefv.parse_lef((views / f"{n}.lef").read_text())[n].width // SITE_W
+    cols = {n: lefv.parse_lef((TREE_LEF / f"{n}.lef").read_text())[n].width // SITE_W
             for n in MACROS.values()}
     run.floorplan = fp = floorplan(cols)
     run.def_path = _timed(run, "openroad", lambda: run_openroad(
-        run, fp, netlist, lef, liberty_files(), density))
+        run, fp, netlist, lefs, liberty_files(tuple(MACROS.values())), density))
     def_text = run.def_path.read_text()
     run.counts = count_cells(def_text)
     nets = def_text.split("\nNETS", 1)[-1]
@@ -651,7 +665,7 @@ def run_block(out: Path, build_dir: Path | None = None, density: float = 0.6,
              run.drt_violations)
     run.mag_dir = out / "magic"
     _timed(run, "merge", lambda: merge_magic(run.def_path, run.slice_dirs, run.mag_dir,  # type: ignore[arg-type]
-                                             views / "umpa_hv.tlef"))
+                                             lefs[0], run.top))
     run.results += check_merged(run, schematic, out / "checks", kit=kit)
     run.seconds["total"] = time.perf_counter() - t_all
     return run
@@ -725,7 +739,8 @@ def planted_faults(run: BlockRun, work: Path) -> list[CheckResult]:
         else:
             frun = BlockRun(fw, slice_dirs=dict(run.slice_dirs))
             frun.mag_dir = fw / "magic"
-            merge_magic(fw / f"{TOP}.def", run.slice_dirs, frun.mag_dir)
+            merge_magic(fw / f"{TOP}.def", run.slice_dirs, frun.mag_dir,
+                        tree_lefs(tuple(MACROS.values()))[0])
             results = check_merged(frun, schematic, fw / "checks", kit=kind == "narrow-met1")
             want = {"lvs"} if kind == "open-net" else {"magic-drc", "klayout-kit"}
         failed = {r.check for r in results if not r.ok}

@@ -20,6 +20,8 @@ from umpassadder.slices.placement import Placement
 from umpassadder.slices.slice import SLICE_NAMES
 from umpassadder.tech.pitch import H, N_TRACKS, TRACK
 from umpassadder import unmet
+from umpassadder.views import hvl_compare
+from umpassadder.views import liberty as lib
 
 log = logging.getLogger(__name__)
 
@@ -70,9 +72,13 @@ def cell_rows() -> list[CellRow]:
     return out
 
 
-def mean_per_transistor(rows: list[CellRow]) -> float:
-    """Mean of um^2 per transistor over the logic cells (not tie, tap, end)."""
-    logic = [r for r in rows if library.spec(r.name).kind not in NOT_LOGIC and r.transistors]
+def mean_per_transistor(rows: list[CellRow], names: tuple[str, ...] = library.PASS_CELLS
+                        ) -> float:
+    """Mean of um^2 per transistor over the logic cells among ``names`` (not tie, tap,
+    end).  The dense-rows target is measured over the pass-adder library (``PASS_CELLS``),
+    the set the issue measured 6.3 on: adding the denser static cells must not meet it."""
+    logic = [r for r in rows if r.name in names and library.spec(r.name).kind not in NOT_LOGIC
+             and r.transistors]
     return sum(r.per_t for r in logic) / len(logic)
 
 
@@ -124,13 +130,19 @@ def targets(cells: list[CellRow], slices: list[SliceRow]) -> list[tuple[str, str
             ("umpa_inv_x1 area", "11.64 um^2", "<= 6.5 um^2", f"{by['umpa_inv_x1'].area_um2:.2f} um^2"),
             ("umpa_n2 area", "39.57 um^2", "<= 23 um^2", f"{by['umpa_n2'].area_um2:.2f} um^2"),
             ("umpa_fa_mirror area", "86.12 um^2", "<= 63 um^2", f"{by['umpa_fa_mirror'].area_um2:.2f} um^2"),
-            ("mean area per transistor, logic cells", "6.3 um^2/T", "<= 4.0 um^2/T",
+            ("mean area per transistor, pass-adder logic cells", "6.3 um^2/T", "<= 4.0 um^2/T",
              f"{mean_per_transistor(cells):.2f} um^2/T")]
     for name, before, tgt in (("mirror4", "484.1 um^2", "<= 340 um^2"),
                               ("csa4_hybrid", "1350.0 um^2", "<= 900 um^2")):
         if name in sl:
             rows.append((f"{name} slice area", before, tgt, f"{sl[name].area_um2:.1f} um^2"))
     return rows
+
+
+def hvl_rows(cells: list[CellRow]) -> list[hvl_compare.Row]:
+    """The static cells with an hvl anchor, their delays from our tt / ss Liberty."""
+    return hvl_compare.rows({c.name: c.area_um2 for c in cells}, lib.lib_path("tt"),
+                            lib.lib_path("ss"))
 
 
 def render(cells: list[CellRow], slices: list[SliceRow]) -> str:
@@ -152,8 +164,10 @@ def render(cells: list[CellRow], slices: list[SliceRow]) -> str:
         hv = f"{hvl[0]}: {hvl[1]:.2f} um^2" if hvl else ""
         per = f"{c.per_t:.2f}" if c.transistors else "-"
         lines.append(f"| {c.name} | {c.width_um:.2f} | {c.area_um2:.2f} | {c.transistors} | {per} | {hv} |")
-    lines += ["", f"Mean um^2 per transistor over the logic cells (not tie, tap, end): "
-              f"{mean_per_transistor(cells):.2f}.", ""]
+    lines += ["", f"Mean um^2 per transistor over the pass-adder logic cells (umpa_inv_x1 to "
+              f"umpa_fa_mirror; the target's set): {mean_per_transistor(cells):.2f}; over the "
+              f"static cells: {mean_per_transistor(cells, library.STATIC_CELLS):.2f}; over every "
+              f"logic cell: {mean_per_transistor(cells, library.CELL_NAMES):.2f}.", ""]
     if slices:
         lines += ["## Slices", "", "Shares of the slice area (columns x rows): logic cells "
                   "(two merged cells' shared columns counted once), tap cells, row ends, and "
@@ -165,6 +179,7 @@ def render(cells: list[CellRow], slices: list[SliceRow]) -> str:
                          f"{100 * s.cells:.0f} % | {100 * s.taps:.0f} % | {100 * s.ends:.0f} % | "
                          f"{100 * s.fill:.0f} % |")
         lines.append("")
+    lines += hvl_compare.render(hvl_rows(cells))
     return "\n".join(lines)
 
 
@@ -180,5 +195,7 @@ def write(build: Path, out: Path, record_unmet: bool = True) -> Path:
     if record_unmet:
         for fig, _before, tgt, got in targets(cells, slices):
             unmet.record(fig, tgt, got, COMMAND, ISSUE)
+        for fig, tgt, got in hvl_compare.targets(hvl_rows(cells)):
+            unmet.record(fig, tgt, got, COMMAND, "issue 13")
     log.info("wrote %s", out)
     return out

@@ -66,6 +66,7 @@ from pathlib import Path
 
 import numpy as np
 
+from umpassadder.libpaths import TREE_LIB
 from umpassadder import tools
 from umpassadder.cells import library
 from umpassadder.cells.arcs import Arc, arcs
@@ -78,7 +79,7 @@ from umpassadder.sim.netlist import Subckt
 log = logging.getLogger(__name__)
 
 CORNERS = ("tt", "ss")
-LIB_DIR = Path(__file__).resolve().parent / "liberty"
+LIB_DIR = TREE_LIB
 LIB_NAME = "umpa_hv_{corner}_3v30"
 SLEWS_NS = (0.05, 0.15, 0.4, 0.8, 1.5)          # 20-80 % input transition
 LOADS_PF = (0.002, 0.005, 0.012, 0.03, 0.08)    # external load per output
@@ -86,7 +87,7 @@ SLEW_LO, SLEW_HI = 0.2, 0.8                     # transition thresholds (fractio
 RAMP = 1.0 / (SLEW_HI - SLEW_LO)                # 0-100 % ramp = slew * RAMP
 WARM_SLEW_NS = 0.1                              # warm-up window edge
 CAP_SLEW_NS = 0.1                               # capacitance instances' edge
-HALF_NS = 8.0                                   # half window (edge to next edge)
+HALF_NS = 20.0                                  # half window (edge to next edge)
 T_EDGE_NS = 0.2                                 # edge start after the window start
 SETTLE_TOL = 0.02 * VDD                         # output settled by the half window's end
 TMAX_PS = 50                                    # max. transient step
@@ -609,7 +610,7 @@ def characterise(name: str, corner: str, work: Path, arcs_: list[Arc] | None = N
     check_corner(corner)
     spec = library.spec(name)
     t0 = time.monotonic()
-    work = Path(work)
+    work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     sub = netlist(name, work)
     cb = build_bench(spec, sub, corner, arcs_, slews, loads,
@@ -630,17 +631,33 @@ def characterise(name: str, corner: str, work: Path, arcs_: list[Arc] | None = N
     return cc
 
 
-def _job(args: tuple[str, str, str]) -> CellChar:
+@dataclass
+class RawCell:
+    """A cell group characterised elsewhere (the flop: ``views.flop_liberty``), as text."""
+    name: str
+    corner: str
+    text: str
+    templates: list[str]
+    seconds: float = 0.0
+
+
+def _job(args: tuple[str, str, str]) -> "CellChar | RawCell":
     name, corner, work = args
+    if library.spec(name).kind == "flop":
+        from umpassadder.views import flop_liberty
+        t0 = time.monotonic()
+        text = flop_liberty.flop_cell(name, corner, Path(work))
+        return RawCell(name, corner, text, flop_liberty.templates(), time.monotonic() - t0)
     return characterise(name, corner, Path(work))
 
 
 def characterise_all(corners: tuple[str, ...], work: Path, names: list[str] | None = None,
-                     jobs: int | None = None) -> dict[str, list[CellChar]]:
+                     jobs: int | None = None) -> "dict[str, list[CellChar | RawCell]]":
     """Every (cell, corner) in parallel processes; returns corner -> cells in library order."""
     names = list(names or library.CELL_NAMES)
-    # biggest benches first so the pool drains evenly
-    size = {n: sum(len(conditions(library.spec(n), a)) for a in arcs(library.spec(n))) *
+    # biggest benches first so the pool drains evenly (the flop's benches are the longest)
+    size = {n: 10 ** 6 if library.spec(n).kind == "flop" else
+            sum(len(conditions(library.spec(n), a)) for a in arcs(library.spec(n))) *
             len(library.spec(n).inputs or "x") for n in names}
     tasks = sorted(((n, c, str(Path(work) / c / n)) for c in corners for n in names),
                    key=lambda x: -size[x[0]])
@@ -678,7 +695,42 @@ def _table(kind: str, template: str, arr: np.ndarray, ind: str) -> list[str]:
     return lines
 
 
-def write_liberty(cells: list[CellChar], corner: str, path: Path) -> Path:
+def dont_use_reason(spec: CellSpec) -> str | None:
+    """Why a cell is marked ``dont_use`` (None: fit for a synthesis or placement tool,
+    i.e. every output is restored, full swing, and every input is independent)."""
+    if spec.kind in ("tap", "end"):
+        return "a physical cell (well tap / end cap) with no logic"
+    why = []
+    if spec.reduced_swing:
+        why.append(f"reduced-swing output {', '.join(spec.reduced_swing)} (NMOS pass level "
+                   "about VDD - Vth, below 80 % VDD; it must be restored by umpa_rinv_*)")
+    if spec.kind == "pass-tg":
+        why.append("unrestored transmission-gate output (driven through its data inputs: "
+                   "its delay depends on what drives them, which the NLDM tables, "
+                   "characterised with ideal drivers, do not carry)")
+    if spec.complements:
+        pairs = ", ".join(f"{d} = !{o}" for d, o in spec.complements)
+        why.append(f"complement input ({pairs}): a synthesis tool cannot keep {pairs}")
+    return "; ".join(why) or None
+
+
+def dont_use_problems(g: "Group") -> list[str]:
+    """Cells of a parsed library whose ``dont_use`` does not follow ``dont_use_reason``
+    (a reduced-swing or SB cell without it, or a usable cell with it)."""
+    out = []
+    for cell in g.find("cell"):
+        name = cell.args[0]
+        if name not in library.CELL_NAMES:
+            out.append(f"{name}: not a cell of the library")
+            continue
+        want = dont_use_reason(library.spec(name)) is not None
+        got = cell.attrs.get("dont_use") == "true"
+        if want != got:
+            out.append(f"{name}: dont_use {'missing' if want else 'set on a usable cell'}")
+    return out
+
+
+def write_liberty(cells: "list[CellChar | RawCell]", corner: str, path: Path) -> Path:
     """The library text for one corner (deterministic: no dates, no host names)."""
     name = LIB_NAME.format(corner=corner)
     n = len(SLEWS_NS), len(LOADS_PF)
@@ -723,8 +775,16 @@ def write_liberty(cells: list[CellChar], corner: str, path: Path) -> Path:
         "    variable_2 : total_output_net_capacitance;",
         f"    index_1 ({_row(SLEWS_NS)});", f"    index_2 ({_row(LOADS_PF)});", "  }",
     ]
+    extra: list[str] = []
+    for cc in cells:
+        if isinstance(cc, RawCell):
+            extra += [t for t in cc.templates if t not in extra]
+    L += extra
     tdel, tpow = f"delay_{n[0]}x{n[1]}", f"energy_{n[0]}x{n[1]}"
     for cc in cells:
+        if isinstance(cc, RawCell):
+            L.append(cc.text.rstrip("\n"))
+            continue
         spec = library.spec(cc.name)
         from umpassadder.cells.generate import drawing
         dr, _ = drawing(cc.name)
@@ -732,8 +792,10 @@ def write_liberty(cells: list[CellChar], corner: str, path: Path) -> Path:
         ports = cdl_ports(spec)
         bias = [p for p in ("VPB", "VNB") if p in ports]
         L += [f"  cell ({cc.name}) {{", f"    area : {_num(area)};"]
-        if spec.kind in ("tap", "end"):
-            L.append("    dont_use : true;")
+        why = dont_use_reason(spec)
+        if why:
+            L += [f"    /* not for synthesis or placement by a tool: {why} */",
+                  "    dont_use : true;"]
         if cc.leak:
             avg = sum(p for _, p in cc.leak) / len(cc.leak)
             L.append(f"    cell_leakage_power : {_num(avg)};")

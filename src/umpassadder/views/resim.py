@@ -1,15 +1,15 @@
-"""Re-simulation check: a Liberty table against a fresh ngspice run off its grid.
+"""Re-simulation check: every timing arc of the cell Liberty at three table points.
 
-For every cell with timing arcs one arc is chosen from a seeded generator (cells in
-library order, one draw each: arc, then slew uniform in the table's slew range, then
-load log-uniform in its load range; a value within 2 % of a grid value is drawn again,
-so the point is never on the grid).  The arc is re-simulated at that (slew, load) with
-the characteriser's own bench (same extraction, same definitions, every sensitizing
-condition, worst case) in one ngspice process per cell, and compared with the library's
-bilinear interpolation of cell_rise and cell_fall.  A delay passes when
-|liberty - simulated| <= 10 % of |simulated|.  The 10 % covers the interpolation error
-of a 5 x 5 table and the simulator's different time steps in a smaller deck; a table
-that is wrong (a halved table, a wrong arc, the wrong corner) is far outside it.
+The points are the two opposite corners of the table and its middle:
+(slew, load) = (SLEWS_NS[0], LOADS_PF[0]), (SLEWS_NS[2], LOADS_PF[2]) and
+(SLEWS_NS[-1], LOADS_PF[-1]) (0.05 ns / 2 fF, 0.4 ns / 12 fF, 1.5 ns / 80 fF).  For every
+cell with timing arcs and every point, one ngspice process re-simulates every arc of the
+cell there with the characteriser's own bench (same extraction, same definitions, every
+sensitizing condition, worst case) -- a deck of its own holding one slew window and one
+load, where the library's deck held all 25 points -- and compares cell_rise and cell_fall
+with the library's value at that point (``lib.interpolate``, exact on the grid).  A delay
+passes when |liberty - simulated| <= 10 % of |simulated|.  A table that is wrong (a halved
+table, a wrong arc, the wrong corner) is far outside it.
 """
 from __future__ import annotations
 
@@ -20,8 +20,6 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
-
 from umpassadder.cells import library
 from umpassadder.cells.arcs import Arc, arcs
 from umpassadder.errors import UserError
@@ -31,39 +29,24 @@ from umpassadder.views import liberty as lib
 log = logging.getLogger(__name__)
 
 TOL = 0.10
-GRID_GAP = 0.02
-DEFAULT_SEED = 6
+POINTS = ((0, 0), (2, 2), (-1, -1))          # (slew index, load index) in the table
 
 
 @dataclass(frozen=True)
 class Point:
     cell: str
-    arc: Arc
     slew: float      # ns
     load: float      # pF
 
 
-def _off_grid(rng: np.random.Generator, draw, grid: tuple[float, ...]) -> float:  # type: ignore[no-untyped-def]
-    while True:
-        x = float(draw(rng))
-        if all(abs(x - g) > GRID_GAP * g for g in grid):
-            return x
-
-
-def points(seed: int, names: list[str] | None = None) -> list[Point]:
-    rng = np.random.default_rng(seed)
-    s0, s1 = lib.SLEWS_NS[0], lib.SLEWS_NS[-1]
-    l0, l1 = np.log(lib.LOADS_PF[0]), np.log(lib.LOADS_PF[-1])
+def points(names: list[str] | None = None) -> list[Point]:
+    """Every cell with timing arcs (library order) x the three table points."""
     out = []
     for name in library.CELL_NAMES:
-        a = arcs(library.spec(name))
-        if not a:
+        if not arcs(library.spec(name)) or (names is not None and name not in names):
             continue
-        arc = a[int(rng.integers(len(a)))]
-        slew = _off_grid(rng, lambda r: r.uniform(s0, s1), lib.SLEWS_NS)
-        load = _off_grid(rng, lambda r: float(np.exp(r.uniform(l0, l1))), lib.LOADS_PF)
-        if names is None or name in names:
-            out.append(Point(name, arc, round(slew, 4), round(load, 5)))
+        for si, li in POINTS:
+            out.append(Point(name, lib.SLEWS_NS[si], lib.LOADS_PF[li]))
     return out
 
 
@@ -92,45 +75,52 @@ def lib_caps(libg: lib.Group, cell: str) -> dict[str, float]:
     return out
 
 
-def _job(args: tuple[Point, str, str, dict[str, float]]) -> tuple[Point, float, float, float]:
+def _job(args: tuple[Point, str, str, dict[str, float]]
+         ) -> tuple[Point, list[tuple[Arc, float, float]], float]:
     pt, corner, work, caps = args
     t0 = time.monotonic()
-    cc = lib.characterise(pt.cell, corner, Path(work), arcs_=[pt.arc], slews=(pt.slew,),
-                          loads=(pt.load,), caps=False, leakage=False, cap_pf=caps)
-    at = cc.arcs[0]
-    return pt, float(at.cell_rise[0, 0]), float(at.cell_fall[0, 0]), time.monotonic() - t0
+    cc = lib.characterise(pt.cell, corner, Path(work), slews=(pt.slew,), loads=(pt.load,),
+                          caps=False, leakage=False, cap_pf=caps)
+    got = [(at.arc, float(at.cell_rise[0, 0]), float(at.cell_fall[0, 0])) for at in cc.arcs]
+    return pt, got, time.monotonic() - t0
 
 
-def check(libfile: Path, corner: str, work: Path, seed: int = DEFAULT_SEED,
-          names: list[str] | None = None, jobs: int | None = None) -> list[CheckResult]:
-    """One CheckResult per cell: the chosen arc's rise and fall delay vs the library."""
+def check(libfile: Path, corner: str, work: Path, names: list[str] | None = None,
+          jobs: int | None = None) -> list[CheckResult]:
+    """One CheckResult per (cell, arc, point): rise and fall delay vs the library."""
     lib.check_corner(corner)
     libg = lib.parse_liberty(libfile)
-    pts = points(seed, names)
-    tasks = [(p, corner, str(Path(work) / corner / p.cell), lib_caps(libg, p.cell)) for p in pts]
-    for p in pts:
-        lib_timing(libg, p.cell, p.arc)          # a missing arc fails before any simulation
+    pts = points(names)
+    for p in pts:                               # a missing arc fails before any simulation
+        for a in arcs(library.spec(p.cell)):
+            lib_timing(libg, p.cell, a)
+    tasks = [(p, corner, str(Path(work) / corner / f"{p.cell}_{p.slew:g}_{p.load:g}"),
+              lib_caps(libg, p.cell)) for p in pts]
     jobs = max(1, min(jobs or os.cpu_count() or 1, len(tasks)))
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         sims = list(pool.map(_job, tasks))
     out = []
-    for pt, rise, fall, secs in sims:
-        t = lib_timing(libg, pt.cell, pt.arc)
-        fig: dict[str, float | str] = {"arc": f"{pt.arc.pin}->{pt.arc.out}", "slew_ns": pt.slew,
-                                       "load_pF": pt.load, "corner": corner}
-        parts, ok = [], True
-        for kind, sim in (("cell_rise", rise), ("cell_fall", fall)):
-            g = t.find(kind)
-            if not g:
-                raise UserError(f"{libfile}: {pt.cell} {pt.arc.pin}->{pt.arc.out} has no {kind}")
-            tab = lib.interpolate(g[0], pt.slew, pt.load)
-            err = abs(tab - sim) / abs(sim) if sim else float("inf")
-            fig[f"{kind}_sim_ns"] = round(sim, 5)
-            fig[f"{kind}_lib_ns"] = round(tab, 5)
-            fig[f"{kind}_err_pct"] = round(100 * err, 2)
-            ok &= err <= TOL
-            parts.append(f"{kind} sim {sim * 1e3:.1f} ps lib {tab * 1e3:.1f} ps ({100 * err:.1f} %)")
-        detail = (f"{corner} {pt.arc.pin}->{pt.arc.out} at {pt.slew:.3f} ns / "
-                  f"{pt.load * 1e3:.2f} fF: " + ", ".join(parts) + f" (limit {TOL * 100:g} %)")
-        out.append(CheckResult(f"resim-{corner}", pt.cell, ok, detail, secs, fig))
+    for pt, got, secs in sims:
+        for arc, rise, fall in got:
+            t = lib_timing(libg, pt.cell, arc)
+            fig: dict[str, float | str] = {"arc": f"{arc.pin}->{arc.out}", "slew_ns": pt.slew,
+                                           "load_pF": pt.load, "corner": corner}
+            parts, ok = [], True
+            for kind, sim in (("cell_rise", rise), ("cell_fall", fall)):
+                g = t.find(kind)
+                if not g:
+                    raise UserError(f"{libfile}: {pt.cell} {arc.pin}->{arc.out} has no {kind}")
+                tab = lib.interpolate(g[0], pt.slew, pt.load)
+                err = abs(tab - sim) / abs(sim) if sim else float("inf")
+                fig[f"{kind}_sim_ns"] = round(sim, 5)
+                fig[f"{kind}_lib_ns"] = round(tab, 5)
+                fig[f"{kind}_err_pct"] = round(100 * err, 2)
+                ok &= err <= TOL
+                parts.append(f"{kind} sim {sim * 1e3:.1f} ps lib {tab * 1e3:.1f} ps "
+                             f"({100 * err:.1f} %)")
+            detail = (f"{corner} {arc.pin}->{arc.out} at {pt.slew:g} ns / {pt.load * 1e3:g} fF: "
+                      + ", ".join(parts) + f" (limit {TOL * 100:g} %)")
+            out.append(CheckResult(f"resim-{corner}", f"{pt.cell} {arc.pin}->{arc.out} "
+                                   f"{pt.slew:g}ns/{pt.load * 1e3:g}fF", ok, detail,
+                                   secs / max(len(got), 1), fig))
     return out

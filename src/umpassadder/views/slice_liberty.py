@@ -1,53 +1,48 @@
-"""Liberty timing models of the 4-bit slices, extracted by OpenSTA from the cell Liberty.
+"""Liberty files of the 4-bit slices, characterised by ngspice on the extracted slices.
 
-Method: for one slice and corner, ``sta`` (batch) reads the corner's cell library
-(``umpa_hv_<corner>_3v30.lib``), reads the slice's structural Verilog
-(``views.sta.write_verilog``, one instance per placed cell), links it, sets the input
-transition of every input port, and runs OpenSTA's ``write_timing_model`` (extracted
-timing model).  The result is ``views/liberty/<slice>_<corner>_3v30.lib``: library
-``<slice>_<corner>_3v30``, one cell named like the slice (= the LEF macro in
-``views/lef/<slice>.lef``), one combinational arc per input -> output pair that has a path.
+One library per slice and corner, ``<slice>_<corner>_3v30.lib`` (library
+``<slice>_<corner>_3v30``, one cell named like the slice = the LEF macro of
+``lib/umpa_hv/lef/<slice>.lef``), written from ``views.slice_char`` (every definition is there):
+Magic RC extraction of the built slice, ngspice at tt / ss, 3.3 V, 27 C; for every
+input -> output arc (33 per slice) NLDM tables over input transition ``SLEWS_NS`` x output
+load ``LOADS_PF`` (5 x 5): cell_rise, cell_fall, rise_transition, fall_transition and
+rise_power / fall_power (internal energy); input pin capacitances, leakage per static
+state and their mean, pg_pins VPWR / VGND, related_power_pin / related_ground_pin on every
+pin, functions (S_i, C4 of the adder), area = the LEF macro SIZE.
 
-Conditions and limits (stated in the library's ``comment`` as well):
-  * input transition ``views.sta.INPUT_SLEW_NS`` (0.15 ns, a grid point of the cell
-    tables) at every input port.  The model's tables have a single index, the output load
-    (the load grid of the cell libraries, 2-80 fF); the delay holds for that input
-    transition only -- a slower driver in front of the macro is *not* modelled;
-  * no wire parasitics inside the slice: the internal nets carry only the input-pin
-    capacitances of the cells they drive (no SPEF/RC is read);
-  * the cell arcs are NLDM from our own characterisation, with that library's limits
-    (docs/liberty.md): chains of pass cells driven from a data input are optimistic;
-  * input pin capacitance is what OpenSTA sums over the cell pins on the port net; output
-    pins carry 0 capacitance; no power, no pg_pins, no functions (a timing-only macro);
-  * area is replaced by the LEF macro's SIZE (OpenSTA writes the sum of the cell areas,
-    which leaves out taps, fill and the routing channel of the abstract).
+Each arc's sensitizing condition (the side inputs, ``slice_char.condition``) is stated in
+a comment in its timing group and the library comment states the conditions.  Output is
+deterministic: no dates, no paths, no host names, numbers with 5 significant digits; the
+same layouts and tools give byte-identical files (``check_all`` compares the text as well
+as every number, tolerance 0).
 
-Post-processing (deterministic output): OpenSTA 3.1.0 writes ``area : x`` without its
-semicolon; that line is rewritten with the LEF area and ``;``.  The empty ``comment`` is
-replaced by the conditions above; a ``date``/``revision`` attribute, if a future OpenSTA
-writes one, is removed.  No file paths or host names appear in the output.  Any line of
-the OpenSTA log with Warning or Error fails with CheckFailed naming that line.
+Run time: every slice x corner x load is one ngspice process (``slice_char.SPLIT``),
+all of them in one pool of ``jobs`` workers (default: the core count).
 """
 from __future__ import annotations
 
 import logging
+import os
 import re
+import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from umpassadder import tools
-from umpassadder.errors import CheckFailed, UserError
+from umpassadder.libpaths import TREE_LEF
+from umpassadder.errors import UserError
 from umpassadder.views import liberty as lib
-from umpassadder.views import sta
+from umpassadder.views import slice_char as sch
 
 log = logging.getLogger(__name__)
 
-LEF_DIR = Path(__file__).resolve().parent / "lef"
+LEF_DIR = TREE_LEF
 SLICE_LIB_NAME = "{slice}_{corner}_3v30"
-INPUT_SLEW_NS = sta.INPUT_SLEW_NS
-_BAD = re.compile(r"\b(warning|error)\b", re.I)
+SLEWS_NS = sch.SLEWS_NS
+LOADS_PF = sch.LOADS_PF
+DIGITS = lib.DIGITS
 
 
 def slice_names() -> tuple[str, ...]:
@@ -65,7 +60,7 @@ def slice_lib_path(slice_name: str, corner: str, folder: Path = lib.LIB_DIR) -> 
 
 def lef_area(slice_name: str, lef_dir: Path = LEF_DIR) -> float:
     """SIZE w BY h of the slice's LEF macro, in um^2."""
-    path = lef_dir / f"{slice_name}.lef"
+    path = Path(lef_dir) / f"{slice_name}.lef"
     try:
         text = path.read_text()
     except OSError as exc:
@@ -77,83 +72,209 @@ def lef_area(slice_name: str, lef_dir: Path = LEF_DIR) -> float:
     return float(m.group(1)) * float(m.group(2))
 
 
-def _script(cell_lib: Path, verilog: Path, top: str, libname: str, out: Path) -> str:
-    return "\n".join([
-        f"read_liberty {cell_lib}", f"read_verilog {verilog}", f"link_design {top}",
-        "puts UMPA_LINKED",
-        f"set_input_transition {INPUT_SLEW_NS} [all_inputs]",
-        f"write_timing_model -library_name {libname} -cell_name {top} {out}",
-        "puts UMPA_WRITTEN", "exit"]) + "\n"
-
-
-def _comment(slice_name: str, corner: str) -> str:
-    return (f"{slice_name}: extracted timing model (OpenSTA write_timing_model) from "
-            f"{lib.LIB_NAME.format(corner=corner)} and the slice's structural netlist; "
-            f"input transition {INPUT_SLEW_NS:g} ns at every input, tables over output "
-            "load only; no wire parasitics inside the slice; area = LEF macro SIZE")
-
-
-def postprocess(text: str, slice_name: str, corner: str, area: float) -> str:
-    """Make OpenSTA's model deterministic, self-describing and syntactically complete."""
-    text, n = re.subn(r"^(\s*)area\s*:\s*[0-9.eE+-]+\s*;?\s*$",
-                      lambda m: f"{m.group(1)}area : {area:.3f};", text, flags=re.M)
-    if n != 1:
-        raise CheckFailed(f"{slice_name} {corner}: expected one area line in the model, found {n}")
-    text, n = re.subn(r'^(\s*)comment\s*:\s*"[^"]*"\s*;',
-                      lambda m: f'{m.group(1)}comment : "{_comment(slice_name, corner)}";',
-                      text, count=1, flags=re.M)
-    if n != 1:
-        raise CheckFailed(f"{slice_name} {corner}: no library comment line in the model")
-    text = re.sub(r"^\s*(date|revision)\s*:.*\n", "", text, flags=re.M)
-    return text.rstrip() + "\n"
-
-
-def write_slice_liberty(slice_name: str, corner: str, out: Path, work: Path,
-                        cell_lib: Path | None = None) -> Path:
-    """Run OpenSTA's write_timing_model for one slice and corner; write ``out``."""
-    if slice_name not in slice_names():
-        raise UserError(f"unknown slice {slice_name!r} (known: {', '.join(slice_names())})")
-    lib.check_corner(corner)
-    cell_lib = Path(cell_lib or lib.lib_path(corner))
-    if not cell_lib.exists():
-        raise UserError(f"no cell Liberty {cell_lib} (run `umpassadder liberty`)")
-    area = lef_area(slice_name)
-    work = Path(work) / f"{slice_name}_{corner}"
-    work.mkdir(parents=True, exist_ok=True)
-    v = sta.write_verilog(slice_name, work / f"{slice_name}.v")
-    raw = work / "etm_raw.lib"
-    raw.unlink(missing_ok=True)
-    name = library_name(slice_name, corner)
-    tcl = work / "etm.tcl"
-    tcl.write_text(_script(cell_lib.resolve(), v.resolve(), slice_name, name, raw.resolve()))
-    res = tools.run(["sta", "-no_init", "-no_splash", "-exit", tcl.name], cwd=work,
-                    timeout=300, check=False, log_name="etm.log")
-    text = res.stdout + res.stderr
-    bad = [ln.strip() for ln in text.splitlines() if _BAD.search(ln)]
+def check_slices(names: tuple[str, ...]) -> tuple[str, ...]:
+    known = slice_names()
+    bad = [n for n in names if n not in known]
     if bad:
-        raise CheckFailed(f"OpenSTA on {slice_name} {corner}: {bad[0]}"
-                          + (f" (and {len(bad) - 1} more, {work / 'etm.log'})" if len(bad) > 1 else ""))
-    if "UMPA_WRITTEN" not in text or not raw.exists() or res.returncode != 0:
-        raise CheckFailed(f"OpenSTA wrote no timing model for {slice_name} {corner}: "
-                          + " | ".join(text.strip().splitlines()[-4:]))
-    final = Path(out)
-    final.parent.mkdir(parents=True, exist_ok=True)
-    tmp = final.with_suffix(".lib.part")
-    tmp.write_text(postprocess(raw.read_text(), slice_name, corner, area))
-    lib.parse_liberty(tmp)                      # must read back
-    tmp.replace(final)
-    log.info("wrote %s", final)
-    return final
+        raise UserError(f"unknown slice {', '.join(bad)} (known: {', '.join(known)})")
+    return names
 
 
-def write_all(corners: tuple[str, ...], out: Path, work: Path,
-              cell_dir: Path = lib.LIB_DIR, slices: tuple[str, ...] | None = None) -> list[Path]:
-    """Every slice x corner model into ``out``, from the cell libraries in ``cell_dir``."""
-    paths = []
+def built(build: Path, name: str) -> bool:
+    return (Path(build) / name / f"{name}.mag").exists() or (Path(build) / f"{name}.mag").exists()
+
+
+# ---------------------------------------------------------------- writing
+
+_num = lib._num
+_row = lib._row
+
+
+def _table(kind: str, template: str, arr: np.ndarray, ind: str) -> list[str]:
+    lines = [f"{ind}{kind} (\"{template}\") {{",
+             f"{ind}  index_1 ({_row(SLEWS_NS)});",
+             f"{ind}  index_2 ({_row(LOADS_PF)});",
+             f"{ind}  values ( \\"]
+    lines.append(", \\\n".join(f"{ind}    {_row(r)}" for r in arr) + " \\")
+    lines += [f"{ind}  );", f"{ind}}}"]
+    return lines
+
+
+def conditions_text() -> str:
+    return (f"SKY130 g5v0d10v5, VDD {sch.VDD:g} V, {sch.TEMP_C:g} C; ngspice on the Magic "
+            f"RC-extracted slice (rail resistor mesh dropped); input transition "
+            f"{', '.join(f'{x:g}' for x in SLEWS_NS)} ns (20-80 %, linear ramps) x load "
+            f"{', '.join(f'{x * 1e3:g}' for x in LOADS_PF)} fF on every output; delay "
+            "50 % -> 50 % VDD, transition 20-80 % VDD; one sensitizing condition per input "
+            "(stated per arc); internal energy per output transition = energy of the "
+            "event from all sources, minus C_load*VDD^2 per rising output and "
+            "C_pin*VDD^2 for a rising input, shared by the outputs that toggled")
+
+
+def render(sc: sch.SliceChar, area: float) -> str:
+    """The library text of one slice and corner (deterministic)."""
+    if tuple(sc.slews) != SLEWS_NS or tuple(sc.loads) != LOADS_PF:
+        raise UserError("a slice library is written on the full table grid only")
+    name = library_name(sc.name, sc.corner)
+    vdd, temp, corner = sch.VDD, sch.TEMP_C, sc.corner
+    n = (len(SLEWS_NS), len(LOADS_PF))
+    tdel, tpow = f"delay_{n[0]}x{n[1]}", f"energy_{n[0]}x{n[1]}"
+    L: list[str] = [
+        f"/* {name}: umpassadder 4-bit slice {sc.name} as one macro, corner {corner}.",
+        "   Generated by `umpassadder liberty` (src/umpassadder/views/slice_char.py has every",
+        "   definition). Do not edit.",
+        f"   input transition (index_1) {', '.join(f'{x:g}' for x in SLEWS_NS)} ns;",
+        f"   output load (index_2) {', '.join(f'{x:g}' for x in LOADS_PF)} pF, the same on every output.",
+        "   Sensitizing conditions (side inputs while one input toggles):",
+    ]
+    for p in sch.INPUTS:
+        L.append(f"     {p}: {sch.describe_condition(p)}")
+    L[-1] += " */"
+    L += [
+        f"library ({name}) {{",
+        f"  comment : \"{conditions_text()}\";",
+        "  delay_model : table_lookup;",
+        "  time_unit : \"1ns\";", "  voltage_unit : \"1V\";", "  current_unit : \"1mA\";",
+        "  leakage_power_unit : \"1nW\";", "  pulling_resistance_unit : \"1kohm\";",
+        "  capacitive_load_unit (1, pf);",
+        "  nom_process : 1;", f"  nom_voltage : {vdd:g};", f"  nom_temperature : {temp:g};",
+        f"  operating_conditions ({corner}_{temp:g}C_{vdd:g}v) {{",
+        f"    process : 1; voltage : {vdd:g}; temperature : {temp:g};", "  }",
+        f"  default_operating_conditions : {corner}_{temp:g}C_{vdd:g}v;",
+        f"  voltage_map (VPWR, {vdd:g});", "  voltage_map (VGND, 0);",
+        "  input_threshold_pct_rise : 50;", "  input_threshold_pct_fall : 50;",
+        "  output_threshold_pct_rise : 50;", "  output_threshold_pct_fall : 50;",
+        f"  slew_lower_threshold_pct_rise : {sch.SLEW_LO * 100:g};",
+        f"  slew_lower_threshold_pct_fall : {sch.SLEW_LO * 100:g};",
+        f"  slew_upper_threshold_pct_rise : {sch.SLEW_HI * 100:g};",
+        f"  slew_upper_threshold_pct_fall : {sch.SLEW_HI * 100:g};",
+        "  slew_derate_from_library : 1;",
+        f"  default_max_transition : {_num(SLEWS_NS[-1])};",
+        "  default_input_pin_cap : 0;", "  default_output_pin_cap : 0;",
+        "  default_inout_pin_cap : 0;", "  default_fanout_load : 1;",
+        "  default_cell_leakage_power : 0;", "  default_leakage_power_density : 0;",
+        f"  lu_table_template ({tdel}) {{",
+        "    variable_1 : input_net_transition;",
+        "    variable_2 : total_output_net_capacitance;",
+        f"    index_1 ({_row(SLEWS_NS)});", f"    index_2 ({_row(LOADS_PF)});", "  }",
+        f"  power_lut_template ({tpow}) {{",
+        "    variable_1 : input_transition_time;",
+        "    variable_2 : total_output_net_capacitance;",
+        f"    index_1 ({_row(SLEWS_NS)});", f"    index_2 ({_row(LOADS_PF)});", "  }",
+        f"  cell ({sc.name}) {{",
+        f"    area : {area:.3f};",
+        "    is_macro_cell : true;",
+    ]
+    if sc.leak:
+        L.append(f"    cell_leakage_power : {_num(sum(p for _, p in sc.leak) / len(sc.leak))};")
+        for vec, pw in sc.leak:
+            when = "&".join(p if vec[p] else f"!{p}" for p in sch.INPUTS)
+            L += ["    leakage_power () {", f"      when : \"{when}\";",
+                  f"      value : {_num(pw)};", "    }"]
+    L += ["    pg_pin (VPWR) {", "      voltage_name : VPWR;", "      pg_type : primary_power;",
+          "    }", "    pg_pin (VGND) {", "      voltage_name : VGND;",
+          "      pg_type : primary_ground;", "    }"]
+    rel = ["      related_power_pin : VPWR;", "      related_ground_pin : VGND;"]
+    for p in sch.INPUTS:
+        cr, cf = sc.cap_rise[p], sc.cap_fall[p]
+        L += [f"    pin ({p}) {{", "      direction : input;",
+              f"      capacitance : {_num(max(cr, cf))};",
+              f"      rise_capacitance : {_num(cr)};", f"      fall_capacitance : {_num(cf)};",
+              f"      max_transition : {_num(SLEWS_NS[-1])};"] + rel + ["    }"]
+    fn = sch.functions()
+    for o in sch.OUTPUTS:
+        L += [f"    pin ({o}) {{", "      direction : output;",
+              f"      function : \"{fn[o]}\";",
+              f"      max_capacitance : {_num(LOADS_PF[-1])};"] + rel
+        for at in sc.arcs:
+            if at.out != o:
+                continue
+            ind = "        "
+            L += ["      timing () {", f"        related_pin : \"{at.pin}\";",
+                  f"        timing_sense : {at.sense};", "        timing_type : combinational;",
+                  f"        /* sensitized by {sch.describe_condition(at.pin)}; {o} rises "
+                  f"on the {at.rise_from} of {at.pin} */"]
+            L += _table("cell_rise", tdel, at.cell_rise, ind)
+            L += _table("rise_transition", tdel, at.rise_tr, ind)
+            L += _table("cell_fall", tdel, at.cell_fall, ind)
+            L += _table("fall_transition", tdel, at.fall_tr, ind)
+            L.append("      }")
+            L += ["      internal_power () {", f"        related_pin : \"{at.pin}\";"]
+            L += _table("rise_power", tpow, at.rise_e, ind)
+            L += _table("fall_power", tpow, at.fall_e, ind)
+            L.append("      }")
+        L.append("    }")
+    L += ["  }", "}"]
+    return "\n".join(L) + "\n"
+
+
+# ---------------------------------------------------------------- characterising all
+
+def _default_jobs(jobs: int | None) -> int:
+    return max(1, jobs or os.cpu_count() or 1)
+
+
+def characterise_all(slices: tuple[str, ...], corners: tuple[str, ...], build: Path,
+                     work: Path, jobs: int | None = None
+                     ) -> dict[tuple[str, str], sch.SliceChar]:
+    """Every slice x corner: the slices extracted (Magic, in parallel), then every deck of
+    every slice, corner and load in one pool of ``jobs`` ngspice processes."""
+    check_slices(slices)
     for c in corners:
-        for s in slices or slice_names():
-            paths.append(write_slice_liberty(s, c, slice_lib_path(s, c, out), work,
-                                             cell_lib=lib.lib_path(c, cell_dir)))
+        lib.check_corner(c)
+    missing = [s for s in slices if not built(build, s)]
+    if missing:
+        raise UserError(f"{', '.join(missing)} not built under {build}: run `umpassadder "
+                        f"build all --out {build}` first (the slice Liberty comes from the layout)")
+    n = _default_jobs(jobs)
+    t0 = time.monotonic()
+    work = Path(work)
+    lays = {s: sch.layout(s, Path(build), work / s / "layout") for s in slices}
+    with ThreadPoolExecutor(max_workers=n) as pool:
+        prs = dict(zip(slices, pool.map(
+            lambda s: sch.prepare(s, Path(build), work / s / "layout", lays[s]), slices)))
+    log.info("%d slices extracted in %.1f s", len(slices), time.monotonic() - t0)
+    plans = {}
+    all_jobs: list[sch.DeckJob] = []
+    for s in slices:
+        for c in corners:
+            schedule, js, statics = sch.jobs(prs[s], c, work / s / c)
+            plans[(s, c)] = (schedule, js, statics)
+            all_jobs += js
+    all_jobs.sort(key=lambda j: (j.corner != "ss", j.name))   # slow corner first
+    t1 = time.monotonic()
+    where = {j.name: plans[(j.slice, j.corner)][0] for j in all_jobs}
+    with ThreadPoolExecutor(max_workers=n) as pool:
+        runs = dict(zip((j.name for j in all_jobs),
+                        pool.map(lambda j: sch.run_job(j, where[j.name], LOADS_PF), all_jobs)))
+    log.info("%d ngspice runs in %.1f s on %d workers", len(all_jobs), time.monotonic() - t1, n)
+    out = {}
+    for (s, c), (schedule, js, statics) in plans.items():
+        out[(s, c)] = sch.assemble(s, c, schedule, [runs[j.name] for j in js], statics,
+                                   LOADS_PF)
+        out[(s, c)].seconds = time.monotonic() - t0
+    return out
+
+
+def write_all(corners: tuple[str, ...], out: Path, work: Path, build: Path,
+              slices: tuple[str, ...] | None = None, jobs: int | None = None,
+              lef_dir: Path = LEF_DIR) -> list[Path]:
+    """Characterise and write every slice x corner library into ``out``; returns the paths
+    (each file is written to a temporary name, read back, then moved in place)."""
+    names = tuple(slices or slice_names())
+    areas = {s: lef_area(s, lef_dir) for s in names}
+    res = characterise_all(names, corners, build, work, jobs)
+    paths = []
+    Path(out).mkdir(parents=True, exist_ok=True)
+    for c in corners:
+        for s in names:
+            final = slice_lib_path(s, c, out)
+            tmp = final.with_suffix(".lib.part")
+            tmp.write_text(render(res[(s, c)], areas[s]))
+            lib.parse_liberty(tmp)                  # must read back
+            tmp.replace(final)
+            paths.append(final)
+            log.info("wrote %s", final)
     return paths
 
 
@@ -171,35 +292,43 @@ class CheckResult:
     def line(self) -> str:
         what = f"liberty-slice {self.slice_name} {self.corner}"
         if self.ok:
-            return f"PASS {what}: {self.n_numbers} numbers equal (tolerance 0)"
-        return (f"FAIL {what}: {len(self.diffs)} of {self.n_numbers} numbers differ: "
+            return f"PASS {what}: {self.n_numbers} numbers equal (tolerance 0), text identical"
+        return (f"FAIL {what}: {len(self.diffs)} differences of {self.n_numbers} numbers: "
                 + "; ".join(self.diffs[:5]))
 
 
+def compare_files(ref: Path, new: Path) -> list[str]:
+    """Every number (tolerance 0) and then the text byte for byte."""
+    diffs = lib.compare(ref, new, 0.0)
+    if not diffs and Path(ref).read_bytes() != Path(new).read_bytes():
+        a, b = Path(ref).read_text().splitlines(), Path(new).read_text().splitlines()
+        k = next((i for i, (x, y) in enumerate(zip(a, b)) if x != y), min(len(a), len(b)))
+        diffs = [f"text differs from line {k + 1}"]
+    return diffs
+
+
 def check_all(corners: tuple[str, ...], ref_dir: Path, new_dir: Path, work: Path,
-              cell_dir: Path | None = None, slices: tuple[str, ...] | None = None
+              build: Path, slices: tuple[str, ...] | None = None, jobs: int | None = None
               ) -> list[CheckResult]:
-    """Regenerate the slice models into ``new_dir`` (from the cell libraries in ``cell_dir``,
-    default ``ref_dir``) and compare every number with the ones in ``ref_dir``
-    (``views.liberty.compare``, tolerance 0: OpenSTA prints 5 decimals and is deterministic)."""
-    names = slices or slice_names()
+    """Regenerate the slice libraries into ``new_dir`` and compare each with ``ref_dir``."""
+    names = tuple(slices or slice_names())
     for c in corners:
         for s in names:
             if not slice_lib_path(s, c, ref_dir).exists():
                 raise UserError(f"no committed {slice_lib_path(s, c, ref_dir)} to check against")
-    write_all(corners, new_dir, work, cell_dir or ref_dir, names)
+    write_all(corners, new_dir, work, build, names, jobs)
     out = []
     for c in corners:
         for s in names:
             new = slice_lib_path(s, c, new_dir)
             out.append(CheckResult(s, c, len(lib.numbers(new)),
-                                   lib.compare(slice_lib_path(s, c, ref_dir), new, 0.0)))
+                                   compare_files(slice_lib_path(s, c, ref_dir), new)))
     return out
 
 
-def arc_delay(libfile: Path, out_pin: str, related: str, load_pf: float) -> dict[str, float]:
-    """cell_rise / cell_fall of one arc of a slice model, linear in the load index
-    (as OpenSTA interpolates a one-index table inside its grid)."""
+# ---------------------------------------------------------------- reading
+
+def timing_group(libfile: Path, out_pin: str, related: str) -> lib.Group:
     g = lib.parse_liberty(libfile)
     cells = g.find("cell")
     if len(cells) != 1:
@@ -210,15 +339,12 @@ def arc_delay(libfile: Path, out_pin: str, related: str, load_pf: float) -> dict
     timing = [t for t in pins[0].find("timing") if t.attrs.get("related_pin") == related]
     if len(timing) != 1:
         raise UserError(f"{libfile}: {len(timing)} arcs {related} -> {out_pin}")
-    res = {}
-    for kind in ("cell_rise", "cell_fall"):
-        tabs = timing[0].find(kind)
-        if not tabs:
-            continue
-        t = tabs[0]
-        idx = np.array([float(x) for x in t.complex["index_1"][0][0].split(",")])
-        vals = np.array([float(x) for x in t.complex["values"][0][0].split(",")])
-        if not idx[0] <= load_pf <= idx[-1]:
-            raise UserError(f"load {load_pf} pF outside the table of {related} -> {out_pin}")
-        res[kind] = float(np.interp(load_pf, idx, vals))
-    return res
+    return timing[0]
+
+
+def arc_delay(libfile: Path, out_pin: str, related: str, slew_ns: float,
+              load_pf: float) -> dict[str, float]:
+    """cell_rise / cell_fall of one arc, bilinear in (slew, load) as STA tools read it."""
+    t = timing_group(libfile, out_pin, related)
+    return {k: lib.interpolate(t.find(k)[0], slew_ns, load_pf)
+            for k in ("cell_rise", "cell_fall") if t.find(k)}

@@ -1,19 +1,25 @@
 """Verilog views: a functional model of every leaf cell and a structural model of every
 slice, and the checks that keep them honest.
 
-Cells (``views/verilog/umpa_hv.v``): one module per cell.  Each output is an ``assign``
+Cells (``lib/umpa_hv/verilog/umpa_hv.v``): one module per cell.  Each output is an ``assign``
 of a minimal sum of products computed (Quine-McCluskey) from the cell's truth table
 (``SPEC.logic``); constant outputs (the tie cell) are 1'b1 / 1'b0.  A ``specify`` block
 lists exactly the arcs of ``cells/arcs.py`` (``+=>`` positive_unate, ``-=>``
-negative_unate, ``=>`` non_unate), with zero delays (timing comes from the Liberty / SDF).
+negative_unate, ``=>`` non_unate) with (rise, fall) delays in ns read from the tt cell
+Liberty (``umpa_hv_tt_3v30.lib``) at one point of its tables: input transition
+``SPECIFY_SLEW_NS`` and output load ``SPECIFY_LOAD_PF`` (0.15 ns / 5 fF, a grid point, so
+the values are table entries, not interpolations).  An SDF from a timing tool overrides
+them; without one a simulator uses these (the file header states the point).
 Supply pins are ports only under ``USE_POWER_PINS`` (as in the kit's libraries).
 
-Slices (``views/verilog/<slice>.v``): the mapped slice netlist as instances of the cells.
+Slices (``lib/umpa_hv/verilog/<slice>.v``): the mapped slice netlist as instances of the cells.
 
 Checks: :func:`check_cells` simulates the cell models with Icarus Verilog on every input
 vector and compares with ``SPEC.logic``; :func:`check_specify` compares every module's
-specify paths with ``arcs()``; :func:`check_slice` simulates a slice model on every
-input vector against integer addition.
+specify paths with ``arcs()``; :func:`check_slice` simulates a slice model (with the
+specify delays: ``iverilog -gspecify``) on every input vector against integer addition,
+sampling ``STEP_NS`` after each vector, and reports the latest output change after a
+vector (``settle_ns``): zero would mean the delays are not there.
 """
 from __future__ import annotations
 
@@ -22,6 +28,7 @@ import re
 from itertools import product
 from pathlib import Path
 
+from umpassadder.libpaths import TREE_VERILOG
 from umpassadder import tools
 from umpassadder.cells import library
 from umpassadder.cells.arcs import Arc, arcs
@@ -32,11 +39,38 @@ from umpassadder.verify.result import CheckResult
 
 log = logging.getLogger(__name__)
 
-VERILOG_DIR = Path(__file__).resolve().parent / "verilog"
+VERILOG_DIR = TREE_VERILOG
 CELL_V = VERILOG_DIR / "umpa_hv.v"
 SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 _SENSE_OP = {"positive_unate": "+=>", "negative_unate": "-=>", "non_unate": "=>"}
 _OP_SENSE = {v: k for k, v in _SENSE_OP.items()}
+SPECIFY_SLEW_NS = 0.15      # input transition at which the specify delays are read
+SPECIFY_LOAD_PF = 0.005     # output load at which the specify delays are read
+STEP_NS = 20                # testbench: time between vectors (> any model's settling)
+
+
+def specify_delays(libfile: Path | None = None) -> dict[tuple[str, str, str], tuple[float, float]]:
+    """(cell, pin, out) -> (rise, fall) ns from the tt Liberty at the specify point."""
+    from umpassadder.views import liberty as lib
+    libfile = Path(libfile or lib.lib_path("tt"))
+    if not libfile.exists():
+        raise UserError(f"no Liberty file {libfile} for the specify delays (run `umpassadder liberty`)")
+    g = lib.parse_liberty(libfile)
+    out: dict[tuple[str, str, str], tuple[float, float]] = {}
+    for cell in g.find("cell"):
+        for pin in cell.find("pin"):
+            for t in pin.find("timing"):
+                if t.attrs.get("timing_type", "combinational") != "combinational":
+                    continue                  # the flop's clock arc and checks: flop_verilog
+                rf = []
+                for kind in ("cell_rise", "cell_fall"):
+                    tab = t.find(kind)
+                    if not tab:
+                        raise UserError(f"{libfile}: {cell.args[0]} {t.attrs.get('related_pin')}"
+                                        f"->{pin.args[0]} has no {kind}")
+                    rf.append(lib.interpolate(tab[0], SPECIFY_SLEW_NS, SPECIFY_LOAD_PF))
+                out[(cell.args[0], t.attrs["related_pin"], pin.args[0])] = (rf[0], rf[1])
+    return out
 
 
 # ---------------------------------------------------------------------------- minimiser
@@ -111,7 +145,8 @@ def expression(spec: CellSpec, out: str) -> str:
 
 
 # ---------------------------------------------------------------------------- writing
-def cell_module(spec: CellSpec) -> str:
+def cell_module(spec: CellSpec,
+                delays: dict[tuple[str, str, str], tuple[float, float]] | None = None) -> str:
     ports = list(spec.inputs) + list(spec.outputs)
     head = ", ".join(ports)
     out = [f"// {spec.name}: {spec.function}"]
@@ -132,17 +167,34 @@ def cell_module(spec: CellSpec) -> str:
     if cell_arcs:
         out.append("    specify")
         for a in cell_arcs:
-            out.append(f"        ({a.pin} {_SENSE_OP[a.sense]} {a.out}) = (0, 0);  // {a.sense}")
+            if delays is None:
+                rise, fall = 0.0, 0.0
+            elif (spec.name, a.pin, a.out) in delays:
+                rise, fall = delays[(spec.name, a.pin, a.out)]
+            else:
+                raise UserError(f"the tt Liberty has no arc {spec.name} {a.pin}->{a.out} "
+                                "for the specify delays (run `umpassadder liberty`)")
+            out.append(f"        ({a.pin} {_SENSE_OP[a.sense]} {a.out}) = ({rise:.3f}, {fall:.3f});"
+                       f"  // {a.sense}")
         out.append("    endspecify")
     out.append("endmodule")
     return "\n".join(out) + "\n"
 
 
-def render_cell_verilog() -> str:
+def render_cell_verilog(libfile: Path | None = None) -> str:
+    """The cell models; specify delays from ``libfile`` (default: the tt cell Liberty)."""
+    from umpassadder.views import liberty as lib
+    path = Path(libfile or lib.lib_path("tt"))
+    delays = specify_delays(path)
     head = ("// umpa_hv: functional models of the SKY130 thick-oxide pass-transistor adder cells\n"
             "// generated by umpassadder.views.verilog from each cell's SPEC.logic -- do not edit\n"
+            f"// specify delays (rise, fall) in ns: {path.name} (tt, 3.3 V, 27 C) at input "
+            f"transition {SPECIFY_SLEW_NS:g} ns and output load {SPECIFY_LOAD_PF * 1e3:g} fF\n"
             "`timescale 1ns / 1ps\n")
-    return head + "\n" + "\n".join(cell_module(s) for s in library.all_specs())
+    from umpassadder.views import flop_verilog
+    return head + "\n" + "\n".join(
+        flop_verilog.flop_module(path, s.name) if s.kind == "flop" else cell_module(s, delays)
+        for s in library.all_specs())
 
 
 def structural_module(name: str, inputs: list[str], outputs: list[str],
@@ -232,6 +284,43 @@ def check_specify(text: str, names: tuple[str, ...] = library.CELL_NAMES) -> lis
     return res
 
 
+def specify_values(module_text: str) -> dict[tuple[str, str], tuple[float, float]]:
+    """(pin, out) -> (rise, fall) of the specify paths of one module."""
+    m = re.search(r"specify(.*?)endspecify", module_text, re.S)
+    out: dict[tuple[str, str], tuple[float, float]] = {}
+    if m:
+        for pm in re.finditer(r"\(\s*(\w+)\s*[+-]?=>\s*(\w+)\s*\)\s*=\s*\(\s*([-\d.eE+]+)\s*,"
+                              r"\s*([-\d.eE+]+)\s*\)", m.group(1)):
+            out[(pm.group(1), pm.group(2))] = (float(pm.group(3)), float(pm.group(4)))
+    return out
+
+
+def check_specify_delays(text: str, libfile: Path | None = None,
+                         names: tuple[str, ...] = library.CELL_NAMES) -> list[CheckResult]:
+    """Every specify path's (rise, fall) equals the tt Liberty at the specify point
+    (to the 1 ps the file prints)."""
+    want = specify_delays(libfile)
+    mods = modules(text)
+    res = []
+    for name in names:
+        cell_arcs = arcs(library.spec(name))
+        if not cell_arcs:
+            continue
+        got = specify_values(mods.get(name, ""))
+        bad = []
+        for a in cell_arcs:
+            w = want.get((name, a.pin, a.out))
+            g = got.get((a.pin, a.out))
+            if w is None or g is None or any(abs(x - round(y, 3)) > 5e-4 for x, y in zip(g, w)):
+                bad.append(f"{a.pin}->{a.out} specify {g} Liberty "
+                           f"{tuple(round(y, 3) for y in w) if w else None}")
+        res.append(CheckResult("verilog-delays", name, not bad,
+                               f"{len(cell_arcs)} specify delays = tt Liberty at "
+                               f"{SPECIFY_SLEW_NS:g} ns / {SPECIFY_LOAD_PF * 1e3:g} fF"
+                               if not bad else "; ".join(bad[:3])))
+    return res
+
+
 def _iverilog(files: list[Path], top: str, work: Path) -> str:
     """Compile with iverilog and run with vvp; stdout of the simulation."""
     tools.which("iverilog")
@@ -264,7 +353,7 @@ def check_cells(vfile: Path, work: Path, names: tuple[str, ...] = library.CELL_N
             fmt = " ".join(["%b"] * len(s.outputs))
             args = ", ".join(f"{s.name}__{p}" for p in s.outputs)
             vec = "".join(map(str, bits))
-            tb.append(f"        #1 $display(\"V {s.name} {vec or '-'} {fmt}\", {args});")
+            tb.append(f"        #{STEP_NS} $display(\"V {s.name} {vec or '-'} {fmt}\", {args});")
     tb += ["        $finish;", "    end", "endmodule"]
     tbf = work / "tb_cells.v"
     tbf.write_text("\n".join(tb) + "\n")
@@ -292,21 +381,26 @@ def check_cells(vfile: Path, work: Path, names: tuple[str, ...] = library.CELL_N
     return res
 
 
-def adder_testbench(top: str, bits: int, cin: str, cout: str, sub: str | None = None) -> str:
-    """Testbench printing ``a b ci sub s co`` per vector: every vector for up to 5 bits,
-    else the corner cases (all 0 / all 1 operands) and 4000 pseudo-random vectors
-    (fixed seed, so a run is repeatable); ``sub`` names an operand-inversion input."""
+def adder_testbench(top: str, bits: int, cin: str, cout: str, sub: str | None = None,
+                    step_ns: int = STEP_NS) -> str:
+    """Testbench printing ``a b ci sub s co settle`` per vector: every vector for up to 5
+    bits, else the corner cases (all 0 / all 1 operands) and 4000 pseudo-random vectors
+    (fixed seed, so a run is repeatable); ``sub`` names an operand-inversion input.  Each
+    vector is applied, held ``step_ns`` and sampled; ``settle`` is the time from applying
+    it to the last output change (0 if none changed)."""
     outs = [f"S{i}" for i in range(bits)] + [cout]
     tb = ["`timescale 1ns / 1ps", "module tb;", f"    reg [{bits - 1}:0] a, b;", "    reg ci, sb;",
-          "    integer seed, i, j, k, m;"]
+          "    integer seed, i, j, k, m;", "    realtime t_apply, t_last;"]
     tb += [f"    wire {o};" for o in outs]
+    tb.append(f"    always @({' or '.join(outs)}) t_last = $realtime;")
     conns = [f".A{i}(a[{i}])" for i in range(bits)] + [f".B{i}(b[{i}])" for i in range(bits)]
     conns += [f".{cin}(ci)"] + [f".{o}({o})" for o in outs]
     if sub:
         conns.append(f".{sub}(sb)")
     tb.append(f"    {top} dut ({', '.join(conns)});")
     svec = "{" + ", ".join(f"S{i}" for i in reversed(range(bits))) + "}"
-    show = f'#1 $display("V %0d %0d %0d %0d %0d %b", a, b, ci, sb, {svec}, {cout});'
+    show = (f't_apply = $realtime; #{step_ns} $display("V %0d %0d %0d %0d %0d %b %0.4f", a, b, '
+            f'ci, sb, {svec}, {cout}, (t_last > t_apply) ? t_last - t_apply : 0.0);')
     tb += ["    initial begin", "        seed = 1; sb = 0;"]
     subs = 2 if sub else 1
     if bits <= 5:
@@ -340,12 +434,14 @@ def check_adder(files: list[Path], top: str, bits: int, work: Path, cin: str = "
     tbf.write_text(adder_testbench(top, bits, cin, cout, sub))
     n = bad = 0
     first = ""
+    settle = 0.0
     mask = (1 << bits) - 1
     for line in _iverilog([*files, tbf], "tb", work).splitlines():
         if not line.startswith("V "):
             continue
-        _v, a, b, ci, sb, s, co = line.split()
+        _v, a, b, ci, sb, s, co, st = line.split()
         n += 1
+        settle = max(settle, float(st))
         bb = int(b) ^ (mask if sb == "1" else 0)
         total = int(a) + bb + int(ci)
         want_s, want_c = total & mask, total >> bits
@@ -358,13 +454,21 @@ def check_adder(files: list[Path], top: str, bits: int, work: Path, cin: str = "
         raise CheckFailed(f"the testbench of {top} printed no vector (see {work})")
     what = "a + (b ^ sub) + ci" if sub else "a + b + ci"
     return CheckResult("verilog-adder", top, bad == 0,
-                       f"{n} vectors = {what}" if not bad else f"{bad}/{n} wrong, first {first}",
-                       figures={"vectors": n, "wrong": bad})
+                       (f"{n} vectors = {what}, outputs settled within {settle:.3f} ns "
+                        f"(sampled after {STEP_NS} ns)") if not bad else
+                       f"{bad}/{n} wrong, first {first}",
+                       figures={"vectors": n, "wrong": bad, "settle_ns": round(settle, 4)})
 
 
 def check_slice(name: str, vfile: Path, cells_v: Path, work: Path) -> CheckResult:
+    """The slice model (cell models with their specify delays) against the adder on every
+    vector; it also fails when no output changes after its inputs (delays missing)."""
     bits = int(re.search(r"(\d+)", name).group(1))  # type: ignore[union-attr]
-    return check_adder([cells_v, vfile], name, bits, work / name)
+    r = check_adder([cells_v, vfile], name, bits, work / name)
+    if r.ok and not float(r.figures["settle_ns"]) > 0:
+        r.ok = False
+        r.detail = "every output changed with its inputs: the specify delays are missing"
+    return r
 
 
 def yosys_reads(files: list[Path], work: Path) -> CheckResult:

@@ -11,7 +11,7 @@ proc stamp {what} {
 # threads and 0.02 s on one (measured)
 set_thread_count 1
 # the library's one LEF (technology, the site, every cell and the slices' macros)
-read_lef @{lef}
+@{lef}
 @{liberty}
 read_verilog @{netlist}
 link_design @{top}

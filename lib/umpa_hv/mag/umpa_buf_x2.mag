@@ -1,0 +1,188 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< checkpaint >>
+rect -1260 -1308 1996 2136
+<< nwell >>
+rect 0 359 736 828
+<< pwell >>
+rect 0 0 736 359
+<< mvnmos >>
+rect 134 61 234 281
+rect 318 61 418 281
+rect 502 61 602 281
+<< mvpmos >>
+rect 134 435 234 715
+rect 318 435 418 715
+rect 502 435 602 715
+<< mvndiff >>
+rect 59 259 134 281
+rect 59 157 75 259
+rect 109 157 134 259
+rect 59 61 134 157
+rect 234 259 318 281
+rect 234 157 259 259
+rect 293 157 318 259
+rect 234 61 318 157
+rect 418 259 502 281
+rect 418 157 443 259
+rect 477 157 502 259
+rect 418 61 502 157
+rect 602 259 677 281
+rect 602 157 627 259
+rect 661 157 677 259
+rect 602 61 677 157
+<< mvpdiff >>
+rect 59 649 134 715
+rect 59 479 75 649
+rect 109 479 134 649
+rect 59 435 134 479
+rect 234 649 318 715
+rect 234 479 259 649
+rect 293 479 318 649
+rect 234 435 318 479
+rect 418 649 502 715
+rect 418 479 443 649
+rect 477 479 502 649
+rect 418 435 502 479
+rect 602 649 677 715
+rect 602 479 627 649
+rect 661 479 677 649
+rect 602 435 677 479
+<< mvndiffc >>
+rect 75 157 109 259
+rect 259 157 293 259
+rect 443 157 477 259
+rect 627 157 661 259
+<< mvpdiffc >>
+rect 75 479 109 649
+rect 259 479 293 649
+rect 443 479 477 649
+rect 627 479 661 649
+<< poly >>
+rect 134 715 234 751
+rect 318 715 418 751
+rect 502 715 602 751
+rect 134 371 234 435
+rect 134 337 167 371
+rect 201 337 234 371
+rect 134 281 234 337
+rect 318 391 418 435
+rect 502 391 602 435
+rect 318 371 602 391
+rect 318 337 351 371
+rect 385 337 602 371
+rect 318 317 602 337
+rect 318 281 418 317
+rect 502 281 602 317
+rect 134 25 234 61
+rect 318 25 418 61
+rect 502 25 602 61
+<< polycont >>
+rect 167 337 201 371
+rect 351 337 385 371
+<< locali >>
+rect 0 811 29 845
+rect 63 811 121 845
+rect 155 811 213 845
+rect 247 811 305 845
+rect 339 811 397 845
+rect 431 811 489 845
+rect 523 811 581 845
+rect 615 811 673 845
+rect 707 811 736 845
+rect 75 649 109 665
+rect 75 339 109 479
+rect 167 371 201 707
+rect 259 649 293 811
+rect 259 463 293 479
+rect 443 649 477 707
+rect 151 337 167 371
+rect 201 337 217 371
+rect 335 337 351 371
+rect 385 337 401 371
+rect 75 259 109 305
+rect 75 141 109 157
+rect 167 121 201 337
+rect 259 259 293 275
+rect 259 17 293 157
+rect 443 259 477 479
+rect 627 649 661 811
+rect 627 463 661 479
+rect 443 121 477 157
+rect 627 259 661 275
+rect 627 17 661 157
+rect 0 -17 29 17
+rect 63 -17 121 17
+rect 155 -17 213 17
+rect 247 -17 305 17
+rect 339 -17 397 17
+rect 431 -17 489 17
+rect 523 -17 581 17
+rect 615 -17 673 17
+rect 707 -17 736 17
+<< viali >>
+rect 29 811 63 845
+rect 121 811 155 845
+rect 213 811 247 845
+rect 305 811 339 845
+rect 397 811 431 845
+rect 489 811 523 845
+rect 581 811 615 845
+rect 673 811 707 845
+rect 75 305 109 339
+rect 351 337 385 339
+rect 351 305 385 337
+rect 29 -17 63 17
+rect 121 -17 155 17
+rect 213 -17 247 17
+rect 305 -17 339 17
+rect 397 -17 431 17
+rect 489 -17 523 17
+rect 581 -17 615 17
+rect 673 -17 707 17
+<< metal1 >>
+rect 0 845 736 876
+rect 0 811 29 845
+rect 63 811 121 845
+rect 155 811 213 845
+rect 247 811 305 845
+rect 339 811 397 845
+rect 431 811 489 845
+rect 523 811 581 845
+rect 615 811 673 845
+rect 707 811 736 845
+rect 0 780 736 811
+rect 59 339 401 349
+rect 59 305 75 339
+rect 109 305 351 339
+rect 385 305 401 339
+rect 59 295 401 305
+rect 0 17 736 48
+rect 0 -17 29 17
+rect 63 -17 121 17
+rect 155 -17 213 17
+rect 247 -17 305 17
+rect 339 -17 397 17
+rect 431 -17 489 17
+rect 523 -17 581 17
+rect 615 -17 673 17
+rect 707 -17 736 17
+rect 0 -48 736 -17
+<< labels >>
+flabel metal1 0 -48 736 48 0 FreeSans 160 0 0 0 VGND
+port 1 nsew ground bidirectional
+flabel metal1 0 780 736 876 0 FreeSans 160 0 0 0 VPWR
+port 2 nsew power bidirectional
+flabel nwell 0 359 736 828 0 FreeSans 160 0 0 0 VPB
+port 3 nsew power bidirectional
+flabel pwell 0 0 736 359 0 FreeSans 160 0 0 0 VNB
+port 4 nsew ground bidirectional
+flabel locali 167 121 201 707 0 FreeSans 160 0 0 0 A
+port 5 nsew signal input
+flabel locali 443 121 477 707 0 FreeSans 160 0 0 0 Y
+port 6 nsew signal output
+<< properties >>
+string FIXED_BBOX 0 0 736 828
+<< end >>

@@ -1,0 +1,275 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< checkpaint >>
+rect -1260 -1308 2732 2136
+<< nwell >>
+rect 0 359 1472 828
+<< pwell >>
+rect 0 0 1472 359
+<< mvnmos >>
+rect 134 61 234 281
+rect 502 61 602 281
+rect 686 61 786 281
+rect 1054 61 1154 281
+rect 1238 61 1338 281
+<< mvpmos >>
+rect 134 435 234 635
+<< mvndiff >>
+rect 59 259 134 281
+rect 59 157 75 259
+rect 109 157 134 259
+rect 59 61 134 157
+rect 234 259 309 281
+rect 234 157 259 259
+rect 293 157 309 259
+rect 234 61 309 157
+rect 427 259 502 281
+rect 427 157 443 259
+rect 477 157 502 259
+rect 427 61 502 157
+rect 602 259 686 281
+rect 602 157 627 259
+rect 661 157 686 259
+rect 602 61 686 157
+rect 786 259 861 281
+rect 786 157 811 259
+rect 845 157 861 259
+rect 786 61 861 157
+rect 979 259 1054 281
+rect 979 157 995 259
+rect 1029 157 1054 259
+rect 979 61 1054 157
+rect 1154 259 1238 281
+rect 1154 157 1179 259
+rect 1213 157 1238 259
+rect 1154 61 1238 157
+rect 1338 259 1413 281
+rect 1338 157 1363 259
+rect 1397 157 1413 259
+rect 1338 61 1413 157
+<< mvpdiff >>
+rect 59 620 134 635
+rect 59 450 75 620
+rect 109 450 134 620
+rect 59 435 134 450
+rect 234 620 309 635
+rect 234 450 259 620
+rect 293 450 309 620
+rect 234 435 309 450
+<< mvndiffc >>
+rect 75 157 109 259
+rect 259 157 293 259
+rect 443 157 477 259
+rect 627 157 661 259
+rect 811 157 845 259
+rect 995 157 1029 259
+rect 1179 157 1213 259
+rect 1363 157 1397 259
+<< mvpdiffc >>
+rect 75 450 109 620
+rect 259 450 293 620
+<< poly >>
+rect 134 635 234 671
+rect 134 371 234 435
+rect 134 337 167 371
+rect 201 337 234 371
+rect 134 281 234 337
+rect 502 371 602 391
+rect 502 337 535 371
+rect 569 337 602 371
+rect 502 281 602 337
+rect 686 371 786 391
+rect 686 337 719 371
+rect 753 337 786 371
+rect 686 281 786 337
+rect 1054 371 1154 391
+rect 1054 337 1087 371
+rect 1121 337 1154 371
+rect 1054 281 1154 337
+rect 1238 371 1338 391
+rect 1238 337 1271 371
+rect 1305 337 1338 371
+rect 1238 281 1338 337
+rect 134 25 234 61
+rect 502 25 602 61
+rect 686 25 786 61
+rect 1054 25 1154 61
+rect 1238 25 1338 61
+<< polycont >>
+rect 167 337 201 371
+rect 535 337 569 371
+rect 719 337 753 371
+rect 1087 337 1121 371
+rect 1271 337 1305 371
+<< locali >>
+rect 0 811 29 845
+rect 63 811 121 845
+rect 155 811 213 845
+rect 247 811 305 845
+rect 339 811 397 845
+rect 431 811 489 845
+rect 523 811 581 845
+rect 615 811 673 845
+rect 707 811 765 845
+rect 799 811 857 845
+rect 891 811 949 845
+rect 983 811 1041 845
+rect 1075 811 1133 845
+rect 1167 811 1225 845
+rect 1259 811 1317 845
+rect 1351 811 1409 845
+rect 1443 811 1472 845
+rect 75 620 109 811
+rect 259 737 1305 771
+rect 75 434 109 450
+rect 167 371 201 707
+rect 259 620 293 737
+rect 151 337 167 371
+rect 201 337 217 371
+rect 75 259 109 275
+rect 75 17 109 157
+rect 167 91 201 337
+rect 259 259 293 450
+rect 259 141 293 157
+rect 443 259 477 697
+rect 535 371 569 737
+rect 519 337 535 371
+rect 569 337 585 371
+rect 443 141 477 157
+rect 627 259 661 697
+rect 703 337 719 371
+rect 753 337 769 371
+rect 627 141 661 157
+rect 719 91 753 337
+rect 811 259 845 697
+rect 811 141 845 157
+rect 995 259 1029 697
+rect 1071 337 1087 371
+rect 1121 337 1137 371
+rect 995 141 1029 157
+rect 1087 91 1121 337
+rect 1179 259 1213 697
+rect 1271 371 1305 737
+rect 1255 337 1271 371
+rect 1305 337 1321 371
+rect 1179 121 1213 157
+rect 1363 259 1397 707
+rect 1363 121 1397 157
+rect 167 57 1121 91
+rect 0 -17 29 17
+rect 63 -17 121 17
+rect 155 -17 213 17
+rect 247 -17 305 17
+rect 339 -17 397 17
+rect 431 -17 489 17
+rect 523 -17 581 17
+rect 615 -17 673 17
+rect 707 -17 765 17
+rect 799 -17 857 17
+rect 891 -17 949 17
+rect 983 -17 1041 17
+rect 1075 -17 1133 17
+rect 1167 -17 1225 17
+rect 1259 -17 1317 17
+rect 1351 -17 1409 17
+rect 1443 -17 1472 17
+<< viali >>
+rect 29 811 63 845
+rect 121 811 155 845
+rect 213 811 247 845
+rect 305 811 339 845
+rect 397 811 431 845
+rect 489 811 523 845
+rect 581 811 615 845
+rect 673 811 707 845
+rect 765 811 799 845
+rect 857 811 891 845
+rect 949 811 983 845
+rect 1041 811 1075 845
+rect 1133 811 1167 845
+rect 1225 811 1259 845
+rect 1317 811 1351 845
+rect 1409 811 1443 845
+rect 29 -17 63 17
+rect 121 -17 155 17
+rect 213 -17 247 17
+rect 305 -17 339 17
+rect 397 -17 431 17
+rect 489 -17 523 17
+rect 581 -17 615 17
+rect 673 -17 707 17
+rect 765 -17 799 17
+rect 857 -17 891 17
+rect 949 -17 983 17
+rect 1041 -17 1075 17
+rect 1133 -17 1167 17
+rect 1225 -17 1259 17
+rect 1317 -17 1351 17
+rect 1409 -17 1443 17
+<< metal1 >>
+rect 0 845 1472 876
+rect 0 811 29 845
+rect 63 811 121 845
+rect 155 811 213 845
+rect 247 811 305 845
+rect 339 811 397 845
+rect 431 811 489 845
+rect 523 811 581 845
+rect 615 811 673 845
+rect 707 811 765 845
+rect 799 811 857 845
+rect 891 811 949 845
+rect 983 811 1041 845
+rect 1075 811 1133 845
+rect 1167 811 1225 845
+rect 1259 811 1317 845
+rect 1351 811 1409 845
+rect 1443 811 1472 845
+rect 0 780 1472 811
+rect 0 17 1472 48
+rect 0 -17 29 17
+rect 63 -17 121 17
+rect 155 -17 213 17
+rect 247 -17 305 17
+rect 339 -17 397 17
+rect 431 -17 489 17
+rect 523 -17 581 17
+rect 615 -17 673 17
+rect 707 -17 765 17
+rect 799 -17 857 17
+rect 891 -17 949 17
+rect 983 -17 1041 17
+rect 1075 -17 1133 17
+rect 1167 -17 1225 17
+rect 1259 -17 1317 17
+rect 1351 -17 1409 17
+rect 1443 -17 1472 17
+rect 0 -48 1472 -17
+<< labels >>
+flabel metal1 0 -48 1472 48 0 FreeSans 160 0 0 0 VGND
+port 1 nsew ground bidirectional
+flabel metal1 0 780 1472 876 0 FreeSans 160 0 0 0 VPWR
+port 2 nsew power bidirectional
+flabel nwell 0 359 1472 828 0 FreeSans 160 0 0 0 VPB
+port 3 nsew power bidirectional
+flabel pwell 0 0 1472 359 0 FreeSans 160 0 0 0 VNB
+port 4 nsew ground bidirectional
+flabel locali 167 57 201 707 0 FreeSans 160 0 0 0 S
+port 5 nsew signal input
+flabel locali 443 141 477 697 0 FreeSans 160 0 0 0 D00
+port 6 nsew signal input
+flabel locali 627 141 661 697 0 FreeSans 160 0 0 0 Y0
+port 7 nsew signal output
+flabel locali 811 141 845 697 0 FreeSans 160 0 0 0 D01
+port 8 nsew signal input
+flabel locali 995 141 1029 697 0 FreeSans 160 0 0 0 D11
+port 9 nsew signal input
+flabel locali 1179 121 1213 697 0 FreeSans 160 0 0 0 Y1
+port 10 nsew signal output
+flabel locali 1363 121 1397 707 0 FreeSans 160 0 0 0 D10
+port 11 nsew signal input
+<< properties >>
+string FIXED_BBOX 0 0 1472 828
+<< end >>

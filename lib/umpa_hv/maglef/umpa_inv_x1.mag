@@ -1,0 +1,40 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< nwell >>
+rect 0 359 368 828
+<< pwell >>
+rect 0 0 368 359
+<< locali >>
+rect 167 121 201 707
+rect 259 121 293 707
+<< obsli1 >>
+rect 0 811 368 845
+rect 75 463 109 811
+rect 151 337 167 371
+rect 75 17 109 275
+rect 201 337 217 371
+rect 0 -17 368 17
+<< metal1 >>
+rect 0 780 368 876
+rect 0 -48 368 48
+<< labels >>
+rlabel locali s 167 121 201 707 6 A
+port 1 nsew signal input
+rlabel locali s 259 121 293 707 6 Y
+port 2 nsew signal output
+rlabel metal1 s 0 -48 368 48 8 VGND
+port 3 nsew ground bidirectional abutment
+rlabel pwell s 0 0 368 359 6 VNB
+port 4 nsew ground bidirectional
+rlabel nwell s 0 359 368 828 6 VPB
+port 5 nsew power bidirectional
+rlabel metal1 s 0 780 368 876 6 VPWR
+port 6 nsew power bidirectional abutment
+<< properties >>
+string FIXED_BBOX 0 0 368 828
+string LEFclass CORE
+string LEFsite umpa_hv_site
+string LEFsymmetry X Y
+<< end >>

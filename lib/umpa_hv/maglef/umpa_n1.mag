@@ -1,0 +1,53 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< nwell >>
+rect 0 359 920 828
+<< pwell >>
+rect 0 0 920 359
+<< locali >>
+rect 167 57 201 707
+rect 443 141 477 697
+rect 627 141 661 707
+rect 811 121 845 707
+<< obsli1 >>
+rect 0 811 920 845
+rect 75 434 109 811
+rect 259 737 569 771
+rect 151 337 167 371
+rect 75 17 109 275
+rect 201 337 217 371
+rect 259 141 293 737
+rect 535 371 569 737
+rect 519 337 585 371
+rect 703 337 769 371
+rect 719 91 753 337
+rect 201 57 753 91
+rect 0 -17 920 17
+<< metal1 >>
+rect 0 780 920 876
+rect 0 -48 920 48
+<< labels >>
+rlabel locali s 167 57 201 707 6 S
+port 1 nsew signal input
+rlabel locali s 443 141 477 697 6 D0
+port 2 nsew signal input
+rlabel locali s 811 121 845 707 6 D1
+port 3 nsew signal input
+rlabel locali s 627 141 661 707 6 Y
+port 4 nsew signal output
+rlabel metal1 s 0 -48 920 48 8 VGND
+port 5 nsew ground bidirectional abutment
+rlabel pwell s 0 0 920 359 6 VNB
+port 6 nsew ground bidirectional
+rlabel nwell s 0 359 920 828 6 VPB
+port 7 nsew power bidirectional
+rlabel metal1 s 0 780 920 876 6 VPWR
+port 8 nsew power bidirectional abutment
+<< properties >>
+string FIXED_BBOX 0 0 920 828
+string LEFclass CORE
+string LEFsite umpa_hv_site
+string LEFsymmetry X Y
+<< end >>

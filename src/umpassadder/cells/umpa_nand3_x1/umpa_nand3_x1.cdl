@@ -1,0 +1,9 @@
+* umpa_nand3_x1: static CMOS 3-input NAND, Y = !(A & B & C); n stack VGND-A-B-C-Y (hand-written schematic for LVS)
+.subckt umpa_nand3_x1 A B C Y VGND VNB VPB VPWR
+XMN1 X1 A VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=1.1 l=0.5
+XMN2 X2 B X1 VNB sky130_fd_pr__nfet_g5v0d10v5 w=1.1 l=0.5
+XMN3 Y C X2 VNB sky130_fd_pr__nfet_g5v0d10v5 w=1.1 l=0.5
+XMP1 Y A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.4 l=0.5
+XMP2 Y B VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.4 l=0.5
+XMP3 Y C VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.4 l=0.5
+.ends

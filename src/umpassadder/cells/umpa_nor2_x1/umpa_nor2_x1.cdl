@@ -1,0 +1,7 @@
+* umpa_nor2_x1: static CMOS 2-input NOR, Y = !(A | B); A next to VPWR in the p stack (hand-written schematic for LVS)
+.subckt umpa_nor2_x1 A B Y VGND VNB VPB VPWR
+XMN1 Y A VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=1.1 l=0.5
+XMN2 Y B VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=1.1 l=0.5
+XMP1 X1 A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.4 l=0.5
+XMP2 Y B X1 VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.4 l=0.5
+.ends

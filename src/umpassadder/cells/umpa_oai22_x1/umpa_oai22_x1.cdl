@@ -1,0 +1,12 @@
+* umpa_oai22_x1: static CMOS OR-AND-invert, Y = !((A1|A2) & (B1|B2)) (hand-written schematic)
+* Bodies on VNB / VPB: tap cells beside the cell tie them (the cell has no taps).
+.subckt umpa_oai22_x1 A1 A2 B1 B2 Y VGND VNB VPB VPWR
+XN1 N1 A1 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=1.1 l=0.5
+XN2 N1 A2 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=1.1 l=0.5
+XN3 Y B1 N1 VNB sky130_fd_pr__nfet_g5v0d10v5 w=1.1 l=0.5
+XN4 Y B2 N1 VNB sky130_fd_pr__nfet_g5v0d10v5 w=1.1 l=0.5
+XP1 X1 A1 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.4 l=0.5
+XP2 Y A2 X1 VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.4 l=0.5
+XP3 X2 B1 Y VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.4 l=0.5
+XP4 VPWR B2 X2 VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.4 l=0.5
+.ends

@@ -6,10 +6,30 @@ VDD = 3.3 V) for small 3.3 V arithmetic beside 5 V drivers, where yield matters 
 
 From a shared BDD of an n-bit adder (ripple order, or carry-select after partial-diagram
 replacement, after Lee, Taki, Uda and Kitamura: `docs/references/000_*.txt`) the slices
-are mapped onto our own leaf cells (NMOS pass nodes N1/N2/N1B, CMOS-TG nodes C1/C2/C1B,
-restoring inverters with pfet keeper x1/x2/x4, input inverter, tie, tap, end), proved
-with z3, placed and routed as pitch-matched bit slices by an OR-Tools CP-SAT model, and
-compared after Magic extraction in ngspice against a static 28-transistor mirror adder.
+are mapped onto our own leaf cells (NMOS pass nodes N1/N2/N1B/N1SB, CMOS-TG nodes
+C1/C2/C1B/C1SB, restoring inverters with pfet keeper x1/x2/x4, input inverter, tie, tap,
+end), proved with z3 (from the BDD and from the flat transistors), placed and routed as
+pitch-matched bit slices by an OR-Tools CP-SAT model, and compared after Magic
+extraction in ngspice against a static 28-transistor mirror adder.  Beside them sits a
+static CMOS library on the same row template (inv/buf x1-x4, nand, nor, aoi/oai, xor,
+xnor, mux2, maj3, half adder, D flip-flop) that yosys and OpenROAD can use.
+
+The shipped library is the tree `lib/umpa_hv/`, laid out as the kit lays out its own:
+
+```
+lib/umpa_hv/
+  lef/      umpa_hv_tech.tlef (layers, vias, SITE umpa_hv_site), umpa_hv.lef (cells), <slice>.lef
+  lib/      umpa_hv_{tt,ss}_3v30.lib (cells), <slice>_{tt,ss}_3v30.lib (slices, from ngspice)
+  verilog/  umpa_hv.v (cells, specify delays from the tt Liberty), <slice>.v
+  cdl/      umpa_hv.cdl      spice/  umpa_hv.spice
+  mag/      the cells' layouts      maglef/  abstract views of cells and slices
+  gds/      `make lib-gds` only, never committed
+```
+
+A flow reads `lef/umpa_hv_tech.tlef`, then `lef/*.lef`, and `lib/*_tt_3v30.lib` (one
+corner): the OpenROAD block of this repository reads nothing else.  Cells marked
+`dont_use` (reduced-swing, complement-select, unrestored TG and physical cells) are for
+the project's own mapper, not for a synthesis tool (`docs/liberty.md`).
 
 ## Set-up and the two commands
 
@@ -48,9 +68,11 @@ own ngspice benches instead (why and how: `docs/liberty.md`).
 | `src/umpassadder/slices/` | BDD to cells (`mapping.py`), CP-SAT place and route (`cpsat.py`), greedy solver, drawing, the post-route redundant-cut pass (`redundant.py`), slice CDL |
 | `src/umpassadder/verify/` | Magic DRC / extraction, netgen LVS, kit KLayout deck, our relaxed deck, single-cut counter, XOR against the kit, arrays and stacks, planted faults |
 | `src/umpassadder/sim/` | ngspice benches: cells, slices (all vectors), the paper's series test circuit, comparison |
-| `src/umpassadder/views/` | LEF, Liberty, Verilog, datasheets, the OpenROAD block |
+| `src/umpassadder/views/` | writers and checks of LEF, tech LEF, Liberty (cells, slices, flop), Verilog, the tree (`libtree.py`), datasheets, density, synthesis, the OpenROAD block |
+| `lib/umpa_hv/` | the shipped library (above); written by `make lib`, checked equal to its generators by the tests |
+| `bench/` | benchmarks run by hand (`bench/sim_speed.py`) |
 | `docs/` | references (copied by `make references`), the pitch contract, BDD and Liberty notes, datasheets |
-| `reports/` | generated reports and pictures (only from commands) |
+| `reports/` | generated reports and pictures (only from commands); `reports/unmet.md` lists the targets not yet met |
 
 ## Commands
 
@@ -65,9 +87,13 @@ umpassadder check cells | faults | slices
 umpassadder sim csa4_hybrid --corners tt,ss --vdd 3.3
 umpassadder compare ripple4_nmos csa4_nmos csa4_tg csa4_hybrid mirror4
 umpassadder bench series
-umpassadder views [--check]; umpassadder liberty [--check]; umpassadder sta; umpassadder block
-umpassadder datasheets
+umpassadder liberty [--slices-only] [--check]; umpassadder views [--check]; umpassadder lib [--check] [--gds]
+umpassadder sta [--against-ngspice]; umpassadder block; umpassadder synth [--bits 32] [--arch all]
+umpassadder density; umpassadder unmet; umpassadder datasheets
 ```
+
+`make lib` rewrites the whole tree (slices, Liberty, LEF, Verilog, the rest; ~40 min),
+`make views` also the timing, the block and the datasheets.
 
 ## Design choices worth knowing
 
@@ -77,10 +103,11 @@ umpassadder datasheets
   vectors of ripple4_nmos failed at tt.  The mapper therefore restores the data inputs
   of any node that would make a chain longer than 4 (`SERIES_MAX`, `slices/mapping.py`),
   the same way it restores the data of a carry-select node (paper sec. 7.1).
-- **Hybrid on a ripple chain is NMOS.**  The paper's rule gives TG only to nodes whose
-  select is a late carry or whose load is large; every node of the restored ripple chain
-  is in a series chain of 3 or more, so `ripple4_hybrid` draws exactly `ripple4_nmos`.
-  `sim`/`compare` notice identical layouts and simulate them once.
+- **Row template v2** (`docs/pitch.md`): 9 met1 tracks (4.14 um), 0.46 um columns with
+  met2 on the column boundaries, cells abut on shared diffusion edges, no taps inside
+  logic cells (umpa_tap every TAP_PITCH columns), select inverters shared per select
+  signal and row (the SB cells umpa_n1sb / umpa_c1sb take the complement from outside),
+  and CP-SAT orders cells so that neighbouring pass nodes share a source/drain.
 - **Reduced swing.**  An NMOS pass node reaches about 2.2 V at 3.3 V (tt).  The level
   every such node must reach in any slice is stated once (`cells.library.SWING_MIN_V`:
   1.9 V tt, 1.8 V ss, at least 0.35 V above the restoring inverter's 1.41 V switching
@@ -95,76 +122,77 @@ umpassadder datasheets
 Measured on this machine (8 cores); the CP-SAT and simulation figures are repeated by
 `make run` (results block below).
 
-- `umpassadder build csa4 --style hybrid` (CP-SAT, 8 workers, fixed seed): 22 to 29 s of
-  solve in our runs (build table below); the limit is `--time-limit` (deterministic
+- `umpassadder build csa4 --style hybrid` (CP-SAT, 8 workers, fixed seed): 35 to 50 s of
+  solve per slice in our runs (build table below; the 9-track template adds diffusion
+  sharing and met3 routing to the model); the limit is `--time-limit` (deterministic
   seconds per solve), the objective is the number of doubled cuts.
-- `umpassadder sim csa4_hybrid --corners tt` alone: see "Simulation speed" below (about
-  150 to 190 s in our runs).  This misses the 2-minute target of the simulation issue:
-  the full 560-step transient on the RC netlist takes 120 to 140 s of ngspice by itself
-  at `trtol` 3 (chosen for 20 ps delay accuracy, `sim/slicesim.py`), and every ngspice
-  runs on one thread (ngspice's default of 2 threads gained ~10 % alone but halved the
-  throughput of parallel runs).
-- CI (`.ci/run` = `make test` on a clean clone, venv included): 20.5 min wall, 456
-  tests, on 2026-12-16.  The test modules share one build of the seven slices (conftest
-  `slice_build`); the longest module is `test_sim_all.py` (all seven slices x tt/ss x 512
-  vectors with the RC check, 20 min including the shared build), then the OpenROAD
-  block (11 min) and the Liberty regeneration (11 min) running beside it.
+- `umpassadder sim csa4_hybrid --corners tt` alone: see "Simulation speed" below and
+  `reports/bench/sim_speed.md` (`bench/sim_speed.py`: which option bought which share).
+  It misses the 60 s target (reports/unmet.md): the one 560-step transient on the RC
+  netlist takes 60 to 85 s of ngspice by itself at `trtol` 3 (chosen for 20 ps delay
+  accuracy, `sim/slicesim.py`), one thread per ngspice process.
+- CI (`.ci/run` = `make test` on a clean clone, venv included): see reports/unmet.md for
+  the last measured wall time against the 15-minute target.  The test modules share one
+  build of the seven slices (conftest `slice_build`); the longest modules are the
+  Liberty regenerations (cells and slices), the all-slice simulation (`test_sim_all.py`,
+  seven slices x tt/ss x 512 vectors with the RC check) and the cell checks at tt and ss.
 
 ## Results
 
 What the table below says (from `make run`; reports/compare.md has the paper's Table 1
-beside it): in SKY130 thick-oxide devices at 4 bits, every pass-transistor slice is
-2.3 to 2.8 times the area of the mirror-adder slice and takes 1.7 to 2 times its energy
-per operation; only csa4_tg matches its delay (0.98), and carry-select takes about 37 %
-off the ripple slices' delay.  The paper's advantage (HYBRID-CSA area 0.77, ED 0.69 against a CMOS
-carry-lookahead adder, 32 bits in 0.35 um) does not carry over: the thick-oxide pass
-devices need a restoring inverter with keeper on every chain, and the select inverters
-and restoring points cost more than a 28-transistor mirror cell at this pitch.  The
-series bench points the same way: on the pass input TG is faster than NMOS at every load
-above 10 fF in SKY130 HV, the reverse of the paper's Fig. 6.
+beside it): in SKY130 thick-oxide devices at 4 bits, on the 9-track template, every
+pass-transistor slice is 2.3 to 2.8 times the area of the mirror-adder slice and takes
+1.7 to 2.1 times its energy per operation; the fastest, csa4_nmos, is 1.13 times its
+delay, and carry-select takes 33 to 42 % off the ripple slices' delay.  The paper's
+advantage (HYBRID-CSA area 0.77, ED 0.69 against a CMOS carry-lookahead adder, 32 bits in
+0.35 um) does not carry over at 4 bits: the thick-oxide pass devices need a restoring
+inverter with keeper on every chain, and the select inverters and restoring points cost
+more than a 28-transistor mirror cell at this pitch.  The series bench points the same
+way: on the pass input TG is faster than NMOS at every load above 10 fF in SKY130 HV, the
+reverse of the paper's Fig. 6.
 
 <!-- results:begin -->
 
-Written by `make run` (`umpassadder run`, 16 min on 8 cores); every figure below comes from that run.
+Written by `make run` (`umpassadder run`, 14 min on 8 cores); every figure below comes from that run.
 
 ### Build (CP-SAT, fixed seed and workers)
 
 | slice | size um | area um^2 | transistors | CP-SAT status | doubled cuts | solve s |
 |---|---|---|---|---|---|---|
-| ripple4_nmos | 67.62 x 20.24 | 1368.6 | 141 | OPTIMAL | 117 of 119 | 23.2 |
-| ripple4_tg | 53.82 x 20.24 | 1089.3 | 173 | OPTIMAL | 97 of 120 | 42.8 |
-| ripple4_hybrid | 67.62 x 20.24 | 1368.6 | 141 | OPTIMAL | 117 of 119 | 24.4 |
-| csa4_nmos | 66.70 x 20.24 | 1350.0 | 156 | FEASIBLE | 155 of 177 | 26.8 |
-| csa4_tg | 60.26 x 20.24 | 1219.7 | 207 | OPTIMAL | 143 of 173 | 27.6 |
-| csa4_hybrid | 66.70 x 20.24 | 1350.0 | 166 | FEASIBLE | 140 of 182 | 29.1 |
-| mirror4 | 23.92 x 20.24 | 484.1 | 112 | OPTIMAL | 18 of 20 | 0.2 |
+| ripple4_nmos | 47.84 x 16.56 | 792.2 | 123 | FEASIBLE | 129 of 180 | 40.6 |
+| ripple4_tg | 41.86 x 16.56 | 693.2 | 149 | FEASIBLE | 75 of 171 | 34.6 |
+| ripple4_hybrid | 48.76 x 16.56 | 807.5 | 135 | FEASIBLE | 128 of 160 | 36.7 |
+| csa4_nmos | 50.60 x 16.56 | 837.9 | 128 | FEASIBLE | 155 of 236 | 45.3 |
+| csa4_tg | 44.62 x 16.56 | 738.9 | 167 | FEASIBLE | 105 of 230 | 47.0 |
+| csa4_hybrid | 49.68 x 16.56 | 822.7 | 143 | FEASIBLE | 122 of 229 | 39.1 |
+| mirror4 | 18.40 x 16.56 | 304.7 | 112 | OPTIMAL | 13 of 20 | 0.1 |
 
 ### Simulation speed
 
-`umpassadder sim csa4_hybrid --corners tt` alone: 191.8 s wall (extraction, RC check and all 512 vectors; ngspice rc netlist), PASS.
+`umpassadder sim csa4_hybrid --corners tt` alone: 88.7 s wall (extraction, RC check and all 512 vectors; ngspice rc netlist), PASS.
 
 ### Slices: all 512 vectors on the extracted layout (reports/compare.md)
 
 | slice | area_um2 | transistors | delay_tt_ps | c0_c4_tt_ps | energy_tt_pJ | ed_tt_pJns | delay_ss_ps | c0_c4_ss_ps | energy_ss_pJ | ed_ss_pJns | single_contacts | single_vias | single_cuts |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ripple4_nmos | 1369 | 141 | 4528 | 3798 | 5.849 | 26.48 | 5224 | 4476 | 5.808 | 30.34 | 0 | 0 | 0 |
-| ripple4_tg | 1089 | 173 | 3881 | 3741 | 6.083 | 23.61 | 4457 | 4306 | 5.974 | 26.63 | 0 | 0 | 0 |
-| ripple4_hybrid | 1369 | 141 | 4528 | 3798 | 5.849 | 26.48 | 5224 | 4476 | 5.808 | 30.34 | 0 | 0 | 0 |
-| csa4_nmos | 1350 | 156 | 2838 | 1669 | 5.269 | 14.95 | 3322 | 1948 | 5.211 | 17.31 | 0 | 0 | 0 |
-| csa4_tg | 1220 | 207 | 2396 | 1392 | 5.997 | 14.37 | 2719 | 1572 | 5.864 | 15.94 | 0 | 0 | 0 |
-| csa4_hybrid | 1350 | 166 | 2883 | 2208 | 5.693 | 16.41 | 3342 | 2660 | 5.575 | 18.64 | 0 | 0 | 0 |
-| mirror4 | 484.1 | 112 | 2444 | 2161 | 3.061 | 7.48 | 2704 | 2395 | 3.018 | 8.161 | 0 | 0 | 0 |
+| ripple4_nmos | 792.2 | 123 | 4518 | 3982 | 5.83 | 26.34 | 5302 | 4721 | 5.755 | 30.52 | 0 | 0 | 0 |
+| ripple4_tg | 693.2 | 149 | 4121 | 3864 | 6.093 | 25.11 | 4711 | 4455 | 6.004 | 28.29 | 0 | 0 | 0 |
+| ripple4_hybrid | 807.5 | 135 | 4339 | 3946 | 5.646 | 24.5 | 5106 | 4708 | 5.552 | 28.35 | 0 | 0 | 0 |
+| csa4_nmos | 837.9 | 128 | 2629 | 1809 | 4.931 | 12.97 | 3082 | 2087 | 4.874 | 15.02 | 0 | 0 | 0 |
+| csa4_tg | 738.9 | 167 | 2779 | 1380 | 5.763 | 16.01 | 3171 | 1528 | 5.682 | 18.02 | 0 | 0 | 0 |
+| csa4_hybrid | 822.7 | 143 | 2843 | 1927 | 5.418 | 15.41 | 3300 | 2283 | 5.347 | 17.65 | 0 | 0 | 0 |
+| mirror4 | 304.7 | 112 | 2328 | 2110 | 2.897 | 6.742 | 2579 | 2338 | 2.86 | 7.374 | 0 | 0 | 0 |
 
 Ratios to mirror4:
 
 | slice | transistors | area | delay | energy | ed | single_cuts | delay_ss | energy_ss | ed_ss |
 |---|---|---|---|---|---|---|---|---|---|
-| ripple4_nmos | 1.26 | 2.83 | 1.85 | 1.91 | 3.54 |  | 1.93 | 1.92 | 3.72 |
-| ripple4_tg | 1.54 | 2.25 | 1.59 | 1.99 | 3.16 |  | 1.65 | 1.98 | 3.26 |
-| ripple4_hybrid | 1.26 | 2.83 | 1.85 | 1.91 | 3.54 |  | 1.93 | 1.92 | 3.72 |
-| csa4_nmos | 1.39 | 2.79 | 1.16 | 1.72 | 2 |  | 1.23 | 1.73 | 2.12 |
-| csa4_tg | 1.85 | 2.52 | 0.98 | 1.96 | 1.92 |  | 1.01 | 1.94 | 1.95 |
-| csa4_hybrid | 1.48 | 2.79 | 1.18 | 1.86 | 2.19 |  | 1.24 | 1.85 | 2.28 |
+| ripple4_nmos | 1.1 | 2.6 | 1.94 | 2.01 | 3.91 |  | 2.06 | 2.01 | 4.14 |
+| ripple4_tg | 1.33 | 2.28 | 1.77 | 2.1 | 3.72 |  | 1.83 | 2.1 | 3.84 |
+| ripple4_hybrid | 1.21 | 2.65 | 1.86 | 1.95 | 3.63 |  | 1.98 | 1.94 | 3.84 |
+| csa4_nmos | 1.14 | 2.75 | 1.13 | 1.7 | 1.92 |  | 1.2 | 1.7 | 2.04 |
+| csa4_tg | 1.49 | 2.43 | 1.19 | 1.99 | 2.38 |  | 1.23 | 1.99 | 2.44 |
+| csa4_hybrid | 1.28 | 2.7 | 1.22 | 1.87 | 2.29 |  | 1.28 | 1.87 | 2.39 |
 | mirror4 | 1 | 1 | 1 | 1 | 1 |  | 1 | 1 | 1 |
 
 ### The paper's pass-node chains (reports/bench/series.md)
@@ -172,16 +200,58 @@ Ratios to mirror4:
 ![Fig. 6(a)](reports/bench/series_fig6a.png) ![Fig. 6(b)](reports/bench/series_fig6b.png)
 
 ### tt
-- Pass input, 3 cells, load 10..80 fF: NMOS faster than TG at every load: **no** (TG - NMOS = 5, -32, -101, -169, -233 ps). Gap constant with load (criterion: the gap at 80 fF within 20 % of the gap at 10 fF): **no** (5 -> -233 ps; mean NMOS delay 1089 ps). Paper: NMOS faster, gap unchanged.
-- Select input, 3 cells: TG faster than NMOS at every load: **yes** (NMOS - TG = 23, 67, 153, 237, 323 ps); gap growing with load (non-decreasing over the sweep): **yes**. Paper: TG always faster, gap growing with load.
-- Pass input, 40 fF, 1..4 cells: NMOS advantage (TG - NMOS) = n=1: -51, n=2: -80, n=3: -101, n=4: -111 ps; NMOS relatively faster as the count grows (gap non-decreasing): **no**; NMOS faster at 4 cells: **no**. Paper: NMOS becomes faster as the count increases.
-- Select input, 40 fF: NMOS slower at every count: **yes** (NMOS - TG = n=1: 87, n=2: 119, n=3: 153, n=4: 178 ps). Paper: NMOS slower by its select inverter, independent of the count.
-- (period 32 ns, ngspice 17.5 s)
+- Pass input, 3 cells, load 10..80 fF: NMOS faster than TG at every load: **no** (TG - NMOS = 5, -30, -99, -166, -232 ps). Gap constant with load (criterion: the gap at 80 fF within 20 % of the gap at 10 fF): **no** (5 -> -232 ps; mean NMOS delay 1068 ps). Paper: NMOS faster, gap unchanged.
+- Select input, 3 cells: TG faster than NMOS at every load: **yes** (NMOS - TG = 27, 71, 157, 241, 324 ps); gap growing with load (non-decreasing over the sweep): **yes**. Paper: TG always faster, gap growing with load.
+- Pass input, 40 fF, 1..4 cells: NMOS advantage (TG - NMOS) = n=1: -50, n=2: -80, n=3: -99, n=4: -107 ps; NMOS relatively faster as the count grows (gap non-decreasing): **no**; NMOS faster at 4 cells: **no**. Paper: NMOS becomes faster as the count increases.
+- Select input, 40 fF: NMOS slower at every count: **yes** (NMOS - TG = n=1: 95, n=2: 122, n=3: 157, n=4: 182 ps). Paper: NMOS slower by its select inverter, independent of the count.
+- (period 32 ns, ngspice 13.3 s)
 ### ss
-- Pass input, 3 cells, load 10..80 fF: NMOS faster than TG at every load: **no** (TG - NMOS = -4, -47, -136, -221, -302 ps). Gap constant with load (criterion: the gap at 80 fF within 20 % of the gap at 10 fF): **no** (-4 -> -302 ps; mean NMOS delay 1259 ps). Paper: NMOS faster, gap unchanged.
-- Select input, 3 cells: TG faster than NMOS at every load: **yes** (NMOS - TG = 40, 94, 202, 306, 410 ps); gap growing with load (non-decreasing over the sweep): **yes**. Paper: TG always faster, gap growing with load.
-- Pass input, 40 fF, 1..4 cells: NMOS advantage (TG - NMOS) = n=1: -62, n=2: -104, n=3: -136, n=4: -157 ps; NMOS relatively faster as the count grows (gap non-decreasing): **no**; NMOS faster at 4 cells: **no**. Paper: NMOS becomes faster as the count increases.
-- Select input, 40 fF: NMOS slower at every count: **yes** (NMOS - TG = n=1: 108, n=2: 152, n=3: 202, n=4: 243 ps). Paper: NMOS slower by its select inverter, independent of the count.
-- (period 32 ns, ngspice 20.1 s)
+- Pass input, 3 cells, load 10..80 fF: NMOS faster than TG at every load: **no** (TG - NMOS = -3, -46, -132, -217, -301 ps). Gap constant with load (criterion: the gap at 80 fF within 20 % of the gap at 10 fF): **no** (-3 -> -301 ps; mean NMOS delay 1235 ps). Paper: NMOS faster, gap unchanged.
+- Select input, 3 cells: TG faster than NMOS at every load: **yes** (NMOS - TG = 45, 99, 207, 309, 414 ps); gap growing with load (non-decreasing over the sweep): **yes**. Paper: TG always faster, gap growing with load.
+- Pass input, 40 fF, 1..4 cells: NMOS advantage (TG - NMOS) = n=1: -61, n=2: -101, n=3: -132, n=4: -151 ps; NMOS relatively faster as the count grows (gap non-decreasing): **no**; NMOS faster at 4 cells: **no**. Paper: NMOS becomes faster as the count increases.
+- Select input, 40 fF: NMOS slower at every count: **yes** (NMOS - TG = n=1: 114, n=2: 158, n=3: 207, n=4: 243 ps). Paper: NMOS slower by its select inverter, independent of the count.
+- (period 32 ns, ngspice 14.3 s)
+
+### Density targets (reports/density.md)
+
+| figure | before | target | measured | met |
+|---|---|---|---|---|
+| row height | 5.06 um | <= 4.14 um | 4.14 um | yes |
+| umpa_inv_x1 area | 11.64 um^2 | <= 6.5 um^2 | 7.62 um^2 | no |
+| umpa_n2 area | 39.57 um^2 | <= 23 um^2 | 30.47 um^2 | no |
+| umpa_fa_mirror area | 86.12 um^2 | <= 63 um^2 | 60.94 um^2 | yes |
+| mean area per transistor, pass-adder logic cells | 6.3 um^2/T | <= 4.0 um^2/T | 4.12 um^2/T | no |
+| mirror4 slice area | 484.1 um^2 | <= 340 um^2 | 304.7 um^2 | yes |
+| csa4_hybrid slice area | 1350.0 um^2 | <= 900 um^2 | 822.7 um^2 | yes |
+
+### Static cells against hvl (reports/density.md)
+
+| cell | area um^2 | hvl | hvl area | area ratio | delay tt ns | delay ss ns | hvl delay ns | delay ratio |
+|---|---|---|---|---|---|---|---|---|
+| umpa_inv_x1 | 7.62 | inv_1 | 5.86 | 1.30 | 0.187 | 0.200 | 0.16 | 1.17 |
+| umpa_nand2_x1 | 11.43 | nand2_1 | 9.77 | 1.17 | 0.212 | 0.230 | 0.20 | 1.06 |
+| umpa_aoi21_x1 | 15.24 | a21oi_1 | 13.68 | 1.11 | 0.361 | 0.400 | - | - |
+| umpa_oai21_x1 | 15.24 | o21ai_1 | 13.68 | 1.11 | 0.365 | 0.405 | - | - |
+| umpa_xor2_x1 | 22.85 | xor2_1 | 21.49 | 1.06 | 0.369 | 0.411 | 0.33 | 1.12 |
+| umpa_mux2_x1 | 30.47 | mux2_1 | 21.49 | 1.42 | 0.451 | 0.499 | - | - |
+| umpa_dfxtp_x1 | 53.32 | dfxtp_1 | 48.84 | 1.09 | 0.555 | 0.609 | 0.58 | 0.96 |
+
+### 32-bit adders synthesised onto the static cells (reports/synth.md)
+
+| architecture | bits | cells | area um^2 (cells) | transistors | min clock period ns |
+|---|---|---|---|---|---|
+| ripple | 32 | 194 | 7541.4 | 2984 | 12.927 |
+| brent-kung | 32 | 194 | 7541.4 | 2984 | 12.729 |
+| kogge-stone | 32 | 352 | 9148.7 | 3512 | 6.573 |
+| sklansky | 32 | 194 | 7541.4 | 2984 | 12.739 |
+| han-carlson | 32 | 262 | 8204.1 | 3196 | 8.406 |
+| architecture | core um | cells placed | drt violations | latch-up taps | Magic DRC | LVS | kit deck |
+|---|---|---|---|---|---|---|---|
+| ripple | 127.0 x 132.5 | 4618 | 0 | PASS: 194 cells within 10.0 um of a tap in their row | PASS: reg_add32_ripple: DRC clean | PASS: reg_add32_ripple: LVS match | PASS: 0 violations (236 rule categories ran) |
+| brent-kung | 127.0 x 132.5 | 4618 | 0 | PASS: 194 cells within 10.0 um of a tap in their row | PASS: reg_add32_brent_kung: DRC clean | PASS: reg_add32_brent_kung: LVS match | PASS: 0 violations (236 rule categories ran) |
+| kogge-stone | 136.6 x 149.0 | 5736 | 0 | PASS: 352 cells within 10.0 um of a tap in their row | PASS: reg_add32_kogge_stone: DRC clean | PASS: reg_add32_kogge_stone: LVS match | PASS: 0 violations (236 rule categories ran) |
+| sklansky | 127.0 x 132.5 | 4618 | 0 | PASS: 194 cells within 10.0 um of a tap in their row | PASS: reg_add32_sklansky: DRC clean | PASS: reg_add32_sklansky: LVS match | PASS: 0 violations (236 rule categories ran) |
+| han-carlson | 129.7 x 140.8 | 5066 | 0 | PASS: 262 cells within 10.0 um of a tap in their row | PASS: reg_add32_han_carlson: DRC clean | PASS: reg_add32_han_carlson: LVS match | PASS: 0 violations (236 rule categories ran) |
+Same cells and area (abc's area mapping rebuilt the carry chain the same way): ripple = brent-kung, ripple = sklansky, brent-kung = sklansky.
 
 <!-- results:end -->

@@ -1,10 +1,14 @@
-# Liberty views of the leaf cells
+# Liberty views of the leaf cells and of the slices
 
-`umpassadder liberty` writes `src/umpassadder/views/liberty/umpa_hv_tt_3v30.lib` and
-`umpa_hv_ss_3v30.lib` from our own ngspice runs; `umpassadder liberty --check` regenerates
-them and compares every number with the committed files; `umpassadder sta` has OpenSTA
-read both and time `csa4_hybrid`; the re-simulation check is `views/resim.py` (run by
-`tests/test_liberty.py`). Every definition below is in `src/umpassadder/views/liberty.py`.
+`umpassadder liberty` writes `lib/umpa_hv/lib/umpa_hv_tt_3v30.lib` and
+`umpa_hv_ss_3v30.lib` (the leaf cells) and `<slice>_<corner>_3v30.lib` (each 4-bit slice
+as one macro, section "Slice libraries") from our own ngspice runs; `umpassadder liberty
+--check` regenerates all of them and compares every number (tolerance 0) and the text
+with the committed files; `umpassadder sta` has OpenSTA read the cell libraries and time
+`csa4_hybrid`, `umpassadder sta --against-ngspice` compares OpenSTA through the slice
+libraries with ngspice on the extracted slices; the re-simulation check of the cell
+tables is `views/resim.py` (run by `tests/test_liberty.py`). The cell definitions below
+are in `src/umpassadder/views/liberty.py`, the slice ones in `views/slice_char.py`.
 
 ## Why our own characteriser, not CharLib
 
@@ -47,7 +51,7 @@ It was uninstalled again (and numpy restored to a 2.x release).
   the CMOS transmission-gate cells (umpa_c1, umpa_c2, umpa_c1b) and umpa_fa_mirror. The
   reduced-swing arcs are characterised honestly but are approximate by nature: the
   node's tail keeps rising for microseconds (subthreshold), and its falling edge starts
-  from the level reached after 8 ns.
+  from the level reached after 20 ns.
 - Arcs from a pass cell's data input (D0, D1, ...) assume an ideal driver. In a circuit
   the driver of D also charges the output load through the switch; NLDM has no way to
   say so, so STA through chains of pass cells is optimistic (this is a limitation of
@@ -68,7 +72,7 @@ It was uninstalled again (and numpy restored to a 2.x release).
   carry their own taps). umpa_tap and umpa_end are `dont_use` cells with pg_pins only;
   umpa_tie has HI = "1" and LO = "0" and no arcs.
 - Settling: before every next edge each output must have settled (within 2 % VDD over
-  the last 30 % of the 8 ns half window), except a rising reduced-swing output, which
+  the last 30 % of the 20 ns half window), except a rising reduced-swing output, which
   must only be past 50 % VDD and not falling back (it keeps charging for ms).
 
 ## How one run is organised
@@ -88,41 +92,183 @@ expand and parse.
 committed files with tolerance 0: ngspice and Magic are deterministic for the same deck,
 and the files print 5 significant digits. Any difference is a change of a simulated value
 or of the structure (a test plants a change of one number in the 5th digit and the
-comparison must report exactly that one).
+comparison must report exactly that one). When every number is equal the text must be
+identical too (a changed comment or `dont_use` is a difference). Magic's RC extraction
+of a whole slice was found not to be deterministic; the slice libraries handle that
+(section "Slice libraries").
+
+## Cells for a synthesis or placement tool (dont_use)
+
+Only cells whose every output is restored to full swing, and whose inputs are independent,
+are fit for a synthesis or placement tool. The others carry `dont_use : true;` in both
+libraries, with the reason in a comment just above it (`views.liberty.dont_use_reason`):
+
+- **reduced-swing outputs** (`spec.reduced_swing`): umpa_n1 (Y), umpa_n2 (Y0, Y1),
+  umpa_n1sb (Y). An NMOS pass node reaches only about VDD - Vth (2.0-2.4 V, below the
+  80 % VDD a transition is measured to) and must be restored by an umpa_rinv_* with its
+  keeper; a tool that does not know this would chain them or load them freely;
+- **a complement input SB** (`spec.complements`): umpa_n1sb, umpa_c1sb. The cell is
+  correct only with SB = !S; a synthesis tool treats SB as an independent input and
+  cannot keep SB = !S;
+- **unrestored transmission-gate outputs** (kind `pass-tg`): umpa_c1, umpa_c2, umpa_c1b,
+  umpa_c1sb. The output swings fully, but it is driven through the data inputs, so its
+  delay depends on what drives them; the tables assume an ideal driver, and STA through a
+  chain of them would be optimistic;
+- **physical cells**: umpa_tap, umpa_end (no logic).
+
+Everything else is usable by a tool: the inverters and the other static gates,
+umpa_rinv_*, umpa_n1b (its restoring inverter drives YB), umpa_fa_mirror, and the tie
+cells.
+The mapper of this project places the dont_use cells itself, behind restoring inverters,
+and the slices are timed by their own libraries (below).
 
 ## Re-simulation check
 
-`views/resim.py`: for every cell with arcs one arc and one off-grid (slew, load) point
-are drawn from a seeded generator (seed 6); the arc is re-simulated there with the same
-bench and compared with the library's bilinear interpolation of cell_rise and cell_fall:
-within 10 % of the simulated delay. A copy of the library with one delay table halved
-must fail it (test).
+`views/resim.py`: **every timing arc of every cell at three table points**: two opposite
+corners of the table, 0.05 ns / 2 fF and 1.5 ns / 80 fF, and the middle, 0.4 ns / 12 fF.
+For each cell and point one ngspice process re-simulates every arc of the cell with the
+characteriser's own bench (same extraction, same definitions, every sensitizing
+condition, worst case), in a deck of its own that holds only that slew window and that
+load (the library's deck held all 25 points, one transient per load), and compares
+cell_rise and cell_fall with the library's value at that point: within 10 % of the
+simulated delay. A copy of the library with one cell_rise table halved must fail it
+(`tests/test_liberty.py`).
 
-## Slice timing models
+Result on the committed cell libraries (the 16 cells they hold; 126 arc-points per
+corner; 191 s (tt) and 88 s (ss) on 4 workers), run with the characteriser as it stands
+now (`HALF_NS` 20 ns; the committed tables were made with 8 ns): every arc within 10 %
+(nearly all within 0.1 %: on the grid the same bench gives the table's value) except
+umpa_n1sb S -> Y and SB -> Y cell_fall at all three points in both corners (up to 30.7 %).
+That output is a reduced-swing pass node whose falling edge starts from the level it
+reached in the half window before (see "Definitions"), so the half window's length moves
+it. Re-run with `HALF_NS` 8 ns, the setting of the committed tables, umpa_n1sb and umpa_n1
+pass at every point (worst 4.0 %: umpa_n1sb S -> Y fall at 1.5 ns / 80 fF). The cell
+libraries must be regenerated with the current characteriser (and its new cells) for the
+check to pass as committed.
 
-`umpassadder liberty` also writes one Liberty timing model per slice and corner,
-`src/umpassadder/views/liberty/<slice>_<corner>_3v30.lib` (library `<slice>_<corner>_3v30`,
-one cell named like the slice = the LEF macro in `views/lef/<slice>.lef`), for a flow that
-places a slice as a macro. `umpassadder liberty --slices-only` writes only these, from
-the cell libraries already in the folder (no ngspice, a few seconds); with `--check` they
-are regenerated into a scratch folder and every number must equal the committed one
-(`views.liberty.compare`, tolerance 0; the full `--check` does this too, from the committed
-cell libraries). Code: `src/umpassadder/views/slice_liberty.py`; tests:
-`tests/test_slice_liberty.py`.
+## Slice libraries (ngspice on the extracted slices)
 
-- Method: OpenSTA (`sta` batch) reads the corner's cell library, the slice's structural
-  Verilog (the same netlist `umpassadder sta` times), links it, sets the input transition
-  and runs `write_timing_model` (extracted timing model): one combinational arc per input
-  -> output pair with a path (33 per slice), cell_rise/cell_fall and transitions.
-- Conditions: input transition 0.15 ns at every input (`views.sta.INPUT_SLEW_NS`, a grid
-  point of the cell tables). The tables have one index, the output load (2-80 fF, the cell
-  libraries' grid); the delays hold for that input transition only.
-- Limits: no wire parasitics inside the slice (internal nets carry only the cell pin
-  capacitances); the cell-arc limits above carry over (pass-cell chains driven from a data
-  input are optimistic); output pins have 0 capacitance; no power, pg_pins or functions.
-- Post-processing for deterministic, complete files: the area is the LEF macro SIZE
-  (OpenSTA writes the sum of the cell areas, without the semicolon), the empty comment is
-  replaced by the conditions, any date/revision line would be dropped.
-- Check against the path report: csa4_hybrid C0 -> C4 at 5 fF read from the model is the
-  arrival `umpassadder sta` reports (tt 0.961 ns, ss 1.066 ns); the test derives both
-  and requires agreement within 3 %.
+`umpassadder liberty` also writes one library per slice and corner,
+`lib/umpa_hv/lib/<slice>_<corner>_3v30.lib` (library `<slice>_<corner>_3v30`,
+one cell named like the slice = the LEF macro in `lib/umpa_hv/lef/<slice>.lef`), for a flow that
+places a slice as a macro. They are characterised by ngspice on each built slice,
+extracted by Magic with R and C. They replace the models OpenSTA extracted from the cell
+libraries, which were 2.3 times optimistic on csa4_hybrid C0 -> C4 (a pass chain's delay
+depends on what drives its data input, which NLDM cell tables cannot say).
+`umpassadder liberty --slices-only` writes (or with `--check` checks) only these.
+Code: `views/slice_char.py` (bench and every definition), `views/slice_liberty.py`
+(writer, regeneration check), `views/netcanon.py` (canonical netlist),
+`views/slice_check.py` (OpenSTA against ngspice); tests: `tests/test_slice_liberty.py`,
+`tests/test_netcanon.py`.
+
+- Layout: the slice built by `umpassadder build` (`--build`, default `build/`; a slice not
+  built there is built first). Extraction: Magic `rc` (`sim.slicesim.extract`) with the
+  top cell's VGND/VPWR resistor mesh dropped: on csa4_hybrid tt at 12 fF with a 20 ps
+  maximum step, every delay and transition was unchanged to 0.1 ps and the event energies
+  to 0.01 pJ without it. Not C only: in the same comparison the C netlist was up to 18 %
+  (341 ps) off the RC delays.
+- Simulator: ngspice, one thread, `trtol` 1, maximum step 1 ns. Against a run with a 20 ps
+  maximum step (csa4_hybrid tt, 12 fF, all 33 arcs x 5 slews): delays within 15.6 ps
+  (1.3 %), transitions within 13 ps, energies within 0.02 pJ. (`trtol` 3 with a 100 ps
+  step, the setting of the slice simulation, was 20 ps / 2.4 % off on delays and 15 % on
+  transitions, and not faster.) So adjacent table entries at the smallest loads can be out
+  of order by up to that accuracy: csa4_nmos ss C0 -> C4 rise at 0.8 ns read 2.0285 ns at
+  2 fF and 2.0251 ns at 5 fF; with a 20 ps step, 2.0183 and 2.0365 ns.
+- Conditions: SKY130 `sky130.lib.spice` tt / ss, VDD 3.3 V, 27 C.
+- Tables (5 x 5, the cell grid): input transition 0.05, 0.15, 0.4, 0.8, 1.5 ns (20-80 %,
+  linear ramps over transition / 0.6) x output load 2, 5, 12, 30, 80 fF, the same load on
+  every output; cell_rise, cell_fall, rise_transition, fall_transition and rise_power /
+  fall_power per arc; 33 arcs (A_j, B_j -> S_j..S3 and C4; C0 -> S0..S3 and C4).
+- Sensitizing condition (stated in the file header and in every timing group): for each
+  input one assignment of the other eight under which a change of the input changes every
+  output it has an arc to, with A_i != B_i in every other bit (propagate) and otherwise
+  the lowest number: C0 with A = 1111, B = 0000; A0 with B0 = 1, C0 = 0, A3..A1 = 111,
+  B3..B1 = 000; etc. One edge thus measures all of the input's arcs: 9 inputs x 2 edges
+  x 5 slews per load (after a set-up window per input), 5 loads: 450 events per slice and
+  corner. Each event has a 12 ns window; every window must end with all outputs settled
+  (within 2 % VDD over its last 30 %) on the adder's value (within 10 % VDD), or the run
+  fails. **Limit**: other side-input assignments (the other propagate polarity, generate
+  or kill in the bits between) are not simulated, and a delay under them may differ.
+  timing_sense is the adder's (positive_unate for C4, non_unate for the sums); the
+  tables come from the stated condition, in which each output rises on one edge of the
+  input (named in the timing group's comment).
+- Delay 50 % -> 50 % VDD (the output's last crossing in its window); transition 20-80 %
+  VDD.
+- Internal energy per output transition: the energy delivered by all sources (VPWR and
+  every input source) over the event's window, minus C_load x VDD^2 per rising output and
+  C_pin x VDD^2 for a rising input, shared equally by the outputs that toggled in the
+  event (a power tool that sums over the toggled outputs books the event once).
+- Pin capacitance: the charge the input source delivers over the window of its fastest
+  edge (0.05 ns) at the smallest load (2 fF) / VDD, rise and fall, in the pin's condition
+  (for a data input of a pass network this includes what it charges through the switch).
+- Leakage: DC operating points at the 8 static states of `slicesim._static_states`, power
+  from all sources (`leakage_power` per state with its `when`); `cell_leakage_power` is
+  their mean.
+- pg_pins VPWR (primary_power) and VGND (primary_ground) (the slice LEF has no VPB / VNB);
+  `related_power_pin` / `related_ground_pin` on every pin; functions S_i = A_i ^ B_i ^ c_i,
+  c_{i+1} = A_i B_i + (A_i ^ B_i) c_i; area = the LEF macro SIZE; output pins carry no
+  capacitance of their own (it is in the tables); max_transition 1.5 ns, max_capacitance
+  80 fF (the grid's ends).
+- Run: every slice x corner x load is one ngspice process (70 in all, 90 events each) in
+  one pool of `--jobs` workers (default: the core count). Measured on this machine (8 cores, shared with other jobs, load average 15-22 during the
+  runs): the 70 ngspice runs took 361-434 s, `umpassadder liberty --slices-only` 7-8 min
+  wall (extraction 6 s, mapping and proving the slices about 20 s, tables 30 s); on a less
+  loaded machine (load average about 8) the 70 runs took 303 s.
+- Deterministic: Magic's RC extraction writes the same circuit with its elements in
+  another order and its split-net suffixes numbered differently from run to run (and from
+  folder to folder, even with address randomisation off), which moved ngspice's results
+  in the 4th-5th digit. The bench therefore flattens the extraction itself, merges
+  parallel R and C with exactly rounded sums and puts the netlist in a canonical form
+  (colour refinement; every node of every slice ends in a class of its own, so the form
+  is exact) before ngspice reads it. `umpassadder liberty --check` (and `--slices-only
+  --check`) regenerates the files and requires every number equal (tolerance 0) and the
+  text identical.
+
+### OpenSTA against ngspice (CI)
+
+`umpassadder sta --against-ngspice` and `tests/test_slice_liberty.py`: for every slice and
+corner OpenSTA reads the slice library, links a top holding one instance, sets input
+transition **0.3 ns** on every input and load **20 fF** on every output (between grid
+points on both axes, so OpenSTA interpolates) and reports its worst path, and the worst
+arrival of every arc with the output rising and falling. ngspice measures every arc edge
+at exactly that slew and load in a deck of its own (each input starting high and falling
+first: another deck and another event order than the characterisation). OpenSTA's worst
+path and each of the 66 arc edges must be within 10 % of ngspice; the table is printed
+(`pytest -s` not needed). A copy of a slice library with the worst arc's delay table
+halved must fail (test). Both sides use the stated sensitizing conditions, so this checks
+the tables and OpenSTA's reading of them, not the choice of condition (see the limit
+above).
+
+Measured (the committed files; slices built by the test session, `pytest tests/test_slice_liberty.py`):
+
+OpenSTA worst path through the slice Liberty vs ngspice on the extracted slice, input transition 0.3 ns, load 20 fF on every output
+
+| slice | corner | worst path | sta ns | ngspice ns | diff % | arc edges within 10 % | worst arc-edge diff % |
+|---|---|---|---|---|---|---|---|
+| ripple4_nmos | tt | B0->S3 fall | 3.9501 | 3.9525 | -0.1 | 66/66 | -1.6 (A2->S2) |
+| ripple4_tg | tt | B0->S3 fall | 3.5642 | 3.5637 | +0.0 | 66/66 | -1.5 (A2->S2) |
+| ripple4_hybrid | tt | B0->S3 fall | 3.9180 | 3.9153 | +0.1 | 66/66 | -1.4 (A0->S0) |
+| csa4_nmos | tt | B0->S3 fall | 2.3487 | 2.3412 | +0.3 | 66/66 | +0.8 (B0->S0) |
+| csa4_tg | tt | A0->S2 rise | 2.1258 | 2.1261 | -0.0 | 66/66 | -1.2 (C0->S1) |
+| csa4_hybrid | tt | A0->S2 fall | 2.2144 | 2.2216 | -0.3 | 66/66 | -1.3 (B2->S2) |
+| mirror4 | tt | A0->S3 rise | 2.3314 | 2.3338 | -0.1 | 66/66 | -3.5 (B3->C4) |
+| ripple4_nmos | ss | B0->S3 fall | 4.6449 | 4.6475 | -0.1 | 66/66 | -1.3 (A2->S2) |
+| ripple4_tg | ss | B0->S3 fall | 4.0585 | 4.0544 | +0.1 | 66/66 | -1.6 (A2->S2) |
+| ripple4_hybrid | ss | B0->S3 fall | 4.6186 | 4.6159 | +0.1 | 66/66 | -1.2 (A0->S0) |
+| csa4_nmos | ss | B0->S3 fall | 2.7815 | 2.7783 | +0.1 | 66/66 | -0.8 (B3->C4) |
+| csa4_tg | ss | A0->S2 rise | 2.3386 | 2.3393 | -0.0 | 66/66 | -1.4 (C0->S1) |
+| csa4_hybrid | ss | A0->S2 fall | 2.5787 | 2.5799 | -0.0 | 66/66 | -1.2 (B2->S2) |
+| mirror4 | ss | A0->S3 rise | 2.5619 | 2.5598 | +0.1 | 66/66 | -4.0 (B3->C4) |
+
+## Verilog delays
+
+The cell models (`lib/umpa_hv/verilog/umpa_hv.v`) carry in their specify blocks the (rise,
+fall) delays of the tt cell library (`umpa_hv_tt_3v30.lib`) at input transition 0.15 ns
+and output load 5 fF (a grid point: the values are table entries), rounded to 1 ps;
+the file header states it (`views.verilog.SPECIFY_SLEW_NS`, `SPECIFY_LOAD_PF`). An SDF
+from a timing tool overrides them. The slice models (`lib/umpa_hv/verilog/<slice>.v`) are
+structural netlists of these cells; Icarus (`iverilog -gspecify`, `vvp`) simulates each
+on all 512 vectors against a + b + c0, 20 ns per vector, and reports the latest output
+change after a vector (it must be above 0: the delays are there; `check_slice`). These
+delays are the cell arcs' at one point, so a slice model's timing in Icarus carries the
+NLDM limit above (pass chains optimistic); the slice libraries give the slices' timing.

@@ -6,81 +6,106 @@ S = A + (B xor {16{SUB}}) + CI over 16 bits, CO = carry out: operand conditionin
 
 ## Size
 
-* die 129.26 x 70.84 um = 9157 um^2; core 120.06 x 60.72 um (12 rows of 5.06 um, 261 columns of 0.46 um)
-* instances: 1322 = 91 logic (2 macros) + 68 taps + 1163 umpa_end (row ends and fillers)
-* detailed routing: 0 violations; 292 connections to li1 pins, reached by 321 mcon (L1M1) vias; 0 li1 wires; wire length 5338 um
+* die 106.72 x 66.24 um = 7069 um^2; core 97.52 x 49.68 um (12 rows of 4.14 um, 212 columns of 0.46 um)
+* instances: 891 = 141 logic (2 macros) + 60 taps + 690 umpa_end (row ends and fillers)
+* detailed routing: 0 violations; 438 connections to li1 pins, reached by 441 mcon (L1M1) vias; 0 li1 wires; wire length 4658 um
 
 | cell | count |
 |---|---:|
 | csa4_hybrid | 1 |
 | mirror4 | 1 |
-| umpa_c1 | 8 |
-| umpa_c1b | 7 |
+| umpa_aoi21_x1 | 1 |
+| umpa_aoi22_x1 | 1 |
+| umpa_buf_x1 | 1 |
+| umpa_buf_x2 | 1 |
+| umpa_buf_x4 | 1 |
+| umpa_c1 | 2 |
+| umpa_c1b | 2 |
+| umpa_c1sb | 15 |
 | umpa_c2 | 8 |
-| umpa_end | 1163 |
+| umpa_dfxtp_x1 | 1 |
+| umpa_end | 690 |
 | umpa_fa_mirror | 1 |
-| umpa_inv_x1 | 31 |
-| umpa_n1 | 6 |
-| umpa_n1b | 8 |
-| umpa_n2 | 3 |
-| umpa_rinv_x1 | 6 |
+| umpa_ha_x1 | 1 |
+| umpa_inv_x1 | 51 |
+| umpa_inv_x2 | 1 |
+| umpa_inv_x4 | 1 |
+| umpa_maj3_x1 | 1 |
+| umpa_mux2_x1 | 1 |
+| umpa_n1 | 2 |
+| umpa_n1b | 1 |
+| umpa_n1sb | 12 |
+| umpa_n2 | 1 |
+| umpa_nand2_x1 | 1 |
+| umpa_nand2_x2 | 1 |
+| umpa_nand3_x1 | 1 |
+| umpa_nor2_x1 | 1 |
+| umpa_nor2_x2 | 1 |
+| umpa_nor3_x1 | 1 |
+| umpa_oai21_x1 | 1 |
+| umpa_oai22_x1 | 1 |
+| umpa_rinv_x1 | 10 |
 | umpa_rinv_x2 | 3 |
 | umpa_rinv_x4 | 1 |
-| umpa_tap | 68 |
+| umpa_tap | 60 |
 | umpa_tie | 7 |
+| umpa_tiehi | 1 |
+| umpa_tielo | 1 |
+| umpa_xnor2_x1 | 1 |
+| umpa_xor2_x1 | 1 |
 
 ## Checks
 
 | check | result | detail | seconds |
 |---|---|---|---:|
-| verilog-adder | PASS | 4016 vectors = a + (b ^ sub) + ci | 0.4 |
-| drt | PASS | 0 detailed-routing violations | 108.3 |
-| lu-taps | PASS | 89 cells within 10.0 um of a tap in their row | 0.0 |
+| verilog-adder | PASS | 4016 vectors = a + (b ^ sub) + ci, outputs settled within 4.041 ns (sampled after 20 ns) | 0.5 |
+| drt | PASS | 0 detailed-routing violations | 13.7 |
+| lu-taps | PASS | 139 cells within 10.0 um of a tap in their row | 0.0 |
 | magic-drc | PASS | umpa_block: DRC clean | 2.6 |
-| lvs | PASS | umpa_block: LVS match | 1.1 |
-| klayout-kit | PASS | 0 violations (236 rule categories ran) | 7.6 |
+| lvs | PASS | umpa_block: LVS match | 1.3 |
+| klayout-kit | PASS | 0 violations (236 rule categories ran) | 6.9 |
 
 ## Planted faults (each on a copy of the routed DEF)
 
 | fault | caught | detail | seconds |
 |---|---|---|---:|
 | open-net | yes | routing of net c8 removed: caught by lvs [umpa_block: LVS FAIL (netlists do not match; Final result: Netlists do not match.)] | 3.9 |
-| narrow-met1 | yes | met1 wire 0.10 um wide at (1.0-3.0, 1.0) um: caught by klayout-kit, magic-drc [umpa_block: 1 DRC errors: Metal1 width < 28 (met1.1) x1 at (1.000, 1.050, 3.000, 1.090) um; 1 violations: m1.1 x1 at edge-pair: (3,0.95;1,0.95)/(1,1.05;3,1.05)] | 11.5 |
-| missing-tap | yes | tap TAP_12 removed: caught by lu-taps [2 cells too far from a tap: r0_x16b (umpa_n1b) at (15.64, 30.36) um: 9.21 um beyond 10.0 um of any tap; u_binv1 (umpa_in] | 0.0 |
+| narrow-met1 | yes | met1 wire 0.10 um wide at (1.0-3.0, 1.0) um: caught by klayout-kit, magic-drc [umpa_block: 1 DRC errors: Metal1 width < 28 (met1.1) x1 at (1.000, 1.050, 3.000, 1.090) um; 1 violations: m1.1 x1 at edge-pair: (3,0.95;1,0.95)/(1,1.05;3,1.05)] | 9.9 |
+| missing-tap | yes | tap TAP_12 removed: caught by lu-taps [2 cells too far from a tap: u_fa7 (umpa_fa_mirror) at (31.74, 28.98) um: 9.62 um beyond 10.0 um of any tap; u_spare_umpa] | 0.0 |
 
 ## Run time (s, measured)
 
 | step | seconds |
 |---|---:|
 | slices | 0.0 |
-| views | 0.9 |
-| verilog-sim | 0.4 |
-| openroad | 108.9 |
-| merge | 0.7 |
+| views | 2.1 |
+| verilog-sim | 0.5 |
+| openroad | 14.1 |
+| merge | 0.6 |
 | magic-drc | 2.6 |
-| extract | 1.0 |
-| lvs | 1.1 |
+| extract | 1.1 |
+| lvs | 1.3 |
 | gds | 1.3 |
-| klayout-kit | 7.6 |
-| total | 122.3 |
+| klayout-kit | 6.9 |
+| total | 28.7 |
 
 OpenROAD steps:
 
 | step | seconds |
 |---|---:|
-| floorplan | 0.01 |
+| floorplan | 0.05 |
 | taps | 0.00 |
 | pins | 0.00 |
-| placement | 0.04 |
+| placement | 0.03 |
 | pdn | 0.01 |
-| global_route | 0.15 |
-| detailed_route | 108.32 |
-| done | 0.02 |
+| global_route | 0.08 |
+| detailed_route | 13.71 |
+| done | 0.01 |
 
 ## Notes
 
-* Tech LEF: the kit's sky130_fd_sc_hd__nom.tlef for layers, vias and rules only; no sky130_fd_sc_* cell is read. Tracks: li1/met1/met2 on our 0.46 um grid (offset 0.23 from every row), met3 the hd pitch.
-* Pin access: our signal pins are li1 strips. li1 is a routing layer of the tech LEF but routing is limited to met1..met3; the detailed router drops an mcon via (L1M1_PR*) from met1 onto the li1 strip (counts above, from the DEF); LVS proves every pin connected.
+* LEF and Liberty: the library tree's own (lib/umpa_hv/lef/umpa_hv.lef: technology from our rule table, the site, every cell and the two slices' macros; lib/umpa_hv/lib: the typical corner); nothing of the kit's libraries is read. Tracks: li1/met1/met2 on our 0.46 um grid (met1 offset 0.23 from every row, met2 on the site boundaries), met3 and met4 the hd pitches.
+* Pin access: our signal pins are li1 strips. li1 is a routing layer of the tech LEF but routing is limited to met1..met4; the detailed router drops an mcon via (L1M1_PR*) from met1 onto the li1 strip (counts above, from the DEF); LVS proves every pin connected.
 * Taps: per row like the slices (first after the row end, then every TAP_PITCH columns, one more at the far end when needed); the lu-taps check measures it on the DEF. OpenROAD's checkerboard tapcell left the short odd-row segments beside the macros without a tap, so it is not used.
 * Macros sit on an even row boundary (their edge rails are VGND like an even row's); their rails join the rows' rails through the row-end cells by abutment.
 * Merge: Magic reads the tech LEF and the DEF with our .mag cells and the slices' .mag on its search path (hierarchical); DRC and extraction run on that, the kit deck on its GDS.

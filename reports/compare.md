@@ -4,7 +4,7 @@ Measured by `umpassadder compare` at VDD 3.3 V, corners tt, ss; delay/energy fro
 
 Sources:
 
-* area: placement width (columns x 460 nm) x rows x 5.06 um (the cell height);
+* area: placement width (columns x 460 nm) x rows x 4.14 um (the row height, docs/pitch.md);
 * delay, energy: ``umpassadder sim`` (slicesim: all 512 vectors, extracted layout);
   ED = energy per operation x worst delay (pJ x ns), per corner;
 * transistors: devices in the extracted netlist (hierarchy expanded);
@@ -16,24 +16,24 @@ Sources:
 
 | slice | area_um2 | transistors | delay_tt_ps | c0_c4_tt_ps | energy_tt_pJ | ed_tt_pJns | delay_ss_ps | c0_c4_ss_ps | energy_ss_pJ | ed_ss_pJns | single_contacts | single_vias | single_cuts |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ripple4_nmos | 1369 | 141 | 4528 | 3798 | 5.849 | 26.48 | 5224 | 4476 | 5.808 | 30.34 | 0 | 0 | 0 |
-| ripple4_tg | 1089 | 173 | 3881 | 3741 | 6.083 | 23.61 | 4457 | 4306 | 5.974 | 26.63 | 0 | 0 | 0 |
-| ripple4_hybrid | 1369 | 141 | 4528 | 3798 | 5.849 | 26.48 | 5224 | 4476 | 5.808 | 30.34 | 0 | 0 | 0 |
-| csa4_nmos | 1350 | 156 | 2838 | 1669 | 5.269 | 14.95 | 3322 | 1948 | 5.211 | 17.31 | 0 | 0 | 0 |
-| csa4_tg | 1220 | 207 | 2396 | 1392 | 5.997 | 14.37 | 2719 | 1572 | 5.864 | 15.94 | 0 | 0 | 0 |
-| csa4_hybrid | 1350 | 166 | 2883 | 2208 | 5.693 | 16.41 | 3342 | 2660 | 5.575 | 18.64 | 0 | 0 | 0 |
-| mirror4 | 484.1 | 112 | 2444 | 2161 | 3.061 | 7.48 | 2704 | 2395 | 3.018 | 8.161 | 0 | 0 | 0 |
+| ripple4_nmos | 792.2 | 123 | 4518 | 3982 | 5.83 | 26.34 | 5302 | 4721 | 5.755 | 30.52 | 0 | 0 | 0 |
+| ripple4_tg | 693.2 | 149 | 4121 | 3864 | 6.093 | 25.11 | 4711 | 4455 | 6.004 | 28.29 | 0 | 0 | 0 |
+| ripple4_hybrid | 807.5 | 135 | 4339 | 3946 | 5.646 | 24.5 | 5106 | 4708 | 5.552 | 28.35 | 0 | 0 | 0 |
+| csa4_nmos | 837.9 | 128 | 2629 | 1809 | 4.931 | 12.97 | 3082 | 2087 | 4.874 | 15.02 | 0 | 0 | 0 |
+| csa4_tg | 738.9 | 167 | 2779 | 1380 | 5.763 | 16.01 | 3171 | 1528 | 5.682 | 18.02 | 0 | 0 | 0 |
+| csa4_hybrid | 822.7 | 143 | 2843 | 1927 | 5.418 | 15.41 | 3300 | 2283 | 5.347 | 17.65 | 0 | 0 | 0 |
+| mirror4 | 304.7 | 112 | 2328 | 2110 | 2.897 | 6.742 | 2579 | 2338 | 2.86 | 7.374 | 0 | 0 | 0 |
 
 ## Ratios to mirror4 (delay/energy/ED at tt unless named)
 
 | slice | transistors | area | delay | energy | ed | single_cuts | delay_ss | energy_ss | ed_ss |
 |---|---|---|---|---|---|---|---|---|---|
-| ripple4_nmos | 1.26 | 2.83 | 1.85 | 1.91 | 3.54 |  | 1.93 | 1.92 | 3.72 |
-| ripple4_tg | 1.54 | 2.25 | 1.59 | 1.99 | 3.16 |  | 1.65 | 1.98 | 3.26 |
-| ripple4_hybrid | 1.26 | 2.83 | 1.85 | 1.91 | 3.54 |  | 1.93 | 1.92 | 3.72 |
-| csa4_nmos | 1.39 | 2.79 | 1.16 | 1.72 | 2 |  | 1.23 | 1.73 | 2.12 |
-| csa4_tg | 1.85 | 2.52 | 0.98 | 1.96 | 1.92 |  | 1.01 | 1.94 | 1.95 |
-| csa4_hybrid | 1.48 | 2.79 | 1.18 | 1.86 | 2.19 |  | 1.24 | 1.85 | 2.28 |
+| ripple4_nmos | 1.1 | 2.6 | 1.94 | 2.01 | 3.91 |  | 2.06 | 2.01 | 4.14 |
+| ripple4_tg | 1.33 | 2.28 | 1.77 | 2.1 | 3.72 |  | 1.83 | 2.1 | 3.84 |
+| ripple4_hybrid | 1.21 | 2.65 | 1.86 | 1.95 | 3.63 |  | 1.98 | 1.94 | 3.84 |
+| csa4_nmos | 1.14 | 2.75 | 1.13 | 1.7 | 1.92 |  | 1.2 | 1.7 | 2.04 |
+| csa4_tg | 1.49 | 2.43 | 1.19 | 1.99 | 2.38 |  | 1.23 | 1.99 | 2.44 |
+| csa4_hybrid | 1.28 | 2.7 | 1.22 | 1.87 | 2.29 |  | 1.28 | 1.87 | 2.39 |
 | mirror4 | 1 | 1 | 1 | 1 | 1 |  | 1 | 1 | 1 |
 
 ## The paper's Table 1 (for comparison only, not a pass mark)
@@ -42,8 +42,8 @@ Sources:
 
 | paper adder | our slice | transistors | area | delay | energy | ed |
 |---|---|---|---|---|---|---|
-| NMOS-CSA | csa4_nmos (ours: 1.39, 2.79, 1.16, 1.72, 2) | 0.84 | 0.81 | 1.27 | 0.81 | 1.03 |
-| CMOSTG-CSA | csa4_tg (ours: 1.85, 2.52, 0.98, 1.96, 1.92) | 1.01 | 0.92 | 0.94 | 0.75 | 0.70 |
-| HYBRID-CSA | csa4_hybrid (ours: 1.48, 2.79, 1.18, 1.86, 2.19) | 0.85 | 0.77 | 1.00 | 0.69 | 0.69 |
+| NMOS-CSA | csa4_nmos (ours: 1.14, 2.75, 1.13, 1.7, 1.92) | 0.84 | 0.81 | 1.27 | 0.81 | 1.03 |
+| CMOSTG-CSA | csa4_tg (ours: 1.49, 2.43, 1.19, 1.99, 2.38) | 1.01 | 0.92 | 0.94 | 0.75 | 0.70 |
+| HYBRID-CSA | csa4_hybrid (ours: 1.28, 2.7, 1.22, 1.87, 2.29) | 0.85 | 0.77 | 1.00 | 0.69 | 0.69 |
 
 single_cuts ratio: none, mirror4 has no single cut where two fit (the counts are in the figures table).

@@ -10,7 +10,9 @@ Written by `umpassadder density` (also `make run`).  Row template: 9 tracks = 4.
 | umpa_inv_x1 area | 11.64 um^2 | <= 6.5 um^2 | 7.62 um^2 | no |
 | umpa_n2 area | 39.57 um^2 | <= 23 um^2 | 30.47 um^2 | no |
 | umpa_fa_mirror area | 86.12 um^2 | <= 63 um^2 | 60.94 um^2 | yes |
-| mean area per transistor, logic cells | 6.3 um^2/T | <= 4.0 um^2/T | 4.12 um^2/T | no |
+| mean area per transistor, pass-adder logic cells | 6.3 um^2/T | <= 4.0 um^2/T | 4.12 um^2/T | no |
+| mirror4 slice area | 484.1 um^2 | <= 340 um^2 | 304.7 um^2 | yes |
+| csa4_hybrid slice area | 1350.0 um^2 | <= 900 um^2 | 822.7 um^2 | yes |
 
 ## Leaf cells
 
@@ -29,8 +31,59 @@ Written by `umpassadder density` (also `make run`).  Row template: 9 tracks = 4.
 | umpa_c1b | 6.90 | 28.57 | 8 | 3.57 |  |
 | umpa_c1sb | 3.22 | 13.33 | 4 | 3.33 |  |
 | umpa_fa_mirror | 14.72 | 60.94 | 28 | 2.18 |  |
+| umpa_inv_x2 | 2.76 | 11.43 | 4 | 2.86 |  |
+| umpa_inv_x4 | 4.60 | 19.04 | 8 | 2.38 |  |
+| umpa_buf_x1 | 2.76 | 11.43 | 4 | 2.86 |  |
+| umpa_buf_x2 | 3.68 | 15.24 | 6 | 2.54 |  |
+| umpa_buf_x4 | 5.52 | 22.85 | 10 | 2.29 |  |
+| umpa_nand2_x1 | 2.76 | 11.43 | 4 | 2.86 |  |
+| umpa_nand2_x2 | 4.60 | 19.04 | 8 | 2.38 |  |
+| umpa_nor2_x1 | 2.76 | 11.43 | 4 | 2.86 |  |
+| umpa_nor2_x2 | 4.60 | 19.04 | 8 | 2.38 |  |
+| umpa_nand3_x1 | 3.68 | 15.24 | 6 | 2.54 |  |
+| umpa_nor3_x1 | 3.68 | 15.24 | 6 | 2.54 |  |
+| umpa_aoi21_x1 | 3.68 | 15.24 | 6 | 2.54 |  |
+| umpa_oai21_x1 | 3.68 | 15.24 | 6 | 2.54 |  |
+| umpa_aoi22_x1 | 4.60 | 19.04 | 8 | 2.38 |  |
+| umpa_oai22_x1 | 4.60 | 19.04 | 8 | 2.38 |  |
+| umpa_xor2_x1 | 5.52 | 22.85 | 10 | 2.29 |  |
+| umpa_xnor2_x1 | 5.52 | 22.85 | 10 | 2.29 |  |
+| umpa_mux2_x1 | 7.36 | 30.47 | 12 | 2.54 |  |
+| umpa_maj3_x1 | 6.44 | 26.66 | 12 | 2.22 |  |
+| umpa_ha_x1 | 8.28 | 34.28 | 14 | 2.45 |  |
+| umpa_dfxtp_x1 | 12.88 | 53.32 | 20 | 2.67 |  |
 | umpa_tie | 2.76 | 11.43 | 2 | 5.71 |  |
+| umpa_tiehi | 2.76 | 11.43 | 2 | 5.71 |  |
+| umpa_tielo | 2.76 | 11.43 | 2 | 5.71 |  |
 | umpa_tap | 1.38 | 5.71 | 0 | - |  |
 | umpa_end | 0.46 | 1.90 | 0 | - |  |
 
-Mean um^2 per transistor over the logic cells (not tie, tap, end): 4.12.
+Mean um^2 per transistor over the pass-adder logic cells (umpa_inv_x1 to umpa_fa_mirror; the target's set): 4.12; over the static cells: 2.51; over every logic cell: 3.13.
+
+## Slices
+
+Shares of the slice area (columns x rows): logic cells (two merged cells' shared columns counted once), tap cells, row ends, and fill (columns the router needed beyond the cells).
+
+| slice | size um | area um^2 | logic cells | taps | row ends | fill |
+|---|---|---|---|---|---|---|
+| ripple4_nmos | 47.84 x 16.56 | 792.2 | 80 % | 12 % | 2 % | 6 % |
+| ripple4_tg | 41.86 x 16.56 | 693.2 | 79 % | 10 % | 2 % | 9 % |
+| ripple4_hybrid | 48.76 x 16.56 | 807.5 | 79 % | 11 % | 2 % | 8 % |
+| csa4_nmos | 50.60 x 16.56 | 837.9 | 78 % | 11 % | 2 % | 10 % |
+| csa4_tg | 44.62 x 16.56 | 738.9 | 81 % | 12 % | 2 % | 5 % |
+| csa4_hybrid | 49.68 x 16.56 | 822.7 | 75 % | 11 % | 2 % | 12 % |
+| mirror4 | 18.40 x 16.56 | 304.7 | 80 % | 15 % | 5 % | 0 % |
+
+## Static cells against hvl (issue 13)
+
+Delay: worst arc of our Liberty at 0.216 ns input transition, 10 fF load (flop: clock to Q).  hvl: public figures as the issue quotes them (delay: the larger of rise / fall).  Targets: area <= 1.15 x, delay <= 1.1 x.
+
+| cell | area um^2 | hvl | hvl area | area ratio | delay tt ns | delay ss ns | hvl delay ns | delay ratio |
+|---|---|---|---|---|---|---|---|---|
+| umpa_inv_x1 | 7.62 | inv_1 | 5.86 | 1.30 | 0.187 | 0.200 | 0.16 | 1.17 |
+| umpa_nand2_x1 | 11.43 | nand2_1 | 9.77 | 1.17 | 0.212 | 0.230 | 0.20 | 1.06 |
+| umpa_aoi21_x1 | 15.24 | a21oi_1 | 13.68 | 1.11 | 0.361 | 0.400 | - | - |
+| umpa_oai21_x1 | 15.24 | o21ai_1 | 13.68 | 1.11 | 0.365 | 0.405 | - | - |
+| umpa_xor2_x1 | 22.85 | xor2_1 | 21.49 | 1.06 | 0.369 | 0.411 | 0.33 | 1.12 |
+| umpa_mux2_x1 | 30.47 | mux2_1 | 21.49 | 1.42 | 0.451 | 0.499 | - | - |
+| umpa_dfxtp_x1 | 53.32 | dfxtp_1 | 48.84 | 1.09 | 0.555 | 0.609 | 0.58 | 0.96 |

@@ -9,10 +9,13 @@ of every run.  Targets and measured values are written `<op> <number> <unit>` /
 
 | figure | target | measured | command | source |
 |---|---|---|---|---|
-| slice simulation wall time, csa4_hybrid at tt, 8 cores | <= 60 s | 191.8 s | `umpassadder sim csa4_hybrid --corners tt` (repeated by `make run`: README "Simulation speed") | issue 12 |
+| slice simulation wall time, csa4_hybrid at tt, 8 cores | <= 60 s | 88.7 s | `umpassadder sim csa4_hybrid --corners tt` (repeated by `make run`: README "Simulation speed") | issue 12 |
 | CI wall time on a clean clone, 8 cores | <= 15 min | 20.5 min | `.ci/run` on a clean clone | issue 12 |
 | umpa_inv_x1 area | <= 6.5 um^2 | 7.62 um^2 | `umpassadder density` (run by `make run`) | issue 10 |
 | umpa_n2 area | <= 23 um^2 | 30.47 um^2 | `umpassadder density` (run by `make run`) | issue 10 |
-| mean area per transistor, logic cells | <= 4.0 um^2/T | 4.12 um^2/T | `umpassadder density` (run by `make run`) | issue 10 |
-| mirror4 slice area | <= 340 um^2 | 484.1 um^2 | `umpassadder build mirror4` (also `make run` build table) | issue 10 |
-| csa4_hybrid slice area | <= 900 um^2 | 1350.0 um^2 | `umpassadder build csa4 --style hybrid` (also `make run` build table) | issue 10 |
+| mean area per transistor, pass-adder logic cells | <= 4.0 um^2/T | 4.12 um^2/T | `umpassadder density` (run by `make run`) | issue 10 |
+| umpa_inv_x1 area / hvl inv_1 | <= 1.15 x | 1.30 x | `umpassadder density` (run by `make run`) | issue 13 |
+| umpa_inv_x1 tt delay / hvl inv_1 (0.216 ns, 10 fF) | <= 1.10 x | 1.17 x | `umpassadder density` (run by `make run`) | issue 13 |
+| umpa_nand2_x1 area / hvl nand2_1 | <= 1.15 x | 1.17 x | `umpassadder density` (run by `make run`) | issue 13 |
+| umpa_xor2_x1 tt delay / hvl xor2_1 (0.216 ns, 10 fF) | <= 1.10 x | 1.12 x | `umpassadder density` (run by `make run`) | issue 13 |
+| umpa_mux2_x1 area / hvl mux2_1 | <= 1.15 x | 1.42 x | `umpassadder density` (run by `make run`) | issue 13 |

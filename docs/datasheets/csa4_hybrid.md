@@ -6,27 +6,27 @@
 
 **Function:** 4-bit adder slice: S[3:0] = A[3:0] + B[3:0] + C0, C4 = carry out.
 
-**Size:** 66.70 x 20.24 um = 1350.0 um^2; **transistors:** 166
+**Size:** 49.68 x 16.56 um = 822.7 um^2; **transistors:** 143
 
-**Cells:** umpa_c1 x4, umpa_c1b x2, umpa_inv_x1 x8, umpa_n1 x3, umpa_n1b x5, umpa_n2 x6, umpa_rinv_x1 x6, umpa_rinv_x2 x1, umpa_tie x2
+**Cells:** umpa_c1 x1, umpa_c1b x1, umpa_c1sb x6, umpa_inv_x1 x18, umpa_n1sb x18, umpa_rinv_x1 x8, umpa_rinv_x2 x1, umpa_tie x2
 
 ## Pins
 
 | pin | direction | edge | input capacitance tt (fF) |
 |---|---|---|---|
-| A0 | input | left | 19.1 |
-| B0 | input | left | 28.2 |
+| A0 | input | left | 17 |
+| B0 | input | left | 24.9 |
 | S0 | output | left | - |
-| A1 | input | left | 15.1 |
-| B1 | input | left | 17.8 |
+| A1 | input | left | 15 |
+| B1 | input | left | 13.2 |
 | S1 | output | left | - |
-| A2 | input | left | 27.7 |
-| B2 | input | left | 37.5 |
+| A2 | input | left | 22.5 |
+| B2 | input | left | 25 |
 | S2 | output | left | - |
-| A3 | input | left | 15.1 |
-| B3 | input | left | 17.8 |
+| A3 | input | left | 15 |
+| B3 | input | left | 13.2 |
 | S3 | output | left | - |
-| C0 | input | bottom | 26.8 |
+| C0 | input | bottom | 18.5 |
 | C4 | output | top | - |
 
 VPWR / VGND: met2 straps at the right end. Input capacitance: the sum of the Liberty capacitances of the cell pins on the port's net (wire not included).
@@ -35,7 +35,7 @@ VPWR / VGND: met2 straps at the right end. Input capacitance: the sum of the Lib
 
 | contact regions | with 2+ cuts | single | single where two fit | via regions | single vias where two fit |
 |---|---|---|---|---|---|
-| 340 | 316 | 24 | 0 | 220 | 0 |
+| 272 | 254 | 18 | 0 | 290 | 0 |
 
 ## Delay and energy
 
@@ -43,5 +43,5 @@ From reports/sim/csa4_hybrid.csv (slice simulator):
 
 | slice | corner | ok | netlist | period_ns | sample_ns | settle_ns | delay_ps | c0_c4_ps | energy_pJ | energy_vpwr_pJ | energy_inputs_pJ | keeper_static_nA | keepers_on | leak_nA | leak_max_nA | failing_vectors | rc_delay_pct | rc_c0_c4_pct | rc_energy_pct | rc_used | devices | area_um2 | wall_s | worst_vector | c0_c4_vector | split_nets | min_high_V | first_fail |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| csa4_hybrid | tt | PASS | rc | 16.0 | 14.4 | 3.284 | 2883.8 | 2204.2 | 5.7604 | 3.8274 | 1.933 | 0.07538 | 11 of 12 | 0.1406 | 0.1929 | 0 | 14.0 | 12.01 | 8.3 | True | 166 | 1350.0 | 158.8 | A=10 B=4 C0=1 -> A=5 B=11 C0=0 (A1->C4) | A=3 B=12 C0=1 (C0 rise) |  | n1=3.2998 n10=2.2302 n11=2.1637 n12=3.2974 n13=2.2468 n14=2.2091 n2=3.2993 n25=2.2876 n26=2.2693 n27=3.2995 n28=2.2633 n29=2.2661 n3=3.2982 n4=3.2999 n5=2.1859 n6=2.2007 n7=2.1643 n8=2.1522 x19b.X=3.2996 x20b.X=3.2992 x21b.X=3.2991 x22b.X=3.2988 x23b.X=3.2986 |  |
-| csa4_hybrid | ss | PASS | rc | 16.0 | 14.4 | 3.771 | 3343.6 | 2654.3 | 5.634 | 3.7328 | 1.9012 | 0.02519 | 11 of 12 | 0.03867 | 0.04967 | 0 | 13.63 | 12.26 | 8.31 | True | 166 | 1350.0 | 942.4 | A=14 B=0 C0=1 -> A=1 B=15 C0=0 (A1->C4) | A=3 B=12 C0=1 (C0 rise) |  | n1=3.2998 n10=2.161 n11=2.0953 n12=3.297 n13=2.1809 n14=2.1401 n2=3.2992 n25=2.2183 n26=2.1994 n27=3.2994 n28=2.1935 n29=2.1971 n3=3.298 n4=3.2999 n5=2.1174 n6=2.1322 n7=2.0983 n8=2.0841 x19b.X=3.2996 x20b.X=3.299 x21b.X=3.2991 x22b.X=3.2986 x23b.X=3.2986 |  |
+| csa4_hybrid | tt | PASS | rc | 8.0 | 7.2 | 3.227 | 2843.3 | 1927.4 | 5.4184 | 3.6891 | 1.7292 | 0.06236 | 8 of 9 | 0.1122 | 0.1376 | 0 | 18.71 | 17.83 | 15.04 | True | 143 | 822.7 | 88.7 | A=13 B=8 C0=1 -> A=2 B=6 C0=1 (A3->S2) | A=11 B=4 C0=1 (C0 rise) |  | n10=2.2085 n11=2.1285 n12=3.2948 n13=2.2034 n14=2.1746 n2=3.2979 n20=3.2991 n21=3.299 n22=3.298 n23=3.2979 n25=2.2765 n26=2.244 n27=3.2989 n28=2.2432 n29=2.2267 n3=3.2925 n5=2.1633 n6=2.1628 n7=2.1327 n8=2.1124 |  |
+| csa4_hybrid | ss | PASS | rc | 10.0 | 9.0 | 3.625 | 3300.5 | 2283.2 | 5.3468 | 3.6194 | 1.7275 | 0.02088 | 8 of 9 | 0.03741 | 0.04582 | 0 | 18.34 | 20.1 | 14.72 | True | 143 | 822.7 | 122.9 | A=13 B=8 C0=1 -> A=2 B=6 C0=1 (A3->S2) | A=9 B=6 C0=1 (C0 rise) |  | n10=2.1516 n11=2.0732 n12=3.2958 n13=2.1458 n14=2.1184 n2=3.2987 n20=3.2992 n21=3.2991 n22=3.2983 n23=3.2982 n25=2.2189 n26=2.1869 n27=3.2991 n28=2.1856 n29=2.1705 n3=3.2958 n5=2.1073 n6=2.1066 n7=2.078 n8=2.0576 |  |

@@ -6,27 +6,27 @@
 
 **Function:** 4-bit adder slice: S[3:0] = A[3:0] + B[3:0] + C0, C4 = carry out.
 
-**Size:** 66.70 x 20.24 um = 1350.0 um^2; **transistors:** 156
+**Size:** 50.60 x 16.56 um = 837.9 um^2; **transistors:** 128
 
-**Cells:** umpa_inv_x1 x8, umpa_n1 x4, umpa_n1b x10, umpa_n2 x6, umpa_rinv_x1 x3, umpa_rinv_x2 x1, umpa_tie x2
+**Cells:** umpa_inv_x1 x14, umpa_n1sb x26, umpa_rinv_x1 x13, umpa_rinv_x2 x1, umpa_tie x2
 
 ## Pins
 
 | pin | direction | edge | input capacitance tt (fF) |
 |---|---|---|---|
-| A0 | input | left | 19.1 |
-| B0 | input | left | 28.2 |
+| A0 | input | left | 13.8 |
+| B0 | input | left | 18.5 |
 | S0 | output | left | - |
-| A1 | input | left | 15.1 |
-| B1 | input | left | 17.8 |
+| A1 | input | left | 15 |
+| B1 | input | left | 13.2 |
 | S1 | output | left | - |
-| A2 | input | left | 27.7 |
-| B2 | input | left | 37.5 |
+| A2 | input | left | 13.8 |
+| B2 | input | left | 18.5 |
 | S2 | output | left | - |
-| A3 | input | left | 15.1 |
-| B3 | input | left | 17.8 |
+| A3 | input | left | 15 |
+| B3 | input | left | 13.2 |
 | S3 | output | left | - |
-| C0 | input | bottom | 22.5 |
+| C0 | input | bottom | 13.2 |
 | C4 | output | top | - |
 
 VPWR / VGND: met2 straps at the right end. Input capacitance: the sum of the Liberty capacitances of the cell pins on the port's net (wire not included).
@@ -35,7 +35,7 @@ VPWR / VGND: met2 straps at the right end. Input capacitance: the sum of the Lib
 
 | contact regions | with 2+ cuts | single | single where two fit | via regions | single vias where two fit |
 |---|---|---|---|---|---|
-| 326 | 298 | 28 | 0 | 209 | 0 |
+| 255 | 227 | 28 | 0 | 275 | 0 |
 
 ## Delay and energy
 
@@ -43,5 +43,5 @@ From reports/sim/csa4_nmos.csv (slice simulator):
 
 | slice | corner | ok | netlist | period_ns | sample_ns | settle_ns | delay_ps | c0_c4_ps | energy_pJ | energy_vpwr_pJ | energy_inputs_pJ | keeper_static_nA | keepers_on | leak_nA | leak_max_nA | failing_vectors | rc_delay_pct | rc_c0_c4_pct | rc_energy_pct | rc_used | devices | area_um2 | wall_s | worst_vector | c0_c4_vector | split_nets | min_high_V | first_fail |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| csa4_nmos | tt | PASS | rc | 8.0 | 7.2 | 3.396 | 2838.0 | 1669.2 | 5.2694 | 3.5465 | 1.7229 | 0.07539 | 11 of 14 | 0.1389 | 0.1829 | 0 | 13.51 | 11.22 | 7.4 | True | 156 | 1350.0 | 803.5 | A=14 B=8 C0=1 -> A=1 B=6 C0=1 (A3->S2) | A=3 B=12 C0=1 (C0 rise) |  | n10=2.1921 n11=2.134 n12=3.2954 n13=2.1938 n14=2.1841 n18=3.2996 n25=2.2617 n26=2.2237 n27=3.2987 n28=2.2175 n29=2.2036 n4=3.2999 n5=2.1631 n6=2.1464 n7=2.131 n8=2.1216 x16b.X=3.2991 x17b.X=3.2993 x19b.X=3.2995 x1b.X=3.2996 x20b.X=3.2985 x21b.X=3.2983 x22b.X=3.2969 x23b.X=3.2968 x2b.X=3.2964 x3b.X=3.2962 |  |
-| csa4_nmos | ss | PASS | rc | 16.0 | 14.4 | 3.971 | 3325.8 | 1944.7 | 5.2841 | 3.4701 | 1.814 | 0.02517 | 11 of 14 | 0.04506 | 0.05841 | 0 | 13.02 | 11.91 | 7.4 | True | 156 | 1350.0 | 921.5 | A=10 B=12 C0=1 -> A=1 B=7 C0=0 (A3->S2) | A=3 B=12 C0=1 (C0 rise) |  | n10=2.1623 n11=2.1059 n12=3.2978 n13=2.1635 n14=2.1551 n18=3.2995 n25=2.2308 n26=2.1917 n27=3.2994 n28=2.1891 n29=2.1729 n4=3.2999 n5=2.1323 n6=2.1176 n7=2.1039 n8=2.0944 x16b.X=3.2992 x17b.X=3.2992 x19b.X=3.2996 x1b.X=3.2997 x20b.X=3.299 x21b.X=3.2991 x22b.X=3.2984 x23b.X=3.2983 x2b.X=3.2982 x3b.X=3.2983 |  |
+| csa4_nmos | tt | PASS | rc | 8.0 | 7.2 | 3.093 | 2629.1 | 1808.9 | 4.9314 | 3.5296 | 1.4018 | 0.07518 | 11 of 14 | 0.1139 | 0.1317 | 0 | 18.91 | 19.38 | 15.82 | True | 128 | 837.9 | 97.0 | A=10 B=4 C0=1 -> A=5 B=11 C0=0 (A3->S3) | A=13 B=2 C0=1 (C0 rise) |  | n1=3.2998 n10=2.2176 n11=2.1469 n12=3.2955 n13=2.1983 n14=2.1939 n16=3.2998 n17=3.2999 n18=3.2997 n19=3.2998 n2=3.298 n20=3.2989 n21=3.299 n22=3.2978 n23=3.298 n25=2.2755 n26=2.2429 n27=3.2989 n28=2.2346 n29=2.2446 n3=3.2967 n4=3.3 n5=2.1817 n6=2.178 n7=2.1356 n8=2.1354 |  |
+| csa4_nmos | ss | PASS | rc | 10.0 | 9.0 | 3.646 | 3082.3 | 2087.0 | 4.8739 | 3.471 | 1.4029 | 0.02512 | 11 of 14 | 0.03792 | 0.04384 | 0 | 18.51 | 16.49 | 16.06 | True | 128 | 837.9 | 108.7 | A=10 B=4 C0=1 -> A=5 B=11 C0=0 (A3->S3) | A=11 B=4 C0=1 (C0 rise) |  | n1=3.2999 n10=2.1603 n11=2.0909 n12=3.2962 n13=2.1411 n14=2.1371 n16=3.2999 n17=3.2999 n18=3.2998 n19=3.2999 n2=3.2983 n20=3.299 n21=3.299 n22=3.2981 n23=3.2984 n25=2.2179 n26=2.186 n27=3.2991 n28=2.178 n29=2.1874 n3=3.2972 n4=3.3 n5=2.1251 n6=2.1213 n7=2.0801 n8=2.0796 |  |

@@ -6,27 +6,27 @@
 
 **Function:** 4-bit adder slice: S[3:0] = A[3:0] + B[3:0] + C0, C4 = carry out.
 
-**Size:** 60.26 x 20.24 um = 1219.7 um^2; **transistors:** 207
+**Size:** 44.62 x 16.56 um = 738.9 um^2; **transistors:** 167
 
-**Cells:** umpa_c1 x16, umpa_c1b x10, umpa_inv_x1 x11, umpa_rinv_x2 x1, umpa_tie x2
+**Cells:** umpa_c1sb x26, umpa_inv_x1 x27, umpa_rinv_x2 x1, umpa_tie x2
 
 ## Pins
 
 | pin | direction | edge | input capacitance tt (fF) |
 |---|---|---|---|
-| A0 | input | left | 30 |
-| B0 | input | left | 44.6 |
+| A0 | input | left | 20.7 |
+| B0 | input | left | 27.3 |
 | S0 | output | left | - |
-| A1 | input | left | 25.2 |
-| B1 | input | left | 26.8 |
+| A1 | input | left | 25.1 |
+| B1 | input | left | 18.5 |
 | S1 | output | left | - |
-| A2 | input | left | 35.5 |
-| B2 | input | left | 45.5 |
+| A2 | input | left | 20.7 |
+| B2 | input | left | 27.3 |
 | S2 | output | left | - |
-| A3 | input | left | 25.2 |
-| B3 | input | left | 26.8 |
+| A3 | input | left | 25.1 |
+| B3 | input | left | 18.5 |
 | S3 | output | left | - |
-| C0 | input | bottom | 27.3 |
+| C0 | input | bottom | 18.5 |
 | C4 | output | top | - |
 
 VPWR / VGND: met2 straps at the right end. Input capacitance: the sum of the Liberty capacitances of the cell pins on the port's net (wire not included).
@@ -35,7 +35,7 @@ VPWR / VGND: met2 straps at the right end. Input capacitance: the sum of the Lib
 
 | contact regions | with 2+ cuts | single | single where two fit | via regions | single vias where two fit |
 |---|---|---|---|---|---|
-| 400 | 398 | 2 | 0 | 257 | 0 |
+| 312 | 310 | 2 | 0 | 339 | 0 |
 
 ## Delay and energy
 
@@ -43,5 +43,5 @@ From reports/sim/csa4_tg.csv (slice simulator):
 
 | slice | corner | ok | netlist | period_ns | sample_ns | settle_ns | delay_ps | c0_c4_ps | energy_pJ | energy_vpwr_pJ | energy_inputs_pJ | keeper_static_nA | keepers_on | leak_nA | leak_max_nA | failing_vectors | rc_delay_pct | rc_c0_c4_pct | rc_energy_pct | rc_used | devices | area_um2 | wall_s | worst_vector | c0_c4_vector | split_nets | min_high_V | first_fail |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| csa4_tg | tt | PASS | rc | 8.0 | 7.2 | 3.093 | 2396.0 | 1391.9 | 5.9967 | 3.7327 | 2.2641 | 0.2071 | 1 of 1 | 0.1405 | 0.2071 | 0 | 8.49 | 7.79 | 6.09 | True | 207 | 1219.7 | 928.0 | A=10 B=4 C0=1 -> A=5 B=11 C0=0 (A3->C4) | A=15 B=0 C0=1 (C0 rise) |  |  |  |
-| csa4_tg | ss | PASS | rc | 8.0 | 7.2 | 3.418 | 2719.0 | 1572.3 | 5.8635 | 3.6105 | 2.253 | 0.06606 | 1 of 1 | 0.04544 | 0.06606 | 0 | 8.31 | 7.36 | 5.52 | True | 207 | 1219.7 | 931.0 | A=10 B=4 C0=1 -> A=5 B=11 C0=0 (A3->C4) | A=15 B=0 C0=1 (C0 rise) |  |  |  |
+| csa4_tg | tt | PASS | rc | 8.0 | 7.2 | 3.174 | 2778.7 | 1379.8 | 5.7627 | 3.7406 | 2.0221 | 0.1293 | 1 of 1 | 0.1035 | 0.1336 | 0 | 20.26 | 19.07 | 15.52 | True | 167 | 738.9 | 125.5 | A=10 B=12 C0=1 -> A=1 B=7 C0=0 (B3->S2) | A=1 B=14 C0=1 (C0 rise) |  |  |  |
+| csa4_tg | ss | PASS | rc | 10.0 | 9.0 | 3.534 | 3170.8 | 1528.3 | 5.682 | 3.6533 | 2.0287 | 0.04316 | 1 of 1 | 0.03458 | 0.04459 | 0 | 19.62 | 16.79 | 15.53 | True | 167 | 738.9 | 138.8 | A=10 B=12 C0=1 -> A=1 B=7 C0=0 (B3->S2) | A=3 B=12 C0=1 (C0 rise) |  |  |  |

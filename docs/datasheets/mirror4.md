@@ -6,7 +6,7 @@
 
 **Function:** 4-bit adder slice: S[3:0] = A[3:0] + B[3:0] + C0, C4 = carry out.
 
-**Size:** 23.92 x 20.24 um = 484.1 um^2; **transistors:** 112
+**Size:** 18.40 x 16.56 um = 304.7 um^2; **transistors:** 112
 
 **Cells:** umpa_fa_mirror x4
 
@@ -14,19 +14,19 @@
 
 | pin | direction | edge | input capacitance tt (fF) |
 |---|---|---|---|
-| A0 | input | left | 20.1 |
-| B0 | input | left | 20.5 |
+| A0 | input | left | 19.7 |
+| B0 | input | left | 18.7 |
 | S0 | output | left | - |
-| A1 | input | left | 20.1 |
-| B1 | input | left | 20.5 |
+| A1 | input | left | 19.7 |
+| B1 | input | left | 18.7 |
 | S1 | output | left | - |
-| A2 | input | left | 20.1 |
-| B2 | input | left | 20.5 |
+| A2 | input | left | 19.7 |
+| B2 | input | left | 18.7 |
 | S2 | output | left | - |
-| A3 | input | left | 20.1 |
-| B3 | input | left | 20.5 |
+| A3 | input | left | 19.7 |
+| B3 | input | left | 18.7 |
 | S3 | output | left | - |
-| C0 | input | bottom | 15.6 |
+| C0 | input | bottom | 15.2 |
 | C4 | output | top | - |
 
 VPWR / VGND: met2 straps at the right end. Input capacitance: the sum of the Liberty capacitances of the cell pins on the port's net (wire not included).
@@ -35,7 +35,7 @@ VPWR / VGND: met2 straps at the right end. Input capacitance: the sum of the Lib
 
 | contact regions | with 2+ cuts | single | single where two fit | via regions | single vias where two fit |
 |---|---|---|---|---|---|
-| 144 | 144 | 0 | 0 | 110 | 0 |
+| 120 | 120 | 0 | 0 | 122 | 0 |
 
 ## Delay and energy
 
@@ -43,5 +43,5 @@ From reports/sim/mirror4.csv (slice simulator):
 
 | slice | corner | ok | netlist | period_ns | sample_ns | settle_ns | delay_ps | c0_c4_ps | energy_pJ | energy_vpwr_pJ | energy_inputs_pJ | keeper_static_nA | keepers_on | leak_nA | leak_max_nA | failing_vectors | rc_delay_pct | rc_c0_c4_pct | rc_energy_pct | rc_used | devices | area_um2 | wall_s | worst_vector | c0_c4_vector | split_nets | min_high_V | first_fail |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| mirror4 | tt | PASS | c | 8.0 | 7.2 | 2.862 | 2444.0 | 2161.1 | 3.0606 | 1.9854 | 1.0753 | 0.04883 | 0 of 0 | 0.04634 | 0.04984 | 0 | 0.68 | 0.7 | -0.15 | False | 112 | 484.1 | 120.9 | A=10 B=5 C0=1 -> A=4 B=10 C0=1 (B0->S3) | A=0 B=15 C0=0 (C0 fall) |  |  |  |
-| mirror4 | ss | PASS | c | 8.0 | 7.2 | 3.151 | 2704.4 | 2394.8 | 3.0175 | 1.9573 | 1.0602 | 0.0164 | 0 of 0 | 0.01549 | 0.01664 | 0 | 0.18 | 0.28 | -1.27 | False | 112 | 484.1 | 111.7 | A=10 B=5 C0=1 -> A=4 B=10 C0=1 (B0->S3) | A=0 B=15 C0=0 (C0 fall) |  |  |  |
+| mirror4 | tt | PASS | c | 8.0 | 7.2 | 2.709 | 2327.5 | 2110.5 | 2.8966 | 1.8613 | 1.0352 | 0.04881 | 0 of 0 | 0.04633 | 0.04983 | 0 | 0.74 | 0.11 | 1.91 | False | 112 | 304.7 | 59.6 | A=11 B=7 C0=0 -> A=0 B=15 C0=0 (A0->S3) | A=0 B=15 C0=0 (C0 fall) |  |  |  |
+| mirror4 | ss | PASS | c | 8.0 | 7.2 | 2.999 | 2578.7 | 2338.1 | 2.8595 | 1.8334 | 1.0261 | 0.01638 | 0 of 0 | 0.01547 | 0.01664 | 0 | 0.46 | -0.21 | 0.54 | False | 112 | 304.7 | 60.1 | A=11 B=7 C0=0 -> A=0 B=15 C0=0 (A1->S3) | A=0 B=15 C0=0 (C0 fall) |  |  |  |

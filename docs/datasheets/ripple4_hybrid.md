@@ -6,27 +6,27 @@
 
 **Function:** 4-bit adder slice: S[3:0] = A[3:0] + B[3:0] + C0, C4 = carry out.
 
-**Size:** 67.62 x 20.24 um = 1368.6 um^2; **transistors:** 141
+**Size:** 48.76 x 16.56 um = 807.5 um^2; **transistors:** 135
 
-**Cells:** umpa_inv_x1 x6, umpa_n1 x6, umpa_n1b x8, umpa_n2 x3, umpa_rinv_x1 x6, umpa_rinv_x2 x1, umpa_tie x4
+**Cells:** umpa_c1 x2, umpa_c1b x2, umpa_inv_x1 x13, umpa_n1 x2, umpa_n1sb x12, umpa_n2 x1, umpa_rinv_x1 x10, umpa_rinv_x2 x1, umpa_tie x4
 
 ## Pins
 
 | pin | direction | edge | input capacitance tt (fF) |
 |---|---|---|---|
-| A0 | input | left | 14.9 |
-| B0 | input | left | 17.8 |
+| A0 | input | left | 16.9 |
+| B0 | input | left | 19.6 |
 | S0 | output | left | - |
-| A1 | input | left | 15 |
-| B1 | input | left | 17.8 |
+| A1 | input | left | 10.5 |
+| B1 | input | left | 13.2 |
 | S1 | output | left | - |
-| A2 | input | left | 14.9 |
-| B2 | input | left | 22.4 |
+| A2 | input | left | 16.9 |
+| B2 | input | left | 19.6 |
 | S2 | output | left | - |
-| A3 | input | left | 15 |
-| B3 | input | left | 17.8 |
+| A3 | input | left | 10.5 |
+| B3 | input | left | 13.2 |
 | S3 | output | left | - |
-| C0 | input | bottom | 15.1 |
+| C0 | input | bottom | 18 |
 | C4 | output | top | - |
 
 VPWR / VGND: met2 straps at the right end. Input capacitance: the sum of the Liberty capacitances of the cell pins on the port's net (wire not included).
@@ -35,7 +35,7 @@ VPWR / VGND: met2 straps at the right end. Input capacitance: the sum of the Lib
 
 | contact regions | with 2+ cuts | single | single where two fit | via regions | single vias where two fit |
 |---|---|---|---|---|---|
-| 300 | 270 | 30 | 0 | 147 | 0 |
+| 274 | 252 | 22 | 0 | 207 | 0 |
 
 ## Delay and energy
 
@@ -43,5 +43,5 @@ From reports/sim/ripple4_hybrid.csv (slice simulator):
 
 | slice | corner | ok | netlist | period_ns | sample_ns | settle_ns | delay_ps | c0_c4_ps | energy_pJ | energy_vpwr_pJ | energy_inputs_pJ | keeper_static_nA | keepers_on | leak_nA | leak_max_nA | failing_vectors | rc_delay_pct | rc_c0_c4_pct | rc_energy_pct | rc_used | devices | area_um2 | wall_s | worst_vector | c0_c4_vector | split_nets | min_high_V | first_fail |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ripple4_hybrid | tt | PASS | rc | 16.0 | 14.4 | 5.029 | 4529.3 | 3798.1 | 5.8921 | 4.4259 | 1.4663 | 0.0966 | 12 of 15 | 0.1359 | 0.1622 | 0 | 11.95 | 7.84 | 6.36 | True | 141 | 1368.6 | 886.0 | A=13 B=3 C0=1 -> A=0 B=14 C0=0 (C0->S3) | A=1 B=14 C0=1 (C0 rise) |  | n13=3.2998 n14=2.2963 n15=2.2943 n17=3.2991 n18=3.2999 n19=2.2929 n20=2.2941 n3=3.2998 n4=2.3395 n5=2.2756 n7=3.299 n8=3.2997 x10b.X=3.2998 x11b.X=3.2995 x12b.X=3.2993 x16b.X=3.2997 x1b.X=3.2996 x2b.X=3.2994 x6b.X=3.2993 x9b.X=3.2997 |  |
-| ripple4_hybrid | ss | PASS | rc | 16.0 | 14.4 | 5.662 | 5224.1 | 4476.5 | 5.8077 | 4.3417 | 1.466 | 0.0317 | 12 of 15 | 0.04413 | 0.05195 | 0 | 7.59 | 7.06 | 5.88 | True | 141 | 1368.6 | 874.9 | A=4 B=10 C0=1 -> A=11 B=5 C0=0 (A2->S3) | A=1 B=14 C0=1 (C0 rise) |  | n13=3.2997 n14=2.2268 n15=2.2251 n17=3.2989 n18=3.2999 n19=2.2236 n20=2.2249 n3=3.2998 n4=2.2719 n5=2.2049 n7=3.2988 n8=3.2998 x10b.X=3.2997 x11b.X=3.2995 x12b.X=3.2992 x16b.X=3.2997 x1b.X=3.2996 x2b.X=3.2992 x6b.X=3.2995 x9b.X=3.2997 |  |
+| ripple4_hybrid | tt | PASS | rc | 12.0 | 10.8 | 4.9 | 4339.3 | 3946.0 | 5.6464 | 4.2924 | 1.354 | 0.08467 | 9 of 11 | 0.1247 | 0.1489 | 0 | 17.02 | 15.19 | 11.51 | True | 135 | 807.5 | 110.1 | A=4 B=10 C0=1 -> A=11 B=5 C0=0 (B1->S3) | A=1 B=14 C0=1 (C0 rise) |  | n1=3.2998 n10=3.2999 n11=3.2997 n12=3.2994 n13=3.2999 n14=2.2961 n15=2.2743 n17=3.2985 n19=2.2919 n2=3.2993 n20=2.2773 n3=3.2998 n4=2.3039 n5=2.266 n7=3.2987 n9=3.2999 |  |
+| ripple4_hybrid | ss | PASS | rc | 16.0 | 14.4 | 5.695 | 5105.5 | 4708.2 | 5.552 | 4.2059 | 1.3461 | 0.02825 | 9 of 11 | 0.04153 | 0.04955 | 0 | 15.13 | 14.45 | 10.66 | True | 135 | 807.5 | 115.2 | A=4 B=10 C0=1 -> A=11 B=5 C0=0 (B1->S3) | A=1 B=14 C0=1 (C0 rise) |  | n1=3.2999 n10=3.2999 n11=3.2998 n12=3.2995 n13=3.2999 n14=2.2403 n15=2.2212 n17=3.2989 n19=2.2355 n2=3.2994 n20=2.223 n3=3.2999 n4=2.2498 n5=2.2134 n7=3.299 n9=3.2999 |  |

@@ -6,27 +6,27 @@
 
 **Function:** 4-bit adder slice: S[3:0] = A[3:0] + B[3:0] + C0, C4 = carry out.
 
-**Size:** 67.62 x 20.24 um = 1368.6 um^2; **transistors:** 141
+**Size:** 47.84 x 16.56 um = 792.2 um^2; **transistors:** 123
 
-**Cells:** umpa_inv_x1 x6, umpa_n1 x6, umpa_n1b x8, umpa_n2 x3, umpa_rinv_x1 x6, umpa_rinv_x2 x1, umpa_tie x4
+**Cells:** umpa_inv_x1 x14, umpa_n1sb x20, umpa_rinv_x1 x14, umpa_rinv_x2 x1, umpa_tie x4
 
 ## Pins
 
 | pin | direction | edge | input capacitance tt (fF) |
 |---|---|---|---|
-| A0 | input | left | 14.9 |
-| B0 | input | left | 17.8 |
+| A0 | input | left | 10.5 |
+| B0 | input | left | 13.2 |
 | S0 | output | left | - |
-| A1 | input | left | 15 |
-| B1 | input | left | 17.8 |
+| A1 | input | left | 10.5 |
+| B1 | input | left | 13.2 |
 | S1 | output | left | - |
-| A2 | input | left | 14.9 |
-| B2 | input | left | 22.4 |
+| A2 | input | left | 10.5 |
+| B2 | input | left | 13.2 |
 | S2 | output | left | - |
-| A3 | input | left | 15 |
-| B3 | input | left | 17.8 |
+| A3 | input | left | 10.5 |
+| B3 | input | left | 13.2 |
 | S3 | output | left | - |
-| C0 | input | bottom | 15.1 |
+| C0 | input | bottom | 15 |
 | C4 | output | top | - |
 
 VPWR / VGND: met2 straps at the right end. Input capacitance: the sum of the Liberty capacitances of the cell pins on the port's net (wire not included).
@@ -35,7 +35,7 @@ VPWR / VGND: met2 straps at the right end. Input capacitance: the sum of the Lib
 
 | contact regions | with 2+ cuts | single | single where two fit | via regions | single vias where two fit |
 |---|---|---|---|---|---|
-| 300 | 270 | 30 | 0 | 147 | 0 |
+| 254 | 224 | 30 | 0 | 226 | 0 |
 
 ## Delay and energy
 
@@ -43,5 +43,5 @@ From reports/sim/ripple4_nmos.csv (slice simulator):
 
 | slice | corner | ok | netlist | period_ns | sample_ns | settle_ns | delay_ps | c0_c4_ps | energy_pJ | energy_vpwr_pJ | energy_inputs_pJ | keeper_static_nA | keepers_on | leak_nA | leak_max_nA | failing_vectors | rc_delay_pct | rc_c0_c4_pct | rc_energy_pct | rc_used | devices | area_um2 | wall_s | worst_vector | c0_c4_vector | split_nets | min_high_V | first_fail |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ripple4_nmos | tt | PASS | rc | 16.0 | 14.4 | 5.029 | 4529.3 | 3798.1 | 5.8921 | 4.4259 | 1.4663 | 0.0966 | 12 of 15 | 0.1359 | 0.1622 | 0 | 11.95 | 7.84 | 6.36 | True | 141 | 1368.6 | 886.0 | A=13 B=3 C0=1 -> A=0 B=14 C0=0 (C0->S3) | A=1 B=14 C0=1 (C0 rise) |  | n13=3.2998 n14=2.2963 n15=2.2943 n17=3.2991 n18=3.2999 n19=2.2929 n20=2.2941 n3=3.2998 n4=2.3395 n5=2.2756 n7=3.299 n8=3.2997 x10b.X=3.2998 x11b.X=3.2995 x12b.X=3.2993 x16b.X=3.2997 x1b.X=3.2996 x2b.X=3.2994 x6b.X=3.2993 x9b.X=3.2997 |  |
-| ripple4_nmos | ss | PASS | rc | 16.0 | 14.4 | 5.662 | 5224.1 | 4476.5 | 5.8077 | 4.3417 | 1.466 | 0.0317 | 12 of 15 | 0.04413 | 0.05195 | 0 | 7.59 | 7.06 | 5.88 | True | 141 | 1368.6 | 874.9 | A=4 B=10 C0=1 -> A=11 B=5 C0=0 (A2->S3) | A=1 B=14 C0=1 (C0 rise) |  | n13=3.2997 n14=2.2268 n15=2.2251 n17=3.2989 n18=3.2999 n19=2.2236 n20=2.2249 n3=3.2998 n4=2.2719 n5=2.2049 n7=3.2988 n8=3.2998 x10b.X=3.2997 x11b.X=3.2995 x12b.X=3.2992 x16b.X=3.2997 x1b.X=3.2996 x2b.X=3.2992 x6b.X=3.2995 x9b.X=3.2997 |  |
+| ripple4_nmos | tt | PASS | rc | 12.0 | 10.8 | 4.878 | 4517.5 | 3981.5 | 5.8305 | 4.5287 | 1.3018 | 0.0889 | 12 of 15 | 0.1198 | 0.136 | 0 | 17.4 | 17.35 | 13.45 | True | 123 | 792.2 | 118.8 | A=4 B=10 C0=1 -> A=11 B=5 C0=0 (A2->S3) | A=1 B=14 C0=1 (C0 rise) |  | n1=3.2998 n10=3.2998 n11=3.2998 n12=3.2994 n13=3.2999 n14=2.2789 n15=2.2766 n16=3.2998 n17=3.2985 n18=3.3 n19=2.2832 n2=3.2993 n20=2.2806 n3=3.2999 n4=2.2852 n5=2.2655 n6=3.2998 n7=3.2988 n8=3.2999 n9=3.2998 |  |
+| ripple4_nmos | ss | PASS | rc | 16.0 | 14.4 | 5.645 | 5302.1 | 4721.4 | 5.7554 | 4.4552 | 1.3002 | 0.02966 | 12 of 15 | 0.03989 | 0.04524 | 0 | 16.9 | 16.83 | 13.12 | True | 123 | 792.2 | 122.7 | A=4 B=10 C0=1 -> A=11 B=5 C0=0 (A2->S3) | A=1 B=14 C0=1 (C0 rise) |  | n1=3.2997 n10=3.2999 n11=3.2998 n12=3.2996 n13=3.2999 n14=2.2243 n15=2.2229 n16=3.2999 n17=3.2988 n18=3.2999 n19=2.2275 n2=3.2995 n20=2.2261 n3=3.2999 n4=2.232 n5=2.2138 n6=3.2997 n7=3.2991 n8=3.2998 n9=3.2998 |  |

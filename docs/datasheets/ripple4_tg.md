@@ -6,27 +6,27 @@
 
 **Function:** 4-bit adder slice: S[3:0] = A[3:0] + B[3:0] + C0, C4 = carry out.
 
-**Size:** 53.82 x 20.24 um = 1089.3 um^2; **transistors:** 173
+**Size:** 41.86 x 16.56 um = 693.2 um^2; **transistors:** 149
 
-**Cells:** umpa_c1 x12, umpa_c1b x8, umpa_inv_x1 x12, umpa_rinv_x2 x1, umpa_tie x4
+**Cells:** umpa_c1sb x20, umpa_inv_x1 x28, umpa_rinv_x2 x1, umpa_tie x4
 
 ## Pins
 
 | pin | direction | edge | input capacitance tt (fF) |
 |---|---|---|---|
-| A0 | input | left | 18 |
-| B0 | input | left | 26.8 |
+| A0 | input | left | 14 |
+| B0 | input | left | 18.5 |
 | S0 | output | left | - |
-| A1 | input | left | 18.2 |
-| B1 | input | left | 26.8 |
+| A1 | input | left | 14 |
+| B1 | input | left | 18.5 |
 | S1 | output | left | - |
-| A2 | input | left | 18 |
-| B2 | input | left | 27.1 |
+| A2 | input | left | 14 |
+| B2 | input | left | 18.5 |
 | S2 | output | left | - |
-| A3 | input | left | 18.2 |
-| B3 | input | left | 26.8 |
+| A3 | input | left | 14 |
+| B3 | input | left | 18.5 |
 | S3 | output | left | - |
-| C0 | input | bottom | 25.2 |
+| C0 | input | bottom | 25.1 |
 | C4 | output | top | - |
 
 VPWR / VGND: met2 straps at the right end. Input capacitance: the sum of the Liberty capacitances of the cell pins on the port's net (wire not included).
@@ -35,7 +35,7 @@ VPWR / VGND: met2 straps at the right end. Input capacitance: the sum of the Lib
 
 | contact regions | with 2+ cuts | single | single where two fit | via regions | single vias where two fit |
 |---|---|---|---|---|---|
-| 336 | 334 | 2 | 0 | 188 | 0 |
+| 280 | 278 | 2 | 0 | 282 | 0 |
 
 ## Delay and energy
 
@@ -43,5 +43,5 @@ From reports/sim/ripple4_tg.csv (slice simulator):
 
 | slice | corner | ok | netlist | period_ns | sample_ns | settle_ns | delay_ps | c0_c4_ps | energy_pJ | energy_vpwr_pJ | energy_inputs_pJ | keeper_static_nA | keepers_on | leak_nA | leak_max_nA | failing_vectors | rc_delay_pct | rc_c0_c4_pct | rc_energy_pct | rc_used | devices | area_um2 | wall_s | worst_vector | c0_c4_vector | split_nets | min_high_V | first_fail |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ripple4_tg | tt | PASS | rc | 16.0 | 14.4 | 4.604 | 3881.2 | 3741.1 | 6.1244 | 4.259 | 1.8653 | 0.1745 | 1 of 1 | 0.138 | 0.1745 | 0 | 11.19 | 11.19 | 7.34 | True | 173 | 1089.3 | 946.4 | A=10 B=12 C0=1 -> A=1 B=7 C0=0 (A1->S3) | A=1 B=14 C0=1 (C0 rise) |  |  |  |
-| ripple4_tg | ss | PASS | rc | 16.0 | 14.4 | 5.223 | 4457.3 | 4305.8 | 5.9737 | 4.1288 | 1.8449 | 0.05584 | 1 of 1 | 0.04483 | 0.05584 | 0 | 10.76 | 10.76 | 7.19 | True | 173 | 1089.3 | 280.2 | A=14 B=0 C0=1 -> A=1 B=15 C0=0 (A1->C4) | A=1 B=14 C0=1 (C0 rise) |  |  |  |
+| ripple4_tg | tt | PASS | rc | 12.0 | 10.8 | 4.752 | 4121.0 | 3864.2 | 6.0932 | 4.5661 | 1.527 | 0.1292 | 1 of 1 | 0.1153 | 0.1378 | 0 | 18.27 | 18.27 | 14.26 | True | 149 | 693.2 | 137.8 | A=8 B=14 C0=1 -> A=5 B=3 C0=0 (A3->S3) | A=1 B=14 C0=1 (C0 rise) |  |  |  |
+| ripple4_tg | ss | PASS | rc | 16.0 | 14.4 | 5.457 | 4711.3 | 4454.6 | 6.0041 | 4.4543 | 1.5498 | 0.04308 | 1 of 1 | 0.03845 | 0.04594 | 0 | 17.66 | 17.66 | 14.16 | True | 149 | 693.2 | 126.9 | A=8 B=14 C0=1 -> A=5 B=3 C0=0 (A3->S3) | A=1 B=14 C0=1 (C0 rise) |  |  |  |

@@ -8,15 +8,15 @@
 
 - Liberty function of Y: `(!S&D0)|(S&D1)`
 
-**Size:** 5.06 x 5.06 um = 25.60 um^2; **transistors:** 6
+**Size:** 5.06 x 4.14 um = 20.95 um^2; **transistors:** 6
 
 ## Pins
 
 | pin | direction | capacitance tt (fF) | capacitance ss (fF) |
 |---|---|---|---|
-| S | input | 8.92 | 8.76 |
-| D0 | input | 6.3 | 6.38 |
-| D1 | input | 6.7 | 6.78 |
+| S | input | 9.08 | 8.89 |
+| D0 | input | 6.09 | 6.17 |
+| D1 | input | 6.52 | 6.6 |
 | Y | output | - | - |
 | VGND | ground | - | - |
 | VNB | p-well bias | - | - |
@@ -27,12 +27,12 @@
 
 | arc | sense | corner | rise delay (ps) | fall delay (ps) | rise transition (ps) | fall transition (ps) | rise energy (fJ) | fall energy (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| S->Y | non_unate | tt | 289 | 298 | 249 | 164 | 35.8 | 27 |
-| S->Y | non_unate | ss | 314 | 322 | 270 | 170 | 31 | 22.1 |
-| D0->Y | positive_unate | tt | 75.8 | 115 | 501 | 325 | -118 | -39.7 |
-| D0->Y | positive_unate | ss | 89.6 | 134 | 515 | 323 | -116 | -36.9 |
-| D1->Y | positive_unate | tt | 83.6 | 107 | 505 | 322 | -117 | -45.8 |
-| D1->Y | positive_unate | ss | 101 | 124 | 520 | 318 | -115 | -43.1 |
+| S->Y | non_unate | tt | 293 | 303 | 249 | 164 | 29.6 | 27.9 |
+| S->Y | non_unate | ss | 317 | 326 | 270 | 171 | 24.5 | 22.3 |
+| D0->Y | positive_unate | tt | 75.6 | 114 | 500 | 325 | -115 | -40.9 |
+| D0->Y | positive_unate | ss | 89.5 | 132 | 515 | 322 | -113 | -38.1 |
+| D1->Y | positive_unate | tt | 82.7 | 107 | 504 | 322 | -115 | -45.6 |
+| D1->Y | positive_unate | ss | 99.7 | 124 | 519 | 317 | -114 | -43 |
 
 Delay 50 % -> 50 % VDD; transition 20-80 % VDD (reduced-swing outputs: 2 x the 20-50 % time); energy as defined in docs/liberty.md (negative where a power tool books more switching energy than the net takes).
 
@@ -40,8 +40,8 @@ Delay 50 % -> 50 % VDD; transition 20-80 % VDD (reduced-swing outputs: 2 x the 2
 
 | corner | leakage (Liberty mean, nW) | reduced-swing high levels (V) | keeper static current (uA) | simulation |
 |---|---|---|---|---|
-| tt | 0.0137 | - | - | PASS |
-| ss | 0.0044 | - | - | PASS |
+| tt | 0.0142 | - | - | PASS |
+| ss | 0.00476 | - | - | PASS |
 
 ## Contacts and vias (verify/cuts on the cell's GDS)
 

@@ -8,15 +8,15 @@
 
 - Liberty function of YB: `(!S&!D0)|(S&!D1)`
 
-**Size:** 6.90 x 5.06 um = 34.91 um^2; **transistors:** 8
+**Size:** 6.90 x 4.14 um = 28.57 um^2; **transistors:** 8
 
 ## Pins
 
 | pin | direction | capacitance tt (fF) | capacitance ss (fF) |
 |---|---|---|---|
-| S | input | 9.1 | 8.94 |
-| D0 | input | 11.7 | 11.6 |
-| D1 | input | 12.2 | 12.2 |
+| S | input | 9.22 | 9.03 |
+| D0 | input | 11.5 | 11.4 |
+| D1 | input | 12 | 12 |
 | YB | output | - | - |
 | VGND | ground | - | - |
 | VNB | p-well bias | - | - |
@@ -27,12 +27,12 @@
 
 | arc | sense | corner | rise delay (ps) | fall delay (ps) | rise transition (ps) | fall transition (ps) | rise energy (fJ) | fall energy (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| S->YB | non_unate | tt | 427 | 340 | 171 | 116 | 76.6 | 89.6 |
-| S->YB | non_unate | ss | 463 | 366 | 187 | 125 | 70.1 | 82.9 |
-| D0->YB | negative_unate | tt | 307 | 199 | 201 | 186 | 35.6 | -88.8 |
-| D0->YB | negative_unate | ss | 331 | 229 | 213 | 195 | 33.7 | -90.8 |
-| D1->YB | negative_unate | tt | 305 | 206 | 203 | 188 | 31.2 | -89.6 |
-| D1->YB | negative_unate | ss | 328 | 238 | 215 | 196 | 29.1 | -91.7 |
+| S->YB | non_unate | tt | 431 | 337 | 171 | 115 | 78.7 | 80.9 |
+| S->YB | non_unate | ss | 466 | 363 | 187 | 124 | 71.6 | 74 |
+| D0->YB | negative_unate | tt | 306 | 198 | 201 | 186 | 35.5 | -87.7 |
+| D0->YB | negative_unate | ss | 329 | 228 | 213 | 195 | 33.5 | -89.8 |
+| D1->YB | negative_unate | tt | 303 | 204 | 202 | 188 | 32.2 | -90 |
+| D1->YB | negative_unate | ss | 326 | 236 | 215 | 195 | 30.1 | -92.1 |
 
 Delay 50 % -> 50 % VDD; transition 20-80 % VDD (reduced-swing outputs: 2 x the 20-50 % time); energy as defined in docs/liberty.md (negative where a power tool books more switching energy than the net takes).
 
@@ -40,8 +40,8 @@ Delay 50 % -> 50 % VDD; transition 20-80 % VDD (reduced-swing outputs: 2 x the 2
 
 | corner | leakage (Liberty mean, nW) | reduced-swing high levels (V) | keeper static current (uA) | simulation |
 |---|---|---|---|---|
-| tt | 0.0208 | - | - | PASS |
-| ss | 0.00676 | - | - | PASS |
+| tt | 0.0213 | - | - | PASS |
+| ss | 0.00712 | - | - | PASS |
 
 ## Contacts and vias (verify/cuts on the cell's GDS)
 

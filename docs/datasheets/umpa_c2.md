@@ -9,17 +9,17 @@
 - Liberty function of Y0: `(!S&D00)|(S&D01)`
 - Liberty function of Y1: `(!S&D10)|(S&D11)`
 
-**Size:** 7.82 x 5.06 um = 39.57 um^2; **transistors:** 10
+**Size:** 8.28 x 4.14 um = 34.28 um^2; **transistors:** 10
 
 ## Pins
 
 | pin | direction | capacitance tt (fF) | capacitance ss (fF) |
 |---|---|---|---|
-| S | input | 13.7 | 13.5 |
-| D00 | input | 6.43 | 6.51 |
-| D01 | input | 6.63 | 6.71 |
-| D10 | input | 6.31 | 6.38 |
-| D11 | input | 6.7 | 6.78 |
+| S | input | 13.7 | 13.4 |
+| D00 | input | 6.24 | 6.32 |
+| D01 | input | 6.52 | 6.59 |
+| D10 | input | 6.1 | 6.17 |
+| D11 | input | 6.52 | 6.6 |
 | Y0 | output | - | - |
 | Y1 | output | - | - |
 | VGND | ground | - | - |
@@ -31,18 +31,18 @@
 
 | arc | sense | corner | rise delay (ps) | fall delay (ps) | rise transition (ps) | fall transition (ps) | rise energy (fJ) | fall energy (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| S->Y0 | non_unate | tt | 314 | 347 | 260 | 164 | 38.6 | 25.3 |
-| S->Y0 | non_unate | ss | 337 | 375 | 282 | 172 | 34 | 21 |
-| D00->Y0 | positive_unate | tt | 75.7 | 115 | 501 | 325 | -120 | -39.2 |
-| D00->Y0 | positive_unate | ss | 89.5 | 133 | 515 | 322 | -118 | -36.3 |
-| D01->Y0 | positive_unate | tt | 83.3 | 107 | 504 | 322 | -117 | -44.9 |
-| D01->Y0 | positive_unate | ss | 100 | 124 | 520 | 318 | -115 | -42.2 |
-| S->Y1 | non_unate | tt | 313 | 348 | 259 | 163 | 39.6 | 24.1 |
-| S->Y1 | non_unate | ss | 335 | 375 | 280 | 171 | 34.9 | 19.9 |
-| D10->Y1 | positive_unate | tt | 75.7 | 114 | 501 | 325 | -118 | -39.8 |
-| D10->Y1 | positive_unate | ss | 89.5 | 133 | 515 | 322 | -116 | -37 |
-| D11->Y1 | positive_unate | tt | 83.6 | 107 | 505 | 322 | -117 | -45.8 |
-| D11->Y1 | positive_unate | ss | 101 | 124 | 520 | 318 | -115 | -43.1 |
+| S->Y0 | non_unate | tt | 313 | 349 | 258 | 164 | 28.9 | 25.5 |
+| S->Y0 | non_unate | ss | 335 | 375 | 280 | 170 | 24.1 | 20.5 |
+| D00->Y0 | positive_unate | tt | 75.7 | 114 | 500 | 325 | -117 | -40.4 |
+| D00->Y0 | positive_unate | ss | 89.5 | 132 | 515 | 322 | -115 | -37.6 |
+| D01->Y0 | positive_unate | tt | 82.8 | 107 | 504 | 322 | -116 | -45.1 |
+| D01->Y0 | positive_unate | ss | 99.8 | 124 | 519 | 318 | -114 | -42.4 |
+| S->Y1 | non_unate | tt | 312 | 349 | 257 | 164 | 29.3 | 24.5 |
+| S->Y1 | non_unate | ss | 334 | 375 | 279 | 169 | 24.4 | 19.5 |
+| D10->Y1 | positive_unate | tt | 75.6 | 113 | 500 | 325 | -115 | -41 |
+| D10->Y1 | positive_unate | ss | 89.4 | 132 | 514 | 322 | -114 | -38.2 |
+| D11->Y1 | positive_unate | tt | 82.7 | 107 | 504 | 322 | -115 | -45.6 |
+| D11->Y1 | positive_unate | ss | 99.7 | 124 | 519 | 317 | -114 | -43 |
 
 Delay 50 % -> 50 % VDD; transition 20-80 % VDD (reduced-swing outputs: 2 x the 20-50 % time); energy as defined in docs/liberty.md (negative where a power tool books more switching energy than the net takes).
 
@@ -50,8 +50,8 @@ Delay 50 % -> 50 % VDD; transition 20-80 % VDD (reduced-swing outputs: 2 x the 2
 
 | corner | leakage (Liberty mean, nW) | reduced-swing high levels (V) | keeper static current (uA) | simulation |
 |---|---|---|---|---|
-| tt | 0.0209 | - | - | PASS |
-| ss | 0.0068 | - | - | PASS |
+| tt | 0.0214 | - | - | PASS |
+| ss | 0.00715 | - | - | PASS |
 
 ## Contacts and vias (verify/cuts on the cell's GDS)
 

@@ -9,7 +9,7 @@
 
 DC test: rails continuous, no current between VPWR and VGND.
 
-**Size:** 0.46 x 5.06 um = 2.33 um^2; **transistors:** 0
+**Size:** 0.46 x 4.14 um = 1.90 um^2; **transistors:** 0
 
 ## Pins
 

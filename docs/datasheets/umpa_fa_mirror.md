@@ -9,36 +9,38 @@
 - Liberty function of S: `(!A&!B&CI)|(!A&B&!CI)|(A&!B&!CI)|(A&B&CI)`
 - Liberty function of CO: `(B&CI)|(A&CI)|(A&B)`
 
-**Size:** 17.02 x 5.06 um = 86.12 um^2; **transistors:** 28
+**Size:** 14.72 x 4.14 um = 60.94 um^2; **transistors:** 28
 
 ## Pins
 
 | pin | direction | capacitance tt (fF) | capacitance ss (fF) |
 |---|---|---|---|
-| A | input | 20.1 | 19.8 |
-| B | input | 20.5 | 20.1 |
-| CI | input | 15.6 | 15.4 |
+| A | input | 19.7 | 19.4 |
+| B | input | 18.7 | 18.3 |
+| CI | input | 15.2 | 14.9 |
 | S | output | - | - |
 | CO | output | - | - |
 | VGND | ground | - | - |
+| VNB | p-well bias | - | - |
+| VPB | n-well bias | - | - |
 | VPWR | power | - | - |
 
 ## Timing and energy (Liberty, input transition 0.4 ns, load 12 fF: the middle table point)
 
 | arc | sense | corner | rise delay (ps) | fall delay (ps) | rise transition (ps) | fall transition (ps) | rise energy (fJ) | fall energy (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| A->S | non_unate | tt | 802 | 618 | 195 | 177 | 79.7 | 70.6 |
-| A->S | non_unate | ss | 884 | 687 | 212 | 191 | 74.6 | 66.7 |
-| B->S | non_unate | tt | 847 | 638 | 196 | 176 | 78.8 | 70.3 |
-| B->S | non_unate | ss | 926 | 710 | 213 | 191 | 73.8 | 66.8 |
-| CI->S | non_unate | tt | 797 | 642 | 196 | 177 | 101 | 91.8 |
-| CI->S | non_unate | ss | 870 | 710 | 213 | 190 | 95.9 | 87.6 |
-| A->CO | positive_unate | tt | 410 | 577 | 197 | 175 | 22.2 | 249 |
-| A->CO | positive_unate | ss | 453 | 636 | 214 | 190 | 18.2 | 240 |
-| B->CO | positive_unate | tt | 462 | 628 | 200 | 175 | 30.6 | 259 |
-| B->CO | positive_unate | ss | 504 | 686 | 216 | 190 | 27 | 250 |
-| CI->CO | positive_unate | tt | 431 | 571 | 200 | 175 | 62.6 | 257 |
-| CI->CO | positive_unate | ss | 471 | 621 | 216 | 190 | 58.3 | 248 |
+| A->S | non_unate | tt | 760 | 588 | 193 | 169 | 66.8 | 66.7 |
+| A->S | non_unate | ss | 836 | 655 | 209 | 180 | 61.9 | 63.3 |
+| B->S | non_unate | tt | 789 | 594 | 194 | 169 | 71.3 | 71.5 |
+| B->S | non_unate | ss | 861 | 656 | 211 | 180 | 66.8 | 68.1 |
+| CI->S | non_unate | tt | 760 | 614 | 192 | 169 | 87.4 | 88.3 |
+| CI->S | non_unate | ss | 829 | 676 | 209 | 180 | 82.1 | 84.1 |
+| A->CO | positive_unate | tt | 394 | 555 | 190 | 166 | 19.1 | 223 |
+| A->CO | positive_unate | ss | 435 | 611 | 205 | 177 | 15.1 | 214 |
+| B->CO | positive_unate | tt | 435 | 587 | 196 | 164 | 26.2 | 237 |
+| B->CO | positive_unate | ss | 475 | 639 | 212 | 178 | 22.9 | 228 |
+| CI->CO | positive_unate | tt | 416 | 550 | 193 | 166 | 59.6 | 236 |
+| CI->CO | positive_unate | ss | 455 | 597 | 209 | 178 | 55.1 | 227 |
 
 Delay 50 % -> 50 % VDD; transition 20-80 % VDD (reduced-swing outputs: 2 x the 20-50 % time); energy as defined in docs/liberty.md (negative where a power tool books more switching energy than the net takes).
 
@@ -53,4 +55,4 @@ Delay 50 % -> 50 % VDD; transition 20-80 % VDD (reduced-swing outputs: 2 x the 2
 
 | contact regions | with 2+ cuts | single | single where two fit | via regions | single vias where two fit |
 |---|---|---|---|---|---|
-| 30 | 30 | 0 | 0 | 22 | 0 |
+| 26 | 26 | 0 | 0 | 24 | 0 |

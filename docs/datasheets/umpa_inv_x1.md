@@ -8,13 +8,13 @@
 
 - Liberty function of Y: `(!A)`
 
-**Size:** 2.30 x 5.06 um = 11.64 um^2; **transistors:** 2
+**Size:** 1.84 x 4.14 um = 7.62 um^2; **transistors:** 2
 
 ## Pins
 
 | pin | direction | capacitance tt (fF) | capacitance ss (fF) |
 |---|---|---|---|
-| A | input | 5.45 | 5.35 |
+| A | input | 5.22 | 5.12 |
 | Y | output | - | - |
 | VGND | ground | - | - |
 | VNB | p-well bias | - | - |
@@ -25,8 +25,8 @@
 
 | arc | sense | corner | rise delay (ps) | fall delay (ps) | rise transition (ps) | fall transition (ps) | rise energy (fJ) | fall energy (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| A->Y | negative_unate | tt | 270 | 145 | 214 | 165 | 31.3 | -29.8 |
-| A->Y | negative_unate | ss | 289 | 162 | 226 | 168 | 28 | -31.6 |
+| A->Y | negative_unate | tt | 269 | 144 | 213 | 164 | 30.5 | -28.1 |
+| A->Y | negative_unate | ss | 287 | 161 | 225 | 168 | 27.1 | -29.9 |
 
 Delay 50 % -> 50 % VDD; transition 20-80 % VDD (reduced-swing outputs: 2 x the 20-50 % time); energy as defined in docs/liberty.md (negative where a power tool books more switching energy than the net takes).
 

@@ -8,15 +8,15 @@
 
 - Liberty function of Y: `(!S&D0)|(S&D1)`
 
-**Size:** 5.06 x 5.06 um = 25.60 um^2; **transistors:** 4
+**Size:** 4.60 x 4.14 um = 19.04 um^2; **transistors:** 4
 
 ## Pins
 
 | pin | direction | capacitance tt (fF) | capacitance ss (fF) |
 |---|---|---|---|
-| S | input | 7.42 | 7.29 |
-| D0 | input | 3.25 | 3.27 |
-| D1 | input | 3.22 | 3.24 |
+| S | input | 7.68 | 7.54 |
+| D0 | input | 3.13 | 3.15 |
+| D1 | input | 3.09 | 3.11 |
 | Y | output (reduced swing) | - | - |
 | VGND | ground | - | - |
 | VNB | p-well bias | - | - |
@@ -27,12 +27,12 @@
 
 | arc | sense | corner | rise delay (ps) | fall delay (ps) | rise transition (ps) | fall transition (ps) | rise energy (fJ) | fall energy (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| S->Y | non_unate | tt | 368 | 209 | 379 | 206 | -29.4 | 11.1 |
-| S->Y | non_unate | ss | 411 | 222 | 412 | 216 | -36.3 | 7.88 |
-| D0->Y | positive_unate | tt | 84.2 | 106 | 496 | 285 | -130 | -11.6 |
-| D0->Y | positive_unate | ss | 102 | 113 | 526 | 286 | -131 | -9.88 |
-| D1->Y | positive_unate | tt | 93 | 99.4 | 511 | 292 | -128 | -14.2 |
-| D1->Y | positive_unate | ss | 117 | 106 | 553 | 292 | -129 | -12.5 |
+| S->Y | non_unate | tt | 380 | 225 | 415 | 206 | -31.8 | 11.8 |
+| S->Y | non_unate | ss | 421 | 240 | 442 | 215 | -38.8 | 8.22 |
+| D0->Y | positive_unate | tt | 84 | 110 | 496 | 278 | -127 | -12.7 |
+| D0->Y | positive_unate | ss | 102 | 118 | 526 | 278 | -127 | -10.9 |
+| D1->Y | positive_unate | tt | 92.2 | 103 | 510 | 285 | -124 | -15.1 |
+| D1->Y | positive_unate | ss | 116 | 110 | 552 | 284 | -125 | -13.4 |
 
 Delay 50 % -> 50 % VDD; transition 20-80 % VDD (reduced-swing outputs: 2 x the 20-50 % time); energy as defined in docs/liberty.md (negative where a power tool books more switching energy than the net takes).
 
@@ -40,8 +40,8 @@ Delay 50 % -> 50 % VDD; transition 20-80 % VDD (reduced-swing outputs: 2 x the 2
 
 | corner | leakage (Liberty mean, nW) | reduced-swing high levels (V) | keeper static current (uA) | simulation |
 |---|---|---|---|---|
-| tt | 0.013 | Y 2.2132 (restored 3.3) | - | PASS |
-| ss | 0.00415 | Y 2.1447 (restored 3.3) | - | PASS |
+| tt | 0.0135 | Y 2.2138 (restored 3.3) | - | PASS |
+| ss | 0.0045 | Y 2.1454 (restored 3.3) | - | PASS |
 
 Stated minimum high level of a reduced-swing node in any slice (checked on every vector by `umpassadder sim`): 1.9 V at tt, 1.8 V at ss.
 

@@ -8,15 +8,15 @@
 
 - Liberty function of YB: `(!S&!D0)|(S&!D1)`
 
-**Size:** 9.66 x 5.06 um = 48.88 um^2; **transistors:** 7
+**Size:** 8.74 x 4.14 um = 36.18 um^2; **transistors:** 7
 
 ## Pins
 
 | pin | direction | capacitance tt (fF) | capacitance ss (fF) |
 |---|---|---|---|
-| S | input | 7.51 | 7.38 |
-| D0 | input | 12 | 11.9 |
-| D1 | input | 11.9 | 11.8 |
+| S | input | 7.78 | 7.63 |
+| D0 | input | 11.4 | 11.3 |
+| D1 | input | 11.3 | 11.2 |
 | YB | output | - | - |
 | VGND | ground | - | - |
 | VNB | p-well bias | - | - |
@@ -27,12 +27,12 @@
 
 | arc | sense | corner | rise delay (ps) | fall delay (ps) | rise transition (ps) | fall transition (ps) | rise energy (fJ) | fall energy (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| S->YB | non_unate | tt | 428 | 529 | 196 | 269 | 100 | 111 |
-| S->YB | non_unate | ss | 467 | 608 | 213 | 324 | 95.3 | 106 |
-| D0->YB | negative_unate | tt | 373 | 253 | 204 | 274 | 77.6 | -61.7 |
-| D0->YB | negative_unate | ss | 401 | 307 | 217 | 324 | 77 | -61.4 |
-| D1->YB | negative_unate | tt | 366 | 263 | 206 | 283 | 75 | -57.8 |
-| D1->YB | negative_unate | ss | 393 | 322 | 217 | 336 | 74.3 | -57.4 |
+| S->YB | non_unate | tt | 432 | 529 | 190 | 261 | 96.5 | 99.6 |
+| S->YB | non_unate | ss | 468 | 605 | 206 | 314 | 91.3 | 94 |
+| D0->YB | negative_unate | tt | 365 | 244 | 200 | 265 | 73.4 | -60.5 |
+| D0->YB | negative_unate | ss | 392 | 297 | 210 | 314 | 72.7 | -60.3 |
+| D1->YB | negative_unate | tt | 358 | 253 | 201 | 275 | 71.1 | -57.2 |
+| D1->YB | negative_unate | ss | 385 | 310 | 213 | 325 | 70.2 | -56.7 |
 
 Delay 50 % -> 50 % VDD; transition 20-80 % VDD (reduced-swing outputs: 2 x the 20-50 % time); energy as defined in docs/liberty.md (negative where a power tool books more switching energy than the net takes).
 
@@ -40,8 +40,8 @@ Delay 50 % -> 50 % VDD; transition 20-80 % VDD (reduced-swing outputs: 2 x the 2
 
 | corner | leakage (Liberty mean, nW) | reduced-swing high levels (V) | keeper static current (uA) | simulation |
 |---|---|---|---|---|
-| tt | 0.0208 | X 2.2503 (restored 3.3) | 8.29e-06 | PASS |
-| ss | 0.00674 | X 2.1817 (restored 3.3) | 2.64e-06 | PASS |
+| tt | 0.0213 | X 2.2522 (restored 3.3) | 8.59e-06 | PASS |
+| ss | 0.0071 | X 2.1836 (restored 3.3) | 2.86e-06 | PASS |
 
 Stated minimum high level of a reduced-swing node in any slice (checked on every vector by `umpassadder sim`): 1.9 V at tt, 1.8 V at ss.
 

@@ -9,17 +9,17 @@
 - Liberty function of Y0: `(!S&D00)|(S&D01)`
 - Liberty function of Y1: `(!S&D10)|(S&D11)`
 
-**Size:** 7.82 x 5.06 um = 39.57 um^2; **transistors:** 6
+**Size:** 7.36 x 4.14 um = 30.47 um^2; **transistors:** 6
 
 ## Pins
 
 | pin | direction | capacitance tt (fF) | capacitance ss (fF) |
 |---|---|---|---|
-| S | input | 10.4 | 10.2 |
-| D00 | input | 3.25 | 3.27 |
-| D01 | input | 3.22 | 3.24 |
-| D10 | input | 3.24 | 3.27 |
-| D11 | input | 3.23 | 3.24 |
+| S | input | 10.5 | 10.3 |
+| D00 | input | 3.13 | 3.15 |
+| D01 | input | 3.09 | 3.11 |
+| D10 | input | 3.13 | 3.15 |
+| D11 | input | 3.1 | 3.12 |
 | Y0 | output (reduced swing) | - | - |
 | Y1 | output (reduced swing) | - | - |
 | VGND | ground | - | - |
@@ -31,18 +31,18 @@
 
 | arc | sense | corner | rise delay (ps) | fall delay (ps) | rise transition (ps) | fall transition (ps) | rise energy (fJ) | fall energy (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| S->Y0 | non_unate | tt | 448 | 257 | 350 | 208 | -22.1 | 10.5 |
-| S->Y0 | non_unate | ss | 498 | 274 | 382 | 217 | -28.3 | 7.95 |
-| D00->Y0 | positive_unate | tt | 83.9 | 106 | 495 | 285 | -130 | -11.7 |
-| D00->Y0 | positive_unate | ss | 102 | 113 | 525 | 286 | -131 | -9.96 |
-| D01->Y0 | positive_unate | tt | 93 | 99.4 | 511 | 292 | -128 | -14.2 |
-| D01->Y0 | positive_unate | ss | 117 | 106 | 553 | 292 | -129 | -12.6 |
-| S->Y1 | non_unate | tt | 448 | 257 | 351 | 208 | -21.5 | 9.98 |
-| S->Y1 | non_unate | ss | 498 | 274 | 382 | 217 | -27.7 | 7.4 |
-| D10->Y1 | positive_unate | tt | 84.5 | 105 | 496 | 286 | -129 | -13 |
-| D10->Y1 | positive_unate | ss | 103 | 112 | 526 | 287 | -130 | -11.3 |
-| D11->Y1 | positive_unate | tt | 93 | 99.4 | 512 | 292 | -128 | -14.3 |
-| D11->Y1 | positive_unate | ss | 117 | 106 | 553 | 292 | -129 | -12.6 |
+| S->Y0 | non_unate | tt | 453 | 269 | 383 | 203 | -26.8 | 11.3 |
+| S->Y0 | non_unate | ss | 502 | 288 | 414 | 211 | -33.4 | 8.23 |
+| D00->Y0 | positive_unate | tt | 83.8 | 109 | 495 | 278 | -127 | -12.7 |
+| D00->Y0 | positive_unate | ss | 102 | 117 | 525 | 278 | -128 | -11 |
+| D01->Y0 | positive_unate | tt | 92.2 | 103 | 510 | 285 | -124 | -15.1 |
+| D01->Y0 | positive_unate | ss | 116 | 110 | 552 | 284 | -125 | -13.3 |
+| S->Y1 | non_unate | tt | 453 | 269 | 384 | 203 | -26.4 | 10.9 |
+| S->Y1 | non_unate | ss | 502 | 288 | 415 | 212 | -33 | 7.84 |
+| D10->Y1 | positive_unate | tt | 84.2 | 109 | 496 | 279 | -126 | -13.8 |
+| D10->Y1 | positive_unate | ss | 103 | 117 | 526 | 279 | -127 | -12 |
+| D11->Y1 | positive_unate | tt | 92.2 | 103 | 510 | 285 | -124 | -15.2 |
+| D11->Y1 | positive_unate | ss | 116 | 110 | 552 | 284 | -125 | -13.4 |
 
 Delay 50 % -> 50 % VDD; transition 20-80 % VDD (reduced-swing outputs: 2 x the 20-50 % time); energy as defined in docs/liberty.md (negative where a power tool books more switching energy than the net takes).
 
@@ -50,8 +50,8 @@ Delay 50 % -> 50 % VDD; transition 20-80 % VDD (reduced-swing outputs: 2 x the 2
 
 | corner | leakage (Liberty mean, nW) | reduced-swing high levels (V) | keeper static current (uA) | simulation |
 |---|---|---|---|---|
-| tt | 0.0194 | Y0 2.2127 (restored 3.3), Y1 2.2127 (restored 3.3) | - | PASS |
-| ss | 0.00629 | Y0 2.1441 (restored 3.3), Y1 2.1441 (restored 3.3) | - | PASS |
+| tt | 0.02 | Y0 2.2133 (restored 3.3), Y1 2.2133 (restored 3.3) | - | PASS |
+| ss | 0.00665 | Y0 2.1448 (restored 3.3), Y1 2.1448 (restored 3.3) | - | PASS |
 
 Stated minimum high level of a reduced-swing node in any slice (checked on every vector by `umpassadder sim`): 1.9 V at tt, 1.8 V at ss.
 

@@ -8,13 +8,13 @@
 
 - Liberty function of Y: `(!A)`
 
-**Size:** 5.06 x 5.06 um = 25.60 um^2; **transistors:** 3
+**Size:** 4.14 x 4.14 um = 17.14 um^2; **transistors:** 3
 
 ## Pins
 
 | pin | direction | capacitance tt (fF) | capacitance ss (fF) |
 |---|---|---|---|
-| A | input | 7.66 | 7.51 |
+| A | input | 7.4 | 7.24 |
 | Y | output | - | - |
 | VGND | ground | - | - |
 | VNB | p-well bias | - | - |
@@ -25,8 +25,8 @@
 
 | arc | sense | corner | rise delay (ps) | fall delay (ps) | rise transition (ps) | fall transition (ps) | rise energy (fJ) | fall energy (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| A->Y | negative_unate | tt | 288 | 157 | 228 | 174 | 58.5 | -39.4 |
-| A->Y | negative_unate | ss | 308 | 175 | 241 | 180 | 54.2 | -40.8 |
+| A->Y | negative_unate | tt | 284 | 154 | 225 | 172 | 56.8 | -40 |
+| A->Y | negative_unate | ss | 303 | 171 | 237 | 177 | 52.5 | -41.4 |
 
 Delay 50 % -> 50 % VDD; transition 20-80 % VDD (reduced-swing outputs: 2 x the 20-50 % time); energy as defined in docs/liberty.md (negative where a power tool books more switching energy than the net takes).
 
@@ -34,8 +34,8 @@ Delay 50 % -> 50 % VDD; transition 20-80 % VDD (reduced-swing outputs: 2 x the 2
 
 | corner | leakage (Liberty mean, nW) | reduced-swing high levels (V) | keeper static current (uA) | simulation |
 |---|---|---|---|---|
-| tt | 0.0071 | A 2.2624 (restored 3.3) | 2.08e-08 | PASS |
-| ss | 0.00237 | A 2.1941 (restored 3.3) | 1.5e-08 | PASS |
+| tt | 0.0071 | A 2.2633 (restored 3.3) | 2.08e-08 | PASS |
+| ss | 0.00237 | A 2.1951 (restored 3.3) | 1.5e-08 | PASS |
 
 ## Contacts and vias (verify/cuts on the cell's GDS)
 

@@ -8,13 +8,13 @@
 
 - Liberty function of Y: `(!A)`
 
-**Size:** 5.98 x 5.06 um = 30.26 um^2; **transistors:** 5
+**Size:** 5.06 x 4.14 um = 20.95 um^2; **transistors:** 5
 
 ## Pins
 
 | pin | direction | capacitance tt (fF) | capacitance ss (fF) |
 |---|---|---|---|
-| A | input | 12.9 | 12.6 |
+| A | input | 12.4 | 12.1 |
 | Y | output | - | - |
 | VGND | ground | - | - |
 | VNB | p-well bias | - | - |
@@ -25,8 +25,8 @@
 
 | arc | sense | corner | rise delay (ps) | fall delay (ps) | rise transition (ps) | fall transition (ps) | rise energy (fJ) | fall energy (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| A->Y | negative_unate | tt | 210 | 94.6 | 161 | 133 | 80.9 | -70.5 |
-| A->Y | negative_unate | ss | 224 | 108 | 170 | 134 | 71.5 | -76 |
+| A->Y | negative_unate | tt | 208 | 92.2 | 160 | 131 | 78.5 | -68.5 |
+| A->Y | negative_unate | ss | 220 | 105 | 168 | 134 | 69 | -74.1 |
 
 Delay 50 % -> 50 % VDD; transition 20-80 % VDD (reduced-swing outputs: 2 x the 20-50 % time); energy as defined in docs/liberty.md (negative where a power tool books more switching energy than the net takes).
 
@@ -34,8 +34,8 @@ Delay 50 % -> 50 % VDD; transition 20-80 % VDD (reduced-swing outputs: 2 x the 2
 
 | corner | leakage (Liberty mean, nW) | reduced-swing high levels (V) | keeper static current (uA) | simulation |
 |---|---|---|---|---|
-| tt | 0.0142 | A 2.2362 (restored 3.3) | 2.83e-08 | PASS |
-| ss | 0.00473 | A 2.168 (restored 3.3) | 1.66e-08 | PASS |
+| tt | 0.0142 | A 2.2375 (restored 3.3) | 2.83e-08 | PASS |
+| ss | 0.00473 | A 2.1693 (restored 3.3) | 1.66e-08 | PASS |
 
 ## Contacts and vias (verify/cuts on the cell's GDS)
 

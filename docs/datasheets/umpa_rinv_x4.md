@@ -8,13 +8,13 @@
 
 - Liberty function of Y: `(!A)`
 
-**Size:** 7.82 x 5.06 um = 39.57 um^2; **transistors:** 9
+**Size:** 6.90 x 4.14 um = 28.57 um^2; **transistors:** 9
 
 ## Pins
 
 | pin | direction | capacitance tt (fF) | capacitance ss (fF) |
 |---|---|---|---|
-| A | input | 22.9 | 22.5 |
+| A | input | 22.3 | 21.8 |
 | Y | output | - | - |
 | VGND | ground | - | - |
 | VNB | p-well bias | - | - |
@@ -25,8 +25,8 @@
 
 | arc | sense | corner | rise delay (ps) | fall delay (ps) | rise transition (ps) | fall transition (ps) | rise energy (fJ) | fall energy (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| A->Y | negative_unate | tt | 166 | 56.1 | 124 | 108 | 141 | -120 |
-| A->Y | negative_unate | ss | 174 | 67.6 | 130 | 111 | 121 | -134 |
+| A->Y | negative_unate | tt | 164 | 54.3 | 123 | 105 | 138 | -117 |
+| A->Y | negative_unate | ss | 172 | 65.6 | 128 | 110 | 118 | -131 |
 
 Delay 50 % -> 50 % VDD; transition 20-80 % VDD (reduced-swing outputs: 2 x the 20-50 % time); energy as defined in docs/liberty.md (negative where a power tool books more switching energy than the net takes).
 
@@ -34,8 +34,8 @@ Delay 50 % -> 50 % VDD; transition 20-80 % VDD (reduced-swing outputs: 2 x the 2
 
 | corner | leakage (Liberty mean, nW) | reduced-swing high levels (V) | keeper static current (uA) | simulation |
 |---|---|---|---|---|
-| tt | 0.0284 | A 2.2066 (restored 3.3) | 4.34e-08 | PASS |
-| ss | 0.00945 | A 2.1383 (restored 3.3) | 1.99e-08 | PASS |
+| tt | 0.0284 | A 2.2077 (restored 3.3) | 4.34e-08 | PASS |
+| ss | 0.00945 | A 2.1394 (restored 3.3) | 1.99e-08 | PASS |
 
 ## Contacts and vias (verify/cuts on the cell's GDS)
 

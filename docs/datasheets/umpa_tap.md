@@ -9,7 +9,7 @@
 
 DC test: VPB and VNB tie to the rails through the taps.
 
-**Size:** 1.38 x 5.06 um = 6.98 um^2; **transistors:** 0
+**Size:** 1.38 x 4.14 um = 5.71 um^2; **transistors:** 0
 
 ## Pins
 

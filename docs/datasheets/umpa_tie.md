@@ -11,7 +11,7 @@
 
 DC test: HI = VPWR and LO = VGND within 1 mV under their real load (gates and pass data: leakage only); output resistance measured and stated.
 
-**Size:** 3.22 x 5.06 um = 16.29 um^2; **transistors:** 2
+**Size:** 2.76 x 4.14 um = 11.43 um^2; **transistors:** 2
 
 ## Pins
 
@@ -28,8 +28,8 @@ DC test: HI = VPWR and LO = VGND within 1 mV under their real load (gates and pa
 
 | corner | leakage (Liberty mean, nW) | reduced-swing high levels (V) | keeper static current (uA) | simulation |
 |---|---|---|---|---|
-| tt | 1.2e-07 | - | - | PASS |
-| ss | 1.09e-07 | - | - | PASS |
+| tt | -9.16e-08 | - | - | PASS |
+| ss | -4.58e-08 | - | - | PASS |
 
 ## Contacts and vias (verify/cuts on the cell's GDS)
 

@@ -3,86 +3,86 @@
 Produced by `umpassadder bench series` (src/umpassadder/sim/bench.py: circuit and method in its docstring). NMOS = umpa_n1 cells, TG = umpa_c1 cells, each Magic-extracted with C; driver umpa_inv_x1 from an ideal 100 ps edge; load C plus a umpa_rinv_x1 at the chain output; delay = mean of rise and fall, driven pin at VDD/2 to the restoring inverter's output at VDD/2 (same threshold for both styles). VDD 3.3 V, 27 C.
 
 ### tt
-- Pass input, 3 cells, load 10..80 fF: NMOS faster than TG at every load: **no** (TG - NMOS = 5, -32, -101, -169, -233 ps). Gap constant with load (criterion: the gap at 80 fF within 20 % of the gap at 10 fF): **no** (5 -> -233 ps; mean NMOS delay 1089 ps). Paper: NMOS faster, gap unchanged.
-- Select input, 3 cells: TG faster than NMOS at every load: **yes** (NMOS - TG = 23, 67, 153, 237, 323 ps); gap growing with load (non-decreasing over the sweep): **yes**. Paper: TG always faster, gap growing with load.
-- Pass input, 40 fF, 1..4 cells: NMOS advantage (TG - NMOS) = n=1: -51, n=2: -80, n=3: -101, n=4: -111 ps; NMOS relatively faster as the count grows (gap non-decreasing): **no**; NMOS faster at 4 cells: **no**. Paper: NMOS becomes faster as the count increases.
-- Select input, 40 fF: NMOS slower at every count: **yes** (NMOS - TG = n=1: 87, n=2: 119, n=3: 153, n=4: 178 ps). Paper: NMOS slower by its select inverter, independent of the count.
-- (period 32 ns, ngspice 17.5 s)
+- Pass input, 3 cells, load 10..80 fF: NMOS faster than TG at every load: **no** (TG - NMOS = 5, -30, -99, -166, -232 ps). Gap constant with load (criterion: the gap at 80 fF within 20 % of the gap at 10 fF): **no** (5 -> -232 ps; mean NMOS delay 1068 ps). Paper: NMOS faster, gap unchanged.
+- Select input, 3 cells: TG faster than NMOS at every load: **yes** (NMOS - TG = 27, 71, 157, 241, 324 ps); gap growing with load (non-decreasing over the sweep): **yes**. Paper: TG always faster, gap growing with load.
+- Pass input, 40 fF, 1..4 cells: NMOS advantage (TG - NMOS) = n=1: -50, n=2: -80, n=3: -99, n=4: -107 ps; NMOS relatively faster as the count grows (gap non-decreasing): **no**; NMOS faster at 4 cells: **no**. Paper: NMOS becomes faster as the count increases.
+- Select input, 40 fF: NMOS slower at every count: **yes** (NMOS - TG = n=1: 95, n=2: 122, n=3: 157, n=4: 182 ps). Paper: NMOS slower by its select inverter, independent of the count.
+- (period 32 ns, ngspice 13.3 s)
 
 ### ss
-- Pass input, 3 cells, load 10..80 fF: NMOS faster than TG at every load: **no** (TG - NMOS = -4, -47, -136, -221, -302 ps). Gap constant with load (criterion: the gap at 80 fF within 20 % of the gap at 10 fF): **no** (-4 -> -302 ps; mean NMOS delay 1259 ps). Paper: NMOS faster, gap unchanged.
-- Select input, 3 cells: TG faster than NMOS at every load: **yes** (NMOS - TG = 40, 94, 202, 306, 410 ps); gap growing with load (non-decreasing over the sweep): **yes**. Paper: TG always faster, gap growing with load.
-- Pass input, 40 fF, 1..4 cells: NMOS advantage (TG - NMOS) = n=1: -62, n=2: -104, n=3: -136, n=4: -157 ps; NMOS relatively faster as the count grows (gap non-decreasing): **no**; NMOS faster at 4 cells: **no**. Paper: NMOS becomes faster as the count increases.
-- Select input, 40 fF: NMOS slower at every count: **yes** (NMOS - TG = n=1: 108, n=2: 152, n=3: 202, n=4: 243 ps). Paper: NMOS slower by its select inverter, independent of the count.
-- (period 32 ns, ngspice 20.1 s)
+- Pass input, 3 cells, load 10..80 fF: NMOS faster than TG at every load: **no** (TG - NMOS = -3, -46, -132, -217, -301 ps). Gap constant with load (criterion: the gap at 80 fF within 20 % of the gap at 10 fF): **no** (-3 -> -301 ps; mean NMOS delay 1235 ps). Paper: NMOS faster, gap unchanged.
+- Select input, 3 cells: TG faster than NMOS at every load: **yes** (NMOS - TG = 45, 99, 207, 309, 414 ps); gap growing with load (non-decreasing over the sweep): **yes**. Paper: TG always faster, gap growing with load.
+- Pass input, 40 fF, 1..4 cells: NMOS advantage (TG - NMOS) = n=1: -61, n=2: -101, n=3: -132, n=4: -151 ps; NMOS relatively faster as the count grows (gap non-decreasing): **no**; NMOS faster at 4 cells: **no**. Paper: NMOS becomes faster as the count increases.
+- Select input, 40 fF: NMOS slower at every count: **yes** (NMOS - TG = n=1: 114, n=2: 158, n=3: 207, n=4: 243 ps). Paper: NMOS slower by its select inverter, independent of the count.
+- (period 32 ns, ngspice 14.3 s)
 
 ## Delays (ps)
 
 | corner | style | input | cells | load fF | delay | rise | fall | to 50 % of own swing |
 |---|---|---|---|---|---|---|---|---|
-| tt | nmos | pass | 1 | 40 | 451 | 360 | 543 | 396 |
-| tt | nmos | pass | 2 | 40 | 744 | 722 | 767 | 727 |
-| tt | nmos | pass | 3 | 40 | 1056 | 1099 | 1014 | 1060 |
-| tt | nmos | pass | 4 | 40 | 1380 | 1472 | 1288 | 1394 |
-| tt | nmos | pass | 3 | 10 | 497 | 519 | 476 | 474 |
-| tt | nmos | pass | 3 | 20 | 686 | 713 | 658 | 672 |
-| tt | nmos | pass | 3 | 60 | 1421 | 1478 | 1364 | 1447 |
-| tt | nmos | pass | 3 | 80 | 1783 | 1854 | 1712 | 1832 |
-| tt | nmos | select | 1 | 40 | 506 | 540 | 472 | 467 |
-| tt | nmos | select | 2 | 40 | 762 | 865 | 660 | 767 |
-| tt | nmos | select | 3 | 40 | 1044 | 1207 | 881 | 1072 |
-| tt | nmos | select | 4 | 40 | 1348 | 1572 | 1125 | 1392 |
-| tt | nmos | select | 3 | 10 | 552 | 635 | 468 | 542 |
-| tt | nmos | select | 3 | 20 | 718 | 828 | 609 | 720 |
-| tt | nmos | select | 3 | 60 | 1364 | 1582 | 1146 | 1422 |
-| tt | nmos | select | 3 | 80 | 1684 | 1956 | 1412 | 1769 |
-| tt | tg | pass | 1 | 40 | 400 | 297 | 503 | 310 |
-| tt | tg | pass | 2 | 40 | 664 | 572 | 757 | 579 |
-| tt | tg | pass | 3 | 40 | 955 | 864 | 1047 | 875 |
-| tt | tg | pass | 4 | 40 | 1269 | 1156 | 1381 | 1189 |
-| tt | tg | pass | 3 | 10 | 502 | 446 | 558 | 429 |
-| tt | tg | pass | 3 | 20 | 654 | 585 | 723 | 578 |
-| tt | tg | pass | 3 | 60 | 1252 | 1138 | 1365 | 1170 |
-| tt | tg | pass | 3 | 80 | 1550 | 1416 | 1684 | 1466 |
-| tt | tg | select | 1 | 40 | 419 | 381 | 458 | 334 |
-| tt | tg | select | 2 | 40 | 643 | 614 | 672 | 562 |
-| tt | tg | select | 3 | 40 | 891 | 861 | 921 | 816 |
-| tt | tg | select | 4 | 40 | 1171 | 1131 | 1211 | 1099 |
-| tt | tg | select | 3 | 10 | 529 | 506 | 551 | 458 |
-| tt | tg | select | 3 | 20 | 651 | 627 | 676 | 577 |
-| tt | tg | select | 3 | 60 | 1128 | 1092 | 1163 | 1053 |
-| tt | tg | select | 3 | 80 | 1362 | 1321 | 1402 | 1289 |
-| ss | nmos | pass | 1 | 40 | 515 | 436 | 594 | 458 |
-| ss | nmos | pass | 2 | 40 | 856 | 874 | 839 | 850 |
-| ss | nmos | pass | 3 | 40 | 1222 | 1334 | 1109 | 1243 |
-| ss | nmos | pass | 4 | 40 | 1602 | 1793 | 1410 | 1639 |
-| ss | nmos | pass | 3 | 10 | 577 | 633 | 521 | 561 |
-| ss | nmos | pass | 3 | 20 | 794 | 868 | 720 | 791 |
-| ss | nmos | pass | 3 | 60 | 1643 | 1791 | 1494 | 1693 |
-| ss | nmos | pass | 3 | 80 | 2060 | 2247 | 1872 | 2140 |
-| ss | nmos | select | 1 | 40 | 577 | 634 | 521 | 537 |
-| ss | nmos | select | 2 | 40 | 880 | 1034 | 726 | 897 |
-| ss | nmos | select | 3 | 40 | 1213 | 1459 | 966 | 1260 |
-| ss | nmos | select | 4 | 40 | 1574 | 1912 | 1236 | 1637 |
-| ss | nmos | select | 3 | 10 | 641 | 764 | 518 | 638 |
-| ss | nmos | select | 3 | 20 | 834 | 997 | 670 | 847 |
-| ss | nmos | select | 3 | 60 | 1586 | 1915 | 1257 | 1668 |
-| ss | nmos | select | 3 | 80 | 1954 | 2362 | 1546 | 2076 |
-| ss | tg | pass | 1 | 40 | 453 | 352 | 553 | 350 |
-| ss | tg | pass | 2 | 40 | 753 | 672 | 833 | 659 |
-| ss | tg | pass | 3 | 40 | 1086 | 1016 | 1155 | 999 |
-| ss | tg | pass | 4 | 40 | 1445 | 1366 | 1524 | 1363 |
-| ss | tg | pass | 3 | 10 | 573 | 528 | 618 | 493 |
-| ss | tg | pass | 3 | 20 | 746 | 693 | 800 | 662 |
-| ss | tg | pass | 3 | 60 | 1422 | 1339 | 1505 | 1335 |
-| ss | tg | pass | 3 | 80 | 1758 | 1664 | 1852 | 1669 |
-| ss | tg | select | 1 | 40 | 470 | 432 | 507 | 373 |
-| ss | tg | select | 2 | 40 | 728 | 713 | 743 | 635 |
-| ss | tg | select | 3 | 40 | 1011 | 1005 | 1017 | 927 |
-| ss | tg | select | 4 | 40 | 1331 | 1324 | 1338 | 1255 |
-| ss | tg | select | 3 | 10 | 601 | 589 | 613 | 520 |
-| ss | tg | select | 3 | 20 | 739 | 730 | 749 | 657 |
-| ss | tg | select | 3 | 60 | 1280 | 1278 | 1282 | 1197 |
-| ss | tg | select | 3 | 80 | 1544 | 1545 | 1544 | 1466 |
+| tt | nmos | pass | 1 | 40 | 441 | 349 | 532 | 393 |
+| tt | nmos | pass | 2 | 40 | 729 | 706 | 753 | 719 |
+| tt | nmos | pass | 3 | 40 | 1035 | 1075 | 996 | 1046 |
+| tt | nmos | pass | 4 | 40 | 1353 | 1441 | 1265 | 1375 |
+| tt | nmos | pass | 3 | 10 | 480 | 500 | 460 | 463 |
+| tt | nmos | pass | 3 | 20 | 668 | 694 | 642 | 659 |
+| tt | nmos | pass | 3 | 60 | 1399 | 1454 | 1345 | 1432 |
+| tt | nmos | pass | 3 | 80 | 1759 | 1829 | 1689 | 1817 |
+| tt | nmos | select | 1 | 40 | 495 | 525 | 465 | 464 |
+| tt | nmos | select | 2 | 40 | 745 | 840 | 650 | 755 |
+| tt | nmos | select | 3 | 40 | 1023 | 1179 | 866 | 1056 |
+| tt | nmos | select | 4 | 40 | 1323 | 1537 | 1109 | 1369 |
+| tt | nmos | select | 3 | 10 | 532 | 607 | 457 | 528 |
+| tt | nmos | select | 3 | 20 | 698 | 800 | 596 | 706 |
+| tt | nmos | select | 3 | 60 | 1342 | 1552 | 1133 | 1405 |
+| tt | nmos | select | 3 | 80 | 1660 | 1925 | 1395 | 1752 |
+| tt | tg | pass | 1 | 40 | 390 | 288 | 493 | 308 |
+| tt | tg | pass | 2 | 40 | 649 | 557 | 742 | 574 |
+| tt | tg | pass | 3 | 40 | 937 | 844 | 1030 | 865 |
+| tt | tg | pass | 4 | 40 | 1247 | 1135 | 1359 | 1175 |
+| tt | tg | pass | 3 | 10 | 485 | 428 | 542 | 422 |
+| tt | tg | pass | 3 | 20 | 638 | 569 | 706 | 570 |
+| tt | tg | pass | 3 | 60 | 1233 | 1120 | 1346 | 1161 |
+| tt | tg | pass | 3 | 80 | 1527 | 1393 | 1661 | 1455 |
+| tt | tg | select | 1 | 40 | 400 | 353 | 447 | 323 |
+| tt | tg | select | 2 | 40 | 622 | 585 | 659 | 550 |
+| tt | tg | select | 3 | 40 | 865 | 826 | 904 | 799 |
+| tt | tg | select | 4 | 40 | 1141 | 1092 | 1190 | 1078 |
+| tt | tg | select | 3 | 10 | 504 | 472 | 536 | 441 |
+| tt | tg | select | 3 | 20 | 627 | 593 | 661 | 561 |
+| tt | tg | select | 3 | 60 | 1102 | 1058 | 1145 | 1037 |
+| tt | tg | select | 3 | 80 | 1336 | 1290 | 1382 | 1272 |
+| ss | nmos | pass | 1 | 40 | 503 | 423 | 582 | 454 |
+| ss | nmos | pass | 2 | 40 | 838 | 854 | 823 | 840 |
+| ss | nmos | pass | 3 | 40 | 1197 | 1305 | 1089 | 1227 |
+| ss | nmos | pass | 4 | 40 | 1571 | 1758 | 1384 | 1614 |
+| ss | nmos | pass | 3 | 10 | 557 | 609 | 504 | 546 |
+| ss | nmos | pass | 3 | 20 | 772 | 843 | 701 | 776 |
+| ss | nmos | pass | 3 | 60 | 1618 | 1764 | 1471 | 1675 |
+| ss | nmos | pass | 3 | 80 | 2033 | 2219 | 1848 | 2123 |
+| ss | nmos | select | 1 | 40 | 563 | 614 | 513 | 532 |
+| ss | nmos | select | 2 | 40 | 861 | 1006 | 716 | 883 |
+| ss | nmos | select | 3 | 40 | 1189 | 1424 | 953 | 1240 |
+| ss | nmos | select | 4 | 40 | 1541 | 1866 | 1216 | 1611 |
+| ss | nmos | select | 3 | 10 | 618 | 730 | 506 | 620 |
+| ss | nmos | select | 3 | 20 | 810 | 962 | 657 | 829 |
+| ss | nmos | select | 3 | 60 | 1559 | 1876 | 1242 | 1648 |
+| ss | nmos | select | 3 | 80 | 1928 | 2326 | 1530 | 2054 |
+| ss | tg | pass | 1 | 40 | 442 | 340 | 544 | 348 |
+| ss | tg | pass | 2 | 40 | 737 | 656 | 818 | 653 |
+| ss | tg | pass | 3 | 40 | 1065 | 997 | 1134 | 988 |
+| ss | tg | pass | 4 | 40 | 1420 | 1341 | 1498 | 1344 |
+| ss | tg | pass | 3 | 10 | 554 | 508 | 600 | 483 |
+| ss | tg | pass | 3 | 20 | 727 | 672 | 781 | 652 |
+| ss | tg | pass | 3 | 60 | 1401 | 1318 | 1483 | 1322 |
+| ss | tg | pass | 3 | 80 | 1732 | 1636 | 1829 | 1657 |
+| ss | tg | select | 1 | 40 | 450 | 402 | 497 | 360 |
+| ss | tg | select | 2 | 40 | 703 | 678 | 728 | 620 |
+| ss | tg | select | 3 | 40 | 982 | 966 | 999 | 909 |
+| ss | tg | select | 4 | 40 | 1298 | 1281 | 1315 | 1231 |
+| ss | tg | select | 3 | 10 | 573 | 550 | 596 | 501 |
+| ss | tg | select | 3 | 20 | 711 | 691 | 732 | 638 |
+| ss | tg | select | 3 | 60 | 1250 | 1236 | 1264 | 1178 |
+| ss | tg | select | 3 | 80 | 1513 | 1504 | 1523 | 1446 |
 
-Plots: series_fig6a.png, series_fig6b.png; total wall 106 s.
+Plots: series_fig6a.png, series_fig6b.png; total wall 82 s.

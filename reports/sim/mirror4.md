@@ -5,17 +5,17 @@ Delay: first changing slice input pin at VDD/2 to the last output crossing VDD/2
 
 | corner | ok | netlist | period_ns | sample_ns | settle_ns | delay_ps | c0_c4_ps | energy_pJ | energy_vpwr_pJ | energy_inputs_pJ | keeper_static_nA | keepers_on | leak_nA | leak_max_nA | failing_vectors | rc_delay_pct | rc_c0_c4_pct | rc_energy_pct | rc_used | devices | area_um2 | wall_s | worst_vector | c0_c4_vector | split_nets |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | PASS | c | 8.0 | 7.2 | 2.862 | 2444.0 | 2161.1 | 3.0606 | 1.9854 | 1.0753 | 0.04883 | 0 of 0 | 0.04634 | 0.04984 | 0 | 0.68 | 0.7 | -0.15 | False | 112 | 484.1 | 103.9 | A=10 B=5 C0=1 -> A=4 B=10 C0=1 (B0->S3) | A=0 B=15 C0=0 (C0 fall) |  |
-| ss | PASS | c | 8.0 | 7.2 | 3.151 | 2704.4 | 2394.8 | 3.0175 | 1.9573 | 1.0602 | 0.0164 | 0 of 0 | 0.01549 | 0.01664 | 0 | 0.18 | 0.28 | -1.27 | False | 112 | 484.1 | 103.2 | A=10 B=5 C0=1 -> A=4 B=10 C0=1 (B0->S3) | A=0 B=15 C0=0 (C0 fall) |  |
+| tt | PASS | c | 8.0 | 7.2 | 2.709 | 2327.5 | 2110.5 | 2.8966 | 1.8613 | 1.0352 | 0.04881 | 0 of 0 | 0.04633 | 0.04983 | 0 | 0.74 | 0.11 | 1.91 | False | 112 | 304.7 | 59.6 | A=11 B=7 C0=0 -> A=0 B=15 C0=0 (A0->S3) | A=0 B=15 C0=0 (C0 fall) |  |
+| ss | PASS | c | 8.0 | 7.2 | 2.999 | 2578.7 | 2338.1 | 2.8595 | 1.8334 | 1.0261 | 0.01638 | 0 of 0 | 0.01547 | 0.01664 | 0 | 0.46 | -0.21 | 0.54 | False | 112 | 304.7 | 60.1 | A=11 B=7 C0=0 -> A=0 B=15 C0=0 (A1->S3) | A=0 B=15 C0=0 (C0 fall) |  |
 
 ## Parasitic R
 
-A short sequence runs on the C extraction, the RC extraction and the RC extraction without the VGND/VPWR resistor mesh, side by side in one deck; the full run uses RC if RC moves the worst delay, the C0->C4 delay or the energy by more than 2 % (and drops the rail mesh only if that moves nothing by more than 0.5 %). If C is kept, the worst transitions of the full run are re-run on C and RC to confirm.
+A short sequence runs on the C extraction, the RC extraction and the RC extraction without the VGND/VPWR resistor mesh, in parallel processes; the full run uses RC if RC moves the worst delay, the C0->C4 delay or the energy by more than 2 % (and drops the rail mesh only if that moves nothing by more than 0.5 %). If C is kept, the worst transitions of the full run are re-run on C and RC to confirm.
 
-- tt (18 steps: the first vectors of the order + 6 C0 arc steps): worst delay C 2389.776 / RC 2405.963 ps (0.68 %), C0->C4 C 2163.473 / RC 2178.628 ps (0.7 %), energy C 2.759 / RC 2.755 pJ (-0.15 %); RC with the VGND/VPWR resistor mesh dropped differs from full RC by at most 0.0 % -> full run on C.
-- tt: C chosen; worst transitions re-run on C and RC: 0.7 % (limit 2 %).
-- ss (18 steps: the first vectors of the order + 6 C0 arc steps): worst delay C 2650.948 / RC 2655.812 ps (0.18 %), C0->C4 C 2391.242 / RC 2398.039 ps (0.28 %), energy C 2.718 / RC 2.683 pJ (-1.27 %); RC with the VGND/VPWR resistor mesh dropped differs from full RC by at most 0.0 % -> full run on C.
-- ss: C chosen; worst transitions re-run on C and RC: 0.54 % (limit 2 %).
+- tt (18 steps: the first vectors of the order + 6 C0 arc steps): worst delay C 2299.132 / RC 2316.24 ps (0.74 %), C0->C4 C 2110.465 / RC 2112.739 ps (0.11 %), energy C 2.606 / RC 2.656 pJ (1.91 %); RC with the VGND/VPWR resistor mesh dropped differs from full RC by at most 0.0 % -> full run on C.
+- tt: C chosen; worst transitions re-run on C and RC: 1.73 % (limit 2 %).
+- ss (18 steps: the first vectors of the order + 6 C0 arc steps): worst delay C 2545.99 / RC 2557.711 ps (0.46 %), C0->C4 C 2338.104 / RC 2333.215 ps (-0.21 %), energy C 2.569 / RC 2.583 pJ (0.54 %); RC with the VGND/VPWR resistor mesh dropped differs from full RC by at most 0.0 % -> full run on C.
+- ss: C chosen; worst transitions re-run on C and RC: 1.09 % (limit 2 %).
 
 Vector order: each vector follows the unused vector whose outputs differ most; outputs changed per step: 5 of 5 in 496 steps, 4 of 5 in 15 steps (the optimum: all five flip only between output words s and 31 - s).
 
@@ -28,7 +28,7 @@ Outputs of NMOS pass cells (umpa_n1/umpa_n2), TG outputs fed by them, and the in
 
 ## Result per corner
 
-- tt: PASS: 512 vectors + 48 C0 arcs ok at tt: delay 2444 ps, C0->C4 2161 ps, 3.061 pJ/op (wall 103.9 s)
-- ss: PASS: 512 vectors + 48 C0 arcs ok at ss: delay 2704 ps, C0->C4 2395 ps, 3.018 pJ/op (wall 103.2 s)
+- tt: PASS: 512 vectors + 48 C0 arcs ok at tt: delay 2327 ps, C0->C4 2110 ps, 2.897 pJ/op (wall 59.6 s)
+- ss: PASS: 512 vectors + 48 C0 arcs ok at ss: delay 2579 ps, C0->C4 2338 ps, 2.859 pJ/op (wall 60.1 s)
 
 Plots: mirror4_delays.png, mirror4_tt_worst.png, mirror4_ss_worst.png

@@ -5,15 +5,15 @@ Delay: first changing slice input pin at VDD/2 to the last output crossing VDD/2
 
 | corner | ok | netlist | period_ns | sample_ns | settle_ns | delay_ps | c0_c4_ps | energy_pJ | energy_vpwr_pJ | energy_inputs_pJ | keeper_static_nA | keepers_on | leak_nA | leak_max_nA | failing_vectors | rc_delay_pct | rc_c0_c4_pct | rc_energy_pct | rc_used | devices | area_um2 | wall_s | worst_vector | c0_c4_vector | split_nets |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | PASS | rc | 12.0 | 10.8 | 5.028 | 4528.1 | 3798.1 | 5.8488 | 4.4252 | 1.4235 | 0.0966 | 12 of 15 | 0.1359 | 0.1622 | 0 | 11.95 | 7.84 | 6.36 | True | 141 | 1368.6 | 230.7 | A=13 B=3 C0=1 -> A=0 B=14 C0=0 (C0->S3) | A=1 B=14 C0=1 (C0 rise) |  |
-| ss | PASS | rc | 16.0 | 14.4 | 5.662 | 5224.1 | 4476.5 | 5.8077 | 4.3417 | 1.466 | 0.0317 | 12 of 15 | 0.04413 | 0.05195 | 0 | 7.59 | 7.06 | 5.88 | True | 141 | 1368.6 | 241.4 | A=4 B=10 C0=1 -> A=11 B=5 C0=0 (A2->S3) | A=1 B=14 C0=1 (C0 rise) |  |
+| tt | PASS | rc | 12.0 | 10.8 | 4.878 | 4517.5 | 3981.5 | 5.8305 | 4.5287 | 1.3018 | 0.0889 | 12 of 15 | 0.1198 | 0.136 | 0 | 17.4 | 17.35 | 13.45 | True | 123 | 792.2 | 118.8 | A=4 B=10 C0=1 -> A=11 B=5 C0=0 (A2->S3) | A=1 B=14 C0=1 (C0 rise) |  |
+| ss | PASS | rc | 16.0 | 14.4 | 5.645 | 5302.1 | 4721.4 | 5.7554 | 4.4552 | 1.3002 | 0.02966 | 12 of 15 | 0.03989 | 0.04524 | 0 | 16.9 | 16.83 | 13.12 | True | 123 | 792.2 | 122.7 | A=4 B=10 C0=1 -> A=11 B=5 C0=0 (A2->S3) | A=1 B=14 C0=1 (C0 rise) |  |
 
 ## Parasitic R
 
-A short sequence runs on the C extraction, the RC extraction and the RC extraction without the VGND/VPWR resistor mesh, side by side in one deck; the full run uses RC if RC moves the worst delay, the C0->C4 delay or the energy by more than 2 % (and drops the rail mesh only if that moves nothing by more than 0.5 %). If C is kept, the worst transitions of the full run are re-run on C and RC to confirm.
+A short sequence runs on the C extraction, the RC extraction and the RC extraction without the VGND/VPWR resistor mesh, in parallel processes; the full run uses RC if RC moves the worst delay, the C0->C4 delay or the energy by more than 2 % (and drops the rail mesh only if that moves nothing by more than 0.5 %). If C is kept, the worst transitions of the full run are re-run on C and RC to confirm.
 
-- tt (18 steps: the first vectors of the order + 6 C0 arc steps): worst delay C 3626.832 / RC 4060.411 ps (11.95 %), C0->C4 C 3520.319 / RC 3796.357 ps (7.84 %), energy C 4.645 / RC 4.94 pJ (6.36 %); RC with the VGND/VPWR resistor mesh dropped differs from full RC by at most 0.0 % -> full run on RC (rail mesh dropped).
-- ss (18 steps: the first vectors of the order + 6 C0 arc steps): worst delay C 4262.427 / RC 4585.805 ps (7.59 %), C0->C4 C 4182.938 / RC 4478.247 ps (7.06 %), energy C 4.582 / RC 4.852 pJ (5.88 %); RC with the VGND/VPWR resistor mesh dropped differs from full RC by at most 0.0 % -> full run on RC (rail mesh dropped).
+- tt (18 steps: the first vectors of the order + 6 C0 arc steps): worst delay C 3437.298 / RC 4035.494 ps (17.4 %), C0->C4 C 3392.753 / RC 3981.535 ps (17.35 %), energy C 4.316 / RC 4.896 pJ (13.45 %); RC with the VGND/VPWR resistor mesh dropped differs from full RC by at most 0.0 % -> full run on RC (rail mesh dropped).
+- ss (18 steps: the first vectors of the order + 6 C0 arc steps): worst delay C 4064.818 / RC 4751.774 ps (16.9 %), C0->C4 C 4041.373 / RC 4721.401 ps (16.83 %), energy C 4.254 / RC 4.812 pJ (13.12 %); RC with the VGND/VPWR resistor mesh dropped differs from full RC by at most 0.0 % -> full run on RC (rail mesh dropped).
 
 Vector order: each vector follows the unused vector whose outputs differ most; outputs changed per step: 5 of 5 in 496 steps, 4 of 5 in 15 steps (the optimum: all five flip only between output words s and 31 - s).
 
@@ -23,30 +23,30 @@ Outputs of NMOS pass cells (umpa_n1/umpa_n2), TG outputs fed by them, and the in
 
 | node | tt | ss |
 |---|---|---|
-| n13 | 3.2998 | 3.2997 |
-| n14 | 2.2817 | 2.2268 |
-| n15 | 2.2784 | 2.2251 |
-| n17 | 3.2986 | 3.2989 |
-| n18 | 3.2999 | 3.2999 |
-| n19 | 2.279 | 2.2236 |
-| n20 | 2.2793 | 2.225 |
-| n3 | 3.2999 | 3.2998 |
-| n4 | 2.3334 | 2.2719 |
-| n5 | 2.2558 | 2.2049 |
-| n7 | 3.2984 | 3.2988 |
-| n8 | 3.2998 | 3.2998 |
-| x10b.X | 3.2996 | 3.2997 |
-| x11b.X | 3.2994 | 3.2995 |
-| x12b.X | 3.2992 | 3.2992 |
-| x16b.X | 3.2996 | 3.2997 |
-| x1b.X | 3.2992 | 3.2996 |
-| x2b.X | 3.2988 | 3.2992 |
-| x6b.X | 3.2996 | 3.2995 |
-| x9b.X | 3.2995 | 3.2997 |
+| n1 | 3.2998 | 3.2997 |
+| n10 | 3.2998 | 3.2999 |
+| n11 | 3.2998 | 3.2998 |
+| n12 | 3.2994 | 3.2996 |
+| n13 | 3.2999 | 3.2999 |
+| n14 | 2.2789 | 2.2243 |
+| n15 | 2.2766 | 2.2229 |
+| n16 | 3.2998 | 3.2999 |
+| n17 | 3.2985 | 3.2988 |
+| n18 | 3.3 | 3.2999 |
+| n19 | 2.2832 | 2.2275 |
+| n2 | 3.2993 | 3.2995 |
+| n20 | 2.2806 | 2.2261 |
+| n3 | 3.2999 | 3.2999 |
+| n4 | 2.2852 | 2.232 |
+| n5 | 2.2655 | 2.2138 |
+| n6 | 3.2998 | 3.2997 |
+| n7 | 3.2988 | 3.2991 |
+| n8 | 3.2999 | 3.2998 |
+| n9 | 3.2998 | 3.2998 |
 
 ## Result per corner
 
-- tt: PASS: 512 vectors + 48 C0 arcs ok at tt: delay 4528 ps, C0->C4 3798 ps, 5.849 pJ/op (wall 230.7 s)
-- ss: PASS: 512 vectors + 48 C0 arcs ok at ss: delay 5224 ps, C0->C4 4477 ps, 5.808 pJ/op (wall 241.4 s)
+- tt: PASS: 512 vectors + 48 C0 arcs ok at tt: delay 4518 ps, C0->C4 3982 ps, 5.831 pJ/op (wall 118.8 s)
+- ss: PASS: 512 vectors + 48 C0 arcs ok at ss: delay 5302 ps, C0->C4 4721 ps, 5.755 pJ/op (wall 122.7 s)
 
 Plots: ripple4_nmos_delays.png, ripple4_nmos_tt_worst.png, ripple4_nmos_ss_worst.png
