@@ -28,9 +28,9 @@ What it does:
    reports and plots), and the figures: worst delay, C0 -> C4 delay, energy per
    operation, settling time, period, netlist.
 4. Unless ``--no-reference``: runs the same simulation with every speed option off
-   (the slicesim switches COMPACT, PARALLEL, SPECULATE, TRIM_MODELS off and RC_TAU_MAX
-   0: the full extracted RC network as Magic wrote it, the kit's whole model library,
-   one step after another), the way the command ran before these options, and reports
+   (the slicesim switches COMPACT, PARALLEL, SPECULATE, TRIM_MODELS and KLU off and
+   RC_TAU_MAX 0: the full extracted RC network as Magic wrote it, the kit's whole model
+   library, ngspice's SPARSE 1.3 solver, one step after another), the way the command ran before these options, and reports
    the difference of every figure and the largest difference of any single transition's
    delay (all 559 of them) against it, so that a change in accuracy is visible.
    ``--ladder`` adds a group of runs started together (the reference, each option
@@ -72,9 +72,10 @@ TARGET_S = 60.0
 
 # slicesim switches per configuration (None: the module's own defaults, the command as is)
 OFF = {"COMPACT": False, "PARALLEL": False, "SPECULATE": False, "TRIM_MODELS": False,
-       "RC_TAU_MAX": 0.0}
+       "RC_TAU_MAX": 0.0, "KLU": False}
 DEFAULT = None
 LADDER = {
+    "KLU solver only": {**OFF, "KLU": True},
     "exact compaction only": {**OFF, "COMPACT": True},
     "trimmed model library only": {**OFF, "TRIM_MODELS": True},
     "parallel pre-run + run ahead only": {**OFF, "PARALLEL": True, "SPECULATE": True},

@@ -2,7 +2,9 @@
 the planted faults (damaged copies) with what caught them; and the closing line
 ``N passed, M failed``.
 
-A test shows a caught fault with ``record_property("caught", "<fault>: <how>")``.
+A test shows a caught fault with ``record_property("caught", "<fault>: <how>")``, and a
+table the run must print with ``record_property("table", text)`` (xdist workers' own
+output is not shown, their properties are).
 
 ``slice_build``: the seven slices built from source and checked (``check_slices``) once
 per test session, shared by every xdist worker through a lock in the session's base
@@ -21,6 +23,7 @@ from filelock import FileLock
 
 _ROWS: dict[str, dict[str, float]] = defaultdict(lambda: {"items": 0, "failed": 0, "seconds": 0.0})
 _CAUGHT: list[str] = []
+_TABLES: list[str] = []
 _START = time.time()
 
 
@@ -37,6 +40,8 @@ def pytest_runtest_logreport(report: pytest.TestReport) -> None:
         for key, value in report.user_properties:
             if key == "caught":
                 _CAUGHT.append(str(value))
+            elif key == "table":
+                _TABLES.append(str(value))
 
 
 def pytest_terminal_summary(terminalreporter, exitstatus: int) -> None:  # type: ignore[no-untyped-def]
@@ -54,6 +59,10 @@ def pytest_terminal_summary(terminalreporter, exitstatus: int) -> None:  # type:
         tr.write_line("damaged copies, each caught by the check named:")
         for line in sorted(set(_CAUGHT)):
             tr.write_line(f"  {line}")
+    for table in _TABLES:
+        tr.write_line("")
+        for line in table.splitlines():
+            tr.write_line(line)
     stats = tr.stats
     passed = len(stats.get("passed", []))
     failed = len(stats.get("failed", [])) + len(stats.get("error", []))

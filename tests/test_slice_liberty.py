@@ -187,11 +187,11 @@ def test_sta_worst_path_within_10_percent_of_ngspice(slice_name: str, corner: st
 
 
 @pytest.mark.slow
-def test_print_the_comparison_table(sta_checks, capsys: pytest.CaptureFixture[str]) -> None:  # type: ignore[no-untyped-def]
+def test_print_the_comparison_table(sta_checks, record_property) -> None:  # type: ignore[no-untyped-def]
+    """The table goes into the session summary (conftest prints every ``table``)."""
     text = sk.table([sta_checks[p] for p in PAIRS])
-    with capsys.disabled():
-        print("\n" + text)
     assert text.count("\n| ") == 1 + len(PAIRS)
+    record_property("table", text)
 
 
 def _halve_table(text: str, pin: str, related: str, kind: str) -> str:

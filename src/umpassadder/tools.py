@@ -55,6 +55,31 @@ def run(cmd: list[str], cwd: Path, timeout: float = 600, stdin: str | None = Non
     return res
 
 
+# the fixed environment of a pinned Magic run (see magic_pinned)
+MAGIC_PATH = "/usr/local/bin:/usr/bin:/bin"
+MAGIC_HOME = "/nonexistent"
+
+
+def magic_pinned(script: str, cwd: Path, log_name: str = "magic.log", timeout: float = 600
+                 ) -> subprocess.CompletedProcess[str]:
+    """Run a Magic Tcl script so that the same inputs give the same bytes: Magic orders
+    its extracted netlists and sums capacitances along hash tables of memory addresses,
+    so it runs here with address randomisation off (``setarch -R``) in a fixed
+    environment (``env -i`` with PATH, HOME, PDK_ROOT and PDK only).  The script should
+    read its layouts from ``cwd`` (``addpath .``): the folders searched change the order
+    too.  Measured: the same cell extracted with C in two runs gave its capacitors in
+    another order (csa4_hybrid also a capacitance differing in its 6th digit), enough to
+    move a Liberty number in its 5th digit."""
+    pdk_file(MAGICRC)
+    cwd = cwd.resolve()
+    cwd.mkdir(parents=True, exist_ok=True)
+    (cwd / "_run.tcl").write_text(script + "\nquit -noprompt\n")
+    cmd = ["env", "-i", f"PATH={MAGIC_PATH}", f"HOME={MAGIC_HOME}", f"PDK_ROOT={PDK_ROOT}",
+           f"PDK={PDK}", which("setarch"), "-R", which("magic"), "-dnull", "-noconsole",
+           "-rcfile", str(MAGICRC), "_run.tcl"]
+    return run(cmd, cwd=cwd, timeout=timeout, log_name=log_name)
+
+
 def magic(script: str, cwd: Path, log_name: str = "magic.log", timeout: float = 600
           ) -> subprocess.CompletedProcess[str]:
     """Run a Magic Tcl script in batch mode with the kit's rc file."""

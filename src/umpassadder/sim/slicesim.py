@@ -120,6 +120,7 @@ PARALLEL = True           # extractions side by side, RC-check variants in paral
 SPECULATE = True          # start the likely full run alongside the RC check (simulate_slice)
 TRIM_MODELS = True        # read only the kit's models the bench uses (model_lib)
 RC_TAU_MAX = 1e-12        # RC nodes faster than this are removed (eliminate_quick_nodes); 0: none
+KLU = True                # the transients on ngspice's KLU solver (else SPARSE 1.3)
 DC_SOLVER = "option sparse"   # the DC states' solver (KLU's `op` can return a false point)
 
 
@@ -968,7 +969,7 @@ def _add_dut(b: Bench, ex: Extracted, drv: Subckt, prefix: str, suffix: str, vdd
 def _header(b: Bench, name: str, corner: str, vdd: float, period: float, note: str) -> None:
     b.lines += [f"* {name} corner {corner} VDD {vdd:g} T {TEMP_C:g} C period {period:g} {note}",
                 f".lib {tools.pdk_file(tools.SPICE_LIB)} {corner}", f".temp {TEMP_C:g}",
-                f".option gmin={GMIN:g} trtol={TRTOL:g} klu"]
+                f".option gmin={GMIN:g} trtol={TRTOL:g}{' klu' if KLU else ''}"]
 
 
 def _sources(b: Bench, seq: list[Vector], period: float, vdd: float,

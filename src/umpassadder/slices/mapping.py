@@ -16,9 +16,22 @@ Mapping (paper sections 3-7):
 * select inverters: per BDD level (select variable) and row, either every node carries
   its own inside its cell (N1, N2 for two NMOS nodes, N1B / C1B with the node's output
   inverter, C1) or the nodes take the complement as a pin (N1SB / C1SB) from one shared
-  ``umpa_inv_x1`` of that variable in that row; the smaller total width wins, the
-  inverter-inside cells on a tie (fewer nets to route; speed is the same, the select
-  goes through one inverter either way).  ``NodeChoice.cell`` / ``cell_reason`` record it
+  ``umpa_inv_x1`` of that variable in that row.  The inverter-inside cells win where they
+  are faster: on a late carry (C0 or an intermediate carry) selecting TG nodes, whose
+  select pair must both arrive before the gate conducts, and where one x1 inverter
+  would drive every node's SB pair and the wire between them.  There each node is a C1
+  and its output inverter a cell of its own.  Measured (`umpassadder sim`, tt, all 512
+  vectors, RC): csa4_tg worst delay 2779 ps shared -> 2402 ps inside (C0->C4 1380 ->
+  1245 ps, energy 5.76 -> 5.64 pJ, area 738.9 -> 746.5 um^2); csa4_hybrid 2843 -> 2600
+  ps (C0->C4 1927 -> 1860 ps, area 822.7 -> 837.9 um^2).  Merging the node with its
+  output inverter (C1B) there was worse: csa4_tg 2393 ps at 799.8 um^2, csa4_hybrid
+  2958 ps.  Not on NMOS nodes: csa4_nmos with its late selects inside went from 2629 to
+  2942 ps (C0->C4 1809 -> 1745 ps, energy +6 %), an NMOS node's SB drives one device
+  only.  Everywhere else the smaller
+  total width wins, the inverter-inside cells on a tie (fewer nets to route); the
+  input selects stay shared even where inside would be faster (csa4_tg with every
+  select inside: 2254 ps, but 868.4 um^2, +16 % area, and C0->C4 1252 ps, no faster
+  than with the late carries inside).  ``NodeChoice.cell`` / ``cell_reason`` record it
   (the build's choices report prints it).
 
 Hybrid style (paper section 4): per node, in this order:
@@ -297,12 +310,12 @@ def map_diagram(d: Diagram, style: str, name: str) -> Mapping:
         kind = "rinv" if (raw in reduced or drive > 1) else "inv"
         invs.append(_Inv(kind, raw, o, r, drive))
         final[o] = o
-    return _assemble(name, d, add, passes, invs, ties, choices, final)
+    return _assemble(name, d, add, passes, invs, ties, choices, final, late)
 
 
 def _assemble(name: str, d: Diagram, add, passes: list[_Pass], invs: list[_Inv],  # type: ignore[no-untyped-def]
               ties: dict[tuple[int, int], str], choices: list[NodeChoice],
-              final: dict[str, str]) -> Mapping:
+              final: dict[str, str], late: set[str]) -> Mapping:
     n = d.n
     nl = SliceNetlist(name, n)
     net = Network(name, list(add.inputs))
@@ -313,7 +326,7 @@ def _assemble(name: str, d: Diagram, add, passes: list[_Pass], invs: list[_Inv],
     for v in invs:
         loads.setdefault(v.a, []).append(f"i{v.y}")
     merged: set[str] = set()
-    cells_of = _cell_plan(passes, invs, loads, final, choices)
+    cells_of = _cell_plan(passes, invs, loads, final, choices, late)
     shared: dict[tuple[int, str], str] = {}        # (row, select) -> its shared complement
     for p in passes:
         plan = cells_of[p.node]
@@ -405,14 +418,16 @@ def _width(cell: str) -> int:
 
 
 def _cell_plan(passes: list[_Pass], invs: list[_Inv], loads: dict[str, list[str]],
-               final: dict[str, str], choices: list[NodeChoice]) -> dict[int, str]:
+               final: dict[str, str], choices: list[NodeChoice],
+               late: set[str] = frozenset()) -> dict[int, str]:
     """Per pass node, which cell draws it: with the select inverter inside (``n1b``/``c1b``
     with the output inverter, ``pair`` for N2, else ``n1``/``c1``) or with the select
     complement as a pin (``n1sb``/``c1sb``), the group of nodes on one select variable in
-    one row then sharing one select inverter.  Per group the smaller total width wins
-    (the shared inverter counts unless the row already has that complement); on a tie the
-    cell with the inverter inside wins (fewer nets to route).  The reason goes into
-    ``choices``."""
+    one row then sharing one select inverter.  A group of TG nodes on a ``late`` select
+    takes the inverter inside (faster: module docstring); every other group the smaller
+    total width (the shared inverter counts unless the row already has that complement);
+    on a tie the cell with the inverter inside (fewer nets to route).  The reason goes
+    into ``choices``."""
     out_inv = {v.a: v for v in invs if v.drive == 1}
     groups: dict[tuple[int, str, str], list[_Pass]] = {}
     for p in passes:
@@ -441,15 +456,19 @@ def _cell_plan(passes: list[_Pass], invs: list[_Inv], loads: dict[str, list[str]
         pairs = len(singles) // 2 if pair_style(style) else 0
         inside += pairs * _width("umpa_n2" if nm else "umpa_c2") + \
             (len(singles) - 2 * pairs) * _width("umpa_n1" if nm else "umpa_c1")
-        use_sb = outside < inside
+        fast = style == "tg" and var in late
+        use_sb = outside < inside and not fast
         for p in members:
             if use_sb:
                 plan[p.node] = "n1sb" if nm else "c1sb"
+            elif fast:
+                plan[p.node] = "c1"      # the output inverter stays a cell of its own
             else:
                 plan[p.node] = mode_in[p.node] if mode_in[p.node] != "single" else (
                     "pair" if pairs else ("n1" if nm else "c1"))
             why[p.node] = (f"{var} row {row}: {len(members)} node(s), shared select inverter "
-                           f"{outside} cols vs inverter inside {inside} cols")
+                           f"{outside} cols vs inverter inside {inside} cols"
+                           + ("; late carry on TG nodes: inside is faster" if fast else ""))
     for c in choices:
         if c.node in plan:
             c.cell = plan[c.node]

@@ -1,11 +1,14 @@
 """Magic steps on a cell or an assembly: full DRC, extraction (LVS / C / RC), GDS.
 
 Each step runs in its own work folder; the .mag files stay where they are and are
-found through ``addpath``.  Numbers in DRC reports are um.
+found through ``addpath``, except for the C and RC extractions, which copy them into the
+work folder and run Magic pinned (``tools.magic_pinned``) so that the same layout gives
+the same netlist every time.  Numbers in DRC reports are um.
 """
 from __future__ import annotations
 
 import re
+import shutil
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -15,6 +18,27 @@ from umpassadder.errors import CheckFailed
 
 def _paths(search: list[Path]) -> str:
     return "\n".join(f"addpath {p.resolve()}" for p in search)
+
+
+_USE = re.compile(r"^use\s+(\S+)", re.M)
+
+
+def magic_inputs(top: str, search: list[Path]) -> dict[str, Path]:
+    """Cell name -> .mag file of ``top`` and every cell it uses (recursively), found along
+    ``search`` as Magic would (the first folder that has it)."""
+    found: dict[str, Path] = {}
+    todo = [top]
+    while todo:
+        cell = todo.pop()
+        if cell in found:
+            continue
+        path = next((Path(d) / f"{cell}.mag" for d in search if (Path(d) / f"{cell}.mag").exists()),
+                    None)
+        if path is None:
+            raise CheckFailed(f"{top}: no {cell}.mag on the search path")
+        found[cell] = path
+        todo += sorted(set(_USE.findall(path.read_text())))
+    return found
 
 
 @dataclass
@@ -81,8 +105,17 @@ def extract(cell: str, search: list[Path], work: Path, mode: str = "lvs") -> Pat
     work.mkdir(parents=True, exist_ok=True)
     for old in work.glob("*.ext"):
         old.unlink()
-    lines = [_paths(search), f"load {cell}", "select top cell", "extract path .",
-             "extract do local"]
+    if mode == "lvs":
+        lines = [_paths(search)]
+    else:
+        # the figures of C and RC netlists feed the simulations and the Liberty files,
+        # which must come out the same every time: the layouts are copied here and
+        # Magic runs pinned (tools.magic_pinned)
+        for name, path in sorted(magic_inputs(cell, [work, *search]).items()):
+            if path.resolve() != (work / f"{name}.mag").resolve():
+                shutil.copyfile(path, work / f"{name}.mag")
+        lines = ["addpath ."]
+    lines += [f"load {cell}", "select top cell", "extract path .", "extract do local"]
     if mode == "lvs":
         lines += ["extract no capacitance", "extract no coupling", "extract no resistance",
                   "extract all", "ext2spice lvs", "ext2spice subcircuit top on",
@@ -102,7 +135,8 @@ def extract(cell: str, search: list[Path], work: Path, mode: str = "lvs") -> Pat
         out = work / f"{cell}.rc.spice"
     if out.exists():
         out.unlink()
-    tools.magic("\n".join(lines), work, log_name=f"extract_{mode}.log")
+    run = tools.magic if mode == "lvs" else tools.magic_pinned
+    run("\n".join(lines), work, log_name=f"extract_{mode}.log")
     if not out.exists():
         raise CheckFailed(f"Magic wrote no netlist for {cell} (see {work}/extract_{mode}.log)")
     return out

@@ -171,7 +171,7 @@ def deck(pr: Prepared, corner: str, sch: Schedule, loads: tuple[float, ...],
     b.lines += [f"* {pr.name} slice characterisation, corner {corner}, VDD {VDD:g} V, "
                 f"{TEMP_C:g} C, {EXTRACT_MODE} extraction{tag}",
                 f".lib {tools.pdk_file(tools.SPICE_LIB)} {corner}", f".temp {TEMP_C:g}",
-                f".option gmin={ss.GMIN:g} trtol={TRTOL:g} klu"]
+                f".option gmin={ss.GMIN:g} trtol={TRTOL:g}{' klu' if ss.KLU else ''}"]
     ports = {p: _node(p) for p in INPUTS + OUTPUTS}
     ports["VGND"] = "0"
     ports["VPWR"] = "vpwr"
