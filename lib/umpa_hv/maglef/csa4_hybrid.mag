@@ -3,95 +3,95 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << obsli1 >>
-rect 0 -17 9936 3329
+rect 0 -17 10120 3329
 << metal1 >>
-rect 0 3147 54 3201
-rect 0 2779 54 2833
+rect 0 3055 54 3109
+rect 0 2595 54 2649
 rect 0 2319 54 2373
-rect 0 1399 54 1453
-rect 0 663 54 717
+rect 0 2135 54 2189
+rect 0 1215 54 1269
+rect 0 939 54 993
+rect 0 111 54 165
 << obsm1 >>
-rect 0 3201 9936 3360
-rect 54 3147 9936 3201
-rect 0 2833 9936 3147
-rect 54 2779 9936 2833
-rect 0 2373 9936 2779
-rect 54 2319 9936 2373
-rect 0 1453 9936 2319
-rect 54 1399 9936 1453
-rect 0 717 9936 1399
-rect 54 663 9936 717
-rect 0 -48 9936 663
+rect 0 3109 10120 3360
+rect 54 3055 10120 3109
+rect 0 2649 10120 3055
+rect 54 2595 10120 2649
+rect 0 2373 10120 2595
+rect 54 2319 10120 2373
+rect 0 2189 10120 2319
+rect 54 2135 10120 2189
+rect 0 1269 10120 2135
+rect 54 1215 10120 1269
+rect 0 993 10120 1215
+rect 54 939 10120 993
+rect 0 165 10120 939
+rect 54 111 10120 165
+rect 0 -48 10120 111
 << metal2 >>
-rect 47 3030 137 3312
+rect 47 3214 137 3312
 rect 217 1629 335 1683
-rect 9601 1629 9719 1683
-rect 47 0 137 926
+rect 9785 1629 9903 1683
+rect 47 0 137 650
 << obsm2 >>
-rect 137 3030 9719 3312
-rect 47 1683 9719 3030
+rect 137 3214 9903 3312
+rect 47 1683 9903 3214
 rect 47 1629 217 1683
-rect 335 1629 9601 1683
-rect 47 926 9719 1629
-rect 137 0 9719 926
+rect 335 1629 9785 1683
+rect 47 650 9903 1629
+rect 137 0 9903 650
 << metal3 >>
-rect 0 2772 68 2840
-rect 0 1944 68 2012
-rect 0 1760 68 1828
-rect 0 1300 68 1368
-rect 0 1116 68 1184
-rect 0 288 68 356
+rect 0 2956 68 3024
+rect 0 2128 68 2196
+rect 0 1484 68 1552
+rect 0 472 68 540
 rect 0 104 68 172
 << obsm3 >>
-rect 0 2840 9510 3208
-rect 68 2772 9510 2840
-rect 0 2012 9510 2772
-rect 68 1944 9510 2012
-rect 0 1828 9510 1944
-rect 68 1760 9510 1828
-rect 0 1368 9510 1760
-rect 68 1300 9510 1368
-rect 0 1184 9510 1300
-rect 68 1116 9510 1184
-rect 0 356 9510 1116
-rect 68 288 9510 356
-rect 0 172 9510 288
-rect 68 104 9510 172
+rect 0 3024 9234 3208
+rect 68 2956 9234 3024
+rect 0 2196 9234 2956
+rect 68 2128 9234 2196
+rect 0 1552 9234 2128
+rect 68 1484 9234 1552
+rect 0 540 9234 1484
+rect 68 472 9234 540
+rect 0 172 9234 472
+rect 68 104 9234 172
 << labels >>
-rlabel metal3 s 0 288 68 356 6 A0
+rlabel metal3 s 0 472 68 540 6 A0
 port 1 nsew signal input
-rlabel metal1 s 0 663 54 717 6 B0
+rlabel metal1 s 0 111 54 165 6 B0
 port 2 nsew signal input
 rlabel metal3 s 0 104 68 172 6 S0
 port 3 nsew signal output
-rlabel metal3 s 0 1116 68 1184 6 A1
+rlabel metal1 s 0 1215 54 1269 6 A1
 port 4 nsew signal input
-rlabel metal1 s 0 1399 54 1453 6 B1
+rlabel metal1 s 0 939 54 993 6 B1
 port 5 nsew signal input
-rlabel metal3 s 0 1300 68 1368 6 S1
+rlabel metal3 s 0 1484 68 1552 6 S1
 port 6 nsew signal output
-rlabel metal3 s 0 1944 68 2012 6 A2
+rlabel metal3 s 0 2128 68 2196 6 A2
 port 7 nsew signal input
 rlabel metal1 s 0 2319 54 2373 6 B2
 port 8 nsew signal input
-rlabel metal3 s 0 1760 68 1828 6 S2
+rlabel metal1 s 0 2135 54 2189 6 S2
 port 9 nsew signal output
-rlabel metal1 s 0 3147 54 3201 6 A3
+rlabel metal3 s 0 2956 68 3024 6 A3
 port 10 nsew signal input
-rlabel metal3 s 0 2772 68 2840 6 B3
+rlabel metal1 s 0 2595 54 2649 6 B3
 port 11 nsew signal input
-rlabel metal1 s 0 2779 54 2833 6 S3
+rlabel metal1 s 0 3055 54 3109 6 S3
 port 12 nsew signal output
-rlabel metal2 s 47 0 137 926 6 C0
+rlabel metal2 s 47 0 137 650 6 C0
 port 13 nsew signal input
-rlabel metal2 s 47 3030 137 3312 6 C4
+rlabel metal2 s 47 3214 137 3312 6 C4
 port 14 nsew signal output
-rlabel metal2 s 9601 1629 9719 1683 6 VGND
+rlabel metal2 s 9785 1629 9903 1683 6 VGND
 port 15 nsew ground bidirectional
 rlabel metal2 s 217 1629 335 1683 6 VPWR
 port 16 nsew power bidirectional
 << properties >>
-string FIXED_BBOX 0 0 9936 3312
+string FIXED_BBOX 0 0 10120 3312
 string LEFclass BLOCK
 string LEFsymmetry X
 << end >>

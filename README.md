@@ -142,8 +142,9 @@ Measured on this machine (8 cores); the CP-SAT and simulation figures are repeat
 What the table below says (from `make run`; reports/compare.md has the paper's Table 1
 beside it): in SKY130 thick-oxide devices at 4 bits, on the 9-track template, every
 pass-transistor slice is 2.3 to 2.8 times the area of the mirror-adder slice and takes
-1.7 to 2.1 times its energy per operation; the fastest, csa4_nmos, is 1.13 times its
-delay, and carry-select takes 33 to 42 % off the ripple slices' delay.  The paper's
+1.7 to 2.1 times its energy per operation; the fastest, csa4_tg, is 1.03 times its
+delay (csa4_hybrid 1.12, csa4_nmos 1.13), and carry-select takes 40 to 42 % off the
+ripple slices' delay.  The paper's
 advantage (HYBRID-CSA area 0.77, ED 0.69 against a CMOS carry-lookahead adder, 32 bits in
 0.35 um) does not carry over at 4 bits: the thick-oxide pass devices need a restoring
 inverter with keeper on every chain, and the select inverters and restoring points cost
@@ -153,23 +154,23 @@ reverse of the paper's Fig. 6.
 
 <!-- results:begin -->
 
-Written by `make run` (`umpassadder run`, 14 min on 8 cores); every figure below comes from that run.
+Written by `make run` (`umpassadder run`, 11 min on 8 cores); every figure below comes from that run.
 
 ### Build (CP-SAT, fixed seed and workers)
 
 | slice | size um | area um^2 | transistors | CP-SAT status | doubled cuts | solve s |
 |---|---|---|---|---|---|---|
-| ripple4_nmos | 47.84 x 16.56 | 792.2 | 123 | FEASIBLE | 129 of 180 | 40.6 |
-| ripple4_tg | 41.86 x 16.56 | 693.2 | 149 | FEASIBLE | 75 of 171 | 34.6 |
-| ripple4_hybrid | 48.76 x 16.56 | 807.5 | 135 | FEASIBLE | 128 of 160 | 36.7 |
-| csa4_nmos | 50.60 x 16.56 | 837.9 | 128 | FEASIBLE | 155 of 236 | 45.3 |
-| csa4_tg | 44.62 x 16.56 | 738.9 | 167 | FEASIBLE | 105 of 230 | 47.0 |
-| csa4_hybrid | 49.68 x 16.56 | 822.7 | 143 | FEASIBLE | 122 of 229 | 39.1 |
+| ripple4_nmos | 47.84 x 16.56 | 792.2 | 123 | FEASIBLE | 129 of 180 | 31.5 |
+| ripple4_tg | 41.86 x 16.56 | 693.2 | 149 | FEASIBLE | 75 of 171 | 25.9 |
+| ripple4_hybrid | 48.76 x 16.56 | 807.5 | 135 | FEASIBLE | 128 of 160 | 24.9 |
+| csa4_nmos | 50.60 x 16.56 | 837.9 | 128 | FEASIBLE | 155 of 236 | 34.1 |
+| csa4_tg | 45.08 x 16.56 | 746.5 | 175 | FEASIBLE | 128 of 212 | 32.7 |
+| csa4_hybrid | 50.60 x 16.56 | 837.9 | 151 | FEASIBLE | 151 of 219 | 32.7 |
 | mirror4 | 18.40 x 16.56 | 304.7 | 112 | OPTIMAL | 13 of 20 | 0.1 |
 
 ### Simulation speed
 
-`umpassadder sim csa4_hybrid --corners tt` alone: 88.7 s wall (extraction, RC check and all 512 vectors; ngspice rc netlist), PASS.
+`umpassadder sim csa4_hybrid --corners tt` alone: 69.0 s wall (extraction, RC check and all 512 vectors; ngspice rc netlist), PASS.
 
 ### Slices: all 512 vectors on the extracted layout (reports/compare.md)
 
@@ -179,8 +180,8 @@ Written by `make run` (`umpassadder run`, 14 min on 8 cores); every figure below
 | ripple4_tg | 693.2 | 149 | 4121 | 3864 | 6.093 | 25.11 | 4711 | 4455 | 6.004 | 28.29 | 0 | 0 | 0 |
 | ripple4_hybrid | 807.5 | 135 | 4339 | 3946 | 5.646 | 24.5 | 5106 | 4708 | 5.552 | 28.35 | 0 | 0 | 0 |
 | csa4_nmos | 837.9 | 128 | 2629 | 1809 | 4.931 | 12.97 | 3082 | 2087 | 4.874 | 15.02 | 0 | 0 | 0 |
-| csa4_tg | 738.9 | 167 | 2779 | 1380 | 5.763 | 16.01 | 3171 | 1528 | 5.682 | 18.02 | 0 | 0 | 0 |
-| csa4_hybrid | 822.7 | 143 | 2843 | 1927 | 5.418 | 15.41 | 3300 | 2283 | 5.347 | 17.65 | 0 | 0 | 0 |
+| csa4_tg | 746.5 | 175 | 2402 | 1245 | 5.639 | 13.55 | 2725 | 1431 | 5.535 | 15.08 | 0 | 0 | 0 |
+| csa4_hybrid | 837.9 | 151 | 2600 | 1860 | 5.167 | 13.43 | 3024 | 2176 | 5.092 | 15.4 | 0 | 0 | 0 |
 | mirror4 | 304.7 | 112 | 2328 | 2110 | 2.897 | 6.742 | 2579 | 2338 | 2.86 | 7.374 | 0 | 0 | 0 |
 
 Ratios to mirror4:
@@ -191,8 +192,8 @@ Ratios to mirror4:
 | ripple4_tg | 1.33 | 2.28 | 1.77 | 2.1 | 3.72 |  | 1.83 | 2.1 | 3.84 |
 | ripple4_hybrid | 1.21 | 2.65 | 1.86 | 1.95 | 3.63 |  | 1.98 | 1.94 | 3.84 |
 | csa4_nmos | 1.14 | 2.75 | 1.13 | 1.7 | 1.92 |  | 1.2 | 1.7 | 2.04 |
-| csa4_tg | 1.49 | 2.43 | 1.19 | 1.99 | 2.38 |  | 1.23 | 1.99 | 2.44 |
-| csa4_hybrid | 1.28 | 2.7 | 1.22 | 1.87 | 2.29 |  | 1.28 | 1.87 | 2.39 |
+| csa4_tg | 1.56 | 2.45 | 1.03 | 1.95 | 2.01 |  | 1.06 | 1.94 | 2.05 |
+| csa4_hybrid | 1.35 | 2.75 | 1.12 | 1.78 | 1.99 |  | 1.17 | 1.78 | 2.09 |
 | mirror4 | 1 | 1 | 1 | 1 | 1 |  | 1 | 1 | 1 |
 
 ### The paper's pass-node chains (reports/bench/series.md)
@@ -204,13 +205,13 @@ Ratios to mirror4:
 - Select input, 3 cells: TG faster than NMOS at every load: **yes** (NMOS - TG = 27, 71, 157, 241, 324 ps); gap growing with load (non-decreasing over the sweep): **yes**. Paper: TG always faster, gap growing with load.
 - Pass input, 40 fF, 1..4 cells: NMOS advantage (TG - NMOS) = n=1: -50, n=2: -80, n=3: -99, n=4: -107 ps; NMOS relatively faster as the count grows (gap non-decreasing): **no**; NMOS faster at 4 cells: **no**. Paper: NMOS becomes faster as the count increases.
 - Select input, 40 fF: NMOS slower at every count: **yes** (NMOS - TG = n=1: 95, n=2: 122, n=3: 157, n=4: 182 ps). Paper: NMOS slower by its select inverter, independent of the count.
-- (period 32 ns, ngspice 13.3 s)
+- (period 32 ns, ngspice 10.5 s)
 ### ss
 - Pass input, 3 cells, load 10..80 fF: NMOS faster than TG at every load: **no** (TG - NMOS = -3, -46, -132, -217, -301 ps). Gap constant with load (criterion: the gap at 80 fF within 20 % of the gap at 10 fF): **no** (-3 -> -301 ps; mean NMOS delay 1235 ps). Paper: NMOS faster, gap unchanged.
 - Select input, 3 cells: TG faster than NMOS at every load: **yes** (NMOS - TG = 45, 99, 207, 309, 414 ps); gap growing with load (non-decreasing over the sweep): **yes**. Paper: TG always faster, gap growing with load.
 - Pass input, 40 fF, 1..4 cells: NMOS advantage (TG - NMOS) = n=1: -61, n=2: -101, n=3: -132, n=4: -151 ps; NMOS relatively faster as the count grows (gap non-decreasing): **no**; NMOS faster at 4 cells: **no**. Paper: NMOS becomes faster as the count increases.
 - Select input, 40 fF: NMOS slower at every count: **yes** (NMOS - TG = n=1: 114, n=2: 158, n=3: 207, n=4: 243 ps). Paper: NMOS slower by its select inverter, independent of the count.
-- (period 32 ns, ngspice 14.3 s)
+- (period 32 ns, ngspice 11.9 s)
 
 ### Density targets (reports/density.md)
 
@@ -222,7 +223,7 @@ Ratios to mirror4:
 | umpa_fa_mirror area | 86.12 um^2 | <= 63 um^2 | 60.94 um^2 | yes |
 | mean area per transistor, pass-adder logic cells | 6.3 um^2/T | <= 4.0 um^2/T | 4.12 um^2/T | no |
 | mirror4 slice area | 484.1 um^2 | <= 340 um^2 | 304.7 um^2 | yes |
-| csa4_hybrid slice area | 1350.0 um^2 | <= 900 um^2 | 822.7 um^2 | yes |
+| csa4_hybrid slice area | 1350.0 um^2 | <= 900 um^2 | 837.9 um^2 | yes |
 
 ### Static cells against hvl (reports/density.md)
 

@@ -12,7 +12,7 @@ Written by `umpassadder density` (also `make run`).  Row template: 9 tracks = 4.
 | umpa_fa_mirror area | 86.12 um^2 | <= 63 um^2 | 60.94 um^2 | yes |
 | mean area per transistor, pass-adder logic cells | 6.3 um^2/T | <= 4.0 um^2/T | 4.12 um^2/T | no |
 | mirror4 slice area | 484.1 um^2 | <= 340 um^2 | 304.7 um^2 | yes |
-| csa4_hybrid slice area | 1350.0 um^2 | <= 900 um^2 | 822.7 um^2 | yes |
+| csa4_hybrid slice area | 1350.0 um^2 | <= 900 um^2 | 837.9 um^2 | yes |
 
 ## Leaf cells
 
@@ -70,8 +70,8 @@ Shares of the slice area (columns x rows): logic cells (two merged cells' shared
 | ripple4_tg | 41.86 x 16.56 | 693.2 | 79 % | 10 % | 2 % | 9 % |
 | ripple4_hybrid | 48.76 x 16.56 | 807.5 | 79 % | 11 % | 2 % | 8 % |
 | csa4_nmos | 50.60 x 16.56 | 837.9 | 78 % | 11 % | 2 % | 10 % |
-| csa4_tg | 44.62 x 16.56 | 738.9 | 81 % | 12 % | 2 % | 5 % |
-| csa4_hybrid | 49.68 x 16.56 | 822.7 | 75 % | 11 % | 2 % | 12 % |
+| csa4_tg | 45.08 x 16.56 | 746.5 | 84 % | 12 % | 2 % | 2 % |
+| csa4_hybrid | 50.60 x 16.56 | 837.9 | 80 % | 11 % | 2 % | 8 % |
 | mirror4 | 18.40 x 16.56 | 304.7 | 80 % | 15 % | 5 % | 0 % |
 
 ## Static cells against hvl (issue 13)

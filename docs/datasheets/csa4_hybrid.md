@@ -6,9 +6,9 @@
 
 **Function:** 4-bit adder slice: S[3:0] = A[3:0] + B[3:0] + C0, C4 = carry out.
 
-**Size:** 49.68 x 16.56 um = 822.7 um^2; **transistors:** 143
+**Size:** 50.60 x 16.56 um = 837.9 um^2; **transistors:** 151
 
-**Cells:** umpa_c1 x1, umpa_c1b x1, umpa_c1sb x6, umpa_inv_x1 x18, umpa_n1sb x18, umpa_rinv_x1 x8, umpa_rinv_x2 x1, umpa_tie x2
+**Cells:** umpa_c1 x7, umpa_c1b x1, umpa_inv_x1 x16, umpa_n1sb x18, umpa_rinv_x1 x8, umpa_rinv_x2 x1, umpa_tie x2
 
 ## Pins
 
@@ -26,7 +26,7 @@
 | A3 | input | left | 15 |
 | B3 | input | left | 13.2 |
 | S3 | output | left | - |
-| C0 | input | bottom | 18.5 |
+| C0 | input | bottom | 27.2 |
 | C4 | output | top | - |
 
 VPWR / VGND: met2 straps at the right end. Input capacitance: the sum of the Liberty capacitances of the cell pins on the port's net (wire not included).
@@ -35,7 +35,7 @@ VPWR / VGND: met2 straps at the right end. Input capacitance: the sum of the Lib
 
 | contact regions | with 2+ cuts | single | single where two fit | via regions | single vias where two fit |
 |---|---|---|---|---|---|
-| 272 | 254 | 18 | 0 | 290 | 0 |
+| 294 | 276 | 18 | 0 | 274 | 0 |
 
 ## Delay and energy
 

@@ -6,9 +6,9 @@
 
 **Function:** 4-bit adder slice: S[3:0] = A[3:0] + B[3:0] + C0, C4 = carry out.
 
-**Size:** 44.62 x 16.56 um = 738.9 um^2; **transistors:** 167
+**Size:** 45.08 x 16.56 um = 746.5 um^2; **transistors:** 175
 
-**Cells:** umpa_c1sb x26, umpa_inv_x1 x27, umpa_rinv_x2 x1, umpa_tie x2
+**Cells:** umpa_c1 x6, umpa_c1sb x20, umpa_inv_x1 x25, umpa_rinv_x2 x1, umpa_tie x2
 
 ## Pins
 
@@ -26,7 +26,7 @@
 | A3 | input | left | 25.1 |
 | B3 | input | left | 18.5 |
 | S3 | output | left | - |
-| C0 | input | bottom | 18.5 |
+| C0 | input | bottom | 27.2 |
 | C4 | output | top | - |
 
 VPWR / VGND: met2 straps at the right end. Input capacitance: the sum of the Liberty capacitances of the cell pins on the port's net (wire not included).
@@ -35,7 +35,7 @@ VPWR / VGND: met2 straps at the right end. Input capacitance: the sum of the Lib
 
 | contact regions | with 2+ cuts | single | single where two fit | via regions | single vias where two fit |
 |---|---|---|---|---|---|
-| 312 | 310 | 2 | 0 | 339 | 0 |
+| 328 | 326 | 2 | 0 | 333 | 0 |
 
 ## Delay and energy
 

@@ -5,8 +5,8 @@ Delay: first changing slice input pin at VDD/2 to the last output crossing VDD/2
 
 | corner | ok | netlist | period_ns | sample_ns | settle_ns | delay_ps | c0_c4_ps | energy_pJ | energy_vpwr_pJ | energy_inputs_pJ | keeper_static_nA | keepers_on | leak_nA | leak_max_nA | failing_vectors | rc_delay_pct | rc_c0_c4_pct | rc_energy_pct | rc_used | devices | area_um2 | wall_s | worst_vector | c0_c4_vector | split_nets |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | PASS | rc | 8.0 | 7.2 | 3.093 | 2629.1 | 1808.9 | 4.9314 | 3.5296 | 1.4018 | 0.07518 | 11 of 14 | 0.1139 | 0.1317 | 0 | 18.91 | 19.38 | 15.82 | True | 128 | 837.9 | 97.0 | A=10 B=4 C0=1 -> A=5 B=11 C0=0 (A3->S3) | A=13 B=2 C0=1 (C0 rise) |  |
-| ss | PASS | rc | 10.0 | 9.0 | 3.646 | 3082.3 | 2087.0 | 4.8739 | 3.471 | 1.4029 | 0.02512 | 11 of 14 | 0.03792 | 0.04384 | 0 | 18.51 | 16.49 | 16.06 | True | 128 | 837.9 | 108.7 | A=10 B=4 C0=1 -> A=5 B=11 C0=0 (A3->S3) | A=11 B=4 C0=1 (C0 rise) |  |
+| tt | PASS | rc | 8.0 | 7.2 | 3.093 | 2629.1 | 1808.9 | 4.9314 | 3.5296 | 1.4018 | 0.07518 | 11 of 14 | 0.1139 | 0.1317 | 0 | 18.91 | 19.38 | 15.82 | True | 128 | 837.9 | 77.5 | A=10 B=4 C0=1 -> A=5 B=11 C0=0 (A3->S3) | A=13 B=2 C0=1 (C0 rise) |  |
+| ss | PASS | rc | 10.0 | 9.0 | 3.646 | 3082.3 | 2087.0 | 4.8739 | 3.4709 | 1.4029 | 0.02512 | 11 of 14 | 0.03792 | 0.04384 | 0 | 18.51 | 16.49 | 16.06 | True | 128 | 837.9 | 80.6 | A=10 B=4 C0=1 -> A=5 B=11 C0=0 (A3->S3) | A=11 B=4 C0=1 (C0 rise) |  |
 
 ## Parasitic R
 
@@ -52,7 +52,7 @@ Outputs of NMOS pass cells (umpa_n1/umpa_n2), TG outputs fed by them, and the in
 
 ## Result per corner
 
-- tt: PASS: 512 vectors + 48 C0 arcs ok at tt: delay 2629 ps, C0->C4 1809 ps, 4.931 pJ/op (wall 97.0 s)
-- ss: PASS: 512 vectors + 48 C0 arcs ok at ss: delay 3082 ps, C0->C4 2087 ps, 4.874 pJ/op (wall 108.7 s)
+- tt: PASS: 512 vectors + 48 C0 arcs ok at tt: delay 2629 ps, C0->C4 1809 ps, 4.931 pJ/op (wall 77.5 s)
+- ss: PASS: 512 vectors + 48 C0 arcs ok at ss: delay 3082 ps, C0->C4 2087 ps, 4.874 pJ/op (wall 80.6 s)
 
 Plots: csa4_nmos_delays.png, csa4_nmos_tt_worst.png, csa4_nmos_ss_worst.png

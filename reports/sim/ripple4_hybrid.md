@@ -5,8 +5,8 @@ Delay: first changing slice input pin at VDD/2 to the last output crossing VDD/2
 
 | corner | ok | netlist | period_ns | sample_ns | settle_ns | delay_ps | c0_c4_ps | energy_pJ | energy_vpwr_pJ | energy_inputs_pJ | keeper_static_nA | keepers_on | leak_nA | leak_max_nA | failing_vectors | rc_delay_pct | rc_c0_c4_pct | rc_energy_pct | rc_used | devices | area_um2 | wall_s | worst_vector | c0_c4_vector | split_nets |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | PASS | rc | 12.0 | 10.8 | 4.9 | 4339.3 | 3946.0 | 5.6464 | 4.2924 | 1.354 | 0.08467 | 9 of 11 | 0.1247 | 0.1489 | 0 | 17.02 | 15.19 | 11.51 | True | 135 | 807.5 | 110.1 | A=4 B=10 C0=1 -> A=11 B=5 C0=0 (B1->S3) | A=1 B=14 C0=1 (C0 rise) |  |
-| ss | PASS | rc | 16.0 | 14.4 | 5.695 | 5105.5 | 4708.2 | 5.552 | 4.2059 | 1.3461 | 0.02825 | 9 of 11 | 0.04153 | 0.04955 | 0 | 15.13 | 14.45 | 10.66 | True | 135 | 807.5 | 115.2 | A=4 B=10 C0=1 -> A=11 B=5 C0=0 (B1->S3) | A=1 B=14 C0=1 (C0 rise) |  |
+| tt | PASS | rc | 12.0 | 10.8 | 4.9 | 4339.3 | 3946.0 | 5.6464 | 4.2924 | 1.354 | 0.08467 | 9 of 11 | 0.1247 | 0.1489 | 0 | 17.02 | 15.19 | 11.51 | True | 135 | 807.5 | 90.2 | A=4 B=10 C0=1 -> A=11 B=5 C0=0 (B1->S3) | A=1 B=14 C0=1 (C0 rise) |  |
+| ss | PASS | rc | 16.0 | 14.4 | 5.695 | 5105.5 | 4708.2 | 5.552 | 4.2059 | 1.3461 | 0.02825 | 9 of 11 | 0.04153 | 0.04955 | 0 | 15.13 | 14.45 | 10.66 | True | 135 | 807.5 | 91.7 | A=4 B=10 C0=1 -> A=11 B=5 C0=0 (B1->S3) | A=1 B=14 C0=1 (C0 rise) |  |
 
 ## Parasitic R
 
@@ -42,7 +42,7 @@ Outputs of NMOS pass cells (umpa_n1/umpa_n2), TG outputs fed by them, and the in
 
 ## Result per corner
 
-- tt: PASS: 512 vectors + 48 C0 arcs ok at tt: delay 4339 ps, C0->C4 3946 ps, 5.646 pJ/op (wall 110.1 s)
-- ss: PASS: 512 vectors + 48 C0 arcs ok at ss: delay 5105 ps, C0->C4 4708 ps, 5.552 pJ/op (wall 115.2 s)
+- tt: PASS: 512 vectors + 48 C0 arcs ok at tt: delay 4339 ps, C0->C4 3946 ps, 5.646 pJ/op (wall 90.2 s)
+- ss: PASS: 512 vectors + 48 C0 arcs ok at ss: delay 5105 ps, C0->C4 4708 ps, 5.552 pJ/op (wall 91.7 s)
 
 Plots: ripple4_hybrid_delays.png, ripple4_hybrid_tt_worst.png, ripple4_hybrid_ss_worst.png

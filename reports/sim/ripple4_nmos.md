@@ -5,8 +5,8 @@ Delay: first changing slice input pin at VDD/2 to the last output crossing VDD/2
 
 | corner | ok | netlist | period_ns | sample_ns | settle_ns | delay_ps | c0_c4_ps | energy_pJ | energy_vpwr_pJ | energy_inputs_pJ | keeper_static_nA | keepers_on | leak_nA | leak_max_nA | failing_vectors | rc_delay_pct | rc_c0_c4_pct | rc_energy_pct | rc_used | devices | area_um2 | wall_s | worst_vector | c0_c4_vector | split_nets |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | PASS | rc | 12.0 | 10.8 | 4.878 | 4517.5 | 3981.5 | 5.8305 | 4.5287 | 1.3018 | 0.0889 | 12 of 15 | 0.1198 | 0.136 | 0 | 17.4 | 17.35 | 13.45 | True | 123 | 792.2 | 118.8 | A=4 B=10 C0=1 -> A=11 B=5 C0=0 (A2->S3) | A=1 B=14 C0=1 (C0 rise) |  |
-| ss | PASS | rc | 16.0 | 14.4 | 5.645 | 5302.1 | 4721.4 | 5.7554 | 4.4552 | 1.3002 | 0.02966 | 12 of 15 | 0.03989 | 0.04524 | 0 | 16.9 | 16.83 | 13.12 | True | 123 | 792.2 | 122.7 | A=4 B=10 C0=1 -> A=11 B=5 C0=0 (A2->S3) | A=1 B=14 C0=1 (C0 rise) |  |
+| tt | PASS | rc | 12.0 | 10.8 | 4.878 | 4517.5 | 3981.5 | 5.8305 | 4.5287 | 1.3018 | 0.0889 | 12 of 15 | 0.1198 | 0.136 | 0 | 17.4 | 17.35 | 13.45 | True | 123 | 792.2 | 90.4 | A=4 B=10 C0=1 -> A=11 B=5 C0=0 (A2->S3) | A=1 B=14 C0=1 (C0 rise) |  |
+| ss | PASS | rc | 16.0 | 14.4 | 5.645 | 5302.1 | 4721.4 | 5.7554 | 4.4552 | 1.3002 | 0.02966 | 12 of 15 | 0.03989 | 0.04524 | 0 | 16.9 | 16.83 | 13.12 | True | 123 | 792.2 | 98.3 | A=4 B=10 C0=1 -> A=11 B=5 C0=0 (A2->S3) | A=1 B=14 C0=1 (C0 rise) |  |
 
 ## Parasitic R
 
@@ -46,7 +46,7 @@ Outputs of NMOS pass cells (umpa_n1/umpa_n2), TG outputs fed by them, and the in
 
 ## Result per corner
 
-- tt: PASS: 512 vectors + 48 C0 arcs ok at tt: delay 4518 ps, C0->C4 3982 ps, 5.831 pJ/op (wall 118.8 s)
-- ss: PASS: 512 vectors + 48 C0 arcs ok at ss: delay 5302 ps, C0->C4 4721 ps, 5.755 pJ/op (wall 122.7 s)
+- tt: PASS: 512 vectors + 48 C0 arcs ok at tt: delay 4518 ps, C0->C4 3982 ps, 5.831 pJ/op (wall 90.4 s)
+- ss: PASS: 512 vectors + 48 C0 arcs ok at ss: delay 5302 ps, C0->C4 4721 ps, 5.755 pJ/op (wall 98.3 s)
 
 Plots: ripple4_nmos_delays.png, ripple4_nmos_tt_worst.png, ripple4_nmos_ss_worst.png

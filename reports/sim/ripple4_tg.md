@@ -5,8 +5,8 @@ Delay: first changing slice input pin at VDD/2 to the last output crossing VDD/2
 
 | corner | ok | netlist | period_ns | sample_ns | settle_ns | delay_ps | c0_c4_ps | energy_pJ | energy_vpwr_pJ | energy_inputs_pJ | keeper_static_nA | keepers_on | leak_nA | leak_max_nA | failing_vectors | rc_delay_pct | rc_c0_c4_pct | rc_energy_pct | rc_used | devices | area_um2 | wall_s | worst_vector | c0_c4_vector | split_nets |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | PASS | rc | 12.0 | 10.8 | 4.752 | 4121.0 | 3864.2 | 6.0932 | 4.5661 | 1.527 | 0.1292 | 1 of 1 | 0.1153 | 0.1378 | 0 | 18.27 | 18.27 | 14.26 | True | 149 | 693.2 | 137.8 | A=8 B=14 C0=1 -> A=5 B=3 C0=0 (A3->S3) | A=1 B=14 C0=1 (C0 rise) |  |
-| ss | PASS | rc | 16.0 | 14.4 | 5.457 | 4711.3 | 4454.6 | 6.0041 | 4.4543 | 1.5498 | 0.04308 | 1 of 1 | 0.03845 | 0.04594 | 0 | 17.66 | 17.66 | 14.16 | True | 149 | 693.2 | 126.9 | A=8 B=14 C0=1 -> A=5 B=3 C0=0 (A3->S3) | A=1 B=14 C0=1 (C0 rise) |  |
+| tt | PASS | rc | 12.0 | 10.8 | 4.752 | 4121.0 | 3864.2 | 6.0932 | 4.5661 | 1.527 | 0.1292 | 1 of 1 | 0.1153 | 0.1378 | 0 | 18.27 | 18.27 | 14.26 | True | 149 | 693.2 | 104.3 | A=8 B=14 C0=1 -> A=5 B=3 C0=0 (A3->S3) | A=1 B=14 C0=1 (C0 rise) |  |
+| ss | PASS | rc | 16.0 | 14.4 | 5.457 | 4711.3 | 4454.6 | 6.0041 | 4.4543 | 1.5498 | 0.04308 | 1 of 1 | 0.03845 | 0.04594 | 0 | 17.66 | 17.66 | 14.16 | True | 149 | 693.2 | 98.9 | A=8 B=14 C0=1 -> A=5 B=3 C0=0 (A3->S3) | A=1 B=14 C0=1 (C0 rise) |  |
 
 ## Parasitic R
 
@@ -26,7 +26,7 @@ Outputs of NMOS pass cells (umpa_n1/umpa_n2), TG outputs fed by them, and the in
 
 ## Result per corner
 
-- tt: PASS: 512 vectors + 48 C0 arcs ok at tt: delay 4121 ps, C0->C4 3864 ps, 6.093 pJ/op (wall 137.8 s)
-- ss: PASS: 512 vectors + 48 C0 arcs ok at ss: delay 4711 ps, C0->C4 4455 ps, 6.004 pJ/op (wall 126.9 s)
+- tt: PASS: 512 vectors + 48 C0 arcs ok at tt: delay 4121 ps, C0->C4 3864 ps, 6.093 pJ/op (wall 104.3 s)
+- ss: PASS: 512 vectors + 48 C0 arcs ok at ss: delay 4711 ps, C0->C4 4455 ps, 6.004 pJ/op (wall 98.9 s)
 
 Plots: ripple4_tg_delays.png, ripple4_tg_tt_worst.png, ripple4_tg_ss_worst.png
