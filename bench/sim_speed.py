@@ -28,7 +28,7 @@ What it does:
    reports and plots), and the figures: worst delay, C0 -> C4 delay, energy per
    operation, settling time, period, netlist.
 4. Unless ``--no-reference``: runs the same simulation with every speed option off
-   (the slicesim switches COMPACT, PARALLEL, SPECULATE, TRIM_MODELS and KLU off and
+   (the sliceconfig switches COMPACT, PARALLEL, SPECULATE, TRIM_MODELS and KLU off and
    RC_TAU_MAX 0: the full extracted RC network as Magic wrote it, the kit's whole model
    library, ngspice's SPARSE 1.3 solver, one step after another), the way the command ran before these options, and reports
    the difference of every figure and the largest difference of any single transition's
@@ -70,7 +70,7 @@ CORNER = "tt"
 VDD = 3.3
 TARGET_S = 60.0
 
-# slicesim switches per configuration (None: the module's own defaults, the command as is)
+# sliceconfig switches per configuration (None: the module's own defaults, the command as is)
 OFF = {"COMPACT": False, "PARALLEL": False, "SPECULATE": False, "TRIM_MODELS": False,
        "RC_TAU_MAX": 0.0, "KLU": False}
 DEFAULT = None
@@ -96,11 +96,13 @@ def _cli() -> list[str]:
 
 
 def _child(config: dict[str, float | bool], argv: list[str]) -> int:
-    """Run the CLI in this process with slicesim's switches set (``--_config``)."""
+    """Run the CLI in this process with sliceconfig's switches set (``--_config``)."""
     from umpassadder.cli import main
-    from umpassadder.sim import slicesim
+    from umpassadder.sim import sliceconfig
     for key, value in config.items():
-        setattr(slicesim, key, value)
+        if not hasattr(sliceconfig, key):
+            raise SystemExit(f"sim_speed: no slice setting {key}")
+        setattr(sliceconfig, key, value)
     return main(argv)
 
 
@@ -257,7 +259,7 @@ def write_report(runs: list[dict], build_s: float | None, built: Path,
                          f"{f.get('t_full_runs_s')} | {f.get('t_extract_s')} | "
                          f"{f.get('t_rccheck_s')} | {r['wall']:.1f} | {f.get('delay_ps')} / "
                          f"{f.get('c0_c4_ps')} / {f.get('energy_pJ')} |")
-    lines += ["", "Switches per run (slicesim module constants; the command runs with the "
+    lines += ["", "Switches per run (sim/sliceconfig.py settings; the command runs with the "
               "module defaults):", ""]
     for r in [*runs, *group]:
         lines.append(f"- {r['name']}: " + ("module defaults" if r["config"] is None else

@@ -19,11 +19,13 @@ import pytest
 
 from umpassadder.cells import library
 from umpassadder.sim import slicesim as ss
+from umpassadder.sim import sliceconfig as cfg
+from umpassadder.sim import slicevectors as sv
 from umpassadder.slices.slice import SLICE_NAMES, Slice
 
 pytestmark = pytest.mark.slow
 
-VDD = ss.VDD_DEFAULT
+VDD = cfg.VDD_DEFAULT
 CORNERS = ("tt", "ss")
 CASES = [(n, c) for n in SLICE_NAMES for c in CORNERS]
 
@@ -95,10 +97,10 @@ def test_slice_corner_all_vectors_and_physics(compared, name: str, corner: str) 
     assert float(f["settle_ns"]) * 2 <= float(f["period_ns"])
     assert 0 < float(f["c0_c4_ps"]) <= float(f["delay_ps"]) < float(f["sample_ns"]) * 1e3
     # energy: at least the output loads' CV^2 for every output rise in the 512 vectors
-    order = ss.vector_order()
-    rises = sum(1 for k in range(1, len(order)) for o in ss.outputs()
-                if ss.expected(order[k])[o] > ss.expected(order[k - 1])[o])
-    assert float(f["energy_pJ"]) > rises * ss.C_OUT * VDD ** 2 / 512 * 1e12
+    order = sv.vector_order()
+    rises = sum(1 for k in range(1, len(order)) for o in sv.outputs()
+                if sv.expected(order[k])[o] > sv.expected(order[k - 1])[o])
+    assert float(f["energy_pJ"]) > rises * cfg.C_OUT * VDD ** 2 / 512 * 1e12
     # static: below 1 uA in every state; an unrestored reduced-swing node at an inverter
     # input draws microamperes (crowbar), the keepers must prevent that
     assert 0 < float(f["leak_max_nA"]) < 1000

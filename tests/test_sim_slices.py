@@ -19,44 +19,47 @@ from pathlib import Path
 import pytest
 
 from umpassadder.sim import slicesim as ss
+from umpassadder.sim import sliceconfig as cfg
+from umpassadder.sim import slicevectors as sv
+from umpassadder.sim import extraction as sx
 from umpassadder.tech.pitch import H, col_x
 
-VDD = ss.VDD_DEFAULT
+VDD = cfg.VDD_DEFAULT
 FAIL_LINE = re.compile(r"A=\d+ B=\d+ C0=[01] \(step \d+ of \d+\): [SC]\d expected [01] got [01]")
 
 
 # ---------------------------------------------------------------- fast
 
 def test_vector_order_covers_all_and_is_greedy_max_distance() -> None:
-    order = ss.vector_order()
+    order = sv.vector_order()
     assert len(order) == 512 and len(set(order)) == 512
-    outs = [ss.expected(v) for v in order]
+    outs = [sv.expected(v) for v in order]
     left = set(order)
     left.discard(order[0])
     for k in range(1, len(order)):
-        best = max(ss._dist(ss.expected(v), outs[k - 1]) for v in left)
-        assert ss._dist(outs[k], outs[k - 1]) == best, f"step {k} is not a farthest vector"
+        best = max(sv.distance(sv.expected(v), outs[k - 1]) for v in left)
+        assert sv.distance(outs[k], outs[k - 1]) == best, f"step {k} is not a farthest vector"
         left.discard(order[k])
     # optimum: all 5 outputs flip only between output words s and 31 - s; the 16 such
     # pairs need at least 15 steps that leave a pair, so at most 511 - 15 steps flip all
-    five = sum(1 for k in range(1, 512) if ss._dist(outs[k], outs[k - 1]) == 5)
+    five = sum(1 for k in range(1, 512) if sv.distance(outs[k], outs[k - 1]) == 5)
     assert five == 511 - 15
 
 
 def test_carry_arcs_toggle_c4() -> None:
-    arcs = ss.carry_arcs()
+    arcs = sv.carry_arcs()
     for u, v in zip(arcs, arcs[1:]):
         if u[:2] == v[:2]:
             # A xor B all ones: every bit propagates, so C4 follows C0
-            assert ss.expected(u)["C4"] != ss.expected(v)["C4"]
+            assert sv.expected(u)["C4"] != sv.expected(v)["C4"]
 
 
 def test_evaluate_mapped_netlist_matches_adder() -> None:
     from umpassadder.slices.slice import Slice
     nl = Slice.from_name("csa4_hybrid").netlist
-    for v in ss.vector_order():
-        val = ss.evaluate(nl, ss.pins(v))
-        assert {o: val[o] for o in ss.outputs()} == ss.expected(v), ss.describe(v)
+    for v in sv.vector_order():
+        val = sv.evaluate(nl, sv.pins(v))
+        assert {o: val[o] for o in sv.outputs()} == sv.expected(v), sv.describe(v)
 
 
 @pytest.mark.parametrize("argv", [["sim", "nosuchslice"],
@@ -164,6 +167,6 @@ def test_rc_split_nets_catches_a_missing_resistor() -> None:
             "X1 Y.t0 SB.t3 D1 VPB sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5",
             "R0 SB.t1 SB.n0 300", "R1 SB.n0 SB.t3 100", "R2 S.t2 S 50", "R3 Y.t0 Y 40",
             "R4 VPWR.t0 VPWR 10", "C0 SB.n0 VGND 0.1f"]
-    assert ss.rc_split_nets({"cell": body}) == []
-    assert ss.rc_split_nets({"cell": [ln for ln in body if not ln.startswith("R1 ")]}) == \
+    assert sx.rc_split_nets({"cell": body}) == []
+    assert sx.rc_split_nets({"cell": [ln for ln in body if not ln.startswith("R1 ")]}) == \
         ["cell:SB"]

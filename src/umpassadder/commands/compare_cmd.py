@@ -14,7 +14,7 @@ from umpassadder.commands import userfiles
 from umpassadder.commands.sim_cmd import (check_build, check_vdd, layout_folder, parse_corners, simulate,
                                           slice_names)
 from umpassadder.errors import CheckFailed, UserError
-from umpassadder.sim import compare, slicesim
+from umpassadder.sim import compare, sliceconfig, slicereport
 
 log = logging.getLogger(__name__)
 
@@ -24,7 +24,7 @@ def add_parser(sub: argparse._SubParsersAction) -> None:
     p = sub.add_parser("compare", help="comparison table of slices (ratios to mirror4)")
     p.add_argument("slices", nargs="*", help=f"slices (default: all: {', '.join(SLICE_NAMES)})")
     p.add_argument("--corners", default="tt,ss", help="comma-separated corners")
-    p.add_argument("--vdd", type=float, default=slicesim.VDD_DEFAULT)
+    p.add_argument("--vdd", type=float, default=sliceconfig.VDD_DEFAULT)
     p.add_argument("--out", type=Path, default=Path("build/sim"),
                    help="work folder; sim results found here are reused")
     p.add_argument("--build", type=Path, help="folder of built slices (<slice>/<slice>.mag)")
@@ -49,7 +49,7 @@ def run(args: argparse.Namespace) -> int:
                     args.jobs, use_cache=True)
     with userfiles.staged(args.reports / "sim") as stage:
         for name, rs in sims.items():
-            slicesim.write_slice_report(rs, stage)
+            slicereport.write_slice_report(rs, stage)
     cuts = {}
     for name in names:
         folder = layout_folder(name, args.out, args.build, reuse=True)

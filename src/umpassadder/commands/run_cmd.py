@@ -21,7 +21,7 @@ from pathlib import Path
 from umpassadder.commands import build_cmd, compare_cmd, userfiles
 from umpassadder.commands.sim_cmd import check_vdd, parse_corners, simulate
 from umpassadder.errors import UserError
-from umpassadder.sim import bench, slicesim
+from umpassadder.sim import bench, sliceconfig
 from umpassadder.slices.slice import SLICE_NAMES
 
 log = logging.getLogger(__name__)
@@ -34,7 +34,7 @@ def add_parser(sub: argparse._SubParsersAction) -> None:
     p.add_argument("--out", type=Path, default=Path("build"), help="work folder")
     p.add_argument("--reports", type=Path, default=Path("reports"))
     p.add_argument("--corners", default="tt,ss")
-    p.add_argument("--vdd", type=float, default=slicesim.VDD_DEFAULT)
+    p.add_argument("--vdd", type=float, default=sliceconfig.VDD_DEFAULT)
     p.add_argument("--jobs", type=int, default=os.cpu_count() or 1,
                    help="simulations in parallel (default: all cores)")
     p.add_argument("--readme", type=Path, default=Path("README.md"),

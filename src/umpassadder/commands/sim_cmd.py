@@ -19,7 +19,11 @@ from pathlib import Path
 from umpassadder.commands import userfiles
 from umpassadder.errors import CheckFailed, UserError
 from umpassadder.sim import slicesim
-from umpassadder.sim.slicesim import CORNERS, SliceSim
+from umpassadder.sim import sliceconfig as cfg
+from umpassadder.sim import slicereport as srep
+from umpassadder.sim import extraction as sx
+from umpassadder.sim.sliceconfig import CORNERS
+from umpassadder.sim.slicesim import SliceSim
 
 log = logging.getLogger(__name__)
 
@@ -29,7 +33,7 @@ def add_parser(sub: argparse._SubParsersAction) -> None:
     p = sub.add_parser("sim", help="simulate all 512 vectors of a slice on its extracted layout")
     p.add_argument("slice", help=f"slice name ({', '.join(SLICE_NAMES)}) or 'all'")
     p.add_argument("--corners", default="tt,ss", help="comma-separated corners (tt, ss)")
-    p.add_argument("--vdd", type=float, default=slicesim.VDD_DEFAULT, help="supply (V)")
+    p.add_argument("--vdd", type=float, default=cfg.VDD_DEFAULT, help="supply (V)")
     p.add_argument("--out", type=Path, default=Path("build/sim"), help="work folder")
     p.add_argument("--build", type=Path,
                    help="built layout: a folder with <slice>.mag or <slice>/<slice>.mag")
@@ -110,7 +114,7 @@ def layout_folder(name: str, out: Path, build: Path | None, reuse: bool = False)
     mine = out / name / "build" / name
     if reuse and (mine / f"{name}.mag").exists():
         return mine
-    return slicesim.prepare(name, out / name).folder
+    return sx.prepare(name, out / name).folder
 
 
 def _job(args: tuple[str, str, float, str, str, bool]) -> SliceSim:
@@ -198,7 +202,7 @@ def run(args: argparse.Namespace) -> int:
     with userfiles.staged(args.reports) as stage:
         for name, rs in results.items():
             written[name] = [args.reports / p.relative_to(stage)
-                             for p in slicesim.write_slice_report(rs, stage)]
+                             for p in srep.write_slice_report(rs, stage)]
     for name, rs in results.items():
         paths = written[name]
         for r in rs:

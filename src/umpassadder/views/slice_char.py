@@ -5,7 +5,7 @@ This is what the slice Liberty files (``views/slice_liberty.py``) are made of.
 Netlist.  The built layout (``umpassadder build``) is extracted by Magic with R and C
 (:func:`extract_rc`: the script of ``verify.magic_flow.extract``, run in a fixed
 environment so that its output is the same every time), the top cell's VGND/VPWR
-resistor mesh is dropped (``slicesim.flatten(ideal_rails=True)``: no delay, transition or
+resistor mesh is dropped (``extraction.flatten(ideal_rails=True)``: no delay, transition or
 energy moved by it, measured), the hierarchy is flattened with parallel R and C merged
 and put in a canonical order (``views.netcanon``), so that ngspice reads the same deck
 for the same layout.  Simulator: ngspice, one thread (``.spiceinit``), SKY130
@@ -34,7 +34,7 @@ Pin capacitance: the charge the input source delivers over the window of its fas
 edge at the smallest load / VDD, rise and fall separately, in the pin's sensitizing
 condition (a data input of a pass network also charges the nodes behind it: that is
 what its driver sees).  Leakage: DC operating points at the 8 static states of
-``slicesim._static_states``, power from every source.
+``slicesim.static_states``, power from every source.
 
 :func:`measure_all_arcs` measures every arc edge at one (slew, load) in a deck of its own
 (the check of ``views.slice_check``).
@@ -52,6 +52,10 @@ from umpassadder import tools
 from umpassadder.errors import CheckFailed, UserError
 from umpassadder.sim import ngspice
 from umpassadder.sim import slicesim as ss
+from umpassadder.sim import sliceconfig as cfg
+from umpassadder.sim import slicebench as sb
+from umpassadder.sim import slicevectors as sv
+from umpassadder.sim import extraction as sx
 from umpassadder.views import netcanon
 from umpassadder.views.slice_logic import (arcs, condition, describe_condition,  # noqa: F401
                                            functions, outputs_of, pins_of, sense)
@@ -60,8 +64,8 @@ from umpassadder.views.slice_extract import (EXTRACT_MODE, IDEAL_RAILS, Prepared
 
 log = logging.getLogger(__name__)
 
-VDD = ss.VDD_DEFAULT
-TEMP_C = ss.TEMP_C
+VDD = cfg.VDD_DEFAULT
+TEMP_C = cfg.TEMP_C
 SLEWS_NS = (0.05, 0.15, 0.4, 0.8, 1.5)          # 20-80 % input transition (cell grid)
 LOADS_PF = (0.002, 0.005, 0.012, 0.03, 0.08)    # load on every output (cell grid)
 SLEW_LO, SLEW_HI = 0.2, 0.8
@@ -78,8 +82,8 @@ TRTOL = 1.0                                     # truncation-error tolerance
 # 12 fF, 33 arcs x 5 slews): 15.6 ps (1.3 %) at worst; transitions 13 ps
 ACCURACY_NS = 0.0156
 SPLIT = 5                                       # ngspice processes per slice and corner
-INPUTS = tuple(ss.inputs())
-OUTPUTS = tuple(ss.outputs())
+INPUTS = tuple(sv.inputs())
+OUTPUTS = tuple(sv.outputs())
 
 
 # ---------------------------------------------------------------- the schedule
@@ -164,19 +168,19 @@ def _node(p: str) -> str:
 
 
 def deck(pr: Prepared, corner: str, sch: Schedule, loads: tuple[float, ...],
-         statics: list[ss.Vector] = (), tag: str = "") -> tuple[str, list[str]]:
+         statics: list[sv.Vector] = (), tag: str = "") -> tuple[str, list[str]]:
     """(deck text, raw file names one per load).  ``statics``: DC states (leakage) run
     after the transients."""
-    b = ss.Bench()
+    b = sb.Bench()
     b.lines += [f"* {pr.name} slice characterisation, corner {corner}, VDD {VDD:g} V, "
                 f"{TEMP_C:g} C, {EXTRACT_MODE} extraction{tag}",
                 f".lib {tools.pdk_file(tools.SPICE_LIB)} {corner}", f".temp {TEMP_C:g}",
-                f".option gmin={ss.GMIN:g} trtol={TRTOL:g}{' klu' if ss.KLU else ''}"]
+                f".option gmin={cfg.GMIN:g} trtol={TRTOL:g}{' klu' if cfg.KLU else ''}"]
     ports = {p: _node(p) for p in INPUTS + OUTPUTS}
     ports["VGND"] = "0"
     ports["VPWR"] = "vpwr"
-    namer = ss.Namer(ports, "")
-    defs, body = ss.flatten(pr.ex, namer, ideal_rails=IDEAL_RAILS)
+    namer = sx.Namer(ports, "")
+    defs, body = sx.flatten(pr.ex, namer, ideal_rails=IDEAL_RAILS)
     b.lines.append(f"Vvpwr vpwr 0 DC {VDD:g}")
     try:
         flat = netcanon.flatten(defs, body)
@@ -201,9 +205,9 @@ def deck(pr: Prepared, corner: str, sch: Schedule, loads: tuple[float, ...],
         ctl += [f"tran {TSTEP_PS}p {sch.tstop:.9g} 0 {TMAX_PS}p",
                 f"write {raw} time " + " ".join(saves), "destroy all"]
     if statics:
-        ctl.append(ss.DC_SOLVER)         # see slicesim: KLU's `op` can return a false point
+        ctl.append(cfg.DC_SOLVER)         # see slicesim: KLU's `op` can return a false point
     for k, st in enumerate(statics):
-        ctl += [f"alter vin_{p.lower()} dc = {bit * VDD:g}" for p, bit in ss.pins(st).items()]
+        ctl += [f"alter vin_{p.lower()} dc = {bit * VDD:g}" for p, bit in sv.pins(st).items()]
         ctl += ["op", f"echo UMPA_LK {k} vvpwr $&i(vvpwr)"]
         ctl += [f"echo UMPA_LK {k} vin_{p.lower()} $&i(vin_{p.lower()})" for p in INPUTS]
     ctl += [".endc", ".end"]
@@ -333,14 +337,14 @@ class DeckJob:
 
 def jobs(pr: Prepared, corner: str, work: Path, slews: tuple[float, ...] = SLEWS_NS,
          loads: tuple[float, ...] = LOADS_PF, split: int = SPLIT, leakage: bool = True
-         ) -> tuple[Schedule, list[DeckJob], list[ss.Vector]]:
+         ) -> tuple[Schedule, list[DeckJob], list[sv.Vector]]:
     """The decks of one slice and corner: ``split`` processes share the loads (load k goes
     to process k mod split); the first also runs the DC states.  The decks do not depend
     on the machine (core count), so the results do not either."""
     sch = schedule(slews)
-    statics: list[ss.Vector] = []
+    statics: list[sv.Vector] = []
     if leakage:
-        statics, *_ = ss._static_states(pr.netlist, ss.vector_order())  # type: ignore[arg-type]
+        statics, *_ = ss.static_states(pr.netlist, sv.vector_order())  # type: ignore[arg-type]
     split = max(1, min(split, len(loads)))
     out = []
     for k in range(split):
@@ -376,7 +380,7 @@ def run_job(job: DeckJob, sch: Schedule, loads: tuple[float, ...]) -> JobResult:
 
 
 def assemble(name: str, corner: str, sch: Schedule, done: list[JobResult],
-             statics: list[ss.Vector], loads: tuple[float, ...]) -> SliceChar:
+             statics: list[sv.Vector], loads: tuple[float, ...]) -> SliceChar:
     """The tables of one slice and corner from its finished decks."""
     where = f"{name} {corner}"
     done = sorted(done, key=lambda r: r.job.name)
@@ -425,7 +429,7 @@ def assemble(name: str, corner: str, sch: Schedule, done: list[JobResult],
     for k, st in enumerate(statics):
         if (k, "vvpwr") not in lk:
             raise CheckFailed(f"{where}: ngspice printed no operating point for state {k}")
-        vals = ss.pins(st)
+        vals = sv.pins(st)
         pw = VDD * -lk[(k, "vvpwr")]
         pw += sum(vals[p] * VDD * -lk[(k, f"vin_{p.lower()}")] for p in INPUTS)
         sc.leak.append((vals, pw * 1e9))
@@ -437,8 +441,8 @@ def characterise(name: str, corner: str, build: Path, work: Path,
                  split: int = SPLIT, pr: Prepared | None = None) -> SliceChar:
     """One slice at one corner, its decks one after the other (for a single slice; the
     library writer runs every deck of every slice in one pool)."""
-    if corner not in ss.CORNERS:
-        raise UserError(f"unknown corner {corner!r} (known: {', '.join(ss.CORNERS)})")
+    if corner not in cfg.CORNERS:
+        raise UserError(f"unknown corner {corner!r} (known: {', '.join(cfg.CORNERS)})")
     t0 = time.monotonic()
     work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)

@@ -7,7 +7,7 @@ differing in its 6th digit (measured: csa4_hybrid, 1.38396f / 1.38395f on C4).
 ``verify.magic_flow.extract`` (mode rc) copies the layouts into the extraction folder and
 runs Magic pinned (``tools.magic_pinned``): the same layout gave the same bytes from
 different folders and parent environments.  The netlist is parsed as
-``sim.slicesim.extract`` parses it.
+``sim.extraction.extract`` parses it.
 """
 from __future__ import annotations
 
@@ -17,33 +17,34 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from umpassadder.errors import CheckFailed
-from umpassadder.sim import slicesim as ss
+from umpassadder.sim import slicevectors as sv
+from umpassadder.sim import extraction as sx
 from umpassadder.sim.netlist import parse
 from umpassadder.verify import magic_flow as mf
 from umpassadder.slices.netlist import SliceNetlist
 
 EXTRACT_MODE = "rc"
 IDEAL_RAILS = True            # the top cell's VGND/VPWR resistor mesh dropped (measured: no effect)
-INPUTS = tuple(ss.inputs())
-OUTPUTS = tuple(ss.outputs())
+INPUTS = tuple(sv.inputs())
+OUTPUTS = tuple(sv.outputs())
 
 
 @dataclass
 class Prepared:
     """An extracted slice, ready for benches."""
     name: str
-    ex: ss.Extracted
+    ex: sx.Extracted
     netlist: SliceNetlist
     extract_s: float
 
 
-def layout(name: str, build: Path, work: Path) -> ss.Layout:
+def layout(name: str, build: Path, work: Path) -> sx.Layout:
     """The built slice under ``build`` (``<build>/<name>/<name>.mag``); not thread-safe
     (the slice's netlist is mapped and proved with z3)."""
-    return ss.prepare(name, Path(work), Path(build))
+    return sx.prepare(name, Path(work), Path(build))
 
 
-def extract_rc(lay: ss.Layout, work: Path) -> ss.Extracted:
+def extract_rc(lay: sx.Layout, work: Path) -> sx.Extracted:
     """Magic RC extraction of the slice in ``work`` (emptied first): ``magic_flow.extract``
     in mode rc, which copies the layouts into ``work`` and runs Magic pinned."""
     work = Path(work)
@@ -54,10 +55,10 @@ def extract_rc(lay: ss.Layout, work: Path) -> ss.Extracted:
     return _parse_extracted(lay.name, out, work)
 
 
-def _parse_extracted(top_name: str, path: Path, work: Path) -> ss.Extracted:
-    """The extracted netlist as ``slicesim.Extracted`` (as ``slicesim.extract`` parses)."""
-    blocks, order = ss.subckt_blocks(path, top_name)
-    broken = ss.rc_split_nets({n: b[1:] for n, b in blocks.items() if n != top_name})
+def _parse_extracted(top_name: str, path: Path, work: Path) -> sx.Extracted:
+    """The extracted netlist as ``extraction.Extracted`` (as ``extraction.extract`` parses)."""
+    blocks, order = sx.subckt_blocks(path, top_name)
+    broken = sx.rc_split_nets({n: b[1:] for n, b in blocks.items() if n != top_name})
     if broken:
         raise CheckFailed(f"{path}: RC extraction leaves nets in pieces: {', '.join(broken[:5])}")
     top = blocks[top_name]
@@ -69,10 +70,10 @@ def _parse_extracted(top_name: str, path: Path, work: Path) -> ss.Extracted:
         if tok[0][0].upper() == "X" and tok[-1] in subckts:
             inst[tok[0][1:]] = dict(zip(subckts[tok[-1]].ports, tok[1:-1]))
     defs = ["\n".join(blocks[n]) for n in order if n != top_name]
-    return ss.Extracted("rc", path, top_name, top[0].split()[2:], defs, body, subckts, inst)
+    return sx.Extracted("rc", path, top_name, top[0].split()[2:], defs, body, subckts, inst)
 
 
-def prepare(name: str, build: Path, work: Path, lay: ss.Layout | None = None) -> Prepared:
+def prepare(name: str, build: Path, work: Path, lay: sx.Layout | None = None) -> Prepared:
     """The built slice under ``build``, RC-extracted (``lay``: from :func:`layout`)."""
     t0 = time.monotonic()
     lay = lay or layout(name, build, work)

@@ -5,20 +5,21 @@ from __future__ import annotations
 from itertools import product
 
 from umpassadder.errors import CheckFailed
-from umpassadder.sim import slicesim as ss
+from umpassadder.sim import sliceconfig as cfg
+from umpassadder.sim import slicevectors as sv
 
-INPUTS = tuple(ss.inputs())
-OUTPUTS = tuple(ss.outputs())
+INPUTS = tuple(sv.inputs())
+OUTPUTS = tuple(sv.outputs())
 
 
-def pins_of(vec: dict[str, int]) -> ss.Vector:
-    a = sum(vec[f"A{i}"] << i for i in range(ss.BITS))
-    b = sum(vec[f"B{i}"] << i for i in range(ss.BITS))
+def pins_of(vec: dict[str, int]) -> sv.Vector:
+    a = sum(vec[f"A{i}"] << i for i in range(cfg.BITS))
+    b = sum(vec[f"B{i}"] << i for i in range(cfg.BITS))
     return (a, b, vec["C0"])
 
 
 def outputs_of(vec: dict[str, int]) -> dict[str, int]:
-    return ss.expected(pins_of(vec))
+    return sv.expected(pins_of(vec))
 
 
 def _all_vectors() -> list[dict[str, int]]:
@@ -53,7 +54,7 @@ def functions() -> dict[str, str]:
     """Liberty function strings: S_i = A_i ^ B_i ^ c_i, c_{i+1} = A_i B_i + (A_i ^ B_i) c_i."""
     carry = "C0"
     out = {}
-    for i in range(ss.BITS):
+    for i in range(cfg.BITS):
         a, b = f"A{i}", f"B{i}"
         out[f"S{i}"] = f"({a}^{b}^{carry})"
         carry = f"(({a}&{b})|(({a}^{b})&{carry}))"
@@ -75,7 +76,7 @@ def condition(pin: str) -> dict[str, int]:
         if hit != want:
             continue
         bit = int(pin[1:]) if pin[0] in "AB" else -1
-        prop = sum(v[f"A{i}"] != v[f"B{i}"] for i in range(ss.BITS) if i != bit)
+        prop = sum(v[f"A{i}"] != v[f"B{i}"] for i in range(cfg.BITS) if i != bit)
         a, b, c = pins_of(v)
         key = (-prop, (c << 8) | (b << 4) | a)
         if best is None or key < best[0]:

@@ -130,7 +130,7 @@ Measured on this machine (8 cores); the CP-SAT and simulation figures are repeat
   `reports/bench/sim_speed.md` (`bench/sim_speed.py`: which option bought which share).
   It misses the 60 s target (reports/unmet.md): the one 560-step transient on the RC
   netlist takes 60 to 85 s of ngspice by itself at `trtol` 3 (chosen for 20 ps delay
-  accuracy, `sim/slicesim.py`), one thread per ngspice process.
+  accuracy, `sim/sliceconfig.py`), one thread per ngspice process.
 - CI (`.ci/run` = `make test` on a clean clone, venv included): see reports/unmet.md for
   the last measured wall time against the 15-minute target.  The test modules share one
   build of the seven slices (conftest `slice_build`); the longest modules are the

@@ -162,7 +162,7 @@ Code: `views/slice_char.py` (bench and every definition), `views/slice_liberty.p
 `tests/test_netcanon.py`.
 
 - Layout: the slice built by `umpassadder build` (`--build`, default `build/`; a slice not
-  built there is built first). Extraction: Magic `rc` (`sim.slicesim.extract`) with the
+  built there is built first). Extraction: Magic `rc` (`sim.extraction.extract`) with the
   top cell's VGND/VPWR resistor mesh dropped: on csa4_hybrid tt at 12 fF with a 20 ps
   maximum step, every delay and transition was unchanged to 0.1 ps and the event energies
   to 0.01 pJ without it. Not C only: in the same comparison the C netlist was up to 18 %
@@ -201,7 +201,7 @@ Code: `views/slice_char.py` (bench and every definition), `views/slice_liberty.p
 - Pin capacitance: the charge the input source delivers over the window of its fastest
   edge (0.05 ns) at the smallest load (2 fF) / VDD, rise and fall, in the pin's condition
   (for a data input of a pass network this includes what it charges through the switch).
-- Leakage: DC operating points at the 8 static states of `slicesim._static_states`, power
+- Leakage: DC operating points at the 8 static states of `slicesim.static_states`, power
   from all sources (`leakage_power` per state with its `when`); `cell_leakage_power` is
   their mean.
 - pg_pins VPWR (primary_power) and VGND (primary_ground) (the slice LEF has no VPB / VNB);
