@@ -18,6 +18,7 @@ from umpassadder.cells.generate import drawing
 from umpassadder.sim import cellsim
 from umpassadder.views import datasheet
 from umpassadder.views import liberty as lib
+from umpassadder.views import libread
 from umpassadder.views import resim
 
 pytestmark = pytest.mark.slow
@@ -48,10 +49,10 @@ def test_cell_page_content(pages: Path) -> None:
 
 def test_cell_page_numbers_are_the_librarys(pages: Path) -> None:
     text = (pages / "umpa_n1.md").read_text()
-    g = lib.parse_liberty(lib.lib_path("tt"))
+    g = libread.parse_liberty(lib.lib_path("tt"))
     for arc in arcs(library.spec("umpa_n1")):
         t = resim.lib_timing(g, "umpa_n1", arc)
-        rise = lib.interpolate(t.find("cell_rise")[0], datasheet.AT_SLEW, datasheet.AT_LOAD)
+        rise = libread.interpolate(t.find("cell_rise")[0], datasheet.AT_SLEW, datasheet.AT_LOAD)
         row = re.search(rf"^\| {arc.pin}->{arc.out} \| {arc.sense} \| tt \| ([^|]+) \|", text, re.M)
         assert row, arc
         assert float(row.group(1)) == pytest.approx(rise * 1e3, rel=5e-3)

@@ -17,6 +17,9 @@ from umpassadder.cells import library
 from umpassadder.cells.arcs import arcs
 from umpassadder.errors import UserError
 from umpassadder.views import liberty as lib
+from umpassadder.views import libfunc
+from umpassadder.views import libread
+from umpassadder.views import libwrite
 from umpassadder.views import corner_order, resim, sta
 
 from tool_required import require_tools
@@ -32,20 +35,20 @@ def sta_on_path() -> None:
 
 
 @pytest.fixture(scope="module")
-def parsed() -> dict[str, lib.Group]:
-    return {c: lib.parse_liberty(p) for c, p in LIBS.items()}
+def parsed() -> dict[str, libread.Group]:
+    return {c: libread.parse_liberty(p) for c, p in LIBS.items()}
 
 
 # ---------------------------------------------------------------- structure (fast)
 
-def test_every_leaf_cell_is_in_both_libraries(parsed: dict[str, lib.Group]) -> None:
+def test_every_leaf_cell_is_in_both_libraries(parsed: dict[str, libread.Group]) -> None:
     for c, g in parsed.items():
         names = [x.args[0] for x in g.find("cell")]
         assert names == list(library.CELL_NAMES), c
 
 
 @pytest.mark.parametrize("name", LOGIC)
-def test_function_strings_equal_spec_logic(name: str, parsed: dict[str, lib.Group]) -> None:
+def test_function_strings_equal_spec_logic(name: str, parsed: dict[str, libread.Group]) -> None:
     spec = library.spec(name)
     assert spec.logic is not None
     for c, g in parsed.items():
@@ -54,7 +57,7 @@ def test_function_strings_equal_spec_logic(name: str, parsed: dict[str, lib.Grou
             fn = cell.find("pin", o)[0].attrs["function"]
             for bits in product((0, 1), repeat=len(spec.inputs)):
                 vec = dict(zip(spec.inputs, bits))
-                assert lib.eval_function(fn, vec) == spec.logic(vec)[o], (c, o, fn, vec)
+                assert libfunc.eval_function(fn, vec) == spec.logic(vec)[o], (c, o, fn, vec)
 
 
 def test_function_evaluator_catches_a_wrong_function() -> None:
@@ -62,12 +65,12 @@ def test_function_evaluator_catches_a_wrong_function() -> None:
     spec = library.spec("umpa_n1")
     assert spec.logic is not None
     wrong = "(S&D0)|(!S&D1)"
-    assert any(lib.eval_function(wrong, dict(zip(spec.inputs, b))) != spec.logic(dict(zip(spec.inputs, b)))["Y"]
+    assert any(libfunc.eval_function(wrong, dict(zip(spec.inputs, b))) != spec.logic(dict(zip(spec.inputs, b)))["Y"]
                for b in product((0, 1), repeat=3))
 
 
 @pytest.mark.parametrize("name", LOGIC)
-def test_timing_arcs_are_exactly_the_cells_arcs(name: str, parsed: dict[str, lib.Group]) -> None:
+def test_timing_arcs_are_exactly_the_cells_arcs(name: str, parsed: dict[str, libread.Group]) -> None:
     want = sorted((a.pin, a.out, a.sense) for a in arcs(library.spec(name)))
     for c, g in parsed.items():
         got = []
@@ -77,9 +80,9 @@ def test_timing_arcs_are_exactly_the_cells_arcs(name: str, parsed: dict[str, lib
         assert sorted(got) == want, c
 
 
-def test_pg_pins_follow_the_cdl_ports(parsed: dict[str, lib.Group]) -> None:
+def test_pg_pins_follow_the_cdl_ports(parsed: dict[str, libread.Group]) -> None:
     for name in library.CELL_NAMES:
-        ports = lib.cdl_ports(library.spec(name))
+        ports = libfunc.cdl_ports(library.spec(name))
         for g in parsed.values():
             pg = {p.args[0]: p.attrs["pg_type"] for p in resim.lib_cell(g, name).find("pg_pin")}
             want = {"VPWR": "primary_power", "VGND": "primary_ground"}
@@ -87,7 +90,7 @@ def test_pg_pins_follow_the_cdl_ports(parsed: dict[str, lib.Group]) -> None:
             assert pg == want, name
 
 
-def _corner_order_faults(parsed: dict[str, lib.Group], name: str, work: Path,
+def _corner_order_faults(parsed: dict[str, libread.Group], name: str, work: Path,
                          swap: bool = False) -> list[str]:
     """Every table point of a restored arc where ss is not slower than tt by more than
     the measured switching-threshold shift explains (``swap``: tt and ss exchanged, the
@@ -103,8 +106,8 @@ def _corner_order_faults(parsed: dict[str, lib.Group], name: str, work: Path,
             ss = resim.lib_timing(parsed["ss"], name, arc)
             th = None
             for kind in ("cell_rise", "cell_fall"):
-                slews, _, v = lib.table_of(t.find(kind)[0])
-                _, _, vs = lib.table_of(ss.find(kind)[0])
+                slews, _, v = libread.table_of(t.find(kind)[0])
+                _, _, vs = libread.table_of(ss.find(kind)[0])
                 if swap:
                     v, vs = vs, v
                 if (vs > v).all():
@@ -116,7 +119,7 @@ def _corner_order_faults(parsed: dict[str, lib.Group], name: str, work: Path,
     return faults
 
 
-def test_tables_are_physical(parsed: dict[str, lib.Group], tmp_path: Path) -> None:
+def test_tables_are_physical(parsed: dict[str, libread.Group], tmp_path: Path) -> None:
     """Delay grows with load (more charge through the same device); transitions are
     positive; and the slow corner is slower than tt at every table point of the restored
     (full-swing) arcs, except where the input ramp alone sets the delay: there ss may lead
@@ -131,16 +134,16 @@ def test_tables_are_physical(parsed: dict[str, lib.Group], tmp_path: Path) -> No
         for pin in resim.lib_cell(parsed["tt"], name).find("pin"):
             for t in pin.find("timing"):
                 for kind in ("cell_rise", "cell_fall"):
-                    _, _, v = lib.table_of(t.find(kind)[0])
+                    _, _, v = libread.table_of(t.find(kind)[0])
                     assert (v[:, 1:] > v[:, :-1]).all(), (name, kind)
                 for kind in ("rise_transition", "fall_transition"):
-                    _, _, v = lib.table_of(t.find(kind)[0])
+                    _, _, v = libread.table_of(t.find(kind)[0])
                     assert (v > 0).all(), (name, kind)
         faults += _corner_order_faults(parsed, name, tmp_path)
     assert faults == []
 
 
-def test_corner_order_catches_swapped_corners(parsed: dict[str, lib.Group], tmp_path: Path,
+def test_corner_order_catches_swapped_corners(parsed: dict[str, libread.Group], tmp_path: Path,
                                               record_property) -> None:  # type: ignore[no-untyped-def]
     """Planted fault: umpa_inv_x1's tt and ss tables exchanged."""
     faults = _corner_order_faults(parsed, "umpa_inv_x1", tmp_path, swap=True)
@@ -151,13 +154,13 @@ def test_corner_order_catches_swapped_corners(parsed: dict[str, lib.Group], tmp_
 
 def test_compare_catches_one_changed_number(tmp_path: Path) -> None:
     src = LIBS["tt"]
-    assert lib.compare(src, src) == []
+    assert libread.compare(src, src) == []
     text = src.read_text()
     m = re.search(r"cell_fall \(\"delay_5x5\"\) \{.*?values \( \\\n\s*\"([-0-9.e]+)", text, re.S)
     assert m
     bad = tmp_path / "bad.lib"
     bad.write_text(text[:m.start(1)] + repr(float(m.group(1)) * 1.0001) + text[m.end(1):])
-    diffs = lib.compare(src, bad)
+    diffs = libread.compare(src, bad)
     assert len(diffs) == 1 and "cell_fall" in diffs[0]
 
 
@@ -165,7 +168,7 @@ def test_malformed_liberty_is_a_user_error(tmp_path: Path) -> None:
     bad = tmp_path / "bad.lib"
     bad.write_text(LIBS["tt"].read_text()[:5000])
     with pytest.raises(UserError):
-        lib.parse_liberty(bad)
+        libread.parse_liberty(bad)
 
 
 def test_cli_bad_corner_exits_2(capsys: pytest.CaptureFixture[str]) -> None:
@@ -212,7 +215,7 @@ def test_regeneration_equals_committed(tmp_path: Path) -> None:
     from umpassadder.commands.liberty_cmd import generate
     paths = generate(lib.CORNERS, tmp_path / "out", tmp_path / "work")
     for c, p in zip(lib.CORNERS, paths):
-        assert lib.compare(LIBS[c], p, 0.0) == [], c
+        assert libread.compare(LIBS[c], p, 0.0) == [], c
 
 
 @pytest.mark.slow
@@ -251,9 +254,9 @@ def test_resimulation_catches_a_halved_delay_table(tmp_path: Path, record_proper
 
 # ---------------------------------------------------------------- dont_use (fast)
 
-def test_dont_use_marks_exactly_the_cells_unfit_for_a_tool(parsed: dict[str, lib.Group]) -> None:
+def test_dont_use_marks_exactly_the_cells_unfit_for_a_tool(parsed: dict[str, libread.Group]) -> None:
     for c, g in parsed.items():
-        assert lib.dont_use_problems(g) == [], c
+        assert libwrite.dont_use_problems(g) == [], c
         marked = {x.args[0] for x in g.find("cell") if x.attrs.get("dont_use") == "true"}
         assert {"umpa_n1", "umpa_n2", "umpa_n1sb", "umpa_c1sb", "umpa_c1", "umpa_c2",
                 "umpa_tap", "umpa_end"} <= marked
@@ -272,6 +275,6 @@ def test_dont_use_check_catches_a_missing_mark(tmp_path: Path, record_property) 
     k = text.index("    dont_use : true;\n", start)
     bad = tmp_path / "bad.lib"
     bad.write_text(text[:k] + text[k + len("    dont_use : true;\n"):])
-    problems = lib.dont_use_problems(lib.parse_liberty(bad))
+    problems = libwrite.dont_use_problems(libread.parse_liberty(bad))
     assert problems == ["umpa_n1: dont_use missing"]
     record_property("caught", f"Liberty umpa_n1 without dont_use: dont_use check: {problems[0]}")

@@ -19,6 +19,8 @@ import pytest
 from umpassadder import cli
 from umpassadder.errors import CheckFailed
 from umpassadder.views import liberty as lib
+from umpassadder.views import libfunc
+from umpassadder.views import libread
 from umpassadder.views import slice_char as sch
 from umpassadder.views import slice_check as sk
 from umpassadder.views import slice_liberty as slib
@@ -31,13 +33,13 @@ PAIRS = [(s, c) for c in lib.CORNERS for s in SLICES]
 
 
 @pytest.fixture(scope="module")
-def parsed() -> dict[tuple[str, str], lib.Group]:
-    return {(s, c): lib.parse_liberty(slib.slice_lib_path(s, c)) for s, c in PAIRS}
+def parsed() -> dict[tuple[str, str], libread.Group]:
+    return {(s, c): libread.parse_liberty(slib.slice_lib_path(s, c)) for s, c in PAIRS}
 
 
 # ---------------------------------------------------------------- structure (fast)
 
-def test_every_slice_and_corner_has_a_library(parsed: dict[tuple[str, str], lib.Group]) -> None:
+def test_every_slice_and_corner_has_a_library(parsed: dict[tuple[str, str], libread.Group]) -> None:
     assert len(SLICES) == 7 and len(PAIRS) == 14
     for (s, c), g in parsed.items():
         assert g.args == [f"{s}_{c}_3v30"]
@@ -52,7 +54,7 @@ def test_every_slice_and_corner_has_a_library(parsed: dict[tuple[str, str], lib.
 
 @pytest.mark.parametrize("slice_name,corner", PAIRS)
 def test_every_arc_with_full_tables(slice_name: str, corner: str,
-                                    parsed: dict[tuple[str, str], lib.Group]) -> None:
+                                    parsed: dict[tuple[str, str], libread.Group]) -> None:
     cell = parsed[(slice_name, corner)].find("cell")[0]
     got = []
     for pin in cell.find("pin"):
@@ -60,7 +62,7 @@ def test_every_arc_with_full_tables(slice_name: str, corner: str,
             got.append((t.attrs["related_pin"], pin.args[0]))
             assert t.attrs["timing_sense"] == sch.sense(t.attrs["related_pin"], pin.args[0])
             for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-                i1, i2, v = lib.table_of(t.find(kind)[0])
+                i1, i2, v = libread.table_of(t.find(kind)[0])
                 assert tuple(i1) == sch.SLEWS_NS and tuple(i2) == sch.LOADS_PF
                 assert v.shape == (5, 5) and (v > 0).all(), kind
             for kind in ("cell_rise", "cell_fall"):
@@ -68,7 +70,7 @@ def test_every_arc_with_full_tables(slice_name: str, corner: str,
                 # the next within the simulator's measured accuracy (at 2 -> 5 fF the step
                 # is about as small as that accuracy: csa4_nmos ss C0->C4 rise at 0.8 ns
                 # read 2.0285 -> 2.0251 ns, and 2.0183 -> 2.0365 ns with a 20 ps step)
-                _, _, v = lib.table_of(t.find(kind)[0])
+                _, _, v = libread.table_of(t.find(kind)[0])
                 assert (v[:, -1] > v[:, 0] + 5 * sch.ACCURACY_NS).all(), (kind, "load")
                 assert (v[:, 1:] > v[:, :-1] - sch.ACCURACY_NS).all(), (kind, "load step")
         powers = [p.attrs["related_pin"] for p in pin.find("internal_power")]
@@ -78,7 +80,7 @@ def test_every_arc_with_full_tables(slice_name: str, corner: str,
 
 @pytest.mark.parametrize("slice_name,corner", PAIRS)
 def test_pins_power_and_functions(slice_name: str, corner: str,
-                                  parsed: dict[tuple[str, str], lib.Group]) -> None:
+                                  parsed: dict[tuple[str, str], libread.Group]) -> None:
     cell = parsed[(slice_name, corner)].find("cell")[0]
     pg = {p.args[0]: p.attrs["pg_type"] for p in cell.find("pg_pin")}
     assert pg == {"VPWR": "primary_power", "VGND": "primary_ground"}
@@ -94,15 +96,15 @@ def test_pins_power_and_functions(slice_name: str, corner: str,
         vec = dict(zip(sch.INPUTS, bits))
         want = sch.outputs_of(vec)
         for o in sch.OUTPUTS:
-            assert lib.eval_function(pins[o].attrs["function"], vec) == want[o], (o, vec)
+            assert libfunc.eval_function(pins[o].attrs["function"], vec) == want[o], (o, vec)
 
 
-def test_ss_is_slower_than_tt(parsed: dict[tuple[str, str], lib.Group]) -> None:
+def test_ss_is_slower_than_tt(parsed: dict[tuple[str, str], libread.Group]) -> None:
     for s in SLICES:
         for p, o in sch.arcs():
             for kind in ("cell_rise", "cell_fall"):
-                _, _, tt = lib.table_of(slib.timing_group(slib.slice_lib_path(s, "tt"), o, p).find(kind)[0])
-                _, _, ss = lib.table_of(slib.timing_group(slib.slice_lib_path(s, "ss"), o, p).find(kind)[0])
+                _, _, tt = libread.table_of(slib.timing_group(slib.slice_lib_path(s, "tt"), o, p).find(kind)[0])
+                _, _, ss = libread.table_of(slib.timing_group(slib.slice_lib_path(s, "ss"), o, p).find(kind)[0])
                 assert (ss > tt).all(), (s, p, o, kind)
 
 
@@ -240,7 +242,7 @@ def test_regenerated_libraries_equal_committed(slice_build: tuple[Path, list], t
 def test_arc_delay_reads_the_table_bilinearly() -> None:
     path = slib.slice_lib_path("csa4_hybrid", "tt")
     t = slib.timing_group(path, "C4", "C0")
-    _, _, v = lib.table_of(t.find("cell_rise")[0])
+    _, _, v = libread.table_of(t.find("cell_rise")[0])
     assert slib.arc_delay(path, "C4", "C0", sch.SLEWS_NS[1], sch.LOADS_PF[2])["cell_rise"] == \
         pytest.approx(v[1, 2])
     mid = slib.arc_delay(path, "C4", "C0", 0.275, 0.0085)["cell_rise"]

@@ -11,6 +11,7 @@ import pytest
 
 from umpassadder.cells import library
 from umpassadder.views import liberty as lib
+from umpassadder.views import libwrite
 from umpassadder.views import synth
 from umpassadder.views import block as blk
 
@@ -25,7 +26,7 @@ def results(tmp_path_factory):
 
 
 def test_every_architecture_maps_onto_usable_cells_only(results):
-    usable = {c for c in library.CELL_NAMES if lib.dont_use_reason(library.spec(c)) is None}
+    usable = {c for c in library.CELL_NAMES if libwrite.dont_use_reason(library.spec(c)) is None}
     for arch, r in results.items():
         assert r.cells and set(r.cells) <= usable, (arch, set(r.cells) - usable)
         assert r.cells.get("umpa_dfxtp_x1") == 32 + 32 + 1 + 32 + 1, arch   # a, b, ci, s, co

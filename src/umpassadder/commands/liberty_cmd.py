@@ -25,6 +25,8 @@ from pathlib import Path
 from umpassadder.commands import userfiles
 from umpassadder.errors import CheckFailed, UserError
 from umpassadder.views import liberty as lib
+from umpassadder.views import libread
+from umpassadder.views import libwrite
 from umpassadder.views import slice_liberty as slib
 
 log = logging.getLogger(__name__)
@@ -68,8 +70,8 @@ def generate(corners: tuple[str, ...], out: Path, work: Path, jobs: int | None =
     for c in corners:
         final = lib.lib_path(c, out)
         tmp = final.with_suffix(".lib.part")
-        lib.write_liberty(res[c], c, tmp)
-        lib.parse_liberty(tmp)            # must read back
+        libwrite.write_liberty(res[c], c, tmp)
+        libread.parse_liberty(tmp)            # must read back
         tmp.replace(final)
         paths.append(final)
     return paths
@@ -158,10 +160,10 @@ def run(args: argparse.Namespace) -> int:
         paths = generate(corners, Path(tmp), args.work, args.jobs)
         bad = 0
         for c, new in zip(corners, paths):
-            diffs = lib.compare(lib.lib_path(c, ref_dir), new, CHECK_REL_TOL)
+            diffs = libread.compare(lib.lib_path(c, ref_dir), new, CHECK_REL_TOL)
             if not diffs and new.read_bytes() != lib.lib_path(c, ref_dir).read_bytes():
                 diffs = ["text differs (numbers equal)"]
-            n = len(lib.numbers(new))
+            n = len(libread.numbers(new))
             if diffs == ["text differs (numbers equal)"]:
                 bad += 1
                 print(f"FAIL liberty-regen {c}: {n} numbers equal, but the text differs")

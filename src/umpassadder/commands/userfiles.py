@@ -384,8 +384,8 @@ def check_cdl(path: Path) -> dict[str, list[str]]:
 def check_liberty(path: Path) -> None:
     """Read a Liberty file with the project's reader (UserError if malformed)."""
     read_text(path, "Liberty file")
-    from umpassadder.views import liberty as lib
-    lib.parse_liberty(path)
+    from umpassadder.views import libread
+    libread.parse_liberty(path)
 
 
 # ---------------------------------------------------------------- built slices

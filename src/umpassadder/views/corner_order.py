@@ -26,7 +26,7 @@ from umpassadder.cells.arcs import Arc
 from umpassadder.cells.library import CellSpec
 from umpassadder.sim import ngspice
 from umpassadder.tools import SPICE_LIB
-from umpassadder.views import liberty as lib
+from umpassadder.views import libfunc
 
 log = logging.getLogger(__name__)
 
@@ -46,7 +46,7 @@ class Threshold:
 
 
 def _deck(spec: CellSpec, arc: Arc, side: dict[str, int], corner: str) -> str:
-    ports = lib.cdl_ports(spec)
+    ports = libfunc.cdl_ports(spec)
     mate = spec.partner(arc.pin)
     nodes = []
     for p in ports:
@@ -78,7 +78,7 @@ def _deck(spec: CellSpec, arc: Arc, side: dict[str, int], corner: str) -> str:
 def thresholds(spec: CellSpec, arc: Arc, work: Path) -> list[Threshold]:
     """Vm of every sensitizing condition of ``arc`` at tt and ss."""
     out = []
-    for k, cond in enumerate(lib.conditions(spec, arc)):
+    for k, cond in enumerate(libfunc.conditions(spec, arc)):
         vm = {}
         for corner in ("tt", "ss"):
             run = ngspice.run_deck(_deck(spec, arc, dict(cond.side), corner), work,

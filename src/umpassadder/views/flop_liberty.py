@@ -66,6 +66,8 @@ from umpassadder.sim import ngspice
 from umpassadder.sim.cellsim import VDD, Bench, _extract
 from umpassadder.sim.netlist import Subckt
 from umpassadder.views import liberty as lib
+from umpassadder.views import libfunc
+from umpassadder.views import libwrite
 
 log = logging.getLogger(__name__)
 
@@ -90,11 +92,11 @@ def templates() -> list[str]:
         f"  lu_table_template ({T_CONS}) {{",
         "    variable_1 : related_pin_transition;",
         "    variable_2 : constrained_pin_transition;",
-        f"    index_1 ({lib._row(CONS_SLEWS_NS)});", f"    index_2 ({lib._row(CONS_SLEWS_NS)});",
+        f"    index_1 ({libwrite.row(CONS_SLEWS_NS)});", f"    index_2 ({libwrite.row(CONS_SLEWS_NS)});",
         "  }",
         f"  power_lut_template ({T_PASSIVE}) {{",
         "    variable_1 : input_transition_time;",
-        f"    index_1 ({lib._row(lib.SLEWS_NS)});",
+        f"    index_1 ({libwrite.row(lib.SLEWS_NS)});",
         "  }",
     ]
 
@@ -187,7 +189,7 @@ def _clk_q(spec: CellSpec, sub: Subckt, corner: str, work: Path, fc: FlopChar,
         falls = {si: 0 for si in range(N[0])}
         for si, te, rp, dv, q0 in cycles:
             t0, tend = te - rp / 2, te - rp / 2 + HALF
-            e = lib._integral(t, pw, t0, tend) - cap_clk * 1e-12 * VDD ** 2
+            e = lib.integral(t, pw, t0, tend) - cap_clk * 1e-12 * VDD ** 2
             vend = float(np.interp(tend, t, q))
             vmid = float(np.interp(t0 + 0.7 * HALF, t, q))
             tag = f"slew {lib.SLEWS_NS[si]} load {load} edge {te * 1e9:.1f} ns"
@@ -195,9 +197,9 @@ def _clk_q(spec: CellSpec, sub: Subckt, corner: str, work: Path, fc: FlopChar,
                 problems.append(f"{tag}: Q {vmid:.3f} -> {vend:.3f} V (want {dv})")
                 continue
             if dv != q0:
-                tc = lib._last_cross(t, q, VDD / 2, t0, tend, bool(dv))
-                t20 = lib._last_cross(t, q, lib.SLEW_LO * VDD, t0, tend, bool(dv))
-                t80 = lib._last_cross(t, q, lib.SLEW_HI * VDD, t0, tend, bool(dv))
+                tc = lib.last_cross(t, q, VDD / 2, t0, tend, bool(dv))
+                t20 = lib.last_cross(t, q, lib.SLEW_LO * VDD, t0, tend, bool(dv))
+                t80 = lib.last_cross(t, q, lib.SLEW_HI * VDD, t0, tend, bool(dv))
                 if tc is None or t20 is None or t80 is None:
                     problems.append(f"{tag}: no Q edge")
                     continue
@@ -214,7 +216,7 @@ def _clk_q(spec: CellSpec, sub: Subckt, corner: str, work: Path, fc: FlopChar,
                 stays[si] += 1
                 # the falling edge before the next cycle: D does not move in it
                 f0 = te + HALF - rp / 2
-                clk_fall[si, falls[si], li] = lib._integral(t, pw, f0 - P, f0 - P + HALF) * 1e12
+                clk_fall[si, falls[si], li] = lib.integral(t, pw, f0 - P, f0 - P + HALF) * 1e12
                 falls[si] += 1
     if problems:
         raise CheckFailed(f"{spec.name} {corner} clock-to-Q: " + "; ".join(problems[:3]))
@@ -263,8 +265,8 @@ def _pins(spec: CellSpec, sub: Subckt, corner: str, work: Path, fc: FlopChar) ->
     for pin, inst in caps:
         i = raw[f"i(vm_{inst})"]
         a = t0 - rc / 2
-        qr = lib._integral(tt, i, a, a + HALF)
-        qf = -lib._integral(tt, i, a + HALF, a + 2 * HALF)
+        qr = lib.integral(tt, i, a, a + HALF)
+        qf = -lib.integral(tt, i, a + HALF, a + 2 * HALF)
         fc.cap_rise[pin] = max(fc.cap_rise.get(pin, -1.0), qr / VDD * 1e12)
         fc.cap_fall[pin] = max(fc.cap_fall.get(pin, -1.0), qf / VDD * 1e12)
     cap_d = max(fc.cap_rise["D"], fc.cap_fall["D"])
@@ -274,8 +276,8 @@ def _pins(spec: CellSpec, sub: Subckt, corner: str, work: Path, fc: FlopChar) ->
         rise, fall = np.zeros(N[0]), np.zeros(N[0])
         for si, (tw, rp) in enumerate(wins):
             a = tw - rp / 2
-            rise[si] = (lib._integral(tt, pw, a, a + HALF) - cap_d * 1e-12 * VDD ** 2) * 1e12
-            fall[si] = lib._integral(tt, pw, a + HALF, a + 2 * HALF) * 1e12
+            rise[si] = (lib.integral(tt, pw, a, a + HALF) - cap_d * 1e-12 * VDD ** 2) * 1e12
+            fall[si] = lib.integral(tt, pw, a + HALF, a + 2 * HALF) * 1e12
         fc.d_e[when] = (rise, fall)
 
 
@@ -347,7 +349,7 @@ def characterise(name: str, corner: str, work: Path, search: list[Path] | None =
 # ---------------------------------------------------------------- writing
 
 def _row(vals) -> str:  # type: ignore[no-untyped-def]
-    return lib._row(vals)
+    return libwrite.row(vals)
 
 
 def _table2(kind: str, template: str, arr: np.ndarray, i1, i2, ind: str) -> list[str]:  # type: ignore[no-untyped-def]
@@ -370,17 +372,17 @@ def cell_group(fc: FlopChar) -> str:
     spec = library.spec(fc.name)
     dr, _ = drawing(fc.name)
     area = dr.width * dr.height / 1e6
-    ports = lib.cdl_ports(spec)
+    ports = libfunc.cdl_ports(spec)
     bias = [p for p in ("VPB", "VNB") if p in ports]
     x = spec.extra
-    L = [f"  cell ({fc.name}) {{", f"    area : {lib._num(area)};",
+    L = [f"  cell ({fc.name}) {{", f"    area : {libwrite.num(area)};",
          f"    /* {spec.function}; clock-to-Q, setup and hold: views/flop_liberty.py */"]
     if fc.leak:
-        L.append(f"    cell_leakage_power : {lib._num(sum(p for _, p in fc.leak) / len(fc.leak))};")
+        L.append(f"    cell_leakage_power : {libwrite.num(sum(p for _, p in fc.leak) / len(fc.leak))};")
         for st, p in fc.leak:
             when = "&".join(k if st[k] else f"!{k}" for k in ("CLK", "D", "IQ"))
             L += ["    leakage_power () {", f"      when : \"{when}\";",
-                  f"      value : {lib._num(p)};", "    }"]
+                  f"      value : {libwrite.num(p)};", "    }"]
     L += ["    pg_pin (VPWR) {", "      voltage_name : VPWR;", "      pg_type : primary_power;"]
     if "VPB" in bias:
         L.append("      related_bias_pin : VPB;")
@@ -399,9 +401,9 @@ def cell_group(fc: FlopChar) -> str:
     ind = "        "
     # D: capacitance, setup / hold, internal power
     cr, cf = fc.cap_rise["D"], fc.cap_fall["D"]
-    L += ["    pin (D) {", "      direction : input;", f"      capacitance : {lib._num(max(cr, cf))};",
-          f"      rise_capacitance : {lib._num(cr)};", f"      fall_capacitance : {lib._num(cf)};",
-          f"      max_transition : {lib._num(lib.SLEWS_NS[-1])};"] + rel
+    L += ["    pin (D) {", "      direction : input;", f"      capacitance : {libwrite.num(max(cr, cf))};",
+          f"      rise_capacitance : {libwrite.num(cr)};", f"      fall_capacitance : {libwrite.num(cf)};",
+          f"      max_transition : {libwrite.num(lib.SLEWS_NS[-1])};"] + rel
     for kind, store in (("setup_rising", fc.setup), ("hold_rising", fc.hold)):
         L += ["      timing () {", "        related_pin : \"CLK\";", f"        timing_type : {kind};"]
         L += _table2("rise_constraint", T_CONS, store["rise"], CONS_SLEWS_NS, CONS_SLEWS_NS, ind)
@@ -416,25 +418,25 @@ def cell_group(fc: FlopChar) -> str:
     # CLK
     cr, cf = fc.cap_rise["CLK"], fc.cap_fall["CLK"]
     L += ["    pin (CLK) {", "      direction : input;", "      clock : true;",
-          f"      capacitance : {lib._num(max(cr, cf))};",
-          f"      rise_capacitance : {lib._num(cr)};", f"      fall_capacitance : {lib._num(cf)};",
-          f"      max_transition : {lib._num(lib.SLEWS_NS[-1])};"] + rel
+          f"      capacitance : {libwrite.num(max(cr, cf))};",
+          f"      rise_capacitance : {libwrite.num(cr)};", f"      fall_capacitance : {libwrite.num(cf)};",
+          f"      max_transition : {libwrite.num(lib.SLEWS_NS[-1])};"] + rel
     L += ["      internal_power () {"]
     L += _table1("rise_power", T_PASSIVE, fc.clk_rise_e, lib.SLEWS_NS, ind)
     L += _table1("fall_power", T_PASSIVE, fc.clk_fall_e, lib.SLEWS_NS, ind)
     L += ["      }", "    }"]
     # Q
     L += ["    pin (Q) {", "      direction : output;", f"      function : \"{x['q_function']}\";",
-          f"      max_capacitance : {lib._num(lib.LOADS_PF[-1])};"] + rel
+          f"      max_capacitance : {libwrite.num(lib.LOADS_PF[-1])};"] + rel
     L += ["      timing () {", "        related_pin : \"CLK\";", "        timing_type : rising_edge;",
           "        timing_sense : non_unate;"]
-    L += lib._table("cell_rise", T_DELAY, fc.cell_rise, ind)
-    L += lib._table("rise_transition", T_DELAY, fc.rise_tr, ind)
-    L += lib._table("cell_fall", T_DELAY, fc.cell_fall, ind)
-    L += lib._table("fall_transition", T_DELAY, fc.fall_tr, ind)
+    L += libwrite.table("cell_rise", T_DELAY, fc.cell_rise, ind)
+    L += libwrite.table("rise_transition", T_DELAY, fc.rise_tr, ind)
+    L += libwrite.table("cell_fall", T_DELAY, fc.cell_fall, ind)
+    L += libwrite.table("fall_transition", T_DELAY, fc.fall_tr, ind)
     L += ["      }", "      internal_power () {", "        related_pin : \"CLK\";"]
-    L += lib._table("rise_power", T_ENERGY, fc.rise_e, ind)
-    L += lib._table("fall_power", T_ENERGY, fc.fall_e, ind)
+    L += libwrite.table("rise_power", T_ENERGY, fc.rise_e, ind)
+    L += libwrite.table("fall_power", T_ENERGY, fc.fall_e, ind)
     L += ["      }", "    }", "  }"]
     return "\n".join(L) + "\n"
 
@@ -447,9 +449,9 @@ def flop_cell(name: str, corner: str, work: Path, search: list[Path] | None = No
 def standalone_library(cell_text: str, corner: str, path: Path) -> Path:
     """A library holding only the flop (liberty.py's header with no other cell, plus
     ``templates()``): for reading the group with a tool before it joins the real files."""
-    lib.write_liberty([], corner, path)
+    libwrite.write_liberty([], corner, path)
     text = path.read_text().rstrip()
     if not text.endswith("}"):
-        raise CheckFailed(f"{path}: unexpected library text from liberty.write_liberty")
+        raise CheckFailed(f"{path}: unexpected library text from libwrite.write_liberty")
     path.write_text(text[:-1] + "\n".join(templates()) + "\n" + cell_text + "}\n")
     return path

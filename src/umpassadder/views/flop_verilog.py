@@ -28,7 +28,7 @@ from pathlib import Path
 from umpassadder.cells import library
 from umpassadder.errors import UserError
 from umpassadder.verify.result import CheckResult
-from umpassadder.views import liberty as lib
+from umpassadder.views import libread
 from umpassadder.views import verilog as vv
 
 log = logging.getLogger(__name__)
@@ -40,7 +40,7 @@ SEQ = (0, 1, 1, 0, 0, 1, 0, 1)     # D captured at the rising edges
 
 def specify_values(libfile: Path, name: str = CELL) -> dict[str, float]:
     """clk_q_rise, clk_q_fall, setup, hold (ns) of ``name`` from a Liberty file."""
-    g = lib.parse_liberty(Path(libfile))
+    g = libread.parse_liberty(Path(libfile))
     cells = g.find("cell", name)
     if not cells:
         raise UserError(f"{libfile}: no cell {name}")
@@ -51,10 +51,10 @@ def specify_values(libfile: Path, name: str = CELL) -> dict[str, float]:
         for t in pin.find("timing"):
             kind = t.attrs.get("timing_type", "")
             if kind == "rising_edge":
-                out["clk_q_rise"] = lib.interpolate(t.find("cell_rise")[0], s, ld)
-                out["clk_q_fall"] = lib.interpolate(t.find("cell_fall")[0], s, ld)
+                out["clk_q_rise"] = libread.interpolate(t.find("cell_rise")[0], s, ld)
+                out["clk_q_fall"] = libread.interpolate(t.find("cell_fall")[0], s, ld)
             elif kind in ("setup_rising", "hold_rising"):
-                vals = [lib.interpolate(t.find(k)[0], s, s)
+                vals = [libread.interpolate(t.find(k)[0], s, s)
                         for k in ("rise_constraint", "fall_constraint")]
                 out[kind.split("_")[0]] = max(vals)
     missing = {"clk_q_rise", "clk_q_fall", "setup", "hold"} - set(out)

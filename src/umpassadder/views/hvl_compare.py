@@ -12,7 +12,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 from pathlib import Path
 
-from umpassadder.views import liberty as lib
+from umpassadder.views import libread
 
 SLEW_NS = 0.216
 LOAD_PF = 0.010
@@ -52,7 +52,7 @@ class Row:
         return self.delay_tt_ns / self.hvl_delay
 
 
-def worst_delay(libg: lib.Group, cell: str, slew: float = SLEW_NS,
+def worst_delay(libg: libread.Group, cell: str, slew: float = SLEW_NS,
                 load: float = LOAD_PF) -> float | None:
     """The worst propagation delay (ns) over the cell's timing arcs; None: no arc."""
     cells = libg.find("cell", cell)
@@ -66,15 +66,15 @@ def worst_delay(libg: lib.Group, cell: str, slew: float = SLEW_NS,
                 continue
             for kind in ("cell_rise", "cell_fall"):
                 for g in t.find(kind):
-                    d = lib.interpolate(g, slew, load)
+                    d = libread.interpolate(g, slew, load)
                     worst = d if worst is None else max(worst, d)
     return worst
 
 
 def rows(area_of: dict[str, float], lib_tt: Path, lib_ss: Path) -> list[Row]:
     """One row per anchored cell the library has."""
-    gt = lib.parse_liberty(lib_tt) if lib_tt.exists() else None
-    gs = lib.parse_liberty(lib_ss) if lib_ss.exists() else None
+    gt = libread.parse_liberty(lib_tt) if lib_tt.exists() else None
+    gs = libread.parse_liberty(lib_ss) if lib_ss.exists() else None
     out = []
     for cell, (hvl, a, d) in HVL.items():
         if cell not in area_of:

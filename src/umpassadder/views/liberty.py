@@ -57,7 +57,6 @@ from __future__ import annotations
 
 import logging
 import os
-import re
 import time
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
@@ -75,6 +74,7 @@ from umpassadder.errors import CheckFailed, UserError
 from umpassadder.sim import ngspice
 from umpassadder.sim.cellsim import GMIN, TEMP_C, VDD, Bench, _extract, _place, _supply
 from umpassadder.sim.netlist import Subckt
+from umpassadder.views.libfunc import Cond, conditions
 
 log = logging.getLogger(__name__)
 
@@ -104,181 +104,6 @@ def check_corner(corner: str) -> str:
         raise UserError(f"unknown corner {corner!r} (known: {', '.join(CORNERS)})")
     return corner
 
-
-# ---------------------------------------------------------------- logic helpers
-
-def support(spec: CellSpec, out: str) -> list[str]:
-    """Inputs that can change ``out`` (a complement input with its partner)."""
-    assert spec.logic is not None
-    keep = []
-    for i in spec.inputs:
-        for bits in product((0, 1), repeat=len(spec.inputs)):
-            v = dict(zip(spec.inputs, bits))
-            if v[i] or not spec.legal(v):
-                continue
-            if spec.logic(v)[out] != spec.logic(spec.flip(v, i))[out]:
-                keep.append(i)
-                break
-    return keep
-
-
-@dataclass(frozen=True)
-class Cond:
-    """One sensitizing condition of an arc: side inputs fixed, ``pin`` toggles."""
-
-    arc: Arc
-    side: tuple[tuple[str, int], ...]    # every other input of the cell and its value
-    positive: bool                       # output rises when the pin rises
-
-    @property
-    def when(self) -> str:
-        return "&".join(p if v else f"!{p}" for p, v in self.side) or "1"
-
-
-def conditions(spec: CellSpec, arc: Arc) -> list[Cond]:
-    """Every assignment of the output's other support inputs that sensitizes the arc;
-    inputs outside the support are held at 0.  The pin's complement partner is no side
-    input: it switches with the pin (the bench drives it as the pin's complement)."""
-    assert spec.logic is not None
-    mate = spec.partner(arc.pin)
-    free = [p for p in spec.inputs if p not in (arc.pin, mate) and p not in
-            {d for d, _o in spec.complements if spec.partner(d) not in (arc.pin, None)
-             and d != arc.pin}]
-    sup = [p for p in support(spec, arc.out) if p in free]
-    out = []
-    for bits in product((0, 1), repeat=len(sup)):
-        v = {p: 0 for p in spec.inputs}
-        v.update(zip(sup, bits))
-        for d, o in spec.complements:          # keep the other pairs complementary
-            if arc.pin not in (d, o):
-                v[d] = 1 - v[o]
-        lo_v = {**v, arc.pin: 0}
-        if mate is not None:
-            lo_v[mate] = 1
-        hi_v = spec.flip(lo_v, arc.pin)
-        lo = spec.logic(lo_v)[arc.out]
-        hi = spec.logic(hi_v)[arc.out]
-        if lo != hi:
-            side = tuple((p, v[p]) for p in spec.inputs if p not in (arc.pin, mate))
-            out.append(Cond(arc, side, hi > lo))
-    return out
-
-
-def sop(spec: CellSpec, out: str) -> str:
-    """A sum of prime implicants equal to ``out`` of ``spec.logic`` (Liberty syntax)."""
-    assert spec.logic is not None
-    names = list(spec.inputs)
-    n = len(names)
-    ones = {m for m in range(2 ** n)
-            if spec.logic({names[k]: (m >> (n - 1 - k)) & 1 for k in range(n)})[out]}
-    if not ones:
-        return "0"
-    if len(ones) == 2 ** n:
-        return "1"
-    # implicants as (value, mask): mask bit 1 = variable eliminated
-    cur = {(m, 0) for m in ones}
-    primes: set[tuple[int, int]] = set()
-    while cur:
-        nxt = set()
-        used = set()
-        for a in cur:
-            for b in cur:
-                if a[1] == b[1] and bin(a[0] ^ b[0]).count("1") == 1 and a[0] < b[0]:
-                    nxt.add((a[0] & b[0], a[1] | (a[0] ^ b[0])))
-                    used |= {a, b}
-        primes |= cur - used
-        cur = nxt
-
-    def covers(p: tuple[int, int]) -> set[int]:
-        return {m for m in ones if (m & ~p[1]) == (p[0] & ~p[1])}
-
-    todo = set(ones)
-    chosen = []
-    plist = sorted(primes, key=lambda p: (bin(p[1]).count("1"), p), reverse=True)
-    # essential primes first, then greedy (deterministic order)
-    for m in sorted(ones):
-        cov = [p for p in plist if m in covers(p)]
-        if len(cov) == 1 and cov[0] not in chosen:
-            chosen.append(cov[0])
-            todo -= covers(cov[0])
-    while todo:
-        best = max(plist, key=lambda p: (len(covers(p) & todo), bin(p[1]).count("1"), p))
-        chosen.append(best)
-        todo -= covers(best)
-    terms = []
-    for val, mask in chosen:
-        lits = [(names[k] if (val >> (n - 1 - k)) & 1 else f"!{names[k]}")
-                for k in range(n) if not (mask >> (n - 1 - k)) & 1]
-        terms.append("&".join(lits))
-    if len(terms) == 1:
-        return f"({terms[0]})"
-    return "|".join(f"({t})" for t in terms)
-
-
-def eval_function(expr: str, vec: dict[str, int]) -> int:
-    """Evaluate a Liberty function string (! & | ^ parentheses, 0/1, pin names)."""
-    tokens = re.findall(r"[A-Za-z_][A-Za-z0-9_]*|[01]|[!&|^()*+']|\S", expr)
-    pos = 0
-
-    def peek() -> str | None:
-        return tokens[pos] if pos < len(tokens) else None
-
-    def take() -> str:
-        nonlocal pos
-        pos += 1
-        return tokens[pos - 1]
-
-    def atom() -> int:
-        t = take()
-        if t == "!":
-            return 1 - atom()
-        if t == "(":
-            v = orx()
-            if take() != ")":
-                raise UserError(f"unbalanced parentheses in function {expr!r}")
-            return v
-        if t in ("0", "1"):
-            return int(t)
-        if t not in vec:
-            raise UserError(f"function {expr!r} names unknown pin {t!r}")
-        return vec[t]
-
-    def andx() -> int:
-        v = atom()
-        while peek() in ("&", "*") or (peek() not in (None, "|", "+", "^", ")")):
-            if peek() in ("&", "*"):
-                take()
-            v &= atom()
-        return v
-
-    def xorx() -> int:
-        v = andx()
-        while peek() == "^":
-            take()
-            v ^= andx()
-        return v
-
-    def orx() -> int:
-        v = xorx()
-        while peek() in ("|", "+"):
-            take()
-            v |= xorx()
-        return v
-
-    val = orx()
-    if pos != len(tokens):
-        raise UserError(f"cannot parse function {expr!r}")
-    return val
-
-
-# ---------------------------------------------------------------- ports of a cell
-
-def cdl_ports(spec: CellSpec) -> list[str]:
-    for line in spec.cdl.read_text().splitlines():
-        tok = line.split()
-        if tok and tok[0].lower() == ".subckt" and tok[1] == spec.name:
-            return tok[2:]
-    raise CheckFailed(f"{spec.cdl} has no .subckt {spec.name}")
 
 
 # ---------------------------------------------------------------- the bench
@@ -462,14 +287,14 @@ class CellChar:
     levels: dict[str, float] = field(default_factory=dict)      # reduced-swing high, V
 
 
-def _integral(t: np.ndarray, y: np.ndarray, t0: float, t1: float) -> float:
+def integral(t: np.ndarray, y: np.ndarray, t0: float, t1: float) -> float:
     m = (t >= t0) & (t <= t1)
     tt = np.concatenate(([t0], t[m], [t1]))
     yy = np.concatenate(([np.interp(t0, t, y)], y[m], [np.interp(t1, t, y)]))
     return float(np.sum(0.5 * (yy[1:] + yy[:-1]) * np.diff(tt)))
 
 
-def _last_cross(t: np.ndarray, v: np.ndarray, level: float, t0: float, t1: float,
+def last_cross(t: np.ndarray, v: np.ndarray, level: float, t0: float, t1: float,
                 rising: bool) -> float | None:
     xs = ngspice.crossings(t, v, level, t0, t1, rising=rising)
     return xs[-1] if xs else None
@@ -496,8 +321,8 @@ def measure(spec: CellSpec, cb: CharBench, raws: list[dict[str, np.ndarray]], st
         for ci in cb.caps:
             i = _get(r0, ci.meter, where)
             t0 = T_EDGE_NS * 1e-9
-            qr = _integral(t, i, t0, t0 + half)
-            qf = -_integral(t, i, t0 + half, t0 + 2 * half)
+            qr = integral(t, i, t0, t0 + half)
+            qf = -integral(t, i, t0 + half, t0 + 2 * half)
             cc.cap_rise[ci.pin] = max(cc.cap_rise.get(ci.pin, -1.0), qr / VDD * 1e12)
             cc.cap_fall[ci.pin] = max(cc.cap_fall.get(ci.pin, -1.0), qf / VDD * 1e12)
     caps = cap_pf if cap_pf is not None else {p: max(cc.cap_rise[p], cc.cap_fall[p])
@@ -535,7 +360,7 @@ def measure(spec: CellSpec, cb: CharBench, raws: list[dict[str, np.ndarray]], st
                                f"{cb.loads[li]} {'rise' if out_rise else 'fall'}")
                         tin = ts + dur / 2
                         tend = ts + half
-                        tc = _last_cross(t, v, VDD / 2, ts, tend, out_rise)
+                        tc = last_cross(t, v, VDD / 2, ts, tend, out_rise)
                         vend = float(np.interp(tend, t, v))
                         vmid = float(np.interp(ts + 0.7 * half, t, v))
                         if tc is None:
@@ -549,15 +374,15 @@ def measure(spec: CellSpec, cb: CharBench, raws: list[dict[str, np.ndarray]], st
                                                 f"({vmid:.3f} -> {vend:.3f} V)")
                         elif abs(vend - vmid) > SETTLE_TOL:
                             problems.append(f"{tag}: not settled ({vmid:.3f} -> {vend:.3f} V)")
-                        t20 = _last_cross(t, v, SLEW_LO * VDD, ts, tend, out_rise)
+                        t20 = last_cross(t, v, SLEW_LO * VDD, ts, tend, out_rise)
                         if red:
                             tr = abs(tc - t20) * 2 if t20 is not None else np.nan
                         else:
-                            t80 = _last_cross(t, v, SLEW_HI * VDD, ts, tend, out_rise)
+                            t80 = last_cross(t, v, SLEW_HI * VDD, ts, tend, out_rise)
                             tr = abs(t80 - t20) if t20 is not None and t80 is not None else np.nan
                         if tr != tr:
                             problems.append(f"{tag}: no transition")
-                        energy = _integral(t, power, ts, tend)
+                        energy = integral(t, power, ts, tend)
                         energy -= cload * VDD ** 2 if out_rise else 0.0
                         energy -= caps.get(arc.pin, 0.0) * 1e-12 * VDD ** 2 if in_rise else 0.0
                         key = "r" if out_rise else "f"
@@ -668,345 +493,4 @@ def characterise_all(corners: tuple[str, ...], work: Path, names: list[str] | No
     got = {(r.name, r.corner): r for r in res}
     for c in corners:
         out[c] = [got[(n, c)] for n in names]
-    return out
-
-
-# ---------------------------------------------------------------- writing
-
-def _num(x: float) -> str:
-    if x != x:
-        raise CheckFailed("NaN in a Liberty table")
-    return f"{float(x) + 0.0:.{DIGITS}g}"
-
-
-def _row(vals: np.ndarray | list[float] | tuple[float, ...]) -> str:
-    return '"' + ", ".join(_num(v) for v in vals) + '"'
-
-
-def _table(kind: str, template: str, arr: np.ndarray, ind: str) -> list[str]:
-    lines = [f"{ind}{kind} (\"{template}\") {{",
-             f"{ind}  index_1 ({_row(SLEWS_NS)});",
-             f"{ind}  index_2 ({_row(LOADS_PF)});",
-             f"{ind}  values ( \\"]
-    rows = [f"{ind}    {_row(r)}" for r in arr]
-    lines.append(", \\\n".join(rows) + " \\")
-    lines.append(f"{ind}  );")
-    lines.append(f"{ind}}}")
-    return lines
-
-
-def dont_use_reason(spec: CellSpec) -> str | None:
-    """Why a cell is marked ``dont_use`` (None: fit for a synthesis or placement tool,
-    i.e. every output is restored, full swing, and every input is independent)."""
-    if spec.kind in ("tap", "end"):
-        return "a physical cell (well tap / end cap) with no logic"
-    why = []
-    if spec.reduced_swing:
-        why.append(f"reduced-swing output {', '.join(spec.reduced_swing)} (NMOS pass level "
-                   "about VDD - Vth, below 80 % VDD; it must be restored by umpa_rinv_*)")
-    if spec.kind == "pass-tg":
-        why.append("unrestored transmission-gate output (driven through its data inputs: "
-                   "its delay depends on what drives them, which the NLDM tables, "
-                   "characterised with ideal drivers, do not carry)")
-    if spec.complements:
-        pairs = ", ".join(f"{d} = !{o}" for d, o in spec.complements)
-        why.append(f"complement input ({pairs}): a synthesis tool cannot keep {pairs}")
-    return "; ".join(why) or None
-
-
-def dont_use_problems(g: "Group") -> list[str]:
-    """Cells of a parsed library whose ``dont_use`` does not follow ``dont_use_reason``
-    (a reduced-swing or SB cell without it, or a usable cell with it)."""
-    out = []
-    for cell in g.find("cell"):
-        name = cell.args[0]
-        if name not in library.CELL_NAMES:
-            out.append(f"{name}: not a cell of the library")
-            continue
-        want = dont_use_reason(library.spec(name)) is not None
-        got = cell.attrs.get("dont_use") == "true"
-        if want != got:
-            out.append(f"{name}: dont_use {'missing' if want else 'set on a usable cell'}")
-    return out
-
-
-def write_liberty(cells: "list[CellChar | RawCell]", corner: str, path: Path) -> Path:
-    """The library text for one corner (deterministic: no dates, no host names)."""
-    name = LIB_NAME.format(corner=corner)
-    n = len(SLEWS_NS), len(LOADS_PF)
-    L: list[str] = [
-        f"/* {name}: umpassadder leaf cells, SKY130 g5v0d10v5 devices, corner {corner}, "
-        f"VDD {VDD} V, {TEMP_C:g} C.",
-        "   Generated by `umpassadder liberty` from ngspice runs on the Magic C-extracted",
-        "   layouts (src/umpassadder/views/liberty.py has every definition). Do not edit.",
-        "   delay 50 % -> 50 % VDD; transition 20-80 % VDD, except reduced-swing NMOS pass",
-        "   outputs (umpa_n1 Y, umpa_n2 Y0/Y1): 2 x (20 % -> 50 % VDD) time; they never reach",
-        "   80 % VDD. Arcs with several sensitizing conditions: worst delay/transition,",
-        "   mean energy. Energy: all sources of the cell minus C_load*VDD^2 (output rise)",
-        "   and C_pin*VDD^2 (input rise). */",
-        f"library ({name}) {{",
-        "  delay_model : table_lookup;",
-        "  time_unit : \"1ns\";", "  voltage_unit : \"1V\";", "  current_unit : \"1mA\";",
-        "  leakage_power_unit : \"1nW\";", "  pulling_resistance_unit : \"1kohm\";",
-        "  capacitive_load_unit (1, pf);",
-        "  nom_process : 1;", f"  nom_voltage : {VDD:g};", f"  nom_temperature : {TEMP_C:g};",
-        f"  operating_conditions ({corner}_{TEMP_C:g}C_{VDD:g}v) {{",
-        f"    process : 1; voltage : {VDD:g}; temperature : {TEMP_C:g};", "  }",
-        f"  default_operating_conditions : {corner}_{TEMP_C:g}C_{VDD:g}v;",
-        f"  voltage_map (VPWR, {VDD:g});", "  voltage_map (VGND, 0);",
-        f"  voltage_map (VPB, {VDD:g});", "  voltage_map (VNB, 0);",
-        "  input_threshold_pct_rise : 50;", "  input_threshold_pct_fall : 50;",
-        "  output_threshold_pct_rise : 50;", "  output_threshold_pct_fall : 50;",
-        f"  slew_lower_threshold_pct_rise : {SLEW_LO * 100:g};",
-        f"  slew_lower_threshold_pct_fall : {SLEW_LO * 100:g};",
-        f"  slew_upper_threshold_pct_rise : {SLEW_HI * 100:g};",
-        f"  slew_upper_threshold_pct_fall : {SLEW_HI * 100:g};",
-        "  slew_derate_from_library : 1;",
-        "  default_max_transition : 1.5;",
-        "  default_input_pin_cap : 0;", "  default_output_pin_cap : 0;",
-        "  default_inout_pin_cap : 0;", "  default_fanout_load : 1;",
-        "  default_cell_leakage_power : 0;", "  default_leakage_power_density : 0;",
-        f"  lu_table_template (delay_{n[0]}x{n[1]}) {{",
-        "    variable_1 : input_net_transition;",
-        "    variable_2 : total_output_net_capacitance;",
-        f"    index_1 ({_row(SLEWS_NS)});", f"    index_2 ({_row(LOADS_PF)});", "  }",
-        f"  power_lut_template (energy_{n[0]}x{n[1]}) {{",
-        "    variable_1 : input_transition_time;",
-        "    variable_2 : total_output_net_capacitance;",
-        f"    index_1 ({_row(SLEWS_NS)});", f"    index_2 ({_row(LOADS_PF)});", "  }",
-    ]
-    extra: list[str] = []
-    for cc in cells:
-        if isinstance(cc, RawCell):
-            extra += [t for t in cc.templates if t not in extra]
-    L += extra
-    tdel, tpow = f"delay_{n[0]}x{n[1]}", f"energy_{n[0]}x{n[1]}"
-    for cc in cells:
-        if isinstance(cc, RawCell):
-            L.append(cc.text.rstrip("\n"))
-            continue
-        spec = library.spec(cc.name)
-        from umpassadder.cells.generate import drawing
-        dr, _ = drawing(cc.name)
-        area = dr.width * dr.height / 1e6
-        ports = cdl_ports(spec)
-        bias = [p for p in ("VPB", "VNB") if p in ports]
-        L += [f"  cell ({cc.name}) {{", f"    area : {_num(area)};"]
-        why = dont_use_reason(spec)
-        if why:
-            L += [f"    /* not for synthesis or placement by a tool: {why} */",
-                  "    dont_use : true;"]
-        if cc.leak:
-            avg = sum(p for _, p in cc.leak) / len(cc.leak)
-            L.append(f"    cell_leakage_power : {_num(avg)};")
-            if spec.inputs:
-                for vec, p in cc.leak:
-                    when = "&".join(i if vec[i] else f"!{i}" for i in spec.inputs)
-                    L += ["    leakage_power () {", f"      when : \"{when}\";",
-                          f"      value : {_num(p)};", "    }"]
-        L += ["    pg_pin (VPWR) {", "      voltage_name : VPWR;",
-              "      pg_type : primary_power;"]
-        if "VPB" in bias:
-            L.append("      related_bias_pin : VPB;")
-        L += ["    }", "    pg_pin (VGND) {", "      voltage_name : VGND;",
-              "      pg_type : primary_ground;"]
-        if "VNB" in bias:
-            L.append("      related_bias_pin : VNB;")
-        L.append("    }")
-        for p, kind in (("VPB", "nwell"), ("VNB", "pwell")):
-            if p in bias:
-                L += [f"    pg_pin ({p}) {{", f"      voltage_name : {p};",
-                      f"      pg_type : {kind};", "      physical_connection : device_layer;",
-                      "    }"]
-        rel = ["      related_power_pin : VPWR;", "      related_ground_pin : VGND;"]
-        for pin in spec.inputs:
-            cr, cf = cc.cap_rise[pin], cc.cap_fall[pin]
-            L += [f"    pin ({pin}) {{", "      direction : input;",
-                  f"      capacitance : {_num(max(cr, cf))};",
-                  f"      rise_capacitance : {_num(cr)};", f"      fall_capacitance : {_num(cf)};",
-                  f"      max_transition : {_num(SLEWS_NS[-1])};"] + rel + ["    }"]
-        for o in spec.outputs:
-            L += [f"    pin ({o}) {{", "      direction : output;",
-                  f"      function : \"{sop(spec, o)}\";",
-                  f"      max_capacitance : {_num(LOADS_PF[-1])};"] + rel
-            if o in spec.reduced_swing:
-                L.append(f"      /* reduced swing: NMOS pass output, high level "
-                         f"{cc.levels.get(o, float('nan')):.2f} V at the end of a half window "
-                         f"(min over the table); restore it with umpa_rinv_* */")
-            for at in cc.arcs:
-                if at.arc.out != o:
-                    continue
-                L += ["      timing () {", f"        related_pin : \"{at.arc.pin}\";",
-                      f"        timing_sense : {at.arc.sense};", "        timing_type : combinational;"]
-                ind = "        "
-                L += _table("cell_rise", tdel, at.cell_rise, ind)
-                L += _table("rise_transition", tdel, at.rise_tr, ind)
-                L += _table("cell_fall", tdel, at.cell_fall, ind)
-                L += _table("fall_transition", tdel, at.fall_tr, ind)
-                L.append("      }")
-                L += ["      internal_power () {", f"        related_pin : \"{at.arc.pin}\";"]
-                L += _table("rise_power", tpow, at.rise_e, ind)
-                L += _table("fall_power", tpow, at.fall_e, ind)
-                L.append("      }")
-            L.append("    }")
-        L.append("  }")
-    L.append("}")
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(x for x in L if x is not None) + "\n")
-    return path
-
-
-# ---------------------------------------------------------------- reading (our own files)
-
-@dataclass
-class Group:
-    kind: str
-    args: list[str]
-    attrs: dict[str, str] = field(default_factory=dict)
-    complex: dict[str, list[list[str]]] = field(default_factory=dict)
-    groups: list["Group"] = field(default_factory=list)
-
-    def find(self, kind: str, arg: str | None = None) -> list["Group"]:
-        return [g for g in self.groups if g.kind == kind and (arg is None or g.args[:1] == [arg])]
-
-
-_TOKEN = re.compile(r'/\*.*?\*/|"(?:[^"\\]|\\.)*"|\\\n|[{}();:,]|[^\s{}();:,"]+', re.S)
-
-
-def parse_liberty(path: Path) -> Group:
-    """A small reader for Liberty files (groups, simple and complex attributes)."""
-    try:
-        text = Path(path).read_text()
-    except OSError as exc:
-        raise UserError(f"cannot read {path}: {exc}") from exc
-    toks = [t for t in _TOKEN.findall(text) if not t.startswith("/*") and t != "\\\n"]
-    pos = 0
-
-    def err(msg: str) -> UserError:
-        return UserError(f"{path}: malformed Liberty ({msg} near token {pos})")
-
-    def unq(t: str) -> str:
-        return t[1:-1] if t.startswith('"') else t
-
-    def group_body(g: Group) -> None:
-        nonlocal pos
-        while True:
-            if pos >= len(toks):
-                raise err("unexpected end of file")
-            t = toks[pos]
-            if t == "}":
-                pos += 1
-                return
-            name = t
-            pos += 1
-            if pos >= len(toks):
-                raise err("unexpected end of file")
-            if toks[pos] == ":":
-                pos += 1
-                val = []
-                while pos < len(toks) and toks[pos] != ";":
-                    val.append(unq(toks[pos]))
-                    pos += 1
-                pos += 1
-                g.attrs[name] = " ".join(val)
-            elif toks[pos] == "(":
-                pos += 1
-                args = []
-                while pos < len(toks) and toks[pos] != ")":
-                    if toks[pos] != ",":
-                        args.append(unq(toks[pos]))
-                    pos += 1
-                pos += 1
-                if pos < len(toks) and toks[pos] == "{":
-                    pos += 1
-                    sub = Group(name, args)
-                    group_body(sub)
-                    g.groups.append(sub)
-                else:
-                    if pos < len(toks) and toks[pos] == ";":
-                        pos += 1
-                    g.complex.setdefault(name, []).append(args)
-            else:
-                raise err(f"unexpected {toks[pos]!r}")
-
-    if len(toks) < 4 or toks[0] != "library" or toks[1] != "(":
-        raise UserError(f"{path}: not a Liberty library")
-    pos = 2
-    args = []
-    while pos < len(toks) and toks[pos] != ")":
-        args.append(unq(toks[pos]))
-        pos += 1
-    pos += 1
-    if pos >= len(toks) or toks[pos] != "{":
-        raise err("no library body")
-    pos += 1
-    lib = Group("library", args)
-    group_body(lib)
-    return lib
-
-
-def table_of(g: Group) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
-    """(index_1, index_2, values) of a table group."""
-    try:
-        i1 = np.array([float(x) for x in g.complex["index_1"][0][0].split(",")])
-        i2 = np.array([float(x) for x in g.complex["index_2"][0][0].split(",")])
-        vals = np.array([[float(x) for x in row.split(",")] for row in g.complex["values"][0]])
-    except (KeyError, ValueError, IndexError) as exc:
-        raise UserError(f"malformed table {g.kind}: {exc}") from exc
-    if vals.shape != (len(i1), len(i2)):
-        raise UserError(f"table {g.kind}: values {vals.shape} do not match the indices")
-    return i1, i2, vals
-
-
-def interpolate(g: Group, slew: float, load: float) -> float:
-    """Bilinear interpolation in a (slew, load) table, as STA tools do inside the grid."""
-    i1, i2, v = table_of(g)
-    a = int(np.clip(np.searchsorted(i1, slew) - 1, 0, len(i1) - 2))
-    b = int(np.clip(np.searchsorted(i2, load) - 1, 0, len(i2) - 2))
-    x = (slew - i1[a]) / (i1[a + 1] - i1[a])
-    y = (load - i2[b]) / (i2[b + 1] - i2[b])
-    return float((1 - x) * (1 - y) * v[a, b] + x * (1 - y) * v[a + 1, b] +
-                 (1 - x) * y * v[a, b + 1] + x * y * v[a + 1, b + 1])
-
-
-def numbers(path: Path) -> list[tuple[str, float]]:
-    """Every number of the library with where it sits (for the numeric comparison)."""
-    out: list[tuple[str, float]] = []
-
-    def walk(g: Group, where: str) -> None:
-        here = f"{where}/{g.kind}({','.join(g.args)})"
-        for k, v in g.attrs.items():
-            try:
-                out.append((f"{here}.{k}", float(v)))
-            except ValueError:
-                pass
-        for k, vs in g.complex.items():
-            for n, args in enumerate(vs):
-                for m, a in enumerate(args):
-                    for j, x in enumerate(a.split(",")):
-                        try:
-                            out.append((f"{here}.{k}[{n}][{m}][{j}]", float(x)))
-                        except ValueError:
-                            pass
-        counts: dict[str, int] = {}
-        for sub in g.groups:
-            key = f"{sub.kind}({','.join(sub.args)})"
-            counts[key] = counts.get(key, 0) + 1
-            walk(sub, here + f"#{counts[key]}")
-
-    walk(parse_liberty(path), "")
-    return out
-
-
-def compare(a: Path, b: Path, rel_tol: float = 0.0) -> list[str]:
-    """Differences between two libraries: structure and every number (|x-y| <= rel*|x|)."""
-    na, nb = numbers(a), numbers(b)
-    if [k for k, _ in na] != [k for k, _ in nb]:
-        ka, kb = {k for k, _ in na}, {k for k, _ in nb}
-        diff = sorted(ka ^ kb)[:5]
-        return [f"structure differs ({len(ka ^ kb)} entries, e.g. {', '.join(diff)})"]
-    out = []
-    for (k, x), (_, y) in zip(na, nb):
-        if abs(x - y) > rel_tol * abs(x):
-            out.append(f"{k}: {x:g} vs {y:g}")
     return out

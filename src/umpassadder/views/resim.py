@@ -7,7 +7,7 @@ cell with timing arcs and every point, one ngspice process re-simulates every ar
 cell there with the characteriser's own bench (same extraction, same definitions, every
 sensitizing condition, worst case) -- a deck of its own holding one slew window and one
 load, where the library's deck held all 25 points -- and compares cell_rise and cell_fall
-with the library's value at that point (``lib.interpolate``, exact on the grid).  A delay
+with the library's value at that point (``libread.interpolate``, exact on the grid).  A delay
 passes when |liberty - simulated| <= 10 % of |simulated|.  A table that is wrong (a halved
 table, a wrong arc, the wrong corner) is far outside it.
 """
@@ -25,6 +25,7 @@ from umpassadder.cells.arcs import Arc, arcs
 from umpassadder.errors import UserError
 from umpassadder.verify.result import CheckResult
 from umpassadder.views import liberty as lib
+from umpassadder.views import libread
 
 log = logging.getLogger(__name__)
 
@@ -50,14 +51,14 @@ def points(names: list[str] | None = None) -> list[Point]:
     return out
 
 
-def lib_cell(libg: lib.Group, cell: str) -> lib.Group:
+def lib_cell(libg: libread.Group, cell: str) -> libread.Group:
     cells = libg.find("cell", cell)
     if not cells:
         raise UserError(f"the Liberty file has no cell {cell}")
     return cells[0]
 
 
-def lib_timing(libg: lib.Group, cell: str, arc: Arc) -> lib.Group:
+def lib_timing(libg: libread.Group, cell: str, arc: Arc) -> libread.Group:
     pins = lib_cell(libg, cell).find("pin", arc.out)
     if not pins:
         raise UserError(f"the Liberty file has no pin {cell}/{arc.out}")
@@ -67,7 +68,7 @@ def lib_timing(libg: lib.Group, cell: str, arc: Arc) -> lib.Group:
     raise UserError(f"the Liberty file has no timing arc {cell} {arc.pin}->{arc.out}")
 
 
-def lib_caps(libg: lib.Group, cell: str) -> dict[str, float]:
+def lib_caps(libg: libread.Group, cell: str) -> dict[str, float]:
     out = {}
     for p in lib_cell(libg, cell).find("pin"):
         if p.attrs.get("direction") == "input":
@@ -89,7 +90,7 @@ def check(libfile: Path, corner: str, work: Path, names: list[str] | None = None
           jobs: int | None = None) -> list[CheckResult]:
     """One CheckResult per (cell, arc, point): rise and fall delay vs the library."""
     lib.check_corner(corner)
-    libg = lib.parse_liberty(libfile)
+    libg = libread.parse_liberty(libfile)
     pts = points(names)
     for p in pts:                               # a missing arc fails before any simulation
         for a in arcs(library.spec(p.cell)):
@@ -110,7 +111,7 @@ def check(libfile: Path, corner: str, work: Path, names: list[str] | None = None
                 g = t.find(kind)
                 if not g:
                     raise UserError(f"{libfile}: {pt.cell} {arc.pin}->{arc.out} has no {kind}")
-                tab = lib.interpolate(g[0], pt.slew, pt.load)
+                tab = libread.interpolate(g[0], pt.slew, pt.load)
                 err = abs(tab - sim) / abs(sim) if sim else float("inf")
                 fig[f"{kind}_sim_ns"] = round(sim, 5)
                 fig[f"{kind}_lib_ns"] = round(tab, 5)

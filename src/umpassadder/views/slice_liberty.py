@@ -34,6 +34,8 @@ import numpy as np
 from umpassadder.libpaths import TREE_LEF
 from umpassadder.errors import UserError
 from umpassadder.views import liberty as lib
+from umpassadder.views import libread
+from umpassadder.views import libwrite
 from umpassadder.views import slice_char as sch
 
 log = logging.getLogger(__name__)
@@ -86,8 +88,8 @@ def built(build: Path, name: str) -> bool:
 
 # ---------------------------------------------------------------- writing
 
-_num = lib._num
-_row = lib._row
+_num = libwrite.num
+_row = libwrite.row
 
 
 def _table(kind: str, template: str, arr: np.ndarray, ind: str) -> list[str]:
@@ -271,7 +273,7 @@ def write_all(corners: tuple[str, ...], out: Path, work: Path, build: Path,
             final = slice_lib_path(s, c, out)
             tmp = final.with_suffix(".lib.part")
             tmp.write_text(render(res[(s, c)], areas[s]))
-            lib.parse_liberty(tmp)                  # must read back
+            libread.parse_liberty(tmp)                  # must read back
             tmp.replace(final)
             paths.append(final)
             log.info("wrote %s", final)
@@ -299,7 +301,7 @@ class CheckResult:
 
 def compare_files(ref: Path, new: Path) -> list[str]:
     """Every number (tolerance 0) and then the text byte for byte."""
-    diffs = lib.compare(ref, new, 0.0)
+    diffs = libread.compare(ref, new, 0.0)
     if not diffs and Path(ref).read_bytes() != Path(new).read_bytes():
         a, b = Path(ref).read_text().splitlines(), Path(new).read_text().splitlines()
         k = next((i for i, (x, y) in enumerate(zip(a, b)) if x != y), min(len(a), len(b)))
@@ -321,15 +323,15 @@ def check_all(corners: tuple[str, ...], ref_dir: Path, new_dir: Path, work: Path
     for c in corners:
         for s in names:
             new = slice_lib_path(s, c, new_dir)
-            out.append(CheckResult(s, c, len(lib.numbers(new)),
+            out.append(CheckResult(s, c, len(libread.numbers(new)),
                                    compare_files(slice_lib_path(s, c, ref_dir), new)))
     return out
 
 
 # ---------------------------------------------------------------- reading
 
-def timing_group(libfile: Path, out_pin: str, related: str) -> lib.Group:
-    g = lib.parse_liberty(libfile)
+def timing_group(libfile: Path, out_pin: str, related: str) -> libread.Group:
+    g = libread.parse_liberty(libfile)
     cells = g.find("cell")
     if len(cells) != 1:
         raise UserError(f"{libfile}: expected one cell, found {len(cells)}")
@@ -346,5 +348,5 @@ def arc_delay(libfile: Path, out_pin: str, related: str, slew_ns: float,
               load_pf: float) -> dict[str, float]:
     """cell_rise / cell_fall of one arc, bilinear in (slew, load) as STA tools read it."""
     t = timing_group(libfile, out_pin, related)
-    return {k: lib.interpolate(t.find(k)[0], slew_ns, load_pf)
+    return {k: libread.interpolate(t.find(k)[0], slew_ns, load_pf)
             for k in ("cell_rise", "cell_fall") if t.find(k)}

@@ -52,10 +52,11 @@ STEP_NS = 20                # testbench: time between vectors (> any model's set
 def specify_delays(libfile: Path | None = None) -> dict[tuple[str, str, str], tuple[float, float]]:
     """(cell, pin, out) -> (rise, fall) ns from the tt Liberty at the specify point."""
     from umpassadder.views import liberty as lib
+    from umpassadder.views import libread
     libfile = Path(libfile or lib.lib_path("tt"))
     if not libfile.exists():
         raise UserError(f"no Liberty file {libfile} for the specify delays (run `umpassadder liberty`)")
-    g = lib.parse_liberty(libfile)
+    g = libread.parse_liberty(libfile)
     out: dict[tuple[str, str, str], tuple[float, float]] = {}
     for cell in g.find("cell"):
         for pin in cell.find("pin"):
@@ -68,7 +69,7 @@ def specify_delays(libfile: Path | None = None) -> dict[tuple[str, str, str], tu
                     if not tab:
                         raise UserError(f"{libfile}: {cell.args[0]} {t.attrs.get('related_pin')}"
                                         f"->{pin.args[0]} has no {kind}")
-                    rf.append(lib.interpolate(tab[0], SPECIFY_SLEW_NS, SPECIFY_LOAD_PF))
+                    rf.append(libread.interpolate(tab[0], SPECIFY_SLEW_NS, SPECIFY_LOAD_PF))
                 out[(cell.args[0], t.attrs["related_pin"], pin.args[0])] = (rf[0], rf[1])
     return out
 
@@ -184,6 +185,7 @@ def cell_module(spec: CellSpec,
 def render_cell_verilog(libfile: Path | None = None) -> str:
     """The cell models; specify delays from ``libfile`` (default: the tt cell Liberty)."""
     from umpassadder.views import liberty as lib
+    from umpassadder.views import libread
     path = Path(libfile or lib.lib_path("tt"))
     delays = specify_delays(path)
     head = ("// umpa_hv: functional models of the SKY130 thick-oxide pass-transistor adder cells\n"
