@@ -13,16 +13,16 @@ from pathlib import Path
 import pytest
 
 from umpassadder.cells import library
-from umpassadder.sim import cellsim, magedit
+from umpassadder.sim import cellconfig, cellsim, magedit
 
 from tool_required import require_tools
 
 pytestmark = pytest.mark.slow
 
-VDD = cellsim.VDD
+VDD = cellconfig.VDD
 VTH0_N = 0.84          # thick-oxide nfet threshold at tt (shared notes, measured)
 LOGIC = [n for n in library.CELL_NAMES if library.spec(n).inputs]
-CORNERS = cellsim.CORNERS
+CORNERS = cellconfig.CORNERS
 
 # ---------------------------------------------------------------- planted faults
 # Each edits a copy of a committed .mag under the test's temp folder.

@@ -15,7 +15,7 @@ import pytest
 from umpassadder.cells import library
 from umpassadder.cells.arcs import arcs
 from umpassadder.cells.generate import drawing
-from umpassadder.sim import cellsim
+from umpassadder.sim import cellconfig, cellsim
 from umpassadder.views import datasheet
 from umpassadder.views import liberty as lib
 from umpassadder.views import libread
@@ -64,7 +64,7 @@ def test_cell_page_carries_the_pass_level(pages: Path) -> None:
     assert m, "no reduced-swing level on the page"
     # an NMOS pass device loses at least its threshold (0.84 V at tt) off VDD, and a
     # level under VDD/2 would not be a logic 1
-    assert cellsim.VDD / 2 < float(m.group(1)) < cellsim.VDD - 0.84
+    assert cellconfig.VDD / 2 < float(m.group(1)) < cellconfig.VDD - 0.84
 
 
 def test_slice_page(pages: Path) -> None:

@@ -17,7 +17,7 @@ Instances, all driven by the same sources of their kind, each with its own meter
 
   m  anchor: CLK and D edges of ``ANCHOR_SLEW`` (0.216 ns), Q loaded with ``ANCHOR_LOAD``
      (10 fF), C netlist;  r  the same on the RC netlist;
-  d  cellsim's convention: 100 ps 0-100 % edges, Q loaded with cellsim.C_DELAY (20 fF), C;
+  d  cellsim's convention: 100 ps 0-100 % edges, Q loaded with cellconfig.C_DELAY (20 fF), C;
   q  the same on the RC netlist.
 
 Every instance must hold Q = the value D had at the last rising edge (full swing: within
@@ -68,8 +68,8 @@ from umpassadder.cells import library
 from umpassadder.cells.library import CellSpec
 from umpassadder.errors import CheckFailed, ToolMissing
 from umpassadder.sim import ngspice
-from umpassadder.sim.cellsim import (C_DELAY, EDGE, GMIN, RC_LIMIT_PCT, TEMP_C, TMAX, VDD, Bench,
-                                     _extract, _place, _supply)
+from umpassadder.sim.cellbench import Bench, extract_cell, place, supply
+from umpassadder.sim.cellconfig import C_DELAY, EDGE, GMIN, RC_LIMIT_PCT, TEMP_C, TMAX, VDD
 from umpassadder.sim.netlist import Subckt
 from umpassadder.verify.result import CheckResult
 
@@ -133,9 +133,9 @@ def place_flop(b: Bench, inst: str, sub: Subckt, subname: str, clk: str, d: str,
                load: float) -> str:
     """One flop instance with its own metered VPWR; returns its Q node."""
     q = f"{inst}_q"
-    ports = {"VPWR": _supply(b, inst), "VGND": "0", "VPB": "vdd", "VNB": "0",
+    ports = {"VPWR": supply(b, inst), "VGND": "0", "VPB": "vdd", "VNB": "0",
              "CLK": clk, "D": d, "Q": q}
-    _place(b, inst, sub, subname, ports)
+    place(b, inst, sub, subname, ports)
     if load > 0:
         b.lines.append(f"Cl_{inst} {q} 0 {load:g}")
     return q
@@ -522,8 +522,8 @@ def simulate_flop(name: str, corner: str, work: Path, search: list[Path] | None 
     runs = 0
     notes: list[str] = []
     try:
-        c = _extract(name, search, work / "c", "c")
-        r = _extract(name, search, work / "rc", "rc") if rc and c.devices() else None
+        c = extract_cell(name, search, work / "c", "c")
+        r = extract_cell(name, search, work / "rc", "rc") if rc and c.devices() else None
         an, n = functional(spec, c, r, corner, work)
         runs += n
         fig = an.figures

@@ -42,7 +42,7 @@ import klayout.db as db
 from umpassadder.cells import library
 from umpassadder.cells.generate import drawing
 from umpassadder.errors import CheckFailed, ToolMissing, UserError
-from umpassadder.sim import cellsim
+from umpassadder.sim import cellconfig, cellsim
 from umpassadder.sim.netlist import parse
 from umpassadder.tech.layers import GDS
 from umpassadder.tech.pitch import H
@@ -84,14 +84,14 @@ def parse_cells(arg: str | None) -> list[str]:
 
 def parse_corners(arg: str | None) -> list[str]:
     if arg is None:
-        return list(cellsim.CORNERS)
+        return list(cellconfig.CORNERS)
     names = [c.strip() for c in arg.split(",") if c.strip()]
     if not names:
         raise UserError("--corners is empty")
-    bad = [c for c in names if c not in cellsim.CORNERS]
+    bad = [c for c in names if c not in cellconfig.CORNERS]
     if bad:
-        raise UserError(f"unknown corner {bad[0]!r} (known: {', '.join(cellsim.CORNERS)})")
-    return [c for c in cellsim.CORNERS if c in names]
+        raise UserError(f"unknown corner {bad[0]!r} (known: {', '.join(cellconfig.CORNERS)})")
+    return [c for c in cellconfig.CORNERS if c in names]
 
 
 # ---------------------------------------------------------------- helpers
@@ -436,7 +436,7 @@ CSV_COLUMNS = ("cell", "width_um", "area_um2", "transistors", "cdl_transistors",
 
 def _cell_row(run: CellsRun, name: str, png_rel: str) -> dict[str, str]:
     info = run.infos[name]
-    s = {c: run.sims.get((name, c)) for c in cellsim.CORNERS}
+    s = {c: run.sims.get((name, c)) for c in cellconfig.CORNERS}
     mine = [r for r in run.results if r.item == name]
     ct = info.contacts
     return {
@@ -482,13 +482,13 @@ def render_md(run: CellsRun, rows: list[dict[str, str]], command: str) -> str:
         f"Width on the {0.46:.2f} um grid; area = width x {H / 1000:.2f} um (the bit pitch). "
         "Transistors: drawn by the cell's generator (CDL count in brackets when it differs). "
         f"Delay: worst single-input arc, 50 % input to VDD/2 output, every output loaded "
-        f"with {cellsim.C_DELAY * 1e15:.0f} fF, on the extracted C netlist (RC when it moves "
-        f"the delay by more than {cellsim.RC_LIMIT_PCT:g} %); slew 10-90 % of the output's "
+        f"with {cellconfig.C_DELAY * 1e15:.0f} fF, on the extracted C netlist (RC when it moves "
+        f"the delay by more than {cellconfig.RC_LIMIT_PCT:g} %); slew 10-90 % of the output's "
         f"own swing. Swing high: the level an NMOS pass network gives a node (no keeper; "
         f"reduced-swing outputs, umpa_n1b's inner node X, and the restoring inverters' "
         f"input A driven through an NMOS pass device). Keeper static: I(VPWR) with the "
-        f"restored node high. Leakage: max I(VPWR) over the vectors. VDD {cellsim.VDD} V, "
-        f"{cellsim.TEMP_C:g} C. Contacts: licon cuts on diffusion / tap / poly, mcon, via1; "
+        f"restored node high. Leakage: max I(VPWR) over the vectors. VDD {cellconfig.VDD} V, "
+        f"{cellconfig.TEMP_C:g} C. Contacts: licon cuts on diffusion / tap / poly, mcon, via1; "
         "diffusion+tap contact regions with >= 2 cuts / with 1 cut.", "",
         "| cell | W um | area um^2 | T | delay tt/ss ps | slew tt/ss ps | swing high tt (V) "
         "| swing high ss (V) | keeper static tt/ss uA | leak tt/ss nA | licon d/t/p | mcon "
@@ -514,9 +514,9 @@ def render_md(run: CellsRun, rows: list[dict[str, str]], command: str) -> str:
     if other:
         L += ["", "## Tie, tap and end cells (DC benches)", "",
               "umpa_tie: levels unloaded and under its real load (" +
-              f"{cellsim.TIE_FANOUT} units per output, each a pass-device gate and an OFF "
+              f"{cellconfig.TIE_FANOUT} units per output, each a pass-device gate and an OFF "
               "nfet+pfet pass pair whose far side sits at the other rail: leakage only), the "
-              f"load current, and the output resistance from a {cellsim.I_TIE_TEST * 1e6:g} uA "
+              f"load current, and the output resistance from a {cellconfig.I_TIE_TEST * 1e6:g} uA "
               "step with the load current that would move the output by 1 mV. umpa_tap / "
               "umpa_end: I(VPWR), and VPB / VNB read through the cell when the bench only "
               "pulls them the wrong way through 1 Gohm.", "",

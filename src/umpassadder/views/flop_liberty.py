@@ -63,7 +63,8 @@ from umpassadder.cells.library import CellSpec
 from umpassadder.errors import CheckFailed
 from umpassadder.sim import flopsim as fs
 from umpassadder.sim import ngspice
-from umpassadder.sim.cellsim import VDD, Bench, _extract
+from umpassadder.sim.cellbench import Bench, extract_cell
+from umpassadder.sim.cellconfig import VDD
 from umpassadder.sim.netlist import Subckt
 from umpassadder.views import liberty as lib
 from umpassadder.views import libfunc
@@ -331,7 +332,7 @@ def characterise(name: str, corner: str, work: Path, search: list[Path] | None =
     t0 = time.monotonic()
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
-    sub = _extract(name, [Path(p) for p in (search or [spec.folder])], work / "c", "c")
+    sub = extract_cell(name, [Path(p) for p in (search or [spec.folder])], work / "c", "c")
     fc = FlopChar(name, corner)
     _pins(spec, sub, corner, work / "pins", fc)
     cap_clk = max(fc.cap_rise["CLK"], fc.cap_fall["CLK"])

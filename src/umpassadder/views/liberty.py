@@ -72,7 +72,8 @@ from umpassadder.cells.arcs import Arc, arcs
 from umpassadder.cells.library import CellSpec
 from umpassadder.errors import CheckFailed, UserError
 from umpassadder.sim import ngspice
-from umpassadder.sim.cellsim import GMIN, TEMP_C, VDD, Bench, _extract, _place, _supply
+from umpassadder.sim.cellbench import Bench, extract_cell, place, supply
+from umpassadder.sim.cellconfig import GMIN, TEMP_C, VDD
 from umpassadder.sim.netlist import Subckt
 from umpassadder.views.libfunc import Cond, conditions
 
@@ -177,7 +178,7 @@ def build_bench(spec: CellSpec, sub: Subckt, corner: str, arcs_: list[Arc] | Non
             src = f"in_{inst}"
             b.lines.append(f"Vsrc_{inst} {src} 0 {_pwl_toggle(edges)}")
             vec.append(f"v({src})")
-            ports = {"VPWR": _supply(b, inst), "VGND": "0", "VNB": "0"}
+            ports = {"VPWR": supply(b, inst), "VGND": "0", "VNB": "0"}
             ports["VPB"] = ports["VPWR"]
             meters = [b.supplies[inst]]
             b.lines.append(f"Vm_{inst}_sw {src} {inst}_sw 0")
@@ -196,7 +197,7 @@ def build_bench(spec: CellSpec, sub: Subckt, corner: str, arcs_: list[Arc] | Non
                     ports[p] = "0"
             for o in spec.outputs:
                 ports[o] = f"{inst}_o_{o.lower()}"
-            _place(b, inst, sub, "dut", ports)
+            place(b, inst, sub, "dut", ports)
             out = ports[arc.out]
             b.lines.append(f"Cl_{inst} {out} 0 {cb.loads[0] * 1e-12:g}")
             cb.timing.append(TimingInst(inst, cond, ci, out, src, meters, b.supplies[inst],
@@ -221,18 +222,18 @@ def build_bench(spec: CellSpec, sub: Subckt, corner: str, arcs_: list[Arc] | Non
                     ports[p] = "vdd" if v else "0"
                 for o in spec.outputs:
                     ports[o] = f"{inst}_o_{o.lower()}"
-                _place(b, inst, sub, "dut", ports)
+                place(b, inst, sub, "dut", ports)
                 cb.caps.append(CapInst(inst, pin, state, f"i(vm_{inst})"))
                 vec.append(f"i(vm_{inst})")
     if leakage:
-        ports = {"VPWR": _supply(b, "s"), "VGND": "0", "VNB": "0"}
+        ports = {"VPWR": supply(b, "s"), "VGND": "0", "VNB": "0"}
         ports["VPB"] = ports["VPWR"]
         for i in spec.inputs:
             b.lines.append(f"Vdc_{i.lower()} dc_{i.lower()} 0 0")
             ports[i] = f"dc_{i.lower()}"
         for o in spec.outputs:
             ports[o] = f"s_o_{o.lower()}"
-        _place(b, "s", sub, "dut", ports)
+        place(b, "s", sub, "dut", ports)
         for k, (v, _) in enumerate(spec.truth_table() or [({}, {})]):
             b.control += [f"alter vdc_{i.lower()} dc = {v[i] * VDD:g}" for i in spec.inputs]
             b.control.append("op")
@@ -423,7 +424,7 @@ EXTRACT_MODE = "c"
 def netlist(name: str, work: Path, search: list[Path] | None = None) -> Subckt:
     """The cell's committed layout, extracted with parasitic C."""
     spec = library.spec(name)
-    return _extract(name, [Path(p) for p in (search or [spec.folder])], work / EXTRACT_MODE,
+    return extract_cell(name, [Path(p) for p in (search or [spec.folder])], work / EXTRACT_MODE,
                     EXTRACT_MODE)
 
 

@@ -9,7 +9,7 @@ import numpy as np
 from umpassadder.cells import library
 from umpassadder.cells.library import CellSpec
 from umpassadder.errors import CheckFailed
-from umpassadder.sim.cellsim import TEMP_C, VDD
+from umpassadder.sim.cellconfig import TEMP_C, VDD
 from umpassadder.views.liberty import (DIGITS, LIB_NAME, LOADS_PF, SLEW_HI, SLEW_LO, SLEWS_NS,
                                        CellChar, RawCell)
 from umpassadder.views.libfunc import sop, cdl_ports
