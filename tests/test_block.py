@@ -7,6 +7,8 @@ import pytest
 
 from umpassadder.cells import library
 from umpassadder.views import block as blk
+from umpassadder.views import blockflow
+from umpassadder.views import blockreport
 
 pytestmark = pytest.mark.slow
 
@@ -14,7 +16,7 @@ pytestmark = pytest.mark.slow
 @pytest.fixture(scope="module")
 def run(tmp_path_factory, slice_build):
     # the macros come from this session's build of the slices (conftest: from source)
-    return blk.run_block(tmp_path_factory.mktemp("block"), build_dir=slice_build[0])
+    return blockflow.run_block(tmp_path_factory.mktemp("block"), build_dir=slice_build[0])
 
 
 def test_block_flow_is_clean(run):
@@ -57,15 +59,15 @@ def test_block_reads_the_library_tree_alone(run):
 
 
 def test_block_planted_faults_are_caught(run, tmp_path, record_property):
-    res = blk.planted_faults(run, tmp_path)
-    assert [r.item for r in res] == list(blk.FAULTS)
+    res = blockflow.planted_faults(run, tmp_path)
+    assert [r.item for r in res] == list(blockflow.FAULTS)
     assert all(r.ok for r in res), [r.line() for r in res if not r.ok]
     for r in res:
         record_property("caught", f"block fault {r.item}: {r.detail[:140]}")
 
 
 def test_block_report(run, tmp_path):
-    text = blk.report_md(run, [], None)
+    text = blockreport.report_md(run, [], None)
     assert "| magic-drc | PASS |" in text and "| lvs | PASS |" in text
     for cell in library.CELL_NAMES:
         assert f"| {cell} |" in text

@@ -14,6 +14,7 @@ from umpassadder.views import liberty as lib
 from umpassadder.views import libwrite
 from umpassadder.views import synth
 from umpassadder.views import block as blk
+from umpassadder.views import blockflow
 
 from tool_required import require_tools
 
@@ -81,7 +82,7 @@ def test_synthesised_block_is_clean_and_lvs_catches_a_changed_netlist(results, t
     assert swapped != text
     badsch = tmp_path / "bad.spice"
     badsch.write_text(swapped)
-    res = blk.check_merged(sb.run, badsch, tmp_path / "fault", kit=False)
+    res = blockflow.check_merged(sb.run, badsch, tmp_path / "fault", kit=False)
     lvs = [r for r in res if r.check == "lvs"]
     assert lvs and not lvs[0].ok, [r.line() for r in res]
     record_property("caught", f"synth block: nand2 output and input exchanged in the schematic: {lvs[0].detail[:100]}")

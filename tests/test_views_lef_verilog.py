@@ -17,7 +17,7 @@ from umpassadder.views import lef as lefv
 from umpassadder.views import techlef
 from umpassadder.tech.pitch import H
 from umpassadder.views import verilog as vv
-from umpassadder.views.block import SLICE_DEFAULTS
+from umpassadder.views.blockflow import SLICE_DEFAULTS
 
 
 def run_cli(*args: str) -> subprocess.CompletedProcess:

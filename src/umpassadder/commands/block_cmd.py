@@ -16,6 +16,8 @@ from pathlib import Path
 from umpassadder.commands import userfiles
 from umpassadder.errors import CheckFailed, UserError
 from umpassadder.views import block as blk
+from umpassadder.views import blockflow
+from umpassadder.views import blockreport
 
 log = logging.getLogger(__name__)
 
@@ -40,15 +42,15 @@ def run(args: argparse.Namespace) -> int:
         for name in blk.MACROS.values():
             userfiles.built_slice(args.build, name, need_cdl=True, flat_ok=False)
     t0 = time.perf_counter()
-    r = blk.run_block(args.out, args.build, args.density)
-    faults = [] if args.no_faults else blk.planted_faults(r, args.out / "faults")
+    r = blockflow.run_block(args.out, args.build, args.density)
+    faults = [] if args.no_faults else blockflow.planted_faults(r, args.out / "faults")
     png = None
     if not args.no_picture and r.gds is not None:
-        png = blk.picture(r.gds, args.report_dir / "block.png")
+        png = blockreport.picture(r.gds, args.report_dir / "block.png")
     args.report_dir.mkdir(parents=True, exist_ok=True)
     report = args.report_dir / "block.md"
     tmp = report.with_name(".block.md.tmp")
-    tmp.write_text(blk.report_md(r, faults, png))
+    tmp.write_text(blockreport.report_md(r, faults, png))
     tmp.replace(report)
     fp = r.floorplan
     assert fp

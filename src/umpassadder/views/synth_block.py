@@ -18,6 +18,7 @@ from pathlib import Path
 from umpassadder.tech.pitch import H, SITE_W
 from umpassadder.verify.result import CheckResult
 from umpassadder.views import block as blk
+from umpassadder.views import blockflow
 from umpassadder.views.synth import SynthResult
 
 log = logging.getLogger(__name__)
@@ -29,7 +30,7 @@ ASPECT = 1.0                  # core height / width
 @dataclass
 class SynthBlock:
     top: str
-    run: blk.BlockRun
+    run: blockflow.BlockRun
     core_um: tuple[float, float] = (0.0, 0.0)
     results: list[CheckResult] = field(default_factory=list)
 
@@ -53,10 +54,10 @@ def run_synth_block(res: SynthResult, out: Path, kit: bool = True) -> SynthBlock
     out = out.resolve()
     out.mkdir(parents=True, exist_ok=True)
     top = res.netlist.name.split(".")[0]
-    run = blk.BlockRun(out, top=top)
+    run = blockflow.BlockRun(out, top=top)
     sb = SynthBlock(top, run)
-    lefs = blk.tree_lefs(())
-    libs = blk.liberty_files(())
+    lefs = blockflow.tree_lefs(())
+    libs = blockflow.liberty_files(())
     views = out / "views"
     views.mkdir(parents=True, exist_ok=True)
     netlist = res.netlist.resolve()
@@ -66,9 +67,9 @@ def run_synth_block(res: SynthResult, out: Path, kit: bool = True) -> SynthBlock
     sb.core_um = (fp.cols * SITE_W / 1000, fp.rows * H / 1000)
     log.info("%s: %d cells, core %.1f x %.1f um; OpenROAD", top, sum(res.cells.values()),
              *sb.core_um)
-    run.def_path = blk.run_openroad(run, fp, netlist, lefs, libs)
+    run.def_path = blockflow.run_openroad(run, fp, netlist, lefs, libs)
     def_text = run.def_path.read_text()
-    run.counts = blk.count_cells(def_text)
+    run.counts = blockflow.count_cells(def_text)
     run.results.append(CheckResult(
         "drt", top, run.drt_violations == 0, f"{run.drt_violations} detailed-routing violations",
         figures={"violations": run.drt_violations}))
@@ -76,8 +77,8 @@ def run_synth_block(res: SynthResult, out: Path, kit: bool = True) -> SynthBlock
     lu.item = top
     run.results.append(lu)
     run.mag_dir = out / "magic"
-    blk.merge_magic(run.def_path, {}, run.mag_dir, lefs[0], top)
-    run.results += blk.check_merged(run, schematic, out / "checks", kit=kit)
+    blockflow.merge_magic(run.def_path, {}, run.mag_dir, lefs[0], top)
+    run.results += blockflow.check_merged(run, schematic, out / "checks", kit=kit)
     run.seconds["total"] = time.perf_counter() - t0
     sb.results = run.results
     return sb

@@ -1,0 +1,382 @@
+"""The OpenROAD block run: slices built, views from the tree, OpenROAD (floorplan,
+taps, placement, routing), the Magic merge of the routed DEF with our cells, and its
+checks (Magic DRC, the kit deck, netgen LVS against the schematic, latch-up taps); then
+the planted faults, each on a copy of the routed DEF."""
+from __future__ import annotations
+
+import logging
+import re
+import shutil
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from umpassadder import tools
+from umpassadder.cells import library
+from umpassadder.errors import CheckFailed, UserError
+from umpassadder.libpaths import LIB_NAME, TREE, TREE_LEF, TREE_LIB
+from umpassadder.tech.pitch import SITE_W
+from umpassadder.verify.result import CheckResult
+from umpassadder.views import lef as lefv
+from umpassadder.views import verilog as vv
+from umpassadder.views.block import log, TOP, BITS, MACROS, block_netlist, block_verilog, verilog_to_spice, Floorplan, floorplan, render_tcl, def_components, tap_check
+
+log = logging.getLogger(__name__)
+
+
+# ---------------------------------------------------------------------------- the run
+SLICE_DEFAULTS = {"solver": "cpsat", "time_limit": 3.0, "workers": 8, "seed": 1, "contacts": 2}
+
+
+@dataclass
+class BlockRun:
+    """Everything one block run produced and measured."""
+
+    out: Path
+    top: str = TOP
+    floorplan: Floorplan | None = None
+    def_path: Path | None = None
+    mag_dir: Path | None = None
+    gds: Path | None = None
+    slice_dirs: dict[str, Path] = field(default_factory=dict)
+    seconds: dict[str, float] = field(default_factory=dict)
+    openroad_steps: dict[str, float] = field(default_factory=dict)
+    counts: dict[str, int] = field(default_factory=dict)
+    results: list[CheckResult] = field(default_factory=list)
+    drt_violations: int = -1
+    l1m1_vias: int = 0
+    li1_wires: int = -1
+    li1_pin_conns: int = 0
+    wirelength_um: float = 0.0
+
+    @property
+    def ok(self) -> bool:
+        return bool(self.results) and all(r.ok for r in self.results)
+
+
+def _timed(run: BlockRun, key: str, fn):  # type: ignore[no-untyped-def]
+    t0 = time.perf_counter()
+    try:
+        return fn()
+    finally:
+        run.seconds[key] = time.perf_counter() - t0
+
+
+def ensure_slices(build_dir: Path | None, out: Path) -> dict[str, Path]:
+    """Folders of the built macros: taken from ``build_dir`` (``umpassadder build``
+    output) or built here into ``out``/slices with the build command's defaults."""
+    from umpassadder.slices.slice import Slice
+    dirs: dict[str, Path] = {}
+    for name in MACROS.values():
+        if build_dir is not None:
+            folder = build_dir / name
+            if not (folder / f"{name}.mag").exists() or not (folder / f"{name}.cdl").exists():
+                raise UserError(f"{folder} holds no built {name} (run `umpassadder build {name} "
+                                f"--out {build_dir}`)")
+            dirs[name] = folder
+            continue
+        folder = out / "slices" / name
+        log.info("building slice %s into %s", name, folder)
+        s = Slice.from_name(name)
+        s.place(**SLICE_DEFAULTS)
+        tmp = folder.with_name(f".{name}.tmp")
+        if tmp.exists():
+            shutil.rmtree(tmp)
+        s.write_mag(tmp)
+        if folder.exists():
+            shutil.rmtree(folder)
+        tmp.rename(folder)
+        dirs[name] = folder
+    return dirs
+
+
+def search_dirs(run: BlockRun) -> list[Path]:
+    dirs = [TREE / "mag"] + list(run.slice_dirs.values())
+    if run.mag_dir:
+        dirs.append(run.mag_dir)
+    return dirs
+
+
+def tree_lefs(macros: tuple[str, ...]) -> list[Path]:
+    """The library tree's LEF a flow reads: the tech LEF, the cells, the used slices."""
+    files = [TREE_LEF / f"{LIB_NAME}_tech.tlef", TREE_LEF / f"{LIB_NAME}.lef",
+             *(TREE_LEF / f"{n}.lef" for n in macros)]
+    missing = [p for p in files if not p.exists()]
+    if missing:
+        raise UserError(f"no {missing[0]}: run `make lib` first")
+    return files
+
+
+def liberty_files(macros: tuple[str, ...], corner: str = "tt") -> list[Path]:
+    """The library tree's Liberty of one corner: the cells and the used slices."""
+    files = [TREE_LIB / f"{LIB_NAME}_{corner}_3v30.lib",
+             *(TREE_LIB / f"{n}_{corner}_3v30.lib" for n in macros)]
+    missing = [p for p in files if not p.exists()]
+    if missing:
+        raise UserError(f"no {missing[0]}: run `make lib` first")
+    return files
+
+
+def merge_magic(def_path: Path, slice_dirs: dict[str, Path], work: Path, tech_lef: Path,
+                top: str = TOP) -> Path:
+    """Magic reads the library's tech LEF (layers, vias) and the routed DEF; the
+    components resolve to our .mag cells and the slices' .mag on the search path.  Saves
+    ``<top>.mag``."""
+    work = work.resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    dirs = [TREE / "mag"] + list(slice_dirs.values())
+    mag = work / f"{top}.mag"
+    if mag.exists():
+        mag.unlink()
+    script = "\n".join([*(f"addpath {d.resolve()}" for d in dirs),
+                        f"lef read {tech_lef.resolve()}",
+                        f"def read {def_path.resolve()}",
+                        f"save {top}"])
+    res = tools.magic(script, work, log_name="def_read.log")
+    if not mag.exists():
+        raise CheckFailed(f"Magic wrote no {top}.mag (see {work}/def_read.log)")
+    missing = re.findall(r"[Cc]ell (\S+) .*(?:not found|could not be found)", res.stdout)
+    if missing:
+        raise CheckFailed(f"Magic could not find cells {sorted(set(missing))} on its search path")
+    return mag
+
+
+def drt_violation_count(report: Path) -> int:
+    if not report.exists():
+        return -1
+    return sum(1 for ln in report.read_text().splitlines() if ln.startswith("violation type"))
+
+
+def run_openroad(run: BlockRun, fp: Floorplan, netlist: Path, lefs: list[Path],
+                 liberty: list[Path], density: float = 0.6) -> Path:
+    work = run.out / "openroad"
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    tcl = render_tcl(fp, work, netlist, lefs, liberty, density, run.top)
+    (work / "flow.tcl").write_text(tcl)
+    log.info("OpenROAD: floorplan, taps, placement, PDN, routing (log: %s)", work / "openroad.log")
+    res = tools.run(["openroad", "-no_init", "-no_splash", "-exit", str(work / "flow.tcl")],
+                    cwd=work, timeout=3600, check=False, log_name="openroad.log")
+    text = res.stdout + res.stderr
+    prev = 0.0
+    for m in re.finditer(r"^UMPA_STEP (\S+) ([\d.]+)", text, re.M):
+        run.openroad_steps[m.group(1)] = float(m.group(2)) - prev
+        prev = float(m.group(2))
+    def_path = work / f"{run.top}.def"
+    if res.returncode != 0 or not def_path.exists():
+        errs = [ln for ln in text.splitlines() if "ERROR" in ln or ln.startswith("Error")]
+        raise CheckFailed(f"OpenROAD failed ({'; '.join(errs[:3]) or f'exit {res.returncode}'}); "
+                          f"see {work}/openroad.log")
+    run.drt_violations = drt_violation_count(work / "drt_violations.rpt")
+    wl = re.findall(r"^Total wire length = ([\d.]+) um", text, re.M)
+    run.wirelength_um = float(wl[-1]) if wl else 0.0
+    return def_path
+
+
+def count_cells(def_text: str) -> dict[str, int]:
+    out: dict[str, int] = {}
+    for c in def_components(def_text):
+        out[c.cell] = out.get(c.cell, 0) + 1
+    return dict(sorted(out.items()))
+
+
+def li1_pin_connections() -> int:
+    """Connections of the block's netlist to leaf-cell pins drawn on li1 (from the cell
+    LEF): each needs at least one mcon from the router."""
+    macros = lefv.parse_lef(lefv.render_cell_lef())
+    li1 = {(m, p.name) for m, mac in macros.items() for p in mac.pins
+           if p.shapes and all(lay == "li1" for lay, _b in p.shapes)}
+    return sum(1 for _i, cell, conn in block_netlist().instances for pin in conn
+               if (cell, pin) in li1)
+
+
+def check_merged(run: BlockRun, schematic: Path, work: Path, kit: bool = True
+                 ) -> list[CheckResult]:
+    """Magic DRC, LVS (extraction vs the Verilog netlist as SPICE) and the kit deck on
+    the merged block in ``run.mag_dir``."""
+    from umpassadder.verify import magic_flow as mf
+    from umpassadder.verify.klayout_kit import kit_drc
+    from umpassadder.verify.lvs import lvs
+    search = search_dirs(run)
+    work = work.resolve()
+    res: list[CheckResult] = []
+
+    def step(check: str, fn) -> None:  # type: ignore[no-untyped-def]
+        t0 = time.perf_counter()
+        try:
+            r = fn()
+        except (CheckFailed, UserError) as exc:
+            r = CheckResult(check, run.top, False, f"{type(exc).__name__}: {exc}")
+        r.seconds = time.perf_counter() - t0
+        run.seconds[check] = r.seconds
+        res.append(r)
+
+    log.info("checks on %s: Magic DRC, extraction + LVS%s", run.top, ", kit deck" if kit else "")
+
+    def drc() -> CheckResult:
+        d = mf.drc(run.top, search, work / "drc")
+        return CheckResult("magic-drc", run.top, d.clean, d.summary(), figures={"errors": d.count})
+
+    def lvs_check() -> CheckResult:
+        t0 = time.perf_counter()
+        sp = mf.extract(run.top, search, work / "ext", "lvs")
+        run.seconds["extract"] = time.perf_counter() - t0
+        r = lvs(sp, run.top, schematic, run.top, work / "lvs")
+        return CheckResult("lvs", run.top, r.ok, r.summary())
+
+    def kit_check() -> CheckResult:
+        t0 = time.perf_counter()
+        gds = mf.write_gds(run.top, search, work / "gds" / f"{run.top}.gds")
+        run.gds = gds
+        run.seconds["gds"] = time.perf_counter() - t0
+        return kit_drc(gds, run.top, work / "kit")
+
+    (work / "gds").mkdir(parents=True, exist_ok=True)
+    step("magic-drc", drc)
+    step("lvs", lvs_check)
+    if kit:
+        step("klayout-kit", kit_check)
+    return res
+
+
+def run_block(out: Path, build_dir: Path | None = None, density: float = 0.6,
+              kit: bool = True) -> BlockRun:
+    """The whole flow (see the module docstring); checks land in ``run.results``."""
+    t_all = time.perf_counter()
+    out = out.resolve()                 # the tools run in their own folders
+    build_dir = build_dir.resolve() if build_dir is not None else None
+    out.mkdir(parents=True, exist_ok=True)
+    run = BlockRun(out)
+    run.slice_dirs = _timed(run, "slices", lambda: ensure_slices(build_dir, out))
+    views = out / "views"
+    views.mkdir(parents=True, exist_ok=True)
+
+    def make_views() -> tuple[list[Path], Path, Path]:
+        # OpenROAD reads the library tree lib/umpa_hv/ and nothing else (tech LEF, cell
+        # and slice LEF, tt Liberty); the block's own netlist is written here
+        lefs = tree_lefs(tuple(MACROS.values()))
+        bn = block_netlist()
+        netlist = vv.write_text(views / f"{TOP}.v", block_verilog(bn))
+        sch = vv.write_text(views / f"{TOP}.spice", verilog_to_spice(
+            netlist.read_text(), TOP, {n: d / f"{n}.cdl" for n, d in run.slice_dirs.items()}))
+        return lefs, netlist, sch
+
+    lefs, netlist, schematic = _timed(run, "views", make_views)
+    # the netlist's function, before any layout: iverilog against a + (b ^ SUB) + ci
+    from umpassadder.slices.slice import Slice
+    cells_v = vv.write_text(views / "umpa_hv.v", vv.render_cell_verilog())
+    slice_v = [vv.write_text(views / f"{n}.v", vv.slice_module(Slice.from_name(n).netlist))
+               for n in MACROS.values()]
+    sim = _timed(run, "verilog-sim", lambda: vv.check_adder(
+        [cells_v, *slice_v, netlist], TOP, BITS, out / "sim", cin="CI", cout="CO", sub="SUB"))
+    sim.seconds = run.seconds["verilog-sim"]
+    run.results.append(sim)
+    cols = {n: lefv.parse_lef((TREE_LEF / f"{n}.lef").read_text())[n].width // SITE_W
+            for n in MACROS.values()}
+    run.floorplan = fp = floorplan(cols)
+    run.def_path = _timed(run, "openroad", lambda: run_openroad(
+        run, fp, netlist, lefs, liberty_files(tuple(MACROS.values())), density))
+    def_text = run.def_path.read_text()
+    run.counts = count_cells(def_text)
+    nets = def_text.split("\nNETS", 1)[-1]
+    run.l1m1_vias = len(re.findall(r"\bL1M1_PR\w*", nets))
+    run.li1_wires = len(re.findall(r"\bli1 \( -?\d+ -?\d+ \) \(", nets))
+    run.li1_pin_conns = li1_pin_connections()
+    run.results.append(CheckResult(
+        "drt", TOP, run.drt_violations == 0,
+        f"{run.drt_violations} detailed-routing violations" if run.drt_violations >= 0
+        else "no violation report", run.openroad_steps.get("detailed_route", 0.0),
+        figures={"violations": run.drt_violations}))
+    lu = tap_check(def_text)
+    run.results.append(lu)
+    log.info("DEF: %d components, %d drt violations; Magic merge and checks", len(def_components(def_text)),
+             run.drt_violations)
+    run.mag_dir = out / "magic"
+    _timed(run, "merge", lambda: merge_magic(run.def_path, run.slice_dirs, run.mag_dir,  # type: ignore[arg-type]
+                                             lefs[0], run.top))
+    run.results += check_merged(run, schematic, out / "checks", kit=kit)
+    run.seconds["total"] = time.perf_counter() - t_all
+    return run
+
+
+# ---------------------------------------------------------------------------- planted faults
+FAULTS = ("open-net", "narrow-met1", "missing-tap")
+
+
+def plant(def_text: str, kind: str) -> tuple[str, str]:
+    """A damaged copy of a routed DEF and what was done to it.
+
+    open-net: the routing of the carry net c8 (fa7 -> csa4 C0) is removed (LVS must fail);
+    narrow-met1: a 0.10 um wide met1 wire (met1.1 is 0.14) is added to VGND in the die
+    margin (Magic DRC and the kit deck must fail); missing-tap: the tap nearest to a logic
+    cell is removed (the latch-up tap check must fail)."""
+    if kind == "open-net":
+        pat = re.compile(r"^(\s*- c8 (?:\( [^)]* \) ?)+)\+ USE SIGNAL\s*\+ ROUTED.*?;", re.S | re.M)
+        new, n = pat.subn(r"\1+ USE SIGNAL ;", def_text)
+        if n != 1:
+            raise CheckFailed("planted fault: net c8 not found routed in the DEF")
+        return new, "routing of net c8 removed"
+    if kind == "narrow-met1":
+        anchor = "\n    - VGND "
+        i = def_text.find(anchor, def_text.find("SPECIALNETS"))
+        j = def_text.find("\n", def_text.find("+ ROUTED", i))
+        if i < 0 or j < 0:
+            raise CheckFailed("planted fault: no routed VGND special net in the DEF")
+        wire = "\n      NEW met1 100 + SHAPE STRIPE ( 1000 1000 ) ( 3000 1000 )"
+        return def_text[:j] + wire + def_text[j:], "met1 wire 0.10 um wide at (1.0-3.0, 1.0) um"
+    if kind == "missing-tap":
+        comps = def_components(def_text)
+        taps = [c for c in comps if c.cell == "umpa_tap"]
+        logic = [c for c in comps if c.cell in library.CELL_NAMES
+                 and c.cell not in ("umpa_tap", "umpa_end", "umpa_fa_mirror")]
+        if not taps or not logic:
+            raise CheckFailed("planted fault: no tap or no logic cell in the DEF")
+        pairs = [(abs(t.x - c.x), t.name) for c in logic for t in taps if t.y == c.y]
+        if not pairs:
+            raise CheckFailed("planted fault: no logic cell shares a row with a tap")
+        victim = min(pairs)[1]
+        pat = re.compile(rf"^\s*- {re.escape(victim)} umpa_tap .*?;\n", re.M)
+        new, n = pat.subn("", def_text)
+        if n != 1:
+            raise CheckFailed(f"planted fault: tap {victim} not found")
+        new = re.sub(r"^COMPONENTS (\d+) ;", lambda m: f"COMPONENTS {int(m.group(1)) - 1} ;",
+                     new, count=1, flags=re.M)
+        return new, f"tap {victim} removed"
+    raise UserError(f"unknown planted fault {kind!r} (known: {', '.join(FAULTS)})")
+
+
+def planted_faults(run: BlockRun, work: Path) -> list[CheckResult]:
+    """Each fault on a copy of the run's DEF; ok = caught by the check that must catch it."""
+    assert run.def_path
+    work = work.resolve()
+    text = run.def_path.read_text()
+    schematic = run.out / "views" / f"{TOP}.spice"
+    out = []
+    for kind in FAULTS:
+        log.info("planted fault %s", kind)
+        t0 = time.perf_counter()
+        bad, what = plant(text, kind)
+        fw = work / kind
+        if fw.exists():
+            shutil.rmtree(fw)
+        fw.mkdir(parents=True)
+        (fw / f"{TOP}.def").write_text(bad)
+        if kind == "missing-tap":
+            results = [tap_check(bad)]
+            want = {"lu-taps"}
+        else:
+            frun = BlockRun(fw, slice_dirs=dict(run.slice_dirs))
+            frun.mag_dir = fw / "magic"
+            merge_magic(fw / f"{TOP}.def", run.slice_dirs, frun.mag_dir,
+                        tree_lefs(tuple(MACROS.values()))[0])
+            results = check_merged(frun, schematic, fw / "checks", kit=kind == "narrow-met1")
+            want = {"lvs"} if kind == "open-net" else {"magic-drc", "klayout-kit"}
+        failed = {r.check for r in results if not r.ok}
+        caught = want <= failed
+        detail = (f"{what}: caught by {', '.join(sorted(want))}" if caught else
+                  f"{what}: NOT caught (failed checks: {sorted(failed) or 'none'}; wanted {sorted(want)})")
+        extra = "; ".join(r.detail.split(" see ")[0][:120] for r in results if r.check in want)
+        out.append(CheckResult("fault", kind, caught, f"{detail} [{extra}]",
+                               time.perf_counter() - t0))
+    return out
