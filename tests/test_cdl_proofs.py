@@ -69,7 +69,9 @@ def test_cell_proved_from_transistors(name):
     assert res.line().startswith(("PROVED", "SEQUENTIAL"))
     ndev = len(devices(spec.cdl.read_text()))
     assert res.devices == ndev
-    if res.status == SEQUENTIAL:
+    if spec.kind == "flop":             # proved as two latches (test_flop_proved_...)
+        assert res.status == PROVED and "positive-edge flip-flop" in res.line()
+    elif res.status == SEQUENTIAL:
         assert spec.logic is None or any(k in spec.kind.lower() for k in SEQUENTIAL_KINDS)
         assert "sequential: not proved combinationally" in res.line()
     elif spec.logic is None:
@@ -102,6 +104,53 @@ def test_slice_proved_from_transistors(name):
     want = sum(len(devices(library.spec(i.cell).cdl.read_text())) for i in s.netlist.instances)
     assert res.devices == want > 0
     assert res.line().startswith(f"PROVED: {name} (flat transistors = 4-bit adder)")
+
+
+# ---------------------------------------------------------------- the flip-flop
+def test_flop_proved_as_two_latches():
+    res = prove_cell("umpa_dfxtp_x1")
+    assert res.status == PROVED, res.line()
+    assert "M = D while CLK = 0, Q = M while CLK = 1" in res.line()
+
+
+def _flop_fault(tmp_path, edit) -> tuple[object, str]:  # type: ignore[no-untyped-def]
+    real = library.spec("umpa_dfxtp_x1").cdl.read_text()
+    damaged = edit(real)
+    assert damaged != real
+    cdl = tmp_path / "umpa_dfxtp_x1.cdl"
+    cdl.write_text(damaged)
+    return prove_cell("umpa_dfxtp_x1", cdl), damaged
+
+
+def test_fault_flop_master_enable_swapped(tmp_path, record_property):
+    """The master's multiplexer clocked like the slave's (CLKB and CLKI exchanged on XN3,
+    XP3, XN4, XP4): both latches open on the same phase."""
+    def edit(text: str) -> str:
+        out = []
+        for ln in text.splitlines():
+            if ln.split()[:1] and ln.split()[0] in ("XN3", "XP3", "XN4", "XP4"):
+                t = ln.split()
+                t[2] = {"CLKB": "CLKI", "CLKI": "CLKB"}[t[2]]
+                ln = " ".join(t)
+            out.append(ln)
+        return "\n".join(out) + "\n"
+    res, _ = _flop_fault(tmp_path, edit)
+    assert res.status == FAILED, res.line()
+    assert "master not transparent" in res.line(), res.line()
+    record_property("caught", f"umpa_dfxtp_x1 CDL, master enables swapped to the slave's "
+                              f"phase: prove_cell: {res.line()[:110]}")
+
+
+def test_fault_flop_clock_cut(tmp_path, record_property):
+    """The slave multiplexer's CLKI gate cut off (XN7 on a net nothing drives)."""
+    def edit(text: str) -> str:
+        return "\n".join(" ".join(["XN7", ln.split()[1], "CLKCUT", *ln.split()[3:]])
+                         if ln.startswith("XN7 ") else ln for ln in text.splitlines()) + "\n"
+    res, _ = _flop_fault(tmp_path, edit)
+    assert res.status == FAILED, res.line()
+    assert "gate net CLKCUT floats" in res.line(), res.line()
+    record_property("caught", f"umpa_dfxtp_x1 CDL, slave clock gate cut: prove_cell: "
+                              f"{res.line()[:110]}")
 
 
 # ---------------------------------------------------------------- planted CDL faults

@@ -76,10 +76,13 @@ def test_cdl_is_a_master_slave_flop():
         assert len(pas) == 4, (ph, pas)
 
 
-def test_cdl_proof_says_sequential():
-    from umpassadder.verify.cdlproofs import SEQUENTIAL, prove_cell
+def test_cdl_proof_proves_the_two_latches():
+    """Switch level: master transparent at CLK = 0, slave (Q = master) at CLK = 1, each
+    latch holding either value while closed (verify.cdlproofs.prove_flop)."""
+    from umpassadder.verify.cdlproofs import PROVED, prove_cell
     res = prove_cell(NAME)
-    assert res.status == SEQUENTIAL, res.line()
+    assert res.status == PROVED, res.line()
+    assert "M = D while CLK = 0" in res.line()
 
 
 # ---------------------------------------------------------------- slow: one parallel run

@@ -20,8 +20,11 @@ degraded *high* is allowed there, nowhere else); every internal gate net is driv
 uncontested and full swing or keeper-restored.  A cell with two stable states for one
 input vector is SEQUENTIAL ("sequential: not proved combinationally", not a failure) when
 its SPEC says so (``logic`` None or a kind naming one of :data:`SEQUENTIAL_KINDS`);
-otherwise it fails.  A cell without ``logic`` and without pins (tap, end, a decap) must
-hold no devices or only supply-tied ones with no static short.
+otherwise it fails.  A flip-flop (SPEC kind ``flop``) is proved as two latches
+(:func:`prove_flop`: master transparent while the clock is low, Q = master while it is
+high, each latch holding either value while closed, nothing floating or fighting).  A
+cell without ``logic`` and without pins (tap, end, a decap) must hold no devices or only
+supply-tied ones with no static short.
 
 Slices (:func:`prove_slice`): the **flat transistor netlist** -- every instance's CDL with
 its pins mapped to slice nets, internal nodes prefixed ``<instance>/``, VPWR/VGND (and the
@@ -243,6 +246,8 @@ def cell_circuit(name: str, cdl: Path | None = None) -> Circuit:
 def prove_cell(name: str, cdl: Path | None = None) -> Verdict:
     """Prove cell ``name`` from its transistors (see module docstring)."""
     spec = library.spec(name)
+    if spec.kind == "flop":
+        return prove_flop(name, cdl)
     circ = cell_circuit(name, cdl)
     sequential_ok = spec.logic is None or any(k in spec.kind.lower() for k in SEQUENTIAL_KINDS)
     if spec.logic is None:
@@ -270,6 +275,85 @@ def prove_cell(name: str, cdl: Path | None = None) -> Verdict:
         res.status = FAILED
         res.problems = [f"two stable states at {res.vector_text()} but SPEC kind "
                         f"{spec.kind!r} is combinational"]
+    return res
+
+
+def prove_flop(name: str, cdl: Path | None = None) -> Verdict:
+    """A positive-edge D flip-flop from its transistors, as two latches.
+
+    ``SPEC.extra`` names the clock, data and output pins and the master latch's storage
+    net (``master``).  Claims, each for every input and every stable state (z3):
+
+    1. a stable state exists for every (D, CLK);
+    2. nothing is wrong in any stable state: no gate net or Q floating, driven both ways,
+       held only weakly or degraded, no fight on any net, no supply short;
+    3. CLK = 0: the master follows D (``master`` = D);
+    4. CLK = 1: Q shows the master (Q = ``master``);
+    5. CLK = 1: the master holds: for every D, a stable state with ``master`` = 0 and one
+       with ``master`` = 1;
+    6. CLK = 0: the slave holds: for every D, a stable state with Q = 0 and one with Q = 1.
+
+    So Q takes at the rising edge the D the master held, and keeps it until the next
+    rising edge.  A failing claim gives the vector and the claim."""
+    spec = library.spec(name)
+    ex = spec.extra
+    clk, d, q, master = ex.get("clock"), ex.get("data"), ex.get("output"), ex.get("master")
+    if not (clk and d and q and master):
+        raise UserError(f"{name}: SPEC.extra must name clock, data, output and master")
+    t0 = time.perf_counter()
+    circ = cell_circuit(name, cdl)
+    inp = {i: z3.Bool(i) for i in circ.inputs}
+    ev = Evaluation(circ, inp)
+    res = Verdict(name, PROVED, devices=len(circ.devices), feedback=len(ev.feedback))
+    if master not in ev.states:
+        raise UserError(f"{name}: the CDL has no net {master} (SPEC.extra master)")
+    cons = ev.consistency()
+    m_val, q_val = ev.value(master), ev.value(q)
+
+    def fail(claim: str, model: z3.ModelRef) -> Verdict:
+        res.status = FAILED
+        res.vector = {i: _bit(model, inp[i]) for i in circ.inputs}
+        res.problems = [claim]
+        res.outputs = {q: str(_bit(model, q_val)), master: str(_bit(model, m_val))}
+        res.seconds = time.perf_counter() - t0
+        return res
+
+    # 1. a stable state for every input
+    free = list(ev.feedback.values()) + ev.unknowns
+    s = z3.Solver()
+    s.add(z3.ForAll(free, z3.Not(cons)) if free else z3.Not(cons))
+    if s.check() == z3.sat:
+        return fail("no stable state (the feedback loops have no consistent value)", s.model())
+    # 2. nothing wrong in any stable state
+    probs = problems(ev, {q: q_val})
+    s = z3.Solver()
+    s.add(cons, z3.Or([c for _, c in probs] or [z3.BoolVal(False)]))
+    if s.check() == z3.sat:
+        m = s.model()
+        return fail("; ".join(n for n, c in probs if _bit(m, c)), m)
+    # 3, 4: the transparent latch passes its input in every stable state
+    for claim, phase, bad in ((f"CLK = 0 but {master} != {d} (master not transparent)",
+                               z3.Not(inp[clk]), m_val != inp[d]),
+                              (f"CLK = 1 but {q} != {master} (slave not transparent)",
+                               inp[clk], q_val != m_val)):
+        s = z3.Solver()
+        s.add(cons, phase, bad)
+        if s.check() == z3.sat:
+            return fail(claim, s.model())
+    # 5, 6: the closed latch keeps either value, whatever D does
+    for clk_v, net, val, who in ((True, master, m_val, "master"), (False, q, q_val, "slave")):
+        for dv, kept in product((False, True), repeat=2):
+            s = z3.Solver()
+            s.add(cons, inp[clk] == clk_v, inp[d] == dv, val == kept)
+            if s.check() != z3.sat:
+                s2 = z3.Solver()
+                s2.add(inp[clk] == clk_v, inp[d] == dv)
+                s2.check()
+                return fail(f"CLK = {int(clk_v)}: the {who} cannot hold {net} = {int(kept)}",
+                            s2.model())
+    res.notes.append(f"positive-edge flip-flop: {master} = {d} while {clk} = 0, {q} = "
+                     f"{master} while {clk} = 1, each latch holds either value while closed")
+    res.seconds = time.perf_counter() - t0
     return res
 
 

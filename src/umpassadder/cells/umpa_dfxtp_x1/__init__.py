@@ -54,7 +54,8 @@ SPEC = CellSpec(
     notes="static CMOS master-slave, TG multiplexer latches with clocked feedback, "
           "local clock inverters CLKB/CLKI, 20 transistors",
     extra={"next_state": "D", "clocked_on": "CLK", "edge": "rising", "clock": "CLK",
-           "data": "D", "output": "Q", "state": "IQ", "state_n": "IQN", "q_function": "IQ"},
+           "data": "D", "output": "Q", "state": "IQ", "state_n": "IQN", "q_function": "IQ",
+           "master": "M"},
 )
 
 WN, WP = 1100, 1400
