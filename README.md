@@ -106,8 +106,15 @@ umpassadder density; umpassadder unmet; umpassadder datasheets
 - **Row template v2** (`docs/pitch.md`): 9 met1 tracks (4.14 um), 0.46 um columns with
   met2 on the column boundaries, cells abut on shared diffusion edges, no taps inside
   logic cells (umpa_tap every TAP_PITCH columns), select inverters shared per select
-  signal and row (the SB cells umpa_n1sb / umpa_c1sb take the complement from outside),
+  signal and row (the SB cells umpa_n1sb / umpa_c1sb take the complement from outside)
+  except where a late carry selects TG nodes: there each C1 keeps its own, which measured
+  faster (csa4_tg 2779 -> 2402 ps, csa4_hybrid 2843 -> 2600 ps; `slices/mapping.py`),
   and CP-SAT orders cells so that neighbouring pass nodes share a source/drain.
+- **Where the template binds** (`docs/pitch.md`).  On 0.46 um columns with our margins an
+  inverter needs 2 x (0.175 edge + 0.08 enclosure + 0.17 cut + 0.095 cut-to-gate) + 0.5
+  gate = 1.54 um, so 4 columns (7.62 um^2; 3 columns would fit the kit's bare values);
+  umpa_n2 holds three diffusions with no shared net in its n band (15 slots, 16 columns),
+  and a series pair needs two slots: these set the unmet area targets in reports/unmet.md.
 - **Reduced swing.**  An NMOS pass node reaches about 2.2 V at 3.3 V (tt).  The level
   every such node must reach in any slice is stated once (`cells.library.SWING_MIN_V`:
   1.9 V tt, 1.8 V ss, at least 0.35 V above the restoring inverter's 1.41 V switching
