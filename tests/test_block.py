@@ -74,7 +74,21 @@ def test_block_report(run, tmp_path):
 
 
 def test_block_reaches_li1_pins_through_mcon_only(run):
-    """Routing is met1..met3: no li1 wire, and every connection to an li1 pin needs at
-    least one mcon (LVS, above, proves they all connect)."""
+    """Routing is met1..met3: no li1 wire, and on every routed net each li1 pin has an
+    mcon of its own (LVS, above, proves they all connect)."""
     assert run.li1_wires == 0
     assert run.li1_pin_conns > 0 and run.l1m1_vias >= run.li1_pin_conns
+    assert run.li1_unreached == []
+
+
+def test_li1_check_catches_a_net_short_of_an_mcon(run):
+    """Planted: one L1M1 via removed from a routed net whose li1 pins it serves."""
+    text = run.def_path.read_text()
+    per = {n: (k, v) for n, k, v in blockflow.li1_pins_per_net(text)}
+    net = next(n for n, (k, v) in per.items() if k and v == k)
+    head, nets = text.split("\nNETS", 1)
+    i = nets.index(f"- {net} ")
+    j = nets.index("L1M1_PR", i)
+    bad = head + "\nNETS" + nets[:j] + "M1M2_PR" + nets[j + len("L1M1_PR"):]
+    short = [(n, k, v) for n, k, v in blockflow.li1_pins_per_net(bad) if v < k]
+    assert [n for n, _k, _v in short] == [net]

@@ -10,7 +10,8 @@ import numpy as np
 from umpassadder.cells.library import CellSpec
 from umpassadder.errors import CheckFailed
 from umpassadder.sim import ngspice
-from umpassadder.sim.cellconfig import VDD, EDGE, SAMPLE, SETTLE_FROM, SETTLE_TOL, RAIL_FRAC, RC_LIMIT_PCT
+from umpassadder.sim.cellconfig import (VDD, EDGE, SAMPLE, SETTLE_FROM, SETTLE_TOL, RAIL_FRAC,
+                                        RC_LIMIT_PCT)
 from umpassadder.sim.cellbench import Netlists, Bench
 
 

@@ -15,7 +15,8 @@ from umpassadder.cells.library import CellSpec
 from umpassadder.errors import CheckFailed
 from umpassadder.sim.netlist import Keeper, Subckt, find_keeper, parse
 from umpassadder.verify import magic_flow as mf
-from umpassadder.sim.cellconfig import VDD, TEMP_C, EDGE, C_LOGIC, C_DELAY, GMIN, PASS_DEV, LOAD_CELL, FULL_ARCS_SIDE_INPUTS
+from umpassadder.sim.cellconfig import (VDD, TEMP_C, EDGE, C_LOGIC, C_DELAY, GMIN, PASS_DEV,
+                                        LOAD_CELL, FULL_ARCS_SIDE_INPUTS)
 
 
 # ---------------------------------------------------------------- vector sequence

@@ -10,7 +10,8 @@ from umpassadder.cells.library import CellSpec
 from umpassadder.errors import CheckFailed
 from umpassadder.sim import magedit, ngspice
 from umpassadder.verify.result import CheckResult
-from umpassadder.sim.cellconfig import VDD, TEMP_C, I_TIE_TEST, TIE_FANOUT, TIE_PASS_N, TIE_PASS_P, TIE_TOL, GMIN, DC_BOUND_A, TAP_TOL, BIAS_R
+from umpassadder.sim.cellconfig import (VDD, TEMP_C, I_TIE_TEST, TIE_FANOUT, TIE_PASS_N,
+                                        TIE_PASS_P, TIE_TOL, GMIN, DC_BOUND_A, TAP_TOL, BIAS_R)
 from umpassadder.sim.cellbench import extract_cell, Bench, place, supply, deck
 from umpassadder.sim.cellanalysis import sig
 

@@ -79,7 +79,8 @@ from umpassadder.cells import library
 from umpassadder.errors import CheckFailed, ToolMissing
 from umpassadder.sim import ngspice
 from umpassadder.verify.result import CheckResult
-from umpassadder.sim.cellconfig import VDD, TEMP_C, CORNERS, EDGE, C_LOGIC, C_DELAY, PERIOD0, PERIOD_MAX, TMAX, RC_LIMIT_PCT
+from umpassadder.sim.cellconfig import (VDD, TEMP_C, CORNERS, EDGE, C_LOGIC, C_DELAY, PERIOD0,
+                                        PERIOD_MAX, TMAX, RC_LIMIT_PCT)
 from umpassadder.sim.cellbench import vector_sequence, netlists, logic_bench, deck
 from umpassadder.sim.cellanalysis import analyse
 from umpassadder.sim.celldc import dc_cell

@@ -10,7 +10,8 @@ import numpy as np
 from umpassadder.sim import ngspice
 from umpassadder.slices.netlist import SliceNetlist
 from umpassadder.sim.sliceconfig import SAMPLE, BAND
-from umpassadder.sim.slicevectors import inputs, outputs, Vector, pins, expected, describe, evaluate, Probe
+from umpassadder.sim.slicevectors import (inputs, outputs, Vector, pins, expected, describe,
+                                          evaluate, Probe)
 
 
 # ---------------------------------------------------------------- analysis

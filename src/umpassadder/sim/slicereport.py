@@ -4,7 +4,8 @@ from __future__ import annotations
 
 import csv
 from pathlib import Path
-from umpassadder.sim.sliceconfig import TEMP_C, BITS, EDGE, C_OUT, DRIVER, SAMPLE, BAND, RC_LIMIT_PCT, RAILS_LIMIT_PCT, N_STATIC
+from umpassadder.sim.sliceconfig import (TEMP_C, BITS, EDGE, C_OUT, DRIVER, SAMPLE, BAND,
+                                         RC_LIMIT_PCT, RAILS_LIMIT_PCT, N_STATIC)
 from umpassadder.sim.slicevectors import expected, distance, vector_order
 from umpassadder.sim.slicesim import SliceSim
 

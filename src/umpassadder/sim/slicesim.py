@@ -79,8 +79,13 @@ from umpassadder.slices.netlist import SliceNetlist
 from umpassadder.tech.pitch import H, TRACK
 from umpassadder.verify import magic_flow as mf
 from umpassadder.sim import sliceconfig as cfg
-from umpassadder.sim.sliceconfig import TEMP_C, CORNERS, VDD_DEFAULT, BITS, DRIVER, SAMPLE, SETTLE_FRAC, PERIOD0, PERIODS, RC_LIMIT_PCT, RC_WORST, RC_CHECK_STEPS, CHECK_HEADROOM, RAILS_LIMIT_PCT, N_STATIC, DC_SOLVER
-from umpassadder.sim.slicevectors import inputs, outputs, Vector, pins, describe, vector_order, carry_arcs, evaluate, Probe, reduced_swing_probes, keeper_nets, keepers_on
+from umpassadder.sim.sliceconfig import (TEMP_C, CORNERS, VDD_DEFAULT, BITS, DRIVER, SAMPLE,
+                                         SETTLE_FRAC, PERIOD0, PERIODS, RC_LIMIT_PCT, RC_WORST,
+                                         RC_CHECK_STEPS, CHECK_HEADROOM, RAILS_LIMIT_PCT, N_STATIC,
+                                         DC_SOLVER)
+from umpassadder.sim.slicevectors import (inputs, outputs, Vector, pins, describe, vector_order,
+                                          carry_arcs, evaluate, Probe, reduced_swing_probes,
+                                          keeper_nets, keepers_on)
 from umpassadder.sim.extraction import Layout, prepare, Extracted, extract, net_nodes
 from umpassadder.sim.slicebench import Bench, Dut, _add_dut, _header, _sources, _deck
 from umpassadder.sim.sliceanalysis import RunAnalysis, analyse

@@ -19,7 +19,9 @@ from umpassadder.tech.pitch import SITE_W
 from umpassadder.verify.result import CheckResult
 from umpassadder.views import lef as lefv
 from umpassadder.views import verilog as vv
-from umpassadder.views.block import log, TOP, BITS, MACROS, block_netlist, block_verilog, verilog_to_spice, Floorplan, floorplan, render_tcl, def_components, tap_check
+from umpassadder.views.block import (BITS, MACROS, TOP, Floorplan, block_netlist, block_verilog,
+                                     def_components, floorplan, render_tcl, tap_check,
+                                     verilog_to_spice)
 
 log = logging.getLogger(__name__)
 
@@ -46,7 +48,8 @@ class BlockRun:
     drt_violations: int = -1
     l1m1_vias: int = 0
     li1_wires: int = -1
-    li1_pin_conns: int = 0
+    li1_pin_conns: int = 0         # li1 pins on routed nets (two pins or more)
+    li1_unreached: list[str] = field(default_factory=list)   # routed nets short of mcons
     wirelength_um: float = 0.0
 
     @property
@@ -181,14 +184,27 @@ def count_cells(def_text: str) -> dict[str, int]:
     return dict(sorted(out.items()))
 
 
-def li1_pin_connections() -> int:
-    """Connections of the block's netlist to leaf-cell pins drawn on li1 (from the cell
-    LEF): each needs at least one mcon from the router."""
+def li1_pins_per_net(def_text: str) -> list[tuple[str, int, int]]:
+    """(net, leaf-cell pins drawn on li1 (from the cell LEF), L1M1 vias) of every routed
+    net of the DEF: a net with two pins or more.  Routing is met1 and up, so each such
+    li1 pin needs an mcon of its own; a net with one pin (a spare cell's open output) is
+    not routed and needs none."""
     macros = lefv.parse_lef(lefv.render_cell_lef())
     li1 = {(m, p.name) for m, mac in macros.items() for p in mac.pins
            if p.shapes and all(lay == "li1" for lay, _b in p.shapes)}
-    return sum(1 for _i, cell, conn in block_netlist().instances for pin in conn
-               if (cell, pin) in li1)
+    comps = {c.name: c.cell for c in def_components(def_text)}
+    out = []
+    nets = def_text.split("\nNETS", 1)[-1].split("END NETS", 1)[0]
+    for block in nets.split(";"):
+        m = re.match(r"\s*- (\S+)", block)
+        if not m:
+            continue
+        conns = re.findall(r"\( (\S+) (\S+) \)", block.split("+", 1)[0])
+        if len(conns) < 2:
+            continue
+        n_li1 = sum(1 for inst, pin in conns if (comps.get(inst), pin) in li1)
+        out.append((m.group(1), n_li1, len(re.findall(r"\bL1M1_PR\w*", block))))
+    return out
 
 
 def check_merged(run: BlockRun, schematic: Path, work: Path, kit: bool = True
@@ -282,7 +298,9 @@ def run_block(out: Path, build_dir: Path | None = None, density: float = 0.6,
     nets = def_text.split("\nNETS", 1)[-1]
     run.l1m1_vias = len(re.findall(r"\bL1M1_PR\w*", nets))
     run.li1_wires = len(re.findall(r"\bli1 \( -?\d+ -?\d+ \) \(", nets))
-    run.li1_pin_conns = li1_pin_connections()
+    per_net = li1_pins_per_net(def_text)
+    run.li1_pin_conns = sum(n for _net, n, _v in per_net)
+    run.li1_unreached = [f"{net} ({n} li1 pins, {v} mcon)" for net, n, v in per_net if v < n]
     run.results.append(CheckResult(
         "drt", TOP, run.drt_violations == 0,
         f"{run.drt_violations} detailed-routing violations" if run.drt_violations >= 0

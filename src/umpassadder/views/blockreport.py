@@ -37,7 +37,8 @@ def report_md(run: BlockRun, faults: list[CheckResult], png: Path | None) -> str
              f"{run.counts.get('umpa_tap', 0)} taps + {run.counts.get('umpa_end', 0)} umpa_end "
              "(row ends and fillers)",
              f"* detailed routing: {run.drt_violations} violations; {run.li1_pin_conns} "
-             f"connections to li1 pins, reached by {run.l1m1_vias} mcon (L1M1) vias; "
+             f"li1 pins on routed nets, reached by {run.l1m1_vias} mcon (L1M1) vias "
+             f"({len(run.li1_unreached)} routed nets with fewer mcons than li1 pins); "
              f"{run.li1_wires} li1 wires"
              + (f"; wire length {run.wirelength_um:.0f} um" if run.wirelength_um else ""),
              "",

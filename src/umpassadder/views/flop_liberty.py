@@ -63,7 +63,7 @@ from umpassadder.cells.library import CellSpec
 from umpassadder.errors import CheckFailed
 from umpassadder.sim import flopsim as fs
 from umpassadder.sim import ngspice
-from umpassadder.sim.cellbench import Bench, extract_cell
+from umpassadder.sim.cellbench import Bench, extract_cell, place
 from umpassadder.sim.cellconfig import VDD
 from umpassadder.sim.netlist import Subckt
 from umpassadder.views import liberty as lib
@@ -240,8 +240,8 @@ def _pins(spec: CellSpec, sub: Subckt, corner: str, work: Path, fc: FlopChar) ->
             b.lines.append(f"Vm_{inst} cap {inst}_pin 0")
             ports = {pin: f"{inst}_pin", other: "vdd" if v else "0"}
             q = f"{inst}_q"
-            fs._place(b, inst, sub, "dut", {"VPWR": "vdd", "VGND": "0", "VPB": "vdd",
-                                            "VNB": "0", "Q": q, **ports})
+            place(b, inst, sub, "dut", {"VPWR": "vdd", "VGND": "0", "VPB": "vdd",
+                                         "VNB": "0", "Q": q, **ports})
             caps.append((pin, inst))
     # D energy: each slew in its own window (rise at the start, fall at the middle)
     d_e, t = [], 0.0

@@ -8,7 +8,8 @@ input -> output arc (33 per slice) NLDM tables over input transition ``SLEWS_NS`
 load ``LOADS_PF`` (5 x 5): cell_rise, cell_fall, rise_transition, fall_transition and
 rise_power / fall_power (internal energy); input pin capacitances, leakage per static
 state and their mean, pg_pins VPWR / VGND, related_power_pin / related_ground_pin on every
-pin, functions (S_i, C4 of the adder), area = the LEF macro SIZE.
+pin, functions (S_i, C4 of the adder), area = the built slice's outline (its LEF
+macro SIZE says the same, which the tests check).
 
 Each arc's sensitizing condition (the side inputs, ``slice_char.condition``) is stated in
 a comment in its timing group and the library comment states the conditions.  Output is
@@ -72,6 +73,18 @@ def lef_area(slice_name: str, lef_dir: Path = LEF_DIR) -> float:
     if not m:
         raise UserError(f"{path}: no MACRO {slice_name} with a SIZE")
     return float(m.group(1)) * float(m.group(2))
+
+
+def built_area(slice_name: str, build: Path) -> float:
+    """The outline (FIXED_BBOX) of the built slice that was characterised, in um^2: the
+    area comes from the layout itself, never from a LEF that may predate it."""
+    from umpassadder.verify import magic_flow as mf
+    mag = Path(build) / slice_name / f"{slice_name}.mag"
+    bbox = mf.fixed_bbox(mag) if mag.is_file() else None
+    if bbox is None:
+        raise UserError(f"{mag}: no built slice with a FIXED_BBOX (build it first)")
+    x0, y0, x1, y1 = bbox
+    return (x1 - x0) * (y1 - y0) / 1e6
 
 
 def check_slices(names: tuple[str, ...]) -> tuple[str, ...]:
@@ -259,13 +272,12 @@ def characterise_all(slices: tuple[str, ...], corners: tuple[str, ...], build: P
 
 
 def write_all(corners: tuple[str, ...], out: Path, work: Path, build: Path,
-              slices: tuple[str, ...] | None = None, jobs: int | None = None,
-              lef_dir: Path = LEF_DIR) -> list[Path]:
+              slices: tuple[str, ...] | None = None, jobs: int | None = None) -> list[Path]:
     """Characterise and write every slice x corner library into ``out``; returns the paths
     (each file is written to a temporary name, read back, then moved in place)."""
     names = tuple(slices or slice_names())
-    areas = {s: lef_area(s, lef_dir) for s in names}
     res = characterise_all(names, corners, build, work, jobs)
+    areas = {s: built_area(s, build) for s in names}
     paths = []
     Path(out).mkdir(parents=True, exist_ok=True)
     for c in corners:

@@ -8,7 +8,7 @@ S = A + (B xor {16{SUB}}) + CI over 16 bits, CO = carry out: operand conditionin
 
 * die 107.64 x 66.24 um = 7130 um^2; core 98.44 x 49.68 um (12 rows of 4.14 um, 214 columns of 0.46 um)
 * instances: 907 = 141 logic (2 macros) + 60 taps + 706 umpa_end (row ends and fillers)
-* detailed routing: 0 violations; 438 connections to li1 pins, reached by 432 mcon (L1M1) vias; 0 li1 wires; wire length 4622 um
+* detailed routing: 0 violations; 413 li1 pins on routed nets, reached by 432 mcon (L1M1) vias (0 routed nets with fewer mcons than li1 pins); 0 li1 wires; wire length 4622 um
 
 | cell | count |
 |---|---:|
@@ -58,19 +58,19 @@ S = A + (B xor {16{SUB}}) + CI over 16 bits, CO = carry out: operand conditionin
 
 | check | result | detail | seconds |
 |---|---|---|---:|
-| verilog-adder | PASS | 4016 vectors = a + (b ^ sub) + ci, outputs settled within 4.190 ns (sampled after 20 ns) | 0.6 |
-| drt | PASS | 0 detailed-routing violations | 16.8 |
+| verilog-adder | PASS | 4016 vectors = a + (b ^ sub) + ci, outputs settled within 4.190 ns (sampled after 20 ns) | 0.4 |
+| drt | PASS | 0 detailed-routing violations | 15.3 |
 | lu-taps | PASS | 139 cells within 10.0 um of a tap in their row | 0.0 |
-| magic-drc | PASS | umpa_block: DRC clean | 2.5 |
-| lvs | PASS | umpa_block: LVS match | 1.4 |
-| klayout-kit | PASS | 0 violations (236 rule categories ran) | 17.0 |
+| magic-drc | PASS | umpa_block: DRC clean | 2.7 |
+| lvs | PASS | umpa_block: LVS match | 1.3 |
+| klayout-kit | PASS | 0 violations (236 rule categories ran) | 7.6 |
 
 ## Planted faults (each on a copy of the routed DEF)
 
 | fault | caught | detail | seconds |
 |---|---|---|---:|
-| open-net | yes | routing of net c8 removed: caught by lvs [umpa_block: LVS FAIL (netlists do not match; Final result: Netlists do not match.)] | 6.7 |
-| narrow-met1 | yes | met1 wire 0.10 um wide at (1.0-3.0, 1.0) um: caught by klayout-kit, magic-drc [umpa_block: 1 DRC errors: Metal1 width < 28 (met1.1) x1 at (1.000, 1.050, 3.000, 1.090) um; 1 violations: m1.1 x1 at edge-pair: (3,0.95;1,0.95)/(1,1.05;3,1.05)] | 17.1 |
+| open-net | yes | routing of net c8 removed: caught by lvs [umpa_block: LVS FAIL (netlists do not match; Final result: Netlists do not match.)] | 4.9 |
+| narrow-met1 | yes | met1 wire 0.10 um wide at (1.0-3.0, 1.0) um: caught by klayout-kit, magic-drc [umpa_block: 1 DRC errors: Metal1 width < 28 (met1.1) x1 at (1.000, 1.050, 3.000, 1.090) um; 1 violations: m1.1 x1 at edge-pair: (3,0.95;1,0.95)/(1,1.05;3,1.05)] | 11.2 |
 | missing-tap | yes | tap TAP_11 removed: caught by lu-taps [4 cells too far from a tap: r1_i_S2 (umpa_inv_x1) at (27.14, 28.98) um: 1.84 um beyond 10.0 um of any tap; u_binv7 (umpa] | 0.0 |
 
 ## Run time (s, measured)
@@ -78,16 +78,16 @@ S = A + (B xor {16{SUB}}) + CI over 16 bits, CO = carry out: operand conditionin
 | step | seconds |
 |---|---:|
 | slices | 0.0 |
-| views | 2.1 |
-| verilog-sim | 0.6 |
-| openroad | 17.2 |
-| merge | 0.5 |
-| magic-drc | 2.5 |
-| extract | 1.2 |
-| lvs | 1.4 |
-| gds | 1.3 |
-| klayout-kit | 17.0 |
-| total | 42.0 |
+| views | 1.8 |
+| verilog-sim | 0.4 |
+| openroad | 15.7 |
+| merge | 0.6 |
+| magic-drc | 2.7 |
+| extract | 1.1 |
+| lvs | 1.3 |
+| gds | 1.4 |
+| klayout-kit | 7.6 |
+| total | 30.8 |
 
 OpenROAD steps:
 
@@ -96,11 +96,11 @@ OpenROAD steps:
 | floorplan | 0.04 |
 | taps | 0.00 |
 | pins | 0.00 |
-| placement | 0.03 |
+| placement | 0.04 |
 | pdn | 0.01 |
 | global_route | 0.10 |
-| detailed_route | 16.80 |
-| done | 0.01 |
+| detailed_route | 15.29 |
+| done | 0.02 |
 
 ## Notes
 
