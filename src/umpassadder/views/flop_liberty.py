@@ -349,21 +349,13 @@ def characterise(name: str, corner: str, work: Path, search: list[Path] | None =
 
 # ---------------------------------------------------------------- writing
 
-def _row(vals) -> str:  # type: ignore[no-untyped-def]
-    return libwrite.row(vals)
-
-
 def _table2(kind: str, template: str, arr: np.ndarray, i1, i2, ind: str) -> list[str]:  # type: ignore[no-untyped-def]
-    lines = [f"{ind}{kind} (\"{template}\") {{", f"{ind}  index_1 ({_row(i1)});",
-             f"{ind}  index_2 ({_row(i2)});", f"{ind}  values ( \\"]
-    lines.append(", \\\n".join(f"{ind}    {_row(r)}" for r in arr) + " \\")
-    lines += [f"{ind}  );", f"{ind}}}"]
-    return lines
+    return libwrite.table(kind, template, arr, ind, tuple(i1), tuple(i2))
 
 
 def _table1(kind: str, template: str, vals: np.ndarray, i1, ind: str) -> list[str]:  # type: ignore[no-untyped-def]
-    return [f"{ind}{kind} (\"{template}\") {{", f"{ind}  index_1 ({_row(i1)});",
-            f"{ind}  values ({_row(vals)});", f"{ind}}}"]
+    return [f"{ind}{kind} (\"{template}\") {{", f"{ind}  index_1 ({libwrite.row(i1)});",
+            f"{ind}  values ({libwrite.row(vals)});", f"{ind}}}"]
 
 
 def cell_group(fc: FlopChar) -> str:
@@ -384,18 +376,7 @@ def cell_group(fc: FlopChar) -> str:
             when = "&".join(k if st[k] else f"!{k}" for k in ("CLK", "D", "IQ"))
             L += ["    leakage_power () {", f"      when : \"{when}\";",
                   f"      value : {libwrite.num(p)};", "    }"]
-    L += ["    pg_pin (VPWR) {", "      voltage_name : VPWR;", "      pg_type : primary_power;"]
-    if "VPB" in bias:
-        L.append("      related_bias_pin : VPB;")
-    L += ["    }", "    pg_pin (VGND) {", "      voltage_name : VGND;",
-          "      pg_type : primary_ground;"]
-    if "VNB" in bias:
-        L.append("      related_bias_pin : VNB;")
-    L.append("    }")
-    for p, kind in (("VPB", "nwell"), ("VNB", "pwell")):
-        if p in bias:
-            L += [f"    pg_pin ({p}) {{", f"      voltage_name : {p};", f"      pg_type : {kind};",
-                  "      physical_connection : device_layer;", "    }"]
+    L += libwrite.pg_pins(bias)
     L += [f"    ff ({x['state']}, {x['state_n']}) {{", f"      next_state : \"{x['next_state']}\";",
           f"      clocked_on : \"{x['clocked_on']}\";", "    }"]
     rel = ["      related_power_pin : VPWR;", "      related_ground_pin : VGND;"]

@@ -26,16 +26,60 @@ def row(vals: np.ndarray | list[float] | tuple[float, ...]) -> str:
     return '"' + ", ".join(num(v) for v in vals) + '"'
 
 
-def table(kind: str, template: str, arr: np.ndarray, ind: str) -> list[str]:
+def table(kind: str, template: str, arr: np.ndarray, ind: str,
+          index_1: tuple[float, ...] = SLEWS_NS, index_2: tuple[float, ...] = LOADS_PF
+          ) -> list[str]:
+    """A 2-D NLDM table group (values one row per ``index_1`` entry)."""
     lines = [f"{ind}{kind} (\"{template}\") {{",
-             f"{ind}  index_1 ({row(SLEWS_NS)});",
-             f"{ind}  index_2 ({row(LOADS_PF)});",
+             f"{ind}  index_1 ({row(index_1)});",
+             f"{ind}  index_2 ({row(index_2)});",
              f"{ind}  values ( \\"]
     rows = [f"{ind}    {row(r)}" for r in arr]
     lines.append(", \\\n".join(rows) + " \\")
     lines.append(f"{ind}  );")
     lines.append(f"{ind}}}")
     return lines
+
+
+def pg_pins(bias: list[str]) -> list[str]:
+    """The cell's pg_pin groups: VPWR and VGND (related to the body pins the cell has) and
+    the body pins VPB / VNB themselves."""
+    L = ["    pg_pin (VPWR) {", "      voltage_name : VPWR;", "      pg_type : primary_power;"]
+    if "VPB" in bias:
+        L.append("      related_bias_pin : VPB;")
+    L += ["    }", "    pg_pin (VGND) {", "      voltage_name : VGND;",
+          "      pg_type : primary_ground;"]
+    if "VNB" in bias:
+        L.append("      related_bias_pin : VNB;")
+    L.append("    }")
+    for p, kind in (("VPB", "nwell"), ("VNB", "pwell")):
+        if p in bias:
+            L += [f"    pg_pin ({p}) {{", f"      voltage_name : {p};",
+                  f"      pg_type : {kind};", "      physical_connection : device_layer;",
+                  "    }"]
+    return L
+
+
+def arc_groups(pin: str, sense: str, tables: dict[str, np.ndarray], tdel: str, tpow: str,
+               note: str | None = None, index_1: tuple[float, ...] = SLEWS_NS,
+               index_2: tuple[float, ...] = LOADS_PF) -> list[str]:
+    """The ``timing ()`` and ``internal_power ()`` groups of one combinational arc from
+    ``pin``; ``tables`` holds cell_rise, rise_transition, cell_fall, fall_transition,
+    rise_power and fall_power over ``index_1`` x ``index_2``; ``note`` goes into the
+    timing group as a comment."""
+    ind = "        "
+    L = ["      timing () {", f"        related_pin : \"{pin}\";",
+         f"        timing_sense : {sense};", "        timing_type : combinational;"]
+    if note:
+        L.append(f"        /* {note} */")
+    for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        L += table(kind, tdel, tables[kind], ind, index_1, index_2)
+    L.append("      }")
+    L += ["      internal_power () {", f"        related_pin : \"{pin}\";"]
+    for kind in ("rise_power", "fall_power"):
+        L += table(kind, tpow, tables[kind], ind, index_1, index_2)
+    L.append("      }")
+    return L
 
 
 def dont_use_reason(spec: CellSpec) -> str | None:
@@ -147,20 +191,7 @@ def write_liberty(cells: list[CellChar | RawCell], corner: str, path: Path) -> P
                     when = "&".join(i if vec[i] else f"!{i}" for i in spec.inputs)
                     L += ["    leakage_power () {", f"      when : \"{when}\";",
                           f"      value : {num(p)};", "    }"]
-        L += ["    pg_pin (VPWR) {", "      voltage_name : VPWR;",
-              "      pg_type : primary_power;"]
-        if "VPB" in bias:
-            L.append("      related_bias_pin : VPB;")
-        L += ["    }", "    pg_pin (VGND) {", "      voltage_name : VGND;",
-              "      pg_type : primary_ground;"]
-        if "VNB" in bias:
-            L.append("      related_bias_pin : VNB;")
-        L.append("    }")
-        for p, kind in (("VPB", "nwell"), ("VNB", "pwell")):
-            if p in bias:
-                L += [f"    pg_pin ({p}) {{", f"      voltage_name : {p};",
-                      f"      pg_type : {kind};", "      physical_connection : device_layer;",
-                      "    }"]
+        L += pg_pins(bias)
         rel = ["      related_power_pin : VPWR;", "      related_ground_pin : VGND;"]
         for pin in spec.inputs:
             cr, cf = cc.cap_rise[pin], cc.cap_fall[pin]
@@ -179,18 +210,10 @@ def write_liberty(cells: list[CellChar | RawCell], corner: str, path: Path) -> P
             for at in cc.arcs:
                 if at.arc.out != o:
                     continue
-                L += ["      timing () {", f"        related_pin : \"{at.arc.pin}\";",
-                      f"        timing_sense : {at.arc.sense};", "        timing_type : combinational;"]
-                ind = "        "
-                L += table("cell_rise", tdel, at.cell_rise, ind)
-                L += table("rise_transition", tdel, at.rise_tr, ind)
-                L += table("cell_fall", tdel, at.cell_fall, ind)
-                L += table("fall_transition", tdel, at.fall_tr, ind)
-                L.append("      }")
-                L += ["      internal_power () {", f"        related_pin : \"{at.arc.pin}\";"]
-                L += table("rise_power", tpow, at.rise_e, ind)
-                L += table("fall_power", tpow, at.fall_e, ind)
-                L.append("      }")
+                L += arc_groups(at.arc.pin, at.arc.sense, {
+                    "cell_rise": at.cell_rise, "rise_transition": at.rise_tr,
+                    "cell_fall": at.cell_fall, "fall_transition": at.fall_tr,
+                    "rise_power": at.rise_e, "fall_power": at.fall_e}, tdel, tpow)
             L.append("    }")
         L.append("  }")
     L.append("}")

@@ -101,20 +101,6 @@ def built(build: Path, name: str) -> bool:
 
 # ---------------------------------------------------------------- writing
 
-_num = libwrite.num
-_row = libwrite.row
-
-
-def _table(kind: str, template: str, arr: np.ndarray, ind: str) -> list[str]:
-    lines = [f"{ind}{kind} (\"{template}\") {{",
-             f"{ind}  index_1 ({_row(SLEWS_NS)});",
-             f"{ind}  index_2 ({_row(LOADS_PF)});",
-             f"{ind}  values ( \\"]
-    lines.append(", \\\n".join(f"{ind}    {_row(r)}" for r in arr) + " \\")
-    lines += [f"{ind}  );", f"{ind}}}"]
-    return lines
-
-
 def conditions_text() -> str:
     return (f"SKY130 g5v0d10v5, VDD {sch.VDD:g} V, {sch.TEMP_C:g} C; ngspice on the Magic "
             f"RC-extracted slice (rail resistor mesh dropped); input transition "
@@ -164,60 +150,50 @@ def render(sc: sch.SliceChar, area: float) -> str:
         f"  slew_upper_threshold_pct_rise : {sch.SLEW_HI * 100:g};",
         f"  slew_upper_threshold_pct_fall : {sch.SLEW_HI * 100:g};",
         "  slew_derate_from_library : 1;",
-        f"  default_max_transition : {_num(SLEWS_NS[-1])};",
+        f"  default_max_transition : {libwrite.num(SLEWS_NS[-1])};",
         "  default_input_pin_cap : 0;", "  default_output_pin_cap : 0;",
         "  default_inout_pin_cap : 0;", "  default_fanout_load : 1;",
         "  default_cell_leakage_power : 0;", "  default_leakage_power_density : 0;",
         f"  lu_table_template ({tdel}) {{",
         "    variable_1 : input_net_transition;",
         "    variable_2 : total_output_net_capacitance;",
-        f"    index_1 ({_row(SLEWS_NS)});", f"    index_2 ({_row(LOADS_PF)});", "  }",
+        f"    index_1 ({libwrite.row(SLEWS_NS)});", f"    index_2 ({libwrite.row(LOADS_PF)});", "  }",
         f"  power_lut_template ({tpow}) {{",
         "    variable_1 : input_transition_time;",
         "    variable_2 : total_output_net_capacitance;",
-        f"    index_1 ({_row(SLEWS_NS)});", f"    index_2 ({_row(LOADS_PF)});", "  }",
+        f"    index_1 ({libwrite.row(SLEWS_NS)});", f"    index_2 ({libwrite.row(LOADS_PF)});", "  }",
         f"  cell ({sc.name}) {{",
         f"    area : {area:.3f};",
         "    is_macro_cell : true;",
     ]
     if sc.leak:
-        L.append(f"    cell_leakage_power : {_num(sum(p for _, p in sc.leak) / len(sc.leak))};")
+        L.append(f"    cell_leakage_power : {libwrite.num(sum(p for _, p in sc.leak) / len(sc.leak))};")
         for vec, pw in sc.leak:
             when = "&".join(p if vec[p] else f"!{p}" for p in sch.INPUTS)
             L += ["    leakage_power () {", f"      when : \"{when}\";",
-                  f"      value : {_num(pw)};", "    }"]
-    L += ["    pg_pin (VPWR) {", "      voltage_name : VPWR;", "      pg_type : primary_power;",
-          "    }", "    pg_pin (VGND) {", "      voltage_name : VGND;",
-          "      pg_type : primary_ground;", "    }"]
+                  f"      value : {libwrite.num(pw)};", "    }"]
+    L += libwrite.pg_pins([])
     rel = ["      related_power_pin : VPWR;", "      related_ground_pin : VGND;"]
     for p in sch.INPUTS:
         cr, cf = sc.cap_rise[p], sc.cap_fall[p]
         L += [f"    pin ({p}) {{", "      direction : input;",
-              f"      capacitance : {_num(max(cr, cf))};",
-              f"      rise_capacitance : {_num(cr)};", f"      fall_capacitance : {_num(cf)};",
-              f"      max_transition : {_num(SLEWS_NS[-1])};"] + rel + ["    }"]
+              f"      capacitance : {libwrite.num(max(cr, cf))};",
+              f"      rise_capacitance : {libwrite.num(cr)};", f"      fall_capacitance : {libwrite.num(cf)};",
+              f"      max_transition : {libwrite.num(SLEWS_NS[-1])};"] + rel + ["    }"]
     fn = sch.functions()
     for o in sch.OUTPUTS:
         L += [f"    pin ({o}) {{", "      direction : output;",
               f"      function : \"{fn[o]}\";",
-              f"      max_capacitance : {_num(LOADS_PF[-1])};"] + rel
+              f"      max_capacitance : {libwrite.num(LOADS_PF[-1])};"] + rel
         for at in sc.arcs:
             if at.out != o:
                 continue
-            ind = "        "
-            L += ["      timing () {", f"        related_pin : \"{at.pin}\";",
-                  f"        timing_sense : {at.sense};", "        timing_type : combinational;",
-                  f"        /* sensitized by {sch.describe_condition(at.pin)}; {o} rises "
-                  f"on the {at.rise_from} of {at.pin} */"]
-            L += _table("cell_rise", tdel, at.cell_rise, ind)
-            L += _table("rise_transition", tdel, at.rise_tr, ind)
-            L += _table("cell_fall", tdel, at.cell_fall, ind)
-            L += _table("fall_transition", tdel, at.fall_tr, ind)
-            L.append("      }")
-            L += ["      internal_power () {", f"        related_pin : \"{at.pin}\";"]
-            L += _table("rise_power", tpow, at.rise_e, ind)
-            L += _table("fall_power", tpow, at.fall_e, ind)
-            L.append("      }")
+            L += libwrite.arc_groups(at.pin, at.sense, {
+                "cell_rise": at.cell_rise, "rise_transition": at.rise_tr,
+                "cell_fall": at.cell_fall, "fall_transition": at.fall_tr,
+                "rise_power": at.rise_e, "fall_power": at.fall_e}, tdel, tpow,
+                note=f"sensitized by {sch.describe_condition(at.pin)}; {o} rises on the "
+                     f"{at.rise_from} of {at.pin}", index_1=SLEWS_NS, index_2=LOADS_PF)
         L.append("    }")
     L += ["  }", "}"]
     return "\n".join(L) + "\n"
