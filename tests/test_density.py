@@ -37,3 +37,52 @@ def test_targets_cover_the_issue_table(cells: list[density.CellRow]) -> None:
                        "mean area per transistor, pass-adder logic cells"]
     by = {c.name: c for c in cells}
     assert rows[2][3] == f"{by['umpa_n2'].area_um2:.2f} um^2"
+
+
+def test_every_static_cell_is_compared_with_hvl(cells: list[density.CellRow]) -> None:
+    """Issue 13's comparison names every static cell: area, transistors, tt and ss delay
+    from our Liberty; the hvl figure and ratio where the issue quotes one, "no public
+    figure" otherwise; and each missed target is a row for the unmet list."""
+    from umpassadder.views import hvl_compare
+    rows = density.hvl_rows(cells)
+    assert [r.cell for r in rows] == ["umpa_inv_x1", *library.STATIC_CELLS]
+    by = {c.name: c for c in cells}
+    for r in rows:
+        assert r.area_um2 == by[r.cell].area_um2 and r.transistors == by[r.cell].transistors > 0
+        assert r.delay_tt_ns and r.delay_ss_ns and r.delay_ss_ns > r.delay_tt_ns, r.cell
+        assert (r.hvl is None) == (r.cell not in hvl_compare.HVL)
+    text = "\n".join(hvl_compare.render(rows))
+    for r in rows:
+        line = next(ln for ln in text.splitlines() if ln.startswith(f"| {r.cell} |"))
+        assert (hvl_compare.NO_FIGURE in line) == (r.hvl is None or r.hvl_delay is None), line
+    # every missed target is a figure for reports/unmet.md; a met one is not
+    figs = {f: got for f, _t, got in hvl_compare.targets(rows)}
+    for r in rows:
+        if r.area_ratio is not None:
+            assert f"{r.cell} area / hvl {r.hvl}" in figs
+    assert not any(r.cell == "umpa_inv_x2" for r in rows if r.area_ratio is not None)
+
+
+def test_hvl_targets_catch_a_slower_cell(tmp_path) -> None:
+    """Planted fault: a Liberty whose nand2_x1 tables are 1.5 x slower makes its delay
+    ratio miss the target (1.10 x)."""
+    import re
+    from umpassadder.views import hvl_compare
+    from umpassadder.views import liberty as lib
+    text = lib.lib_path("tt").read_text()
+    i = text.index("cell (umpa_nand2_x1)")
+    j = text.index("\n  cell (", i + 10)
+
+    def times(v: re.Match) -> str:         # the table's values only, not its axes
+        return re.sub(r"-?\d+\.\d+(?:[eE][-+]?\d+)?", lambda x: repr(1.5 * float(x.group(0))),
+                      v.group(0))
+
+    def slow(m: re.Match) -> str:
+        return re.sub(r"values\s*\(.*?\)\s*;", times, m.group(0), flags=re.S)
+    cell = re.sub(r"(cell_rise|cell_fall)\s*\([^)]*\)\s*\{.*?\}", slow, text[i:j], flags=re.S)
+    bad = tmp_path / "slow.lib"
+    bad.write_text(text[:i] + cell + text[j:])
+    area = {"umpa_nand2_x1": 11.43}
+    good = hvl_compare.rows(area, lib.lib_path("tt"), lib.lib_path("ss"))[0]
+    worse = hvl_compare.rows(area, bad, lib.lib_path("ss"))[0]
+    assert good.delay_ratio <= hvl_compare.DELAY_RATIO_MAX < worse.delay_ratio

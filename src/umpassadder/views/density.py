@@ -140,9 +140,9 @@ def targets(cells: list[CellRow], slices: list[SliceRow]) -> list[tuple[str, str
 
 
 def hvl_rows(cells: list[CellRow]) -> list[hvl_compare.Row]:
-    """The static cells with an hvl anchor, their delays from our tt / ss Liberty."""
+    """Every static cell, its delays from our tt / ss Liberty, the hvl anchor if quoted."""
     return hvl_compare.rows({c.name: c.area_um2 for c in cells}, lib.lib_path("tt"),
-                            lib.lib_path("ss"))
+                            lib.lib_path("ss"), {c.name: c.transistors for c in cells})
 
 
 def render(cells: list[CellRow], slices: list[SliceRow]) -> str:

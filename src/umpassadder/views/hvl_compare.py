@@ -1,8 +1,11 @@
 """Static cells against the kit's 3.3 V library (issue 13's targets).
 
-The kit's sky130_fd_sc_hvl is not installed here; the figures below are its public ones,
-as the issue quotes them: anchors for comparison, never a source of layout.  Our side
-comes from the drawn cell (area) and our own Liberty (delay: the worst ``cell_rise`` /
+Every static cell (``library.STATIC_CELLS`` and the inverter umpa_inv_x1 they share with
+the pass-adder library) gets a row: area, transistors, tt and ss delay.  The kit's
+sky130_fd_sc_hvl is not installed here; the figures below are its public ones, as the issue
+quotes them (cell of the same function and drive): anchors for comparison, never a source of
+layout; a cell the issue quotes nothing for says "no public figure".  Our side comes from
+the drawn cell (area, transistors) and our own Liberty (delay: the worst ``cell_rise`` /
 ``cell_fall`` over the cell's arcs, interpolated at ``SLEW_NS`` input transition and
 ``LOAD_PF`` load; for the flop the clock-to-Q arc).  Targets: area <= 1.15 x hvl, delay
 <= 1.10 x hvl; the delay anchor is the larger of the issue's rise / fall figures.
@@ -19,7 +22,8 @@ LOAD_PF = 0.010
 AREA_RATIO_MAX = 1.15
 DELAY_RATIO_MAX = 1.10
 
-# our cell -> (hvl cell, hvl area um^2, hvl tt delay ns or None)
+NO_FIGURE = "no public figure"
+# our cell -> (hvl cell, hvl area um^2, hvl tt delay ns or None), as issue 13 quotes them
 HVL: dict[str, tuple[str, float, float | None]] = {
     "umpa_inv_x1": ("inv_1", 5.86, 0.16),
     "umpa_nand2_x1": ("nand2_1", 9.77, 0.20),
@@ -34,16 +38,17 @@ HVL: dict[str, tuple[str, float, float | None]] = {
 @dataclass
 class Row:
     cell: str
-    hvl: str
+    hvl: str | None                 # None: the issue quotes no hvl cell for it
     area_um2: float
-    hvl_area: float
+    hvl_area: float | None
     delay_tt_ns: float | None
     delay_ss_ns: float | None
     hvl_delay: float | None
+    transistors: int = 0
 
     @property
-    def area_ratio(self) -> float:
-        return self.area_um2 / self.hvl_area
+    def area_ratio(self) -> float | None:
+        return None if self.hvl_area is None else self.area_um2 / self.hvl_area
 
     @property
     def delay_ratio(self) -> float | None:
@@ -71,26 +76,34 @@ def worst_delay(libg: libread.Group, cell: str, slew: float = SLEW_NS,
     return worst
 
 
-def rows(area_of: dict[str, float], lib_tt: Path, lib_ss: Path) -> list[Row]:
-    """One row per anchored cell the library has."""
+def rows(area_of: dict[str, float], lib_tt: Path, lib_ss: Path,
+         transistors_of: dict[str, int] | None = None,
+         cells: tuple[str, ...] | None = None) -> list[Row]:
+    """One row per static cell the library has (``cells``: default every static cell)."""
+    from umpassadder.cells import library
     gt = libread.parse_liberty(lib_tt) if lib_tt.exists() else None
     gs = libread.parse_liberty(lib_ss) if lib_ss.exists() else None
+    names = cells if cells is not None else ("umpa_inv_x1", *library.STATIC_CELLS)
     out = []
-    for cell, (hvl, a, d) in HVL.items():
+    for cell in names:
         if cell not in area_of:
             continue
+        hvl, a, d = HVL.get(cell, (None, None, None))
         out.append(Row(cell, hvl, area_of[cell], a,
                        worst_delay(gt, cell) if gt else None,
-                       worst_delay(gs, cell) if gs else None, d))
+                       worst_delay(gs, cell) if gs else None, d,
+                       (transistors_of or {}).get(cell, 0)))
     return out
 
 
 def targets(rs: list[Row]) -> list[tuple[str, str, str]]:
-    """(figure, target, measured) for the list of unmet figures."""
+    """(figure, target, measured) for the list of unmet figures: the cells with an hvl
+    figure only."""
     out = []
     for r in rs:
-        out.append((f"{r.cell} area / hvl {r.hvl}", f"<= {AREA_RATIO_MAX:.2f} x",
-                    f"{r.area_ratio:.2f} x"))
+        if r.area_ratio is not None:
+            out.append((f"{r.cell} area / hvl {r.hvl}", f"<= {AREA_RATIO_MAX:.2f} x",
+                        f"{r.area_ratio:.2f} x"))
         if r.delay_ratio is not None:
             out.append((f"{r.cell} tt delay / hvl {r.hvl} ({SLEW_NS} ns, {LOAD_PF * 1000:g} fF)",
                         f"<= {DELAY_RATIO_MAX:.2f} x", f"{r.delay_ratio:.2f} x"))
@@ -100,17 +113,23 @@ def targets(rs: list[Row]) -> list[tuple[str, str, str]]:
 def render(rs: list[Row]) -> list[str]:
     def f(x: float | None, fmt: str = "{:.3f}") -> str:
         return "-" if x is None else fmt.format(x)
+
+    def hv(x: float | None, fmt: str) -> str:
+        return NO_FIGURE if x is None else fmt.format(x)
     lines = ["## Static cells against hvl (issue 13)", "",
-             f"Delay: worst arc of our Liberty at {SLEW_NS} ns input transition, "
-             f"{LOAD_PF * 1000:g} fF load (flop: clock to Q).  hvl: public figures as the "
-             "issue quotes them (delay: the larger of rise / fall).  Targets: area <= "
-             f"{AREA_RATIO_MAX} x, delay <= {DELAY_RATIO_MAX} x.", "",
-             "| cell | area um^2 | hvl | hvl area | area ratio | delay tt ns | delay ss ns "
-             "| hvl delay ns | delay ratio |", "|---|---|---|---|---|---|---|---|---|"]
+             f"Every static cell.  Delay: worst arc of our Liberty at {SLEW_NS} ns input "
+             f"transition, {LOAD_PF * 1000:g} fF load (flop: clock to Q).  hvl: public figures "
+             "of the cell of the same function and drive, as the issue quotes them (delay: the "
+             f"larger of rise / fall); \"{NO_FIGURE}\" where it quotes none (ratio \"-\").  "
+             f"Targets: area <= {AREA_RATIO_MAX} x, delay <= {DELAY_RATIO_MAX} x; a ratio above "
+             "its target is a row of reports/unmet.md.", "",
+             "| cell | area um^2 | transistors | delay tt ns | delay ss ns | hvl | hvl area "
+             "um^2 | area ratio | hvl delay ns | delay ratio |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for r in rs:
-        dr = r.delay_ratio
-        lines.append(f"| {r.cell} | {r.area_um2:.2f} | {r.hvl} | {r.hvl_area:.2f} | "
-                     f"{r.area_ratio:.2f} | {f(r.delay_tt_ns)} | {f(r.delay_ss_ns)} | "
-                     f"{f(r.hvl_delay, '{:.2f}')} | {f(dr, '{:.2f}')} |")
+        lines.append(f"| {r.cell} | {r.area_um2:.2f} | {r.transistors or '-'} | "
+                     f"{f(r.delay_tt_ns)} | {f(r.delay_ss_ns)} | {r.hvl or NO_FIGURE} | "
+                     f"{hv(r.hvl_area, '{:.2f}')} | {f(r.area_ratio, '{:.2f}')} | "
+                     f"{hv(r.hvl_delay, '{:.2f}')} | {f(r.delay_ratio, '{:.2f}')} |")
     lines.append("")
     return lines
