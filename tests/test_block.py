@@ -22,9 +22,32 @@ def run(tmp_path_factory, slice_build):
 def test_block_flow_is_clean(run):
     checks = {r.check: r for r in run.results}
     # every check of the flow ran (the netlist's function, routing, latch-up, DRC x2, LVS)
-    assert set(checks) == {"verilog-adder", "drt", "lu-taps", "magic-drc", "lvs", "klayout-kit"}
+    assert set(checks) == {"verilog-adder", "verilog-static", "drt", "lu-taps", "magic-drc",
+                           "lvs", "klayout-kit"}
     bad = [r.line() for r in run.results if not r.ok]
     assert not bad, bad
+
+
+def test_block_routes_every_static_cell_with_real_connections(run):
+    """Every static cell's instance in the static circuit is placed, and every one of its
+    pins is on a routed net (a net with two pins or more) of the DEF."""
+    import re
+    from umpassadder.views.block_static import CELLS
+    text = run.def_path.read_text()
+    placed = {c.name for c in blk.def_components(text)}
+    nets = text.split("\nNETS", 1)[-1].split("END NETS", 1)[0]
+    pins_on: dict[tuple[str, str], int] = {}
+    for block in nets.split(";"):
+        conns = re.findall(r"\( (\S+) (\S+) \)", block.split("+", 1)[0])
+        for c in conns:
+            pins_on[c] = len(conns)
+    st = [(i, c, n) for i, c, n in CELLS] + [
+        (f"u_st_q{k}", "umpa_dfxtp_x1", {"D": "", "CLK": "", "Q": ""}) for k in range(7)]
+    assert {c for _i, c, _n in st} >= set(library.STATIC_CELLS)
+    for inst, _cell, conn in st:
+        assert inst in placed, inst
+        for pin in conn:
+            assert pins_on.get((inst, pin), 0) >= 2, (inst, pin)
 
 
 def test_block_uses_every_leaf_cell_and_both_macros(run):

@@ -288,6 +288,10 @@ def run_block(out: Path, build_dir: Path | None = None, density: float = 0.6,
         [cells_v, *slice_v, netlist], TOP, BITS, out / "sim", cin="CI", cout="CO", sub="SUB"))
     sim.seconds = run.seconds["verilog-sim"]
     run.results.append(sim)
+    from umpassadder.views import block_static
+    bn = block_netlist()
+    run.results.append(_timed(run, "verilog-static", lambda: block_static.check(
+        [cells_v, *slice_v, netlist], TOP, bn.inputs, bn.outputs, out / "sim_static")))
     cols = {n: lefv.parse_lef((TREE_LEF / f"{n}.lef").read_text())[n].width // SITE_W
             for n in MACROS.values()}
     run.floorplan = fp = floorplan(cols)
