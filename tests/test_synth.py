@@ -1,7 +1,9 @@
 """Synthesis onto our own Liberty (issue 13): yosys maps registered 32-bit adders onto
-the static cells only (no dont_use cell, no other library), OpenSTA times them, and
-OpenROAD places and routes one from the library tree alone, clean in Magic DRC, the kit
-deck and LVS; LVS catches a netlist that differs from the layout."""
+the static cells only (no dont_use cell, no other library), each prefix architecture stays
+one (not the ripple, shallower, faster; yosys' default abc script, which rebuilt them as the
+ripple, is the planted fault), OpenSTA times them, the x2 study measures what upsizing
+gains, and OpenROAD places and routes one from the library tree alone, clean in Magic DRC,
+the kit deck and LVS; LVS catches a netlist that differs from the layout."""
 from __future__ import annotations
 
 import re
@@ -38,11 +40,74 @@ def test_every_architecture_maps_onto_usable_cells_only(results):
         assert r.area_um2 > 0 and r.transistors > 0 and r.worst_ns > 0
 
 
-def test_prefix_adders_differ_from_ripple_and_are_faster(results):
-    rip, ks = results["ripple"], results["kogge-stone"]
-    assert ks.cells != rip.cells
-    assert ks.worst_ns < 0.7 * rip.worst_ns
-    assert ks.area_um2 > rip.area_um2
+def test_prefix_adders_keep_their_architecture(results):
+    """Every prefix adder: another netlist than the ripple's, at most half its logic
+    depth, a shorter worst path (synth.architecture_kept), and the prefix adders differ
+    from each other too."""
+    rip = results["ripple"]
+    assert rip.abc == synth.DEFAULT_RECIPE == "keep"
+    assert rip.depth >= 32                      # the carry chain: one maj3 per bit
+    for arch in synth.ARCHS[1:]:
+        r = results[arch]
+        k = synth.architecture_kept(r, rip)
+        assert k.ok, k.line()
+        assert r.netlist.read_text().split(";", 1)[1] != rip.netlist.read_text().split(";", 1)[1]
+        assert r.area_um2 > rip.area_um2
+    cells = [tuple(sorted(results[a].cells.items())) for a in synth.ARCHS]
+    assert len(set(cells)) == len(cells)
+    # kogge-stone: log2(32) = 5 prefix levels; it is the fastest
+    ks = results["kogge-stone"]
+    assert ks.worst_ns == min(r.worst_ns for r in results.values())
+
+
+def test_architecture_check_catches_the_rebuilt_ripple(results, tmp_path, record_property):
+    """Planted fault: yosys' default abc script (dc2, &dch for area) rebuilds sklansky as
+    the ripple's 32 maj3 + 64 xnor2; the check must say so."""
+    sk = synth.run_one(32, "sklansky", "tt", tmp_path / "sk", "area")
+    k = synth.architecture_kept(sk, results["ripple"])
+    assert not k.ok and "the ripple's cells" in k.detail, k.line()
+    record_property("caught", f"synth: sklansky through abc's area script: {k.detail[:100]}")
+
+
+def test_logic_depth_counts_the_cells_of_the_longest_path(tmp_path):
+    """A hand-written netlist: in -> inv -> nand2 -> flop -> xor2 -> out: depth 2."""
+    net = tmp_path / "t.v"
+    net.write_text("module t (CLK, a, b, y);\n input CLK, a, b;\n output y;\n"
+                   " wire n1, n2, q;\n umpa_inv_x1 u1 (.A(a), .Y(n1));\n"
+                   " umpa_nand2_x1 u2 (.A(n1), .B(b), .Y(n2));\n"
+                   " umpa_dfxtp_x1 u3 (.D(n2), .CLK(CLK), .Q(q));\n"
+                   " umpa_xor2_x1 u4 (.A(q), .B(a), .Y(y));\nendmodule\n")
+    assert synth.logic_depth(net) == 2
+    loop = tmp_path / "loop.v"
+    loop.write_text("module l (a, y);\n input a;\n output y;\n wire n1;\n"
+                    " umpa_nand2_x1 u1 (.A(a), .B(y), .Y(n1));\n"
+                    " umpa_inv_x1 u2 (.A(n1), .Y(y));\nendmodule\n")
+    from umpassadder.errors import CheckFailed
+    with pytest.raises(CheckFailed, match="combinational loop"):
+        synth.logic_depth(loop)
+
+
+def test_x2_study_measures_upsizing(results, tmp_path):
+    """The sizing loop of synth_drive keeps only upsizings that OpenSTA says help, so the
+    sized delay is never worse; on a netlist whose worst path is made of inverters it
+    must find and keep one."""
+    from umpassadder.views import synth_drive
+    r = results["kogge-stone"]
+    top = r.netlist.name.split(".")[0]
+    s = synth_drive.study(r.netlist, top, lib.lib_path("tt"), tmp_path / "ks", synth.CLOCK)
+    assert s.sta_ns == pytest.approx(r.worst_ns, abs=1e-3)
+    assert s.sized_ns <= s.sta_ns and s.path
+    chain = tmp_path / "chain.v"
+    body = [" umpa_inv_x1 u0 (.A(a), .Y(n0));"]
+    body += [f" umpa_inv_x1 u{i} (.A(n{i - 1}), .Y(n{i}));" for i in range(1, 6)]
+    body += [f" umpa_nand2_x1 u{6 + k} (.A(n5), .B(a), .Y(y{k}));" for k in range(8)]
+    chain.write_text("module chain (a, " + ", ".join(f"y{k}" for k in range(8)) + ");\n"
+                     " input a;\n output " + ", ".join(f"y{k}" for k in range(8)) + ";\n"
+                     " wire " + ", ".join(f"n{i}" for i in range(6)) + ";\n"
+                     + "\n".join(body) + "\nendmodule\n")
+    c = synth_drive.study(chain, "chain", lib.lib_path("tt"), tmp_path / "chain", None)
+    assert c.swaps and c.sized_ns < c.sta_ns
+    assert any(b.endswith(("_x2", "_x4")) for _i, _a, b in c.swaps)
 
 
 def test_sta_delay_reacts_to_the_library(results, tmp_path):
@@ -88,8 +153,12 @@ def test_synthesised_block_is_clean_and_lvs_catches_a_changed_netlist(results, t
     record_property("caught", f"synth block: nand2 output and input exchanged in the schematic: {lvs[0].detail[:100]}")
 
 
-def test_unknown_architecture_is_a_user_error():
+def test_unknown_architecture_or_recipe_is_a_user_error():
     from umpassadder.errors import UserError
     with pytest.raises(UserError, match="unknown adder architecture"):
         synth.check_arch("carry-skip")
+    with pytest.raises(UserError, match="unknown abc recipe"):
+        synth.check_recipe("fast")
+    with pytest.raises(UserError, match="delay target"):
+        synth.check_recipe("keep", 0)
     assert Path(synth.__file__).exists()

@@ -155,7 +155,9 @@ def run(args: argparse.Namespace) -> int:
     log.info("run: step 5 of 5: 32-bit adders synthesised, placed, routed and checked")
     from umpassadder.commands import synth_cmd
     synth_cmd.run(argparse.Namespace(bits=32, arch="all", corner="tt", work=args.out / "synth",
-                                     out=args.reports / "synth.md", block=True))
+                                     out=args.reports / "synth.md", block=True,
+                                     abc=synth_cmd.synth.DEFAULT_RECIPE, cla=None,
+                                     target_ns=None))
     secs = time.monotonic() - t0
     if readme is not None:
         write_readme(readme, args.reports, rows, speed, secs)

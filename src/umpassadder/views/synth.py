@@ -15,6 +15,14 @@ onto our typical-corner Liberty only (no other library is read; cells marked
 ``dont_use`` — reduced-swing outputs, select-complement pins — are passed to abc as
 ``-dont_use`` as well), ``hilomap`` onto our tie cells, ``stat -liberty``.  The netlist is
 then timed by OpenSTA (``sta``) with a clock on CLK: the worst register-to-register path.
+
+abc runs one of the scripts of ``ABC_RECIPES`` (``{D}``: the delay target, if any).  yosys'
+default (``area``) sweeps, fraigs and rewrites the AIG for area (``dc2``, ``&dch``) before
+mapping; measured on 32 bits it turned sklansky and brent-kung back into the ripple's 32
+maj3 + 64 xnor2, with or without a delay target (``-D`` cannot bring back what ``dc2``
+removed).  ``keep`` maps the AIG as techmap built it (structural hashing only), so each
+architecture stays what it is; it is the default here.  The others restructure for
+delay (choices, SOP / DSD balancing) or add abc's buffering and gate sizing.
 """
 from __future__ import annotations
 
@@ -25,11 +33,28 @@ from pathlib import Path
 
 from umpassadder import tools
 from umpassadder.errors import CheckFailed, UserError
+from umpassadder.verify.result import CheckResult
 
 log = logging.getLogger(__name__)
 
 ARCHS = ("ripple", "brent-kung", "kogge-stone", "sklansky", "han-carlson")
 CLOCK = "CLK"
+
+# abc scripts by name; ``{D}`` is replaced by ``-D <ps>`` (or nothing).  None: yosys' own
+# default script for -liberty (its ``-D`` passed through).
+ABC_RECIPES: dict[str, str | None] = {
+    "area": None,
+    "keep": "strash; &get -n; &nf {D}; &put",
+    "sized": "strash; &get -n; &nf {D}; &put; buffer -p; upsize {D}; dnsize {D}",
+    "choices": "strash; &get -n; &dch -f; &nf {D}; &put",
+    "sop-balance": "strash; &get -n; &st; &sopb; &nf {D}; &put",
+    "dsd-balance": "strash; &get -n; &st; &dsdb; &nf {D}; &put",
+}
+DEFAULT_RECIPE = "keep"
+# abc's view of the surroundings for ``sized`` (buffer / upsize): the cell driving every
+# input and the load on every output (fF), the conditions OpenSTA times with
+CONSTR_DRIVER = "umpa_buf_x1"
+CONSTR_LOAD_FF = 10.0
 
 
 @dataclass
@@ -37,17 +62,34 @@ class SynthResult:
     arch: str
     bits: int
     netlist: Path
+    abc: str = DEFAULT_RECIPE
+    delay_ps: int | None = None    # abc's delay target
     cells: dict[str, int] = field(default_factory=dict)
     area_um2: float = 0.0
     transistors: int = 0
     worst_ns: float = 0.0          # worst register-to-register data arrival (OpenSTA)
+    depth: int = 0                 # most cells on a path (logic_depth)
     log: str = ""
+
+
+    @property
+    def recipe(self) -> str:
+        """``arch/abc[/D<ps>]``: what made this netlist."""
+        return f"{self.arch}/{self.abc}" + (f"/D{self.delay_ps}" if self.delay_ps else "")
 
 
 def check_arch(arch: str) -> str:
     if arch not in ARCHS:
         raise UserError(f"unknown adder architecture {arch!r} (choose {', '.join(ARCHS)})")
     return arch
+
+
+def check_recipe(abc: str, delay_ps: int | None = None) -> str:
+    if abc not in ABC_RECIPES:
+        raise UserError(f"unknown abc recipe {abc!r} (choose {', '.join(ABC_RECIPES)})")
+    if delay_ps is not None and not 1 <= delay_ps <= 1_000_000:
+        raise UserError(f"abc delay target {delay_ps} ps: choose 1..1000000")
+    return abc
 
 
 def adder_rtl(bits: int, arch: str, top: str) -> str:
@@ -90,20 +132,40 @@ def dont_use(liberty: Path) -> list[str]:
     return out
 
 
-def yosys_script(rtl: Path, top: str, arch: str, liberty: Path, out: Path) -> str:
+def abc_command(liberty: Path, du: str, abc: str, delay_ps: int | None, work: Path,
+                top: str) -> str:
+    """The yosys ``abc`` line of a recipe; its script (and constraints) written into work."""
+    check_recipe(abc, delay_ps)
+    script = ABC_RECIPES[abc]
+    head = f"abc -liberty {liberty} {du}"
+    if script is None:
+        return head + (f" -D {delay_ps}" if delay_ps else "")
+    path = work / f"{top}.abc"
+    path.write_text(script.replace("{D}", f"-D {delay_ps}" if delay_ps else "")
+                    .replace("; ", "\n") + "\n")
+    if "buffer" in script or "upsize" in script:
+        constr = work / f"{top}.constr"
+        constr.write_text(f"set_driving_cell {CONSTR_DRIVER}\nset_load {CONSTR_LOAD_FF:g}\n")
+        head += f" -constr {constr}"
+    return f"{head} -script {path}"
+
+
+def yosys_script(rtl: Path, top: str, arch: str, liberty: Path, out: Path,
+                 abc_line: str | None = None) -> str:
     # the carry-lookahead unit ($lcu, made when techmap lowers $alu) takes the chosen
     # architecture's map in the same techmap pass; brent-kung is techmap.v's own
     mapping = ("techmap\n" if arch in ("ripple", "brent-kung") else
                f"techmap -map +/techmap.v -map +/choices/{arch}.v\n")
     du = " ".join(f"-dont_use {c}" for c in dont_use(liberty))
     lib = str(liberty)
+    abc_line = abc_line or f"abc -liberty {lib} {du}"
     return (f"read_verilog {rtl}\n"
             f"hierarchy -top {top}\n"
             f"synth -top {top} -flatten -run begin:fine\n"
             f"{mapping}"
             "opt -fast\n"
             f"dfflibmap -liberty {lib} {du}\n"
-            f"abc -liberty {lib} {du}\n"
+            f"{abc_line}\n"
             "opt_clean -purge\n"
             "hilomap -singleton -hicell umpa_tiehi HI -locell umpa_tielo LO\n"
             # a flat, scalar netlist for the flow and LVS: one-bit ports (a_3_), a
@@ -115,26 +177,33 @@ def yosys_script(rtl: Path, top: str, arch: str, liberty: Path, out: Path) -> st
             f"write_verilog -noattr -noexpr {out}\n")
 
 
-def synthesise(bits: int, arch: str, liberty: Path, work: Path) -> SynthResult:
-    """Synthesise the registered adder; returns the netlist and yosys' cell statistics."""
+def synthesise(bits: int, arch: str, liberty: Path, work: Path, abc: str = DEFAULT_RECIPE,
+               delay_ps: int | None = None, rtl_text: str | None = None,
+               top: str | None = None) -> SynthResult:
+    """Synthesise the registered adder (or ``rtl_text`` with module ``top``) with the abc
+    recipe; returns the netlist and yosys' cell statistics."""
     check_arch(arch)
+    check_recipe(abc, delay_ps)
     if not liberty.exists():
         raise UserError(f"no Liberty {liberty}: run `umpassadder liberty` / `make lib` first")
     work = Path(work).resolve()           # yosys runs in it
     work.mkdir(parents=True, exist_ok=True)
-    top = f"reg_add{bits}_{arch.replace('-', '_')}"
+    top = top or f"reg_add{bits}_{arch.replace('-', '_')}"
     rtl = work / f"{top}.v"
-    rtl.write_text(adder_rtl(bits, arch, top))
+    rtl.write_text(rtl_text if rtl_text is not None else adder_rtl(bits, arch, top))
     net = work / f"{top}.syn.v"
+    net.unlink(missing_ok=True)
+    du = " ".join(f"-dont_use {c}" for c in dont_use(liberty))
     script = work / f"{top}.ys"
-    script.write_text(yosys_script(rtl, top, arch, liberty, net))
+    script.write_text(yosys_script(rtl, top, arch, liberty, net,
+                                   abc_command(liberty, du, abc, delay_ps, work, top)))
     res = tools.run(["yosys", "-q", "-l", str(work / f"{top}.yosys.log"), "-s", str(script)],
                     cwd=work, timeout=1800, check=False, log_name=f"{top}.yosys.run.log")
     text = (work / f"{top}.yosys.log").read_text() if (work / f"{top}.yosys.log").exists() else ""
     if res.returncode != 0 or not net.exists():
         errs = [ln for ln in (text + res.stderr).splitlines() if "ERROR" in ln]
         raise CheckFailed(f"yosys failed on {top}: {'; '.join(errs[:2]) or res.returncode}")
-    out = SynthResult(arch, bits, net, log=text)
+    out = SynthResult(arch, bits, net, abc, delay_ps, log=text)
     stat = text.rsplit("Printing statistics", 1)[-1]
     for m in re.finditer(r"^\s+(\d+)\s+(?:[\d.Ee+]+\s+)?(umpa_\w+)\s*$", stat, re.M):
         out.cells[m.group(2)] = int(m.group(1))
@@ -146,22 +215,37 @@ def synthesise(bits: int, arch: str, liberty: Path, work: Path) -> SynthResult:
 
 
 def sta_worst(net: Path, top: str, liberty: Path, work: Path, period_ns: float = 100.0,
-              slew_ns: float = 0.216, load_pf: float = 0.01) -> float:
-    """OpenSTA: the worst register-to-register (and input/output) path delay in ns."""
+              slew_ns: float = 0.216, load_pf: float = 0.01, clock: str | None = CLOCK,
+              between: tuple[str, str] | None = None) -> float:
+    """OpenSTA: the worst path delay in ns, register to register (and input/output) with a
+    clock on port ``clock``; with ``clock=None`` (a combinational netlist) the worst
+    input-to-output delay, against a virtual clock; with ``between`` = (input, output)
+    ports, the worst path from the one to the other."""
     work = Path(work).resolve()           # OpenSTA runs in it
     tcl = work / f"{top}.sta.tcl"
+    if clock is None:
+        clk = [f"create_clock -name clk -period {period_ns}",
+               "set_input_delay 0 -clock clk [all_inputs]"]
+    else:
+        clk = [f"create_clock -name clk -period {period_ns} [get_ports {clock}]",
+               f"set_input_delay 0 -clock clk [delete_from_list [all_inputs] "
+               f"[get_ports {clock}]]"]
     tcl.write_text("\n".join([
-        f"read_liberty {liberty}", f"read_verilog {net}", f"link_design {top}",
-        f"create_clock -name clk -period {period_ns} [get_ports {CLOCK}]",
+        f"read_liberty {liberty}", f"read_verilog {net}", f"link_design {top}", clk[0],
         f"set_input_transition {slew_ns} [all_inputs]",
-        f"set_load {load_pf} [all_outputs]",
-        "set_input_delay 0 -clock clk [delete_from_list [all_inputs] [get_ports CLK]]",
+        f"set_load {load_pf} [all_outputs]", clk[1],
         "set_output_delay 0 -clock clk [all_outputs]",
-        "report_checks -path_delay max -format full -digits 4",
+        "report_checks -path_delay max -format full -digits 4"
+        + (f" -from [get_ports {between[0]}] -to [get_ports {between[1]}]" if between else ""),
         "report_worst_slack -max -digits 4", "exit", ""]))
     res = tools.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], cwd=work, timeout=600,
                     check=False, log_name=f"{top}.sta.log")
     text = res.stdout + res.stderr
+    if between:
+        m = re.search(r"^\s*(-?[\d.]+)\s+data arrival time", text, re.M)
+        if res.returncode != 0 or not m:
+            raise CheckFailed(f"OpenSTA found no path {between[0]} -> {between[1]} in {top}")
+        return round(float(m.group(1)), 4)
     m = re.search(r"worst slack(?: max)?\s+(-?[\d.]+)", text)
     if res.returncode != 0 or not m:
         raise CheckFailed(f"OpenSTA failed on {top}: {text[-300:]}")
@@ -175,54 +259,79 @@ def transistors(cell: str) -> int:
     return len(re.findall(r"^[MX]\S*\s.*sky130_fd_pr__[np]fet", text, re.M | re.I))
 
 
-def run_one(bits: int, arch: str, corner: str, work: Path) -> SynthResult:
+def run_one(bits: int, arch: str, corner: str, work: Path, abc: str = DEFAULT_RECIPE,
+            delay_ps: int | None = None) -> SynthResult:
     """Synthesise at the corner's Liberty (cells only), then time it with OpenSTA."""
     from umpassadder.views import liberty as lib
     liberty = lib.lib_path(corner)
-    res = synthesise(bits, arch, liberty, work)
-    res.transistors = sum(n * transistors(c) for c, n in res.cells.items())
+    res = synthesise(bits, arch, liberty, work, abc, delay_ps)
+    res.transistors = count_transistors(res.cells)
     top = res.netlist.name.split(".")[0]
     res.worst_ns = sta_worst(res.netlist, top, liberty, work)
-    log.info("%d-bit %s: %d cells, %.1f um^2, %d T, worst path %.3f ns", bits, arch,
-             sum(res.cells.values()), res.area_um2, res.transistors, res.worst_ns)
+    res.depth = logic_depth(res.netlist)
+    log.info("%d-bit %s: %d cells, %.1f um^2, %d T, depth %d, worst path %.3f ns", bits,
+             res.recipe, sum(res.cells.values()), res.area_um2, res.transistors, res.depth,
+             res.worst_ns)
     return res
 
 
-def report_md(results: list[SynthResult], corner: str, blocks: dict | None = None) -> str:
-    """reports/synth.md: one row per architecture, then the cells each one used."""
-    lines = ["# Synthesised adders on our own cells", "",
-             "Written by `umpassadder synth` (src/umpassadder/views/synth.py).  yosys maps a "
-             "registered adder (flops on a, b, ci and on s, co) onto our Liberty "
-             f"(lib/umpa_hv/lib/umpa_hv_{corner}_3v30.lib) and nothing else; cells marked "
-             "dont_use are not used.  abc maps for area (no delay target).  OpenSTA: worst "
-             "register-to-register path (clock to Q + logic + setup) with a clock on CLK, 0.216 ns input transition, 10 fF on every output: the minimum clock period.", "",
-             "| architecture | bits | cells | area um^2 (cells) | transistors | min clock period ns |",
-             "|---|---|---|---|---|---|"]
-    for r in results:
-        lines.append(f"| {r.arch} | {r.bits} | {sum(r.cells.values())} | {r.area_um2:.1f} | "
-                     f"{r.transistors} | {r.worst_ns:.3f} |")
-    if blocks:
-        lines += ["", "## Placed and routed (OpenROAD from lib/umpa_hv/, Magic merge)", "",
-                  "| architecture | core um | cells placed | drt violations | latch-up taps "
-                  "| Magic DRC | LVS | kit deck |", "|---|---|---|---|---|---|---|---|"]
-        for arch, b in blocks.items():
-            by = {r.check: r for r in b.results}
+def count_transistors(cells: dict[str, int]) -> int:
+    return sum(n * transistors(c) for c, n in cells.items())
 
-            def cell(k: str) -> str:
-                r = by.get(k)
-                return "-" if r is None else ("PASS" if r.ok else "FAIL") + f": {r.detail[:60]}"
-            lines.append(f"| {arch} | {b.core_um[0]:.1f} x {b.core_um[1]:.1f} | "
-                         f"{sum(b.run.counts.values())} | {b.run.drt_violations} | "
-                         f"{cell('lu-taps')} | {cell('magic-drc')} | {cell('lvs')} | "
-                         f"{cell('klayout-kit')} |")
-    same = [(a.arch, b.arch) for i, a in enumerate(results) for b in results[i + 1:]
-            if a.cells == b.cells and a.area_um2 == b.area_um2]
-    if same:
-        lines += ["", "Same cells and area (abc's area mapping rebuilt the carry chain the "
-                  "same way): " + ", ".join(f"{a} = {b}" for a, b in same) + "."]
-    lines += ["", "## Cells used", ""]
-    for r in results:
-        used = ", ".join(f"{c} {n}" for c, n in sorted(r.cells.items()))
-        lines.append(f"- {r.arch}: {used}")
-    lines.append("")
-    return "\n".join(lines)
+
+def logic_depth(net: Path) -> int:
+    """The most cells on any path of the netlist from a port or a flop output to a port or
+    a flop input (flops themselves not counted): the structure, whatever the timing."""
+    from umpassadder.cells import library
+    from umpassadder.views.block import parse_structural
+    _mod, _ports, insts = parse_structural(net.read_text())
+    driver: dict[str, int] = {}
+    ins: list[list[str]] = []
+    comb: list[bool] = []
+    for k, (_i, cell, conn) in enumerate(insts):
+        spec = library.spec(cell)
+        comb.append(spec.kind != "flop")
+        ins.append([conn[p] for p in spec.inputs if p in conn])
+        for p in spec.outputs:
+            if p in conn:
+                driver[conn[p]] = k
+    preds = [[driver[n] for n in ins[k] if n in driver and comb[driver[n]]]
+             for k in range(len(insts))]
+    depth: dict[int, int] = {}
+    on_path: set[int] = set()
+    for k0 in range(len(insts)):
+        if not comb[k0] or k0 in depth:
+            continue
+        # depth first without recursion (a 128-bit ripple is deeper than Python's stack)
+        stack = [(k0, iter(preds[k0]))]
+        on_path.add(k0)
+        while stack:
+            k, it = stack[-1]
+            nxt = next(it, None)
+            if nxt is None:
+                depth[k] = 1 + max((depth[p] for p in preds[k]), default=0)
+                on_path.discard(k)
+                stack.pop()
+            elif nxt in on_path:
+                raise CheckFailed(f"{net}: combinational loop through {insts[nxt][0]}")
+            elif nxt not in depth:
+                on_path.add(nxt)
+                stack.append((nxt, iter(preds[nxt])))
+    return max(depth.values(), default=0)
+
+
+def architecture_kept(prefix: SynthResult, ripple: SynthResult) -> CheckResult:
+    """A prefix adder must not come out as the ripple: other cells, at most half the
+    ripple's logic depth, and a shorter OpenSTA path."""
+    bad = []
+    if prefix.cells == ripple.cells:
+        bad.append("the ripple's cells")
+    if not 2 * prefix.depth <= ripple.depth:
+        bad.append(f"logic depth {prefix.depth} (ripple {ripple.depth})")
+    if not prefix.worst_ns < ripple.worst_ns:
+        bad.append(f"{prefix.worst_ns:.3f} ns, not faster than the ripple's "
+                   f"{ripple.worst_ns:.3f} ns")
+    return CheckResult("architecture", prefix.recipe, not bad,
+                       "; ".join(bad) if bad else
+                       f"depth {prefix.depth} vs {ripple.depth}, {prefix.worst_ns:.3f} vs "
+                       f"{ripple.worst_ns:.3f} ns")

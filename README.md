@@ -88,7 +88,8 @@ umpassadder sim csa4_hybrid --corners tt,ss --vdd 3.3
 umpassadder compare ripple4_nmos csa4_nmos csa4_tg csa4_hybrid mirror4
 umpassadder bench series
 umpassadder liberty [--slices-only] [--check]; umpassadder views [--check]; umpassadder lib [--check] [--gds]
-umpassadder sta [--against-ngspice]; umpassadder block; umpassadder synth [--bits 32] [--arch all]
+umpassadder sta [--against-ngspice]; umpassadder block; umpassadder synth [--bits 32] [--arch all] [--abc keep] [--block]
+umpassadder synth --bits 32 --cla 2 | --cla 1 --target-ns X [--extract rc|c] [--vectors]
 umpassadder density; umpassadder unmet; umpassadder datasheets
 ```
 
@@ -119,6 +120,21 @@ umpassadder density; umpassadder unmet; umpassadder datasheets
   every such node must reach in any slice is stated once (`cells.library.SWING_MIN_V`:
   1.9 V tt, 1.8 V ss, at least 0.35 V above the restoring inverter's 1.41 V switching
   threshold) and checked on every vector by `umpassadder sim`.
+- **Synthesis keeps the architecture.**  yosys' default abc script rewrites the AIG for
+  area (`dc2`, `&dch`) and turned sklansky and brent-kung back into the ripple's 32 maj3
+  + 64 xnor2, with or without a delay target; `umpassadder synth` maps with the `keep`
+  recipe (structural hashing, then `&nf`), so each prefix architecture stays one, and
+  checks it (`synth.architecture_kept`; reports/synth.md).
+- **The CMOS baselines of the 32-bit comparison** (`views/cla.py`): a combinational
+  adder with ports `A0..A31 B0..B31 C0 S0..S31 C32` (then `VPWR VGND` in the extracted
+  subcircuit), synthesised onto the static cells only.  CLA-2 is the fastest of a stated
+  search (every architecture x every abc recipe x a ladder of abc delay targets, timed by
+  OpenSTA); CLA-1 the smallest cell area whose OpenSTA delay meets `--target-ns`.  Each
+  is placed and routed by OpenROAD without registers, checked (Magic DRC, kit deck, LVS,
+  taps), and extracted by Magic with R and C (`--extract c`: C only) into
+  `build/cla<k>_32/extract/cla<k>_add32.<rc|c>.spice`; Python: `cla.baseline(kind,
+  target_ns=...)` returns transistors, area, the OpenSTA delay and that path
+  (reports/cla2_32.md).
 - **Two cuts wherever two fit** (yield): the generators double every contact they can,
   CP-SAT maximises redundant mcon/via1 pads, and a post-route pass adds a second cut
   wherever the drawn metal already holds two (`slices/redundant.py`).  The single-cut
