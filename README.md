@@ -68,7 +68,7 @@ own ngspice benches instead (why and how: `docs/liberty.md`).
 | `src/umpassadder/slices/` | BDD to cells (`mapping.py`), CP-SAT place and route (`cpsat.py`), greedy solver, drawing, the post-route redundant-cut pass (`redundant.py`), slice CDL |
 | `src/umpassadder/verify/` | Magic DRC / extraction, netgen LVS, kit KLayout deck, our relaxed deck, single-cut counter, XOR against the kit, arrays and stacks, planted faults |
 | `src/umpassadder/sim/` | ngspice benches: cells, slices (all vectors), the paper's series test circuit, comparison |
-| `src/umpassadder/views/` | writers and checks of LEF, tech LEF, Liberty (cells, slices, flop), Verilog, the tree (`libtree.py`), datasheets, density, synthesis, the OpenROAD block |
+| `src/umpassadder/views/` | writers and checks of LEF, tech LEF, Liberty (cells, slices, flop), Verilog, the tree (`libtree.py`), datasheets, density, synthesis (`synth.py`, the x2 study `synth_drive.py`), the 32-bit CMOS baselines (`cla.py`, `cla_extract.py`), the OpenROAD block (`block*.py`) |
 | `lib/umpa_hv/` | the shipped library (above); written by `make lib`, checked equal to its generators by the tests |
 | `bench/` | benchmarks run by hand (`bench/sim_speed.py`) |
 | `docs/` | references (copied by `make references`), the pitch contract, BDD and Liberty notes, datasheets |
