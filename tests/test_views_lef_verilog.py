@@ -14,6 +14,8 @@ from umpassadder.cells.arcs import arcs
 from umpassadder.errors import UserError
 from umpassadder.slices.slice import SLICE_NAMES, Slice
 from umpassadder.views import lef as lefv
+from umpassadder.views import lefcheck as lefc
+from umpassadder.views import lefdata as lefd
 from umpassadder.views import techlef
 from umpassadder.tech.pitch import H
 from umpassadder.views import verilog as vv
@@ -27,7 +29,7 @@ def run_cli(*args: str) -> subprocess.CompletedProcess:
 
 @pytest.fixture(scope="module")
 def cell_gds(tmp_path_factory):
-    return lefv.cell_gds(tmp_path_factory.mktemp("cell_gds"))
+    return lefc.cell_gds(tmp_path_factory.mktemp("cell_gds"))
 
 
 # ---------------------------------------------------------------------------- LEF
@@ -37,7 +39,7 @@ def test_cell_lef_regenerates_byte_equal():
 
 
 def test_cell_lef_structure():
-    macros = lefv.parse_lef(lefv.CELL_LEF.read_text())
+    macros = lefd.parse_lef(lefv.CELL_LEF.read_text())
     assert list(macros) == list(library.CELL_NAMES)
     text = lefv.CELL_LEF.read_text()
     # the SITE lives in the tech LEF only; every core macro refers to it
@@ -64,7 +66,7 @@ def test_cell_lef_structure():
 
 
 def test_cell_lef_matches_layout(cell_gds):
-    results = lefv.check_lef(lefv.CELL_LEF, cell_gds, exact=True)
+    results = lefc.check_lef(lefv.CELL_LEF, cell_gds, exact=True)
     assert len(results) == len(library.CELL_NAMES)
     bad = [r.line() for r in results if not r.ok]
     assert not bad, bad
@@ -84,7 +86,7 @@ def _moved(text: str, macro: str, pin: str, dx_um: float) -> str:
 def test_planted_fault_moved_pin_is_caught(cell_gds, tmp_path, record_property):
     bad = tmp_path / "moved.lef"
     bad.write_text(_moved(lefv.CELL_LEF.read_text(), "umpa_n1", "D1", 0.46))
-    res = {r.item: r for r in lefv.check_lef(bad, {"umpa_n1": cell_gds["umpa_n1"]}, exact=True)}
+    res = {r.item: r for r in lefc.check_lef(bad, {"umpa_n1": cell_gds["umpa_n1"]}, exact=True)}
     assert not res["umpa_n1"].ok
     assert "pin D1" in res["umpa_n1"].detail and "not a port shape" in res["umpa_n1"].detail
     record_property("caught", f"LEF pin umpa_n1/D1 moved 0.46 um: LEF check: "
@@ -98,13 +100,13 @@ def test_planted_fault_missing_obs_is_caught(cell_gds, tmp_path):
     line_end = text.index("\n", text.index("RECT", obs))
     bad = tmp_path / "noobs.lef"
     bad.write_text(text[:text.rindex("\n", 0, line_end)] + text[line_end:])
-    r = lefv.check_lef(bad, {"umpa_c1": cell_gds["umpa_c1"]}, exact=True)[0]
+    r = lefc.check_lef(bad, {"umpa_c1": cell_gds["umpa_c1"]}, exact=True)[0]
     assert not r.ok and "not covered" in r.detail
 
 
 def test_malformed_lef_is_a_user_error():
     with pytest.raises(UserError, match="line 3"):
-        lefv.parse_lef("MACRO x\n  SIZE 1 BY 2 ;\n  RECT a b c d ;\n")
+        lefd.parse_lef("MACRO x\n  SIZE 1 BY 2 ;\n  RECT a b c d ;\n")
 
 
 @pytest.mark.slow
@@ -114,14 +116,14 @@ def test_slice_lef_regenerates_and_matches_layout(tmp_path):
     s = Slice.from_name("mirror4")
     s.place(**SLICE_DEFAULTS)
     s.write_mag(tmp_path / "build" / "mirror4")
-    gds, mag = lefv.slice_gds("mirror4", tmp_path / "build", tmp_path / "gds")
+    gds, mag = lefc.slice_gds("mirror4", tmp_path / "build", tmp_path / "gds")
     m = lefv.slice_macro("mirror4", mag, gds)
     new = lefv.render_slice_lef(m)
     r = lefv.require_equal(new, lefv.LEF_DIR / "mirror4.lef")
     assert r.ok, r.detail
     lf = tmp_path / "mirror4.lef"
     lf.write_text(new)
-    res = lefv.check_lef(lf, {"mirror4": (gds, mag)}, exact=False)[0]
+    res = lefc.check_lef(lf, {"mirror4": (gds, mag)}, exact=False)[0]
     assert res.ok, res.detail
     names = {p.name for p in m.pins}
     assert names == {f"{p}{i}" for p in "ABS" for i in range(4)} | {"C0", "C4", "VGND", "VPWR"}
@@ -134,7 +136,7 @@ def test_slice_lef_regenerates_and_matches_layout(tmp_path):
     # planted: C4 moved off its label -> caught
     bad = tmp_path / "bad.lef"
     bad.write_text(_moved(new, "mirror4", "C4", 0.46))
-    assert not lefv.check_lef(bad, {"mirror4": (gds, mag)}, exact=False)[0].ok
+    assert not lefc.check_lef(bad, {"mirror4": (gds, mag)}, exact=False)[0].ok
 
 
 def test_committed_slice_lefs_exist_for_every_slice():
@@ -142,7 +144,7 @@ def test_committed_slice_lefs_exist_for_every_slice():
     data (a pin missing here is a pin a router cannot reach: csa4_tg once lost S2 when
     Magic gave S2's port class to the met1 A2 pin under the same box)."""
     for name in SLICE_NAMES:
-        m = lefv.parse_lef((lefv.LEF_DIR / f"{name}.lef").read_text())[name]
+        m = lefd.parse_lef((lefv.LEF_DIR / f"{name}.lef").read_text())[name]
         assert m.cls == "BLOCK" and m.height == 4 * H
         nl = Slice.from_name(name).netlist
         pins = {p.name: p for p in m.pins}

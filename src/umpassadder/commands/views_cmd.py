@@ -22,6 +22,7 @@ from umpassadder.errors import CheckFailed, UserError
 from umpassadder.slices.slice import SLICE_NAMES, Slice
 from umpassadder.verify.result import CheckResult
 from umpassadder.views import lef as lefv
+from umpassadder.views import lefcheck as lefc
 from umpassadder.views import verilog as vv
 
 log = logging.getLogger(__name__)
@@ -78,7 +79,7 @@ def check_views(slices: list[str], build: Path, work: Path) -> list[CheckResult]
     timed(lambda: lefv.require_equal(cell_lef, lefv.CELL_LEF))
     tmp_lef = work / "umpa_hv.lef"
     tmp_lef.write_text(cell_lef)
-    timed(lambda: lefv.check_lef(tmp_lef, lefv.cell_gds(work / "gds"), exact=True))
+    timed(lambda: lefc.check_lef(tmp_lef, lefc.cell_gds(work / "gds"), exact=True))
     cell_v = vv.render_cell_verilog()
     timed(lambda: lefv.require_equal(cell_v, vv.CELL_V))
     tmp_v = work / "umpa_hv.v"
@@ -99,12 +100,12 @@ def check_views(slices: list[str], build: Path, work: Path) -> list[CheckResult]
                                    f"{build / name} is not built: run `umpassadder build {name} "
                                    f"--out {build}` first (the slice LEF comes from the layout)"))
             continue
-        gds, mag = lefv.slice_gds(name, build, work / "gds")
+        gds, mag = lefc.slice_gds(name, build, work / "gds")
         new = lefv.render_slice_lef(lefv.slice_macro(name, mag, gds))
         timed(lambda: lefv.require_equal(new, committed))
         lf = work / f"{name}.lef"
         lf.write_text(new)
-        timed(lambda: lefv.check_lef(lf, {name: (gds, mag)}, exact=False))
+        timed(lambda: lefc.check_lef(lf, {name: (gds, mag)}, exact=False))
     timed(lambda: vv.yosys_reads([tmp_v, *slice_files], work / "yosys"))
     return res
 

@@ -18,6 +18,7 @@ from umpassadder.libpaths import LIB_NAME, TREE, TREE_LEF, TREE_LIB
 from umpassadder.tech.pitch import SITE_W
 from umpassadder.verify.result import CheckResult
 from umpassadder.views import lef as lefv
+from umpassadder.views import lefdata as lefd
 from umpassadder.views import verilog as vv
 from umpassadder.views.block import (BITS, MACROS, TOP, Floorplan, block_netlist, block_verilog,
                                      def_components, floorplan, render_tcl, tap_check,
@@ -189,7 +190,7 @@ def li1_pins_per_net(def_text: str) -> list[tuple[str, int, int]]:
     net of the DEF: a net with two pins or more.  Routing is met1 and up, so each such
     li1 pin needs an mcon of its own; a net with one pin (a spare cell's open output) is
     not routed and needs none."""
-    macros = lefv.parse_lef(lefv.render_cell_lef())
+    macros = lefd.parse_lef(lefv.render_cell_lef())
     li1 = {(m, p.name) for m, mac in macros.items() for p in mac.pins
            if p.shapes and all(lay == "li1" for lay, _b in p.shapes)}
     comps = {c.name: c.cell for c in def_components(def_text)}
@@ -288,7 +289,7 @@ def run_block(out: Path, build_dir: Path | None = None, density: float = 0.6,
         [cells_v, *slice_v, netlist], TOP, BITS, out / "sim", cin="CI", cout="CO", sub="SUB"))
     sim.seconds = run.seconds["verilog-sim"]
     run.results.append(sim)
-    cols = {n: lefv.parse_lef((TREE_LEF / f"{n}.lef").read_text())[n].width // SITE_W
+    cols = {n: lefd.parse_lef((TREE_LEF / f"{n}.lef").read_text())[n].width // SITE_W
             for n in MACROS.values()}
     run.floorplan = fp = floorplan(cols)
     run.def_path = _timed(run, "openroad", lambda: run_openroad(
