@@ -20,6 +20,8 @@ from umpassadder.tech.rules import R
 
 @dataclass(frozen=True)
 class PinAccess:
+    """Where the router may reach a cell pin: column, tracks, met1 bar."""
+
     name: str
     col: int                      # column inside the cell
     tracks: tuple[int, ...]       # signal tracks an mcon may use (cell coordinates)
@@ -30,6 +32,8 @@ class PinAccess:
 
 @dataclass(frozen=True)
 class CellAbstract:
+    """What placement and routing need of a leaf cell: columns, pins, met1 obstructions."""
+
     name: str
     ncols: int
     pins: dict[str, PinAccess]
@@ -42,6 +46,7 @@ class CellAbstract:
 
 @lru_cache(maxsize=None)
 def abstract(cell: str) -> CellAbstract:
+    """A leaf cell's abstract, from its generator's drawing."""
     d, b = drawing(cell)
     ncols = d.width // TRACK
     obs = tuple(b.m1_obs) if b else ()

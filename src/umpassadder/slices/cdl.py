@@ -17,6 +17,7 @@ def _subckt_ports(cdl: Path, cell: str) -> list[str]:
 
 
 def slice_cdl(nl: SliceNetlist) -> str:
+    """The slice schematic: each used cell's hand CDL, then the top subcircuit."""
     cells = sorted({i.cell for i in nl.instances} | {"umpa_tap", "umpa_end"})
     out = [f"* {nl.name}: slice schematic from the mapped netlist (hand CDL of each leaf cell below)"]
     for c in cells:
@@ -33,5 +34,6 @@ def slice_cdl(nl: SliceNetlist) -> str:
 
 
 def write_cdl(nl: SliceNetlist, path: Path) -> Path:
+    """Write :func:`slice_cdl` to ``path``; returns it."""
     path.write_text(slice_cdl(nl))
     return path

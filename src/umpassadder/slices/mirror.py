@@ -6,6 +6,7 @@ from umpassadder.slices.netlist import Instance, Port, SliceNetlist
 
 
 def mirror_netlist(bits: int = 4) -> SliceNetlist:
+    """The static baseline: ``bits`` mirror full adders in a ripple chain, one per row."""
     nl = SliceNetlist(f"mirror{bits}", bits)
     for i in range(bits):
         nl.add(Instance(f"fa{i}", "umpa_fa_mirror", i,

@@ -16,6 +16,8 @@ POWER = ("VGND", "VPWR")
 
 @dataclass
 class Instance:
+    """One placed leaf cell of a slice: cell, row, pin -> net."""
+
     name: str
     cell: str
     row: int
@@ -25,6 +27,8 @@ class Instance:
 
 @dataclass
 class Port:
+    """One slice port: direction and the edge (and row) it leaves on."""
+
     name: str
     direction: str                # input | output
     side: str                     # left | bottom | top
@@ -33,18 +37,22 @@ class Port:
 
 @dataclass
 class SliceNetlist:
+    """A slice's cell instances and ports, row by row."""
+
     name: str
     rows: int
     instances: list[Instance] = field(default_factory=list)
     ports: list[Port] = field(default_factory=list)
 
     def add(self, inst: Instance) -> Instance:
+        """Add an instance (a repeated name is a ValueError); returns it."""
         if any(i.name == inst.name for i in self.instances):
             raise ValueError(f"duplicate instance {inst.name}")
         self.instances.append(inst)
         return inst
 
     def nets(self) -> dict[str, list[tuple[Instance, str]]]:
+        """Net -> the (instance, pin) pairs on it."""
         out: dict[str, list[tuple[Instance, str]]] = {}
         for inst in self.instances:
             for pin, net in inst.conn.items():
@@ -52,6 +60,7 @@ class SliceNetlist:
         return out
 
     def port(self, name: str) -> Port | None:
+        """The port called ``name`` (None: no such port)."""
         return next((p for p in self.ports if p.name == name), None)
 
     def validate(self) -> None:

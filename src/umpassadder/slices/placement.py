@@ -19,6 +19,8 @@ CONTACT_KINDS = ("mcon", "via1", "stack", "via2")
 
 @dataclass
 class Trunk:
+    """A horizontal wire of a net on one track of a row (met1, or met3)."""
+
     net: str
     row: int
     track: int
@@ -46,6 +48,8 @@ class Contact:
 
 @dataclass
 class Vertical:
+    """A met2 vertical of a net on one column between two rows."""
+
     net: str
     col: int
     row_lo: int                   # -1: from the bottom edge
@@ -56,6 +60,8 @@ class Vertical:
 
 @dataclass
 class Placement:
+    """A placed and routed slice: cell positions, fill, wires, contacts, solver figures."""
+
     slice: str
     rows: int
     width: int                                   # columns
@@ -72,10 +78,12 @@ class Placement:
     stats: dict[str, float] = field(default_factory=dict)
 
     def save(self, path: Path) -> None:
+        """Write the placement as JSON (reloadable with ``load``)."""
         path.write_text(json.dumps(asdict(self), indent=1, sort_keys=True) + "\n")
 
     @classmethod
     def load(cls, path: Path) -> "Placement":
+        """Read a placement saved by ``save``."""
         d = json.loads(path.read_text())
         p = cls(d["slice"], d["rows"], d["width"])
         p.cells = {k: (v[0], v[1]) for k, v in d["cells"].items()}

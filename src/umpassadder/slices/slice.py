@@ -77,6 +77,8 @@ class Slice:
 
     @classmethod
     def from_name(cls, name: str) -> "Slice":
+        """Build a named slice: ``ripple<N>_<style>``, ``csa<N>_<style>`` (mapped and
+        proved as ``from_bdd``) or ``mirror<N>``, N = 1..8 (anything else: UserError)."""
         mt = _NAME.match(name)
         if not mt:
             raise UserError(f"unknown slice {name!r} (known: {', '.join(SLICE_NAMES)}, or "
@@ -127,6 +129,7 @@ class Slice:
         return pl
 
     def load_placement(self, path: Path) -> Placement:
+        """Use a placement saved by ``write_mag`` (one of another slice: UserError)."""
         pl = Placement.load(path)
         if pl.slice != self.name:
             raise UserError(f"{path} holds a placement of {pl.slice}, not {self.name}")
@@ -149,19 +152,23 @@ class Slice:
         return mag
 
     def write_cdl(self, path: Path) -> Path:
+        """Write the slice schematic (hand CDL of the cells + the top) to ``path``."""
         return write_cdl(self.netlist, path)
 
     # ------------------------------------------------------------------ figures
     @property
     def width_um(self) -> float:
+        """Placed width, um (after ``place``)."""
         assert self.placement
         return self.placement.width * TRACK / 1000
 
     @property
     def height_um(self) -> float:
+        """Height: rows x the row height, um."""
         return self.netlist.rows * H / 1000
 
     def transistor_count(self) -> int:
+        """Transistors of all instances, from the cells' drawings."""
         from umpassadder.cells.generate import drawing
         total = 0
         for inst in self.netlist.instances:

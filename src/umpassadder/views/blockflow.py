@@ -55,6 +55,7 @@ class BlockRun:
 
     @property
     def ok(self) -> bool:
+        """Every check ran and passed."""
         return bool(self.results) and all(r.ok for r in self.results)
 
 
@@ -146,6 +147,7 @@ def merge_magic(def_path: Path, slice_dirs: dict[str, Path], work: Path, tech_le
 
 
 def drt_violation_count(report: Path) -> int:
+    """Violations in a detailed-routing report (-1: no report written)."""
     if not report.exists():
         return -1
     return sum(1 for ln in report.read_text().splitlines() if ln.startswith("violation type"))
@@ -153,6 +155,8 @@ def drt_violation_count(report: Path) -> int:
 
 def run_openroad(run: BlockRun, fp: Floorplan, netlist: Path, lefs: list[Path],
                  liberty: list[Path], density: float = 0.6) -> Path:
+    """Run the OpenROAD flow in ``run.out``/openroad; returns the routed DEF (a
+    failed run is a CheckFailed naming the first errors)."""
     work = run.out / "openroad"
     if work.exists():
         shutil.rmtree(work)
@@ -179,6 +183,7 @@ def run_openroad(run: BlockRun, fp: Floorplan, netlist: Path, lefs: list[Path],
 
 
 def count_cells(def_text: str) -> dict[str, int]:
+    """Placed components per cell type of a DEF, sorted by name."""
     out: dict[str, int] = {}
     for c in def_components(def_text):
         out[c.cell] = out.get(c.cell, 0) + 1

@@ -13,6 +13,7 @@ from umpassadder.views.blockflow import BlockRun
 
 # ---------------------------------------------------------------------------- report
 def report_md(run: BlockRun, faults: list[CheckResult], png: Path | None) -> str:
+    """The block report (reports/block.md): size, cells, checks, times and the planted faults."""
     fp = run.floorplan
     assert fp
     die, core = fp.die, fp.core

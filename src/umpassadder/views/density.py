@@ -38,6 +38,8 @@ COMMAND = "`umpassadder density` (run by `make run`)"
 
 @dataclass
 class CellRow:
+    """A leaf cell's width, area and transistor count."""
+
     name: str
     width_um: float
     area_um2: float
@@ -45,11 +47,14 @@ class CellRow:
 
     @property
     def per_t(self) -> float:
+        """Area per transistor, um^2 (0 for a cell without transistors)."""
         return self.area_um2 / self.transistors if self.transistors else 0.0
 
 
 @dataclass
 class SliceRow:
+    """A built slice's size and the shares of its area (cells, taps, ends, filler)."""
+
     name: str
     width_um: float
     height_um: float
@@ -60,10 +65,12 @@ class SliceRow:
 
     @property
     def area_um2(self) -> float:
+        """Slice area, um^2."""
         return self.width_um * self.height_um
 
 
 def cell_rows() -> list[CellRow]:
+    """One row per leaf cell, from its generator's drawing."""
     out = []
     for name in library.CELL_NAMES:
         d, b = drawing(name)
@@ -108,6 +115,7 @@ def slice_row(pl: Placement, cell_of: dict[str, str]) -> SliceRow:
 
 
 def slice_rows(build: Path) -> list[SliceRow]:
+    """One row per slice built under ``build`` (from its saved placement)."""
     from umpassadder.slices.slice import Slice
     out = []
     for name in SLICE_NAMES:
@@ -146,6 +154,7 @@ def hvl_rows(cells: list[CellRow]) -> list[hvl_compare.Row]:
 
 
 def render(cells: list[CellRow], slices: list[SliceRow]) -> str:
+    """The density report (reports/density.md)."""
     lines = ["# Density", "",
              f"Written by `umpassadder density` (also `make run`).  Row template: {N_TRACKS} "
              f"tracks = {H / 1000:.2f} um, site {TRACK / 1000:.2f} um (docs/pitch.md).  The hvl "

@@ -109,6 +109,9 @@ def template_names() -> list[str]:
 
 @dataclass
 class FlopChar:
+    """The flip-flop's characterised tables at one corner (clock to Q delays,
+    transitions, energies, setup / hold)."""
+
     name: str
     corner: str
     cell_rise: np.ndarray = field(default_factory=lambda: np.zeros(N))   # ns [slew, load]

@@ -64,6 +64,7 @@ def specify_values(libfile: Path, name: str = CELL) -> dict[str, float]:
 
 
 def module_text(values: dict[str, float], name: str = CELL) -> str:
+    """The flip-flop's Verilog model with the given specify values (ns)."""
     spec = library.spec(name)
     x = spec.extra
     sup = ", ".join(vv.SUPPLIES)

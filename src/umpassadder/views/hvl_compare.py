@@ -33,6 +33,8 @@ HVL: dict[str, tuple[str, float, float | None]] = {
 
 @dataclass
 class Row:
+    """One static cell beside its sky130_fd_sc_hvl counterpart (area, delays)."""
+
     cell: str
     hvl: str
     area_um2: float
@@ -43,10 +45,12 @@ class Row:
 
     @property
     def area_ratio(self) -> float:
+        """Our area over hvl's."""
         return self.area_um2 / self.hvl_area
 
     @property
     def delay_ratio(self) -> float | None:
+        """Our tt delay over hvl's (None where either is unknown)."""
         if self.hvl_delay is None or self.delay_tt_ns is None:
             return None
         return self.delay_tt_ns / self.hvl_delay
@@ -98,6 +102,7 @@ def targets(rs: list[Row]) -> list[tuple[str, str, str]]:
 
 
 def render(rs: list[Row]) -> list[str]:
+    """The comparison table as Markdown lines."""
     def f(x: float | None, fmt: str = "{:.3f}") -> str:
         return "-" if x is None else fmt.format(x)
     lines = ["## Static cells against hvl (issue 13)", "",

@@ -69,6 +69,7 @@ class LefMacro:
 
 # ---------------------------------------------------------------------------- geometry
 def region(boxes: list[Box]) -> db.Region:
+    """The merged KLayout region of boxes (nm)."""
     r = db.Region()
     for b in boxes:
         r.insert(db.Box(*b))

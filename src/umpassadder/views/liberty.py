@@ -97,10 +97,12 @@ MID = (2, 2)                                    # middle table point (slew, load
 
 
 def lib_path(corner: str, folder: Path = LIB_DIR) -> Path:
+    """The cell Liberty file of a corner in ``folder``."""
     return folder / f"{LIB_NAME.format(corner=corner)}.lib"
 
 
 def check_corner(corner: str) -> str:
+    """``corner`` if known, else a UserError naming the known ones."""
     if corner not in CORNERS:
         raise UserError(f"unknown corner {corner!r} (known: {', '.join(CORNERS)})")
     return corner
@@ -111,6 +113,8 @@ def check_corner(corner: str) -> str:
 
 @dataclass
 class TimingInst:
+    """One timing instance of a characterisation bench: an arc under one condition."""
+
     name: str
     cond: Cond
     ci: int                  # condition index within the arc
@@ -123,6 +127,8 @@ class TimingInst:
 
 @dataclass
 class CapInst:
+    """One input-capacitance instance of a bench: pin, held state, current meter."""
+
     name: str
     pin: str
     state: dict[str, int]
@@ -131,6 +137,8 @@ class CapInst:
 
 @dataclass
 class CharBench:
+    """A cell's characterisation deck with its timing and capacitance instances."""
+
     bench: Bench
     timing: list[TimingInst] = field(default_factory=list)
     caps: list[CapInst] = field(default_factory=list)
@@ -266,6 +274,8 @@ def _deck(cb: CharBench) -> str:
 
 @dataclass
 class ArcTables:
+    """One arc's tables over slew x load: delays, transitions (ns), energies (pJ)."""
+
     arc: Arc
     conds: list[Cond]
     cell_rise: np.ndarray        # ns  [slew, load]
@@ -278,6 +288,8 @@ class ArcTables:
 
 @dataclass
 class CellChar:
+    """A cell characterised at one corner: arcs, pin capacitances, leakage."""
+
     name: str
     corner: str
     arcs: list[ArcTables] = field(default_factory=list)
@@ -289,6 +301,7 @@ class CellChar:
 
 
 def integral(t: np.ndarray, y: np.ndarray, t0: float, t1: float) -> float:
+    """Trapezoidal integral of ``y(t)`` from ``t0`` to ``t1``."""
     m = (t >= t0) & (t <= t1)
     tt = np.concatenate(([t0], t[m], [t1]))
     yy = np.concatenate(([np.interp(t0, t, y)], y[m], [np.interp(t1, t, y)]))
@@ -297,6 +310,7 @@ def integral(t: np.ndarray, y: np.ndarray, t0: float, t1: float) -> float:
 
 def last_cross(t: np.ndarray, v: np.ndarray, level: float, t0: float, t1: float,
                 rising: bool) -> float | None:
+    """Time of the last crossing of ``level`` between ``t0`` and ``t1`` (None: none)."""
     xs = ngspice.crossings(t, v, level, t0, t1, rising=rising)
     return xs[-1] if xs else None
 

@@ -38,6 +38,7 @@ class Cond:
 
     @property
     def when(self) -> str:
+        """The condition as a Liberty ``when`` expression ("1": unconditional)."""
         return "&".join(p if v else f"!{p}" for p, v in self.side) or "1"
 
 
@@ -180,6 +181,7 @@ def eval_function(expr: str, vec: dict[str, int]) -> int:
 # ---------------------------------------------------------------- ports of a cell
 
 def cdl_ports(spec: CellSpec) -> list[str]:
+    """Port order of the cell's hand-written CDL subcircuit."""
     for line in spec.cdl.read_text().splitlines():
         tok = line.split()
         if tok and tok[0].lower() == ".subckt" and tok[1] == spec.name:

@@ -15,6 +15,8 @@ from umpassadder.errors import UserError
 
 @dataclass
 class Group:
+    """A Liberty group: kind, arguments, simple and complex attributes, subgroups."""
+
     kind: str
     args: list[str]
     attrs: dict[str, str] = field(default_factory=dict)
@@ -22,6 +24,7 @@ class Group:
     groups: list["Group"] = field(default_factory=list)
 
     def find(self, kind: str, arg: str | None = None) -> list["Group"]:
+        """Subgroups of ``kind`` (with first argument ``arg`` if given)."""
         return [g for g in self.groups if g.kind == kind and (arg is None or g.args[:1] == [arg])]
 
 

@@ -51,12 +51,14 @@ TECH_LEF = f"lef/{LIB_NAME}_tech.tlef"
 
 
 def slice_names() -> tuple[str, ...]:
+    """The named slices the tree ships."""
     from umpassadder.slices.slice import SLICE_NAMES
     return tuple(SLICE_NAMES)
 
 
 # ---------------------------------------------------------------------------- LEF
 def tech_lef() -> str:
+    """The tech LEF text (``views.techlef``)."""
     return techlef.render_tech_lef()
 
 

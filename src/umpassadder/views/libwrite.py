@@ -17,12 +17,14 @@ from umpassadder.views.libread import Group
 
 
 def num(x: float) -> str:
+    """A number as the Liberty prints it (DIGITS significant digits; NaN: CheckFailed)."""
     if x != x:
         raise CheckFailed("NaN in a Liberty table")
     return f"{float(x) + 0.0:.{DIGITS}g}"
 
 
 def row(vals: np.ndarray | list[float] | tuple[float, ...]) -> str:
+    """A table row as a quoted, comma-separated Liberty string."""
     return '"' + ", ".join(num(v) for v in vals) + '"'
 
 

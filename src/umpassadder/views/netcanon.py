@@ -140,6 +140,8 @@ def _parse(line: str) -> _El | None:
 
 @dataclass
 class Result:
+    """A canonical netlist: its lines and how the colour refinement went."""
+
     lines: list[str]
     nodes: int
     classes: int

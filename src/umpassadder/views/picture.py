@@ -22,6 +22,7 @@ view.save_image($png, $w, $h)
 
 
 def render(gds: Path, png: Path, width: int = 1200, height: int = 700) -> Path:
+    """Render a GDS to a PNG with KLayout and the kit's layer colours; returns the PNG."""
     lyp = tools.TECH / "klayout" / "tech" / "sky130A.lyp"
     script = (_SCRIPT.replace("$gds", repr(str(gds.resolve())))
               .replace("$lyp", repr(str(lyp) if lyp.exists() else ""))

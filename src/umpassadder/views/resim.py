@@ -35,6 +35,8 @@ POINTS = ((0, 0), (2, 2), (-1, -1))          # (slew index, load index) in the t
 
 @dataclass(frozen=True)
 class Point:
+    """One re-simulation point: a cell at one (slew ns, load pF) of its tables."""
+
     cell: str
     slew: float      # ns
     load: float      # pF
@@ -52,6 +54,7 @@ def points(names: list[str] | None = None) -> list[Point]:
 
 
 def lib_cell(libg: libread.Group, cell: str) -> libread.Group:
+    """The cell group of a parsed Liberty (missing: UserError)."""
     cells = libg.find("cell", cell)
     if not cells:
         raise UserError(f"the Liberty file has no cell {cell}")
@@ -59,6 +62,7 @@ def lib_cell(libg: libread.Group, cell: str) -> libread.Group:
 
 
 def lib_timing(libg: libread.Group, cell: str, arc: Arc) -> libread.Group:
+    """The timing group of ``arc`` in a parsed Liberty (missing: UserError)."""
     pins = lib_cell(libg, cell).find("pin", arc.out)
     if not pins:
         raise UserError(f"the Liberty file has no pin {cell}/{arc.out}")
@@ -69,6 +73,7 @@ def lib_timing(libg: libread.Group, cell: str, arc: Arc) -> libread.Group:
 
 
 def lib_caps(libg: libread.Group, cell: str) -> dict[str, float]:
+    """Input pin capacitances (pF) of a cell in a parsed Liberty."""
     out = {}
     for p in lib_cell(libg, cell).find("pin"):
         if p.attrs.get("direction") == "input":

@@ -90,6 +90,8 @@ OUTPUTS = tuple(sv.outputs())
 
 @dataclass(frozen=True)
 class Event:
+    """One input edge of the characterisation schedule: pin, direction, slew, window."""
+
     pin: str
     rising: bool
     slew_i: int
@@ -100,14 +102,18 @@ class Event:
         return (self.window * WINDOW_NS + T_EDGE_NS) * 1e-9
 
     def dur(self, slews: tuple[float, ...]) -> float:
+        """Length of the input ramp, s."""
         return slews[self.slew_i] * RAMP * 1e-9
 
     def t50(self, slews: tuple[float, ...]) -> float:
+        """Time the input ramp crosses 50 %, s."""
         return self.start() + self.dur(slews) / 2
 
 
 @dataclass
 class Schedule:
+    """The whole input schedule of one slice deck: events, states, ramps per pin."""
+
     slews: tuple[float, ...]
     pins: tuple[str, ...]
     events: list[Event]
@@ -116,6 +122,7 @@ class Schedule:
 
     @property
     def tstop(self) -> float:
+        """End of the last window, s."""
         return len(self.states) * WINDOW_NS * 1e-9
 
 
@@ -297,6 +304,8 @@ def measure(raw: dict[str, np.ndarray], sch: Schedule, li: int, loads: tuple[flo
 
 @dataclass
 class ArcTable:
+    """One slice arc's tables over slew x load (delays, transitions ns, energies pJ)."""
+
     pin: str
     out: str
     sense: str
@@ -311,6 +320,8 @@ class ArcTable:
 
 @dataclass
 class SliceChar:
+    """A slice characterised at one corner: arcs, pin capacitances, leakage."""
+
     name: str
     corner: str
     slews: tuple[float, ...]

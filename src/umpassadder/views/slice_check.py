@@ -39,6 +39,8 @@ _BAD = re.compile(r"\b(warning|error)\b", re.I)
 
 @dataclass
 class StaPath:
+    """OpenSTA's worst path through a slice: endpoints, edge and arrival."""
+
     start: str
     end: str
     end_rising: bool
@@ -47,6 +49,8 @@ class StaPath:
 
 @dataclass
 class ArcRow:
+    """One arc edge: OpenSTA through the slice Liberty against ngspice."""
+
     pin: str
     out: str
     out_rising: bool
@@ -55,19 +59,24 @@ class ArcRow:
 
     @property
     def err(self) -> float:
+        """Relative error of sta against ngspice."""
         return (self.sta_ns - self.spice_ns) / self.spice_ns
 
     @property
     def ok(self) -> bool:
+        """Within TOL."""
         return abs(self.err) <= TOL
 
     def text(self) -> str:
+        """One line for the table."""
         return (f"{self.pin}->{self.out} {'rise' if self.out_rising else 'fall'}: sta "
                 f"{self.sta_ns:.4f} ns, ngspice {self.spice_ns:.4f} ns ({100 * self.err:+.1f} %)")
 
 
 @dataclass
 class SliceCheck:
+    """The sta-vs-ngspice comparison of one slice and corner."""
+
     slice_name: str
     corner: str
     libfile: Path
@@ -77,17 +86,21 @@ class SliceCheck:
 
     @property
     def worst_err(self) -> float:
+        """Relative error of the worst path."""
         return (self.worst.arrival_ns - self.worst_spice_ns) / self.worst_spice_ns
 
     @property
     def bad(self) -> list[ArcRow]:
+        """Arc edges outside TOL."""
         return [r for r in self.rows if not r.ok]
 
     @property
     def ok(self) -> bool:
+        """Worst path and every arc edge within TOL."""
         return abs(self.worst_err) <= TOL and not self.bad
 
     def line(self) -> str:
+        """PASS/FAIL line with the worst path and the arcs outside."""
         w = self.worst
         head = (f"{'PASS' if self.ok else 'FAIL'} sta-vs-ngspice {self.slice_name} {self.corner}: "
                 f"worst path {w.start}->{w.end} {'rise' if w.end_rising else 'fall'} sta "

@@ -49,15 +49,18 @@ DIGITS = lib.DIGITS
 
 
 def slice_names() -> tuple[str, ...]:
+    """The named slices that get a Liberty file."""
     from umpassadder.slices.slice import SLICE_NAMES
     return tuple(SLICE_NAMES)
 
 
 def library_name(slice_name: str, corner: str) -> str:
+    """The Liberty library name of a slice at a corner."""
     return SLICE_LIB_NAME.format(slice=slice_name, corner=corner)
 
 
 def slice_lib_path(slice_name: str, corner: str, folder: Path = lib.LIB_DIR) -> Path:
+    """The slice Liberty file of a corner in ``folder``."""
     return Path(folder) / f"{library_name(slice_name, corner)}.lib"
 
 
@@ -88,6 +91,7 @@ def built_area(slice_name: str, build: Path) -> float:
 
 
 def check_slices(names: tuple[str, ...]) -> tuple[str, ...]:
+    """``names`` if every one is a known slice, else a UserError."""
     known = slice_names()
     bad = [n for n in names if n not in known]
     if bad:
@@ -96,12 +100,14 @@ def check_slices(names: tuple[str, ...]) -> tuple[str, ...]:
 
 
 def built(build: Path, name: str) -> bool:
+    """Whether ``build`` holds the slice's layout (``<name>/<name>.mag`` or ``<name>.mag``)."""
     return (Path(build) / name / f"{name}.mag").exists() or (Path(build) / f"{name}.mag").exists()
 
 
 # ---------------------------------------------------------------- writing
 
 def conditions_text() -> str:
+    """The characterisation conditions as the Liberty files state them."""
     return (f"SKY130 g5v0d10v5, VDD {sch.VDD:g} V, {sch.TEMP_C:g} C; ngspice on the Magic "
             f"RC-extracted slice (rail resistor mesh dropped); input transition "
             f"{', '.join(f'{x:g}' for x in SLEWS_NS)} ns (20-80 %, linear ramps) x load "
@@ -270,6 +276,8 @@ def write_all(corners: tuple[str, ...], out: Path, work: Path, build: Path,
 
 @dataclass
 class CheckResult:
+    """The regeneration check of one slice Liberty file."""
+
     slice_name: str
     corner: str
     n_numbers: int
@@ -277,9 +285,11 @@ class CheckResult:
 
     @property
     def ok(self) -> bool:
+        """No difference."""
         return not self.diffs
 
     def line(self) -> str:
+        """PASS/FAIL line with the first differences."""
         what = f"liberty-slice {self.slice_name} {self.corner}"
         if self.ok:
             return f"PASS {what}: {self.n_numbers} numbers equal (tolerance 0), text identical"
@@ -319,6 +329,7 @@ def check_all(corners: tuple[str, ...], ref_dir: Path, new_dir: Path, work: Path
 # ---------------------------------------------------------------- reading
 
 def timing_group(libfile: Path, out_pin: str, related: str) -> libread.Group:
+    """The one timing group ``related -> out_pin`` of a slice Liberty file."""
     g = libread.parse_liberty(libfile)
     cells = g.find("cell")
     if len(cells) != 1:

@@ -13,12 +13,14 @@ OUTPUTS = tuple(sv.outputs())
 
 
 def pins_of(vec: dict[str, int]) -> sv.Vector:
+    """(a, b, c0) of an input vector given per pin."""
     a = sum(vec[f"A{i}"] << i for i in range(cfg.BITS))
     b = sum(vec[f"B{i}"] << i for i in range(cfg.BITS))
     return (a, b, vec["C0"])
 
 
 def outputs_of(vec: dict[str, int]) -> dict[str, int]:
+    """The adder's outputs per pin for an input vector given per pin."""
     return sv.expected(pins_of(vec))
 
 
@@ -87,6 +89,7 @@ def condition(pin: str) -> dict[str, int]:
 
 
 def describe_condition(pin: str) -> str:
+    """The sensitizing condition of ``pin`` as ``P=v`` words."""
     v = condition(pin)
     return " ".join(f"{p}={v[p]}" for p in INPUTS if p != pin)
 

@@ -61,6 +61,8 @@ def write_verilog(slice_name: str, out: Path) -> Path:
 
 @dataclass
 class PathReport:
+    """One OpenSTA path: endpoints, arrival, cells along it, the report text."""
+
     start: str
     end: str
     arrival_ns: float
@@ -70,6 +72,8 @@ class PathReport:
 
 @dataclass
 class StaResult:
+    """One OpenSTA run: warnings while reading and the paths it timed."""
+
     corner: str
     lib: Path
     warnings: list[str] = field(default_factory=list)
@@ -108,6 +112,7 @@ def _parse_paths(text: str) -> list[PathReport]:
 
 def run_sta(corner: str, work: Path, libfile: Path | None = None,
             slice_name: str = SLICE) -> StaResult:
+    """Time the slice's paths with OpenSTA through the cell Liberty of ``corner``."""
     lib.check_corner(corner)
     libfile = Path(libfile or lib.lib_path(corner))
     if not libfile.exists():

@@ -34,6 +34,8 @@ CLOCK = "CLK"
 
 @dataclass
 class SynthResult:
+    """One synthesised adder: netlist, cells, area, transistors, worst arrival."""
+
     arch: str
     bits: int
     netlist: Path
@@ -45,6 +47,7 @@ class SynthResult:
 
 
 def check_arch(arch: str) -> str:
+    """``arch`` if known, else a UserError naming the known ones."""
     if arch not in ARCHS:
         raise UserError(f"unknown adder architecture {arch!r} (choose {', '.join(ARCHS)})")
     return arch
@@ -93,6 +96,8 @@ def dont_use(liberty: Path) -> list[str]:
 def yosys_script(rtl: Path, top: str, arch: str, liberty: Path, out: Path) -> str:
     # the carry-lookahead unit ($lcu, made when techmap lowers $alu) takes the chosen
     # architecture's map in the same techmap pass; brent-kung is techmap.v's own
+    """The yosys script: the chosen carry architecture, mapped onto the Liberty's
+    usable cells (its dont_use cells excluded)."""
     mapping = ("techmap\n" if arch in ("ripple", "brent-kung") else
                f"techmap -map +/techmap.v -map +/choices/{arch}.v\n")
     du = " ".join(f"-dont_use {c}" for c in dont_use(liberty))

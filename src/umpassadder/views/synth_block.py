@@ -29,6 +29,8 @@ ASPECT = 1.0                  # core height / width
 
 @dataclass
 class SynthBlock:
+    """A synthesised adder placed, routed and checked as a block."""
+
     top: str
     run: blockflow.BlockRun
     core_um: tuple[float, float] = (0.0, 0.0)
@@ -36,6 +38,7 @@ class SynthBlock:
 
     @property
     def ok(self) -> bool:
+        """Every check ran and passed."""
         return bool(self.results) and all(r.ok for r in self.results)
 
 

@@ -26,6 +26,8 @@ MET4_PITCH = 920
 
 @dataclass(frozen=True)
 class Routing:
+    """One routing layer of the tech LEF (nm, and um^2 for the area rule)."""
+
     name: str
     direction: str
     pitch: int        # nm
@@ -36,6 +38,7 @@ class Routing:
 
 
 def routing_layers() -> list[Routing]:
+    """li1..met4 with direction, pitch and offset (pitch.py) and the relaxed rules."""
     return [
         Routing("li1", "VERTICAL", TRACK, 0, R.LI_W.nm, R.LI_S.nm, R.LI_AREA.v),
         Routing("met1", "HORIZONTAL", TRACK, TRACK // 2, R.M1_W.nm, R.M1_S.nm, R.M1_AREA.v),
@@ -47,6 +50,8 @@ def routing_layers() -> list[Routing]:
 
 @dataclass(frozen=True)
 class Via:
+    """One default via: cut and its enclosures (all round, one direction) in nm."""
+
     name: str
     lower: str
     cut: str
@@ -58,6 +63,7 @@ class Via:
 
 
 def vias() -> list[Via]:
+    """The default vias mcon, via, via2, via3 from the relaxed rules."""
     return [
         Via("L1M1_PR", "li1", "mcon", "met1", R.MCON_W.nm, R.MCON_S.nm, (0, 0),
             (R.M1_ENC_MCON.nm, R.M1_ENC_MCON_1D.nm)),

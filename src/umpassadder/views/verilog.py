@@ -148,6 +148,8 @@ def expression(spec: CellSpec, out: str) -> str:
 # ---------------------------------------------------------------------------- writing
 def cell_module(spec: CellSpec,
                 delays: dict[tuple[str, str, str], tuple[float, float]] | None = None) -> str:
+    """A leaf cell's Verilog model: an ``assign`` per output from SPEC.logic and a specify
+    path per arc with ``delays[(cell, pin, out)]`` = (rise, fall) ns (None: zero delays)."""
     ports = list(spec.inputs) + list(spec.outputs)
     head = ", ".join(ports)
     out = [f"// {spec.name}: {spec.function}"]
@@ -234,6 +236,7 @@ def _ident(s: str) -> str:
 
 
 def slice_module(nl: SliceNetlist) -> str:
+    """A slice's structural Verilog from its mapped netlist."""
     ins = [p.name for p in nl.ports if p.direction == "input"]
     outs = [p.name for p in nl.ports if p.direction == "output"]
     inst = [(i.name, i.cell, dict(i.conn)) for i in nl.instances]
@@ -244,6 +247,7 @@ def slice_module(nl: SliceNetlist) -> str:
 
 
 def write_text(path: Path, text: str) -> Path:
+    """Write via a temporary file in the same folder and rename (never half-written)."""
     path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_name(f".{path.name}.tmp")
     tmp.write_text(text)
@@ -270,6 +274,7 @@ def specify_arcs(module_text: str) -> list[Arc]:
 
 
 def check_specify(text: str, names: tuple[str, ...] = library.CELL_NAMES) -> list[CheckResult]:
+    """Per cell: the specify paths of the models equal ``arcs()``."""
     mods = modules(text)
     res = []
     for name in names:
