@@ -260,8 +260,9 @@ def test_dont_use_marks_exactly_the_cells_unfit_for_a_tool(parsed: dict[str, lib
         marked = {x.args[0] for x in g.find("cell") if x.attrs.get("dont_use") == "true"}
         assert {"umpa_n1", "umpa_n2", "umpa_n1sb", "umpa_c1sb", "umpa_c1", "umpa_c2",
                 "umpa_tap", "umpa_end"} <= marked
-        assert not marked & {"umpa_inv_x1", "umpa_rinv_x1", "umpa_n1b", "umpa_nand2_x1",
-                             "umpa_fa_mirror", "umpa_tiehi"}
+        # umpa_n1b and umpa_c1b pass inside but drive YB from their output inverter
+        assert not marked & {"umpa_inv_x1", "umpa_rinv_x1", "umpa_n1b", "umpa_c1b",
+                             "umpa_nand2_x1", "umpa_fa_mirror", "umpa_tiehi", "umpa_mux2_x1"}
     text = LIBS["tt"].read_text()
     for name in ("umpa_n1", "umpa_c1sb"):
         block = text[text.index(f"cell ({name})"):]
@@ -278,3 +279,27 @@ def test_dont_use_check_catches_a_missing_mark(tmp_path: Path, record_property) 
     problems = libwrite.dont_use_problems(libread.parse_liberty(bad))
     assert problems == ["umpa_n1: dont_use missing"]
     record_property("caught", f"Liberty umpa_n1 without dont_use: dont_use check: {problems[0]}")
+
+
+def test_pass_outputs_are_read_from_the_transistors() -> None:
+    """A restored output (an inverter between the pass node and the pin) is usable; an
+    output the pass devices drive is not, whatever the cell's kind."""
+    assert libfunc.pass_outputs(library.spec("umpa_c1b")) == {}
+    assert libfunc.pass_outputs(library.spec("umpa_n1b")) == {}
+    assert libwrite.dont_use_reason(library.spec("umpa_c1b")) is None
+    assert libfunc.pass_outputs(library.spec("umpa_c1")) == {"Y": ["D0", "D1"]}
+    assert libfunc.pass_outputs(library.spec("umpa_n2")) == {"Y0": ["D00", "D01"],
+                                                             "Y1": ["D10", "D11"]}
+    assert "unrestored pass output Y (from D0, D1)" in libwrite.dont_use_reason(library.spec("umpa_c1"))
+
+
+def test_pass_output_check_catches_a_c1b_without_its_inverter(tmp_path: Path,
+                                                              record_property) -> None:  # type: ignore[no-untyped-def]
+    """Planted: umpa_c1b's CDL with the output inverter gone and the TG node on YB."""
+    spec = library.spec("umpa_c1b")
+    lines = [ln for ln in spec.cdl.read_text().splitlines() if not ln.startswith("XMO")]
+    bad = tmp_path / "umpa_c1b.cdl"
+    bad.write_text("\n".join(ln.replace(" X ", " YB ") for ln in lines) + "\n")
+    got = libfunc.pass_outputs(spec, bad)
+    assert got == {"YB": ["D0", "D1"]}
+    record_property("caught", f"umpa_c1b without its output inverter: pass output {got}")

@@ -6,6 +6,7 @@ from __future__ import annotations
 import re
 from dataclasses import dataclass
 from itertools import product
+from pathlib import Path
 
 from umpassadder.cells.arcs import Arc
 from umpassadder.cells.library import CellSpec
@@ -187,3 +188,33 @@ def cdl_ports(spec: CellSpec) -> list[str]:
         if tok and tok[0].lower() == ".subckt" and tok[1] == spec.name:
             return tok[2:]
     raise CheckFailed(f"{spec.cdl} has no .subckt {spec.name}")
+
+
+def pass_outputs(spec: CellSpec, cdl: Path | None = None) -> dict[str, list[str]]:
+    """Outputs that are not restored, each with the inputs it reaches: an output is a pass
+    output when a path of transistor channels (source/drain to drain/source, never
+    through VPWR/VGND) joins it to an input pin in the cell's hand-written CDL, so what
+    drives that input drives the output.  An output driven only by gates to the supplies
+    (an inverter, a NAND, the output inverter of umpa_n1b / umpa_c1b) is restored.
+    ``cdl``: read this file instead of the cell's own."""
+    from umpassadder.logic.cdlswitch import HIGH, LOW, flatten, read_cdl
+    path = cdl or spec.cdl
+    subs = read_cdl(path)
+    if spec.name not in subs:
+        raise CheckFailed(f"{path} has no .subckt {spec.name}")
+    links: dict[str, set[str]] = {}
+    for dev in flatten(subs, spec.name):
+        links.setdefault(dev.d, set()).add(dev.s)
+        links.setdefault(dev.s, set()).add(dev.d)
+    out: dict[str, list[str]] = {}
+    for o in spec.outputs:
+        seen, todo = {o}, [o]
+        while todo:
+            for nxt in links.get(todo.pop(), ()):
+                if nxt not in seen and nxt not in (HIGH, LOW):
+                    seen.add(nxt)
+                    todo.append(nxt)
+        reached = [i for i in spec.inputs if i in seen]
+        if reached:
+            out[o] = reached
+    return out

@@ -12,7 +12,7 @@ from umpassadder.errors import CheckFailed
 from umpassadder.sim.cellconfig import TEMP_C, VDD
 from umpassadder.views.liberty import (DIGITS, LIB_NAME, LOADS_PF, SLEW_HI, SLEW_LO, SLEWS_NS,
                                        CellChar, RawCell)
-from umpassadder.views.libfunc import sop, cdl_ports
+from umpassadder.views.libfunc import cdl_ports, pass_outputs, sop
 from umpassadder.views.libread import Group
 
 
@@ -86,17 +86,21 @@ def arc_groups(pin: str, sense: str, tables: dict[str, np.ndarray], tdel: str, t
 
 def dont_use_reason(spec: CellSpec) -> str | None:
     """Why a cell is marked ``dont_use`` (None: fit for a synthesis or placement tool,
-    i.e. every output is restored, full swing, and every input is independent)."""
+    i.e. every output is restored, full swing, and every input is independent).  Whether
+    an output is restored is read from the cell's transistors (``libfunc.pass_outputs``),
+    not from its kind: umpa_n1b and umpa_c1b pass inside but drive YB from an inverter."""
     if spec.kind in ("tap", "end"):
         return "a physical cell (well tap / end cap) with no logic"
     why = []
     if spec.reduced_swing:
         why.append(f"reduced-swing output {', '.join(spec.reduced_swing)} (NMOS pass level "
                    "about VDD - Vth, below 80 % VDD; it must be restored by umpa_rinv_*)")
-    if spec.kind == "pass-tg":
-        why.append("unrestored transmission-gate output (driven through its data inputs: "
-                   "its delay depends on what drives them, which the NLDM tables, "
-                   "characterised with ideal drivers, do not carry)")
+    passed = pass_outputs(spec)
+    if passed:
+        outs = ", ".join(f"{o} (from {', '.join(i)})" for o, i in passed.items())
+        why.append(f"unrestored pass output {outs}: driven through transistor channels from "
+                   "its data inputs, so its delay depends on what drives them, which the "
+                   "NLDM tables, characterised with ideal drivers, do not carry")
     if spec.complements:
         pairs = ", ".join(f"{d} = !{o}" for d, o in spec.complements)
         why.append(f"complement input ({pairs}): a synthesis tool cannot keep {pairs}")
