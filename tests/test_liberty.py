@@ -221,35 +221,62 @@ def test_regeneration_equals_committed(tmp_path: Path) -> None:
 @pytest.mark.slow
 @pytest.mark.parametrize("corner", lib.CORNERS)
 def test_resimulation_matches_tables(corner: str, tmp_path: Path, record_property) -> None:  # type: ignore[no-untyped-def]
-    """Every arc of every cell at the two table corners and the middle, within 10 %."""
+    """Every arc of every cell at the two table corners and the middle, delays and
+    transitions within 10 %."""
     res = resim.check(LIBS[corner], corner, tmp_path)
     want = sorted(f"{n} {a.pin}->{a.out} {s:g}ns/{l * 1e3:g}fF"
                   for n in library.CELL_NAMES for a in arcs(library.spec(n))
                   for s, l in ((lib.SLEWS_NS[i], lib.LOADS_PF[j]) for i, j in resim.POINTS))
     assert sorted(r.item for r in res) == want and len(want) > 3 * 30
-    worst = max(res, key=lambda r: max(r.figures["cell_rise_err_pct"], r.figures["cell_fall_err_pct"]))
+    assert all(f"{k}_err_pct" in r.figures for r in res for k in resim.KINDS)
+    worst = max(res, key=lambda r: max(r.figures[f"{k}_err_pct"] for k in resim.KINDS))
     record_property(f"resim_{corner}", f"{len(res)} arc-points, worst {worst.item}: {worst.detail}")
     bad = [r.line() for r in res if not r.ok]
     assert not bad, "\n".join(bad)
 
 
+def _scaled_tables(text: str, cell: str, group: str, factor: float) -> str:
+    """The Liberty text with every value of every ``group`` table of ``cell`` scaled."""
+    start = text.index(f"cell ({cell})")
+    end = text.find("\n  cell (", start + 1)
+    end = len(text) if end < 0 else end
+
+    def scale(m: re.Match[str]) -> str:
+        head, values = m.group(0).split("values", 1)
+        return head + "values" + re.sub(r"-?\d+\.?\d*(?:e-?\d+)?",
+                                        lambda v: repr(float(v.group(0)) * factor), values)
+    block, n = re.subn(rf'{group} \("delay_5x5"\) {{[^}}]*}}', scale, text[start:end])
+    assert n, f"no {group} table in {cell}"
+    return text[:start] + block + text[end:]
+
+
+def _planted_table(tmp_path: Path, cell: str, group: str, factor: float, arc_points: int
+                   ) -> list:  # type: ignore[type-arg]
+    """Re-simulate ``cell`` against the tt library with its ``group`` tables scaled: every
+    arc-point must fail on that table alone."""
+    bad = tmp_path / f"{group}_x{factor:g}.lib"
+    bad.write_text(_scaled_tables(LIBS["tt"].read_text(), cell, group, factor))
+    res = resim.check(bad, "tt", tmp_path / "w", names=[cell])
+    assert len(res) == arc_points and all(not r.ok for r in res), [r.line() for r in res]
+    assert all(r.figures[f"{group}_err_pct"] > 10 for r in res)
+    for k in set(resim.KINDS) - {group}:                               # only the planted table
+        assert all(r.figures[f"{k}_err_pct"] <= 10 for r in res), k
+    return res
+
+
 @pytest.mark.slow
 def test_resimulation_catches_a_halved_delay_table(tmp_path: Path, record_property) -> None:  # type: ignore[no-untyped-def]
-    cell = "umpa_rinv_x1"
-    text = LIBS["tt"].read_text()
-    start = text.index(f"cell ({cell})")
-    i = text.index('cell_rise ("delay_5x5")', start)
-    j = text.index("}", i)
-    head, values = text[i:j].split("values", 1)
-    block = re.sub(r"-?\d+\.?\d*(?:e-?\d+)?", lambda m: repr(float(m.group(0)) / 2), values)
-    bad = tmp_path / "halved.lib"
-    bad.write_text(text[:i] + head + "values" + block + text[j:])
-    res = resim.check(bad, "tt", tmp_path / "w", names=[cell])
-    assert len(res) == 3 and all(not r.ok for r in res), [r.line() for r in res]
-    assert all(r.figures["cell_rise_err_pct"] > 10 for r in res)
-    assert all(r.figures["cell_fall_err_pct"] <= 10 for r in res)     # only the planted table
-    record_property("caught", f"Liberty {cell} cell_rise halved: re-simulation at 3 points: "
-                              f"{res[0].detail[:140]}")
+    res = _planted_table(tmp_path, "umpa_rinv_x1", "cell_rise", 0.5, 3)
+    record_property("caught", f"Liberty umpa_rinv_x1 cell_rise halved: re-simulation at 3 "
+                              f"points: {res[0].detail[:140]}")
+
+
+@pytest.mark.slow
+def test_resimulation_catches_a_damaged_transition_table(tmp_path: Path, record_property) -> None:  # type: ignore[no-untyped-def]
+    """Planted: umpa_nand2_x1's fall_transition tables (both arcs) 1.5 times the real ones."""
+    res = _planted_table(tmp_path, "umpa_nand2_x1", "fall_transition", 1.5, 6)
+    record_property("caught", f"Liberty umpa_nand2_x1 fall_transition x1.5: re-simulation "
+                              f"at 3 points: {res[0].detail[:160]}")
 
 
 # ---------------------------------------------------------------- dont_use (fast)

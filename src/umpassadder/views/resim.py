@@ -6,10 +6,11 @@ The points are the two opposite corners of the table and its middle:
 cell with timing arcs and every point, one ngspice process re-simulates every arc of the
 cell there with the characteriser's own bench (same extraction, same definitions, every
 sensitizing condition, worst case) -- a deck of its own holding one slew window and one
-load, where the library's deck held all 25 points -- and compares cell_rise and cell_fall
-with the library's value at that point (``libread.interpolate``, exact on the grid).  A delay
-passes when |liberty - simulated| <= 10 % of |simulated|.  A table that is wrong (a halved
-table, a wrong arc, the wrong corner) is far outside it.
+load, where the library's deck held all 25 points -- and compares the delays (cell_rise,
+cell_fall) and the output transitions (rise_transition, fall_transition) with the library's
+value at that point (``libread.interpolate``, exact on the grid).  Each passes when
+|liberty - simulated| <= 10 % of |simulated|.  A table that is wrong (a halved delay, a
+damaged transition table, a wrong arc, the wrong corner) is far outside it.
 """
 from __future__ import annotations
 
@@ -30,6 +31,7 @@ from umpassadder.views import libread
 log = logging.getLogger(__name__)
 
 TOL = 0.10
+KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")   # tables compared
 POINTS = ((0, 0), (2, 2), (-1, -1))          # (slew index, load index) in the table
 
 
@@ -82,18 +84,21 @@ def lib_caps(libg: libread.Group, cell: str) -> dict[str, float]:
 
 
 def _job(args: tuple[Point, str, str, dict[str, float]]
-         ) -> tuple[Point, list[tuple[Arc, float, float]], float]:
+         ) -> tuple[Point, list[tuple[Arc, dict[str, float]]], float]:
     pt, corner, work, caps = args
     t0 = time.monotonic()
     cc = lib.characterise(pt.cell, corner, Path(work), slews=(pt.slew,), loads=(pt.load,),
                           caps=False, leakage=False, cap_pf=caps)
-    got = [(at.arc, float(at.cell_rise[0, 0]), float(at.cell_fall[0, 0])) for at in cc.arcs]
+    got = [(at.arc, {"cell_rise": float(at.cell_rise[0, 0]), "cell_fall": float(at.cell_fall[0, 0]),
+                     "rise_transition": float(at.rise_tr[0, 0]),
+                     "fall_transition": float(at.fall_tr[0, 0])}) for at in cc.arcs]
     return pt, got, time.monotonic() - t0
 
 
 def check(libfile: Path, corner: str, work: Path, names: list[str] | None = None,
           jobs: int | None = None) -> list[CheckResult]:
-    """One CheckResult per (cell, arc, point): rise and fall delay vs the library."""
+    """One CheckResult per (cell, arc, point): rise and fall delay and transition vs the
+    library (``KINDS``)."""
     lib.check_corner(corner)
     libg = libread.parse_liberty(libfile)
     pts = points(names)
@@ -107,12 +112,13 @@ def check(libfile: Path, corner: str, work: Path, names: list[str] | None = None
         sims = list(pool.map(_job, tasks))
     out = []
     for pt, got, secs in sims:
-        for arc, rise, fall in got:
+        for arc, sims in got:
             t = lib_timing(libg, pt.cell, arc)
             fig: dict[str, float | str] = {"arc": f"{arc.pin}->{arc.out}", "slew_ns": pt.slew,
                                            "load_pF": pt.load, "corner": corner}
             parts, ok = [], True
-            for kind, sim in (("cell_rise", rise), ("cell_fall", fall)):
+            for kind in KINDS:
+                sim = sims[kind]
                 g = t.find(kind)
                 if not g:
                     raise UserError(f"{libfile}: {pt.cell} {arc.pin}->{arc.out} has no {kind}")
