@@ -30,14 +30,14 @@ run: setup
 
 # The shipped library tree lib/umpa_hv/ from the sources (writes the committed files;
 # `git diff` shows what changed): the slices are built into $(OUT)/slices, then Liberty
-# (cells and slices from ngspice, ~30 min), LEF and Verilog (views; the specify delays
-# come from the tt Liberty), then the tech LEF,
-# cdl, spice, mag and maglef (lib).  lib-gds adds gds/ (never committed).
+# (cells and slices from ngspice, ~30 min), the library LEF and Verilog (views; the
+# specify delays come from the tt Liberty), then the tech LEF, cdl, spice, mag (cells and
+# the built slices) and maglef (lib).  lib-gds adds gds/ (never committed).
 lib: setup
 	$(BIN)/umpassadder build all --out $(OUT)/slices
 	$(BIN)/umpassadder liberty --build $(OUT)/slices
 	$(BIN)/umpassadder views --build $(OUT)/slices
-	$(BIN)/umpassadder lib
+	$(BIN)/umpassadder lib --build $(OUT)/slices
 
 lib-gds: setup
 	$(BIN)/umpassadder build all --out $(OUT)/slices
@@ -47,7 +47,7 @@ lib-gds: setup
 # block with DRC/LVS, datasheets.
 views: lib
 	$(BIN)/umpassadder sta
-	$(BIN)/umpassadder block --build $(OUT)/slices --out $(OUT)/block
+	$(BIN)/umpassadder block --out $(OUT)/block
 	$(BIN)/umpassadder datasheets
 
 # Test suite (also what .ci/run calls).

@@ -76,9 +76,12 @@ def built(name: str, mag: str | None = GOOD_MAG, cdl: str | None = None,
     return files
 
 
-def both_macros(**kw: str | None) -> dict[str, str | bytes]:
-    """csa4_hybrid and mirror4 built (the block's two macros), csa4_hybrid as given."""
-    files = built("mirror4", cdl=GOOD_CDL.format(name="mirror4"))
+def all_slices(**kw: str | None) -> dict[str, str | bytes]:
+    """The seven slices built (what `lib --build` reads), csa4_hybrid as given."""
+    from umpassadder.slices.slice import SLICE_NAMES
+    files: dict[str, str | bytes] = {}
+    for name in SLICE_NAMES:
+        files.update(built(name, cdl=GOOD_CDL.format(name=name)))
     files.update(built("csa4_hybrid", **kw))
     return files
 
@@ -249,11 +252,6 @@ CASES: dict[str, Case] = {
     "views-build-is-file": Case(["views", "--check", "--build", "{out}/keep.txt"], "not a folder"),
     # block
     "block-density": Case(["block", "--density", "2", "--out", "{out}"], "--density"),
-    "block-build-missing": Case(["block", "--build", "{in}/nosuch", "--out", "{out}",
-                                 "--report-dir", "{out}"], "no such folder"),
-    "block-build-no-cdl": Case(["block", "--build", "{in}/build", "--out", "{out}",
-                                "--report-dir", "{out}"], "csa4_hybrid.cdl: no such file",
-                               both_macros()),
     "block-report-dir-is-file": Case(["block", "--out", "{out}", "--report-dir", "{out}/keep.txt"],
                                      "not a folder"),
     # unmet
@@ -261,7 +259,8 @@ CASES: dict[str, Case] = {
     # lib
     "lib-out-is-file": Case(["lib", "--out", "{out}/keep.txt"], "not a folder"),
     "lib-build-missing": Case(["lib", "--build", "{in}/nosuch", "--out", "{out}/tree"], "--build"),
-    "lib-gds-without-build": Case(["lib", "--gds", "--out", "{out}/tree"], "--gds needs --build"),
+    "lib-gds-without-build": Case(["lib", "--gds", "--out", "{out}/tree"], "needs --build"),
+    "lib-without-build": Case(["lib", "--out", "{out}/tree"], "needs --build"),
     # synth
     "synth-unknown-arch": Case(["synth", "--arch", "carry-skip", "--out", "{out}/s.md"],
                                "unknown adder architecture"),
@@ -298,9 +297,8 @@ for tag, (text, words) in BAD_MAGS.items():
     CASES[f"views-{tag}"] = Case(["views", "--check", "--slices", "csa4_tg", "--build",
                                   "{in}/build", "--work", "{out}/w"], words,
                                  built("csa4_tg", mag=text))
-    CASES[f"block-{tag}"] = Case(["block", "--build", "{in}/build", "--out", "{out}",
-                                  "--report-dir", "{out}"], words,
-                                 both_macros(mag=text, cdl=GOOD_CDL.format(name="csa4_hybrid")))
+    CASES[f"lib-{tag}"] = Case(["lib", "--check", "--build", "{in}/build", "--out", "{out}/tree"],
+                               words, all_slices(mag=text))
 for tag, (text, words) in BAD_CDLS.items():
     CASES[f"sim-{tag}"] = Case(["sim", "csa4_tg", "--build", "{in}/build", "--out", "{out}",
                                 "--reports", "{out}"], words,
@@ -308,9 +306,8 @@ for tag, (text, words) in BAD_CDLS.items():
     CASES[f"views-{tag}"] = Case(["views", "--check", "--slices", "csa4_tg", "--build",
                                   "{in}/build"], words,
                                  built("csa4_tg", cdl=text.replace("{name}", "csa4_tg")))
-    CASES[f"block-{tag}"] = Case(["block", "--build", "{in}/build", "--out", "{out}",
-                                  "--report-dir", "{out}"], words,
-                                 both_macros(cdl=text.replace("{name}", "csa4_hybrid")))
+    CASES[f"lib-{tag}"] = Case(["lib", "--check", "--build", "{in}/build", "--out", "{out}/tree"],
+                               words, all_slices(cdl=text.replace("{name}", "csa4_hybrid")))
 
 
 # ---------------------------------------------------------------- running a case

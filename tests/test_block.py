@@ -1,6 +1,9 @@
-"""The OpenROAD block (slow): built from scratch (the slices from the session's build),
-placed and routed by OpenROAD, merged by Magic, and clean: Magic DRC, kit deck, netgen LVS, latch-up taps;
-the planted faults (an open net, a too-narrow wire, a missing tap) are each caught."""
+"""The OpenROAD block (slow): from the library tree lib/umpa_hv/ alone (its LEF, tt
+Liberty, Verilog, CDL and the layouts of mag/, slices included: the tree's regeneration
+test holds those equal to this session's build), placed and routed by OpenROAD, merged
+by Magic, and clean: Magic DRC, kit deck, netgen LVS, latch-up taps; the read audit finds
+nothing of a cell or a slice read from anywhere else; the planted faults (an open net, a
+too-narrow wire, a missing tap) are each caught."""
 from __future__ import annotations
 
 import pytest
@@ -9,14 +12,24 @@ from umpassadder.cells import library
 from umpassadder.views import block as blk
 from umpassadder.views import blockflow
 from umpassadder.views import blockreport
+from umpassadder.verify import reads
 
 pytestmark = pytest.mark.slow
 
 
 @pytest.fixture(scope="module")
-def run(tmp_path_factory, slice_build):
-    # the macros come from this session's build of the slices (conftest: from source)
-    return blockflow.run_block(tmp_path_factory.mktemp("block"), build_dir=slice_build[0])
+def audited(tmp_path_factory):
+    """The run and what it read.  The block's netlist (the design: the mapper's slices
+    embedded as cells) is made first; the sign-off flow from it is recorded."""
+    bn = blk.block_netlist()
+    with reads.recording() as rec:
+        run = blockflow.run_block(tmp_path_factory.mktemp("block"), netlist=bn)
+    return run, rec
+
+
+@pytest.fixture(scope="module")
+def run(audited):
+    return audited[0]
 
 
 def test_block_flow_is_clean(run):
@@ -44,18 +57,25 @@ def test_block_macros_sit_on_even_row_boundaries(run):
         assert (c.y - core[1]) % (2 * blk.H) == 0 and (c.x - core[0]) % 460 == 0
 
 
-def test_block_reads_the_library_tree_alone(run):
-    """OpenROAD reads lib/umpa_hv/ (tech LEF, cell and slice LEF, tt Liberty) and no other
-    library: every read_lef / read_liberty of the flow names a file of the tree."""
+def test_block_reads_the_library_tree_alone(audited):
+    """OpenROAD reads exactly the documented globs (lef/*.lef, lib/*_tt_3v30.lib); and
+    nothing of a cell or a slice comes from outside lib/umpa_hv/ and the run's own folder:
+    not in what Python opened, not in the tools' scripts, not in the cells Magic loaded
+    (``verify.reads``, with its planted fault in test_reads.py)."""
     import re
-    from umpassadder.libpaths import TREE
+    from umpassadder.libpaths import LIBRARY_CDL, TREE, TREE_MAG, flow_lefs, flow_libs
+    run, rec = audited
     tcl = (run.out / "openroad" / "flow.tcl").read_text()
-    reads = re.findall(r"^\s*read_(lef|liberty)\s+(\S+)", tcl, re.M)
-    kinds = {k for k, _p in reads}
-    assert kinds == {"lef", "liberty"}
-    for _k, p in reads:
-        assert p.startswith(str(TREE) + "/"), p
-    assert reads[0] == ("lef", str(TREE / "lef" / "umpa_hv_tech.tlef"))
+    got = re.findall(r"^\s*read_(lef|liberty)\s+(\S+)", tcl, re.M)
+    assert [p for k, p in got if k == "lef"] == [str(p) for p in flow_lefs()]
+    assert sorted(p for k, p in got if k == "liberty") == [str(p) for p in flow_libs("tt")]
+    assert reads.foreign_reads(rec, [TREE, run.out], run.out) == []
+    # the tree was what they read: the slices' layouts, the library CDL, the models
+    logs = "".join(p.read_text(errors="replace") for p in run.out.rglob("*.log"))
+    for name in blk.MACROS.values():
+        assert f"Cell {name} read from path {TREE_MAG}" in logs, name
+    assert str(LIBRARY_CDL) in rec.opened
+    assert any(c[0].endswith("openroad") for c in rec.commands)
 
 
 def test_block_planted_faults_are_caught(run, tmp_path, record_property):

@@ -44,7 +44,7 @@ def test_every_slice_and_corner_has_a_library(parsed: dict[tuple[str, str], libr
     for (s, c), g in parsed.items():
         assert g.args == [f"{s}_{c}_3v30"]
         assert [x.args[0] for x in g.find("cell")] == [s]
-        assert re.search(rf"^MACRO {s}$", (slib.LEF_DIR / f"{s}.lef").read_text(), re.M)
+        assert re.search(rf"^MACRO {s}$", slib.LIBRARY_LEF.read_text(), re.M)
         text = slib.slice_lib_path(s, c).read_text()
         assert not re.search(r"\b(date|revision)\s*:", text)
         assert str(Path.home()) not in text and "/work/" not in text and "/tmp/" not in text

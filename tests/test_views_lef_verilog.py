@@ -13,13 +13,13 @@ from umpassadder.cells import library
 from umpassadder.cells.arcs import arcs
 from umpassadder.errors import UserError
 from umpassadder.slices.slice import SLICE_NAMES, Slice
+from umpassadder.views import antenna
 from umpassadder.views import lef as lefv
 from umpassadder.views import lefcheck as lefc
 from umpassadder.views import lefdata as lefd
 from umpassadder.views import techlef
 from umpassadder.tech.pitch import H
 from umpassadder.views import verilog as vv
-from umpassadder.views.blockflow import SLICE_DEFAULTS
 
 
 def run_cli(*args: str) -> subprocess.CompletedProcess:
@@ -33,17 +33,32 @@ def cell_gds(tmp_path_factory):
 
 
 # ---------------------------------------------------------------------------- LEF
-def test_cell_lef_regenerates_byte_equal():
-    r = lefv.require_equal(lefv.render_cell_lef(), lefv.CELL_LEF)
+def test_library_lef_regenerates_byte_equal():
+    """The technology section and every cell regenerate; the slices' macros are taken
+    from the committed file here (their regeneration needs the built slices: the tree's
+    regeneration test and test_slice_lef_regenerates_and_matches_layout)."""
+    r = lefv.require_equal(lefv.render_library_lef(lefv.committed_slice_macros()),
+                           lefv.LIBRARY_LEF)
     assert r.ok, r.detail
 
 
+def test_library_lef_is_the_only_lef_and_opens_with_the_technology():
+    """``lef/*.lef`` is one file in any glob order: technology first, then every cell,
+    then every slice; the tech LEF beside it holds the same technology section."""
+    assert sorted(p.name for p in lefv.LEF_DIR.glob("*.lef")) == ["umpa_hv.lef"]
+    text = lefv.LIBRARY_LEF.read_text()
+    assert text.index("\nUNITS\n") < text.index("\nSITE umpa_hv_site\n") < text.index("\nLAYER li1\n") \
+        < text.index("\nVIA L1M1_PR DEFAULT\n") < text.index("\nMACRO ")
+    assert techlef.tech_section() in text and techlef.tech_section() in techlef.render_tech_lef()
+    assert list(lefd.parse_lef(text)) == [*library.CELL_NAMES, *SLICE_NAMES]
+
+
 def test_cell_lef_structure():
-    macros = lefd.parse_lef(lefv.CELL_LEF.read_text())
+    text = lefv.LIBRARY_LEF.read_text()
+    macros = {n: m for n, m in lefd.parse_lef(text).items() if n in library.CELL_NAMES}
     assert list(macros) == list(library.CELL_NAMES)
-    text = lefv.CELL_LEF.read_text()
-    # the SITE lives in the tech LEF only; every core macro refers to it
-    assert not re.search(r"^SITE ", text, re.M)
+    # one SITE, in the technology section; every core macro refers to it
+    assert len(re.findall(r"^SITE ", text, re.M)) == 1
     assert re.search(r"SITE umpa_hv_site\s+CLASS CORE ;\s+SYMMETRY Y ;\s+SIZE 0.460 BY 4.140 ;",
                      techlef.render_tech_lef())
     for name, m in macros.items():
@@ -66,7 +81,7 @@ def test_cell_lef_structure():
 
 
 def test_cell_lef_matches_layout(cell_gds):
-    results = lefc.check_lef(lefv.CELL_LEF, cell_gds, exact=True)
+    results = lefc.check_lef(lefv.LIBRARY_LEF, cell_gds, exact=True)
     assert len(results) == len(library.CELL_NAMES)
     bad = [r.line() for r in results if not r.ok]
     assert not bad, bad
@@ -85,7 +100,7 @@ def _moved(text: str, macro: str, pin: str, dx_um: float) -> str:
 
 def test_planted_fault_moved_pin_is_caught(cell_gds, tmp_path, record_property):
     bad = tmp_path / "moved.lef"
-    bad.write_text(_moved(lefv.CELL_LEF.read_text(), "umpa_n1", "D1", 0.46))
+    bad.write_text(_moved(lefv.LIBRARY_LEF.read_text(), "umpa_n1", "D1", 0.46))
     res = {r.item: r for r in lefc.check_lef(bad, {"umpa_n1": cell_gds["umpa_n1"]}, exact=True)}
     assert not res["umpa_n1"].ok
     assert "pin D1" in res["umpa_n1"].detail and "not a port shape" in res["umpa_n1"].detail
@@ -94,7 +109,7 @@ def test_planted_fault_moved_pin_is_caught(cell_gds, tmp_path, record_property):
 
 
 def test_planted_fault_missing_obs_is_caught(cell_gds, tmp_path):
-    text = lefv.CELL_LEF.read_text()
+    text = lefv.LIBRARY_LEF.read_text()
     start = text.index("MACRO umpa_c1\n")
     obs = text.index("  OBS\n", start)
     line_end = text.index("\n", text.index("RECT", obs))
@@ -102,6 +117,78 @@ def test_planted_fault_missing_obs_is_caught(cell_gds, tmp_path):
     bad.write_text(text[:text.rindex("\n", 0, line_end)] + text[line_end:])
     r = lefc.check_lef(bad, {"umpa_c1": cell_gds["umpa_c1"]}, exact=True)[0]
     assert not r.ok and "not covered" in r.detail
+
+
+def test_tech_lef_antenna_rules_are_the_kits(record_property):
+    """Every layer's ANTENNA* statements equal the kit's technology LEF (the cited file);
+    planted: one ratio changed is caught."""
+    from umpassadder import tools
+    from umpassadder.tech.rules import ANTENNA_SOURCE
+    kit = tools.pdk_file(tools.PDK_ROOT / ANTENNA_SOURCE).read_text()
+    ours = techlef.render_tech_lef()
+    assert ANTENNA_SOURCE in ours.splitlines()[1]
+    have = techlef.layer_antenna(ours)
+    for layer in ("li1", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4"):
+        assert have[layer], layer
+    assert techlef.antenna_against_kit(ours, kit) == []
+    bad = ours.replace("( 0.0225 2609 )", "( 0.0225 2610 )", 1)
+    diffs = techlef.antenna_against_kit(bad, kit)
+    assert len(diffs) == 1 and diffs[0].startswith("met1:"), diffs
+    record_property("caught", f"tech LEF met1 antenna ratio changed: {diffs[0][:100]}")
+
+
+@pytest.fixture(scope="module")
+def cell_antenna(tmp_path_factory):
+    return antenna.check_lef_antenna(lefv.LIBRARY_LEF, tmp_path_factory.mktemp("antenna"))
+
+
+def test_cell_lef_antenna_areas_match_the_extracted_layout(cell_antenna):
+    assert [r.item for r in cell_antenna] == list(library.CELL_NAMES)
+    bad = [r.line() for r in cell_antenna if not r.ok]
+    assert not bad, bad
+
+
+def test_slice_antenna_areas_match_the_flattened_layout(tmp_path, record_property):
+    """Every slice macro's port antenna areas (the sums over the cell pins its net
+    reaches) against the tree's slice layout flattened and extracted; planted: csa4_tg's
+    C0 diffusion area changed is caught."""
+    from umpassadder.libpaths import TREE_MAG
+    for name in SLICE_NAMES:
+        r = antenna.check_slice_antenna(lefv.LIBRARY_LEF, name, [TREE_MAG], tmp_path)
+        assert r.ok, r.line()
+    text = lefv.LIBRARY_LEF.read_text()
+    start = text.index("MACRO csa4_tg\n")
+    pin = text.index("  PIN C0\n", start)
+    i = text.index("ANTENNADIFFAREA ", pin)
+    j = text.index(" ;", i)
+    bad = tmp_path / "bad.lef"
+    bad.write_text(text[:i] + "ANTENNADIFFAREA 9.9999" + text[j:])
+    r = antenna.check_slice_antenna(bad, "csa4_tg", [TREE_MAG], tmp_path / "bad")
+    assert not r.ok and "pin C0 ANTENNADIFFAREA 9.9999" in r.detail, r.detail
+    record_property("caught", f"LEF csa4_tg C0 ANTENNADIFFAREA changed: {r.detail[:120]}")
+
+
+def test_antenna_areas_read_from_the_extraction(tmp_path):
+    """umpa_c1b from Magic's .ext: S gates the select inverter and one device of each TG
+    (2 x 1.1 x 0.5 n + 2 x 1.0 x 0.5 p = 2.1 um^2), D0 touches one n and one p diffusion
+    end, YB the output inverter's drains."""
+    ext = antenna.extract_ext("umpa_c1b", [library.spec("umpa_c1b").folder], tmp_path)
+    got = antenna.parse_ext(ext.read_text(), antenna.diffusion_classes())
+    assert got["S"].gate == pytest.approx(2.1) and got["S"].diff == 0
+    assert got["D0"].gate == 0 and got["D0"].diff == pytest.approx(0.7875)
+    assert got["YB"].diff == pytest.approx(0.9375)
+
+
+def test_planted_fault_wrong_antenna_area_is_caught(tmp_path, record_property):
+    text = lefv.LIBRARY_LEF.read_text()
+    start = text.index("MACRO umpa_c1b\n")
+    i = text.index("ANTENNAGATEAREA 2.1000 ;", start)
+    bad = tmp_path / "antenna.lef"
+    bad.write_text(text[:i] + "ANTENNAGATEAREA 1.0500 ;" + text[i + len("ANTENNAGATEAREA 2.1000 ;"):])
+    res = antenna.check_lef_antenna(bad, tmp_path / "work", names=("umpa_c1b", "umpa_c1"))
+    assert [r.ok for r in res] == [False, True]
+    assert "pin S ANTENNAGATEAREA 1.0500 != layout 2.1000" in res[0].detail
+    record_property("caught", f"LEF umpa_c1b S ANTENNAGATEAREA halved: {res[0].detail[:120]}")
 
 
 def test_malformed_lef_is_a_user_error():
@@ -114,15 +201,16 @@ def test_slice_lef_regenerates_and_matches_layout(tmp_path):
     """mirror4 built here with the build command's defaults: its LEF must equal the
     committed one and agree with the slice's GDS."""
     s = Slice.from_name("mirror4")
-    s.place(**SLICE_DEFAULTS)
+    s.place()                   # the build command's defaults (fixed seed and workers)
     s.write_mag(tmp_path / "build" / "mirror4")
     gds, mag = lefc.slice_gds("mirror4", tmp_path / "build", tmp_path / "gds")
-    m = lefv.slice_macro("mirror4", mag, gds)
-    new = lefv.render_slice_lef(m)
-    r = lefv.require_equal(new, lefv.LEF_DIR / "mirror4.lef")
-    assert r.ok, r.detail
+    from umpassadder.verify.slice_checks import search_dirs
+    areas = antenna.slice_areas("mirror4", search_dirs(tmp_path / "build" / "mirror4"), tmp_path / "ant")
+    m = lefv.slice_macro("mirror4", mag, gds, areas)
+    new = lefv.render_macro(m)
+    assert new == lefv.committed_slice_macros()["mirror4"]
     lf = tmp_path / "mirror4.lef"
-    lf.write_text(new)
+    lf.write_text(techlef.render_tech_lef().replace("END LIBRARY\n", new + "END LIBRARY\n"))
     res = lefc.check_lef(lf, {"mirror4": (gds, mag)}, exact=False)[0]
     assert res.ok, res.detail
     names = {p.name for p in m.pins}
@@ -135,25 +223,27 @@ def test_slice_lef_regenerates_and_matches_layout(tmp_path):
         assert layers[p] and layers[p] <= {"met1", "met3"}, (p, layers[p])
     # planted: C4 moved off its label -> caught
     bad = tmp_path / "bad.lef"
-    bad.write_text(_moved(new, "mirror4", "C4", 0.46))
+    bad.write_text(_moved(lf.read_text(), "mirror4", "C4", 0.46))
     assert not lefc.check_lef(bad, {"mirror4": (gds, mag)}, exact=False)[0].ok
 
 
-def test_committed_slice_lefs_exist_for_every_slice():
-    """Every slice LEF carries every port of the slice with its direction and antenna
+def test_committed_slice_macros_exist_for_every_slice():
+    """Every slice macro carries every port of the slice with its direction and antenna
     data (a pin missing here is a pin a router cannot reach: csa4_tg once lost S2 when
     Magic gave S2's port class to the met1 A2 pin under the same box)."""
+    macros = lefd.parse_lef(lefv.LIBRARY_LEF.read_text())
     for name in SLICE_NAMES:
-        m = lefd.parse_lef((lefv.LEF_DIR / f"{name}.lef").read_text())[name]
+        m = macros[name]
         assert m.cls == "BLOCK" and m.height == 4 * H
         nl = Slice.from_name(name).netlist
         pins = {p.name: p for p in m.pins}
         assert set(pins) == {p.name for p in nl.ports} | {"VGND", "VPWR"}, name
-        antenna = lefv.slice_antenna(name)
+        sums = lefv.slice_antenna_sums(name)
         for port in nl.ports:
             p = pins[port.name]
             assert p.direction == port.direction.upper(), (name, p.name)
-            assert (p.gate_area, p.diff_area) == antenna[port.name], (name, p.name)
+            gate, diff = sums[port.name]
+            assert p.gate_area == gate and 0 <= p.diff_area <= diff, (name, p.name)
             assert p.gate_area or p.diff_area, (name, p.name)
 
 

@@ -1,8 +1,9 @@
 """``umpassadder block``: the OpenROAD block of our cells, merged and checked.
 
-Builds (or takes from ``--build``) the csa4_hybrid and mirror4 slices, writes the views,
-runs OpenROAD (floorplan, taps, placement, PDN, routing), merges the DEF with Magic and
-runs Magic DRC, netgen LVS and the kit KLayout deck, then the planted faults (unless
+Reads the library tree lib/umpa_hv/ alone (its LEF, tt Liberty, Verilog, CDL and the
+layouts of mag/, the csa4_hybrid and mirror4 slices included), writes the block's
+netlist, runs OpenROAD (floorplan, taps, placement, PDN, routing), merges the DEF with
+Magic and runs Magic DRC, netgen LVS and the kit KLayout deck, then the planted faults (unless
 ``--no-faults``).  Prints size, cell count, the check results and run times; writes
 ``<report-dir>/block.md`` and ``block.png``.  Exit 1 if any check fails or a fault is missed.
 """
@@ -25,7 +26,6 @@ log = logging.getLogger(__name__)
 def add_parser(sub: argparse._SubParsersAction) -> None:
     p = sub.add_parser("block", help="OpenROAD block of our cells + two slices, merged and checked")
     p.add_argument("--out", type=Path, default=Path("build") / "block", help="work folder (default build/block)")
-    p.add_argument("--build", type=Path, help="folder holding built csa4_hybrid and mirror4 (else they are built)")
     p.add_argument("--report-dir", type=Path, default=Path("reports"), help="where block.md/png go (default reports)")
     p.add_argument("--density", type=float, default=0.6, help="global placement target density (0.3..0.95)")
     p.add_argument("--no-faults", action="store_true", help="skip the planted-fault runs")
@@ -37,12 +37,8 @@ def run(args: argparse.Namespace) -> int:
         raise UserError(f"--density {args.density} outside 0.3..0.95")
     userfiles.writable_folder(args.out, "--out")
     userfiles.writable_folder(args.report_dir, "--report-dir")
-    if args.build is not None:
-        userfiles.require_folder(args.build, "--build")
-        for name in blk.MACROS.values():
-            userfiles.built_slice(args.build, name, need_cdl=True, flat_ok=False)
     t0 = time.perf_counter()
-    r = blockflow.run_block(args.out, args.build, args.density)
+    r = blockflow.run_block(args.out, density=args.density)
     faults = [] if args.no_faults else blockflow.planted_faults(r, args.out / "faults")
     png = None
     if not args.no_picture and r.gds is not None:

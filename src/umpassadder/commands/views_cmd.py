@@ -1,13 +1,15 @@
 """``umpassadder views [--check]``: write (or check) the LEF and Verilog views.
 
-Writes lib/umpa_hv/lef/umpa_hv.lef (cells), lib/umpa_hv/verilog/umpa_hv.v (cells),
-lib/umpa_hv/verilog/<slice>.v for every named slice, and lib/umpa_hv/lef/<slice>.lef for every slice
-built under ``--build`` (``umpassadder build all`` output).  ``--check`` writes nothing:
-it regenerates every view and requires it byte-equal to the committed file, checks the
-cell LEF against the cells' GDS (pins = port shapes, pins + OBS = li1/met1), each built
-slice's LEF against its GDS, the Verilog models with Icarus Verilog against SPEC.logic
-(cells) and integer addition (slices), the specify arcs against arcs(), and that yosys
-reads the files.
+Writes lib/umpa_hv/lef/umpa_hv.lef (the library LEF: technology section, every cell, every
+slice; a slice's macro from its layout built under ``--build``, else the committed macro
+is kept), lib/umpa_hv/verilog/umpa_hv.v (cells) and lib/umpa_hv/verilog/<slice>.v for
+every named slice.  ``--check`` writes nothing: it regenerates every view and requires it
+byte-equal to the committed file, checks the cell macros against the cells' GDS (pins =
+port shapes, pins + OBS = li1/met1) and their antenna areas against Magic's extraction,
+each built slice's macro against its GDS and its ports' antenna areas against its
+flattened extraction, the Verilog models with Icarus Verilog against
+SPEC.logic (cells) and integer addition (slices), the specify arcs against arcs(), and
+that yosys reads the files.
 """
 from __future__ import annotations
 
@@ -21,6 +23,8 @@ from umpassadder.commands import userfiles
 from umpassadder.errors import CheckFailed, UserError
 from umpassadder.slices.slice import SLICE_NAMES, Slice
 from umpassadder.verify.result import CheckResult
+from umpassadder.verify.slice_checks import search_dirs
+from umpassadder.views import antenna
 from umpassadder.views import lef as lefv
 from umpassadder.views import lefcheck as lefc
 from umpassadder.views import verilog as vv
@@ -51,16 +55,30 @@ def built(build: Path, name: str) -> bool:
     return (build / name / f"{name}.mag").exists()
 
 
+def slice_macros(slices: list[str], build: Path, work: Path) -> tuple[dict[str, str], list[str]]:
+    """The slices' MACRO texts for the library LEF: regenerated from the layout for each
+    slice of ``slices`` built under ``build``, the committed text for every other slice;
+    and the slices of ``slices`` that are not built."""
+    macros = lefv.committed_slice_macros()
+    missing = []
+    for name in slices:
+        if built(build, name):
+            macros[name] = lefv.slice_macro_text(name, build, work / "gds")
+        else:
+            missing.append(name)
+    return macros, missing
+
+
 def write_views(slices: list[str], build: Path, work: Path) -> list[str]:
-    done = [str(lefv.write_text(lefv.CELL_LEF, lefv.render_cell_lef())),
+    """Write the library LEF and the Verilog of the cells and of ``slices``."""
+    macros, missing = slice_macros(slices, build, work)
+    for name in missing:
+        log.warning("%s is not built under %s: its LEF macro is the committed one", name, build)
+    done = [str(lefv.write_text(lefv.LIBRARY_LEF, lefv.render_library_lef(macros))),
             str(vv.write_text(vv.CELL_V, vv.render_cell_verilog()))]
     for name in slices:
         done.append(str(vv.write_text(vv.VERILOG_DIR / f"{name}.v",
                                       vv.slice_module(Slice.from_name(name).netlist))))
-        if built(build, name):
-            done.append(str(lefv.write_slice_lef(name, build, lefv.LEF_DIR, work)))
-        else:
-            log.warning("%s is not built under %s: its LEF was not written", name, build)
     return done
 
 
@@ -75,11 +93,17 @@ def check_views(slices: list[str], build: Path, work: Path) -> list[CheckResult]
             r.seconds = r.seconds or (time.perf_counter() - t0)
             res.append(r)
 
-    cell_lef = lefv.render_cell_lef()
-    timed(lambda: lefv.require_equal(cell_lef, lefv.CELL_LEF))
+    macros, missing = slice_macros(slices, build, work)
+    for name in missing:
+        res.append(CheckResult("regen", name, False,
+                               f"{build / name} is not built: run `umpassadder build {name} "
+                               f"--out {build}` first (the slice LEF comes from the layout)"))
+    lib_lef = lefv.render_library_lef(macros)
+    timed(lambda: lefv.require_equal(lib_lef, lefv.LIBRARY_LEF))
     tmp_lef = work / "umpa_hv.lef"
-    tmp_lef.write_text(cell_lef)
+    tmp_lef.write_text(lib_lef)
     timed(lambda: lefc.check_lef(tmp_lef, lefc.cell_gds(work / "gds"), exact=True))
+    timed(lambda: antenna.check_lef_antenna(tmp_lef, work / "antenna"))
     cell_v = vv.render_cell_verilog()
     timed(lambda: lefv.require_equal(cell_v, vv.CELL_V))
     tmp_v = work / "umpa_hv.v"
@@ -94,18 +118,11 @@ def check_views(slices: list[str], build: Path, work: Path) -> list[CheckResult]
         sv.write_text(text)
         slice_files.append(sv)
         timed(lambda: vv.check_slice(name, sv, tmp_v, work / "iverilog"))
-        committed = lefv.LEF_DIR / f"{name}.lef"
-        if not built(build, name):
-            res.append(CheckResult("regen", committed.name, False,
-                                   f"{build / name} is not built: run `umpassadder build {name} "
-                                   f"--out {build}` first (the slice LEF comes from the layout)"))
-            continue
-        gds, mag = lefc.slice_gds(name, build, work / "gds")
-        new = lefv.render_slice_lef(lefv.slice_macro(name, mag, gds))
-        timed(lambda: lefv.require_equal(new, committed))
-        lf = work / f"{name}.lef"
-        lf.write_text(new)
-        timed(lambda: lefc.check_lef(lf, {name: (gds, mag)}, exact=False))
+        if name not in missing:
+            timed(lambda: lefc.check_lef(tmp_lef, {name: lefc.slice_gds(name, build, work / "gds")},
+                                         exact=False))
+            timed(lambda: antenna.check_slice_antenna(tmp_lef, name, search_dirs(build / name),
+                                                      work / "antenna"))
     timed(lambda: vv.yosys_reads([tmp_v, *slice_files], work / "yosys"))
     return res
 

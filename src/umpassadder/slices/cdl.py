@@ -16,14 +16,11 @@ def _subckt_ports(cdl: Path, cell: str) -> list[str]:
     raise ValueError(f"{cdl} has no .subckt {cell}")
 
 
-def slice_cdl(nl: SliceNetlist) -> str:
-    """The slice schematic: each used cell's hand CDL, then the top subcircuit."""
-    cells = sorted({i.cell for i in nl.instances} | {"umpa_tap", "umpa_end"})
-    out = [f"* {nl.name}: slice schematic from the mapped netlist (hand CDL of each leaf cell below)"]
-    for c in cells:
-        out.append(library.spec(c).cdl.read_text().rstrip())
+def slice_top_cdl(nl: SliceNetlist) -> str:
+    """The slice's top subcircuit alone: one X line per instance, wired as the mapped
+    netlist says (the cells' subcircuits are not included)."""
     ports = [p.name for p in nl.ports] + ["VGND", "VPWR"]
-    out.append(f".subckt {nl.name} {' '.join(ports)}")
+    out = [f".subckt {nl.name} {' '.join(ports)}"]
     supply = {"VGND": "VGND", "VNB": "VGND", "VPB": "VPWR", "VPWR": "VPWR"}
     for inst in nl.instances:
         cport = _subckt_ports(library.spec(inst.cell).cdl, inst.cell)
@@ -31,6 +28,15 @@ def slice_cdl(nl: SliceNetlist) -> str:
         out.append(f"X{inst.name} {' '.join(nets)} {inst.cell}")
     out.append(".ends")
     return "\n".join(out) + "\n"
+
+
+def slice_cdl(nl: SliceNetlist) -> str:
+    """The slice schematic: each used cell's hand CDL, then the top subcircuit."""
+    cells = sorted({i.cell for i in nl.instances} | {"umpa_tap", "umpa_end"})
+    out = [f"* {nl.name}: slice schematic from the mapped netlist (hand CDL of each leaf cell below)"]
+    for c in cells:
+        out.append(library.spec(c).cdl.read_text().rstrip())
+    return "\n".join(out) + "\n" + slice_top_cdl(nl)
 
 
 def write_cdl(nl: SliceNetlist, path: Path) -> Path:

@@ -138,6 +138,44 @@ _TABLE: tuple[Rule, ...] = (
 RULES: dict[str, Rule] = {r.name: r for r in _TABLE}
 
 
+# --- antenna ratios ---------------------------------------------------------------------
+# The kit's antenna rules as its technology LEF states them for a router (the layers'
+# ANTENNAMODEL and the piecewise-linear ratio of metal or cut area to gate area against
+# the diffusion area of the net).  Source, rule values only:
+# $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef (li1..met4,
+# mcon..via3); Magic's sky130A.tech "antenna" section states the same ratios.  No
+# margin: they are process limits for the router's antenna repair, taken as stated.
+ANTENNA_SOURCE = "sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
+ANTENNA_MODEL = "OXIDE1"
+
+
+@dataclass(frozen=True)
+class AntennaRule:
+    """One layer's antenna ratio: the tech LEF statement and its PWL points
+    ((diffusion area um^2, ratio), ...)."""
+
+    layer: str
+    statement: str     # ANTENNADIFFSIDEAREARATIO (routing) | ANTENNADIFFAREARATIO (cut)
+    pwl: tuple[tuple[float, float], ...]
+
+
+_METAL_SIDE = ((0.0, 400.0), (0.0125, 400.0), (0.0225, 2609.0), (22.5, 11600.0))
+_VIA_AREA = ((0.0, 6.0), (0.0125, 6.0), (0.0225, 6.81), (22.5, 816.0))
+ANTENNA: tuple[AntennaRule, ...] = (
+    AntennaRule("li1", "ANTENNADIFFSIDEAREARATIO",
+                ((0.0, 75.0), (0.0125, 75.0), (0.0225, 85.125), (22.5, 10200.0))),
+    AntennaRule("mcon", "ANTENNADIFFAREARATIO",
+                ((0.0, 3.0), (0.0125, 3.0), (0.0225, 3.405), (22.5, 408.0))),
+    AntennaRule("met1", "ANTENNADIFFSIDEAREARATIO", _METAL_SIDE),
+    AntennaRule("via", "ANTENNADIFFAREARATIO", _VIA_AREA),
+    AntennaRule("met2", "ANTENNADIFFSIDEAREARATIO", _METAL_SIDE),
+    AntennaRule("via2", "ANTENNADIFFAREARATIO", _VIA_AREA),
+    AntennaRule("met3", "ANTENNADIFFSIDEAREARATIO", _METAL_SIDE),
+    AntennaRule("via3", "ANTENNADIFFAREARATIO", _VIA_AREA),
+    AntennaRule("met4", "ANTENNADIFFSIDEAREARATIO", _METAL_SIDE),
+)
+
+
 class _Namespace:
     """Attribute access ``R.MVDIFF_S`` to the table."""
 

@@ -18,17 +18,17 @@ Design (``umpa_block``), every leaf cell type appears in the standard-cell part:
 So S = A + (B xor {16{SUB}}) + CI, CO = carry out (16 bits).
 
 Flow (``views/block/flow.tcl``, filled in here): the library tree lib/umpa_hv/ and nothing
-else (lef/umpa_hv_tech.tlef: technology from our rule table, the site; lef/umpa_hv.lef and the
-two slices' lef/<slice>.lef; the tt Liberty of the cells and the two slices) + the block's
-Verilog netlist; floorplan on our site; tracks on our 0.46 um grid; the two macros fixed
+else, read through the globs a user is told to use (``lef/*.lef`` = lef/umpa_hv.lef:
+technology from our rule table, the site, every cell and slice; ``lib/*_tt_3v30.lib``: the
+tt Liberty of the cells and the slices) + the block's Verilog netlist; floorplan on our site; tracks on our 0.46 um grid; the two macros fixed
 on even row boundaries (their edge rails are VGND like an even row's); tapcell with our
 tap and end cells at a per-row tap pitch from the slices' TAP_PITCH; global + detailed
 placement; fillers; PDN (met1 rails on the rows, met2 straps); global + detailed routing
 on met1..met4 (the slices are opaque up to met3); DEF.  Merge: Magic reads the tech LEF
-and the DEF with the tree's mag/ (the cells) and the slices' built .mag on its search
+(lef/umpa_hv_tech.tlef) and the DEF with the tree's mag/ (cells and slices) on its search
 path and saves a hierarchical ``umpa_block.mag``; the checks run on it (Magic DRC,
-extraction -> netgen LVS against the Verilog netlist converted to SPICE with the cells'
-hand CDL) and on its GDS (kit deck).
+extraction -> netgen LVS against the Verilog netlist converted to SPICE with the
+subcircuits of cdl/umpa_hv.cdl) and on its GDS (kit deck).
 """
 from __future__ import annotations
 
@@ -171,12 +171,38 @@ def subckt_text(cdl_text: str, cell: str) -> str:
     return m.group(0)
 
 
-def verilog_to_spice(vtext: str, top: str, block_cdls: dict[str, Path]) -> str:
+def subckt_closure(cdl_text: str, roots: list[str]) -> list[str]:
+    """The subcircuits of ``roots`` and of everything they instantiate, each once, every
+    one after the subcircuits it uses (a name missing from the CDL: UserError)."""
+    names = {m.lower(): m for m in re.findall(r"^\.subckt (\S+)", cdl_text, re.M | re.I)}
+    done: list[str] = []
+    out: list[str] = []
+
+    def visit(cell: str, depth: int = 0) -> None:
+        if cell in done:
+            return
+        if depth > 20:
+            raise UserError(f"subcircuit {cell} instantiates itself")
+        text = subckt_text(cdl_text, cell)
+        for line in text.splitlines()[1:]:
+            tok = line.split()
+            if tok and tok[0][:1].upper() == "X" and tok[-1].lower() in names \
+                    and "=" not in tok[-1]:
+                visit(names[tok[-1].lower()], depth + 1)
+        done.append(cell)
+        out.append(text)
+
+    for r in roots:
+        visit(r)
+    return out
+
+
+def verilog_to_spice(vtext: str, top: str, cdl_text: str) -> str:
     """Convert our structural Verilog (one module, named ports) to a SPICE netlist.
 
-    Leaf cells take their port order (and supply pins: VGND/VNB -> VGND, VPB/VPWR ->
-    VPWR) from their hand CDL; a block (slice) from its built CDL's top subcircuit.  The
-    cells' and the slices' subcircuits are included, each once."""
+    Every instance takes its port order (and supply pins: VGND/VNB -> VGND, VPB/VPWR ->
+    VPWR) from its subcircuit in ``cdl_text`` (the library's CDL: the cells' hand-written
+    subcircuits and the slices' tops); the subcircuits used are included, each once."""
     mod = None
     ports: list[str] = []
     insts: list[tuple[str, str, dict[str, str]]] = []
@@ -199,26 +225,12 @@ def verilog_to_spice(vtext: str, top: str, block_cdls: dict[str, Path]) -> str:
             insts.append((m.group(2).strip().lstrip("\\"), m.group(1), conn))
     if mod != top:
         raise UserError(f"the Verilog holds module {mod!r}, not {top!r}")
-    cells = sorted({c for _i, c, _n in insts if c in library.CELL_NAMES})
-    blocks = sorted({c for _i, c, _n in insts if c not in library.CELL_NAMES})
-    out = [f"* {top}: from its Verilog netlist, with the leaf cells' hand CDL"]
-    cdl_of: dict[str, str] = {}
-    for c in sorted(set(cells) | {"umpa_tap", "umpa_end"}):
-        cdl_of[c] = library.spec(c).cdl.read_text()
-        out.append(subckt_text(cdl_of[c], c))
-    for b in blocks:
-        if b not in block_cdls:
-            raise UserError(f"no CDL for block {b}")
-        text = block_cdls[b].read_text()
-        cdl_of[b] = text
-        for c in re.findall(r"^\.subckt (\S+)", text, re.M | re.I):
-            if c not in cdl_of:
-                cdl_of[c] = text
-                out.append(subckt_text(text, c))
-        out.append(subckt_text(text, b))
+    used = sorted({c for _i, c, _n in insts} | {"umpa_tap", "umpa_end"})
+    out = [f"* {top}: from its Verilog netlist, with the library's CDL subcircuits"]
+    out += subckt_closure(cdl_text, used)
     out.append(f".subckt {top} {' '.join(ports)} VGND VPWR")
     for inst, cell, conn in insts:
-        order = subckt_ports(cdl_of[cell], cell)
+        order = subckt_ports(cdl_text, cell)
         nets = []
         for p in order:
             if p in conn:

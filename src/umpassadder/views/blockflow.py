@@ -1,7 +1,11 @@
-"""The OpenROAD block run: slices built, views from the tree, OpenROAD (floorplan,
-taps, placement, routing), the Magic merge of the routed DEF with our cells, and its
-checks (Magic DRC, the kit deck, netgen LVS against the schematic, latch-up taps); then
-the planted faults, each on a copy of the routed DEF."""
+"""The OpenROAD block run from the library tree ``lib/umpa_hv/`` alone: OpenROAD reads
+the documented globs (``lef/*.lef``, ``lib/*_tt_3v30.lib``) and places and routes the
+block's netlist (floorplan, taps, placement, routing); Magic merges the routed DEF with
+the tech LEF and the layouts of ``mag/`` (cells and slices); the checks run on the merge
+(Magic DRC, the kit deck, netgen LVS against the schematic made from ``cdl/umpa_hv.cdl``,
+latch-up taps), and Icarus runs the netlist with the models of ``verilog/``.  Nothing of
+a cell or a slice is read from anywhere else (``verify.reads`` checks it in the tests).
+Then the planted faults, each on a copy of the routed DEF."""
 from __future__ import annotations
 
 import logging
@@ -14,23 +18,20 @@ from pathlib import Path
 from umpassadder import tools
 from umpassadder.cells import library
 from umpassadder.errors import CheckFailed, UserError
-from umpassadder.libpaths import LIB_NAME, TREE, TREE_LEF, TREE_LIB
+from umpassadder.libpaths import (LIBRARY_CDL, LIBRARY_LEF, TECH_LEF, TREE_MAG, TREE_VERILOG,
+                                  flow_lefs, flow_libs)
 from umpassadder.tech.pitch import SITE_W
 from umpassadder.verify.result import CheckResult
-from umpassadder.views import lef as lefv
 from umpassadder.views import lefdata as lefd
 from umpassadder.views import verilog as vv
-from umpassadder.views.block import (BITS, MACROS, TOP, Floorplan, block_netlist, block_verilog,
-                                     def_components, floorplan, render_tcl, tap_check,
-                                     verilog_to_spice)
+from umpassadder.views.block import (BITS, MACROS, TOP, BlockNetlist, Floorplan, block_netlist,
+                                     block_verilog, def_components, floorplan, render_tcl,
+                                     tap_check, verilog_to_spice)
 
 log = logging.getLogger(__name__)
 
 
 # ---------------------------------------------------------------------------- the run
-SLICE_DEFAULTS = {"solver": "cpsat", "time_limit": 3.0, "workers": 8, "seed": 1, "contacts": 2}
-
-
 @dataclass
 class BlockRun:
     """Everything one block run produced and measured."""
@@ -41,7 +42,6 @@ class BlockRun:
     def_path: Path | None = None
     mag_dir: Path | None = None
     gds: Path | None = None
-    slice_dirs: dict[str, Path] = field(default_factory=dict)
     seconds: dict[str, float] = field(default_factory=dict)
     openroad_steps: dict[str, float] = field(default_factory=dict)
     counts: dict[str, int] = field(default_factory=dict)
@@ -67,69 +67,45 @@ def _timed(run: BlockRun, key: str, fn):  # type: ignore[no-untyped-def]
         run.seconds[key] = time.perf_counter() - t0
 
 
-def ensure_slices(build_dir: Path | None, out: Path) -> dict[str, Path]:
-    """Folders of the built macros: taken from ``build_dir`` (``umpassadder build``
-    output) or built here into ``out``/slices with the build command's defaults."""
-    from umpassadder.slices.slice import Slice
-    dirs: dict[str, Path] = {}
-    for name in MACROS.values():
-        if build_dir is not None:
-            folder = build_dir / name
-            if not (folder / f"{name}.mag").exists() or not (folder / f"{name}.cdl").exists():
-                raise UserError(f"{folder} holds no built {name} (run `umpassadder build {name} "
-                                f"--out {build_dir}`)")
-            dirs[name] = folder
-            continue
-        folder = out / "slices" / name
-        log.info("building slice %s into %s", name, folder)
-        s = Slice.from_name(name)
-        s.place(**SLICE_DEFAULTS)
-        tmp = folder.with_name(f".{name}.tmp")
-        if tmp.exists():
-            shutil.rmtree(tmp)
-        s.write_mag(tmp)
-        if folder.exists():
-            shutil.rmtree(folder)
-        tmp.rename(folder)
-        dirs[name] = folder
-    return dirs
-
-
 def search_dirs(run: BlockRun) -> list[Path]:
-    dirs = [TREE / "mag"] + list(run.slice_dirs.values())
-    if run.mag_dir:
-        dirs.append(run.mag_dir)
-    return dirs
+    """Where Magic finds the layouts: the tree's mag/ (cells and slices), then the run's
+    own merged block."""
+    return [TREE_MAG] + ([run.mag_dir] if run.mag_dir else [])
 
 
-def tree_lefs(macros: tuple[str, ...]) -> list[Path]:
-    """The library tree's LEF a flow reads: the tech LEF, the cells, the used slices."""
-    files = [TREE_LEF / f"{LIB_NAME}_tech.tlef", TREE_LEF / f"{LIB_NAME}.lef",
-             *(TREE_LEF / f"{n}.lef" for n in macros)]
+def tree_lefs() -> list[Path]:
+    """The LEF a flow reads: the tree's ``lef/*.lef`` (one file: technology, cells, slices)."""
+    files = flow_lefs()
+    if files != [LIBRARY_LEF]:
+        raise UserError(f"lib/umpa_hv/lef/*.lef must be {LIBRARY_LEF.name} alone, found "
+                        f"{[p.name for p in files] or 'nothing'}: run `make lib`")
+    return files
+
+
+def liberty_files(corner: str = "tt") -> list[Path]:
+    """The Liberty of one corner a flow reads: the tree's ``lib/*_<corner>_3v30.lib``."""
+    files = flow_libs(corner)
+    if not files:
+        raise UserError(f"no lib/umpa_hv/lib/*_{corner}_3v30.lib: run `make lib` first")
+    return files
+
+
+def tree_verilog(macros: tuple[str, ...]) -> list[Path]:
+    """The tree's Verilog models: the cells and the given slices."""
+    files = [TREE_VERILOG / "umpa_hv.v", *(TREE_VERILOG / f"{n}.v" for n in macros)]
     missing = [p for p in files if not p.exists()]
     if missing:
         raise UserError(f"no {missing[0]}: run `make lib` first")
     return files
 
 
-def liberty_files(macros: tuple[str, ...], corner: str = "tt") -> list[Path]:
-    """The library tree's Liberty of one corner: the cells and the used slices."""
-    files = [TREE_LIB / f"{LIB_NAME}_{corner}_3v30.lib",
-             *(TREE_LIB / f"{n}_{corner}_3v30.lib" for n in macros)]
-    missing = [p for p in files if not p.exists()]
-    if missing:
-        raise UserError(f"no {missing[0]}: run `make lib` first")
-    return files
-
-
-def merge_magic(def_path: Path, slice_dirs: dict[str, Path], work: Path, tech_lef: Path,
-                top: str = TOP) -> Path:
+def merge_magic(def_path: Path, work: Path, top: str = TOP, tech_lef: Path = TECH_LEF) -> Path:
     """Magic reads the library's tech LEF (layers, vias) and the routed DEF; the
-    components resolve to our .mag cells and the slices' .mag on the search path.  Saves
+    components resolve to the layouts in the tree's mag/ (cells and slices).  Saves
     ``<top>.mag``."""
     work = work.resolve()
     work.mkdir(parents=True, exist_ok=True)
-    dirs = [TREE / "mag"] + list(slice_dirs.values())
+    dirs = [TREE_MAG]
     mag = work / f"{top}.mag"
     if mag.exists():
         mag.unlink()
@@ -191,11 +167,11 @@ def count_cells(def_text: str) -> dict[str, int]:
 
 
 def li1_pins_per_net(def_text: str) -> list[tuple[str, int, int]]:
-    """(net, leaf-cell pins drawn on li1 (from the cell LEF), L1M1 vias) of every routed
+    """(net, leaf-cell pins drawn on li1 (from the library LEF), L1M1 vias) of every routed
     net of the DEF: a net with two pins or more.  Routing is met1 and up, so each such
     li1 pin needs an mcon of its own; a net with one pin (a spare cell's open output) is
     not routed and needs none."""
-    macros = lefd.parse_lef(lefv.render_cell_lef())
+    macros = lefd.parse_lef(LIBRARY_LEF.read_text(), str(LIBRARY_LEF))
     li1 = {(m, p.name) for m, mac in macros.items() for p in mac.pins
            if p.shapes and all(lay == "li1" for lay, _b in p.shapes)}
     comps = {c.name: c.cell for c in def_components(def_text)}
@@ -262,43 +238,40 @@ def check_merged(run: BlockRun, schematic: Path, work: Path, kit: bool = True
     return res
 
 
-def run_block(out: Path, build_dir: Path | None = None, density: float = 0.6,
+def run_block(out: Path, netlist: BlockNetlist | None = None, density: float = 0.6,
               kit: bool = True) -> BlockRun:
-    """The whole flow (see the module docstring); checks land in ``run.results``."""
+    """The whole flow (see the module docstring) on ``netlist`` (default: the library
+    block's, ``block.block_netlist``); checks land in ``run.results``."""
     t_all = time.perf_counter()
     out = out.resolve()                 # the tools run in their own folders
-    build_dir = build_dir.resolve() if build_dir is not None else None
     out.mkdir(parents=True, exist_ok=True)
     run = BlockRun(out)
-    run.slice_dirs = _timed(run, "slices", lambda: ensure_slices(build_dir, out))
     views = out / "views"
     views.mkdir(parents=True, exist_ok=True)
+    bn = netlist or block_netlist()
 
     def make_views() -> tuple[list[Path], Path, Path]:
-        # OpenROAD reads the library tree lib/umpa_hv/ and nothing else (tech LEF, cell
-        # and slice LEF, tt Liberty); the block's own netlist is written here
-        lefs = tree_lefs(tuple(MACROS.values()))
-        bn = block_netlist()
-        netlist = vv.write_text(views / f"{TOP}.v", block_verilog(bn))
+        # OpenROAD reads the library tree lib/umpa_hv/ and nothing else (lef/*.lef, the
+        # tt Liberty); the block's own netlist and schematic are written here
+        lefs = tree_lefs()
+        v = vv.write_text(views / f"{TOP}.v", block_verilog(bn))
         sch = vv.write_text(views / f"{TOP}.spice", verilog_to_spice(
-            netlist.read_text(), TOP, {n: d / f"{n}.cdl" for n, d in run.slice_dirs.items()}))
-        return lefs, netlist, sch
+            v.read_text(), TOP, LIBRARY_CDL.read_text()))
+        return lefs, v, sch
 
-    lefs, netlist, schematic = _timed(run, "views", make_views)
-    # the netlist's function, before any layout: iverilog against a + (b ^ SUB) + ci
-    from umpassadder.slices.slice import Slice
-    cells_v = vv.write_text(views / "umpa_hv.v", vv.render_cell_verilog())
-    slice_v = [vv.write_text(views / f"{n}.v", vv.slice_module(Slice.from_name(n).netlist))
-               for n in MACROS.values()]
+    lefs, netlist_v, schematic = _timed(run, "views", make_views)
+    # the netlist's function, before any layout: iverilog with the tree's models against
+    # a + (b ^ SUB) + ci
+    models = tree_verilog(tuple(MACROS.values()))
     sim = _timed(run, "verilog-sim", lambda: vv.check_adder(
-        [cells_v, *slice_v, netlist], TOP, BITS, out / "sim", cin="CI", cout="CO", sub="SUB"))
+        [*models, netlist_v], TOP, BITS, out / "sim", cin="CI", cout="CO", sub="SUB"))
     sim.seconds = run.seconds["verilog-sim"]
     run.results.append(sim)
-    cols = {n: lefd.parse_lef((TREE_LEF / f"{n}.lef").read_text())[n].width // SITE_W
-            for n in MACROS.values()}
+    macros = lefd.parse_lef(LIBRARY_LEF.read_text(), str(LIBRARY_LEF))
+    cols = {n: macros[n].width // SITE_W for n in MACROS.values()}
     run.floorplan = fp = floorplan(cols)
     run.def_path = _timed(run, "openroad", lambda: run_openroad(
-        run, fp, netlist, lefs, liberty_files(tuple(MACROS.values())), density))
+        run, fp, netlist_v, lefs, liberty_files(), density))
     def_text = run.def_path.read_text()
     run.counts = count_cells(def_text)
     nets = def_text.split("\nNETS", 1)[-1]
@@ -317,8 +290,7 @@ def run_block(out: Path, build_dir: Path | None = None, density: float = 0.6,
     log.info("DEF: %d components, %d drt violations; Magic merge and checks", len(def_components(def_text)),
              run.drt_violations)
     run.mag_dir = out / "magic"
-    _timed(run, "merge", lambda: merge_magic(run.def_path, run.slice_dirs, run.mag_dir,  # type: ignore[arg-type]
-                                             lefs[0], run.top))
+    _timed(run, "merge", lambda: merge_magic(run.def_path, run.mag_dir, run.top))  # type: ignore[arg-type]
     run.results += check_merged(run, schematic, out / "checks", kit=kit)
     run.seconds["total"] = time.perf_counter() - t_all
     return run
@@ -390,10 +362,9 @@ def planted_faults(run: BlockRun, work: Path) -> list[CheckResult]:
             results = [tap_check(bad)]
             want = {"lu-taps"}
         else:
-            frun = BlockRun(fw, slice_dirs=dict(run.slice_dirs))
+            frun = BlockRun(fw)
             frun.mag_dir = fw / "magic"
-            merge_magic(fw / f"{TOP}.def", run.slice_dirs, frun.mag_dir,
-                        tree_lefs(tuple(MACROS.values()))[0])
+            merge_magic(fw / f"{TOP}.def", frun.mag_dir)
             results = check_merged(frun, schematic, fw / "checks", kit=kind == "narrow-met1")
             want = {"lvs"} if kind == "open-net" else {"magic-drc", "klayout-kit"}
         failed = {r.check for r in results if not r.ok}

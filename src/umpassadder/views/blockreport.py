@@ -62,9 +62,10 @@ def report_md(run: BlockRun, faults: list[CheckResult], png: Path | None) -> str
     for k, v in run.openroad_steps.items():
         lines.append(f"| {k} | {v:.2f} |")
     lines += ["", "## Notes", "",
-              "* LEF and Liberty: the library tree's own (lib/umpa_hv/lef/umpa_hv.lef: technology "
-              "from our rule table, the site, every cell and the two slices' macros; "
-              "lib/umpa_hv/lib: the typical corner); nothing of the kit's libraries is read. "
+              "* LEF and Liberty: the library tree's own, read through the documented globs "
+              "(lib/umpa_hv/lef/*.lef = umpa_hv.lef: technology from our rule table, the "
+              "site, every cell and slice macro; lib/umpa_hv/lib/*_tt_3v30.lib: the typical "
+              "corner); nothing of the kit's libraries is read. "
               "Tracks: li1/met1/met2 on our 0.46 um grid "
               "(met1 offset 0.23 from every row, met2 on the site boundaries), met3 and met4 "
               "the hd pitches.",
@@ -78,9 +79,10 @@ def report_md(run: BlockRun, faults: list[CheckResult], png: Path | None) -> str
               "the macros without a tap, so it is not used.",
               "* Macros sit on an even row boundary (their edge rails are VGND like an even "
               "row's); their rails join the rows' rails through the row-end cells by abutment.",
-              "* Merge: Magic reads the tech LEF and the DEF with our .mag cells and the slices' "
-              ".mag on its search path (hierarchical); DRC and extraction run on that, the kit "
-              "deck on its GDS."]
+              "* Merge: Magic reads the tech LEF (lef/umpa_hv_tech.tlef) and the DEF with the "
+              "tree's mag/ (cells and slices) on its search path (hierarchical); DRC and "
+              "extraction run on that (LVS against the schematic from cdl/umpa_hv.cdl), the "
+              "kit deck on its GDS."]
     if png:
         lines += ["", f"![{TOP}]({png.name})"]
     return "\n".join(lines) + "\n"

@@ -1,20 +1,24 @@
-"""LEF views: one library LEF for the leaf cells (one MACRO per cell) and one LEF per built
-slice (a CLASS BLOCK macro).  They refer to the layers and the SITE ``umpa_hv_site`` of
-the tech LEF (``lef/umpa_hv_tech.tlef``, ``views.techlef``), which a flow reads first.
+"""The library LEF ``lef/umpa_hv.lef``: the technology section, one MACRO per leaf cell and
+one CLASS BLOCK macro per built slice, in one file, so that ``read_lef lef/*.lef`` is all
+a flow needs (``lef/umpa_hv_tech.tlef`` holds the technology alone, for Magic's DEF
+merge and for flows that load a technology LEF on its own; ``views.techlef``).
 
-Cells (``umpa_hv.lef``): a MACRO per leaf cell, generated from the cell generator's drawing:
+Cells: a MACRO per leaf cell, generated from the cell generator's drawing:
 
 * PIN shapes are the port label rectangles on their layer (li1 strips for most signal
   pins, met1 for the rails and the mirror adder's B/CI bars, nwell/pwell for VPB/VNB);
+* ANTENNAGATEAREA / ANTENNADIFFAREA from the generator's devices (checked against the
+  extracted layout by ``views.antenna``);
 * OBS is every other li1/met1 shape of the cell (including the li1/met1 a contact type
   implies): the li1/met1 geometry minus the pin rectangles, cut into rectangles.  The pins
   plus OBS therefore equal the cell's li1/met1 exactly, which the check verifies.
 
-Slices (``<slice>.lef``): CLASS BLOCK, pins from the slice's own port labels (A*, B*, S* on
-met1 or met3 at the left edge, C0/C4 on met2 at the bottom/top edge, VGND/VPWR on the met2
-straps), each signal pin with the antenna areas of the cell pins its net reaches inside
-the slice, and OBS on li1/met1/met2/met3 covering the bounding box of the slice's shapes on
-that layer, minus the pins (the router treats the slice as opaque on li1..met3).
+Slices: CLASS BLOCK, pins from the slice's own port labels (A*, B*, S* on met1 or met3 at
+the left edge, C0/C4 on met2 at the bottom/top edge, VGND/VPWR on the met2 straps), each
+signal pin with the gate and diffusion area its net reaches inside the slice, measured
+on the flattened layout (two cells sharing a diffusion hold it once), and
+OBS on li1/met1/met2/met3 covering the bounding box of the slice's shapes on that layer,
+minus the pins (the router treats the slice as opaque on li1..met3).
 
 The data model and readers are ``views.lefdata``; the check against the layout is
 ``views.lefcheck``.
@@ -27,17 +31,17 @@ from pathlib import Path
 from umpassadder.cells import library
 from umpassadder.cells.generate import drawing
 from umpassadder.errors import UserError
-from umpassadder.libpaths import TREE_LEF
+from umpassadder.libpaths import LIBRARY_LEF, TREE_LEF
 from umpassadder.tech.pitch import H, SITE_NAME
 from umpassadder.verify.result import CheckResult
 from umpassadder.views.lefdata import (LABEL_LAYER, MAGIC_TO_LEF, OBS_LAYERS_CELL,
                                        OBS_LAYERS_SLICE, Box, LefMacro, LefPin, fixed_bbox,
-                                       gds_layer_boxes, mag_ports, rects, region, um)
+                                       gds_layer_boxes, macro_texts, mag_ports, rects, region,
+                                       um)
 
 log = logging.getLogger(__name__)
 
 LEF_DIR = TREE_LEF
-CELL_LEF = LEF_DIR / "umpa_hv.lef"
 
 
 # ---------------------------------------------------------------------------- geometry
@@ -99,10 +103,12 @@ def _ordered_pins(pins: list[LefPin], signals: tuple[str, ...]) -> list[LefPin]:
 
 
 # ---------------------------------------------------------------------------- slices
-def slice_antenna(name: str) -> dict[str, tuple[float, float]]:
-    """(ANTENNAGATEAREA, ANTENNADIFFAREA) um^2 of every slice port: the sum over the cell
-    pins its net reaches inside the slice, from those cells' own antenna data.  A slice
-    input that reaches a pass cell's data pin goes straight to diffusion."""
+def slice_antenna_sums(name: str) -> dict[str, tuple[float, float]]:
+    """(gate, diffusion) um^2 of every slice port summed over the cell pins its net
+    reaches inside the slice, from those cells' own antenna data.  The gate sum is the
+    port's gate area; the diffusion sum is an upper bound: where the placer made two
+    cells on one net share a diffusion, the layout holds it once (the LEF takes the
+    layout's value, ``antenna.slice_areas``)."""
     from umpassadder.slices.slice import Slice
     nl = Slice.from_name(name).netlist
     nets = nl.nets()
@@ -120,9 +126,12 @@ def slice_antenna(name: str) -> dict[str, tuple[float, float]]:
     return out
 
 
-def slice_macro(name: str, mag: Path, gds: Path) -> LefMacro:
-    """CLASS BLOCK macro of a built slice: pins from its .mag port labels, OBS over the
-    bounding box of its li1/met1/met2 shapes minus the pins."""
+def slice_macro(name: str, mag: Path, gds: Path, areas: dict[str, tuple[float, float]]
+                ) -> LefMacro:
+    """CLASS BLOCK macro of a built slice: pins from its .mag port labels with their
+    antenna ``areas`` (port -> (gate, diffusion) um^2, measured on the flattened layout:
+    ``antenna.slice_areas``), OBS over the bounding box of its li1..met3 shapes minus the
+    pins."""
     x0, y0, x1, y1 = fixed_bbox(mag)
     if (x0, y0) != (0, 0):
         raise UserError(f"{mag}: FIXED_BBOX does not start at the origin")
@@ -130,10 +139,9 @@ def slice_macro(name: str, mag: Path, gds: Path) -> LefMacro:
     pins = mag_ports(mag)
     pins = sorted(pins, key=lambda p: (order.index(p.name) if p.name in order else 100,
                                        {"VGND": 0, "VPWR": 1}.get(p.name, 2), p.name))
-    antenna = slice_antenna(name)
     for p in pins:
-        if p.use == "SIGNAL" and p.name in antenna:
-            p.gate_area, p.diff_area = antenna[p.name]
+        if p.use == "SIGNAL" and p.name in areas:
+            p.gate_area, p.diff_area = areas[p.name]
     shapes = gds_layer_boxes(gds, name, OBS_LAYERS_SLICE)
     bboxes: dict[str, list[Box]] = {}
     for layer, boxes in shapes.items():
@@ -188,24 +196,45 @@ def render_macro(m: LefMacro) -> str:
     return "\n".join(out) + "\n"
 
 
-_HEADER = ("VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n")
+def render_library_lef(slice_macros: dict[str, str]) -> str:
+    """The library LEF (``lef/umpa_hv.lef``), the one file ``lef/*.lef`` gives a flow: the
+    technology section (``techlef.tech_section``: units, the site, layers with their
+    antenna rules, default vias), every leaf cell's MACRO, then the slices' MACRO texts
+    (``slice_macros``: name -> :func:`render_macro` of the built slice) in SLICE_NAMES
+    order.  A slice missing from ``slice_macros`` is a UserError."""
+    from umpassadder.slices.slice import SLICE_NAMES
+    from umpassadder.views.techlef import ANTENNA_NOTE, HEADER, tech_section
+    missing = [n for n in SLICE_NAMES if n not in slice_macros]
+    if missing:
+        raise UserError(f"no LEF macro of slice {missing[0]}: build it (`umpassadder build "
+                        f"{missing[0]} --out DIR`) and write the views with --build DIR")
+    head = ("# umpa_hv: SKY130 thick-oxide (g5v0d10v5) pass-transistor adder library, generated "
+            "by umpassadder.views.lef -- do not edit\n# one file: the technology (as "
+            "lef/umpa_hv_tech.tlef), every leaf cell, every 4-bit slice (CLASS BLOCK, from "
+            f"its built layout)\n{ANTENNA_NOTE}\n{HEADER}\n")
+    cells = "\n".join(render_macro(cell_macro(n)) for n in library.CELL_NAMES)
+    slices = "\n".join(slice_macros[n] for n in SLICE_NAMES)
+    return head + tech_section() + "\n" + cells + "\n" + slices + "\nEND LIBRARY\n"
 
 
-def render_cell_lef() -> str:
-    """The library LEF text: header, every leaf cell's MACRO (the SITE and the layers are
-    in the tech LEF)."""
-    head = (f"# umpa_hv: SKY130 thick-oxide (g5v0d10v5) pass-transistor adder cells, "
-            f"generated by umpassadder.views.lef -- do not edit; read lef/umpa_hv_tech.tlef "
-            f"first\n{_HEADER}\n")
-    body = "\n".join(render_macro(cell_macro(n)) for n in library.CELL_NAMES)
-    return head + body + "\nEND LIBRARY\n"
+def committed_slice_macros(path: Path = LIBRARY_LEF) -> dict[str, str]:
+    """The slices' MACRO texts of a library LEF, verbatim (none if it does not exist)."""
+    from umpassadder.slices.slice import SLICE_NAMES
+    if not path.exists():
+        return {}
+    texts = macro_texts(path.read_text())
+    return {n: texts[n] for n in SLICE_NAMES if n in texts}
 
 
-def render_slice_lef(m: LefMacro) -> str:
-    """The LEF text of one slice macro."""
-    head = (f"# {m.name}: slice abstract generated by umpassadder.views.lef from the built "
-            f"layout -- do not edit\n{_HEADER}\n")
-    return head + render_macro(m) + "\nEND LIBRARY\n"
+def slice_macro_text(name: str, build_dir: Path, work: Path) -> str:
+    """The MACRO text of the slice built in ``build_dir`` (from its layout: the GDS for
+    pins and OBS, the flattened extraction for the antenna areas)."""
+    from umpassadder.verify.slice_checks import search_dirs
+    from umpassadder.views.antenna import slice_areas
+    from umpassadder.views.lefcheck import slice_gds
+    gds, mag = slice_gds(name, build_dir, work)
+    areas = slice_areas(name, search_dirs(Path(build_dir).resolve() / name), work / "antenna")
+    return render_macro(slice_macro(name, mag, gds, areas))
 
 
 def write_text(path: Path, text: str) -> Path:
@@ -215,14 +244,6 @@ def write_text(path: Path, text: str) -> Path:
     tmp.write_text(text)
     tmp.replace(path)
     return path
-
-
-def write_slice_lef(name: str, build_dir: Path, out_dir: Path, work: Path) -> Path:
-    """Write ``<out_dir>/<name>.lef`` from the slice built in ``build_dir``."""
-    from umpassadder.views.lefcheck import slice_gds
-    gds, mag = slice_gds(name, build_dir, work)
-    m = slice_macro(name, mag, gds)
-    return write_text(out_dir / f"{name}.lef", render_slice_lef(m))
 
 
 def require_equal(new: str, committed: Path) -> CheckResult:

@@ -240,3 +240,11 @@ def parse_lef(text: str, source: str = "LEF") -> dict[str, LefMacro]:
         except (IndexError, ValueError) as exc:
             raise UserError(f"{source}: line {n}: malformed LEF ({exc}): {raw.strip()}") from None
     return macros
+
+
+def macro_texts(text: str) -> dict[str, str]:
+    """Each ``MACRO name`` ... ``END name`` block of a LEF text, verbatim (with its newline)."""
+    out = {}
+    for m in re.finditer(r"^MACRO (\S+)\n.*?^END \1\n", text, re.S | re.M):
+        out[m.group(1)] = m.group(0)
+    return out

@@ -1,8 +1,8 @@
 """Liberty files of the 4-bit slices, characterised by ngspice on the extracted slices.
 
 One library per slice and corner, ``<slice>_<corner>_3v30.lib`` (library
-``<slice>_<corner>_3v30``, one cell named like the slice = the LEF macro of
-``lib/umpa_hv/lef/<slice>.lef``), written from ``views.slice_char`` (every definition is there):
+``<slice>_<corner>_3v30``, one cell named like the slice = its LEF macro in
+``lib/umpa_hv/lef/umpa_hv.lef``), written from ``views.slice_char`` (every definition is there):
 Magic RC extraction of the built slice, ngspice at tt / ss, 3.3 V, 27 C; for every
 input -> output arc (33 per slice) NLDM tables over input transition ``SLEWS_NS`` x output
 load ``LOADS_PF`` (5 x 5): cell_rise, cell_fall, rise_transition, fall_transition and
@@ -32,7 +32,7 @@ from pathlib import Path
 
 import numpy as np
 
-from umpassadder.libpaths import TREE_LEF
+from umpassadder.libpaths import LIBRARY_LEF
 from umpassadder.errors import UserError
 from umpassadder.views import liberty as lib
 from umpassadder.views import libread
@@ -41,7 +41,6 @@ from umpassadder.views import slice_char as sch
 
 log = logging.getLogger(__name__)
 
-LEF_DIR = TREE_LEF
 SLICE_LIB_NAME = "{slice}_{corner}_3v30"
 SLEWS_NS = sch.SLEWS_NS
 LOADS_PF = sch.LOADS_PF
@@ -64,17 +63,16 @@ def slice_lib_path(slice_name: str, corner: str, folder: Path = lib.LIB_DIR) -> 
     return Path(folder) / f"{library_name(slice_name, corner)}.lib"
 
 
-def lef_area(slice_name: str, lef_dir: Path = LEF_DIR) -> float:
-    """SIZE w BY h of the slice's LEF macro, in um^2."""
-    path = Path(lef_dir) / f"{slice_name}.lef"
+def lef_area(slice_name: str, lef: Path = LIBRARY_LEF) -> float:
+    """SIZE w BY h of the slice's macro in the library LEF, in um^2."""
     try:
-        text = path.read_text()
+        text = Path(lef).read_text()
     except OSError as exc:
-        raise UserError(f"no LEF abstract {path} for {slice_name}: {exc}") from exc
+        raise UserError(f"no library LEF {lef} for {slice_name}: {exc}") from exc
     m = re.search(rf"^MACRO {re.escape(slice_name)}\s*$.*?^\s*SIZE ([\d.]+) BY ([\d.]+) ;",
                   text, re.S | re.M)
     if not m:
-        raise UserError(f"{path}: no MACRO {slice_name} with a SIZE")
+        raise UserError(f"{lef}: no MACRO {slice_name} with a SIZE")
     return float(m.group(1)) * float(m.group(2))
 
 

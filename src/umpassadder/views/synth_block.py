@@ -1,7 +1,7 @@
 """A synthesised adder as an OpenROAD block: the yosys netlist (``views.synth``) placed
 and routed by the block flow (``views/block/flow.tcl``) from the library tree alone,
 merged by Magic and checked like the library block: Magic DRC, the kit deck, netgen LVS
-against the netlist with the cells' hand-written CDL, detailed-routing violations and
+against the netlist with the library's CDL (cdl/umpa_hv.cdl), detailed-routing violations and
 the latch-up tap distance.
 
 The core is square-ish, sized from the cells' area at ``UTILISATION`` of the rows (our
@@ -15,6 +15,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from umpassadder.libpaths import LIBRARY_CDL
 from umpassadder.tech.pitch import H, SITE_W
 from umpassadder.verify.result import CheckResult
 from umpassadder.views import block as blk
@@ -59,13 +60,13 @@ def run_synth_block(res: SynthResult, out: Path, kit: bool = True) -> SynthBlock
     top = res.netlist.name.split(".")[0]
     run = blockflow.BlockRun(out, top=top)
     sb = SynthBlock(top, run)
-    lefs = blockflow.tree_lefs(())
-    libs = blockflow.liberty_files(())
+    lefs = blockflow.tree_lefs()
+    libs = blockflow.liberty_files()
     views = out / "views"
     views.mkdir(parents=True, exist_ok=True)
     netlist = res.netlist.resolve()
     schematic = views / f"{top}.spice"
-    schematic.write_text(blk.verilog_to_spice(netlist.read_text(), top, {}))
+    schematic.write_text(blk.verilog_to_spice(netlist.read_text(), top, LIBRARY_CDL.read_text()))
     run.floorplan = fp = core_floorplan(res.area_um2)
     sb.core_um = (fp.cols * SITE_W / 1000, fp.rows * H / 1000)
     log.info("%s: %d cells, core %.1f x %.1f um; OpenROAD", top, sum(res.cells.values()),
@@ -80,7 +81,7 @@ def run_synth_block(res: SynthResult, out: Path, kit: bool = True) -> SynthBlock
     lu.item = top
     run.results.append(lu)
     run.mag_dir = out / "magic"
-    blockflow.merge_magic(run.def_path, {}, run.mag_dir, lefs[0], top)
+    blockflow.merge_magic(run.def_path, run.mag_dir, top)
     run.results += blockflow.check_merged(run, schematic, out / "checks", kit=kit)
     run.seconds["total"] = time.perf_counter() - t0
     sb.results = run.results

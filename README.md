@@ -18,18 +18,41 @@ The shipped library is the tree `lib/umpa_hv/`, laid out as the kit lays out its
 
 ```
 lib/umpa_hv/
-  lef/      umpa_hv_tech.tlef (layers, vias, SITE umpa_hv_site), umpa_hv.lef (cells), <slice>.lef
+  lef/      umpa_hv.lef: technology (units, SITE umpa_hv_site, layers with the kit's antenna
+            rules, vias), every cell, every 4-bit slice; umpa_hv_tech.tlef: the technology alone
   lib/      umpa_hv_{tt,ss}_3v30.lib (cells), <slice>_{tt,ss}_3v30.lib (slices, from ngspice)
   verilog/  umpa_hv.v (cells, specify delays from the tt Liberty), <slice>.v
-  cdl/      umpa_hv.cdl      spice/  umpa_hv.spice
-  mag/      the cells' layouts      maglef/  abstract views of cells and slices
+  cdl/      umpa_hv.cdl (cells' hand CDL, slice tops)      spice/  umpa_hv.spice
+  mag/      the layouts of the cells and of the slices     maglef/  abstract views of both
   gds/      `make lib-gds` only, never committed
 ```
 
-A flow reads `lef/umpa_hv_tech.tlef`, then `lef/*.lef`, and `lib/*_tt_3v30.lib` (one
-corner): the OpenROAD block of this repository reads nothing else.  Cells marked
-`dont_use` (reduced-swing, complement-select, unrestored TG and physical cells) are for
-the project's own mapper, not for a synthesis tool (`docs/liberty.md`).
+**What a flow reads.** Point OpenROAD (or any LEF/Liberty reader) at
+`lib/umpa_hv/lef/*.lef` and at the Liberty files of **one** corner,
+`lib/umpa_hv/lib/*_tt_3v30.lib` (or `*_ss_3v30.lib`: the files are named
+`<library>_<corner>_3v30.lib`, so the corner is the part before `_3v30`), and nothing else:
+
+```tcl
+foreach f [glob lib/umpa_hv/lef/*.lef]        { read_lef $f }
+foreach f [glob lib/umpa_hv/lib/*_tt_3v30.lib] { read_liberty $f }
+```
+
+`lef/*.lef` is one file, so the order a glob returns cannot matter: `umpa_hv.lef` opens
+with the technology section and then holds every cell and slice macro.  Reading
+`lib/*.lib` without a corner would load every cell twice (tt and ss); a multi-corner tool
+reads each corner's glob under its own corner (OpenROAD: `define_corners tt ss`, then
+`read_liberty -corner tt` of the tt glob and `-corner ss` of the ss glob).
+`umpa_hv_tech.tlef` holds the same technology section alone: Magic reads it to merge a
+routed DEF with the layouts of `mag/` (reading the macros too would replace the layouts
+by their abstracts), and a flow that loads a technology LEF on its own may read it first
+(OpenROAD 26Q2 then reports the repeated site as INFO ODB-0394 and reads the macros).
+The OpenROAD block of this repository reads exactly these globs and signs off (Magic
+DRC, the kit's KLayout deck, netgen LVS) from the tree alone: `mag/` for the layouts,
+`cdl/umpa_hv.cdl` for the schematic (`tests/test_block.py` fails if any cell or slice
+view is read from elsewhere).
+Cells marked `dont_use` (reduced-swing outputs, complement-select inputs, outputs driven
+through pass transistors from a data input, and the physical cells) are for the
+project's own mapper, not for a synthesis tool (`docs/liberty.md`).
 
 ## Set-up and the two commands
 
@@ -87,12 +110,13 @@ umpassadder check cells | faults | slices
 umpassadder sim csa4_hybrid --corners tt,ss --vdd 3.3
 umpassadder compare ripple4_nmos csa4_nmos csa4_tg csa4_hybrid mirror4
 umpassadder bench series
-umpassadder liberty [--slices-only] [--check]; umpassadder views [--check]; umpassadder lib [--check] [--gds]
+umpassadder liberty [--slices-only] [--check]; umpassadder views [--check]; umpassadder lib --build DIR [--check] [--gds]
 umpassadder sta [--against-ngspice]; umpassadder block; umpassadder synth [--bits 32] [--arch all]
 umpassadder density; umpassadder unmet; umpassadder datasheets
 ```
 
-`make lib` rewrites the whole tree (slices, Liberty, LEF, Verilog, the rest; ~40 min),
+`make lib` rewrites the whole tree (builds the slices, then Liberty, LEF, Verilog, the
+slices' layouts and the rest; ~40 min),
 `make views` also the timing, the block and the datasheets.
 
 ## Design choices worth knowing

@@ -47,11 +47,13 @@ It was uninstalled again (and numpy restored to a 2.x release).
   switches. Their delay uses the same 50 % VDD threshold as every other pin (the
   level is well above it). Their load is a pure capacitance; the pass level reached is
   noted in a comment on the pin.
-- **Primary timing arcs are the restored outputs**: umpa_inv_x1, umpa_rinv_*, umpa_n1b,
-  the CMOS transmission-gate cells (umpa_c1, umpa_c2, umpa_c1b) and umpa_fa_mirror. The
-  reduced-swing arcs are characterised honestly but are approximate by nature: the
-  node's tail keeps rising for microseconds (subthreshold), and its falling edge starts
-  from the level reached after 20 ns.
+- **Primary timing arcs are the restored outputs**: the inverters and the other static
+  gates, umpa_rinv_*, umpa_n1b and umpa_c1b (an inverter drives YB), umpa_fa_mirror and
+  the flip-flop. The transmission-gate outputs (umpa_c1, umpa_c2, umpa_c1sb) swing fully
+  but are driven through the data inputs (next point). The reduced-swing arcs are
+  characterised honestly but are approximate by nature: the node's tail keeps rising
+  for microseconds (subthreshold), and its falling edge starts from the level reached
+  after the half window (`HALF_NS`, 20 ns).
 - Arcs from a pass cell's data input (D0, D1, ...) assume an ideal driver. In a circuit
   the driver of D also charges the output load through the switch; NLDM has no way to
   say so, so STA through chains of pass cells is optimistic (this is a limitation of
@@ -68,9 +70,10 @@ It was uninstalled again (and numpy restored to a 2.x release).
 - Leakage: static power from all sources per input vector (DC operating point);
   cell_leakage_power is the mean.
 - pg_pins: VPWR (primary_power) and VGND (primary_ground) in every cell; VPB (nwell) and
-  VNB (pwell) where the cell's CDL has them (not umpa_fa_mirror and umpa_tap, which
-  carry their own taps). umpa_tap and umpa_end are `dont_use` cells with pg_pins only;
-  umpa_tie has HI = "1" and LO = "0" and no arcs.
+  VNB (pwell) where the cell's CDL has them: every cell but umpa_tap, which ties the
+  wells to the rails (no logic cell carries taps; umpa_tap beside it ties its bodies).
+  umpa_tap and umpa_end are `dont_use` cells with pg_pins only; umpa_tie has HI = "1"
+  and LO = "0", umpa_tiehi HI = "1", umpa_tielo LO = "0", and no arcs.
 - Settling: before every next edge each output must have settled (within 2 % VDD over
   the last 30 % of the 20 ns half window), except a rising reduced-swing output, which
   must only be past 50 % VDD and not falling back (it keeps charging for ms).
@@ -101,24 +104,29 @@ of a whole slice was found not to be deterministic; the slice libraries handle t
 
 Only cells whose every output is restored to full swing, and whose inputs are independent,
 are fit for a synthesis or placement tool. The others carry `dont_use : true;` in both
-libraries, with the reason in a comment just above it (`views.liberty.dont_use_reason`):
+libraries, with the reason in a comment just above it (`views.libwrite.dont_use_reason`;
+`tests/test_liberty.py` requires the mark on exactly these cells in both files):
 
 - **reduced-swing outputs** (`spec.reduced_swing`): umpa_n1 (Y), umpa_n2 (Y0, Y1),
   umpa_n1sb (Y). An NMOS pass node reaches only about VDD - Vth (2.0-2.4 V, below the
   80 % VDD a transition is measured to) and must be restored by an umpa_rinv_* with its
   keeper; a tool that does not know this would chain them or load them freely;
+- **unrestored pass outputs** (`views.libfunc.pass_outputs`): an output that a path of
+  transistor channels joins to an input pin in the cell's hand-written CDL, never
+  through VPWR or VGND. Read from the transistors, not from the cell's kind: umpa_c1
+  (Y), umpa_c2 (Y0, Y1), umpa_c1sb (Y) and the NMOS cells umpa_n1, umpa_n2, umpa_n1sb.
+  Such an output is driven through the data inputs, so its delay depends on what
+  drives them; the tables assume an ideal driver, and STA through a chain of them would
+  be optimistic. umpa_n1b and umpa_c1b pass inside too, but an inverter between the
+  pass node X and the pin drives YB: their outputs are restored and they are usable (a
+  test plants umpa_c1b without that inverter and requires YB to be found unrestored);
 - **a complement input SB** (`spec.complements`): umpa_n1sb, umpa_c1sb. The cell is
   correct only with SB = !S; a synthesis tool treats SB as an independent input and
   cannot keep SB = !S;
-- **unrestored transmission-gate outputs** (kind `pass-tg`): umpa_c1, umpa_c2, umpa_c1b,
-  umpa_c1sb. The output swings fully, but it is driven through the data inputs, so its
-  delay depends on what drives them; the tables assume an ideal driver, and STA through a
-  chain of them would be optimistic;
 - **physical cells**: umpa_tap, umpa_end (no logic).
 
-Everything else is usable by a tool: the inverters and the other static gates,
-umpa_rinv_*, umpa_n1b (its restoring inverter drives YB), umpa_fa_mirror, and the tie
-cells.
+Everything else is usable by a tool: the inverters, buffers and the other static gates,
+the flip-flop, umpa_rinv_*, umpa_n1b, umpa_c1b, umpa_fa_mirror, and the tie cells.
 The mapper of this project places the dont_use cells itself, behind restoring inverters,
 and the slices are timed by their own libraries (below).
 
@@ -150,7 +158,7 @@ check to pass as committed.
 
 `umpassadder liberty` also writes one library per slice and corner,
 `lib/umpa_hv/lib/<slice>_<corner>_3v30.lib` (library `<slice>_<corner>_3v30`,
-one cell named like the slice = the LEF macro in `lib/umpa_hv/lef/<slice>.lef`), for a flow that
+one cell named like the slice = its macro in `lib/umpa_hv/lef/umpa_hv.lef`), for a flow that
 places a slice as a macro. They are characterised by ngspice on each built slice,
 extracted by Magic with R and C. They replace the models OpenSTA extracted from the cell
 libraries, which were 2.3 times optimistic on csa4_hybrid C0 -> C4 (a pass chain's delay
@@ -206,7 +214,8 @@ Code: `views/slice_char.py` (bench and every definition), `views/slice_liberty.p
   their mean.
 - pg_pins VPWR (primary_power) and VGND (primary_ground) (the slice LEF has no VPB / VNB);
   `related_power_pin` / `related_ground_pin` on every pin; functions S_i = A_i ^ B_i ^ c_i,
-  c_{i+1} = A_i B_i + (A_i ^ B_i) c_i; area = the LEF macro SIZE; output pins carry no
+  c_{i+1} = A_i B_i + (A_i ^ B_i) c_i; area = the built slice's outline (FIXED_BBOX; the
+  LEF macro's SIZE says the same, which the tests check); output pins carry no
   capacitance of their own (it is in the tables); max_transition 1.5 ns, max_capacitance
   80 fF (the grid's ends).
 - Run: every slice x corner x load is one ngspice process (70 in all, 90 events each) in
