@@ -80,7 +80,8 @@ It was uninstalled again (and numpy restored to a 2.x release).
 
 ## How one run is organised
 
-One ngspice process per cell and corner, cells in parallel processes (`os.cpu_count()`).
+One ngspice process per cell and corner, cells in parallel processes (`--jobs`, default
+`os.cpu_count()`; the biggest benches first).
 In it: one instance per (arc, sensitizing condition), the five slews applied one after
 the other in time windows (after a warm-up window), the five loads one transient after
 the other (`alter` in `.control`); capacitance instances (one per pin and state of the
@@ -133,26 +134,19 @@ and the slices are timed by their own libraries (below).
 ## Re-simulation check
 
 `views/resim.py`: **every timing arc of every cell at three table points**: two opposite
-corners of the table, 0.05 ns / 2 fF and 1.5 ns / 80 fF, and the middle, 0.4 ns / 12 fF.
-For each cell and point one ngspice process re-simulates every arc of the cell with the
-characteriser's own bench (same extraction, same definitions, every sensitizing
-condition, worst case), in a deck of its own that holds only that slew window and that
-load (the library's deck held all 25 points, one transient per load), and compares
-cell_rise and cell_fall with the library's value at that point: within 10 % of the
-simulated delay. A copy of the library with one cell_rise table halved must fail it
-(`tests/test_liberty.py`).
-
-Result on the committed cell libraries (the 16 cells they hold; 126 arc-points per
-corner; 191 s (tt) and 88 s (ss) on 4 workers), run with the characteriser as it stands
-now (`HALF_NS` 20 ns; the committed tables were made with 8 ns): every arc within 10 %
-(nearly all within 0.1 %: on the grid the same bench gives the table's value) except
-umpa_n1sb S -> Y and SB -> Y cell_fall at all three points in both corners (up to 30.7 %).
-That output is a reduced-swing pass node whose falling edge starts from the level it
-reached in the half window before (see "Definitions"), so the half window's length moves
-it. Re-run with `HALF_NS` 8 ns, the setting of the committed tables, umpa_n1sb and umpa_n1
-pass at every point (worst 4.0 %: umpa_n1sb S -> Y fall at 1.5 ns / 80 fF). The cell
-libraries must be regenerated with the current characteriser (and its new cells) for the
-check to pass as committed.
+corners of the table, 0.05 ns / 2 fF and 1.5 ns / 80 fF, and the middle, 0.4 ns / 12 fF
+(`resim.POINTS`). For each cell and point one ngspice process re-simulates every arc of
+the cell with the characteriser's own bench (same extraction, same definitions, every
+sensitizing condition, worst case), in a deck of its own that holds only that slew
+window and that load (the library's deck held all 25 points, one transient per load),
+and compares the four tables of `resim.KINDS` with the library's value at that point:
+cell_rise, cell_fall, rise_transition and fall_transition, each within 10 % of the
+simulated value. Every cell with timing arcs takes part: 33 cells, 99 cell-points and
+267 arc-points per corner (`tests/test_liberty.py::test_resimulation_matches_tables`
+requires exactly the arc-points `arcs()` gives and records the count and the worst
+error of each corner in the CI summary). Two damaged copies of the tt library must fail
+it on the damaged table alone: umpa_rinv_x1's cell_rise halved (all 3 points) and
+umpa_nand2_x1's fall_transition tables 1.5 times too slow (both arcs, all 3 points).
 
 ## Slice libraries (ngspice on the extracted slices)
 
