@@ -89,9 +89,9 @@ own ngspice benches instead (why and how: `docs/liberty.md`).
 | `src/umpassadder/logic/` | adder function, shared BDD with complement edges, partial-diagram replacement, switch networks, z3 proofs |
 | `src/umpassadder/cells/` | one folder per leaf cell: generator (`__init__.py`), hand-written CDL, committed `.mag`; the grid template (`builder.py`) |
 | `src/umpassadder/slices/` | BDD to cells (`mapping.py`), CP-SAT place and route (`cpsat.py`), greedy solver, drawing, the post-route redundant-cut pass (`redundant.py`), slice CDL |
-| `src/umpassadder/verify/` | Magic DRC / extraction, netgen LVS, kit KLayout deck, our relaxed deck, single-cut counter, XOR against the kit, arrays and stacks, planted faults |
+| `src/umpassadder/verify/` | Magic DRC / extraction, netgen LVS, kit KLayout deck, our relaxed deck, single-cut counter, XOR against the kit, arrays and stacks, the read audit of a flow (`reads.py`), planted faults |
 | `src/umpassadder/sim/` | ngspice benches: cells, slices (all vectors), the paper's series test circuit, comparison |
-| `src/umpassadder/views/` | writers and checks of LEF, tech LEF, Liberty (cells, slices, flop), Verilog, the tree (`libtree.py`), datasheets, density, synthesis, the OpenROAD block |
+| `src/umpassadder/views/` | writers and checks of LEF (with the pins' antenna areas against the extracted layout), tech LEF, Liberty (cells, slices, flop), Verilog, the tree (`libtree.py`), datasheets, density, synthesis, the OpenROAD block |
 | `lib/umpa_hv/` | the shipped library (above); written by `make lib`, checked equal to its generators by the tests |
 | `bench/` | benchmarks run by hand (`bench/sim_speed.py`) |
 | `docs/` | references (copied by `make references`), the pitch contract, BDD and Liberty notes, datasheets |
