@@ -148,6 +148,15 @@ error of each corner in the CI summary). Two damaged copies of the tt library mu
 it on the damaged table alone: umpa_rinv_x1's cell_rise halved (all 3 points) and
 umpa_nand2_x1's fall_transition tables 1.5 times too slow (both arcs, all 3 points).
 
+Result on the committed cell libraries (`resim.check` as
+`tests/test_liberty.py::test_resimulation_matches_tables` runs it, here with 3 workers):
+all 267 arc-points of each corner within 10 %; the worst, in both corners, are
+cell_fall of umpa_n1sb S -> Y at 1.5 ns / 80 fF (0.80 % tt, 0.82 % ss) and
+fall_transition of umpa_n1 S -> Y at the same point (0.13 %); cell_rise and
+rise_transition agree to the printed digits. On the grid the same bench gives the
+table's value; what is left is the reduced-swing nodes' falling edge, which starts from
+the level the node reached in the window before (see "Definitions").
+
 ## Slice libraries (ngspice on the extracted slices)
 
 `umpassadder liberty` also writes one library per slice and corner,
