@@ -37,6 +37,8 @@ HVL: dict[str, tuple[str, float, float | None]] = {
 
 @dataclass
 class Row:
+    """One static cell beside its sky130_fd_sc_hvl counterpart (area, delays)."""
+
     cell: str
     hvl: str | None                 # None: the issue quotes no hvl cell for it
     area_um2: float
@@ -48,10 +50,12 @@ class Row:
 
     @property
     def area_ratio(self) -> float | None:
+        """Our area over hvl's (None where the issue quotes no hvl figure)."""
         return None if self.hvl_area is None else self.area_um2 / self.hvl_area
 
     @property
     def delay_ratio(self) -> float | None:
+        """Our tt delay over hvl's (None where either is unknown)."""
         if self.hvl_delay is None or self.delay_tt_ns is None:
             return None
         return self.delay_tt_ns / self.hvl_delay
@@ -111,6 +115,7 @@ def targets(rs: list[Row]) -> list[tuple[str, str, str]]:
 
 
 def render(rs: list[Row]) -> list[str]:
+    """The comparison table as Markdown lines."""
     def f(x: float | None, fmt: str = "{:.3f}") -> str:
         return "-" if x is None else fmt.format(x)
 

@@ -1,8 +1,8 @@
 """Liberty files of the 4-bit slices, characterised by ngspice on the extracted slices.
 
 One library per slice and corner, ``<slice>_<corner>_3v30.lib`` (library
-``<slice>_<corner>_3v30``, one cell named like the slice = the LEF macro of
-``lib/umpa_hv/lef/<slice>.lef``), written from ``views.slice_char`` (every definition is there):
+``<slice>_<corner>_3v30``, one cell named like the slice = its LEF macro in
+``lib/umpa_hv/lef/umpa_hv.lef``), written from ``views.slice_char`` (every definition is there):
 Magic RC extraction of the built slice, ngspice at tt / ss, 3.3 V, 27 C; for every
 input -> output arc (33 per slice) NLDM tables over input transition ``SLEWS_NS`` x output
 load ``LOADS_PF`` (5 x 5): cell_rise, cell_fall, rise_transition, fall_transition and
@@ -32,7 +32,7 @@ from pathlib import Path
 
 import numpy as np
 
-from umpassadder.libpaths import TREE_LEF
+from umpassadder.libpaths import LIBRARY_LEF
 from umpassadder.errors import UserError
 from umpassadder.views import liberty as lib
 from umpassadder.views import libread
@@ -41,7 +41,6 @@ from umpassadder.views import slice_char as sch
 
 log = logging.getLogger(__name__)
 
-LEF_DIR = TREE_LEF
 SLICE_LIB_NAME = "{slice}_{corner}_3v30"
 SLEWS_NS = sch.SLEWS_NS
 LOADS_PF = sch.LOADS_PF
@@ -49,29 +48,31 @@ DIGITS = lib.DIGITS
 
 
 def slice_names() -> tuple[str, ...]:
+    """The named slices that get a Liberty file."""
     from umpassadder.slices.slice import SLICE_NAMES
     return tuple(SLICE_NAMES)
 
 
 def library_name(slice_name: str, corner: str) -> str:
+    """The Liberty library name of a slice at a corner."""
     return SLICE_LIB_NAME.format(slice=slice_name, corner=corner)
 
 
 def slice_lib_path(slice_name: str, corner: str, folder: Path = lib.LIB_DIR) -> Path:
+    """The slice Liberty file of a corner in ``folder``."""
     return Path(folder) / f"{library_name(slice_name, corner)}.lib"
 
 
-def lef_area(slice_name: str, lef_dir: Path = LEF_DIR) -> float:
-    """SIZE w BY h of the slice's LEF macro, in um^2."""
-    path = Path(lef_dir) / f"{slice_name}.lef"
+def lef_area(slice_name: str, lef: Path = LIBRARY_LEF) -> float:
+    """SIZE w BY h of the slice's macro in the library LEF, in um^2."""
     try:
-        text = path.read_text()
+        text = Path(lef).read_text()
     except OSError as exc:
-        raise UserError(f"no LEF abstract {path} for {slice_name}: {exc}") from exc
+        raise UserError(f"no library LEF {lef} for {slice_name}: {exc}") from exc
     m = re.search(rf"^MACRO {re.escape(slice_name)}\s*$.*?^\s*SIZE ([\d.]+) BY ([\d.]+) ;",
                   text, re.S | re.M)
     if not m:
-        raise UserError(f"{path}: no MACRO {slice_name} with a SIZE")
+        raise UserError(f"{lef}: no MACRO {slice_name} with a SIZE")
     return float(m.group(1)) * float(m.group(2))
 
 
@@ -88,6 +89,7 @@ def built_area(slice_name: str, build: Path) -> float:
 
 
 def check_slices(names: tuple[str, ...]) -> tuple[str, ...]:
+    """``names`` if every one is a known slice, else a UserError."""
     known = slice_names()
     bad = [n for n in names if n not in known]
     if bad:
@@ -96,12 +98,14 @@ def check_slices(names: tuple[str, ...]) -> tuple[str, ...]:
 
 
 def built(build: Path, name: str) -> bool:
+    """Whether ``build`` holds the slice's layout (``<name>/<name>.mag`` or ``<name>.mag``)."""
     return (Path(build) / name / f"{name}.mag").exists() or (Path(build) / f"{name}.mag").exists()
 
 
 # ---------------------------------------------------------------- writing
 
 def conditions_text() -> str:
+    """The characterisation conditions as the Liberty files state them."""
     return (f"SKY130 g5v0d10v5, VDD {sch.VDD:g} V, {sch.TEMP_C:g} C; ngspice on the Magic "
             f"RC-extracted slice (rail resistor mesh dropped); input transition "
             f"{', '.join(f'{x:g}' for x in SLEWS_NS)} ns (20-80 %, linear ramps) x load "
@@ -270,6 +274,8 @@ def write_all(corners: tuple[str, ...], out: Path, work: Path, build: Path,
 
 @dataclass
 class CheckResult:
+    """The regeneration check of one slice Liberty file."""
+
     slice_name: str
     corner: str
     n_numbers: int
@@ -277,9 +283,11 @@ class CheckResult:
 
     @property
     def ok(self) -> bool:
+        """No difference."""
         return not self.diffs
 
     def line(self) -> str:
+        """PASS/FAIL line with the first differences."""
         what = f"liberty-slice {self.slice_name} {self.corner}"
         if self.ok:
             return f"PASS {what}: {self.n_numbers} numbers equal (tolerance 0), text identical"
@@ -319,6 +327,7 @@ def check_all(corners: tuple[str, ...], ref_dir: Path, new_dir: Path, work: Path
 # ---------------------------------------------------------------- reading
 
 def timing_group(libfile: Path, out_pin: str, related: str) -> libread.Group:
+    """The one timing group ``related -> out_pin`` of a slice Liberty file."""
     g = libread.parse_liberty(libfile)
     cells = g.find("cell")
     if len(cells) != 1:

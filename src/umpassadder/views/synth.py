@@ -59,6 +59,8 @@ CONSTR_LOAD_FF = 10.0
 
 @dataclass
 class SynthResult:
+    """One synthesised adder: netlist, cells, area, transistors, worst arrival."""
+
     arch: str
     bits: int
     netlist: Path
@@ -79,6 +81,7 @@ class SynthResult:
 
 
 def check_arch(arch: str) -> str:
+    """``arch`` if known, else a UserError naming the known ones."""
     if arch not in ARCHS:
         raise UserError(f"unknown adder architecture {arch!r} (choose {', '.join(ARCHS)})")
     return arch
@@ -154,6 +157,8 @@ def yosys_script(rtl: Path, top: str, arch: str, liberty: Path, out: Path,
                  abc_line: str | None = None) -> str:
     # the carry-lookahead unit ($lcu, made when techmap lowers $alu) takes the chosen
     # architecture's map in the same techmap pass; brent-kung is techmap.v's own
+    """The yosys script: the chosen carry architecture, mapped onto the Liberty's
+    usable cells (its dont_use cells excluded)."""
     mapping = ("techmap\n" if arch in ("ripple", "brent-kung") else
                f"techmap -map +/techmap.v -map +/choices/{arch}.v\n")
     du = " ".join(f"-dont_use {c}" for c in dont_use(liberty))

@@ -47,11 +47,13 @@ It was uninstalled again (and numpy restored to a 2.x release).
   switches. Their delay uses the same 50 % VDD threshold as every other pin (the
   level is well above it). Their load is a pure capacitance; the pass level reached is
   noted in a comment on the pin.
-- **Primary timing arcs are the restored outputs**: umpa_inv_x1, umpa_rinv_*, umpa_n1b,
-  the CMOS transmission-gate cells (umpa_c1, umpa_c2, umpa_c1b) and umpa_fa_mirror. The
-  reduced-swing arcs are characterised honestly but are approximate by nature: the
-  node's tail keeps rising for microseconds (subthreshold), and its falling edge starts
-  from the level reached after 20 ns.
+- **Primary timing arcs are the restored outputs**: the inverters and the other static
+  gates, umpa_rinv_*, umpa_n1b and umpa_c1b (an inverter drives YB), umpa_fa_mirror and
+  the flip-flop. The transmission-gate outputs (umpa_c1, umpa_c2, umpa_c1sb) swing fully
+  but are driven through the data inputs (next point). The reduced-swing arcs are
+  characterised honestly but are approximate by nature: the node's tail keeps rising
+  for microseconds (subthreshold), and its falling edge starts from the level reached
+  after the half window (`HALF_NS`, 20 ns).
 - Arcs from a pass cell's data input (D0, D1, ...) assume an ideal driver. In a circuit
   the driver of D also charges the output load through the switch; NLDM has no way to
   say so, so STA through chains of pass cells is optimistic (this is a limitation of
@@ -68,16 +70,18 @@ It was uninstalled again (and numpy restored to a 2.x release).
 - Leakage: static power from all sources per input vector (DC operating point);
   cell_leakage_power is the mean.
 - pg_pins: VPWR (primary_power) and VGND (primary_ground) in every cell; VPB (nwell) and
-  VNB (pwell) where the cell's CDL has them (not umpa_fa_mirror and umpa_tap, which
-  carry their own taps). umpa_tap and umpa_end are `dont_use` cells with pg_pins only;
-  umpa_tie has HI = "1" and LO = "0" and no arcs.
+  VNB (pwell) where the cell's CDL has them: every cell but umpa_tap, which ties the
+  wells to the rails (no logic cell carries taps; umpa_tap beside it ties its bodies).
+  umpa_tap and umpa_end are `dont_use` cells with pg_pins only; umpa_tie has HI = "1"
+  and LO = "0", umpa_tiehi HI = "1", umpa_tielo LO = "0", and no arcs.
 - Settling: before every next edge each output must have settled (within 2 % VDD over
   the last 30 % of the 20 ns half window), except a rising reduced-swing output, which
   must only be past 50 % VDD and not falling back (it keeps charging for ms).
 
 ## How one run is organised
 
-One ngspice process per cell and corner, cells in parallel processes (`os.cpu_count()`).
+One ngspice process per cell and corner, cells in parallel processes (`--jobs`, default
+`os.cpu_count()`; the biggest benches first).
 In it: one instance per (arc, sensitizing condition), the five slews applied one after
 the other in time windows (after a warm-up window), the five loads one transient after
 the other (`alter` in `.control`); capacitance instances (one per pin and state of the
@@ -101,56 +105,63 @@ of a whole slice was found not to be deterministic; the slice libraries handle t
 
 Only cells whose every output is restored to full swing, and whose inputs are independent,
 are fit for a synthesis or placement tool. The others carry `dont_use : true;` in both
-libraries, with the reason in a comment just above it (`views.liberty.dont_use_reason`):
+libraries, with the reason in a comment just above it (`views.libwrite.dont_use_reason`;
+`tests/test_liberty.py` requires the mark on exactly these cells in both files):
 
 - **reduced-swing outputs** (`spec.reduced_swing`): umpa_n1 (Y), umpa_n2 (Y0, Y1),
   umpa_n1sb (Y). An NMOS pass node reaches only about VDD - Vth (2.0-2.4 V, below the
   80 % VDD a transition is measured to) and must be restored by an umpa_rinv_* with its
   keeper; a tool that does not know this would chain them or load them freely;
+- **unrestored pass outputs** (`views.libfunc.pass_outputs`): an output that a path of
+  transistor channels joins to an input pin in the cell's hand-written CDL, never
+  through VPWR or VGND. Read from the transistors, not from the cell's kind: umpa_c1
+  (Y), umpa_c2 (Y0, Y1), umpa_c1sb (Y) and the NMOS cells umpa_n1, umpa_n2, umpa_n1sb.
+  Such an output is driven through the data inputs, so its delay depends on what
+  drives them; the tables assume an ideal driver, and STA through a chain of them would
+  be optimistic. umpa_n1b and umpa_c1b pass inside too, but an inverter between the
+  pass node X and the pin drives YB: their outputs are restored and they are usable (a
+  test plants umpa_c1b without that inverter and requires YB to be found unrestored);
 - **a complement input SB** (`spec.complements`): umpa_n1sb, umpa_c1sb. The cell is
   correct only with SB = !S; a synthesis tool treats SB as an independent input and
   cannot keep SB = !S;
-- **unrestored transmission-gate outputs** (kind `pass-tg`): umpa_c1, umpa_c2, umpa_c1b,
-  umpa_c1sb. The output swings fully, but it is driven through the data inputs, so its
-  delay depends on what drives them; the tables assume an ideal driver, and STA through a
-  chain of them would be optimistic;
 - **physical cells**: umpa_tap, umpa_end (no logic).
 
-Everything else is usable by a tool: the inverters and the other static gates,
-umpa_rinv_*, umpa_n1b (its restoring inverter drives YB), umpa_fa_mirror, and the tie
-cells.
+Everything else is usable by a tool: the inverters, buffers and the other static gates,
+the flip-flop, umpa_rinv_*, umpa_n1b, umpa_c1b, umpa_fa_mirror, and the tie cells.
 The mapper of this project places the dont_use cells itself, behind restoring inverters,
 and the slices are timed by their own libraries (below).
 
 ## Re-simulation check
 
 `views/resim.py`: **every timing arc of every cell at three table points**: two opposite
-corners of the table, 0.05 ns / 2 fF and 1.5 ns / 80 fF, and the middle, 0.4 ns / 12 fF.
-For each cell and point one ngspice process re-simulates every arc of the cell with the
-characteriser's own bench (same extraction, same definitions, every sensitizing
-condition, worst case), in a deck of its own that holds only that slew window and that
-load (the library's deck held all 25 points, one transient per load), and compares
-cell_rise and cell_fall with the library's value at that point: within 10 % of the
-simulated delay. A copy of the library with one cell_rise table halved must fail it
-(`tests/test_liberty.py`).
+corners of the table, 0.05 ns / 2 fF and 1.5 ns / 80 fF, and the middle, 0.4 ns / 12 fF
+(`resim.POINTS`). For each cell and point one ngspice process re-simulates every arc of
+the cell with the characteriser's own bench (same extraction, same definitions, every
+sensitizing condition, worst case), in a deck of its own that holds only that slew
+window and that load (the library's deck held all 25 points, one transient per load),
+and compares the four tables of `resim.KINDS` with the library's value at that point:
+cell_rise, cell_fall, rise_transition and fall_transition, each within 10 % of the
+simulated value. Every cell with timing arcs takes part: 33 cells, 99 cell-points and
+267 arc-points per corner (`tests/test_liberty.py::test_resimulation_matches_tables`
+requires exactly the arc-points `arcs()` gives and records the count and the worst
+error of each corner in the CI summary). Two damaged copies of the tt library must fail
+it on the damaged table alone: umpa_rinv_x1's cell_rise halved (all 3 points) and
+umpa_nand2_x1's fall_transition tables 1.5 times too slow (both arcs, all 3 points).
 
-Result on the committed cell libraries (the 16 cells they hold; 126 arc-points per
-corner; 191 s (tt) and 88 s (ss) on 4 workers), run with the characteriser as it stands
-now (`HALF_NS` 20 ns; the committed tables were made with 8 ns): every arc within 10 %
-(nearly all within 0.1 %: on the grid the same bench gives the table's value) except
-umpa_n1sb S -> Y and SB -> Y cell_fall at all three points in both corners (up to 30.7 %).
-That output is a reduced-swing pass node whose falling edge starts from the level it
-reached in the half window before (see "Definitions"), so the half window's length moves
-it. Re-run with `HALF_NS` 8 ns, the setting of the committed tables, umpa_n1sb and umpa_n1
-pass at every point (worst 4.0 %: umpa_n1sb S -> Y fall at 1.5 ns / 80 fF). The cell
-libraries must be regenerated with the current characteriser (and its new cells) for the
-check to pass as committed.
+Result on the committed cell libraries (`resim.check` as
+`tests/test_liberty.py::test_resimulation_matches_tables` runs it, here with 3 workers):
+all 267 arc-points of each corner within 10 %; the worst, in both corners, are
+cell_fall of umpa_n1sb S -> Y at 1.5 ns / 80 fF (0.80 % tt, 0.82 % ss) and
+fall_transition of umpa_n1 S -> Y at the same point (0.13 %); cell_rise and
+rise_transition agree to the printed digits. On the grid the same bench gives the
+table's value; what is left is the reduced-swing nodes' falling edge, which starts from
+the level the node reached in the window before (see "Definitions").
 
 ## Slice libraries (ngspice on the extracted slices)
 
 `umpassadder liberty` also writes one library per slice and corner,
 `lib/umpa_hv/lib/<slice>_<corner>_3v30.lib` (library `<slice>_<corner>_3v30`,
-one cell named like the slice = the LEF macro in `lib/umpa_hv/lef/<slice>.lef`), for a flow that
+one cell named like the slice = its macro in `lib/umpa_hv/lef/umpa_hv.lef`), for a flow that
 places a slice as a macro. They are characterised by ngspice on each built slice,
 extracted by Magic with R and C. They replace the models OpenSTA extracted from the cell
 libraries, which were 2.3 times optimistic on csa4_hybrid C0 -> C4 (a pass chain's delay
@@ -206,7 +217,8 @@ Code: `views/slice_char.py` (bench and every definition), `views/slice_liberty.p
   their mean.
 - pg_pins VPWR (primary_power) and VGND (primary_ground) (the slice LEF has no VPB / VNB);
   `related_power_pin` / `related_ground_pin` on every pin; functions S_i = A_i ^ B_i ^ c_i,
-  c_{i+1} = A_i B_i + (A_i ^ B_i) c_i; area = the LEF macro SIZE; output pins carry no
+  c_{i+1} = A_i B_i + (A_i ^ B_i) c_i; area = the built slice's outline (FIXED_BBOX; the
+  LEF macro's SIZE says the same, which the tests check); output pins carry no
   capacitance of their own (it is in the tables); max_transition 1.5 ns, max_capacitance
   80 fF (the grid's ends).
 - Run: every slice x corner x load is one ngspice process (70 in all, 90 events each) in
