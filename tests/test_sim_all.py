@@ -10,13 +10,13 @@ from __future__ import annotations
 
 import csv
 import json
-import os
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
+from umpassadder import cores
 from umpassadder.cells import library
 from umpassadder.sim import slicesim as ss
 from umpassadder.sim import sliceconfig as cfg
@@ -39,7 +39,7 @@ def compared(slice_build: tuple[Path, list], tmp_path_factory: pytest.TempPathFa
     res = subprocess.run([sys.executable, "-m", "umpassadder.cli", "compare",
                           "--corners", ",".join(CORNERS), "--build", str(build),
                           "--out", str(out), "--reports", str(rep),
-                          "--jobs", str(os.cpu_count() or 1)],
+                          "--jobs", str(cores.jobs())],
                          capture_output=True, text=True, timeout=3600)
     return res, out, rep
 

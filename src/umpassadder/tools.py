@@ -11,6 +11,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from umpassadder import cores
 from umpassadder.errors import CheckFailed, ToolMissing
 
 log = logging.getLogger(__name__)
@@ -38,15 +39,21 @@ def pdk_file(path: Path) -> Path:
 
 
 def run(cmd: list[str], cwd: Path, timeout: float = 600, stdin: str | None = None,
-        check: bool = True, log_name: str | None = None) -> subprocess.CompletedProcess[str]:
-    """Run a tool, keep its log beside its outputs, fail with a short message."""
+        check: bool = True, log_name: str | None = None, slot: bool = True
+        ) -> subprocess.CompletedProcess[str]:
+    """Run a tool, keep its log beside its outputs, fail with a short message.  The
+    process holds a tool slot while it runs (``cores``; ``slot=False``: the caller holds
+    the slots already)."""
     which(cmd[0])
     cwd.mkdir(parents=True, exist_ok=True)
+    held = cores.acquire() if slot else cores.Slots([])
     try:
         res = subprocess.run(cmd, cwd=cwd, input=stdin, capture_output=True, text=True,
                              timeout=timeout, errors="replace")
     except subprocess.TimeoutExpired as exc:
         raise CheckFailed(f"{cmd[0]} timed out after {timeout:.0f} s in {cwd}") from exc
+    finally:
+        held.release()
     if log_name:
         (cwd / log_name).write_text(res.stdout + "\n--- stderr ---\n" + res.stderr)
     if check and res.returncode != 0:

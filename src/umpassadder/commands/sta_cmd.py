@@ -14,10 +14,10 @@ from __future__ import annotations
 
 import argparse
 import logging
-import os
 import time
 from pathlib import Path
 
+from umpassadder import cores
 from umpassadder.commands import userfiles
 from umpassadder.errors import CheckFailed, UserError
 from umpassadder.views import liberty as lib
@@ -64,7 +64,7 @@ def against_ngspice(args: argparse.Namespace, corners: list[str]) -> int:
         return sk.check(n, c, slib.slice_lib_path(n, c), args.build, args.work / n / c,
                         pr=prs[n])[0]
 
-    with ThreadPoolExecutor(max_workers=max(1, args.jobs or os.cpu_count() or 1)) as pool:
+    with ThreadPoolExecutor(max_workers=cores.jobs(args.jobs)) as pool:
         res = list(pool.map(one, [(n, c) for c in corners for n in names]))
     for r in res:
         print(r.line())

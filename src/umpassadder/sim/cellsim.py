@@ -69,12 +69,12 @@ from __future__ import annotations
 
 import csv
 import logging
-import os
 import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 from typing import Iterable
 
+from umpassadder import cores
 from umpassadder.cells import library
 from umpassadder.errors import CheckFailed, ToolMissing
 from umpassadder.sim import ngspice
@@ -168,7 +168,7 @@ def simulate_cells(names: Iterable[str] | None = None, corners: Iterable[str] = 
     """simulate_cell for every (cell, corner) in parallel processes (default: all cores)."""
     names = list(names or library.CELL_NAMES)
     tasks = [(n, c, str(Path(work) / n / c), rc) for n in names for c in corners]
-    jobs = max(1, min(jobs or os.cpu_count() or 1, len(tasks)))
+    jobs = cores.jobs(jobs, len(tasks))
     if jobs == 1:
         return [_job(t) for t in tasks]
     with ProcessPoolExecutor(max_workers=jobs) as pool:

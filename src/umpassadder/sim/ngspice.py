@@ -21,7 +21,7 @@ from pathlib import Path
 
 import numpy as np
 
-from umpassadder import tools
+from umpassadder import cores, tools
 from umpassadder.errors import CheckFailed
 
 # lines in ngspice's output that mean the run cannot be trusted
@@ -135,10 +135,18 @@ class DeckRun:
         ngs = tools.which("ngspice")
         self._out = (work / f"{name}.stdout").open("w+b")
         self._err = (work / f"{name}.stderr").open("w+b")
+        # one tool slot (``cores``) from the start to the end of the process; the wait
+        # for it is not part of the timeout
+        self._slot = cores.acquire()
         self.t0 = time.monotonic()
-        self.proc = subprocess.Popen(["env", "OMP_NUM_THREADS=1", ngs, "-b", self.deck.name],
-                                     cwd=work, stdin=subprocess.DEVNULL, stdout=self._out,
-                                     stderr=self._err)
+        try:
+            self.proc = subprocess.Popen(["env", "OMP_NUM_THREADS=1", ngs, "-b",
+                                          self.deck.name], cwd=work, stdin=subprocess.DEVNULL,
+                                         stdout=self._out, stderr=self._err)
+        except BaseException:
+            self._slot.release()
+            self._close()
+            raise
         self._done: SpiceRun | None = None
 
     def _wait(self) -> tuple[int, float]:
@@ -150,6 +158,7 @@ class DeckRun:
         while True:
             pid, status, usage = os.wait4(self.proc.pid, os.WNOHANG)
             if pid:
+                self._slot.release()
                 code = os.waitstatus_to_exitcode(status)
                 self.proc.returncode = code
                 return code, usage.ru_utime + usage.ru_stime
@@ -164,6 +173,7 @@ class DeckRun:
         if self.proc.poll() is None:
             self.proc.kill()
         self.proc.wait()
+        self._slot.release()
         self._close()
 
     def _close(self) -> None:

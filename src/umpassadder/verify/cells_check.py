@@ -39,6 +39,7 @@ from typing import Callable
 
 import klayout.db as db
 
+from umpassadder import cores
 from umpassadder.cells import library
 from umpassadder.cells.generate import drawing
 from umpassadder.errors import CheckFailed, ToolMissing, UserError
@@ -351,7 +352,7 @@ def run_cells(cells: list[str], corners: list[str], work: Path, jobs: int | None
     t0 = time.perf_counter()
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
-    jobs = max(1, jobs or os.cpu_count() or 1)
+    jobs = cores.jobs(jobs)
     statics: dict[str, tuple[list[CheckResult], CellInfo]] = {}
     sims: dict[tuple[str, str], CheckResult] = {}
     arr: list[CheckResult] = []

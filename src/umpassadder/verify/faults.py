@@ -48,6 +48,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
 
+from umpassadder import cores
 from umpassadder.cells import library
 from umpassadder.errors import CheckFailed
 from umpassadder.sim import magedit
@@ -368,7 +369,7 @@ def planted_faults(work: Path, jobs: int | None = None) -> list[CheckResult]:
     """Every planted fault, in parallel processes; one result per fault (ok = caught)."""
     work = Path(work)
     tasks = [(f.key, str(work / f"fault_{f.key}")) for f in FAULTS]
-    jobs = max(1, min(jobs or os.cpu_count() or 1, len(tasks)))
+    jobs = cores.jobs(jobs, len(tasks))
     if jobs == 1:
         return [_job(t) for t in tasks]
     with ProcessPoolExecutor(max_workers=jobs, initializer=worker_init) as pool:

@@ -14,13 +14,12 @@ thick-oxide (HV/MV) rule; ``relaxed_deck`` covers those.
 from __future__ import annotations
 
 import logging
-import os
 import time
 import xml.etree.ElementTree as ET
 from collections import Counter
 from pathlib import Path
 
-from umpassadder import tools
+from umpassadder import cores, tools
 from umpassadder.errors import CheckFailed
 from umpassadder.verify.result import CheckResult
 
@@ -70,13 +69,15 @@ def kit_drc(gds: Path, top: str, work: Path) -> CheckResult:
     report = work / f"{top}.kit_drc.lyrdb"
     if report.exists():
         report.unlink()
-    thr = os.cpu_count() or 1
-    cmd = ["klayout", "-b", "-r", str(deck),
-           "-rd", f"input={gds.resolve()}", "-rd", f"top_cell={top}",
-           "-rd", f"report={report.resolve()}",
-           "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1", "-rd", f"thr={thr}"]
-    log.info("kit DRC of %s (%s), %d threads", top, gds, thr)
-    tools.run(cmd, cwd=work, timeout=1800, log_name=f"{top}.kit_drc.log")
+    # as many threads as free tool slots (all cores when slots are off); the deck's
+    # result does not depend on its thread count
+    with cores.slot(cores.tool_threads()) as thr:
+        cmd = ["klayout", "-b", "-r", str(deck),
+               "-rd", f"input={gds.resolve()}", "-rd", f"top_cell={top}",
+               "-rd", f"report={report.resolve()}",
+               "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1", "-rd", f"thr={thr}"]
+        log.info("kit DRC of %s (%s), %d threads", top, gds, thr)
+        tools.run(cmd, cwd=work, timeout=1800, log_name=f"{top}.kit_drc.log", slot=False)
     if not report.exists():
         raise CheckFailed(f"the kit deck wrote no report for {top} (see {work}/{top}.kit_drc.log):"
                           " it did not run")

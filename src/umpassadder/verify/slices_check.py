@@ -11,13 +11,14 @@ with DRC and LVS across the carry seams, and catch the planted slice faults:
 from __future__ import annotations
 
 import copy
+import inspect
 import logging
-import os
 import shutil
 import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
+from umpassadder import cores
 from umpassadder.cells import library
 from umpassadder.slices.placement import Placement
 from umpassadder.slices.slice import SLICE_NAMES, Slice
@@ -31,6 +32,7 @@ from umpassadder.verify.slice_stack import Built, finish_top, write_stack
 
 log = logging.getLogger(__name__)
 
+CPSAT_WORKERS = inspect.signature(Slice.place).parameters["workers"].default  # Slice.place's
 STACKS = {"add8": ("csa4_hybrid", "csa4_hybrid"),
           "mix12": ("csa4_hybrid", "ripple4_hybrid", "mirror4")}
 
@@ -44,7 +46,10 @@ def build(name: str, out: Path) -> tuple[Path, CheckResult]:
         s.load_placement(folder / f"{name}.placement.json")
         detail = "reused the saved placement"
     else:
-        s.place()       # fixed seed and worker count: the same placement on any machine
+        # fixed seed and worker count: the same placement on any machine.  The solve
+        # holds a tool slot per CP-SAT worker it finds free (cores; at least one)
+        with cores.slot(CPSAT_WORKERS):
+            s.place()
         s.write_mag(folder)
         pl = s.placement
         assert pl
@@ -62,7 +67,7 @@ def _one(name: str, out: str) -> list[CheckResult]:
 def check_slices(names: list[str] | None = None, out: Path = Path("build"),
                  jobs: int | None = None) -> list[CheckResult]:
     names = names or list(SLICE_NAMES)
-    jobs = jobs or max(1, (os.cpu_count() or 2) // 4)
+    jobs = jobs or max(1, cores.jobs() // 4)
     results: list[CheckResult] = []
     with ProcessPoolExecutor(jobs) as ex:
         for res in ex.map(_one, names, [str(out)] * len(names)):

@@ -14,12 +14,12 @@ table, a wrong arc, the wrong corner) is far outside it.
 from __future__ import annotations
 
 import logging
-import os
 import time
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from umpassadder import cores
 from umpassadder.cells import library
 from umpassadder.cells.arcs import Arc, arcs
 from umpassadder.errors import UserError
@@ -97,7 +97,7 @@ def check(libfile: Path, corner: str, work: Path, names: list[str] | None = None
             lib_timing(libg, p.cell, a)
     tasks = [(p, corner, str(Path(work) / corner / f"{p.cell}_{p.slew:g}_{p.load:g}"),
               lib_caps(libg, p.cell)) for p in pts]
-    jobs = max(1, min(jobs or os.cpu_count() or 1, len(tasks)))
+    jobs = cores.jobs(jobs, len(tasks))
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         sims = list(pool.map(_job, tasks))
     out = []

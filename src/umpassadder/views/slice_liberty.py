@@ -23,7 +23,6 @@ all of them in one pool of ``jobs`` workers (default: the core count).
 from __future__ import annotations
 
 import logging
-import os
 import re
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -32,6 +31,7 @@ from pathlib import Path
 
 import numpy as np
 
+from umpassadder import cores
 from umpassadder.libpaths import TREE_LEF
 from umpassadder.errors import UserError
 from umpassadder.views import liberty as lib
@@ -202,7 +202,7 @@ def render(sc: sch.SliceChar, area: float) -> str:
 # ---------------------------------------------------------------- characterising all
 
 def _default_jobs(jobs: int | None) -> int:
-    return max(1, jobs or os.cpu_count() or 1)
+    return cores.jobs(jobs)
 
 
 def characterise_all(slices: tuple[str, ...], corners: tuple[str, ...], build: Path,
