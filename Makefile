@@ -48,7 +48,7 @@ lib-gds: setup
 views: lib
 	$(BIN)/umpassadder sta
 	$(BIN)/umpassadder block --build $(OUT)/slices --out $(OUT)/block
-	$(BIN)/umpassadder datasheets
+	$(BIN)/umpassadder datasheets --build $(OUT)/slices
 
 # Test suite (also what .ci/run calls).
 test: setup

@@ -1,7 +1,7 @@
 """``umpassadder datasheets``: write docs/datasheets/<cell|slice>.md with layout PNGs.
 
 Needs the committed Liberty files; simulates the cells with sim/cellsim (tt, ss) and
-places every slice.  Pages are written to a scratch folder and moved in place at the end.
+places every slice (``--build DIR``: uses the placements of the slices built there).  Pages are written to a scratch folder and moved in place at the end.
 """
 from __future__ import annotations
 
@@ -41,9 +41,14 @@ def run(args: argparse.Namespace) -> int:
     slices = _names(args.slices, SLICE_NAMES, "slice")
     userfiles.writable_folder(args.out, "--out")
     userfiles.writable_folder(args.work, "--work")
+    if args.build is not None:
+        userfiles.require_folder(args.build, "--build")
+        for name in slices:
+            if (args.build / name / f"{name}.placement.json").exists():
+                userfiles.built_slice(args.build, name, flat_ok=False)
     args.out.mkdir(parents=True, exist_ok=True)
     with tempfile.TemporaryDirectory(prefix=".ds_", dir=args.out) as tmp:
-        pages = datasheet.write_all(Path(tmp), args.work, cells, slices)
+        pages = datasheet.write_all(Path(tmp), args.work, cells, slices, build=args.build)
         for f in sorted(Path(tmp).iterdir()):
             if f.suffix in (".md", ".png"):          # not the renderer's logs
                 shutil.move(str(f), args.out / f.name)

@@ -154,12 +154,16 @@ def cell_page(name: str, libs: dict[str, libread.Group], sims: dict[str, CheckRe
     return page
 
 
-def _slice_job(args: tuple[str, str, str]) -> tuple[str, dict]:
-    name, work, out = args
+def _slice_job(args: tuple[str, str, str, str]) -> tuple[str, dict]:
+    name, work, out, build = args
     from umpassadder.slices.slice import Slice
     from umpassadder.verify.slice_checks import search_dirs
     s = Slice.from_name(name)
-    s.place()                          # the build command's defaults
+    saved = Path(build) / name / f"{name}.placement.json" if build else None
+    if saved is not None and saved.exists():
+        s.load_placement(saved)        # placed by `umpassadder build` (its defaults)
+    else:
+        s.place()                      # the build command's defaults
     folder = Path(work) / name
     s.write_mag(folder)
     gds = mf.write_gds(name, search_dirs(folder), folder / f"{name}.gds")
@@ -218,8 +222,10 @@ def slice_page(name: str, data: dict, libs: dict[str, libread.Group], out: Path)
 
 def write_all(out: Path = DOCS, work: Path = Path("build/datasheets"),
               cells: list[str] | None = None, slices: list[str] | None = None,
-              sims: dict[str, dict[str, CheckResult]] | None = None) -> list[Path]:
-    """Every page; ``sims`` (cell -> corner -> cellsim result) is simulated when None."""
+              sims: dict[str, dict[str, CheckResult]] | None = None,
+              build: Path | None = None) -> list[Path]:
+    """Every page; ``sims`` (cell -> corner -> cellsim result) is simulated when None;
+    a slice placed in ``build`` (``umpassadder build all --out DIR``) is not placed again."""
     from umpassadder.sim import cellsim
     from umpassadder.slices.slice import SLICE_NAMES
     t0 = time.monotonic()
@@ -240,7 +246,7 @@ def write_all(out: Path = DOCS, work: Path = Path("build/datasheets"),
         log.info("datasheet %s", name)
     if slices:
         log.info("placing %d slices for their datasheets", len(slices))
-        tasks = [(n, str(work / "slices"), str(out)) for n in slices]
+        tasks = [(n, str(work / "slices"), str(out), str(build or "")) for n in slices]
         # CP-SAT runs 8 workers per solve: slices one after the other
         with ProcessPoolExecutor(max_workers=1) as pool:
             for name, data in pool.map(_slice_job, tasks):
@@ -253,3 +259,6 @@ def write_all(out: Path = DOCS, work: Path = Path("build/datasheets"),
 def add_args(p: argparse.ArgumentParser) -> None:
     p.add_argument("--out", type=Path, default=DOCS)
     p.add_argument("--work", type=Path, default=Path("build/datasheets"))
+    p.add_argument("--build", type=Path,
+                   help="built slices (umpassadder build all --out DIR): their placements "
+                   "are used instead of placing the slices again")
