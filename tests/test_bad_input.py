@@ -22,6 +22,7 @@ from typing import Callable
 import pytest
 
 from umpassadder import cli
+from umpassadder.slices.slice import SLICE_NAMES
 
 EXE = Path(sys.executable).parent / "umpassadder"
 
@@ -141,6 +142,25 @@ CASES: dict[str, Case] = {
     "prove-unknown-network": Case(["prove", "adder4"], "unknown network"),
     "prove-unknown-style": Case(["prove", "csa4", "--style", "cmos"], "unknown style"),
     "prove-unknown-fault": Case(["prove", "csa4", "--fault", "nosuch"], "unknown fault"),
+    # prove --cells --cdl: the switch-level reader's own messages (logic/cdlswitch.py)
+    "prove-cdl-missing": Case(["prove", "--cells", "umpa_n1", "--cdl", "{in}/n1.cdl"],
+                              "FileNotFoundError"),
+    "prove-cdl-empty": Case(["prove", "--cells", "umpa_n1", "--cdl", "{in}/n1.cdl"],
+                            "no .subckt umpa_n1", {"n1.cdl": ""}),
+    "prove-cdl-binary": Case(["prove", "--cells", "umpa_n1", "--cdl", "{in}/n1.cdl"],
+                             "cannot read CDL", {"n1.cdl": b"\x89PNG\r\n\x1a\n\xff\0"}),
+    "prove-cdl-no-ends": Case(["prove", "--cells", "umpa_n1", "--cdl", "{in}/n1.cdl"],
+                              "has no .ends", {"n1.cdl": GOOD_CDL.split(".ends", 1)[0]}),
+    "prove-cdl-too-few-terminals": Case(
+        ["prove", "--cells", "umpa_n1", "--cdl", "{in}/n1.cdl"], "too few terminals",
+        {"n1.cdl": GOOD_CDL.format(name="x").replace(
+            "XM0 D0 S Y VNB sky130_fd_pr__nfet_g5v0d10v5 w=1.1 l=0.5", "XM0 D0 S")}),
+    "prove-cdl-no-model": Case(
+        ["prove", "--cells", "umpa_n1", "--cdl", "{in}/n1.cdl"], "no model",
+        {"n1.cdl": GOOD_CDL.format(name="x").replace(" sky130_fd_pr__nfet_g5v0d10v5", "")}),
+    "prove-cdl-bad-dimension": Case(
+        ["prove", "--cells", "umpa_n1", "--cdl", "{in}/n1.cdl"], "bad dimension",
+        {"n1.cdl": GOOD_CDL.format(name="x").replace("w=1.1", "w=wide")}),
     # build: the placement file
     "build-placement-not-json": Case(["build", "csa4", "--style", "tg", "--placement", "{in}/p.json",
                                       "--out", "{out}"], "is not JSON", {"p.json": "not json {"}),
@@ -205,6 +225,9 @@ CASES: dict[str, Case] = {
                                     "unknown cell"),
     "datasheets-unknown-slice": Case(["datasheets", "--slices", "adder4", "--out", "{out}"],
                                      "unknown slice"),
+    "datasheets-build-missing": Case(["datasheets", "--cells", "none", "--slices", "mirror4",
+                                      "--build", "{in}/nosuch", "--out", "{out}"],
+                                     "no such folder"),
     "datasheets-out-is-file": Case(["datasheets", "--cells", "none", "--slices", "none", "--out",
                                     "{out}/keep.txt"], "not a folder"),
     # sim
@@ -301,7 +324,19 @@ for tag, (text, words) in BAD_MAGS.items():
     CASES[f"block-{tag}"] = Case(["block", "--build", "{in}/build", "--out", "{out}",
                                   "--report-dir", "{out}"], words,
                                  both_macros(mag=text, cdl=GOOD_CDL.format(name="csa4_hybrid")))
+    # lib checks every slice of --build in SLICE_NAMES order (the first one is bad here);
+    # density every slice it finds there
+    CASES[f"lib-{tag}"] = Case(["lib", "--build", "{in}/build", "--out", "{out}/tree"], words,
+                               built(SLICE_NAMES[0], mag=text))
+    CASES[f"density-{tag}"] = Case(["density", "--build", "{in}/build", "--out", "{out}/d.md",
+                                    "--no-unmet"], words, built("mirror4", mag=text))
 for tag, (text, words) in BAD_CDLS.items():
+    CASES[f"lib-{tag}"] = Case(["lib", "--build", "{in}/build", "--out", "{out}/tree"], words,
+                               built(SLICE_NAMES[0],
+                                     cdl=text.replace("{name}", SLICE_NAMES[0])))
+    CASES[f"density-{tag}"] = Case(["density", "--build", "{in}/build", "--out", "{out}/d.md",
+                                    "--no-unmet"], words,
+                                   built("mirror4", cdl=text.replace("{name}", "mirror4")))
     CASES[f"sim-{tag}"] = Case(["sim", "csa4_tg", "--build", "{in}/build", "--out", "{out}",
                                 "--reports", "{out}"], words,
                                built("csa4_tg", cdl=text.replace("{name}", "csa4_tg")))

@@ -190,6 +190,23 @@ def test_fault_c1_tg_pfet_missing(tmp_path, record_property):
                               f"{res.line()[:110]}")
 
 
+def test_fault_inv_driven_both_ways(tmp_path, record_property):
+    """An extra pfet from VPWR to Y with its gate on VGND (always on): at A = 1 the nfet
+    pulls Y low while it pulls Y high, a fight the proof must name."""
+    real = library.spec("umpa_inv_x1").cdl.read_text()
+    m = next(m for m in devices(real) if "pfet" in m.group(6) and m.group(2) == "Y")
+    extra = " ".join(["XMFIGHT", m.group(2), "VGND", *m.group(4, 5, 6)]) + m.group(7)
+    cdl = tmp_path / "umpa_inv_x1.cdl"
+    cdl.write_text(real.replace(m.group(0), m.group(0) + "\n" + extra))
+    assert len(devices(cdl.read_text())) == len(devices(real)) + 1
+    res = prove_cell("umpa_inv_x1", cdl)
+    assert res.status == FAILED, res.line()
+    assert res.vector == {"A": 1} and "output Y is driven both ways" in res.problems, res.line()
+    assert_fails_at_vector("umpa_inv_x1", cdl, res)
+    record_property("caught", f"umpa_inv_x1 CDL, always-on pfet XMFIGHT from VPWR to Y: "
+                              f"prove_cell: {res.line()[:110]}")
+
+
 def test_fault_n1b_keeper_not_weak(tmp_path, record_property):
     """A keeper drawn at the pass devices' length is no longer overpowered (ratioed)."""
     real = library.spec("umpa_n1b").cdl.read_text()
@@ -268,6 +285,10 @@ def test_build_refuses_to_draw_on_transistor_fault(tmp_path, monkeypatch, capsys
     (".subckt umpa_n1 S D0 D1 Y VGND VNB VPB VPWR\nR1 D0 Y 1k\n.ends\n", "unsupported element"),
     (".subckt umpa_n1 S D0 D1 Y VGND VNB VPB VPWR\nXM0 D0 SB Y VNB mystery_model w=1 l=1\n"
      ".ends\n", "unknown model"),
+    # a transistor line cut short: its last net stands where the model belongs
+    (".subckt umpa_n1 S D0 D1 Y VGND VNB VPB VPWR\nXM0 D0 S\n.ends\n", "too few terminals"),
+    (".subckt umpa_n1 S D0 D1 Y VGND VNB VPB VPWR\nXM0 D0 S Y VNB w=1.1 l=0.5\n.ends\n",
+     "no model"),
 ])
 def test_cdl_syntax_error_is_one_line_user_error(tmp_path, text, what):
     cdl = tmp_path / "bad.cdl"

@@ -127,6 +127,7 @@ def parse_cdl(text: str, source: str = "<cdl>") -> dict[str, Subckt]:
             lines.append((no, line))
     subs: dict[str, Subckt] = {}
     cur: Subckt | None = None
+    call_at: dict[tuple[str, str], tuple[str, bool]] = {}   # (subckt, inst) -> line, has w/l
     for no, line in lines:
         where = f"{source}:{no}"
         tok = line.split()
@@ -178,6 +179,7 @@ def parse_cdl(text: str, source: str = "<cdl>") -> dict[str, Subckt]:
                                           l=_um(params["l"], where)))
             elif head[0] == "x":
                 cur.calls.append((tok[0], model, tuple(nets)))
+                call_at[(cur.name, tok[0])] = (where, "w" in params or "l" in params)
             else:
                 raise UserError(f"{where}: unknown transistor model {model!r}")
         elif head.startswith("."):
@@ -189,11 +191,26 @@ def parse_cdl(text: str, source: str = "<cdl>") -> dict[str, Subckt]:
     for s in subs.values():
         for inst, model, nets in s.calls:
             if model not in subs:
-                raise UserError(f"{source}: {s.name}/{inst}: unknown model or subcircuit {model!r}")
+                where, sized = call_at[(s.name, inst)]
+                raise UserError(_unknown_call(source, where, s, inst, model, nets, sized))
             if len(nets) != len(subs[model].ports):
                 raise UserError(f"{source}: {s.name}/{inst}: {len(nets)} nets for "
                                 f"{len(subs[model].ports)} ports of {model}")
     return subs
+
+
+def _unknown_call(source: str, where: str, sub: Subckt, inst: str, model: str,
+                  nets: tuple[str, ...], sized: bool) -> str:
+    """The error for an X line whose last name is no subcircuit: a transistor line (fewer
+    than 4 nets, and w=/l= given, named XM... or ending on a net) lost terminals or model."""
+    used = set(sub.ports) | {n for d in sub.devices for n in (d.d, d.g, d.s, d.b)} | \
+        {n for i, _m, ns in sub.calls if i != inst for n in ns}
+    if len(nets) >= 4 or not (sized or inst.upper().startswith("XM") or model in used):
+        return f"{source}: {sub.name}/{inst}: unknown model or subcircuit {model!r}"
+    names = " ".join((*nets, model))    # the last name is a terminal, not a model
+    what = (f"too few terminals ({len(nets) + 1}: {names}) and no model" if len(nets) < 3
+            else f"no model (its terminals end on the net {model!r})")
+    return f"{where}: {inst} has {what}; a transistor needs 4 terminals (d g s b), then its model"
 
 
 def read_cdl(path: Path) -> dict[str, Subckt]:
