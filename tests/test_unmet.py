@@ -10,11 +10,12 @@ import re
 import shutil
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
-from umpassadder import unmet
+from umpassadder import unmet, unmet_reports
 from umpassadder.errors import UserError
 
 REPO = Path(__file__).resolve().parents[1]
@@ -48,6 +49,55 @@ def test_committed_rows_name_command_and_source() -> None:
     for r in unmet.load().rows:
         assert re.search(r"`[^`]+`", r.command), (r.figure, "command in backquotes")
         assert re.search(r"\bissue \d+\b", r.source), (r.figure, r.source)
+
+
+def test_committed_rows_agree_with_their_reports() -> None:
+    """Each row's measured value is the one the committed report of its command states
+    (umpassadder.unmet_reports: density.md, bench/sim_speed.md, docs/ci.md)."""
+    assert unmet_reports.stale(unmet.load()) == []
+
+
+def test_planted_stale_row_is_caught(tmp_path: Path) -> None:
+    """A row whose measured value the report does not bear out, and a row no report
+    states, are both named."""
+    doc = unmet.load()
+    inv = next(r for r in doc.rows if r.figure == "umpa_inv_x1 area")
+    rows = [replace(r, measured=unmet.Quantity(r.measured.value + 0.01, r.measured.unit),
+                    measured_text="") if r is inv else r for r in doc.rows]
+    rows.append(unmet.Row("a figure nobody measures", unmet.parse_target("<= 1 s"),
+                          unmet.parse_quantity("2 s"), "`x`", "issue 12"))
+    found = unmet_reports.stale(replace(doc, rows=tuple(rows)))
+    assert len(found) == 2, found
+    assert found[0].startswith("umpa_inv_x1 area: the list says 7.63 um^2, density.md says")
+    assert found[1] == "a figure nobody measures: density.md states no such figure"
+
+
+@pytest.mark.parametrize("report,old,new,figure", [
+    ("density", "| umpa_n2 area | 39.57 um^2 | <= 23 um^2 | 30.47 um^2 | no |",
+     "| umpa_n2 area | 39.57 um^2 | <= 23 um^2 | 30.50 um^2 | no |", "umpa_n2 area"),
+    ("density", "| umpa_mux2_x1 | 30.47 | mux2_1 | 21.49 | 1.42 |",
+     "| umpa_mux2_x1 | 30.47 | mux2_1 | 21.49 | 1.41 |", "umpa_mux2_x1 area / hvl mux2_1"),
+    ("sim_speed", "**The command: ", "**The command: 1", unmet_reports.SIM_FIGURE),
+    ("ci_doc", f"{unmet_reports.CI_FIGURE}: **", f"{unmet_reports.CI_FIGURE}: **1",
+     unmet_reports.CI_FIGURE),
+])
+def test_planted_changed_report_is_caught(tmp_path: Path, report: str, old: str, new: str,
+                                          figure: str) -> None:
+    """A copy of a report whose figure moved: the committed row no longer agrees."""
+    src = {"density": unmet_reports.DENSITY, "sim_speed": unmet_reports.SIM_SPEED,
+           "ci_doc": unmet_reports.CI_DOC}[report]
+    text = src.read_text()
+    assert old in text, (src, old)
+    copy = tmp_path / src.name
+    copy.write_text(text.replace(old, new, 1))
+    found = unmet_reports.stale(unmet.load(), **{report: copy})
+    assert [f.split(":")[0] for f in found] == [figure], found
+
+
+def test_missing_report_is_caught(tmp_path: Path) -> None:
+    found = unmet_reports.stale(unmet.load(), sim_speed=tmp_path / "nosuch.md")
+    assert found == [f"{unmet_reports.SIM_FIGURE}: {tmp_path / 'nosuch.md'}: cannot read "
+                     "(FileNotFoundError)"]
 
 
 def test_render_round_trip() -> None:

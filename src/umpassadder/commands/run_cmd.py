@@ -143,12 +143,8 @@ def run(args: argparse.Namespace) -> int:
                                        jobs=args.jobs, no_rc_check=False))
     log.info("run: step 3 of 5: the series bench")
     bench.run_bench(corners, args.out / "bench", args.reports / "bench")
-    wall = alone.figures.get("wall_s")
-    if isinstance(wall, (int, float)):
-        from umpassadder import unmet
-        unmet.record("slice simulation wall time, csa4_hybrid at tt, 8 cores", "<= 60 s",
-                     f"{wall} s", "`umpassadder sim csa4_hybrid --corners tt` (repeated by "
-                     "`make run`: README \"Simulation speed\")", "issue 12")
+    # the slice simulation's row of reports/unmet.md is bench/sim_speed.py's (the figure
+    # is measured alone on a quiet machine); this run's time goes into the README only
     log.info("run: step 4 of 5: the density report")
     from umpassadder.views import density
     density.write(builds, args.reports / "density.md")
