@@ -1,8 +1,10 @@
 # Figures not yet met
 
 One row per target that the last committed measurement does not reach.  A row leaves
-this list when its figure is met (`tests/test_unmet.py` fails while a met row stays;
-`umpassadder.unmet.update_row` rewrites a measured value and drops a met row).
+this list when its figure is met (`tests/test_unmet.py` fails while a met row stays, and
+while a row's measured value differs from the committed report of its command:
+`umpassadder.unmet_reports`; `umpassadder.unmet.update_row` rewrites a measured value and
+drops a met row).
 `make release` refuses to tag while the list holds a row.  `.ci/run` prints it at the end
 of every run.  Targets and measured values are written `<op> <number> <unit>` /
 `<number> <unit>` with the same unit.
