@@ -39,7 +39,13 @@ What it does:
    options change it, so the group runs side by side); ``--tight`` adds a run at tighter
    time-step control (trtol 1, max step 100 ps) and the distance of every run from it
    (the numerical error each configuration carries).
-5. Writes reports/bench/sim_speed.md (this script's repository) and prints a summary.
+5. Writes reports/bench/sim_speed.md (this script's repository) and prints a summary,
+   and records the timed run's wall time in reports/unmet.md through
+   ``umpassadder.unmet.update_row`` (the row leaves the list once the target is met), so
+   the list of figures not yet met always holds the last measurement.
+
+Studies by CPU time (a shorter period, ``sim --jobs``, the reduced RC network's error
+bound), which a shared machine can run: ``bench/sim_study.py``.
 
 The timed run, the reference and the tight run go one after another (never two at
 once); only the --ladder group runs side by side.  Nothing here is run by the test
@@ -65,6 +71,7 @@ log = logging.getLogger("sim_speed")
 
 ROOT = Path(__file__).resolve().parents[1]
 REPORT = ROOT / "reports" / "bench" / "sim_speed.md"
+FIGURE = "slice simulation wall time, csa4_hybrid at tt, 8 cores"   # its reports/unmet.md row
 SLICE = "csa4_hybrid"
 CORNER = "tt"
 VDD = 3.3
@@ -261,12 +268,19 @@ def write_report(runs: list[dict], build_s: float | None, built: Path,
                          f"{f.get('c0_c4_ps')} / {f.get('energy_pJ')} |")
     lines += ["", "Switches per run (sim/sliceconfig.py settings; the command runs with the "
               "module defaults):", ""]
-    for r in [*runs, *group]:
-        lines.append(f"- {r['name']}: " + ("module defaults" if r["config"] is None else
-                                           ", ".join(f"{k}={v}" for k, v in r["config"].items())))
+    return write_lines(REPORT, lines + switch_lines([*runs, *group]))
+
+
+def switch_lines(runs: list[dict]) -> list[str]:
+    """One line per run: the sliceconfig settings it changed (none: module defaults)."""
+    return [f"- {r['name']}: " + (", ".join(f"{k}={v}" for k, v in (r["config"] or {}).items())
+                                  or "module defaults") for r in runs]
+
+
+def write_lines(path: Path, lines: list[str]) -> str:
     text = "\n".join(lines) + "\n"
-    REPORT.parent.mkdir(parents=True, exist_ok=True)
-    REPORT.write_text(text)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
     return text
 
 
@@ -316,6 +330,10 @@ def main() -> int:
     text = write_report(runs, build_s, built, group)
     print(text)
     print(f"written: {REPORT}")
+    from umpassadder import unmet
+    row = unmet.update_row(FIGURE, f"{runs[0]['wall']:.1f} s")
+    print(f"reports/unmet.md: {FIGURE}: " + (f"{row.measured} (target {row.target})" if row
+                                               else "target met, row removed"))
     return 0
 
 

@@ -22,6 +22,7 @@ from umpassadder.sim import slicesim as ss
 from umpassadder.sim import sliceconfig as cfg
 from umpassadder.sim import slicevectors as sv
 from umpassadder.sim import extraction as sx
+from umpassadder.sim import rcbound
 from umpassadder.tech.pitch import H, col_x
 
 VDD = cfg.VDD_DEFAULT
@@ -170,3 +171,21 @@ def test_rc_split_nets_catches_a_missing_resistor() -> None:
     assert sx.rc_split_nets({"cell": body}) == []
     assert sx.rc_split_nets({"cell": [ln for ln in body if not ln.startswith("R1 ")]}) == \
         ["cell:SB"]
+
+
+def test_rc_bound_check_and_its_planted_faults() -> None:
+    """The reduced-RC error bound (sim/rcbound.py) as bench/sim_study.py --rc-bound checks
+    it: within the limits it passes; one transition moved past the step limit, a figure
+    moved past its limit, or a transition missing each fail."""
+    fig = {"delay_ps": 2600.0, "c0_c4_ps": 1860.0, "energy_pJ": 5.17}
+    full = [1000.0, None, 2500.0, 1800.0]
+    near = [1000.0 + rcbound.MAX_STEP_PS / 2, None, 2500.0, 1800.0]
+    assert rcbound.check(fig, near, fig, full).ok
+    moved = [1000.0 + 2 * rcbound.MAX_STEP_PS, None, 2500.0, 1800.0]
+    r = rcbound.check(fig, moved, fig, full)
+    assert not r.ok and r.worst_step_ps == pytest.approx(2 * rcbound.MAX_STEP_PS)
+    energy = {**fig, "energy_pJ": 5.17 * (1 + 2 * rcbound.MAX_FIGURE_PCT / 100)}
+    assert not rcbound.check(energy, full, fig, full).ok
+    assert not rcbound.check(fig, [1000.0, None, None, 1800.0], fig, full).ok
+    assert not rcbound.check(fig, full[:3], fig, full).ok
+

@@ -1,8 +1,9 @@
 """Settings of the slice simulation (``sim.slicesim``), one place for all of them.
 
-The speed switches (COMPACT, PARALLEL, SPECULATE, TRIM_MODELS, RC_TAU_MAX, KLU) and the
-time-step control (TRTOL, TMAX) are read when a bench is built or run, so
-``bench/sim_speed.py`` can set them here per run; the rest are fixed.
+The speed switches (COMPACT, PARALLEL, SPECULATE, TRIM_MODELS, RC_TAU_MAX, KLU), the
+time-step control (TRTOL, TMAX) and the period ladder (PERIOD0, PERIODS) are read when a
+bench is built or run, so ``bench/sim_speed.py`` can set them here per run; the rest are
+fixed.
 """
 from __future__ import annotations
 
@@ -17,8 +18,13 @@ GMIN = 1e-15              # see cellsim: the default 1e-12 S would swamp the lea
 SAMPLE = 0.90             # sample point in a vector (fraction of the period)
 SETTLE_FRAC = 0.50        # every output must have settled by 50 % of the period
 BAND = 0.10               # settled / correct: within 10 % VDD
-PERIOD0 = 8e-9           # the run time hardly depends on it (idle time is cheap)
-PERIODS = (8e-9, 10e-9, 12e-9, 16e-9)   # the ladder the period climbs (s)
+# the period ladder (s).  A shorter period saves some ngspice time (bench/sim_study.py,
+# csa4_hybrid tt, full run's CPU: 7 ns -9 %, 6 ns -16 % against 8 ns) but leaves less of
+# it for settling: csa4_hybrid settles in 3.0 ns at tt, 1 % inside a 6 ns period's half,
+# and with the check's 25 % headroom (CHECK_HEADROOM: 3.0 x 1.25 > 3.5 ns) a ladder from
+# 6 or 7 ns would still pick 8 ns for it
+PERIOD0 = 8e-9
+PERIODS = (8e-9, 10e-9, 12e-9, 16e-9)
 TSTEP = 10e-12
 # time-step control: KLU solver, truncation-error tolerance 3 (ngspice default 7), max
 # step min(1 ns, period / 4).  Measured on 40 vectors of csa4_hybrid (tt, RC netlist)

@@ -80,7 +80,7 @@ from umpassadder.tech.pitch import H, TRACK
 from umpassadder.verify import magic_flow as mf
 from umpassadder.sim import sliceconfig as cfg
 from umpassadder.sim.sliceconfig import (TEMP_C, CORNERS, VDD_DEFAULT, BITS, DRIVER, SAMPLE,
-                                         SETTLE_FRAC, PERIOD0, PERIODS, RC_LIMIT_PCT, RC_WORST,
+                                         SETTLE_FRAC, RC_LIMIT_PCT, RC_WORST,
                                          RC_CHECK_STEPS, CHECK_HEADROOM, RAILS_LIMIT_PCT, N_STATIC,
                                          DC_SOLVER)
 from umpassadder.sim.slicevectors import (inputs, outputs, Vector, pins, describe, vector_order,
@@ -182,7 +182,7 @@ def _dc_currents(run: ngspice.SpiceRun) -> dict[int, float]:
 
 def next_period(period: float) -> float | None:
     """The next step of the PERIODS ladder above ``period`` (None at the top)."""
-    return next((p for p in PERIODS if p > period * (1 + 1e-9)), None)
+    return next((p for p in cfg.PERIODS if p > period * (1 + 1e-9)), None)
 
 
 def check_period(settle_ns: float, period: float, headroom: float = CHECK_HEADROOM) -> float:
@@ -251,7 +251,7 @@ def _worst_pairs(an: RunAnalysis, seq: list[Vector], n: int) -> list[Vector]:
 
 def simulate_slice(name: str, corner: str, work: Path, vdd: float = VDD_DEFAULT,
                    build: Path | None = None, extra_search: list[Path] = (),
-                   rc_check: bool = True, period0: float = PERIOD0) -> SliceSim:
+                   rc_check: bool = True, period0: float | None = None) -> SliceSim:
     """All 512 vectors of one slice at one corner; see the module docstring."""
     if corner not in CORNERS:
         raise UserError(f"unknown corner {corner!r} (known: {', '.join(CORNERS)})")
@@ -284,7 +284,7 @@ def simulate_slice(name: str, corner: str, work: Path, vdd: float = VDD_DEFAULT,
     seq = order + carry_arcs()
     statics, kvec, kon, ktot = static_states(lay.netlist, order)
     statics_all = statics + [kvec]
-    period = period0
+    period = cfg.PERIOD0 if period0 is None else period0
     ex, ideal = c, False
     ahead: tuple[ngspice.DeckRun, Dut, Extracted, bool, float] | None = None
     if rc_check:
