@@ -52,7 +52,7 @@ views: lib
 
 # Test suite (also what .ci/run calls).
 test: setup
-	$(BIN)/pytest -q -n $(JOBS) --dist loadfile tests
+	$(BIN)/pytest -q -n $(JOBS) --dist loadfile --no-loadscope-reorder tests
 
 clean:
 	rm -rf $(OUT) .pytest_cache

@@ -1,17 +1,18 @@
 """Transistor-level simulation of the leaf cells on their Magic-extracted netlists.
 
-One module-scoped run simulates every cell at tt and ss plus the planted faults, in
-parallel processes (one ngspice process per cell and corner).  The bounds below come
+Every cell at tt and ss comes from the session's ``check cells`` run (conftest
+``cells_run``: one ngspice process per cell and corner, all in parallel); this module
+adds its planted faults.  The bounds below come
 from device physics, not from the measured numbers; each says why.
 """
 from __future__ import annotations
 
-import os
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import pytest
 
+from umpassadder import cores
 from umpassadder.cells import library
 from umpassadder.sim import cellconfig, cellsim, magedit
 
@@ -107,24 +108,22 @@ FAULTS = {
 # ---------------------------------------------------------------- one parallel run
 
 @pytest.fixture(scope="module")
-def runs(tmp_path_factory):
+def runs(tmp_path_factory, cells_run):  # type: ignore[no-untyped-def]
+    """Every cell at tt and ss from the session's ``check cells`` run (conftest
+    ``cells_run``: one cellsim.simulate_cell per cell and corner, which ``check cells``
+    runs as its sim-<corner> checks), and this module's planted faults, in parallel."""
     require_tools("magic", "ngspice")
     root = tmp_path_factory.mktemp("cellsim")
     copies = {tag: make(root / "copies") for tag, (_, make, _) in FAULTS.items()}
     results = {}
-    with ProcessPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
-        futs = {}
-        # longest first, so the pool's tail is short
-        for tag, (cell, _, _) in FAULTS.items():
-            futs[("fault", tag)] = pool.submit(cellsim.simulate_cell, cell, "tt",
-                                               root / "fault" / tag, [copies[tag]], False)
-        order = sorted(library.CELL_NAMES, key=lambda n: -len(library.spec(n).inputs))
-        for corner in CORNERS:
-            for name in order:
-                futs[(name, corner)] = pool.submit(cellsim.simulate_cell, name, corner,
-                                                   root / "cells" / name / corner)
+    with ProcessPoolExecutor(max_workers=cores.jobs(tasks=len(FAULTS))) as pool:
+        futs = {("fault", tag): pool.submit(cellsim.simulate_cell, cell, "tt",
+                                            root / "fault" / tag, [copies[tag]], False)
+                for tag, (cell, _, _) in FAULTS.items()}
         for key, fut in futs.items():
             results[key] = fut.result()
+    assert set(cells_run.corners) == set(CORNERS)
+    results.update(cells_run.sims)
     cells = [results[(n, c)] for n in library.CELL_NAMES for c in CORNERS]
     cellsim.write_cell_report(cells, root / "reports" / "cells.md", root / "reports" / "cells.csv")
     results["_root"] = root

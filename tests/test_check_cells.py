@@ -2,16 +2,20 @@
 library, the planted faults, the device-less LVS substitute, and the CLI's handling of
 bad input.
 
-Every cell that exists (``library.CELL_NAMES``, so a cell added later joins by itself)
+Every cell of the library (``library.CELL_NAMES``, a hand-written list; a cell folder
+under src/umpassadder/cells/ that the list misses fails
+``test_every_cell_folder_is_listed``, so a cell added later cannot escape these checks)
 runs every check of ``check cells`` at tt and ss: Magic DRC (full) and the kit deck
 between tap cells and on the abutment array, the relaxed deck, the single-cut count,
 netgen LVS against its hand CDL, and simulation after extraction; each must pass, and
 each must have run (a missing check cannot pass by being absent).  ``run_cells``
-parallelises over cells and corners.
+parallelises over cells and corners; it runs once per test session (conftest
+``cells_run``), and ``check faults`` once (``cell_faults``).
 """
 from __future__ import annotations
 
 import struct
+from pathlib import Path
 
 import pytest
 
@@ -55,6 +59,33 @@ def test_bad_input_leaves_no_report(tmp_path):
     assert not rep.exists()
 
 
+def cell_folders(root: Path) -> set[str]:
+    """Folders under ``root`` holding a cell's sources: its generator (__init__.py), its
+    hand-written CDL or its .mag."""
+    return {d.name for d in root.iterdir() if d.is_dir() and any(
+        (d / f).exists() for f in ("__init__.py", f"{d.name}.cdl", f"{d.name}.mag"))}
+
+
+def test_every_cell_folder_is_listed():
+    folders = cell_folders(library.CELLS_DIR)
+    assert folders == set(library.CELL_NAMES), (
+        f"cell folders missing from library.CELL_NAMES: {sorted(folders - set(library.CELL_NAMES))}; "
+        f"listed without a folder: {sorted(set(library.CELL_NAMES) - folders)}")
+
+
+def test_planted_unlisted_cell_folder_is_caught(tmp_path):
+    """A copy of the cell folders' layout plus a new cell (a generator only) that
+    CELL_NAMES does not list: the comparison above must see it."""
+    for name in library.CELL_NAMES:
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "__init__.py").write_text("")
+    (tmp_path / "__pycache__").mkdir()              # not a cell
+    assert cell_folders(tmp_path) == set(library.CELL_NAMES)
+    (tmp_path / "umpa_nand4_x1").mkdir()
+    (tmp_path / "umpa_nand4_x1" / "umpa_nand4_x1.cdl").write_text("* new\n")
+    assert cell_folders(tmp_path) - set(library.CELL_NAMES) == {"umpa_nand4_x1"}
+
+
 def test_parse_cells_keeps_library_order():
     assert cells_check.parse_cells("umpa_tap,umpa_inv_x1") == ["umpa_inv_x1", "umpa_tap"]
     assert cells_check.parse_cells(None) == list(library.CELL_NAMES)
@@ -86,12 +117,10 @@ def test_every_fault_plants_an_edit():
 # ---------------------------------------------------------------- slow: the real tools
 
 @pytest.fixture(scope="module")
-def subset_run(tmp_path_factory):
-    _need_tools()
-    root = tmp_path_factory.mktemp("check_cells")
-    run = cells_check.run_cells(SUBSET, CORNERS, root / "work", with_faults=False)
-    cells_check.write_reports(run, root / "reports", "test")
-    return run, root
+def subset_run(cells_run):  # type: ignore[no-untyped-def]
+    """The session's ``check cells`` run on every cell (conftest ``cells_run``)."""
+    assert cells_run.cells == SUBSET and cells_run.corners == CORNERS
+    return cells_run, cells_run.work.parent
 
 
 @pytest.mark.slow
@@ -170,21 +199,12 @@ def test_devless_lvs_catches_faults(tmp_path, fault):
 
 
 @pytest.mark.slow
-def test_planted_faults_are_caught_by_check_faults(tmp_path, capsys, monkeypatch, record_property):
-    """``umpassadder check faults`` once; its results are read back through a spy."""
-    _need_tools()
-    got: list = []
-    real = faults.planted_faults
-
-    def spy(*a, **kw):  # type: ignore[no-untyped-def]
-        got.extend(real(*a, **kw))
-        return got
-    monkeypatch.setattr(faults, "planted_faults", spy)
-    rc = cli.main(["check", "faults", "--out", str(tmp_path)])
-    out = capsys.readouterr().out
+def test_planted_faults_are_caught_by_check_faults(cell_faults, record_property):
+    """``umpassadder check faults`` once per session (conftest ``cell_faults``); its
+    results are read back through a spy."""
+    rc, out, rs = cell_faults
     assert rc == 0, out
     assert out.strip().splitlines()[-1] == f"{len(faults.FAULTS)} passed, 0 failed"
-    rs = got
     assert [r.item for r in rs] == [f.item for f in faults.FAULTS]
     for r, f in zip(rs, faults.FAULTS):
         assert r.ok, f"{r.item}: {r.detail}"

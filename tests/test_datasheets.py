@@ -1,6 +1,7 @@
 """Datasheets: pages are generated from the views, and say what they measured.
 
-The test writes one cell page (umpa_n1, with its cellsim run at tt and ss) and one slice
+The test writes one cell page (umpa_n1, with its cellsim runs at tt and ss from the
+session's ``check cells`` run) and one slice
 page into a temporary folder and checks them against the sources they are built from:
 the Liberty numbers on the page are the library's values at the stated point, the size
 and transistor count are the generator's, the picture is a PNG.
@@ -15,7 +16,7 @@ import pytest
 from umpassadder.cells import library
 from umpassadder.cells.arcs import arcs
 from umpassadder.cells.generate import drawing
-from umpassadder.sim import cellconfig, cellsim
+from umpassadder.sim import cellconfig
 from umpassadder.views import datasheet
 from umpassadder.views import liberty as lib
 from umpassadder.views import libread
@@ -27,11 +28,15 @@ PNG_MAGIC = b"\x89PNG\r\n\x1a\n"
 
 
 @pytest.fixture(scope="module")
-def pages(tmp_path_factory: pytest.TempPathFactory) -> Path:
+def pages(tmp_path_factory: pytest.TempPathFactory, cells_run, slice_build) -> Path:  # type: ignore[no-untyped-def]
+    """The pages, with umpa_n1's cellsim runs taken from the session's ``check cells``
+    run (conftest ``cells_run``) and ripple4_nmos's placement from the session's build
+    (``slice_build``, CP-SAT with the build command's defaults)."""
     out = tmp_path_factory.mktemp("ds")
     work = tmp_path_factory.mktemp("work")
-    sims = {"umpa_n1": {c: cellsim.simulate_cell("umpa_n1", c, work / "sim" / c) for c in lib.CORNERS}}
-    datasheet.write_all(out, work, cells=["umpa_n1"], slices=["ripple4_nmos"], sims=sims)
+    sims = {"umpa_n1": {c: cells_run.sims[("umpa_n1", c)] for c in lib.CORNERS}}
+    datasheet.write_all(out, work, cells=["umpa_n1"], slices=["ripple4_nmos"], sims=sims,
+                        build=slice_build[0])
     return out
 
 

@@ -7,10 +7,7 @@ why; none is a measured number copied back.
 """
 from __future__ import annotations
 
-import os
 import re
-from concurrent.futures import ProcessPoolExecutor
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -18,7 +15,6 @@ import pytest
 from umpassadder.cells import library
 from umpassadder.cells.generate import drawing
 from umpassadder.logic.cdlswitch import read_cdl
-from umpassadder.sim import cellsim
 from umpassadder.tech.pitch import H
 
 from tool_required import require_tools
@@ -87,43 +83,26 @@ def test_cdl_proof_proves_the_two_latches():
 
 # ---------------------------------------------------------------- slow: one parallel run
 
-def _static(work: str):
-    from umpassadder.verify.cells_check import cell_static
-    return cell_static(NAME, Path(work))
-
-
-def _sim(args):
-    corner, work = args
-    return cellsim.simulate_cell(NAME, corner, Path(work))
-
-
-def _fault(args):
-    key, work = args
-    from umpassadder.verify import faults
-    return faults.run_fault(key, Path(work))
-
-
-def _char(args):
-    corner, work = args
-    from umpassadder.views import flop_liberty as fl
-    return fl.characterise(NAME, corner, Path(work))
-
-
 @pytest.fixture(scope="module")
-def runs(tmp_path_factory):
+def runs(cells_run, cell_faults, cell_liberty):  # type: ignore[no-untyped-def]
+    """Everything here comes from the session's shared runs: the layout checks and the
+    clocked benches from ``check cells`` (conftest ``cells_run``), the planted faults
+    (f), (g) from ``check faults`` (``cell_faults``), and the Liberty characterisation
+    at tt and ss from ``umpassadder liberty`` (``cell_liberty``: the FlopChar the flop's
+    cell group was written from)."""
     require_tools("magic", "netgen", "klayout", "ngspice", "sta", "iverilog", "vvp")
-    root = tmp_path_factory.mktemp("flop")
-    from umpassadder.verify.faults import worker_init
-    with ProcessPoolExecutor(max_workers=min(8, os.cpu_count() or 1),
-                             initializer=worker_init) as pool:
-        chars = {c: pool.submit(_char, (c, str(root / "lib" / c))) for c in CORNERS}
-        sims = {c: pool.submit(_sim, (c, str(root / "sim" / c))) for c in CORNERS}
-        flt = {k: pool.submit(_fault, (k, str(root / "fault" / k))) for k in "fg"}
-        static = pool.submit(_static, str(root / "static"))
-        out = {"static": static.result(), "root": root}
-        out.update({("sim", c): f.result() for c, f in sims.items()})
-        out.update({("fault", k): f.result() for k, f in flt.items()})
-        out.update({("char", c): f.result() for c, f in chars.items()})
+    from umpassadder.verify.cells_check import STATIC_CHECKS
+    from umpassadder.verify.faults import FAULTS
+    static = [r for r in cells_run.results if r.item == NAME and r.check in STATIC_CHECKS]
+    out = {"static": (static, cells_run.infos[NAME])}
+    out.update({("sim", c): cells_run.sims[(NAME, c)] for c in CORNERS})
+    _rc, _out, flt = cell_faults
+    out.update({("fault", f.key): r for f, r in zip(FAULTS, flt) if f.cell == NAME})
+    _paths, chars = cell_liberty
+    for c in CORNERS:
+        raw = next(x for x in chars[c] if x.name == NAME)
+        assert raw.char is not None, f"{NAME} {c}: no characterisation kept"
+        out[("char", c)] = raw.char
     return out
 
 

@@ -1,8 +1,9 @@
 """Liberty views: functions and arcs against SPEC, OpenSTA, regeneration, re-simulation.
 
-Fast tests read the committed libraries; the ones marked slow run ngspice.  Every checker
-here has a planted fault it must catch: a changed number (regeneration compare), a broken
-library (OpenSTA read), a halved delay table (re-simulation).
+The tests here read the committed libraries (the ngspice runs are in test_liberty_regen.py,
+regeneration, and test_liberty_resim.py, re-simulation: separate modules so that xdist
+runs them side by side).  Every checker here has a planted fault it must catch: a changed
+number (the regeneration compare), a broken library (OpenSTA read), a missing dont_use.
 """
 from __future__ import annotations
 
@@ -204,52 +205,6 @@ def test_opensta_times_the_slice_paths(tmp_path: Path) -> None:
         # a path crosses at least one cell, so it is at least as long as the fastest arc
         # of the library; the slow corner is slower
         assert a.arrival_ns > 0 and b.arrival_ns > a.arrival_ns, (a.start, a.end)
-
-
-# ---------------------------------------------------------------- slow: ngspice
-
-@pytest.mark.slow
-def test_regeneration_equals_committed(tmp_path: Path) -> None:
-    """ngspice and Magic are deterministic: the regenerated files must carry the same
-    numbers (tolerance 0 at the 5 printed digits)."""
-    from umpassadder.commands.liberty_cmd import generate
-    paths = generate(lib.CORNERS, tmp_path / "out", tmp_path / "work")
-    for c, p in zip(lib.CORNERS, paths):
-        assert libread.compare(LIBS[c], p, 0.0) == [], c
-
-
-@pytest.mark.slow
-@pytest.mark.parametrize("corner", lib.CORNERS)
-def test_resimulation_matches_tables(corner: str, tmp_path: Path, record_property) -> None:  # type: ignore[no-untyped-def]
-    """Every arc of every cell at the two table corners and the middle, within 10 %."""
-    res = resim.check(LIBS[corner], corner, tmp_path)
-    want = sorted(f"{n} {a.pin}->{a.out} {s:g}ns/{l * 1e3:g}fF"
-                  for n in library.CELL_NAMES for a in arcs(library.spec(n))
-                  for s, l in ((lib.SLEWS_NS[i], lib.LOADS_PF[j]) for i, j in resim.POINTS))
-    assert sorted(r.item for r in res) == want and len(want) > 3 * 30
-    worst = max(res, key=lambda r: max(r.figures["cell_rise_err_pct"], r.figures["cell_fall_err_pct"]))
-    record_property(f"resim_{corner}", f"{len(res)} arc-points, worst {worst.item}: {worst.detail}")
-    bad = [r.line() for r in res if not r.ok]
-    assert not bad, "\n".join(bad)
-
-
-@pytest.mark.slow
-def test_resimulation_catches_a_halved_delay_table(tmp_path: Path, record_property) -> None:  # type: ignore[no-untyped-def]
-    cell = "umpa_rinv_x1"
-    text = LIBS["tt"].read_text()
-    start = text.index(f"cell ({cell})")
-    i = text.index('cell_rise ("delay_5x5")', start)
-    j = text.index("}", i)
-    head, values = text[i:j].split("values", 1)
-    block = re.sub(r"-?\d+\.?\d*(?:e-?\d+)?", lambda m: repr(float(m.group(0)) / 2), values)
-    bad = tmp_path / "halved.lib"
-    bad.write_text(text[:i] + head + "values" + block + text[j:])
-    res = resim.check(bad, "tt", tmp_path / "w", names=[cell])
-    assert len(res) == 3 and all(not r.ok for r in res), [r.line() for r in res]
-    assert all(r.figures["cell_rise_err_pct"] > 10 for r in res)
-    assert all(r.figures["cell_fall_err_pct"] <= 10 for r in res)     # only the planted table
-    record_property("caught", f"Liberty {cell} cell_rise halved: re-simulation at 3 points: "
-                              f"{res[0].detail[:140]}")
 
 
 # ---------------------------------------------------------------- dont_use (fast)

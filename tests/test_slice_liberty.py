@@ -1,7 +1,8 @@
 """Slice Liberty files (ngspice on the RC-extracted slices): structure, OpenSTA read-back,
 OpenSTA's worst path against an independent ngspice measurement for every slice and
-corner (with the comparison table printed), regeneration byte for byte, and planted
-faults each check must catch.
+corner (with the comparison table printed), and planted faults each check must catch.
+The regeneration byte for byte is test_slice_liberty_regen.py (its own module, so that
+xdist runs it beside this one).
 
 The fast tests read the committed files; the ones needing the built slices use the
 session's ``slice_build`` (conftest) and run ngspice.
@@ -16,7 +17,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from umpassadder import cli
+from umpassadder import cores
 from umpassadder.errors import CheckFailed
 from umpassadder.views import liberty as lib
 from umpassadder.views import libfunc
@@ -165,7 +166,7 @@ def spice_point(slice_build: tuple[Path, list], tmp_path_factory: pytest.TempPat
         s, c = sc
         return sch.measure_all_arcs(prs[s], c, sk.SLEW_NS, sk.LOAD_PF, work / s / c)
 
-    with ThreadPoolExecutor() as pool:
+    with ThreadPoolExecutor(max_workers=cores.jobs(tasks=len(PAIRS))) as pool:
         return dict(zip(PAIRS, pool.map(one, PAIRS)))
 
 
@@ -222,21 +223,6 @@ def test_planted_halved_worst_delay_is_caught(spice_point, sta_checks, tmp_path:
                x.err < -0.4 for x in r.bad), r.line()
     record_property("caught", f"slice Liberty csa4_hybrid tt {w.start}->{w.end} {kind} halved: "
                               f"sta-vs-ngspice: {r.line()[:160]}")
-
-
-# ---------------------------------------------------------------- regeneration (ngspice)
-
-@pytest.mark.slow
-def test_regenerated_libraries_equal_committed(slice_build: tuple[Path, list], tmp_path: Path,
-                                               capsys: pytest.CaptureFixture[str]) -> None:
-    require_tools("ngspice", "magic", "setarch")
-    build, _ = slice_build
-    args = ["liberty", "--slices-only", "--check", "--build", str(build), "--work",
-            str(tmp_path / "w")]
-    code = cli.main(args)
-    out = capsys.readouterr().out
-    assert out.count("PASS liberty-slice") == len(PAIRS), out
-    assert code == 0, out
 
 
 def test_arc_delay_reads_the_table_bilinearly() -> None:

@@ -56,7 +56,6 @@ Tables: input_net_transition SLEWS_NS x total_output_net_capacitance LOADS_PF.
 from __future__ import annotations
 
 import logging
-import os
 import time
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
@@ -65,6 +64,7 @@ from pathlib import Path
 
 import numpy as np
 
+from umpassadder import cores
 from umpassadder.libpaths import TREE_LIB
 from umpassadder import tools
 from umpassadder.cells import library
@@ -459,12 +459,14 @@ def characterise(name: str, corner: str, work: Path, arcs_: list[Arc] | None = N
 
 @dataclass
 class RawCell:
-    """A cell group characterised elsewhere (the flop: ``views.flop_liberty``), as text."""
+    """A cell group characterised elsewhere (the flop: ``views.flop_liberty``), as text,
+    with the characterisation it was written from (``char``: its FlopChar)."""
     name: str
     corner: str
     text: str
     templates: list[str]
     seconds: float = 0.0
+    char: object = None
 
 
 def _job(args: tuple[str, str, str]) -> "CellChar | RawCell":
@@ -472,8 +474,9 @@ def _job(args: tuple[str, str, str]) -> "CellChar | RawCell":
     if library.spec(name).kind == "flop":
         from umpassadder.views import flop_liberty
         t0 = time.monotonic()
-        text = flop_liberty.flop_cell(name, corner, Path(work))
-        return RawCell(name, corner, text, flop_liberty.templates(), time.monotonic() - t0)
+        fc = flop_liberty.characterise(name, corner, Path(work))     # as flop_cell does
+        return RawCell(name, corner, flop_liberty.cell_group(fc), flop_liberty.templates(),
+                       time.monotonic() - t0, fc)
     return characterise(name, corner, Path(work))
 
 
@@ -487,7 +490,7 @@ def characterise_all(corners: tuple[str, ...], work: Path, names: list[str] | No
             len(library.spec(n).inputs or "x") for n in names}
     tasks = sorted(((n, c, str(Path(work) / c / n)) for c in corners for n in names),
                    key=lambda x: -size[x[0]])
-    jobs = max(1, min(jobs or os.cpu_count() or 1, len(tasks)))
+    jobs = cores.jobs(jobs, len(tasks))
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         res = list(pool.map(_job, tasks))
     out: dict[str, list[CellChar]] = {c: [] for c in corners}
