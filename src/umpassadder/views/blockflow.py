@@ -11,7 +11,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from umpassadder import tools
+from umpassadder import cores, tools
 from umpassadder.cells import library
 from umpassadder.errors import CheckFailed, UserError
 from umpassadder.libpaths import LIB_NAME, TREE, TREE_LEF, TREE_LIB
@@ -159,8 +159,11 @@ def run_openroad(run: BlockRun, fp: Floorplan, netlist: Path, lefs: list[Path],
     tcl = render_tcl(fp, work, netlist, lefs, liberty, density, run.top)
     (work / "flow.tcl").write_text(tcl)
     log.info("OpenROAD: floorplan, taps, placement, PDN, routing (log: %s)", work / "openroad.log")
-    res = tools.run(["openroad", "-no_init", "-no_splash", "-exit", str(work / "flow.tcl")],
-                    cwd=work, timeout=3600, check=False, log_name="openroad.log")
+    # OpenROAD runs as many threads as the machine has cores (block.render_tcl): it holds
+    # every tool slot that is free (cores), so that other tools wait rather than crowd it
+    with cores.slot(cores.cores()):
+        res = tools.run(["openroad", "-no_init", "-no_splash", "-exit", str(work / "flow.tcl")],
+                        cwd=work, timeout=3600, check=False, log_name="openroad.log", slot=False)
     text = res.stdout + res.stderr
     prev = 0.0
     for m in re.finditer(r"^UMPA_STEP (\S+) ([\d.]+)", text, re.M):

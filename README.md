@@ -70,7 +70,7 @@ own ngspice benches instead (why and how: `docs/liberty.md`).
 | `src/umpassadder/sim/` | ngspice benches: cells, slices (all vectors), the paper's series test circuit, comparison |
 | `src/umpassadder/views/` | writers and checks of LEF, tech LEF, Liberty (cells, slices, flop), Verilog, the tree (`libtree.py`), datasheets, density, synthesis, the OpenROAD block |
 | `lib/umpa_hv/` | the shipped library (above); written by `make lib`, checked equal to its generators by the tests |
-| `bench/` | benchmarks run by hand (`bench/sim_speed.py`) |
+| `bench/` | benchmarks run by hand (`bench/sim_speed.py`, `bench/sim_study.py`) |
 | `docs/` | references (copied by `make references`), the pitch contract, BDD and Liberty notes, datasheets |
 | `reports/` | generated reports and pictures (only from commands); `reports/unmet.md` lists the targets not yet met |
 
@@ -138,11 +138,18 @@ Measured on this machine (8 cores); the CP-SAT and simulation figures are repeat
   It misses the 60 s target (reports/unmet.md): the one 560-step transient on the RC
   netlist takes 60 to 85 s of ngspice by itself at `trtol` 3 (chosen for 20 ps delay
   accuracy, `sim/sliceconfig.py`), one thread per ngspice process.
+  `bench/sim_study.py` (reports/bench/sim_speed_study.md, CPU seconds) measured what a
+  shorter period and `sim --jobs` would buy, and checks the reduced RC network against
+  its stated error bound (`sim/rcbound.py`).
 - CI (`.ci/run` = `make test` on a clean clone, venv included): see reports/unmet.md for
-  the last measured wall time against the 15-minute target.  The test modules share one
-  build of the seven slices (conftest `slice_build`); the longest modules are the
-  Liberty regenerations (cells and slices), the all-slice simulation (`test_sim_all.py`,
-  seven slices x tt/ss x 512 vectors with the RC check) and the cell checks at tt and ss.
+  the last measured wall time against the 15-minute target.  Each heavy step runs once
+  per session and is shared by the xdist workers (conftest: the build of the seven
+  slices, `check cells` on every cell at tt and ss, `check faults`, the cells' Liberty
+  characterisation), and every tool process (Magic, ngspice, netgen, KLayout, CP-SAT
+  solves) holds one of as many slots as there are cores (`umpassadder.cores`), so the
+  workers and their process pools never ask for more cores than the machine has.
+  `docs/ci.md` gives what each test module costs in CPU seconds and why the suite is
+  built as it is.
 
 ## Results
 
