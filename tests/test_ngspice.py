@@ -25,3 +25,45 @@ def test_without_the_init_file_ngspice_would_start_more(tmp_path: Path) -> None:
     res = subprocess.run(["ngspice", "-b", "t.sp"], cwd=tmp_path, capture_output=True,
                          text=True, timeout=60)
     assert _threads(res.stdout + res.stderr) != "1"
+
+
+# an inverter of the kit's thick-oxide devices, its output at the input's midpoint
+INV = """* inverter
+.lib {lib} tt
+.temp 27
+V1 vdd 0 3.3
+V2 a 0 1.6
+X1 y a 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1.1 l=0.5
+X2 y a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.4 l=0.5
+.control
+op
+print v(y) i(v1)
+.endc
+.end
+"""
+
+
+def _levels(stdout: str) -> list[str]:
+    return [ln.split("=", 1)[1].strip() for ln in stdout.splitlines()
+            if ln.split("=", 1)[0].strip() in ("v(y)", "i(v1)")]
+
+
+def test_trimmed_library_gives_the_same_numbers(tmp_path: Path) -> None:
+    """A deck reading the kit's whole library runs on the reduced one (the two FET
+    subcircuits it names) and prints the same operating point to the last digit; with
+    TRIM_MODELS off the deck is left as written."""
+    from umpassadder import tools
+    from umpassadder.sim import sliceconfig
+    deck = INV.format(lib=tools.SPICE_LIB)
+    fast = ngspice.run_deck(deck, tmp_path / "trim", "inv")
+    written = (tmp_path / "trim" / "inv.sp").read_text()
+    assert str(tools.SPICE_LIB) not in written and "/models/sky130_tt_2fet.lib tt" in written
+    old = sliceconfig.TRIM_MODELS
+    try:
+        sliceconfig.TRIM_MODELS = False
+        full = ngspice.run_deck(deck, tmp_path / "full", "inv")
+    finally:
+        sliceconfig.TRIM_MODELS = old
+    assert f".lib {tools.SPICE_LIB} tt" in (tmp_path / "full" / "inv.sp").read_text()
+    assert len(_levels(full.stdout)) == 2 and _levels(fast.stdout) == _levels(full.stdout)
+    assert ngspice.trimmed("* no library\n.end\n", tmp_path) == "* no library\n.end\n"

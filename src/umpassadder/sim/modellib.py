@@ -2,6 +2,7 @@
 cards and parameters, read in a fraction of the time (``model_lib``)."""
 from __future__ import annotations
 
+import os
 import re
 import threading
 from pathlib import Path
@@ -77,7 +78,7 @@ def model_lib(corner: str, devices: set[str], folder: Path) -> Path | None:
     path = folder / f"sky130_{corner}_{len(devices)}fet.lib"
     text = "\n".join(out) + "\n"
     if not (path.exists() and path.read_text() == text):
-        tmp = path.with_suffix(f".{threading.get_ident()}.tmp")
+        tmp = path.with_suffix(f".{os.getpid()}.{threading.get_ident()}.tmp")
         tmp.write_text(text)
         tmp.replace(path)
     return path

@@ -8,6 +8,13 @@ stored under ``x``, ``i(vsrc)`` under ``i(vsrc)``).  ``start_deck`` starts the s
 process without waiting (decks that run side by side, or one started ahead of a decision
 and ended if the decision goes the other way); ``run_deck`` is ``start_deck().result()``.
 Each run reports its wall and CPU seconds.
+
+A deck that reads the kit's whole library (``.lib <sky130.lib.spice> <corner>``) reads
+instead the library reduced to the FET subcircuits the deck names (``modellib.model_lib``:
+the same section, parameters and model cards; ngspice spends about 2.5 s of CPU reading
+the whole library, every process), unless ``sliceconfig.TRIM_MODELS`` is off.  Measured
+on the Liberty characterisation: umpa_n1 and umpa_dfxtp_x1 at tt gave the same tables
+to the last bit with 35 % less CPU (docs/ci.md).
 """
 from __future__ import annotations
 
@@ -116,6 +123,24 @@ def _spiceinit(work: Path) -> None:
     tmp.replace(path)
 
 
+def trimmed(deck_text: str, work: Path) -> str:
+    """``deck_text`` with its ``.lib`` of the kit's library replaced by the library
+    reduced to the FET subcircuits the deck uses (written under ``work``/models), when
+    ``sliceconfig.TRIM_MODELS`` is on and ``model_lib`` can reduce it; else unchanged."""
+    from umpassadder.sim import sliceconfig
+    from umpassadder.sim.modellib import model_lib
+    if not sliceconfig.TRIM_MODELS:
+        return deck_text
+    m = re.search(rf"^\.lib\s+{re.escape(str(tools.SPICE_LIB))}\s+(\w+)\s*$", deck_text, re.M)
+    if m is None:
+        return deck_text
+    devices = set(re.findall(r"\b(sky130_fd_pr__\w+)", deck_text))
+    lib = model_lib(m.group(1), devices, work / "models") if devices else None
+    if lib is None:
+        return deck_text
+    return f"{deck_text[:m.start()]}.lib {lib} {m.group(1)}{deck_text[m.end():]}"
+
+
 class DeckRun:
     """One ngspice process on one deck, started and not yet waited for (``start_deck``).
 
@@ -128,7 +153,7 @@ class DeckRun:
         work.mkdir(parents=True, exist_ok=True)
         self.work, self.name, self.raw, self.timeout = work, name, raw, timeout
         self.deck = work / f"{name}.sp"
-        self.deck.write_text(deck_text)
+        self.deck.write_text(trimmed(deck_text, work))
         if raw:
             (work / raw).unlink(missing_ok=True)
         _spiceinit(work)

@@ -42,7 +42,8 @@ N_STATIC = 8              # static states for the leakage average
 COMPACT = True            # flatten each bench and merge its parasitics exactly (compact_netlist)
 PARALLEL = True           # extractions side by side, RC-check variants in parallel processes
 SPECULATE = True          # start the likely full run alongside the RC check (simulate_slice)
-TRIM_MODELS = True        # read only the kit's models the bench uses (model_lib)
+TRIM_MODELS = True        # read only the kit's models a bench uses (model_lib): every deck
+                          # (sim/ngspice.trimmed), not only the slices
 RC_TAU_MAX = 1e-12        # RC nodes faster than this are removed (eliminate_quick_nodes); 0: none
 KLU = True                # the transients on ngspice's KLU solver (else SPARSE 1.3)
 DC_SOLVER = "option sparse"   # the DC states' solver (KLU's `op` can return a false point)
