@@ -48,11 +48,11 @@ lib-gds: setup
 views: lib
 	$(BIN)/umpassadder sta
 	$(BIN)/umpassadder block --out $(OUT)/block
-	$(BIN)/umpassadder datasheets
+	$(BIN)/umpassadder datasheets --build $(OUT)/slices
 
 # Test suite (also what .ci/run calls).
 test: setup
-	$(BIN)/pytest -q -n $(JOBS) --dist loadfile tests
+	$(BIN)/pytest -q -n $(JOBS) --dist loadfile --no-loadscope-reorder tests
 
 clean:
 	rm -rf $(OUT) .pytest_cache

@@ -1,15 +1,17 @@
 # Figures not yet met
 
 One row per target that the last committed measurement does not reach.  A row leaves
-this list when its figure is met (`tests/test_unmet.py` fails while a met row stays;
-`umpassadder.unmet.update_row` rewrites a measured value and drops a met row).
+this list when its figure is met (`tests/test_unmet.py` fails while a met row stays, and
+while a row's measured value differs from the committed report of its command:
+`umpassadder.unmet_reports`; `umpassadder.unmet.update_row` rewrites a measured value and
+drops a met row).
 `make release` refuses to tag while the list holds a row.  `.ci/run` prints it at the end
 of every run.  Targets and measured values are written `<op> <number> <unit>` /
 `<number> <unit>` with the same unit.
 
 | figure | target | measured | command | source |
 |---|---|---|---|---|
-| slice simulation wall time, csa4_hybrid at tt, 8 cores | <= 60 s | 69.0 s | `umpassadder sim csa4_hybrid --corners tt` (repeated by `make run`: README "Simulation speed") | issue 12 |
+| slice simulation wall time, csa4_hybrid at tt, 8 cores | <= 60 s | 87.5 s | `bench/sim_speed.py` (times `umpassadder sim csa4_hybrid --corners tt` alone; reports/bench/sim_speed.md) | issue 12 |
 | CI wall time on a clean clone, 8 cores | <= 15 min | 30.1 min | `.ci/run` on a clean clone | issue 12 |
 | umpa_inv_x1 area | <= 6.5 um^2 | 7.62 um^2 | `umpassadder density` (run by `make run`) | issue 10 |
 | umpa_n2 area | <= 23 um^2 | 30.47 um^2 | `umpassadder density` (run by `make run`) | issue 10 |
