@@ -35,8 +35,8 @@ def run(audited):
 def test_block_flow_is_clean(run):
     checks = {r.check: r for r in run.results}
     # every check of the flow ran (the netlist's function, routing, latch-up, DRC x2, LVS)
-    assert set(checks) == {"verilog-adder", "verilog-static", "drt", "lu-taps", "magic-drc",
-                           "lvs", "klayout-kit"}
+    assert set(checks) == {"verilog-adder", "verilog-static", "drt", "lu-taps",
+                           "merge-placement", "magic-drc", "lvs", "klayout-kit"}
     bad = [r.line() for r in run.results if not r.ok]
     assert not bad, bad
 
@@ -135,3 +135,23 @@ def test_li1_check_catches_a_net_short_of_an_mcon(run):
     bad = head + "\nNETS" + nets[:j] + "M1M2_PR" + nets[j + len("L1M1_PR"):]
     short = [(n, k, v) for n, k, v in blockflow.li1_pins_per_net(bad) if v < k]
     assert [n for n, _k, _v in short] == [net]
+
+
+def test_merged_placement_check_catches_a_shifted_instance(run):
+    """Planted: one leaf cell of the merged layout moved up by 0.24 um (what Magic did to a
+    spare umpa_c1 it had first met inside csa4_hybrid, placed by the ``use`` box with its
+    rails instead of the cell's FIXED_BBOX): the placement check names it."""
+    import re
+    from umpassadder.libpaths import LIBRARY_LEF
+    from umpassadder.views import lefdata as lefd
+    sizes = {n: (m.width, m.height)
+             for n, m in lefd.parse_lef(LIBRARY_LEF.read_text(), str(LIBRARY_LEF)).items()}
+    mag = (run.mag_dir / f"{run.top}.mag").read_text()
+    def_text = run.def_path.read_text()
+    assert blockflow.placement_faults(mag, def_text, sizes) == []
+    pat = re.compile(r"(^use umpa_c1\s+u_spare_umpa_c1\b.*?^transform (?:-?\d+ ){5})(-?\d+)$",
+                     re.S | re.M)
+    bad, n = pat.subn(lambda m: f"{m.group(1)}{int(m.group(2)) + 48}", mag)
+    assert n == 1
+    faults = blockflow.placement_faults(bad, def_text, sizes)
+    assert len(faults) == 1 and faults[0].startswith("u_spare_umpa_c1 (umpa_c1)"), faults

@@ -134,7 +134,8 @@ def test_synthesised_block_is_clean_and_lvs_catches_a_changed_netlist(results, t
     sb = run_synth_block(results["han-carlson"], tmp_path / "block")
     bad = [r.line() for r in sb.results if not r.ok]
     assert not bad, bad
-    assert {r.check for r in sb.results} == {"drt", "lu-taps", "magic-drc", "lvs", "klayout-kit"}
+    assert {r.check for r in sb.results} == {"drt", "lu-taps", "merge-placement", "magic-drc",
+                                             "lvs", "klayout-kit"}
     # the schematic with two nets of one gate exchanged must not match the layout
     sch = sb.run.out / "views" / f"{sb.top}.spice"
     text = sch.read_text()

@@ -102,16 +102,26 @@ def tree_verilog(macros: tuple[str, ...]) -> list[Path]:
 def merge_magic(def_path: Path, work: Path, top: str = TOP, tech_lef: Path = TECH_LEF) -> Path:
     """Magic reads the library's tech LEF (layers, vias) and the routed DEF; the
     components resolve to the layouts in the tree's mag/ (cells and slices).  Saves
-    ``<top>.mag``."""
+    ``<top>.mag``.
+
+    Every component's layout is loaded before the DEF, leaf cells first: a cell Magic
+    meets first inside a slice's layout is only a placeholder with the bounding box of
+    that ``use`` (its rails included) until Magic reads it, and the DEF reader placed a
+    top-level instance of it by that box instead of the cell's FIXED_BBOX (0.24 um too
+    high: a spare umpa_c1 after csa4_hybrid shorted its rails to its neighbours')."""
     work = work.resolve()
     work.mkdir(parents=True, exist_ok=True)
     dirs = [TREE_MAG]
     mag = work / f"{top}.mag"
     if mag.exists():
         mag.unlink()
+    masters = sorted({c.cell for c in def_components(def_path.read_text())},
+                     key=lambda m: (m not in library.CELL_NAMES, m))
     script = "\n".join([*(f"addpath {d.resolve()}" for d in dirs),
                         f"lef read {tech_lef.resolve()}",
+                        *(f"load {m} -quiet" for m in masters),
                         f"def read {def_path.resolve()}",
+                        f"load {top} -quiet",
                         f"save {top}"])
     res = tools.magic(script, work, log_name="def_read.log")
     if not mag.exists():
@@ -192,6 +202,58 @@ def li1_pins_per_net(def_text: str) -> list[tuple[str, int, int]]:
     return out
 
 
+_USE = re.compile(r"^use (\S+)\s+(\S+).*?^transform (-?\d+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) "
+                  r"(-?\d+)$", re.S | re.M)
+MAG_NM = 5          # a .mag unit under "magscale 1 2" in sky130A: 5 nm
+
+
+def placement_faults(mag_text: str, def_text: str, sizes: dict[str, tuple[int, int]]
+                     ) -> list[str]:
+    """Instances of the merged .mag whose cell box (0, 0, width, height) from the LEF,
+    under the ``use``'s transform, is not the DEF component's box; and DEF components
+    the .mag lacks."""
+    placed: dict[str, tuple[int, int, int, int]] = {}
+    for m in _USE.finditer(mag_text):
+        cell, inst = m.group(1), m.group(2)
+        a, b, c, d, e, f = (int(v) * (MAG_NM if k in (2, 5) else 1)
+                            for k, v in enumerate(m.groups()[2:]))
+        w, h = sizes.get(cell, (0, 0))
+        xs = [a * x + b * y + c for x, y in ((0, 0), (w, h))]
+        ys = [d * x + e * y + f for x, y in ((0, 0), (w, h))]
+        placed[inst] = (min(xs), min(ys), max(xs), max(ys))
+    out = []
+    for comp in def_components(def_text):
+        if comp.cell not in sizes:
+            out.append(f"{comp.name}: cell {comp.cell} not in the LEF")
+            continue
+        w, h = sizes[comp.cell]
+        if comp.orient in ("E", "W", "FE", "FW"):
+            w, h = h, w
+        want = (comp.x, comp.y, comp.x + w, comp.y + h)
+        got = placed.get(comp.name)
+        if got is None:
+            out.append(f"{comp.name} ({comp.cell}): not in the merged layout")
+        elif got != want:
+            out.append(f"{comp.name} ({comp.cell}): at ({got[0] / 1000:.3f}, {got[1] / 1000:.3f})"
+                       f" um in the merged layout, ({want[0] / 1000:.3f}, {want[1] / 1000:.3f})"
+                       f" um in the DEF")
+    return out
+
+
+def placement_check(run: BlockRun) -> CheckResult:
+    """The merged layout holds every DEF component where the DEF puts it."""
+    if run.def_path is None or run.mag_dir is None:
+        raise CheckFailed("placement check: the run has no routed DEF or merged layout")
+    sizes = {n: (m.width, m.height)
+             for n, m in lefd.parse_lef(LIBRARY_LEF.read_text(), str(LIBRARY_LEF)).items()}
+    bad = placement_faults((run.mag_dir / f"{run.top}.mag").read_text(),
+                           run.def_path.read_text(), sizes)
+    n = len(def_components(run.def_path.read_text()))
+    return CheckResult("merge-placement", run.top, not bad,
+                       f"{len(bad)} of {n} instances misplaced: {'; '.join(bad[:3])}" if bad
+                       else f"{n} instances where the DEF puts them", figures={"faults": len(bad)})
+
+
 def check_merged(run: BlockRun, schematic: Path, work: Path, kit: bool = True
                  ) -> list[CheckResult]:
     """Magic DRC, LVS (extraction vs the Verilog netlist as SPICE) and the kit deck on
@@ -234,6 +296,7 @@ def check_merged(run: BlockRun, schematic: Path, work: Path, kit: bool = True
         return kit_drc(gds, run.top, work / "kit")
 
     (work / "gds").mkdir(parents=True, exist_ok=True)
+    step("merge-placement", lambda: placement_check(run))
     step("magic-drc", drc)
     step("lvs", lvs_check)
     if kit:
@@ -271,7 +334,6 @@ def run_block(out: Path, netlist: BlockNetlist | None = None, density: float = 0
     sim.seconds = run.seconds["verilog-sim"]
     run.results.append(sim)
     from umpassadder.views import block_static
-    bn = block_netlist()
     run.results.append(_timed(run, "verilog-static", lambda: block_static.check(
         [*models, netlist_v], TOP, bn.inputs, bn.outputs, out / "sim_static")))
     macros = lefd.parse_lef(LIBRARY_LEF.read_text(), str(LIBRARY_LEF))
@@ -370,6 +432,7 @@ def planted_faults(run: BlockRun, work: Path) -> list[CheckResult]:
             want = {"lu-taps"}
         else:
             frun = BlockRun(fw)
+            frun.def_path = fw / f"{TOP}.def"
             frun.mag_dir = fw / "magic"
             merge_magic(fw / f"{TOP}.def", frun.mag_dir)
             results = check_merged(frun, schematic, fw / "checks", kit=kind == "narrow-met1")
