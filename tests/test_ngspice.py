@@ -67,3 +67,16 @@ def test_trimmed_library_gives_the_same_numbers(tmp_path: Path) -> None:
     assert f".lib {tools.SPICE_LIB} tt" in (tmp_path / "full" / "inv.sp").read_text()
     assert len(_levels(full.stdout)) == 2 and _levels(fast.stdout) == _levels(full.stdout)
     assert ngspice.trimmed("* no library\n.end\n", tmp_path) == "* no library\n.end\n"
+
+
+def test_trimmed_library_with_a_relative_work_folder(tmp_path: Path, monkeypatch) -> None:
+    """``make lib`` passes a relative work folder (build/liberty); ngspice runs in the
+    deck's own folder, so the reduced library's path must not be relative to the
+    caller's (it once was: the flop's pin bench could not find models/*.lib)."""
+    from umpassadder import tools
+    monkeypatch.chdir(tmp_path)
+    r = ngspice.run_deck(INV.format(lib=tools.SPICE_LIB), Path("rel") / "deep", "inv")
+    written = (tmp_path / "rel" / "deep" / "inv.sp").read_text()
+    lib = next(ln.split()[1] for ln in written.splitlines() if ln.startswith(".lib"))
+    assert Path(lib).is_absolute() and Path(lib).is_file(), lib
+    assert len(_levels(r.stdout)) == 2

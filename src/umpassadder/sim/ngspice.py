@@ -135,7 +135,8 @@ def trimmed(deck_text: str, work: Path) -> str:
     if m is None:
         return deck_text
     devices = set(re.findall(r"\b(sky130_fd_pr__\w+)", deck_text))
-    lib = model_lib(m.group(1), devices, work / "models") if devices else None
+    # absolute: ngspice runs in the deck's folder, whatever folder ``work`` is relative to
+    lib = model_lib(m.group(1), devices, work.resolve() / "models") if devices else None
     if lib is None:
         return deck_text
     return f"{deck_text[:m.start()]}.lib {lib} {m.group(1)}{deck_text[m.end():]}"
