@@ -192,13 +192,13 @@ def cells_run(tmp_path_factory: pytest.TempPathFactory, worker_id: str,
     test_datasheets all read it: each of those checks ran once."""
     from tool_required import require_tools
     from umpassadder.cells import library
-    from umpassadder.verify import cells_check
+    from umpassadder.verify import cells_check, cells_report
     require_tools("magic", "netgen", "ngspice", "klayout")
 
     def compute(folder: Path):  # type: ignore[no-untyped-def]
         run = cells_check.run_cells(list(library.CELL_NAMES), CELL_CORNERS, folder / "work",
                                     with_faults=False)
-        cells_check.write_reports(run, folder / "reports", "test")
+        cells_report.write_reports(run, folder / "reports", "test")
         return run
     return shared(tmp_path_factory, worker_id, "cells_run", compute, _module(request))
 

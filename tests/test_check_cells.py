@@ -7,7 +7,8 @@ under src/umpassadder/cells/ that the list misses fails
 ``test_every_cell_folder_is_listed``, so a cell added later cannot escape these checks)
 runs every check of ``check cells`` at tt and ss: Magic DRC (full) and the kit deck
 between tap cells and on the abutment array, the relaxed deck, the single-cut count,
-netgen LVS against its hand CDL, and simulation after extraction; each must pass, and
+no tap in a logic cell, netgen LVS against its hand CDL, and simulation after
+extraction, and the merge array (every pair of cells sharing an edge contact); each must pass, and
 each must have run (a missing check cannot pass by being absent).  ``run_cells``
 parallelises over cells and corners; it runs once per test session (conftest
 ``cells_run``), and ``check faults`` once (``cell_faults``).
@@ -22,7 +23,7 @@ import pytest
 from umpassadder import cli
 from umpassadder.cells import library
 from umpassadder.sim import magedit
-from umpassadder.verify import cells_check, faults
+from umpassadder.verify import cells_check, cells_report, faults, merges
 from umpassadder.verify.result import CheckResult
 
 from tool_required import require_tools
@@ -94,7 +95,7 @@ def test_parse_cells_keeps_library_order():
 
 def test_summary_counts_failures():
     rs = [CheckResult("lvs", "a", True, "ok", 1.0), CheckResult("lvs", "b", False, "bad", 2.0)]
-    text = cells_check.summary_table(rs)
+    text = cells_report.summary_table(rs)
     assert text.splitlines()[-1] == "1 passed, 1 failed"
     assert "FAIL lvs b: bad" in text
 
@@ -129,7 +130,7 @@ def test_subset_every_check_runs_and_passes(subset_run):
     want = {(c, n) for n in SUBSET
             for c in (*cells_check.STATIC_CHECKS, *(f"sim-{k}" for k in CORNERS))}
     want |= {("magic-drc", cells_check.ARRAY_ITEM), ("klayout-kit", cells_check.ARRAY_ITEM),
-             ("kit-xor", cells_check.XOR_ITEM)}
+             ("kit-xor", cells_check.XOR_ITEM), ("magic-drc", merges.ITEM), ("lvs", merges.ITEM)}
     got = {(r.check, r.item) for r in run.results}
     assert want <= got, want - got
     bad = [f"{r.check} {r.item}: {r.detail}" for r in run.results if not r.ok]
@@ -220,3 +221,14 @@ def test_planted_faults_are_caught_by_check_faults(cell_faults, record_property)
     e = by["e"]
     assert "LVS matches" in e.detail and "sim-tt passes" in e.detail, e.detail
     assert int(e.figures["single_cuts_fault"]) == int(e.figures["single_cuts_committed"]) + 1
+
+
+@pytest.mark.slow
+def test_lvs_in_a_relative_work_folder(tmp_path, monkeypatch):
+    """netgen runs in its work folder: a relative one (``--out build``) must still give
+    a verdict (its report path was once relative to it and never written)."""
+    _need_tools()
+    from pathlib import Path
+    monkeypatch.chdir(tmp_path)
+    r = cells_check.lvs_cell("umpa_inv_x1", Path("rel") / "work")
+    assert r.ok, r.detail

@@ -39,6 +39,50 @@ def test_targets_cover_the_issue_table(cells: list[density.CellRow]) -> None:
     assert rows[2][3] == f"{by['umpa_n2'].area_um2:.2f} um^2"
 
 
+def test_slice_shares_sum_to_one_and_routing_is_beyond_the_packed_width() -> None:
+    """One row, one umpa_n1sb (6 columns) in a 30-column slice: the packed row is the
+    ends, the two end taps and the cell; the router added the rest."""
+    from umpassadder.slices.placement import Placement
+    from umpassadder.slices.problem import END_W, LEFT, RIGHT, TAP_W
+    pl = Placement("t", 1, 30)
+    pl.cells = {"x1": (0, LEFT)}
+    pl.fill = [("umpa_end", 0, 0), ("umpa_tap", 0, END_W), ("umpa_tap", 0, 30 - RIGHT),
+               ("umpa_end", 0, 30 - END_W)] + [("umpa_end", 0, c) for c in range(LEFT + 6, 30 - RIGHT)]
+    row = density.slice_row(pl, {"x1": "umpa_n1sb"})
+    packed = LEFT + 6 + RIGHT
+    assert density.packed_width(6) == packed
+    assert row.routing == pytest.approx((30 - packed) / 30)
+    assert row.cells == pytest.approx(6 / 30) and row.taps == pytest.approx(2 * TAP_W / 30)
+    assert row.cells + row.taps + row.ends + row.routing == pytest.approx(1.0)
+    # a row longer than the tap pitch needs an inner tap in its packed width
+    from umpassadder.slices.problem import TAP_PITCH
+    assert density.taps_needed(density.packed_width(2 * TAP_PITCH)) >= 1
+
+
+def test_every_cell_states_its_hvl_anchor_or_none(cells: list[density.CellRow]) -> None:
+    from umpassadder.views import hvl_compare
+    text = density.render(cells, [])
+    for c in cells:
+        line = next(ln for ln in text.splitlines() if ln.startswith(f"| {c.name} |"))
+        anchor = hvl_compare.HVL.get(density.SAME_FUNCTION.get(c.name, c.name))
+        if anchor:
+            assert f"{anchor[0]}" in line and f"{anchor[1]:.2f} um^2" in line, line
+        else:
+            assert line.endswith(f"| {density.NO_FIGURE} |"), line
+    assert "umpa_nand2_x1" in hvl_compare.HVL and "mux2_1 (12 T): 21.49" in text
+
+
+@pytest.mark.slow
+def test_committed_density_report_is_a_fresh_render(slice_build) -> None:  # type: ignore[no-untyped-def]
+    """reports/density.md equals what `umpassadder density` renders now from the cells,
+    the slices built from source in this session and the committed Liberty."""
+    from pathlib import Path
+    out, _results = slice_build
+    fresh = density.render(density.cell_rows(), density.slice_rows(out))
+    committed = Path(__file__).resolve().parents[1] / "reports" / "density.md"
+    assert committed.read_text() == fresh, "reports/density.md is stale: run `umpassadder density`"
+
+
 def test_every_static_cell_is_compared_with_hvl(cells: list[density.CellRow]) -> None:
     """Issue 13's comparison names every static cell: area, transistors, tt and ss delay
     from our Liberty; the hvl figure and ratio where the issue quotes one, "no public

@@ -110,7 +110,7 @@ def runs(cells_run, cell_faults, cell_liberty):  # type: ignore[no-untyped-def]
 def test_layout_checks_pass(runs):
     res, info = runs["static"]
     assert [r.check for r in res] == ["magic-drc", "klayout-kit", "klayout-relaxed",
-                                      "single-cut", "lvs"]
+                                      "single-cut", "lvs", "no-taps"]
     for r in res:
         assert r.ok, f"{r.check}: {r.detail}"
     assert info.transistors == info.cdl_transistors == 20

@@ -54,23 +54,24 @@ def test_hybrid_rule_gives_reasons() -> None:
 @pytest.mark.parametrize("name", ["csa4_tg", "csa4_hybrid", "csa4_nmos"])
 def test_select_inverter_choice(name: str) -> None:
     """TG nodes on a late carry (C0, C2) keep their select inverter inside (faster,
-    measured); every other group shares one inverter where that is narrower, and the
-    choices report says which and why."""
+    measured); every other group shares one inverter unless inside is narrower (a tie
+    shares), and the choices report says which and why (tests/test_cellplan.py has the
+    rest)."""
     s = Slice.from_name(name)
     for c in s.choices:
         assert c.cell and "shared select inverter" in c.cell_reason, c
         if c.style == "tg" and c.var in ("C0", "C2"):
-            assert c.cell == "c1" and "late carry on TG nodes" in c.cell_reason, c
+            assert c.cell == "c1" and "late carry" in c.cell_reason, c
         else:
             assert "late carry" not in c.cell_reason, c
-    sb = [c for c in s.choices if c.cell in ("n1sb", "c1sb")]
+    sb = [c for c in s.choices if c.cell in ("n1sb", "c1sb", "n1bsb", "pairsb")]
     assert sb, "no group shares an inverter"
     for c in sb:        # shared only where it is narrower
         m = re.search(r"shared select inverter (\d+) cols vs inverter inside (\d+) cols",
                       c.cell_reason)
-        assert m and int(m.group(1)) < int(m.group(2)), c.cell_reason
+        assert m and int(m.group(1)) <= int(m.group(2)), c.cell_reason
     if name == "csa4_nmos":             # NMOS late selects: the narrower choice stands
-        assert any(c.var in ("C0", "C2") and c.cell == "n1sb" for c in s.choices)
+        assert any(c.var in ("C0", "C2") and c.cell in ("n1sb", "n1bsb") for c in s.choices)
 
 
 def test_counterexample_stops_before_layout(tmp_path: Path) -> None:

@@ -74,6 +74,9 @@ class CellBuilder:
     pending_pins: list[tuple[str, int, int, int, str]] = field(default_factory=list)
     bars: dict[tuple[int, int, int], Rect] = field(default_factory=dict)   # obstruction -> drawn bar
     taps: list[tuple[int, int]] = field(default_factory=list)   # x extents of taps (tap cell only)
+    # per contacted diffusion item: (side, slot) -> (net, diffusion y0, y1, cut y0, y1)
+    contact_info: dict[tuple[str, float], tuple[str, int, int, int, int]] = field(default_factory=dict)
+    islands: list[tuple[str, tuple[float, ...]]] = field(default_factory=list)  # (side, item slots)
     # antenna data per net (nm^2): gate area it drives, diffusion area it touches
     antenna_gate: dict[str, int] = field(default_factory=dict)
     antenna_diff: dict[str, int] = field(default_factory=dict)
@@ -146,6 +149,7 @@ class CellBuilder:
             raise ValueError(f"{self.name}: island {items} comes closer than {EDGE_DIFF} nm to the cell edge")
         diff_t = L.MVNDIFF if side == "n" else L.MVPDIFF
         self.d.paint(diff_t, Rect(x0, y0, x1, y1))
+        self.islands.append((side, tuple(cols)))
         win = (BANDS.ncont[0], BANDS.ncont_top) if side == "n" else BANDS.pcont
         for i, (c, net) in enumerate(zip(cols, items)):
             top = BANDS.ncont[1] if (side == "n" and i in low) else win[1]
@@ -170,6 +174,7 @@ class CellBuilder:
             self.d.paint(cont_t, Rect(x - HALF_LI, c0, x + HALF_LI, c1))
             ext_li = R.LI_ENC_LICON_1D.nm
             self.contacts[(side, c)] = (c0 - ext_li, c1 + ext_li)
+            self.contact_info[(side, c)] = (net, y0, y1, c0, c1)
             self.d.paint(L.LI, Rect(x - HALF_LI, c0 - ext_li, x + HALF_LI, c1 + ext_li))
 
     def draw_gates(self) -> None:

@@ -33,7 +33,7 @@ SWING_MIN_V: dict[str, float] = {"tt": 1.9, "ss": 1.8}
 PASS_CELLS: tuple[str, ...] = (
     "umpa_inv_x1",
     "umpa_rinv_x1", "umpa_rinv_x2", "umpa_rinv_x4",
-    "umpa_n1", "umpa_n2", "umpa_n1b", "umpa_n1sb",
+    "umpa_n1", "umpa_n2", "umpa_n1b", "umpa_n1sb", "umpa_n2sb", "umpa_n1bsb",
     "umpa_c1", "umpa_c2", "umpa_c1b", "umpa_c1sb",
     "umpa_fa_mirror",
 )
@@ -47,6 +47,9 @@ STATIC_CELLS: tuple[str, ...] = (
     "umpa_xor2_x1", "umpa_xnor2_x1", "umpa_mux2_x1", "umpa_maj3_x1", "umpa_ha_x1",
     "umpa_dfxtp_x1",
 )
+# an outer contact pair VGND (n) / VPWR (p) that a neighbour may share (MERGE_EDGES of a
+# cell module; slices/edges.py)
+SUPPLY_EDGE = "VGND/VPWR"
 PHYSICAL_CELLS: tuple[str, ...] = ("umpa_tie", "umpa_tiehi", "umpa_tielo", "umpa_tap", "umpa_end")
 
 

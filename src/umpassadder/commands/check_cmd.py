@@ -24,7 +24,7 @@ from pathlib import Path
 from typing import Callable
 
 from umpassadder.errors import UserError
-from umpassadder.verify import cells_check, faults
+from umpassadder.verify import cells_check, cells_report, faults
 from umpassadder.verify.result import CheckResult
 
 log = logging.getLogger(__name__)
@@ -64,7 +64,7 @@ def target_cells(args: argparse.Namespace) -> list[CheckResult]:
     def go(work: Path) -> list[CheckResult]:
         run = cells_check.run_cells(cells, corners, work, args.jobs,
                                     with_faults=not args.no_faults)
-        for p in cells_check.write_reports(run, report_dir, command):
+        for p in cells_report.write_reports(run, report_dir, command):
             log.debug("wrote %s", p)
         log.info("reports in %s (wall time %.0f s)", report_dir, run.seconds)
         return run.results
@@ -112,6 +112,6 @@ def run(args: argparse.Namespace) -> int:
         if folder is not None and folder.exists() and not folder.is_dir():
             raise UserError(f"{folder} exists and is not a folder")
     results = TARGETS[args.what](args)
-    print(cells_check.summary_table(results))
+    print(cells_report.summary_table(results))
     sys.stdout.flush()
     return 0 if all(r.ok for r in results) else 1

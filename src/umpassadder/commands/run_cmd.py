@@ -1,8 +1,9 @@
 """``umpassadder run``: the main job on its embedded default.
 
-Builds the seven 4-bit slices (map, z3 proof, CP-SAT place and route, Magic layout),
-extracts and simulates every slice on all 512 vectors at tt and ss (``sim``), writes the
-comparison table (``compare``: reports/compare.md / .csv), runs the paper's series
+Builds the seven 4-bit slices (map, z3 proof, CP-SAT place and route, Magic layout) and
+writes the mapper's choices per slice (reports/choices/<slice>.md), extracts and
+simulates every slice on all 512 vectors at tt and ss (``sim``), writes the comparison
+table (``compare``: reports/compare.md / .csv), runs the paper's series
 bench (reports/bench/), writes the density report (reports/density.md), synthesises the
 32-bit adders onto the static cells and places and routes them (reports/synth.md), and
 puts the measured tables into README.md between its ``results`` markers.  Each measured
@@ -130,6 +131,8 @@ def run(args: argparse.Namespace) -> int:
         shutil.rmtree(args.out / "sim")
     log.info("run: step 1 of 5: build the %d slices into %s", len(SLICE_NAMES), builds)
     rows = _build_all(builds)
+    from umpassadder.views import choices
+    choices.write(args.reports / "choices")
     log.info("run: step 2 of 5: csa4_hybrid at %s alone (the speed benchmark), then every "
              "slice and corner (%d in parallel) and the comparison", corners[0], args.jobs)
     alone = simulate(["csa4_hybrid"], corners[:1], vdd, args.out / "sim", builds, True, 1,

@@ -11,8 +11,8 @@ from __future__ import annotations
 from dataclasses import dataclass
 from functools import lru_cache
 
-from umpassadder.cells import library
 from umpassadder.cells.generate import drawing
+from umpassadder.slices.edges import Edge, cell_edges
 from umpassadder.tech import layers as L
 from umpassadder.tech.pitch import M1_TRACKS, TRACK, col_x, track_y
 from umpassadder.tech.rules import R
@@ -39,9 +39,26 @@ class CellAbstract:
     pins: dict[str, PinAccess]
     obstructions: tuple[tuple[int, int, int], ...]   # met1 bars (track, col_a, col_b)
     bar_owner: dict[tuple[int, int, int], str]       # bar -> pin whose net it carries
-    # (left pin, right pin) on the cell's outer diffusion contacts: two such cells whose
-    # facing pins carry one net may overlap by two columns and share that contact
-    merge: tuple[str, str] | None = None
+    # (left, right) outer contacts a neighbour may share (slices/edges.py): two cells
+    # whose facing edges agree may overlap by two columns and share that contact
+    edges: tuple["Edge | None", "Edge | None"] = (None, None)
+
+    @property
+    def mergeable(self) -> bool:
+        return any(e is not None for e in self.edges)
+
+    @property
+    def flippable(self) -> bool:
+        """May the placer mirror it?  Only a cell without in-cell met1 bars (the router
+        reads bars unmirrored)."""
+        return not self.obstructions
+
+    def edge(self, side: str, flipped: bool) -> "Edge | None":
+        """The cell's left / right edge as placed (a mirrored cell swaps them)."""
+        left, right = self.edges
+        if flipped:
+            left, right = right, left
+        return left if side == "left" else right
 
 
 @lru_cache(maxsize=None)
@@ -74,7 +91,4 @@ def abstract(cell: str) -> CellAbstract:
             raise ValueError(f"{cell}: pin {lab.text} has no track access")
         own = next((bar for bar, p in (b.bar_pins.items() if b else ()) if p == lab.text), None)
         pins[lab.text] = PinAccess(lab.text, col, tuple(tracks), None, lab.direction, own)
-    merge = getattr(library.module(cell), "MERGE_EDGES", None)
-    if merge and (obs or any(pins[p].col not in (1, ncols - 1) for p in merge)):
-        raise ValueError(f"{cell}: MERGE_EDGES must name the outer contacts of a cell without bars")
-    return CellAbstract(cell, ncols, pins, obs, dict(b.bar_pins) if b else {}, merge)
+    return CellAbstract(cell, ncols, pins, obs, dict(b.bar_pins) if b else {}, cell_edges(cell))

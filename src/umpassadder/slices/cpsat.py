@@ -2,13 +2,16 @@
 
 Stage 1 (``place``), one model for the whole slice, started from the greedy placer:
 * cell x positions per row (columns of the track pitch), no overlap with each other or
-  with the fixed taps;
+  with the fixed taps, except that neighbours whose facing edge contacts agree may
+  share that contact, each cell mirrored or not as the model chooses
+  (``slices/merge.py``; where the cells fit only so, the search starts from spread taps);
 * one met2 vertical per net that spans rows (or an edge), on an even column (the carry
   column for the carry ports); verticals do not overlap in (column, rows);
 * per net and row a met1 trunk covering its pins, its vertical and, for a left port,
   column 0; a cumulative constraint per row keeps every column crossed by at most
   ``cap`` + excess trunks and cell met1 bars (of the 8 signal tracks);
-* objective: density excess (must reach 0), then trunk length.
+* objective: density excess (must reach 0), then trunk length less a bonus per shared
+  contact.
 
 Stage 2 (``route``), one small model per row with stage 1's positions fixed:
 * each trunk takes one met1 track its pins allow; per (row, track) no overlap of
@@ -32,6 +35,7 @@ from ortools.sat.python import cp_model
 
 from umpassadder.errors import CheckFailed
 from umpassadder.slices import greedy
+from umpassadder.slices import merge as merging
 from umpassadder.slices.assemble import assemble, row_taps
 from umpassadder.slices.placement import Contact, Placement, Trunk
 from umpassadder.slices.problem import END_W, LEFT, RIGHT, STUB_TRACKS, TAP_PITCH, TAP_W, Problem
@@ -39,7 +43,14 @@ from umpassadder.tech.pitch import FIRST_SIGNAL_COL, M1_TRACKS, M3_TRACKS
 
 log = logging.getLogger(__name__)
 _EXPLAIN = False   # debugging aid: name the nets of an infeasible row (assumptions)
-MERGE_BONUS = 5    # objective weight of one shared diffusion contact (stage 1)
+# objective weight of one shared diffusion contact (stage 1), in columns of trunk: a
+# contact on a signal net (two pass nodes' data, an inverter's output on a node's data
+# input) saves that net a contact and its diffusion, so it weighs much; one on the
+# supplies saves only columns, which the width search already asks for.  (With 50 for
+# every shared contact csa4_tg clustered its inverters, 11 supply contacts at no gain
+# in width, and its worst delay went from 2402 to 2705 ps; at 5 for all it shared none.)
+MERGE_BONUS_SIGNAL = 50
+MERGE_BONUS_SUPPLY = 5
 
 
 @dataclass(frozen=True)
@@ -89,62 +100,15 @@ def _cells(m: cp_model.CpModel, pb: Problem, width: int, hint: dict[str, int],
             w = pb.cells[inst.cell].ncols
             x = m.NewIntVar(LEFT, width - RIGHT - w, f"x_{inst.name}")
             xs[inst.name] = x
-            if pb.cells[inst.cell].merge and merges is not None:
+            if pb.cells[inst.cell].mergeable and merges is not None:
                 mergeable.append(inst)
             else:
                 ivs.append(m.NewFixedSizeIntervalVar(x, w, f"iv_{inst.name}"))
         if mergeable:
             assert merges is not None
-            ivs += _merge_model(m, pb, mergeable, xs, merges)
+            ivs += merging.merge_model(m, pb, mergeable, xs, merges)
         m.AddNoOverlap(ivs)
     return xs
-
-
-def _merge_model(m: cp_model.CpModel, pb: Problem, insts: list, xs: dict, merges: dict
-                 ) -> list:
-    """Diffusion sharing in one row: each mergeable cell (abstract ``merge``: its outer
-    contacts are data pins) may be mirrored (``flip:<inst>``), and cell j may overlap
-    the cell i on its left by two columns when i's right pin and j's left pin carry one
-    net (their contacts then coincide).  A cell is a core interval (all but its outer
-    columns) plus one interval per outer column, present unless merged on that side.
-    Returns the intervals; ``merges`` collects the merge literals."""
-    flips = {i.name: m.NewBoolVar(f"flip:{i.name}") for i in insts}
-    xs.update({f"flip:{k}": v for k, v in flips.items()})
-    left_m: dict[str, list] = {i.name: [] for i in insts}
-    right_m: dict[str, list] = {i.name: [] for i in insts}
-    for i in insts:
-        li, ri = pb.cells[i.cell].merge            # pins on the left / right outer contact
-        wi = pb.cells[i.cell].ncols
-        for j in insts:
-            if i is j:
-                continue
-            lj, rj = pb.cells[j.cell].merge
-            for a in (0, 1):
-                right_net = i.conn[ri if not a else li]
-                for b in (0, 1):
-                    left_net = j.conn[lj if not b else rj]
-                    if right_net != left_net:
-                        continue
-                    lit = m.NewBoolVar(f"merge_{i.name}_{j.name}_{a}{b}")
-                    m.Add(flips[i.name] == a).OnlyEnforceIf(lit)
-                    m.Add(flips[j.name] == b).OnlyEnforceIf(lit)
-                    m.Add(xs[j.name] == xs[i.name] + wi - 2).OnlyEnforceIf(lit)
-                    right_m[i.name].append(lit)
-                    left_m[j.name].append(lit)
-                    merges[(i.name, j.name, a, b)] = lit
-    ivs = []
-    for i in insts:
-        w = pb.cells[i.cell].ncols
-        x = xs[i.name]
-        ivs.append(m.NewFixedSizeIntervalVar(x + 1, w - 2, f"core_{i.name}"))
-        for side, lits, off in (("l", left_m[i.name], 0), ("r", right_m[i.name], w - 1)):
-            present = m.NewBoolVar("")
-            if lits:
-                m.Add(sum(lits) + present == 1)
-            else:
-                m.Add(present == 1)
-            ivs.append(m.NewOptionalFixedSizeIntervalVar(x + off, 1, present, f"{side}_{i.name}"))
-    return ivs
 
 
 def _verticals(m: cp_model.CpModel, pb: Problem, width: int) -> dict[str, cp_model.IntVar]:
@@ -165,15 +129,18 @@ def _verticals(m: cp_model.CpModel, pb: Problem, width: int) -> dict[str, cp_mod
     return vcol
 
 
-def place_global(pb: Problem, width: int, p: Params, hint: dict[str, int] | None = None
-                 ) -> tuple[dict[str, int], int] | None:
+def place_global(pb: Problem, width: int, p: Params, hint: dict[str, int] | None = None,
+                 hinted: bool = True) -> tuple[dict[str, int], int] | None:
     """Stage 1 in one model: cell positions of all rows and the verticals together, the
-    per-row cumulative density with a penalised excess; ``hint`` starts the search."""
+    per-row cumulative density with a penalised excess; ``hint`` gives the inner taps
+    per row and (``hinted``) starts the search.  A hint of the taps alone is not given
+    to the solver: OR-Tools 9.15 stopped on an internal check ("heuristics.fixed_search
+    != nullptr") with such a partial hint and interleaved search (csa4_hybrid, width 88)."""
     m = cp_model.CpModel()
     merges: dict = {}
     xs = _cells(m, pb, width, hint or {}, merges if p.merge else None)
     vcol = _verticals(m, pb, width)
-    if hint:
+    if hint and hinted:
         for k, v in xs.items():
             m.AddHint(v, hint.get(k, 0))
         for sp in pb.spans:
@@ -220,7 +187,8 @@ def place_global(pb: Problem, width: int, p: Params, hint: dict[str, int] | None
             m.AddCumulative(m1_only[r], [1] * len(m1_only[r]), e1 + p.cap)
             excess.append(e1)
     m.Minimize(1000 * sum(excess) + sum(wire) + sum(10 * (sp.hi - sp.lo) for sp in pb.spans)
-               - MERGE_BONUS * sum(merges.values()))
+               - sum((MERGE_BONUS_SUPPLY if merging.supply_only(pb, key) else MERGE_BONUS_SIGNAL)
+                     * lit for key, lit in merges.items()))
     solver = _solver(p)
     status = solver.Solve(m)
     if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
@@ -245,13 +213,28 @@ def _pin_expr(ref, xs: dict):  # type: ignore[no-untyped-def]
     return xs[ref.inst] + k + (ref.ncols - 2 * k) * f
 
 
+def tap_hint(pb: Problem, width: int) -> dict[str, int]:
+    """Inner taps spread evenly over every row, as many as a row of this width needs (the
+    start of a search the greedy placer cannot seed)."""
+    span = width - RIGHT - END_W
+    k = max(0, -(-span // TAP_PITCH) - 1)
+    return {f"tap:{r}:{t}": END_W + (t + 1) * span // (k + 1)
+            for r in range(len(pb.rows)) for t in range(k)}
+
+
 def place(pb: Problem, width: int, p: Params) -> dict[str, int] | None:
-    """Stage 1: the greedy placer's packing as the starting point of the global model;
-    positions and ``v:<net>`` columns, or None unless the density excess reaches 0."""
+    """Stage 1: the greedy placer's packing as the starting point of the global model
+    (where the cells do not fit side by side, only shared contacts can make them fit:
+    the model then starts from evenly spread taps, no hint); positions, ``flip:<inst>`` and
+    ``v:<net>`` columns, or None unless the density excess reaches 0."""
     start = greedy.place(pb, width, p.cap)
     if start is None:
-        log.info("stage 1 width %d: cells do not fit", width)
-        return None
+        if not p.merge or width < pb.min_width - 2 * merging.bound(pb):
+            log.info("stage 1 width %d: cells do not fit", width)
+            return None
+        log.info("stage 1 width %d: cells fit only with shared contacts", width)
+        got = place_global(pb, width, p, tap_hint(pb, width), hinted=False)
+        return got[0] if got is not None and not got[1] else None
     got = place_global(pb, width, p, start)
     if got is None or got[1]:
         return None
@@ -318,7 +301,10 @@ def route(pb: Problem, width: int, pos: dict[str, int], p: Params
                     m.NewOptionalIntervalVar(lo, hi - lo + 2, hi + 2, bt, ""))
                 for ref in nr.via_bars(t):
                     owned[(ref.inst, ref.pin.via_bar)].append(bt)
-            for k in (nr.m3_tracks if p.met3 else ()):
+            # met3 only for a trunk a column long at least: a one-column met3 trunk is
+            # below the met3 minimum area (R.M3_AREA; two cells sharing a contact put a
+            # net's pins in one column)
+            for k in (nr.m3_tracks if p.met3 and max(cols) > min(cols) else ()):
                 lo, hi = min(cols), max(cols)
                 spans[(nr.net, "met3", k)] = (lo, hi)
                 bk = m.NewBoolVar(f"m3_{k}")
@@ -437,25 +423,11 @@ def route(pb: Problem, width: int, pos: dict[str, int], p: Params
     return out
 
 
-def _merges_bound(pb: Problem) -> int:
-    """Shared contacts the widest row could get at most (the search for the width starts
-    below the cells' sum by two columns per merge): per edge net shared by k mergeable
-    cells of that row, k - 1."""
-    if not pb.rows:
-        return 0
-    widest = max(pb.rows, key=lambda insts: sum(pb.cells[i.cell].ncols for i in insts))
-    nets: dict[str, int] = {}
-    for i in widest:
-        for pin in pb.cells[i.cell].merge or ():
-            nets[i.conn[pin]] = nets.get(i.conn[pin], 0) + 1
-    return sum(n - 1 for n in nets.values() if n > 1)
-
-
 def solve(pb: Problem, p: Params = Params()) -> Placement:
     """Place and route at the smallest width (from the row lower bound up) where both
     stages succeed."""
     t0 = time.perf_counter()
-    lower = pb.min_width - (2 * _merges_bound(pb) if p.merge else 0)
+    lower = pb.min_width - (2 * merging.bound(pb) if p.merge else 0)
     width = max(lower, round((lower - LEFT - RIGHT) / p.fill) + LEFT + RIGHT)
     # the lower bound grows with the inner taps the rows need
     width += TAP_W * max(0, (width - LEFT - RIGHT) // (TAP_PITCH - TAP_W))
@@ -474,7 +446,8 @@ def solve(pb: Problem, p: Params = Params()) -> Placement:
                                 "OPTIMAL" if statuses == {"OPTIMAL"} else "FEASIBLE",
                                 time.perf_counter() - t0,
                                 {"widths_tried": len(tried) + 1, "time_limit": q.time_limit,
-                                 "workers": q.workers, "seed": q.seed, "cap": q.cap})
+                                 "workers": q.workers, "seed": q.seed, "cap": q.cap,
+                                 "merges": len(merging.merged_pairs(pb, pos))})
             tried.append(f"{width}/{cap}: routing")
         width += max(2, width // 25)
     raise CheckFailed(f"{pb.netlist.name}: no routable placement up to width {width} "

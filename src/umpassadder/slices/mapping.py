@@ -13,12 +13,14 @@ Mapping (paper sections 3-7):
   polarity flips;
 * every output and every intermediate variable leaves through at least one restoring
   inverter (two when the polarity needs it), x2 where it drives many selects;
-* select inverters: per BDD level (select variable) and row, either every node carries
-  its own inside its cell (N1, N2 for two NMOS nodes, N1B / C1B with the node's output
-  inverter, C1) or the nodes take the complement as a pin (N1SB / C1SB) from one shared
-  ``umpa_inv_x1`` of that variable in that row.  The inverter-inside cells win where they
-  are faster: on a late carry (C0 or an intermediate carry) selecting TG nodes, whose
-  select pair must both arrive before the gate conducts, and where one x1 inverter
+* select inverters (``slices/cellplan.py``): per BDD level (select variable) and row,
+  across both styles, either every node carries its own inside its cell (N1, N2 for two
+  NMOS nodes, N1B / C1B with the node's output inverter, C1) or one shared
+  ``umpa_inv_x1`` of that variable in that row drives the complement of every node,
+  which then takes the cell with SB as a pin (N1SB, N2SB, N1BSB, C1SB).  The
+  inverter-inside cells win only where they are narrower (a tie goes to the shared
+  inverter) or faster: on a late carry (C0 or an intermediate carry) selecting TG nodes,
+  whose select pair must both arrive before the gate conducts, and where one x1 inverter
   would drive every node's SB pair and the wire between them.  There each node is a C1
   and its output inverter a cell of its own.  Measured (`umpassadder sim`, tt, all 512
   vectors, RC): csa4_tg worst delay 2779 ps shared -> 2402 ps inside (C0->C4 1380 ->
@@ -27,12 +29,11 @@ Mapping (paper sections 3-7):
   output inverter (C1B) there was worse: csa4_tg 2393 ps at 799.8 um^2, csa4_hybrid
   2958 ps.  Not on NMOS nodes: csa4_nmos with its late selects inside went from 2629 to
   2942 ps (C0->C4 1809 -> 1745 ps, energy +6 %), an NMOS node's SB drives one device
-  only.  Everywhere else the smaller
-  total width wins, the inverter-inside cells on a tie (fewer nets to route); the
-  input selects stay shared even where inside would be faster (csa4_tg with every
-  select inside: 2254 ps, but 868.4 um^2, +16 % area, and C0->C4 1252 ps, no faster
-  than with the late carries inside).  ``NodeChoice.cell`` / ``cell_reason`` record it
-  (the build's choices report prints it).
+  only.  The input selects stay shared even where inside would be faster (csa4_tg with
+  every select inside: 2254 ps, but 868.4 um^2, +16 % area, and C0->C4 1252 ps, no
+  faster than with the late carries inside).  ``NodeChoice.cell`` / ``cell_reason``
+  record it, with the widths compared and the shared inverter's net (the build's choices
+  report, reports/choices/<slice>.md).
 
 Hybrid style (paper section 4): per node, in this order:
 1. select path critical (the select is a carry: C0 or an intermediate variable, which
@@ -52,6 +53,7 @@ from umpassadder.errors import UserError
 from umpassadder.logic.adder import adder
 from umpassadder.logic.bdd import Diagram, Edge
 from umpassadder.logic.switchnet import Network
+from umpassadder.slices.cellplan import SB_PLANS, plan_cells
 from umpassadder.slices.netlist import Instance, Port, SliceNetlist
 
 STYLES = ("nmos", "tg", "hybrid")
@@ -326,54 +328,68 @@ def _assemble(name: str, d: Diagram, add, passes: list[_Pass], invs: list[_Inv],
     for v in invs:
         loads.setdefault(v.a, []).append(f"i{v.y}")
     merged: set[str] = set()
-    cells_of = _cell_plan(passes, invs, loads, final, choices, late)
+    cells_of, why, groups = plan_cells(passes, invs, loads, set(final.values()), late)
     shared: dict[tuple[int, str], str] = {}        # (row, select) -> its shared complement
-    for p in passes:
-        plan = cells_of[p.node]
-        if plan not in ("n1sb", "c1sb"):
+    outs = {v.y for v in invs}
+    for g in groups:
+        if not g.shared:
             continue
-        key = (p.row, p.var)
-        if key not in shared:
-            sb = f"{p.var}_b" if p.row == _home_row(p.var, n) else f"{p.var}_b{p.row}"
-            shared[key] = sb
-            if not any(v.y == sb for v in invs):
-                invs.append(_Inv("inv", p.var, sb, p.row))
+        sb = g.sb_net
+        if sb is None:
+            sb = f"{g.var}_b" if g.row == _home_row(g.var, n) else f"{g.var}_b{g.row}"
+            if sb in outs:              # the variable's data inverter stands in another row
+                sb = f"{g.var}_b{g.row}"
+            invs.append(_Inv("inv", g.var, sb, g.row))
+            outs.add(sb)
+        shared[(g.row, g.var)] = sb
+    for c in choices:
+        if c.node in cells_of:
+            c.cell = cells_of[c.node]
+            sb = shared.get((c.row, c.var))
+            c.cell_reason = why[c.node] + (f"; SB from {sb}" if sb and c.cell in SB_PLANS else "")
     inv_by_out = {v.a: v for v in invs if v.drive == 1}
     for p in passes:
         plan = cells_of[p.node]
         kind = "nmos" if p.style == "nmos" else "tg"
-        if plan in ("n1b", "c1b"):
+        sbp = {"SB": shared[(p.row, p.var)]} if plan in SB_PLANS else {}
+        if plan in ("n1b", "c1b", "n1bsb"):
             inv = inv_by_out[p.out]
             nl.add(Instance(f"x{p.node}b", f"umpa_{plan}", p.row,
-                            {"S": p.var, "D0": p.d0, "D1": p.d1, "YB": inv.y},
-                            note=f"node n{p.node} + output inverter"))
+                            {"S": p.var, **sbp, "D0": p.d0, "D1": p.d1, "YB": inv.y},
+                            note=f"node n{p.node} + output inverter"
+                                 + (", shared select inverter" if sbp else "")))
             net.add(kind, name=f"p{p.node}", sel=p.var, d0=p.d0, d1=p.d1, out=p.out)
             net.add("rinv" if p.style == "nmos" else "inv", name=f"i{inv.y}", a=p.out, y=inv.y)
             merged.add(p.out)
         elif plan in ("n1sb", "c1sb"):
             nl.add(Instance(f"x{p.node}", f"umpa_{plan}", p.row,
-                            {"S": p.var, "SB": shared[(p.row, p.var)], "D0": p.d0, "D1": p.d1,
+                            {"S": p.var, **sbp, "D0": p.d0, "D1": p.d1,
                              "Y": p.out}, note=f"node n{p.node}, shared select inverter"))
             net.add(kind, name=f"p{p.node}", sel=p.var, d0=p.d0, d1=p.d1, out=p.out)
-    singles = [p for p in passes if cells_of[p.node] in ("n1", "c1", "pair")]
-    # N2 / C2: pair nodes of one style and one select variable in a row
+    singles = [p for p in passes if cells_of[p.node] in ("n1", "c1", "pair", "pairsb")]
+    # N2 / N2SB: pair nodes of one style and one select variable in a row
     used: set[int] = set()
     for p in singles:
         if p.node in used:
             continue
-        mate = next((q for q in singles if q.node not in used and q.node != p.node and q.var == p.var
-                     and q.style == p.style and q.row == p.row), None) if pair_style(p.style) else None
+        plan = cells_of[p.node]
+        mate = next((q for q in singles if q.node not in used and q.node != p.node
+                     and cells_of[q.node] == plan and q.var == p.var and q.style == p.style
+                     and q.row == p.row), None) if plan in ("pair", "pairsb") else None
         kind = p.style
         if mate:
             used |= {p.node, mate.node}
-            cell = "umpa_n2" if kind == "nmos" else "umpa_c2"
+            cell = "umpa_n2sb" if plan == "pairsb" else "umpa_n2"
+            sbp = {"SB": shared[(p.row, p.var)]} if plan in SB_PLANS else {}
             nl.add(Instance(f"x{p.node}_{mate.node}", cell, p.row,
-                            {"S": p.var, "D00": p.d0, "D01": p.d1, "Y0": p.out,
+                            {"S": p.var, **sbp, "D00": p.d0, "D01": p.d1, "Y0": p.out,
                              "D10": mate.d0, "D11": mate.d1, "Y1": mate.out},
                             note=f"nodes n{p.node}, n{mate.node} on {p.var}"))
             for q in (p, mate):
                 net.add(kind, name=f"p{q.node}", sel=q.var, d0=q.d0, d1=q.d1, out=q.out)
         else:
+            if plan in ("pair", "pairsb"):
+                raise AssertionError(f"n{p.node}: planned as a pair but has no mate")
             used.add(p.node)
             cell = "umpa_n1" if kind == "nmos" else "umpa_c1"
             nl.add(Instance(f"x{p.node}", cell, p.row,
@@ -410,78 +426,6 @@ def _assemble(name: str, d: Diagram, add, passes: list[_Pass], invs: list[_Inv],
 def _home_row(var: str, n: int) -> int:
     """The bit row a variable belongs to (its own select inverter is named ``<var>_b``)."""
     return min(_bit(var), n - 1)
-
-
-def _width(cell: str) -> int:
-    from umpassadder.slices.abstract import abstract
-    return abstract(cell).ncols
-
-
-def _cell_plan(passes: list[_Pass], invs: list[_Inv], loads: dict[str, list[str]],
-               final: dict[str, str], choices: list[NodeChoice],
-               late: set[str] = frozenset()) -> dict[int, str]:
-    """Per pass node, which cell draws it: with the select inverter inside (``n1b``/``c1b``
-    with the output inverter, ``pair`` for N2, else ``n1``/``c1``) or with the select
-    complement as a pin (``n1sb``/``c1sb``), the group of nodes on one select variable in
-    one row then sharing one select inverter.  A group of TG nodes on a ``late`` select
-    takes the inverter inside (faster: module docstring); every other group the smaller
-    total width (the shared inverter counts unless the row already has that complement);
-    on a tie the cell with the inverter inside (fewer nets to route).  The reason goes
-    into ``choices``."""
-    out_inv = {v.a: v for v in invs if v.drive == 1}
-    groups: dict[tuple[int, str, str], list[_Pass]] = {}
-    for p in passes:
-        groups.setdefault((p.row, p.var, p.style), []).append(p)
-    have = {(v.row, v.a) for v in invs if v.kind == "inv"}
-    plan: dict[int, str] = {}
-    why: dict[int, str] = {}
-    for (row, var, style), members in groups.items():
-        nm = style == "nmos"
-        inside, outside = 0, 0 if (row, var) in have else _width("umpa_inv_x1")
-        mode_in: dict[int, str] = {}
-        for p in members:
-            inv = out_inv.get(p.out)
-            own = bool(inv and loads.get(p.out) == [f"i{inv.y}"] and p.out not in final.values()
-                       and not (p.style == "tg" and inv.kind == "rinv"))
-            if own:
-                assert inv is not None
-                mode_in[p.node] = "n1b" if nm else "c1b"
-                inside += _width(f"umpa_{mode_in[p.node]}")
-                outside += _width("umpa_n1sb" if nm else "umpa_c1sb") + _width(
-                    "umpa_rinv_x1" if inv.kind == "rinv" else "umpa_inv_x1")
-            else:
-                mode_in[p.node] = "single"
-                outside += _width("umpa_n1sb" if nm else "umpa_c1sb")
-        singles = [p for p in members if mode_in[p.node] == "single"]
-        pairs = len(singles) // 2 if pair_style(style) else 0
-        inside += pairs * _width("umpa_n2" if nm else "umpa_c2") + \
-            (len(singles) - 2 * pairs) * _width("umpa_n1" if nm else "umpa_c1")
-        fast = style == "tg" and var in late
-        use_sb = outside < inside and not fast
-        for p in members:
-            if use_sb:
-                plan[p.node] = "n1sb" if nm else "c1sb"
-            elif fast:
-                plan[p.node] = "c1"      # the output inverter stays a cell of its own
-            else:
-                plan[p.node] = mode_in[p.node] if mode_in[p.node] != "single" else (
-                    "pair" if pairs else ("n1" if nm else "c1"))
-            why[p.node] = (f"{var} row {row}: {len(members)} node(s), shared select inverter "
-                           f"{outside} cols vs inverter inside {inside} cols"
-                           + ("; late carry on TG nodes: inside is faster" if fast else ""))
-    for c in choices:
-        if c.node in plan:
-            c.cell = plan[c.node]
-            c.cell_reason = why[c.node]
-    return plan
-
-
-def pair_style(style: str) -> bool:
-    """Whether two nodes on one select share a cell (N2 / C2) in this style.  C2 is not
-    used in slices: its select link and data stitches take two met1 tracks over most
-    of the cell, and with the data pins confined to the n band, rows of C2 cells did
-    not route (measured on csa4_tg); two C1 cells route."""
-    return style == "nmos"
 
 
 def balance_rows(nl: SliceNetlist) -> None:

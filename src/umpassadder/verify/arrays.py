@@ -70,11 +70,14 @@ def euler_pairs(symbols: list[tuple[str, bool]]) -> list[tuple[str, bool]]:
 def write_abutment(cells: list[str], work: Path, max_row: int = 60_000
                    ) -> tuple[str, dict[str, Path], int]:
     """All ordered pairs of cells (each plain and mirrored) abutted; rows of at most
-    ``max_row`` nm, flipped alternately; returns (top, search dirs, pairs covered)."""
+    ``max_row`` nm, flipped alternately; returns (top, search dirs, pairs covered).
+    Taps stand at the slices' tap pitch of cells (the tap cell itself resets the run; no
+    logic cell carries taps).  A pair wider than the pitch (umpa_fa_mirror or
+    umpa_dfxtp_x1 beside a cell of 4.6 um or more) cannot stand between taps that keep
+    all of it within LU_TAP_DIST, so the deck's latch-up check is not run here: it
+    runs on every slice, on each cell between taps and in the blocks."""
     symbols = [(c, m) for c in cells for m in (False, True)]
     walk = euler_pairs(symbols)
-    # the slices' tap pitch keeps every diffusion within LU_TAP_DIST of a tap (cells that
-    # carry their own taps reset the run)
     from umpassadder.slices.problem import TAP_PITCH, TAP_W
     tap_every = (TAP_PITCH - TAP_W) * TRACK
     rows: list[list[tuple[str, bool]]] = []
@@ -95,7 +98,7 @@ def write_abutment(cells: list[str], work: Path, max_row: int = 60_000
             run = width(prev[0])
             length += width("umpa_tap") + width(prev[0])
         row.append(sym)
-        run = w if library.spec(sym[0]).kind in ("tap", "adder") else run + w
+        run = w if library.spec(sym[0]).kind == "tap" else run + w
         length += w
         prev = sym
     row += [("umpa_tap", False), ("umpa_end", True)]

@@ -5,6 +5,7 @@ Per cell (``cell_static`` and ``cell_sim``, one process each):
   klayout-kit      the kit's KLayout deck on that row's GDS = 0
   klayout-relaxed  our relaxed-rule deck (latch-up distance included: the row has taps) = 0
   single-cut       contact regions with one cut where two fit, on that row = 0
+  no-taps          no tap in a logic cell's .mag or GDS (verify.notaps); both in umpa_tap
   lvs              netgen on the Magic extraction of the cell alone against its hand CDL:
                    "match uniquely" and no property errors.  A CDL without devices
                    (umpa_tap, umpa_end: netgen says "no elements ... Not checked") is
@@ -15,22 +16,21 @@ Per cell (``cell_static`` and ``cell_sim``, one process each):
 Once per run (``array_checks``):
   magic-drc / klayout-kit on the abutment array (verify.arrays.write_abutment: every cell
   beside every cell and itself, plain and mirrored, rows flipped) = 0
+  magic-drc / lvs  on the merge array (verify.merges: every pair of cells whose edge
+                   contacts may be shared, drawn sharing it) = 0 / every pair matches
   kit-xor          our cells (in the abutment array's GDS) against every kit cell: no equal
 Planted faults (verify.faults) unless switched off.
 
 ``run_cells`` returns a CellsRun (results in table order, per-cell figures);
-``write_reports`` writes cells.md, cells.csv and cells/<cell>.png into a report folder
-(staged in a temporary folder first, so a failed run leaves the old report untouched).
+verify/cells_report.py prints its summary and writes cells.md, cells.csv and the
+pictures.
 A missing tool (ToolMissing) stops the run; any other failure of a step is a failed
 result naming the exception.
 """
 from __future__ import annotations
 
-import csv
 import logging
 import os
-import shutil
-import tempfile
 import time
 from concurrent.futures import Future, ProcessPoolExecutor, as_completed
 from dataclasses import dataclass, field
@@ -47,7 +47,7 @@ from umpassadder.sim import cellconfig, cellsim
 from umpassadder.sim.netlist import parse
 from umpassadder.tech.layers import GDS
 from umpassadder.tech.pitch import H
-from umpassadder.verify import arrays, faults
+from umpassadder.verify import arrays, faults, merges, notaps
 from umpassadder.verify.faults import netgen_final
 from umpassadder.verify import magic_flow as mf
 from umpassadder.verify.cuts import count_cuts, single_cuts
@@ -60,7 +60,7 @@ from umpassadder import tools
 
 log = logging.getLogger(__name__)
 
-STATIC_CHECKS = ("magic-drc", "klayout-kit", "klayout-relaxed", "single-cut", "lvs")
+STATIC_CHECKS = ("magic-drc", "klayout-kit", "klayout-relaxed", "single-cut", "lvs", notaps.CHECK)
 ARRAY_ITEM = "abutment array"
 XOR_ITEM = "all cells"
 PNG_WIDTH = 1000
@@ -285,12 +285,15 @@ def cell_static(name: str, work: Path) -> tuple[list[CheckResult], CellInfo]:
     info = cell_info(name)
     try:
         cgds = mf.write_gds(name, [library.spec(name).folder], work / "cell" / f"{name}.gds")
+        out.append(_timed(notaps.CHECK, name, lambda: notaps.check_cell(name, cgds)))
         info.contacts = contact_counts(cgds, name)
         aspect = (H / 1000) / max(info.width_um, 1e-3)
         h = int(min(PNG_MAX_H, max(300, PNG_WIDTH * aspect * 1.1)))
         info.png = str(render_cell(cgds, work / "png" / f"{name}.png", PNG_WIDTH, h))
     except CheckFailed as exc:
         log.warning("%s: no cell GDS / picture: %s", name, exc)
+        if not any(r.check == notaps.CHECK for r in out):
+            out.append(CheckResult(notaps.CHECK, name, False, f"no cell GDS: {exc}"))
     log.info("%s: static checks %s", name,
              ", ".join(f"{r.check} {'ok' if r.ok else 'FAIL'}" for r in out))
     return out, info
@@ -321,6 +324,12 @@ def array_checks(cells: list[str], work: Path) -> list[CheckResult]:
                       CheckResult("kit-xor", XOR_ITEM, False, str(exc))]
     out.append(_timed("klayout-kit", ARRAY_ITEM, lambda: kit_drc(gds, top, work / "kit")))
     out.append(_timed("kit-xor", XOR_ITEM, lambda: xor_against_kit(gds, top, work / "xor")))
+    try:
+        out += merges.check(work / "merges", cells)
+    except ToolMissing:
+        raise
+    except Exception as exc:  # noqa: BLE001 - a step that breaks is a failed check, named
+        out.append(CheckResult("lvs", merges.ITEM, False, f"{type(exc).__name__}: {exc}"))
     log.info("abutment array: %s", ", ".join(f"{r.check} {'ok' if r.ok else 'FAIL'}"
                                              for r in out))
     return out
@@ -395,183 +404,3 @@ def run_cells(cells: list[str], corners: list[str], work: Path, jobs: int | None
     results += fault_list
     return CellsRun(cells, corners, results, {n: statics[n][1] for n in cells}, sims,
                     fault_list, time.perf_counter() - t0, jobs, work)
-
-
-# ---------------------------------------------------------------- summary and reports
-
-def summary_table(results: list[CheckResult]) -> str:
-    """The table printed by the CLI: check, item, result, seconds; then N passed, M failed."""
-    w_item = max([len(r.item) for r in results] + [4])
-    lines = [f"{'check':<16} {'item':<{w_item}} {'result':<6} {'seconds':>8}"]
-    for r in results:
-        lines.append(f"{r.check:<16} {r.item:<{w_item}} {'PASS' if r.ok else 'FAIL':<6} "
-                     f"{r.seconds:>8.1f}")
-    fails = [r for r in results if not r.ok]
-    for r in fails:
-        lines.append(f"FAIL {r.check} {r.item}: {r.detail}")
-    lines.append(f"{len(results) - len(fails)} passed, {len(fails)} failed")
-    return "\n".join(lines)
-
-
-def _f(r: CheckResult | None, key: str) -> str:
-    if r is None or key not in r.figures:
-        return ""
-    return str(r.figures[key])
-
-
-def _swings(r: CheckResult | None, prefix: str = "swing_high_V:") -> str:
-    if r is None:
-        return ""
-    return " ".join(f"{k[len(prefix):]}={v}" for k, v in sorted(r.figures.items())
-                    if k.startswith(prefix))
-
-
-CSV_COLUMNS = ("cell", "width_um", "area_um2", "transistors", "cdl_transistors",
-               "delay_tt_ps", "delay_ss_ps", "slew_tt_ps", "slew_ss_ps", "worst_arc_tt",
-               "swing_high_tt_V", "swing_high_ss_V", "keeper_static_tt_uA",
-               "keeper_static_ss_uA", "leak_tt_nA", "leak_ss_nA",
-               "licon", "licon_diff", "licon_tap", "licon_poly", "mcon", "via1",
-               "contact_regions", "regions_multi_cut", "regions_single_cut",
-               "checks_passed", "checks_failed", "png")
-
-
-def _cell_row(run: CellsRun, name: str, png_rel: str) -> dict[str, str]:
-    info = run.infos[name]
-    s = {c: run.sims.get((name, c)) for c in cellconfig.CORNERS}
-    mine = [r for r in run.results if r.item == name]
-    ct = info.contacts
-    return {
-        "cell": name, "width_um": f"{info.width_um:.2f}", "area_um2": f"{info.area_um2:.2f}",
-        "transistors": str(info.transistors), "cdl_transistors": str(info.cdl_transistors),
-        "delay_tt_ps": _f(s["tt"], "delay_ps"), "delay_ss_ps": _f(s["ss"], "delay_ps"),
-        "slew_tt_ps": _f(s["tt"], "slew_ps"), "slew_ss_ps": _f(s["ss"], "slew_ps"),
-        "worst_arc_tt": _f(s["tt"], "worst_arc"),
-        "swing_high_tt_V": _swings(s["tt"]), "swing_high_ss_V": _swings(s["ss"]),
-        "keeper_static_tt_uA": _f(s["tt"], "keeper_static_uA"),
-        "keeper_static_ss_uA": _f(s["ss"], "keeper_static_uA"),
-        "leak_tt_nA": _f(s["tt"], "leak_nA"), "leak_ss_nA": _f(s["ss"], "leak_nA"),
-        "licon": str(ct.get("licon", "")), "licon_diff": str(ct.get("licon_diff", "")),
-        "licon_tap": str(ct.get("licon_tap", "")), "licon_poly": str(ct.get("licon_poly", "")),
-        "mcon": str(ct.get("mcon", "")), "via1": str(ct.get("via1", "")),
-        "contact_regions": str(ct.get("regions", "")),
-        "regions_multi_cut": str(ct.get("regions_multi", "")),
-        "regions_single_cut": str(ct.get("regions_single", "")),
-        "checks_passed": str(sum(r.ok for r in mine)),
-        "checks_failed": str(sum(not r.ok for r in mine)),
-        "png": png_rel,
-    }
-
-
-def _md_escape(text: str) -> str:
-    return text.replace("|", "\\|").replace("\n", " ")
-
-
-def _unwork(text: str, work: Path) -> str:
-    """Work-folder paths in details shown as <work> (the folder may be temporary)."""
-    return text.replace(str(work.resolve()), "<work>").replace(str(work), "<work>")
-
-
-def render_md(run: CellsRun, rows: list[dict[str, str]], command: str) -> str:
-    fails = run.failed
-    L = [
-        "# Leaf cells: verification after extraction", "",
-        f"Generated by `{command}` ({len(run.cells)} cells, corners {', '.join(run.corners)}, "
-        f"{run.jobs} processes on {os.cpu_count()} cores, wall time {run.seconds:.0f} s). "
-        "Do not edit by hand.", "",
-        f"**{len(run.results) - len(fails)} passed, {len(fails)} failed.**", "",
-        "## Per cell", "",
-        f"Width on the {0.46:.2f} um grid; area = width x {H / 1000:.2f} um (the bit pitch). "
-        "Transistors: drawn by the cell's generator (CDL count in brackets when it differs). "
-        f"Delay: worst single-input arc, 50 % input to VDD/2 output, every output loaded "
-        f"with {cellconfig.C_DELAY * 1e15:.0f} fF, on the extracted C netlist (RC when it moves "
-        f"the delay by more than {cellconfig.RC_LIMIT_PCT:g} %); slew 10-90 % of the output's "
-        f"own swing. Swing high: the level an NMOS pass network gives a node (no keeper; "
-        f"reduced-swing outputs, umpa_n1b's inner node X, and the restoring inverters' "
-        f"input A driven through an NMOS pass device). Keeper static: I(VPWR) with the "
-        f"restored node high. Leakage: max I(VPWR) over the vectors. VDD {cellconfig.VDD} V, "
-        f"{cellconfig.TEMP_C:g} C. Contacts: licon cuts on diffusion / tap / poly, mcon, via1; "
-        "diffusion+tap contact regions with >= 2 cuts / with 1 cut.", "",
-        "| cell | W um | area um^2 | T | delay tt/ss ps | slew tt/ss ps | swing high tt (V) "
-        "| swing high ss (V) | keeper static tt/ss uA | leak tt/ss nA | licon d/t/p | mcon "
-        "| via1 | regions >=2 / 1 cut | checks |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
-    for r in rows:
-        t = r["transistors"] + ("" if r["transistors"] == r["cdl_transistors"]
-                                else f" ({r['cdl_transistors']})")
-
-        def pair(a: str, b: str) -> str:
-            return f"{r[a]} / {r[b]}" if r[a] or r[b] else ""
-        L.append("| " + " | ".join([
-            f"[{r['cell']}]({r['png']})" if r["png"] else r["cell"], r["width_um"],
-            r["area_um2"], t, pair("delay_tt_ps", "delay_ss_ps"),
-            pair("slew_tt_ps", "slew_ss_ps"), r["swing_high_tt_V"], r["swing_high_ss_V"],
-            pair("keeper_static_tt_uA", "keeper_static_ss_uA"), pair("leak_tt_nA", "leak_ss_nA"),
-            f"{r['licon_diff']}/{r['licon_tap']}/{r['licon_poly']}", r["mcon"], r["via1"],
-            f"{r['regions_multi_cut']} / {r['regions_single_cut']}",
-            f"{r['checks_passed']} pass" + (f", **{r['checks_failed']} FAIL**"
-                                             if r["checks_failed"] != "0" else "")]) + " |")
-    other = [(n, c, run.sims[(n, c)]) for n in run.cells for c in run.corners
-             if library.spec(n).kind in ("tie", "tap", "end") and (n, c) in run.sims]
-    if other:
-        L += ["", "## Tie, tap and end cells (DC benches)", "",
-              "umpa_tie: levels unloaded and under its real load (" +
-              f"{cellconfig.TIE_FANOUT} units per output, each a pass-device gate and an OFF "
-              "nfet+pfet pass pair whose far side sits at the other rail: leakage only), the "
-              f"load current, and the output resistance from a {cellconfig.I_TIE_TEST * 1e6:g} uA "
-              "step with the load current that would move the output by 1 mV. umpa_tap / "
-              "umpa_end: I(VPWR), and VPB / VNB read through the cell when the bench only "
-              "pulls them the wrong way through 1 Gohm.", "",
-              "| cell | corner | result | figures |", "|---|---|---|---|"]
-        for n, c, r in other:
-            figs = ", ".join(f"{k}={v}" for k, v in r.figures.items()
-                             if k not in ("corner", "temp_C", "vdd_V", "wall_s"))
-            L.append(f"| {n} | {c} | {'PASS' if r.ok else 'FAIL'} | {_md_escape(figs)} |")
-    if run.faults:
-        L += ["", "## Planted faults", "",
-              "Each is a damaged copy of a committed layout (verify/faults.py); PASS = caught "
-              "by the named checks as expected ((e) must stay harmless).", "",
-              "| fault | result | what the checks said |", "|---|---|---|"]
-        for r in run.faults:
-            L.append(f"| {r.item} | {'PASS' if r.ok else 'FAIL'} | {_md_escape(r.detail)} |")
-    L += ["", "## All checks", "", "| check | item | result | s | detail |", "|---|---|---|---|---|"]
-    for r in run.results:
-        if r.check == "fault":
-            continue
-        L.append(f"| {r.check} | {r.item} | {'PASS' if r.ok else '**FAIL**'} | "
-                 f"{r.seconds:.1f} | {_md_escape(r.detail)} |")
-    if fails:
-        L += ["", "## Failures", ""] + [f"- {r.check} {r.item}: {_md_escape(r.detail)}"
-                                        for r in fails]
-    return _unwork("\n".join(L) + "\n", run.work)
-
-
-def write_reports(run: CellsRun, report_dir: Path, command: str) -> list[Path]:
-    """cells.md, cells.csv and cells/<cell>.png under ``report_dir``; staged, then moved."""
-    report_dir = Path(report_dir)
-    report_dir.mkdir(parents=True, exist_ok=True)
-    written: list[Path] = []
-    with tempfile.TemporaryDirectory(prefix=".cells_report_", dir=report_dir) as tmp:
-        stage = Path(tmp)
-        (stage / "cells").mkdir()
-        rows = []
-        for name in run.cells:
-            png = run.infos[name].png
-            rel = ""
-            if png and Path(png).exists():
-                shutil.copyfile(png, stage / "cells" / f"{name}.png")
-                rel = f"cells/{name}.png"
-            rows.append(_cell_row(run, name, rel))
-        with (stage / "cells.csv").open("w", newline="") as fh:
-            w = csv.DictWriter(fh, fieldnames=CSV_COLUMNS)
-            w.writeheader()
-            w.writerows(rows)
-        (stage / "cells.md").write_text(render_md(run, rows, command))
-        (report_dir / "cells").mkdir(exist_ok=True)
-        for p in sorted((stage / "cells").iterdir()):
-            dst = report_dir / "cells" / p.name
-            os.replace(p, dst)
-            written.append(dst)
-        for name in ("cells.csv", "cells.md"):
-            os.replace(stage / name, report_dir / name)
-            written.append(report_dir / name)
-    return written

@@ -32,7 +32,9 @@ class LvsResult:
 def lvs(layout_spice: Path, layout_cell: str, schematic: Path, schematic_cell: str,
         work: Path) -> LvsResult:
     work.mkdir(parents=True, exist_ok=True)
-    report = work / f"{layout_cell}.lvs.txt"
+    # absolute: netgen runs in ``work``, and a relative report path (a relative --out)
+    # would point below it ("Could not open log file", no verdict)
+    report = (work / f"{layout_cell}.lvs.txt").resolve()
     setup = tools.pdk_file(tools.NETGEN_SETUP)
     res = tools.run(["netgen", "-batch", "lvs", f"{layout_spice.resolve()} {layout_cell}",
                      f"{schematic.resolve()} {schematic_cell}", str(setup), str(report)],

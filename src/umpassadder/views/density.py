@@ -2,11 +2,14 @@
 
 Per leaf cell: width, area, transistors, um^2 per transistor, and the public figure of
 the kit's 3.3 V library (sky130_fd_sc_hvl, not installed here: an anchor for comparison,
-never a source) for the same function where the issues quote one.  Per built slice: its
-size and the share of its area in logic cells (overlapping merged cells counted once),
-tap cells, row ends and fill (columns the router needed beyond the cells).  Then the
-targets of the dense-rows issue with the measured values; each also goes into the list
-of figures not yet met (``umpassadder.unmet.record``).
+never a source) for the same function where the issues quote one ("no public figure"
+otherwise).  Per built slice: its size and the share of its area in logic cells (two
+cells sharing an edge contact counted once), tap cells, fillers and row ends, and
+routing: the columns the router added beyond the packed cells, i.e. rows x (slice
+width - the packed width, the narrowest width at which every row holds its cells, the
+taps that width needs and its ends).  Then the targets of the dense-rows issue with the
+measured values; each also goes into the list of figures not yet met
+(``umpassadder.unmet.record``).
 """
 from __future__ import annotations
 
@@ -25,12 +28,10 @@ from umpassadder.views import liberty as lib
 
 log = logging.getLogger(__name__)
 
-# the kit's public figures for the same function (area um^2), as quoted in issue 10/13
-HVL_AREA: dict[str, tuple[str, float]] = {
-    "umpa_inv_x1": ("inv_1", 5.86),
-    "umpa_n1": ("mux2_1 (12 T)", 21.49),
-    "umpa_c1": ("mux2_1 (12 T)", 21.49),
-}
+# pass cells whose function is one the issues quote an hvl figure for: the static cell
+# of that function, whose anchor (views/hvl_compare.HVL) they share
+SAME_FUNCTION: dict[str, str] = {"umpa_n1": "umpa_mux2_x1", "umpa_c1": "umpa_mux2_x1"}
+NO_FIGURE = "no public figure"
 NOT_LOGIC = ("tie", "tap", "end")
 ISSUE = "issue 10"
 COMMAND = "`umpassadder density` (run by `make run`)"
@@ -51,6 +52,15 @@ class CellRow:
         return self.area_um2 / self.transistors if self.transistors else 0.0
 
 
+def hvl_anchor(cell: str) -> str:
+    """The hvl figure quoted in the issues for the cell's function, or NO_FIGURE."""
+    got = hvl_compare.HVL.get(SAME_FUNCTION.get(cell, cell))
+    if got is None:
+        return NO_FIGURE
+    name, area, _delay = got
+    return f"{name}{' (12 T)' if name == 'mux2_1' else ''}: {area:.2f} um^2"
+
+
 @dataclass
 class SliceRow:
     """A built slice's size and the shares of its area (cells, taps, ends, filler)."""
@@ -60,8 +70,8 @@ class SliceRow:
     height_um: float
     cells: float      # shares of the area, 0..1
     taps: float
-    ends: float
-    fill: float
+    ends: float       # fillers and row ends
+    routing: float    # columns beyond the packed width
 
     @property
     def area_um2(self) -> float:
@@ -89,29 +99,41 @@ def mean_per_transistor(rows: list[CellRow], names: tuple[str, ...] = library.PA
     return sum(r.per_t for r in logic) / len(logic)
 
 
+def taps_needed(width: int) -> int:
+    """Inner taps a row of ``width`` columns needs (two taps at most TAP_PITCH apart)."""
+    from umpassadder.slices.problem import END_W, RIGHT, TAP_PITCH
+    return max(0, -(-(width - RIGHT - END_W) // TAP_PITCH) - 1)
+
+
+def packed_width(logic_cols: int) -> int:
+    """The narrowest row that holds ``logic_cols`` columns of cells with its taps and ends."""
+    from umpassadder.slices.problem import LEFT, RIGHT, TAP_W
+    w = LEFT + logic_cols + RIGHT
+    while LEFT + logic_cols + taps_needed(w) * TAP_W + RIGHT > w:
+        w += 1
+    return w
+
+
 def slice_row(pl: Placement, cell_of: dict[str, str]) -> SliceRow:
     """Area shares of a placed slice, from its placement (columns per row)."""
     from umpassadder.slices.abstract import abstract
-    used = {"cells": 0, "taps": 0, "ends": 0, "fill": 0}
+    used = {"cells": 0, "taps": 0, "ends": 0}
+    packed = 0
     for r in range(pl.rows):
         logic: set[int] = set()
         for inst, (row, x) in pl.cells.items():
             if row == r:
                 logic.update(range(x, x + abstract(cell_of[inst]).ncols))
         used["cells"] += len(logic)
-        for cell, row, x in pl.fill:
-            if row != r:
-                continue
-            w = abstract(cell).ncols
-            if cell == "umpa_tap":
-                used["taps"] += w
-            elif x == 0 or x == pl.width - w:
-                used["ends"] += w
-            else:
-                used["fill"] += w
+        packed = max(packed, packed_width(len(logic)))
+        for cell, row, _x in pl.fill:
+            if row == r:
+                used["taps" if cell == "umpa_tap" else "ends"] += abstract(cell).ncols
     total = pl.rows * pl.width
+    routing = pl.rows * (pl.width - packed)
+    ends = total - used["cells"] - used["taps"] - routing
     return SliceRow(pl.slice, pl.width * TRACK / 1000, pl.rows * H / 1000,
-                    *(used[k] / total for k in ("cells", "taps", "ends", "fill")))
+                    used["cells"] / total, used["taps"] / total, ends / total, routing / total)
 
 
 def slice_rows(build: Path) -> list[SliceRow]:
@@ -169,24 +191,29 @@ def render(cells: list[CellRow], slices: list[SliceRow]) -> str:
               "| cell | width um | area um^2 | transistors | um^2 / T | hvl (same function) |",
               "|---|---|---|---|---|---|"]
     for c in cells:
-        hvl = HVL_AREA.get(c.name)
-        hv = f"{hvl[0]}: {hvl[1]:.2f} um^2" if hvl else ""
         per = f"{c.per_t:.2f}" if c.transistors else "-"
-        lines.append(f"| {c.name} | {c.width_um:.2f} | {c.area_um2:.2f} | {c.transistors} | {per} | {hv} |")
-    lines += ["", f"Mean um^2 per transistor over the pass-adder logic cells (umpa_inv_x1 to "
-              f"umpa_fa_mirror; the target's set): {mean_per_transistor(cells):.2f}; over the "
-              f"static cells: {mean_per_transistor(cells, library.STATIC_CELLS):.2f}; over every "
-              f"logic cell: {mean_per_transistor(cells, library.CELL_NAMES):.2f}.", ""]
+        lines.append(f"| {c.name} | {c.width_um:.2f} | {c.area_um2:.2f} | {c.transistors} | "
+                     f"{per} | {hvl_anchor(c.name)} |")
+    covered = [c.name for c in cells if c.name in library.PASS_CELLS and c.transistors
+               and library.spec(c.name).kind not in NOT_LOGIC]
+    lines += ["", f"Mean um^2 per transistor over the pass-adder logic cells (the target's set, "
+              f"{len(covered)} cells: {', '.join(covered)}): {mean_per_transistor(cells):.2f}; "
+              f"over the static cells: {mean_per_transistor(cells, library.STATIC_CELLS):.2f}; "
+              f"over every logic cell: {mean_per_transistor(cells, library.CELL_NAMES):.2f}.", ""]
     if slices:
         lines += ["## Slices", "", "Shares of the slice area (columns x rows): logic cells "
-                  "(two merged cells' shared columns counted once), tap cells, row ends, and "
-                  "fill (columns the router needed beyond the cells).", "",
-                  "| slice | size um | area um^2 | logic cells | taps | row ends | fill |",
+                  "(two cells sharing an edge contact counted once), tap cells, fillers and "
+                  "row ends, and routing.  Routing is what the router added beyond the packed "
+                  "cells: rows x (slice width - packed width), the packed width being the "
+                  "narrowest at which every row holds its cells with the taps that width "
+                  "needs and its ends; fillers and ends are the rest (a row shorter than the "
+                  "packed width is filled).", "",
+                  "| slice | size um | area um^2 | logic cells | taps | fillers and ends | routing |",
                   "|---|---|---|---|---|---|---|"]
         for s in slices:
             lines.append(f"| {s.name} | {s.width_um:.2f} x {s.height_um:.2f} | {s.area_um2:.1f} | "
                          f"{100 * s.cells:.0f} % | {100 * s.taps:.0f} % | {100 * s.ends:.0f} % | "
-                         f"{100 * s.fill:.0f} % |")
+                         f"{100 * s.routing:.0f} % |")
         lines.append("")
     lines += hvl_compare.render(hvl_rows(cells))
     return "\n".join(lines)

@@ -6,7 +6,7 @@ from __future__ import annotations
 
 from umpassadder.cells import passcells as pc
 from umpassadder.cells.builder import CellBuilder
-from umpassadder.cells.library import CellSpec
+from umpassadder.cells.library import SUPPLY_EDGE, CellSpec
 
 SPEC = CellSpec(
     name="umpa_c1", kind="pass-tg", function="Y = S ? D1 : D0",
@@ -14,6 +14,9 @@ SPEC = CellSpec(
     logic=lambda v: {"Y": v["D1"] if v["S"] else v["D0"]},
     asymmetric=("S", "D0"),
 )
+
+# outer contacts a neighbour may share (slices/edges.py): (left, right), unmirrored
+MERGE_EDGES = (None, SUPPLY_EDGE)
 
 
 def build() -> CellBuilder:

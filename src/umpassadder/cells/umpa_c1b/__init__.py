@@ -16,6 +16,9 @@ SPEC = CellSpec(
     asymmetric=("S", "D0"),
 )
 
+# outer contacts a neighbour may share (slices/edges.py): (left, right), unmirrored
+MERGE_EDGES = (None, "YB")
+
 WN, WP = 1100, 1400
 
 

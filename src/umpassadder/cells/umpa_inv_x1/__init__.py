@@ -2,13 +2,16 @@
 from __future__ import annotations
 
 from umpassadder.cells.builder import CellBuilder
-from umpassadder.cells.library import CellSpec
+from umpassadder.cells.library import SUPPLY_EDGE, CellSpec
 
 SPEC = CellSpec(
     name="umpa_inv_x1", kind="inverter", function="Y = !A",
     inputs=("A",), outputs=("Y",),
     logic=lambda v: {"Y": 1 - v["A"]},
 )
+
+# outer contacts a neighbour may share (slices/edges.py): (left, right), unmirrored
+MERGE_EDGES = (SUPPLY_EDGE, "Y")
 
 WN, WP = 1100, 1400
 

@@ -8,7 +8,7 @@ from __future__ import annotations
 from umpassadder.cells import passcells as pc
 from umpassadder.cells import restoring as rs
 from umpassadder.cells.builder import CellBuilder
-from umpassadder.cells.library import CellSpec
+from umpassadder.cells.library import SUPPLY_EDGE, CellSpec
 
 SPEC = CellSpec(
     name="umpa_n1b", kind="pass-nmos", function="YB = !(S ? D1 : D0)",
@@ -16,6 +16,9 @@ SPEC = CellSpec(
     logic=lambda v: {"YB": 1 - (v["D1"] if v["S"] else v["D0"])},
     asymmetric=("S", "D0"), extra={"internal_reduced_swing": "X"},
 )
+
+# outer contacts a neighbour may share (slices/edges.py): (left, right), unmirrored
+MERGE_EDGES = (SUPPLY_EDGE, SUPPLY_EDGE)
 
 
 def build() -> CellBuilder:

@@ -7,7 +7,7 @@ from __future__ import annotations
 
 from umpassadder.cells import passcells as pc
 from umpassadder.cells.builder import CellBuilder
-from umpassadder.cells.library import CellSpec
+from umpassadder.cells.library import SUPPLY_EDGE, CellSpec
 
 SPEC = CellSpec(
     name="umpa_n2", kind="pass-nmos", function="Y0 = S ? D01 : D00; Y1 = S ? D11 : D10",
@@ -16,6 +16,9 @@ SPEC = CellSpec(
                      "Y1": v["D11"] if v["S"] else v["D10"]},
     reduced_swing=("Y0", "Y1"), asymmetric=("S", "D00"),
 )
+
+# outer contacts a neighbour may share (slices/edges.py): (left, right), unmirrored
+MERGE_EDGES = (SUPPLY_EDGE, "D10")
 
 
 def build() -> CellBuilder:

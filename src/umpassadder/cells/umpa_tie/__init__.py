@@ -12,6 +12,9 @@ SPEC = CellSpec(
           "data: leakage only); output resistance measured and stated.",
 )
 
+# outer contacts a neighbour may share (slices/edges.py): (left, right), unmirrored
+MERGE_EDGES = ("VGND", "VPWR")
+
 
 def build_tie(name: str, pins: tuple[str, ...]) -> CellBuilder:
     """The cross-coupled tie pair: nfet (gate HI) pulls LO to VGND, pfet (gate LO) pulls

@@ -44,3 +44,13 @@ Every value is the relaxed one of the rule table (`tech/rules.py`: kit value + m
 | tap cell n-tap | y 2970..3760 | difftap.19 NWELL_ENC_MVNTAP inside the cell |
 
 Tracks over the bands used by cells for internal met1 stitches: n band (1, 2), gap (3,), p band (5, 6).
+
+## umpa_n2 on this template (why its area target stays unmet)
+
+umpa_n2 keeps its select inverter inside, as the mission asks.  Its n band holds three islands that share no net: the inverter's nfet [VGND S SB] and the two pass nodes [D00 SB Y0 S D01] and [D11 S Y1 SB D10], 3 + 5 + 5 slots with a gap slot between islands (MVDIFF_S): 15 slots, 16 columns, 30.47 um^2.  Its p band holds only the inverter's pfet.  Studied for a narrower drawing without a smaller margin:
+
+- the pass nfets cannot move into the p band (it is n-well); the inverter's pfet could stand over a node, but its nfet still needs its three n slots and a gap, so no column goes;
+- the inverter's nfet shares no diffusion net with a node (its drain is SB, a gate net of the nodes), and two devices cannot stand one above the other in the one n band (every gate crosses the band);
+- the two nodes share a data contact only when the netlist gives them one net, which the cell cannot assume (the slice placer shares such contacts between cells).
+
+So umpa_n2 stays at 16 columns.  12 columns (22.85 um^2, within the target) are the two nodes alone: umpa_n2sb, whose select complement is a pin; the free p band of an NMOS node is what umpa_n1bsb uses for its keeper (12 columns where umpa_n1sb beside umpa_rinv_x1 takes 15).
