@@ -6,22 +6,22 @@ timestamp 0
 rect 0 -17 9016 3329
 << metal1 >>
 rect 0 3147 54 3201
-rect 0 2227 54 2281
-rect 0 1307 54 1361
-rect 0 939 54 993
-rect 0 479 54 533
+rect 0 1767 54 1821
+rect 0 1031 54 1085
+rect 0 663 54 717
+rect 0 571 54 625
 << obsm1 >>
 rect 0 3201 9016 3360
 rect 54 3147 9016 3201
-rect 0 2281 9016 3147
-rect 54 2227 9016 2281
-rect 0 1361 9016 2227
-rect 54 1307 9016 1361
-rect 0 993 9016 1307
-rect 54 939 9016 993
-rect 0 533 9016 939
-rect 54 479 9016 533
-rect 0 -48 9016 479
+rect 0 1821 9016 3147
+rect 54 1767 9016 1821
+rect 0 1085 9016 1767
+rect 54 1031 9016 1085
+rect 0 717 9016 1031
+rect 54 663 9016 717
+rect 0 625 9016 663
+rect 54 571 9016 625
+rect 0 -48 9016 571
 << metal2 >>
 rect 47 3122 137 3312
 rect 217 1629 335 1683
@@ -37,44 +37,45 @@ rect 137 0 8799 98
 << metal3 >>
 rect 0 2956 68 3024
 rect 0 2588 68 2656
-rect 0 2128 68 2196
+rect 0 2312 68 2380
 rect 0 1760 68 1828
 rect 0 1484 68 1552
+rect 0 932 68 1000
 rect 0 472 68 540
-rect 0 104 68 172
 << obsm3 >>
 rect 0 3024 8038 3208
 rect 68 2956 8038 3024
 rect 0 2656 8038 2956
 rect 68 2588 8038 2656
-rect 0 2196 8038 2588
-rect 68 2128 8038 2196
-rect 0 1828 8038 2128
+rect 0 2380 8038 2588
+rect 68 2312 8038 2380
+rect 0 1828 8038 2312
 rect 68 1760 8038 1828
 rect 0 1552 8038 1760
 rect 68 1484 8038 1552
-rect 0 540 8038 1484
+rect 0 1000 8038 1484
+rect 68 932 8038 1000
+rect 0 540 8038 932
 rect 68 472 8038 540
-rect 0 172 8038 472
-rect 68 104 8038 172
+rect 0 104 8038 472
 << labels >>
 rlabel metal3 s 0 472 68 540 6 A0
 port 1 nsew signal input
-rlabel metal3 s 0 104 68 172 6 B0
+rlabel metal1 s 0 663 54 717 6 B0
 port 2 nsew signal input
-rlabel metal1 s 0 479 54 533 6 S0
+rlabel metal1 s 0 571 54 625 6 S0
 port 3 nsew signal output
-rlabel metal1 s 0 939 54 993 6 A1
+rlabel metal3 s 0 932 68 1000 6 A1
 port 4 nsew signal input
 rlabel metal3 s 0 1484 68 1552 6 B1
 port 5 nsew signal input
-rlabel metal1 s 0 1307 54 1361 6 S1
+rlabel metal1 s 0 1031 54 1085 6 S1
 port 6 nsew signal output
-rlabel metal3 s 0 2128 68 2196 6 A2
+rlabel metal3 s 0 2312 68 2380 6 A2
 port 7 nsew signal input
 rlabel metal3 s 0 1760 68 1828 6 B2
 port 8 nsew signal input
-rlabel metal1 s 0 2227 54 2281 6 S2
+rlabel metal1 s 0 1767 54 1821 6 S2
 port 9 nsew signal output
 rlabel metal3 s 0 2588 68 2656 6 A3
 port 10 nsew signal input

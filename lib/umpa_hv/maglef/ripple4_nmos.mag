@@ -3,95 +3,96 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << obsli1 >>
-rect 0 -17 9568 3329
+rect 0 -17 8096 3329
 << metal1 >>
-rect 0 2595 54 2649
+rect 0 2963 54 3017
+rect 0 2779 54 2833
 rect 0 2319 54 2373
-rect 0 2135 54 2189
-rect 0 1767 54 1821
-rect 0 939 54 993
-rect 0 479 54 533
+rect 0 1307 54 1361
+rect 0 663 54 717
+rect 0 295 54 349
 << obsm1 >>
-rect 0 2649 9568 3360
-rect 54 2595 9568 2649
-rect 0 2373 9568 2595
-rect 54 2319 9568 2373
-rect 0 2189 9568 2319
-rect 54 2135 9568 2189
-rect 0 1821 9568 2135
-rect 54 1767 9568 1821
-rect 0 993 9568 1767
-rect 54 939 9568 993
-rect 0 533 9568 939
-rect 54 479 9568 533
-rect 0 -48 9568 479
+rect 0 3017 8096 3360
+rect 54 2963 8096 3017
+rect 0 2833 8096 2963
+rect 54 2779 8096 2833
+rect 0 2373 8096 2779
+rect 54 2319 8096 2373
+rect 0 1361 8096 2319
+rect 54 1307 8096 1361
+rect 0 717 8096 1307
+rect 54 663 8096 717
+rect 0 349 8096 663
+rect 54 295 8096 349
+rect 0 -48 8096 295
 << metal2 >>
-rect 47 3030 137 3312
+rect 47 3214 137 3312
 rect 217 1629 335 1683
-rect 9233 1629 9351 1683
-rect 47 0 137 558
+rect 7761 1629 7879 1683
+rect 47 0 137 98
 << obsm2 >>
-rect 137 3030 9351 3312
-rect 47 1683 9351 3030
+rect 137 3214 7879 3312
+rect 47 1683 7879 3214
 rect 47 1629 217 1683
-rect 335 1629 9233 1683
-rect 47 558 9351 1629
-rect 137 0 9351 558
+rect 335 1629 7761 1683
+rect 47 98 7879 1629
+rect 137 0 7879 98
 << metal3 >>
-rect 0 3140 68 3208
-rect 0 2956 68 3024
+rect 0 2588 68 2656
+rect 0 2312 68 2380
+rect 0 2128 68 2196
+rect 0 1484 68 1552
 rect 0 1116 68 1184
-rect 0 932 68 1000
 rect 0 656 68 724
-rect 0 472 68 540
 << obsm3 >>
-rect 68 3140 9050 3208
-rect 0 3024 9050 3140
-rect 68 2956 9050 3024
-rect 0 1184 9050 2956
-rect 68 1116 9050 1184
-rect 0 1000 9050 1116
-rect 68 932 9050 1000
-rect 0 724 9050 932
-rect 68 656 9050 724
-rect 0 540 9050 656
-rect 68 472 9050 540
-rect 0 104 9050 472
+rect 0 2656 7486 3208
+rect 68 2588 7486 2656
+rect 0 2380 7486 2588
+rect 68 2312 7486 2380
+rect 0 2196 7486 2312
+rect 68 2128 7486 2196
+rect 0 1552 7486 2128
+rect 68 1484 7486 1552
+rect 0 1184 7486 1484
+rect 68 1116 7486 1184
+rect 0 724 7486 1116
+rect 68 656 7486 724
+rect 0 104 7486 656
 << labels >>
 rlabel metal3 s 0 656 68 724 6 A0
 port 1 nsew signal input
-rlabel metal3 s 0 472 68 540 6 B0
+rlabel metal1 s 0 663 54 717 6 B0
 port 2 nsew signal input
-rlabel metal1 s 0 479 54 533 6 S0
+rlabel metal1 s 0 295 54 349 6 S0
 port 3 nsew signal output
-rlabel metal3 s 0 1116 68 1184 6 A1
+rlabel metal1 s 0 1307 54 1361 6 A1
 port 4 nsew signal input
-rlabel metal1 s 0 939 54 993 6 B1
+rlabel metal3 s 0 1116 68 1184 6 B1
 port 5 nsew signal input
-rlabel metal3 s 0 932 68 1000 6 S1
+rlabel metal3 s 0 1484 68 1552 6 S1
 port 6 nsew signal output
-rlabel metal1 s 0 2135 54 2189 6 A2
+rlabel metal3 s 0 2312 68 2380 6 A2
 port 7 nsew signal input
-rlabel metal1 s 0 1767 54 1821 6 B2
+rlabel metal3 s 0 2128 68 2196 6 B2
 port 8 nsew signal input
 rlabel metal1 s 0 2319 54 2373 6 S2
 port 9 nsew signal output
-rlabel metal3 s 0 2956 68 3024 6 A3
+rlabel metal1 s 0 2963 54 3017 6 A3
 port 10 nsew signal input
-rlabel metal3 s 0 3140 68 3208 6 B3
+rlabel metal3 s 0 2588 68 2656 6 B3
 port 11 nsew signal input
-rlabel metal1 s 0 2595 54 2649 6 S3
+rlabel metal1 s 0 2779 54 2833 6 S3
 port 12 nsew signal output
-rlabel metal2 s 47 0 137 558 6 C0
+rlabel metal2 s 47 0 137 98 6 C0
 port 13 nsew signal input
-rlabel metal2 s 47 3030 137 3312 6 C4
+rlabel metal2 s 47 3214 137 3312 6 C4
 port 14 nsew signal output
-rlabel metal2 s 9233 1629 9351 1683 6 VGND
+rlabel metal2 s 7761 1629 7879 1683 6 VGND
 port 15 nsew ground bidirectional
 rlabel metal2 s 217 1629 335 1683 6 VPWR
 port 16 nsew power bidirectional
 << properties >>
-string FIXED_BBOX 0 0 9568 3312
+string FIXED_BBOX 0 0 8096 3312
 string LEFclass BLOCK
 string LEFsymmetry X
 << end >>

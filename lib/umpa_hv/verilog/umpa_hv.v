@@ -172,6 +172,62 @@ module umpa_n1sb (
     endspecify
 endmodule
 
+// umpa_n2sb: Y0 = S ? D01 : D00; Y1 = S ? D11 : D10 (SB = !S)
+module umpa_n2sb (
+`ifdef USE_POWER_PINS
+    VPWR, VGND, VPB, VNB,
+`endif
+    S, SB, D00, D01, D10, D11, Y0, Y1
+);
+`ifdef USE_POWER_PINS
+    inout VPWR, VGND, VPB, VNB;
+`endif
+    input S;
+    input SB;
+    input D00;
+    input D01;
+    input D10;
+    input D11;
+    output Y0;
+    output Y1;
+    assign Y0 = (!S & D00) | (S & D01);
+    assign Y1 = (!S & D10) | (S & D11);
+    specify
+        (S => Y0) = (0.144, 0.014);  // non_unate
+        (SB => Y0) = (0.144, 0.014);  // non_unate
+        (D00 +=> Y0) = (0.049, 0.045);  // positive_unate
+        (D01 +=> Y0) = (0.049, 0.046);  // positive_unate
+        (S => Y1) = (0.145, 0.015);  // non_unate
+        (SB => Y1) = (0.145, 0.015);  // non_unate
+        (D10 +=> Y1) = (0.049, 0.046);  // positive_unate
+        (D11 +=> Y1) = (0.049, 0.045);  // positive_unate
+    endspecify
+endmodule
+
+// umpa_n1bsb: YB = !(S ? D1 : D0) (SB = !S)
+module umpa_n1bsb (
+`ifdef USE_POWER_PINS
+    VPWR, VGND, VPB, VNB,
+`endif
+    S, SB, D0, D1, YB
+);
+`ifdef USE_POWER_PINS
+    inout VPWR, VGND, VPB, VNB;
+`endif
+    input S;
+    input SB;
+    input D0;
+    input D1;
+    output YB;
+    assign YB = (!S & !D0) | (S & !D1);
+    specify
+        (S => YB) = (0.186, 0.282);  // non_unate
+        (SB => YB) = (0.186, 0.282);  // non_unate
+        (D0 -=> YB) = (0.205, 0.186);  // negative_unate
+        (D1 -=> YB) = (0.205, 0.186);  // negative_unate
+    endspecify
+endmodule
+
 // umpa_c1: Y = S ? D1 : D0
 module umpa_c1 (
 `ifdef USE_POWER_PINS

@@ -6,8 +6,8 @@ VDD = 3.3 V) for small 3.3 V arithmetic beside 5 V drivers, where yield matters 
 
 From a shared BDD of an n-bit adder (ripple order, or carry-select after partial-diagram
 replacement, after Lee, Taki, Uda and Kitamura: `docs/references/000_*.txt`) the slices
-are mapped onto our own leaf cells (NMOS pass nodes N1/N2/N1B/N1SB, CMOS-TG nodes
-C1/C2/C1B/C1SB, restoring inverters with pfet keeper x1/x2/x4, input inverter, tie, tap,
+are mapped onto our own leaf cells (NMOS pass nodes N1/N2/N1B and N1SB/N2SB/N1BSB, CMOS-TG
+nodes C1/C2/C1B/C1SB, restoring inverters with pfet keeper x1/x2/x4, input inverter, tie, tap,
 end), proved with z3 (from the BDD and from the flat transistors), placed and routed as
 pitch-matched bit slices by an OR-Tools CP-SAT model, and compared after Magic
 extraction in ngspice against a static 28-transistor mirror adder.  Beside them sits a
@@ -130,11 +130,17 @@ slices' layouts and the rest; ~40 min),
   the same way it restores the data of a carry-select node (paper sec. 7.1).
 - **Row template v2** (`docs/pitch.md`): 9 met1 tracks (4.14 um), 0.46 um columns with
   met2 on the column boundaries, cells abut on shared diffusion edges, no taps inside
-  logic cells (umpa_tap every TAP_PITCH columns), select inverters shared per select
-  signal and row (the SB cells umpa_n1sb / umpa_c1sb take the complement from outside)
+  logic cells (umpa_tap every TAP_PITCH columns), one select inverter per select
+  variable and row shared by every node of that level, NMOS or TG (the SB cells
+  umpa_n1sb / umpa_n2sb / umpa_n1bsb / umpa_c1sb take the complement from outside;
+  `slices/cellplan.py`, reports/choices/)
   except where a late carry selects TG nodes: there each C1 keeps its own, which measured
   faster (csa4_tg 2779 -> 2402 ps, csa4_hybrid 2843 -> 2600 ps; `slices/mapping.py`),
-  and CP-SAT orders cells so that neighbouring pass nodes share a source/drain.
+  and CP-SAT orders and mirrors cells so that neighbours share an edge contact wherever
+  their edges agree (`slices/edges.py`, `slices/merge.py`: two pass nodes on one data
+  net, an inverter's output on a pass node's data input, two cells' VGND/VPWR); every
+  pair of cells that may share is drawn sharing and checked (Magic DRC, LVS) by
+  `check cells` (`verify/merges.py`).
 - **Where the template binds** (`docs/pitch.md`).  On 0.46 um columns with our margins an
   inverter needs 2 x (0.175 edge + 0.08 enclosure + 0.17 cut + 0.095 cut-to-gate) + 0.5
   gate = 1.54 um, so 4 columns (7.62 um^2; 3 columns would fit the kit's bare values);
@@ -208,46 +214,46 @@ reverse of the paper's Fig. 6.
 
 <!-- results:begin -->
 
-Written by `make run` (`umpassadder run`, 11 min on 8 cores); every figure below comes from that run.
+Written by `make run` (`umpassadder run`, 9 min on 8 cores); every figure below comes from that run.
 
 ### Build (CP-SAT, fixed seed and workers)
 
 | slice | size um | area um^2 | transistors | CP-SAT status | doubled cuts | solve s |
 |---|---|---|---|---|---|---|
-| ripple4_nmos | 47.84 x 16.56 | 792.2 | 123 | FEASIBLE | 129 of 180 | 31.5 |
-| ripple4_tg | 41.86 x 16.56 | 693.2 | 149 | FEASIBLE | 75 of 171 | 25.9 |
-| ripple4_hybrid | 48.76 x 16.56 | 807.5 | 135 | FEASIBLE | 128 of 160 | 24.9 |
-| csa4_nmos | 50.60 x 16.56 | 837.9 | 128 | FEASIBLE | 155 of 236 | 34.1 |
-| csa4_tg | 45.08 x 16.56 | 746.5 | 175 | FEASIBLE | 128 of 212 | 32.7 |
-| csa4_hybrid | 50.60 x 16.56 | 837.9 | 151 | FEASIBLE | 151 of 219 | 32.7 |
+| ripple4_nmos | 40.48 x 16.56 | 670.3 | 123 | FEASIBLE | 111 of 162 | 26.8 |
+| ripple4_tg | 38.64 x 16.56 | 639.9 | 149 | FEASIBLE | 78 of 171 | 19.2 |
+| ripple4_hybrid | 38.64 x 16.56 | 639.9 | 127 | FEASIBLE | 110 of 166 | 19.4 |
+| csa4_nmos | 41.86 x 16.56 | 693.2 | 128 | FEASIBLE | 122 of 219 | 34.7 |
+| csa4_tg | 45.08 x 16.56 | 746.5 | 175 | FEASIBLE | 127 of 211 | 66.6 |
+| csa4_hybrid | 43.24 x 16.56 | 716.1 | 147 | FEASIBLE | 124 of 214 | 28.7 |
 | mirror4 | 18.40 x 16.56 | 304.7 | 112 | OPTIMAL | 13 of 20 | 0.1 |
 
 ### Simulation speed
 
-`umpassadder sim csa4_hybrid --corners tt` alone: 69.0 s wall (extraction, RC check and all 512 vectors; ngspice rc netlist), PASS.
+`umpassadder sim csa4_hybrid --corners tt` alone: 50.6 s wall (extraction, RC check and all 512 vectors; ngspice rc netlist), PASS.
 
 ### Slices: all 512 vectors on the extracted layout (reports/compare.md)
 
 | slice | area_um2 | transistors | delay_tt_ps | c0_c4_tt_ps | energy_tt_pJ | ed_tt_pJns | delay_ss_ps | c0_c4_ss_ps | energy_ss_pJ | ed_ss_pJns | single_contacts | single_vias | single_cuts |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ripple4_nmos | 792.2 | 123 | 4518 | 3982 | 5.83 | 26.34 | 5302 | 4721 | 5.755 | 30.52 | 0 | 0 | 0 |
-| ripple4_tg | 693.2 | 149 | 4121 | 3864 | 6.093 | 25.11 | 4711 | 4455 | 6.004 | 28.29 | 0 | 0 | 0 |
-| ripple4_hybrid | 807.5 | 135 | 4339 | 3946 | 5.646 | 24.5 | 5106 | 4708 | 5.552 | 28.35 | 0 | 0 | 0 |
-| csa4_nmos | 837.9 | 128 | 2629 | 1809 | 4.931 | 12.97 | 3082 | 2087 | 4.874 | 15.02 | 0 | 0 | 0 |
-| csa4_tg | 746.5 | 175 | 2402 | 1245 | 5.639 | 13.55 | 2725 | 1431 | 5.535 | 15.08 | 0 | 0 | 0 |
-| csa4_hybrid | 837.9 | 151 | 2600 | 1860 | 5.167 | 13.43 | 3024 | 2176 | 5.092 | 15.4 | 0 | 0 | 0 |
+| ripple4_nmos | 670.3 | 123 | 4038 | 3881 | 5.505 | 22.23 | 4730 | 4600 | 5.475 | 25.9 | 0 | 0 | 0 |
+| ripple4_tg | 639.9 | 149 | 4134 | 3955 | 6.082 | 25.14 | 4716 | 4561 | 5.992 | 28.26 | 0 | 0 | 0 |
+| ripple4_hybrid | 639.9 | 127 | 4100 | 3865 | 5.557 | 22.78 | 4853 | 4593 | 5.502 | 26.7 | 0 | 0 | 0 |
+| csa4_nmos | 693.2 | 128 | 2572 | 1632 | 4.879 | 12.55 | 3014 | 1939 | 4.828 | 14.55 | 0 | 0 | 0 |
+| csa4_tg | 746.5 | 175 | 2408 | 1249 | 5.638 | 13.58 | 2739 | 1432 | 5.532 | 15.15 | 0 | 0 | 0 |
+| csa4_hybrid | 716.1 | 147 | 2778 | 1850 | 5.155 | 14.32 | 3234 | 2152 | 5.09 | 16.46 | 0 | 0 | 0 |
 | mirror4 | 304.7 | 112 | 2328 | 2110 | 2.897 | 6.742 | 2579 | 2338 | 2.86 | 7.374 | 0 | 0 | 0 |
 
 Ratios to mirror4:
 
 | slice | transistors | area | delay | energy | ed | single_cuts | delay_ss | energy_ss | ed_ss |
 |---|---|---|---|---|---|---|---|---|---|
-| ripple4_nmos | 1.1 | 2.6 | 1.94 | 2.01 | 3.91 |  | 2.06 | 2.01 | 4.14 |
-| ripple4_tg | 1.33 | 2.28 | 1.77 | 2.1 | 3.72 |  | 1.83 | 2.1 | 3.84 |
-| ripple4_hybrid | 1.21 | 2.65 | 1.86 | 1.95 | 3.63 |  | 1.98 | 1.94 | 3.84 |
-| csa4_nmos | 1.14 | 2.75 | 1.13 | 1.7 | 1.92 |  | 1.2 | 1.7 | 2.04 |
-| csa4_tg | 1.56 | 2.45 | 1.03 | 1.95 | 2.01 |  | 1.06 | 1.94 | 2.05 |
-| csa4_hybrid | 1.35 | 2.75 | 1.12 | 1.78 | 1.99 |  | 1.17 | 1.78 | 2.09 |
+| ripple4_nmos | 1.1 | 2.2 | 1.73 | 1.9 | 3.3 |  | 1.83 | 1.91 | 3.51 |
+| ripple4_tg | 1.33 | 2.1 | 1.78 | 2.1 | 3.73 |  | 1.83 | 2.1 | 3.83 |
+| ripple4_hybrid | 1.13 | 2.1 | 1.76 | 1.92 | 3.38 |  | 1.88 | 1.92 | 3.62 |
+| csa4_nmos | 1.14 | 2.28 | 1.11 | 1.68 | 1.86 |  | 1.17 | 1.69 | 1.97 |
+| csa4_tg | 1.56 | 2.45 | 1.03 | 1.95 | 2.01 |  | 1.06 | 1.93 | 2.05 |
+| csa4_hybrid | 1.31 | 2.35 | 1.19 | 1.78 | 2.12 |  | 1.25 | 1.78 | 2.23 |
 | mirror4 | 1 | 1 | 1 | 1 | 1 |  | 1 | 1 | 1 |
 
 ### The paper's pass-node chains (reports/bench/series.md)
@@ -259,13 +265,13 @@ Ratios to mirror4:
 - Select input, 3 cells: TG faster than NMOS at every load: **yes** (NMOS - TG = 27, 71, 157, 241, 324 ps); gap growing with load (non-decreasing over the sweep): **yes**. Paper: TG always faster, gap growing with load.
 - Pass input, 40 fF, 1..4 cells: NMOS advantage (TG - NMOS) = n=1: -50, n=2: -80, n=3: -99, n=4: -107 ps; NMOS relatively faster as the count grows (gap non-decreasing): **no**; NMOS faster at 4 cells: **no**. Paper: NMOS becomes faster as the count increases.
 - Select input, 40 fF: NMOS slower at every count: **yes** (NMOS - TG = n=1: 95, n=2: 122, n=3: 157, n=4: 182 ps). Paper: NMOS slower by its select inverter, independent of the count.
-- (period 32 ns, ngspice 10.5 s)
+- (period 32 ns, ngspice 6.1 s)
 ### ss
 - Pass input, 3 cells, load 10..80 fF: NMOS faster than TG at every load: **no** (TG - NMOS = -3, -46, -132, -217, -301 ps). Gap constant with load (criterion: the gap at 80 fF within 20 % of the gap at 10 fF): **no** (-3 -> -301 ps; mean NMOS delay 1235 ps). Paper: NMOS faster, gap unchanged.
 - Select input, 3 cells: TG faster than NMOS at every load: **yes** (NMOS - TG = 45, 99, 207, 309, 414 ps); gap growing with load (non-decreasing over the sweep): **yes**. Paper: TG always faster, gap growing with load.
 - Pass input, 40 fF, 1..4 cells: NMOS advantage (TG - NMOS) = n=1: -61, n=2: -101, n=3: -132, n=4: -151 ps; NMOS relatively faster as the count grows (gap non-decreasing): **no**; NMOS faster at 4 cells: **no**. Paper: NMOS becomes faster as the count increases.
 - Select input, 40 fF: NMOS slower at every count: **yes** (NMOS - TG = n=1: 114, n=2: 158, n=3: 207, n=4: 243 ps). Paper: NMOS slower by its select inverter, independent of the count.
-- (period 32 ns, ngspice 11.9 s)
+- (period 32 ns, ngspice 5.7 s)
 
 ### Density targets (reports/density.md)
 
@@ -275,38 +281,67 @@ Ratios to mirror4:
 | umpa_inv_x1 area | 11.64 um^2 | <= 6.5 um^2 | 7.62 um^2 | no |
 | umpa_n2 area | 39.57 um^2 | <= 23 um^2 | 30.47 um^2 | no |
 | umpa_fa_mirror area | 86.12 um^2 | <= 63 um^2 | 60.94 um^2 | yes |
-| mean area per transistor, pass-adder logic cells | 6.3 um^2/T | <= 4.0 um^2/T | 4.12 um^2/T | no |
+| mean area per transistor, pass-adder logic cells | 6.3 um^2/T | <= 4.0 um^2/T | 4.26 um^2/T | no |
 | mirror4 slice area | 484.1 um^2 | <= 340 um^2 | 304.7 um^2 | yes |
-| csa4_hybrid slice area | 1350.0 um^2 | <= 900 um^2 | 837.9 um^2 | yes |
+| csa4_hybrid slice area | 1350.0 um^2 | <= 900 um^2 | 716.1 um^2 | yes |
 
 ### Static cells against hvl (reports/density.md)
 
-| cell | area um^2 | hvl | hvl area | area ratio | delay tt ns | delay ss ns | hvl delay ns | delay ratio |
-|---|---|---|---|---|---|---|---|---|
-| umpa_inv_x1 | 7.62 | inv_1 | 5.86 | 1.30 | 0.187 | 0.200 | 0.16 | 1.17 |
-| umpa_nand2_x1 | 11.43 | nand2_1 | 9.77 | 1.17 | 0.212 | 0.230 | 0.20 | 1.06 |
-| umpa_aoi21_x1 | 15.24 | a21oi_1 | 13.68 | 1.11 | 0.361 | 0.400 | - | - |
-| umpa_oai21_x1 | 15.24 | o21ai_1 | 13.68 | 1.11 | 0.365 | 0.405 | - | - |
-| umpa_xor2_x1 | 22.85 | xor2_1 | 21.49 | 1.06 | 0.369 | 0.411 | 0.33 | 1.12 |
-| umpa_mux2_x1 | 30.47 | mux2_1 | 21.49 | 1.42 | 0.451 | 0.499 | - | - |
-| umpa_dfxtp_x1 | 53.32 | dfxtp_1 | 48.84 | 1.09 | 0.555 | 0.609 | 0.58 | 0.96 |
+| cell | area um^2 | transistors | delay tt ns | delay ss ns | hvl | hvl area um^2 | area ratio | hvl delay ns | delay ratio |
+|---|---|---|---|---|---|---|---|---|---|
+| umpa_inv_x1 | 7.62 | 2 | 0.187 | 0.200 | inv_1 | 5.86 | 1.30 | 0.16 | 1.17 |
+| umpa_inv_x2 | 11.43 | 4 | 0.136 | 0.144 | no public figure | no public figure | - | no public figure | - |
+| umpa_inv_x4 | 19.04 | 8 | 0.108 | 0.115 | no public figure | no public figure | - | no public figure | - |
+| umpa_buf_x1 | 11.43 | 4 | 0.232 | 0.250 | no public figure | no public figure | - | no public figure | - |
+| umpa_buf_x2 | 15.24 | 6 | 0.246 | 0.266 | no public figure | no public figure | - | no public figure | - |
+| umpa_buf_x4 | 22.85 | 10 | 0.305 | 0.331 | no public figure | no public figure | - | no public figure | - |
+| umpa_nand2_x1 | 11.43 | 4 | 0.212 | 0.230 | nand2_1 | 9.77 | 1.17 | 0.20 | 1.06 |
+| umpa_nand2_x2 | 19.04 | 8 | 0.166 | 0.178 | no public figure | no public figure | - | no public figure | - |
+| umpa_nor2_x1 | 11.43 | 4 | 0.302 | 0.332 | no public figure | no public figure | - | no public figure | - |
+| umpa_nor2_x2 | 19.04 | 8 | 0.216 | 0.236 | no public figure | no public figure | - | no public figure | - |
+| umpa_nand3_x1 | 15.24 | 6 | 0.239 | 0.259 | no public figure | no public figure | - | no public figure | - |
+| umpa_nor3_x1 | 15.24 | 6 | 0.464 | 0.516 | no public figure | no public figure | - | no public figure | - |
+| umpa_aoi21_x1 | 15.24 | 6 | 0.361 | 0.400 | a21oi_1 | 13.68 | 1.11 | no public figure | - |
+| umpa_oai21_x1 | 15.24 | 6 | 0.365 | 0.405 | o21ai_1 | 13.68 | 1.11 | no public figure | - |
+| umpa_aoi22_x1 | 19.04 | 8 | 0.408 | 0.451 | no public figure | no public figure | - | no public figure | - |
+| umpa_oai22_x1 | 19.04 | 8 | 0.404 | 0.448 | no public figure | no public figure | - | no public figure | - |
+| umpa_xor2_x1 | 22.85 | 10 | 0.369 | 0.411 | xor2_1 | 21.49 | 1.06 | 0.33 | 1.12 |
+| umpa_xnor2_x1 | 22.85 | 10 | 0.317 | 0.350 | no public figure | no public figure | - | no public figure | - |
+| umpa_mux2_x1 | 30.47 | 12 | 0.451 | 0.499 | mux2_1 | 21.49 | 1.42 | no public figure | - |
+| umpa_maj3_x1 | 26.66 | 12 | 0.414 | 0.454 | no public figure | no public figure | - | no public figure | - |
+| umpa_ha_x1 | 34.28 | 14 | 0.470 | 0.517 | no public figure | no public figure | - | no public figure | - |
+| umpa_dfxtp_x1 | 53.32 | 20 | 0.555 | 0.609 | dfxtp_1 | 48.84 | 1.09 | 0.58 | 0.96 |
 
 ### 32-bit adders synthesised onto the static cells (reports/synth.md)
 
-| architecture | bits | cells | area um^2 (cells) | transistors | min clock period ns |
-|---|---|---|---|---|---|
-| ripple | 32 | 194 | 7541.4 | 2984 | 12.927 |
-| brent-kung | 32 | 194 | 7541.4 | 2984 | 12.729 |
-| kogge-stone | 32 | 352 | 9148.7 | 3512 | 6.573 |
-| sklansky | 32 | 194 | 7541.4 | 2984 | 12.739 |
-| han-carlson | 32 | 262 | 8204.1 | 3196 | 8.406 |
+| architecture | abc recipe | bits | cells | area um^2 (cells) | transistors | logic depth | min clock period ns |
+|---|---|---|---|---|---|---|---|
+| ripple | keep | 32 | 194 | 7541.4 | 2984 | 33 | 12.927 |
+| brent-kung | keep | 32 | 297 | 8600.2 | 3334 | 10 | 5.048 |
+| kogge-stone | keep | 32 | 425 | 10196.1 | 3916 | 7 | 3.313 |
+| sklansky | keep | 32 | 352 | 9243.9 | 3562 | 7 | 5.009 |
+| han-carlson | keep | 32 | 326 | 8988.7 | 3480 | 8 | 3.660 |
+| architecture | abc recipe | bits | cells | area um^2 (cells) | transistors | logic depth | min clock period ns |
+|---|---|---|---|---|---|---|---|
+| ripple | area | 32 | 194 | 7541.4 | 2984 | 33 | 12.927 |
+| brent-kung | area | 32 | 194 | 7541.4 | 2984 | 32 | 12.729 |
+| kogge-stone | area | 32 | 352 | 9148.7 | 3512 | 19 | 6.573 |
+| sklansky | area | 32 | 194 | 7541.4 | 2984 | 32 | 12.739 |
+| han-carlson | area | 32 | 262 | 8204.1 | 3196 | 21 | 8.406 |
+Same cells and area as the ripple: brent-kung, sklansky.
 | architecture | core um | cells placed | drt violations | latch-up taps | Magic DRC | LVS | kit deck |
 |---|---|---|---|---|---|---|---|
 | ripple | 127.0 x 132.5 | 4618 | 0 | PASS: 194 cells within 10.0 um of a tap in their row | PASS: reg_add32_ripple: DRC clean | PASS: reg_add32_ripple: LVS match | PASS: 0 violations (236 rule categories ran) |
-| brent-kung | 127.0 x 132.5 | 4618 | 0 | PASS: 194 cells within 10.0 um of a tap in their row | PASS: reg_add32_brent_kung: DRC clean | PASS: reg_add32_brent_kung: LVS match | PASS: 0 violations (236 rule categories ran) |
-| kogge-stone | 136.6 x 149.0 | 5736 | 0 | PASS: 352 cells within 10.0 um of a tap in their row | PASS: reg_add32_kogge_stone: DRC clean | PASS: reg_add32_kogge_stone: LVS match | PASS: 0 violations (236 rule categories ran) |
-| sklansky | 127.0 x 132.5 | 4618 | 0 | PASS: 194 cells within 10.0 um of a tap in their row | PASS: reg_add32_sklansky: DRC clean | PASS: reg_add32_sklansky: LVS match | PASS: 0 violations (236 rule categories ran) |
-| han-carlson | 129.7 x 140.8 | 5066 | 0 | PASS: 262 cells within 10.0 um of a tap in their row | PASS: reg_add32_han_carlson: DRC clean | PASS: reg_add32_han_carlson: LVS match | PASS: 0 violations (236 rule categories ran) |
-Same cells and area (abc's area mapping rebuilt the carry chain the same way): ripple = brent-kung, ripple = sklansky, brent-kung = sklansky.
+| brent-kung | 136.2 x 140.8 | 5369 | 0 | PASS: 297 cells within 10.0 um of a tap in their row | PASS: reg_add32_brent_kung: DRC clean | PASS: reg_add32_brent_kung: LVS match | PASS: 0 violations (236 rule categories ran) |
+| kogge-stone | 144.4 x 157.3 | 6395 | 0 | PASS: 425 cells within 10.0 um of a tap in their row | PASS: reg_add32_kogge_stone: DRC clean | PASS: reg_add32_kogge_stone: LVS match | PASS: 0 violations (236 rule categories ran) |
+| sklansky | 138.0 x 149.0 | 5722 | 0 | PASS: 352 cells within 10.0 um of a tap in their row | PASS: reg_add32_sklansky: DRC clean | PASS: reg_add32_sklansky: LVS match | PASS: 0 violations (236 rule categories ran) |
+| han-carlson | 134.3 x 149.0 | 5614 | 0 | PASS: 326 cells within 10.0 um of a tap in their row | PASS: reg_add32_han_carlson: DRC clean | PASS: reg_add32_han_carlson: LVS match | PASS: 0 violations (236 rule categories ran) |
+| design | x2 / x4 cells used | worst path: cell (load fF) | path cells with a larger twin | upsizings kept | OpenSTA ns as mapped / sized |
+|---|---|---|---|---|---|
+| reg_add32_ripple | none | dfxtp_x1 (20) > maj3_x1 (14) x 31 > xnor2_x1 (9) > xnor2_x1 (13) | 0 | none | 12.927 / 12.927 |
+| reg_add32_brent_kung | none | dfxtp_x1 (19) > maj3_x1 (14) > maj3_x1 (19) > aoi21_x1 (24) > oai21_x1 (29) > aoi21_x1 (35) > oai21_x1 (24) > aoi21_x1 (19) > oai21_x1 (14) > maj3_x1 (9) > xnor2_x1 (13) | 0 | none | 5.048 / 5.048 |
+| reg_add32_kogge_stone | none | dfxtp_x1 (19) > maj3_x1 (34) > maj3_x1 (29) > inv_x1 (5) > oai21_x1 (19) > aoi21_x1 (14) > oai21_x1 (9) > xnor2_x1 (13) | 1 | _412_ inv_x1 -> inv_x2 | 3.313 / 3.310 |
+| reg_add32_sklansky | none | dfxtp_x1 (19) > maj3_x1 (14) > maj3_x1 (19) > aoi21_x1 (30) > oai21_x1 (50) > aoi21_x1 (90) > xnor2_x1 (13) | 0 | none | 5.009 / 5.009 |
+| reg_add32_han_carlson | none | dfxtp_x1 (19) > maj3_x1 (14) > maj3_x1 (29) > inv_x1 (10) > oai21_x1 (24) > aoi21_x1 (19) > oai21_x1 (14) > maj3_x1 (9) > xnor2_x1 (13) | 1 | _311_ inv_x1 -> inv_x2, _299_ nor2_x1 -> nor2_x2 | 3.660 / 3.641 |
 
 <!-- results:end -->

@@ -109,19 +109,21 @@ libraries, with the reason in a comment just above it (`views.libwrite.dont_use_
 `tests/test_liberty.py` requires the mark on exactly these cells in both files):
 
 - **reduced-swing outputs** (`spec.reduced_swing`): umpa_n1 (Y), umpa_n2 (Y0, Y1),
-  umpa_n1sb (Y). An NMOS pass node reaches only about VDD - Vth (2.0-2.4 V, below the
+  umpa_n1sb (Y), umpa_n2sb (Y0, Y1). An NMOS pass node reaches only about VDD - Vth (2.0-2.4 V, below the
   80 % VDD a transition is measured to) and must be restored by an umpa_rinv_* with its
   keeper; a tool that does not know this would chain them or load them freely;
 - **unrestored pass outputs** (`views.libfunc.pass_outputs`): an output that a path of
   transistor channels joins to an input pin in the cell's hand-written CDL, never
   through VPWR or VGND. Read from the transistors, not from the cell's kind: umpa_c1
-  (Y), umpa_c2 (Y0, Y1), umpa_c1sb (Y) and the NMOS cells umpa_n1, umpa_n2, umpa_n1sb.
+  (Y), umpa_c2 (Y0, Y1), umpa_c1sb (Y) and the NMOS cells umpa_n1, umpa_n2, umpa_n1sb,
+  umpa_n2sb.
   Such an output is driven through the data inputs, so its delay depends on what
   drives them; the tables assume an ideal driver, and STA through a chain of them would
-  be optimistic. umpa_n1b and umpa_c1b pass inside too, but an inverter between the
-  pass node X and the pin drives YB: their outputs are restored and they are usable (a
-  test plants umpa_c1b without that inverter and requires YB to be found unrestored);
-- **a complement input SB** (`spec.complements`): umpa_n1sb, umpa_c1sb. The cell is
+  be optimistic. umpa_n1b, umpa_n1bsb and umpa_c1b pass inside too, but an inverter
+  between the pass node X and the pin drives YB: their outputs are restored (a test
+  plants umpa_c1b without that inverter and requires YB to be found unrestored);
+- **a complement input SB** (`spec.complements`): umpa_n1sb, umpa_n2sb, umpa_n1bsb,
+  umpa_c1sb. The cell is
   correct only with SB = !S; a synthesis tool treats SB as an independent input and
   cannot keep SB = !S;
 - **physical cells**: umpa_tap, umpa_end (no logic).

@@ -6,9 +6,9 @@ S = A + (B xor {16{SUB}}) + CI over 16 bits, CO = carry out: operand conditionin
 
 ## Size
 
-* die 107.64 x 66.24 um = 7130 um^2; core 98.44 x 49.68 um (12 rows of 4.14 um, 214 columns of 0.46 um)
-* instances: 687 = 153 logic (2 macros) + 60 taps + 474 umpa_end (row ends and fillers)
-* detailed routing: 0 violations; 463 li1 pins on routed nets, reached by 485 mcon (L1M1) vias (0 routed nets with fewer mcons than li1 pins); 0 li1 wires; wire length 5300 um
+* die 100.28 x 66.24 um = 6643 um^2; core 91.08 x 49.68 um (12 rows of 4.14 um, 198 columns of 0.46 um)
+* instances: 547 = 159 logic (2 macros) + 52 taps + 336 umpa_end (row ends and fillers)
+* detailed routing: 0 violations; 492 li1 pins on routed nets, reached by 514 mcon (L1M1) vias (0 routed nets with fewer mcons than li1 pins); 0 li1 wires; wire length 5174 um
 
 | cell | count |
 |---|---:|
@@ -19,23 +19,25 @@ S = A + (B xor {16{SUB}}) + CI over 16 bits, CO = carry out: operand conditionin
 | umpa_buf_x1 | 1 |
 | umpa_buf_x2 | 1 |
 | umpa_buf_x4 | 1 |
-| umpa_c1 | 2 |
-| umpa_c1b | 2 |
-| umpa_c1sb | 15 |
+| umpa_c1 | 1 |
+| umpa_c1b | 1 |
+| umpa_c1sb | 19 |
 | umpa_c2 | 8 |
 | umpa_dfxtp_x1 | 7 |
-| umpa_end | 474 |
+| umpa_end | 336 |
 | umpa_fa_mirror | 1 |
 | umpa_ha_x1 | 2 |
-| umpa_inv_x1 | 51 |
+| umpa_inv_x1 | 57 |
 | umpa_inv_x2 | 3 |
 | umpa_inv_x4 | 2 |
 | umpa_maj3_x1 | 1 |
 | umpa_mux2_x1 | 1 |
-| umpa_n1 | 2 |
+| umpa_n1 | 1 |
 | umpa_n1b | 1 |
-| umpa_n1sb | 12 |
+| umpa_n1bsb | 6 |
+| umpa_n1sb | 10 |
 | umpa_n2 | 1 |
+| umpa_n2sb | 1 |
 | umpa_nand2_x1 | 1 |
 | umpa_nand2_x2 | 1 |
 | umpa_nand3_x1 | 1 |
@@ -44,10 +46,10 @@ S = A + (B xor {16{SUB}}) + CI over 16 bits, CO = carry out: operand conditionin
 | umpa_nor3_x1 | 1 |
 | umpa_oai21_x1 | 1 |
 | umpa_oai22_x1 | 1 |
-| umpa_rinv_x1 | 10 |
+| umpa_rinv_x1 | 4 |
 | umpa_rinv_x2 | 3 |
 | umpa_rinv_x4 | 1 |
-| umpa_tap | 60 |
+| umpa_tap | 52 |
 | umpa_tie | 7 |
 | umpa_tiehi | 1 |
 | umpa_tielo | 1 |
@@ -58,58 +60,59 @@ S = A + (B xor {16{SUB}}) + CI over 16 bits, CO = carry out: operand conditionin
 
 | check | result | detail | seconds |
 |---|---|---|---:|
-| verilog-adder | PASS | 4016 vectors = a + (b ^ sub) + ci, outputs settled within 4.190 ns (sampled after 20 ns) | 0.6 |
+| verilog-adder | PASS | 4016 vectors = a + (b ^ sub) + ci, outputs settled within 4.197 ns (sampled after 20 ns) | 0.4 |
 | verilog-static | PASS | 200 clocked vectors = the static circuit's model | 0.0 |
-| drt | PASS | 0 detailed-routing violations | 36.1 |
-| lu-taps | PASS | 151 cells within 10.0 um of a tap in their row | 0.0 |
-| magic-drc | PASS | umpa_block: DRC clean | 8.0 |
-| lvs | PASS | umpa_block: LVS match | 3.2 |
-| klayout-kit | PASS | 0 violations (236 rule categories ran) | 18.5 |
+| drt | PASS | 0 detailed-routing violations | 12.7 |
+| lu-taps | PASS | 157 cells within 10.0 um of a tap in their row | 0.0 |
+| merge-placement | PASS | 547 instances where the DEF puts them | 0.0 |
+| magic-drc | PASS | umpa_block: DRC clean | 2.3 |
+| lvs | PASS | umpa_block: LVS match | 0.9 |
+| klayout-kit | PASS | 0 violations (236 rule categories ran) | 7.0 |
 
 ## Planted faults (each on a copy of the routed DEF)
 
 | fault | caught | detail | seconds |
 |---|---|---|---:|
-| open-net | yes | routing of net c8 removed: caught by lvs [umpa_block: LVS FAIL (netlists do not match; Final result: Netlists do not match.)] | 4.4 |
-| narrow-met1 | yes | met1 wire 0.10 um wide at (1.0-3.0, 1.0) um: caught by klayout-kit, magic-drc [umpa_block: 1 DRC errors: Metal1 width < 28 (met1.1) x1 at (1.000, 1.050, 3.000, 1.090) um; 1 violations: m1.1 x1 at edge-pair: (3,0.95;1,0.95)/(1,1.05;3,1.05)] | 13.3 |
-| missing-tap | yes | tap TAP_11 removed: caught by lu-taps [4 cells too far from a tap: r0_i_C0_b (umpa_inv_x1) at (18.86, 28.98) um: 1.84 um beyond 10.0 um of any tap; r0_x18 (ump] | 0.0 |
+| open-net | yes | routing of net c8 removed: caught by lvs [umpa_block: LVS FAIL (netlists do not match; Final result: Netlists do not match.)] | 3.4 |
+| narrow-met1 | yes | met1 wire 0.10 um wide at (1.0-3.0, 1.0) um: caught by klayout-kit, magic-drc [umpa_block: 1 DRC errors: Metal1 width < 28 (met1.1) x1 at (1.000, 1.050, 3.000, 1.090) um; 1 violations: m1.1 x1 at edge-pair: (3,0.95;1,0.95)/(1,1.05;3,1.05)] | 11.5 |
+| missing-tap | yes | tap TAP_1 removed: caught by lu-taps [1 cells too far from a tap: u_spare_umpa_n1b (umpa_n1b) at (6.44, 12.42) um: 8.74 um beyond 10.0 um of any tap] | 0.0 |
 
 ## Run time (s, measured)
 
 | step | seconds |
 |---|---:|
-| slices | 126.6 |
-| views | 2.2 |
-| verilog-sim | 0.6 |
+| views | 0.0 |
+| verilog-sim | 0.4 |
 | verilog-static | 0.1 |
-| openroad | 36.9 |
-| merge | 2.0 |
-| magic-drc | 8.0 |
-| extract | 2.8 |
-| lvs | 3.2 |
-| gds | 3.3 |
-| klayout-kit | 18.5 |
-| total | 198.5 |
+| openroad | 13.2 |
+| merge | 0.6 |
+| merge-placement | 0.0 |
+| magic-drc | 2.3 |
+| extract | 0.7 |
+| lvs | 0.9 |
+| gds | 1.0 |
+| klayout-kit | 7.0 |
+| total | 26.6 |
 
 OpenROAD steps:
 
 | step | seconds |
 |---|---:|
-| floorplan | 0.04 |
+| floorplan | 0.05 |
 | taps | 0.00 |
 | pins | 0.00 |
 | placement | 0.03 |
-| pdn | 0.01 |
-| global_route | 0.11 |
-| detailed_route | 36.10 |
-| done | 0.05 |
+| pdn | 0.00 |
+| global_route | 0.09 |
+| detailed_route | 12.74 |
+| done | 0.01 |
 
 ## Notes
 
-* LEF and Liberty: the library tree's own (lib/umpa_hv/lef/umpa_hv.lef: technology from our rule table, the site, every cell and the two slices' macros; lib/umpa_hv/lib: the typical corner); nothing of the kit's libraries is read. Tracks: li1/met1/met2 on our 0.46 um grid (met1 offset 0.23 from every row, met2 on the site boundaries), met3 and met4 the hd pitches.
+* LEF and Liberty: the library tree's own, read through the documented globs (lib/umpa_hv/lef/*.lef = umpa_hv.lef: technology from our rule table, the site, every cell and slice macro; lib/umpa_hv/lib/*_tt_3v30.lib: the typical corner); nothing of the kit's libraries is read. Tracks: li1/met1/met2 on our 0.46 um grid (met1 offset 0.23 from every row, met2 on the site boundaries), met3 and met4 the hd pitches.
 * Pin access: our signal pins are li1 strips. li1 is a routing layer of the tech LEF but routing is limited to met1..met4; the detailed router drops an mcon via (L1M1_PR*) from met1 onto the li1 strip (counts above, from the DEF); LVS proves every pin connected.
 * Taps: per row like the slices (first after the row end, then every TAP_PITCH columns, one more at the far end when needed); the lu-taps check measures it on the DEF. OpenROAD's checkerboard tapcell left the short odd-row segments beside the macros without a tap, so it is not used.
 * Macros sit on an even row boundary (their edge rails are VGND like an even row's); their rails join the rows' rails through the row-end cells by abutment.
-* Merge: Magic reads the tech LEF and the DEF with our .mag cells and the slices' .mag on its search path (hierarchical); DRC and extraction run on that, the kit deck on its GDS.
+* Merge: Magic reads the tech LEF (lef/umpa_hv_tech.tlef) and the DEF with the tree's mag/ (cells and slices) on its search path (hierarchical); DRC and extraction run on that (LVS against the schematic from cdl/umpa_hv.cdl), the kit deck on its GDS.
 
 ![umpa_block](block.png)

@@ -10,68 +10,70 @@ Written by `umpassadder density` (also `make run`).  Row template: 9 tracks = 4.
 | umpa_inv_x1 area | 11.64 um^2 | <= 6.5 um^2 | 7.62 um^2 | no |
 | umpa_n2 area | 39.57 um^2 | <= 23 um^2 | 30.47 um^2 | no |
 | umpa_fa_mirror area | 86.12 um^2 | <= 63 um^2 | 60.94 um^2 | yes |
-| mean area per transistor, pass-adder logic cells | 6.3 um^2/T | <= 4.0 um^2/T | 4.12 um^2/T | no |
+| mean area per transistor, pass-adder logic cells | 6.3 um^2/T | <= 4.0 um^2/T | 4.26 um^2/T | no |
 | mirror4 slice area | 484.1 um^2 | <= 340 um^2 | 304.7 um^2 | yes |
-| csa4_hybrid slice area | 1350.0 um^2 | <= 900 um^2 | 837.9 um^2 | yes |
+| csa4_hybrid slice area | 1350.0 um^2 | <= 900 um^2 | 716.1 um^2 | yes |
 
 ## Leaf cells
 
 | cell | width um | area um^2 | transistors | um^2 / T | hvl (same function) |
 |---|---|---|---|---|---|
 | umpa_inv_x1 | 1.84 | 7.62 | 2 | 3.81 | inv_1: 5.86 um^2 |
-| umpa_rinv_x1 | 4.14 | 17.14 | 3 | 5.71 |  |
-| umpa_rinv_x2 | 5.06 | 20.95 | 5 | 4.19 |  |
-| umpa_rinv_x4 | 6.90 | 28.57 | 9 | 3.17 |  |
+| umpa_rinv_x1 | 4.14 | 17.14 | 3 | 5.71 | no public figure |
+| umpa_rinv_x2 | 5.06 | 20.95 | 5 | 4.19 | no public figure |
+| umpa_rinv_x4 | 6.90 | 28.57 | 9 | 3.17 | no public figure |
 | umpa_n1 | 4.60 | 19.04 | 4 | 4.76 | mux2_1 (12 T): 21.49 um^2 |
-| umpa_n2 | 7.36 | 30.47 | 6 | 5.08 |  |
-| umpa_n1b | 8.74 | 36.18 | 7 | 5.17 |  |
-| umpa_n1sb | 2.76 | 11.43 | 2 | 5.71 |  |
+| umpa_n2 | 7.36 | 30.47 | 6 | 5.08 | no public figure |
+| umpa_n1b | 8.74 | 36.18 | 7 | 5.17 | no public figure |
+| umpa_n1sb | 2.76 | 11.43 | 2 | 5.71 | no public figure |
+| umpa_n2sb | 5.52 | 22.85 | 4 | 5.71 | no public figure |
+| umpa_n1bsb | 5.52 | 22.85 | 5 | 4.57 | no public figure |
 | umpa_c1 | 5.06 | 20.95 | 6 | 3.49 | mux2_1 (12 T): 21.49 um^2 |
-| umpa_c2 | 8.28 | 34.28 | 10 | 3.43 |  |
-| umpa_c1b | 6.90 | 28.57 | 8 | 3.57 |  |
-| umpa_c1sb | 3.22 | 13.33 | 4 | 3.33 |  |
-| umpa_fa_mirror | 14.72 | 60.94 | 28 | 2.18 |  |
-| umpa_inv_x2 | 2.76 | 11.43 | 4 | 2.86 |  |
-| umpa_inv_x4 | 4.60 | 19.04 | 8 | 2.38 |  |
-| umpa_buf_x1 | 2.76 | 11.43 | 4 | 2.86 |  |
-| umpa_buf_x2 | 3.68 | 15.24 | 6 | 2.54 |  |
-| umpa_buf_x4 | 5.52 | 22.85 | 10 | 2.29 |  |
-| umpa_nand2_x1 | 2.76 | 11.43 | 4 | 2.86 |  |
-| umpa_nand2_x2 | 4.60 | 19.04 | 8 | 2.38 |  |
-| umpa_nor2_x1 | 2.76 | 11.43 | 4 | 2.86 |  |
-| umpa_nor2_x2 | 4.60 | 19.04 | 8 | 2.38 |  |
-| umpa_nand3_x1 | 3.68 | 15.24 | 6 | 2.54 |  |
-| umpa_nor3_x1 | 3.68 | 15.24 | 6 | 2.54 |  |
-| umpa_aoi21_x1 | 3.68 | 15.24 | 6 | 2.54 |  |
-| umpa_oai21_x1 | 3.68 | 15.24 | 6 | 2.54 |  |
-| umpa_aoi22_x1 | 4.60 | 19.04 | 8 | 2.38 |  |
-| umpa_oai22_x1 | 4.60 | 19.04 | 8 | 2.38 |  |
-| umpa_xor2_x1 | 5.52 | 22.85 | 10 | 2.29 |  |
-| umpa_xnor2_x1 | 5.52 | 22.85 | 10 | 2.29 |  |
-| umpa_mux2_x1 | 7.36 | 30.47 | 12 | 2.54 |  |
-| umpa_maj3_x1 | 6.44 | 26.66 | 12 | 2.22 |  |
-| umpa_ha_x1 | 8.28 | 34.28 | 14 | 2.45 |  |
-| umpa_dfxtp_x1 | 12.88 | 53.32 | 20 | 2.67 |  |
-| umpa_tie | 2.76 | 11.43 | 2 | 5.71 |  |
-| umpa_tiehi | 2.76 | 11.43 | 2 | 5.71 |  |
-| umpa_tielo | 2.76 | 11.43 | 2 | 5.71 |  |
-| umpa_tap | 1.38 | 5.71 | 0 | - |  |
-| umpa_end | 0.46 | 1.90 | 0 | - |  |
+| umpa_c2 | 8.28 | 34.28 | 10 | 3.43 | no public figure |
+| umpa_c1b | 6.90 | 28.57 | 8 | 3.57 | no public figure |
+| umpa_c1sb | 3.22 | 13.33 | 4 | 3.33 | no public figure |
+| umpa_fa_mirror | 14.72 | 60.94 | 28 | 2.18 | no public figure |
+| umpa_inv_x2 | 2.76 | 11.43 | 4 | 2.86 | no public figure |
+| umpa_inv_x4 | 4.60 | 19.04 | 8 | 2.38 | no public figure |
+| umpa_buf_x1 | 2.76 | 11.43 | 4 | 2.86 | no public figure |
+| umpa_buf_x2 | 3.68 | 15.24 | 6 | 2.54 | no public figure |
+| umpa_buf_x4 | 5.52 | 22.85 | 10 | 2.29 | no public figure |
+| umpa_nand2_x1 | 2.76 | 11.43 | 4 | 2.86 | nand2_1: 9.77 um^2 |
+| umpa_nand2_x2 | 4.60 | 19.04 | 8 | 2.38 | no public figure |
+| umpa_nor2_x1 | 2.76 | 11.43 | 4 | 2.86 | no public figure |
+| umpa_nor2_x2 | 4.60 | 19.04 | 8 | 2.38 | no public figure |
+| umpa_nand3_x1 | 3.68 | 15.24 | 6 | 2.54 | no public figure |
+| umpa_nor3_x1 | 3.68 | 15.24 | 6 | 2.54 | no public figure |
+| umpa_aoi21_x1 | 3.68 | 15.24 | 6 | 2.54 | a21oi_1: 13.68 um^2 |
+| umpa_oai21_x1 | 3.68 | 15.24 | 6 | 2.54 | o21ai_1: 13.68 um^2 |
+| umpa_aoi22_x1 | 4.60 | 19.04 | 8 | 2.38 | no public figure |
+| umpa_oai22_x1 | 4.60 | 19.04 | 8 | 2.38 | no public figure |
+| umpa_xor2_x1 | 5.52 | 22.85 | 10 | 2.29 | xor2_1: 21.49 um^2 |
+| umpa_xnor2_x1 | 5.52 | 22.85 | 10 | 2.29 | no public figure |
+| umpa_mux2_x1 | 7.36 | 30.47 | 12 | 2.54 | mux2_1 (12 T): 21.49 um^2 |
+| umpa_maj3_x1 | 6.44 | 26.66 | 12 | 2.22 | no public figure |
+| umpa_ha_x1 | 8.28 | 34.28 | 14 | 2.45 | no public figure |
+| umpa_dfxtp_x1 | 12.88 | 53.32 | 20 | 2.67 | dfxtp_1: 48.84 um^2 |
+| umpa_tie | 2.76 | 11.43 | 2 | 5.71 | no public figure |
+| umpa_tiehi | 2.76 | 11.43 | 2 | 5.71 | no public figure |
+| umpa_tielo | 2.76 | 11.43 | 2 | 5.71 | no public figure |
+| umpa_tap | 1.38 | 5.71 | 0 | - | no public figure |
+| umpa_end | 0.46 | 1.90 | 0 | - | no public figure |
 
-Mean um^2 per transistor over the pass-adder logic cells (umpa_inv_x1 to umpa_fa_mirror; the target's set): 4.12; over the static cells: 2.51; over every logic cell: 3.13.
+Mean um^2 per transistor over the pass-adder logic cells (the target's set, 15 cells: umpa_inv_x1, umpa_rinv_x1, umpa_rinv_x2, umpa_rinv_x4, umpa_n1, umpa_n2, umpa_n1b, umpa_n1sb, umpa_n2sb, umpa_n1bsb, umpa_c1, umpa_c2, umpa_c1b, umpa_c1sb, umpa_fa_mirror): 4.26; over the static cells: 2.51; over every logic cell: 3.24.
 
 ## Slices
 
-Shares of the slice area (columns x rows): logic cells (two merged cells' shared columns counted once), tap cells, row ends, and fill (columns the router needed beyond the cells).
+Shares of the slice area (columns x rows): logic cells (two cells sharing an edge contact counted once), tap cells, fillers and row ends, and routing.  Routing is what the router added beyond the packed cells: rows x (slice width - packed width), the packed width being the narrowest at which every row holds its cells with the taps that width needs and its ends; fillers and ends are the rest (a row shorter than the packed width is filled).
 
-| slice | size um | area um^2 | logic cells | taps | row ends | fill |
+| slice | size um | area um^2 | logic cells | taps | fillers and ends | routing |
 |---|---|---|---|---|---|---|
-| ripple4_nmos | 47.84 x 16.56 | 792.2 | 80 % | 12 % | 2 % | 6 % |
-| ripple4_tg | 41.86 x 16.56 | 693.2 | 79 % | 10 % | 2 % | 9 % |
-| ripple4_hybrid | 48.76 x 16.56 | 807.5 | 79 % | 11 % | 2 % | 8 % |
-| csa4_nmos | 50.60 x 16.56 | 837.9 | 78 % | 11 % | 2 % | 10 % |
-| csa4_tg | 45.08 x 16.56 | 746.5 | 84 % | 12 % | 2 % | 2 % |
-| csa4_hybrid | 50.60 x 16.56 | 837.9 | 80 % | 11 % | 2 % | 8 % |
+| ripple4_nmos | 40.48 x 16.56 | 670.3 | 80 % | 10 % | 7 % | 3 % |
+| ripple4_tg | 38.64 x 16.56 | 639.9 | 78 % | 11 % | 10 % | 1 % |
+| ripple4_hybrid | 38.64 x 16.56 | 639.9 | 82 % | 11 % | 7 % | 0 % |
+| csa4_nmos | 41.86 x 16.56 | 693.2 | 80 % | 10 % | 4 % | 5 % |
+| csa4_tg | 45.08 x 16.56 | 746.5 | 84 % | 12 % | 1 % | 3 % |
+| csa4_hybrid | 43.24 x 16.56 | 716.1 | 80 % | 10 % | 9 % | 2 % |
 | mirror4 | 18.40 x 16.56 | 304.7 | 80 % | 15 % | 5 % | 0 % |
 
 ## Static cells against hvl (issue 13)

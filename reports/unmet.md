@@ -15,7 +15,7 @@ of every run.  Targets and measured values are written `<op> <number> <unit>` /
 | CI wall time on a clean clone, 8 cores | <= 15 min | 30.1 min | `.ci/run` on a clean clone | issue 12 |
 | umpa_inv_x1 area | <= 6.5 um^2 | 7.62 um^2 | `umpassadder density` (run by `make run`) | issue 10 |
 | umpa_n2 area | <= 23 um^2 | 30.47 um^2 | `umpassadder density` (run by `make run`) | issue 10 |
-| mean area per transistor, pass-adder logic cells | <= 4.0 um^2/T | 4.12 um^2/T | `umpassadder density` (run by `make run`) | issue 10 |
+| mean area per transistor, pass-adder logic cells | <= 4.0 um^2/T | 4.26 um^2/T | `umpassadder density` (run by `make run`) | issue 10 |
 | umpa_inv_x1 area / hvl inv_1 | <= 1.15 x | 1.30 x | `umpassadder density` (run by `make run`) | issue 13 |
 | umpa_inv_x1 tt delay / hvl inv_1 (0.216 ns, 10 fF) | <= 1.10 x | 1.17 x | `umpassadder density` (run by `make run`) | issue 13 |
 | umpa_nand2_x1 area / hvl nand2_1 | <= 1.15 x | 1.17 x | `umpassadder density` (run by `make run`) | issue 13 |

@@ -6,22 +6,22 @@
 
 **Function:** 4-bit adder slice: S[3:0] = A[3:0] + B[3:0] + C0, C4 = carry out.
 
-**Size:** 50.60 x 16.56 um = 837.9 um^2; **transistors:** 151
+**Size:** 43.24 x 16.56 um = 716.1 um^2; **transistors:** 147
 
-**Cells:** umpa_c1 x7, umpa_c1b x1, umpa_inv_x1 x16, umpa_n1sb x18, umpa_rinv_x1 x8, umpa_rinv_x2 x1, umpa_tie x2
+**Cells:** umpa_c1 x6, umpa_c1sb x2, umpa_inv_x1 x17, umpa_n1bsb x4, umpa_n1sb x14, umpa_rinv_x1 x4, umpa_rinv_x2 x1, umpa_tie x2
 
 ## Pins
 
 | pin | direction | edge | input capacitance tt (fF) |
 |---|---|---|---|
-| A0 | input | left | 17 |
-| B0 | input | left | 24.9 |
+| A0 | input | left | 17.2 |
+| B0 | input | left | 20.2 |
 | S0 | output | left | - |
 | A1 | input | left | 15 |
 | B1 | input | left | 13.2 |
 | S1 | output | left | - |
-| A2 | input | left | 22.5 |
-| B2 | input | left | 25 |
+| A2 | input | left | 17.2 |
+| B2 | input | left | 21.6 |
 | S2 | output | left | - |
 | A3 | input | left | 15 |
 | B3 | input | left | 13.2 |
@@ -35,7 +35,7 @@ VPWR / VGND: met2 straps at the right end. Input capacitance: the sum of the Lib
 
 | contact regions | with 2+ cuts | single | single where two fit | via regions | single vias where two fit |
 |---|---|---|---|---|---|
-| 294 | 276 | 18 | 0 | 274 | 0 |
+| 249 | 235 | 14 | 0 | 294 | 0 |
 
 ## Delay and energy
 
@@ -43,5 +43,5 @@ From reports/sim/csa4_hybrid.csv (slice simulator):
 
 | slice | corner | ok | netlist | period_ns | sample_ns | settle_ns | delay_ps | c0_c4_ps | energy_pJ | energy_vpwr_pJ | energy_inputs_pJ | keeper_static_nA | keepers_on | leak_nA | leak_max_nA | failing_vectors | rc_delay_pct | rc_c0_c4_pct | rc_energy_pct | rc_used | devices | area_um2 | wall_s | worst_vector | c0_c4_vector | split_nets | min_high_V | first_fail |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| csa4_hybrid | tt | PASS | rc | 8.0 | 7.2 | 3.227 | 2843.3 | 1927.4 | 5.4184 | 3.6891 | 1.7292 | 0.06236 | 8 of 9 | 0.1122 | 0.1376 | 0 | 18.71 | 17.83 | 15.04 | True | 143 | 822.7 | 88.7 | A=13 B=8 C0=1 -> A=2 B=6 C0=1 (A3->S2) | A=11 B=4 C0=1 (C0 rise) |  | n10=2.2085 n11=2.1285 n12=3.2948 n13=2.2034 n14=2.1746 n2=3.2979 n20=3.2991 n21=3.299 n22=3.298 n23=3.2979 n25=2.2765 n26=2.244 n27=3.2989 n28=2.2432 n29=2.2267 n3=3.2925 n5=2.1633 n6=2.1628 n7=2.1327 n8=2.1124 |  |
-| csa4_hybrid | ss | PASS | rc | 10.0 | 9.0 | 3.625 | 3300.5 | 2283.2 | 5.3468 | 3.6194 | 1.7275 | 0.02088 | 8 of 9 | 0.03741 | 0.04582 | 0 | 18.34 | 20.1 | 14.72 | True | 143 | 822.7 | 122.9 | A=13 B=8 C0=1 -> A=2 B=6 C0=1 (A3->S2) | A=9 B=6 C0=1 (C0 rise) |  | n10=2.1516 n11=2.0732 n12=3.2958 n13=2.1458 n14=2.1184 n2=3.2987 n20=3.2992 n21=3.2991 n22=3.2983 n23=3.2982 n25=2.2189 n26=2.1869 n27=3.2991 n28=2.1856 n29=2.1705 n3=3.2958 n5=2.1073 n6=2.1066 n7=2.078 n8=2.0576 |  |
+| csa4_hybrid | tt | PASS | rc | 8.0 | 7.2 | 3.269 | 2778.0 | 1849.7 | 5.1554 | 3.5558 | 1.5996 | 0.06239 | 8 of 9 | 0.1197 | 0.1462 | 0 | 16.83 | 12.31 | 11.29 | True | 147 | 716.1 | 110.9 | A=13 B=8 C0=1 -> A=2 B=6 C0=1 (A3->S2) | A=5 B=10 C0=1 (C0 rise) |  | n10=2.2138 n11=2.1307 n12=3.2961 n13=2.192 n14=2.184 n2=3.2985 n25=2.2596 n26=2.2356 n27=3.2985 n28=2.2287 n29=2.2297 n3=3.2859 n5=2.1703 n6=2.1751 n7=2.1297 n8=2.1134 x20b.X=3.2982 x21b.X=3.2985 x22b.X=3.2975 x23b.X=3.2976 |  |
+| csa4_hybrid | ss | PASS | rc | 10.0 | 9.0 | 3.809 | 3234.2 | 2151.7 | 5.0902 | 3.4844 | 1.6057 | 0.02089 | 8 of 9 | 0.0399 | 0.04867 | 0 | 16.41 | 12.52 | 11.39 | True | 147 | 716.1 | 127.1 | A=13 B=8 C0=1 -> A=2 B=6 C0=1 (A3->S2) | A=3 B=12 C0=1 (C0 rise) |  | n10=2.157 n11=2.0753 n12=3.2968 n13=2.1351 n14=2.1276 n2=3.2989 n25=2.2022 n26=2.1779 n27=3.2987 n28=2.1712 n29=2.1725 n3=3.2927 n5=2.1141 n6=2.1179 n7=2.0746 n8=2.0584 x20b.X=3.2985 x21b.X=3.2987 x22b.X=3.2979 x23b.X=3.298 |  |

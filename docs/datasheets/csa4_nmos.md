@@ -6,9 +6,9 @@
 
 **Function:** 4-bit adder slice: S[3:0] = A[3:0] + B[3:0] + C0, C4 = carry out.
 
-**Size:** 50.60 x 16.56 um = 837.9 um^2; **transistors:** 128
+**Size:** 41.86 x 16.56 um = 693.2 um^2; **transistors:** 128
 
-**Cells:** umpa_inv_x1 x14, umpa_n1sb x26, umpa_rinv_x1 x13, umpa_rinv_x2 x1, umpa_tie x2
+**Cells:** umpa_inv_x1 x14, umpa_n1bsb x10, umpa_n1sb x16, umpa_rinv_x1 x3, umpa_rinv_x2 x1, umpa_tie x2
 
 ## Pins
 
@@ -20,13 +20,13 @@
 | A1 | input | left | 15 |
 | B1 | input | left | 13.2 |
 | S1 | output | left | - |
-| A2 | input | left | 13.8 |
-| B2 | input | left | 18.5 |
+| A2 | input | left | 21.5 |
+| B2 | input | left | 20.2 |
 | S2 | output | left | - |
 | A3 | input | left | 15 |
 | B3 | input | left | 13.2 |
 | S3 | output | left | - |
-| C0 | input | bottom | 13.2 |
+| C0 | input | bottom | 14.2 |
 | C4 | output | top | - |
 
 VPWR / VGND: met2 straps at the right end. Input capacitance: the sum of the Liberty capacitances of the cell pins on the port's net (wire not included).
@@ -35,7 +35,7 @@ VPWR / VGND: met2 straps at the right end. Input capacitance: the sum of the Lib
 
 | contact regions | with 2+ cuts | single | single where two fit | via regions | single vias where two fit |
 |---|---|---|---|---|---|
-| 255 | 227 | 28 | 0 | 275 | 0 |
+| 223 | 205 | 18 | 0 | 309 | 0 |
 
 ## Delay and energy
 
@@ -43,5 +43,5 @@ From reports/sim/csa4_nmos.csv (slice simulator):
 
 | slice | corner | ok | netlist | period_ns | sample_ns | settle_ns | delay_ps | c0_c4_ps | energy_pJ | energy_vpwr_pJ | energy_inputs_pJ | keeper_static_nA | keepers_on | leak_nA | leak_max_nA | failing_vectors | rc_delay_pct | rc_c0_c4_pct | rc_energy_pct | rc_used | devices | area_um2 | wall_s | worst_vector | c0_c4_vector | split_nets | min_high_V | first_fail |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| csa4_nmos | tt | PASS | rc | 8.0 | 7.2 | 3.093 | 2629.1 | 1808.9 | 4.9314 | 3.5296 | 1.4018 | 0.07518 | 11 of 14 | 0.1139 | 0.1317 | 0 | 18.91 | 19.38 | 15.82 | True | 128 | 837.9 | 97.0 | A=10 B=4 C0=1 -> A=5 B=11 C0=0 (A3->S3) | A=13 B=2 C0=1 (C0 rise) |  | n1=3.2998 n10=2.2176 n11=2.1469 n12=3.2955 n13=2.1983 n14=2.1939 n16=3.2998 n17=3.2999 n18=3.2997 n19=3.2998 n2=3.298 n20=3.2989 n21=3.299 n22=3.2978 n23=3.298 n25=2.2755 n26=2.2429 n27=3.2989 n28=2.2346 n29=2.2446 n3=3.2967 n4=3.3 n5=2.1817 n6=2.178 n7=2.1356 n8=2.1354 |  |
-| csa4_nmos | ss | PASS | rc | 10.0 | 9.0 | 3.646 | 3082.3 | 2087.0 | 4.8739 | 3.471 | 1.4029 | 0.02512 | 11 of 14 | 0.03792 | 0.04384 | 0 | 18.51 | 16.49 | 16.06 | True | 128 | 837.9 | 108.7 | A=10 B=4 C0=1 -> A=5 B=11 C0=0 (A3->S3) | A=11 B=4 C0=1 (C0 rise) |  | n1=3.2999 n10=2.1603 n11=2.0909 n12=3.2962 n13=2.1411 n14=2.1371 n16=3.2999 n17=3.2999 n18=3.2998 n19=3.2999 n2=3.2983 n20=3.299 n21=3.299 n22=3.2981 n23=3.2984 n25=2.2179 n26=2.186 n27=3.2991 n28=2.178 n29=2.1874 n3=3.2972 n4=3.3 n5=2.1251 n6=2.1213 n7=2.0801 n8=2.0796 |  |
+| csa4_nmos | tt | PASS | rc | 8.0 | 7.2 | 3.068 | 2572.5 | 1631.9 | 4.8791 | 3.3102 | 1.5689 | 0.07517 | 11 of 14 | 0.1138 | 0.1317 | 0 | 10.44 | 5.98 | 10.13 | True | 128 | 693.2 | 86.0 | A=10 B=4 C0=1 -> A=5 B=11 C0=0 (A3->S3) | A=15 B=0 C0=1 (C0 rise) |  | n10=2.2104 n11=2.1386 n12=3.2945 n13=2.1889 n14=2.1897 n18=3.2997 n25=2.2604 n26=2.2415 n27=3.2985 n28=2.2428 n29=2.2406 n4=3.2999 n5=2.1658 n6=2.1681 n7=2.1261 n8=2.131 x16b.X=3.2997 x17b.X=3.2998 x19b.X=3.2997 x1b.X=3.2998 x20b.X=3.2985 x21b.X=3.2984 x22b.X=3.2977 x23b.X=3.2979 x2b.X=3.2975 x3b.X=3.2963 |  |
+| csa4_nmos | ss | PASS | rc | 10.0 | 9.0 | 3.535 | 3014.0 | 1938.6 | 4.828 | 3.2564 | 1.5716 | 0.02511 | 11 of 14 | 0.03791 | 0.04384 | 0 | 9.64 | 7.72 | 9.65 | True | 128 | 693.2 | 97.8 | A=14 B=0 C0=1 -> A=1 B=15 C0=0 (A3->S3) | A=3 B=12 C0=1 (C0 rise) |  | n10=2.1536 n11=2.0831 n12=3.2954 n13=2.132 n14=2.133 n18=3.2999 n25=2.2033 n26=2.1839 n27=3.2988 n28=2.1851 n29=2.1832 n4=3.2999 n5=2.1098 n6=2.112 n7=2.071 n8=2.0755 x16b.X=3.2997 x17b.X=3.2997 x19b.X=3.2997 x1b.X=3.2997 x20b.X=3.2987 x21b.X=3.2988 x22b.X=3.2981 x23b.X=3.2981 x2b.X=3.2978 x3b.X=3.2969 |  |

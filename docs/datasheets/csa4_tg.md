@@ -43,5 +43,5 @@ From reports/sim/csa4_tg.csv (slice simulator):
 
 | slice | corner | ok | netlist | period_ns | sample_ns | settle_ns | delay_ps | c0_c4_ps | energy_pJ | energy_vpwr_pJ | energy_inputs_pJ | keeper_static_nA | keepers_on | leak_nA | leak_max_nA | failing_vectors | rc_delay_pct | rc_c0_c4_pct | rc_energy_pct | rc_used | devices | area_um2 | wall_s | worst_vector | c0_c4_vector | split_nets | min_high_V | first_fail |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| csa4_tg | tt | PASS | rc | 8.0 | 7.2 | 3.174 | 2778.7 | 1379.8 | 5.7627 | 3.7406 | 2.0221 | 0.1293 | 1 of 1 | 0.1035 | 0.1336 | 0 | 20.26 | 19.07 | 15.52 | True | 167 | 738.9 | 125.5 | A=10 B=12 C0=1 -> A=1 B=7 C0=0 (B3->S2) | A=1 B=14 C0=1 (C0 rise) |  |  |  |
-| csa4_tg | ss | PASS | rc | 10.0 | 9.0 | 3.534 | 3170.8 | 1528.3 | 5.682 | 3.6533 | 2.0287 | 0.04316 | 1 of 1 | 0.03458 | 0.04459 | 0 | 19.62 | 16.79 | 15.53 | True | 167 | 738.9 | 138.8 | A=10 B=12 C0=1 -> A=1 B=7 C0=0 (B3->S2) | A=3 B=12 C0=1 (C0 rise) |  |  |  |
+| csa4_tg | tt | PASS | rc | 8.0 | 7.2 | 2.873 | 2408.1 | 1248.7 | 5.638 | 3.5917 | 2.0463 | 0.1465 | 1 of 1 | 0.1143 | 0.1465 | 0 | 17.96 | 10.28 | 13.37 | True | 175 | 746.5 | 115.0 | A=13 B=12 C0=1 -> A=2 B=2 C0=1 (B3->S2) | A=15 B=0 C0=1 (C0 rise) |  |  |  |
+| csa4_tg | ss | PASS | rc | 8.0 | 7.2 | 3.246 | 2738.7 | 1432.1 | 5.5317 | 3.4941 | 2.0376 | 0.04886 | 1 of 1 | 0.03815 | 0.04886 | 0 | 17.74 | 14.67 | 13.55 | True | 175 | 746.5 | 117.8 | A=13 B=8 C0=1 -> A=2 B=6 C0=1 (B3->S2) | A=15 B=0 C0=1 (C0 rise) |  |  |  |

@@ -6,27 +6,27 @@
 
 **Function:** 4-bit adder slice: S[3:0] = A[3:0] + B[3:0] + C0, C4 = carry out.
 
-**Size:** 48.76 x 16.56 um = 807.5 um^2; **transistors:** 135
+**Size:** 38.64 x 16.56 um = 639.9 um^2; **transistors:** 127
 
-**Cells:** umpa_c1 x2, umpa_c1b x2, umpa_inv_x1 x13, umpa_n1 x2, umpa_n1sb x12, umpa_n2 x1, umpa_rinv_x1 x10, umpa_rinv_x2 x1, umpa_tie x4
+**Cells:** umpa_c1sb x4, umpa_inv_x1 x18, umpa_n1bsb x6, umpa_n1sb x10, umpa_rinv_x1 x4, umpa_rinv_x2 x1, umpa_tie x4
 
 ## Pins
 
 | pin | direction | edge | input capacitance tt (fF) |
 |---|---|---|---|
-| A0 | input | left | 16.9 |
-| B0 | input | left | 19.6 |
+| A0 | input | left | 12.3 |
+| B0 | input | left | 14.9 |
 | S0 | output | left | - |
-| A1 | input | left | 10.5 |
+| A1 | input | left | 11.2 |
 | B1 | input | left | 13.2 |
 | S1 | output | left | - |
-| A2 | input | left | 16.9 |
-| B2 | input | left | 19.6 |
+| A2 | input | left | 12.3 |
+| B2 | input | left | 15.6 |
 | S2 | output | left | - |
-| A3 | input | left | 10.5 |
+| A3 | input | left | 11.2 |
 | B3 | input | left | 13.2 |
 | S3 | output | left | - |
-| C0 | input | bottom | 18 |
+| C0 | input | bottom | 18.4 |
 | C4 | output | top | - |
 
 VPWR / VGND: met2 straps at the right end. Input capacitance: the sum of the Liberty capacitances of the cell pins on the port's net (wire not included).
@@ -35,7 +35,7 @@ VPWR / VGND: met2 straps at the right end. Input capacitance: the sum of the Lib
 
 | contact regions | with 2+ cuts | single | single where two fit | via regions | single vias where two fit |
 |---|---|---|---|---|---|
-| 274 | 252 | 22 | 0 | 207 | 0 |
+| 227 | 211 | 16 | 0 | 251 | 0 |
 
 ## Delay and energy
 
@@ -43,5 +43,5 @@ From reports/sim/ripple4_hybrid.csv (slice simulator):
 
 | slice | corner | ok | netlist | period_ns | sample_ns | settle_ns | delay_ps | c0_c4_ps | energy_pJ | energy_vpwr_pJ | energy_inputs_pJ | keeper_static_nA | keepers_on | leak_nA | leak_max_nA | failing_vectors | rc_delay_pct | rc_c0_c4_pct | rc_energy_pct | rc_used | devices | area_um2 | wall_s | worst_vector | c0_c4_vector | split_nets | min_high_V | first_fail |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ripple4_hybrid | tt | PASS | rc | 12.0 | 10.8 | 4.9 | 4339.3 | 3946.0 | 5.6464 | 4.2924 | 1.354 | 0.08467 | 9 of 11 | 0.1247 | 0.1489 | 0 | 17.02 | 15.19 | 11.51 | True | 135 | 807.5 | 110.1 | A=4 B=10 C0=1 -> A=11 B=5 C0=0 (B1->S3) | A=1 B=14 C0=1 (C0 rise) |  | n1=3.2998 n10=3.2999 n11=3.2997 n12=3.2994 n13=3.2999 n14=2.2961 n15=2.2743 n17=3.2985 n19=2.2919 n2=3.2993 n20=2.2773 n3=3.2998 n4=2.3039 n5=2.266 n7=3.2987 n9=3.2999 |  |
-| ripple4_hybrid | ss | PASS | rc | 16.0 | 14.4 | 5.695 | 5105.5 | 4708.2 | 5.552 | 4.2059 | 1.3461 | 0.02825 | 9 of 11 | 0.04153 | 0.04955 | 0 | 15.13 | 14.45 | 10.66 | True | 135 | 807.5 | 115.2 | A=4 B=10 C0=1 -> A=11 B=5 C0=0 (B1->S3) | A=1 B=14 C0=1 (C0 rise) |  | n1=3.2999 n10=3.2999 n11=3.2998 n12=3.2995 n13=3.2999 n14=2.2403 n15=2.2212 n17=3.2989 n19=2.2355 n2=3.2994 n20=2.223 n3=3.2999 n4=2.2498 n5=2.2134 n7=3.299 n9=3.2999 |  |
+| ripple4_hybrid | tt | PASS | rc | 12.0 | 10.8 | 4.578 | 4100.1 | 3864.8 | 5.5567 | 4.267 | 1.2897 | 0.08033 | 9 of 11 | 0.1177 | 0.136 | 0 | 11.42 | 9.71 | 11.01 | True | 127 | 639.9 | 67.2 | A=15 B=8 C0=0 -> A=2 B=5 C0=1 (A3->S3) | A=1 B=14 C0=1 (C0 rise) |  | n13=3.2999 n14=2.254 n15=2.2431 n17=3.2975 n19=2.2868 n20=2.268 n3=3.2999 n4=2.2596 n5=2.2698 n7=3.2986 x10b.X=3.2998 x11b.X=3.2998 x12b.X=3.2989 x1b.X=3.2997 x2b.X=3.2992 x9b.X=3.2997 |  |
+| ripple4_hybrid | ss | PASS | rc | 16.0 | 14.4 | 5.408 | 4852.9 | 4593.2 | 5.5023 | 4.1858 | 1.3165 | 0.02681 | 9 of 11 | 0.0392 | 0.04527 | 0 | 8.68 | 8.68 | 10.94 | True | 127 | 639.9 | 72.0 | A=15 B=8 C0=0 -> A=2 B=5 C0=1 (A3->S3) | A=1 B=14 C0=1 (C0 rise) |  | n13=3.2999 n14=2.1998 n15=2.1911 n17=3.2981 n19=2.2299 n20=2.2146 n3=3.2999 n4=2.2065 n5=2.2174 n7=3.2989 x10b.X=3.2998 x11b.X=3.2997 x12b.X=3.2989 x1b.X=3.2996 x2b.X=3.2991 x9b.X=3.2997 |  |

@@ -5,15 +5,15 @@ Delay: first changing slice input pin at VDD/2 to the last output crossing VDD/2
 
 | corner | ok | netlist | period_ns | sample_ns | settle_ns | delay_ps | c0_c4_ps | energy_pJ | energy_vpwr_pJ | energy_inputs_pJ | keeper_static_nA | keepers_on | leak_nA | leak_max_nA | failing_vectors | rc_delay_pct | rc_c0_c4_pct | rc_energy_pct | rc_used | devices | area_um2 | wall_s | worst_vector | c0_c4_vector | split_nets |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | PASS | rc | 8.0 | 7.2 | 3.093 | 2629.1 | 1808.9 | 4.9314 | 3.5296 | 1.4018 | 0.07518 | 11 of 14 | 0.1139 | 0.1317 | 0 | 18.91 | 19.38 | 15.82 | True | 128 | 837.9 | 77.5 | A=10 B=4 C0=1 -> A=5 B=11 C0=0 (A3->S3) | A=13 B=2 C0=1 (C0 rise) |  |
-| ss | PASS | rc | 10.0 | 9.0 | 3.646 | 3082.3 | 2087.0 | 4.8739 | 3.4709 | 1.4029 | 0.02512 | 11 of 14 | 0.03792 | 0.04384 | 0 | 18.51 | 16.49 | 16.06 | True | 128 | 837.9 | 80.6 | A=10 B=4 C0=1 -> A=5 B=11 C0=0 (A3->S3) | A=11 B=4 C0=1 (C0 rise) |  |
+| tt | PASS | rc | 8.0 | 7.2 | 3.068 | 2572.5 | 1631.9 | 4.8791 | 3.3102 | 1.5689 | 0.07517 | 11 of 14 | 0.1138 | 0.1317 | 0 | 10.44 | 5.98 | 10.13 | True | 128 | 693.2 | 54.0 | A=10 B=4 C0=1 -> A=5 B=11 C0=0 (A3->S3) | A=15 B=0 C0=1 (C0 rise) |  |
+| ss | PASS | rc | 10.0 | 9.0 | 3.535 | 3014.0 | 1938.6 | 4.828 | 3.2564 | 1.5716 | 0.02511 | 11 of 14 | 0.03791 | 0.04384 | 0 | 9.64 | 7.72 | 9.65 | True | 128 | 693.2 | 59.0 | A=14 B=0 C0=1 -> A=1 B=15 C0=0 (A3->S3) | A=3 B=12 C0=1 (C0 rise) |  |
 
 ## Parasitic R
 
 A short sequence runs on the C extraction, the RC extraction and the RC extraction without the VGND/VPWR resistor mesh, in parallel processes; the full run uses RC if RC moves the worst delay, the C0->C4 delay or the energy by more than 2 % (and drops the rail mesh only if that moves nothing by more than 0.5 %). If C is kept, the worst transitions of the full run are re-run on C and RC to confirm.
 
-- tt (18 steps: the first vectors of the order + 6 C0 arc steps): worst delay C 1952.159 / RC 2321.289 ps (18.91 %), C0->C4 C 1515.278 / RC 1808.912 ps (19.38 %), energy C 3.554 / RC 4.117 pJ (15.82 %); RC with the VGND/VPWR resistor mesh dropped differs from full RC by at most 0.0 % -> full run on RC (rail mesh dropped).
-- ss (18 steps: the first vectors of the order + 6 C0 arc steps): worst delay C 2261.721 / RC 2680.371 ps (18.51 %), C0->C4 C 1791.691 / RC 2087.206 ps (16.49 %), energy C 3.498 / RC 4.06 pJ (16.06 %); RC with the VGND/VPWR resistor mesh dropped differs from full RC by at most 0.0 % -> full run on RC (rail mesh dropped).
+- tt (18 steps: the first vectors of the order + 6 C0 arc steps): worst delay C 2058.879 / RC 2273.793 ps (10.44 %), C0->C4 C 1534.836 / RC 1626.696 ps (5.98 %), energy C 3.625 / RC 3.992 pJ (10.13 %); RC with the VGND/VPWR resistor mesh dropped differs from full RC by at most 0.0 % -> full run on RC (rail mesh dropped).
+- ss (18 steps: the first vectors of the order + 6 C0 arc steps): worst delay C 2402.058 / RC 2633.635 ps (9.64 %), C0->C4 C 1795.958 / RC 1934.534 ps (7.72 %), energy C 3.585 / RC 3.931 pJ (9.65 %); RC with the VGND/VPWR resistor mesh dropped differs from full RC by at most 0.0 % -> full run on RC (rail mesh dropped).
 
 Vector order: each vector follows the unused vector whose outputs differ most; outputs changed per step: 5 of 5 in 496 steps, 4 of 5 in 15 steps (the optimum: all five flip only between output words s and 31 - s).
 
@@ -23,36 +23,36 @@ Outputs of NMOS pass cells (umpa_n1/umpa_n2), TG outputs fed by them, and the in
 
 | node | tt | ss |
 |---|---|---|
-| n1 | 3.2998 | 3.2999 |
-| n10 | 2.2176 | 2.1603 |
-| n11 | 2.1469 | 2.0909 |
-| n12 | 3.2955 | 3.2962 |
-| n13 | 2.1983 | 2.1411 |
-| n14 | 2.1939 | 2.1371 |
-| n16 | 3.2998 | 3.2999 |
-| n17 | 3.2999 | 3.2999 |
-| n18 | 3.2997 | 3.2998 |
-| n19 | 3.2998 | 3.2999 |
-| n2 | 3.298 | 3.2983 |
-| n20 | 3.2989 | 3.299 |
-| n21 | 3.299 | 3.299 |
-| n22 | 3.2978 | 3.2981 |
-| n23 | 3.298 | 3.2984 |
-| n25 | 2.2755 | 2.2179 |
-| n26 | 2.2429 | 2.186 |
-| n27 | 3.2989 | 3.2991 |
-| n28 | 2.2346 | 2.178 |
-| n29 | 2.2446 | 2.1874 |
-| n3 | 3.2967 | 3.2972 |
-| n4 | 3.3 | 3.3 |
-| n5 | 2.1817 | 2.1251 |
-| n6 | 2.178 | 2.1213 |
-| n7 | 2.1356 | 2.0801 |
-| n8 | 2.1354 | 2.0796 |
+| n10 | 2.2104 | 2.1536 |
+| n11 | 2.1386 | 2.0831 |
+| n12 | 3.2945 | 3.2954 |
+| n13 | 2.1889 | 2.132 |
+| n14 | 2.1897 | 2.133 |
+| n18 | 3.2997 | 3.2999 |
+| n25 | 2.2604 | 2.2033 |
+| n26 | 2.2415 | 2.1839 |
+| n27 | 3.2985 | 3.2988 |
+| n28 | 2.2428 | 2.1851 |
+| n29 | 2.2406 | 2.1832 |
+| n4 | 3.2999 | 3.2999 |
+| n5 | 2.1658 | 2.1098 |
+| n6 | 2.1681 | 2.112 |
+| n7 | 2.1261 | 2.071 |
+| n8 | 2.131 | 2.0755 |
+| x16b.X | 3.2997 | 3.2997 |
+| x17b.X | 3.2998 | 3.2997 |
+| x19b.X | 3.2997 | 3.2997 |
+| x1b.X | 3.2998 | 3.2997 |
+| x20b.X | 3.2985 | 3.2987 |
+| x21b.X | 3.2984 | 3.2988 |
+| x22b.X | 3.2977 | 3.2981 |
+| x23b.X | 3.2979 | 3.2981 |
+| x2b.X | 3.2975 | 3.2978 |
+| x3b.X | 3.2963 | 3.2969 |
 
 ## Result per corner
 
-- tt: PASS: 512 vectors + 48 C0 arcs ok at tt: delay 2629 ps, C0->C4 1809 ps, 4.931 pJ/op (wall 77.5 s)
-- ss: PASS: 512 vectors + 48 C0 arcs ok at ss: delay 3082 ps, C0->C4 2087 ps, 4.874 pJ/op (wall 80.6 s)
+- tt: PASS: 512 vectors + 48 C0 arcs ok at tt: delay 2572 ps, C0->C4 1632 ps, 4.879 pJ/op (wall 54.0 s)
+- ss: PASS: 512 vectors + 48 C0 arcs ok at ss: delay 3014 ps, C0->C4 1939 ps, 4.828 pJ/op (wall 59.0 s)
 
 Plots: csa4_nmos_delays.png, csa4_nmos_tt_worst.png, csa4_nmos_ss_worst.png
