@@ -184,6 +184,25 @@ CELL_CORNERS = ["tt", "ss"]
 
 
 @pytest.fixture(scope="session")
+def macro_build(tmp_path_factory: pytest.TempPathFactory, worker_id: str,
+                request: pytest.FixtureRequest) -> Path:
+    """csa8_hybrid built once per session (``Macro``: design, flat proof, the slices'
+    CP-SAT placements, the top cell and its CDL): the folder holding csa8_hybrid.mag."""
+    from tool_required import require_tools
+    from umpassadder.macros.macro import Macro
+    require_tools("magic")
+
+    def compute(out: Path) -> Path:
+        m = Macro.from_name(MACRO)
+        m.place()
+        return m.write(out / MACRO).parent
+    return shared(tmp_path_factory, worker_id, "shared_macro", compute, _module(request))
+
+
+MACRO = "csa8_hybrid"     # the macro CI builds and signs off (the other styles: make run)
+
+
+@pytest.fixture(scope="session")
 def cells_run(tmp_path_factory: pytest.TempPathFactory, worker_id: str,
               request: pytest.FixtureRequest):  # type: ignore[no-untyped-def]
     """``check cells`` on every cell at tt and ss, once per session (cells_check.run_cells

@@ -90,7 +90,7 @@ _ITEMS: dict[str, dict[str, tuple[tuple[type, ...], bool]]] = {
     # list field -> {key: (types, required)}
     "trunks": {"net": ((str,), True), "row": (_INT, True), "track": (_INT, True),
                "x0": (_INT, True), "x1": (_INT, True), "left_port": ((bool,), False),
-               "layer": ((str,), False)},
+               "layer": ((str,), False), "right_port": ((bool,), False)},
     "contacts": {"kind": ((str,), True), "net": ((str,), True), "row": (_INT, True),
                  "col": (_INT, True), "track": (_INT, True),
                  "double": ((int, type(None)), False), "to_track": ((int, type(None)), False),

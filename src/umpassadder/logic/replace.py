@@ -606,13 +606,25 @@ def _level(delays: dict[str, int], depth: int) -> tuple:
     return (prof[0] if prof else 0, depth, prof)
 
 
-def replace_isomorphic_steps(diagram: Diagram, max_steps: int | None = None
+def replace_isomorphic_steps(diagram: Diagram, max_steps: int | None = None,
+                             keep_root: str | None = None
                              ) -> tuple[Diagram, list[ReplaceStep]]:
-    """Apply the greedy rule of the module docstring; return the result and the steps taken."""
+    """Apply the greedy rule of the module docstring; return the result and the steps taken.
+
+    ``keep_root``: a variable that no replacement may take into a new variable (a group
+    whose ``g`` depends on it is no candidate), so it stays the select nearest the
+    outputs: the conditional-sum block (``keep_root="C0"``: every inner carry becomes a
+    pair such as C20 / C21, given the carry-in, and the carry-in selects last)."""
     cur = diagram.compact()
     steps: list[ReplaceStep] = []
+    if keep_root is not None and keep_root not in cur.order:
+        raise ValueError(f"keep_root {keep_root!r} is not a variable of the diagram")
     while max_steps is None or len(steps) < max_steps:
         groups = find_groups(cur)
+        if keep_root is not None:
+            bit = 1 << cur.pos(keep_root)
+            groups = [grp for grp, m in zip(groups, _support_masks(cur, [g.g for g in groups]))
+                      if not m & bit]
         for i, grp in enumerate(groups):
             cur.insert_var(f"~X{i}", cur.pos(grp.after) + 1)
         ev = _Evaluator(cur)
@@ -685,6 +697,8 @@ def replace_isomorphic_steps(diagram: Diagram, max_steps: int | None = None
     return cur, steps
 
 
-def replace_isomorphic(diagram: Diagram, max_steps: int | None = None) -> Diagram:
-    """Partial-diagram replacement by the greedy rule of the module docstring."""
-    return replace_isomorphic_steps(diagram, max_steps)[0]
+def replace_isomorphic(diagram: Diagram, max_steps: int | None = None,
+                       keep_root: str | None = None) -> Diagram:
+    """Partial-diagram replacement by the greedy rule of the module docstring
+    (``keep_root``: see :func:`replace_isomorphic_steps`)."""
+    return replace_isomorphic_steps(diagram, max_steps, keep_root)[0]

@@ -19,7 +19,7 @@ def _subckt_ports(cdl: Path, cell: str) -> list[str]:
 def slice_top_cdl(nl: SliceNetlist) -> str:
     """The slice's top subcircuit alone: one X line per instance, wired as the mapped
     netlist says (the cells' subcircuits are not included)."""
-    ports = [p.name for p in nl.ports] + ["VGND", "VPWR"]
+    ports = list(dict.fromkeys(p.name for p in nl.ports)) + ["VGND", "VPWR"]
     out = [f".subckt {nl.name} {' '.join(ports)}"]
     supply = {"VGND": "VGND", "VNB": "VGND", "VPB": "VPWR", "VPWR": "VPWR"}
     for inst in nl.instances:

@@ -65,6 +65,7 @@ class Params:
     met3: bool = True         # route trunks on met3 too (pitch.M3_TRACKS)
     merge: bool = True        # let pass cells share diffusion (mirror and overlap)
     max_widen: int = 12       # width steps tried before giving up
+    min_width: int = 0        # start no narrower (slices that must share one width)
 
 
 def _solver(p: Params, limit: float | None = None) -> cp_model.CpSolver:
@@ -152,8 +153,7 @@ def place_global(pb: Problem, width: int, p: Params, hint: dict[str, int] | None
     for nr in pb.netrows:
         pts = [_pin_expr(ref, xs) for ref in nr.pins]
         pts += [xs[ref.inst] + ref.pin.bar[2] for ref in nr.pins if ref.pin.bar]
-        if nr.left_port:
-            pts.append(m.NewConstant(0))
+        pts += [m.NewConstant(c) for c in nr.edge_cols(width)]
         if nr.net in vcol:
             pts.append(vcol[nr.net])
         lo, hi = m.NewIntVar(0, width, ""), m.NewIntVar(0, width, "")
@@ -261,166 +261,187 @@ def route(pb: Problem, width: int, pos: dict[str, int], p: Params
     track there and whose met2 pad must not land on another net's vertical."""
     out = []
     for r, insts in enumerate(pb.rows):
-        m = cp_model.CpModel()
-        per_track: dict[int, list] = {}          # met1 track -> intervals
-        per_m3: dict[int, list] = {}             # met3 track -> intervals
-        rows = [nr for nr in pb.netrows if nr.row == r]
-        choice: dict[str, dict[tuple[str, int], cp_model.IntVar]] = {}
-        owned: dict[tuple[str, tuple[int, int, int]], list] = {}
-        vert = _verticals_in_row(pb, pos, r)
-        assume: dict[int, str] = {}
-        for nr in rows:
-            for t in nr.tracks:
-                for ref in nr.via_bars(t):
-                    owned.setdefault((ref.inst, ref.pin.via_bar), [])
-        dbl: dict[tuple, list[tuple[int, cp_model.IntVar]]] = {}
-        # redundant-cut pads by (net, column, track): an mcon on a pin and the via1 of the
-        # net's vertical in the same column share one met1 pad there
-        pads: dict[tuple[str, int, int], list[cp_model.IntVar]] = {}
-        spans: dict[tuple[str, str, int], tuple[int, int]] = {}
-        landing: dict[tuple[str, int, int], list[tuple[int, int, cp_model.IntVar]]] = {}
-        land_at: dict[int, list[cp_model.IntVar]] = {}
-        for nr in rows:
-            pin_cols = [ref.col(pos) for ref in nr.pins]
-            cols = pin_cols + [pos[ref.inst] + ref.pin.bar[2] for ref in nr.pins if ref.pin.bar]
-            if nr.left_port:
-                cols.append(0)
-            if f"v:{nr.net}" in pos:
-                cols.append(pos[f"v:{nr.net}"])
-            bs: dict[tuple[str, int], cp_model.IntVar] = {}
-            for t in nr.tracks:
-                extra = []
-                for ref in nr.via_bars(t):      # run into the cell's bar: cover it
-                    _bt, a, b = ref.pin.via_bar
-                    extra += [pos[ref.inst] + a, pos[ref.inst] + b]
-                lo, hi = min(cols + extra), max(cols + extra)
-                spans[(nr.net, "met1", t)] = (lo, hi)
-                bt = m.NewBoolVar(f"t{t}")
-                bs[("met1", t)] = bt
-                per_track.setdefault(t, []).append(
-                    m.NewOptionalIntervalVar(lo, hi - lo + 2, hi + 2, bt, ""))
-                for ref in nr.via_bars(t):
-                    owned[(ref.inst, ref.pin.via_bar)].append(bt)
-            # met3 only for a trunk a column long at least: a one-column met3 trunk is
-            # below the met3 minimum area (R.M3_AREA; two cells sharing a contact put a
-            # net's pins in one column)
-            for k in (nr.m3_tracks if p.met3 and max(cols) > min(cols) else ()):
-                lo, hi = min(cols), max(cols)
-                spans[(nr.net, "met3", k)] = (lo, hi)
-                bk = m.NewBoolVar(f"m3_{k}")
-                bs[("met3", k)] = bk
-                per_m3.setdefault(k, []).append(
-                    m.NewOptionalIntervalVar(lo, hi - lo + 2, hi + 2, bk, ""))
-                # each pin's stack puts its mcon on a met1 track t near k and its via1 and
-                # via2 (joined by a met2 stub up to k) on the pin's column, or one column
-                # aside through a met1 jog when another net's vertical stands on the pin;
-                # the met1 it takes blocks track t there, and no other stack lands in
-                # that column
-                for ref, c in zip(nr.pins, pin_cols):
-                    ys = []
-                    for t in ref.pin.tracks:
-                        if abs(t - k) > STUB_TRACKS:
-                            continue
-                        for c2 in (c, c - 1, c + 1):
-                            # the landing stays under the net's met3 trunk
-                            if not lo <= c2 <= hi or vert.get(c2, nr.net) != nr.net:
-                                continue
-                            y = m.NewBoolVar("")
-                            a0, a1 = min(c, c2), max(c, c2)
-                            per_track.setdefault(t, []).append(
-                                m.NewOptionalIntervalVar(a0, a1 - a0 + 2, a1 + 2, y, ""))
-                            landing.setdefault((nr.net, c, k), []).append((t, c2, y))
-                            land_at.setdefault(c2, []).append(y)
-                            ys.append(y)
-                    m.Add(sum(ys) == 1).OnlyEnforceIf(bk)
-                    m.Add(sum(ys) == 0).OnlyEnforceIf(bk.Not())
-            if _EXPLAIN:
-                lit = m.NewBoolVar(f"net_{nr.net}")
-                m.AddExactlyOne(bs.values()).OnlyEnforceIf(lit)
-                m.AddAssumption(lit)
-                assume[lit.Index()] = nr.net
-            else:
-                m.AddExactlyOne(bs.values())
-            choice[nr.net] = bs
-            sites = [(("m", ref.inst, ref.pin.name), ref.col(pos), ref.pin.tracks)
-                     for ref in nr.pins if not ref.pin.bar]
-            if f"v:{nr.net}" in pos:
-                sites.append((("v", nr.net), pos[f"v:{nr.net}"], M1_TRACKS))
-            for key, col, allowed in (sites if p.redundant else []):
-                zs = []
-                for (layer, t), bt in bs.items():
-                    if t not in allowed or layer == "met3":
-                        continue             # reached through a bar, or a stack: one mcon
-                    for t2 in (t - 1, t + 1):
-                        if t2 not in allowed or t2 not in M1_TRACKS:
-                            continue
-                        z = m.NewBoolVar("")
-                        m.AddImplication(z, bt)
-                        pads.setdefault((nr.net, col, t2), []).append(z)
-                        zs.append(z)
-                        dbl.setdefault(key, []).append((t2, z))
-                if zs:
-                    m.AddAtMostOne(zs)
-        for lits in land_at.values():
-            if len(lits) > 1:
-                m.AddAtMostOne(lits)
-        for (_net, col, t2), zs in pads.items():
-            pad = zs[0]
-            if len(zs) > 1:
-                pad = m.NewBoolVar("")
-                m.AddMaxEquality(pad, zs)
-            per_track.setdefault(t2, []).append(m.NewOptionalIntervalVar(col, 2, col + 2, pad, ""))
-        for inst in insts:
-            x = pos[inst.name]
-            for bar in pb.cells[inst.cell].obstructions:
-                if _is_pin_bar(pb, inst.name, bar):
-                    continue
-                t, a, b = bar
-                users = owned.get((inst.name, bar), [])
-                if users:   # its own net's trunk may take it over
-                    present = m.NewBoolVar("")
-                    m.AddBoolOr(users + [present])
-                    for u in users:
-                        m.AddImplication(u, present.Not())
-                    per_track.setdefault(t, []).append(
-                        m.NewOptionalIntervalVar(x + a, b - a + 2, x + b + 2, present, ""))
-                else:
-                    per_track.setdefault(t, []).append(m.NewIntervalVar(x + a, b - a + 2, x + b + 2, ""))
-        for ivs in [*per_track.values(), *per_m3.values()]:
-            m.AddNoOverlap(ivs)
-        m.Maximize(sum(z for lst in dbl.values() for _, z in lst))
-        solver = _solver(p, min(p.time_limit, p.route_limit))
-        status = solver.Solve(m)
-        if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
-            log.info("stage 2 width %d row %d: %s", width, r, solver.StatusName(status))
-            if _EXPLAIN:
-                log.info("conflicting nets: %s", [assume[i] for i in
-                                                  solver.SufficientAssumptionsForInfeasibility()])
+        got = _route_row(pb, width, pos, p, r, insts, strict=False)
+        if got is not None and _strap_landing(got[1], width):
+            # a stack landed beside a power strap (its met2 pad closer than met2 spacing):
+            # the row again without such landings
+            got = _route_row(pb, width, pos, p, r, insts, strict=True)
+        if got is None:
             return None
-        trunks, contacts = [], []
-        for nr in rows:
-            layer, t = next(lt for lt, b in choice[nr.net].items() if solver.Value(b))
-            lo, hi = spans[(nr.net, layer, t)]
-            trunks.append(Trunk(nr.net, r, t, lo, hi, nr.left_port, layer))
-            for ref in nr.pins:
-                if ref.pin.bar or (layer == "met1" and t not in ref.pin.tracks):
-                    continue
-                key = ("m", ref.inst, ref.pin.name)
-                d = next((t2 for t2, z in dbl.get(key, []) if solver.Value(z)), None)
-                c = ref.col(pos)
-                if layer == "met1":
-                    contacts.append(Contact("mcon", nr.net, r, c, t, d))
-                else:
-                    land, c2 = next((tt, cc) for tt, cc, y in landing[(nr.net, c, t)]
-                                    if solver.Value(y))
-                    contacts.append(Contact("stack", nr.net, r, c, land, None, t,
-                                            c2 if c2 != c else None))
-            if f"v:{nr.net}" in pos:
-                d = next((t2 for t2, z in dbl.get(("v", nr.net), []) if solver.Value(z)), None)
-                contacts.append(Contact("via1" if layer == "met1" else "via2", nr.net, r,
-                                        pos[f"v:{nr.net}"], t, d))
-        out.append((trunks, contacts, solver.StatusName(status)))
+        out.append(got)
     return out
+
+
+def _strap_landing(contacts: list[Contact], width: int) -> bool:
+    """A stack whose via1 / via2 land in a column next to a power strap."""
+    return any(c.kind == "stack" and not FIRST_SIGNAL_COL <= (c.land_col if c.land_col is not None
+                                                               else c.col) <= width - RIGHT - 1
+               for c in contacts)
+
+
+def _route_row(pb: Problem, width: int, pos: dict[str, int], p: Params, r: int, insts: list,
+               strict: bool) -> tuple[list[Trunk], list[Contact], str] | None:
+    """Stage 2 for row ``r`` (``route``); ``strict``: no stack lands beside a power strap."""
+    m = cp_model.CpModel()
+    per_track: dict[int, list] = {}          # met1 track -> intervals
+    per_m3: dict[int, list] = {}             # met3 track -> intervals
+    rows = [nr for nr in pb.netrows if nr.row == r]
+    choice: dict[str, dict[tuple[str, int], cp_model.IntVar]] = {}
+    owned: dict[tuple[str, tuple[int, int, int]], list] = {}
+    vert = _verticals_in_row(pb, pos, r)
+    assume: dict[int, str] = {}
+    for nr in rows:
+        for t in nr.tracks:
+            for ref in nr.via_bars(t):
+                owned.setdefault((ref.inst, ref.pin.via_bar), [])
+    dbl: dict[tuple, list[tuple[int, cp_model.IntVar]]] = {}
+    # redundant-cut pads by (net, column, track): an mcon on a pin and the via1 of the
+    # net's vertical in the same column share one met1 pad there
+    pads: dict[tuple[str, int, int], list[cp_model.IntVar]] = {}
+    spans: dict[tuple[str, str, int], tuple[int, int]] = {}
+    landing: dict[tuple[str, int, int], list[tuple[int, int, cp_model.IntVar]]] = {}
+    land_at: dict[int, list[cp_model.IntVar]] = {}
+    for nr in rows:
+        pin_cols = [ref.col(pos) for ref in nr.pins]
+        cols = pin_cols + [pos[ref.inst] + ref.pin.bar[2] for ref in nr.pins if ref.pin.bar]
+        cols += nr.edge_cols(width)
+        if f"v:{nr.net}" in pos:
+            cols.append(pos[f"v:{nr.net}"])
+        bs: dict[tuple[str, int], cp_model.IntVar] = {}
+        for t in nr.tracks:
+            extra = []
+            for ref in nr.via_bars(t):      # run into the cell's bar: cover it
+                _bt, a, b = ref.pin.via_bar
+                extra += [pos[ref.inst] + a, pos[ref.inst] + b]
+            lo, hi = min(cols + extra), max(cols + extra)
+            spans[(nr.net, "met1", t)] = (lo, hi)
+            bt = m.NewBoolVar(f"t{t}")
+            bs[("met1", t)] = bt
+            per_track.setdefault(t, []).append(
+                m.NewOptionalIntervalVar(lo, hi - lo + 2, hi + 2, bt, ""))
+            for ref in nr.via_bars(t):
+                owned[(ref.inst, ref.pin.via_bar)].append(bt)
+        # met3 only for a trunk a column long at least: a one-column met3 trunk is
+        # below the met3 minimum area (R.M3_AREA; two cells sharing a contact put a
+        # net's pins in one column)
+        for k in (nr.m3_tracks if p.met3 and max(cols) > min(cols) else ()):
+            lo, hi = min(cols), max(cols)
+            spans[(nr.net, "met3", k)] = (lo, hi)
+            bk = m.NewBoolVar(f"m3_{k}")
+            bs[("met3", k)] = bk
+            per_m3.setdefault(k, []).append(
+                m.NewOptionalIntervalVar(lo, hi - lo + 2, hi + 2, bk, ""))
+            # each pin's stack puts its mcon on a met1 track t near k and its via1 and
+            # via2 (joined by a met2 stub up to k) on the pin's column, or one column
+            # aside through a met1 jog when another net's vertical stands on the pin;
+            # the met1 it takes blocks track t there, and no other stack lands in
+            # that column
+            for ref, c in zip(nr.pins, pin_cols):
+                ys = []
+                for t in ref.pin.tracks:
+                    if abs(t - k) > STUB_TRACKS:
+                        continue
+                    for c2 in (c, c - 1, c + 1):
+                        # the landing stays under the net's met3 trunk, and its met2
+                        # pad clear of the power straps (the columns a vertical may take)
+                        if not lo <= c2 <= hi or vert.get(c2, nr.net) != nr.net or \
+                                not FIRST_SIGNAL_COL <= c2 <= width - RIGHT - 1:
+                            continue
+                        y = m.NewBoolVar("")
+                        a0, a1 = min(c, c2), max(c, c2)
+                        per_track.setdefault(t, []).append(
+                            m.NewOptionalIntervalVar(a0, a1 - a0 + 2, a1 + 2, y, ""))
+                        landing.setdefault((nr.net, c, k), []).append((t, c2, y))
+                        land_at.setdefault(c2, []).append(y)
+                        ys.append(y)
+                m.Add(sum(ys) == 1).OnlyEnforceIf(bk)
+                m.Add(sum(ys) == 0).OnlyEnforceIf(bk.Not())
+        if _EXPLAIN:
+            lit = m.NewBoolVar(f"net_{nr.net}")
+            m.AddExactlyOne(bs.values()).OnlyEnforceIf(lit)
+            m.AddAssumption(lit)
+            assume[lit.Index()] = nr.net
+        else:
+            m.AddExactlyOne(bs.values())
+        choice[nr.net] = bs
+        sites = [(("m", ref.inst, ref.pin.name), ref.col(pos), ref.pin.tracks)
+                 for ref in nr.pins if not ref.pin.bar]
+        if f"v:{nr.net}" in pos:
+            sites.append((("v", nr.net), pos[f"v:{nr.net}"], M1_TRACKS))
+        for key, col, allowed in (sites if p.redundant else []):
+            zs = []
+            for (layer, t), bt in bs.items():
+                if t not in allowed or layer == "met3":
+                    continue             # reached through a bar, or a stack: one mcon
+                for t2 in (t - 1, t + 1):
+                    if t2 not in allowed or t2 not in M1_TRACKS:
+                        continue
+                    z = m.NewBoolVar("")
+                    m.AddImplication(z, bt)
+                    pads.setdefault((nr.net, col, t2), []).append(z)
+                    zs.append(z)
+                    dbl.setdefault(key, []).append((t2, z))
+            if zs:
+                m.AddAtMostOne(zs)
+    for lits in land_at.values():
+        if len(lits) > 1:
+            m.AddAtMostOne(lits)
+    for (_net, col, t2), zs in pads.items():
+        pad = zs[0]
+        if len(zs) > 1:
+            pad = m.NewBoolVar("")
+            m.AddMaxEquality(pad, zs)
+        per_track.setdefault(t2, []).append(m.NewOptionalIntervalVar(col, 2, col + 2, pad, ""))
+    for inst in insts:
+        x = pos[inst.name]
+        for bar in pb.cells[inst.cell].obstructions:
+            if _is_pin_bar(pb, inst.name, bar):
+                continue
+            t, a, b = bar
+            users = owned.get((inst.name, bar), [])
+            if users:   # its own net's trunk may take it over
+                present = m.NewBoolVar("")
+                m.AddBoolOr(users + [present])
+                for u in users:
+                    m.AddImplication(u, present.Not())
+                per_track.setdefault(t, []).append(
+                    m.NewOptionalIntervalVar(x + a, b - a + 2, x + b + 2, present, ""))
+            else:
+                per_track.setdefault(t, []).append(m.NewIntervalVar(x + a, b - a + 2, x + b + 2, ""))
+    for ivs in [*per_track.values(), *per_m3.values()]:
+        m.AddNoOverlap(ivs)
+    m.Maximize(sum(z for lst in dbl.values() for _, z in lst))
+    solver = _solver(p, min(p.time_limit, p.route_limit))
+    status = solver.Solve(m)
+    if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+        log.info("stage 2 width %d row %d: %s", width, r, solver.StatusName(status))
+        if _EXPLAIN:
+            log.info("conflicting nets: %s", [assume[i] for i in
+                                              solver.SufficientAssumptionsForInfeasibility()])
+        return None
+    trunks, contacts = [], []
+    for nr in rows:
+        layer, t = next(lt for lt, b in choice[nr.net].items() if solver.Value(b))
+        lo, hi = spans[(nr.net, layer, t)]
+        trunks.append(Trunk(nr.net, r, t, lo, hi, nr.left_port, layer, nr.right_port))
+        for ref in nr.pins:
+            if ref.pin.bar or (layer == "met1" and t not in ref.pin.tracks):
+                continue
+            key = ("m", ref.inst, ref.pin.name)
+            d = next((t2 for t2, z in dbl.get(key, []) if solver.Value(z)), None)
+            c = ref.col(pos)
+            if layer == "met1":
+                contacts.append(Contact("mcon", nr.net, r, c, t, d))
+            else:
+                land, c2 = next((tt, cc) for tt, cc, y in landing[(nr.net, c, t)]
+                                if solver.Value(y))
+                contacts.append(Contact("stack", nr.net, r, c, land, None, t,
+                                        c2 if c2 != c else None))
+        if f"v:{nr.net}" in pos:
+            d = next((t2 for t2, z in dbl.get(("v", nr.net), []) if solver.Value(z)), None)
+            contacts.append(Contact("via1" if layer == "met1" else "via2", nr.net, r,
+                                    pos[f"v:{nr.net}"], t, d))
+    return trunks, contacts, solver.StatusName(status)
 
 
 def solve(pb: Problem, p: Params = Params()) -> Placement:
@@ -431,6 +452,7 @@ def solve(pb: Problem, p: Params = Params()) -> Placement:
     width = max(lower, round((lower - LEFT - RIGHT) / p.fill) + LEFT + RIGHT)
     # the lower bound grows with the inner taps the rows need
     width += TAP_W * max(0, (width - LEFT - RIGHT) // (TAP_PITCH - TAP_W))
+    width = max(width, p.min_width)
     tried = []
     for _ in range(p.max_widen):
         for cap in (p.cap, p.cap - 1):    # a route that fails gets one track more slack

@@ -62,7 +62,7 @@ def _routing(pl: Placement, nl: SliceNetlist) -> Drawing:
             d.paint(L.M3, Rect(x0, y - HALF_M3, col_x(t.x1) + M3_EXT, y + HALF_M3))
             continue
         x0 = 0 if t.left_port else col_x(t.x0) - TRUNK_EXT
-        x1 = col_x(t.x1) + TRUNK_EXT
+        x1 = pl.width * TRACK if t.right_port else col_x(t.x1) + TRUNK_EXT
         d.paint(L.M1, Rect(x0, y - HALF_M1, x1, y + HALF_M1))
     for c in pl.contacts:
         x = col_x(c.col)
@@ -151,14 +151,19 @@ def _routing(pl: Placement, nl: SliceNetlist) -> Drawing:
             d.paint(L.VIA1, Rect(sx - half_s, y0, sx + half_s, y0 + VIA1_PAD))
         d.label(net, L.M2, Rect(sx - STRAP_W // 2, top // 2 - HALF_PAD, sx + STRAP_W // 2,
                                 top // 2 + HALF_PAD), "inout", "ground" if net == "VGND" else "power")
+    right_edge = pl.width * TRACK
     for p in nl.ports:
-        if p.side == "left":
+        if p.side in ("left", "right"):
             tr = next(t for t in pl.trunks if t.net == p.name and t.row == p.row)
             y = row_y(pl, p.row, tr.track)
+            x0 = 0 if p.side == "left" else right_edge - (M3_TRACK_W if tr.layer == "met3"
+                                                          else M1_TRACK_W)
             if tr.layer == "met3":
-                d.label(p.name, L.M3, Rect(0, y - HALF_M3, M3_TRACK_W, y + HALF_M3), p.direction)
+                d.label(p.name, L.M3, Rect(x0, y - HALF_M3, x0 + M3_TRACK_W, y + HALF_M3),
+                        p.direction)
             else:
-                d.label(p.name, L.M1, Rect(0, y - HALF_M1, M1_TRACK_W, y + HALF_M1), p.direction)
+                d.label(p.name, L.M1, Rect(x0, y - HALF_M1, x0 + M1_TRACK_W, y + HALF_M1),
+                        p.direction)
         else:
             # the pin is the whole run of the vertical from the edge to its nearest via
             # pad: a router's via on it then stays on the pin (the slice is opaque beside)

@@ -68,8 +68,7 @@ def verticals(pb: Problem, pos: dict[str, int], width: int) -> dict[str, int]:
     for nr in pb.netrows:
         for ref in nr.pins:
             cols_of.setdefault(nr.net, []).append(ref.col(pos))
-        if nr.left_port:
-            cols_of.setdefault(nr.net, []).append(0)
+        cols_of.setdefault(nr.net, []).extend(nr.edge_cols(width))
     for sp in sorted(pb.spans, key=lambda s: (s.fixed_col is None, s.net)):
         if sp.fixed_col is not None:
             out[sp.net] = sp.fixed_col
@@ -96,8 +95,7 @@ def _row_cost(pb: Problem, row: int, pos: dict[str, int], vcol: dict[str, int], 
             continue
         cols = [ref.col(pos) for ref in nr.pins]
         cols += [pos[ref.inst] + ref.pin.bar[2] for ref in nr.pins if ref.pin.bar]
-        if nr.left_port:
-            cols.append(0)
+        cols += nr.edge_cols(width)
         if nr.net in vcol:
             cols.append(vcol[nr.net])
         lo, hi = min(cols), max(cols)
@@ -172,8 +170,7 @@ def route(pb: Problem, width: int, pos: dict[str, int], redundant: bool = True
         for nr in rows:
             cols = [ref.col(pos) for ref in nr.pins]
             cols += [pos[ref.inst] + ref.pin.bar[2] for ref in nr.pins if ref.pin.bar]
-            if nr.left_port:
-                cols.append(0)
+            cols += nr.edge_cols(width)
             if f"v:{nr.net}" in pos:
                 cols.append(pos[f"v:{nr.net}"])
             spans[nr.net] = (min(cols), max(cols))
@@ -184,7 +181,8 @@ def route(pb: Problem, width: int, pos: dict[str, int], redundant: bool = True
                     continue        # the greedy router does not run into cell bars
                 if all(hi + 1 < a or b + 1 < lo for a, b in busy[t]):
                     busy[t].append((lo, hi))
-                    trunks.append(Trunk(nr.net, r, t, lo, hi, nr.left_port))
+                    trunks.append(Trunk(nr.net, r, t, lo, hi, nr.left_port,
+                                        right_port=nr.right_port))
                     break
             else:
                 return None

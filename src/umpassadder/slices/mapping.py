@@ -129,7 +129,11 @@ def _bit(var: str) -> int:
     return int(digits) if digits else 0
 
 
-def map_diagram(d: Diagram, style: str, name: str) -> Mapping:
+def map_diagram(d: Diagram, style: str, name: str, carry_in_with_data: bool = False) -> Mapping:
+    """Map ``d`` onto leaf cells in ``style`` (module docstring).  ``carry_in_with_data``:
+    a node selected by C0 sits in the row of its data, as a carry-select node does (the
+    conditional-sum block, where C0 selects every output last: each sum's select stands
+    in that sum's row); otherwise in row 0, C0's own."""
     if style not in STYLES:
         raise UserError(f"unknown style {style!r} (choose {', '.join(STYLES)})")
     n = d.n
@@ -146,7 +150,7 @@ def map_diagram(d: Diagram, style: str, name: str) -> Mapping:
         if i in row:
             return row[i]
         nd = passn[i]
-        if nd.var in ivars:
+        if nd.var in ivars or (carry_in_with_data and nd.var == "C0"):
             kids = [e >> 1 for e in (nd.lo, nd.hi) if (e >> 1) in passn]
             r = max((node_row(k) for k in kids), default=_bit(nd.var))
         else:

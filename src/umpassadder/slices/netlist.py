@@ -25,14 +25,25 @@ class Instance:
     note: str = ""                # why this cell (style choice), for reports
 
 
+SIDES = ("left", "right", "bottom", "top")
+
+
 @dataclass
 class Port:
-    """One slice port: direction and the edge (and row) it leaves on."""
+    """One slice port: direction and the edge (and row) it leaves on.
+
+    A left or right port is a met1 (a left one also met3) trunk that runs to that edge
+    in its row; ``track`` fixes its met1 track (a seam between two slices side by side:
+    both take the same track).  A bottom or top port is a met2 vertical that meets that
+    edge at column ``col`` (None: the carry column, ``tech.pitch.CARRY_COL``).  A net may
+    leave on several edges: one Port per edge (the first names its direction)."""
 
     name: str
     direction: str                # input | output
-    side: str                     # left | bottom | top
-    row: int                      # row of a left port; -1 bottom, rows top
+    side: str                     # left | right | bottom | top
+    row: int                      # row of a left / right port; -1 bottom, rows top
+    track: int | None = None      # left / right: the met1 track, fixed (None: the router's)
+    col: int | None = None        # bottom / top: the met2 column (None: CARRY_COL)
 
 
 @dataclass
@@ -60,8 +71,13 @@ class SliceNetlist:
         return out
 
     def port(self, name: str) -> Port | None:
-        """The port called ``name`` (None: no such port)."""
+        """The port called ``name`` (None: no such port); the first of a net that leaves
+        on several edges."""
         return next((p for p in self.ports if p.name == name), None)
+
+    def ports_of(self, name: str) -> list[Port]:
+        """Every edge the net ``name`` leaves on."""
+        return [p for p in self.ports if p.name == name]
 
     def validate(self) -> None:
         """Every cell pin connected, every net driven once and used, ports exist."""
@@ -83,5 +99,9 @@ class SliceNetlist:
             if loads < 1 and not (port and port.direction == "output") and not spare_tie:
                 raise UserError(f"{self.name}: net {net} drives nothing")
         for p in self.ports:
-            if p.name not in nets:
+            if p.side not in SIDES:
+                raise UserError(f"{self.name}: port {p.name} on side {p.side!r} (choose "
+                                f"{', '.join(SIDES)})")
+            # a net with no pin that leaves on two edges only passes through
+            if p.name not in nets and len({q.side for q in self.ports_of(p.name)}) < 2:
                 raise UserError(f"{self.name}: port {p.name} is not connected")

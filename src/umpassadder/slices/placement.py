@@ -28,6 +28,7 @@ class Trunk:
     x1: int
     left_port: bool = False
     layer: str = "met1"           # met3 trunks run at the y of a met1 track (pitch.M3_TRACKS)
+    right_port: bool = False      # the trunk runs to the right edge (a seam to the next slice)
 
 
 @dataclass

@@ -61,6 +61,11 @@ class NetRow:
     bar: tuple[int, int, int] | None = None   # (track, col_a, col_b) of a met1-bar pin
     bar_inst: str = ""
     m3_tracks: tuple[int, ...] = ()   # met3 tracks this net may run on (every pin reaches it)
+    right_port: bool = False
+
+    def edge_cols(self, width: int) -> list[int]:
+        """Columns the trunk must reach for its edge ports: 0 (left), ``width`` (right)."""
+        return ([0] if self.left_port else []) + ([width] if self.right_port else [])
 
     def via_bars(self, track: int) -> list[PinRef]:
         """Pins this trunk reaches through their cell's own met1 bar on ``track``."""
@@ -101,10 +106,9 @@ def build_problem(nl: SliceNetlist) -> Problem:
         for pin, net in inst.conn.items():
             by_net.setdefault((net, inst.row), []).append(
                 PinRef(inst.name, cells[inst.cell].pins[pin], cells[inst.cell].ncols))
-    port_rows: dict[str, int] = {p.name: p.row for p in nl.ports if p.side == "left"}
-    for p in nl.ports:
-        if p.side == "left":
-            by_net.setdefault((p.name, p.row), [])
+    side_ports = {(p.name, p.row, p.side): p for p in nl.ports if p.side in ("left", "right")}
+    for p in side_ports.values():
+        by_net.setdefault((p.name, p.row), [])
     for (net, row), pins in sorted(by_net.items()):
         if len(pins) == 1 and nl.port(net) is None and not any(
                 n == net and r != row for n, r in by_net):
@@ -121,28 +125,51 @@ def build_problem(nl: SliceNetlist) -> Problem:
                 if bar:
                     raise UserError(f"net {net} row {row}: two met1-bar pins")
                 bar, bar_inst = ref.pin.bar, ref.inst
-        left = port_rows.get(net) == row
+        left = side_ports.get((net, row, "left"))
+        right = side_ports.get((net, row, "right"))
         # met3: not for a net whose pin is a cell's met1 bar; every pin lands its stack
-        # near the met3 track (a left-edge port is then a met3 pin at the edge)
+        # near the met3 track (a left-edge port is then a met3 pin at the edge).  A right
+        # port and a port on a fixed track (a seam between slices side by side) stay on met1
         m3: set[int] = set()
-        if not any(ref.pin.bar for ref in pins):
+        fixed = {p.track for p in (left, right) if p is not None and p.track is not None}
+        if len(fixed) > 1:
+            raise UserError(f"net {net} in row {row}: its edge ports ask for tracks "
+                            f"{sorted(fixed)}")
+        if fixed:
+            want = fixed.pop()
+            if want not in M1_TRACKS:
+                raise UserError(f"net {net} in row {row}: track {want} is not a met1 signal "
+                                f"track ({', '.join(map(str, M1_TRACKS))})")
+            tracks &= {want}
+        elif not any(ref.pin.bar for ref in pins) and right is None:
             m3 = {k for k in M3_TRACKS
                   if all(any(abs(t - k) <= STUB_TRACKS for t in ref.pin.tracks) for ref in pins)}
         if not tracks and not m3:
-            raise UserError(f"net {net} in row {row}: its pins share no met1 track and "
-                            "reach no common met3 track")
-        pb.netrows.append(NetRow(net, row, pins, tuple(sorted(tracks)), left, bar, bar_inst,
-                                 tuple(sorted(m3))))
+            raise UserError(f"net {net} in row {row}: its pins share no met1 track"
+                            + (" with its fixed edge track" if left and left.track is not None
+                               or right and right.track is not None
+                               else " and reach no common met3 track"))
+        pb.netrows.append(NetRow(net, row, pins, tuple(sorted(tracks)), left is not None, bar,
+                                 bar_inst, tuple(sorted(m3)), right is not None))
     routed = {nr.net for nr in pb.netrows}
+    # a net that only passes through (bottom to top, no pin): a vertical and nothing else
+    routed |= {p.name for p in nl.ports if p.side in ("bottom", "top")}
     for net in sorted(routed):
         rws = sorted({r for n, r in by_net if n == net})
-        port = nl.port(net)
-        lo, hi = rws[0], rws[-1]
+        lo, hi = (rws[0], rws[-1]) if rws else (nl.rows, -1)
         fixed = None
-        if port and port.side == "bottom":
-            lo, fixed = -1, CARRY_COL
-        if port and port.side == "top":
-            hi, fixed = nl.rows, CARRY_COL
+        for port in nl.ports_of(net):
+            if port.side == "bottom":
+                lo = -1
+            elif port.side == "top":
+                hi = nl.rows
+            else:
+                continue
+            col = CARRY_COL if port.col is None else port.col
+            if fixed is not None and col != fixed:
+                raise UserError(f"net {net}: its bottom and top ports ask for columns "
+                                f"{fixed} and {col}")
+            fixed = col
         if hi > lo or fixed is not None:
             pb.spans.append(NetSpan(net, rws, lo, hi, fixed))
     widest = max((sum(cells[i.cell].ncols for i in r) for r in rows), default=0)

@@ -33,12 +33,12 @@ from umpassadder.tech.pitch import H, TRACK
 
 log = logging.getLogger(__name__)
 
-KINDS = ("ripple", "csa")
+KINDS = ("ripple", "csa", "cond")
 SLICE_NAMES = ("ripple4_nmos", "ripple4_tg", "ripple4_hybrid",
                "csa4_nmos", "csa4_tg", "csa4_hybrid", "mirror4")
 SOLVERS = ("cpsat", "greedy")
 DEFAULT_OUT = "build"     # write_mag() without a folder writes build/<slice>/
-_NAME = re.compile(r"^(ripple|csa)(\d+)_(nmos|tg|hybrid)$|^mirror(\d+)$")
+_NAME = re.compile(r"^(ripple|csa|cond)(\d+)_(nmos|tg|hybrid)$|^mirror(\d+)$")
 
 
 @dataclass
@@ -58,8 +58,10 @@ class Slice:
     @classmethod
     def from_bdd(cls, add: Adder, style: str = "hybrid", kind: str = "ripple",
                  name: str | None = None) -> "Slice":
-        """Map the adder's BDD (ripple: lsb-first; csa: msb-first + replacement) onto
-        leaf cells and prove the mapped switch network with z3."""
+        """Map the adder's BDD (ripple: lsb-first; csa: msb-first + replacement; cond:
+        msb-first + replacement that leaves C0 at the root, so C0 selects every output
+        last, the conditional-sum block of the macros) onto leaf cells and prove the
+        mapped switch network with z3."""
         if kind not in KINDS:
             raise UserError(f"unknown slice kind {kind!r} (choose {' or '.join(KINDS)})")
         if style not in STYLES:
@@ -67,10 +69,12 @@ class Slice:
         n = add.n
         if kind == "ripple":
             d = build_adder_bdd(n, "lsb-first")
+        elif kind == "cond":
+            d = replace_isomorphic(build_adder_bdd(n, "msb-first"), keep_root="C0")
         else:
             d = replace_isomorphic(build_adder_bdd(n, "msb-first"))
         name = name or f"{kind}{n}_{style}"
-        m = map_diagram(d, style, name)
+        m = map_diagram(d, style, name, carry_in_with_data=kind == "cond")
         s = cls(name, m.netlist, m.network, m.choices)
         s.prove()
         return s
@@ -109,9 +113,10 @@ class Slice:
         log.info("%s", tres.line())
 
     def place(self, solver: str = "cpsat", time_limit: float = 3.0, workers: int = 8,
-              seed: int = 1, contacts: int = 2) -> Placement:
+              seed: int = 1, contacts: int = 2, min_width: int = 0) -> Placement:
         """Place and route the slice (``cpsat`` or ``greedy``); deterministic for a fixed
-        seed and worker count; ``contacts`` 2 doubles every cut it can."""
+        seed and worker count; ``contacts`` 2 doubles every cut it can; ``min_width``
+        (columns, CP-SAT): no narrower, for slices that tile to one width."""
         if solver not in SOLVERS:
             raise UserError(f"unknown solver {solver!r} (choose {' or '.join(SOLVERS)})")
         if contacts not in (1, 2):
@@ -122,7 +127,7 @@ class Slice:
         pb = build_problem(self.netlist)
         if solver == "cpsat":
             pl = cpsat.solve(pb, cpsat.Params(time_limit=time_limit, workers=workers, seed=seed,
-                                              redundant=contacts == 2))
+                                              redundant=contacts == 2, min_width=min_width))
         else:
             pl = greedy.solve(pb, redundant=contacts == 2)
         self.placement = pl

@@ -78,6 +78,10 @@ CARRY_COL = 1     # met2 column of the carry chain in every slice
 VPWR_STRAP_X = 3 * TRACK   # centre of every slice's VPWR met2 strap: fixed, so stacked
                            # slices of any width share it (VGND joins at the shared rails)
 FIRST_SIGNAL_COL = 5       # first column a signal met2 vertical may take (clear of the strap)
+# met2 columns of a macro's carry column (macros/column.py): the carry chain on CARRY_COL,
+# then the pairs and carries that run past a column slice, each on one of these for its
+# whole run (even columns from the first signal column on, as the slice router's own)
+COLUMN_TRACKS = (CARRY_COL,) + tuple(range(FIRST_SIGNAL_COL + 1, FIRST_SIGNAL_COL + 11, 2))
 
 # widest transistors a row holds (one finger)
 WN_MAX = 1100
@@ -279,6 +283,12 @@ def contract_markdown() -> str:
         ("taps (tap cell only)", f"p-tap y = {um(BANDS.ptap[0])}..{um(BANDS.ptap[1])}, n-tap y = {um(BANDS.ntap[0])}..{um(BANDS.ntap[1])} um"),
         ("carry in / out", f"met2 at column {CARRY_COL} (x = {um(col_x(CARRY_COL))} um), bottom edge in, top edge out"),
         ("VPWR strap of a slice", f"met2 centred at x = {um(VPWR_STRAP_X)} um, full height"),
+        ("macro: carry-column met2 tracks", "columns " + ", ".join(map(str, COLUMN_TRACKS))
+         + f" of a column slice (x = {', '.join(um(col_x(c)) for c in COLUMN_TRACKS)} um): the "
+         f"carry chain on column {CARRY_COL}, every other net that crosses a seam of the column "
+         "on one of them for its whole run"),
+        ("macro: block / column seam", "met1, in the row and on the track of the block's right "
+         "port (the block's placement; the column slice's left port takes the same)"),
         ("cell edges", f"diffusion >= {um(EDGE_DIFF)} um and poly >= {um(EDGE_POLY)} um inside: any two cells abut, mirrored or not, with no empty column"),
     ]
     lines = ["# The pitch and abutment contract (template v2)", "",

@@ -98,8 +98,12 @@ foreach {{why boxes}} [drc listall why] {{
     return out
 
 
-def extract(cell: str, search: list[Path], work: Path, mode: str = "lvs") -> Path:
-    """Extract ``cell`` to SPICE.  mode: lvs (devices only), c (with C), rc (with R and C)."""
+def extract(cell: str, search: list[Path], work: Path, mode: str = "lvs",
+            flat: bool = False) -> Path:
+    """Extract ``cell`` to SPICE.  mode: lvs (devices only), c (with C), rc (with R and C).
+    ``flat``: one subcircuit of transistors, nodes named by their path (``blk1/x31/D0``):
+    a cell placed twice whose nets the parent couples to differently (a macro's block)
+    leaves, written hierarchically, parent capacitors on nodes it does not export."""
     if mode not in ("lvs", "c", "rc"):
         raise ValueError(f"extraction mode {mode!r}")
     work.mkdir(parents=True, exist_ok=True)
@@ -129,15 +133,15 @@ def extract(cell: str, search: list[Path], work: Path, mode: str = "lvs") -> Pat
         out = work / f"{cell}.lvs.spice"
     elif mode == "c":
         lines += ["extract do capacitance", "extract do coupling", "extract all",
-                  "ext2spice lvs", "ext2spice cthresh 0", "ext2spice subcircuit top on",
+                  "ext2spice lvs", "ext2spice cthresh 0", *(["ext2spice hierarchy off"] if flat else []), "ext2spice subcircuit top on",
                   f"ext2spice -o {cell}.c.spice"]
         out = work / f"{cell}.c.spice"
     else:
         lines += ["extract do capacitance", "extract do coupling", "extract do resistance",
                   "extract all", "ext2sim labels on", "ext2sim", "extresist tolerance 10",
                   "extresist all", "ext2spice lvs", "ext2spice cthresh 0", "ext2spice rthresh 0",
-                  "ext2spice extresist on", "ext2spice subcircuit top on",
-                  f"ext2spice -o {cell}.rc.spice"]
+                  "ext2spice extresist on", *(["ext2spice hierarchy off"] if flat else []),
+                  "ext2spice subcircuit top on", f"ext2spice -o {cell}.rc.spice"]
         out = work / f"{cell}.rc.spice"
     if out.exists():
         out.unlink()

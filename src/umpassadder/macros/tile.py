@@ -1,0 +1,123 @@
+"""A macro's top cell and schematic: its slices by abutment, and its CDL.
+
+Top cell (Magic): block ``k`` at (0, 4 k H), its column slice at (block width, 4 k H);
+nothing is drawn between slices but the port labels of the macro: each block's A, B, S
+renamed to the macro's bits (A0 .. A3 of block 1 become A4 .. A7), the carry-in on the
+first column slice's bottom edge and the carry-out on the last one's top edge, VPWR and
+VGND on the straps.  Rails meet at the seams; the seams themselves are the slices' own
+edge ports.
+
+Schematic (CDL, for LVS): the block's (the leaf cells' hand CDL and the block's top from
+its mapped netlist), each column slice's top, and the macro's top wiring them as the
+design says -- never read from the layout.
+"""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+from umpassadder.cells.geometry import Drawing, Rect
+from umpassadder.cells.magfile import Placement as MagPlacement
+from umpassadder.cells.magfile import write_hier
+from umpassadder.slices.cdl import slice_top_cdl
+from umpassadder.slices.netlist import SliceNetlist
+from umpassadder.tech.pitch import H
+
+_BIT = re.compile(r"^([ABS])(\d+)$")
+
+
+def port_order(bits: int) -> list[str]:
+    """The macro's ports in its subcircuit line: per bit A, B, S; C0; C{bits}; supplies
+    follow (VGND VPWR), as the slices' (``slices.cdl``)."""
+    out = []
+    for i in range(bits):
+        out += [f"A{i}", f"B{i}", f"S{i}"]
+    return out + ["C0", f"C{bits}"]
+
+
+def _labels(mag: Path) -> list[tuple[str, str, tuple[int, int, int, int]]]:
+    """(text, layer, rect in Magic's 5 nm units) of every port label of a .mag."""
+    out = []
+    for line in mag.read_text().splitlines():
+        p = line.split()
+        if p and p[0] == "flabel" and len(p) >= 12:
+            out.append((p[-1], p[1], (int(p[2]), int(p[3]), int(p[4]), int(p[5]))))
+    return out
+
+
+def write_top(name: str, block: SliceNetlist, columns: list[SliceNetlist], block_cols: int,
+              folder: Path, bits: int) -> Path:
+    """``<name>_pl.mag`` (the slices placed) and ``<name>_labels.tcl`` in ``folder``; the
+    slices' .mag must be there.  Returns the placement .mag (``finish`` makes the top)."""
+    from umpassadder.tech.pitch import TRACK
+    places: list[MagPlacement] = []
+    labels = Drawing(name)
+    x_col = block_cols * TRACK
+    seen: set[str] = set()
+    last = len(columns) - 1
+    for k, col in enumerate(columns):
+        y = k * block.rows * H
+        places.append(MagPlacement(block.name, f"blk{k}", 0, y))
+        places.append(MagPlacement(col.name, f"col{k}", x_col, y))
+        for text, layer, (x0, y0, x1, y1) in _labels(folder / f"{block.name}.mag"):
+            m = _BIT.match(text)
+            if m:
+                new = f"{m.group(1)}{int(m.group(2)) + block.rows * k}"
+            elif text in ("VGND", "VPWR") and text not in seen:
+                new = text
+            else:
+                continue
+            seen.add(new)
+            r = Rect(x0 * 5, y0 * 5 + y, x1 * 5, y1 * 5 + y)
+            labels.paint(layer, r)       # paint under the label so it joins the slice's net
+            labels.label(new, layer, r, "inout", "signal")
+        for text, layer, (x0, y0, x1, y1) in _labels(folder / f"{col.name}.mag"):
+            edge_bottom, edge_top = y0 == 0, y1 * 5 == block.rows * H
+            want = (k == 0 and text == "C0" and edge_bottom) or \
+                (k == last and text == f"C{bits}" and edge_top)
+            if not want:
+                continue
+            r = Rect(x0 * 5 + x_col, y0 * 5 + y, x1 * 5 + x_col, y1 * 5 + y)
+            labels.paint(layer, r)
+            labels.label(text, layer, r, "inout", "signal")
+            seen.add(text)
+    missing = [p for p in port_order(bits) + ["VGND", "VPWR"] if p not in seen]
+    if missing:
+        raise ValueError(f"{name}: no label for port(s) {', '.join(missing)}")
+    write_hier(folder / f"{name}_pl.mag", places,
+               {s.name: folder for s in [block, *columns]})
+    (folder / f"{name}_labels.tcl").write_text(labels.to_tcl())
+    return folder / f"{name}_pl.mag"
+
+
+def subckt_ports(nl: SliceNetlist) -> list[str]:
+    """A slice's subcircuit ports in order (``slices.cdl.slice_top_cdl``)."""
+    return list(dict.fromkeys(p.name for p in nl.ports)) + ["VGND", "VPWR"]
+
+
+def write_cdl(name: str, block: SliceNetlist, columns: list[SliceNetlist],
+              top_nets: list[tuple[SliceNetlist, dict[str, str]]], bits: int, path: Path) -> Path:
+    """The macro's schematic; ``top_nets``: per instance of the top, the slice and its
+    port -> macro net."""
+    from umpassadder.cells import library
+    cells = sorted({i.cell for nl in [block, *columns] for i in nl.instances}
+                   | {"umpa_tap", "umpa_end"})
+    text = [f"* {name}: conditional-sum macro schematic from its design (hand CDL of each "
+            "leaf cell below)"]
+    text += [library.spec(c).cdl.read_text().rstrip() for c in cells]
+    text.append(f"* {block.name}: the carry-select block from its mapped netlist")
+    text.append(slice_top_cdl(block).rstrip())
+    done = {block.name}
+    for col in columns:
+        if col.name not in done:
+            text.append(f"* {col.name}: carry-column slice from the design")
+            text.append(slice_top_cdl(col).rstrip())
+            done.add(col.name)
+    text.append(f"* {name}: the macro from its design")
+    text.append(f".subckt {name} {' '.join(port_order(bits))} VGND VPWR")
+    for k, (nl, nets) in enumerate(top_nets):
+        conn = [nets.get(p, p) for p in subckt_ports(nl)]
+        text.append(f"X{k} {' '.join(conn)} {nl.name}")
+    text.append(".ends")
+    path.write_text("\n".join(text) + "\n")
+    return path

@@ -21,6 +21,8 @@ this file equal to it.  Why these numbers: see the module docstring.
 | taps (tap cell only) | p-tap y = 1.075..1.365, n-tap y = 2.970..3.760 um |
 | carry in / out | met2 at column 1 (x = 0.460 um), bottom edge in, top edge out |
 | VPWR strap of a slice | met2 centred at x = 1.380 um, full height |
+| macro: carry-column met2 tracks | columns 1, 6, 8, 10, 12, 14 of a column slice (x = 0.460, 2.760, 3.680, 4.600, 5.520, 6.440 um): the carry chain on column 1, every other net that crosses a seam of the column on one of them for its whole run |
+| macro: block / column seam | met1, in the row and on the track of the block's right port (the block's placement; the column slice's left port takes the same) |
 | cell edges | diffusion >= 0.175 um and poly >= 0.125 um inside: any two cells abut, mirrored or not, with no empty column |
 
 ## Which rule binds each band
