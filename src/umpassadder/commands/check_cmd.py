@@ -10,6 +10,9 @@ function and one entry):
   slices  build every slice (or --slices a,b), check each (Magic DRC, kit deck, relaxed
           deck, LVS, single cuts), tile them by abutment (csa4+csa4, csa4+ripple4+mirror4)
           with DRC and LVS, and run the planted slice faults (verify.slices_check)
+  macros  the sign-off of each macro (--macros, default csa8_hybrid; --build a folder of
+          built ones, else built here): the tiling of its seams, Magic DRC, kit deck,
+          relaxed deck, single cuts, LVS against its CDL (verify.macro_checks)
 
 Prints one row per check (check, item, result, seconds), the failures' details and the
 closing line "N passed, M failed"; exit 1 if any check failed.
@@ -43,6 +46,10 @@ def add_parser(sub: argparse._SubParsersAction) -> None:
     p.add_argument("--jobs", type=int, help="parallel processes (default: all cores)")
     p.add_argument("--no-faults", action="store_true", help="cells/slices: skip the planted faults")
     p.add_argument("--slices", help="slices: comma-separated slice names (default: all seven)")
+    p.add_argument("--macros", help="macros: comma-separated macro names (default csa8_hybrid)")
+    p.add_argument("--build", type=Path,
+                   help="macros: folder of built macros (<build>/<name>/<name>.mag; default: "
+                        "build them in the work folder)")
 
 
 def _work(args: argparse.Namespace, fn: Callable[[Path], list[CheckResult]]
@@ -95,10 +102,37 @@ def target_slices(args: argparse.Namespace) -> list[CheckResult]:
     return _work(args, go)
 
 
+def target_macros(args: argparse.Namespace) -> list[CheckResult]:
+    """Sign-off of each macro of --macros (default csa8_hybrid): the one in --build
+    (<build>/<name>/<name>.mag) or a fresh build into the work folder."""
+    from umpassadder.macros.macro import Macro, parse_name
+    from umpassadder.verify.macro_checks import check_macro
+    names = (args.macros or "csa8_hybrid").split(",")
+    for n in names:
+        parse_name(n)               # unknown names fail here, before anything runs
+    if args.build is not None and not args.build.is_dir():
+        raise UserError(f"--build {args.build}: no such folder")
+
+    def go(work: Path) -> list[CheckResult]:
+        res: list[CheckResult] = []
+        for n in names:
+            folder = args.build / n if args.build is not None else work / n
+            if args.build is None:
+                log.info("%s: building into %s", n, folder)
+                m = Macro.from_name(n)
+                m.place()
+                m.write(folder)
+            log.info("%s: sign-off checks", n)
+            res += check_macro(n, folder, work / f"checks_{n}")
+        return res
+    return _work(args, go)
+
+
 TARGETS: dict[str, Callable[[argparse.Namespace], list[CheckResult]]] = {
     "cells": target_cells,
     "faults": target_faults,
     "slices": target_slices,
+    "macros": target_macros,
 }
 
 

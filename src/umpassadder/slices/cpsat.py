@@ -342,10 +342,10 @@ def _route_row(pb: Problem, width: int, pos: dict[str, int], p: Params, r: int, 
                     if abs(t - k) > STUB_TRACKS:
                         continue
                     for c2 in (c, c - 1, c + 1):
-                        # the landing stays under the net's met3 trunk, and its met2
-                        # pad clear of the power straps (the columns a vertical may take)
+                        # the landing stays under the net's met3 trunk (strict: and its
+                        # met2 pad clear of the power straps, the columns a vertical takes)
                         if not lo <= c2 <= hi or vert.get(c2, nr.net) != nr.net or \
-                                not FIRST_SIGNAL_COL <= c2 <= width - RIGHT - 1:
+                                strict and not FIRST_SIGNAL_COL <= c2 <= width - RIGHT - 1:
                             continue
                         y = m.NewBoolVar("")
                         a0, a1 = min(c, c2), max(c, c2)

@@ -1,0 +1,94 @@
+"""Damage on copies of a built macro, for the tests (nothing here is product code).
+
+* ``cut_carry``: the carry ``net`` cut where it enters a column slice: every met2 shape of
+  that slice on the net's bottom-edge column that starts at the bottom edge (its pin and
+  its vertical) removed, with the pin's label.  For C4 in csa8 that leaves the selects
+  it drives -- block 1's sums and the C8 select -- floating.
+* ``open_diffusion``: one pass node of one block loses every contact of its output
+  diffusion: a copy of the leaf cell with those cuts turned back into plain diffusion,
+  used by that one instance, in a copy of the block used by that one block.
+
+Each returns the folder of the damaged copy (the macro's files, renamed cells beside).
+"""
+from __future__ import annotations
+
+import re
+import shutil
+from pathlib import Path
+
+from umpassadder.cells import library
+from umpassadder.sim import magedit
+
+Rect = tuple[int, int, int, int]
+
+
+def copy_macro(folder: Path, work: Path) -> Path:
+    if work.exists():
+        shutil.rmtree(work)
+    shutil.copytree(folder, work)
+    return work
+
+
+def _flabels(text: str) -> list[tuple[str, str, Rect, str]]:
+    """(text, layer, rect, the whole line) of every flabel."""
+    out = []
+    for line in text.splitlines():
+        p = line.split()
+        if p and p[0] == "flabel" and len(p) >= 12:
+            out.append((p[-1], p[1], (int(p[2]), int(p[3]), int(p[4]), int(p[5])), line))
+    return out
+
+
+def cut_carry(folder: Path, work: Path, name: str, net: str) -> tuple[Path, str]:
+    """The copy with ``net`` cut at the bottom edge of the column slice it enters."""
+    out = copy_macro(folder, work)
+    for mag in sorted(out.glob(f"{name}_col*.mag")):
+        text = mag.read_text()
+        pins = [lab for lab in _flabels(text) if lab[0] == net and lab[2][1] == 0]
+        if not pins:
+            continue
+        _t, layer, (x0, _y0, x1, _y1), line = pins[0]
+        cut = [r for r in magedit.rects(text, "metal2") if r[1] == 0 and r[0] < x1 and r[2] > x0]
+        if not cut:
+            raise AssertionError(f"{mag.name}: no met2 of {net} at the bottom edge")
+        for r in cut:
+            text = magedit.remove_rect(text, "metal2", r)
+        text = text.replace(line + "\n", "")
+        mag.write_text(text)
+        return out, f"{mag.stem}: {len(cut)} met2 shape(s) of {net} from the bottom edge removed"
+    raise AssertionError(f"{net} enters no column slice of {name} at its bottom edge")
+
+
+def open_diffusion(folder: Path, work: Path, name: str, block: str, block_k: int,
+                   cell: str = "umpa_n1sb", pin: str = "Y") -> tuple[Path, str]:
+    """The copy where block ``block_k``'s first ``cell`` instance has no contact left on
+    its ``pin`` diffusion."""
+    out = copy_macro(folder, work)
+    text = library.spec(cell).mag.read_text()
+    labels = magedit.labels(text)
+    _layer, (x0, _y0, x1, _y1) = labels[pin]
+    found = 0
+    for cut_layer, base in (("mvndiffc", "mvndiff"), ("mvpdiffc", "mvpdiff")):
+        for r in [r for r in magedit.rects(text, cut_layer) if r[0] >= x0 and r[2] <= x1]:
+            text = magedit.add_rect(magedit.remove_rect(text, cut_layer, r), base, r)
+            found += 1
+    if not found:
+        raise AssertionError(f"{cell}: no diffusion contact under {pin}")
+    damaged = f"{cell}_nc"
+    (out / f"{damaged}.mag").write_text(text)
+    btext = (out / f"{block}.mag").read_text()
+    uses = re.findall(rf"^use {cell}\s+(\S+)$", btext, re.M)
+    if not uses:
+        raise AssertionError(f"{block}: no {cell}")
+    inst = sorted(uses)[0]
+    btext = re.sub(rf"^use {cell}(\s+){re.escape(inst)}$", rf"use {damaged}\g<1>{inst}", btext,
+                   count=1, flags=re.M)
+    (out / f"{block}_f.mag").write_text(btext)
+    top = out / f"{name}.mag"
+    ttext, n = re.subn(rf"^use {block}(\s+)blk{block_k}$", rf"use {block}_f\g<1>blk{block_k}",
+                       top.read_text(), flags=re.M)
+    if n != 1:
+        raise AssertionError(f"{name}: no block instance blk{block_k}")
+    top.write_text(ttext)
+    return out, (f"blk{block_k}/{inst} ({cell}): {found} contact(s) of its {pin} diffusion "
+                 "removed")
