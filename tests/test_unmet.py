@@ -260,3 +260,36 @@ def test_release_refused_on_a_malformed_list(tmp_path: Path) -> None:
     p.write_text("no table here\n")
     res = _make_release(p)
     assert res.returncode != 0 and "release refused" in res.stderr
+
+
+# ----------------------------------------------------------------- not built yet (counted)
+def test_built_counts_agree_with_the_list() -> None:
+    from umpassadder import unmet_built
+    doc = unmet.load()
+    listed = {r.figure for r in doc.rows}
+    assert set(unmet_built.COUNTS) <= listed, set(unmet_built.COUNTS) - listed
+    for figure in unmet_built.COUNTS:
+        row = next(r for r in doc.rows if r.figure == figure)
+        assert unmet_built.counted(figure) == row.measured, figure
+
+
+def test_planted_built_part_makes_its_row_stale(monkeypatch) -> None:
+    """Once csa32 builds as a macro in every style, its row (0 styles) is stale."""
+    from umpassadder.macros import macro
+    real = macro.parse_name
+    monkeypatch.setattr(macro, "parse_name",
+                        lambda name: (32, name.split("_")[1]) if name.startswith("csa32_")
+                        and name.split("_")[1] in ("nmos", "tg", "hybrid") else real(name))
+    found = unmet_reports.stale(unmet.load())
+    assert any(f.startswith("csa32 styles built as macros of abutted slices: the list says "
+                            "0 styles") and "3 styles" in f for f in found), found
+
+
+def test_built_count_without_its_file_fails(monkeypatch, tmp_path: Path) -> None:
+    """A count that cannot be made is an error, not a zero."""
+    from umpassadder import unmet_built
+    monkeypatch.setattr(unmet_built, "LIB", tmp_path)
+    with pytest.raises(UserError):
+        unmet_built.counted("umpa_dfxtp_x1 min_pulse_width tables in the tt Liberty")
+    found = unmet_reports.stale(unmet.load())
+    assert any(f.startswith("views of csa8_hybrid") and "cannot read" in f for f in found), found

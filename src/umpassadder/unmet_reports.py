@@ -10,10 +10,12 @@ Where each figure is written (``reported``):
 * reports/bench/sim_speed.md (``bench/sim_speed.py``): the slice simulation wall time,
   the line ``**The command: <s> s wall**``;
 * docs/ci.md: the CI wall time on a clean clone, the line ``CI wall time on a clean
-  clone, 8 cores: **<min> min**`` (measured by the lead with ``.ci/run``);
+  clone, 8 cores: **<min> min**`` (measured with ``.ci/run`` on a clean clone);
 * reports/compare32.md (``umpassadder compare --bits 32``, step 7 of ``make run``): the
   random vectors per 32-bit design and corner, the line ``Random vectors per design and
-  corner: **<n>**``.
+  corner: **<n>**``;
+* what is specified and not built yet (``umpassadder.unmet_built``): counted from the
+  repository itself (the macro generator, the library tree, the Liberty files).
 
 ``stale`` lists every row whose measured value differs from its report, names a figure
 no report states, or whose report is missing.  Values compare at the report's printed
@@ -97,6 +99,9 @@ def reported(figure: str, density: Path = DENSITY, sim_speed: Path = SIM_SPEED,
     if figure == RANDOM32_FIGURE:
         m = RANDOM32_LINE.search(_read(compare32))
         return compare32, unmet.Quantity(float(m.group(1)), "vectors") if m else None
+    from umpassadder import unmet_built
+    if figure in unmet_built.COUNTS:
+        return unmet.REPO, unmet_built.counted(figure)
     return density, _density(figure, density)
 
 

@@ -1,0 +1,109 @@
+"""Rows of reports/unmet.md for what is specified and not built yet, each counted from
+the repository itself (no report states them: the code and the library tree are the
+record), so that a row cannot outlive the part it names or stay unwritten once built.
+
+``COUNTS``: figure -> (unit, a function that counts what exists today).  A count that
+cannot be made (a module or file missing) raises UserError, never a zero.
+"""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+from typing import Callable
+
+from umpassadder.errors import UserError
+from umpassadder.unmet import REPO, Quantity
+
+LIB = REPO / "lib" / "umpa_hv"
+DATASHEETS = REPO / "docs" / "datasheets"
+STYLES = ("nmos", "tg", "hybrid")
+VIEW_MACRO = "csa8_hybrid"         # the macro whose views the library tree should carry
+
+
+def _read(path: Path) -> str:
+    try:
+        return path.read_text()
+    except OSError as exc:
+        raise UserError(f"{path}: cannot read ({exc.__class__.__name__})") from None
+
+
+def _macro_ok(name: str) -> bool:
+    from umpassadder.macros.macro import parse_name
+    try:
+        parse_name(name)
+    except UserError:
+        return False
+    return True
+
+
+def csa32_macros() -> float:
+    """Styles whose csa32 the macro generator builds from abutted slices."""
+    return float(sum(_macro_ok(f"csa32_{s}") for s in STYLES))
+
+
+def mirror32_macro() -> float:
+    """1 when mirror32 is a macro of abutted mirror4 slices (today an OpenROAD block)."""
+    from umpassadder.macros.macro import is_macro_name
+    return float(is_macro_name("mirror32"))
+
+
+def macro_views() -> float:
+    """Views of VIEW_MACRO in the library tree: LEF macro, Liberty, Verilog, datasheet."""
+    lef = _read(LIB / "lef" / "umpa_hv.lef")
+    have = [bool(re.search(rf"^MACRO {VIEW_MACRO}$", lef, re.M)),
+            any((LIB / "lib").glob(f"{VIEW_MACRO}_*.lib")),
+            (LIB / "verilog" / f"{VIEW_MACRO}.v").is_file(),
+            (DATASHEETS / f"{VIEW_MACRO}.md").is_file()]
+    return float(sum(have))
+
+
+def double_rail() -> float:
+    """Double-rail TG designs that build (a 4-bit slice and a 32-bit macro)."""
+    from umpassadder.slices.slice import Slice
+    built = int(_macro_ok("csa32_tg2"))
+    try:
+        Slice.from_name("csa4_tg2")
+        built += 1
+    except UserError:
+        pass
+    return float(built)
+
+
+def flop_min_pulse_width() -> float:
+    """min_pulse_width tables of umpa_dfxtp_x1 in the typical cell Liberty."""
+    text = _read(LIB / "lib" / "umpa_hv_tt_3v30.lib")
+    m = re.search(r"cell\s*\(\s*\"?umpa_dfxtp_x1\"?\s*\)", text)
+    if not m:
+        raise UserError("umpa_hv_tt_3v30.lib has no cell umpa_dfxtp_x1")
+    nxt = re.search(r"\n\s*cell\s*\(", text[m.end():])
+    body = text[m.end(): m.end() + nxt.start()] if nxt else text[m.end():]
+    return float(len(re.findall(r"timing_type\s*:\s*\"?min_pulse_width", body)))
+
+
+def side_inputs() -> float:
+    """Side-input assignments the slice Liberty benches simulate per input: one
+    sensitizing condition each (views.slice_logic.condition)."""
+    from umpassadder.views.slice_char import INPUTS
+    from umpassadder.views.slice_logic import condition
+    per_pin = [len({tuple(sorted(condition(p).items()))}) for p in INPUTS]
+    return float(max(per_pin))
+
+
+COUNTS: dict[str, tuple[str, Callable[[], float]]] = {
+    "csa32 styles built as macros of abutted slices": ("styles", csa32_macros),
+    "mirror32 built from abutted mirror4 slices": ("designs", mirror32_macro),
+    f"views of {VIEW_MACRO} in the library tree (LEF, Liberty, Verilog, datasheet)":
+        ("views", macro_views),
+    "double-rail TG designs built (csa4_tg2, csa32_tg2)": ("designs", double_rail),
+    "umpa_dfxtp_x1 min_pulse_width tables in the tt Liberty": ("tables", flop_min_pulse_width),
+    "side-input assignments simulated per input by the slice Liberty benches":
+        ("assignments", side_inputs),
+}
+
+
+def counted(figure: str) -> Quantity | None:
+    """The count of ``figure`` today, or None if it is not one of COUNTS."""
+    if figure not in COUNTS:
+        return None
+    unit, fn = COUNTS[figure]
+    return Quantity(fn(), unit)
