@@ -9,7 +9,7 @@ from __future__ import annotations
 import pytest
 
 from umpassadder.sim import adder32 as sim32
-from umpassadder.views import adder32
+from umpassadder.macros import placed as adder32
 
 pytestmark = pytest.mark.slow
 

@@ -146,3 +146,23 @@ def test_undamaged_copy_simulates_right(macro_build, tmp_path):
     vectors come from the damage)."""
     sim = _simulate(copy_macro(macro_build, tmp_path / "copy"), tmp_path)
     assert sim.vectors == 7 + FAULT_RANDOM and not sim.wrong and not sim.unsettled
+
+
+def test_counterexample_stops_before_layout(monkeypatch, tmp_path):
+    """A copy of the flat netlist with one carry stage's data inputs exchanged: the
+    transistor-level proof gives a counterexample and Macro.from_name draws nothing."""
+    import copy
+    from umpassadder.errors import CheckFailed
+    from umpassadder.macros import macro as macro_mod
+    real = macro_mod.flat_netlist
+
+    def damaged(d):
+        nl = copy.deepcopy(real(d))
+        node = next(i for i in nl.instances if i.name.startswith("s_C8_") and "D0" in i.conn)
+        node.conn["D0"], node.conn["D1"] = node.conn["D1"], node.conn["D0"]
+        return nl
+    monkeypatch.setattr(macro_mod, "flat_netlist", damaged)
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(CheckFailed, match="COUNTEREXAMPLE.*no layout drawn"):
+        Macro.from_name(MACRO)
+    assert list(tmp_path.iterdir()) == []

@@ -80,3 +80,30 @@ def test_trimmed_library_with_a_relative_work_folder(tmp_path: Path, monkeypatch
     lib = next(ln.split()[1] for ln in written.splitlines() if ln.startswith(".lib"))
     assert Path(lib).is_absolute() and Path(lib).is_file(), lib
     assert len(_levels(r.stdout)) == 2
+
+
+RAW_DECK = "* raw\nV1 a 0 PWL(0 0 1n 1)\nR1 a 0 1k\n.control\nset filetype=binary\n" \
+           "tran 0.1n 2n\nwrite t.raw time v(a)\n.endc\n.end\n"
+
+
+def test_read_raw_reads_a_real_file(tmp_path: Path) -> None:
+    ngspice.run_deck(RAW_DECK, tmp_path, "t", raw="t.raw")
+    v = ngspice.read_raw(tmp_path / "t.raw")
+    assert v["a"][-1] == __import__("pytest").approx(1.0) and v["time"][-1] > 1.9e-9
+
+
+def test_read_raw_garbled_is_a_check_failure(tmp_path: Path) -> None:
+    """A raw file cut short, emptied, without its header or missing: CheckFailed, not a
+    traceback (the callers turn it into a failed run)."""
+    import pytest
+    from umpassadder.errors import CheckFailed
+    ngspice.run_deck(RAW_DECK, tmp_path, "t", raw="t.raw")
+    good = (tmp_path / "t.raw").read_bytes()
+    cases = {"cut": good[: len(good) - 40], "empty": b"", "headless": good[good.index(b"Binary:"):],
+             "no-points": good.replace(b"No. Points:", b"No. Pointz:")}
+    for name, data in cases.items():
+        (tmp_path / f"{name}.raw").write_bytes(data)
+        with pytest.raises(CheckFailed):
+            ngspice.read_raw(tmp_path / f"{name}.raw")
+    with pytest.raises(CheckFailed):
+        ngspice.read_raw(tmp_path / "nosuch.raw")

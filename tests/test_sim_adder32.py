@@ -143,7 +143,7 @@ def test_mirror32_netlist_and_verilog():
     """The mirror ripple as the 32-bit flow writes it: 32 full adders, 28 transistors
     each, ports in the documented order; a netlist with a port missing is refused."""
     from umpassadder.errors import CheckFailed
-    from umpassadder.views import adder32
+    from umpassadder.macros import placed as adder32
     nl = adder32.mapped("mirror32")
     cells = adder32.cell_counts(nl)
     assert cells == {"umpa_fa_mirror": 32} and adder32.transistors(cells) == 32 * 28

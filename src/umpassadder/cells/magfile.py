@@ -43,6 +43,17 @@ def bbox(path: Path) -> tuple[int, int, int, int]:
     return min(xs), min(ys), max(xs), max(ys)
 
 
+def port_labels(path: Path) -> list[tuple[str, str, tuple[int, int, int, int]]]:
+    """(text, layer, rect in Magic's 5 nm units) of every port label (``flabel``) of a
+    .mag."""
+    out = []
+    for line in path.read_text().splitlines():
+        p = line.split()
+        if p and p[0] == "flabel" and len(p) >= 12:
+            out.append((p[-1], p[1], (int(p[2]), int(p[3]), int(p[4]), int(p[5]))))
+    return out
+
+
 @dataclass(frozen=True)
 class Placement:
     """One instance of a cell: origin (nm) and orientation (flip about x = mirror in y)."""

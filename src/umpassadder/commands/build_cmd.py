@@ -6,8 +6,12 @@ Writes into ``--out``/<slice>/: <slice>.mag (hierarchical, using the leaf cells)
 Everything is built in a scratch folder first and moved in place at the end, so a
 failed build leaves nothing behind that looks finished.
 
+``umpassadder build csa<N> --style nmos|tg|hybrid`` (N a multiple of 4 from 8; csa32 below):
+the conditional-sum macro of carry-select block slices and carry-column slices tiled by
+abutment (``macros.macro``), into ``--out``/csa<N>_<style>/.
+
 ``umpassadder build csa32 --style nmos|tg|hybrid`` / ``build mirror32``: the 32-bit adders
-(``views.adder32``): mapped and proved, written as structural Verilog, placed and routed
+(``macros.placed``): mapped and proved, written as structural Verilog, placed and routed
 by OpenROAD, checked (Magic DRC, kit deck, relaxed deck, LVS) and extracted with
 capacitance, into ``--out``/<design>/ (the check lines printed; a failed check exits 1).
 """
@@ -112,7 +116,7 @@ def _choices(s: Slice) -> str:
 
 
 def build32(name: str, args: argparse.Namespace) -> int:
-    from umpassadder.views import adder32
+    from umpassadder.macros import placed as adder32
     userfiles.writable_folder(args.out, "--out")
     if args.placement is not None:
         raise UserError(f"{name} is placed by OpenROAD: --placement applies to the slices")
@@ -130,13 +134,45 @@ def build32(name: str, args: argparse.Namespace) -> int:
     return 0
 
 
+def build_macro(name: str, args: argparse.Namespace) -> int:
+    """``build csa<N> --style S`` / ``build csa<N>_<S>``: the conditional-sum macro
+    (``macros.macro``): designed and proved, its slices placed by CP-SAT, the top cell
+    and CDL written into ``--out``/<name>/ (complete, or nothing)."""
+    from umpassadder.macros.macro import Macro, parse_name
+    parse_name(name)
+    if args.placement is not None:
+        raise UserError(f"{name} is a macro of slices: --placement applies to one slice")
+    if args.solver != "cpsat":
+        raise UserError(f"{name}: a macro's slices are placed by cpsat")
+    if args.contacts != 2:
+        raise UserError(f"{name}: a macro's slices take redundant cuts (--contacts 2)")
+    if args.time_limit <= 0:
+        raise UserError("--time-limit must be positive")
+    userfiles.writable_folder(args.out, "--out")
+    t0 = time.perf_counter()
+    log.info("%s: design and proof", name)
+    m = Macro.from_name(name)
+    log.info("%s: placing the block and the column slices", name)
+    m.place(time_limit=args.time_limit, workers=args.workers, seed=args.seed)
+    mag = m.write(args.out / name)
+    s = m.summary()
+    print(f"{name}: {s['width_um']:.2f} x {s['height_um']:.2f} um = {s['area_um2']:.1f} um^2, "
+          f"{s['transistors']} transistors, block {s['block']} ({s['block_cols']} columns) x "
+          f"{m.design.blocks}, column slices {s['column_cols']} columns, "
+          f"{time.perf_counter() - t0:.1f} s -> {mag.parent}")
+    return 0
+
+
 def run(args: argparse.Namespace) -> int:
-    from umpassadder.views import adder32
+    from umpassadder.macros import placed as adder32
     name32 = f"{args.slice}_{args.style}" if args.style else args.slice
     if name32 in adder32.DESIGNS or args.slice == "csa32":
         if args.slice == "csa32" and not args.style:
             raise UserError("csa32 needs --style (nmos, tg or hybrid)")
         return build32(adder32.check_design(name32), args)
+    from umpassadder.macros.macro import is_macro_name
+    if is_macro_name(name32):
+        return build_macro(name32, args)
     if args.solver not in SOLVERS:
         raise UserError(f"unknown solver {args.solver!r} (choose {' or '.join(SOLVERS)})")
     if args.contacts not in (1, 2):

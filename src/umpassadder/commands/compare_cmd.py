@@ -9,6 +9,13 @@ slice's GDS and writes ``--reports``/compare.md and compare.csv.
 CLA-2, simulates each after extraction and writes ``--reports``/compare32.md and .csv
 (work in ``--out``, default build/adder32; designs and simulations found there for the
 same netlist are reused).
+
+``umpassadder compare --bits 8 [--styles nmos,tg,hybrid] [--random N] [--seed S]``: the
+8-bit comparison (``views.macroreport``): each conditional-sum macro csa8_<style> against
+its own flat netlist placed and routed by OpenROAD, both checked, extracted with R and C
+and simulated on the same vectors (default corners tt,ss, ``macroreport.RANDOM`` random
+vectors); writes ``--reports``/macro.md and .csv (work in ``--out``, default build/macro8;
+nothing is reused from an earlier run).
 """
 from __future__ import annotations
 
@@ -26,10 +33,12 @@ from umpassadder.tech import corners as cn
 log = logging.getLogger(__name__)
 
 CORNERS32 = "tt,ss,tt_5v00"        # the 32-bit table's corners (issue 14)
+CORNERS8 = "tt,ss"                 # the 8-bit table's corners
 
 
 def add_parser(sub: argparse._SubParsersAction) -> None:
     from umpassadder.slices.slice import SLICE_NAMES
+    from umpassadder.views.macroreport import RANDOM as RANDOM8
     p = sub.add_parser("compare", help="comparison table of slices (ratios to mirror4)")
     p.add_argument("slices", nargs="*", help=f"slices (default: all: {', '.join(SLICE_NAMES)})")
     p.add_argument("--corners", default=None,
@@ -44,10 +53,16 @@ def add_parser(sub: argparse._SubParsersAction) -> None:
                    help="compare.md / compare.csv go here; per-slice sim reports to <reports>/sim")
     p.add_argument("--jobs", type=int, default=1, help="sim runs in parallel processes")
     p.add_argument("--no-rc-check", action="store_true")
-    p.add_argument("--bits", type=int, default=4, help="4: the slices; 32: the 32-bit adders")
+    p.add_argument("--bits", type=int, default=4,
+                   help="4: the slices; 8: the conditional-sum macros against OpenROAD; "
+                        "32: the 32-bit adders")
     p.add_argument("--random", type=int, default=None,
-                   help="--bits 32: random vectors per design and corner (default 2000)")
-    p.add_argument("--seed", type=int, default=None, help="--bits 32: seed of the random vectors")
+                   help="--bits 8 / 32: random vectors per design and corner (default "
+                        f"{RANDOM8} / 2000)")
+    p.add_argument("--seed", type=int, default=None,
+                   help="--bits 8 / 32: seed of the random vectors")
+    p.add_argument("--styles", default=None,
+                   help="--bits 8: comma-separated styles (default all: nmos,tg,hybrid)")
 
 
 def run32(args: argparse.Namespace, corners: list[str], vdd: float) -> int:
@@ -67,17 +82,43 @@ def run32(args: argparse.Namespace, corners: list[str], vdd: float) -> int:
     return 0
 
 
+def run8(args: argparse.Namespace, corners: list[str]) -> int:
+    from umpassadder.sim import adder32 as sim32
+    from umpassadder.views import macroreport
+    if args.slices:
+        raise UserError("--bits 8 compares the conditional-sum macros; name no slices "
+                        "(--styles chooses them)")
+    styles = macroreport.check_styles(args.styles)
+    for c in corners:
+        if cn.process(c) not in sim32.CORNERS:
+            raise UserError(f"--bits 8: corner {c!r} is not one of {', '.join(sim32.CORNERS)}")
+    n_random = macroreport.RANDOM if args.random is None else args.random
+    if n_random < 1:
+        raise UserError("--random must be at least 1")
+    seed = sim32.SEED if args.seed is None else args.seed
+    out = Path("build/macro8") if args.out == Path("build/sim") else args.out
+    userfiles.writable_folder(out, "--out")
+    userfiles.writable_folder(args.reports, "--reports")
+    macroreport.run(out, args.reports, styles, corners, n_random, seed, args.jobs)
+    print((args.reports / "macro.md").read_text())
+    return 0
+
+
 def run(args: argparse.Namespace) -> int:
     vdd = check_vdd(args.vdd)
     if args.jobs < 1:
         raise UserError("--jobs must be at least 1")
-    if args.bits not in (4, 32):
-        raise UserError(f"--bits {args.bits}: choose 4 (the slices) or 32")
+    if args.bits not in (4, 8, 32):
+        raise UserError(f"--bits {args.bits}: choose 4 (the slices), 8 (the macros) or 32")
+    if args.bits != 8 and getattr(args, "styles", None) is not None:
+        raise UserError("--styles belongs to --bits 8")
+    if args.bits == 8:
+        return run8(args, cn.parse(args.corners or CORNERS8, vdd))
     if args.bits == 32:
         return run32(args, cn.parse(args.corners or CORNERS32, vdd), vdd)
     corners = parse_corners(args.corners or "tt,ss")
     if args.random is not None or args.seed is not None:
-        raise UserError("--random / --seed belong to --bits 32")
+        raise UserError("--random / --seed belong to --bits 32 or --bits 8")
     names: list[str] = []
     for a in args.slices or ["all"]:
         names += [n for n in slice_names(a) if n not in names]

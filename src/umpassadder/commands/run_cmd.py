@@ -8,7 +8,9 @@ bench (reports/bench/), writes the density report (reports/density.md), synthesi
 32-bit adders onto the static cells and places and routes them (reports/synth.md), and
 simulates every slice again at the 5 V corners (reports/compare_5v.md, reports/sim/*_5v.*),
 builds, checks and simulates the 32-bit adders at tt and ss 3.3 V and tt 5.0 V with
-``--random32`` random vectors each (reports/compare32.md), and
+``--random32`` random vectors each (reports/compare32.md), compares each 8-bit
+conditional-sum macro with its own netlist placed by OpenROAD at tt and ss
+(``compare --bits 8``: reports/macro.md / .csv), and
 puts the measured tables into README.md between its ``results`` markers.  Each measured
 figure with a target goes into reports/unmet.md while it misses it.  Everything goes to ``--out`` (not committed) and ``--reports``;
 no simulation is reused from an earlier run (``--out``/sim is cleared first).
@@ -33,7 +35,7 @@ log = logging.getLogger(__name__)
 
 BEGIN, END = "<!-- results:begin -->", "<!-- results:end -->"
 RANDOM32 = 100          # random vectors per 32-bit design and corner in `make run`
-STEPS = 7
+STEPS = 8
 
 
 def add_parser(sub: argparse._SubParsersAction) -> None:
@@ -125,6 +127,13 @@ def write_readme(readme: Path, reports: Path, build_rows: list[str], speed: str,
         if ratios:
             body += ["", ratios[3:] + ":", ""]
             body += [ln for ln in _section(c32, ratios) if ln.strip()]
+    m8 = reports / "macro.md"
+    if m8.exists():
+        body += ["", "### 8-bit: the conditional-sum macros against OpenROAD (reports/macro.md)",
+                 ""]
+        body += [ln for ln in m8.read_text().splitlines() if ln.startswith("Run: ")]
+        body += ["", "Ratios macro / OpenROAD:", ""]
+        body += [ln for ln in _section(m8, "## Ratios macro / OpenROAD") if ln.strip()]
     body += ["", END]
     head, rest = text.split(BEGIN, 1)
     tail = rest.split(END, 1)[1]
@@ -196,6 +205,13 @@ def run(args: argparse.Namespace) -> int:
                                        out=args.out / "adder32", build=None,
                                        reports=args.reports, jobs=args.jobs, no_rc_check=False,
                                        bits=32, random=args.random32, seed=None))
+    log.info("run: step 8 of %d: the 8-bit conditional-sum macros against their netlists "
+             "placed by OpenROAD (reports/macro.md)", STEPS)
+    compare_cmd.run(argparse.Namespace(slices=[], corners=",".join(corners),
+                                       vdd=cn.DEFAULT_SUPPLY, out=args.out / "macro8",
+                                       build=None, reports=args.reports, jobs=args.jobs,
+                                       no_rc_check=False, bits=8, random=None, seed=None,
+                                       styles=None))
     secs = time.monotonic() - t0
     if readme is not None:
         write_readme(readme, args.reports, rows, speed, secs)

@@ -5,6 +5,11 @@ checks RC), runs every vector in one ngspice process per corner and writes
 ``--reports``/<slice>.md, .csv and PNG plots.  Work files and the per-corner results
 (JSON, reused by ``compare`` within the same ``--out``) go to ``--out``/<slice>/.
 A wrong output on any vector exits 1 naming the first failing vector.
+
+``umpassadder sim csa<N>_<style>``: a conditional-sum macro's sign-off
+(``sim.macrosim``) on its RC extraction, from ``--build`` (a folder holding
+<name>/<name>.mag or <name>.mag from ``umpassadder build``) or built into ``--out``; one
+line per corner and one per reduced-swing node below its level, exit 1 if a corner fails.
 """
 from __future__ import annotations
 
@@ -31,8 +36,10 @@ log = logging.getLogger(__name__)
 
 def add_parser(sub: argparse._SubParsersAction) -> None:
     from umpassadder.slices.slice import SLICE_NAMES
-    p = sub.add_parser("sim", help="simulate all 512 vectors of a slice on its extracted layout")
-    p.add_argument("slice", help=f"slice name ({', '.join(SLICE_NAMES)}) or 'all'")
+    p = sub.add_parser("sim", help="simulate all 512 vectors of a slice on its extracted layout "
+                                   "(a macro csa<N>_<style>: its sign-off vectors)")
+    p.add_argument("slice", help=f"slice name ({', '.join(SLICE_NAMES)}) or 'all', or a "
+                                 "macro csa<N>_<style> (N = 8, 12, ...)")
     p.add_argument("--corners", default="tt,ss", help="comma-separated corners (tt, ss)")
     p.add_argument("--vdd", type=float, default=cfg.VDD_DEFAULT,
                    help="supply class (V): 3.3 (tt and ss at 3.3 V) or 5 (tt 5.0 V, ss 4.5 V)")
@@ -193,7 +200,73 @@ def simulate(names: list[str], corners: list[str], vdd: float, out: Path,
     return results
 
 
+# ------------------------------------------------------------------ macros (csa<N>_<style>)
+def macro_folder(name: str, out: Path, build: Path | None) -> Path:
+    """The folder holding the macro's <name>.mag, its slices' and its summary: from
+    ``--build`` (itself or build/<name>, checked before any tool starts), else built
+    here into ``out``/<name>/build/<name>."""
+    from umpassadder.macros.macro import Macro
+    from umpassadder.sim.macroext import built_macro
+    if build is not None:
+        userfiles.require_folder(build, "--build")
+        folder = userfiles.built_slice(build, name)
+        built_macro(folder, name)
+        return folder
+    m = Macro.from_name(name)
+    m.place()
+    return m.write(out / name / "build" / name).parent
+
+
+def run_macro(args: argparse.Namespace) -> int:
+    """``sim csa<N>_<style>``: the macro's sign-off (``sim.macrosim``) at every corner,
+    one line per corner and one per reduced-swing node below its level; exit 1 if a
+    corner fails.  Results: ``--out``/<name>/<corner>_<V>V/result.json."""
+    import json
+    from concurrent.futures import ThreadPoolExecutor
+    from umpassadder.macros.macro import parse_name
+    from umpassadder.sim import macrosim
+    name = args.slice
+    parse_name(name)                      # an unknown size or style: one line, exit 2
+    corners = parse_corners(args.corners)
+    vdd = check_vdd(args.vdd)
+    if args.jobs < 1:
+        raise UserError("--jobs must be at least 1")
+    if args.no_rc_check:
+        raise UserError("--no-rc-check applies to slices (a macro runs on its RC extraction)")
+    userfiles.writable_folder(args.out, "--out")
+    folder = macro_folder(name, args.out, args.build)
+    work = args.out / name
+    prep = macrosim.prepare(name, folder, work / "extract")
+
+    def one(corner: str) -> macrosim.MacroSim:
+        supply = cn.at(corner, vdd)
+        return macrosim.run(prep, work / f"{corner}_{supply:g}V", corner, supply)
+    with ThreadPoolExecutor(max_workers=min(args.jobs, len(corners))) as pool:
+        results = list(pool.map(one, corners))
+    failed = []
+    for r in results:
+        path = work / f"{r.corner}_{r.vdd:g}V" / "result.json"
+        path.write_text(json.dumps(r.to_dict(), indent=1) + "\n")
+        print(f"{'PASS' if r.ok else 'FAIL'} sim {r.line()}")
+        for text in r.low:
+            print(f"  LOW {name} {r.corner}: {text}")
+        for label in r.unchecked:
+            print(f"  UNCHECKED {name} {r.corner}: {label} is never high on the vectors")
+        if not r.ok:
+            failed.append(r)
+    if failed:
+        f = failed[0]
+        why = [*f.wrong, *f.unsettled, *f.low,
+               *(f"{label} unchecked (never high)" for label in f.unchecked),
+               "a carry walk was not measured"]
+        raise CheckFailed(f"{name} {f.corner}: {why[0]}")
+    return 0
+
+
 def run(args: argparse.Namespace) -> int:
+    from umpassadder.macros.macro import is_macro_name
+    if is_macro_name(args.slice):
+        return run_macro(args)
     corners = parse_corners(args.corners)
     vdd = check_vdd(args.vdd)
     if args.jobs < 1:

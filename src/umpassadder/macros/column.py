@@ -74,17 +74,25 @@ def _consumers(d: Design) -> dict[str, set[int]]:
     return out
 
 
-def layout_rows(d: Design) -> dict[int, list[Instance]]:
-    """Per column slice its stage instances, rows assigned (module docstring)."""
+def layout_rows(d: Design, seams: dict[str, Seam]) -> dict[int, list[Instance]]:
+    """Per column slice its stage instances, rows assigned (module docstring).  A select
+    stands in no row where one of its inputs crosses the block's seam: there the input's
+    trunk is held to the seam's track, which the select's pins may not reach (or a cell's
+    own met1 bar may block), so the input comes to the select on its vertical instead."""
     from umpassadder.slices.abstract import abstract
     prod, cons = _producer(d), _consumers(d)
     out: dict[int, list[Instance]] = {k: [] for k in range(d.blocks)}
     for k in range(d.blocks):
         width = {r: 0 for r in NODE_ROWS}
+        seam_row = {carry_name(k): seams[BLOCK_CI].row,
+                    pair_name(k, k + 1, 0): seams[BLOCK_G[0]].row,
+                    pair_name(k, k + 1, 1): seams[BLOCK_G[1]].row}
         for s in (s for s in d.stages if s.at == k):
             leaves = any(c > k for c in cons.get(s.out, ()))
             group_w = sum(abstract(c).ncols for c, _ in d.stage.cells[:-1])
-            row = min(NODE_ROWS, key=lambda r: (width[r], r))
+            busy = {seam_row[n] for n in (s.sel, s.d0, s.d1) if n in seam_row}
+            rows = [r for r in NODE_ROWS if r not in busy] or list(NODE_ROWS)
+            row = min(rows, key=lambda r: (width[r], r))
             width[row] += group_w
             drv = TOP_ROW if leaves else row
             if not leaves:
@@ -141,7 +149,7 @@ def assign_columns(d: Design, rows: dict[int, list[Instance]], seams: dict[str, 
 
 def column_netlists(d: Design, seams: dict[str, Seam]) -> list[SliceNetlist]:
     """The column slices of ``d``, ports on their edges (module docstring)."""
-    rows = layout_rows(d)
+    rows = layout_rows(d, seams)
     cols = assign_columns(d, rows, seams)
     prod, cons = _producer(d), _consumers(d)
     out = []

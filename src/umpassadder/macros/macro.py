@@ -29,13 +29,13 @@ from umpassadder.macros.netlists import (BLOCK_BITS, BLOCK_CI, BLOCK_G, Design, 
                                          design, flat_netlist, pair_name)
 from umpassadder.slices.mapping import STYLES
 from umpassadder.slices.netlist import SliceNetlist
-from umpassadder.slices.slice import Slice
+from umpassadder.slices.slice import Slice, transistors
 from umpassadder.tech.pitch import H, TRACK
 
 log = logging.getLogger(__name__)
 
 _NAME = re.compile(r"^csa(\d+)_(nmos|tg|hybrid)$")
-MIN_BITS, MAX_BITS = 8, 28        # csa32 is still the OpenROAD design (views.adder32)
+MIN_BITS, MAX_BITS = 8, 28        # csa32 is still the OpenROAD design (macros.placed)
 
 
 def parse_name(name: str) -> tuple[int, str]:
@@ -174,12 +174,7 @@ class Macro:
 
     def transistor_count(self) -> int:
         """Transistors of the flat netlist, from the cells' drawings."""
-        from umpassadder.cells.generate import drawing
-        total = 0
-        for inst in self.flat.instances:
-            _d, b = drawing(inst.cell)
-            total += len(b.devices) if b else 0
-        return total
+        return transistors(self.flat)
 
     def summary(self) -> dict:
         assert self.block

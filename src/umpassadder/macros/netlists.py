@@ -30,7 +30,7 @@ from dataclasses import dataclass, field
 
 from umpassadder.cells import library
 from umpassadder.errors import CheckFailed, UserError
-from umpassadder.slices.mapping import STYLES, Mapping, map_diagram
+from umpassadder.slices.mapping import STYLES, Mapping, balance_rows, map_diagram
 from umpassadder.slices.netlist import Instance, Port, SliceNetlist
 
 log = logging.getLogger(__name__)
@@ -124,11 +124,14 @@ def split_block(m: Mapping) -> tuple[SliceNetlist, Stage]:
         conn = {p: {"C0": BLOCK_CI, "C40": BLOCK_G[0], "C41": BLOCK_G[1]}.get(v, v)
                 for p, v in inst.conn.items()}
         block.add(Instance(inst.name, inst.cell, inst.row, conn, inst.note))
-    ci_rows = [i.row for i in block.instances if BLOCK_CI in i.conn.values()]
-    g_rows = {g: drivers[c].row for g, c in zip(BLOCK_G, ("C40", "C41"))}
     for p in nl.ports:
         if p.side == "left":
             block.ports.append(Port(p.name, p.direction, p.side, p.row))
+    # the stage's cells have left their rows: even the rows out again (the mapper's rule)
+    balance_rows(block)
+    ci_rows = [i.row for i in block.instances if BLOCK_CI in i.conn.values()]
+    out_pin = {i.conn[p]: i for i in block.instances for p in library.spec(i.cell).outputs}
+    g_rows = {g: out_pin[g].row for g in BLOCK_G}
     block.ports.append(Port(BLOCK_CI, "input", "right", min(ci_rows)))
     for g in BLOCK_G:
         block.ports.append(Port(g, "output", "right", g_rows[g]))

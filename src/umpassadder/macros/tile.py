@@ -18,7 +18,7 @@ from pathlib import Path
 
 from umpassadder.cells.geometry import Drawing, Rect
 from umpassadder.cells.magfile import Placement as MagPlacement
-from umpassadder.cells.magfile import write_hier
+from umpassadder.cells.magfile import port_labels, write_hier
 from umpassadder.slices.cdl import slice_top_cdl
 from umpassadder.slices.netlist import SliceNetlist
 from umpassadder.tech.pitch import H
@@ -35,16 +35,6 @@ def port_order(bits: int) -> list[str]:
     return out + ["C0", f"C{bits}"]
 
 
-def _labels(mag: Path) -> list[tuple[str, str, tuple[int, int, int, int]]]:
-    """(text, layer, rect in Magic's 5 nm units) of every port label of a .mag."""
-    out = []
-    for line in mag.read_text().splitlines():
-        p = line.split()
-        if p and p[0] == "flabel" and len(p) >= 12:
-            out.append((p[-1], p[1], (int(p[2]), int(p[3]), int(p[4]), int(p[5]))))
-    return out
-
-
 def write_top(name: str, block: SliceNetlist, columns: list[SliceNetlist], block_cols: int,
               folder: Path, bits: int) -> Path:
     """``<name>_pl.mag`` (the slices placed) and ``<name>_labels.tcl`` in ``folder``; the
@@ -59,7 +49,7 @@ def write_top(name: str, block: SliceNetlist, columns: list[SliceNetlist], block
         y = k * block.rows * H
         places.append(MagPlacement(block.name, f"blk{k}", 0, y))
         places.append(MagPlacement(col.name, f"col{k}", x_col, y))
-        for text, layer, (x0, y0, x1, y1) in _labels(folder / f"{block.name}.mag"):
+        for text, layer, (x0, y0, x1, y1) in port_labels(folder / f"{block.name}.mag"):
             m = _BIT.match(text)
             if m:
                 new = f"{m.group(1)}{int(m.group(2)) + block.rows * k}"
@@ -71,7 +61,7 @@ def write_top(name: str, block: SliceNetlist, columns: list[SliceNetlist], block
             r = Rect(x0 * 5, y0 * 5 + y, x1 * 5, y1 * 5 + y)
             labels.paint(layer, r)       # paint under the label so it joins the slice's net
             labels.label(new, layer, r, "inout", "signal")
-        for text, layer, (x0, y0, x1, y1) in _labels(folder / f"{col.name}.mag"):
+        for text, layer, (x0, y0, x1, y1) in port_labels(folder / f"{col.name}.mag"):
             edge_bottom, edge_top = y0 == 0, y1 * 5 == block.rows * H
             want = (k == 0 and text == "C0" and edge_bottom) or \
                 (k == last and text == f"C{bits}" and edge_top)

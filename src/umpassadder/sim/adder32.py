@@ -4,7 +4,7 @@ walks and the energy per operation.
 
 The netlist is a port-ordered wrapper (``ports``: A0 .. A{n-1}, B0 .. B{n-1}, C0 in,
 S0 .. S{n-1}, C{n} out, then VPWR VGND), as ``views.cla_extract`` writes for the CMOS
-baselines and ``views.adder32`` for the pass-transistor adders, so every 32-bit design
+baselines and ``macros.placed`` for the pass-transistor adders, so every 32-bit design
 meets the same bench.
 
 Bench: ideal sources with a ``SLEW_NS`` 20-80 % ramp on every input (the conditions of
@@ -31,14 +31,19 @@ from __future__ import annotations
 import json
 import logging
 import random
+from collections.abc import Sequence
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
+from typing import TYPE_CHECKING
 
 import numpy as np
 
 from umpassadder import tools
 from umpassadder.errors import CheckFailed, UserError
 from umpassadder.sim.sliceconfig import GMIN, TMAX, TRTOL, TSTEP
+
+if TYPE_CHECKING:
+    from umpassadder.sim.ngspice import SpiceRun
 
 log = logging.getLogger(__name__)
 
@@ -85,8 +90,11 @@ def _bit(v: Vector, pin: str) -> int:
 
 
 def deck(netlist: Path, top: str, bits: int, seq: list[Vector], corner: str, period_ns: float,
-         vdd: float) -> str:
-    """The bench (module docstring) as one deck; writes ``adder.raw``."""
+         vdd: float, probes: Sequence[str] = (), record: Sequence[str] = ()) -> str:
+    """The bench (module docstring) as one deck; writes ``adder.raw``.  ``probes``: more
+    ports of ``top`` after VPWR VGND (nodes inside it brought out, ``sim.macrosim``), each
+    on a net of that name, written to the raw file with ``record`` (nets of the bench,
+    such as inputs); without either the deck is the bench's own."""
     ins, outs = ports(bits)
     ramp = SLEW_NS / 0.6                                   # 0-100 % for a 20-80 % of SLEW_NS
     lines = [f"* {top}: {len(seq)} vectors, {corner}, {vdd:g} V, period {period_ns:g} ns",
@@ -105,10 +113,11 @@ def deck(netlist: Path, top: str, bits: int, seq: list[Vector], corner: str, per
                         f"{t + ramp:.6f}n {vdd * _bit(seq[k], p):g}"]
         lines.append(f"V{p} {p} 0 PWL({' '.join(pts)})")
     lines += [f"C{o} {o} 0 {LOAD_PF:g}p" for o in outs]
-    lines.append(f"X1 {' '.join(ins + outs + list(SUPPLIES))} {top}")
+    lines.append(f"X1 {' '.join(ins + outs + list(SUPPLIES) + list(probes))} {top}")
     tstop = len(seq) * period_ns
     lines += [".control", "set filetype=binary", f"tran {TSTEP:g} {tstop:g}n 0 {TMAX:g}",
-              "write adder.raw time i(Vpwr) " + " ".join(f"v({p})" for p in outs),
+              "write adder.raw time i(Vpwr) " + " ".join(f"v({p})" for p in
+                                                          [*outs, *record, *probes]),
               ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -219,9 +228,17 @@ def analyse(t: np.ndarray, outs_v: dict[str, np.ndarray], ipwr: np.ndarray, seq:
 def run_once(netlist: Path, top: str, bits: int, work: Path, corner: str, vdd: float,
              n_random: int, seed: int, period_ns: float) -> Result32:
     """One ngspice session on every vector at one period."""
+    return session(netlist, top, bits, work, corner, vdd, n_random, seed, period_ns)[0]
+
+
+def session(netlist: Path, top: str, bits: int, work: Path, corner: str, vdd: float,
+            n_random: int, seed: int, period_ns: float, probes: Sequence[str] = (),
+            record: Sequence[str] = ()) -> tuple[Result32, "SpiceRun", list[Vector]]:
+    """``run_once`` that also returns the session's waveforms and vectors (``probes`` and
+    ``record``: see ``deck``)."""
     from umpassadder.sim.ngspice import run_deck
     seq = vectors(bits, n_random, seed)
-    text = deck(netlist.resolve(), top, bits, seq, corner, period_ns, vdd)
+    text = deck(netlist.resolve(), top, bits, seq, corner, period_ns, vdd, probes, record)
     log.info("%s: %d vectors at %s, %g V, period %g ns (one ngspice session)", top, len(seq),
              corner, vdd, period_ns)
     r = run_deck(text, work.resolve(), f"{top}_{corner}", raw="adder.raw",
@@ -230,7 +247,7 @@ def run_once(netlist: Path, top: str, bits: int, work: Path, corner: str, vdd: f
     res = Result32(top, corner, vdd, period_ns, seed, len(seq), n_random,
                    cpu_s=round(r.cpu_seconds, 1), wall_s=round(r.seconds, 1))
     return analyse(r.v("time"), {o: r.v(o) for o in outs}, r.v("i(vpwr)"), seq, bits,
-                   period_ns, vdd, res)
+                   period_ns, vdd, res), r, seq
 
 
 def run(netlist: Path, top: str, bits: int, work: Path, corner: str = "tt", vdd: float = 3.3,

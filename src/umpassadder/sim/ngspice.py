@@ -65,7 +65,18 @@ def _norm(name: str) -> str:
 
 
 def read_raw(path: Path) -> dict[str, np.ndarray]:
-    """Read one plot of an ngspice raw file (binary or ascii, real data)."""
+    """Read one plot of an ngspice raw file (binary or ascii, real data); a file that is
+    missing, cut short or garbled is a CheckFailed naming it, never a traceback."""
+    try:
+        out = _read_raw(path)
+    except (OSError, ValueError, IndexError, UnicodeDecodeError) as exc:
+        raise CheckFailed(f"{path}: not a readable ngspice raw file ({exc})") from None
+    if not out or any(len(v) == 0 for v in out.values()):
+        raise CheckFailed(f"{path}: an ngspice raw file with no data")
+    return out
+
+
+def _read_raw(path: Path) -> dict[str, np.ndarray]:
     data = path.read_bytes()
     names: list[str] = []
     npoints = nvars = 0

@@ -149,6 +149,8 @@ def place_global(pb: Problem, width: int, p: Params, hint: dict[str, int] | None
                 m.AddHint(vcol[sp.net], hint[f"v:{sp.net}"])
     load: dict[int, list] = {}
     m1_only: dict[int, list] = {}
+    # a trunk held to one track by a seam port, and the cells' met1 bars on that track
+    on_track: dict[tuple[int, int], list] = {}
     wire = []
     for nr in pb.netrows:
         pts = [_pin_expr(ref, xs) for ref in nr.pins]
@@ -166,6 +168,8 @@ def place_global(pb: Problem, width: int, p: Params, hint: dict[str, int] | None
         load.setdefault(nr.row, []).append(iv)
         if not nr.m3_tracks:
             m1_only.setdefault(nr.row, []).append(iv)
+        if nr.fixed_track:
+            on_track.setdefault((nr.row, nr.tracks[0]), []).append(iv)
     for r, insts in enumerate(pb.rows):
         for inst in insts:
             for bar in pb.cells[inst.cell].obstructions:
@@ -174,6 +178,15 @@ def place_global(pb: Problem, width: int, p: Params, hint: dict[str, int] | None
                     iv = m.NewFixedSizeIntervalVar(xs[inst.name] + a, b - a + 2, "")
                     load.setdefault(r, []).append(iv)
                     m1_only.setdefault(r, []).append(iv)
+                    if (r, _t) in on_track:
+                        # where the bar is, the cell mirrored or not (slot k -> ncols - k)
+                        f = xs.get(f"flip:{inst.name}")
+                        start = xs[inst.name] + a if f is None else \
+                            xs[inst.name] + a + (pb.cells[inst.cell].ncols - a - b) * f
+                        on_track[(r, _t)].append(m.NewIntervalVar(start, b - a + 2, start + b - a + 2,
+                                                                  ""))
+    for ivs in on_track.values():
+        m.AddNoOverlap(ivs)
     excess = []
     m3_cap = max(0, len(M3_TRACKS) - 1) if p.met3 else 0
     for r, ivs in load.items():

@@ -62,6 +62,7 @@ class NetRow:
     bar_inst: str = ""
     m3_tracks: tuple[int, ...] = ()   # met3 tracks this net may run on (every pin reaches it)
     right_port: bool = False
+    fixed_track: bool = False     # held to one met1 track by an edge port (a seam)
 
     def edge_cols(self, width: int) -> list[int]:
         """Columns the trunk must reach for its edge ports: 0 (left), ``width`` (right)."""
@@ -150,7 +151,8 @@ def build_problem(nl: SliceNetlist) -> Problem:
                                or right and right.track is not None
                                else " and reach no common met3 track"))
         pb.netrows.append(NetRow(net, row, pins, tuple(sorted(tracks)), left is not None, bar,
-                                 bar_inst, tuple(sorted(m3)), right is not None))
+                                 bar_inst, tuple(sorted(m3)), right is not None,
+                                 any(p is not None and p.track is not None for p in (left, right))))
     routed = {nr.net for nr in pb.netrows}
     # a net that only passes through (bottom to top, no pin): a vertical and nothing else
     routed |= {p.name for p in nl.ports if p.side in ("bottom", "top")}

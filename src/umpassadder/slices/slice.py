@@ -174,9 +174,14 @@ class Slice:
 
     def transistor_count(self) -> int:
         """Transistors of all instances, from the cells' drawings."""
-        from umpassadder.cells.generate import drawing
-        total = 0
-        for inst in self.netlist.instances:
-            _d, b = drawing(inst.cell)
-            total += len(b.devices) if b else 0
-        return total
+        return transistors(self.netlist)
+
+
+def transistors(nl: SliceNetlist) -> int:
+    """Transistors of every instance of ``nl``, from the cells' drawings."""
+    from umpassadder.cells.generate import drawing
+    total = 0
+    for inst in nl.instances:
+        _d, b = drawing(inst.cell)
+        total += len(b.devices) if b else 0
+    return total

@@ -22,23 +22,12 @@ import logging
 import time
 from pathlib import Path
 
+from umpassadder.cells.magfile import port_labels
 from umpassadder.macros.netlists import BLOCK_CI, BLOCK_G, carry_name, pair_name
 from umpassadder.verify.result import CheckResult
 from umpassadder.verify.slice_checks import all_checks
 
 log = logging.getLogger(__name__)
-
-Label = tuple[str, str, tuple[int, int, int, int]]     # text, layer, rect (5 nm units)
-
-
-def _labels(mag: Path) -> list[Label]:
-    out = []
-    for line in mag.read_text().splitlines():
-        p = line.split()
-        if p and p[0] == "flabel" and len(p) >= 12:
-            out.append((p[-1], p[1], (int(p[2]), int(p[3]), int(p[4]), int(p[5]))))
-    return out
-
 
 def _bbox(mag: Path) -> tuple[int, int, int, int]:
     from umpassadder.cells.magfile import bbox
@@ -59,13 +48,13 @@ def seams(folder: Path, summary: dict) -> CheckResult:
         if not f.is_file():
             return CheckResult("tiling", name, False, f"no {f.name} in {folder}")
     bx = _bbox(block)
-    block_right = {(t, lay, r[1], r[3]) for t, lay, r in _labels(block) if r[2] == bx[2]}
+    block_right = {(t, lay, r[1], r[3]) for t, lay, r in port_labels(block) if r[2] == bx[2]}
     widths = set()
     seen_pairs = 0
     for k, col in enumerate(cols):
         cb = _bbox(col)
         widths.add(cb[2] - cb[0])
-        left = {(t, lay, r[1], r[3]) for t, lay, r in _labels(col) if r[0] == cb[0]}
+        left = {(t, lay, r[1], r[3]) for t, lay, r in port_labels(col) if r[0] == cb[0]}
         # the block's seam ports by the macro's names at block k
         ren = {BLOCK_CI: carry_name(k), BLOCK_G[0]: pair_name(k, k + 1, 0),
                BLOCK_G[1]: pair_name(k, k + 1, 1)}
@@ -79,8 +68,8 @@ def seams(folder: Path, summary: dict) -> CheckResult:
         seen_pairs += len(right & left)
         if k + 1 < len(cols):
             nb = _bbox(cols[k + 1])
-            top = {(t, lay, r[0], r[2]) for t, lay, r in _labels(col) if r[3] == cb[3]}
-            bot = {(t, lay, r[0], r[2]) for t, lay, r in _labels(cols[k + 1]) if r[1] == nb[1]}
+            top = {(t, lay, r[0], r[2]) for t, lay, r in port_labels(col) if r[3] == cb[3]}
+            bot = {(t, lay, r[0], r[2]) for t, lay, r in port_labels(cols[k + 1]) if r[1] == nb[1]}
             for lab in sorted(top ^ bot):
                 side = f"{col.stem} top" if lab in top else f"{cols[k + 1].stem} bottom"
                 problems.append(f"{lab[0]} ({lab[1]}, x {lab[2] * 5 / 1000:.3f} um) only on the "

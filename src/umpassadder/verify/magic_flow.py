@@ -3,7 +3,8 @@
 Each step runs in its own work folder; the .mag files stay where they are and are
 found through ``addpath``, except for the C and RC extractions, which copy them into the
 work folder and run Magic pinned (``tools.magic_pinned``) so that the same layout gives
-the same netlist every time.  Numbers in DRC reports are um.
+the same netlist every time; either may flatten the layout first (``extract(...,
+flatten=True)``, the one way to a flat parasitic netlist).  Numbers in DRC reports are um.
 """
 from __future__ import annotations
 
@@ -99,13 +100,27 @@ foreach {{why boxes}} [drc listall why] {{
 
 
 def extract(cell: str, search: list[Path], work: Path, mode: str = "lvs",
-            flat: bool = False) -> Path:
+            flatten: bool = False) -> Path:
     """Extract ``cell`` to SPICE.  mode: lvs (devices only), c (with C), rc (with R and C).
-    ``flat``: one subcircuit of transistors, nodes named by their path (``blk1/x31/D0``):
-    a cell placed twice whose nets the parent couples to differently (a macro's block)
-    leaves, written hierarchically, parent capacitors on nodes it does not export."""
+
+    ``flatten`` (c and rc): Magic flattens the layout first (``flatten``; the flat copy
+    takes the top's name) and extracts it as one cell: one subcircuit of transistors,
+    its nodes named by the labels of the cells' pins with their instance paths
+    (``blk1.x22.Y``; with R, the segments ``blk1.x22.Y.t4`` / ``.n2``; a node without a
+    label ``a_<x>_<y>``), every label on a node in the .ext's ``equiv`` lines.  Why first:
+    ``extresist`` is not reliable on a hierarchy (Magic issue 184, "Extresist command
+    does not work correctly on hierarchy": flatten before running it), and a hierarchy
+    written flat (``ext2spice hierarchy off``, which this function no longer offers)
+    left, on csa8_nmos, 288 of its 314 transistors with no source / drain area (ad = as
+    = 0: their junction capacitance gone; 18.7 of 216.6 um^2 left; worst delay 3.61 ->
+    3.74 ns and energy +7 % once restored) and, on its OpenROAD block, 21 nfet bodies
+    on substrate nodes no resistor joined to VGND (S6 read wrong in ngspice); flattened
+    first, every transistor keeps its area and every body reaches a supply.  Without
+    ``flatten`` the script is unchanged (its netlists feed committed reports)."""
     if mode not in ("lvs", "c", "rc"):
         raise ValueError(f"extraction mode {mode!r}")
+    if flatten and mode == "lvs":
+        raise ValueError("flatten is for the c and rc extractions")
     work.mkdir(parents=True, exist_ok=True)
     for old in work.glob("*.ext"):
         old.unlink()
@@ -125,7 +140,11 @@ def extract(cell: str, search: list[Path], work: Path, mode: str = "lvs",
         for name, path in sorted(magic_inputs(cell, search).items()):
             shutil.copyfile(path, work / f"{name}.mag")
         lines = ["addpath ."]
-    lines += [f"load {cell}", "select top cell", "extract path .", "extract do local"]
+    lines += [f"load {cell}", "select top cell"]
+    if flatten:
+        lines += [f"flatten {cell}_flat", f"load {cell}_flat", f"cellname delete {cell} -noprompt",
+                  f"cellname rename {cell}_flat {cell}", "select top cell"]
+    lines += ["extract path .", "extract do local"]
     if mode == "lvs":
         lines += ["extract no capacitance", "extract no coupling", "extract no resistance",
                   "extract all", "ext2spice lvs", "ext2spice subcircuit top on",
@@ -133,15 +152,15 @@ def extract(cell: str, search: list[Path], work: Path, mode: str = "lvs",
         out = work / f"{cell}.lvs.spice"
     elif mode == "c":
         lines += ["extract do capacitance", "extract do coupling", "extract all",
-                  "ext2spice lvs", "ext2spice cthresh 0", *(["ext2spice hierarchy off"] if flat else []), "ext2spice subcircuit top on",
+                  "ext2spice lvs", "ext2spice cthresh 0", "ext2spice subcircuit top on",
                   f"ext2spice -o {cell}.c.spice"]
         out = work / f"{cell}.c.spice"
     else:
         lines += ["extract do capacitance", "extract do coupling", "extract do resistance",
                   "extract all", "ext2sim labels on", "ext2sim", "extresist tolerance 10",
                   "extresist all", "ext2spice lvs", "ext2spice cthresh 0", "ext2spice rthresh 0",
-                  "ext2spice extresist on", *(["ext2spice hierarchy off"] if flat else []),
-                  "ext2spice subcircuit top on", f"ext2spice -o {cell}.rc.spice"]
+                  "ext2spice extresist on", "ext2spice subcircuit top on",
+                  f"ext2spice -o {cell}.rc.spice"]
         out = work / f"{cell}.rc.spice"
     if out.exists():
         out.unlink()

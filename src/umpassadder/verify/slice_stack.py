@@ -13,7 +13,7 @@ from pathlib import Path
 
 from umpassadder.cells.geometry import Drawing, Rect
 from umpassadder.cells.magfile import Placement as MagPlacement
-from umpassadder.cells.magfile import write_hier
+from umpassadder.cells.magfile import port_labels, write_hier
 from umpassadder.tech.pitch import H
 
 _PORT = re.compile(r"^([ABSC])(\d+)$")
@@ -26,16 +26,6 @@ class Built:
     name: str
     folder: Path
     bits: int
-
-
-def _labels(mag: Path) -> list[tuple[str, str, tuple[int, int, int, int]]]:
-    """(text, layer, rect in 5 nm units) of every port label in a .mag."""
-    out = []
-    for line in mag.read_text().splitlines():
-        p = line.split()
-        if p and p[0] == "flabel" and len(p) >= 12:
-            out.append((p[-1], p[1], (int(p[2]), int(p[3]), int(p[4]), int(p[5]))))
-    return out
 
 
 def _shift(port: str, offset: int, last: bool, first: bool, bits: int) -> str | None:
@@ -68,7 +58,7 @@ def write_stack(slices: list[Built], work: Path, name: str = "stack") -> tuple[s
         places.append(MagPlacement(s.name, f"{s.name}_{k}", 0, y))
         first, last = k == 0, k == len(slices) - 1
         mapping = {}
-        for text, layer, (x0, y0, x1, y1) in _labels(s.folder / f"{s.name}.mag"):
+        for text, layer, (x0, y0, x1, y1) in port_labels(s.folder / f"{s.name}.mag"):
             new = _shift(text, offset, last, first, s.bits)
             mapping[text] = new
             if new is None or (new in ("VGND", "VPWR") and k):

@@ -1,6 +1,6 @@
 """The 32-bit comparison (issue 14), the paper's Table 1 rebuilt in SKY130 thick oxide.
 
-Rows: NMOS-CSA, CMOSTG-CSA, HYBRID-CSA (``views.adder32``: the 32-bit diagram mapped
+Rows: NMOS-CSA, CMOSTG-CSA, HYBRID-CSA (``macros.placed``: the 32-bit diagram mapped
 onto our pass cells), mirror32 (32 mirror full adders in a ripple), CLA-1 and CLA-2
 (``views.cla``: yosys onto our static cells; CLA-2 the fastest the search finds, CLA-1
 the smallest whose OpenSTA delay meets HYBRID-CSA's worst delay measured in ngspice at
@@ -32,7 +32,8 @@ from umpassadder import libpaths
 from umpassadder.errors import CheckFailed, UserError
 from umpassadder.sim import adder32 as sim32
 from umpassadder.tech import corners as cn
-from umpassadder.views import adder32, lefdata, netlist_parts
+from umpassadder.macros import placed as adder32
+from umpassadder.views import lefdata, netlist_parts
 
 log = logging.getLogger(__name__)
 

@@ -15,7 +15,7 @@ from umpassadder.cells import library
 from umpassadder.errors import CheckFailed
 from umpassadder.sim.compaction import spice_value
 from umpassadder.sim.extraction import subckt_blocks
-from umpassadder.views.adder32 import cell_area_um2
+from umpassadder.macros.placed import cell_area_um2
 
 # cell kind (CellSpec.kind) -> the group a report names
 GROUPS: dict[str, str] = {

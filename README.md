@@ -5,7 +5,8 @@ thick-oxide devices (`sky130_fd_pr__nfet_g5v0d10v5` / `pfet_g5v0d10v5`, L >= 0.5
 VDD = 3.3 V) for small 3.3 V arithmetic beside 5 V drivers, where yield matters most.
 
 From a shared BDD of an n-bit adder (ripple order, or carry-select after partial-diagram
-replacement, after Lee, Taki, Uda and Kitamura: `docs/references/000_*.txt`) the slices
+replacement, after "A Pass-transistor Logic Design Method for Adders and Application
+Examples", secs. 3 and 7, in `docs/references/`) the slices
 are mapped onto our own leaf cells (NMOS pass nodes N1/N2/N1B and N1SB/N2SB/N1BSB, CMOS-TG
 nodes C1/C2/C1B/C1SB, restoring inverters with pfet keeper x1/x2/x4, input inverter, tie, tap,
 end), proved with z3 (from the BDD and from the flat transistors), placed and routed as
@@ -92,6 +93,7 @@ own ngspice benches instead (why and how: `docs/liberty.md`).
 | `src/umpassadder/logic/` | adder function, shared BDD with complement edges, partial-diagram replacement, switch networks, z3 proofs |
 | `src/umpassadder/cells/` | one folder per leaf cell: generator (`__init__.py`), hand-written CDL, committed `.mag`; the grid template (`builder.py`) |
 | `src/umpassadder/slices/` | BDD to cells (`mapping.py`), CP-SAT place and route (`cpsat.py`), greedy solver, drawing, the post-route redundant-cut pass (`redundant.py`), slice CDL |
+| `src/umpassadder/macros/` | macros of abutted slices: the conditional-sum adders `csa<N>_<style>` (`netlists.py`: block and carry column from the block's BDD, `logic/blockbdd.py`; `column.py`: the carry-column slices; `macro.py`: `Macro`; `tile.py`: top cell and CDL) |
 | `src/umpassadder/verify/` | Magic DRC / extraction, netgen LVS, kit KLayout deck, our relaxed deck, single-cut counter, XOR against the kit, arrays and stacks, the read audit of a flow (`reads.py`), planted faults |
 | `src/umpassadder/sim/` | ngspice benches: cells, slices (all vectors), the paper's series test circuit, comparison |
 | `src/umpassadder/views/` | writers and checks of LEF (with the pins' antenna areas against the extracted layout), tech LEF, Liberty (cells, slices, flop), Verilog, the tree (`libtree.py`), datasheets, density, synthesis (`synth.py`, the x2 study `synth_drive.py`), the 32-bit CMOS baselines (`cla.py`, `cla_extract.py`), the 32-bit pass-transistor adders and mirror32 (`adder32.py`) and their comparison (`compare32.py`), the OpenROAD block (`block*.py`) |
@@ -109,8 +111,10 @@ umpassadder prove csa4 --style nmos [--fault swap-select-data]
 umpassadder prove --cells [CELL ...] [--cdl FILE]        # each cell from its CDL transistors
 umpassadder prove csa4_hybrid --transistors             # a slice's flat transistors = adder
 umpassadder build csa4 --style hybrid [--contacts 2] [--solver cpsat|greedy] [--out build]
-umpassadder check cells | faults | slices
+umpassadder build csa8 --style hybrid [--out build]     # the conditional-sum macro of slices
+umpassadder check cells | faults | slices | macros [--macros csa8_hybrid] [--build build]
 umpassadder sim csa4_hybrid --corners tt,ss --vdd 3.3   # --vdd 5: tt 5.0 V, ss 4.5 V
+umpassadder sim csa8_hybrid [--build build] --corners tt,ss   # a macro: RC, carry walks, fixed vectors, reduced-swing levels
 umpassadder compare ripple4_nmos csa4_nmos csa4_tg csa4_hybrid mirror4
 umpassadder bench series
 umpassadder liberty [--slices-only] [--check]; umpassadder views [--check]; umpassadder lib --build DIR [--check] [--gds]
@@ -118,6 +122,7 @@ umpassadder sta [--against-ngspice]; umpassadder block; umpassadder synth [--bit
 umpassadder synth --bits 32 --cla 2 | --cla 1 --target-ns X [--extract rc|c] [--vectors]
 umpassadder build csa32 --style nmos|tg|hybrid; umpassadder build mirror32   # OpenROAD, checked, extracted
 umpassadder compare --bits 32 [--random 2000] [--seed 2026] [--corners tt,ss,tt_5v00] [--jobs N]
+umpassadder compare --bits 8 [--styles nmos,tg,hybrid] [--random 200]   # macros against OpenROAD: reports/macro.md
 umpassadder density; umpassadder unmet; umpassadder datasheets
 ```
 
@@ -126,6 +131,27 @@ slices' layouts and the rest; ~40 min),
 `make views` also the timing, the block and the datasheets.
 
 ## Design choices worth knowing
+
+- **The conditional-sum macro tiles slices, not cells** (`macros/`; "A Pass-transistor
+  Logic Design Method for Adders and Application Examples", sec. 7.1).  `csa<N>_<style>`
+  is N/4 copies of one 4-bit carry-select block slice stacked on the bit pitch, and
+  beside each block a carry-column slice of the same four rows.  The block is csa4's
+  diagram with its carry-out left as the pair C40 / C41 (carry-out for carry-in 0 / 1;
+  `logic/blockbdd.py`); its sums are selected by its real carry-in nearest the outputs,
+  as csa4's are by C0.  The column forms C4, C8, C16, C32 in powers of two, each
+  selected by the one before, the carries between from the latest power of two, and the
+  pairs of two, four blocks combined in halves; every select is the mapper's own C0
+  stage of the block copied (TG in hybrid and tg, N1B in nmos, then its inverters).
+  The tiling rule: the block is placed once by the slices' CP-SAT model with its
+  carry-in and pair on its right edge; the rows and met1 tracks its router gave them
+  fix the column slice's left ports, so the two meet across the seam; the column
+  slices are placed at one width, and every net that runs between column slices -- the
+  carry chain on met2 column 1, the other carries and pairs on columns 6, 8, 10, ... --
+  keeps one met2 column for its whole run (`docs/pitch.md`).  The macro level places
+  slices only: no OpenROAD and no row template inside.  The flat transistors are proved
+  equal to the N-bit adder before anything is drawn; `check macros` checks the seams
+  from the slices' port labels, then Magic DRC, the kit deck, the relaxed deck, single
+  cuts and LVS against the design's CDL.
 
 - **Restoring points.**  A chain of pass nodes ends in a restoring inverter whose pfet
   keeper (w 0.42, l 1) the chain must overpower when it pulls low.  The ripple BDD puts
@@ -170,7 +196,7 @@ slices' layouts and the rest; ~40 min),
   `build/cla<k>_32/extract/cla<k>_add32.<rc|c>.spice`; Python: `cla.baseline(kind,
   target_ns=...)` returns transistors, area, the OpenSTA delay and that path
   (reports/cla2_32.md).
-- **The 32-bit adders** (issue 14, in progress; `views/adder32.py`, `views/compare32.py`,
+- **The 32-bit adders** (issue 14, in progress; `macros/placed.py`, `views/compare32.py`,
   `sim/adder32.py`).  csa32_nmos / _tg / _hybrid are the shared 32-bit BDD after
   partial-diagram replacement (C4, C8, C16 on the carry path, the upper carries as
   conditional pairs selected by the later carry, as the paper's Fig. 9) mapped by the
@@ -179,7 +205,7 @@ slices' layouts and the rest; ~40 min),
   the paper placed its adders from standard cells and as the CMOS baselines are, at the
   same core utilisation, then checked (Magic DRC, kit deck, relaxed deck with its latch-up
   distance, LVS) and extracted with capacitance.  A pitch-matched CP-SAT tiling of the 32
-  rows was tried first and did not converge (the module docstring of `views/adder32.py`
+  rows was tried first and did not converge (the module docstring of `macros/placed.py`
   gives the measurements).  `sim/adder32.py` checks every sum and C32 after extraction in
   one ngspice session per design and corner: 7 directed vectors (the carry walks C0 ->
   C32 and B0 -> C32 both ways, alternating sums) and seeded random ones; it measures the
