@@ -166,3 +166,21 @@ def test_counterexample_stops_before_layout(monkeypatch, tmp_path):
     with pytest.raises(CheckFailed, match="COUNTEREXAMPLE.*no layout drawn"):
         Macro.from_name(MACRO)
     assert list(tmp_path.iterdir()) == []
+
+
+def test_lvs_fails_on_a_property_error_in_a_subcell(macro_build, tmp_path):
+    """The macro's CDL copy with umpa_inv_x1's nfet W 1.35 % off (1.1 -> 1.115 um, past
+    the setup's 1 % tolerance): the top still matches uniquely, the leaf cell has a
+    property error, and LVS fails."""
+    import re
+    cp = copy_macro(macro_build, tmp_path / "m")
+    cdl = cp / f"{MACRO}.cdl"
+    text = cdl.read_text()
+    body = re.search(r"^\.subckt umpa_inv_x1 .*?^\.ends", text, re.M | re.S)
+    assert body
+    new, n = re.subn(r"(sky130_fd_pr__nfet_g5v0d10v5 .*?)w=1\.1\b", r"\g<1>w=1.115",
+                     body.group(0), count=1)
+    assert n == 1
+    cdl.write_text(text[:body.start()] + new + text[body.end():])
+    r = lvs_check(MACRO, cp, cdl, tmp_path / "lvs")
+    assert not r.ok and "property errors" in r.detail, r.detail

@@ -1,7 +1,8 @@
 """netgen LVS of an extracted netlist against a hand-written schematic.
 
-A pass needs both "Circuits match uniquely" and no "Property errors" (a W mismatch
-still prints the match line)."""
+A pass needs "Circuits match uniquely" as the final verdict, no pin-matching failure and
+no property error in any cell of the hierarchy (a W mismatch still prints the match
+line; one in a subcell is named only in "The following cells had property errors")."""
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -45,7 +46,12 @@ def lvs(layout_spice: Path, layout_cell: str, schematic: Path, schematic_cell: s
     verdicts = [ln for ln in log_text.splitlines()
                 if "Circuits match uniquely" in ln or "Netlists do not match" in ln
                 or "Circuits match with" in ln]
-    match = bool(verdicts) and "match uniquely" in verdicts[-1]
-    prop = "Property errors were found" in log_text
+    match = bool(verdicts) and "match uniquely" in verdicts[-1] \
+        and "failed pin matching" not in log_text
+    # a property error in any cell of the hierarchy: netgen says so in one of these
+    # (a subcell's: "The following cells had property errors", and the top still
+    # "Circuits match uniquely.")
+    prop = any(s in log_text for s in ("Property errors were found", "had property errors",
+                                       "match uniquely with property errors"))
     detail = verdicts[-1].strip() if verdicts else "no verdict"
     return LvsResult(layout_cell, match, prop, report, detail)

@@ -6,25 +6,23 @@ fails on any failed, errored or skipped test, and prints the list of figures not
 
 ## Wall time
 
-CI wall time on a clean clone, 8 cores: **24.6 min**
+CI wall time on a clean clone, 8 cores: **27.4 min**
 
-The latest measurement: `time ./.ci/run` on a clean clone of main at commit ede2ca0 on a
-quiet machine: 24 min 37 s wall, 155 CPU-min user; pytest 1454 s, 1549 passed, 0
-skipped.  Before it, at fe75115: 29 min 37 s, 185 CPU-min, 1549 passed (a `make run`
-shared the machine at low priority for its first 20 minutes).  The run
-before, at commit 00e98c4 beside the 32-bit comparison's CLA search and simulations and a
-CLA-2 synthesis: 41 min 22 s wall, 221 CPU-min, pytest 2443 s, 1548 passed, 0 skipped;
-there the cell Liberty regeneration (four corners, now 44 cells) took 3256 CPU-s, the
-slices on all 512 vectors (test_sim_all, with the slice build) 3412, the slice Liberty
-regeneration 1930.  Before it, the landing run after
-stop 17 failed after 3864 s (64.4 min; the cell Liberty re-simulation at ss 4.5 V found
-the step-control fault described in docs/liberty.md); its cell Liberty regeneration
-alone took 11967 CPU-s, which the step control and the separate pin-capacitance deck
-cut to 3256 here.
-The one before: the landing run of commit 741924e, "CI passed in 2312 s" (38.5 min, two
-corners); on a quiet machine, `.ci/run` on a clean clone of main at commit 73f3352
-(`time ./.ci/run`: 21 min 28 s wall, 127 CPU-min; pytest 1263.9 s, 1379 passed, 0
-skipped), after the restructuring below; before it, 30.1 min at commit 3fac583.
+The latest measurement: `HOME=$(mktemp -d) bash .ci/run` (`time`) on a clean clone of
+main at commit 7b70c70, 2026-12-18: 27 min 25 s wall, 178 CPU-min user; pytest 1622 s,
+1624 passed, 0 skipped.  It added the 8-bit conditional-sum macro (csa8_hybrid built
+once, its sign-off, both planted faults and its ngspice sign-off at tt and ss:
+test_macro, test_macro_sim, test_macro_report).  Earlier measurements, each on a clean
+clone: 24 min 37 s at ede2ca0 (quiet machine, 155 CPU-min, 1549 passed); 29 min 37 s at
+fe75115 (a `make run` shared the machine at low priority for its first 20 minutes); 41
+min 22 s at 00e98c4 beside the 32-bit comparison's simulations (221 CPU-min; there the
+cell Liberty regeneration at four corners took 3256 CPU-s, the slices on all 512 vectors
+3412, the slice Liberty regeneration 1930); 64.4 min for commit 741924e's run, which
+failed (the cell Liberty re-simulation at ss 4.5 V found the step-control fault
+described in docs/liberty.md; its cell Liberty regeneration alone took 11967 CPU-s,
+which the step control and the separate pin-capacitance deck cut to 3256); 21 min 28 s
+at 73f3352 (127 CPU-min, 1379 passed) after the restructuring below; 30.1 min at
+3fac583.
 reports/unmet.md carries the same figure (tests/test_unmet.py fails when the two
 differ).  The costs below are CPU seconds, which other work on a shared machine hardly
 moves.
@@ -37,7 +35,7 @@ Two things made the suite slow, apart from the work it must do:
    `os.cpu_count()` processes (cell checks, cell simulations, Liberty, re-simulation,
    planted faults, slice simulations), the kit deck ran with 8 threads, OpenROAD with 8
    and every CP-SAT solve with 8: up to 64 tool processes for 8 cores (load average 30 in
-   the lead's run).  The work does not grow with that, but every process waits its turn
+   one CI run).  The work does not grow with that, but every process waits its turn
    and memory fills; and xdist's default order started the one-test regeneration
    modules, the costliest, last.
 2. **The same steps computed in several modules.**  Every cell's simulation at tt and
@@ -145,7 +143,7 @@ The cell checks (test_check_cells, test_cellsim, test_flop, test_klayout_checks,
 test_liberty and their steps) cost 7148 CPU-s on main and 3484 now; the whole suite now
 costs about 7130 CPU-s: 14.9 min of 8 cores if every core were busy all the time, so
 the 15-minute target is within reach only with the machine fully used and CPU seconds
-no dearer than under this load; whether it is met needs the lead's run on a quiet
+no dearer than under this load; whether it is met needs a run of .ci/run on a quiet
 machine.  What is left
 is the work the checks are: the cells' Liberty characterisation (the flop's setup and
 hold searches are its largest part, 145 CPU-s per corner), the seven slices on all 512
