@@ -305,23 +305,23 @@ the wired capacitance (CLA-2: 1.50 times the capacitance, 1.49 times the energy)
 
 <!-- results:begin -->
 
-Written by `make run` (`umpassadder run`, 51 min on 8 cores); every figure below comes from that run.
+Written by `make run` (`umpassadder run`, 60 min on 8 cores); every figure below comes from that run.
 
 ### Build (CP-SAT, fixed seed and workers)
 
 | slice | size um | area um^2 | transistors | CP-SAT status | doubled cuts | solve s |
 |---|---|---|---|---|---|---|
-| ripple4_nmos | 39.10 x 16.56 | 647.5 | 123 | FEASIBLE | 108 of 162 | 23.0 |
-| ripple4_tg | 38.64 x 16.56 | 639.9 | 149 | FEASIBLE | 77 of 169 | 21.7 |
-| ripple4_hybrid | 38.64 x 16.56 | 639.9 | 127 | FEASIBLE | 102 of 167 | 22.7 |
-| csa4_nmos | 43.24 x 16.56 | 716.1 | 128 | FEASIBLE | 124 of 220 | 49.2 |
-| csa4_tg | 48.30 x 16.56 | 799.8 | 175 | FEASIBLE | 125 of 214 | 79.4 |
-| csa4_hybrid | 41.86 x 16.56 | 693.2 | 147 | FEASIBLE | 130 of 216 | 23.6 |
+| ripple4_nmos | 39.10 x 16.56 | 647.5 | 123 | FEASIBLE | 108 of 162 | 22.8 |
+| ripple4_tg | 38.64 x 16.56 | 639.9 | 149 | FEASIBLE | 77 of 169 | 21.3 |
+| ripple4_hybrid | 38.64 x 16.56 | 639.9 | 127 | FEASIBLE | 102 of 167 | 21.7 |
+| csa4_nmos | 43.24 x 16.56 | 716.1 | 128 | FEASIBLE | 124 of 220 | 48.4 |
+| csa4_tg | 48.30 x 16.56 | 799.8 | 175 | FEASIBLE | 125 of 214 | 80.4 |
+| csa4_hybrid | 41.86 x 16.56 | 693.2 | 147 | FEASIBLE | 130 of 216 | 23.3 |
 | mirror4 | 18.40 x 16.56 | 304.7 | 112 | OPTIMAL | 13 of 20 | 0.1 |
 
 ### Simulation speed
 
-`umpassadder sim csa4_hybrid --corners tt` alone: 51.7 s wall (extraction, RC check and all 512 vectors; ngspice rc netlist), PASS.
+`umpassadder sim csa4_hybrid --corners tt` alone: 55.9 s wall (extraction, RC check and all 512 vectors; ngspice rc netlist), PASS.
 
 ### Slices: all 512 vectors on the extracted layout (reports/compare.md)
 
@@ -356,13 +356,13 @@ Ratios to mirror4:
 - Select input, 3 cells: TG faster than NMOS at every load: **yes** (NMOS - TG = 27, 71, 157, 241, 324 ps); gap growing with load (non-decreasing over the sweep): **yes**. Paper: TG always faster, gap growing with load.
 - Pass input, 40 fF, 1..4 cells: NMOS advantage (TG - NMOS) = n=1: -50, n=2: -80, n=3: -99, n=4: -107 ps; NMOS relatively faster as the count grows (gap non-decreasing): **no**; NMOS faster at 4 cells: **no**. Paper: NMOS becomes faster as the count increases.
 - Select input, 40 fF: NMOS slower at every count: **yes** (NMOS - TG = n=1: 95, n=2: 122, n=3: 157, n=4: 182 ps). Paper: NMOS slower by its select inverter, independent of the count.
-- (period 32 ns, ngspice 6.7 s)
+- (period 32 ns, ngspice 12.1 s)
 ### ss
 - Pass input, 3 cells, load 10..80 fF: NMOS faster than TG at every load: **no** (TG - NMOS = -3, -46, -132, -217, -301 ps). Gap constant with load (criterion: the gap at 80 fF within 20 % of the gap at 10 fF): **no** (-3 -> -301 ps; mean NMOS delay 1235 ps). Paper: NMOS faster, gap unchanged.
 - Select input, 3 cells: TG faster than NMOS at every load: **yes** (NMOS - TG = 45, 99, 207, 309, 414 ps); gap growing with load (non-decreasing over the sweep): **yes**. Paper: TG always faster, gap growing with load.
 - Pass input, 40 fF, 1..4 cells: NMOS advantage (TG - NMOS) = n=1: -61, n=2: -101, n=3: -132, n=4: -151 ps; NMOS relatively faster as the count grows (gap non-decreasing): **no**; NMOS faster at 4 cells: **no**. Paper: NMOS becomes faster as the count increases.
 - Select input, 40 fF: NMOS slower at every count: **yes** (NMOS - TG = n=1: 114, n=2: 158, n=3: 207, n=4: 243 ps). Paper: NMOS slower by its select inverter, independent of the count.
-- (period 32 ns, ngspice 7.1 s)
+- (period 32 ns, ngspice 6.5 s)
 
 ### Density targets (reports/density.md)
 
@@ -454,22 +454,37 @@ Same cells and area as the ripple: brent-kung, sklansky.
 
 | design | transistors | area | cell_area | cells | delay_tt | carry_tt | energy_tt | ed_tt | wrong_tt | delay_ss | carry_ss | energy_ss | ed_ss | wrong_ss | delay_tt_5v00 | carry_tt_5v00 | energy_tt_5v00 | ed_tt_5v00 | wrong_tt_5v00 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| NMOS-CSA | 1816 | 18518.4 | 8324.1 | 575 | 4.6717 | 4.5863 | 34.2576 | 160.041 | 0 | 5.4404 | 5.3332 | 33.7657 | 183.699 | 0 | 2.9981 | 2.8065 | 89.5725 | 268.547 | 0 |
-| CMOSTG-CSA | 2349 | 18842.1 | 8451.7 | 731 | 3.9272 | 3.3273 | 33.7948 | 132.719 | 0 | 4.4465 | 3.6782 | 33.0329 | 146.881 | 0 | 2.6455 | 2.2772 | 91.4378 | 241.899 | 0 |
-| HYBRID-CSA | 2127 | 19360.1 | 8697.4 | 661 | 4.0955 | 3.7296 | 35.3835 | 144.913 | 0 | 4.7639 | 4.1772 | 34.7543 | 165.566 | 0 | 2.8542 | 2.4471 | 94.3234 | 269.218 | 0 |
-| mirror32 | 896 | 4357.3 | 1950.1 | 32 | 16.8049 | 16.591 | 11.6493 | 195.765 | 0 | 18.5673 | 18.3146 | 11.4186 | 212.013 | 0 | 11.7353 | 11.5862 | 30.4078 | 356.845 | 0 |
-| CLA-1 | 1386 | 7583.3 | 3397.4 | 199 | 4.6445 | 2.8373 | 15.3472 | 71.28 | 0 | 5.1349 | 3.137 | 15.0495 | 77.278 | 0 | 3.2339 | 1.9742 | 40.1489 | 129.838 | 0 |
-| CLA-2 | 2098 | 11677.8 | 5240.9 | 327 | 2.7678 | 2.488 | 22.8019 | 63.111 | 0 | 3.0559 | 2.7481 | 22.3488 | 68.296 | 0 | 1.9405 | 1.7259 | 59.0827 | 114.65 | 0 |
+| NMOS-CSA | 1816 | 18518.4 | 8324.1 | 575 | 4.6717 | 4.5863 | 34.2517 | 160.014 | 0 | 5.4404 | 5.3332 | 33.7618 | 183.678 | 0 | 2.9981 | 2.8065 | 89.5717 | 268.545 | 0 |
+| CMOSTG-CSA | 2349 | 18842.1 | 8451.7 | 731 | 3.932 | 3.3273 | 33.7936 | 132.876 | 0 | 4.4461 | 3.6782 | 33.0325 | 146.866 | 0 | 2.6408 | 2.2772 | 91.4317 | 241.453 | 0 |
+| HYBRID-CSA | 2127 | 19360.1 | 8697.4 | 661 | 4.0977 | 3.7296 | 35.3833 | 144.99 | 0 | 4.7639 | 4.1772 | 34.7541 | 165.565 | 0 | 2.8542 | 2.4471 | 94.3277 | 269.23 | 0 |
+| mirror32 | 896 | 4357.3 | 1950.1 | 32 | 16.8049 | 16.591 | 11.648 | 195.743 | 0 | 18.5672 | 18.3146 | 11.4157 | 211.958 | 0 | 11.7353 | 11.5862 | 30.4072 | 356.838 | 0 |
+| CLA-1 | 1386 | 7583.3 | 3397.4 | 199 | 4.6445 | 2.8373 | 15.3463 | 71.276 | 0 | 5.1349 | 3.137 | 15.0517 | 77.289 | 0 | 3.2339 | 1.9742 | 40.1528 | 129.85 | 0 |
+| CLA-2 | 2098 | 11677.8 | 5240.9 | 327 | 2.7678 | 2.488 | 22.8024 | 63.112 | 0 | 3.0559 | 2.7481 | 22.3505 | 68.301 | 0 | 1.9405 | 1.7259 | 59.0839 | 114.652 | 0 |
 
 Ratios to CLA-1 at tt (the paper's beside, in brackets):
 
 | design | transistors | area | delay | energy | ed |
 |---|---|---|---|---|---|
-| NMOS-CSA | 1.31 (0.84) | 2.44 (0.81) | 1.01 (1.27) | 2.23 (0.81) | 2.25 (1.03) |
+| NMOS-CSA | 1.31 (0.84) | 2.44 (0.81) | 1.01 (1.27) | 2.23 (0.81) | 2.24 (1.03) |
 | CMOSTG-CSA | 1.69 (1.01) | 2.48 (0.92) | 0.85 (0.94) | 2.2 (0.75) | 1.86 (0.7) |
 | HYBRID-CSA | 1.53 (0.85) | 2.55 (0.77) | 0.88 (1) | 2.31 (0.69) | 2.03 (0.69) |
 | mirror32 | 0.65 | 0.57 | 3.62 | 0.76 | 2.75 |
 | CLA-1 | 1 (1) | 1 (1) | 1 (1) | 1 (1) | 1 (1) |
 | CLA-2 | 1.51 (1.31) | 1.54 (1.34) | 0.6 (0.81) | 1.49 (1.17) | 0.89 (0.95) |
+
+### 8-bit: the conditional-sum macros against OpenROAD (reports/macro.md)
+
+Run: `umpassadder run --out build`, commit 634408baa0d60e80f7619e557ebbd33bc9ef1d6d, 2026-12-18 07:28 UTC.  Every figure below comes from this run (nothing reused).
+
+Ratios macro / OpenROAD:
+
+| style | corner | transistors | area | worst delay | C0->C8 | energy | ED | parasitic C |
+|---|---|---|---|---|---|---|---|---|
+| nmos | tt | 1.000 | 0.599 | 1.163 | 0.927 | 1.115 | 1.297 | 1.105 |
+| nmos | ss | 1.000 | 0.599 | 1.162 | 0.924 | 1.115 | 1.295 | 1.105 |
+| tg | tt | 1.000 | 0.656 | 1.136 | 1.003 | 1.069 | 1.215 | 1.053 |
+| tg | ss | 1.000 | 0.656 | 1.139 | 0.999 | 1.067 | 1.215 | 1.053 |
+| hybrid | tt | 1.000 | 0.613 | 1.140 | 1.014 | 1.092 | 1.245 | 1.064 |
+| hybrid | ss | 1.000 | 0.613 | 1.141 | 1.017 | 1.091 | 1.246 | 1.064 |
 
 <!-- results:end -->

@@ -5,8 +5,8 @@ Delay: first changing slice input pin at VDD/2 to the last output crossing VDD/2
 
 | corner | ok | netlist | period_ns | sample_ns | settle_ns | delay_ps | c0_c4_ps | energy_pJ | energy_vpwr_pJ | energy_inputs_pJ | keeper_static_nA | keepers_on | leak_nA | leak_max_nA | failing_vectors | rc_delay_pct | rc_c0_c4_pct | rc_energy_pct | rc_used | devices | area_um2 | wall_s | worst_vector | c0_c4_vector | split_nets |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | PASS | rc | 8.0 | 7.2 | 3.27 | 2823.8 | 1876.7 | 5.1866 | 3.58 | 1.6066 | 0.06239 | 8 of 9 | 0.1197 | 0.1462 | 0 | 18.2 | 12.6 | 12.34 | True | 147 | 693.2 | 51.7 | A=13 B=12 C0=1 -> A=2 B=2 C0=1 (A3->S2) | A=7 B=8 C0=1 (C0 rise) |  |
-| ss | PASS | rc | 10.0 | 9.0 | 3.75 | 3280.0 | 2183.4 | 5.1152 | 3.5035 | 1.6117 | 0.02089 | 8 of 9 | 0.0399 | 0.04867 | 0 | 17.8 | 12.77 | 12.2 | True | 147 | 693.2 | 74.1 | A=13 B=12 C0=1 -> A=2 B=2 C0=1 (A3->S2) | A=7 B=8 C0=1 (C0 rise) |  |
+| tt | PASS | rc | 8.0 | 7.2 | 3.27 | 2823.8 | 1876.7 | 5.1866 | 3.58 | 1.6066 | 0.06239 | 8 of 9 | 0.1197 | 0.1462 | 0 | 18.2 | 12.6 | 12.34 | True | 147 | 693.2 | 55.9 | A=13 B=12 C0=1 -> A=2 B=2 C0=1 (A3->S2) | A=7 B=8 C0=1 (C0 rise) |  |
+| ss | PASS | rc | 10.0 | 9.0 | 3.75 | 3280.0 | 2183.4 | 5.1152 | 3.5035 | 1.6117 | 0.02089 | 8 of 9 | 0.0399 | 0.04867 | 0 | 17.8 | 12.77 | 12.2 | True | 147 | 693.2 | 97.4 | A=13 B=12 C0=1 -> A=2 B=2 C0=1 (A3->S2) | A=7 B=8 C0=1 (C0 rise) |  |
 
 ## Parasitic R
 
@@ -46,7 +46,7 @@ Outputs of NMOS pass cells (umpa_n1/umpa_n2), TG outputs fed by them, and the in
 
 ## Result per corner
 
-- tt: PASS: 512 vectors + 48 C0 arcs ok at tt: delay 2824 ps, C0->C4 1877 ps, 5.187 pJ/op (wall 51.7 s)
-- ss: PASS: 512 vectors + 48 C0 arcs ok at ss: delay 3280 ps, C0->C4 2183 ps, 5.115 pJ/op (wall 74.1 s)
+- tt: PASS: 512 vectors + 48 C0 arcs ok at tt: delay 2824 ps, C0->C4 1877 ps, 5.187 pJ/op (wall 55.9 s)
+- ss: PASS: 512 vectors + 48 C0 arcs ok at ss: delay 3280 ps, C0->C4 2183 ps, 5.115 pJ/op (wall 97.4 s)
 
 Plots: csa4_hybrid_delays.png, csa4_hybrid_tt_worst.png, csa4_hybrid_ss_worst.png

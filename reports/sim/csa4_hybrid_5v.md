@@ -5,8 +5,8 @@ Delay: first changing slice input pin at VDD/2 to the last output crossing VDD/2
 
 | corner | ok | netlist | period_ns | sample_ns | settle_ns | delay_ps | c0_c4_ps | energy_pJ | energy_vpwr_pJ | energy_inputs_pJ | keeper_static_nA | keepers_on | leak_nA | leak_max_nA | failing_vectors | rc_delay_pct | rc_c0_c4_pct | rc_energy_pct | rc_used | devices | area_um2 | wall_s | worst_vector | c0_c4_vector | split_nets |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | PASS | rc | 8.0 | 7.2 | 2.129 | 1721.1 | 1118.4 | 13.3889 | 9.6397 | 3.7493 | 0.1126 | 8 of 9 | 0.2099 | 0.2555 | 0 | 20.45 | 15.63 | 12.76 | True | 147 | 693.2 | 74.4 | A=13 B=12 C0=1 -> A=2 B=2 C0=1 (A3->S2) | A=7 B=8 C0=1 (C0 rise) |  |
-| ss | PASS | rc | 8.0 | 7.2 | 2.557 | 2106.9 | 1377.1 | 10.2633 | 7.2576 | 3.0057 | 0.0304 | 8 of 9 | 0.05733 | 0.06983 | 0 | 19.63 | 14.79 | 12.62 | True | 147 | 693.2 | 81.9 | A=13 B=12 C0=1 -> A=2 B=2 C0=1 (A3->S2) | A=7 B=8 C0=1 (C0 rise) |  |
+| tt | PASS | rc | 8.0 | 7.2 | 2.129 | 1721.1 | 1118.4 | 13.3889 | 9.6397 | 3.7493 | 0.1126 | 8 of 9 | 0.2099 | 0.2555 | 0 | 20.45 | 15.63 | 12.76 | True | 147 | 693.2 | 68.9 | A=13 B=12 C0=1 -> A=2 B=2 C0=1 (A3->S2) | A=7 B=8 C0=1 (C0 rise) |  |
+| ss | PASS | rc | 8.0 | 7.2 | 2.557 | 2106.9 | 1377.1 | 10.2633 | 7.2576 | 3.0057 | 0.0304 | 8 of 9 | 0.05733 | 0.06983 | 0 | 19.63 | 14.79 | 12.62 | True | 147 | 693.2 | 66.2 | A=13 B=12 C0=1 -> A=2 B=2 C0=1 (A3->S2) | A=7 B=8 C0=1 (C0 rise) |  |
 
 ## Parasitic R
 
@@ -46,7 +46,7 @@ Outputs of NMOS pass cells (umpa_n1/umpa_n2), TG outputs fed by them, and the in
 
 ## Result per corner
 
-- tt: PASS: 512 vectors + 48 C0 arcs ok at tt: delay 1721 ps, C0->C4 1118 ps, 13.389 pJ/op (wall 74.4 s)
-- ss: PASS: 512 vectors + 48 C0 arcs ok at ss: delay 2107 ps, C0->C4 1377 ps, 10.263 pJ/op (wall 81.9 s)
+- tt: PASS: 512 vectors + 48 C0 arcs ok at tt: delay 1721 ps, C0->C4 1118 ps, 13.389 pJ/op (wall 68.9 s)
+- ss: PASS: 512 vectors + 48 C0 arcs ok at ss: delay 2107 ps, C0->C4 1377 ps, 10.263 pJ/op (wall 66.2 s)
 
 Plots: csa4_hybrid_5v_delays.png, csa4_hybrid_5v_tt_worst.png, csa4_hybrid_5v_ss_worst.png

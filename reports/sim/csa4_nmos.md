@@ -5,8 +5,8 @@ Delay: first changing slice input pin at VDD/2 to the last output crossing VDD/2
 
 | corner | ok | netlist | period_ns | sample_ns | settle_ns | delay_ps | c0_c4_ps | energy_pJ | energy_vpwr_pJ | energy_inputs_pJ | keeper_static_nA | keepers_on | leak_nA | leak_max_nA | failing_vectors | rc_delay_pct | rc_c0_c4_pct | rc_energy_pct | rc_used | devices | area_um2 | wall_s | worst_vector | c0_c4_vector | split_nets |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | PASS | rc | 8.0 | 7.2 | 3.024 | 2540.9 | 1641.6 | 4.8427 | 3.3475 | 1.4952 | 0.07517 | 11 of 14 | 0.1138 | 0.1317 | 0 | 13.29 | 6.97 | 11.5 | True | 128 | 716.1 | 55.5 | A=6 B=0 C0=1 -> A=9 B=15 C0=0 (A1->S2) | A=15 B=0 C0=1 (C0 rise) |  |
-| ss | PASS | rc | 8.0 | 7.2 | 3.491 | 2981.8 | 1954.9 | 4.7736 | 3.2894 | 1.4842 | 0.02511 | 11 of 14 | 0.03791 | 0.04384 | 0 | 12.68 | 9.36 | 11.41 | True | 128 | 716.1 | 57.8 | A=14 B=0 C0=1 -> A=1 B=15 C0=0 (A1->S2) | A=3 B=12 C0=1 (C0 rise) |  |
+| tt | PASS | rc | 8.0 | 7.2 | 3.024 | 2540.9 | 1641.6 | 4.8427 | 3.3475 | 1.4952 | 0.07517 | 11 of 14 | 0.1138 | 0.1317 | 0 | 13.29 | 6.97 | 11.5 | True | 128 | 716.1 | 72.5 | A=6 B=0 C0=1 -> A=9 B=15 C0=0 (A1->S2) | A=15 B=0 C0=1 (C0 rise) |  |
+| ss | PASS | rc | 8.0 | 7.2 | 3.491 | 2981.8 | 1954.9 | 4.7736 | 3.2894 | 1.4842 | 0.02511 | 11 of 14 | 0.03791 | 0.04384 | 0 | 12.68 | 9.36 | 11.41 | True | 128 | 716.1 | 71.1 | A=14 B=0 C0=1 -> A=1 B=15 C0=0 (A1->S2) | A=3 B=12 C0=1 (C0 rise) |  |
 
 ## Parasitic R
 
@@ -52,7 +52,7 @@ Outputs of NMOS pass cells (umpa_n1/umpa_n2), TG outputs fed by them, and the in
 
 ## Result per corner
 
-- tt: PASS: 512 vectors + 48 C0 arcs ok at tt: delay 2541 ps, C0->C4 1642 ps, 4.843 pJ/op (wall 55.5 s)
-- ss: PASS: 512 vectors + 48 C0 arcs ok at ss: delay 2982 ps, C0->C4 1955 ps, 4.774 pJ/op (wall 57.8 s)
+- tt: PASS: 512 vectors + 48 C0 arcs ok at tt: delay 2541 ps, C0->C4 1642 ps, 4.843 pJ/op (wall 72.5 s)
+- ss: PASS: 512 vectors + 48 C0 arcs ok at ss: delay 2982 ps, C0->C4 1955 ps, 4.774 pJ/op (wall 71.1 s)
 
 Plots: csa4_nmos_delays.png, csa4_nmos_tt_worst.png, csa4_nmos_ss_worst.png

@@ -5,8 +5,8 @@ Delay: first changing slice input pin at VDD/2 to the last output crossing VDD/2
 
 | corner | ok | netlist | period_ns | sample_ns | settle_ns | delay_ps | c0_c4_ps | energy_pJ | energy_vpwr_pJ | energy_inputs_pJ | keeper_static_nA | keepers_on | leak_nA | leak_max_nA | failing_vectors | rc_delay_pct | rc_c0_c4_pct | rc_energy_pct | rc_used | devices | area_um2 | wall_s | worst_vector | c0_c4_vector | split_nets |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | PASS | rc | 8.0 | 7.2 | 1.906 | 1548.0 | 1090.5 | 12.2665 | 8.7769 | 3.4896 | 0.1325 | 11 of 14 | 0.198 | 0.227 | 0 | 18.72 | 12.65 | 11.14 | True | 128 | 716.1 | 70.2 | A=15 B=6 C0=1 -> A=0 B=8 C0=1 (A1->S2) | A=10 B=5 C0=0 (C0 fall) |  |
-| ss | PASS | rc | 8.0 | 7.2 | 2.281 | 1878.2 | 1280.9 | 9.4865 | 6.6846 | 2.8019 | 0.03614 | 11 of 14 | 0.05425 | 0.06249 | 0 | 17.47 | 12.02 | 11.36 | True | 128 | 716.1 | 61.0 | A=2 B=4 C0=1 -> A=13 B=11 C0=0 (A1->S2) | A=10 B=5 C0=0 (C0 fall) |  |
+| tt | PASS | rc | 8.0 | 7.2 | 1.906 | 1548.0 | 1090.5 | 12.2665 | 8.7769 | 3.4896 | 0.1325 | 11 of 14 | 0.198 | 0.227 | 0 | 18.72 | 12.65 | 11.14 | True | 128 | 716.1 | 57.2 | A=15 B=6 C0=1 -> A=0 B=8 C0=1 (A1->S2) | A=10 B=5 C0=0 (C0 fall) |  |
+| ss | PASS | rc | 8.0 | 7.2 | 2.281 | 1878.2 | 1280.9 | 9.4865 | 6.6846 | 2.8019 | 0.03614 | 11 of 14 | 0.05425 | 0.06249 | 0 | 17.47 | 12.02 | 11.36 | True | 128 | 716.1 | 55.9 | A=2 B=4 C0=1 -> A=13 B=11 C0=0 (A1->S2) | A=10 B=5 C0=0 (C0 fall) |  |
 
 ## Parasitic R
 
@@ -52,7 +52,7 @@ Outputs of NMOS pass cells (umpa_n1/umpa_n2), TG outputs fed by them, and the in
 
 ## Result per corner
 
-- tt: PASS: 512 vectors + 48 C0 arcs ok at tt: delay 1548 ps, C0->C4 1090 ps, 12.267 pJ/op (wall 70.2 s)
-- ss: PASS: 512 vectors + 48 C0 arcs ok at ss: delay 1878 ps, C0->C4 1281 ps, 9.486 pJ/op (wall 61.0 s)
+- tt: PASS: 512 vectors + 48 C0 arcs ok at tt: delay 1548 ps, C0->C4 1090 ps, 12.267 pJ/op (wall 57.2 s)
+- ss: PASS: 512 vectors + 48 C0 arcs ok at ss: delay 1878 ps, C0->C4 1281 ps, 9.486 pJ/op (wall 55.9 s)
 
 Plots: csa4_nmos_5v_delays.png, csa4_nmos_5v_tt_worst.png, csa4_nmos_5v_ss_worst.png

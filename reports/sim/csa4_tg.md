@@ -5,8 +5,8 @@ Delay: first changing slice input pin at VDD/2 to the last output crossing VDD/2
 
 | corner | ok | netlist | period_ns | sample_ns | settle_ns | delay_ps | c0_c4_ps | energy_pJ | energy_vpwr_pJ | energy_inputs_pJ | keeper_static_nA | keepers_on | leak_nA | leak_max_nA | failing_vectors | rc_delay_pct | rc_c0_c4_pct | rc_energy_pct | rc_used | devices | area_um2 | wall_s | worst_vector | c0_c4_vector | split_nets |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | PASS | rc | 8.0 | 7.2 | 2.873 | 2408.5 | 1242.9 | 5.7179 | 3.6131 | 2.1048 | 0.1465 | 1 of 1 | 0.1143 | 0.1465 | 0 | 18.27 | 10.12 | 14.11 | True | 175 | 799.8 | 70.9 | A=13 B=12 C0=1 -> A=2 B=2 C0=1 (B3->S2) | A=15 B=0 C0=1 (C0 rise) |  |
-| ss | PASS | rc | 8.0 | 7.2 | 3.222 | 2737.2 | 1419.5 | 5.6148 | 3.5161 | 2.0987 | 0.04886 | 1 of 1 | 0.03815 | 0.04886 | 0 | 17.72 | 10.51 | 14.28 | True | 175 | 799.8 | 73.7 | A=13 B=12 C0=1 -> A=2 B=2 C0=1 (B3->S2) | A=13 B=2 C0=1 (C0 rise) |  |
+| tt | PASS | rc | 8.0 | 7.2 | 2.873 | 2408.5 | 1242.9 | 5.7179 | 3.6131 | 2.1048 | 0.1465 | 1 of 1 | 0.1143 | 0.1465 | 0 | 18.27 | 10.12 | 14.11 | True | 175 | 799.8 | 93.7 | A=13 B=12 C0=1 -> A=2 B=2 C0=1 (B3->S2) | A=15 B=0 C0=1 (C0 rise) |  |
+| ss | PASS | rc | 8.0 | 7.2 | 3.222 | 2737.2 | 1419.5 | 5.6148 | 3.5161 | 2.0987 | 0.04886 | 1 of 1 | 0.03815 | 0.04886 | 0 | 17.72 | 10.51 | 14.28 | True | 175 | 799.8 | 89.6 | A=13 B=12 C0=1 -> A=2 B=2 C0=1 (B3->S2) | A=13 B=2 C0=1 (C0 rise) |  |
 
 ## Parasitic R
 
@@ -26,7 +26,7 @@ Outputs of NMOS pass cells (umpa_n1/umpa_n2), TG outputs fed by them, and the in
 
 ## Result per corner
 
-- tt: PASS: 512 vectors + 48 C0 arcs ok at tt: delay 2408 ps, C0->C4 1243 ps, 5.718 pJ/op (wall 70.9 s)
-- ss: PASS: 512 vectors + 48 C0 arcs ok at ss: delay 2737 ps, C0->C4 1419 ps, 5.615 pJ/op (wall 73.7 s)
+- tt: PASS: 512 vectors + 48 C0 arcs ok at tt: delay 2408 ps, C0->C4 1243 ps, 5.718 pJ/op (wall 93.7 s)
+- ss: PASS: 512 vectors + 48 C0 arcs ok at ss: delay 2737 ps, C0->C4 1419 ps, 5.615 pJ/op (wall 89.6 s)
 
 Plots: csa4_tg_delays.png, csa4_tg_tt_worst.png, csa4_tg_ss_worst.png

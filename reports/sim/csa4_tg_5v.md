@@ -5,8 +5,8 @@ Delay: first changing slice input pin at VDD/2 to the last output crossing VDD/2
 
 | corner | ok | netlist | period_ns | sample_ns | settle_ns | delay_ps | c0_c4_ps | energy_pJ | energy_vpwr_pJ | energy_inputs_pJ | keeper_static_nA | keepers_on | leak_nA | leak_max_nA | failing_vectors | rc_delay_pct | rc_c0_c4_pct | rc_energy_pct | rc_used | devices | area_um2 | wall_s | worst_vector | c0_c4_vector | split_nets |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | PASS | rc | 8.0 | 7.2 | 1.919 | 1543.3 | 864.0 | 14.9081 | 10.0109 | 4.8972 | 0.2605 | 1 of 1 | 0.2051 | 0.2605 | 0 | 20.01 | 16.18 | 14.84 | True | 175 | 799.8 | 82.4 | A=10 B=12 C0=1 -> A=1 B=7 C0=0 (B3->S2) | A=13 B=2 C0=1 (C0 rise) |  |
-| ss | PASS | rc | 8.0 | 7.2 | 2.262 | 1850.6 | 996.1 | 11.3718 | 7.4425 | 3.9293 | 0.0707 | 1 of 1 | 0.05541 | 0.0707 | 0 | 19.09 | 10.48 | 14.43 | True | 175 | 799.8 | 82.1 | A=10 B=12 C0=1 -> A=1 B=7 C0=0 (B3->S2) | A=15 B=0 C0=1 (C0 rise) |  |
+| tt | PASS | rc | 8.0 | 7.2 | 1.919 | 1543.3 | 864.0 | 14.9081 | 10.0109 | 4.8972 | 0.2605 | 1 of 1 | 0.2051 | 0.2605 | 0 | 20.01 | 16.18 | 14.84 | True | 175 | 799.8 | 72.6 | A=10 B=12 C0=1 -> A=1 B=7 C0=0 (B3->S2) | A=13 B=2 C0=1 (C0 rise) |  |
+| ss | PASS | rc | 8.0 | 7.2 | 2.262 | 1850.6 | 996.1 | 11.3718 | 7.4425 | 3.9293 | 0.0707 | 1 of 1 | 0.05541 | 0.0707 | 0 | 19.09 | 10.48 | 14.43 | True | 175 | 799.8 | 74.9 | A=10 B=12 C0=1 -> A=1 B=7 C0=0 (B3->S2) | A=15 B=0 C0=1 (C0 rise) |  |
 
 ## Parasitic R
 
@@ -26,7 +26,7 @@ Outputs of NMOS pass cells (umpa_n1/umpa_n2), TG outputs fed by them, and the in
 
 ## Result per corner
 
-- tt: PASS: 512 vectors + 48 C0 arcs ok at tt: delay 1543 ps, C0->C4 864 ps, 14.908 pJ/op (wall 82.4 s)
-- ss: PASS: 512 vectors + 48 C0 arcs ok at ss: delay 1851 ps, C0->C4 996 ps, 11.372 pJ/op (wall 82.1 s)
+- tt: PASS: 512 vectors + 48 C0 arcs ok at tt: delay 1543 ps, C0->C4 864 ps, 14.908 pJ/op (wall 72.6 s)
+- ss: PASS: 512 vectors + 48 C0 arcs ok at ss: delay 1851 ps, C0->C4 996 ps, 11.372 pJ/op (wall 74.9 s)
 
 Plots: csa4_tg_5v_delays.png, csa4_tg_5v_tt_worst.png, csa4_tg_5v_ss_worst.png

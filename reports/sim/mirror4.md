@@ -5,8 +5,8 @@ Delay: first changing slice input pin at VDD/2 to the last output crossing VDD/2
 
 | corner | ok | netlist | period_ns | sample_ns | settle_ns | delay_ps | c0_c4_ps | energy_pJ | energy_vpwr_pJ | energy_inputs_pJ | keeper_static_nA | keepers_on | leak_nA | leak_max_nA | failing_vectors | rc_delay_pct | rc_c0_c4_pct | rc_energy_pct | rc_used | devices | area_um2 | wall_s | worst_vector | c0_c4_vector | split_nets |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | PASS | c | 8.0 | 7.2 | 2.709 | 2327.5 | 2110.5 | 2.8966 | 1.8613 | 1.0352 | 0.04881 | 0 of 0 | 0.04633 | 0.04983 | 0 | 0.74 | 0.11 | 1.91 | False | 112 | 304.7 | 37.3 | A=11 B=7 C0=0 -> A=0 B=15 C0=0 (A0->S3) | A=0 B=15 C0=0 (C0 fall) |  |
-| ss | PASS | c | 8.0 | 7.2 | 2.999 | 2578.7 | 2338.1 | 2.8595 | 1.8334 | 1.0261 | 0.01638 | 0 of 0 | 0.01547 | 0.01664 | 0 | 0.46 | -0.21 | 0.54 | False | 112 | 304.7 | 36.2 | A=11 B=7 C0=0 -> A=0 B=15 C0=0 (A1->S3) | A=0 B=15 C0=0 (C0 fall) |  |
+| tt | PASS | c | 8.0 | 7.2 | 2.709 | 2327.5 | 2110.5 | 2.8966 | 1.8613 | 1.0352 | 0.04881 | 0 of 0 | 0.04633 | 0.04983 | 0 | 0.74 | 0.11 | 1.91 | False | 112 | 304.7 | 45.0 | A=11 B=7 C0=0 -> A=0 B=15 C0=0 (A0->S3) | A=0 B=15 C0=0 (C0 fall) |  |
+| ss | PASS | c | 8.0 | 7.2 | 2.999 | 2578.7 | 2338.1 | 2.8595 | 1.8334 | 1.0261 | 0.01638 | 0 of 0 | 0.01547 | 0.01664 | 0 | 0.46 | -0.21 | 0.54 | False | 112 | 304.7 | 42.9 | A=11 B=7 C0=0 -> A=0 B=15 C0=0 (A1->S3) | A=0 B=15 C0=0 (C0 fall) |  |
 
 ## Parasitic R
 
@@ -28,7 +28,7 @@ Outputs of NMOS pass cells (umpa_n1/umpa_n2), TG outputs fed by them, and the in
 
 ## Result per corner
 
-- tt: PASS: 512 vectors + 48 C0 arcs ok at tt: delay 2327 ps, C0->C4 2110 ps, 2.897 pJ/op (wall 37.3 s)
-- ss: PASS: 512 vectors + 48 C0 arcs ok at ss: delay 2579 ps, C0->C4 2338 ps, 2.859 pJ/op (wall 36.2 s)
+- tt: PASS: 512 vectors + 48 C0 arcs ok at tt: delay 2327 ps, C0->C4 2110 ps, 2.897 pJ/op (wall 45.0 s)
+- ss: PASS: 512 vectors + 48 C0 arcs ok at ss: delay 2579 ps, C0->C4 2338 ps, 2.859 pJ/op (wall 42.9 s)
 
 Plots: mirror4_delays.png, mirror4_tt_worst.png, mirror4_ss_worst.png

@@ -5,8 +5,8 @@ Delay: first changing slice input pin at VDD/2 to the last output crossing VDD/2
 
 | corner | ok | netlist | period_ns | sample_ns | settle_ns | delay_ps | c0_c4_ps | energy_pJ | energy_vpwr_pJ | energy_inputs_pJ | keeper_static_nA | keepers_on | leak_nA | leak_max_nA | failing_vectors | rc_delay_pct | rc_c0_c4_pct | rc_energy_pct | rc_used | devices | area_um2 | wall_s | worst_vector | c0_c4_vector | split_nets |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | PASS | rc | 8.0 | 7.2 | 1.999 | 1645.5 | 1475.5 | 7.3057 | 4.7086 | 2.597 | 0.0766 | 0 of 0 | 0.07828 | 0.08402 | 0 | 2.3 | 1.68 | 1.45 | True | 112 | 304.7 | 51.6 | A=5 B=11 C0=0 -> A=8 B=6 C0=1 (B0->S3) | A=0 B=15 C0=0 (C0 fall) |  |
-| ss | PASS | c | 8.0 | 7.2 | 2.229 | 1869.9 | 1698.0 | 5.6257 | 3.6465 | 1.9793 | 0.02218 | 0 of 0 | 0.0218 | 0.02341 | 0 | 1.5 | 0.87 | 0.81 | False | 112 | 304.7 | 40.2 | A=10 B=5 C0=1 -> A=4 B=10 C0=1 (B0->S3) | A=0 B=15 C0=0 (C0 fall) |  |
+| tt | PASS | rc | 8.0 | 7.2 | 1.999 | 1645.5 | 1475.5 | 7.3057 | 4.7086 | 2.597 | 0.0766 | 0 of 0 | 0.07828 | 0.08402 | 0 | 2.3 | 1.68 | 1.45 | True | 112 | 304.7 | 47.6 | A=5 B=11 C0=0 -> A=8 B=6 C0=1 (B0->S3) | A=0 B=15 C0=0 (C0 fall) |  |
+| ss | PASS | c | 8.0 | 7.2 | 2.229 | 1869.9 | 1698.0 | 5.6257 | 3.6465 | 1.9793 | 0.02218 | 0 of 0 | 0.0218 | 0.02341 | 0 | 1.5 | 0.87 | 0.81 | False | 112 | 304.7 | 35.0 | A=10 B=5 C0=1 -> A=4 B=10 C0=1 (B0->S3) | A=0 B=15 C0=0 (C0 fall) |  |
 
 ## Parasitic R
 
@@ -27,7 +27,7 @@ Outputs of NMOS pass cells (umpa_n1/umpa_n2), TG outputs fed by them, and the in
 
 ## Result per corner
 
-- tt: PASS: 512 vectors + 48 C0 arcs ok at tt: delay 1646 ps, C0->C4 1476 ps, 7.306 pJ/op (wall 51.6 s)
-- ss: PASS: 512 vectors + 48 C0 arcs ok at ss: delay 1870 ps, C0->C4 1698 ps, 5.626 pJ/op (wall 40.2 s)
+- tt: PASS: 512 vectors + 48 C0 arcs ok at tt: delay 1646 ps, C0->C4 1476 ps, 7.306 pJ/op (wall 47.6 s)
+- ss: PASS: 512 vectors + 48 C0 arcs ok at ss: delay 1870 ps, C0->C4 1698 ps, 5.626 pJ/op (wall 35.0 s)
 
 Plots: mirror4_5v_delays.png, mirror4_5v_tt_worst.png, mirror4_5v_ss_worst.png

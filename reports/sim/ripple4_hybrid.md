@@ -5,8 +5,8 @@ Delay: first changing slice input pin at VDD/2 to the last output crossing VDD/2
 
 | corner | ok | netlist | period_ns | sample_ns | settle_ns | delay_ps | c0_c4_ps | energy_pJ | energy_vpwr_pJ | energy_inputs_pJ | keeper_static_nA | keepers_on | leak_nA | leak_max_nA | failing_vectors | rc_delay_pct | rc_c0_c4_pct | rc_energy_pct | rc_used | devices | area_um2 | wall_s | worst_vector | c0_c4_vector | split_nets |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | PASS | rc | 12.0 | 10.8 | 4.69 | 4169.7 | 3932.0 | 5.6985 | 4.3407 | 1.3578 | 0.08033 | 9 of 11 | 0.1177 | 0.136 | 0 | 8.39 | 8.39 | 10.36 | True | 127 | 639.9 | 66.7 | A=8 B=14 C0=1 -> A=5 B=3 C0=0 (A3->S3) | A=1 B=14 C0=1 (C0 rise) |  |
-| ss | PASS | rc | 16.0 | 14.4 | 5.492 | 4917.8 | 4686.0 | 5.6447 | 4.2634 | 1.3813 | 0.02681 | 9 of 11 | 0.0392 | 0.04527 | 0 | 7.69 | 7.69 | 10.19 | True | 127 | 639.9 | 64.2 | A=8 B=14 C0=1 -> A=5 B=3 C0=0 (A3->S3) | A=1 B=14 C0=1 (C0 rise) |  |
+| tt | PASS | rc | 12.0 | 10.8 | 4.69 | 4169.7 | 3932.0 | 5.6985 | 4.3407 | 1.3578 | 0.08033 | 9 of 11 | 0.1177 | 0.136 | 0 | 8.39 | 8.39 | 10.36 | True | 127 | 639.9 | 91.6 | A=8 B=14 C0=1 -> A=5 B=3 C0=0 (A3->S3) | A=1 B=14 C0=1 (C0 rise) |  |
+| ss | PASS | rc | 16.0 | 14.4 | 5.492 | 4917.8 | 4686.0 | 5.6447 | 4.2634 | 1.3813 | 0.02681 | 9 of 11 | 0.0392 | 0.04527 | 0 | 7.69 | 7.69 | 10.19 | True | 127 | 639.9 | 78.8 | A=8 B=14 C0=1 -> A=5 B=3 C0=0 (A3->S3) | A=1 B=14 C0=1 (C0 rise) |  |
 
 ## Parasitic R
 
@@ -42,7 +42,7 @@ Outputs of NMOS pass cells (umpa_n1/umpa_n2), TG outputs fed by them, and the in
 
 ## Result per corner
 
-- tt: PASS: 512 vectors + 48 C0 arcs ok at tt: delay 4170 ps, C0->C4 3932 ps, 5.698 pJ/op (wall 66.7 s)
-- ss: PASS: 512 vectors + 48 C0 arcs ok at ss: delay 4918 ps, C0->C4 4686 ps, 5.645 pJ/op (wall 64.2 s)
+- tt: PASS: 512 vectors + 48 C0 arcs ok at tt: delay 4170 ps, C0->C4 3932 ps, 5.698 pJ/op (wall 91.6 s)
+- ss: PASS: 512 vectors + 48 C0 arcs ok at ss: delay 4918 ps, C0->C4 4686 ps, 5.645 pJ/op (wall 78.8 s)
 
 Plots: ripple4_hybrid_delays.png, ripple4_hybrid_tt_worst.png, ripple4_hybrid_ss_worst.png

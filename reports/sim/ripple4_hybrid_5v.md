@@ -5,8 +5,8 @@ Delay: first changing slice input pin at VDD/2 to the last output crossing VDD/2
 
 | corner | ok | netlist | period_ns | sample_ns | settle_ns | delay_ps | c0_c4_ps | energy_pJ | energy_vpwr_pJ | energy_inputs_pJ | keeper_static_nA | keepers_on | leak_nA | leak_max_nA | failing_vectors | rc_delay_pct | rc_c0_c4_pct | rc_energy_pct | rc_used | devices | area_um2 | wall_s | worst_vector | c0_c4_vector | split_nets |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | PASS | rc | 10.0 | 9.0 | 3.401 | 3093.3 | 2831.9 | 14.8211 | 11.717 | 3.1042 | 0.1424 | 9 of 11 | 0.2058 | 0.2367 | 0 | 14.93 | 15.82 | 10.97 | True | 127 | 639.9 | 66.4 | A=13 B=3 C0=1 -> A=0 B=14 C0=0 (A0->S3) | A=0 B=15 C0=0 (C0 fall) |  |
-| ss | PASS | rc | 10.0 | 9.0 | 3.785 | 3437.6 | 3137.1 | 11.3401 | 8.8577 | 2.4824 | 0.0387 | 9 of 11 | 0.05623 | 0.06481 | 0 | 13.44 | 14.15 | 10.77 | True | 127 | 639.9 | 63.3 | A=13 B=3 C0=1 -> A=0 B=14 C0=0 (A0->S3) | A=0 B=15 C0=0 (C0 fall) |  |
+| tt | PASS | rc | 10.0 | 9.0 | 3.401 | 3093.3 | 2831.9 | 14.8211 | 11.717 | 3.1042 | 0.1424 | 9 of 11 | 0.2058 | 0.2367 | 0 | 14.93 | 15.82 | 10.97 | True | 127 | 639.9 | 60.5 | A=13 B=3 C0=1 -> A=0 B=14 C0=0 (A0->S3) | A=0 B=15 C0=0 (C0 fall) |  |
+| ss | PASS | rc | 10.0 | 9.0 | 3.785 | 3437.6 | 3137.1 | 11.3401 | 8.8577 | 2.4824 | 0.0387 | 9 of 11 | 0.05623 | 0.06481 | 0 | 13.44 | 14.15 | 10.77 | True | 127 | 639.9 | 59.0 | A=13 B=3 C0=1 -> A=0 B=14 C0=0 (A0->S3) | A=0 B=15 C0=0 (C0 fall) |  |
 
 ## Parasitic R
 
@@ -42,7 +42,7 @@ Outputs of NMOS pass cells (umpa_n1/umpa_n2), TG outputs fed by them, and the in
 
 ## Result per corner
 
-- tt: PASS: 512 vectors + 48 C0 arcs ok at tt: delay 3093 ps, C0->C4 2832 ps, 14.821 pJ/op (wall 66.4 s)
-- ss: PASS: 512 vectors + 48 C0 arcs ok at ss: delay 3438 ps, C0->C4 3137 ps, 11.340 pJ/op (wall 63.3 s)
+- tt: PASS: 512 vectors + 48 C0 arcs ok at tt: delay 3093 ps, C0->C4 2832 ps, 14.821 pJ/op (wall 60.5 s)
+- ss: PASS: 512 vectors + 48 C0 arcs ok at ss: delay 3438 ps, C0->C4 3137 ps, 11.340 pJ/op (wall 59.0 s)
 
 Plots: ripple4_hybrid_5v_delays.png, ripple4_hybrid_5v_tt_worst.png, ripple4_hybrid_5v_ss_worst.png

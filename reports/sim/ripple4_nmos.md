@@ -5,8 +5,8 @@ Delay: first changing slice input pin at VDD/2 to the last output crossing VDD/2
 
 | corner | ok | netlist | period_ns | sample_ns | settle_ns | delay_ps | c0_c4_ps | energy_pJ | energy_vpwr_pJ | energy_inputs_pJ | keeper_static_nA | keepers_on | leak_nA | leak_max_nA | failing_vectors | rc_delay_pct | rc_c0_c4_pct | rc_energy_pct | rc_used | devices | area_um2 | wall_s | worst_vector | c0_c4_vector | split_nets |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | PASS | rc | 12.0 | 10.8 | 4.568 | 4111.1 | 3757.2 | 5.3445 | 4.1727 | 1.1718 | 0.08889 | 12 of 15 | 0.1198 | 0.136 | 0 | 8.78 | 8.58 | 8.91 | True | 123 | 647.5 | 56.1 | A=4 B=10 C0=1 -> A=11 B=5 C0=0 (C0->S3) | A=1 B=14 C0=1 (C0 rise) |  |
-| ss | PASS | rc | 16.0 | 14.4 | 5.34 | 4822.6 | 4441.0 | 5.326 | 4.1001 | 1.2259 | 0.02966 | 12 of 15 | 0.03989 | 0.04524 | 0 | 7.72 | 7.73 | 8.37 | True | 123 | 647.5 | 57.8 | A=4 B=10 C0=1 -> A=11 B=5 C0=0 (C0->S3) | A=1 B=14 C0=1 (C0 rise) |  |
+| tt | PASS | rc | 12.0 | 10.8 | 4.568 | 4111.1 | 3757.2 | 5.3445 | 4.1727 | 1.1718 | 0.08889 | 12 of 15 | 0.1198 | 0.136 | 0 | 8.78 | 8.58 | 8.91 | True | 123 | 647.5 | 72.1 | A=4 B=10 C0=1 -> A=11 B=5 C0=0 (C0->S3) | A=1 B=14 C0=1 (C0 rise) |  |
+| ss | PASS | rc | 16.0 | 14.4 | 5.34 | 4822.6 | 4441.0 | 5.326 | 4.1001 | 1.2259 | 0.02966 | 12 of 15 | 0.03989 | 0.04524 | 0 | 7.72 | 7.73 | 8.37 | True | 123 | 647.5 | 66.3 | A=4 B=10 C0=1 -> A=11 B=5 C0=0 (C0->S3) | A=1 B=14 C0=1 (C0 rise) |  |
 
 ## Parasitic R
 
@@ -46,7 +46,7 @@ Outputs of NMOS pass cells (umpa_n1/umpa_n2), TG outputs fed by them, and the in
 
 ## Result per corner
 
-- tt: PASS: 512 vectors + 48 C0 arcs ok at tt: delay 4111 ps, C0->C4 3757 ps, 5.344 pJ/op (wall 56.1 s)
-- ss: PASS: 512 vectors + 48 C0 arcs ok at ss: delay 4823 ps, C0->C4 4441 ps, 5.326 pJ/op (wall 57.8 s)
+- tt: PASS: 512 vectors + 48 C0 arcs ok at tt: delay 4111 ps, C0->C4 3757 ps, 5.344 pJ/op (wall 72.1 s)
+- ss: PASS: 512 vectors + 48 C0 arcs ok at ss: delay 4823 ps, C0->C4 4441 ps, 5.326 pJ/op (wall 66.3 s)
 
 Plots: ripple4_nmos_delays.png, ripple4_nmos_tt_worst.png, ripple4_nmos_ss_worst.png

@@ -5,8 +5,8 @@ Delay: first changing slice input pin at VDD/2 to the last output crossing VDD/2
 
 | corner | ok | netlist | period_ns | sample_ns | settle_ns | delay_ps | c0_c4_ps | energy_pJ | energy_vpwr_pJ | energy_inputs_pJ | keeper_static_nA | keepers_on | leak_nA | leak_max_nA | failing_vectors | rc_delay_pct | rc_c0_c4_pct | rc_energy_pct | rc_used | devices | area_um2 | wall_s | worst_vector | c0_c4_vector | split_nets |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | PASS | rc | 8.0 | 7.2 | 3.27 | 2965.7 | 2701.6 | 13.6899 | 11.1475 | 2.5424 | 0.1565 | 12 of 15 | 0.2089 | 0.2361 | 0 | 14.67 | 15.42 | 8.78 | True | 123 | 647.5 | 57.2 | A=13 B=3 C0=1 -> A=0 B=14 C0=0 (C0->S3) | A=0 B=15 C0=0 (C0 fall) |  |
-| ss | PASS | rc | 10.0 | 9.0 | 3.618 | 3296.5 | 2993.8 | 10.5461 | 8.4403 | 2.1057 | 0.04266 | 12 of 15 | 0.05713 | 0.06468 | 0 | 13.2 | 13.81 | 8.76 | True | 123 | 647.5 | 58.4 | A=13 B=3 C0=1 -> A=0 B=14 C0=0 (C0->S3) | A=0 B=15 C0=0 (C0 fall) |  |
+| tt | PASS | rc | 8.0 | 7.2 | 3.27 | 2965.7 | 2701.6 | 13.6899 | 11.1475 | 2.5424 | 0.1565 | 12 of 15 | 0.2089 | 0.2361 | 0 | 14.67 | 15.42 | 8.78 | True | 123 | 647.5 | 51.8 | A=13 B=3 C0=1 -> A=0 B=14 C0=0 (C0->S3) | A=0 B=15 C0=0 (C0 fall) |  |
+| ss | PASS | rc | 10.0 | 9.0 | 3.618 | 3296.5 | 2993.8 | 10.5461 | 8.4403 | 2.1058 | 0.04266 | 12 of 15 | 0.05712 | 0.06468 | 0 | 13.2 | 13.81 | 8.76 | True | 123 | 647.5 | 53.8 | A=13 B=3 C0=1 -> A=0 B=14 C0=0 (C0->S3) | A=0 B=15 C0=0 (C0 fall) |  |
 
 ## Parasitic R
 
@@ -46,7 +46,7 @@ Outputs of NMOS pass cells (umpa_n1/umpa_n2), TG outputs fed by them, and the in
 
 ## Result per corner
 
-- tt: PASS: 512 vectors + 48 C0 arcs ok at tt: delay 2966 ps, C0->C4 2702 ps, 13.690 pJ/op (wall 57.2 s)
-- ss: PASS: 512 vectors + 48 C0 arcs ok at ss: delay 3297 ps, C0->C4 2994 ps, 10.546 pJ/op (wall 58.4 s)
+- tt: PASS: 512 vectors + 48 C0 arcs ok at tt: delay 2966 ps, C0->C4 2702 ps, 13.690 pJ/op (wall 51.8 s)
+- ss: PASS: 512 vectors + 48 C0 arcs ok at ss: delay 3297 ps, C0->C4 2994 ps, 10.546 pJ/op (wall 53.8 s)
 
 Plots: ripple4_nmos_5v_delays.png, ripple4_nmos_5v_tt_worst.png, ripple4_nmos_5v_ss_worst.png

@@ -5,8 +5,8 @@ Delay: first changing slice input pin at VDD/2 to the last output crossing VDD/2
 
 | corner | ok | netlist | period_ns | sample_ns | settle_ns | delay_ps | c0_c4_ps | energy_pJ | energy_vpwr_pJ | energy_inputs_pJ | keeper_static_nA | keepers_on | leak_nA | leak_max_nA | failing_vectors | rc_delay_pct | rc_c0_c4_pct | rc_energy_pct | rc_used | devices | area_um2 | wall_s | worst_vector | c0_c4_vector | split_nets |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | PASS | rc | 12.0 | 10.8 | 4.554 | 4079.3 | 3708.4 | 6.0783 | 4.5307 | 1.5476 | 0.1292 | 1 of 1 | 0.1153 | 0.1378 | 0 | 18.13 | 18.13 | 14.23 | True | 149 | 639.9 | 77.8 | A=10 B=12 C0=1 -> A=1 B=7 C0=0 (A3->S3) | A=1 B=14 C0=1 (C0 rise) |  |
-| ss | PASS | rc | 16.0 | 14.4 | 5.178 | 4660.5 | 4273.0 | 6.004 | 4.4223 | 1.5817 | 0.04308 | 1 of 1 | 0.03845 | 0.04594 | 0 | 17.5 | 17.5 | 14.24 | True | 149 | 639.9 | 83.4 | A=10 B=12 C0=1 -> A=1 B=7 C0=0 (A3->S3) | A=1 B=14 C0=1 (C0 rise) |  |
+| tt | PASS | rc | 12.0 | 10.8 | 4.554 | 4079.3 | 3708.4 | 6.0783 | 4.5307 | 1.5476 | 0.1292 | 1 of 1 | 0.1153 | 0.1378 | 0 | 18.13 | 18.13 | 14.23 | True | 149 | 639.9 | 109.7 | A=10 B=12 C0=1 -> A=1 B=7 C0=0 (A3->S3) | A=1 B=14 C0=1 (C0 rise) |  |
+| ss | PASS | rc | 16.0 | 14.4 | 5.178 | 4660.5 | 4273.0 | 6.004 | 4.4223 | 1.5817 | 0.04308 | 1 of 1 | 0.03845 | 0.04594 | 0 | 17.5 | 17.5 | 14.24 | True | 149 | 639.9 | 108.3 | A=10 B=12 C0=1 -> A=1 B=7 C0=0 (A3->S3) | A=1 B=14 C0=1 (C0 rise) |  |
 
 ## Parasitic R
 
@@ -26,7 +26,7 @@ Outputs of NMOS pass cells (umpa_n1/umpa_n2), TG outputs fed by them, and the in
 
 ## Result per corner
 
-- tt: PASS: 512 vectors + 48 C0 arcs ok at tt: delay 4079 ps, C0->C4 3708 ps, 6.078 pJ/op (wall 77.8 s)
-- ss: PASS: 512 vectors + 48 C0 arcs ok at ss: delay 4660 ps, C0->C4 4273 ps, 6.004 pJ/op (wall 83.4 s)
+- tt: PASS: 512 vectors + 48 C0 arcs ok at tt: delay 4079 ps, C0->C4 3708 ps, 6.078 pJ/op (wall 109.7 s)
+- ss: PASS: 512 vectors + 48 C0 arcs ok at ss: delay 4660 ps, C0->C4 4273 ps, 6.004 pJ/op (wall 108.3 s)
 
 Plots: ripple4_tg_delays.png, ripple4_tg_tt_worst.png, ripple4_tg_ss_worst.png

@@ -5,8 +5,8 @@ Delay: first changing slice input pin at VDD/2 to the last output crossing VDD/2
 
 | corner | ok | netlist | period_ns | sample_ns | settle_ns | delay_ps | c0_c4_ps | energy_pJ | energy_vpwr_pJ | energy_inputs_pJ | keeper_static_nA | keepers_on | leak_nA | leak_max_nA | failing_vectors | rc_delay_pct | rc_c0_c4_pct | rc_energy_pct | rc_used | devices | area_um2 | wall_s | worst_vector | c0_c4_vector | split_nets |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | PASS | rc | 8.0 | 7.2 | 2.998 | 2621.1 | 2352.7 | 15.8804 | 12.4006 | 3.4798 | 0.2292 | 1 of 1 | 0.2049 | 0.2435 | 0 | 21.73 | 20.29 | 15.24 | True | 149 | 639.9 | 86.4 | A=10 B=12 C0=1 -> A=1 B=7 C0=0 (A3->S3) | A=1 B=14 C0=1 (C0 rise) |  |
-| ss | PASS | rc | 10.0 | 9.0 | 3.544 | 3158.6 | 2840.0 | 12.1506 | 9.3135 | 2.8371 | 0.06226 | 1 of 1 | 0.0556 | 0.06626 | 0 | 20.52 | 19.41 | 14.61 | True | 149 | 639.9 | 89.7 | A=10 B=12 C0=1 -> A=1 B=7 C0=0 (A3->S3) | A=1 B=14 C0=1 (C0 rise) |  |
+| tt | PASS | rc | 8.0 | 7.2 | 2.998 | 2621.1 | 2352.7 | 15.8804 | 12.4006 | 3.4798 | 0.2292 | 1 of 1 | 0.2049 | 0.2435 | 0 | 21.73 | 20.29 | 15.24 | True | 149 | 639.9 | 74.4 | A=10 B=12 C0=1 -> A=1 B=7 C0=0 (A3->S3) | A=1 B=14 C0=1 (C0 rise) |  |
+| ss | PASS | rc | 10.0 | 9.0 | 3.544 | 3158.6 | 2840.0 | 12.1506 | 9.3135 | 2.8371 | 0.06225 | 1 of 1 | 0.0556 | 0.06626 | 0 | 20.52 | 19.41 | 14.61 | True | 149 | 639.9 | 77.6 | A=10 B=12 C0=1 -> A=1 B=7 C0=0 (A3->S3) | A=1 B=14 C0=1 (C0 rise) |  |
 
 ## Parasitic R
 
@@ -26,7 +26,7 @@ Outputs of NMOS pass cells (umpa_n1/umpa_n2), TG outputs fed by them, and the in
 
 ## Result per corner
 
-- tt: PASS: 512 vectors + 48 C0 arcs ok at tt: delay 2621 ps, C0->C4 2353 ps, 15.880 pJ/op (wall 86.4 s)
-- ss: PASS: 512 vectors + 48 C0 arcs ok at ss: delay 3159 ps, C0->C4 2840 ps, 12.151 pJ/op (wall 89.7 s)
+- tt: PASS: 512 vectors + 48 C0 arcs ok at tt: delay 2621 ps, C0->C4 2353 ps, 15.880 pJ/op (wall 74.4 s)
+- ss: PASS: 512 vectors + 48 C0 arcs ok at ss: delay 3159 ps, C0->C4 2840 ps, 12.151 pJ/op (wall 77.6 s)
 
 Plots: ripple4_tg_5v_delays.png, ripple4_tg_5v_tt_worst.png, ripple4_tg_5v_ss_worst.png
