@@ -149,3 +149,19 @@ def spec(name: str) -> CellSpec:
 
 def all_specs() -> list[CellSpec]:
     return [spec(n) for n in CELL_NAMES]
+
+
+# The supplies of a cell, in the order every view lists them after the signal pins.
+SUPPLY_ORDER: tuple[str, ...] = ("VGND", "VNB", "VPB", "VPWR")
+# cells without well pins (the tap ties its wells to the rails itself)
+NO_WELL_PINS: tuple[str, ...] = ("umpa_tap",)
+
+
+def pin_order(name: str) -> tuple[str, ...]:
+    """The cell's pins in the one order of its contract: the signal inputs and outputs as
+    its SPEC lists them, then its supplies in SUPPLY_ORDER.  The hand CDL's subcircuit
+    line, the layout's port numbers and the LEF, Verilog and Liberty pin lists all follow
+    it (``verify.portorder`` checks each)."""
+    sp = spec(name)
+    supplies = ("VGND", "VPWR") if name in NO_WELL_PINS else SUPPLY_ORDER
+    return tuple(sp.inputs) + tuple(sp.outputs) + supplies

@@ -125,14 +125,18 @@ def cdl_ports_devices(cdl: Path, cell: str) -> tuple[list[str], int]:
     return ports, n
 
 
-def lvs_cell(name: str, work: Path, search: list[Path] | None = None) -> CheckResult:
-    """netgen LVS of the cell alone; devices-free cells by device and port count."""
+def lvs_cell(name: str, work: Path, search: list[Path] | None = None, cdl: Path | None = None,
+             extracted: Path | None = None) -> CheckResult:
+    """netgen LVS of the cell alone against its hand CDL (``cdl``: another copy of it);
+    devices-free cells by device and port count.  ``extracted``: the cell's extraction
+    (LVS mode) made earlier, else Magic extracts it here."""
     spec = library.spec(name)
+    cdl = cdl or spec.cdl
     search = search or [spec.folder]
-    sp = mf.extract(name, search, work / "ext", "lvs")
-    r = lvs(sp, name, spec.cdl, name, work / "lvs")
+    sp = extracted or mf.extract(name, search, work / "ext", "lvs")
+    r = lvs(sp, name, cdl, name, work / "lvs")
     final = netgen_final(r.report)
-    ports, ndev = cdl_ports_devices(spec.cdl, name)
+    ports, ndev = cdl_ports_devices(cdl, name)
     if ndev == 0:
         ext = sp.parent / f"{name}.ext"
         sub = parse(sp, name, ext if ext.exists() else None)

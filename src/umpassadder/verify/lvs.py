@@ -1,14 +1,32 @@
 """netgen LVS of an extracted netlist against a hand-written schematic.
 
-A pass needs "Circuits match uniquely" as the final verdict, no pin-matching failure and
-no property error in any cell of the hierarchy (a W mismatch still prints the match
-line; one in a subcell is named only in "The following cells had property errors")."""
+netgen's whole verdict is read from its report (``verdict``): the last ``Final result:``
+line must say "Circuits match uniquely.", no cell of the hierarchy may have a property
+error (a device's W or L past the setup's tolerance: the top still "matches uniquely",
+and the cells are named after "The following cells had property errors", or in a
+cell's own summary "... match uniquely with property errors"), and the top cell's pins
+must match.  Anything else fails with its reason in one line: netgen exiting non-zero,
+no report, a report without a final result, or a final result it does not recognise.
+
+netgen matches a top cell's pins by name, so a schematic whose subcircuit line lists two
+ports in another order matches; the port order is checked beside LVS, against the
+library's contract (``verify.portorder``).
+"""
 from __future__ import annotations
 
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
 from umpassadder import tools
+
+FINAL = re.compile(r"^Final result:\s*(.*?)\s*$", re.M)
+VERDICTS = {
+    "Circuits match uniquely.": "match",
+    "Netlists do not match.": "netlists do not match",
+    "Top level cell failed pin matching.": "top-level pins do not match",
+}
+PROPERTY = re.compile(r"^The following cells had property errors:\s*(.*?)\s*$", re.M)
 
 
 @dataclass
@@ -30,28 +48,48 @@ class LvsResult:
         return f"{self.cell}: LVS FAIL ({why}; {self.detail}) see {self.report}"
 
 
+def verdict(report_text: str | None, returncode: int = 0) -> tuple[bool, bool, str]:
+    """(unique match, property errors, one line) from netgen's report text (None: no
+    report) and its exit code (module docstring)."""
+    if returncode != 0:
+        return False, False, f"netgen exited {returncode}"
+    if report_text is None:
+        return False, False, "netgen wrote no report"
+    finals = FINAL.findall(report_text)
+    if not finals:
+        return False, False, "the report has no final result"
+    last = finals[-1]
+    kind = VERDICTS.get(last)
+    if kind is None:
+        return False, False, f"unrecognised final result: {last!r}"
+    cells: list[str] = []
+    for m in PROPERTY.finditer(report_text):
+        rest = report_text[m.end():].splitlines()[1:]
+        cells += [m.group(1)] if m.group(1) else []
+        for ln in rest:
+            if not ln.startswith((" ", "\t")) or not ln.strip():
+                break
+            cells.append(ln.strip())
+    prop = bool(PROPERTY.search(report_text)) or "Property errors were found" in report_text \
+        or "match uniquely with property errors" in report_text
+    if prop:
+        return kind == "match", True, (f"Final result: {last} property errors in "
+                                       f"{' '.join(dict.fromkeys(cells)) or 'the top cell'}")
+    return kind == "match", False, f"Final result: {last}" + (
+        "" if kind == "match" else f" ({kind})")
+
+
 def lvs(layout_spice: Path, layout_cell: str, schematic: Path, schematic_cell: str,
         work: Path) -> LvsResult:
     work.mkdir(parents=True, exist_ok=True)
     # absolute: netgen runs in ``work``, and a relative report path (a relative --out)
     # would point below it ("Could not open log file", no verdict)
     report = (work / f"{layout_cell}.lvs.txt").resolve()
+    report.unlink(missing_ok=True)            # never read an earlier run's report
     setup = tools.pdk_file(tools.NETGEN_SETUP)
     res = tools.run(["netgen", "-batch", "lvs", f"{layout_spice.resolve()} {layout_cell}",
                      f"{schematic.resolve()} {schematic_cell}", str(setup), str(report)],
                     cwd=work, timeout=600, check=False, log_name=f"{layout_cell}.netgen.log")
-    text = report.read_text(errors="replace") if report.exists() else ""
-    log_text = res.stdout + text
-    # the final (top-level) verdict is the last one netgen prints
-    verdicts = [ln for ln in log_text.splitlines()
-                if "Circuits match uniquely" in ln or "Netlists do not match" in ln
-                or "Circuits match with" in ln]
-    match = bool(verdicts) and "match uniquely" in verdicts[-1] \
-        and "failed pin matching" not in log_text
-    # a property error in any cell of the hierarchy: netgen says so in one of these
-    # (a subcell's: "The following cells had property errors", and the top still
-    # "Circuits match uniquely.")
-    prop = any(s in log_text for s in ("Property errors were found", "had property errors",
-                                       "match uniquely with property errors"))
-    detail = verdicts[-1].strip() if verdicts else "no verdict"
+    text = report.read_text(errors="replace") if report.exists() else None
+    match, prop, detail = verdict(text, res.returncode)
     return LvsResult(layout_cell, match, prop, report, detail)

@@ -39,9 +39,12 @@ def magic_drc(top: str, folder: Path, work: Path) -> CheckResult:
     return _timed("magic-drc", top, go)
 
 
-def lvs_check(top: str, folder: Path, cdl: Path, work: Path) -> CheckResult:
+def lvs_check(top: str, folder: Path, cdl: Path, work: Path,
+              extracted: Path | None = None) -> CheckResult:
+    """netgen LVS of ``top`` (a slice, a macro) against ``cdl``; ``extracted``: its
+    extraction (LVS mode) made earlier, else Magic extracts it here."""
     def go() -> CheckResult:
-        sp = mf.extract(top, search_dirs(folder), work / "ext", "lvs")
+        sp = extracted or mf.extract(top, search_dirs(folder), work / "ext", "lvs")
         r = lvs(sp, top, cdl, top, work / "lvs")
         return CheckResult("lvs", top, r.ok, r.summary())
     return _timed("lvs", top, go)
