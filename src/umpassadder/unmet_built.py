@@ -89,6 +89,37 @@ def side_inputs() -> float:
     return float(max(per_pin))
 
 
+def rc_extracted_32() -> float:
+    """Designs of the committed 32-bit table extracted with resistance and capacitance
+    (reports/compare32.md states how its designs were extracted)."""
+    text = _read(REPO / "reports" / "compare32.md")
+    if "extracted by Magic with resistance and capacitance" in text:
+        rows = [ln for ln in text.split("## Figures", 1)[-1].splitlines()
+                if ln.startswith("| ") and not ln.startswith("| design")]
+        return float(len(rows))
+    if "extracted by Magic with capacitance" in text:
+        return 0.0
+    raise UserError("reports/compare32.md does not say how its designs were extracted")
+
+
+def glitch_in_worst_delay() -> float:
+    """1 when the N-bit bench's worst delay counts an output that crosses VDD/2 and
+    comes back (a glitch) after the last output that changes; measured on a made-up
+    waveform: one vector, S1 changes at 1 ns, S0 ends where it began but crosses twice
+    up to 2 ns."""
+    import numpy as np
+    from umpassadder.sim import adder32 as s32
+    per, vdd = 4.0, 3.3
+    t = np.linspace(0, 2 * per * 1e-9, 801)
+    w = {o: np.zeros_like(t) for o in s32.ports(2)[1]}
+    w["S1"] = np.where(t > per * 1e-9 + 1e-9, vdd, 0.0)
+    w["S0"] = np.where((t > per * 1e-9 + 1.5e-9) & (t < per * 1e-9 + 2e-9), vdd, 0.0)
+    seq = [(0, 0, 0), (2, 0, 0)]
+    res = s32.Result32("probe", "tt", vdd, per, 0, 2, 0)
+    s32.analyse(t, w, np.zeros_like(t), seq, 2, per, vdd, res)
+    return float(res.worst_delay_ns > 1.5)
+
+
 COUNTS: dict[str, tuple[str, Callable[[], float]]] = {
     "csa32 styles built as macros of abutted slices": ("styles", csa32_macros),
     "mirror32 built from abutted mirror4 slices": ("designs", mirror32_macro),
@@ -98,6 +129,9 @@ COUNTS: dict[str, tuple[str, Callable[[], float]]] = {
     "umpa_dfxtp_x1 min_pulse_width tables in the tt Liberty": ("tables", flop_min_pulse_width),
     "side-input assignments simulated per input by the slice Liberty benches":
         ("assignments", side_inputs),
+    "designs of the 32-bit table extracted with R and C (C alone drops wire capacitance)":
+        ("designs", rc_extracted_32),
+    "N-bit bench counts a glitching output in the worst delay": ("benches", glitch_in_worst_delay),
 }
 
 

@@ -27,3 +27,5 @@ of every run.  Targets and measured values are written `<op> <number> <unit>` /
 | double-rail TG designs built (csa4_tg2, csa32_tg2) | >= 2 designs | 0 designs | `umpassadder build csa4 --style tg2` | issue 19 |
 | umpa_dfxtp_x1 min_pulse_width tables in the tt Liberty | >= 2 tables | 0 tables | `umpassadder liberty` | issue 19 |
 | side-input assignments simulated per input by the slice Liberty benches | >= 256 assignments | 1 assignments | `umpassadder liberty --build build/slices` | issue 19 |
+| designs of the 32-bit table extracted with R and C (C alone drops wire capacitance) | >= 6 designs | 0 designs | `umpassadder compare --bits 32` (its extraction; the 8-bit comparison's R and C extraction gave csa8_nmos S0 7.4 fF to ground, C alone 0.76 fF) | issue 19 (found) |
+| N-bit bench counts a glitching output in the worst delay | >= 1 benches | 0 benches | `sim/adder32.py` analyse (an output that crosses VDD/2 and returns after the last changing output is not counted) | issue 19 (found) |
