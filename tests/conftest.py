@@ -152,6 +152,7 @@ START_ORDER = (
     "test_synth.py", "test_bad_input.py", "test_api.py", "test_sim_slices.py",
     "test_cellsim.py", "test_flop.py", "test_liberty.py", "test_klayout_checks.py",
     "test_datasheets.py", "test_views_lef_verilog.py", "test_libtree.py", "test_bench.py",
+    "test_lvs_damage.py", "test_portorder.py",
 )
 
 

@@ -1889,37 +1889,37 @@ transform -1 0 2576 0 1 0
 box 0 -48 552 876
 << labels >>
 flabel metal2 7485 1629 7603 1683 0 FreeSans 160 0 0 0 VGND
-port 1 nsew ground bidirectional
+port 15 nsew ground bidirectional
 flabel metal2 217 1629 335 1683 0 FreeSans 160 0 0 0 VPWR
-port 2 nsew power bidirectional
+port 16 nsew power bidirectional
 flabel metal3 0 656 68 724 0 FreeSans 160 0 0 0 A0
-port 3 nsew signal input
+port 1 nsew signal input
 flabel metal1 0 111 54 165 0 FreeSans 160 0 0 0 B0
-port 4 nsew signal input
+port 2 nsew signal input
 flabel metal1 0 571 54 625 0 FreeSans 160 0 0 0 S0
-port 5 nsew signal output
+port 3 nsew signal output
 flabel metal1 0 1491 54 1545 0 FreeSans 160 0 0 0 A1
-port 6 nsew signal input
+port 4 nsew signal input
 flabel metal3 0 1116 68 1184 0 FreeSans 160 0 0 0 B1
-port 7 nsew signal input
+port 5 nsew signal input
 flabel metal3 0 932 68 1000 0 FreeSans 160 0 0 0 S1
-port 8 nsew signal output
+port 6 nsew signal output
 flabel metal3 0 2128 68 2196 0 FreeSans 160 0 0 0 A2
-port 9 nsew signal input
+port 7 nsew signal input
 flabel metal1 0 2227 54 2281 0 FreeSans 160 0 0 0 B2
-port 10 nsew signal input
+port 8 nsew signal input
 flabel metal1 0 1951 54 2005 0 FreeSans 160 0 0 0 S2
-port 11 nsew signal output
+port 9 nsew signal output
 flabel metal1 0 2963 54 3017 0 FreeSans 160 0 0 0 A3
-port 12 nsew signal input
+port 10 nsew signal input
 flabel metal3 0 2772 68 2840 0 FreeSans 160 0 0 0 B3
-port 13 nsew signal input
+port 11 nsew signal input
 flabel metal3 0 3140 68 3208 0 FreeSans 160 0 0 0 S3
-port 14 nsew signal output
+port 12 nsew signal output
 flabel metal2 47 0 137 282 0 FreeSans 160 0 0 0 C0
-port 15 nsew signal input
+port 13 nsew signal input
 flabel metal2 47 2846 137 3312 0 FreeSans 160 0 0 0 C4
-port 16 nsew signal output
+port 14 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 7820 3312
 << end >>

@@ -29,11 +29,11 @@ rect 0 -48 92 -17
 flabel metal1 0 -48 92 48 0 FreeSans 160 0 0 0 VGND
 port 1 nsew ground bidirectional
 flabel metal1 0 780 92 876 0 FreeSans 160 0 0 0 VPWR
-port 2 nsew power bidirectional
+port 4 nsew power bidirectional
 flabel nwell 0 359 92 828 0 FreeSans 160 0 0 0 VPB
 port 3 nsew power bidirectional
 flabel pwell 0 0 92 359 0 FreeSans 160 0 0 0 VNB
-port 4 nsew ground bidirectional
+port 2 nsew ground bidirectional
 << properties >>
 string FIXED_BBOX 0 0 92 828
 << end >>

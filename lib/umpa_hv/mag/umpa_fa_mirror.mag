@@ -650,23 +650,23 @@ rect 2915 -17 2944 17
 rect 0 -48 2944 -17
 << labels >>
 flabel metal1 0 -48 2944 48 0 FreeSans 160 0 0 0 VGND
-port 1 nsew ground bidirectional
+port 6 nsew ground bidirectional
 flabel metal1 0 780 2944 876 0 FreeSans 160 0 0 0 VPWR
-port 2 nsew power bidirectional
+port 9 nsew power bidirectional
 flabel nwell 0 359 2944 828 0 FreeSans 160 0 0 0 VPB
-port 3 nsew power bidirectional
+port 8 nsew power bidirectional
 flabel pwell 0 0 2944 359 0 FreeSans 160 0 0 0 VNB
-port 4 nsew ground bidirectional
+port 7 nsew ground bidirectional
 flabel metal1 519 387 2425 441 0 FreeSans 160 0 0 0 B
-port 5 nsew signal input
+port 2 nsew signal input
 flabel metal1 335 663 2241 717 0 FreeSans 160 0 0 0 CI
-port 6 nsew signal input
+port 3 nsew signal input
 flabel locali 719 57 753 707 0 FreeSans 160 0 0 0 A
-port 7 nsew signal input
+port 1 nsew signal input
 flabel locali 75 121 109 707 0 FreeSans 160 0 0 0 S
-port 8 nsew signal output
+port 4 nsew signal output
 flabel locali 2835 121 2869 707 0 FreeSans 160 0 0 0 CO
-port 9 nsew signal output
+port 5 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 2944 828
 << end >>

@@ -353,21 +353,21 @@ rect 1627 -17 1656 17
 rect 0 -48 1656 -17
 << labels >>
 flabel metal1 0 -48 1656 48 0 FreeSans 160 0 0 0 VGND
-port 1 nsew ground bidirectional
+port 5 nsew ground bidirectional
 flabel metal1 0 780 1656 876 0 FreeSans 160 0 0 0 VPWR
-port 2 nsew power bidirectional
+port 8 nsew power bidirectional
 flabel nwell 0 359 1656 828 0 FreeSans 160 0 0 0 VPB
-port 3 nsew power bidirectional
+port 7 nsew power bidirectional
 flabel pwell 0 0 1656 359 0 FreeSans 160 0 0 0 VNB
-port 4 nsew ground bidirectional
+port 6 nsew ground bidirectional
 flabel metal1 151 479 585 533 0 FreeSans 160 0 0 0 A
-port 5 nsew signal input
+port 1 nsew signal input
 flabel metal1 335 203 953 257 0 FreeSans 160 0 0 0 B
-port 6 nsew signal input
+port 2 nsew signal input
 flabel locali 811 57 845 665 0 FreeSans 160 0 0 0 S
-port 7 nsew signal output
+port 3 nsew signal output
 flabel locali 1363 121 1397 771 0 FreeSans 160 0 0 0 CO
-port 8 nsew signal output
+port 4 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 1656 828
 << end >>

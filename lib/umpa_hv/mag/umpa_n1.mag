@@ -172,21 +172,21 @@ rect 891 -17 920 17
 rect 0 -48 920 -17
 << labels >>
 flabel metal1 0 -48 920 48 0 FreeSans 160 0 0 0 VGND
-port 1 nsew ground bidirectional
+port 5 nsew ground bidirectional
 flabel metal1 0 780 920 876 0 FreeSans 160 0 0 0 VPWR
-port 2 nsew power bidirectional
+port 8 nsew power bidirectional
 flabel nwell 0 359 920 828 0 FreeSans 160 0 0 0 VPB
-port 3 nsew power bidirectional
+port 7 nsew power bidirectional
 flabel pwell 0 0 920 359 0 FreeSans 160 0 0 0 VNB
-port 4 nsew ground bidirectional
+port 6 nsew ground bidirectional
 flabel locali 167 57 201 707 0 FreeSans 160 0 0 0 S
-port 5 nsew signal input
+port 1 nsew signal input
 flabel locali 443 141 477 697 0 FreeSans 160 0 0 0 D0
-port 6 nsew signal input
+port 2 nsew signal input
 flabel locali 627 141 661 707 0 FreeSans 160 0 0 0 Y
-port 7 nsew signal output
+port 4 nsew signal output
 flabel locali 811 121 845 707 0 FreeSans 160 0 0 0 D1
-port 8 nsew signal input
+port 3 nsew signal input
 << properties >>
 string FIXED_BBOX 0 0 920 828
 << end >>

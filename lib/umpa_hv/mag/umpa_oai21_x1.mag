@@ -180,21 +180,21 @@ rect 707 -17 736 17
 rect 0 -48 736 -17
 << labels >>
 flabel metal1 0 -48 736 48 0 FreeSans 160 0 0 0 VGND
-port 1 nsew ground bidirectional
+port 5 nsew ground bidirectional
 flabel metal1 0 780 736 876 0 FreeSans 160 0 0 0 VPWR
-port 2 nsew power bidirectional
+port 8 nsew power bidirectional
 flabel nwell 0 359 736 828 0 FreeSans 160 0 0 0 VPB
-port 3 nsew power bidirectional
+port 7 nsew power bidirectional
 flabel pwell 0 0 736 359 0 FreeSans 160 0 0 0 VNB
-port 4 nsew ground bidirectional
+port 6 nsew ground bidirectional
 flabel locali 75 121 109 707 0 FreeSans 160 0 0 0 Y
-port 5 nsew signal output
+port 4 nsew signal output
 flabel locali 167 121 201 707 0 FreeSans 160 0 0 0 B1
-port 6 nsew signal input
+port 3 nsew signal input
 flabel locali 351 121 385 707 0 FreeSans 160 0 0 0 A1
-port 7 nsew signal input
+port 1 nsew signal input
 flabel locali 535 121 569 707 0 FreeSans 160 0 0 0 A2
-port 8 nsew signal input
+port 2 nsew signal input
 << properties >>
 string FIXED_BBOX 0 0 736 828
 << end >>

@@ -5,13 +5,13 @@
 
 // umpa_inv_x1: Y = !A
 module umpa_inv_x1 (
-`ifdef USE_POWER_PINS
-    VPWR, VGND, VPB, VNB,
-`endif
     A, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
 );
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `endif
     input A;
     output Y;
@@ -23,13 +23,13 @@ endmodule
 
 // umpa_rinv_x1: Y = !A (keeper restores A to VPWR)
 module umpa_rinv_x1 (
-`ifdef USE_POWER_PINS
-    VPWR, VGND, VPB, VNB,
-`endif
     A, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
 );
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `endif
     input A;
     output Y;
@@ -41,13 +41,13 @@ endmodule
 
 // umpa_rinv_x2: Y = !A (keeper restores A to VPWR)
 module umpa_rinv_x2 (
-`ifdef USE_POWER_PINS
-    VPWR, VGND, VPB, VNB,
-`endif
     A, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
 );
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `endif
     input A;
     output Y;
@@ -59,13 +59,13 @@ endmodule
 
 // umpa_rinv_x4: Y = !A (keeper restores A to VPWR)
 module umpa_rinv_x4 (
-`ifdef USE_POWER_PINS
-    VPWR, VGND, VPB, VNB,
-`endif
     A, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
 );
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `endif
     input A;
     output Y;
@@ -77,13 +77,13 @@ endmodule
 
 // umpa_n1: Y = S ? D1 : D0
 module umpa_n1 (
-`ifdef USE_POWER_PINS
-    VPWR, VGND, VPB, VNB,
-`endif
     S, D0, D1, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
 );
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `endif
     input S;
     input D0;
@@ -99,13 +99,13 @@ endmodule
 
 // umpa_n2: Y0 = S ? D01 : D00; Y1 = S ? D11 : D10
 module umpa_n2 (
-`ifdef USE_POWER_PINS
-    VPWR, VGND, VPB, VNB,
-`endif
     S, D00, D01, D10, D11, Y0, Y1
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
 );
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `endif
     input S;
     input D00;
@@ -128,13 +128,13 @@ endmodule
 
 // umpa_n1b: YB = !(S ? D1 : D0)
 module umpa_n1b (
-`ifdef USE_POWER_PINS
-    VPWR, VGND, VPB, VNB,
-`endif
     S, D0, D1, YB
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
 );
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `endif
     input S;
     input D0;
@@ -150,13 +150,13 @@ endmodule
 
 // umpa_n1sb: Y = S ? D1 : D0 (SB = !S)
 module umpa_n1sb (
-`ifdef USE_POWER_PINS
-    VPWR, VGND, VPB, VNB,
-`endif
     S, SB, D0, D1, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
 );
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `endif
     input S;
     input SB;
@@ -174,13 +174,13 @@ endmodule
 
 // umpa_n2sb: Y0 = S ? D01 : D00; Y1 = S ? D11 : D10 (SB = !S)
 module umpa_n2sb (
-`ifdef USE_POWER_PINS
-    VPWR, VGND, VPB, VNB,
-`endif
     S, SB, D00, D01, D10, D11, Y0, Y1
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
 );
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `endif
     input S;
     input SB;
@@ -206,13 +206,13 @@ endmodule
 
 // umpa_n1bsb: YB = !(S ? D1 : D0) (SB = !S)
 module umpa_n1bsb (
-`ifdef USE_POWER_PINS
-    VPWR, VGND, VPB, VNB,
-`endif
     S, SB, D0, D1, YB
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
 );
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `endif
     input S;
     input SB;
@@ -230,13 +230,13 @@ endmodule
 
 // umpa_c1: Y = S ? D1 : D0
 module umpa_c1 (
-`ifdef USE_POWER_PINS
-    VPWR, VGND, VPB, VNB,
-`endif
     S, D0, D1, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
 );
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `endif
     input S;
     input D0;
@@ -252,13 +252,13 @@ endmodule
 
 // umpa_c2: Y0 = S ? D01 : D00; Y1 = S ? D11 : D10
 module umpa_c2 (
-`ifdef USE_POWER_PINS
-    VPWR, VGND, VPB, VNB,
-`endif
     S, D00, D01, D10, D11, Y0, Y1
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
 );
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `endif
     input S;
     input D00;
@@ -281,13 +281,13 @@ endmodule
 
 // umpa_c1b: YB = !(S ? D1 : D0)
 module umpa_c1b (
-`ifdef USE_POWER_PINS
-    VPWR, VGND, VPB, VNB,
-`endif
     S, D0, D1, YB
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
 );
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `endif
     input S;
     input D0;
@@ -303,13 +303,13 @@ endmodule
 
 // umpa_c1sb: Y = S ? D1 : D0 (SB = !S)
 module umpa_c1sb (
-`ifdef USE_POWER_PINS
-    VPWR, VGND, VPB, VNB,
-`endif
     S, SB, D0, D1, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
 );
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `endif
     input S;
     input SB;
@@ -327,13 +327,13 @@ endmodule
 
 // umpa_fa_mirror: S = A ^ B ^ CI; CO = maj(A, B, CI)
 module umpa_fa_mirror (
-`ifdef USE_POWER_PINS
-    VPWR, VGND, VPB, VNB,
-`endif
     A, B, CI, S, CO
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
 );
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `endif
     input A;
     input B;
@@ -354,13 +354,13 @@ endmodule
 
 // umpa_inv_x2: Y = !A
 module umpa_inv_x2 (
-`ifdef USE_POWER_PINS
-    VPWR, VGND, VPB, VNB,
-`endif
     A, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
 );
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `endif
     input A;
     output Y;
@@ -372,13 +372,13 @@ endmodule
 
 // umpa_inv_x4: Y = !A
 module umpa_inv_x4 (
-`ifdef USE_POWER_PINS
-    VPWR, VGND, VPB, VNB,
-`endif
     A, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
 );
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `endif
     input A;
     output Y;
@@ -390,13 +390,13 @@ endmodule
 
 // umpa_buf_x1: Y = A
 module umpa_buf_x1 (
-`ifdef USE_POWER_PINS
-    VPWR, VGND, VPB, VNB,
-`endif
     A, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
 );
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `endif
     input A;
     output Y;
@@ -408,13 +408,13 @@ endmodule
 
 // umpa_buf_x2: Y = A
 module umpa_buf_x2 (
-`ifdef USE_POWER_PINS
-    VPWR, VGND, VPB, VNB,
-`endif
     A, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
 );
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `endif
     input A;
     output Y;
@@ -426,13 +426,13 @@ endmodule
 
 // umpa_buf_x4: Y = A
 module umpa_buf_x4 (
-`ifdef USE_POWER_PINS
-    VPWR, VGND, VPB, VNB,
-`endif
     A, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
 );
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `endif
     input A;
     output Y;
@@ -444,13 +444,13 @@ endmodule
 
 // umpa_nand2_x1: Y = !(A & B)
 module umpa_nand2_x1 (
-`ifdef USE_POWER_PINS
-    VPWR, VGND, VPB, VNB,
-`endif
     A, B, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
 );
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `endif
     input A;
     input B;
@@ -464,13 +464,13 @@ endmodule
 
 // umpa_nand2_x2: Y = !(A & B)
 module umpa_nand2_x2 (
-`ifdef USE_POWER_PINS
-    VPWR, VGND, VPB, VNB,
-`endif
     A, B, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
 );
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `endif
     input A;
     input B;
@@ -484,13 +484,13 @@ endmodule
 
 // umpa_nor2_x1: Y = !(A | B)
 module umpa_nor2_x1 (
-`ifdef USE_POWER_PINS
-    VPWR, VGND, VPB, VNB,
-`endif
     A, B, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
 );
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `endif
     input A;
     input B;
@@ -504,13 +504,13 @@ endmodule
 
 // umpa_nor2_x2: Y = !(A | B)
 module umpa_nor2_x2 (
-`ifdef USE_POWER_PINS
-    VPWR, VGND, VPB, VNB,
-`endif
     A, B, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
 );
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `endif
     input A;
     input B;
@@ -524,13 +524,13 @@ endmodule
 
 // umpa_nand3_x1: Y = !(A & B & C)
 module umpa_nand3_x1 (
-`ifdef USE_POWER_PINS
-    VPWR, VGND, VPB, VNB,
-`endif
     A, B, C, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
 );
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `endif
     input A;
     input B;
@@ -546,13 +546,13 @@ endmodule
 
 // umpa_nor3_x1: Y = !(A | B | C)
 module umpa_nor3_x1 (
-`ifdef USE_POWER_PINS
-    VPWR, VGND, VPB, VNB,
-`endif
     A, B, C, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
 );
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `endif
     input A;
     input B;
@@ -568,13 +568,13 @@ endmodule
 
 // umpa_aoi21_x1: Y = !(A1&A2 | B1)
 module umpa_aoi21_x1 (
-`ifdef USE_POWER_PINS
-    VPWR, VGND, VPB, VNB,
-`endif
     A1, A2, B1, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
 );
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `endif
     input A1;
     input A2;
@@ -590,13 +590,13 @@ endmodule
 
 // umpa_aoi21_x2: Y = !(A1&A2 | B1)
 module umpa_aoi21_x2 (
-`ifdef USE_POWER_PINS
-    VPWR, VGND, VPB, VNB,
-`endif
     A1, A2, B1, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
 );
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `endif
     input A1;
     input A2;
@@ -612,13 +612,13 @@ endmodule
 
 // umpa_oai21_x1: Y = !((A1|A2) & B1)
 module umpa_oai21_x1 (
-`ifdef USE_POWER_PINS
-    VPWR, VGND, VPB, VNB,
-`endif
     A1, A2, B1, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
 );
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `endif
     input A1;
     input A2;
@@ -634,13 +634,13 @@ endmodule
 
 // umpa_oai21_x2: Y = !((A1|A2) & B1)
 module umpa_oai21_x2 (
-`ifdef USE_POWER_PINS
-    VPWR, VGND, VPB, VNB,
-`endif
     A1, A2, B1, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
 );
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `endif
     input A1;
     input A2;
@@ -656,13 +656,13 @@ endmodule
 
 // umpa_aoi22_x1: Y = !(A1&A2 | B1&B2)
 module umpa_aoi22_x1 (
-`ifdef USE_POWER_PINS
-    VPWR, VGND, VPB, VNB,
-`endif
     A1, A2, B1, B2, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
 );
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `endif
     input A1;
     input A2;
@@ -680,13 +680,13 @@ endmodule
 
 // umpa_oai22_x1: Y = !((A1|A2) & (B1|B2))
 module umpa_oai22_x1 (
-`ifdef USE_POWER_PINS
-    VPWR, VGND, VPB, VNB,
-`endif
     A1, A2, B1, B2, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
 );
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `endif
     input A1;
     input A2;
@@ -704,13 +704,13 @@ endmodule
 
 // umpa_xor2_x1: Y = A ^ B
 module umpa_xor2_x1 (
-`ifdef USE_POWER_PINS
-    VPWR, VGND, VPB, VNB,
-`endif
     A, B, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
 );
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `endif
     input A;
     input B;
@@ -724,13 +724,13 @@ endmodule
 
 // umpa_xnor2_x1: Y = !(A ^ B)
 module umpa_xnor2_x1 (
-`ifdef USE_POWER_PINS
-    VPWR, VGND, VPB, VNB,
-`endif
     A, B, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
 );
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `endif
     input A;
     input B;
@@ -744,13 +744,13 @@ endmodule
 
 // umpa_mux2_x1: Y = S ? A1 : A0
 module umpa_mux2_x1 (
-`ifdef USE_POWER_PINS
-    VPWR, VGND, VPB, VNB,
-`endif
     A0, A1, S, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
 );
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `endif
     input A0;
     input A1;
@@ -766,13 +766,13 @@ endmodule
 
 // umpa_maj3_x1: Y = maj(A, B, C)
 module umpa_maj3_x1 (
-`ifdef USE_POWER_PINS
-    VPWR, VGND, VPB, VNB,
-`endif
     A, B, C, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
 );
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `endif
     input A;
     input B;
@@ -788,13 +788,13 @@ endmodule
 
 // umpa_maj3_x2: Y = maj(A, B, C)
 module umpa_maj3_x2 (
-`ifdef USE_POWER_PINS
-    VPWR, VGND, VPB, VNB,
-`endif
     A, B, C, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
 );
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `endif
     input A;
     input B;
@@ -810,13 +810,13 @@ endmodule
 
 // umpa_ha_x1: S = A ^ B; CO = A & B
 module umpa_ha_x1 (
-`ifdef USE_POWER_PINS
-    VPWR, VGND, VPB, VNB,
-`endif
     A, B, S, CO
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
 );
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `endif
     input A;
     input B;
@@ -834,13 +834,13 @@ endmodule
 
 // umpa_dfxtp_x1: Q <= D at each rising edge of CLK (positive-edge D flip-flop, no reset)
 module umpa_dfxtp_x1 (
-`ifdef USE_POWER_PINS
-    VPWR, VGND, VPB, VNB,
-`endif
     D, CLK, Q
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
 );
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `endif
     input D;
     input CLK;
@@ -857,13 +857,13 @@ endmodule
 
 // umpa_tie: HI = 1; LO = 0
 module umpa_tie (
-`ifdef USE_POWER_PINS
-    VPWR, VGND, VPB, VNB,
-`endif
     HI, LO
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
 );
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `endif
     output HI;
     output LO;
@@ -873,13 +873,13 @@ endmodule
 
 // umpa_tiehi: HI = 1
 module umpa_tiehi (
-`ifdef USE_POWER_PINS
-    VPWR, VGND, VPB, VNB,
-`endif
     HI
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
 );
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `endif
     output HI;
     assign HI = 1'b1;
@@ -887,13 +887,13 @@ endmodule
 
 // umpa_tielo: LO = 0
 module umpa_tielo (
-`ifdef USE_POWER_PINS
-    VPWR, VGND, VPB, VNB,
-`endif
     LO
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
 );
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `endif
     output LO;
     assign LO = 1'b0;
@@ -902,21 +902,21 @@ endmodule
 // umpa_tap: VPB = VPWR, VNB = VGND (well and substrate ties)
 module umpa_tap (
 `ifdef USE_POWER_PINS
-    VPWR, VGND, VPB, VNB
+    VGND, VPWR
 `endif
 );
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VPWR;
 `endif
 endmodule
 
 // umpa_end: row end (no devices)
 module umpa_end (
 `ifdef USE_POWER_PINS
-    VPWR, VGND, VPB, VNB
+    VGND, VNB, VPB, VPWR
 `endif
 );
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `endif
 endmodule

@@ -16,11 +16,12 @@ log = logging.getLogger(__name__)
 
 
 def drawing(name: str) -> tuple[Drawing, CellBuilder | None]:
-    """The cell's drawing (and its builder, for pin and obstruction data)."""
+    """The cell's drawing (and its builder, for pin and obstruction data), its port labels
+    numbered in the cell's pin order (``library.pin_order``)."""
     built = library.module(name).build()
-    if isinstance(built, CellBuilder):
-        return built.drawing(), built
-    return built, None
+    d, b = (built.drawing(), built) if isinstance(built, CellBuilder) else (built, None)
+    d.number_ports(library.pin_order(name))
+    return d, b
 
 
 def generate(name: str, outdir: Path | None = None) -> Path:

@@ -3,11 +3,15 @@
 A ``Drawing`` is an ordered list of Magic paint operations (type + rectangle in nm) and
 port labels.  It is turned into a Magic Tcl script (``to_tcl``) that Magic runs to save
 the .mag, so Magic's own paint rules decide the stored types (poly over mvndiff becomes
-mvnmos, a contact over diffusion stays a contact, ...).
+mvnmos, a contact over diffusion stays a contact, ...).  A label's port number is the
+order of the extracted subcircuit's ports: ``number_ports`` sets it from the contract of
+the cell, slice or macro (``cells.library.pin_order``, ``slices.cdl.slice_ports``,
+``macros.tile.macro_ports``), whatever order the labels were drawn in.
 """
 from __future__ import annotations
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
+from typing import Sequence
 
 from umpassadder.tech.rules import GRID_NM
 
@@ -82,6 +86,22 @@ class Drawing:
         orders = {lab.text: lab.order for lab in self.labels}
         order = orders.get(text, len(orders) + 1)
         self.labels.append(Label(text, layer, r, direction, use, order))
+
+    def number_ports(self, order: Sequence[str]) -> None:
+        """Number the port labels by ``order`` (its first name is port 1).  A label whose
+        text is not in ``order``, a name of ``order`` with no label, or a name twice in
+        ``order`` is a ValueError."""
+        index = {text: i + 1 for i, text in enumerate(order)}
+        if len(index) != len(order):
+            raise ValueError(f"{self.name}: a port twice in the order {' '.join(order)}")
+        texts = {lab.text for lab in self.labels}
+        stray = sorted(texts - set(index))
+        missing = [t for t in order if t not in texts]
+        if stray or missing:
+            raise ValueError(f"{self.name}: labels {' '.join(sorted(texts))} are not the ports "
+                             f"{' '.join(order)} (not a port: {' '.join(stray) or '-'}; "
+                             f"no label: {' '.join(missing) or '-'})")
+        self.labels = [replace(lab, order=index[lab.text]) for lab in self.labels]
 
     def rects(self, mtype: str) -> list[Rect]:
         return [r for t, r in self.paints if t == mtype]

@@ -19,7 +19,7 @@ from pathlib import Path
 from umpassadder.cells.geometry import Drawing, Rect
 from umpassadder.cells.magfile import Placement as MagPlacement
 from umpassadder.cells.magfile import port_labels, write_hier
-from umpassadder.slices.cdl import slice_top_cdl
+from umpassadder.slices.cdl import SLICE_SUPPLIES, slice_ports, slice_top_cdl
 from umpassadder.slices.netlist import SliceNetlist
 from umpassadder.tech.pitch import H
 
@@ -27,12 +27,18 @@ _BIT = re.compile(r"^([ABS])(\d+)$")
 
 
 def port_order(bits: int) -> list[str]:
-    """The macro's ports in its subcircuit line: per bit A, B, S; C0; C{bits}; supplies
-    follow (VGND VPWR), as the slices' (``slices.cdl``)."""
+    """The macro's signal ports in its subcircuit line: per bit A, B, S; C0; C{bits}."""
     out = []
     for i in range(bits):
         out += [f"A{i}", f"B{i}", f"S{i}"]
     return out + ["C0", f"C{bits}"]
+
+
+def macro_ports(bits: int) -> list[str]:
+    """The macro's ports in the one order of its contract (subcircuit line, the top
+    layout's port numbers): ``port_order``, then the supplies as the slices'
+    (``slices.cdl.SLICE_SUPPLIES``)."""
+    return port_order(bits) + list(SLICE_SUPPLIES)
 
 
 def write_top(name: str, block: SliceNetlist, columns: list[SliceNetlist], block_cols: int,
@@ -71,18 +77,14 @@ def write_top(name: str, block: SliceNetlist, columns: list[SliceNetlist], block
             labels.paint(layer, r)
             labels.label(text, layer, r, "inout", "signal")
             seen.add(text)
-    missing = [p for p in port_order(bits) + ["VGND", "VPWR"] if p not in seen]
+    missing = [p for p in macro_ports(bits) if p not in seen]
     if missing:
         raise ValueError(f"{name}: no label for port(s) {', '.join(missing)}")
+    labels.number_ports(macro_ports(bits))
     write_hier(folder / f"{name}_pl.mag", places,
                {s.name: folder for s in [block, *columns]})
     (folder / f"{name}_labels.tcl").write_text(labels.to_tcl())
     return folder / f"{name}_pl.mag"
-
-
-def subckt_ports(nl: SliceNetlist) -> list[str]:
-    """A slice's subcircuit ports in order (``slices.cdl.slice_top_cdl``)."""
-    return list(dict.fromkeys(p.name for p in nl.ports)) + ["VGND", "VPWR"]
 
 
 def write_cdl(name: str, block: SliceNetlist, columns: list[SliceNetlist],
@@ -104,9 +106,9 @@ def write_cdl(name: str, block: SliceNetlist, columns: list[SliceNetlist],
             text.append(slice_top_cdl(col).rstrip())
             done.add(col.name)
     text.append(f"* {name}: the macro from its design")
-    text.append(f".subckt {name} {' '.join(port_order(bits))} VGND VPWR")
+    text.append(f".subckt {name} {' '.join(macro_ports(bits))}")
     for k, (nl, nets) in enumerate(top_nets):
-        conn = [nets.get(p, p) for p in subckt_ports(nl)]
+        conn = [nets.get(p, p) for p in slice_ports(nl)]
         text.append(f"X{k} {' '.join(conn)} {nl.name}")
     text.append(".ends")
     path.write_text("\n".join(text) + "\n")

@@ -1,5 +1,9 @@
 """The slice schematic (CDL) for LVS: the leaf cells' hand-written CDL plus a top
-subcircuit wiring instances as the mapped netlist says (never read from the layout)."""
+subcircuit wiring instances as the mapped netlist says (never read from the layout).
+
+A slice's port order (``slice_ports``) is part of its contract: the CDL's subcircuit
+line, the layout's port numbers (``slices.draw``), the Verilog module and the LEF and
+Liberty pin lists follow it (``verify.portorder`` checks each)."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -16,15 +20,25 @@ def _subckt_ports(cdl: Path, cell: str) -> list[str]:
     raise ValueError(f"{cdl} has no .subckt {cell}")
 
 
+# the slice net each supply pin of a leaf cell is tied to
+SUPPLY_NETS: dict[str, str] = {"VGND": "VGND", "VNB": "VGND", "VPB": "VPWR", "VPWR": "VPWR"}
+# the slice's own supplies, after its signal ports
+SLICE_SUPPLIES: tuple[str, ...] = ("VGND", "VPWR")
+
+
+def slice_ports(nl: SliceNetlist) -> list[str]:
+    """The slice's ports in the one order of its contract: the mapped netlist's ports in
+    its order (a net on two edges once, where it first appears), then SLICE_SUPPLIES."""
+    return list(dict.fromkeys(p.name for p in nl.ports)) + list(SLICE_SUPPLIES)
+
+
 def slice_top_cdl(nl: SliceNetlist) -> str:
     """The slice's top subcircuit alone: one X line per instance, wired as the mapped
     netlist says (the cells' subcircuits are not included)."""
-    ports = list(dict.fromkeys(p.name for p in nl.ports)) + ["VGND", "VPWR"]
-    out = [f".subckt {nl.name} {' '.join(ports)}"]
-    supply = {"VGND": "VGND", "VNB": "VGND", "VPB": "VPWR", "VPWR": "VPWR"}
+    out = [f".subckt {nl.name} {' '.join(slice_ports(nl))}"]
     for inst in nl.instances:
         cport = _subckt_ports(library.spec(inst.cell).cdl, inst.cell)
-        nets = [inst.conn.get(p) or supply[p] for p in cport]
+        nets = [inst.conn.get(p) or SUPPLY_NETS[p] for p in cport]
         out.append(f"X{inst.name} {' '.join(nets)} {inst.cell}")
     out.append(".ends")
     return "\n".join(out) + "\n"

@@ -2,7 +2,8 @@
 
 The leaf cells (and taps, ends, filler) are placed as subcells, rows flipped about
 shared rails; the routing (met1 trunks, mcons on pins, via1s, met2 verticals, the power
-straps) and the port labels are painted in the slice cell itself.
+straps) and the port labels are painted in the slice cell itself, the labels numbered in
+the slice's port order (``slices.cdl.slice_ports``).
 """
 from __future__ import annotations
 
@@ -15,6 +16,7 @@ from umpassadder.cells import library
 from umpassadder.cells.geometry import Drawing, Rect
 from umpassadder.cells.magfile import Placement as MagPlacement
 from umpassadder.cells.magfile import normalise, write_hier
+from umpassadder.slices.cdl import slice_ports
 from umpassadder.slices.placement import Placement
 from umpassadder.slices.redundant import add_redundant_cuts
 from umpassadder.slices.problem import RIGHT
@@ -181,6 +183,7 @@ def _routing(pl: Placement, nl: SliceNetlist) -> Drawing:
             d.paint(L.M2, pin)
             d.label(p.name, L.M2, pin, p.direction)
     assert cuts_that_fit(STRAP_W, R.VIA1_W.nm, R.VIA1_S.nm, (VIA1_PAD - R.VIA1_W.nm) // 2) == 2
+    d.number_ports(slice_ports(nl))
     return d
 
 

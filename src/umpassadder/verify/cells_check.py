@@ -47,7 +47,7 @@ from umpassadder.sim import cellconfig, cellsim
 from umpassadder.sim.netlist import parse
 from umpassadder.tech.layers import GDS
 from umpassadder.tech.pitch import H
-from umpassadder.verify import arrays, faults, merges, notaps
+from umpassadder.verify import arrays, faults, merges, notaps, portorder
 from umpassadder.verify.faults import netgen_final
 from umpassadder.verify import magic_flow as mf
 from umpassadder.verify.cuts import count_cuts, single_cuts
@@ -129,7 +129,10 @@ def lvs_cell(name: str, work: Path, search: list[Path] | None = None, cdl: Path 
              extracted: Path | None = None) -> CheckResult:
     """netgen LVS of the cell alone against its hand CDL (``cdl``: another copy of it);
     devices-free cells by device and port count.  ``extracted``: the cell's extraction
-    (LVS mode) made earlier, else Magic extracts it here."""
+    (LVS mode) made earlier, else Magic extracts it here.  Then the port order
+    (``verify.portorder.check_cell``): the CDL's subcircuit line, the extraction's and the
+    tree's LEF, Verilog and Liberty against ``library.pin_order`` -- netgen matches the
+    pins by name, so a CDL with two ports swapped passes it; the step fails on either."""
     spec = library.spec(name)
     cdl = cdl or spec.cdl
     search = search or [spec.folder]
@@ -137,6 +140,7 @@ def lvs_cell(name: str, work: Path, search: list[Path] | None = None, cdl: Path 
     r = lvs(sp, name, cdl, name, work / "lvs")
     final = netgen_final(r.report)
     ports, ndev = cdl_ports_devices(cdl, name)
+    order = portorder.check_cell(name, cdl, sp)
     if ndev == 0:
         ext = sp.parent / f"{name}.ext"
         sub = parse(sp, name, ext if ext.exists() else None)
@@ -148,9 +152,11 @@ def lvs_cell(name: str, work: Path, search: list[Path] | None = None, cdl: Path 
                   f"{n_ext} extracted devices (want 0), ports {' '.join(got)} "
                   f"({'=' if got == sorted(ports) else '!='} CDL {' '.join(sorted(ports))}), "
                   f"merged port names: {', '.join(merged) or 'none'}")
-        return CheckResult("lvs", name, ok, detail, figures={"devices": n_ext})
+        return CheckResult("lvs", name, ok and order.ok, f"{detail}; {order.detail}",
+                           figures={"devices": n_ext})
     detail = r.summary() + (f" [{final}]" if final and not r.ok else "")
-    return CheckResult("lvs", name, r.ok, detail, figures={"devices": ndev})
+    return CheckResult("lvs", name, r.ok and order.ok, f"{detail}; {order.detail}",
+                       figures={"devices": ndev})
 
 
 def _layer_count(layout: db.Layout, cell: db.Cell, name: str) -> int:

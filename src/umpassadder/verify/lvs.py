@@ -8,6 +8,10 @@ cell's own summary "... match uniquely with property errors"), and the top cell'
 must match.  Anything else fails with its reason in one line: netgen exiting non-zero,
 no report, a report without a final result, or a final result it does not recognise.
 
+The comparison is device by device (``setup_file``: the kit's setup without its
+combining of parallel and series devices, which hid a finger's W error in x2 and x4
+cells).
+
 netgen matches a top cell's pins by name, so a schematic whose subcircuit line lists two
 ports in another order matches; the port order is checked beside LVS, against the
 library's contract (``verify.portorder``).
@@ -79,6 +83,32 @@ def verdict(report_text: str | None, returncode: int = 0) -> tuple[bool, bool, s
         "" if kind == "match" else f" ({kind})")
 
 
+# the devices compared one by one: the kit's setup combines parallel devices (adding
+# their W) and series ones (adding their L) before it compares, so one finger of an x2
+# cell 1.35 % wide reads 0.68 % off the combined pair and passes its 1 % tolerance
+# (umpa_inv_x2, _x4, umpa_rinv_x2, _x4, umpa_nor2_x2, umpa_oai21_x2 passed so); our
+# layouts and hand CDLs draw every finger as a device of its own, so no combining is
+# needed to match them, and each device keeps the kit's tolerance
+DEVICES = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5")
+
+
+def setup_file(work: Path) -> Path:
+    """The kit's netgen setup, then its parallel and series combining switched off for
+    DEVICES (a stricter comparison; every tolerance stays the kit's): written into
+    ``work``."""
+    kit = tools.pdk_file(tools.NETGEN_SETUP)
+    lines = [f"# the kit's setup, then no combining of {' / '.join(DEVICES)} (verify/lvs.py)",
+             f"source {kit}"]
+    for dev in DEVICES:
+        for c in ("-circuit1", "-circuit2"):
+            lines += [f"if {{[lsearch [cells list {c}] {dev}] >= 0}} {{",
+                      f"    property \"{c} {dev}\" parallel disable",
+                      f"    property \"{c} {dev}\" series disable", "}"]
+    path = work / "umpa_netgen_setup.tcl"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 def lvs(layout_spice: Path, layout_cell: str, schematic: Path, schematic_cell: str,
         work: Path) -> LvsResult:
     work.mkdir(parents=True, exist_ok=True)
@@ -86,7 +116,7 @@ def lvs(layout_spice: Path, layout_cell: str, schematic: Path, schematic_cell: s
     # would point below it ("Could not open log file", no verdict)
     report = (work / f"{layout_cell}.lvs.txt").resolve()
     report.unlink(missing_ok=True)            # never read an earlier run's report
-    setup = tools.pdk_file(tools.NETGEN_SETUP)
+    setup = setup_file(work).resolve()
     res = tools.run(["netgen", "-batch", "lvs", f"{layout_spice.resolve()} {layout_cell}",
                      f"{schematic.resolve()} {schematic_cell}", str(setup), str(report)],
                     cwd=work, timeout=600, check=False, log_name=f"{layout_cell}.netgen.log")

@@ -1,7 +1,8 @@
 """Sign-off of a built macro (``umpassadder check macros``): the slice checks on its top
 cell (Magic DRC full, the kit's KLayout deck, the relaxed deck, single cuts where two
-fit, netgen LVS of the extraction against the macro's CDL from its design), and the
-tiling: every seam where two slices abut carries the same port on both sides.
+fit, netgen LVS of the extraction against the macro's CDL from its design, with both
+subcircuit lines in the order of ``macros.tile.macro_ports``), and the tiling: every
+seam where two slices abut carries the same port on both sides.
 
 Tiling (``seams``), read from the slices' .mag port labels, never from the design:
 * block / column slice (a vertical seam): each label on the block's right edge has a
@@ -24,6 +25,7 @@ from pathlib import Path
 
 from umpassadder.cells.magfile import port_labels
 from umpassadder.macros.netlists import BLOCK_CI, BLOCK_G, carry_name, pair_name
+from umpassadder.macros.tile import macro_ports
 from umpassadder.verify.result import CheckResult
 from umpassadder.verify.slice_checks import all_checks
 
@@ -97,4 +99,7 @@ def check_macro(name: str, folder: Path, work: Path) -> list[CheckResult]:
     except ValueError as exc:
         return [CheckResult("macro", name, False, f"{summary_path.name}: {exc}")]
     work.mkdir(parents=True, exist_ok=True)
-    return [seams(folder, summary), *all_checks(name, folder, cdl, work)]
+    if not isinstance(summary.get("bits"), int):
+        return [CheckResult("macro", name, False, f"{summary_path.name}: no bits (an integer)")]
+    return [seams(folder, summary),
+            *all_checks(name, folder, cdl, work, macro_ports(summary["bits"]))]

@@ -6,9 +6,11 @@ from __future__ import annotations
 import logging
 import time
 from pathlib import Path
+from typing import Sequence
 
 from umpassadder.cells import library
 from umpassadder.verify import magic_flow as mf
+from umpassadder.verify import portorder
 from umpassadder.verify.cuts import single_cuts
 from umpassadder.verify.klayout_kit import kit_drc
 from umpassadder.verify.lvs import lvs
@@ -40,13 +42,20 @@ def magic_drc(top: str, folder: Path, work: Path) -> CheckResult:
 
 
 def lvs_check(top: str, folder: Path, cdl: Path, work: Path,
-              extracted: Path | None = None) -> CheckResult:
+              extracted: Path | None = None, ports: Sequence[str] | None = None) -> CheckResult:
     """netgen LVS of ``top`` (a slice, a macro) against ``cdl``; ``extracted``: its
-    extraction (LVS mode) made earlier, else Magic extracts it here."""
+    extraction (LVS mode) made earlier, else Magic extracts it here.  ``ports``: the
+    contract's port order (``slices.cdl.slice_ports``, ``macros.tile.macro_ports``); the
+    CDL's subcircuit line, the extraction's and, for a slice of the tree, the tree's
+    views must follow it (``verify.portorder.check_top``; netgen matches the pins by
+    name, so it passes a CDL with two ports swapped)."""
     def go() -> CheckResult:
         sp = extracted or mf.extract(top, search_dirs(folder), work / "ext", "lvs")
         r = lvs(sp, top, cdl, top, work / "lvs")
-        return CheckResult("lvs", top, r.ok, r.summary())
+        if ports is None:
+            return CheckResult("lvs", top, r.ok, r.summary())
+        order = portorder.check_top(top, ports, cdl, sp)
+        return CheckResult("lvs", top, r.ok and order.ok, f"{r.summary()}; {order.detail}")
     return _timed("lvs", top, go)
 
 
@@ -64,7 +73,9 @@ def gds_checks(top: str, folder: Path, work: Path) -> list[CheckResult]:
     return out
 
 
-def all_checks(top: str, folder: Path, cdl: Path, work: Path) -> list[CheckResult]:
+def all_checks(top: str, folder: Path, cdl: Path, work: Path,
+               ports: Sequence[str] | None = None) -> list[CheckResult]:
+    """Magic DRC, LVS (with the port order when ``ports`` is given), the GDS checks."""
     work.mkdir(parents=True, exist_ok=True)
-    return [magic_drc(top, folder, work), lvs_check(top, folder, cdl, work),
+    return [magic_drc(top, folder, work), lvs_check(top, folder, cdl, work, ports=ports),
             *gds_checks(top, folder, work)]

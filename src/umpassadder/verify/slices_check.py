@@ -20,6 +20,7 @@ from pathlib import Path
 
 from umpassadder import cores
 from umpassadder.cells import library
+from umpassadder.slices.cdl import slice_ports
 from umpassadder.slices.placement import Placement
 from umpassadder.slices.slice import SLICE_NAMES, Slice
 from umpassadder.tech import layers as L
@@ -61,7 +62,8 @@ def build(name: str, out: Path) -> tuple[Path, CheckResult]:
 def _one(name: str, out: str) -> list[CheckResult]:
     logging.basicConfig(level=logging.WARNING)
     folder, res = build(name, Path(out))
-    return [res, *all_checks(name, folder, folder / f"{name}.cdl", folder / "checks")]
+    ports = slice_ports(Slice.from_name(name).netlist)
+    return [res, *all_checks(name, folder, folder / f"{name}.cdl", folder / "checks", ports)]
 
 
 def check_slices(names: list[str] | None = None, out: Path = Path("build"),

@@ -392,7 +392,6 @@ def cell_group(fc: FlopChar) -> str:
             when = "&".join(k if st[k] else f"!{k}" for k in ("CLK", "D", "IQ"))
             L += ["    leakage_power () {", f"      when : \"{when}\";",
                   f"      value : {libwrite.num(p)};", "    }"]
-    L += libwrite.pg_pins(bias)
     L += [f"    ff ({x['state']}, {x['state_n']}) {{", f"      next_state : \"{x['next_state']}\";",
           f"      clocked_on : \"{x['clocked_on']}\";", "    }"]
     rel = ["      related_power_pin : VPWR;", "      related_ground_pin : VGND;"]
@@ -435,7 +434,7 @@ def cell_group(fc: FlopChar) -> str:
     L += ["      }", "      internal_power () {", "        related_pin : \"CLK\";"]
     L += libwrite.table("rise_power", T_ENERGY, fc.rise_e, ind)
     L += libwrite.table("fall_power", T_ENERGY, fc.fall_e, ind)
-    L += ["      }", "    }", "  }"]
+    L += ["      }", "    }", *libwrite.pg_pins(bias), "  }"]     # supplies after the pins
     return "\n".join(L) + "\n"
 
 

@@ -67,14 +67,10 @@ def module_text(values: dict[str, float], name: str = CELL) -> str:
     """The flip-flop's Verilog model with the given specify values (ns)."""
     spec = library.spec(name)
     x = spec.extra
-    sup = ", ".join(vv.SUPPLIES)
     d, clk, q, iq = x["data"], x["clock"], x["output"], x["state"]
     return "\n".join([
         f"// {name}: {spec.function}",
-        f"module {name} (",
-        f"`ifdef USE_POWER_PINS\n    {sup},\n`endif",
-        f"    {', '.join(spec.inputs + spec.outputs)}\n);",
-        f"`ifdef USE_POWER_PINS\n    inout {sup};\n`endif",
+        *vv.module_head(name, library.pin_order(name)),
         f"    input {d};",
         f"    input {clk};",
         f"    output {q};",

@@ -84,7 +84,7 @@ def cell_macro(name: str) -> LefMacro:
     for mtype, r in d.paints:
         for layer in MAGIC_TO_LEF.get(mtype, ()):
             boxes.setdefault(layer, []).append((r.x0, r.y0, r.x1, r.y1))
-    plist = _ordered_pins(list(pins.values()), spec.inputs + spec.outputs)
+    plist = _ordered_pins(list(pins.values()), library.pin_order(spec.name))
     for p in plist:
         if p.use == "SIGNAL" and b is not None:
             # antenna data from the generator: gate area on the pin's net, and diffusion
@@ -95,11 +95,14 @@ def cell_macro(name: str) -> LefMacro:
                     _obs(boxes, plist, OBS_LAYERS_CELL))
 
 
-def _ordered_pins(pins: list[LefPin], signals: tuple[str, ...]) -> list[LefPin]:
-    """Signal pins in SPEC order, then the supply pins in a fixed order."""
-    rank = {n: i for i, n in enumerate(signals)}
-    supply = {"VGND": 100, "VNB": 101, "VPB": 102, "VPWR": 103}
-    return sorted(pins, key=lambda p: (rank.get(p.name, supply.get(p.name, 200)), p.name))
+def _ordered_pins(pins: list[LefPin], order: tuple[str, ...] | list[str]) -> list[LefPin]:
+    """The pins in the contract's ``order`` (``library.pin_order``, ``slices.cdl.
+    slice_ports``); a pin the order lacks is an error, never placed at a guess."""
+    rank = {n: i for i, n in enumerate(order)}
+    extra = sorted(p.name for p in pins if p.name not in rank)
+    if extra:
+        raise UserError(f"pins {', '.join(extra)} are not in the port order {' '.join(order)}")
+    return sorted(pins, key=lambda p: rank[p.name])
 
 
 # ---------------------------------------------------------------------------- slices
@@ -135,10 +138,9 @@ def slice_macro(name: str, mag: Path, gds: Path, areas: dict[str, tuple[float, f
     x0, y0, x1, y1 = fixed_bbox(mag)
     if (x0, y0) != (0, 0):
         raise UserError(f"{mag}: FIXED_BBOX does not start at the origin")
-    order = [f"{p}{i}" for i in range(8) for p in ("A", "B", "S")] + [f"C{i}" for i in range(9)]
-    pins = mag_ports(mag)
-    pins = sorted(pins, key=lambda p: (order.index(p.name) if p.name in order else 100,
-                                       {"VGND": 0, "VPWR": 1}.get(p.name, 2), p.name))
+    from umpassadder.slices.cdl import slice_ports
+    from umpassadder.slices.slice import Slice
+    pins = _ordered_pins(mag_ports(mag), slice_ports(Slice.from_name(name).netlist))
     for p in pins:
         if p.use == "SIGNAL" and p.name in areas:
             p.gate_area, p.diff_area = areas[p.name]

@@ -45,21 +45,19 @@ def table(kind: str, template: str, arr: np.ndarray, ind: str,
 
 
 def pg_pins(bias: list[str]) -> list[str]:
-    """The cell's pg_pin groups: VPWR and VGND (related to the body pins the cell has) and
-    the body pins VPB / VNB themselves."""
-    L = ["    pg_pin (VPWR) {", "      voltage_name : VPWR;", "      pg_type : primary_power;"]
-    if "VPB" in bias:
-        L.append("      related_bias_pin : VPB;")
-    L += ["    }", "    pg_pin (VGND) {", "      voltage_name : VGND;",
-          "      pg_type : primary_ground;"]
-    if "VNB" in bias:
-        L.append("      related_bias_pin : VNB;")
-    L.append("    }")
-    for p, kind in (("VPB", "nwell"), ("VNB", "pwell")):
-        if p in bias:
+    """The cell's pg_pin groups in the order of ``library.SUPPLY_ORDER`` (they follow the
+    signal pins, as in every view): VGND and VPWR (related to the body pins the cell has)
+    and the body pins VNB / VPB themselves."""
+    body = ["physical_connection : device_layer;"]
+    rel = {p: [f"related_bias_pin : {p};"] if p in bias else [] for p in ("VNB", "VPB")}
+    attrs = {"VGND": ["pg_type : primary_ground;", *rel["VNB"]],
+             "VNB": ["pg_type : pwell;", *body], "VPB": ["pg_type : nwell;", *body],
+             "VPWR": ["pg_type : primary_power;", *rel["VPB"]]}
+    L = []
+    for p in library.SUPPLY_ORDER:
+        if p in ("VGND", "VPWR") or p in bias:
             L += [f"    pg_pin ({p}) {{", f"      voltage_name : {p};",
-                  f"      pg_type : {kind};", "      physical_connection : device_layer;",
-                  "    }"]
+                  *(f"      {a}" for a in attrs[p]), "    }"]
     return L
 
 
@@ -200,7 +198,6 @@ def write_liberty(cells: list[CellChar | RawCell], corner: str, path: Path) -> P
                     when = "&".join(i if vec[i] else f"!{i}" for i in spec.inputs)
                     L += ["    leakage_power () {", f"      when : \"{when}\";",
                           f"      value : {num(p)};", "    }"]
-        L += pg_pins(bias)
         rel = ["      related_power_pin : VPWR;", "      related_ground_pin : VGND;"]
         for pin in spec.inputs:
             cr, cf = cc.cap_rise[pin], cc.cap_fall[pin]
@@ -224,6 +221,7 @@ def write_liberty(cells: list[CellChar | RawCell], corner: str, path: Path) -> P
                     "cell_fall": at.cell_fall, "fall_transition": at.fall_tr,
                     "rise_power": at.rise_e, "fall_power": at.fall_e}, tdel, tpow)
             L.append("    }")
+        L += pg_pins(bias)          # the signal pins in SPEC order, then the supplies
         L.append("  }")
     L.append("}")
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -33,6 +33,7 @@ from pathlib import Path
 import numpy as np
 
 from umpassadder import cores
+from umpassadder.cells import library
 from umpassadder.libpaths import LIBRARY_LEF
 from umpassadder.errors import UserError
 from umpassadder.tech import corners as cn
@@ -118,10 +119,23 @@ def conditions_text(corner: str = "tt") -> str:
             "C_pin*VDD^2 for a rising input, shared by the outputs that toggled")
 
 
-def render(sc: sch.SliceChar, area: float) -> str:
-    """The library text of one slice and corner (deterministic)."""
+def slice_ports(slice_name: str) -> list[str]:
+    """The slice's ports in the order of its contract (``slices.cdl.slice_ports`` of its
+    mapped netlist)."""
+    from umpassadder.slices.cdl import slice_ports as ports
+    from umpassadder.slices.slice import Slice
+    return ports(Slice.from_name(slice_name).netlist)
+
+
+def render(sc: sch.SliceChar, area: float, ports: list[str]) -> str:
+    """The library text of one slice and corner (deterministic); its pin groups in the
+    order of ``ports`` (the slice's, :func:`slice_ports`), the pg_pins after them."""
     if tuple(sc.slews) != SLEWS_NS or tuple(sc.loads) != LOADS_PF:
         raise UserError("a slice library is written on the full table grid only")
+    signals = [p for p in ports if p not in library.SUPPLY_ORDER]
+    if sorted(signals) != sorted(sch.INPUTS + sch.OUTPUTS):
+        raise UserError(f"{sc.name}: ports {' '.join(signals)} are not the characterised "
+                        f"pins {' '.join(sch.INPUTS + sch.OUTPUTS)}")
     name = library_name(sc.name, sc.corner)
     vdd, temp, corner = cn.vdd(sc.corner), sch.TEMP_C, sc.corner
     proc = cn.process(corner)
@@ -179,29 +193,30 @@ def render(sc: sch.SliceChar, area: float) -> str:
             when = "&".join(p if vec[p] else f"!{p}" for p in sch.INPUTS)
             L += ["    leakage_power () {", f"      when : \"{when}\";",
                   f"      value : {libwrite.num(pw)};", "    }"]
-    L += libwrite.pg_pins([])
     rel = ["      related_power_pin : VPWR;", "      related_ground_pin : VGND;"]
-    for p in sch.INPUTS:
-        cr, cf = sc.cap_rise[p], sc.cap_fall[p]
-        L += [f"    pin ({p}) {{", "      direction : input;",
-              f"      capacitance : {libwrite.num(max(cr, cf))};",
-              f"      rise_capacitance : {libwrite.num(cr)};", f"      fall_capacitance : {libwrite.num(cf)};",
-              f"      max_transition : {libwrite.num(SLEWS_NS[-1])};"] + rel + ["    }"]
     fn = sch.functions()
-    for o in sch.OUTPUTS:
-        L += [f"    pin ({o}) {{", "      direction : output;",
-              f"      function : \"{fn[o]}\";",
+    for p in signals:
+        if p in sch.INPUTS:
+            cr, cf = sc.cap_rise[p], sc.cap_fall[p]
+            L += [f"    pin ({p}) {{", "      direction : input;",
+                  f"      capacitance : {libwrite.num(max(cr, cf))};",
+                  f"      rise_capacitance : {libwrite.num(cr)};", f"      fall_capacitance : {libwrite.num(cf)};",
+                  f"      max_transition : {libwrite.num(SLEWS_NS[-1])};"] + rel + ["    }"]
+            continue
+        L += [f"    pin ({p}) {{", "      direction : output;",
+              f"      function : \"{fn[p]}\";",
               f"      max_capacitance : {libwrite.num(LOADS_PF[-1])};"] + rel
         for at in sc.arcs:
-            if at.out != o:
+            if at.out != p:
                 continue
             L += libwrite.arc_groups(at.pin, at.sense, {
                 "cell_rise": at.cell_rise, "rise_transition": at.rise_tr,
                 "cell_fall": at.cell_fall, "fall_transition": at.fall_tr,
                 "rise_power": at.rise_e, "fall_power": at.fall_e}, tdel, tpow,
-                note=f"sensitized by {sch.describe_condition(at.pin)}; {o} rises on the "
+                note=f"sensitized by {sch.describe_condition(at.pin)}; {p} rises on the "
                      f"{at.rise_from} of {at.pin}", index_1=SLEWS_NS, index_2=LOADS_PF)
         L.append("    }")
+    L += libwrite.pg_pins([])
     L += ["  }", "}"]
     return "\n".join(L) + "\n"
 
@@ -261,13 +276,14 @@ def write_all(corners: tuple[str, ...], out: Path, work: Path, build: Path,
     names = tuple(slices or slice_names())
     res = characterise_all(names, corners, build, work, jobs)
     areas = {s: built_area(s, build) for s in names}
+    ports = {s: slice_ports(s) for s in names}
     paths = []
     Path(out).mkdir(parents=True, exist_ok=True)
     for c in corners:
         for s in names:
             final = slice_lib_path(s, c, out)
             tmp = final.with_suffix(".lib.part")
-            tmp.write_text(render(res[(s, c)], areas[s]))
+            tmp.write_text(render(res[(s, c)], areas[s], ports[s]))
             libread.parse_liberty(tmp)                  # must read back
             tmp.replace(final)
             paths.append(final)

@@ -10,9 +10,12 @@ Liberty (``umpa_hv_tt_3v30.lib``) at one point of its tables: input transition
 ``SPECIFY_SLEW_NS`` and output load ``SPECIFY_LOAD_PF`` (0.15 ns / 5 fF, a grid point, so
 the values are table entries, not interpolations).  An SDF from a timing tool overrides
 them; without one a simulator uses these (the file header states the point).
-Supply pins are ports only under ``USE_POWER_PINS`` (as in the kit's libraries).
+A module's ports are in the cell's pin order (``library.pin_order``): the signals, then the
+supplies, which are ports only under ``USE_POWER_PINS`` (as in the kit's libraries).
 
-Slices (``lib/umpa_hv/verilog/<slice>.v``): the mapped slice netlist as instances of the cells.
+Slices (``lib/umpa_hv/verilog/<slice>.v``): the mapped slice netlist as instances of the
+cells, its ports in the slice's order (``slices.cdl.slice_ports``), the supplies again
+under ``USE_POWER_PINS``, where every instance's supply pins are tied to them too.
 
 Checks: :func:`check_cells` simulates the cell models with Icarus Verilog on every input
 vector and compares with ``SPEC.logic``; :func:`check_specify` compares every module's
@@ -36,12 +39,12 @@ from umpassadder.cells.library import CellSpec
 from umpassadder.errors import CheckFailed, UserError
 from umpassadder.slices.netlist import SliceNetlist
 from umpassadder.verify.result import CheckResult
+from umpassadder.views.lef import write_text  # noqa: F401 - the views' one writer (vv.write_text)
 
 log = logging.getLogger(__name__)
 
 VERILOG_DIR = TREE_VERILOG
 CELL_V = VERILOG_DIR / "umpa_hv.v"
-SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 _SENSE_OP = {"positive_unate": "+=>", "negative_unate": "-=>", "non_unate": "=>"}
 _OP_SENSE = {v: k for k, v in _SENSE_OP.items()}
 SPECIFY_SLEW_NS = 0.15      # input transition at which the specify delays are read
@@ -146,20 +149,26 @@ def expression(spec: CellSpec, out: str) -> str:
 
 
 # ---------------------------------------------------------------------------- writing
+def module_head(name: str, ports: list[str] | tuple[str, ...]) -> list[str]:
+    """A module's header in the order of ``ports``: its supplies (``library.SUPPLY_ORDER``)
+    last, ports (inout) only under ``USE_POWER_PINS``; without supplies, one line."""
+    sig = [p for p in ports if p not in library.SUPPLY_ORDER]
+    sup = [p for p in ports if p in library.SUPPLY_ORDER]
+    if list(ports) != sig + sup:
+        raise ValueError(f"{name}: the supplies must follow the signals in {' '.join(ports)}")
+    if not sup:
+        return [f"module {name} ({', '.join(sig)});"]
+    return [f"module {name} (", *([f"    {', '.join(sig)}"] if sig else []),
+            "`ifdef USE_POWER_PINS", f"    {', ' if sig else ''}{', '.join(sup)}", "`endif", ");",
+            "`ifdef USE_POWER_PINS", f"    inout {', '.join(sup)};", "`endif"]
+
+
 def cell_module(spec: CellSpec,
                 delays: dict[tuple[str, str, str], tuple[float, float]] | None = None) -> str:
     """A leaf cell's Verilog model: an ``assign`` per output from SPEC.logic and a specify
     path per arc with ``delays[(cell, pin, out)]`` = (rise, fall) ns (None: zero delays)."""
-    ports = list(spec.inputs) + list(spec.outputs)
-    head = ", ".join(ports)
-    out = [f"// {spec.name}: {spec.function}"]
-    if ports:
-        out.append(f"module {spec.name} (")
-        out.append(f"`ifdef USE_POWER_PINS\n    {', '.join(SUPPLIES)},\n`endif")
-        out.append(f"    {head}\n);")
-    else:
-        out.append(f"module {spec.name} (\n`ifdef USE_POWER_PINS\n    {', '.join(SUPPLIES)}\n`endif\n);")
-    out.append(f"`ifdef USE_POWER_PINS\n    inout {', '.join(SUPPLIES)};\n`endif")
+    out = [f"// {spec.name}: {spec.function}",
+           *module_head(spec.name, library.pin_order(spec.name))]
     for p in spec.inputs:
         out.append(f"    input {p};")
     for p in spec.outputs:
@@ -202,12 +211,15 @@ def render_cell_verilog(libfile: Path | None = None) -> str:
 
 
 def structural_module(name: str, inputs: list[str], outputs: list[str],
-                      instances: list[tuple[str, str, dict[str, str]]], comment: str = "") -> str:
-    """A structural module: ``instances`` are (instance, cell, pin -> net)."""
+                      instances: list[tuple[str, str, dict[str, str]]], comment: str = "",
+                      ports: list[str] | None = None, power: dict[str, str] | None = None) -> str:
+    """A structural module: ``instances`` are (instance, cell, pin -> net); ``ports``: the
+    header's order (default: inputs, then outputs; supplies as ``module_head``);
+    ``power``: the net of each supply pin of a leaf cell, tied under USE_POWER_PINS."""
     nets = sorted({n for _i, _c, conn in instances for n in conn.values()}
                   - set(inputs) - set(outputs), key=_natural)
     out = [f"// {name}: {comment}" if comment else f"// {name}",
-           f"module {name} ({', '.join(inputs + outputs)});"]
+           *module_head(name, ports if ports is not None else inputs + outputs)]
     out += [f"    input {p};" for p in inputs]
     out += [f"    output {p};" for p in outputs]
     out += [f"    wire {n};" for n in nets]
@@ -220,7 +232,12 @@ def structural_module(name: str, inputs: list[str], outputs: list[str],
         else:
             pins = list(conn)                  # a block (slice macro): pins as given
         args = ", ".join(f".{p}({_ident(conn[p])})" for p in pins)
-        out.append(f"    {cell} {_ident(inst)} ({args});")
+        if power and cell in library.CELL_NAMES:
+            tie = ", ".join(f".{p}({power[p]})" for p in library.pin_order(cell) if p in power)
+            out += [f"    {cell} {_ident(inst)} ({args}", "`ifdef USE_POWER_PINS",
+                    f"        , {tie}", "`endif", "    );"]
+        else:
+            out.append(f"    {cell} {_ident(inst)} ({args});")
     out.append("endmodule")
     return "\n".join(out) + "\n"
 
@@ -236,23 +253,16 @@ def _ident(s: str) -> str:
 
 
 def slice_module(nl: SliceNetlist) -> str:
-    """A slice's structural Verilog from its mapped netlist."""
-    ins = [p.name for p in nl.ports if p.direction == "input"]
-    outs = [p.name for p in nl.ports if p.direction == "output"]
+    """A slice's structural Verilog from its mapped netlist, its ports in the slice's order."""
+    from umpassadder.slices.cdl import SUPPLY_NETS, slice_ports
+    ins = list(dict.fromkeys(p.name for p in nl.ports if p.direction == "input"))
+    outs = list(dict.fromkeys(p.name for p in nl.ports if p.direction == "output"))
     inst = [(i.name, i.cell, dict(i.conn)) for i in nl.instances]
     return ("// generated by umpassadder.views.verilog from the mapped slice netlist -- do not edit\n"
             "`timescale 1ns / 1ps\n"
             + structural_module(nl.name, ins, outs, inst,
-                                f"{nl.rows}-bit slice, {len(inst)} leaf-cell instances"))
-
-
-def write_text(path: Path, text: str) -> Path:
-    """Write via a temporary file in the same folder and rename (never half-written)."""
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_name(f".{path.name}.tmp")
-    tmp.write_text(text)
-    tmp.replace(path)
-    return path
+                                f"{nl.rows}-bit slice, {len(inst)} leaf-cell instances",
+                                ports=slice_ports(nl), power=SUPPLY_NETS))
 
 
 # ---------------------------------------------------------------------------- checks

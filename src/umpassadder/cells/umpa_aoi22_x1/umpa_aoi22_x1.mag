@@ -208,23 +208,23 @@ rect 891 -17 920 17
 rect 0 -48 920 -17
 << labels >>
 flabel metal1 0 -48 920 48 0 FreeSans 160 0 0 0 VGND
-port 1 nsew ground bidirectional
+port 6 nsew ground bidirectional
 flabel metal1 0 780 920 876 0 FreeSans 160 0 0 0 VPWR
-port 2 nsew power bidirectional
+port 9 nsew power bidirectional
 flabel nwell 0 359 920 828 0 FreeSans 160 0 0 0 VPB
-port 3 nsew power bidirectional
+port 8 nsew power bidirectional
 flabel pwell 0 0 920 359 0 FreeSans 160 0 0 0 VNB
-port 4 nsew ground bidirectional
+port 7 nsew ground bidirectional
 flabel locali 627 57 661 665 0 FreeSans 160 0 0 0 Y
 port 5 nsew signal output
 flabel locali 167 121 201 707 0 FreeSans 160 0 0 0 A1
-port 6 nsew signal input
+port 1 nsew signal input
 flabel locali 351 121 385 707 0 FreeSans 160 0 0 0 A2
-port 7 nsew signal input
+port 2 nsew signal input
 flabel locali 535 131 569 697 0 FreeSans 160 0 0 0 B1
-port 8 nsew signal input
+port 3 nsew signal input
 flabel locali 719 121 753 697 0 FreeSans 160 0 0 0 B2
-port 9 nsew signal input
+port 4 nsew signal input
 << properties >>
 string FIXED_BBOX 0 0 920 828
 << end >>

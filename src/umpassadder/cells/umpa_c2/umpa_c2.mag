@@ -325,27 +325,27 @@ rect 1627 -17 1656 17
 rect 0 -48 1656 -17
 << labels >>
 flabel metal1 0 -48 1656 48 0 FreeSans 160 0 0 0 VGND
-port 1 nsew ground bidirectional
+port 8 nsew ground bidirectional
 flabel metal1 0 780 1656 876 0 FreeSans 160 0 0 0 VPWR
-port 2 nsew power bidirectional
+port 11 nsew power bidirectional
 flabel nwell 0 359 1656 828 0 FreeSans 160 0 0 0 VPB
-port 3 nsew power bidirectional
+port 10 nsew power bidirectional
 flabel pwell 0 0 1656 359 0 FreeSans 160 0 0 0 VNB
-port 4 nsew ground bidirectional
+port 9 nsew ground bidirectional
 flabel locali 811 121 845 707 0 FreeSans 160 0 0 0 S
-port 5 nsew signal input
+port 1 nsew signal input
 flabel locali 351 141 385 707 0 FreeSans 160 0 0 0 Y0
 port 6 nsew signal output
 flabel locali 1271 141 1305 636 0 FreeSans 160 0 0 0 Y1
 port 7 nsew signal output
 flabel locali 535 397 569 707 0 FreeSans 160 0 0 0 D00
-port 8 nsew signal input
+port 2 nsew signal input
 flabel locali 167 397 201 707 0 FreeSans 160 0 0 0 D01
-port 9 nsew signal input
+port 3 nsew signal input
 flabel locali 1087 397 1121 636 0 FreeSans 160 0 0 0 D10
-port 10 nsew signal input
+port 4 nsew signal input
 flabel locali 1455 397 1489 707 0 FreeSans 160 0 0 0 D11
-port 11 nsew signal input
+port 5 nsew signal input
 << properties >>
 string FIXED_BBOX 0 0 1656 828
 << end >>

@@ -579,19 +579,19 @@ rect 2547 -17 2576 17
 rect 0 -48 2576 -17
 << labels >>
 flabel metal1 0 -48 2576 48 0 FreeSans 160 0 0 0 VGND
-port 1 nsew ground bidirectional
-flabel metal1 0 780 2576 876 0 FreeSans 160 0 0 0 VPWR
-port 2 nsew power bidirectional
-flabel nwell 0 359 2576 828 0 FreeSans 160 0 0 0 VPB
-port 3 nsew power bidirectional
-flabel pwell 0 0 2576 359 0 FreeSans 160 0 0 0 VNB
 port 4 nsew ground bidirectional
+flabel metal1 0 780 2576 876 0 FreeSans 160 0 0 0 VPWR
+port 7 nsew power bidirectional
+flabel nwell 0 359 2576 828 0 FreeSans 160 0 0 0 VPB
+port 6 nsew power bidirectional
+flabel pwell 0 0 2576 359 0 FreeSans 160 0 0 0 VNB
+port 5 nsew ground bidirectional
 flabel locali 75 121 109 707 0 FreeSans 160 0 0 0 Q
-port 5 nsew signal output
+port 3 nsew signal output
 flabel locali 1915 57 1949 707 0 FreeSans 160 0 0 0 D
-port 6 nsew signal input
+port 1 nsew signal input
 flabel locali 2191 121 2225 707 0 FreeSans 160 0 0 0 CLK
-port 7 nsew signal input
+port 2 nsew signal input
 << properties >>
 string FIXED_BBOX 0 0 2576 828
 << end >>

@@ -325,21 +325,21 @@ rect 1443 -17 1472 17
 rect 0 -48 1472 -17
 << labels >>
 flabel metal1 0 -48 1472 48 0 FreeSans 160 0 0 0 VGND
-port 1 nsew ground bidirectional
+port 5 nsew ground bidirectional
 flabel metal1 0 780 1472 876 0 FreeSans 160 0 0 0 VPWR
-port 2 nsew power bidirectional
+port 8 nsew power bidirectional
 flabel nwell 0 359 1472 828 0 FreeSans 160 0 0 0 VPB
-port 3 nsew power bidirectional
+port 7 nsew power bidirectional
 flabel pwell 0 0 1472 359 0 FreeSans 160 0 0 0 VNB
-port 4 nsew ground bidirectional
+port 6 nsew ground bidirectional
 flabel locali 351 121 385 707 0 FreeSans 160 0 0 0 A
-port 5 nsew signal input
+port 1 nsew signal input
 flabel locali 535 57 569 707 0 FreeSans 160 0 0 0 B
-port 6 nsew signal input
+port 2 nsew signal input
 flabel locali 719 131 753 707 0 FreeSans 160 0 0 0 C
-port 7 nsew signal input
+port 3 nsew signal input
 flabel locali 1179 121 1213 707 0 FreeSans 160 0 0 0 Y
-port 8 nsew signal output
+port 4 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 1472 828
 << end >>

@@ -323,21 +323,21 @@ rect 1443 -17 1472 17
 rect 0 -48 1472 -17
 << labels >>
 flabel metal1 0 -48 1472 48 0 FreeSans 160 0 0 0 VGND
-port 1 nsew ground bidirectional
+port 5 nsew ground bidirectional
 flabel metal1 0 780 1472 876 0 FreeSans 160 0 0 0 VPWR
-port 2 nsew power bidirectional
+port 8 nsew power bidirectional
 flabel nwell 0 359 1472 828 0 FreeSans 160 0 0 0 VPB
-port 3 nsew power bidirectional
+port 7 nsew power bidirectional
 flabel pwell 0 0 1472 359 0 FreeSans 160 0 0 0 VNB
-port 4 nsew ground bidirectional
+port 6 nsew ground bidirectional
 flabel locali 1087 121 1121 707 0 FreeSans 160 0 0 0 S
-port 5 nsew signal input
+port 3 nsew signal input
 flabel locali 167 121 201 707 0 FreeSans 160 0 0 0 A1
-port 6 nsew signal input
+port 2 nsew signal input
 flabel locali 535 131 569 697 0 FreeSans 160 0 0 0 A0
-port 7 nsew signal input
+port 1 nsew signal input
 flabel locali 1363 121 1397 707 0 FreeSans 160 0 0 0 Y
-port 8 nsew signal output
+port 4 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 1472 828
 << end >>

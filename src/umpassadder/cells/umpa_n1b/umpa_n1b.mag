@@ -300,21 +300,21 @@ rect 1719 -17 1748 17
 rect 0 -48 1748 -17
 << labels >>
 flabel metal1 0 -48 1748 48 0 FreeSans 160 0 0 0 VGND
-port 1 nsew ground bidirectional
+port 5 nsew ground bidirectional
 flabel metal1 0 780 1748 876 0 FreeSans 160 0 0 0 VPWR
-port 2 nsew power bidirectional
+port 8 nsew power bidirectional
 flabel nwell 0 359 1748 828 0 FreeSans 160 0 0 0 VPB
-port 3 nsew power bidirectional
+port 7 nsew power bidirectional
 flabel pwell 0 0 1748 359 0 FreeSans 160 0 0 0 VNB
-port 4 nsew ground bidirectional
+port 6 nsew ground bidirectional
 flabel locali 167 57 201 707 0 FreeSans 160 0 0 0 S
-port 5 nsew signal input
+port 1 nsew signal input
 flabel locali 443 141 477 697 0 FreeSans 160 0 0 0 D0
-port 6 nsew signal input
+port 2 nsew signal input
 flabel locali 811 121 845 707 0 FreeSans 160 0 0 0 D1
-port 7 nsew signal input
+port 3 nsew signal input
 flabel locali 1455 121 1489 665 0 FreeSans 160 0 0 0 YB
-port 8 nsew signal output
+port 4 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 1748 828
 << end >>

@@ -217,23 +217,23 @@ rect 1075 -17 1104 17
 rect 0 -48 1104 -17
 << labels >>
 flabel metal1 0 -48 1104 48 0 FreeSans 160 0 0 0 VGND
-port 1 nsew ground bidirectional
+port 6 nsew ground bidirectional
 flabel metal1 0 780 1104 876 0 FreeSans 160 0 0 0 VPWR
-port 2 nsew power bidirectional
+port 9 nsew power bidirectional
 flabel nwell 0 359 1104 828 0 FreeSans 160 0 0 0 VPB
-port 3 nsew power bidirectional
+port 8 nsew power bidirectional
 flabel pwell 0 0 1104 359 0 FreeSans 160 0 0 0 VNB
-port 4 nsew ground bidirectional
+port 7 nsew ground bidirectional
 flabel locali 75 121 109 707 0 FreeSans 160 0 0 0 D0
-port 5 nsew signal input
+port 3 nsew signal input
 flabel locali 167 121 201 707 0 FreeSans 160 0 0 0 SB
-port 6 nsew signal input
+port 2 nsew signal input
 flabel locali 351 121 385 697 0 FreeSans 160 0 0 0 S
-port 7 nsew signal input
+port 1 nsew signal input
 flabel locali 443 121 477 339 0 FreeSans 160 0 0 0 D1
-port 8 nsew signal input
+port 4 nsew signal input
 flabel locali 995 121 1029 665 0 FreeSans 160 0 0 0 YB
-port 9 nsew signal output
+port 5 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 1104 828
 << end >>

@@ -249,27 +249,27 @@ rect 1443 -17 1472 17
 rect 0 -48 1472 -17
 << labels >>
 flabel metal1 0 -48 1472 48 0 FreeSans 160 0 0 0 VGND
-port 1 nsew ground bidirectional
+port 8 nsew ground bidirectional
 flabel metal1 0 780 1472 876 0 FreeSans 160 0 0 0 VPWR
-port 2 nsew power bidirectional
+port 11 nsew power bidirectional
 flabel nwell 0 359 1472 828 0 FreeSans 160 0 0 0 VPB
-port 3 nsew power bidirectional
+port 10 nsew power bidirectional
 flabel pwell 0 0 1472 359 0 FreeSans 160 0 0 0 VNB
-port 4 nsew ground bidirectional
+port 9 nsew ground bidirectional
 flabel locali 167 57 201 707 0 FreeSans 160 0 0 0 S
-port 5 nsew signal input
+port 1 nsew signal input
 flabel locali 443 141 477 697 0 FreeSans 160 0 0 0 D00
-port 6 nsew signal input
+port 2 nsew signal input
 flabel locali 627 141 661 697 0 FreeSans 160 0 0 0 Y0
-port 7 nsew signal output
+port 6 nsew signal output
 flabel locali 811 141 845 697 0 FreeSans 160 0 0 0 D01
-port 8 nsew signal input
+port 3 nsew signal input
 flabel locali 995 141 1029 697 0 FreeSans 160 0 0 0 D11
-port 9 nsew signal input
+port 5 nsew signal input
 flabel locali 1179 121 1213 697 0 FreeSans 160 0 0 0 Y1
-port 10 nsew signal output
+port 7 nsew signal output
 flabel locali 1363 121 1397 707 0 FreeSans 160 0 0 0 D10
-port 11 nsew signal input
+port 4 nsew signal input
 << properties >>
 string FIXED_BBOX 0 0 1472 828
 << end >>

@@ -184,29 +184,29 @@ rect 1075 -17 1104 17
 rect 0 -48 1104 -17
 << labels >>
 flabel metal1 0 -48 1104 48 0 FreeSans 160 0 0 0 VGND
-port 1 nsew ground bidirectional
+port 9 nsew ground bidirectional
 flabel metal1 0 780 1104 876 0 FreeSans 160 0 0 0 VPWR
-port 2 nsew power bidirectional
+port 12 nsew power bidirectional
 flabel nwell 0 359 1104 828 0 FreeSans 160 0 0 0 VPB
-port 3 nsew power bidirectional
+port 11 nsew power bidirectional
 flabel pwell 0 0 1104 359 0 FreeSans 160 0 0 0 VNB
-port 4 nsew ground bidirectional
+port 10 nsew ground bidirectional
 flabel locali 351 131 385 697 0 FreeSans 160 0 0 0 S
-port 5 nsew signal input
+port 1 nsew signal input
 flabel locali 903 121 937 697 0 FreeSans 160 0 0 0 SB
-port 6 nsew signal input
+port 2 nsew signal input
 flabel locali 75 121 109 707 0 FreeSans 160 0 0 0 D00
-port 7 nsew signal input
+port 3 nsew signal input
 flabel locali 259 121 293 697 0 FreeSans 160 0 0 0 Y0
-port 8 nsew signal output
+port 7 nsew signal output
 flabel locali 443 141 477 697 0 FreeSans 160 0 0 0 D01
-port 9 nsew signal input
+port 4 nsew signal input
 flabel locali 627 141 661 697 0 FreeSans 160 0 0 0 D11
-port 10 nsew signal input
+port 6 nsew signal input
 flabel locali 811 121 845 697 0 FreeSans 160 0 0 0 Y1
-port 11 nsew signal output
+port 8 nsew signal output
 flabel locali 995 121 1029 707 0 FreeSans 160 0 0 0 D10
-port 12 nsew signal input
+port 5 nsew signal input
 << properties >>
 string FIXED_BBOX 0 0 1104 828
 << end >>

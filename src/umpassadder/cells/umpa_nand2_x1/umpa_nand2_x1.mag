@@ -128,19 +128,19 @@ rect 523 -17 552 17
 rect 0 -48 552 -17
 << labels >>
 flabel metal1 0 -48 552 48 0 FreeSans 160 0 0 0 VGND
-port 1 nsew ground bidirectional
-flabel metal1 0 780 552 876 0 FreeSans 160 0 0 0 VPWR
-port 2 nsew power bidirectional
-flabel nwell 0 359 552 828 0 FreeSans 160 0 0 0 VPB
-port 3 nsew power bidirectional
-flabel pwell 0 0 552 359 0 FreeSans 160 0 0 0 VNB
 port 4 nsew ground bidirectional
+flabel metal1 0 780 552 876 0 FreeSans 160 0 0 0 VPWR
+port 7 nsew power bidirectional
+flabel nwell 0 359 552 828 0 FreeSans 160 0 0 0 VPB
+port 6 nsew power bidirectional
+flabel pwell 0 0 552 359 0 FreeSans 160 0 0 0 VNB
+port 5 nsew ground bidirectional
 flabel locali 259 57 293 707 0 FreeSans 160 0 0 0 Y
-port 5 nsew signal output
+port 3 nsew signal output
 flabel locali 167 121 201 707 0 FreeSans 160 0 0 0 A
-port 6 nsew signal input
+port 1 nsew signal input
 flabel locali 351 131 385 707 0 FreeSans 160 0 0 0 B
-port 7 nsew signal input
+port 2 nsew signal input
 << properties >>
 string FIXED_BBOX 0 0 552 828
 << end >>

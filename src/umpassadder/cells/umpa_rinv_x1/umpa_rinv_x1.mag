@@ -148,17 +148,17 @@ rect 799 -17 828 17
 rect 0 -48 828 -17
 << labels >>
 flabel metal1 0 -48 828 48 0 FreeSans 160 0 0 0 VGND
-port 1 nsew ground bidirectional
+port 3 nsew ground bidirectional
 flabel metal1 0 780 828 876 0 FreeSans 160 0 0 0 VPWR
-port 2 nsew power bidirectional
+port 6 nsew power bidirectional
 flabel nwell 0 359 828 828 0 FreeSans 160 0 0 0 VPB
-port 3 nsew power bidirectional
+port 5 nsew power bidirectional
 flabel pwell 0 0 828 359 0 FreeSans 160 0 0 0 VNB
 port 4 nsew ground bidirectional
 flabel locali 535 121 569 665 0 FreeSans 160 0 0 0 Y
-port 5 nsew signal output
+port 2 nsew signal output
 flabel locali 627 121 661 771 0 FreeSans 160 0 0 0 A
-port 6 nsew signal input
+port 1 nsew signal input
 << properties >>
 string FIXED_BBOX 0 0 828 828
 << end >>

@@ -189,17 +189,17 @@ rect 983 -17 1012 17
 rect 0 -48 1012 -17
 << labels >>
 flabel metal1 0 -48 1012 48 0 FreeSans 160 0 0 0 VGND
-port 1 nsew ground bidirectional
+port 3 nsew ground bidirectional
 flabel metal1 0 780 1012 876 0 FreeSans 160 0 0 0 VPWR
-port 2 nsew power bidirectional
+port 6 nsew power bidirectional
 flabel nwell 0 359 1012 828 0 FreeSans 160 0 0 0 VPB
-port 3 nsew power bidirectional
+port 5 nsew power bidirectional
 flabel pwell 0 0 1012 359 0 FreeSans 160 0 0 0 VNB
 port 4 nsew ground bidirectional
 flabel locali 259 121 293 707 0 FreeSans 160 0 0 0 Y
-port 5 nsew signal output
+port 2 nsew signal output
 flabel locali 167 121 201 707 0 FreeSans 160 0 0 0 A
-port 6 nsew signal input
+port 1 nsew signal input
 << properties >>
 string FIXED_BBOX 0 0 1012 828
 << end >>

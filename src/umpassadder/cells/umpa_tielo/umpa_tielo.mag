@@ -114,15 +114,15 @@ rect 523 -17 552 17
 rect 0 -48 552 -17
 << labels >>
 flabel metal1 0 -48 552 48 0 FreeSans 160 0 0 0 VGND
-port 1 nsew ground bidirectional
+port 2 nsew ground bidirectional
 flabel metal1 0 780 552 876 0 FreeSans 160 0 0 0 VPWR
-port 2 nsew power bidirectional
+port 5 nsew power bidirectional
 flabel nwell 0 359 552 828 0 FreeSans 160 0 0 0 VPB
-port 3 nsew power bidirectional
+port 4 nsew power bidirectional
 flabel pwell 0 0 552 359 0 FreeSans 160 0 0 0 VNB
-port 4 nsew ground bidirectional
+port 3 nsew ground bidirectional
 flabel locali 351 57 385 707 0 FreeSans 160 0 0 0 LO
-port 5 nsew signal output
+port 1 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 552 828
 << end >>

@@ -258,19 +258,19 @@ rect 1075 -17 1104 17
 rect 0 -48 1104 -17
 << labels >>
 flabel metal1 0 -48 1104 48 0 FreeSans 160 0 0 0 VGND
-port 1 nsew ground bidirectional
-flabel metal1 0 780 1104 876 0 FreeSans 160 0 0 0 VPWR
-port 2 nsew power bidirectional
-flabel nwell 0 359 1104 828 0 FreeSans 160 0 0 0 VPB
-port 3 nsew power bidirectional
-flabel pwell 0 0 1104 359 0 FreeSans 160 0 0 0 VNB
 port 4 nsew ground bidirectional
+flabel metal1 0 780 1104 876 0 FreeSans 160 0 0 0 VPWR
+port 7 nsew power bidirectional
+flabel nwell 0 359 1104 828 0 FreeSans 160 0 0 0 VPB
+port 6 nsew power bidirectional
+flabel pwell 0 0 1104 359 0 FreeSans 160 0 0 0 VNB
+port 5 nsew ground bidirectional
 flabel metal1 151 203 769 257 0 FreeSans 160 0 0 0 B
-port 5 nsew signal input
+port 2 nsew signal input
 flabel metal1 335 479 953 533 0 FreeSans 160 0 0 0 A
-port 6 nsew signal input
+port 1 nsew signal input
 flabel locali 811 141 845 771 0 FreeSans 160 0 0 0 Y
-port 7 nsew signal output
+port 3 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 1104 828
 << end >>

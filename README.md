@@ -54,6 +54,19 @@ The OpenROAD block of this repository reads exactly these globs and signs off (M
 DRC, the kit's KLayout deck, netgen LVS) from the tree alone: `mag/` for the layouts,
 `cdl/umpa_hv.cdl` for the schematic (`tests/test_block.py` fails if any cell or slice
 view is read from elsewhere).
+**One port order.**  Each cell's pins come in one order in every view: its signal inputs
+and outputs as its specification lists them, then VGND, VNB, VPB, VPWR
+(`cells/library.pin_order`; umpa_tap: VGND, VPWR); a slice's are its mapped netlist's
+(A0 B0 S0 ... C0 C4, then VGND VPWR; `slices/cdl.slice_ports`).  The hand CDL's
+subcircuit line, the layout's port numbers, `cdl/`, `spice/`, the LEF, the Verilog (the
+supplies last, under `USE_POWER_PINS`) and every corner's Liberty (the pins, then the
+pg_pins) follow it, and the LVS step fails on any difference (`verify/portorder.py`):
+netgen matches a top cell's pins by name, while a SPICE instance connects by position.
+LVS itself compares device by device (the kit's netgen setup without its combining of
+parallel and series devices, which let a finger of an x2 cell 1.35 % wide pass;
+`verify/lvs.py`), and reads netgen's whole verdict: a unique match of the top cell, no
+property error in any cell of the hierarchy, no pin-matching failure.
+
 Cells marked `dont_use` (reduced-swing outputs, complement-select inputs, outputs driven
 through pass transistors from a data input, and the physical cells) are for the
 project's own mapper, not for a synthesis tool (`docs/liberty.md`).

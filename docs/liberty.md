@@ -91,6 +91,10 @@ It was uninstalled again (and numpy restored to a 2.x release).
   the other inputs, outputs open; rise and fall separately.
 - Leakage: static power from all sources per input vector (DC operating point);
   cell_leakage_power is the mean.
+- Pin order: each cell's pins in the library's one order (``cells/library.pin_order``:
+  signals as the specification lists them, then the pg_pins VGND, VNB, VPB, VPWR after
+  them); a slice's in its mapped netlist's order, then VGND, VPWR.  The LVS step checks
+  every corner's file against it (``verify/portorder.py``).
 - pg_pins: VPWR (primary_power) and VGND (primary_ground) in every cell; VPB (nwell) and
   VNB (pwell) where the cell's CDL has them: every cell but umpa_tap, which ties the
   wells to the rails (no logic cell carries taps; umpa_tap beside it ties its bodies).
