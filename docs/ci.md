@@ -6,11 +6,13 @@ fails on any failed, errored or skipped test, and prints the list of figures not
 
 ## Wall time
 
-CI wall time on a clean clone, 8 cores: **27.4 min**
+CI wall time on a clean clone, 8 cores: **22.3 min**
 
 The latest measurement: `HOME=$(mktemp -d) bash .ci/run` (`time`) on a clean clone of
-main at commit 7b70c70, 2026-12-18: 27 min 25 s wall, 178 CPU-min user; pytest 1622 s,
-1624 passed, 0 skipped.  It added the 8-bit conditional-sum macro (csa8_hybrid built
+main at commit 6afd338, 2026-12-18: 22 min 16 s wall, 145 CPU-min user; pytest 1315 s,
+2247 passed, 0 skipped (the LVS damage list on every cell and slice and the port-order
+tests added).  Before it, at 7b70c70: 27 min 25 s wall, 178 CPU-min, 1624 passed, on a
+machine that other work shared at its start.  It added the 8-bit conditional-sum macro (csa8_hybrid built
 once, its sign-off, both planted faults and its ngspice sign-off at tt and ss:
 test_macro, test_macro_sim, test_macro_report).  Earlier measurements, each on a clean
 clone: 24 min 37 s at ede2ca0 (quiet machine, 155 CPU-min, 1549 passed); 29 min 37 s at
