@@ -103,7 +103,7 @@ BAD_MAGS = {
                      "malformed 'rect'"),
     "mag-unknown-keyword": (GOOD_MAG.replace("timestamp 0\nuse", "timestamp 0\nfrobnicate 3\nuse"),
                             "unknown keyword 'frobnicate'"),
-    "mag-other-tech": (GOOD_MAG.replace("tech sky130A", "tech gf180mcuD"), "gf180mcuD"),
+    "mag-other-tech": (GOOD_MAG.replace("tech sky130A", "tech nokit"), "nokit"),
     "mag-unknown-cell": (GOOD_MAG.replace("use umpa_n1", "use umpa_nosuch"), "umpa_nosuch"),
 }
 BAD_CDLS = {

@@ -17,7 +17,16 @@ import pytest
 from umpassadder.sim import compare
 from umpassadder.sim.slicesim import SliceSim
 
-REF = next(Path(__file__).resolve().parents[1].glob("docs/references/000_*.txt"))
+REFS = Path(__file__).resolve().parents[1] / "docs" / "references"
+
+
+def reference(title: str) -> Path:
+    """The reference document whose English title INDEX.md gives as ``title``."""
+    for line in (REFS / "INDEX.md").read_text().splitlines():
+        cells = [c.strip() for c in line.strip().strip("|").split("|")]
+        if len(cells) == 4 and cells[3] == title:
+            return REFS / cells[0]
+    raise AssertionError(f"docs/references/INDEX.md lists no document titled {title!r}")
 
 
 def _sim(name: str, corner: str, delay: float, energy: float, area: float,
@@ -60,7 +69,7 @@ def test_failed_sim_is_a_note_not_a_figure() -> None:
 
 def test_paper_table1_copied_exactly() -> None:
     """The parenthesised ratios of Table 1 in the reference text, column by column."""
-    text = REF.read_text()
+    text = reference(compare.PAPER).read_text()
     start = text.index("Table 1 Simulation results")
     block = text[start:text.index("\n", text.index("ED 積", start))]
     rows = [ln for ln in block.splitlines() if "\t" in ln][1:]

@@ -28,8 +28,10 @@ log = logging.getLogger(__name__)
 
 BASELINE = "mirror4"
 
-# Paper (docs/references/000_*.txt) Table 1, 32-bit adders, ratios to CMOS-CLA-1, copied
-# from the table's parenthesised values (ED: its "ED 積 (比)" row).
+# The paper ("A Pass-transistor Logic Design Method for Adders and Application Examples",
+# sec. 7.2, Table 1): 32-bit adders, ratios to CMOS-CLA-1, copied from the table's
+# parenthesised values (ED: its "ED 積 (比)" row).
+PAPER = "A Pass-transistor Logic Design Method for Adders and Application Examples"
 PAPER_TABLE1: dict[str, dict[str, float]] = {
     "NMOS-CSA": {"transistors": 0.84, "area": 0.81, "delay": 1.27, "energy": 0.81, "ed": 1.03},
     "CMOSTG-CSA": {"transistors": 1.01, "area": 0.92, "delay": 0.94, "energy": 0.75, "ed": 0.70},
@@ -145,7 +147,7 @@ def write_table(rows: list[Row], corners: list[str], md: Path, csv_path: Path,
     lines += ["", "## The paper's Table 1 (for comparison only, not a pass mark)", "",
               "32-bit adders, 0.35 um, 3.3 V, HSPICE on extracted wiring C; ratios to "
               "CMOS-CLA-1 (a synthesised carry-lookahead adder, not a mirror-adder ripple "
-              "slice), copied from docs/references/000_*.txt Table 1.", "",
+              f"slice), copied from \"{PAPER}\", sec. 7.2, Table 1.", "",
               "| paper adder | our slice | " + " | ".join(RATIO_KEYS) + " |",
               "|---|---|" + "---|" * len(RATIO_KEYS)]
     for ours, theirs in PAPER_OF.items():

@@ -160,7 +160,7 @@ def check_request(kind: int, bits: int, target_ns: float | None, extraction: str
 
 @dataclass
 class Baseline:
-    """What the lead's comparison needs of one CMOS baseline."""
+    """What the 32-bit comparison (views.compare32) needs of one CMOS baseline."""
 
     kind: int
     bits: int

@@ -14,7 +14,7 @@ Figures: transistors (the cells' devices), area (the placed core: rows x row len
 cells' own area beside it), worst delay (the latest output crossing over every vector),
 C0 -> C32 (the carry walk, the slower of rising and falling), energy per operation (the
 mean over the random vectors of the energy from VPWR), ED = energy x worst delay; ratios
-to CLA-1 beside the paper's (reference 000, Table 1: 0.35 um, 3.3 V; for comparison only,
+to CLA-1 beside the paper's ("A Pass-transistor Logic Design Method for Adders and Application Examples", sec. 7.2, Table 1: 0.35 um, 3.3 V; for comparison only,
 never a pass mark).
 """
 from __future__ import annotations
@@ -42,7 +42,7 @@ LABEL = {"csa32_nmos": "NMOS-CSA", "csa32_tg": "CMOSTG-CSA", "csa32_hybrid": "HY
          "mirror32": "mirror32", "cla1": "CLA-1", "cla2": "CLA-2"}
 ORDER = ("csa32_nmos", "csa32_tg", "csa32_hybrid", "mirror32", "cla1", "cla2")
 BASE = "cla1"
-# reference 000, Table 1 (absolute values; ratios to CMOS-CLA-1 follow from them)
+# "A Pass-transistor Logic Design Method for Adders and Application Examples", sec. 7.2, Table 1 (absolute values; ratios to CMOS-CLA-1 follow from them)
 PAPER: dict[str, dict[str, float]] = {
     "CLA-1": {"transistors": 2036, "area": 30041, "delay": 2.31, "energy": 90.7},
     "CLA-2": {"transistors": 2670, "area": 40260, "delay": 1.88, "energy": 106.1},

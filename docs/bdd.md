@@ -1,7 +1,7 @@
 # Adder BDDs and partial-diagram replacement
 
 Code: `src/umpassadder/logic/` (`bdd.py`, `replace.py`, `bddverify.py`, `switchnet.py`,
-`prove.py`). Paper: `docs/references/000_7b973cc3d19f1311.txt`, sections 3.1-3.3 and 7.1.
+`prove.py`). Paper: "A Pass-transistor Logic Design Method for Adders and Application Examples", secs. 3.1-3.3 and 7.1 (in `docs/references/`).
 
 ## The BDD
 

@@ -38,7 +38,7 @@ Sources:
 
 ## The paper's Table 1 (for comparison only, not a pass mark)
 
-32-bit adders, 0.35 um, 3.3 V, HSPICE on extracted wiring C; ratios to CMOS-CLA-1 (a synthesised carry-lookahead adder, not a mirror-adder ripple slice), copied from docs/references/000_*.txt Table 1.
+32-bit adders, 0.35 um, 3.3 V, HSPICE on extracted wiring C; ratios to CMOS-CLA-1 (a synthesised carry-lookahead adder, not a mirror-adder ripple slice), copied from "A Pass-transistor Logic Design Method for Adders and Application Examples", sec. 7.2, Table 1.
 
 | paper adder | our slice | transistors | area | delay | energy | ed |
 |---|---|---|---|---|---|---|
