@@ -20,7 +20,7 @@ from dataclasses import dataclass
 
 from umpassadder.errors import CheckFailed
 from umpassadder.macros.netlists import (BLOCK_BITS, BLOCK_CI, BLOCK_G, Design, carry_name,
-                                         pair_name)
+                                         pair_name, seam_ports)
 from umpassadder.slices.netlist import Instance, Port, SliceNetlist
 from umpassadder.slices.placement import Placement
 from umpassadder.tech.pitch import COLUMN_TRACKS
@@ -84,9 +84,7 @@ def layout_rows(d: Design, seams: dict[str, Seam]) -> dict[int, list[Instance]]:
     out: dict[int, list[Instance]] = {k: [] for k in range(d.blocks)}
     for k in range(d.blocks):
         width = {r: 0 for r in NODE_ROWS}
-        seam_row = {carry_name(k): seams[BLOCK_CI].row,
-                    pair_name(k, k + 1, 0): seams[BLOCK_G[0]].row,
-                    pair_name(k, k + 1, 1): seams[BLOCK_G[1]].row}
+        seam_row = {net: seams[port].row for port, net in seam_ports(k).items()}
         for s in (s for s in d.stages if s.at == k):
             leaves = any(c > k for c in cons.get(s.out, ()))
             group_w = sum(abstract(c).ncols for c, _ in d.stage.cells[:-1])
@@ -105,10 +103,7 @@ def layout_rows(d: Design, seams: dict[str, Seam]) -> dict[int, list[Instance]]:
 def _net_rows(insts: list[Instance], net: str, k: int, seams: dict[str, Seam]) -> set[int]:
     """Rows of column slice ``k`` where ``net`` has a pin or meets the block's seam."""
     rows = {i.row for i in insts if net in i.conn.values()}
-    for port, v in ((BLOCK_CI, carry_name(k)), (BLOCK_G[0], pair_name(k, k + 1, 0)),
-                    (BLOCK_G[1], pair_name(k, k + 1, 1))):
-        if net == v:
-            rows.add(seams[port].row)
+    rows |= {seams[port].row for port, v in seam_ports(k).items() if v == net}
     return rows
 
 
@@ -157,12 +152,13 @@ def column_netlists(d: Design, seams: dict[str, Seam]) -> list[SliceNetlist]:
         nl = SliceNetlist(f"{d.name}_col{k}", BLOCK_BITS)
         for inst in rows[k]:
             nl.add(inst)
-        ci = carry_name(k)
+        seam = seam_ports(k)
+        ci = seam[BLOCK_CI]
         # the first port of a net names its direction: the block's pair comes in on the
         # left, a net from below at the bottom; the carry-in leaves on the left as well
-        for g, v in zip(BLOCK_G, (0, 1)):
+        for g in BLOCK_G:
             s = seams[g]
-            nl.ports.append(Port(pair_name(k, k + 1, v), "input", "left", s.row, track=s.track))
+            nl.ports.append(Port(seam[g], "input", "left", s.row, track=s.track))
         for net, col in sorted(cols.items()):
             if prod[net] < k <= max(cons[net]):
                 nl.ports.append(Port(net, "input", "bottom", -1, col=col))

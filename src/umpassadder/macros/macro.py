@@ -25,8 +25,7 @@ from umpassadder.cells import library
 from umpassadder.cells.magfile import normalise
 from umpassadder.errors import CheckFailed, UserError
 from umpassadder.macros import column, tile
-from umpassadder.macros.netlists import (BLOCK_BITS, BLOCK_CI, BLOCK_G, Design, carry_name,
-                                         design, flat_netlist, pair_name)
+from umpassadder.macros.netlists import BLOCK_BITS, Design, block_ports, design, flat_netlist
 from umpassadder.slices.mapping import STYLES
 from umpassadder.slices.netlist import SliceNetlist
 from umpassadder.slices.slice import Slice, transistors
@@ -107,11 +106,7 @@ class Macro:
         assert self.block
         out = []
         for k, col in enumerate(self.columns):
-            ren = {BLOCK_CI: carry_name(k), BLOCK_G[0]: pair_name(k, k + 1, 0),
-                   BLOCK_G[1]: pair_name(k, k + 1, 1)}
-            for p in self.design.block.ports:
-                if p.side == "left":
-                    ren[p.name] = f"{p.name[0]}{int(p.name[1:]) + BLOCK_BITS * k}"
+            ren = block_ports(self.design.block, k)
             out.append((self.block.netlist, ren))
             out.append((col.netlist, {}))
         return out

@@ -238,6 +238,23 @@ def design(name: str, style: str, bits: int) -> Design:
     return Design(name, style, bits // BLOCK_BITS, block, stage, column_stages(bits // BLOCK_BITS))
 
 
+def seam_ports(k: int) -> dict[str, str]:
+    """The block's ports on its seam to the carry column by their names in the macro at
+    block ``k``: the carry-in ``C{4k}``, the pair ``G{k}_0`` / ``G{k}_1``."""
+    return {BLOCK_CI: carry_name(k), BLOCK_G[0]: pair_name(k, k + 1, 0),
+            BLOCK_G[1]: pair_name(k, k + 1, 1)}
+
+
+def block_ports(block: SliceNetlist, k: int) -> dict[str, str]:
+    """Every port of the block by its name in the macro at block ``k``: ``seam_ports``,
+    and A0 .. A3, B*, S* shifted to the block's bits."""
+    out = seam_ports(k)
+    for p in block.ports:
+        if p.side == "left":
+            out[p.name] = f"{p.name[0]}{int(p.name[1:]) + BLOCK_BITS * k}"
+    return out
+
+
 def block_net(k: int, net: str) -> str:
     """A block-internal net of block k in the macro's flat netlist."""
     return f"b{k}_{net}"
@@ -250,11 +267,7 @@ def flat_netlist(d: Design) -> SliceNetlist:
     ports = {p.name for p in d.block.ports}
     for k in range(d.blocks):
         base = BLOCK_BITS * k
-        ren = {BLOCK_CI: carry_name(k), BLOCK_G[0]: pair_name(k, k + 1, 0),
-               BLOCK_G[1]: pair_name(k, k + 1, 1)}
-        for p in d.block.ports:
-            if p.side == "left":
-                ren[p.name] = f"{p.name[0]}{int(p.name[1:]) + base}"
+        ren = block_ports(d.block, k)
         for inst in d.block.instances:
             conn = {pin: ren.get(net) or (net if net in ports else block_net(k, net))
                     for pin, net in inst.conn.items()}

@@ -13,17 +13,16 @@ design says -- never read from the layout.
 """
 from __future__ import annotations
 
-import re
 from pathlib import Path
 
 from umpassadder.cells.geometry import Drawing, Rect
 from umpassadder.cells.magfile import Placement as MagPlacement
 from umpassadder.cells.magfile import port_labels, write_hier
+from umpassadder.macros.netlists import block_ports
 from umpassadder.slices.cdl import SLICE_SUPPLIES, slice_ports, slice_top_cdl
 from umpassadder.slices.netlist import SliceNetlist
 from umpassadder.tech.pitch import H
 
-_BIT = re.compile(r"^([ABS])(\d+)$")
 
 
 def port_order(bits: int) -> list[str]:
@@ -51,14 +50,15 @@ def write_top(name: str, block: SliceNetlist, columns: list[SliceNetlist], block
     x_col = block_cols * TRACK
     seen: set[str] = set()
     last = len(columns) - 1
+    data_ports = {p.name for p in block.ports if p.side == "left"}     # A, B, S
     for k, col in enumerate(columns):
         y = k * block.rows * H
         places.append(MagPlacement(block.name, f"blk{k}", 0, y))
         places.append(MagPlacement(col.name, f"col{k}", x_col, y))
+        ren = block_ports(block, k)
         for text, layer, (x0, y0, x1, y1) in port_labels(folder / f"{block.name}.mag"):
-            m = _BIT.match(text)
-            if m:
-                new = f"{m.group(1)}{int(m.group(2)) + block.rows * k}"
+            if text in data_ports:
+                new = ren[text]
             elif text in ("VGND", "VPWR") and text not in seen:
                 new = text
             else:

@@ -24,7 +24,7 @@ import time
 from pathlib import Path
 
 from umpassadder.cells.magfile import port_labels
-from umpassadder.macros.netlists import BLOCK_CI, BLOCK_G, carry_name, pair_name
+from umpassadder.macros.netlists import seam_ports
 from umpassadder.macros.tile import macro_ports
 from umpassadder.verify.result import CheckResult
 from umpassadder.verify.slice_checks import all_checks
@@ -58,8 +58,7 @@ def seams(folder: Path, summary: dict) -> CheckResult:
         widths.add(cb[2] - cb[0])
         left = {(t, lay, r[1], r[3]) for t, lay, r in port_labels(col) if r[0] == cb[0]}
         # the block's seam ports by the macro's names at block k
-        ren = {BLOCK_CI: carry_name(k), BLOCK_G[0]: pair_name(k, k + 1, 0),
-               BLOCK_G[1]: pair_name(k, k + 1, 1)}
+        ren = seam_ports(k)
         right = {(ren.get(t, t), lay, y0, y1) for t, lay, y0, y1 in block_right}
         if not right or not left:
             problems.append(f"{col.stem}: no port on the block / column seam")
