@@ -19,6 +19,7 @@ import pytest
 from umpassadder.errors import CheckFailed
 from umpassadder.macros import placed
 from umpassadder.sim import adder32 as sim32
+from umpassadder.sim import macroext
 from umpassadder.views import macroreport as mr
 
 EXE = Path(sys.executable).parent / "umpassadder"
@@ -196,15 +197,15 @@ def test_extraction_faults_and_capacitance(tmp_path: Path):
                               "w=1.1 l=0.5\nR0 Y Y.t0 10\nR1 A A.t0 10\nR2 VGND VGND.t0 5\n"
                               "R3 VGND x.VNB.t0 500\nC0 Y VGND.n3 2f\nC1 A Y 1f\n"
                               "C2 VPWR VGND 7f\nC3 x.VNB.t0 VPWR.t1 3f\n", "good.spice")
-    assert placed.extraction_faults(good) == []
+    assert macroext.extraction_faults(good) == []
     assert mr.capacitance(good) == pytest.approx((0.003, 0.013))
     floating = good.read_text().replace("R3 VGND x.VNB.t0 500\n", "")
     (tmp_path / "f.spice").write_text(floating)
     assert any("body x.VNB.t0 reaches no port" in f
-               for f in placed.extraction_faults(tmp_path / "f.spice"))
+               for f in macroext.extraction_faults(tmp_path / "f.spice"))
     bare = good.read_text().replace("ad=0.4 pd=2 as=0.4", "ad=0 pd=0 as=0")
     (tmp_path / "b.spice").write_text(bare)
-    assert placed.extraction_faults(tmp_path / "b.spice") == [
+    assert macroext.extraction_faults(tmp_path / "b.spice") == [
         "1 of 1 transistors have no source / drain area"]
     (tmp_path / "g.spice").write_text(good.read_text().replace("C1 A Y 1f", "C1 A Y lots"))
     with pytest.raises(CheckFailed, match="not understood"):
@@ -247,7 +248,7 @@ def test_one_style_placed_by_openroad(tmp_path: Path, record_property):
     assert p.ok, [r.line() for r in p.block.results if not r.ok]
     assert p.bits == 8 and p.transistors == m.transistor_count()
     assert p.area_um2 == pytest.approx(p.cell_area_um2 / synth_block.UTILISATION, rel=0.25)
-    assert p.extracted is not None and placed.extraction_faults(p.extracted) == []
+    assert p.extracted is not None and macroext.extraction_faults(p.extracted) == []
     sig, tot = mr.capacitance(p.extracted)
     assert 0 < sig < tot
     record_property("macro8", f"csa8_hybrid_placed: core {p.area_um2:.0f} um^2, "

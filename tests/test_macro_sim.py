@@ -270,7 +270,7 @@ def test_extraction_keeps_every_transistors_source_drain_area(signoff, macro_bui
     with ad = as = 0): the sign-off's netlist is the flattened layout's, one subcircuit
     holding every transistor of the macro, each with source and drain area and
     perimeter, every body on a supply."""
-    from umpassadder.macros.placed import extraction_faults
+    from umpassadder.sim.macroext import extraction_faults
     _prep, _res, out = signoff
     netlist = out / "extract" / f"{MACRO}.rc.spice"
     text = netlist.read_text()

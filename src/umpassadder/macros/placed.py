@@ -28,10 +28,10 @@ conditional carries (rows 16-17, bits 8-15) found no routable placement up to 19
 Extraction: Magic with parasitic capacitance (``c``), as the paper's Table 1 ("wiring
 capacitance extracted from each layout"), or with resistance and capacitance (``rc``),
 into the port-ordered netlist of ``views.cla_extract`` (the CMOS baselines use the same):
-hierarchical (the 32-bit designs), or ``flat`` (``extract_flattened``: Magic flattens the
-layout, then extracts one subcircuit of transistors; the 8-bit comparison extracts the
-macro and its OpenROAD placement so, with R and C).  ``extraction_faults`` tells a
-netlist the bench cannot trust (a floating body, junction areas lost).
+hierarchical (the 32-bit designs), or ``flat`` (``sim.macroext.extract_flat``: Magic
+flattens the layout, then extracts one subcircuit of transistors, and a netlist the
+bench cannot trust -- a floating body, junction areas lost -- fails there; the 8-bit
+comparison extracts the macro and its OpenROAD placement so, with R and C).
 
 The planted faults of the 32-bit designs (``FAULTS``) stay beside the flow they damage.
 """
@@ -152,74 +152,14 @@ def extract(top: str, mag_dir: Path, bits: int, work: Path, mode: str, flat: boo
             extra: list[Path] | tuple[Path, ...] = ()) -> Path:
     """``work/<top>.<mode>.spice``: the merged block extracted with the port-ordered
     wrapper; hierarchical as ``views.cla_extract`` (the 32-bit designs), or ``flat``
-    (``extract_flattened``: Magic flattens the layout first)."""
+    (``sim.macroext.extract_flat``: Magic flattens the layout first, and a netlist the
+    bench cannot trust fails there)."""
     from umpassadder.libpaths import TREE
     from umpassadder.views import cla_extract
     if not flat:
         return cla_extract.extract(top, mag_dir, bits, work, mode, extra=extra)
-    return extract_flattened(top, [TREE / "mag", *extra, Path(mag_dir).resolve()], work, mode,
-                             bits)
-
-
-def extract_flattened(top: str, search: list[Path], work: Path, mode: str, bits: int) -> Path:
-    """``work/<top>.<mode>.spice``: the layout ``top`` (found along ``search``) flattened
-    by Magic, then extracted (c or rc: ``verify.magic_flow.extract(..., flatten=True)``,
-    whose docstring gives why and what it keeps; in ``work/magic_<mode>_flattened``),
-    with the port-ordered wrapper."""
-    from umpassadder.verify import magic_flow as mf
-    from umpassadder.views import cla_extract
-    if mode not in EXTRACTIONS:
-        raise UserError(f"unknown extraction {mode!r} (choose {', '.join(EXTRACTIONS)})")
-    work = Path(work).resolve()
-    raw = mf.extract(top, [Path(d) for d in search], work / f"magic_{mode}_flattened", mode,
-                     flatten=True)
-    out = work / f"{top}.{mode}.spice"
-    tmp = out.with_suffix(".tmp")
-    tmp.write_text(cla_extract.port_wrapper(raw.read_text(), top, bits))
-    tmp.replace(out)
-    return out
-
-
-def extraction_faults(netlist: Path) -> list[str]:
-    """What makes an extracted netlist unfit for the bench: in any subcircuit, a
-    transistor body that no resistor joins to a port of that subcircuit (a floating
-    substrate node), or more than half the transistors without source / drain area (their
-    junction capacitance lost).  Empty: fit."""
-    from umpassadder.sim.extraction import subckt_blocks
-    text = Path(netlist).read_text()
-    first = next((ln.split()[1] for ln in text.splitlines()
-                  if ln.lower().startswith(".subckt ") and len(ln.split()) > 1), None)
-    if first is None:
-        return [f"{netlist}: no .subckt"]
-    blocks, _order = subckt_blocks(Path(netlist), first)
-    faults: list[str] = []
-    fets = bare = 0
-    for name, lines in blocks.items():
-        parent: dict[str, str] = {}
-
-        def root(n: str) -> str:
-            parent.setdefault(n, n)
-            while parent[n] != n:
-                parent[n] = parent[parent[n]]
-                n = parent[n]
-            return n
-        rows = [ln.split() for ln in lines[1:]]
-        for tok in rows:
-            if tok and tok[0][0] in "Rr" and len(tok) >= 3:
-                parent[root(tok[1])] = root(tok[2])
-        ports = {root(p) for p in lines[0].split()[2:] if "=" not in p}
-        for tok in rows:
-            if not tok or tok[0][0] not in "Xx" or not any("fet" in t for t in tok):
-                continue
-            fets += 1
-            params = dict(t.split("=", 1) for t in tok if "=" in t)
-            if all(float(params.get(k, "0") or 0) == 0 for k in ("ad", "as")):
-                bare += 1
-            if len(tok) > 4 and root(tok[4]) not in ports:
-                faults.append(f"{name} {tok[0]}: body {tok[4]} reaches no port")
-    if fets and bare * 2 > fets:
-        faults.append(f"{bare} of {fets} transistors have no source / drain area")
-    return faults
+    from umpassadder.sim.macroext import extract_flat
+    return extract_flat(top, [TREE / "mag", *extra, Path(mag_dir).resolve()], work, mode, bits)
 
 
 def place(nl: SliceNetlist, out: Path, kit: bool = True, extraction: str | None = "c",

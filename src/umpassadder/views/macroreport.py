@@ -14,10 +14,10 @@ For each style (nmos, tg, hybrid) two layouts of one netlist:
   taps, merged placement, Magic DRC, LVS, kit deck, relaxed deck).
 
 Both are extracted by Magic the same way: the layout flattened first, then resistance
-and capacitance (``macros.placed.extract_flattened``, i.e. ``verify.magic_flow.extract``
+and capacitance (``sim.macroext.extract_flat``, i.e. ``verify.magic_flow.extract``
 with ``flatten``, whose docstring gives why: the hierarchy written flat instead left 288
-of csa8_nmos' 314 transistors without source / drain area), each netlist checked for floating bodies
-and lost junction areas (``macros.placed.extraction_faults``), and simulated on the same
+of csa8_nmos' 314 transistors without source / drain area), each netlist checked there
+for floating bodies and lost junction areas, and simulated on the same
 bench (``sim.adder32.run``: the same directed vectors and random ones from one seed, one
 ngspice session per design and corner).  Parasitic capacitance (``capacitance``): every
 capacitor of the extracted RC netlist with a terminal on a signal net, summed; the
@@ -190,22 +190,12 @@ def _clean(name: str, results: list) -> list[str]:       # type: ignore[type-arg
     return [r.line() for r in results]
 
 
-def _fit(netlist: Path) -> Path:
-    """``netlist`` if the bench can trust it (``placed.extraction_faults``), else
-    CheckFailed."""
-    from umpassadder.macros import placed
-    faults = placed.extraction_faults(netlist)
-    if faults:
-        raise CheckFailed(f"{netlist.name}: {len(faults)} extraction fault(s), first "
-                          f"{faults[0]}")
-    return netlist
-
-
 def build_style(style: str, out: Path) -> tuple[Side, Side]:
     """The macro and its OpenROAD placement of one style: built, checked, extracted (the
     layout flattened, R and C) and their parasitic capacitance counted."""
     from umpassadder.macros import placed
     from umpassadder.macros.macro import Macro
+    from umpassadder.sim.macroext import extract_flat
     from umpassadder.verify.slice_checks import all_checks, search_dirs
     from umpassadder.views import synth_block
     name = design_name(style, "macro")
@@ -221,8 +211,7 @@ def build_style(style: str, out: Path) -> tuple[Side, Side]:
                                      out / "checks" / name))
     t2 = time.perf_counter()
     log.info("%s: Magic extraction (layout flattened, R and C)", name)
-    ext = _fit(placed.extract_flattened(name, search_dirs(folder), out / "extract" / name,
-                                        "rc", BITS))
+    ext = extract_flat(name, search_dirs(folder), out / "extract" / name, "rc", BITS)
     info = m.summary()
     cells = placed.cell_counts(m.flat)
     sig, tot = capacitance(ext)
@@ -238,7 +227,7 @@ def build_style(style: str, out: Path) -> tuple[Side, Side]:
     p = placed.place(dataclasses.replace(m.flat, name=pname), out / pname, extraction="rc",
                      flat=True)
     assert p.extracted is not None and p.block is not None
-    sig, tot = capacitance(_fit(p.extracted))
+    sig, tot = capacitance(p.extracted)
     other = Side(pname, "openroad", style, p.transistors, round(p.area_um2, 1),
                  round(p.cell_area_um2, 1), p.core_um[0], p.core_um[1], sum(p.cells.values()),
                  round(sig, 4), str(p.extracted),
