@@ -12,12 +12,36 @@ from umpassadder.cells import library
 from umpassadder.slices.netlist import SliceNetlist
 
 
-def _subckt_ports(cdl: Path, cell: str) -> list[str]:
-    for line in cdl.read_text().splitlines():
-        parts = line.split()
-        if len(parts) >= 2 and parts[0].lower() == ".subckt" and parts[1] == cell:
-            return parts[2:]
-    raise ValueError(f"{cdl} has no .subckt {cell}")
+def spice_lines(text: str) -> list[str]:
+    """The statements of a CDL or SPICE text: ``+`` continuation lines joined, comment
+    and blank lines left out."""
+    lines: list[str] = []
+    for raw in text.splitlines():
+        s = raw.strip()
+        if s.startswith("+") and lines:
+            lines[-1] += " " + s[1:]
+        elif s and not s.startswith("*"):
+            lines.append(s)
+    return lines
+
+
+def subckt_ports(text: str, name: str) -> list[str] | None:
+    """The ports of ``.subckt name`` in a CDL or SPICE text, in order (parameters ``k=v``
+    left out); None when the text has no such subcircuit.  The one reader of a
+    subcircuit line (each caller names its own error)."""
+    for line in spice_lines(text):
+        tok = line.split()
+        if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1] == name:
+            return [t for t in tok[2:] if "=" not in t]
+    return None
+
+
+def file_subckt_ports(cdl: Path, cell: str) -> list[str]:
+    """``subckt_ports`` of a CDL file (none there: ValueError)."""
+    ports = subckt_ports(cdl.read_text(), cell)
+    if ports is None:
+        raise ValueError(f"{cdl} has no .subckt {cell}")
+    return ports
 
 
 # the slice net each supply pin of a leaf cell is tied to
@@ -37,7 +61,7 @@ def slice_top_cdl(nl: SliceNetlist) -> str:
     netlist says (the cells' subcircuits are not included)."""
     out = [f".subckt {nl.name} {' '.join(slice_ports(nl))}"]
     for inst in nl.instances:
-        cport = _subckt_ports(library.spec(inst.cell).cdl, inst.cell)
+        cport = file_subckt_ports(library.spec(inst.cell).cdl, inst.cell)
         nets = [inst.conn.get(p) or SUPPLY_NETS[p] for p in cport]
         out.append(f"X{inst.name} {' '.join(nets)} {inst.cell}")
     out.append(".ends")

@@ -88,11 +88,8 @@ def candidate_pairs(cells: list[str] | None = None) -> list[Pair]:
 
 
 def _cdl_ports(cell: str) -> list[str]:
-    for line in library.spec(cell).cdl.read_text().splitlines():
-        parts = line.split()
-        if len(parts) >= 2 and parts[0].lower() == ".subckt" and parts[1] == cell:
-            return parts[2:]
-    raise ValueError(f"no .subckt {cell}")
+    from umpassadder.slices.cdl import file_subckt_ports
+    return file_subckt_ports(library.spec(cell).cdl, cell)
 
 
 def write_array(pairs: list[Pair], work: Path, top: str = "merge_array",

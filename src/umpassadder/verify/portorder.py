@@ -37,13 +37,8 @@ View = tuple[str, Callable[[], list[str]]]     # (what, reader of its port order
 def spice_ports(path: Path, name: str) -> list[str]:
     """The ports of ``.subckt name`` in a CDL or SPICE file (continuation lines joined,
     parameters ``k=v`` left out); the subcircuit must end with ``.ends``."""
-    lines: list[str] = []
-    for raw in _read(path).splitlines():
-        s = raw.strip()
-        if s.startswith("+") and lines:
-            lines[-1] += " " + s[1:]
-        elif s and not s.startswith("*"):
-            lines.append(s)
+    from umpassadder.slices.cdl import spice_lines
+    lines = spice_lines(_read(path))
     for i, line in enumerate(lines):
         tok = line.split()
         if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1] == name:

@@ -14,6 +14,7 @@ from pathlib import Path
 from umpassadder.cells.geometry import Drawing, Rect
 from umpassadder.cells.magfile import Placement as MagPlacement
 from umpassadder.cells.magfile import port_labels, write_hier
+from umpassadder.slices.cdl import file_subckt_ports
 from umpassadder.tech.pitch import H
 
 _PORT = re.compile(r"^([ABSC])(\d+)$")
@@ -69,7 +70,7 @@ def write_stack(slices: list[Built], work: Path, name: str = "stack") -> tuple[s
             if new not in ports:
                 ports.append(new)
         conn = []
-        sub_ports = _subckt_ports(s.folder / f"{s.name}.cdl", s.name)
+        sub_ports = file_subckt_ports(s.folder / f"{s.name}.cdl", s.name)
         for p in sub_ports:
             new = mapping.get(p) or _shift(p, offset, last, first, s.bits)
             conn.append(new if new else f"C{offset + (0 if p == 'C0' else s.bits)}_seam")
@@ -94,14 +95,6 @@ def write_stack(slices: list[Built], work: Path, name: str = "stack") -> tuple[s
     cdl.write_text("\n".join(text) + "\n")
     (work / f"{name}_labels.tcl").write_text(extra)
     return name, cdl
-
-
-def _subckt_ports(cdl: Path, cell: str) -> list[str]:
-    for line in cdl.read_text().splitlines():
-        p = line.split()
-        if len(p) >= 2 and p[0].lower() == ".subckt" and p[1] == cell:
-            return p[2:]
-    raise ValueError(f"{cdl}: no .subckt {cell}")
 
 
 def _dedupe_cells(body: str, already: list[str]) -> str:

@@ -164,11 +164,11 @@ _CONN = re.compile(r"\.(\w+)\((\\\S+ |\w+)\)")
 
 def subckt_ports(cdl_text: str, cell: str) -> list[str]:
     """Port order of ``.subckt cell`` in a CDL text (missing: UserError)."""
-    for line in cdl_text.splitlines():
-        parts = line.split()
-        if len(parts) >= 2 and parts[0].lower() == ".subckt" and parts[1] == cell:
-            return parts[2:]
-    raise UserError(f"no .subckt {cell} in the CDL")
+    from umpassadder.slices.cdl import subckt_ports as read
+    ports = read(cdl_text, cell)
+    if ports is None:
+        raise UserError(f"no .subckt {cell} in the CDL")
+    return ports
 
 
 def subckt_text(cdl_text: str, cell: str) -> str:

@@ -34,10 +34,11 @@ RANDOM_VECTORS = 3
 
 
 def _subckt_ports(text: str, name: str) -> list[str]:
-    m = re.search(rf"^\.subckt {re.escape(name)} ((?:.*\n)(?:\+.*\n)*)", text, re.M)
-    if not m:
+    from umpassadder.slices.cdl import subckt_ports
+    ports = subckt_ports(text, name)
+    if ports is None:
         raise CheckFailed(f"the extracted netlist has no .subckt {name}")
-    return " ".join(ln.lstrip("+") for ln in m.group(1).splitlines()).split()
+    return ports
 
 
 def port_wrapper(text: str, top: str, bits: int) -> str:
