@@ -16,9 +16,11 @@ output is not shown, their properties are).
 Shared steps (tests/session_cache.py: once per session, whichever xdist worker asks
 first, under a lock in the session's base temporary folder; nothing kept between
 sessions): ``slice_build`` (the seven slices built and checked, ``check_slices``),
-``cells_run`` (``check cells`` on every cell at tt and ss), ``cell_faults`` (``check
-faults``), ``cell_liberty`` (the cells' Liberty characterisation).  START_ORDER is the
-order xdist starts the modules in.  docs/ci.md says what each costs and why.
+``cells_run`` (``check cells`` on every cell at tt and ss), ``cell_faults`` (the leaf-cell
+faults (a)-(g) of tests/faults/cells.py), ``slice_faults`` (tests/test_slices.py: the
+fixed list of tests/faults/slices.py on the seven slices), ``cell_liberty`` (the cells'
+Liberty characterisation).  START_ORDER is the order xdist starts the modules in.  docs/ci.md
+says what each costs and why.
 """
 from __future__ import annotations
 
@@ -207,9 +209,9 @@ MACRO = "csa8_hybrid"     # the macro CI builds and signs off (the other styles:
 @pytest.fixture(scope="session")
 def cells_run(tmp_path_factory: pytest.TempPathFactory, worker_id: str,
               request: pytest.FixtureRequest):  # type: ignore[no-untyped-def]
-    """``check cells`` on every cell at tt and ss, once per session (cells_check.run_cells
-    without the planted faults: the static checks between tap cells, the abutment array,
-    the kit XOR and one simulation per cell and corner), with its reports written under
+    """``check cells`` on every cell at tt and ss, once per session (cells_check.run_cells:
+    the static checks between tap cells, the abutment and merge arrays, the kit XOR and
+    one simulation per cell and corner), with its reports written under
     <folder>/reports.  test_check_cells, test_cellsim, test_flop, test_klayout_checks and
     test_datasheets all read it: each of those checks ran once."""
     from tool_required import require_tools
@@ -218,8 +220,7 @@ def cells_run(tmp_path_factory: pytest.TempPathFactory, worker_id: str,
     require_tools("magic", "netgen", "ngspice", "klayout")
 
     def compute(folder: Path):  # type: ignore[no-untyped-def]
-        run = cells_check.run_cells(list(library.CELL_NAMES), CELL_CORNERS, folder / "work",
-                                    with_faults=False)
+        run = cells_check.run_cells(list(library.CELL_NAMES), CELL_CORNERS, folder / "work")
         cells_report.write_reports(run, folder / "reports", "test")
         return run
     return shared(tmp_path_factory, worker_id, "cells_run", compute, _module(request))
@@ -227,29 +228,19 @@ def cells_run(tmp_path_factory: pytest.TempPathFactory, worker_id: str,
 
 @pytest.fixture(scope="session")
 def cell_faults(tmp_path_factory: pytest.TempPathFactory, worker_id: str,
-                request: pytest.FixtureRequest) -> tuple[int, str, list]:
-    """``umpassadder check faults`` run once per session through the CLI: (exit code, its
-    stdout, the results read back through a spy on faults.planted_faults).  The cell
-    faults (a)-(e) are checked in test_check_cells, the flop's (f), (g) in test_flop."""
-    import contextlib
-    import io
+                request: pytest.FixtureRequest) -> dict:
+    """The leaf-cell faults (a)-(g) of tests/faults/cells.py, once per session
+    (``run_all``: one process per fault, one ngspice thread each, work folders under
+    the session's <folder>/fault_<key>): fault key ("a" ... "g") -> its CheckResult, in
+    FAULTS order.  (a)-(e) are checked in test_check_cells, the flop's (f), (g) in
+    test_flop."""
     from tool_required import require_tools
-    from umpassadder import cli
-    from umpassadder.verify import faults
+    from faults import cells as cell_damage
     require_tools("magic", "netgen", "ngspice", "klayout")
 
-    def compute(folder: Path) -> tuple[int, str, list]:
-        got: list = []
-        real = faults.planted_faults
-
-        def spy(*a, **kw):  # type: ignore[no-untyped-def]
-            got.extend(real(*a, **kw))
-            return got
-        out = io.StringIO()
-        with pytest.MonkeyPatch.context() as mp, contextlib.redirect_stdout(out):
-            mp.setattr(faults, "planted_faults", spy)
-            rc = cli.main(["check", "faults", "--out", str(folder)])
-        return rc, out.getvalue(), got
+    def compute(folder: Path) -> dict:
+        results = cell_damage.run_all(folder)
+        return {f.key: r for f, r in zip(cell_damage.FAULTS, results)}
     return shared(tmp_path_factory, worker_id, "cell_faults", compute, _module(request))
 
 

@@ -2,14 +2,20 @@
 placed and routed by OpenROAD from the library tree, checked (Magic DRC, kit deck,
 relaxed deck, LVS, merged placement, taps), extracted with capacitance and verified in
 ngspice at tt and ss (directed vectors and seeded random ones, one session per corner);
-the two planted faults of issue 14 caught.  The full comparison (every design, 2000
+two damaged copies of its routed DEF (``faults.placed``: the select carry C16 unrouted, a
+cell without diffusion contacts) caught.  The full comparison (every design, 2000
 random vectors) is `umpassadder compare --bits 32` (reports/compare32.md)."""
 from __future__ import annotations
+
+import time
 
 import pytest
 
 from umpassadder.sim import adder32 as sim32
 from umpassadder.macros import placed as adder32
+from umpassadder.views import blockflow
+
+from faults import placed as fplaced
 
 pytestmark = pytest.mark.slow
 
@@ -43,16 +49,36 @@ def test_every_sum_and_carry_after_extraction(built, corner, tmp_path, record_pr
     record_property("sim32", r.line())
 
 
-@pytest.mark.parametrize("kind", adder32.FAULTS)
-def test_planted_fault_is_caught(built, kind, tmp_path, record_property):
-    res = adder32.planted_fault(built, kind, tmp_path, simulate=kind == "select-cut")
-    assert res.ok, res.detail
-    record_property("caught", f"32-bit fault {res.item}: {res.detail[:160]}")
+@pytest.mark.parametrize("kind", fplaced.FAULTS)
+def test_damaged_copy_is_caught(built, kind, tmp_path, record_property):
+    """A damaged copy of the routed DEF (``faults.placed``), merged by Magic and checked
+    (``blockflow.check_def``): LVS must fail; select-cut, extracted with capacitance,
+    must also give a wrong sum or carry on the directed vectors in ngspice at tt."""
+    t0 = time.perf_counter()
+    run = built.block.run
+    clean = run.def_path.read_text()
+    bad, extra, what = fplaced.plant(clean, kind, tmp_path)
+    assert bad != clean, f"{kind}: nothing planted"
+    fdef = tmp_path / f"{NAME}.def"
+    fdef.write_text(bad)
+    schematic = run.out / "views" / f"{NAME}.spice"
+    frun = blockflow.check_def(fdef, schematic, tmp_path / "merged", NAME, kit=False,
+                               extra=extra)
+    lvs = next(r for r in frun.results if r.check == "lvs")
+    assert not lvs.ok, f"{kind} ({what}): LVS passes: {lvs.detail}"
+    how = "LVS fails"
+    if kind == "select-cut":
+        sp = adder32.extract(NAME, frun.mag_dir, built.bits, tmp_path / "extract", "c",
+                             extra=extra)
+        r = sim32.run_once(sp, NAME, built.bits, tmp_path / "sim", "tt", 3.3, 0, sim32.SEED,
+                           sim32.PERIODS[0])
+        assert r.wrong, f"{kind} ({what}): every directed vector right in ngspice"
+        how += f"; ngspice: {len(r.wrong)} directed vectors wrong, first {r.wrong[0]}"
+    record_property("caught", f"32-bit {NAME} {kind}: {what}: {how} "
+                              f"({time.perf_counter() - t0:.1f} s)")
 
 
-def test_unknown_design_and_fault_are_user_errors(tmp_path):
+def test_unknown_design_is_a_user_error():
     from umpassadder.errors import UserError
     with pytest.raises(UserError, match="unknown 32-bit design"):
         adder32.mapped("csa32_cmos")
-    with pytest.raises(UserError, match="unknown planted fault"):
-        adder32.plant("", "short", tmp_path)

@@ -144,7 +144,9 @@ CASES: dict[str, Case] = {
     # prove
     "prove-unknown-network": Case(["prove", "adder4"], "unknown network"),
     "prove-unknown-style": Case(["prove", "csa4", "--style", "cmos"], "unknown style"),
-    "prove-unknown-fault": Case(["prove", "csa4", "--fault", "nosuch"], "unknown fault"),
+    # the product has no fault switch: --fault is an unknown option like any other
+    "prove-no-fault-option": Case(["prove", "csa4", "--fault", "swap-select-data"],
+                                  "unrecognized arguments: --fault"),
     # prove --cells --cdl: the switch-level reader's own messages (logic/cdlswitch.py)
     "prove-cdl-missing": Case(["prove", "--cells", "umpa_n1", "--cdl", "{in}/n1.cdl"],
                               "FileNotFoundError"),
@@ -452,7 +454,7 @@ def test_every_command_has_bad_input_cases() -> None:
 
 
 def test_every_file_kind_is_tried() -> None:
-    """The malformed kinds the issue names each have cases: placement, .mag, CDL,
+    """Each malformed kind has cases: placement, .mag, CDL,
     Liberty, an empty file, a missing file, an unknown cell / slice / style / corner."""
     words = " ".join(f"{n} {c.words}" for n, c in CASES.items())
     for kind in ("placement-not-json", "mag-", "cdl-", "malformed Liberty", "is empty",
@@ -461,10 +463,10 @@ def test_every_file_kind_is_tried() -> None:
         assert kind in words, kind
 
 
-# ---------------------------------------------------------------- planted faults
+# ---------------------------------------------------------------- the checker's own faults
 def test_planted_a_traceback_is_caught(tmp_path: Path) -> None:
-    """The checks above must fail on what the issue reported: a placement that is not
-    JSON handed straight to the JSON reader ends in a traceback, which run_case sees."""
+    """The checks above must fail on a traceback: a placement that is not JSON handed
+    straight to the JSON reader ends in one, which run_case sees."""
     bad = tmp_path / "p.json"
     bad.write_text("not json")
     code = ("import sys, json; from pathlib import Path; "

@@ -137,12 +137,39 @@ def test_dot_and_png(tmp_path):
     assert png is not None and png.stat().st_size > 0
 
 
-def test_png_skipped_without_dot(tmp_path, monkeypatch, caplog):
-    monkeypatch.setattr(bdddot.shutil, "which", lambda name: None)
-    with caplog.at_level(logging.WARNING):
-        assert bdddot.write_dot(build_adder_bdd(2, "msb-first"), tmp_path / "x.dot") is None
-    assert (tmp_path / "x.dot").exists()
-    assert "dot" in caplog.text
+def test_no_dot_is_a_missing_tool_and_leaves_no_picture(tmp_path, monkeypatch, capsys):
+    """``bdd --dot`` without graphviz's dot on PATH: exit 3, one line naming the tool,
+    nothing printed and no file written (it used to warn, skip the PNG and exit 0)."""
+    from umpassadder.cli import main
+    from umpassadder.errors import ToolMissing
+    empty = tmp_path / "bin"
+    empty.mkdir()
+    monkeypatch.setenv("PATH", str(empty))
+    with pytest.raises(ToolMissing, match="'dot'"):
+        bdddot.write_dot(build_adder_bdd(2, "msb-first"), tmp_path / "x.dot")
+    assert not (tmp_path / "x.dot").exists() and not (tmp_path / "x.png").exists()
+    out = tmp_path / "pic" / "r2.dot"
+    assert main(["bdd", "--bits", "2", "--order", "msb-first", "--dot", str(out)]) == 3
+    cap = capsys.readouterr()
+    assert cap.err.strip().splitlines() == [
+        "umpassadder: missing tool: 'dot' (graphviz) is not on PATH (needed to draw the BDD "
+        "picture)"]
+    assert cap.out == ""
+    assert not list(tmp_path.glob("pic/*")) and not list(tmp_path.glob("*.png"))
+
+
+def test_a_failing_dot_leaves_no_picture(tmp_path, monkeypatch):
+    """dot that exits non-zero after writing part of the PNG: CheckFailed, no PNG left."""
+    from umpassadder.errors import CheckFailed
+    fake = tmp_path / "bin" / "dot"
+    fake.parent.mkdir()
+    fake.write_text('#!/bin/sh\nfor a; do out="$a"; done\nprintf half > "$out"\n'
+                    'echo "dot: broken" >&2\nexit 1\n')
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", str(fake.parent))
+    with pytest.raises(CheckFailed, match="dot drew no picture.*broken"):
+        bdddot.write_dot(build_adder_bdd(2, "msb-first"), tmp_path / "x.dot")
+    assert not list(tmp_path.glob("*.png")) and not list(tmp_path.glob(".*.part"))
 
 
 def test_verify_catches_a_wrong_root():

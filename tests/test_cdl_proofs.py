@@ -319,7 +319,12 @@ def test_cli_cdl_syntax_error_exit_2(tmp_path):
     ["prove", "--cells", "umpa_n1", "--cdl", "/nonexistent/umpa_n1.cdl"],
 ], ids=lambda a: " ".join(a))
 def test_cli_bad_input_exit_2(args):
-    rc = main(args)
+    """Exit code 2, from the command or from the parser (an option the command does not
+    take, e.g. ``--fault`` beside ``--transistors``, ends in SystemExit(2))."""
+    try:
+        rc = main(args)
+    except SystemExit as exc:
+        rc = exc.code
     assert rc == 2
 
 

@@ -14,7 +14,8 @@ import pytest
 
 from umpassadder import cores
 from umpassadder.cells import library
-from umpassadder.sim import cellconfig, cellsim, magedit
+from umpassadder.sim import cellconfig, cellsim
+from faults import magedit
 
 from tool_required import require_tools
 

@@ -1,6 +1,7 @@
-"""`umpassadder check cells` / `check faults`: the leaf-cell checks on every cell of the
-library, the planted faults, the device-less LVS substitute, and the CLI's handling of
-bad input.
+"""`umpassadder check cells`: the leaf-cell checks on every cell of the library, the
+leaf-cell faults (a)-(e) of tests/faults/cells.py that those checks must catch, the
+device-less LVS substitute, and the CLI's handling of bad input (``check faults`` and
+``--no-faults`` are gone: the faults live in tests/, not in the product).
 
 Every cell of the library (``library.CELL_NAMES``, a hand-written list; a cell folder
 under src/umpassadder/cells/ that the list misses fails
@@ -11,10 +12,12 @@ no tap in a logic cell, netgen LVS against its hand CDL, and simulation after
 extraction, and the merge array (every pair of cells sharing an edge contact); each must pass, and
 each must have run (a missing check cannot pass by being absent).  ``run_cells``
 parallelises over cells and corners; it runs once per test session (conftest
-``cells_run``), and ``check faults`` once (``cell_faults``).
+``cells_run``), and the faults once (``cell_faults``).
 """
 from __future__ import annotations
 
+import dataclasses
+import re
 import struct
 from pathlib import Path
 
@@ -22,9 +25,11 @@ import pytest
 
 from umpassadder import cli
 from umpassadder.cells import library
-from umpassadder.sim import magedit
-from umpassadder.verify import cells_check, cells_report, faults, merges
+from umpassadder.verify import cells_check, cells_report, merges
 from umpassadder.verify.result import CheckResult
+
+from faults import cells as cell_damage
+from faults import magedit
 
 from tool_required import require_tools
 
@@ -44,10 +49,17 @@ def _need_tools() -> None:
     (["check", "cells", "--corners", "ff9"], "ff9"),
     (["check", "nosuch"], "nosuch"),
     (["check", "cells", "--jobs", "0"], "--jobs"),
+    # the faults are the tests' own: no target, no switch for them in the product
+    (["check", "faults"], "faults"),
     (["check", "faults", "--cells", "umpa_n1"], "faults"),
+    (["check", "cells", "--no-faults"], "--no-faults"),
+    (["check", "slices", "--no-faults"], "--no-faults"),
 ])
 def test_bad_input_exits_2_with_one_line(argv, words, capsys):
-    rc = cli.main(argv)
+    try:
+        rc = cli.main(argv)
+    except SystemExit as exc:       # argparse's own error (an unknown option): exit 2
+        rc = exc.code
     err = capsys.readouterr().err
     assert rc == 2
     lines = err.strip().splitlines()
@@ -107,12 +119,43 @@ def test_cdl_ports_devices():
     assert n == 0 and sorted(ports) == ["VGND", "VPWR"]
 
 
+def test_check_faults_is_gone(capsys):
+    """``check`` offers only its product targets; its help names no fault switch."""
+    from umpassadder.commands import check_cmd
+    assert "faults" not in check_cmd.TARGETS
+    with pytest.raises(SystemExit) as exc:
+        cli.main(["check", "--help"])
+    assert exc.value.code == 0
+    out = capsys.readouterr().out
+    assert not re.search(r"\bfaults?\b", out, re.I), out
+
+
 def test_every_fault_plants_an_edit():
     # each edit must change the committed text (a fault that plants nothing would "pass"
     # its harmless variant or fail for the wrong reason)
-    for f in faults.FAULTS:
+    assert [f.key for f in cell_damage.FAULTS] == list("abcdefg")
+    for f in cell_damage.FAULTS:
         text = library.spec(f.cell).mag.read_text()
         assert f.plant(text) != text, f.tag
+
+
+def test_fault_that_finds_nothing_is_a_failed_result(tmp_path, monkeypatch):
+    """An edit that finds nothing to damage, or changes nothing, gives a failed result
+    saying so before any tool runs: never a pass, not even for the harmless (e)."""
+    def finds_nothing(text: str) -> str:
+        return magedit.remove_rect(text, "metal1", (-1, -1, -1, -1))   # no such rect
+
+    def changes_nothing(text: str) -> str:
+        return text
+    for key in ("a", "e"):
+        for edit, words in ((finds_nothing, "nothing to damage"),
+                            (changes_nothing, "changed nothing")):
+            monkeypatch.setattr(cell_damage, "FAULTS", tuple(
+                dataclasses.replace(f, plant=edit) if f.key == key else f
+                for f in cell_damage.FAULTS))
+            r = cell_damage.run_fault(key, tmp_path / f"{key}_{edit.__name__}")
+            assert not r.ok and words in r.detail, r.detail
+            assert r.figures["caught"] == "False"
 
 
 # ---------------------------------------------------------------- slow: the real tools
@@ -200,27 +243,32 @@ def test_devless_lvs_catches_faults(tmp_path, fault):
 
 
 @pytest.mark.slow
-def test_planted_faults_are_caught_by_check_faults(cell_faults, record_property):
-    """``umpassadder check faults`` once per session (conftest ``cell_faults``); its
-    results are read back through a spy."""
-    rc, out, rs = cell_faults
-    assert rc == 0, out
-    assert out.strip().splitlines()[-1] == f"{len(faults.FAULTS)} passed, 0 failed"
-    assert [r.item for r in rs] == [f.item for f in faults.FAULTS]
-    for r, f in zip(rs, faults.FAULTS):
-        assert r.ok, f"{r.item}: {r.detail}"
-        record_property("caught", f"cell fault {r.item}: {r.detail[:160]}")
-    by = {f.key: r for r, f in zip(rs, faults.FAULTS)}
-    # (a): both DRC engines saw errors
-    assert int(by["a"].figures["magic_drc_errors"]) > 0
-    assert int(by["a"].figures["kit_violations"]) > 0
-    # (b)-(d): LVS and simulation both failed
-    for k in "bcd":
-        assert "LVS fails" in by[k].detail and "sim-tt fails" in by[k].detail, by[k].detail
-    # (e) is not a failure: LVS and simulation pass; exactly one more single cut
-    e = by["e"]
-    assert "LVS matches" in e.detail and "sim-tt passes" in e.detail, e.detail
-    assert int(e.figures["single_cuts_fault"]) == int(e.figures["single_cuts_committed"]) + 1
+def test_every_fault_ran(cell_faults):
+    """The session's run of tests/faults/cells.py (conftest ``cell_faults``) gave one
+    result per fault, in table order ((f), (g) are judged in test_flop)."""
+    assert list(cell_faults) == [f.key for f in cell_damage.FAULTS]
+    assert [r.item for r in cell_faults.values()] == [f.item for f in cell_damage.FAULTS]
+    assert all(r.check == "fault" for r in cell_faults.values())
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("key", list("abcde"))
+def test_cell_fault_caught(cell_faults, key, record_property):
+    r = cell_faults[key]
+    assert r.ok, f"{r.item}: {r.detail}"
+    if key == "a":
+        # both DRC engines saw errors
+        assert int(r.figures["magic_drc_errors"]) > 0, r.detail
+        assert int(r.figures["kit_violations"]) > 0, r.detail
+    elif key == "e":
+        # not a failure: LVS and simulation pass; exactly one more single cut
+        assert "LVS matches" in r.detail and "sim-tt passes" in r.detail, r.detail
+        assert (int(r.figures["single_cuts_fault"])
+                == int(r.figures["single_cuts_committed"]) + 1), r.figures
+    else:
+        # (b)-(d): LVS and simulation both failed
+        assert "LVS fails" in r.detail and "sim-tt fails" in r.detail, r.detail
+    record_property("caught", f"cell fault {r.item}: {r.detail[:160]}")
 
 
 @pytest.mark.slow

@@ -1,10 +1,13 @@
-"""CLI: ``umpassadder bdd`` and ``umpassadder prove`` (good runs, faults, bad input -> exit 2)."""
+"""CLI: ``umpassadder bdd`` and ``umpassadder prove`` (good runs; wrong copies of the
+product's networks reported as counterexamples, exit 1; bad input -> exit 2)."""
 import subprocess
 import sys
 
 import pytest
 
+from faults.networks import cut_net, drop_complement, swap_select_and_data
 from umpassadder.cli import main
+from umpassadder.commands import prove_cmd
 
 
 def run_cli(*args: str) -> subprocess.CompletedProcess:
@@ -21,9 +24,10 @@ def run_cli(*args: str) -> subprocess.CompletedProcess:
     ["prove", "adder4"],
     ["prove", "csa0"],
     ["prove", "ripple99"],
-    ["prove", "csa4", "--fault", "melt"],
     ["prove", "csa4", "--style", "pmos"],
-    ["prove", "csa1", "--fault", "cut-c2-float"],
+    ["prove", "csa4", "--fault", "melt"],
+    ["prove", "csa4", "--fault", "swap-select-data"],
+    ["prove", "--fault", "drop-complement", "ripple4"],
 ], ids=lambda a: " ".join(a))
 def test_bad_input_exit_2_one_line(args):
     proc = run_cli(*args)
@@ -66,17 +70,42 @@ def test_prove_ok(name, style, capsys):
     assert out.splitlines()[-1].startswith("PROVED")
 
 
-@pytest.mark.parametrize("fault", ["swap-select-data", "cut-c2-float", "cut-c2-tie0",
-                                   "cut-c2-tie1", "drop-complement"])
-def test_prove_faults_exit_1(fault, capsys, record_property):
-    assert main(["prove", "csa4", "--fault", fault]) == 1
+def test_fault_option_is_gone():
+    """``--fault`` is no option of the product: argparse refuses it in one line."""
+    proc = run_cli("prove", "csa4", "--fault", "cut-c2-float")
+    assert proc.returncode == 2
+    assert proc.stderr == "umpassadder: error: unrecognized arguments: --fault cut-c2-float\n"
+    assert proc.stdout == ""
+
+
+DAMAGES = {
+    "swap-select-data": swap_select_and_data,
+    "cut-c2-float": lambda n: cut_net(n, "C2", "float"),
+    "cut-c2-tie0": lambda n: cut_net(n, "C2", "tie0"),
+    "cut-c2-tie1": lambda n: cut_net(n, "C2", "tie1"),
+    "drop-complement": drop_complement,
+}
+
+
+@pytest.mark.parametrize("style", ["nmos", "tg"])
+@pytest.mark.parametrize("name,damage", [("csa4", d) for d in DAMAGES]
+                         + [("ripple4", "drop-complement")])
+def test_prove_damaged_network_exit_1(name, damage, style, capsys, monkeypatch,
+                                      record_property):
+    """``prove`` on a wrong copy of the network the product builds (tests/faults/networks.py):
+    a counterexample on the last line, exit 1."""
+    real = prove_cmd.build_network
+    built = []
+
+    def damaged(*args, **kw):
+        net = real(*args, **kw)
+        built.append(net)
+        return DAMAGES[damage](net)
+    monkeypatch.setattr(prove_cmd, "build_network", damaged)
+    assert main(["prove", name, "--style", style]) == 1
+    assert built and built[0].name == f"{name}-{style}"
     last = capsys.readouterr().out.splitlines()[-1]
     assert last.startswith("COUNTEREXAMPLE: A=") and " B=" in last and " C0=" in last
     assert " expected " in last and " got " in last
-    record_property("caught", f"csa4 network fault {fault}: z3 prove: {last[:120]}")
-
-
-def test_prove_fault_subprocess_exit_1():
-    proc = run_cli("prove", "ripple4", "--style", "tg", "--fault", "drop-complement")
-    assert proc.returncode == 1
-    assert "COUNTEREXAMPLE" in proc.stdout and "Traceback" not in proc.stderr
+    record_property("caught", f"{name} {style} network, copy with {damage}: z3 prove: "
+                              f"{last[:120]}")

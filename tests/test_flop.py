@@ -1,6 +1,7 @@
 """The positive-edge D flip-flop umpa_dfxtp_x1: layout checks, the clocked bench after
 extraction at tt and ss, its Liberty characterisation and Verilog model, and the two
-planted faults (the slave latch's clock cut off; the slave clocked on the master's phase).
+faults of tests/faults/cells.py on copies of its layout that the checks must catch:
+(f) the slave latch's clock cut off, (g) the slave clocked on the master's phase.
 
 The bounds below come from what a flip-flop must do or from device physics, each with
 why; none is a measured number copied back.
@@ -86,18 +87,19 @@ def test_cdl_proof_proves_the_two_latches():
 @pytest.fixture(scope="module")
 def runs(cells_run, cell_faults, cell_liberty):  # type: ignore[no-untyped-def]
     """Everything here comes from the session's shared runs: the layout checks and the
-    clocked benches from ``check cells`` (conftest ``cells_run``), the planted faults
-    (f), (g) from ``check faults`` (``cell_faults``), and the Liberty characterisation
+    clocked benches from ``check cells`` (conftest ``cells_run``), the faults (f), (g)
+    from tests/faults/cells.py (``cell_faults``), and the Liberty characterisation
     at tt and ss from ``umpassadder liberty`` (``cell_liberty``: the FlopChar the flop's
     cell group was written from)."""
     require_tools("magic", "netgen", "klayout", "ngspice", "sta", "iverilog", "vvp")
     from umpassadder.verify.cells_check import STATIC_CHECKS
-    from umpassadder.verify.faults import FAULTS
+    from faults.cells import FAULTS
     static = [r for r in cells_run.results if r.item == NAME and r.check in STATIC_CHECKS]
     out = {"static": (static, cells_run.infos[NAME])}
     out.update({("sim", c): cells_run.sims[(NAME, c)] for c in CORNERS})
-    _rc, _out, flt = cell_faults
-    out.update({("fault", f.key): r for f, r in zip(FAULTS, flt) if f.cell == NAME})
+    keys = [f.key for f in FAULTS if f.cell == NAME]
+    assert keys == ["f", "g"], keys
+    out.update({("fault", k): cell_faults[k] for k in keys})
     _paths, chars = cell_liberty
     for c in CORNERS:
         raw = next(x for x in chars[c] if x.name == NAME)

@@ -1,4 +1,4 @@
-"""The fixed list of LVS damages (tests/lvs_damage.py) on a copy of every cell's hand CDL
+"""The fixed list of LVS damages (tests/faults/lvs.py) on a copy of every cell's hand CDL
 and of every slice's CDL: LVS alone (``cells_check.lvs_cell``, ``slice_checks.lvs_check``)
 must fail each "past" and "swap" copy and match the undamaged copy and each "inside"
 copy.
@@ -32,7 +32,7 @@ from umpassadder.verify.lvs import verdict
 from umpassadder.verify.result import CheckResult
 from umpassadder.verify.slice_checks import lvs_check, search_dirs
 
-import lvs_damage as D
+from faults import lvs as D
 from tool_required import require_tools
 
 # netgen's and the step's words for "did not run to a verdict" (verify.lvs.verdict)

@@ -2,7 +2,7 @@
 
 The macro is built once per session (conftest ``macro_build``).  Sign-off: the tiling of
 its seams, Magic DRC, the kit deck, the relaxed deck, single cuts, LVS against its CDL
-(``verify.macro_checks``).  Faults, on copies (tests/macro_faults.py): the C4 select cut
+(``verify.macro_checks``).  Faults, on copies (tests/faults/macro.py): the C4 select cut
 inside the macro, and every contact of one pass-node diffusion in block 1 removed; each
 must fail LVS and give a wrong sum or carry in ngspice on the bench's fixed vectors.
 """
@@ -15,7 +15,7 @@ from pathlib import Path
 import pytest
 
 MACRO = "csa8_hybrid"      # the macro conftest.macro_build builds
-from macro_faults import copy_macro, cut_carry, open_diffusion
+from faults.macro import copy_macro, cut_carry, open_diffusion
 from umpassadder.errors import UserError
 from umpassadder.macros import netlists
 from umpassadder.macros.macro import Macro, parse_name
@@ -136,7 +136,7 @@ def test_planted_fault_caught(kind, macro_build, tmp_path, record_property):
     lvs = lvs_check(MACRO, cp, cp / f"{MACRO}.cdl", tmp_path / "lvs")
     sim = _simulate(cp, tmp_path)
     record_property("fault", f"{what}: LVS {'fails' if not lvs.ok else 'PASSES'}; ngspice "
-                             f"{len(sim.wrong)} wrong of {sim.vectors}")
+                             f"{len(sim.wrong)} wrong outputs in {sim.vectors} vectors")
     assert not lvs.ok, f"{what}: LVS still matches ({lvs.detail})"
     assert sim.wrong, f"{what}: every output right on {sim.vectors} vectors"
 

@@ -191,21 +191,21 @@ def _netlist(tmp_path: Path, body: str, name: str = "n.spice") -> Path:
     return p
 
 
-def test_extraction_faults_and_capacitance(tmp_path: Path):
+def test_extraction_problems_and_capacitance(tmp_path: Path):
     fet = "sky130_fd_pr__nfet_g5v0d10v5"
     good = _netlist(tmp_path, f"X0 Y.t0 A.t0 VGND.t0 x.VNB.t0 {fet} ad=0.4 pd=2 as=0.4 ps=2 "
                               "w=1.1 l=0.5\nR0 Y Y.t0 10\nR1 A A.t0 10\nR2 VGND VGND.t0 5\n"
                               "R3 VGND x.VNB.t0 500\nC0 Y VGND.n3 2f\nC1 A Y 1f\n"
                               "C2 VPWR VGND 7f\nC3 x.VNB.t0 VPWR.t1 3f\n", "good.spice")
-    assert macroext.extraction_faults(good) == []
+    assert macroext.extraction_problems(good) == []
     assert mr.capacitance(good) == pytest.approx((0.003, 0.013))
     floating = good.read_text().replace("R3 VGND x.VNB.t0 500\n", "")
     (tmp_path / "f.spice").write_text(floating)
     assert any("body x.VNB.t0 reaches no port" in f
-               for f in macroext.extraction_faults(tmp_path / "f.spice"))
+               for f in macroext.extraction_problems(tmp_path / "f.spice"))
     bare = good.read_text().replace("ad=0.4 pd=2 as=0.4", "ad=0 pd=0 as=0")
     (tmp_path / "b.spice").write_text(bare)
-    assert macroext.extraction_faults(tmp_path / "b.spice") == [
+    assert macroext.extraction_problems(tmp_path / "b.spice") == [
         "1 of 1 transistors have no source / drain area"]
     (tmp_path / "g.spice").write_text(good.read_text().replace("C1 A Y 1f", "C1 A Y lots"))
     with pytest.raises(CheckFailed, match="not understood"):
@@ -248,7 +248,7 @@ def test_one_style_placed_by_openroad(tmp_path: Path, record_property):
     assert p.ok, [r.line() for r in p.block.results if not r.ok]
     assert p.bits == 8 and p.transistors == m.transistor_count()
     assert p.area_um2 == pytest.approx(p.cell_area_um2 / synth_block.UTILISATION, rel=0.25)
-    assert p.extracted is not None and macroext.extraction_faults(p.extracted) == []
+    assert p.extracted is not None and macroext.extraction_problems(p.extracted) == []
     sig, tot = mr.capacitance(p.extracted)
     assert 0 < sig < tot
     record_property("macro8", f"csa8_hybrid_placed: core {p.area_um2:.0f} um^2, "

@@ -270,7 +270,7 @@ def test_extraction_keeps_every_transistors_source_drain_area(signoff, macro_bui
     with ad = as = 0): the sign-off's netlist is the flattened layout's, one subcircuit
     holding every transistor of the macro, each with source and drain area and
     perimeter, every body on a supply."""
-    from umpassadder.sim.macroext import extraction_faults
+    from umpassadder.sim.macroext import extraction_problems
     _prep, _res, out = signoff
     netlist = out / "extract" / f"{MACRO}.rc.spice"
     text = netlist.read_text()
@@ -281,7 +281,7 @@ def test_extraction_keeps_every_transistors_source_drain_area(signoff, macro_bui
     assert len(fets) == want
     bare = [f for f in fets if min(f["ad"], f["as"], f["pd"], f["ps"]) <= 0]
     assert bare == [], f"{len(bare)} of {len(fets)} transistors without source / drain area"
-    assert extraction_faults(netlist) == []
+    assert extraction_problems(netlist) == []
     assert "blk1.x5." in text and "/" not in text.split(f".subckt {MACRO}_layout", 1)[1]
 
 

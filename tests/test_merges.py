@@ -1,16 +1,20 @@
 """Shared edge contacts: which edges agree (slices/edges.py), that CP-SAT shares them in
 the built slices wherever the netlist allows, and that every agreeing pair of cells,
-drawn sharing its contact, is clean in Magic DRC and netgen LVS (verify/merges.py), with
-the planted faults that must be caught."""
+drawn sharing its contact, is clean in Magic DRC and netgen LVS (verify/merges.py); and
+that LVS and DRC fail on edited copies of a written array (a schematic whose edge nets
+are kept apart, a layout whose right cell is unmirrored into a pair the edges refuse)."""
 from __future__ import annotations
 
+import re
+import shutil
+import time
 from pathlib import Path
 
 import pytest
 
 from umpassadder.slices import merge as merging
 from umpassadder.slices.abstract import abstract
-from umpassadder.slices.edges import compatible
+from umpassadder.slices.edges import SUPPLIES, compatible
 from umpassadder.slices.placement import Placement
 from umpassadder.slices.problem import build_problem
 from umpassadder.slices.slice import SLICE_NAMES, Slice
@@ -100,16 +104,87 @@ def test_every_agreeing_pair_is_drc_and_lvs_clean(tmp_path: Path) -> None:
     assert res[0].figures["pairs"] >= 50
 
 
+def _signal_pair() -> merges.Pair:
+    """The first agreeing pair whose shared contact is a signal (not a supply)."""
+    for p in merges.candidate_pairs():
+        pin = _right(p.left, p.left_flip).name
+        if pin not in SUPPLIES and "/" not in pin:
+            return p
+    raise AssertionError("no agreeing pair shares a signal contact")
+
+
+def _split_edge_net(cdl: str) -> str:
+    """The schematic with the right cell of pair 0 on a net of its own (``m0x``) where the
+    layout's shared contact joins it to the left cell's (``m0``)."""
+    lines = cdl.splitlines()
+    k = next(i for i, ln in enumerate(lines) if ln.startswith("Xp0b "))
+    words = lines[k].split()
+    assert words.count("m0") == 1, lines[k]
+    lines[k] = " ".join("m0x" if w == "m0" else w for w in words)
+    return "\n".join(lines) + "\n"
+
+
+def _unmirror(mag: str, inst: str) -> str:
+    """The .mag with instance ``inst`` (placed mirrored in x) placed unmirrored over the
+    same columns."""
+    m = re.search(rf"^use \S+\s+{inst}\ntimestamp \d+\ntransform -1 0 (-?\d+) 0 1 (-?\d+)\n"
+                  rf"box (-?\d+) -?\d+ (-?\d+) -?\d+$", mag, re.M)
+    assert m, f"no mirrored use {inst}"
+    c, f, x0, x1 = (int(v) for v in m.groups())
+    old = f"transform -1 0 {c} 0 1 {f}"
+    start = m.start() + m.group(0).index(old)
+    return mag[:start] + f"transform 1 0 {c - x0 - x1} 0 1 {f}" + mag[start + len(old):]
+
+
+def _copy(written: Path, to: Path) -> Path:
+    """A copy of the files ``write_array`` wrote (nothing run on them yet)."""
+    shutil.copytree(written, to)
+    return to
+
+
 @pytest.mark.slow
-@pytest.mark.parametrize("fault", merges.FAULTS)
-def test_merge_faults_are_caught(tmp_path: Path, fault: str, record_property) -> None:  # type: ignore[no-untyped-def]
+def test_lvs_catches_a_contact_joining_two_nets(tmp_path: Path, record_property) -> None:  # type: ignore[no-untyped-def]
+    """A pair sharing a signal contact, written by the product; in a copy, the schematic
+    keeps the two cells' edge nets apart while the layout joins them: LVS fails on the
+    copy, Magic DRC of the layout stays clean (it is the same layout), and the written
+    array itself matches."""
     require_tools("magic", "netgen")
-    res = {r.check: r for r in merges.check(tmp_path / fault, fault=fault)}
-    if fault == "nets":          # the layout joins what the schematic keeps apart
-        assert not res["lvs"].ok and res["magic-drc"].ok, res
-        how = res["lvs"].detail
-    else:                        # a pair the edges refuse: Magic sees why
-        assert not res["magic-drc"].ok, res
-        assert not compatible(_right("umpa_inv_x1", True), {}, _left("umpa_rinv_x1"), {})
-        how = res["magic-drc"].detail
-    record_property("caught", f"merge fault {fault}: {how[:160]}")
+    p = _signal_pair()
+    top, dirs, _cdl = merges.write_array([p], tmp_path / "written", "merge_pair0", labels=True)
+    edited = _copy(tmp_path / "written", tmp_path / "edited")
+    cdl = edited / f"{top}.cdl"
+    cdl.write_text(_split_edge_net(cdl.read_text()))
+    t0 = time.monotonic()
+    bad = merges.pair_lvs(top, dirs, cdl, edited)
+    secs = time.monotonic() - t0
+    assert not bad.ok and not bad.match, bad.summary()
+    drc = merges.array_drc(top, [*dirs.values(), edited], edited, 1)
+    assert drc.ok, drc.detail
+    good = merges.pair_lvs(top, dirs, tmp_path / "written" / f"{top}.cdl", tmp_path / "written")
+    assert good.ok, good.summary()
+    record_property("caught", f"merge pair {p.tag}, schematic copy with its edge nets kept "
+                              f"apart: netgen LVS ({secs:.1f} s): {bad.summary()[:140]}")
+
+
+@pytest.mark.slow
+def test_drc_catches_a_pair_the_edges_refuse(tmp_path: Path, record_property) -> None:  # type: ignore[no-untyped-def]
+    """An inverter (mirrored) sharing VPWR with a mirrored keeper, written by the product
+    and DRC clean; in a copy of the layout the keeper is unmirrored over the same columns,
+    so its narrow VPWR contact meets the inverter's wide one: the edges refuse that pair,
+    and Magic DRC fails on the copy (the keeper gate's end cap within the
+    poly-to-diffusion spacing of the wide diffusion)."""
+    require_tools("magic")
+    agree = merges.Pair("umpa_inv_x1", True, "umpa_rinv_x1", True)
+    assert agree in merges.candidate_pairs()
+    assert not compatible(_right("umpa_inv_x1", True), {}, _left("umpa_rinv_x1"), {})
+    top, dirs, _cdl = merges.write_array([agree], tmp_path / "written")
+    edited = _copy(tmp_path / "written", tmp_path / "edited")
+    mag = edited / f"{top}.mag"
+    mag.write_text(_unmirror(mag.read_text(), "p0b"))
+    bad = merges.array_drc(top, [*dirs.values(), edited], edited, 1)
+    assert not bad.ok and "poly.4" in bad.detail, bad.detail     # poly to diffusion
+    good = merges.array_drc(top, [*dirs.values(), tmp_path / "written"], tmp_path / "written", 1)
+    assert good.ok, good.detail
+    record_property("caught", f"merge pair umpa_inv_x1(m)+umpa_rinv_x1, layout copy with the "
+                              f"keeper unmirrored: Magic DRC ({bad.seconds:.1f} s): "
+                              f"{bad.detail[bad.detail.index('DRC errors'):][:200]}")

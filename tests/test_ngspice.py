@@ -1,7 +1,16 @@
-"""The ngspice runner: one thread per process (callers run many decks in parallel)."""
+"""The ngspice runner: one thread per process (callers run many decks in parallel); a
+crash, a deck error, a time-out or a raw file missing or garbled is a failure."""
 from __future__ import annotations
 
+import os
+import subprocess
 from pathlib import Path
+
+import numpy as np
+import pytest
+
+from tool_required import require_tools
+from umpassadder.errors import CheckFailed
 
 from umpassadder.sim import ngspice
 
@@ -107,3 +116,80 @@ def test_read_raw_garbled_is_a_check_failure(tmp_path: Path) -> None:
             ngspice.read_raw(tmp_path / f"{name}.raw")
     with pytest.raises(CheckFailed):
         ngspice.read_raw(tmp_path / "nosuch.raw")
+
+
+# --- a run or its output damaged: always a failure (see tests/test_garbled_inputs.py) --
+
+def _fake_ngspice(tmp_path: Path, monkeypatch: pytest.MonkeyPatch, body: str) -> None:
+    exe = tmp_path / "bin" / "ngspice"
+    exe.parent.mkdir(exist_ok=True)
+    exe.write_text("#!/bin/sh\n" + body + "\n")
+    exe.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{exe.parent}{os.pathsep}{os.environ['PATH']}")
+
+
+RAW_DECK_OF = ("* raw\nV1 a 0 PWL(0 0 1n 1)\nR1 a 0 1k\n.control\nset filetype={}\n"
+            "tran 0.1n 2n\nwrite t.raw time v(a)\n.endc\n.end\n")
+
+
+@pytest.mark.parametrize("body, why", [
+    ('echo "segmentation fault" >&2\nexit 139', "exit code 139"),
+    ("exit 0", "wrote no t.raw"),
+    ('echo "Error: unknown subckt: xbad"\nexit 0', "unknown subckt"),
+], ids=["crash", "no-raw", "error-line"])
+def test_ngspice_crash_or_no_output_fails(body: str, why: str, tmp_path: Path,
+                                          monkeypatch: pytest.MonkeyPatch) -> None:
+    _fake_ngspice(tmp_path, monkeypatch, body)
+    with pytest.raises(CheckFailed, match=why):
+        ngspice.run_deck(RAW_DECK_OF.format("binary"), tmp_path / "w", "t", raw="t.raw")
+
+
+def test_ngspice_time_out_fails_and_ends_the_process(tmp_path: Path,
+                                                     monkeypatch: pytest.MonkeyPatch) -> None:
+    """The run's bound is the deck's wall-clock ``timeout`` (seconds, per run_deck call)."""
+    _fake_ngspice(tmp_path, monkeypatch, "exec sleep 60")
+    run = ngspice.start_deck(RAW_DECK_OF.format("binary"), tmp_path / "w", "t", raw="t.raw",
+                             timeout=1)
+    with pytest.raises(CheckFailed, match="timed out after 1 s"):
+        run.result()
+    assert run.proc.poll() is not None
+
+
+def test_ngspice_deck_error_fails(tmp_path: Path) -> None:
+    require_tools("ngspice")
+    with pytest.raises(CheckFailed, match="ngspice failed"):
+        ngspice.run_deck("* bad\nX1 a 0 nosuchsubckt\nR1 a 0 1k\n.control\nop\n.endc\n.end\n",
+                         tmp_path / "sub", "t")
+    with pytest.raises(CheckFailed, match="wrote no t.raw"):
+        ngspice.run_deck(RAW_DECK_OF.format("binary").replace("write t.raw", "write u.raw"),
+                         tmp_path / "other", "t", raw="t.raw")
+
+
+def test_ngspice_raw_garbled_fails(tmp_path: Path) -> None:
+    """Beside the cut / empty / headless / no-points / missing cases above: a header
+    that disagrees with the data, a value that is no number, a variable line garbled."""
+    require_tools("ngspice")
+    ngspice.run_deck(RAW_DECK_OF.format("binary"), tmp_path / "b", "t", raw="t.raw")
+    ngspice.run_deck(RAW_DECK_OF.format("ascii"), tmp_path / "a", "t", raw="t.raw")
+    binary = (tmp_path / "b" / "t.raw").read_bytes()
+    ascii_ = (tmp_path / "a" / "t.raw").read_text()
+    good = {"binary": ngspice.read_raw(tmp_path / "b" / "t.raw"),
+            "ascii": ngspice.read_raw(tmp_path / "a" / "t.raw")}
+    npoints = len(good["binary"]["time"])
+    assert npoints > 2 and len(good["ascii"]["time"]) > 2
+    start = binary.index(b"Binary:\n") + len(b"Binary:\n")
+    last_point = ascii_.rindex(f"\n {len(good['ascii']['time']) - 1}\t")
+    cases = {
+        "fewer-points": binary.replace(f"No. Points: {npoints}".encode(),
+                                       f"No. Points: {npoints - 1}".encode()),
+        "nan": binary[:start] + np.array([np.nan]).astype("<f8").tobytes() + binary[start + 8:],
+        "variable-line": binary.replace(b"\t1\tv(a)", b"\tv(a)"),
+        "ascii-last-point": ascii_[:last_point + 1].encode(),
+        "ascii-number": ascii_.replace("e-13", "e-1x", 1).encode(),
+    }
+    assert all(v != (ascii_.encode() if k.startswith("ascii") else binary)
+               for k, v in cases.items())
+    for name, data in cases.items():
+        (tmp_path / f"{name}.raw").write_bytes(data)
+        with pytest.raises(CheckFailed, match="raw file"):
+            ngspice.read_raw(tmp_path / f"{name}.raw")

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from umpassadder.cells.library import CELL_NAMES, spec
-from umpassadder.sim import magedit
+from faults import magedit
 from umpassadder.tech import layers as L
 from umpassadder.verify import magic_flow as mf
 from umpassadder.verify import notaps

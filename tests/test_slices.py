@@ -1,25 +1,35 @@
 """Slices: mapping, proof before layout, CP-SAT place and route, layout checks, stacks,
-planted faults, and the build command's handling of bad input."""
+the fixed list of faults on every slice (tests/faults/slices.py), and the build command's
+handling of bad input."""
 from __future__ import annotations
 
-import re
-
 import json
+import logging
+import re
 import subprocess
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
+from faults import slices as F
+from faults.networks import swap_select_and_data
+from faults.slices import FaultRun
+from session_cache import shared
+from umpassadder import cores
 from umpassadder.errors import CheckFailed, UserError
 from umpassadder.logic.adder import adder
-from umpassadder.logic.switchnet import swap_select_and_data
 from umpassadder.slices.mapping import map_diagram
 from umpassadder.slices.slice import SLICE_NAMES, Slice
 from umpassadder.logic.bdd import build_adder_bdd
 from umpassadder.logic.replace import replace_isomorphic
 
 UMPA = [sys.executable, "-m", "umpassadder.cli"]
+FAULT_CASES = [(s, f) for s in SLICE_NAMES for f in F.FAULTS]
+
+log = logging.getLogger(__name__)
 
 
 @pytest.fixture(scope="session")
@@ -107,14 +117,39 @@ def test_placement_saved_reloads_and_is_deterministic(built: tuple[Path, list]) 
     assert again.placement and again.placement.width == first["width"]
 
 
-@pytest.mark.slow
-def test_slice_faults(built: tuple[Path, list], record_property) -> None:  # type: ignore[no-untyped-def]
-    from umpassadder.verify.slices_check import slice_faults
+@pytest.fixture(scope="session")
+def fault_runs(built: tuple[Path, list], tmp_path_factory: pytest.TempPathFactory,
+               worker_id: str) -> dict[tuple[str, str], FaultRun]:
+    """Every (slice, fault) of FAULT_CASES, once per test session (whichever xdist worker
+    asks first; ``session_cache.shared``): the cases side by side in one thread pool, each
+    in a folder of its own (<slice>/<fault>), each Magic, netgen or KLayout process
+    holding a tool slot."""
     out, _ = built
-    res = {r.check: r for r in slice_faults(out)}
-    for key in ("fault-c2-cut", "fault-no-contact", "fault-one-cut"):
-        assert res[key].ok, res[key].detail
-        record_property("caught", f"slice {key} ({res[key].item}): {res[key].detail}")
+
+    def compute(root: Path) -> dict[tuple[str, str], FaultRun]:
+        t0 = time.perf_counter()
+        with ThreadPoolExecutor(cores.jobs(tasks=len(FAULT_CASES))) as ex:
+            runs = list(ex.map(lambda c: F.run_fault(c[0], c[1], out, root / c[0] / c[1]),
+                               FAULT_CASES))
+        log.info("slice faults: %d cases in %.1f s", len(runs), time.perf_counter() - t0)
+        return {(r.slice, r.fault): r for r in runs}
+    return shared(tmp_path_factory, worker_id, "slice_faults", compute, "slices")
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("name,fault", FAULT_CASES, ids=[f"{s}-{f}" for s, f in FAULT_CASES])
+def test_slice_fault_caught(fault_runs: dict, built: tuple[Path, list], name: str, fault: str,
+                            record_property) -> None:  # type: ignore[no-untyped-def]
+    """C2 cut and no-contact fail LVS, one-cut matches with one more single cut
+    (tests/faults/slices.py); the undamaged slice's own LVS matched (so a failure comes
+    from the damage)."""
+    run = fault_runs[(name, fault)]
+    head = f"slice {name} {fault} ({run.what})"
+    assert not run.error, f"{head}: {run.error}"
+    own = [r for r in built[1] if (r.check, r.item) == ("lvs", name)]
+    assert own and own[0].ok, f"{head}: the undamaged slice fails LVS itself"
+    assert run.caught, f"{head}: NOT caught (must: {F.EXPECT[fault]}): {run.detail}"
+    record_property("caught", f"{head}: {run.by} [{run.seconds:.1f} s]")
 
 
 def test_unknown_names_are_user_errors() -> None:

@@ -1,14 +1,15 @@
-"""Switch networks: generic element API, mapping from a BDD, z3 proof, planted faults."""
+"""Switch networks: generic element API, mapping from a BDD, z3 proof; wrong copies of the
+product's networks (tests/faults/networks.py) give counterexamples."""
 import pytest
 
+from faults.networks import cut_net, drop_complement, swap_select_and_data
 from umpassadder.errors import UserError
 from umpassadder.logic.adder import adder
 from umpassadder.logic.bdd import build_adder_bdd
 from umpassadder.logic.prove import COUNTEREXAMPLE, ERROR, PROVED, prove
 from umpassadder.logic.replace import replace_isomorphic
 from umpassadder.logic.switchnet import (
-    Network, cut_net, drop_complement, floating_nets, network_from_diagram, simulate,
-    structural_errors, swap_select_and_data)
+    Network, floating_nets, network_from_diagram, simulate, structural_errors)
 
 
 @pytest.fixture(scope="module")
@@ -53,7 +54,7 @@ def test_pass_node_per_bdd_node(csa4_diagram, style):
 
 
 @pytest.mark.parametrize("style", ["nmos", "tg"])
-@pytest.mark.parametrize("fault", [
+@pytest.mark.parametrize("damage", [
     lambda n: swap_select_and_data(n),
     lambda n: swap_select_and_data(n, data_pin="d1"),
     lambda n: cut_net(n, "C2", mode="float"),
@@ -61,9 +62,9 @@ def test_pass_node_per_bdd_node(csa4_diagram, style):
     lambda n: cut_net(n, "C2", mode="tie1"),
     lambda n: drop_complement(n),
 ], ids=["swap-d0", "swap-d1", "cut-float", "cut-tie0", "cut-tie1", "drop-complement"])
-def test_planted_faults_give_counterexamples(csa4_diagram, style, fault):
+def test_damaged_copies_give_counterexamples(csa4_diagram, style, damage):
     good = network_from_diagram(csa4_diagram, style)
-    bad = fault(good)
+    bad = damage(good)
     assert bad is not good and bad.elements != good.elements
     assert_real_counterexample(prove(bad, 4), bad, 4)
     assert prove(good, 4).status == PROVED  # the original is untouched
@@ -76,7 +77,7 @@ def test_cut_float_is_a_free_value(csa4_diagram):
     assert res.status == COUNTEREXAMPLE
 
 
-def test_faults_on_every_pass_node_of_ripple4(ripple4_diagram):
+def test_swaps_on_every_pass_node_of_ripple4(ripple4_diagram):
     good = network_from_diagram(ripple4_diagram, "tg")
     for el in [e for e in good.elements if e.kind == "tg"]:
         bad = swap_select_and_data(good, el.name)
@@ -155,13 +156,13 @@ def test_element_api_validation():
     assert net.element("i").output == "y"
 
 
-def test_fault_argument_errors(csa4_diagram):
+def test_damage_argument_errors(csa4_diagram):
     net = network_from_diagram(csa4_diagram, "tg")
-    with pytest.raises(UserError):
+    with pytest.raises(ValueError):
         cut_net(net, "NOPE")
-    with pytest.raises(UserError):
+    with pytest.raises(ValueError):
         cut_net(net, "C2", mode="sideways")
-    with pytest.raises(UserError):
+    with pytest.raises(ValueError):
         swap_select_and_data(net, "tie1")
     with pytest.raises(UserError):
         network_from_diagram(csa4_diagram, "pmos")

@@ -1,7 +1,9 @@
 """Command line: ``umpassadder <command> ...``.
 
 Each sub-command lives in its own module and registers itself through ``add_parser``;
-user errors become one line on stderr and exit code 2, never a traceback.
+user errors become one line on stderr and exit code 2, a failed check exit code 1, a
+missing tool (``errors.ToolMissing``, e.g. graphviz's dot for ``bdd --dot``) exit code 3:
+never a traceback.
 """
 from __future__ import annotations
 

@@ -1,4 +1,9 @@
-"""Errors a user can cause: the CLI prints them as one line and exits with code 2."""
+"""The errors the CLI turns into one line on stderr and an exit code (``cli.main``):
+
+UserError 2 (bad input), CheckFailed 1 (a check ran and failed, or could not decide),
+ToolMissing 3 (an external tool, e.g. magic, ngspice or graphviz's dot, is not on PATH,
+or a process-kit file is missing).  A missing tool is never a skip or a pass.
+"""
 
 
 class UserError(Exception):
@@ -6,7 +11,7 @@ class UserError(Exception):
 
 
 class CheckFailed(Exception):
-    """A verification step ran and found a fault (exit code 1)."""
+    """A verification step found an error, or could not run or decide (exit code 1)."""
 
 
 class ToolMissing(Exception):

@@ -9,7 +9,7 @@ from umpassadder.commands import userfiles
 from umpassadder.errors import CheckFailed
 from umpassadder.logic.adder import check_bits
 from umpassadder.logic.bdd import ORDERS, Diagram, build_adder_bdd
-from umpassadder.logic.bdddot import write_dot
+from umpassadder.logic.bdddot import dot_exe, write_dot
 from umpassadder.logic.bddtext import to_text
 from umpassadder.logic.bddverify import verify_diagram
 from umpassadder.logic.replace import replace_isomorphic
@@ -29,7 +29,8 @@ def add_parser(subparsers: argparse._SubParsersAction) -> None:
     p.add_argument("--order", required=True, help=" or ".join(ORDERS))
     p.add_argument("--replace-isomorphic", action="store_true",
                    help="apply partial-diagram replacement (paper sec. 3.1)")
-    p.add_argument("--dot", metavar="FILE", help="also write Graphviz (and a PNG next to it)")
+    p.add_argument("--dot", metavar="FILE", help="also write Graphviz and its PNG next to it (needs graphviz's dot: "
+                   "exit 3 without it)")
 
 
 def build(bits: int, order: str, replace: bool) -> Diagram:
@@ -42,13 +43,14 @@ def build(bits: int, order: str, replace: bool) -> Diagram:
 def run(args: argparse.Namespace) -> int:
     if args.dot:
         userfiles.writable_file(Path(args.dot), "--dot")
+        dot_exe()       # before anything is printed or written (ToolMissing: exit 3)
     d = build(args.bits, args.order, args.replace_isomorphic)
     res = verify_diagram(d, args.bits)
     print(to_text(d))
     print(res.summary())
     if args.dot:
         png = write_dot(d, args.dot)
-        log.info("wrote %s%s", args.dot, f" and {png}" if png else "")
+        log.info("wrote %s and %s", args.dot, png)
     if not res.ok:
         raise CheckFailed(res.summary())
     return 0

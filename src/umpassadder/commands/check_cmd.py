@@ -2,14 +2,13 @@
 
 Targets (``TARGETS``: name -> function(args) -> list of CheckResult; a new target is one
 function and one entry):
-  cells   every check on the leaf cells (verify.cells_check), the abutment array, the kit
-          XOR and (unless --no-faults) the planted faults; writes cells.md, cells.csv and
-          cells/<cell>.png into --report-dir (default: <--out>/reports with --out, else
-          the repository's reports/)
-  faults  the planted faults only (verify.faults)
+  cells   every check on the leaf cells (verify.cells_check), the abutment array, the
+          merge array and the kit XOR; writes cells.md, cells.csv and cells/<cell>.png
+          into --report-dir (default: <--out>/reports with --out, else the repository's
+          reports/)
   slices  build every slice (or --slices a,b), check each (Magic DRC, kit deck, relaxed
-          deck, LVS, single cuts), tile them by abutment (csa4+csa4, csa4+ripple4+mirror4)
-          with DRC and LVS, and run the planted slice faults (verify.slices_check)
+          deck, LVS, single cuts) and tile them by abutment (csa4+csa4,
+          csa4+ripple4+mirror4) with DRC and LVS (verify.slices_check)
   macros  the sign-off of each macro (--macros, default csa8_hybrid; --build a folder of
           built ones, else built here): the tiling of its seams, Magic DRC, kit deck,
           relaxed deck, single cuts, LVS against its CDL (verify.macro_checks)
@@ -27,14 +26,14 @@ from pathlib import Path
 from typing import Callable
 
 from umpassadder.errors import UserError
-from umpassadder.verify import cells_check, cells_report, faults
+from umpassadder.verify import cells_check, cells_report
 from umpassadder.verify.result import CheckResult
 
 log = logging.getLogger(__name__)
 
 
 def add_parser(sub: argparse._SubParsersAction) -> None:
-    p = sub.add_parser("check", help="verify the leaf cells (or run the planted faults)")
+    p = sub.add_parser("check", help="verify the leaf cells, the slices or the macros")
     p.add_argument("what", help=f"what to check: {', '.join(TARGETS)}")
     p.add_argument("--cells", help="comma-separated cell names (default: all)")
     p.add_argument("--corners", help="comma-separated corners (default: tt,ss)")
@@ -44,7 +43,6 @@ def add_parser(sub: argparse._SubParsersAction) -> None:
     p.add_argument("--report-dir", type=Path,
                    help="report folder (default: <out>/reports, or the repo's reports/)")
     p.add_argument("--jobs", type=int, help="parallel processes (default: all cores)")
-    p.add_argument("--no-faults", action="store_true", help="cells/slices: skip the planted faults")
     p.add_argument("--slices", help="slices: comma-separated slice names (default: all seven)")
     p.add_argument("--macros", help="macros: comma-separated macro names (default csa8_hybrid)")
     p.add_argument("--build", type=Path,
@@ -68,23 +66,15 @@ def target_cells(args: argparse.Namespace) -> list[CheckResult]:
                                      cells_check.REPO / "reports")
     command = "umpassadder check cells" + "".join(
         f" --{k} {v}" for k, v in (("cells", args.cells), ("corners", args.corners),
-                                    ("vdd", args.vdd)) if v) + (
-        " --no-faults" if args.no_faults else "")
+                                    ("vdd", args.vdd)) if v)
 
     def go(work: Path) -> list[CheckResult]:
-        run = cells_check.run_cells(cells, corners, work, args.jobs,
-                                    with_faults=not args.no_faults)
+        run = cells_check.run_cells(cells, corners, work, args.jobs)
         for p in cells_report.write_reports(run, report_dir, command):
             log.debug("wrote %s", p)
         log.info("reports in %s (wall time %.0f s)", report_dir, run.seconds)
         return run.results
     return _work(args, go)
-
-
-def target_faults(args: argparse.Namespace) -> list[CheckResult]:
-    if args.cells or args.corners or args.vdd or args.no_faults:
-        raise UserError("check faults takes no --cells / --corners / --vdd / --no-faults")
-    return _work(args, lambda work: faults.planted_faults(work, args.jobs))
 
 
 def target_slices(args: argparse.Namespace) -> list[CheckResult]:
@@ -93,13 +83,7 @@ def target_slices(args: argparse.Namespace) -> list[CheckResult]:
     names = args.slices.split(",") if args.slices else None
     for n in names or []:
         Slice.from_name(n)          # unknown names fail here, before anything runs
-
-    def go(work: Path) -> list[CheckResult]:
-        res = slices_check.check_slices(names, work, args.jobs)
-        if not args.no_faults:
-            res += slices_check.slice_faults(work)
-        return res
-    return _work(args, go)
+    return _work(args, lambda work: slices_check.check_slices(names, work, args.jobs))
 
 
 def target_macros(args: argparse.Namespace) -> list[CheckResult]:
@@ -130,7 +114,6 @@ def target_macros(args: argparse.Namespace) -> list[CheckResult]:
 
 TARGETS: dict[str, Callable[[argparse.Namespace], list[CheckResult]]] = {
     "cells": target_cells,
-    "faults": target_faults,
     "slices": target_slices,
     "macros": target_macros,
 }

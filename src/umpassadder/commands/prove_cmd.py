@@ -1,7 +1,7 @@
 """``umpassadder prove``: z3 proofs.
 
-* ``prove csa4 [--style nmos] [--fault F]``: the pass-element network of an adder BDD
-  (optionally damaged); exit 0 PROVED, 1 otherwise.
+* ``prove csa4 [--style nmos]``: the pass-element network of an adder BDD; exit 0
+  PROVED, 1 otherwise (a counterexample or a structural error printed).
 * ``prove --cells [CELL ...] [--cdl FILE]``: every (or the named) leaf cell from its
   hand-written CDL transistors (``--cdl``: prove that file instead, one cell only).
 * ``prove <slice> --transistors``: a slice's flat transistors against the adder.
@@ -13,8 +13,6 @@ from __future__ import annotations
 import argparse
 import logging
 import re
-from typing import Callable
-
 from pathlib import Path
 
 from umpassadder.errors import CheckFailed, UserError
@@ -23,21 +21,12 @@ from umpassadder.logic.bdd import Diagram, build_adder_bdd
 from umpassadder.logic.bddverify import verify_diagram
 from umpassadder.logic.prove import prove
 from umpassadder.logic.replace import replace_isomorphic
-from umpassadder.logic.switchnet import (
-    STYLES, Network, cut_net, drop_complement, network_from_diagram, swap_select_and_data)
+from umpassadder.logic.switchnet import STYLES, Network, network_from_diagram
 
 log = logging.getLogger(__name__)
 
 MIN_BITS = 1
 MAX_BITS = 32
-
-FAULTS: dict[str, Callable[[Network], Network]] = {
-    "swap-select-data": swap_select_and_data,
-    "cut-c2-float": lambda n: cut_net(n, "C2", "float"),
-    "cut-c2-tie0": lambda n: cut_net(n, "C2", "tie0"),
-    "cut-c2-tie1": lambda n: cut_net(n, "C2", "tie1"),
-    "drop-complement": drop_complement,
-}
 
 
 def add_parser(subparsers: argparse._SubParsersAction) -> None:
@@ -48,7 +37,6 @@ def add_parser(subparsers: argparse._SubParsersAction) -> None:
                    help=f"ripple<N> or csa<N>, N = {MIN_BITS}..{MAX_BITS}; a slice name "
                    "with --transistors")
     p.add_argument("--style", help=" or ".join(STYLES) + " (default nmos)")
-    p.add_argument("--fault", help="plant a fault: " + ", ".join(FAULTS))
     p.add_argument("--cells", nargs="*", metavar="CELL",
                    help="prove leaf cells from their CDL transistors (none listed: all)")
     p.add_argument("--cdl", type=Path, help="with --cells CELL: prove this CDL file instead")
@@ -72,16 +60,11 @@ def diagram_for(name: str) -> Diagram:
     return d
 
 
-def build_network(name: str, style: str = "nmos", fault: str | None = None) -> Network:
-    """Network ``name`` in ``style`` with an optional planted fault."""
+def build_network(name: str, style: str = "nmos") -> Network:
+    """Network ``name`` in ``style``."""
     if style not in STYLES:
         raise UserError(f"unknown style {style!r} (choose {' or '.join(STYLES)})")
-    if fault is not None and fault not in FAULTS:
-        raise UserError(f"unknown fault {fault!r} (choose {', '.join(FAULTS)})")
-    net = network_from_diagram(diagram_for(name), style, name=f"{name}-{style}")
-    if fault and fault.startswith("cut-c2") and not net.loads("C2"):
-        raise UserError(f"{name} has no net C2 to cut (try csa4, csa8 or ripple<N> with N >= 3)")
-    return FAULTS[fault](net) if fault else net
+    return network_from_diagram(diagram_for(name), style, name=f"{name}-{style}")
 
 
 def run_cells(names: list[str], cdl: Path | None) -> int:
@@ -116,9 +99,9 @@ def run_slice(name: str) -> int:
 
 def run(args: argparse.Namespace) -> int:
     if args.cells is not None or args.transistors:
-        if args.style or args.fault:
-            raise UserError("--style and --fault apply to network proofs, not to "
-                            "--cells / --transistors")
+        if args.style:
+            raise UserError("--style applies to network proofs, not to --cells / "
+                            "--transistors")
         if args.cells is not None:
             if args.name or args.transistors:
                 raise UserError("--cells takes cell names after it, not a slice "
@@ -134,7 +117,7 @@ def run(args: argparse.Namespace) -> int:
     if not args.name:
         raise UserError("name a network (ripple<N>, csa<N>), or use --cells / --transistors")
     args.style = args.style or "nmos"
-    net = build_network(args.name, args.style, args.fault)
+    net = build_network(args.name, args.style)
     bits = int(re.sub(r"\D", "", args.name))
     res = prove(net, bits)
     for err in res.errors:

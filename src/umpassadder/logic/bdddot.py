@@ -3,17 +3,24 @@
 Solid edge: 1-child (then); dashed edge: 0-child (else); an edge with a dot at its head is a
 complement edge (an inverter). Nodes of one variable share a rank; roots are boxes on top.
 Intermediate variables are drawn in a different colour.
+
+The picture needs graphviz's ``dot``: without it :func:`write_dot` raises ToolMissing (the
+CLI's exit 3) before writing anything, never a silent skip.
 """
 from __future__ import annotations
 
 import logging
+import os
 import shutil
 import subprocess
 from pathlib import Path
 
+from umpassadder.errors import CheckFailed, ToolMissing
 from umpassadder.logic.bdd import Diagram, Edge
 
 log = logging.getLogger(__name__)
+
+DOT_TIMEOUT_S = 120   # a tool bound, not a project limit: a hung ``dot`` fails the run
 
 
 def _edge(src: str, e: Edge, style: str) -> str:
@@ -52,24 +59,39 @@ def to_dot(d: Diagram) -> str:
     return "\n".join(lines) + "\n"
 
 
-def write_dot(d: Diagram, path: str | Path, png: bool = True) -> Path | None:
-    """Write the Graphviz file; with ``png`` also ``<path>.png`` via ``dot`` if it is on PATH.
-
-    Returns the PNG path, or None if no PNG was made (missing ``dot`` is logged, not raised).
-    """
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(to_dot(d))
-    if not png:
-        return None
+def dot_exe() -> str:
+    """Graphviz ``dot`` on PATH; ToolMissing (the CLI's exit 3) naming it if absent."""
     exe = shutil.which("dot")
     if exe is None:
-        log.warning("graphviz 'dot' not found: skipped the PNG of %s", path)
+        raise ToolMissing("'dot' (graphviz) is not on PATH (needed to draw the BDD picture)")
+    return exe
+
+
+def write_dot(d: Diagram, path: str | Path, png: bool = True) -> Path | None:
+    """Write the Graphviz file; with ``png`` also ``<path>.png`` drawn by graphviz ``dot``.
+
+    Returns the PNG path (None with ``png`` False).  Without ``dot`` on PATH this raises
+    ToolMissing before anything is written; if ``dot`` fails or times out, CheckFailed,
+    and no PNG is left (it is drawn into a temporary file renamed only when complete).
+    """
+    path = Path(path)
+    exe = dot_exe() if png else None
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(to_dot(d))
+    if exe is None:
         return None
     out = path.with_suffix(".png")
-    proc = subprocess.run([exe, "-Tpng", str(path), "-o", str(out)], capture_output=True,
-                          text=True, timeout=120, check=False)
-    if proc.returncode != 0:
-        log.warning("dot failed on %s: %s", path, proc.stderr.strip().splitlines()[:1])
-        return None
+    part = out.with_name(f".{out.name}.{os.getpid()}.part")
+    try:
+        proc = subprocess.run([exe, "-Tpng", str(path), "-o", str(part)], capture_output=True,
+                              text=True, timeout=DOT_TIMEOUT_S, check=False)
+    except subprocess.TimeoutExpired:
+        part.unlink(missing_ok=True)
+        raise CheckFailed(f"dot timed out after {DOT_TIMEOUT_S} s on {path}") from None
+    if proc.returncode != 0 or not part.exists() or part.stat().st_size == 0:
+        part.unlink(missing_ok=True)
+        why = (proc.stderr.strip().splitlines() or [f"exit code {proc.returncode}"])[0]
+        raise CheckFailed(f"dot drew no picture of {path}: {why}")
+    part.replace(out)
+    log.debug("drew %s", out)
     return out

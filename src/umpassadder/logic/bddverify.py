@@ -2,7 +2,8 @@
 
 n <= 8: exhaustive bit-parallel evaluation (every node's truth table as a Python int over all
 2**(2n+1) input vectors). Larger n: the diagram and the adder are encoded as z3 Boolean formulas
-and ``diagram != adder`` is proved unsatisfiable.
+and ``diagram != adder`` is proved unsatisfiable (a query z3 leaves undecided is a
+CheckFailed, never a verified root: :func:`umpassadder.logic.prove.decide`).
 
 What a root is compared with depends on its :class:`~umpassadder.logic.bdd.Signal`: outputs
 against ``S{i}`` / ``C{n}``, ``carry`` roots against the carry into bit k, ``cond`` roots
@@ -111,6 +112,8 @@ def _verify_tables(d: Diagram) -> VerifyResult:
 def _verify_z3(d: Diagram) -> VerifyResult:
     import z3
 
+    from umpassadder.logic.prove import decide
+
     add = adder(d.n)
     inp = {x: z3.Bool(x) for x in add.inputs}
     got = evaluate_roots(d, inp, lambda s, h, l: z3.If(s, h, l), z3.Not, z3.BoolVal(True))
@@ -126,10 +129,10 @@ def _verify_z3(d: Diagram) -> VerifyResult:
             continue
         solver = z3.Solver()
         solver.add(value != exp)
-        if solver.check() == z3.unsat:
-            res.checked.append(name)
-        else:
+        if decide(solver, f"root {name} of {d.title}"):
             res.failed.append(name)
+        else:
+            res.checked.append(name)
     res.ok = not res.failed
     return res
 

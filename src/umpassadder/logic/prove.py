@@ -10,6 +10,10 @@ compared with the adder (:func:`umpassadder.logic.adder.ripple_formulas`); a mod
 Structural problems (loops, several drivers, a reduced-swing net on a select or gate input,
 see :func:`umpassadder.logic.switchnet.structural_errors`) are reported as errors: a network
 with errors is never PROVED.
+
+Every z3 query of the project goes through :func:`decide`: a query z3 leaves undecided
+(``unknown``: a time-out, a resource limit, an incomplete theory) is a CheckFailed naming
+it, never read as "no counterexample".
 """
 from __future__ import annotations
 
@@ -18,7 +22,7 @@ from dataclasses import dataclass, field
 
 import z3
 
-from umpassadder.errors import UserError
+from umpassadder.errors import CheckFailed, UserError
 from umpassadder.logic.adder import Adder, adder, ripple_formulas
 from umpassadder.logic.switchnet import (
     PASS_KINDS, Network, floating_nets, simulate, structural_errors, topo_order)
@@ -66,6 +70,18 @@ class ProofResult:
         if self.status == ERROR:
             return f"ERROR: {self.errors[0]}" if self.errors else "ERROR"
         return f"PROVED: {self.network} computes the {self.n}-bit adder"
+
+
+def decide(solver: z3.Solver, what: str) -> bool:
+    """True if ``solver``'s assertions are satisfiable, False if not; an undecided query
+    raises CheckFailed naming ``what`` and z3's reason."""
+    verdict = solver.check()
+    if verdict == z3.sat:
+        return True
+    if verdict == z3.unsat:
+        return False
+    raise CheckFailed(f"z3 could not decide {what} ({verdict}: {solver.reason_unknown()}):"
+                      " not proved")
 
 
 def net_expressions(net: Network) -> tuple[dict[str, z3.BoolRef], list[str]]:
@@ -121,13 +137,10 @@ def prove(net: Network, adder_n: int) -> ProofResult:
     want = adder_expressions(add, inp)
     solver = z3.Solver()
     solver.add(z3.Or([expr[net.outputs[o]] != want[o] for o in add.outputs]))
-    verdict = solver.check()
-    if verdict == z3.unsat:
+    if not decide(solver, f"whether {net.name} computes the {adder_n}-bit adder"):
         res.status = ERROR if errors else PROVED
         log.debug("%s: %s", net.name, res.line())
         return res
-    if verdict != z3.sat:
-        raise RuntimeError(f"z3 returned {verdict} for {net.name}")
     model = solver.model()
 
     def bit(x: z3.BoolRef) -> int:

@@ -29,9 +29,9 @@ itself, a complement edge is an inverter (``rinv`` in NMOS style, ``inv`` in TG 
 intermediate variable ``X`` is restored and buffered onto net ``X`` that drives the selects,
 terminals are tie cells. Element names: ``p<id>`` pass node of BDD node ``id``, ``i<id>`` its
 inverter, ``b<X>``/``r<X>`` buffer of X, ``o<out>`` output driver, ``tie1``/``tie0``.
-
-Planted faults (each returns a damaged copy): :func:`swap_select_and_data`, :func:`cut_net`,
-:func:`drop_complement`.
+Element tags: ``node`` (pass node), ``complement`` (complement-edge inverter), ``buffer``
+(restoring buffer of an intermediate variable), ``output`` (output driver); the ties carry
+none.
 """
 from __future__ import annotations
 
@@ -319,95 +319,3 @@ def network_from_diagram(d: Diagram, style: str = "nmos", name: str | None = Non
             net.outputs[o] = o
     log.debug("network %s: %s", net.name, net.count())
     return net
-
-
-# ----- planted faults --------------------------------------------------------------------------
-def _first_pass_node_of_output(net: Network, output: str) -> Element:
-    drivers = net.drivers()
-    n = net.outputs.get(output)
-    seen = set()
-    while n is not None and n not in seen:
-        seen.add(n)
-        els = drivers.get(n, [])
-        if not els:
-            break
-        if els[0].kind in PASS_KINDS:
-            return els[0]
-        n = els[0].pins.get("a")
-    for el in net.elements:
-        if el.kind in PASS_KINDS:
-            return el
-    raise UserError(f"{net.name} has no pass node")
-
-
-def swap_select_and_data(net: Network, element: str | None = None, data_pin: str = "d0"
-                         ) -> Network:
-    """Copy with select and one data input of one pass node swapped.
-
-    Default element: the pass node nearest the last output (the carry out).
-    """
-    if data_pin not in ("d0", "d1"):
-        raise UserError(f"data pin must be d0 or d1, not {data_pin!r}")
-    dup = net.copy(f"{net.name} [fault: swap select/{data_pin}]")
-    el = dup.element(element) if element else _first_pass_node_of_output(dup, list(dup.outputs)[-1])
-    if el.kind not in PASS_KINDS:
-        raise UserError(f"element {el.name} is not a pass node")
-    el.pins["sel"], el.pins[data_pin] = el.pins[data_pin], el.pins["sel"]
-    el.tag = "fault"
-    log.debug("swapped sel/%s of %s", data_pin, el.name)
-    return dup
-
-
-CUT_MODES = ("float", "tie0", "tie1")
-
-
-def cut_net(net: Network, name: str = "C2", mode: str = "float") -> Network:
-    """Copy with every load of net ``name`` disconnected from its driver.
-
-    ``float``: the loads see an undriven net; ``tie0``/``tie1``: the loads are tied to 0/1.
-    """
-    if mode not in CUT_MODES:
-        raise UserError(f"unknown cut mode {mode!r} (choose {', '.join(CUT_MODES)})")
-    loads = net.loads(name)
-    if not loads:
-        raise UserError(f"net {name} does not exist or has no loads in {net.name}")
-    dup = net.copy(f"{net.name} [fault: cut {name} {mode}]")
-    cut = f"{name}_cut"
-    for el in dup.elements:
-        for p in el.input_pins:
-            if el.pins[p] == name:
-                el.pins[p] = cut
-    for o, n in dup.outputs.items():
-        if n == name:
-            dup.outputs[o] = cut
-    if mode != "float":
-        dup.add("tiehi" if mode == "tie1" else "tielo", name=f"fault_{mode}", tag="fault", y=cut)
-    return dup
-
-
-def drop_complement(net: Network, element: str | None = None) -> Network:
-    """Copy with one complement-edge inverter removed (its input wired straight to its output).
-
-    Default: the first element tagged ``complement``.
-    """
-    dup = net.copy(f"{net.name} [fault: complement dropped]")
-    if element:
-        el = dup.element(element)
-        if el.kind not in ("inv", "rinv"):
-            raise UserError(f"element {el.name} is not an inverter")
-    else:
-        cands = [e for e in dup.elements if e.tag == "complement"]
-        if not cands:
-            raise UserError(f"{net.name} has no complement-edge inverter")
-        el = cands[0]
-    dup.elements.remove(el)
-    a, y = el.pins["a"], el.pins["y"]
-    for other in dup.elements:
-        for p in other.input_pins:
-            if other.pins[p] == y:
-                other.pins[p] = a
-    for o, n in dup.outputs.items():
-        if n == y:
-            dup.outputs[o] = a
-    log.debug("dropped inverter %s (%s -> %s)", el.name, a, y)
-    return dup

@@ -1,5 +1,5 @@
 """Any mapped N-bit adder netlist placed and routed by OpenROAD, as the 32-bit
-pass-transistor adders and the mirror ripple (issue 14) are.
+pass-transistor adders and the mirror ripple are.
 
 ``csa32_<style>`` (nmos, tg, hybrid): the shared BDD of the 32-bit adder after
 partial-diagram replacement (``logic.replace``: C4, C8, C16 on the carry path, the upper
@@ -31,9 +31,9 @@ into the port-ordered netlist of ``views.cla_extract`` (the CMOS baselines use t
 hierarchical (the 32-bit designs), or ``flat`` (``sim.macroext.extract_flat``: Magic
 flattens the layout, then extracts one subcircuit of transistors, and a netlist the
 bench cannot trust -- a floating body, junction areas lost -- fails there; the 8-bit
-comparison extracts the macro and its OpenROAD placement so, with R and C).
-
-The planted faults of the 32-bit designs (``FAULTS``) stay beside the flow they damage.
+comparison extracts the macro and its OpenROAD placement so, with R and C).  A routed
+DEF other than the flow's is checked by ``views.blockflow.check_def`` and extracted by
+``extract`` here.
 """
 from __future__ import annotations
 
@@ -46,7 +46,6 @@ from pathlib import Path
 from umpassadder.errors import CheckFailed, UserError
 from umpassadder.slices.mapping import STYLES
 from umpassadder.slices.netlist import SliceNetlist
-from umpassadder.verify.result import CheckResult
 from umpassadder.tech.pitch import H, TRACK
 
 log = logging.getLogger(__name__)
@@ -220,92 +219,3 @@ def build(name: str, out: Path, kit: bool = True, extraction: str | None = "c") 
     res = place(nl, out, kit, extraction)
     res.seconds = {"map": seconds, **res.seconds}
     return res
-
-
-# ---------------------------------------------------------------------------- planted faults
-FAULTS = ("select-cut", "diff-contacts")
-SELECT_NET = "C16"          # the conditional-sum carry that selects the upper half
-CONTACT_CELL, CONTACT_PIN = "umpa_n1sb", "D0"
-
-
-def open_contacts_cell(work: Path, cell: str = CONTACT_CELL, pin: str = CONTACT_PIN
-                       ) -> tuple[str, Path]:
-    """A copy of the tree's ``cell`` layout with every diffusion contact of the diffusion
-    under ``pin`` removed (diffusion left in their place), saved as ``<cell>_nc`` in
-    ``work``; returns its name and folder."""
-    from umpassadder.libpaths import TREE_MAG
-    from umpassadder.sim import magedit
-    text = (TREE_MAG / f"{cell}.mag").read_text()
-    labels = magedit.labels(text)
-    if pin not in labels:
-        raise CheckFailed(f"planted fault: {cell} has no pin {pin}")
-    _layer, (x0, _y0, x1, _y1) = labels[pin]
-    found = 0
-    for layer, base in (("mvndiffc", "mvndiff"), ("mvpdiffc", "mvpdiff")):
-        for r in [r for r in magedit.rects(text, layer) if r[0] >= x0 and r[2] <= x1]:
-            text = magedit.add_rect(magedit.remove_rect(text, layer, r), base, r)
-            found += 1
-    if not found:
-        raise CheckFailed(f"planted fault: no diffusion contact under {cell} {pin}")
-    name = f"{cell}_nc"
-    work.mkdir(parents=True, exist_ok=True)
-    (work / f"{name}.mag").write_text(text)
-    return name, work
-
-
-def plant(def_text: str, kind: str, work: Path) -> tuple[str, list[Path], str]:
-    """A damaged copy of a 32-bit design's routed DEF, the layout folders it needs
-    beside the tree's, and what was done.
-
-    select-cut: every wire of the carry C16 removed (the selects of the upper half left
-    floating); diff-contacts: one ``CONTACT_CELL`` instance (the first in the DEF) takes
-    a copy of the cell whose ``CONTACT_PIN`` diffusion has no contact left."""
-    import re
-    from umpassadder.views import blockflow
-    if kind == "select-cut":
-        return blockflow.unroute(def_text, SELECT_NET), [], f"every wire of {SELECT_NET} removed"
-    if kind == "diff-contacts":
-        name, folder = open_contacts_cell(work / "cells")
-        pat = re.compile(rf"^(\s*- (\S+) ){CONTACT_CELL}(\s)", re.M)
-        m = pat.search(def_text)
-        if m is None:
-            raise CheckFailed(f"planted fault: no {CONTACT_CELL} in the DEF")
-        new = def_text[:m.start()] + f"{m.group(1)}{name}{m.group(3)}" + def_text[m.end():]
-        return new, [folder], (f"{m.group(2)} ({CONTACT_CELL}): every contact of its "
-                               f"{CONTACT_PIN} diffusion removed")
-    raise UserError(f"unknown planted fault {kind!r} (known: {', '.join(FAULTS)})")
-
-
-def planted_fault(a: Placed, kind: str, work: Path, simulate: bool = True, corner: str = "tt"
-                  ) -> CheckResult:
-    """The fault on a copy of ``a``'s routed DEF, merged by Magic and checked: LVS must
-    fail; with ``simulate``, the damaged layout extracted with capacitance must also give
-    a wrong sum or carry on the directed vectors (``sim.adder32``).  ok = caught."""
-    from umpassadder.sim import adder32 as sim32
-    from umpassadder.views import blockflow, cla_extract
-    sb = a.block
-    if sb is None or sb.run.def_path is None:                   # type: ignore[attr-defined]
-        raise CheckFailed(f"{a.name}: not built")
-    t0 = time.perf_counter()
-    work = Path(work).resolve()
-    text, extra, what = plant(sb.run.def_path.read_text(), kind, work)   # type: ignore[attr-defined]
-    fdef = work / f"{a.name}.def"
-    fdef.write_text(text)
-    run = blockflow.BlockRun(work, top=a.name)
-    run.def_path, run.mag_dir, run.extra_mag = fdef, work / "magic", list(extra)
-    blockflow.merge_magic(fdef, run.mag_dir, a.name, extra=extra)
-    schematic = sb.run.out / "views" / f"{a.name}.spice"         # type: ignore[attr-defined]
-    results = blockflow.check_merged(run, schematic, work / "checks", kit=False)
-    lvs_r = next(r for r in results if r.check == "lvs")
-    caught_by = ["lvs"] if not lvs_r.ok else []
-    detail = f"{what}: LVS {'fails' if not lvs_r.ok else 'PASSES'}"
-    if simulate:
-        sp = cla_extract.extract(a.name, run.mag_dir, a.bits, work / "extract", "c", extra=extra)
-        r = sim32.run_once(sp, a.name, a.bits, work / "sim", corner, 3.3, 0, sim32.SEED,
-                           sim32.PERIODS[0])
-        if r.wrong:
-            caught_by.append("simulation")
-        detail += (f"; directed vectors in ngspice: {len(r.wrong)} wrong"
-                   + (f", first {r.wrong[0]}" if r.wrong else ""))
-    ok = bool(caught_by) and (not simulate or "simulation" in caught_by) and "lvs" in caught_by
-    return CheckResult("fault32", f"{a.name} {kind}", ok, detail, time.perf_counter() - t0)

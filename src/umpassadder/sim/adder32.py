@@ -153,7 +153,7 @@ class Result32:
     def line(self) -> str:
         return (f"{self.top} {self.corner} {self.vdd:g} V: {self.vectors} vectors "
                 f"({self.n_random} random, seed {self.seed}), period {self.period_ns:g} ns, "
-                f"{len(self.wrong)} wrong, worst delay {self.worst_delay_ns:.3f} ns, "
+                f"{len(self.wrong)} wrong outputs, worst delay {self.worst_delay_ns:.3f} ns, "
                 f"C0->C rise/fall {self.c0_rise_ns} / {self.c0_fall_ns} ns, "
                 f"energy {self.energy_pj:.3f} pJ/op, {self.cpu_s:.0f} CPU-s")
 

@@ -9,7 +9,7 @@ from umpassadder import tools
 from umpassadder.tech import corners
 from umpassadder.cells.library import CellSpec
 from umpassadder.errors import CheckFailed
-from umpassadder.sim import magedit, ngspice
+from umpassadder.sim import magtext, ngspice
 from umpassadder.verify.result import CheckResult
 from umpassadder.sim.cellconfig import (TEMP_C, I_TIE_TEST, TIE_FANOUT, TIE_PASS_N,
                                         TIE_PASS_P, TIE_TOL, GMIN, DC_BOUND_A, TAP_TOL, BIAS_R)
@@ -33,13 +33,13 @@ def dc_cell(spec: CellSpec, search: list[Path], corner: str, work: Path) -> Chec
         if mag is None:
             raise CheckFailed(f"no {spec.name}.mag in {', '.join(map(str, search))}")
         text = mag.read_text()
-        have = magedit.labels(text)
+        have = magtext.labels(text)
         for pin, well in (("VPB", "nwell"), ("VNB", "pwell")):
             fig[f"{pin.lower()}_pin_in_layout"] = str(pin in have)
             if pin not in have:
-                wr = magedit.rects(text, well)
+                wr = magtext.rects(text, well)
                 if wr:
-                    text = magedit.add_port_label(text, well, wr[0], pin)
+                    text = magtext.add_port_label(text, well, wr[0], pin)
                     notes.append(f"no {pin} pin in the layout: labelled its {well}")
                 else:
                     notes.append(f"no {pin} pin and no {well} in the layout")

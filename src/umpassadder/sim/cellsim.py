@@ -93,8 +93,8 @@ def simulate_cell(name: str, corner: str, work: Path, search: list[Path] | None 
                   rc: bool = True) -> CheckResult:
     """Simulate one cell at one corner on its extracted netlist; see the module docstring.
 
-    ``search``: folders holding the .mag files (default: the cell's library folder; the
-    planted-fault tests pass a folder with an edited copy).  ``rc``: also extract with R
+    ``search``: folders holding the .mag files (default: the cell's library folder;
+    a folder listed first overrides it, e.g. an edited copy).  ``rc``: also extract with R
     and measure the delay on it.
     """
     spec = library.spec(name)

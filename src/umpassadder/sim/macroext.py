@@ -8,7 +8,7 @@ transistors, nodes named by their pin labels' dotted paths (``blk1.x22.Y``, with
 segments ``blk1.x22.Y.t4``), written with the port-ordered wrapper of the N-bit benches
 (``views.cla_extract.port_wrapper``: A0 .. A{n-1}, B0 .. B{n-1}, C0, S0 .. S{n-1}, C{n},
 VPWR, VGND), so ``sim.adder32`` runs on it as on the 32-bit designs.  A netlist the bench
-cannot trust (``extraction_faults``: a floating body, source / drain areas
+cannot trust (``extraction_problems``: a floating body, source / drain areas
 lost) stops here (CheckFailed) and is left as ``<name>.<mode>.unfit.spice``."""
 from __future__ import annotations
 
@@ -60,11 +60,11 @@ def extract_flat(top: str, search: list[Path], work: Path, mode: str, bits: int)
     for old in (out, unfit):
         old.unlink(missing_ok=True)
     tmp.write_text(port_wrapper(raw.read_text(), top, bits))
-    faults = extraction_faults(tmp)
-    if faults:
+    problems = extraction_problems(tmp)
+    if problems:
         tmp.replace(unfit)
         raise CheckFailed(f"{top}: the {mode.upper()} extraction is unfit for the bench "
-                          f"({len(faults)} fault(s), first: {faults[0]}; see {unfit})")
+                          f"({len(problems)} problem(s), first: {problems[0]}; see {unfit})")
     tmp.replace(out)
     log.info("%s: extracted (%s, layout flattened) -> %s", top, mode.upper(), out)
     return out
@@ -76,7 +76,7 @@ def extract(name: str, folder: Path, work: Path, mode: str = "rc") -> Path:
     return extract_flat(name, search_dirs(Path(folder).resolve()), work, mode, int(info["bits"]))
 
 
-def extraction_faults(netlist: Path) -> list[str]:
+def extraction_problems(netlist: Path) -> list[str]:
     """What makes an extracted netlist unfit for the bench: in any subcircuit, a
     transistor body that no resistor joins to a port of that subcircuit (a floating
     substrate node), or more than half the transistors without source / drain area (their
@@ -88,7 +88,7 @@ def extraction_faults(netlist: Path) -> list[str]:
     if first is None:
         return [f"{netlist}: no .subckt"]
     blocks, _order = subckt_blocks(Path(netlist), first)
-    faults: list[str] = []
+    problems: list[str] = []
     fets = bare = 0
     for name, lines in blocks.items():
         parent: dict[str, str] = {}
@@ -112,7 +112,7 @@ def extraction_faults(netlist: Path) -> list[str]:
             if all(float(params.get(k, "0") or 0) == 0 for k in ("ad", "as")):
                 bare += 1
             if len(tok) > 4 and root(tok[4]) not in ports:
-                faults.append(f"{name} {tok[0]}: body {tok[4]} reaches no port")
+                problems.append(f"{name} {tok[0]}: body {tok[4]} reaches no port")
     if fets and bare * 2 > fets:
-        faults.append(f"{bare} of {fets} transistors have no source / drain area")
-    return faults
+        problems.append(f"{bare} of {fets} transistors have no source / drain area")
+    return problems

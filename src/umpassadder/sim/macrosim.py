@@ -388,7 +388,7 @@ class MacroSim:
         n = self.top.split("_")[0].removeprefix("csa")
         return (f"{self.top} {self.corner} {self.vdd:g} V: {self.vectors} vectors "
                 f"({self.n_random} random, seed {self.seed}), period {self.period_ns:g} ns, "
-                f"{len(self.wrong)} wrong, worst delay {self.worst_delay_ns:.3f} ns, "
+                f"{len(self.wrong)} wrong outputs, worst delay {self.worst_delay_ns:.3f} ns, "
                 f"C0->C{n} rise/fall {self.c0_rise_ns} / {self.c0_fall_ns} ns, "
                 f"B0->C{n} rise/fall {self.b0_rise_ns} / {self.b0_fall_ns} ns, "
                 f"energy {self.energy_pj:.3f} pJ/op, reduced swing: {len(self.nodes)} nodes, "

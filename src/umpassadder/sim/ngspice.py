@@ -66,13 +66,19 @@ def _norm(name: str) -> str:
 
 def read_raw(path: Path) -> dict[str, np.ndarray]:
     """Read one plot of an ngspice raw file (binary or ascii, real data); a file that is
-    missing, cut short or garbled is a CheckFailed naming it, never a traceback."""
+    missing, cut short or garbled (header counts that disagree with the variables or
+    values found, a value that is no finite number) is a CheckFailed naming it, never a
+    traceback and never a short result."""
     try:
         out = _read_raw(path)
     except (OSError, ValueError, IndexError, UnicodeDecodeError) as exc:
         raise CheckFailed(f"{path}: not a readable ngspice raw file ({exc})") from None
     if not out or any(len(v) == 0 for v in out.values()):
         raise CheckFailed(f"{path}: an ngspice raw file with no data")
+    bad = [n for n, v in out.items() if not np.all(np.isfinite(v))]
+    if bad:
+        raise CheckFailed(f"{path}: ngspice raw file with values that are no numbers in "
+                          f"{', '.join(bad[:3])}")
     return out
 
 
@@ -94,17 +100,24 @@ def _read_raw(path: Path) -> dict[str, np.ndarray]:
         elif key == "no. points":
             npoints = int(line.split(":", 1)[1])
         elif key == "variables":
-            for _ in range(nvars):
+            for k in range(nvars):
                 end = data.index(b"\n", pos)
                 parts = data[pos:end].decode("latin-1").split()
                 pos = end + 1
+                if len(parts) < 3 or parts[0] != str(k):
+                    raise ValueError(f"variable line {k} garbled: {' '.join(parts)!r}")
                 names.append(_norm(parts[1]))
         elif key in ("binary", "values"):
             binary = key == "binary"
             break
+    if not names or len(names) != nvars:
+        raise ValueError(f"{nvars} variables announced, {len(names)} named")
     if binary:
         arr = np.frombuffer(data, dtype="<f8", count=npoints * nvars, offset=pos)
         arr = arr.reshape(npoints, nvars)
+        rest = data[pos + npoints * nvars * 8:]
+        if rest.strip() and not rest.lstrip().startswith(b"Title:"):
+            raise ValueError(f"{len(rest)} bytes after the {npoints} points announced")
     else:
         # ascii: "<index> <v0>\n <v1>\n ..." -> drop the point index
         vals = data[pos:].decode("latin-1").split()
@@ -115,6 +128,9 @@ def _read_raw(path: Path) -> dict[str, np.ndarray]:
             out.append([float(v) for v in vals[i:i + nvars]])
             i += nvars
         arr = np.array(out)
+        if arr.shape != (npoints, nvars):
+            raise ValueError(f"{npoints} points of {nvars} values announced, "
+                             f"{len(out)} found")
     return {n: arr[:, k].copy() for k, n in enumerate(names)}
 
 

@@ -37,7 +37,9 @@ exception: the gates of a constant cell (tie) see its proven outputs (``HI = 1, 
 by assumption, checked for consistency.  Reason: a tie is a loop closed only by junction
 leakage; proved unique in isolation, but in a slice LO can reach a keeper through a pass
 nfet, and switch level cannot decide that power-up race (a simulation question).
-Results are cached per process by content (netlist and CDL texts).
+Results are cached per process by content (netlist and CDL texts).  Every query goes
+through :func:`umpassadder.logic.prove.decide`: one z3 leaves undecided fails the proof
+(CheckFailed naming the claim), never counts as "no counterexample".
 """
 from __future__ import annotations
 
@@ -54,7 +56,7 @@ from umpassadder.cells import library
 from umpassadder.errors import UserError
 from umpassadder.logic.adder import adder
 from umpassadder.logic.cdlswitch import Circuit, Evaluation, flatten, problems, read_cdl
-from umpassadder.logic.prove import adder_expressions
+from umpassadder.logic.prove import adder_expressions, decide
 from umpassadder.slices.netlist import SliceNetlist
 
 log = logging.getLogger(__name__)
@@ -113,9 +115,16 @@ def _witness(ev: Evaluation, cons: z3.BoolRef, legal: z3.BoolRef) -> bool:
         sub = [(ev.feedback[m], w[m]) for m in fbn] + zero
         s = z3.Solver()
         s.add(legal, z3.Not(z3.substitute(cons, *sub)) if sub else z3.Not(cons))
-        if s.check() == z3.unsat:
+        verdict = s.check()
+        if verdict == z3.unsat:
             log.debug("%s: stable state reached in %d rounds", ev.circ.name, rounds)
             return True
+        if verdict != z3.sat:
+            # undecided here is "not shown this way": the exact query that follows
+            # must decide (``decide``), or the proof fails
+            log.debug("%s: witness round %d undecided (%s)", ev.circ.name, rounds,
+                      s.reason_unknown())
+            return False
         w = {n: z3.substitute(ev.states[n].value, *sub) if sub else ev.states[n].value
              for n in fbn}
     return False
@@ -148,7 +157,7 @@ def check(circ: Circuit, expected, reduced_swing: frozenset[str] = frozenset(), 
         s = z3.Solver()
         free = list(ev.feedback.values()) + ev.unknowns
         s.add(legal, z3.ForAll(free, z3.Not(cons)) if free else z3.Not(cons))
-        if not _witness(ev, cons, legal) and s.check() == z3.sat:
+        if not _witness(ev, cons, legal) and decide(s, f"a stable state of {circ.name}"):
             res.status, res.vector = FAILED, vector(s.model())
             res.problems = ["no stable state (the feedback loop has no consistent value)"]
             res.seconds = time.perf_counter() - t0
@@ -159,15 +168,14 @@ def check(circ: Circuit, expected, reduced_swing: frozenset[str] = frozenset(), 
             s.add(cons, ev2.consistency(),
                   z3.Or([fb != ev2.feedback[n] for n, fb in ev.feedback.items()
                          if n in ev2.feedback]))
-            if s.check() == z3.sat:
+            if decide(s, f"a second stable state of {circ.name}"):
                 res.status, res.vector = SEQUENTIAL, vector(s.model())
                 res.seconds = time.perf_counter() - t0
                 return res
     probs = problems(ev, want, reduced_swing)
     s = z3.Solver()
     s.add(cons, z3.Or([c for _, c in probs] or [z3.BoolVal(False)]))
-    verdict = s.check()
-    if verdict == z3.sat:
+    if decide(s, f"the claims of {circ.name}"):
         m = s.model()
         res.status, res.vector = FAILED, vector(m)
         res.problems = [name for name, c in probs if _bit(m, c)]
@@ -176,8 +184,6 @@ def check(circ: Circuit, expected, reduced_swing: frozenset[str] = frozenset(), 
             got = ("float" if st is not None and _bit(m, st.floating) else
                    "X" if st is not None and _bit(m, st.fight) else str(_bit(m, ev.value(o))))
             res.outputs[o] = got if got == str(_bit(m, w)) else f"{got} (want {_bit(m, w)})"
-    elif verdict != z3.unsat:
-        raise RuntimeError(f"z3 returned {verdict} for {circ.name}")
     else:
         restored = sorted(n for n in circ.kept() if n in circ.gate_loads() and n in ev.states)
         if restored:
@@ -322,13 +328,13 @@ def prove_flop(name: str, cdl: Path | None = None) -> Verdict:
     free = list(ev.feedback.values()) + ev.unknowns
     s = z3.Solver()
     s.add(z3.ForAll(free, z3.Not(cons)) if free else z3.Not(cons))
-    if s.check() == z3.sat:
+    if decide(s, f"a stable state of {name}"):
         return fail("no stable state (the feedback loops have no consistent value)", s.model())
     # 2. nothing wrong in any stable state
     probs = problems(ev, {q: q_val})
     s = z3.Solver()
     s.add(cons, z3.Or([c for _, c in probs] or [z3.BoolVal(False)]))
-    if s.check() == z3.sat:
+    if decide(s, f"the claims of {name}"):
         m = s.model()
         return fail("; ".join(n for n, c in probs if _bit(m, c)), m)
     # 3, 4: the transparent latch passes its input in every stable state
@@ -338,17 +344,17 @@ def prove_flop(name: str, cdl: Path | None = None) -> Verdict:
                                inp[clk], q_val != m_val)):
         s = z3.Solver()
         s.add(cons, phase, bad)
-        if s.check() == z3.sat:
+        if decide(s, f"{name}: {claim}"):
             return fail(claim, s.model())
     # 5, 6: the closed latch keeps either value, whatever D does
     for clk_v, net, val, who in ((True, master, m_val, "master"), (False, q, q_val, "slave")):
         for dv, kept in product((False, True), repeat=2):
             s = z3.Solver()
             s.add(cons, inp[clk] == clk_v, inp[d] == dv, val == kept)
-            if s.check() != z3.sat:
+            if not decide(s, f"{name}: the {who} holding {net} = {int(kept)}"):
                 s2 = z3.Solver()
                 s2.add(inp[clk] == clk_v, inp[d] == dv)
-                s2.check()
+                decide(s2, f"{name}: the vector CLK = {int(clk_v)}, D = {int(dv)}")
                 return fail(f"CLK = {int(clk_v)}: the {who} cannot hold {net} = {int(kept)}",
                             s2.model())
     res.notes.append(f"positive-edge flip-flop: {master} = {d} while {clk} = 0, {q} = "

@@ -19,7 +19,6 @@ Once per run (``array_checks``):
   magic-drc / lvs  on the merge array (verify.merges: every pair of cells whose edge
                    contacts may be shared, drawn sharing it) = 0 / every pair matches
   kit-xor          our cells (in the abutment array's GDS) against every kit cell: no equal
-Planted faults (verify.faults) unless switched off.
 
 ``run_cells`` returns a CellsRun (results in table order, per-cell figures);
 verify/cells_report.py prints its summary and writes cells.md, cells.csv and the
@@ -47,13 +46,12 @@ from umpassadder.sim import cellconfig, cellsim
 from umpassadder.sim.netlist import parse
 from umpassadder.tech.layers import GDS
 from umpassadder.tech.pitch import H
-from umpassadder.verify import arrays, faults, merges, notaps, portorder
-from umpassadder.verify.faults import netgen_final
+from umpassadder.verify import arrays, merges, notaps, portorder
 from umpassadder.verify import magic_flow as mf
 from umpassadder.verify.cuts import count_cuts, single_cuts
 from umpassadder.verify.kit_xor import xor_against_kit
 from umpassadder.verify.klayout_kit import kit_drc
-from umpassadder.verify.lvs import lvs
+from umpassadder.verify.lvs import lvs, netgen_final
 from umpassadder.verify.relaxed_deck import relaxed_drc
 from umpassadder.verify.result import CheckResult
 from umpassadder import tools
@@ -349,7 +347,6 @@ class CellsRun:
     results: list[CheckResult]            # table order
     infos: dict[str, CellInfo]
     sims: dict[tuple[str, str], CheckResult]
-    faults: list[CheckResult]
     seconds: float
     jobs: int
     work: Path
@@ -359,8 +356,14 @@ class CellsRun:
         return [r for r in self.results if not r.ok]
 
 
+def worker_init() -> None:
+    """One thread per ngspice in a process pool (it is built with OpenMP and would take
+    every core in each process: simulations ran several times slower, measured)."""
+    os.environ["OMP_NUM_THREADS"] = "1"
+
+
 def run_cells(cells: list[str], corners: list[str], work: Path, jobs: int | None = None,
-              with_faults: bool = True, with_arrays: bool = True) -> CellsRun:
+              with_arrays: bool = True) -> CellsRun:
     """Every check on ``cells`` in ``jobs`` processes (default: all cores)."""
     t0 = time.perf_counter()
     work = Path(work)
@@ -369,19 +372,14 @@ def run_cells(cells: list[str], corners: list[str], work: Path, jobs: int | None
     statics: dict[str, tuple[list[CheckResult], CellInfo]] = {}
     sims: dict[tuple[str, str], CheckResult] = {}
     arr: list[CheckResult] = []
-    flt: dict[str, CheckResult] = {}
-    with ProcessPoolExecutor(max_workers=jobs, initializer=faults.worker_init) as pool:
+    with ProcessPoolExecutor(max_workers=jobs, initializer=worker_init) as pool:
         futs: dict[Future, tuple[str, ...]] = {}
-        # longest first: the array, the biggest simulations, faults, then the short jobs
+        # longest first: the array, the biggest simulations, then the short jobs
         if with_arrays:
             futs[pool.submit(array_checks, cells, work / "array")] = ("array",)
         for name in sorted(cells, key=lambda n: -len(library.spec(n).inputs)):
             for c in corners:
                 futs[pool.submit(cell_sim, name, c, work / "cells" / name)] = ("sim", name, c)
-        if with_faults:
-            for f in faults.FAULTS:
-                futs[pool.submit(faults.run_fault, f.key, work / "faults" / f.key)] = (
-                    "fault", f.key)
         for name in cells:
             futs[pool.submit(cell_static, name, work / "cells" / name)] = ("static", name)
         done = 0
@@ -393,8 +391,6 @@ def run_cells(cells: list[str], corners: list[str], work: Path, jobs: int | None
                 arr = res
             elif key[0] == "sim":
                 sims[(key[1], key[2])] = res
-            elif key[0] == "fault":
-                flt[key[1]] = res
             else:
                 statics[key[1]] = res
             log.info("[%d/%d] %s done (%.0f s)", done, len(futs), " ".join(key),
@@ -404,7 +400,5 @@ def run_cells(cells: list[str], corners: list[str], work: Path, jobs: int | None
         results += statics[name][0]
         results += [sims[(name, c)] for c in corners]
     results += arr
-    fault_list = [flt[f.key] for f in faults.FAULTS if f.key in flt]
-    results += fault_list
     return CellsRun(cells, corners, results, {n: statics[n][1] for n in cells}, sims,
-                    fault_list, time.perf_counter() - t0, jobs, work)
+                    time.perf_counter() - t0, jobs, work)

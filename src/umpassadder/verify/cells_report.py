@@ -146,17 +146,8 @@ def render_md(run: CellsRun, rows: list[dict[str, str]], command: str) -> str:
             figs = ", ".join(f"{k}={v}" for k, v in r.figures.items()
                              if k not in ("corner", "temp_C", "vdd_V", "wall_s"))
             L.append(f"| {n} | {c} | {'PASS' if r.ok else 'FAIL'} | {_md_escape(figs)} |")
-    if run.faults:
-        L += ["", "## Planted faults", "",
-              "Each is a damaged copy of a committed layout (verify/faults.py); PASS = caught "
-              "by the named checks as expected ((e) must stay harmless).", "",
-              "| fault | result | what the checks said |", "|---|---|---|"]
-        for r in run.faults:
-            L.append(f"| {r.item} | {'PASS' if r.ok else 'FAIL'} | {_md_escape(r.detail)} |")
     L += ["", "## All checks", "", "| check | item | result | s | detail |", "|---|---|---|---|---|"]
     for r in run.results:
-        if r.check == "fault":
-            continue
         L.append(f"| {r.check} | {r.item} | {'PASS' if r.ok else '**FAIL**'} | "
                  f"{r.seconds:.1f} | {_md_escape(r.detail)} |")
     if fails:

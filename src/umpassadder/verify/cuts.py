@@ -32,7 +32,11 @@ Vias (counted like contacts: a single via where two fit fails the check too)
     combinations), cut VIA1_W, space VIA1_S.
 
 ``single_cuts`` is ok iff no diffusion or tap region and no via region is single where
-two fit.
+two fit.  A count of nothing is no pass: an unreadable GDS, a top cell with no contact or
+via cut at all (an empty cell, or layers lost on the way), or diffusion / tap with no
+licon on it (a layout whose devices have no contacts) raises CheckFailed naming it.
+Every cell of ours has contacts (tap, end and tie cells included), so a real design
+always has something to count.
 Figures: single_where_two_fit, total_regions, double_regions, single_regions,
 single_vias_where_two_fit, via_regions.
 """
@@ -147,14 +151,39 @@ def count_cuts(layout: db.Layout, top: db.Cell) -> CutReport:
     return CutReport(regions, vias, layout.dbu)
 
 
+def read_top(gds: Path, top: str) -> tuple[db.Layout, db.Cell]:
+    """The layout of ``gds`` and its cell ``top``; an unreadable file or a missing cell
+    is a CheckFailed naming it."""
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as exc:
+        raise CheckFailed(f"cannot read GDS {gds}: {str(exc).splitlines()[0]}") from None
+    if not layout.has_cell(top):
+        raise CheckFailed(f"{gds} holds no cell {top!r}")
+    return layout, layout.cell(top)
+
+
+def _nothing_to_count(layout: db.Layout, top: db.Cell, rep: CutReport) -> str | None:
+    """Why the count of ``top`` would prove nothing, or None."""
+    if not rep.regions and not rep.vias:
+        return ("no contact or via cut (licon 66/44, mcon 67/44, via1 68/44) on diffusion,"
+                " tap, li or met1: nothing to count")
+    active = [n for n in ("diff", "tap") if not _region(layout, top, n, merged=False).is_empty()]
+    if active and not rep.regions:
+        return (f"{' and '.join(active)} but no licon cut on it: the devices have no "
+                "contacts to count")
+    return None
+
+
 def single_cuts(gds: Path, top: str) -> CheckResult:
     """Count contact regions of ``top`` that hold one cut where two would fit."""
     t0 = time.monotonic()
-    layout = db.Layout()
-    layout.read(str(gds))
-    if not layout.has_cell(top):
-        raise CheckFailed(f"{gds} holds no cell {top!r}")
-    rep = count_cuts(layout, layout.cell(top))
+    layout, cell = read_top(gds, top)
+    rep = count_cuts(layout, cell)
+    why = _nothing_to_count(layout, cell, rep)
+    if why is not None:
+        raise CheckFailed(f"single cuts of {top} in {gds}: {why}")
     bad = rep.single_two_fit
     bad_vias = rep.single_vias_two_fit
     figures: dict[str, float | str] = {

@@ -22,6 +22,11 @@ library once; the cache lives only in that work folder (no cache outside it, so 
 survives into another CI run unless the caller reuses the folder, and a changed kit
 file invalidates its entries).  A cell of ours with none of the three layers has
 nothing to compare and is reported as such (it cannot equal anything by this test).
+
+A comparison with nothing is no pass: an unreadable GDS, a top cell (with everything
+under it) holding none of the three layers, or kit libraries holding no cell with them
+raise CheckFailed.  A cached signature row that is not (cell, width, height) makes the
+kit file be read again.
 """
 from __future__ import annotations
 
@@ -70,7 +75,10 @@ def _load_options() -> db.LoadLayoutOptions:
 
 def _read(path: Path) -> tuple[db.Layout, list[int]]:
     layout = db.Layout()
-    layout.read(str(path), _load_options())
+    try:
+        layout.read(str(path), _load_options())
+    except RuntimeError as exc:
+        raise CheckFailed(f"cannot read GDS {path}: {str(exc).splitlines()[0]}") from None
     idx = []
     for name in LAYERS:
         li = layout.find_layer(*GDS[name])
@@ -126,6 +134,13 @@ def _stat_key(path: Path) -> str:
     return f"{path.resolve()}|{st.st_size}|{st.st_mtime_ns}"
 
 
+def _rows_ok(rows: object) -> bool:
+    """A cached entry is a list of [cell name, width nm, height nm] rows."""
+    return isinstance(rows, list) and all(
+        isinstance(r, list) and len(r) == 3 and isinstance(r[0], str)
+        and all(isinstance(v, int) and v > 0 for v in r[1:]) for r in rows)
+
+
 def kit_signatures(work: Path) -> dict[str, list[tuple[str, int, int]]]:
     """{kit file: [(cell, w nm, h nm)]} of the three-layer bounding boxes; cached in work."""
     cache_path = work / CACHE_NAME
@@ -133,13 +148,15 @@ def kit_signatures(work: Path) -> dict[str, list[tuple[str, int, int]]]:
     if cache_path.exists():
         try:
             cache = json.loads(cache_path.read_text())
-        except (OSError, json.JSONDecodeError):
+        except (OSError, UnicodeDecodeError, json.JSONDecodeError):
+            cache = {}
+        if not isinstance(cache, dict):
             cache = {}
     out: dict[str, list[tuple[str, int, int]]] = {}
     changed = False
     for path in kit_gds_files():
         key = _stat_key(path)
-        if key not in cache:
+        if key not in cache or not _rows_ok(cache[key]):
             layout, idx = _read(path)
             rows: list[list[object]] = []
             for cell in layout.each_cell():
@@ -182,10 +199,16 @@ def xor_against_kit(gds: Path, top: str, work: Path) -> CheckResult:
     top_cell = layout.cell(top)
     ours_cells = [top_cell] + [layout.cell(ci) for ci in top_cell.called_cells()]
     ours = [Shape3.of(layout, c, idx) for c in ours_cells]
+    if ours[0].box.empty():
+        raise CheckFailed(f"kit XOR of {top} in {gds}: no {'/'.join(LAYERS)} shape in it or"
+                          " under it: nothing to compare")
     empty = [s.name for s in ours if s.box.empty()]
     ours = [s for s in ours if not s.box.empty()]
     sigs = kit_signatures(work)
     kit_cells = sum(len(v) for v in sigs.values())
+    if not kit_cells:
+        raise CheckFailed(f"kit XOR of {top}: the {len(sigs)} kit GDS files hold no cell with"
+                          f" {'/'.join(LAYERS)}: nothing to compare against")
     # stage 1: bounding-box dimensions, either way round
     wanted: dict[tuple[int, int], list[Shape3]] = {}
     for s in ours:

@@ -4,9 +4,11 @@ The deck is run in batch mode with ``feol=1 beol=1 offgrid=1`` (without feol/beo
 checks nothing and reports zero) and ``thr`` = the number of cores.  Its XML report
 (lyrdb) is parsed: the check is ok iff the report holds no item.
 
-A run that proves nothing is an error, not a pass: if no report is written, or the
-report lacks the categories of the FEOL (``poly.1a``), BEOL (``m1.1``) and off-grid
-(``poly_OFFGRID``) sections, ``CheckFailed`` is raised.
+A run that proves nothing is an error, not a pass: if no report is written, the report
+is no KLayout report database (not XML, cut short, no ``<items>`` list, an item whose
+multiplicity is no whole number), it names another top cell, or it lacks the categories
+of the FEOL (``poly.1a``), BEOL (``m1.1``) and off-grid (``poly_OFFGRID``) sections,
+``CheckFailed`` is raised.
 
 Note (see /work/shared/notes/sky130-hv-flow.md): the kit deck checks almost no
 thick-oxide (HV/MV) rule; ``relaxed_deck`` covers those.
@@ -29,12 +31,19 @@ log = logging.getLogger(__name__)
 _SECTION_PROBES = {"feol": "poly.1a", "beol": "m1.1", "offgrid": "poly_OFFGRID"}
 
 
-def parse_lyrdb(report: Path) -> tuple[set[str], Counter[str], dict[str, str]]:
-    """(category names, item count per category, first item value per category)."""
+def parse_lyrdb(report: Path) -> tuple[str, set[str], Counter[str], dict[str, str]]:
+    """(top cell, category names, item count per category, first item value per
+    category); a report that is not a whole KLayout report database is a CheckFailed
+    naming what is wrong."""
     try:
         root = ET.parse(report).getroot()
     except ET.ParseError as exc:
         raise CheckFailed(f"kit DRC report {report} is not valid XML: {exc}") from exc
+    except OSError as exc:
+        raise CheckFailed(f"cannot read kit DRC report {report}: {exc.strerror or exc}") from None
+    if root.tag != "report-database":
+        raise CheckFailed(f"kit DRC report {report} is no KLayout report database "
+                          f"(root <{root.tag}>)")
     categories: set[str] = set()
 
     def walk(node: ET.Element, prefix: str) -> None:
@@ -49,16 +58,21 @@ def parse_lyrdb(report: Path) -> tuple[set[str], Counter[str], dict[str, str]]:
     top = root.find("categories")
     if top is not None:
         walk(top, "")
+    items = root.find("items")
+    if items is None:
+        raise CheckFailed(f"kit DRC report {report} has no <items> list: cut short")
     counts: Counter[str] = Counter()
     first: dict[str, str] = {}
-    items = root.find("items")
-    for item in (items.findall("item") if items is not None else []):
+    for item in items.findall("item"):
         cat = (item.findtext("category") or "?").strip().strip("'")
-        mult = int(item.findtext("multiplicity") or 1)
-        counts[cat] += mult
+        text = (item.findtext("multiplicity") or "1").strip()
+        if not text.isdigit() or int(text) < 1:
+            raise CheckFailed(f"kit DRC report {report}: item of {cat} with multiplicity "
+                              f"{text!r}")
+        counts[cat] += int(text)
         if cat not in first:
             first[cat] = (item.findtext("values/value") or "").strip()
-    return categories, counts, first
+    return (root.findtext("top-cell") or "").strip(), categories, counts, first
 
 
 def kit_drc(gds: Path, top: str, work: Path) -> CheckResult:
@@ -81,7 +95,10 @@ def kit_drc(gds: Path, top: str, work: Path) -> CheckResult:
     if not report.exists():
         raise CheckFailed(f"the kit deck wrote no report for {top} (see {work}/{top}.kit_drc.log):"
                           " it did not run")
-    categories, counts, first = parse_lyrdb(report)
+    named, categories, counts, first = parse_lyrdb(report)
+    if named != top:
+        raise CheckFailed(f"the kit deck report {report} is of cell {named or '(none)'!r},"
+                          f" not {top!r}")
     missing = [f"{sec} ({probe})" for sec, probe in _SECTION_PROBES.items()
                if probe not in categories]
     if missing:

@@ -83,6 +83,17 @@ def verdict(report_text: str | None, returncode: int = 0) -> tuple[bool, bool, s
         "" if kind == "match" else f" ({kind})")
 
 
+def netgen_final(report: Path) -> str:
+    """netgen's last 'Final result' line in ``report`` as written (or '': no report, or
+    none in it); quoted beside a verdict, e.g. for a cell without devices, where netgen
+    compares nothing."""
+    if not report.exists():
+        return ""
+    lines = [ln.strip() for ln in report.read_text(errors="replace").splitlines()
+             if ln.startswith("Final result")]
+    return lines[-1] if lines else ""
+
+
 # the devices compared one by one: the kit's setup combines parallel devices (adding
 # their W) and series ones (adding their L) before it compares, so one finger of an x2
 # cell 1.35 % wide reads 0.68 % off the combined pair and passes its 1 % tolerance

@@ -5,11 +5,17 @@ found through ``addpath``, except for the C and RC extractions, which copy them 
 work folder and run Magic pinned (``tools.magic_pinned``) so that the same layout gives
 the same netlist every time; either may flatten the layout first (``extract(...,
 flatten=True)``, the one way to a flat parasitic netlist).  Numbers in DRC reports are um.
+
+Magic goes on with an empty cell where it cannot read one (a cell missing from the
+search path, or one a cell uses): every step here fails instead (``unread``), and the
+DRC's count line must be there, once, as a whole number (``parse_drc``): a DRC of
+nothing is never clean.
 """
 from __future__ import annotations
 
 import re
 import shutil
+import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -80,19 +86,56 @@ foreach {{why boxes}} [drc listall why] {{
 }}
 """
     res = tools.magic(script, work, log_name="drc.log")
-    m = re.search(r"UMPA_DRC_COUNT (\d+)", res.stdout)
-    if not m:
-        raise CheckFailed(f"Magic DRC of {cell} printed no count (see {work}/drc.log)")
-    out = DrcResult(cell, int(m.group(1)))
-    for line in res.stdout.splitlines():
-        if line.startswith("UMPA_DRC_WHY "):
-            why, n, bx = line[len("UMPA_DRC_WHY "):].rsplit("|", 2)
-            out.errors[why] = int(n)
-            try:
-                coords = [int(v) * 5 / 1000 for v in bx.split()]
-                out.first_box[why] = "(" + ", ".join(f"{c:.3f}" for c in coords) + ") um"
-            except ValueError:
-                out.first_box[why] = bx
+    unread(res, f"Magic DRC of {cell}", work / "drc.log")
+    return parse_drc(cell, res.stdout, work / "drc.log")
+
+
+# what Magic prints when a cell it was asked to load (or one a cell uses) is not found;
+# it goes on with an empty cell in its place, so the run would check nothing there
+_UNREAD = re.compile(r"^.*(?:couldn't be read|is unavailable|Failure to read|Failed on cell"
+                     r"|Creating new cell).*$", re.M)
+_COUNT = re.compile(r"^UMPA_DRC_COUNT\b(.*)$", re.M)
+
+
+def unread(res: subprocess.CompletedProcess[str], what: str, log_path: Path) -> None:
+    """CheckFailed if Magic could not read a cell of the layout it ran on."""
+    bad = _UNREAD.findall(res.stdout + "\n" + res.stderr)
+    if bad:
+        raise CheckFailed(f"{what}: Magic could not read the whole layout: "
+                          f"{' | '.join(b.strip() for b in bad[:3])} (see {log_path})")
+
+
+def parse_drc(cell: str, stdout: str, log_path: Path) -> DrcResult:
+    """The DrcResult of the script's output: exactly one ``UMPA_DRC_COUNT <n>`` line and
+    one well-formed ``UMPA_DRC_WHY rule|boxes|box`` line per rule; a count that is
+    missing, twice, no whole number, or 0 beside listed errors is a CheckFailed (the run
+    cannot be trusted), never a clean result."""
+    counts = [c.strip() for c in _COUNT.findall(stdout)]
+    if not counts:
+        raise CheckFailed(f"Magic DRC of {cell} printed no count (see {log_path})")
+    if len(counts) > 1:
+        raise CheckFailed(f"Magic DRC of {cell} printed {len(counts)} counts (see {log_path})")
+    if not counts[0].isdigit():
+        raise CheckFailed(f"Magic DRC of {cell}: count line garbled: "
+                          f"'UMPA_DRC_COUNT {counts[0]}' (see {log_path})")
+    out = DrcResult(cell, int(counts[0]))
+    for line in stdout.splitlines():
+        if not line.startswith("UMPA_DRC_WHY"):
+            continue
+        parts = line[len("UMPA_DRC_WHY "):].rsplit("|", 2)
+        if len(parts) != 3 or not parts[1].strip().isdigit() or not parts[0].strip():
+            raise CheckFailed(f"Magic DRC of {cell}: rule line garbled: {line!r} "
+                              f"(see {log_path})")
+        why, n, bx = parts
+        out.errors[why] = int(n)
+        try:
+            coords = [int(v) * 5 / 1000 for v in bx.split()]
+            out.first_box[why] = "(" + ", ".join(f"{c:.3f}" for c in coords) + ") um"
+        except ValueError:
+            out.first_box[why] = bx
+    if out.count == 0 and out.errors:
+        raise CheckFailed(f"Magic DRC of {cell}: count 0 but {len(out.errors)} rules listed "
+                          f"with errors (see {log_path})")
     if out.count and not out.errors:
         out.errors["(unlisted)"] = out.count
         out.first_box["(unlisted)"] = "?"
@@ -165,7 +208,8 @@ def extract(cell: str, search: list[Path], work: Path, mode: str = "lvs",
     if out.exists():
         out.unlink()
     run = tools.magic if mode == "lvs" else tools.magic_pinned
-    run("\n".join(lines), work, log_name=f"extract_{mode}.log")
+    res = run("\n".join(lines), work, log_name=f"extract_{mode}.log")
+    unread(res, f"extraction of {cell}", work / f"extract_{mode}.log")
     if not out.exists():
         raise CheckFailed(f"Magic wrote no netlist for {cell} (see {work}/extract_{mode}.log)")
     return out
@@ -220,7 +264,8 @@ gds write {out.resolve()}
 """
     if out.exists():
         out.unlink()
-    tools.magic(script, work, log_name=f"gds_{cell}.log")
+    res = tools.magic(script, work, log_name=f"gds_{cell}.log")
+    unread(res, f"GDS of {cell}", work / f"gds_{cell}.log")
     if not out.exists():
         raise CheckFailed(f"Magic wrote no GDS for {cell}")
     add_cell_hvi(out, search)

@@ -11,11 +11,12 @@ symmetric open inputs, failed the top cell's pin matching.  In the
 schematic each instance's pins are nets of their own except the shared edge (one net,
 or the supplies), so LVS sees every shared contact join exactly the nets it should.
 
-Planted faults (``fault``): ``nets`` joins two different nets of a pair in the layout
-(the schematic keeps them apart) -> LVS fails; ``geometry`` merges a pair the
-compatibility rule refuses for its diffusions alone (an inverter's VPWR contact, 1.4 um
-pfet, on a keeper's 0.42 um VPWR contact: one net) -> Magic DRC fails (the keeper
-gate's end cap within POLY_DIFF_S of the wide diffusion), and ``compatible`` refuses it.
+What the two checks see: LVS, a pair whose shared contact joins two nets that the
+schematic keeps apart; Magic DRC, a pair the compatibility rule refuses for its
+diffusions alone (an inverter's VPWR contact, 1.4 um pfet, on a keeper's 0.42 um VPWR
+contact: one net, but the keeper gate's end cap comes within POLY_DIFF_S of the wide
+diffusion).  ``array_drc`` and ``pair_lvs`` run them on an array written by
+``write_array`` (tests/test_merges.py runs them on edited copies too).
 """
 from __future__ import annotations
 
@@ -33,14 +34,13 @@ from umpassadder.tech import layers as L
 from umpassadder.tech.pitch import H, RAIL_M1_HALF, TRACK
 from umpassadder.verify import magic_flow as mf
 from umpassadder.verify.arrays import cell_dirs, width
-from umpassadder.verify.lvs import lvs
+from umpassadder.verify.lvs import LvsResult, lvs
 from umpassadder.verify.result import CheckResult
 from umpassadder.verify.slice_stack import finish_top
 
 log = logging.getLogger(__name__)
 
 ITEM = "merge array"
-FAULTS = ("nets", "geometry")
 
 
 @dataclass(frozen=True)
@@ -93,11 +93,10 @@ def _cdl_ports(cell: str) -> list[str]:
 
 
 def write_array(pairs: list[Pair], work: Path, top: str = "merge_array",
-                split_nets: int | None = None, labels: bool = False
-                ) -> tuple[str, dict[str, Path], Path]:
-    """The merge array (.mag) and its schematic (.cdl) in ``work``; ``split_nets``: the
-    index of one pair whose edge nets the schematic keeps apart (a planted fault);
-    ``labels``: VGND / VPWR ports on the rails (for LVS)."""
+                labels: bool = False) -> tuple[str, dict[str, Path], Path]:
+    """The merge array (.mag) and its schematic (.cdl) in ``work``: the top cell's name,
+    the folders of its cells, the .cdl; ``labels``: VGND / VPWR ports on the rails (for
+    LVS).  In the schematic the edge pin of pair ``k`` is net ``m<k>`` in both cells."""
     work.mkdir(parents=True, exist_ok=True)
     # the substrate joins every VGND rail (through the taps); each pair of rows flipped
     # about one VPWR rail has a well and VPWR of its own
@@ -137,7 +136,7 @@ def write_array(pairs: list[Pair], work: Path, top: str = "merge_array",
                 if supply(port):
                     nets.append(supply(port))  # type: ignore[arg-type]
                 elif port == pin and "/" not in pin and pin not in SUPPLIES:
-                    nets.append(f"m{k}" if split_nets != k or inst.endswith("a") else f"m{k}x")
+                    nets.append(f"m{k}")
                 else:
                     nets.append(f"{inst}_{port}")
             insts.append(f"X{inst} {' '.join(nets)} {cell}")
@@ -167,40 +166,38 @@ def write_array(pairs: list[Pair], work: Path, top: str = "merge_array",
     return top, dirs, cdl
 
 
-def check(work: Path, cells: list[str] | None = None, fault: str | None = None
-          ) -> list[CheckResult]:
-    """Magic DRC and LVS of the merge array (or of a planted fault, see FAULTS)."""
-    pairs = candidate_pairs(cells)
-    split = None
-    if fault == "nets":           # one pair whose edge is a signal, its nets kept apart
-        pairs = [next(p for p in pairs if _joined(_edge_pins(p)[0]))]
-        split = 0
-    elif fault == "geometry":
-        pairs = [Pair("umpa_inv_x1", True, "umpa_rinv_x1", False)]
-    elif fault is not None:
-        raise ValueError(f"unknown merge fault {fault!r} (known: {', '.join(FAULTS)})")
-    top, dirs, cdl = write_array(pairs, work, split_nets=split)
-    search = [*dirs.values(), work]
-    out = []
+def array_drc(top: str, search: list[Path], work: Path, pairs: int) -> CheckResult:
+    """Magic DRC (full) of a written merge array of ``pairs`` pairs."""
     t0 = time.perf_counter()
     d = mf.drc(top, search, work / "drc")
-    out.append(CheckResult("magic-drc", ITEM, d.clean, f"{len(pairs)} pairs sharing a contact: "
-                           f"{d.summary()}", time.perf_counter() - t0,
-                           figures={"errors": d.count, "pairs": len(pairs)}))
+    return CheckResult("magic-drc", ITEM, d.clean, f"{pairs} pairs sharing a contact: "
+                       f"{d.summary()}", time.perf_counter() - t0,
+                       figures={"errors": d.count, "pairs": pairs})
+
+
+def pair_lvs(top: str, dirs: dict[str, Path], cdl: Path, work: Path) -> LvsResult:
+    """netgen LVS of a one-pair array written with ``labels`` (extracted in ``work``)
+    against its schematic ``cdl``."""
+    sp = mf.extract(top, [*dirs.values(), work], work / "ext", "lvs")
+    return lvs(sp, top, cdl, top, work / "lvs")
+
+
+def check(work: Path, cells: list[str] | None = None) -> list[CheckResult]:
+    """Magic DRC of the merge array of every agreeing pair of ``cells`` (default: the
+    library), and LVS of each pair between tap cells."""
+    pairs = candidate_pairs(cells)
+    top, dirs, _cdl = write_array(pairs, work)
+    out = [array_drc(top, [*dirs.values(), work], work, len(pairs))]
     t0 = time.perf_counter()
     bad = []
     for k, p in enumerate(pairs):
         pw = work / "pairs" / f"p{k}"
-        ptop, pdirs, pcdl = write_array([p], pw, f"merge_pair{k}",
-                                        split_nets=0 if split == k else None, labels=True)
-        sp = mf.extract(ptop, [*pdirs.values(), pw], pw / "ext", "lvs")
-        r = lvs(sp, ptop, pcdl, ptop, pw / "lvs")
+        r = pair_lvs(*write_array([p], pw, f"merge_pair{k}", labels=True), pw)
         if not r.ok:
             bad.append(f"{p.tag}: {r.summary()}")
     out.append(CheckResult("lvs", ITEM, not bad,
                            f"{len(pairs) - len(bad)} of {len(pairs)} pairs match"
                            + (f"; {'; '.join(bad[:3])}" if bad else ""), time.perf_counter() - t0,
                            figures={"pairs": len(pairs), "failed": len(bad)}))
-    log.info("merge array%s: %s", f" (fault {fault})" if fault else "",
-             ", ".join(f"{x.check} {'ok' if x.ok else 'FAIL'}" for x in out))
+    log.info("merge array: %s", ", ".join(f"{x.check} {'ok' if x.ok else 'FAIL'}" for x in out))
     return out

@@ -97,6 +97,15 @@ Markers = Union[db.Region, db.EdgePairs, db.Edges]
 # table rules this deck does not check, with the reason (none today)
 UNCHECKED: dict[str, str] = {}
 
+# the drawn layers the deck reads (``Layers``): a top with none of them has nothing to check
+BASE_LAYERS = ("diff", "tap", "nwell", "poly", "licon", "li", "mcon", "met1", "via1", "met2",
+               "via2", "met3", "via3", "met4", "hvi", "nsdm", "psdm")
+
+
+def _base(name: str) -> cached_property[db.Region]:
+    """A drawn layer of ``Layers``, read once."""
+    return cached_property(lambda self: self.get(name))
+
 
 class Layers:
     """The flattened, merged layers of one top cell, and the derived layers."""
@@ -116,75 +125,43 @@ class Layers:
     def nm(self, um: float) -> int:
         return int(round(um / self.dbu))
 
-    # base layers
-    @cached_property
-    def diff(self) -> db.Region: return self.get("diff")
-    @cached_property
-    def tap(self) -> db.Region: return self.get("tap")
-    @cached_property
-    def nwell(self) -> db.Region: return self.get("nwell")
-    @cached_property
-    def poly(self) -> db.Region: return self.get("poly")
-    @cached_property
-    def licon(self) -> db.Region: return self.get("licon")
-    @cached_property
-    def li(self) -> db.Region: return self.get("li")
-    @cached_property
-    def mcon(self) -> db.Region: return self.get("mcon")
-    @cached_property
-    def met1(self) -> db.Region: return self.get("met1")
-    @cached_property
-    def via1(self) -> db.Region: return self.get("via1")
-    @cached_property
-    def met2(self) -> db.Region: return self.get("met2")
-    @cached_property
-    def via2(self) -> db.Region: return self.get("via2")
-    @cached_property
-    def met3(self) -> db.Region: return self.get("met3")
-    @cached_property
-    def via3(self) -> db.Region: return self.get("via3")
-    @cached_property
-    def met4(self) -> db.Region: return self.get("met4")
-    @cached_property
-    def hvi(self) -> db.Region: return self.get("hvi")
-    @cached_property
-    def nsdm(self) -> db.Region: return self.get("nsdm")
-    @cached_property
-    def psdm(self) -> db.Region: return self.get("psdm")
+    # base layers (BASE_LAYERS)
+    diff = _base("diff")
+    tap = _base("tap")
+    nwell = _base("nwell")
+    poly = _base("poly")
+    licon = _base("licon")
+    li = _base("li")
+    mcon = _base("mcon")
+    met1 = _base("met1")
+    via1 = _base("via1")
+    met2 = _base("met2")
+    via2 = _base("via2")
+    met3 = _base("met3")
+    via3 = _base("via3")
+    met4 = _base("met4")
+    hvi = _base("hvi")
+    nsdm = _base("nsdm")
+    psdm = _base("psdm")
 
     # derived layers
-    @cached_property
-    def mvdiff(self) -> db.Region: return self.diff & self.hvi
-    @cached_property
-    def mvtap(self) -> db.Region: return self.tap & self.hvi
-    @cached_property
-    def mvndiff(self) -> db.Region: return self.mvdiff & self.nsdm
-    @cached_property
-    def mvpdiff(self) -> db.Region: return self.mvdiff & self.psdm
-    @cached_property
-    def pdiff(self) -> db.Region: return self.diff & self.psdm
-    @cached_property
-    def ptap(self) -> db.Region: return self.tap & self.psdm
-    @cached_property
-    def ntap(self) -> db.Region: return self.tap & self.nsdm
-    @cached_property
-    def mvptap(self) -> db.Region: return self.mvtap & self.psdm
-    @cached_property
-    def mvntap(self) -> db.Region: return self.mvtap & self.nsdm
-    @cached_property
-    def mvdifftap_in_nwell(self) -> db.Region: return (self.mvdiff | self.mvtap) & self.nwell
-    @cached_property
-    def hv_nwell(self) -> db.Region: return self.nwell.interacting(self.hvi)
-    @cached_property
-    def gate(self) -> db.Region: return (self.poly & self.diff).merged()
-    @cached_property
-    def mvgate(self) -> db.Region: return (self.gate & self.hvi).merged()
-    @cached_property
-    def field_poly(self) -> db.Region: return self.poly - self.diff
-    @cached_property
-    def licon_diff(self) -> db.Region: return self.licon.interacting(self.diff)
-    @cached_property
-    def licon_tap(self) -> db.Region: return self.licon.interacting(self.tap)
+    mvdiff = cached_property(lambda self: self.diff & self.hvi)
+    mvtap = cached_property(lambda self: self.tap & self.hvi)
+    mvndiff = cached_property(lambda self: self.mvdiff & self.nsdm)
+    mvpdiff = cached_property(lambda self: self.mvdiff & self.psdm)
+    pdiff = cached_property(lambda self: self.diff & self.psdm)
+    ptap = cached_property(lambda self: self.tap & self.psdm)
+    ntap = cached_property(lambda self: self.tap & self.nsdm)
+    mvptap = cached_property(lambda self: self.mvtap & self.psdm)
+    mvntap = cached_property(lambda self: self.mvtap & self.nsdm)
+    mvdifftap_in_nwell = cached_property(lambda self: (self.mvdiff | self.mvtap) & self.nwell)
+    hv_nwell = cached_property(lambda self: self.nwell.interacting(self.hvi))
+    gate = cached_property(lambda self: (self.poly & self.diff).merged())
+    mvgate = cached_property(lambda self: (self.gate & self.hvi).merged())
+    field_poly = cached_property(lambda self: self.poly - self.diff)
+    licon_diff = cached_property(lambda self: self.licon.interacting(self.diff))
+    licon_tap = cached_property(lambda self: self.licon.interacting(self.tap))
+
     @cached_property
     def licon_poly(self) -> db.Region:
         return self.licon.not_interacting(self.diff).not_interacting(self.tap)
@@ -483,15 +460,38 @@ def _write_rdb(path: Path, top: str, dbu: float, results: list[tuple[Check, Mark
     report.save(str(path))
 
 
+def _nothing_to_check(layers: Layers) -> str | None:
+    """Why a run of the deck on these layers would check nothing, or None.  Every design
+    the deck is run on (a cell between tap cells, a slice, a block) has diffusion or tap;
+    without both, the device rules see nothing and 0 violations would prove nothing."""
+    present = [n for n in BASE_LAYERS if not getattr(layers, n).is_empty()]
+    if not present:
+        return "none of the deck's layers (" + ", ".join(
+            f"{n} {GDS[n][0]}/{GDS[n][1]}" for n in BASE_LAYERS) + ") holds a shape"
+    if layers.diff.is_empty() and layers.tap.is_empty():
+        return (f"no diffusion (65/20) and no tap (65/44), only {', '.join(present)}: "
+                "the device rules would check nothing")
+    return None
+
+
 def relaxed_drc(gds: Path, top: str, work: Path, latchup: bool = True) -> CheckResult:
-    """Run the generated relaxed deck on ``top`` of ``gds``; ok iff no check fires."""
+    """Run the generated relaxed deck on ``top`` of ``gds``; ok iff no check fires.  An
+    unreadable GDS, a missing cell or a top with nothing for the deck to check (no layer
+    of the deck, or no diffusion and no tap) raises CheckFailed: 0 violations on nothing
+    is no pass."""
     t0 = time.monotonic()
     work.mkdir(parents=True, exist_ok=True)
     layout = db.Layout()
-    layout.read(str(gds))
+    try:
+        layout.read(str(gds))
+    except RuntimeError as exc:
+        raise CheckFailed(f"cannot read GDS {gds}: {str(exc).splitlines()[0]}") from None
     if not layout.has_cell(top):
         raise CheckFailed(f"{gds} holds no cell {top!r}")
     cell = layout.cell(top)
+    why = _nothing_to_check(Layers(layout, cell))
+    if why is not None:
+        raise CheckFailed(f"relaxed deck on {top} in {gds}: {why}")
     checks = build_deck()
     (work / "relaxed_deck.txt").write_text(deck_text(checks))
     results = run_deck(layout, cell, latchup)

@@ -117,7 +117,7 @@ def extract_ext(name: str, search: list[Path], work: Path, flat: bool = False) -
 
 def check_macro(m: LefMacro, measured: dict[str, Measured]) -> CheckResult:
     """Every signal pin's ANTENNAGATEAREA / ANTENNADIFFAREA against the extracted layout."""
-    faults, n = [], 0
+    problems, n = [], 0
     for p in m.pins:
         if p.use != "SIGNAL":
             continue
@@ -126,13 +126,13 @@ def check_macro(m: LefMacro, measured: dict[str, Measured]) -> CheckResult:
         for what, lef, real in (("ANTENNAGATEAREA", p.gate_area, got.gate),
                                 ("ANTENNADIFFAREA", p.diff_area, got.diff)):
             if lef is None:
-                faults.append(f"pin {p.name} has no {what}")
+                problems.append(f"pin {p.name} has no {what}")
             elif abs(lef - real) > TOL_UM2:
-                faults.append(f"pin {p.name} {what} {lef:.4f} != layout {real:.4f} um^2")
-    ok = not faults
+                problems.append(f"pin {p.name} {what} {lef:.4f} != layout {real:.4f} um^2")
+    ok = not problems
     detail = (f"{n} signal pins: gate and diffusion areas = the extracted layout" if ok
-              else f"{len(faults)} faults: " + "; ".join(faults[:4]))
-    return CheckResult("lef-antenna", m.name, ok, detail, figures={"faults": len(faults)})
+              else f"{len(problems)} problems: " + "; ".join(problems[:4]))
+    return CheckResult("lef-antenna", m.name, ok, detail, figures={"problems": len(problems)})
 
 
 def check_lef_antenna(lef: Path, work: Path, names: tuple[str, ...] = library.CELL_NAMES
@@ -172,18 +172,18 @@ def check_slice_antenna(lef: Path, name: str, search: list[Path], work: Path) ->
         return CheckResult("lef-antenna", name, False, f"{lef} has no MACRO {name}")
     ext = extract_ext(name, search, work / name, flat=True)
     res = check_macro(macros[name], parse_ext(ext.read_text(), diffusion_classes()))
-    faults = [] if res.ok else [res.detail]
+    problems = [] if res.ok else [res.detail]
     sums = slice_antenna_sums(name)
     for p in macros[name].pins:
         if p.use != "SIGNAL":
             continue
         gate, diff = sums.get(p.name, (0.0, 0.0))
         if p.gate_area is None or abs(p.gate_area - gate) > TOL_UM2:
-            faults.append(f"pin {p.name} ANTENNAGATEAREA {p.gate_area} != the cells' {gate:.4f}")
+            problems.append(f"pin {p.name} ANTENNAGATEAREA {p.gate_area} != the cells' {gate:.4f}")
         if p.diff_area is None or p.diff_area > diff + TOL_UM2 or (diff > 0) != (p.diff_area > 0):
-            faults.append(f"pin {p.name} ANTENNADIFFAREA {p.diff_area} outside (0, the "
+            problems.append(f"pin {p.name} ANTENNADIFFAREA {p.diff_area} outside (0, the "
                           f"cells' {diff:.4f}]")
-    if not faults:
+    if not problems:
         return res
-    return CheckResult("lef-antenna", name, False, "; ".join(faults[:4]),
-                       figures={"faults": len(faults)})
+    return CheckResult("lef-antenna", name, False, "; ".join(problems[:4]),
+                       figures={"problems": len(problems)})

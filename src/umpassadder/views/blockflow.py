@@ -5,7 +5,11 @@ the tech LEF and the layouts of ``mag/`` (cells and slices); the checks run on t
 (Magic DRC, the kit deck, netgen LVS against the schematic made from ``cdl/umpa_hv.cdl``,
 latch-up taps), and Icarus runs the netlist with the models of ``verilog/``.  Nothing of
 a cell or a slice is read from anywhere else (``verify.reads`` checks it in the tests).
-Then the planted faults, each on a copy of the routed DEF."""
+
+``check_def`` runs the checks of a merge on any routed DEF it is given (with extra layout
+folders searched after the tree's); ``drt_count`` reads OpenROAD's detailed-routing
+report and log, and a report that is missing, malformed, cut short or at odds with the
+log is a failed check, never zero violations."""
 from __future__ import annotations
 
 import logging
@@ -44,11 +48,12 @@ class BlockRun:
     mag_dir: Path | None = None
     gds: Path | None = None
     seconds: dict[str, float] = field(default_factory=dict)
-    extra_mag: list[Path] = field(default_factory=list)   # layouts beside the tree's (faults)
+    extra_mag: list[Path] = field(default_factory=list)   # layout folders after the tree's
     openroad_steps: dict[str, float] = field(default_factory=dict)
     counts: dict[str, int] = field(default_factory=dict)
     results: list[CheckResult] = field(default_factory=list)
-    drt_violations: int = -1
+    drt_violations: int = -1       # -1: the report and the log are not complete and agreed
+    drt_problem: str = ""          # why drt_violations is -1
     l1m1_vias: int = 0
     li1_wires: int = -1
     li1_pin_conns: int = 0         # li1 pins on routed nets (two pins or more)
@@ -112,7 +117,8 @@ def merge_magic(def_path: Path, work: Path, top: str = TOP, tech_lef: Path = TEC
     that ``use`` (its rails included) until Magic reads it, and the DEF reader placed a
     top-level instance of it by that box instead of the cell's FIXED_BBOX (0.24 um too
     high: a spare umpa_c1 after csa4_hybrid shorted its rails to its neighbours').
-    ``extra``: folders of layouts searched after the tree's (a planted fault's cell)."""
+    ``extra``: folders of layouts searched after the tree's (a cell variant that a
+    component of the DEF names)."""
     work = work.resolve()
     work.mkdir(parents=True, exist_ok=True)
     dirs = [TREE_MAG, *extra]
@@ -136,11 +142,56 @@ def merge_magic(def_path: Path, work: Path, top: str = TOP, tech_lef: Path = TEC
     return mag
 
 
-def drt_violation_count(report: Path) -> int:
-    """Violations in a detailed-routing report (-1: no report written)."""
-    if not report.exists():
-        return -1
-    return sum(1 for ln in report.read_text().splitlines() if ln.startswith("violation type"))
+DRT_REPORT = "drt_violations.rpt"
+# what OpenROAD's detailed router (TritonRoute, ``detailed_route -output_drc``) writes:
+# the report is one record of three lines per violation left after the last iteration
+# (empty when none is left); the log closes the routing with DRT-0198 after the count of
+# the last iteration (DRT-0199)
+_DRT_DONE = re.compile(r"^\[INFO DRT-0198\] Complete detail routing\.$", re.M)
+_DRT_COUNT = re.compile(r"^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.$", re.M)
+_NUM = r"-?\d+(?:\.\d+)?"
+_RECORD = (re.compile(r"violation type: \S.*"),
+           re.compile(r"\tsrcs:(?: \S+)*"),
+           re.compile(rf"\tbbox = \({_NUM}, {_NUM}\) - \({_NUM}, {_NUM}\) on Layer \S+"))
+
+
+def drt_count(report: Path, log_text: str) -> tuple[int, str]:
+    """(violations, "") from a detailed-routing report and OpenROAD's log when both are
+    complete and agree; (-1, the reason) otherwise: no report, a line that is not a
+    record's, a report ending inside a record or a line, a log without the routing's end
+    (DRT-0198) or its last count (DRT-0199), or a count the report does not list."""
+    if not report.is_file():
+        return -1, f"no detailed-routing report {report.name} (OpenROAD wrote none)"
+    text = report.read_text(errors="replace")
+    if text and not text.endswith("\n"):
+        return -1, f"{report.name} is cut short: its last line has no end"
+    lines = text.splitlines()
+    for k, ln in enumerate(lines):
+        if not _RECORD[k % 3].fullmatch(ln):
+            return -1, f"{report.name} line {k + 1} is not a violation record's: {ln[:60]!r}"
+    if len(lines) % 3:
+        return -1, f"{report.name} is cut short: it ends inside a violation record"
+    listed = len(lines) // 3
+    done = _DRT_DONE.search(log_text)
+    if done is None:
+        return -1, "the OpenROAD log has no end of detailed routing (DRT-0198)"
+    counts = _DRT_COUNT.findall(log_text, 0, done.start())
+    if not counts:
+        return -1, "the OpenROAD log has no violation count (DRT-0199) before DRT-0198"
+    if int(counts[-1]) != listed:
+        return -1, (f"{report.name} lists {listed} violations, the OpenROAD log counts "
+                    f"{counts[-1]}")
+    return listed, ""
+
+
+def drt_result(run: BlockRun) -> CheckResult:
+    """The detailed-routing check of a run: zero violations, by a complete report that
+    agrees with the log (``drt_count``)."""
+    n = run.drt_violations
+    ok = n == 0 and not run.drt_problem
+    detail = run.drt_problem or f"{n} detailed-routing violations (report and log agree)"
+    return CheckResult("drt", run.top, ok, detail, run.openroad_steps.get("detailed_route", 0.0),
+                       figures={"violations": n})
 
 
 def run_openroad(run: BlockRun, fp: Floorplan, netlist: Path, lefs: list[Path],
@@ -169,7 +220,7 @@ def run_openroad(run: BlockRun, fp: Floorplan, netlist: Path, lefs: list[Path],
         errs = [ln for ln in text.splitlines() if "ERROR" in ln or ln.startswith("Error")]
         raise CheckFailed(f"OpenROAD failed ({'; '.join(errs[:3]) or f'exit {res.returncode}'}); "
                           f"see {work}/openroad.log")
-    run.drt_violations = drt_violation_count(work / "drt_violations.rpt")
+    run.drt_violations, run.drt_problem = drt_count(work / DRT_REPORT, text)
     wl = re.findall(r"^Total wire length = ([\d.]+) um", text, re.M)
     run.wirelength_um = float(wl[-1]) if wl else 0.0
     return def_path
@@ -211,7 +262,7 @@ _USE = re.compile(r"^use (\S+)\s+(\S+).*?^transform (-?\d+) (-?\d+) (-?\d+) (-?\
 MAG_NM = 5          # a .mag unit under "magscale 1 2" in sky130A: 5 nm
 
 
-def placement_faults(mag_text: str, def_text: str, sizes: dict[str, tuple[int, int]]
+def placement_problems(mag_text: str, def_text: str, sizes: dict[str, tuple[int, int]]
                      ) -> list[str]:
     """Instances of the merged .mag whose cell box (0, 0, width, height) from the LEF,
     under the ``use``'s transform, is not the DEF component's box; and DEF components
@@ -250,12 +301,12 @@ def placement_check(run: BlockRun) -> CheckResult:
         raise CheckFailed("placement check: the run has no routed DEF or merged layout")
     sizes = {n: (m.width, m.height)
              for n, m in lefd.parse_lef(LIBRARY_LEF.read_text(), str(LIBRARY_LEF)).items()}
-    bad = placement_faults((run.mag_dir / f"{run.top}.mag").read_text(),
+    bad = placement_problems((run.mag_dir / f"{run.top}.mag").read_text(),
                            run.def_path.read_text(), sizes)
     n = len(def_components(run.def_path.read_text()))
     return CheckResult("merge-placement", run.top, not bad,
                        f"{len(bad)} of {n} instances misplaced: {'; '.join(bad[:3])}" if bad
-                       else f"{n} instances where the DEF puts them", figures={"faults": len(bad)})
+                       else f"{n} instances where the DEF puts them", figures={"misplaced": len(bad)})
 
 
 def check_merged(run: BlockRun, schematic: Path, work: Path, kit: bool = True
@@ -361,11 +412,7 @@ def run_block(out: Path, netlist: BlockNetlist | None = None, density: float = 0
     per_net = li1_pins_per_net(def_text)
     run.li1_pin_conns = sum(n for _net, n, _v in per_net)
     run.li1_unreached = [f"{net} ({n} li1 pins, {v} mcon)" for net, n, v in per_net if v < n]
-    run.results.append(CheckResult(
-        "drt", TOP, run.drt_violations == 0,
-        f"{run.drt_violations} detailed-routing violations" if run.drt_violations >= 0
-        else "no violation report", run.openroad_steps.get("detailed_route", 0.0),
-        figures={"violations": run.drt_violations}))
+    run.results.append(drt_result(run))
     lu = tap_check(def_text)
     run.results.append(lu)
     log.info("DEF: %d components, %d drt violations; Magic merge and checks", len(def_components(def_text)),
@@ -377,89 +424,17 @@ def run_block(out: Path, netlist: BlockNetlist | None = None, density: float = 0
     return run
 
 
-# ---------------------------------------------------------------------------- planted faults
-FAULTS = ("open-net", "narrow-met1", "missing-tap")
-
-
-def unroute(def_text: str, net: str) -> str:
-    """The DEF with every wire of ``net`` removed (its pins left unconnected)."""
-    pat = re.compile(rf"^(\s*- {re.escape(net)} (?:\( [^)]* \)\s*)+)\+ USE SIGNAL\s*\+ ROUTED.*?;",
-                     re.S | re.M)
-    new, n = pat.subn(r"\1+ USE SIGNAL ;", def_text)
-    if n != 1:
-        raise CheckFailed(f"planted fault: net {net} not found routed in the DEF")
-    return new
-
-
-def plant(def_text: str, kind: str) -> tuple[str, str]:
-    """A damaged copy of a routed DEF and what was done to it.
-
-    open-net: the routing of the carry net c8 (fa7 -> csa4 C0) is removed (LVS must fail);
-    narrow-met1: a 0.10 um wide met1 wire (met1.1 is 0.14) is added to VGND in the die
-    margin (Magic DRC and the kit deck must fail); missing-tap: the tap nearest to a logic
-    cell is removed (the latch-up tap check must fail)."""
-    if kind == "open-net":
-        return unroute(def_text, "c8"), "routing of net c8 removed"
-    if kind == "narrow-met1":
-        anchor = "\n    - VGND "
-        i = def_text.find(anchor, def_text.find("SPECIALNETS"))
-        j = def_text.find("\n", def_text.find("+ ROUTED", i))
-        if i < 0 or j < 0:
-            raise CheckFailed("planted fault: no routed VGND special net in the DEF")
-        wire = "\n      NEW met1 100 + SHAPE STRIPE ( 1000 1000 ) ( 3000 1000 )"
-        return def_text[:j] + wire + def_text[j:], "met1 wire 0.10 um wide at (1.0-3.0, 1.0) um"
-    if kind == "missing-tap":
-        comps = def_components(def_text)
-        taps = [c for c in comps if c.cell == "umpa_tap"]
-        logic = [c for c in comps if c.cell in library.CELL_NAMES
-                 and c.cell not in ("umpa_tap", "umpa_end", "umpa_fa_mirror")]
-        if not taps or not logic:
-            raise CheckFailed("planted fault: no tap or no logic cell in the DEF")
-        pairs = [(abs(t.x - c.x), t.name) for c in logic for t in taps if t.y == c.y]
-        if not pairs:
-            raise CheckFailed("planted fault: no logic cell shares a row with a tap")
-        victim = min(pairs)[1]
-        pat = re.compile(rf"^\s*- {re.escape(victim)} umpa_tap .*?;\n", re.M)
-        new, n = pat.subn("", def_text)
-        if n != 1:
-            raise CheckFailed(f"planted fault: tap {victim} not found")
-        new = re.sub(r"^COMPONENTS (\d+) ;", lambda m: f"COMPONENTS {int(m.group(1)) - 1} ;",
-                     new, count=1, flags=re.M)
-        return new, f"tap {victim} removed"
-    raise UserError(f"unknown planted fault {kind!r} (known: {', '.join(FAULTS)})")
-
-
-def planted_faults(run: BlockRun, work: Path) -> list[CheckResult]:
-    """Each fault on a copy of the run's DEF; ok = caught by the check that must catch it."""
-    assert run.def_path
-    work = work.resolve()
-    text = run.def_path.read_text()
-    schematic = run.out / "views" / f"{TOP}.spice"
-    out = []
-    for kind in FAULTS:
-        log.info("planted fault %s", kind)
-        t0 = time.perf_counter()
-        bad, what = plant(text, kind)
-        fw = work / kind
-        if fw.exists():
-            shutil.rmtree(fw)
-        fw.mkdir(parents=True)
-        (fw / f"{TOP}.def").write_text(bad)
-        if kind == "missing-tap":
-            results = [tap_check(bad)]
-            want = {"lu-taps"}
-        else:
-            frun = BlockRun(fw)
-            frun.def_path = fw / f"{TOP}.def"
-            frun.mag_dir = fw / "magic"
-            merge_magic(fw / f"{TOP}.def", frun.mag_dir)
-            results = check_merged(frun, schematic, fw / "checks", kit=kind == "narrow-met1")
-            want = {"lvs"} if kind == "open-net" else {"magic-drc", "klayout-kit"}
-        failed = {r.check for r in results if not r.ok}
-        caught = want <= failed
-        detail = (f"{what}: caught by {', '.join(sorted(want))}" if caught else
-                  f"{what}: NOT caught (failed checks: {sorted(failed) or 'none'}; wanted {sorted(want)})")
-        extra = "; ".join(r.detail.split(" see ")[0][:120] for r in results if r.check in want)
-        out.append(CheckResult("fault", kind, caught, f"{detail} [{extra}]",
-                               time.perf_counter() - t0))
-    return out
+def check_def(def_path: Path, schematic: Path, work: Path, top: str = TOP, kit: bool = True,
+              extra: list[Path] | tuple[Path, ...] = ()) -> BlockRun:
+    """The checks of a merge on a routed DEF it is given: Magic merges ``def_path`` in
+    ``work``/magic (``extra``: layout folders searched after the tree's), then
+    ``check_merged`` against ``schematic`` (``kit``: the kit and relaxed decks too).  The
+    returned run holds the merge and the results; nothing is written outside ``work``."""
+    work = Path(work).resolve()
+    run = BlockRun(work, top=top)
+    run.def_path, run.mag_dir, run.extra_mag = Path(def_path).resolve(), work / "magic", list(extra)
+    t0 = time.perf_counter()
+    merge_magic(run.def_path, run.mag_dir, top, extra=extra)
+    run.seconds["merge"] = time.perf_counter() - t0
+    run.results = check_merged(run, schematic, work / "checks", kit=kit)
+    return run

@@ -6,14 +6,13 @@ from pathlib import Path
 from umpassadder import tools
 from umpassadder.errors import CheckFailed
 from umpassadder.tech.pitch import H, SITE_W
-from umpassadder.verify.result import CheckResult
 from umpassadder.views.block import TOP
 from umpassadder.views.blockflow import BlockRun
 
 
 # ---------------------------------------------------------------------------- report
-def report_md(run: BlockRun, faults: list[CheckResult], png: Path | None) -> str:
-    """The block report (reports/block.md): size, cells, checks, times and the planted faults."""
+def report_md(run: BlockRun, png: Path | None) -> str:
+    """The block report (reports/block.md): size, cells, checks and times."""
     fp = run.floorplan
     assert fp
     die, core = fp.die, fp.core
@@ -40,7 +39,9 @@ def report_md(run: BlockRun, faults: list[CheckResult], png: Path | None) -> str
              f"* instances: {sum(run.counts.values())} = {n_logic} logic (2 macros) + "
              f"{run.counts.get('umpa_tap', 0)} taps + {run.counts.get('umpa_end', 0)} umpa_end "
              "(row ends and fillers)",
-             f"* detailed routing: {run.drt_violations} violations; {run.li1_pin_conns} "
+             "* detailed routing: " + (f"{run.drt_violations} violations" if not run.drt_problem
+                                       else f"violations unknown ({run.drt_problem})")
+             + f"; {run.li1_pin_conns} "
              f"li1 pins on routed nets, reached by {run.l1m1_vias} mcon (L1M1) vias "
              f"({len(run.li1_unreached)} routed nets with fewer mcons than li1 pins); "
              f"{run.li1_wires} li1 wires"
@@ -52,12 +53,6 @@ def report_md(run: BlockRun, faults: list[CheckResult], png: Path | None) -> str
     for r in run.results:
         lines.append(f"| {r.check} | {'PASS' if r.ok else 'FAIL'} | {r.detail.replace('|', '/')} | "
                      f"{r.seconds:.1f} |")
-    if faults:
-        lines += ["", "## Planted faults (each on a copy of the routed DEF)", "",
-                  "| fault | caught | detail | seconds |", "|---|---|---|---:|"]
-        for r in faults:
-            lines.append(f"| {r.item} | {'yes' if r.ok else 'NO'} | {r.detail.replace('|', '/')} | "
-                         f"{r.seconds:.1f} |")
     lines += ["", "## Run time (s, measured)", "", "| step | seconds |", "|---|---:|"]
     for k, v in run.seconds.items():
         lines.append(f"| {k} | {v:.1f} |")

@@ -43,21 +43,21 @@ def gds_ports(gds: Path, top: str) -> dict[str, set[tuple[str, Box]]]:
 
 def check_macro(m: LefMacro, gds: Path, mag: Path, exact: bool) -> CheckResult:
     """Compare a LEF macro with its layout's GDS (see the module docstring)."""
-    faults: list[str] = []
+    problems: list[str] = []
     ports = gds_ports(gds, m.name)
     lef_pins = {p.name: p for p in m.pins}
     for p in m.pins:
         have = ports.get(p.name, set())
         for layer, b in p.shapes:
             if (layer, b) not in have:
-                faults.append(f"pin {p.name} {layer} {fmt_box(b)} is not a port shape of the layout")
+                problems.append(f"pin {p.name} {layer} {fmt_box(b)} is not a port shape of the layout")
         for layer, b in sorted(have - set(p.shapes)):
-            faults.append(f"port shape {p.name} {layer} {fmt_box(b)} missing from the LEF")
+            problems.append(f"port shape {p.name} {layer} {fmt_box(b)} missing from the LEF")
     for name in sorted(set(ports) - set(lef_pins)):
-        faults.append(f"layout port {name} has no LEF pin")
+        problems.append(f"layout port {name} has no LEF pin")
     bx = fixed_bbox(mag)
     if (m.width, m.height) != (bx[2] - bx[0], bx[3] - bx[1]):
-        faults.append(f"SIZE {um(m.width)} x {um(m.height)} != layout "
+        problems.append(f"SIZE {um(m.width)} x {um(m.height)} != layout "
                       f"{um(bx[2] - bx[0])} x {um(bx[3] - bx[1])}")
     layers = OBS_LAYERS_CELL if exact else OBS_LAYERS_SLICE
     real = gds_layer_boxes(gds, m.name, layers)
@@ -68,18 +68,18 @@ def check_macro(m: LefMacro, gds: Path, mag: Path, exact: bool) -> CheckResult:
         missing = lay_r - lef_r
         if not missing.is_empty():
             bb = missing.bbox()
-            faults.append(f"{layer}: layout metal not covered by pins/OBS, e.g. "
+            problems.append(f"{layer}: layout metal not covered by pins/OBS, e.g. "
                           f"{fmt_box((bb.left, bb.bottom, bb.right, bb.top))}")
         if exact:
             extra = lef_r - lay_r
             if not extra.is_empty():
                 bb = extra.bbox()
-                faults.append(f"{layer}: LEF claims metal the layout lacks, e.g. "
+                problems.append(f"{layer}: LEF claims metal the layout lacks, e.g. "
                               f"{fmt_box((bb.left, bb.bottom, bb.right, bb.top))}")
-    ok = not faults
+    ok = not problems
     detail = (f"{len(m.pins)} pins = layout ports, {'pins+OBS = ' if exact else 'OBS covers '}"
-              f"layout {'/'.join(layers)}" if ok else f"{len(faults)} faults: " + "; ".join(faults[:4]))
-    return CheckResult("lef", m.name, ok, detail, figures={"faults": len(faults)})
+              f"layout {'/'.join(layers)}" if ok else f"{len(problems)} problems: " + "; ".join(problems[:4]))
+    return CheckResult("lef", m.name, ok, detail, figures={"problems": len(problems)})
 
 
 def check_lef(lef: Path, gds_of: dict[str, tuple[Path, Path]], exact: bool) -> list[CheckResult]:

@@ -181,64 +181,121 @@ def gds_layer_boxes(gds: Path, top: str, layers: tuple[str, ...]) -> dict[str, l
 
 
 # ---------------------------------------------------------------------------- LEF
+# the statements of the subset we write, where each may stand (a statement that needs
+# a ';' must end with one)
+_MACRO_KEYS = {"CLASS", "ORIGIN", "FOREIGN", "SIZE", "SYMMETRY", "SITE", "PIN", "OBS", "END"}
+_PIN_KEYS = {"DIRECTION", "USE", "SHAPE", "ANTENNAGATEAREA", "ANTENNADIFFAREA", "PORT", "END"}
+_SHAPE_KEYS = {"LAYER", "RECT", "END"}
+_NO_SEMI = {"MACRO", "PIN", "PORT", "OBS", "END"}
+
+
+def _lef_number(text: str) -> int:
+    """A LEF length (um) in nm."""
+    return round(float(text) * 1000)
+
+
+def _lef_line(tok: list[str], semi: bool, st: dict, macros: dict[str, LefMacro]) -> None:
+    """One statement inside a MACRO (``st``: macro, pin, where = macro | pin | port | obs,
+    layer); ValueError if it is not one of the subset we write, where it stands."""
+    cur: LefMacro = st["macro"]
+    pin: LefPin | None = st["pin"]
+    where, key = st["where"], tok[0]
+    allowed = {"macro": _MACRO_KEYS, "pin": _PIN_KEYS}.get(where, _SHAPE_KEYS)
+    if key not in allowed:
+        raise ValueError(f"{key} inside {where.upper()}")
+    if semi != (key not in _NO_SEMI):
+        raise ValueError("';' lost" if not semi else f"';' after {key}")
+    if key == "END":
+        name = tok[1] if len(tok) > 1 else None
+        if where in ("port", "obs"):
+            if name is not None:
+                raise ValueError(f"END {name} closes the {where.upper()}")
+            st["where"] = "pin" if where == "port" else "macro"
+        elif where == "pin":
+            if pin is None or name != pin.name:
+                raise ValueError(f"END {name} inside PIN {pin.name if pin else '?'}")
+            if not (pin.direction and pin.use and pin.shapes):
+                raise ValueError(f"PIN {pin.name} without DIRECTION, USE or PORT shapes")
+            st["pin"], st["where"] = None, "macro"
+        else:
+            if name != cur.name:
+                raise ValueError(f"END {name} inside MACRO {cur.name}")
+            if cur.width <= 0 or cur.height <= 0:
+                raise ValueError(f"MACRO {cur.name} without a SIZE")
+            st["macro"] = None
+    elif key == "CLASS":
+        cur.cls = " ".join(tok[1:])
+    elif key == "SIZE":
+        if len(tok) != 4 or tok[2] != "BY":
+            raise ValueError("SIZE <w> BY <h> expected")
+        cur.width, cur.height = _lef_number(tok[1]), _lef_number(tok[3])
+    elif key == "PIN":
+        st["pin"] = LefPin(tok[1], "", "")
+        cur.pins.append(st["pin"])
+        st["where"] = "pin"
+    elif key in ("DIRECTION", "USE") and pin is not None:
+        setattr(pin, key.lower(), tok[1])
+    elif key in ("ANTENNAGATEAREA", "ANTENNADIFFAREA") and pin is not None:
+        setattr(pin, "gate_area" if key == "ANTENNAGATEAREA" else "diff_area", float(tok[1]))
+    elif key in ("PORT", "OBS"):
+        st["where"] = key.lower()
+    elif key == "LAYER":
+        st["layer"] = tok[1]
+    elif key == "RECT":
+        if len(tok) != 5 or not st["layer"]:
+            raise ValueError("RECT <x0> <y0> <x1> <y1> after a LAYER expected")
+        b = tuple(_lef_number(v) for v in tok[1:5])
+        if b[0] >= b[2] or b[1] >= b[3]:
+            raise ValueError(f"empty RECT {' '.join(tok[1:5])}")
+        if where == "port" and pin is not None:
+            pin.shapes.append((st["layer"], b))  # type: ignore[arg-type]
+        else:
+            cur.obs.append((st["layer"], b))  # type: ignore[arg-type]
+    elif key in ("ORIGIN", "FOREIGN", "SYMMETRY", "SITE", "SHAPE") and len(tok) < 2:
+        raise ValueError(f"{key} without a value")
+
+
 def parse_lef(text: str, source: str = "LEF") -> dict[str, LefMacro]:
-    """Read the subset of LEF we write (MACRO / SIZE / PIN / PORT / OBS / RECT)."""
+    """Read the subset of LEF we write (MACRO / SIZE / PIN / PORT / OBS / RECT); the
+    technology section before the macros is passed over.  What is not read whole is a
+    UserError naming the line: a statement outside the subset or where it cannot
+    stand, a lost ';', a RECT without four numbers, an END naming another block, a pin
+    without direction, use or shapes, a macro without a size, and a file cut short (a
+    block left open, or no ``END LIBRARY``)."""
     macros: dict[str, LefMacro] = {}
-    cur: LefMacro | None = None
-    pin: LefPin | None = None
-    in_obs = in_port = False
-    layer = ""
+    st: dict = {"macro": None, "pin": None, "where": "macro", "layer": ""}
+    ended = 0
+    n = 0
     for n, raw in enumerate(text.splitlines(), 1):
         line = raw.split("#", 1)[0].strip()
         if not line:
             continue
+        semi = line.endswith(";")
         tok = line.rstrip(";").split()
         try:
-            if tok[0] == "MACRO":
-                cur = LefMacro(tok[1], "", 0, 0)
-                macros[tok[1]] = cur
-            elif cur is None:
+            if ended:
+                raise ValueError(f"text after END LIBRARY (line {ended})")
+            if not tok:
+                raise ValueError("a lone ';'")
+            if st["macro"] is None:
+                if tok[0] == "MACRO":
+                    if len(tok) != 2 or semi or tok[1] in macros:
+                        raise ValueError("MACRO <name> (once) expected")
+                    st.update(macro=LefMacro(tok[1], "", 0, 0), pin=None, where="macro",
+                              layer="")
+                    macros[tok[1]] = st["macro"]
+                elif tok == ["END", "LIBRARY"]:
+                    ended = n
                 continue
-            elif tok[0] == "CLASS" and pin is None and not in_obs:
-                cur.cls = " ".join(tok[1:])
-            elif tok[0] == "SIZE":
-                cur.width, cur.height = round(float(tok[1]) * 1000), round(float(tok[3]) * 1000)
-            elif tok[0] == "PIN":
-                pin = LefPin(tok[1], "", "")
-                cur.pins.append(pin)
-            elif tok[0] == "DIRECTION" and pin:
-                pin.direction = tok[1]
-            elif tok[0] == "USE" and pin:
-                pin.use = tok[1]
-            elif tok[0] == "ANTENNAGATEAREA" and pin:
-                pin.gate_area = float(tok[1])
-            elif tok[0] == "ANTENNADIFFAREA" and pin:
-                pin.diff_area = float(tok[1])
-            elif tok[0] == "PORT":
-                in_port = True
-            elif tok[0] == "OBS":
-                in_obs = True
-            elif tok[0] == "LAYER":
-                layer = tok[1]
-            elif tok[0] == "RECT":
-                b = tuple(round(float(v) * 1000) for v in tok[1:5])
-                if in_port and pin:
-                    pin.shapes.append((layer, b))  # type: ignore[arg-type]
-                elif in_obs:
-                    cur.obs.append((layer, b))  # type: ignore[arg-type]
-                else:
-                    raise ValueError("RECT outside a PORT or OBS")
-            elif tok[0] == "END":
-                if in_port:
-                    in_port = False
-                elif in_obs:
-                    in_obs = False
-                elif pin is not None and len(tok) > 1 and tok[1] == pin.name:
-                    pin = None
-                elif len(tok) > 1 and tok[1] == cur.name:
-                    cur = None
+            _lef_line(tok, semi, st, macros)
         except (IndexError, ValueError) as exc:
             raise UserError(f"{source}: line {n}: malformed LEF ({exc}): {raw.strip()}") from None
+    if st["macro"] is not None:
+        open_ = st["where"].upper() if st["where"] != "macro" else "MACRO"
+        raise UserError(f"{source}: line {n}: LEF cut short: {open_} of MACRO "
+                        f"{st['macro'].name} never closed")
+    if not ended:
+        raise UserError(f"{source}: line {n}: LEF cut short: no END LIBRARY")
     return macros
 
 

@@ -72,7 +72,6 @@ class CharBench:
     slews: tuple[float, ...] = SLEWS_NS
     loads: tuple[float, ...] = LOADS_PF
     vectors: list[str] = field(default_factory=list)
-    tmax_ps: float = TMAX_PS
 
 
 def _ramp_edges(slews: tuple[float, ...]) -> list[tuple[float, float]]:
@@ -94,29 +93,29 @@ def _pwl_toggle(edges: list[tuple[float, float]], vdd: float) -> str:
 
 
 def _header(spec: CellSpec, sub: Subckt, corner: str, what: str, slews: tuple[float, ...],
-            loads: tuple[float, ...], step: tuple[str, float]) -> CharBench:
-    """A deck's first lines: the corner's models and supply, the step control ``step``
-    (``.option`` settings, maximum step in ps), the cell."""
+            loads: tuple[float, ...]) -> CharBench:
+    """A deck's first lines: the corner's models and supply, the step control
+    (STEP_OPTIONS), the cell."""
     vdd = cn.vdd(corner)
     b = Bench(vdd=vdd)
-    cb = CharBench(b, slews=tuple(slews), loads=tuple(loads), tmax_ps=step[1])
+    cb = CharBench(b, slews=tuple(slews), loads=tuple(loads))
     b.lines += [f"* {spec.name} Liberty characterisation ({what}), corner {cn.label(corner)}, "
                 f"{TEMP_C:g} C",
                 f".lib {tools.pdk_file(tools.SPICE_LIB)} {cn.process(corner)}", f".temp {TEMP_C}",
-                f".option gmin={GMIN:g} {step[0]}".rstrip(), f"Vdd vdd 0 {vdd:g}",
+                f".option gmin={GMIN:g} {STEP_OPTIONS}".rstrip(), f"Vdd vdd 0 {vdd:g}",
                 sub.text("dut")]
     return cb
 
 
 def build_bench(spec: CellSpec, sub: Subckt, corner: str, arcs_: list[Arc] | None = None,
-                slews: tuple[float, ...] = SLEWS_NS, loads: tuple[float, ...] = LOADS_PF,
-                step: tuple[str, float] = (STEP_OPTIONS, TMAX_PS)) -> CharBench:
+                slews: tuple[float, ...] = SLEWS_NS, loads: tuple[float, ...] = LOADS_PF
+                ) -> CharBench:
     """The timing deck's circuit: one timing instance per (arc, condition); the loads are
     applied one transient after the other (``alter`` in the control block), the slews one
     time window after the other.  (Every SKY130 device instance carries its own copy of the
     model's ~60 size bins, so instances, not time points, are what costs memory and
     parse time: 90 fa_mirror instances took 3.5 GB and 5 minutes.)"""
-    cb = _header(spec, sub, corner, "timing", slews, loads, step)
+    cb = _header(spec, sub, corner, "timing", slews, loads)
     b, vdd = cb.bench, cb.bench.vdd
     edges = _ramp_edges(cb.slews)
     vec: list[str] = []
@@ -162,8 +161,7 @@ def build_static_bench(spec: CellSpec, sub: Subckt, corner: str, caps: bool = Tr
     (an operating point per input vector).  A deck of its own, one 2 x HALF_NS transient:
     in the timing deck these instances (80 for umpa_n2) rode along every load's transient
     and took most of its time."""
-    cb = _header(spec, sub, corner, "pin capacitance and leakage", (), (),
-                 (STEP_OPTIONS, TMAX_PS))
+    cb = _header(spec, sub, corner, "pin capacitance and leakage", (), ())
     b, vdd = cb.bench, cb.bench.vdd
     vec: list[str] = []
     if caps:
@@ -222,7 +220,7 @@ def _deck(cb: CharBench) -> str:
     if cb.vectors:
         for li, load in enumerate(cb.loads):
             ctl += [f"alter {ti.cap} = {load * 1e-12:g}" for ti in cb.timing]
-            ctl += [f"tran {min(TSTEP_PS, cb.tmax_ps):g}p {tstop:g}n 0 {cb.tmax_ps:g}p",
+            ctl += [f"tran {min(TSTEP_PS, TMAX_PS):g}p {tstop:g}n 0 {TMAX_PS:g}p",
                     f"write {_raw(li)} time " + " ".join(sorted(set(cb.vectors))),
                     "destroy all"]
     ctl += cb.bench.control + [".endc", ".end"]

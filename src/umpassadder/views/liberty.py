@@ -286,18 +286,17 @@ def netlist(name: str, work: Path, search: list[Path] | None = None) -> Subckt:
 def characterise(name: str, corner: str, work: Path, arcs_: list[Arc] | None = None,
                  slews: tuple[float, ...] = SLEWS_NS, loads: tuple[float, ...] = LOADS_PF,
                  caps: bool = True, leakage: bool = True,
-                 cap_pf: dict[str, float] | None = None,
-                 step: tuple[str, float] = (STEP_OPTIONS, TMAX_PS)) -> CellChar:
+                 cap_pf: dict[str, float] | None = None) -> CellChar:
     """Two ngspice processes, one after the other: every requested table point of one cell
-    at one corner (the timing deck), its pin capacitances and leakage (the static deck).
-    ``step``: the timing deck's step control (``.option`` settings, maximum step in ps)."""
+    at one corner (the timing deck), its pin capacitances and leakage (the static deck);
+    step control: STEP_OPTIONS, TMAX_PS (views/libbench.py)."""
     check_corner(corner)
     spec = library.spec(name)
     t0 = time.monotonic()
     work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     sub = netlist(name, work)
-    cb = build_bench(spec, sub, corner, arcs_, slews, loads, step)
+    cb = build_bench(spec, sub, corner, arcs_, slews, loads)
     st = build_static_bench(spec, sub, corner, caps=caps and bool(spec.inputs),
                             leakage=leakage)
     for f in [_raw(li) for li in range(len(loads))] + [CAP_RAW]:

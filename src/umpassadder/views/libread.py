@@ -1,6 +1,11 @@
 """Reading our own Liberty files back: a small parser into groups and attributes, the
 NLDM tables and their bilinear interpolation, every number of a file, and the
-comparison of two files number by number."""
+comparison of two files number by number.
+
+The parser refuses what it cannot read whole (UserError naming the place): a file cut
+short, an attribute that runs into a brace (a lost ';'), tokens after the library's
+closing brace, a table index or value that is no finite number, an index that does not
+rise, values that do not fill the grid of the indices."""
 from __future__ import annotations
 
 import re
@@ -59,18 +64,26 @@ def parse_liberty(path: Path) -> Group:
             pos += 1
             if pos >= len(toks):
                 raise err("unexpected end of file")
+            if name in _PUNCT:
+                raise err(f"{name!r} where a name belongs")
             if toks[pos] == ":":
                 pos += 1
                 val = []
                 while pos < len(toks) and toks[pos] != ";":
+                    if toks[pos] in _PUNCT:
+                        raise err(f"attribute {name} runs into {toks[pos]!r} (a ';' lost?)")
                     val.append(unq(toks[pos]))
                     pos += 1
+                if not val:
+                    raise err(f"attribute {name} has no value")
                 pos += 1
                 g.attrs[name] = " ".join(val)
             elif toks[pos] == "(":
                 pos += 1
                 args = []
                 while pos < len(toks) and toks[pos] != ")":
+                    if toks[pos] in _PUNCT:
+                        raise err(f"{name} ( runs into {toks[pos]!r} (a ')' lost?)")
                     if toks[pos] != ",":
                         args.append(unq(toks[pos]))
                     pos += 1
@@ -100,7 +113,50 @@ def parse_liberty(path: Path) -> Group:
     pos += 1
     lib = Group("library", args)
     group_body(lib)
+    if pos != len(toks):
+        raise err(f"{toks[pos]!r} after the library's closing '}}'")
+    _check_tables(lib, str(path))
     return lib
+
+
+_PUNCT = {"{", "}", "(", ")", ":", ";"}
+_TABLE_KEYS = ("index_1", "index_2", "index_3", "values")
+
+
+def _floats(text: str, where: str) -> list[float]:
+    try:
+        out = [float(x) for x in text.split(",")]
+    except ValueError:
+        raise UserError(f"{where}: not a list of numbers: {text!r}") from None
+    if not all(np.isfinite(out)):
+        raise UserError(f"{where}: not a list of finite numbers: {text!r}")
+    return out
+
+
+def _check_tables(g: Group, source: str, where: str = "") -> None:
+    """Every index and values list of every table is numbers, indices rise, and the
+    values fill the grid the indices span (a garbled or cut number is a UserError)."""
+    here = f"{where}/{g.kind}({','.join(g.args)})"
+    lists = {k: [[_floats(a, f"{source}: {here} {k}") for a in args] for args in g.complex[k]]
+             for k in _TABLE_KEYS if k in g.complex}
+    idx = []
+    for k in ("index_1", "index_2", "index_3"):
+        if k in lists:
+            if len(lists[k]) != 1 or len(lists[k][0]) != 1:
+                raise UserError(f"{source}: {here} {k}: one list expected")
+            ix = lists[k][0][0]
+            if any(b <= a for a, b in zip(ix, ix[1:])):
+                raise UserError(f"{source}: {here} {k} does not rise: {ix}")
+            idx.append(len(ix))
+    if "values" in lists and idx:
+        rows = lists["values"][0] if len(lists["values"]) == 1 else None
+        want = (idx[0], idx[1]) if len(idx) >= 2 else (1, idx[0])
+        if len(idx) <= 2 and (rows is None or len(rows) != want[0]
+                              or any(len(r) != want[1] for r in rows)):
+            got = [len(r) for r in rows] if rows is not None else "several lists"
+            raise UserError(f"{source}: {here} values {got} do not fill the {want} grid")
+    for sub in g.groups:
+        _check_tables(sub, source, here)
 
 
 def table_of(g: Group) -> tuple[np.ndarray, np.ndarray, np.ndarray]:

@@ -10,7 +10,7 @@ load, where the library's deck held all 25 points -- and compares the delays (ce
 cell_fall) and the output transitions (rise_transition, fall_transition) with the library's
 value at that point (``libread.interpolate``, exact on the grid).  Each passes when
 |liberty - simulated| <= 10 % of |simulated|.  A table that is wrong (a halved delay, a
-damaged transition table, a wrong arc, the wrong corner) is far outside it.
+transition table scaled by half, a wrong arc, the wrong corner) is far outside it.
 """
 from __future__ import annotations
 

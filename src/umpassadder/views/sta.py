@@ -5,11 +5,16 @@ SliceNetlist (one instance per placed cell, signal pins only; supplies are Liber
 and stay out of the netlist).  ``run_sta`` runs ``sta`` once per corner: read_liberty,
 read_verilog, link_design, input transition and output load set (stated in the report),
 then ``report_checks -unconstrained`` from C0 to C4 and from A0 to S3.  Any Warning or
-Error line that OpenSTA prints while reading the library or linking fails the step.
+Error line that OpenSTA prints while reading the library or linking fails the step.  A
+report that is not whole fails too (CheckFailed): a path block missing or cut short, a
+start or end point that is not the one asked for, an arrival time that is no number or
+disagrees with the path's last row, times that fall along the path, a path through no
+cell of ours, or OpenSTA exiting non-zero.
 """
 from __future__ import annotations
 
 import logging
+import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -94,20 +99,58 @@ def _script(libfile: Path, verilog: Path, top: str) -> str:
     return "\n".join(lines) + "\nexit\n"
 
 
+_ROW = re.compile(r"^\s*(?:[-\d.]+\s+)*?([-\d.]+)\s+[\^v]\s+(\S+)(?:\s+\((.*)\))?\s*$")
+
+
+def _number(text: str, what: str) -> float:
+    try:
+        v = float(text)
+    except ValueError:
+        raise CheckFailed(f"OpenSTA report garbled: {what} {text!r} is no number") from None
+    if not math.isfinite(v):
+        raise CheckFailed(f"OpenSTA report garbled: {what} {text!r}")
+    return v
+
+
+def _parse_path(a: str, b: str, body: str) -> PathReport:
+    """One path block, checked: it starts at input ``a`` and ends at output ``b``, its
+    rows' times never fall, the last row reaches ``b`` at the arrival time, and cells of
+    ours lie on it."""
+    where = f"path {a} -> {b}"
+    for key, pin, kind in (("Startpoint", a, "input port"), ("Endpoint", b, "output port")):
+        if not re.search(rf"^{key}: {re.escape(pin)} \({kind}\)\s*$", body, re.M):
+            raise CheckFailed(f"OpenSTA report of {where} has no '{key}: {pin} ({kind})' "
+                              "line: " + body.strip()[:300])
+    arr = re.search(r"^\s*(\S+)\s+data arrival time\s*$", body, re.M)
+    if not arr:
+        raise CheckFailed(f"OpenSTA reported no path from {a} to {b}:\n" + body.strip()[:400])
+    arrival = _number(arr.group(1), f"{where} arrival")
+    times = [(_number(m.group(1), f"{where} time"), m.group(2))
+             for m in map(_ROW.match, body.splitlines()) if m]
+    if not times or times[-1][1] != b or times[-1][0] != arrival:
+        last = f"{times[-1][1]} at {times[-1][0]}" if times else "no row"
+        raise CheckFailed(f"OpenSTA report of {where} garbled: arrival {arrival} but last row "
+                          f"{last}")
+    if any(t1 < t0 for (t0, _), (t1, _) in zip(times, times[1:])) or arrival <= 0:
+        raise CheckFailed(f"OpenSTA report of {where} garbled: times "
+                          f"{[t for t, _ in times]} (arrival {arrival})")
+    cells = []
+    for inst, cell in re.findall(r"\s(\S+)/\S+ \((umpa_\w+)\)", body):
+        if f"{inst}({cell})" not in cells:
+            cells.append(f"{inst}({cell})")
+    if not cells:
+        raise CheckFailed(f"OpenSTA report of {where} passes no cell of ours")
+    return PathReport(a, b, arrival, cells, body.strip())
+
+
 def _parse_paths(text: str) -> list[PathReport]:
-    out = []
-    for m in re.finditer(r"UMPA_PATH (\S+) (\S+)\n(.*?)UMPA_END", text, re.S):
-        body = m.group(3)
-        arr = re.search(r"^\s*(-?[\d.]+)\s+data arrival time", body, re.M)
-        if not arr:
-            raise CheckFailed(f"OpenSTA reported no path from {m.group(1)} to {m.group(2)}:\n"
-                              + body.strip()[:400])
-        cells = []
-        for inst, cell in re.findall(r"\s(\S+)/\S+ \((umpa_\w+)\)", body):
-            if f"{inst}({cell})" not in cells:
-                cells.append(f"{inst}({cell})")
-        out.append(PathReport(m.group(1), m.group(2), float(arr.group(1)), cells, body.strip()))
-    return out
+    """Every ``PATHS`` block of the output, in order; a block missing or cut short (no
+    ``UMPA_END``), or one more, is a CheckFailed: the report is not whole."""
+    blocks = re.findall(r"UMPA_PATH (\S+) (\S+)\n(.*?)UMPA_END", text, re.S)
+    got = [(a, b) for a, b, _ in blocks]
+    if got != list(PATHS) or text.count("UMPA_PATH ") != len(PATHS):
+        raise CheckFailed(f"OpenSTA report not whole: path blocks {got}, want {list(PATHS)}")
+    return [_parse_path(a, b, body) for a, b, body in blocks]
 
 
 def run_sta(corner: str, work: Path, libfile: Path | None = None,
@@ -131,6 +174,9 @@ def run_sta(corner: str, work: Path, libfile: Path | None = None,
     if "UMPA_LINKED" not in text:
         raise CheckFailed(f"OpenSTA did not link {slice_name} with {libfile}: "
                           + " | ".join(text.strip().splitlines()[-4:]))
+    if res.returncode != 0:
+        raise CheckFailed(f"OpenSTA exited {res.returncode} timing {slice_name} (see "
+                          f"{work / f'sta_{corner}.log'})")
     r.paths = _parse_paths(text)
     return r
 
@@ -146,4 +192,6 @@ def read_only(libfile: Path, work: Path) -> list[str]:
     bad = [ln.strip() for ln in text.splitlines() if re.search(r"\b(warning|error)\b", ln, re.I)]
     if "UMPA_READ" not in text and not bad:
         bad = ["OpenSTA stopped while reading: " + " | ".join(text.strip().splitlines()[-3:])]
+    if res.returncode != 0 and not bad:
+        bad = [f"OpenSTA exited {res.returncode} reading {libfile}"]
     return bad

@@ -74,9 +74,7 @@ def run_synth_block(res: SynthResult, out: Path, kit: bool = True) -> SynthBlock
     run.def_path = blockflow.run_openroad(run, fp, netlist, lefs, libs)
     def_text = run.def_path.read_text()
     run.counts = blockflow.count_cells(def_text)
-    run.results.append(CheckResult(
-        "drt", top, run.drt_violations == 0, f"{run.drt_violations} detailed-routing violations",
-        figures={"violations": run.drt_violations}))
+    run.results.append(blockflow.drt_result(run))
     lu = blk.tap_check(def_text)
     lu.item = top
     run.results.append(lu)

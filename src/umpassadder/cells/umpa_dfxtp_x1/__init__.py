@@ -76,7 +76,8 @@ P_ISLANDS = (
     (17, ["F1", "CLKB", "M", "CLKI", "D"]),
     (23, ["CLKB", "CLK", "VPWR", "CLKB", "CLKI"]),
 )
-# clock gate slots of the slave multiplexer (the planted faults move them) and the master's
+# clock gate slots of the slave multiplexer and the master's (the tests read these slots
+# to find the slave's clock gates in their edited copies of this layout)
 SLAVE_CLKB, SLAVE_CLKI = (6, 10), 8
 MASTER_CLKB, MASTER_CLKI = 18, (16, 20)
 # n contacts kept low: a p-side net comes down to the gap track over them

@@ -6,7 +6,8 @@
   it drives -- block 1's sums and the C8 select -- floating.
 * ``open_diffusion``: one pass node of one block loses every contact of its output
   diffusion: a copy of the leaf cell with those cuts turned back into plain diffusion,
-  used by that one instance, in a copy of the block used by that one block.
+  used by that one instance, in a copy of the block used by that one block (the leaf
+  cell's copy and the renaming: tests/faults/slices.py).
 
 Each returns the folder of the damaged copy (the macro's files, renamed cells beside).
 """
@@ -16,8 +17,8 @@ import re
 import shutil
 from pathlib import Path
 
-from umpassadder.cells import library
-from umpassadder.sim import magedit
+from faults import magedit
+from faults.slices import open_diffusion_text, use_copy
 
 Rect = tuple[int, int, int, int]
 
@@ -62,27 +63,12 @@ def cut_carry(folder: Path, work: Path, name: str, net: str) -> tuple[Path, str]
 def open_diffusion(folder: Path, work: Path, name: str, block: str, block_k: int,
                    cell: str = "umpa_n1sb", pin: str = "Y") -> tuple[Path, str]:
     """The copy where block ``block_k``'s first ``cell`` instance has no contact left on
-    its ``pin`` diffusion."""
+    its ``pin`` diffusion (the same damage as the slices' no-contact fault)."""
     out = copy_macro(folder, work)
-    text = library.spec(cell).mag.read_text()
-    labels = magedit.labels(text)
-    _layer, (x0, _y0, x1, _y1) = labels[pin]
-    found = 0
-    for cut_layer, base in (("mvndiffc", "mvndiff"), ("mvpdiffc", "mvpdiff")):
-        for r in [r for r in magedit.rects(text, cut_layer) if r[0] >= x0 and r[2] <= x1]:
-            text = magedit.add_rect(magedit.remove_rect(text, cut_layer, r), base, r)
-            found += 1
-    if not found:
-        raise AssertionError(f"{cell}: no diffusion contact under {pin}")
+    text, found = open_diffusion_text(cell, pin)
     damaged = f"{cell}_nc"
     (out / f"{damaged}.mag").write_text(text)
-    btext = (out / f"{block}.mag").read_text()
-    uses = re.findall(rf"^use {cell}\s+(\S+)$", btext, re.M)
-    if not uses:
-        raise AssertionError(f"{block}: no {cell}")
-    inst = sorted(uses)[0]
-    btext = re.sub(rf"^use {cell}(\s+){re.escape(inst)}$", rf"use {damaged}\g<1>{inst}", btext,
-                   count=1, flags=re.M)
+    btext, inst = use_copy((out / f"{block}.mag").read_text(), cell, damaged)
     (out / f"{block}_f.mag").write_text(btext)
     top = out / f"{name}.mag"
     ttext, n = re.subn(rf"^use {block}(\s+)blk{block_k}$", rf"use {block}_f\g<1>blk{block_k}",

@@ -1,7 +1,8 @@
-"""Planted faults: damaged COPIES of leaf-cell layouts that the cell checks must catch.
+"""The leaf-cell faults: damaged COPIES of committed cell layouts that the cell checks
+must catch (tests/test_check_cells.py (a)-(e), tests/test_flop.py (f), (g)).
 
 Each fault copies one committed ``.mag`` into a folder of its own under the work folder,
-edits the copy (``sim.magedit``) and runs the checks that must see it, with the copy's
+edits the copy (``faults.magedit``) and runs the checks that must see it, with the copy's
 folder first on Magic's search path.  The committed files are only read.
 
   (a) spacing   umpa_inv_x1: the li1 strip of Y widened towards the li1 strip of A until
@@ -32,16 +33,15 @@ folder first on Magic's search path.  The committed files are only read.
                 first gate): the slave is then transparent while CLK is low, as the master
                 is.  Caught iff LVS fails and the tt simulation fails.
 
-``planted_faults(work)`` returns one CheckResult per fault (check ``fault``, item
-``(a) spacing umpa_inv_x1`` ...; ok = caught as expected); ``FAULTS`` and ``run_fault``
-let a caller put the faults into its own process pool.  A fault that can no longer be
-planted (the layout changed so the edit finds nothing to damage) is a failed result
-saying so, never a silent pass.
+``run_all(work)`` returns one CheckResult per fault (check ``fault``, item
+``(a) spacing umpa_inv_x1`` ...; ok = caught as expected), in parallel processes with
+one ngspice thread each; ``FAULTS`` and ``run_fault`` run one.  A fault that can no
+longer be planted (the layout changed so the edit finds nothing to damage) is a failed
+result saying so, never a silent pass.
 """
 from __future__ import annotations
 
 import logging
-import os
 import time
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
@@ -51,15 +51,17 @@ from typing import Callable
 from umpassadder import cores
 from umpassadder.cells import library
 from umpassadder.errors import CheckFailed
-from umpassadder.sim import magedit
-from umpassadder.tech.pitch import H, RAIL_M1_HALF
 from umpassadder.sim.cellsim import simulate_cell
+from umpassadder.tech.pitch import H, RAIL_M1_HALF
 from umpassadder.verify import arrays
 from umpassadder.verify import magic_flow as mf
+from umpassadder.verify.cells_check import worker_init
 from umpassadder.verify.cuts import single_cuts
 from umpassadder.verify.klayout_kit import kit_drc
-from umpassadder.verify.lvs import lvs
+from umpassadder.verify.lvs import lvs, netgen_final
 from umpassadder.verify.result import CheckResult
+
+from faults import magedit
 
 log = logging.getLogger(__name__)
 
@@ -265,21 +267,15 @@ FAULTS: tuple[Fault, ...] = (
 
 # ---------------------------------------------------------------- running one
 
-def netgen_final(report: Path) -> str:
-    """netgen's 'Final result' line (or '')."""
-    if not report.exists():
-        return ""
-    lines = [ln.strip() for ln in report.read_text(errors="replace").splitlines()
-             if ln.startswith("Final result")]
-    return lines[-1] if lines else ""
-
-
 def _copy(fault: Fault, work: Path) -> Path:
     folder = work / "copy"
     folder.mkdir(parents=True, exist_ok=True)
     src = library.spec(fault.cell).mag
     text = src.read_text()
-    damaged = fault.plant(text)
+    try:
+        damaged = fault.plant(text)
+    except (ValueError, KeyError, IndexError) as exc:   # magedit found nothing to edit
+        raise PlantError(f"the edit found nothing to damage: {type(exc).__name__}: {exc}")
     if damaged == text:
         raise PlantError("the edit changed nothing")
     (folder / src.name).write_text(damaged)
@@ -350,23 +346,18 @@ def run_fault(key: str, work: Path) -> CheckResult:
     secs = time.perf_counter() - t0
     figures["caught"] = str(caught)
     res = CheckResult("fault", fault.item, caught, f"{fault.expect}: {detail}", secs, figures)
-    log.info("planted fault %s: %s (%.1f s)", fault.item, "caught" if caught else "NOT caught",
+    log.info("fault %s: %s (%.1f s)", fault.item, "caught" if caught else "NOT caught",
              secs)
     return res
-
-
-def worker_init() -> None:
-    """One thread per ngspice in a process pool (it is built with OpenMP and would take
-    every core in each process: simulations ran several times slower, measured)."""
-    os.environ["OMP_NUM_THREADS"] = "1"
 
 
 def _job(args: tuple[str, str]) -> CheckResult:
     return run_fault(args[0], Path(args[1]))
 
 
-def planted_faults(work: Path, jobs: int | None = None) -> list[CheckResult]:
-    """Every planted fault, in parallel processes; one result per fault (ok = caught)."""
+def run_all(work: Path, jobs: int | None = None) -> list[CheckResult]:
+    """Every fault, in parallel processes (one ngspice thread each); one result per
+    fault, in FAULTS order (ok = caught)."""
     work = Path(work)
     tasks = [(f.key, str(work / f"fault_{f.key}")) for f in FAULTS]
     jobs = cores.jobs(jobs, len(tasks))

@@ -120,12 +120,12 @@ own ngspice benches instead (why and how: `docs/liberty.md`).
 ```sh
 umpassadder run [--out build] [--jobs N]          # the main job (what make run calls)
 umpassadder bdd --bits 4 --order msb-first --replace-isomorphic [--dot f.dot]
-umpassadder prove csa4 --style nmos [--fault swap-select-data]
+umpassadder prove csa4 --style nmos
 umpassadder prove --cells [CELL ...] [--cdl FILE]        # each cell from its CDL transistors
 umpassadder prove csa4_hybrid --transistors             # a slice's flat transistors = adder
 umpassadder build csa4 --style hybrid [--contacts 2] [--solver cpsat|greedy] [--out build]
 umpassadder build csa8 --style hybrid [--out build]     # the conditional-sum macro of slices
-umpassadder check cells | faults | slices | macros [--macros csa8_hybrid] [--build build]
+umpassadder check cells | slices | macros [--macros csa8_hybrid] [--build build]
 umpassadder sim csa4_hybrid --corners tt,ss --vdd 3.3   # --vdd 5: tt 5.0 V, ss 4.5 V
 umpassadder sim csa8_hybrid [--build build] --corners tt,ss   # a macro: RC, carry walks, fixed vectors, reduced-swing levels
 umpassadder compare ripple4_nmos csa4_nmos csa4_tg csa4_hybrid mirror4
@@ -238,8 +238,10 @@ slices' layouts and the rest; ~40 min),
   (`sim/adder32.BENCH`: revision 2 writes its input ramps in fixed point; with 4
   significant digits a ramp's end fell onto its start past 1000 ns and mirror32 read
   wrong at 24 ns).  CI builds, checks and simulates csa32_hybrid at tt and ss with 4
-  random vectors and catches both planted faults (a C16 select cut: LVS and ngspice; one
-  pass-node diffusion without its contacts: LVS) in `tests/test_adder32.py`.
+  random vectors, and `tests/test_adder32.py` damages copies of its routed DEF that the
+  checks must catch (a C16 select cut: LVS and ngspice; one pass-node diffusion without
+  its contacts: LVS).  Every damaged copy and garbled input the tests use, and what must
+  catch it: `docs/faults.md`.
 - **Corners** (`tech/corners.py`): tt and ss at 3.3 V, and the 5 V class, tt at 5.0 V and
   ss at 4.5 V (the supply 10 % low).  `--vdd 5` is accepted wherever a command takes
   `--corners` (`sim`, `compare`, `bench`, `check cells`, `liberty`, `sta`) and picks the 5 V
@@ -276,8 +278,8 @@ Measured on this machine (8 cores); the CP-SAT and simulation figures are repeat
 - CI (`.ci/run` = `make test` on a clean clone, venv included): see reports/unmet.md for
   the last measured wall time against the 15-minute target.  Each heavy step runs once
   per session and is shared by the xdist workers (conftest: the build of the seven
-  slices, `check cells` on every cell at tt and ss, `check faults`, the cells' Liberty
-  characterisation), and every tool process (Magic, ngspice, netgen, KLayout, CP-SAT
+  slices, `check cells` on every cell at tt and ss, the damaged cell copies of
+  tests/faults/cells.py, the cells' Liberty characterisation), and every tool process (Magic, ngspice, netgen, KLayout, CP-SAT
   solves) holds one of as many slots as there are cores (`umpassadder.cores`), so the
   workers and their process pools never ask for more cores than the machine has.
   `docs/ci.md` gives what each test module costs in CPU seconds and why the suite is

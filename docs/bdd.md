@@ -76,4 +76,9 @@ the pair C2_0/C2_1 selected by C1 instead of Fig. 9's C2 and C30/C31.
 
     umpassadder bdd --bits 4 --order msb-first --replace-isomorphic --dot build/csa4.dot
     umpassadder prove csa4 --style nmos            # PROVED, exit 0
-    umpassadder prove csa4 --fault cut-c2-float    # COUNTEREXAMPLE: A=.. B=.. C0=.., exit 1
+
+A network that differs from the adder gives `COUNTEREXAMPLE: A=.. B=.. C0=..` and exit 1;
+an undecided proof is a failure too.  The tests show both on damaged copies of the
+networks (tests/faults/networks.py: select and data swapped, C2 cut, a complement
+dropped) and on a copy of the source with a deliberate bug in the mapping
+(tests/patches/switchnet_swapped_select.patch); `docs/faults.md` lists them all.

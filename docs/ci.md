@@ -13,14 +13,14 @@ main at commit 6afd338, 2026-12-18: 22 min 16 s wall, 145 CPU-min user; pytest 1
 2247 passed, 0 skipped (the LVS damage list on every cell and slice and the port-order
 tests added).  Before it, at 7b70c70: 27 min 25 s wall, 178 CPU-min, 1624 passed, on a
 machine that other work shared at its start.  It added the 8-bit conditional-sum macro (csa8_hybrid built
-once, its sign-off, both planted faults and its ngspice sign-off at tt and ss:
+once, its sign-off, both damaged copies and its ngspice sign-off at tt and ss:
 test_macro, test_macro_sim, test_macro_report).  Earlier measurements, each on a clean
 clone: 24 min 37 s at ede2ca0 (quiet machine, 155 CPU-min, 1549 passed); 29 min 37 s at
 fe75115 (a `make run` shared the machine at low priority for its first 20 minutes); 41
 min 22 s at 00e98c4 beside the 32-bit comparison's simulations (221 CPU-min; there the
 cell Liberty regeneration at four corners took 3256 CPU-s, the slices on all 512 vectors
 3412, the slice Liberty regeneration 1930); 64.4 min for commit 741924e's run, which
-failed (the cell Liberty re-simulation at ss 4.5 V found the step-control fault
+failed (the cell Liberty re-simulation at ss 4.5 V found the step-control error
 described in docs/liberty.md; its cell Liberty regeneration alone took 11967 CPU-s,
 which the step control and the separate pin-capacitance deck cut to 3256); 21 min 28 s
 at 73f3352 (127 CPU-min, 1379 passed) after the restructuring below; 30.1 min at
@@ -35,14 +35,14 @@ Two things made the suite slow, apart from the work it must do:
 
 1. **Oversubscription.**  Each of the 8 xdist workers started process pools of
    `os.cpu_count()` processes (cell checks, cell simulations, Liberty, re-simulation,
-   planted faults, slice simulations), the kit deck ran with 8 threads, OpenROAD with 8
+   damaged copies, slice simulations), the kit deck ran with 8 threads, OpenROAD with 8
    and every CP-SAT solve with 8: up to 64 tool processes for 8 cores (load average 30 in
    one CI run).  The work does not grow with that, but every process waits its turn
    and memory fills; and xdist's default order started the one-test regeneration
    modules, the costliest, last.
 2. **The same steps computed in several modules.**  Every cell's simulation at tt and
    ss ran twice (test_check_cells through `check cells`, and test_cellsim), the flop's a
-   third time in test_flop; the flop's layout checks and its planted faults (f),
+   third time in test_flop; the flop's layout checks and its damaged copies (f),
    (g) twice, its Liberty characterisation (the costliest cell: setup and hold searched
    over a 3 x 3 grid of slews) twice (test_liberty's regeneration and test_flop), the
    relaxed deck and the single-cut count of every cell between tap cells twice
@@ -70,8 +70,11 @@ Two things made the suite slow, apart from the work it must do:
   - `cells_run`: `check cells` on every cell at tt and ss (static checks between tap
     cells, the abutment array, the kit XOR, one simulation per cell and corner), read by
     test_check_cells, test_cellsim, test_flop, test_klayout_checks and test_datasheets;
-  - `cell_faults`: `check faults` through the CLI (cell faults (a)-(e) checked in
-    test_check_cells, the flop's (f), (g) in test_flop);
+  - `cell_faults`: the damaged cell copies of tests/faults/cells.py, one process each
+    (cell faults (a)-(e) checked in test_check_cells, the flop's (f), (g) in test_flop);
+  - `slice_faults`: the fixed list of tests/faults/slices.py on each of the seven
+    slices (a carry cut, one pass-node diffusion without contacts, one redundant cut
+    removed), read by test_slices;
   - `cell_liberty`: the cells' Liberty characterisation (`liberty_cmd.generate`), read by
     test_liberty_regen (regeneration equals the committed files) and test_flop (the
     flop's tables, kept in the flop's `RawCell.char`).
@@ -130,7 +133,7 @@ test_slice_liberty.
 | test_views_lef_verilog | 31 | | 43 | 39 |
 | test_liberty | 86 | 4647 | 30 | 38 |
 | test_bench | 4 | | | 25 |
-| step `cell_faults` (check faults) | | | 46 | 23 |
+| step `cell_faults` (the damaged cell copies) | | | 46 | 23 |
 | test_klayout_checks | 87 | 47 | 13 | 16 |
 | test_cells_regen | 40 | 15 | 15 | 15 |
 | test_cellsim | 277 | 698 | 29 | 10 |
