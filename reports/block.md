@@ -63,41 +63,33 @@ S = A + (B xor {16{SUB}}) + CI over 16 bits, CO = carry out: operand conditionin
 
 | check | result | detail | seconds |
 |---|---|---|---:|
-| verilog-adder | PASS | 4016 vectors = a + (b ^ sub) + ci, outputs settled within 4.198 ns (sampled after 20 ns) | 0.7 |
+| verilog-adder | PASS | 4016 vectors = a + (b ^ sub) + ci, outputs settled within 4.198 ns (sampled after 20 ns) | 0.6 |
 | verilog-static | PASS | 200 clocked vectors = the static circuit's model | 0.0 |
-| drt | PASS | 0 detailed-routing violations | 21.7 |
+| drt | PASS | 0 detailed-routing violations (report and log agree) | 16.7 |
 | lu-taps | PASS | 162 cells within 10.0 um of a tap in their row | 0.0 |
 | merge-placement | PASS | 450 instances where the DEF puts them | 0.0 |
-| magic-drc | PASS | umpa_block: DRC clean | 4.0 |
-| lvs | PASS | umpa_block: LVS match | 1.5 |
-| klayout-kit | PASS | 0 violations (236 rule categories ran) | 10.4 |
-| relaxed-drc | PASS | 0 violations in 78 checks | 3.1 |
-
-## Planted faults (each on a copy of the routed DEF)
-
-| fault | caught | detail | seconds |
-|---|---|---|---:|
-| open-net | yes | routing of net c8 removed: caught by lvs [umpa_block: LVS FAIL (netlists do not match; Final result: Netlists do not match.)] | 5.4 |
-| narrow-met1 | yes | met1 wire 0.10 um wide at (1.0-3.0, 1.0) um: caught by klayout-kit, magic-drc [umpa_block: 1 DRC errors: Metal1 width < 28 (met1.1) x1 at (1.000, 1.050, 3.000, 1.090) um; 1 violations: m1.1 x1 at edge-pair: (3,0.95;1,0.95)/(1,1.05;3,1.05)] | 18.4 |
-| missing-tap | yes | tap TAP_1 removed: caught by lu-taps [1 cells too far from a tap: u_spare_umpa_n1b (umpa_n1b) at (6.44, 12.42) um: 8.74 um beyond 10.0 um of any tap] | 0.0 |
+| magic-drc | PASS | umpa_block: DRC clean | 1.8 |
+| lvs | PASS | umpa_block: LVS match | 1.0 |
+| klayout-kit | PASS | 0 violations (236 rule categories ran) | 13.3 |
+| relaxed-drc | PASS | 0 violations in 78 checks | 3.5 |
 
 ## Run time (s, measured)
 
 | step | seconds |
 |---|---:|
 | views | 0.0 |
-| verilog-sim | 0.7 |
-| verilog-static | 0.1 |
-| openroad | 22.9 |
-| merge | 0.6 |
+| verilog-sim | 0.6 |
+| verilog-static | 0.2 |
+| openroad | 17.2 |
+| merge | 0.4 |
 | merge-placement | 0.0 |
-| magic-drc | 4.0 |
-| extract | 1.3 |
-| lvs | 1.5 |
-| gds | 1.1 |
-| klayout-kit | 10.4 |
-| relaxed-drc | 3.1 |
-| total | 47.3 |
+| magic-drc | 1.8 |
+| extract | 0.8 |
+| lvs | 1.0 |
+| gds | 0.8 |
+| klayout-kit | 13.3 |
+| relaxed-drc | 3.5 |
+| total | 40.3 |
 
 OpenROAD steps:
 
@@ -105,11 +97,11 @@ OpenROAD steps:
 |---|---:|
 | floorplan | 0.10 |
 | taps | 0.00 |
-| pins | 0.01 |
-| placement | 0.05 |
+| pins | 0.00 |
+| placement | 0.04 |
 | pdn | 0.01 |
-| global_route | 0.55 |
-| detailed_route | 21.73 |
+| global_route | 0.38 |
+| detailed_route | 16.72 |
 | done | 0.01 |
 
 ## Notes
