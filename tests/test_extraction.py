@@ -6,6 +6,7 @@ from __future__ import annotations
 
 import re
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -86,8 +87,9 @@ def test_no_extraction_writes_a_hierarchy_flat(tmp_path: Path, monkeypatch: pyte
     from umpassadder.errors import CheckFailed
     scripts: list[str] = []
 
-    def record(script: str, work: Path, log_name: str = "") -> None:
+    def record(script: str, work: Path, log_name: str = "") -> subprocess.CompletedProcess[str]:
         scripts.append(script)
+        return subprocess.CompletedProcess(["magic"], 0, "", "")
     monkeypatch.setattr(tools, "magic", record)
     monkeypatch.setattr(tools, "magic_pinned", record)
     folder = _pair(tmp_path / "lay")

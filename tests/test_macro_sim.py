@@ -234,8 +234,8 @@ def _nan_inside(data: bytes) -> bytes:
 
 @pytest.mark.parametrize("kind,garble,says", [
     ("truncated", lambda d: d[: len(d) * 3 // 5], "not a readable ngspice raw file"),
-    ("half the points", _fewer_points, "raw file ends at"),
-    ("a value not a number", _nan_inside, "not a waveform"),
+    ("half the points", _fewer_points, r"bytes after the \d+ points announced"),
+    ("a value not a number", _nan_inside, "values that are no numbers"),
     ("empty", lambda d: b"", "not a readable ngspice raw file"),
 ])
 def test_garbled_raw_file_fails(signoff, tmp_path, monkeypatch, kind, garble, says,  # type: ignore[no-untyped-def]
