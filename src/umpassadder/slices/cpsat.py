@@ -38,7 +38,8 @@ from umpassadder.slices import greedy
 from umpassadder.slices import merge as merging
 from umpassadder.slices.assemble import assemble, row_taps
 from umpassadder.slices.placement import Contact, Placement, Trunk
-from umpassadder.slices.problem import END_W, LEFT, RIGHT, STUB_TRACKS, TAP_PITCH, TAP_W, Problem
+from umpassadder.slices.problem import (END_W, LEFT, RIGHT, STUB_TRACKS, TAP_PITCH, TAP_W,
+                                       Problem, beside_edge_pins)
 from umpassadder.tech.pitch import FIRST_SIGNAL_COL, M1_TRACKS, M3_TRACKS
 
 log = logging.getLogger(__name__)
@@ -275,9 +276,9 @@ def route(pb: Problem, width: int, pos: dict[str, int], p: Params
     out = []
     for r, insts in enumerate(pb.rows):
         got = _route_row(pb, width, pos, p, r, insts, strict=False)
-        if got is not None and _strap_landing(got[1], width):
-            # a stack landed beside a power strap (its met2 pad closer than met2 spacing):
-            # the row again without such landings
+        if got is not None and _crowded_landing(got[1], width, beside_edge_pins(pb, pos, r)):
+            # a stack landed beside a power strap or an edge pin (its met2 pad closer
+            # than met2 spacing): the row again without such landings
             got = _route_row(pb, width, pos, p, r, insts, strict=True)
         if got is None:
             return None
@@ -285,16 +286,21 @@ def route(pb: Problem, width: int, pos: dict[str, int], p: Params
     return out
 
 
-def _strap_landing(contacts: list[Contact], width: int) -> bool:
-    """A stack whose via1 / via2 land in a column next to a power strap."""
-    return any(c.kind == "stack" and not FIRST_SIGNAL_COL <= (c.land_col if c.land_col is not None
-                                                               else c.col) <= width - RIGHT - 1
+def _landing_col(c: Contact) -> int:
+    return c.land_col if c.land_col is not None else c.col
+
+
+def _crowded_landing(contacts: list[Contact], width: int, beside_pins: set[int]) -> bool:
+    """A stack whose via1 / via2 land in a column next to a power strap or an edge pin."""
+    return any(c.kind == "stack" and (not FIRST_SIGNAL_COL <= _landing_col(c) <= width - RIGHT - 1
+                                      or _landing_col(c) in beside_pins)
                for c in contacts)
 
 
 def _route_row(pb: Problem, width: int, pos: dict[str, int], p: Params, r: int, insts: list,
                strict: bool) -> tuple[list[Trunk], list[Contact], str] | None:
-    """Stage 2 for row ``r`` (``route``); ``strict``: no stack lands beside a power strap."""
+    """Stage 2 for row ``r`` (``route``); ``strict``: no stack lands beside a power strap
+    or an edge pin."""
     m = cp_model.CpModel()
     per_track: dict[int, list] = {}          # met1 track -> intervals
     per_m3: dict[int, list] = {}             # met3 track -> intervals
@@ -302,6 +308,7 @@ def _route_row(pb: Problem, width: int, pos: dict[str, int], p: Params, r: int, 
     choice: dict[str, dict[tuple[str, int], cp_model.IntVar]] = {}
     owned: dict[tuple[str, tuple[int, int, int]], list] = {}
     vert = _verticals_in_row(pb, pos, r)
+    beside_pins = beside_edge_pins(pb, pos, r) if strict else set()
     assume: dict[int, str] = {}
     for nr in rows:
         for t in nr.tracks:
@@ -356,9 +363,11 @@ def _route_row(pb: Problem, width: int, pos: dict[str, int], p: Params, r: int, 
                         continue
                     for c2 in (c, c - 1, c + 1):
                         # the landing stays under the net's met3 trunk (strict: and its
-                        # met2 pad clear of the power straps, the columns a vertical takes)
+                        # met2 pad clear of the power straps and the edge pins, the
+                        # columns a vertical takes)
                         if not lo <= c2 <= hi or vert.get(c2, nr.net) != nr.net or \
-                                strict and not FIRST_SIGNAL_COL <= c2 <= width - RIGHT - 1:
+                                strict and (not FIRST_SIGNAL_COL <= c2 <= width - RIGHT - 1
+                                            or c2 in beside_pins):
                             continue
                         y = m.NewBoolVar("")
                         a0, a1 = min(c, c2), max(c, c2)

@@ -177,3 +177,19 @@ def build_problem(nl: SliceNetlist) -> Problem:
     widest = max((sum(cells[i.cell].ncols for i in r) for r in rows), default=0)
     pb.min_width = LEFT + widest + RIGHT
     return pb
+
+
+def beside_edge_pins(pb: Problem, pos: dict[str, int], r: int) -> set[int]:
+    """Columns beside a bottom or top edge pin in row ``r``.  The pin is the vertical
+    widened (``draw.EDGE_PIN_HALF``) from the edge to the vertical's nearest via, so
+    a met2 pad in the next column there is closer than met2 spacing.  A bottom pin
+    reaches the lowest row with the net's pins, a top pin the highest (both counted
+    whole)."""
+    out: set[int] = set()
+    for sp in pb.spans:
+        col = pos.get(f"v:{sp.net}")
+        if col is None or not sp.rows:
+            continue
+        if (sp.lo < 0 and r <= min(sp.rows)) or (sp.hi >= len(pb.rows) and r >= max(sp.rows)):
+            out |= {col - 1, col + 1}
+    return out
