@@ -147,7 +147,8 @@ def pytest_terminal_summary(terminalreporter, exitstatus: int) -> None:  # type:
 # shared step before the modules that read it, so that the run does not end on one long
 # module (costs: docs/ci.md).  Modules not named here follow in collection order.
 START_ORDER = (
-    "test_liberty_regen.py", "test_adder32.py", "test_macro.py", "test_macro_sim.py",
+    "test_liberty_regen.py", "test_adder32.py", "test_macro32.py", "test_macro.py",
+    "test_macro_sim.py",
     "test_check_cells.py", "test_slices.py",
     "test_liberty_resim.py",
     "test_sim_all.py", "test_slice_liberty_regen.py", "test_slice_liberty.py", "test_block.py",

@@ -135,10 +135,10 @@ def test_planted_fault_caught(kind, macro_build, tmp_path, record_property):
         cp, what = open_diffusion(macro_build, tmp_path / "copy", MACRO, s["block"], 1)
     lvs = lvs_check(MACRO, cp, cp / f"{MACRO}.cdl", tmp_path / "lvs")
     sim = _simulate(cp, tmp_path)
-    record_property("fault", f"{what}: LVS {'fails' if not lvs.ok else 'PASSES'}; ngspice "
-                             f"{len(sim.wrong)} wrong outputs in {sim.vectors} vectors")
     assert not lvs.ok, f"{what}: LVS still matches ({lvs.detail})"
     assert sim.wrong, f"{what}: every output right on {sim.vectors} vectors"
+    record_property("caught", f"{MACRO} {kind} ({what}): LVS fails; ngspice tt "
+                              f"{len(sim.wrong)} wrong outputs in {sim.vectors} vectors")
 
 
 def test_undamaged_copy_simulates_right(macro_build, tmp_path):

@@ -472,7 +472,7 @@ def test_bad_command_input_is_one_line_and_exit_2(tmp_path, capsys):  # type: ig
     half.mkdir(parents=True)
     (half / f"{MACRO}.mag").write_text("magic\ntech sky130A\n<< end >>\n")
     cases = [
-        (["csa32_hybrid"], "a macro has a multiple of 4 bits"),
+        (["csa36_hybrid"], "a macro has a multiple of 4 bits"),
         (["csa8_cmos"], "unknown slice"),
         ([MACRO, "--build", str(tmp_path / "missing")], "no such folder"),
         ([MACRO, "--build", str(empty)], f"no {MACRO}.mag"),

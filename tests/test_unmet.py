@@ -274,15 +274,13 @@ def test_built_counts_agree_with_the_list() -> None:
 
 
 def test_planted_built_part_makes_its_row_stale(monkeypatch) -> None:
-    """Once csa32 builds as a macro in every style, its row (0 styles) is stale."""
+    """Once mirror32 builds as a macro of abutted slices, its row (0 designs) is stale."""
     from umpassadder.macros import macro
-    real = macro.parse_name
-    monkeypatch.setattr(macro, "parse_name",
-                        lambda name: (32, name.split("_")[1]) if name.startswith("csa32_")
-                        and name.split("_")[1] in ("nmos", "tg", "hybrid") else real(name))
+    real = macro.is_macro_name
+    monkeypatch.setattr(macro, "is_macro_name", lambda name: name == "mirror32" or real(name))
     found = unmet_reports.stale(unmet.load())
-    assert any(f.startswith("csa32 styles built as macros of abutted slices: the list says "
-                            "0 styles") and "3 styles" in f for f in found), found
+    assert any(f.startswith("mirror32 built from abutted mirror4 slices: the list says "
+                            "0 designs") and "1 designs" in f for f in found), found
 
 
 def test_built_count_without_its_file_fails(monkeypatch, tmp_path: Path) -> None:

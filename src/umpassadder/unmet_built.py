@@ -16,7 +16,6 @@ from umpassadder.unmet import REPO, Quantity
 
 LIB = REPO / "lib" / "umpa_hv"
 DATASHEETS = REPO / "docs" / "datasheets"
-STYLES = ("nmos", "tg", "hybrid")
 VIEW_MACRO = "csa8_hybrid"         # the macro whose views the library tree should carry
 
 
@@ -34,11 +33,6 @@ def _macro_ok(name: str) -> bool:
     except UserError:
         return False
     return True
-
-
-def csa32_macros() -> float:
-    """Styles whose csa32 the macro generator builds from abutted slices."""
-    return float(sum(_macro_ok(f"csa32_{s}") for s in STYLES))
 
 
 def mirror32_macro() -> float:
@@ -120,8 +114,43 @@ def glitch_in_worst_delay() -> float:
     return float(res.worst_delay_ns > 1.5)
 
 
+def _figures32() -> list[dict[str, str]]:
+    """The rows of the "Figures" table of reports/compare32.md."""
+    from umpassadder.unmet_reports import tables
+    text = _read(REPO / "reports" / "compare32.md")
+    if "## Figures" not in text:
+        raise UserError("reports/compare32.md has no Figures section")
+    found = tables(text.split("## Figures", 1)[1])
+    if not found or "design" not in found[0][0]:
+        raise UserError("reports/compare32.md: no table of designs under Figures")
+    return found[0]
+
+
+def macro_rows_32() -> float:
+    """Rows of the 32-bit table measured on a macro of abutted slices (the design named
+    with "macro"); the others are placed by OpenROAD."""
+    return float(sum("macro" in r["design"] for r in _figures32()))
+
+
+def cla1_to_hybrid() -> float:
+    """CLA-1's worst delay at tt after extraction over HYBRID-CSA's (the smallest CLA
+    should meet it), from the 32-bit table."""
+    rows = {r["design"]: r for r in _figures32()}
+    try:
+        return round(float(rows["CLA-1"]["delay_tt"]) / float(rows["HYBRID-CSA"]["delay_tt"]), 2)
+    except (KeyError, ValueError) as exc:
+        raise UserError(f"reports/compare32.md: no tt delay of CLA-1 and HYBRID-CSA ({exc})"
+                        ) from None
+
+
+def input_drivers_32() -> float:
+    """Designs of the 32-bit table driven through the same input drivers, their energy
+    counted (reports/compare32.md says so, or they draw from ideal sources)."""
+    text = _read(REPO / "reports" / "compare32.md")
+    return float(len(_figures32())) if "driven through the same input drivers" in text else 0.0
+
+
 COUNTS: dict[str, tuple[str, Callable[[], float]]] = {
-    "csa32 styles built as macros of abutted slices": ("styles", csa32_macros),
     "mirror32 built from abutted mirror4 slices": ("designs", mirror32_macro),
     f"views of {VIEW_MACRO} in the library tree (LEF, Liberty, Verilog, datasheet)":
         ("views", macro_views),
@@ -132,6 +161,12 @@ COUNTS: dict[str, tuple[str, Callable[[], float]]] = {
     "designs of the 32-bit table extracted with R and C (C alone drops wire capacitance)":
         ("designs", rc_extracted_32),
     "N-bit bench counts a glitching output in the worst delay": ("benches", glitch_in_worst_delay),
+    "rows of the 32-bit table measured on macros of abutted slices (csa32 three styles, "
+    "mirror32)": ("designs", macro_rows_32),
+    "CLA-1 tt delay after extraction / HYBRID-CSA's (the smallest CLA meeting it)":
+        ("x", cla1_to_hybrid),
+    "32-bit designs driven through the same input drivers, their energy counted":
+        ("designs", input_drivers_32),
 }
 
 

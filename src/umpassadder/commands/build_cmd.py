@@ -6,14 +6,15 @@ Writes into ``--out``/<slice>/: <slice>.mag (hierarchical, using the leaf cells)
 Everything is built in a scratch folder first and moved in place at the end, so a
 failed build leaves nothing behind that looks finished.
 
-``umpassadder build csa<N> --style nmos|tg|hybrid`` (N a multiple of 4 from 8; csa32 below):
+``umpassadder build csa<N> --style nmos|tg|hybrid`` (N a multiple of 4 from 8 to 32):
 the conditional-sum macro of carry-select block slices and carry-column slices tiled by
 abutment (``macros.macro``), into ``--out``/csa<N>_<style>/.
 
-``umpassadder build csa32 --style nmos|tg|hybrid`` / ``build mirror32``: the 32-bit adders
-(``macros.placed``): mapped and proved, written as structural Verilog, placed and routed
-by OpenROAD, checked (Magic DRC, kit deck, relaxed deck, LVS) and extracted with
-capacitance, into ``--out``/<design>/ (the check lines printed; a failed check exits 1).
+``umpassadder build csa32 --style nmos|tg|hybrid --openroad`` / ``build mirror32``: the
+32-bit adders placed by OpenROAD (``macros.placed``): mapped and proved, written as
+structural Verilog, placed and routed by OpenROAD, checked (Magic DRC, kit deck, relaxed
+deck, LVS) and extracted with capacitance, into ``--out``/<design>/ (the check lines
+printed; a failed check exits 1).
 """
 from __future__ import annotations
 
@@ -44,6 +45,8 @@ def add_parser(sub: argparse._SubParsersAction) -> None:
     p.add_argument("--seed", type=int, default=1)
     p.add_argument("--placement", type=Path, help="reuse a saved placement JSON instead of solving")
     p.add_argument("--out", type=Path, default=Path("build"))
+    p.add_argument("--openroad", action="store_true",
+                   help="csa32: the netlist placed and routed by OpenROAD instead of the macro")
 
 
 def slice_names(arg: str, style: str | None) -> list[str]:
@@ -166,9 +169,11 @@ def build_macro(name: str, args: argparse.Namespace) -> int:
 def run(args: argparse.Namespace) -> int:
     from umpassadder.macros import placed as adder32
     name32 = f"{args.slice}_{args.style}" if args.style else args.slice
-    if name32 in adder32.DESIGNS or args.slice == "csa32":
-        if args.slice == "csa32" and not args.style:
-            raise UserError("csa32 needs --style (nmos, tg or hybrid)")
+    if args.slice == "csa32" and not args.style:
+        raise UserError("csa32 needs --style (nmos, tg or hybrid)")
+    if name32 == "mirror32" or args.openroad:
+        if not name32.startswith(("csa32_", "mirror32")):
+            raise UserError(f"--openroad applies to the 32-bit designs, not {name32}")
         return build32(adder32.check_design(name32), args)
     from umpassadder.macros.macro import is_macro_name
     if is_macro_name(name32):

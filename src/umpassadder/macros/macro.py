@@ -34,7 +34,7 @@ from umpassadder.tech.pitch import H, TRACK
 log = logging.getLogger(__name__)
 
 _NAME = re.compile(r"^csa(\d+)_(nmos|tg|hybrid)$")
-MIN_BITS, MAX_BITS = 8, 28        # csa32 is still the OpenROAD design (macros.placed)
+MIN_BITS, MAX_BITS = 8, 32
 
 
 def parse_name(name: str) -> tuple[int, str]:

@@ -124,7 +124,7 @@ umpassadder prove csa4 --style nmos
 umpassadder prove --cells [CELL ...] [--cdl FILE]        # each cell from its CDL transistors
 umpassadder prove csa4_hybrid --transistors             # a slice's flat transistors = adder
 umpassadder build csa4 --style hybrid [--contacts 2] [--solver cpsat|greedy] [--out build]
-umpassadder build csa8 --style hybrid [--out build]     # the conditional-sum macro of slices
+umpassadder build csa32 --style hybrid [--out build]    # the conditional-sum macro of slices (csa8 .. csa32)
 umpassadder check cells | slices | macros [--macros csa8_hybrid] [--build build]
 umpassadder sim csa4_hybrid --corners tt,ss --vdd 3.3   # --vdd 5: tt 5.0 V, ss 4.5 V
 umpassadder sim csa8_hybrid [--build build] --corners tt,ss   # a macro: RC, carry walks, fixed vectors, reduced-swing levels
@@ -133,7 +133,7 @@ umpassadder bench series
 umpassadder liberty [--slices-only] [--check]; umpassadder views [--check]; umpassadder lib --build DIR [--check] [--gds]
 umpassadder sta [--against-ngspice]; umpassadder block; umpassadder synth [--bits 32] [--arch all] [--abc keep] [--block]
 umpassadder synth --bits 32 --cla 2 | --cla 1 --target-ns X [--extract rc|c] [--vectors]
-umpassadder build csa32 --style nmos|tg|hybrid; umpassadder build mirror32   # OpenROAD, checked, extracted
+umpassadder build csa32 --style nmos|tg|hybrid --openroad; umpassadder build mirror32   # placed by OpenROAD, checked, extracted
 umpassadder compare --bits 32 [--random 2000] [--seed 2026] [--corners tt,ss,tt_5v00] [--jobs N]
 umpassadder compare --bits 8 [--styles nmos,tg,hybrid] [--random 200]   # macros against OpenROAD: reports/macro.md
 umpassadder density; umpassadder unmet; umpassadder datasheets
@@ -237,11 +237,24 @@ slices' layouts and the rest; ~40 min),
   simulations are reused only for the same extracted netlist and bench revision
   (`sim/adder32.BENCH`: revision 2 writes its input ramps in fixed point; with 4
   significant digits a ramp's end fell onto its start past 1000 ns and mirror32 read
-  wrong at 24 ns).  CI builds, checks and simulates csa32_hybrid at tt and ss with 4
-  random vectors, and `tests/test_adder32.py` damages copies of its routed DEF that the
-  checks must catch (a C16 select cut: LVS and ngspice; one pass-node diffusion without
-  its contacts: LVS).  Every damaged copy and garbled input the tests use, and what must
-  catch it: `docs/faults.md`.
+  wrong at 24 ns).  CI builds, checks and simulates csa32_hybrid placed by OpenROAD at
+  tt and ss with 4 random vectors, and `tests/test_adder32.py` damages copies of its
+  routed DEF that the checks must catch (a C16 select cut: LVS and ngspice; one
+  pass-node diffusion without its contacts: LVS).  The same table on the 32-bit macros
+  of abutted slices is not measured yet (reports/unmet.md).
+- **The 32-bit macros** (`umpassadder build csa32 --style nmos|tg|hybrid`): eight
+  carry-select blocks and eight column slices, signed off clean (tiling, Magic DRC, kit
+  deck, relaxed deck, single cuts, LVS with the port order; the flat transistors proved
+  equal to the 32-bit adder first).  Sizes, from builds on 2026-12-18 with the code of commit a961df3 and the
+  generator's bound lifted to 32 bits, which is what `umpassadder build csa32 --style S`
+  now runs: csa32_nmos 77.74 x 132.48 um = 10299.0 um^2, 1352 transistors; csa32_tg
+  80.50 x 132.48 um = 10664.6 um^2, 1712 T; csa32_hybrid 77.74 x 132.48 um = 10299.0
+  um^2, 1496 T (the OpenROAD placements of the same styles' mapped netlists: 18518 to
+  19360 um^2 of core, reports/compare32.md).  CI builds csa32_hybrid, signs
+  it off and catches its two damaged copies (`tests/test_macro32.py`: the C16 select
+  cut and one pass node's output diffusion without contacts, each by LVS and by ngspice
+  at tt).  Every damaged copy and garbled input the tests use, and what must catch it:
+  `docs/faults.md`.
 - **Corners** (`tech/corners.py`): tt and ss at 3.3 V, and the 5 V class, tt at 5.0 V and
   ss at 4.5 V (the supply 10 % low).  `--vdd 5` is accepted wherever a command takes
   `--corners` (`sim`, `compare`, `bench`, `check cells`, `liberty`, `sta`) and picks the 5 V

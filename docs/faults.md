@@ -58,12 +58,14 @@ and two ports swapped in the subcircuit line (must fail).
 | every contact of one pass-node output diffusion removed, in one instance (mirror4: a static cell's output diffusion) | LVS |
 | one of a doubled contact's two mcons removed | stays harmless: LVS matches, single cuts +1 |
 
-## Macro csa8_hybrid (tests/faults/macro.py; test_macro)
+## Macros csa8_hybrid and csa32_hybrid (tests/faults/macro.py; test_macro, test_macro32)
 
 | fault | what must catch it |
 |---|---|
-| the C4 select cut at column slice 1 | LVS and ngspice |
-| every diffusion contact of umpa_n1sb's output in block 1 removed | LVS and ngspice |
+| csa8_hybrid: the C4 select cut at column slice 1 | LVS and ngspice |
+| csa8_hybrid: every diffusion contact of umpa_n1sb's output in block 1 removed | LVS and ngspice |
+| csa32_hybrid: the C16 select cut where C16 enters the column | LVS and ngspice |
+| csa32_hybrid: every diffusion contact of one pass node's output in block 1 removed | LVS and ngspice |
 
 ## The OpenROAD block and the 32-bit designs (tests/faults/block.py, placed.py)
 

@@ -21,7 +21,6 @@ of every run.  Targets and measured values are written `<op> <number> <unit>` /
 | umpa_xor2_x1 tt delay / hvl xor2_1 (0.216 ns, 10 fF) | <= 1.10 x | 1.12 x | `umpassadder density` (run by `make run`) | issue 13 |
 | umpa_mux2_x1 area / hvl mux2_1 | <= 1.15 x | 1.42 x | `umpassadder density` (run by `make run`) | issue 13 |
 | random vectors per 32-bit design and corner | >= 2000 vectors | 100 vectors | `make run32` (`umpassadder compare --bits 32 --random 2000`; `make run` takes 100) | issue 14 |
-| csa32 styles built as macros of abutted slices | >= 3 styles | 0 styles | `umpassadder build csa32 --style nmos\|tg\|hybrid` (today the OpenROAD placement; `build csa8` is the macro) | issue 19 |
 | mirror32 built from abutted mirror4 slices | >= 1 designs | 0 designs | `umpassadder build mirror32` (today the OpenROAD placement) | issue 19 |
 | views of csa8_hybrid in the library tree (LEF, Liberty, Verilog, datasheet) | >= 4 views | 0 views | `make lib` | issue 19 |
 | double-rail TG designs built (csa4_tg2, csa32_tg2) | >= 2 designs | 0 designs | `umpassadder build csa4 --style tg2` | issue 19 |
@@ -29,3 +28,6 @@ of every run.  Targets and measured values are written `<op> <number> <unit>` /
 | side-input assignments simulated per input by the slice Liberty benches | >= 256 assignments | 1 assignments | `umpassadder liberty --build build/slices` | issue 19 |
 | designs of the 32-bit table extracted with R and C (C alone drops wire capacitance) | >= 6 designs | 0 designs | `umpassadder compare --bits 32` (its extraction; the 8-bit comparison's R and C extraction gave csa8_nmos S0 7.4 fF to ground, C alone 0.76 fF) | issue 19 (found) |
 | N-bit bench counts a glitching output in the worst delay | >= 1 benches | 0 benches | `sim/adder32.py` analyse (an output that crosses VDD/2 and returns after the last changing output is not counted) | issue 19 (found) |
+| rows of the 32-bit table measured on macros of abutted slices (csa32 three styles, mirror32) | >= 4 designs | 0 designs | `umpassadder compare --bits 32` (step 7 of `make run`; its rows are the OpenROAD placements) | issue 22 |
+| CLA-1 tt delay after extraction / HYBRID-CSA's (the smallest CLA meeting it) | <= 1.00 x | 1.13 x | `umpassadder compare --bits 32` (CLA-1 is sized in OpenSTA without wires) | issue 22 |
+| 32-bit designs driven through the same input drivers, their energy counted | >= 6 designs | 0 designs | `umpassadder compare --bits 32` (the pass adders' select and data inputs draw from ideal sources) | issue 22 |
