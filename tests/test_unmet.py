@@ -274,12 +274,13 @@ def test_built_counts_agree_with_the_list() -> None:
 
 
 def test_planted_built_part_makes_its_row_stale(monkeypatch) -> None:
-    """Once mirror32 builds as a macro of abutted slices, its row (0 designs) is stale."""
+    """Once csa32_tg2 builds (the double rail), its row (0 designs) is stale."""
     from umpassadder.macros import macro
-    real = macro.is_macro_name
-    monkeypatch.setattr(macro, "is_macro_name", lambda name: name == "mirror32" or real(name))
+    real = macro.parse_name
+    monkeypatch.setattr(macro, "parse_name",
+                        lambda name: (32, "tg2") if name == "csa32_tg2" else real(name))
     found = unmet_reports.stale(unmet.load())
-    assert any(f.startswith("mirror32 built from abutted mirror4 slices: the list says "
+    assert any(f.startswith("double-rail TG designs built (csa4_tg2, csa32_tg2): the list says "
                             "0 designs") and "1 designs" in f for f in found), found
 
 

@@ -35,12 +35,6 @@ def _macro_ok(name: str) -> bool:
     return True
 
 
-def mirror32_macro() -> float:
-    """1 when mirror32 is a macro of abutted mirror4 slices (today an OpenROAD block)."""
-    from umpassadder.macros.macro import is_macro_name
-    return float(is_macro_name("mirror32"))
-
-
 def macro_views() -> float:
     """Views of VIEW_MACRO in the library tree: LEF macro, Liberty, Verilog, datasheet."""
     lef = _read(LIB / "lef" / "umpa_hv.lef")
@@ -151,7 +145,6 @@ def input_drivers_32() -> float:
 
 
 COUNTS: dict[str, tuple[str, Callable[[], float]]] = {
-    "mirror32 built from abutted mirror4 slices": ("designs", mirror32_macro),
     f"views of {VIEW_MACRO} in the library tree (LEF, Liberty, Verilog, datasheet)":
         ("views", macro_views),
     "double-rail TG designs built (csa4_tg2, csa32_tg2)": ("designs", double_rail),

@@ -10,8 +10,11 @@ failed build leaves nothing behind that looks finished.
 the conditional-sum macro of carry-select block slices and carry-column slices tiled by
 abutment (``macros.macro``), into ``--out``/csa<N>_<style>/.
 
-``umpassadder build csa32 --style nmos|tg|hybrid --openroad`` / ``build mirror32``: the
-32-bit adders placed by OpenROAD (``macros.placed``): mapped and proved, written as
+``umpassadder build mirror<N>`` (N a multiple of 4 from 12 to 32): N/4 mirror4 slices
+stacked by abutment (``macros.mirror``), into ``--out``/mirror<N>/.
+
+``umpassadder build csa32 --style nmos|tg|hybrid --openroad`` / ``build mirror32
+--openroad``: the 32-bit adders placed by OpenROAD (``macros.placed``): mapped and proved, written as
 structural Verilog, placed and routed by OpenROAD, checked (Magic DRC, kit deck, relaxed
 deck, LVS) and extracted with capacitance, into ``--out``/<design>/ (the check lines
 printed; a failed check exits 1).
@@ -141,8 +144,10 @@ def build_macro(name: str, args: argparse.Namespace) -> int:
     """``build csa<N> --style S`` / ``build csa<N>_<S>``: the conditional-sum macro
     (``macros.macro``): designed and proved, its slices placed by CP-SAT, the top cell
     and CDL written into ``--out``/<name>/ (complete, or nothing)."""
+    from umpassadder.macros import mirror
     from umpassadder.macros.macro import Macro, parse_name
-    parse_name(name)
+    from umpassadder.macros.mirror import MirrorStack, is_stack_name
+    (mirror.parse_name if is_stack_name(name) else parse_name)(name)
     if args.placement is not None:
         raise UserError(f"{name} is a macro of slices: --placement applies to one slice")
     if args.solver != "cpsat":
@@ -154,15 +159,17 @@ def build_macro(name: str, args: argparse.Namespace) -> int:
     userfiles.writable_folder(args.out, "--out")
     t0 = time.perf_counter()
     log.info("%s: design and proof", name)
-    m = Macro.from_name(name)
-    log.info("%s: placing the block and the column slices", name)
+    m = MirrorStack.from_name(name) if is_stack_name(name) else Macro.from_name(name)
+    log.info("%s: placing its slices", name)
     m.place(time_limit=args.time_limit, workers=args.workers, seed=args.seed)
     mag = m.write(args.out / name)
     s = m.summary()
+    parts = (f"{s['count']} x {s['slice']} ({s['slice_cols']} columns)" if s.get("kind") == "stack"
+             else f"block {s['block']} ({s['block_cols']} columns) x {m.design.blocks}, column "
+                  f"slices {s['column_cols']} columns")               # type: ignore[union-attr]
     print(f"{name}: {s['width_um']:.2f} x {s['height_um']:.2f} um = {s['area_um2']:.1f} um^2, "
-          f"{s['transistors']} transistors, block {s['block']} ({s['block_cols']} columns) x "
-          f"{m.design.blocks}, column slices {s['column_cols']} columns, "
-          f"{time.perf_counter() - t0:.1f} s -> {mag.parent}")
+          f"{s['transistors']} transistors, {parts}, {time.perf_counter() - t0:.1f} s -> "
+          f"{mag.parent}")
     return 0
 
 
@@ -171,12 +178,13 @@ def run(args: argparse.Namespace) -> int:
     name32 = f"{args.slice}_{args.style}" if args.style else args.slice
     if args.slice == "csa32" and not args.style:
         raise UserError("csa32 needs --style (nmos, tg or hybrid)")
-    if name32 == "mirror32" or args.openroad:
+    if args.openroad:
         if not name32.startswith(("csa32_", "mirror32")):
             raise UserError(f"--openroad applies to the 32-bit designs, not {name32}")
         return build32(adder32.check_design(name32), args)
     from umpassadder.macros.macro import is_macro_name
-    if is_macro_name(name32):
+    from umpassadder.macros.mirror import is_stack_name
+    if is_macro_name(name32) or is_stack_name(name32):
         return build_macro(name32, args)
     if args.solver not in SOLVERS:
         raise UserError(f"unknown solver {args.solver!r} (choose {' or '.join(SOLVERS)})")

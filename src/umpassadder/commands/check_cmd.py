@@ -9,9 +9,10 @@ function and one entry):
   slices  build every slice (or --slices a,b), check each (Magic DRC, kit deck, relaxed
           deck, LVS, single cuts) and tile them by abutment (csa4+csa4,
           csa4+ripple4+mirror4) with DRC and LVS (verify.slices_check)
-  macros  the sign-off of each macro (--macros, default csa8_hybrid; --build a folder of
-          built ones, else built here): the tiling of its seams, Magic DRC, kit deck,
-          relaxed deck, single cuts, LVS against its CDL (verify.macro_checks)
+  macros  the sign-off of each macro (--macros, default csa8_hybrid; csa<N>_<style> or a
+          mirror<N> stack; --build a folder of built ones, else built here): the tiling
+          of its seams, Magic DRC, kit deck, relaxed deck, single cuts, LVS against its
+          CDL (verify.macro_checks)
 
 Prints one row per check (check, item, result, seconds), the failures' details and the
 closing line "N passed, M failed"; exit 1 if any check failed.
@@ -90,10 +91,12 @@ def target_macros(args: argparse.Namespace) -> list[CheckResult]:
     """Sign-off of each macro of --macros (default csa8_hybrid): the one in --build
     (<build>/<name>/<name>.mag) or a fresh build into the work folder."""
     from umpassadder.macros.macro import Macro, parse_name
+    from umpassadder.macros import mirror
+    from umpassadder.macros.mirror import MirrorStack, is_stack_name
     from umpassadder.verify.macro_checks import check_macro
     names = (args.macros or "csa8_hybrid").split(",")
-    for n in names:
-        parse_name(n)               # unknown names fail here, before anything runs
+    for n in names:                 # unknown names fail here, before anything runs
+        (mirror.parse_name if is_stack_name(n) else parse_name)(n)
     if args.build is not None and not args.build.is_dir():
         raise UserError(f"--build {args.build}: no such folder")
 
@@ -103,7 +106,7 @@ def target_macros(args: argparse.Namespace) -> list[CheckResult]:
             folder = args.build / n if args.build is not None else work / n
             if args.build is None:
                 log.info("%s: building into %s", n, folder)
-                m = Macro.from_name(n)
+                m = MirrorStack.from_name(n) if is_stack_name(n) else Macro.from_name(n)
                 m.place()
                 m.write(folder)
             log.info("%s: sign-off checks", n)

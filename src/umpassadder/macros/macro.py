@@ -15,14 +15,9 @@ from __future__ import annotations
 import json
 import logging
 import re
-import shutil
-import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from umpassadder import tools
-from umpassadder.cells import library
-from umpassadder.cells.magfile import normalise
 from umpassadder.errors import CheckFailed, UserError
 from umpassadder.macros import column, tile
 from umpassadder.macros.netlists import BLOCK_BITS, Design, block_ports, design, flat_netlist
@@ -116,42 +111,21 @@ class Macro:
         place when complete); returns the top .mag."""
         if self.block is None:
             raise UserError(f"{self.name}: place() before write()")
-        out = Path(out)
-        out.parent.mkdir(parents=True, exist_ok=True)
-        with tempfile.TemporaryDirectory(prefix=f".{self.name}_", dir=out.parent) as tmp:
-            work = Path(tmp)
-            for s in [self.block, *self.columns]:
+        slices = [self.block, *self.columns]
+
+        def fill(work: Path) -> set[str]:
+            for s in slices:
                 s.write_mag(work)
             tile.write_top(self.name, self.design.block, [c.netlist for c in self.columns],
                            self.block.placement.width, work, self.bits)        # type: ignore[union-attr]
-            self._finish_top(work)
+            tile.finish_top(self.name, work, (work / f"{self.name}_labels.tcl").read_text(),
+                            self.width_cols * TRACK // 5, self.bits * H // 5)
             tile.write_cdl(self.name, self.design.block, [c.netlist for c in self.columns],
                            self.top_nets(), self.bits, work / f"{self.name}.cdl")
-            (work / f"{self.name}.macro.json").write_text(json.dumps(self.summary(), indent=1) + "\n")
-            cells = sorted({i.cell for s in [self.block, *self.columns] for i in s.netlist.instances}
-                           | {"umpa_tap", "umpa_end"})
-            (work / "paths.tcl").write_text("".join(f"addpath {library.spec(c).folder}\n"
-                                                    for c in cells))
-            if out.exists():
-                shutil.rmtree(out)
-            work.rename(out)
-            Path(tmp).mkdir()
-        return out / f"{self.name}.mag"
-
-    def _finish_top(self, work: Path) -> None:
-        dirs = [library.spec(c).folder for c in library.CELL_NAMES]
-        script = "\n".join([*(f"addpath {p.resolve()}" for p in dirs), f"addpath {work.resolve()}",
-                            "tech unlock *", f"load {self.name}_pl",
-                            f"cellname rename {self.name}_pl {self.name}",
-                            "select top cell", "edit",
-                            (work / f"{self.name}_labels.tcl").read_text(),
-                            f"property FIXED_BBOX {{0 0 {self.width_cols * TRACK // 5} "
-                            f"{self.bits * H // 5}}}",
-                            f"save {self.name}"])
-        tools.magic(script, work, log_name="top.log")
-        normalise(work / f"{self.name}.mag")
-        for f in (f"{self.name}_pl.mag", f"{self.name}_labels.tcl"):
-            (work / f).unlink(missing_ok=True)
+            (work / f"{self.name}.macro.json").write_text(json.dumps(self.summary(), indent=1)
+                                                          + "\n")
+            return {i.cell for s in slices for i in s.netlist.instances}
+        return tile.publish(Path(out), self.name, fill)
 
     # ------------------------------------------------------------------ figures
     @property

@@ -13,14 +13,20 @@ design says -- never read from the layout.
 """
 from __future__ import annotations
 
+import shutil
+import tempfile
 from pathlib import Path
+from typing import Callable
 
+from umpassadder import tools
+from umpassadder.cells import library
 from umpassadder.cells.geometry import Drawing, Rect
 from umpassadder.cells.magfile import Placement as MagPlacement
-from umpassadder.cells.magfile import port_labels, write_hier
+from umpassadder.cells.magfile import normalise, port_labels, write_hier
 from umpassadder.macros.netlists import block_ports
 from umpassadder.slices.cdl import SLICE_SUPPLIES, slice_ports, slice_top_cdl
 from umpassadder.slices.netlist import SliceNetlist
+from umpassadder.errors import CheckFailed
 from umpassadder.tech.pitch import H
 
 
@@ -113,3 +119,38 @@ def write_cdl(name: str, block: SliceNetlist, columns: list[SliceNetlist],
     text.append(".ends")
     path.write_text("\n".join(text) + "\n")
     return path
+
+
+def finish_top(name: str, work: Path, labels_tcl: str, width: int, height: int) -> None:
+    """``<name>.mag`` in ``work`` from ``<name>_pl.mag`` (the slices placed): Magic adds
+    the port labels (``labels_tcl``) and the fixed bounding box (``width`` x ``height``,
+    Magic's internal units) and saves the top; the scratch files go."""
+    dirs = [library.spec(c).folder for c in library.CELL_NAMES]
+    script = "\n".join([*(f"addpath {p.resolve()}" for p in dirs), f"addpath {work.resolve()}",
+                        "tech unlock *", f"load {name}_pl", f"cellname rename {name}_pl {name}",
+                        "select top cell", "edit", labels_tcl,
+                        f"property FIXED_BBOX {{0 0 {width} {height}}}", f"save {name}"])
+    tools.magic(script, work, log_name="top.log")
+    if not (work / f"{name}.mag").is_file():
+        raise CheckFailed(f"{name}: Magic wrote no top cell (see {work / 'top.log'})")
+    normalise(work / f"{name}.mag")
+    for f in (f"{name}_pl.mag", f"{name}_labels.tcl"):
+        (work / f).unlink(missing_ok=True)
+
+
+def publish(out: Path, name: str, fill: Callable[[Path], set[str]]) -> Path:
+    """A macro's folder ``out``, complete or not at all: ``fill`` writes everything into
+    a scratch folder beside it and returns the leaf cells used (paths.tcl lists their
+    folders); the scratch folder then takes ``out``'s place.  Returns the top .mag."""
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    with tempfile.TemporaryDirectory(prefix=f".{name}_", dir=out.parent) as tmp:
+        work = Path(tmp)
+        cells = sorted(fill(work) | {"umpa_tap", "umpa_end"})
+        (work / "paths.tcl").write_text("".join(f"addpath {library.spec(c).folder}\n"
+                                                for c in cells))
+        if out.exists():
+            shutil.rmtree(out)
+        work.rename(out)
+        Path(tmp).mkdir()
+    return out / f"{name}.mag"

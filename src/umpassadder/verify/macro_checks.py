@@ -13,7 +13,9 @@ Tiling (``seams``), read from the slices' .mag port labels, never from the desig
   one of the same net on the next slice's bottom edge at the same x, on the same layer
   (the first slice's bottom and the last one's top are the macro's carry ports);
 * every column slice as wide as the others (the VGND straps and the macro's right edge
-  line up).
+  line up);
+* a stack of one slice (mirror<N>, ``stack_seams``): the slice's top edge ports meet its
+  bottom edge ports (same x, same layer).
 A missing summary or label file is a failed check, never a pass.
 """
 from __future__ import annotations
@@ -86,6 +88,28 @@ def seams(folder: Path, summary: dict) -> CheckResult:
     return CheckResult("tiling", name, ok, detail, time.perf_counter() - t0)
 
 
+def stack_seams(folder: Path, summary: dict) -> CheckResult:
+    """The tiling of a stack of one slice (``macros.mirror``): each port label on the
+    slice's top edge has one on its bottom edge at the same x, on the same layer, and the
+    other way round (the carry-out of one copy meets the carry-in of the next)."""
+    t0 = time.perf_counter()
+    name, mag = summary["macro"], folder / f"{summary.get('slice')}.mag"
+    if not mag.is_file():
+        return CheckResult("tiling", name, False, f"no {mag.name} in {folder}")
+    b = _bbox(mag)
+    labs = port_labels(mag)
+    top = {(lay, r[0], r[2]) for _t, lay, r in labs if r[3] == b[3]}
+    bot = {(lay, r[0], r[2]) for _t, lay, r in labs if r[1] == b[1]}
+    problems = [f"{lay} x {x0 * 5 / 1000:.3f} um only on the {'top' if (lay, x0, x1) in top else 'bottom'}"
+                f" edge" for lay, x0, x1 in sorted(top ^ bot)]
+    if not top:
+        problems.append(f"{mag.stem}: no port on its top edge")
+    ok = not problems
+    detail = (f"{len(top)} carry port(s) meet at each of {summary.get('count', 0) - 1} seams"
+              if ok else "; ".join(problems[:4]))
+    return CheckResult("tiling", name, ok, detail, time.perf_counter() - t0)
+
+
 def check_macro(name: str, folder: Path, work: Path) -> list[CheckResult]:
     """Every sign-off check of the macro built in ``folder`` (module docstring)."""
     summary_path = folder / f"{name}.macro.json"
@@ -100,5 +124,6 @@ def check_macro(name: str, folder: Path, work: Path) -> list[CheckResult]:
     work.mkdir(parents=True, exist_ok=True)
     if not isinstance(summary.get("bits"), int):
         return [CheckResult("macro", name, False, f"{summary_path.name}: no bits (an integer)")]
-    return [seams(folder, summary),
+    tiling = stack_seams if summary.get("kind") == "stack" else seams
+    return [tiling(folder, summary),
             *all_checks(name, folder, cdl, work, macro_ports(summary["bits"]))]

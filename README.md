@@ -125,6 +125,7 @@ umpassadder prove --cells [CELL ...] [--cdl FILE]        # each cell from its CD
 umpassadder prove csa4_hybrid --transistors             # a slice's flat transistors = adder
 umpassadder build csa4 --style hybrid [--contacts 2] [--solver cpsat|greedy] [--out build]
 umpassadder build csa32 --style hybrid [--out build]    # the conditional-sum macro of slices (csa8 .. csa32)
+umpassadder build mirror32 [--out build]                # eight mirror4 slices stacked by abutment
 umpassadder check cells | slices | macros [--macros csa8_hybrid] [--build build]
 umpassadder sim csa4_hybrid --corners tt,ss --vdd 3.3   # --vdd 5: tt 5.0 V, ss 4.5 V
 umpassadder sim csa8_hybrid [--build build] --corners tt,ss   # a macro: RC, carry walks, fixed vectors, reduced-swing levels
@@ -133,7 +134,7 @@ umpassadder bench series
 umpassadder liberty [--slices-only] [--check]; umpassadder views [--check]; umpassadder lib --build DIR [--check] [--gds]
 umpassadder sta [--against-ngspice]; umpassadder block; umpassadder synth [--bits 32] [--arch all] [--abc keep] [--block]
 umpassadder synth --bits 32 --cla 2 | --cla 1 --target-ns X [--extract rc|c] [--vectors]
-umpassadder build csa32 --style nmos|tg|hybrid --openroad; umpassadder build mirror32   # placed by OpenROAD, checked, extracted
+umpassadder build csa32 --style nmos|tg|hybrid --openroad; umpassadder build mirror32 --openroad   # placed by OpenROAD, checked, extracted
 umpassadder compare --bits 32 [--random 2000] [--seed 2026] [--corners tt,ss,tt_5v00] [--jobs N]
 umpassadder compare --bits 8 [--styles nmos,tg,hybrid] [--random 200]   # macros against OpenROAD: reports/macro.md
 umpassadder density; umpassadder unmet; umpassadder datasheets
@@ -254,7 +255,12 @@ slices' layouts and the rest; ~40 min),
   it off and catches its two damaged copies (`tests/test_macro32.py`: the C16 select
   cut and one pass node's output diffusion without contacts, each by LVS and by ngspice
   at tt).  Every damaged copy and garbled input the tests use, and what must catch it:
-  `docs/faults.md`.
+  `docs/faults.md`.  `umpassadder build mirror32` stacks eight mirror4 slices by
+  abutment (carry-out and carry-in on one met2 column; `macros/mirror.py`): 18.40 x
+  132.48 um = 2437.6 um^2, 896 transistors, signed off clean (`umpassadder build
+  mirror32` and `umpassadder check macros --macros mirror32` on 2026-12-18 with the
+  code of the commit that adds `macros/mirror.py`; the OpenROAD placement's core:
+  4357.3 um^2); `tests/test_mirror32.py` builds and signs it off in CI.
 - **Corners** (`tech/corners.py`): tt and ss at 3.3 V, and the 5 V class, tt at 5.0 V and
   ss at 4.5 V (the supply 10 % low).  `--vdd 5` is accepted wherever a command takes
   `--corners` (`sim`, `compare`, `bench`, `check cells`, `liberty`, `sta`) and picks the 5 V

@@ -67,6 +67,14 @@ and two ports swapped in the subcircuit line (must fail).
 | csa32_hybrid: the C16 select cut where C16 enters the column | LVS and ngspice |
 | csa32_hybrid: every diffusion contact of one pass node's output in block 1 removed | LVS and ngspice |
 
+## mirror32, eight mirror4 slices stacked (test_mirror32)
+
+| damage | what must catch it |
+|---|---|
+| two port labels of the top exchanged (A4, B4) | LVS |
+| mirror4's carry-out pin moved one column off the carry-in's | the stack's tiling check |
+| mirror4's carry-out pin cut from its top edge | LVS |
+
 ## The OpenROAD block and the 32-bit designs (tests/faults/block.py, placed.py)
 
 | design | fault | what must catch it |

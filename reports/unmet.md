@@ -21,7 +21,6 @@ of every run.  Targets and measured values are written `<op> <number> <unit>` /
 | umpa_xor2_x1 tt delay / hvl xor2_1 (0.216 ns, 10 fF) | <= 1.10 x | 1.12 x | `umpassadder density` (run by `make run`) | issue 13 |
 | umpa_mux2_x1 area / hvl mux2_1 | <= 1.15 x | 1.42 x | `umpassadder density` (run by `make run`) | issue 13 |
 | random vectors per 32-bit design and corner | >= 2000 vectors | 100 vectors | `make run32` (`umpassadder compare --bits 32 --random 2000`; `make run` takes 100) | issue 14 |
-| mirror32 built from abutted mirror4 slices | >= 1 designs | 0 designs | `umpassadder build mirror32` (today the OpenROAD placement) | issue 19 |
 | views of csa8_hybrid in the library tree (LEF, Liberty, Verilog, datasheet) | >= 4 views | 0 views | `make lib` | issue 19 |
 | double-rail TG designs built (csa4_tg2, csa32_tg2) | >= 2 designs | 0 designs | `umpassadder build csa4 --style tg2` | issue 19 |
 | umpa_dfxtp_x1 min_pulse_width tables in the tt Liberty | >= 2 tables | 0 tables | `umpassadder liberty` | issue 19 |
