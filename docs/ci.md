@@ -6,12 +6,18 @@ fails on any failed, errored or skipped test, and prints the list of figures not
 
 ## Wall time
 
-CI wall time on a clean clone, 8 cores: **22.3 min**
+CI wall time on a clean clone, 8 cores: **28.7 min**
 
 The latest measurement: `HOME=$(mktemp -d) bash .ci/run` (`time`) on a clean clone of
-main at commit 6afd338, 2026-12-18: 22 min 16 s wall, 145 CPU-min user; pytest 1315 s,
-2247 passed, 0 skipped (the LVS damage list on every cell and slice and the port-order
-tests added).  Before it, at 7b70c70: 27 min 25 s wall, 178 CPU-min, 1624 passed, on a
+main at commit 0bf1ebd, 2026-12-18, alone on the machine: 28 min 40 s wall, 193 CPU-min
+user; pytest 1692 s, 2394 passed, 0 skipped.  It added the damaged copies' fixed list on
+all seven slices, the garbled-input tests, the patches, and the 32-bit macros:
+csa32_hybrid built, signed off and its two damaged copies simulated (test_macro32, 785
+CPU-s on one worker, 997 s), mirror32 stacked and signed off (test_mirror32).  At
+a961df3 the same suite less those two modules took 35 min 0 s on a machine shared with
+32-bit macro builds for its first 20 minutes (2372 passed).  At 6afd338: 22 min 16 s
+wall, 145 CPU-min user; pytest 1315 s, 2247 passed, 0 skipped (the LVS damage list on
+every cell and slice and the port-order tests added).  Before it, at 7b70c70: 27 min 25 s wall, 178 CPU-min, 1624 passed, on a
 machine that other work shared at its start.  It added the 8-bit conditional-sum macro (csa8_hybrid built
 once, its sign-off, both damaged copies and its ngspice sign-off at tt and ss:
 test_macro, test_macro_sim, test_macro_report).  Earlier measurements, each on a clean

@@ -11,7 +11,7 @@ of every run.  Targets and measured values are written `<op> <number> <unit>` /
 
 | figure | target | measured | command | source |
 |---|---|---|---|---|
-| CI wall time on a clean clone, 8 cores | <= 15 min | 22.3 min | `.ci/run` on a clean clone | issue 12 |
+| CI wall time on a clean clone, 8 cores | <= 15 min | 28.7 min | `.ci/run` on a clean clone | issue 12 |
 | umpa_inv_x1 area | <= 6.5 um^2 | 7.62 um^2 | `umpassadder density` (run by `make run`) | issue 10 |
 | umpa_n2 area | <= 23 um^2 | 30.47 um^2 | `umpassadder density` (run by `make run`) | issue 10 |
 | mean area per transistor, pass-adder logic cells | <= 4.0 um^2/T | 4.26 um^2/T | `umpassadder density` (run by `make run`) | issue 10 |
