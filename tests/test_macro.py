@@ -15,7 +15,7 @@ from pathlib import Path
 import pytest
 
 MACRO = "csa8_hybrid"      # the macro conftest.macro_build builds
-from faults.macro import copy_macro, cut_carry, open_diffusion
+from faults.macro import copy_macro, damaged_copy, simulate
 from umpassadder.errors import UserError
 from umpassadder.macros import netlists
 from umpassadder.macros.macro import Macro, parse_name
@@ -119,20 +119,12 @@ def test_tiling_missing_slice_fails(macro_build, tmp_path):
 
 # ----------------------------------------------------------------------------- faults
 def _simulate(folder: Path, work: Path):
-    from umpassadder.sim import adder32 as sim32
-    from umpassadder.sim.macroext import extract
-    sp = extract(MACRO, folder, work / "ext", "c")
-    return sim32.run_once(sp, MACRO, 8, work / "sim", "tt", 3.3, FAULT_RANDOM, sim32.SEED,
-                          sim32.PERIODS[0])
+    return simulate(folder, work, MACRO, 8, FAULT_RANDOM)
 
 
 @pytest.mark.parametrize("kind", ["c4-select-cut", "block-diffusion-contacts"])
 def test_planted_fault_caught(kind, macro_build, tmp_path, record_property):
-    if kind == "c4-select-cut":
-        cp, what = cut_carry(macro_build, tmp_path / "copy", MACRO, "C4")
-    else:
-        s = json.loads((macro_build / f"{MACRO}.macro.json").read_text())
-        cp, what = open_diffusion(macro_build, tmp_path / "copy", MACRO, s["block"], 1)
+    cp, what = damaged_copy(macro_build, tmp_path / "copy", MACRO, kind)
     lvs = lvs_check(MACRO, cp, cp / f"{MACRO}.cdl", tmp_path / "lvs")
     sim = _simulate(cp, tmp_path)
     assert not lvs.ok, f"{what}: LVS still matches ({lvs.detail})"

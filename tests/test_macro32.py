@@ -16,7 +16,7 @@ from pathlib import Path
 
 import pytest
 
-from faults.macro import copy_macro, cut_carry, open_diffusion
+from faults.macro import copy_macro, damaged_copy, simulate
 from tool_required import require_tools
 from umpassadder.macros.macro import Macro
 from umpassadder.verify.macro_checks import check_macro
@@ -59,11 +59,7 @@ def test_macro_is_eight_blocks_and_eight_column_slices(built):  # type: ignore[n
 
 
 def _simulate(folder: Path, work: Path):  # type: ignore[no-untyped-def]
-    from umpassadder.sim import adder32 as sim32
-    from umpassadder.sim.macroext import extract
-    sp = extract(MACRO, folder, work / "ext", "c")
-    return sim32.run_once(sp, MACRO, 32, work / "sim", "tt", 3.3, FAULT_RANDOM, sim32.SEED,
-                          sim32.PERIODS[0])
+    return simulate(folder, work, MACRO, 32, FAULT_RANDOM)
 
 
 @pytest.mark.slow
@@ -77,11 +73,7 @@ def test_undamaged_copy_simulates_right(built, tmp_path):  # type: ignore[no-unt
 @pytest.mark.slow
 @pytest.mark.parametrize("kind", ["c16-select-cut", "block-diffusion-contacts"])
 def test_damaged_copy_is_caught(kind, built, tmp_path, record_property):  # type: ignore[no-untyped-def]
-    if kind == "c16-select-cut":
-        cp, what = cut_carry(built, tmp_path / "copy", MACRO, "C16")
-    else:
-        s = json.loads((built / f"{MACRO}.macro.json").read_text())
-        cp, what = open_diffusion(built, tmp_path / "copy", MACRO, s["block"], 1)
+    cp, what = damaged_copy(built, tmp_path / "copy", MACRO, kind)
     lvs = lvs_check(MACRO, cp, cp / f"{MACRO}.cdl", tmp_path / "lvs")
     assert not lvs.ok, f"{what}: LVS still matches ({lvs.detail})"
     sim = _simulate(cp, tmp_path)

@@ -10,9 +10,13 @@
   cell's copy and the renaming: tests/faults/slices.py).
 
 Each returns the folder of the damaged copy (the macro's files, renamed cells beside).
+``damaged_copy`` picks one of the two by the tests' name of the damage; ``simulate`` is
+the bench that judges a copy (tt, extracted with C, the N-bit bench's directed vectors
+and a few random ones at its first period).
 """
 from __future__ import annotations
 
+import json
 import re
 import shutil
 from pathlib import Path
@@ -78,3 +82,24 @@ def open_diffusion(folder: Path, work: Path, name: str, block: str, block_k: int
     top.write_text(ttext)
     return out, (f"blk{block_k}/{inst} ({cell}): {found} contact(s) of its {pin} diffusion "
                  "removed")
+
+
+def damaged_copy(folder: Path, work: Path, name: str, kind: str) -> tuple[Path, str]:
+    """``c<N>-select-cut``: ``cut_carry`` of C<N>; ``block-diffusion-contacts``:
+    ``open_diffusion`` in block 1."""
+    m = re.fullmatch(r"c(\d+)-select-cut", kind)
+    if m:
+        return cut_carry(folder, work, name, f"C{m.group(1)}")
+    if kind == "block-diffusion-contacts":
+        s = json.loads((folder / f"{name}.macro.json").read_text())
+        return open_diffusion(folder, work, name, s["block"], 1)
+    raise ValueError(f"unknown macro damage {kind!r}")
+
+
+def simulate(folder: Path, work: Path, name: str, bits: int, n_random: int):  # type: ignore[no-untyped-def]
+    """The copy in ``folder`` extracted with C and simulated at tt (the N-bit bench)."""
+    from umpassadder.sim import adder32 as sim32
+    from umpassadder.sim.macroext import extract
+    sp = extract(name, folder, work / "ext", "c")
+    return sim32.run_once(sp, name, bits, work / "sim", "tt", 3.3, n_random, sim32.SEED,
+                          sim32.PERIODS[0])

@@ -53,6 +53,7 @@ from umpassadder.errors import CheckFailed
 from umpassadder.tech.layers import GDS
 from umpassadder.tech.cutfit import Pieces, enc_options, local, max_in_line, mcon_zones, via1_zones
 from umpassadder.tech.rules import R
+from umpassadder.verify.gdsread import read_top
 from umpassadder.verify.result import CheckResult
 
 log = logging.getLogger(__name__)
@@ -149,19 +150,6 @@ def count_cuts(layout: db.Layout, top: db.Cell) -> CutReport:
             zones = via1_zones(local(L["met1"], cut, reach), local(L["met2"], cut, reach))
             reg.fits = max_in_line(zones, cut, R.VIA1_W.nm, R.VIA1_S.nm)
     return CutReport(regions, vias, layout.dbu)
-
-
-def read_top(gds: Path, top: str) -> tuple[db.Layout, db.Cell]:
-    """The layout of ``gds`` and its cell ``top``; an unreadable file or a missing cell
-    is a CheckFailed naming it."""
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as exc:
-        raise CheckFailed(f"cannot read GDS {gds}: {str(exc).splitlines()[0]}") from None
-    if not layout.has_cell(top):
-        raise CheckFailed(f"{gds} holds no cell {top!r}")
-    return layout, layout.cell(top)
 
 
 def _nothing_to_count(layout: db.Layout, top: db.Cell, rep: CutReport) -> str | None:

@@ -41,6 +41,8 @@ import klayout.db as db
 from umpassadder import tools
 from umpassadder.errors import CheckFailed, ToolMissing
 from umpassadder.tech.layers import GDS
+from umpassadder.verify import gdsread
+from umpassadder.verify.gdsread import read_gds
 from umpassadder.verify.result import CheckResult
 
 log = logging.getLogger(__name__)
@@ -74,11 +76,7 @@ def _load_options() -> db.LoadLayoutOptions:
 
 
 def _read(path: Path) -> tuple[db.Layout, list[int]]:
-    layout = db.Layout()
-    try:
-        layout.read(str(path), _load_options())
-    except RuntimeError as exc:
-        raise CheckFailed(f"cannot read GDS {path}: {str(exc).splitlines()[0]}") from None
+    layout = read_gds(path, _load_options())
     idx = []
     for name in LAYERS:
         li = layout.find_layer(*GDS[name])
@@ -194,9 +192,7 @@ def xor_against_kit(gds: Path, top: str, work: Path) -> CheckResult:
     """XOR diff/poly/met1 of ``top`` and every cell under it against every kit cell."""
     t0 = time.monotonic()
     layout, idx = _read(gds)
-    if not layout.has_cell(top):
-        raise CheckFailed(f"{gds} holds no cell {top!r}")
-    top_cell = layout.cell(top)
+    top_cell = gdsread.top_cell(layout, gds, top)
     ours_cells = [top_cell] + [layout.cell(ci) for ci in top_cell.called_cells()]
     ours = [Shape3.of(layout, c, idx) for c in ours_cells]
     if ours[0].box.empty():

@@ -88,6 +88,7 @@ import klayout.db as db
 from umpassadder.errors import CheckFailed
 from umpassadder.tech.layers import GDS
 from umpassadder.tech.rules import _TABLE, R, Rule
+from umpassadder.verify.gdsread import read_top
 from umpassadder.verify.result import CheckResult
 
 log = logging.getLogger(__name__)
@@ -481,14 +482,7 @@ def relaxed_drc(gds: Path, top: str, work: Path, latchup: bool = True) -> CheckR
     is no pass."""
     t0 = time.monotonic()
     work.mkdir(parents=True, exist_ok=True)
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as exc:
-        raise CheckFailed(f"cannot read GDS {gds}: {str(exc).splitlines()[0]}") from None
-    if not layout.has_cell(top):
-        raise CheckFailed(f"{gds} holds no cell {top!r}")
-    cell = layout.cell(top)
+    layout, cell = read_top(gds, top)
     why = _nothing_to_check(Layers(layout, cell))
     if why is not None:
         raise CheckFailed(f"relaxed deck on {top} in {gds}: {why}")
